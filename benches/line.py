@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Line bench: band coverage and overlap over the control window"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.lib import decks, spice, waves  # noqa: E402
+
+BANDS = 32
+WINDOW_MARGIN = 0.15
+WORKERS = 4
+STOP_NS = 14.0
+
+
+def line_deck(band, vctrl, probe):
+    """One rising edge through the line at a held control voltage."""
+    header = spice.header_text()
+    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb"])
+    kit = spice.kit_cells(decks.DRIVER_CELLS)
+    line = (spice.ROOT / "spice/dll_line.sp").read_text()
+    inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
+    # one reference edge is enough for the delay of a rising edge
+    ref = decks.reference_pwl("ref", "in", [20e-9])
+    taps = " ".join(f"t{k}" for k in range(6))
+    tapsb = " ".join(f"t{k}b" for k in range(6))
+    # every tap carries the phase detector's input inverter as its load
+    pd_load = "\n".join(f"Xpdin{k} 0 vdd t{k} pdin{k} INVx2_ASAP7_75t_L" for k in range(6))
+    return f"""line bench, band {band}, vctrl {vctrl:.3f}
+{header}
+{cells}
+{kit}
+{line}
+{decks.OPTIONS}
+vdd vdd 0 {{vdd}}
+{ref}
+{inputs}
+vctl vctrl 0 {vctrl:.4f}
+Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias
+Xline vdd 0 in {taps} {tapsb} vbn vbp b0 b1 b2 b3 b4 dll_line
+Xcomb vdd 0 {taps} {tapsb} outp outn dll_comb
+Rlp vdd outp 1
+Rln vdd outn 1
+{pd_load}
+.control
+stop when v(t5) > {0.75 * spice.corner_vdd():.4f}
+tran 5p {STOP_NS}n
+wrdata {probe} v(t0) v(t5)
+.endc
+.end
+"""
+
+
+def measure(band, vctrl, folder):
+    """Stage delay td = (t5 - t0) / 5 of one rising edge."""
+    probe = f"line_b{band}_v{vctrl:.3f}.txt"
+    spice.run(line_deck(band, vctrl, probe), folder, f"line_b{band}_v{vctrl:.3f}")
+    data = waves.load(folder / probe)
+    half = spice.corner_vdd() / 2
+    t0 = waves.crossings(data["time"], data["v(t0)"], half, "rise")
+    t5 = waves.crossings(data["time"], data["v(t5)"], half, "rise")
+    if len(t0) < 1 or len(t5) < 1:
+        raise spice.SimError(f"band {band} at {vctrl:.3f} V: no edge through the line "
+                             f"within {STOP_NS} ns")
+    return (t5[0] - t0[0]) / 5
+
+
+def overlap(spans):
+    """Least overlap of adjacent bands, as a share of the narrower span."""
+    worst = None
+    for (low_a, high_a), (low_b, high_b) in zip(spans, spans[1:]):
+        common = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise ValueError("a band with no span")
+        share = 100 * common / narrower
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def main():
+    vdd = spice.corner_vdd()
+    window = (WINDOW_MARGIN, vdd - WINDOW_MARGIN)
+    root = spice.work_dir("line")
+    jobs = [(band, vctrl) for band in range(BANDS) for vctrl in window]
+
+    # one run folder a worker
+    folders = [root / f"worker{index}" for index in range(WORKERS)]
+    for folder in folders:
+        spice.work_dir("line")
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text((root / ".spiceinit").read_text())
+
+    def task(index):
+        folder = folders[index % WORKERS]
+        results = {}
+        for band, vctrl in jobs[index::WORKERS]:
+            results[(band, vctrl)] = measure(band, vctrl, folder)
+            spice.log(f"band {band:2d} at {vctrl:.3f} V: td {results[(band, vctrl)] * 1e12:.1f} ps")
+        return results
+
+    delays = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for part in pool.map(task, range(WORKERS)):
+            delays.update(part)
+
+    # fout = 1 / td
+    spans = []
+    table = root / "line_table.csv"
+    with open(table, "w") as handle:
+        handle.write("band,vctrl_v,td_ps,fout_ghz\n")
+        for band in range(BANDS):
+            frequencies = []
+            for vctrl in window:
+                td = delays[(band, vctrl)]
+                frequencies.append(1 / td / 1e9)
+                handle.write(f"{band},{vctrl:.4f},{td * 1e12:.3f},{1 / td / 1e9:.5f}\n")
+            spans.append((min(frequencies), max(frequencies)))
+    spice.log(f"table in {table}")
+
+    waves.figure("fmin_ghz", min(low for low, _ in spans))
+    waves.figure("fmax_ghz", max(high for _, high in spans))
+    waves.figure("overlap_pct", overlap(spans))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through it. Nothing was simulated in the review. The table below keeps each
+finding, its severity, the fix carried into the design and the test or run that covers it. A
+finding whose test does not exist yet says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - In lock the static error is constant, so a rule that waits for ``late`` to dither never
+       declares lock and raises ``lol`` on a healthy loop.
+     - high
+     - ``dll_pd`` gives a window output ``inwin`` (t5 within about 10 ps of t0). Lock is 64
+       in-window samples with ``tq`` reading 0011.
+     - ``inwin`` is built and checked in the PD bench (``make pd``). The logic bench cases at
+       +3, -3 and +15 ps are not built yet.
+   * - DR-2
+     - t5 was taken after a tap buffer and the reference before one, so lock left one period in
+       five 45 ps long.
+     - high
+     - Six identical tap buffers. t0 comes from stage 0, so t0 and t5 have the same buffer,
+       load and edge.
+     - ``loop`` prints the five output periods.
+   * - DR-3
+     - Started with D = 0.85 T, the PFD paired a reference edge with its own t5 and shortened a
+       short line.
+     - high
+     - Both PFD flops are cleared by a pulse on every falling edge of t0, so t5 pairs with the
+       nearest rising edge of t0.
+     - ``loop`` starts 5 % short and later steps the period so the line is 2 % long. The PD
+       bench runs D = 0.7 T and 0.95 T. The logic case at 0.87 T is not built yet.
+   * - DR-4
+     - A 5 % pump mismatch over a 117 ps PFD overlap gives 5.9 ps of static error at ss_hot.
+     - high
+     - Replica-matched pump, mismatch budget 1.5 % over the window, switch skew included.
+     - PD bench prints the overlap, CP bench the residual charge in ps (``make pd``, ``make cp``)
+       and ``loop`` the static phase error.
+   * - DR-5
+     - A 4-bit bank stepped 13 % against a 15 % band span, and the search could return a band
+       that cannot reach T.
+     - high
+     - 5-bit binary bank on 15 units of fixed capacitance (first step about 5 %).
+     - ``line`` prints the least overlap of every adjacent pair at every corner. The model sweep
+       from 640 to 800 MHz is not built yet.
+   * - DR-6
+     - ``cal_fail`` could not be decided, and a missing reference looked like a steady reading.
+     - high
+     - ``refdiv`` (t0 divided by 32) lets the logic see the reference.
+     - ``refdiv`` is checked in the PD bench. The logic cases are not built yet.
+   * - DR-7
+     - Six transistor loops did not fit the CI time on 2 cores.
+     - high
+     - Each bench records its CPU and wall time. The budget is revisited once all loops exist.
+     - ``loop`` and ``line`` print ``cpu_min`` and ``wall_min``.
+   * - DR-8
+     - About 1 pF of starving gates on each bias line was missing from the loop budget, and the
+       spur mean was undefined.
+     - medium
+     - The spur is the Rayleigh mean of 20 seeds. Starving device sizes are set from the stage
+       mismatch bench.
+     - Not built yet (``spur`` bench, stage mismatch bench, bias-line AC bench).
+   * - DR-9
+     - The ripple estimate was 25 % low and the compensation was checked only at DC.
+     - medium
+     - Supply compensation in ``dll_bias`` (``Rcomp``). Its sensitivity is to be measured at
+       50 MHz through the bias lines.
+     - Not built yet (``ripple`` bench).
+   * - DR-10
+     - A 15 % start error is out of reach of one band, and a DLL sees a reference phase step for
+       one cycle only.
+     - medium
+     - ``loop`` starts 5 % short with ``vctrl`` inside the window and steps the period by -2 %.
+     - ``loop`` prints ``start_error_pct``, ``step_error_ps`` and ``step_settle_ns``.
+   * - DR-11
+     - At 49 % duty the guard called a line of 2.50 to 2.52 T too short.
+     - low
+     - The search closes the loop only on a band whose mid-voltage pattern reads 0011.
+     - Not built yet (logic and model benches at 49 % and 51 % duty).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - ``late`` defined as t5 sampled on t0 reads 1 when the line is short, the opposite of its
+       name, and the order of the ``tq`` bits was open.
+     - high
+     - ``late`` is 1 when D > T. ``tq1`` is t1 sampled on t0, so the locked pattern tq1..tq4 is
+       0011 (``tq[3:0]`` = 4'b1100 with ``tq[0]`` = t1 in the logic).
+     - PD bench prints ``late`` and ``tq`` for short, locked and long lines.
+   * - R2-2
+     - t0 came from a fast reference edge and t1 to t5 from slow stage edges, so lock did not
+       give equal tap spacing.
+     - high
+     - Stage 0 sits between the reference input and t0, and a dummy stage loads stage 5.
+     - ``loop`` prints the five output periods. A judged period spread is not built yet.
+   * - R2-3
+     - ``refdiv`` at 100 MHz sampled at 200 MHz can read constant for 40 cycles with a live
+       reference.
+     - medium
+     - ``refdiv`` divides t0 by 32, so each half period spans at least four ``clk`` cycles.
+     - PD bench checks the division. The logic case with swept clock phase is not built yet.
+   * - R2-4
+     - The static phase error was judged without pump or detector mismatch, which alone can
+       exceed 6 ps.
+     - high
+     - A fixed-seed mismatch run of the pump, its mirrors and replica, the PD and the t0 and t5
+       buffers.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R2-5
+     - A band locked near the end of the window has no margin left for supply and temperature
+       drift while the band is frozen.
+     - medium
+     - Each band must reach one step plus the drift at fixed process.
+     - Not built yet, listed in ``signoff/pending``.

@@ -1,0 +1,42 @@
+* iriedge clock multiplier, top level
+.subckt dll_top vdd vss ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
++ late inwin tq1 tq2 tq3 tq4 refdiv
+
+* delay line
+Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
++ band0 band1 band2 band3 band4 dll_line
+
+* loop
+Xpd vdd vss t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv
++ dll_pd
+Xcp vdd vss up upb dn dnb cp_en vbcp vctrl dll_cp
+Xbias vdd vss vctrl preset vbn vbp vbcp dll_bias
+
+* output
+Xcomb vdd vss t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b outp outn dll_comb
+Xobuf vdd vss outp outn clk_out dll_obuf
+
+* wire loads
+Cw1 t0 vss {cwire}
+Cw2 t1 vss {cwire}
+Cw3 t2 vss {cwire}
+Cw4 t3 vss {cwire}
+Cw5 t4 vss {cwire}
+Cw6 t5 vss {cwire}
+Cw7 t0b vss {cwire}
+Cw8 t1b vss {cwire}
+Cw9 t2b vss {cwire}
+Cw10 t3b vss {cwire}
+Cw11 t4b vss {cwire}
+Cw12 t5b vss {cwire}
+Cw13 up vss {cwire}
+Cw14 upb vss {cwire}
+Cw15 dn vss {cwire}
+Cw16 dnb vss {cwire}
+Cw17 vctrl vss {cwire}
+Cw18 vbn vss {cwire}
+Cw19 vbp vss {cwire}
+Cw20 vbcp vss {cwire}
+Cw21 outp vss {cwire}
+Cw22 outn vss {cwire}
+.ends dll_top
