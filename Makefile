@@ -17,7 +17,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 4 $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

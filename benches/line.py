@@ -16,20 +16,20 @@ STOP_NS = 14.0
 def line_deck(band, vctrl, probe):
     """One rising edge through the line at a held control voltage."""
     header = spice.header_text()
-    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb"])
-    kit = spice.kit_cells(decks.DRIVER_CELLS)
+    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
     line = (spice.ROOT / "spice/dll_line.sp").read_text()
     inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
     # one reference edge is enough for the delay of a rising edge
     ref = decks.reference_pwl("ref", "in", [20e-9])
     taps = " ".join(f"t{k}" for k in range(6))
     tapsb = " ".join(f"t{k}b" for k in range(6))
-    # every tap carries the phase detector's input inverter as its load
-    pd_load = "\n".join(f"Xpdin{k} 0 vdd t{k} pdin{k} INVx2_ASAP7_75t_L" for k in range(6))
+    # every tap carries the phase detector's receiver, and that its fan-out
+    pd_load = "\n".join(f"Xpdin{k} vdd 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 0.5f"
+                        for k in range(6))
     return f"""line bench, band {band}, vctrl {vctrl:.3f}
 {header}
 {cells}
-{kit}
+{decks.DRIVERS}
 {line}
 {decks.OPTIONS}
 vdd vdd 0 {{vdd}}

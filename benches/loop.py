@@ -17,9 +17,10 @@ START_SHORT = 0.05
 PERIOD_STEP = -0.02
 LOCK_CYCLES = 32
 SPE_CYCLES = 16
-STEP_CYCLE = 100
-AFTER_STEP_CYCLES = 48
+STEP_CYCLE = 64
+AFTER_STEP_CYCLES = 16
 MAX_STEP = "5p"
+PUMP_ON = 2e-9
 
 
 def search_band(folder, period):
@@ -64,18 +65,20 @@ def start_voltage(folder, band, target):
 def loop_deck(band, vstart, periods, probe, stop):
     header = spice.header_text()
     cells = spice.cell_netlist()
-    kit = spice.kit_cells(decks.DRIVER_CELLS)
     levels = {f"band{bit}": high for bit, high in
               zip(range(5), (band >> bit & 1 for bit in range(5)))}
-    levels.update(cp_en=True, preset=False, guard_en=True)
+    levels.update(preset=False, guard_en=True)
     inputs = decks.static_inputs(levels)
+    # pump enabled once the bias and the flops have settled from power-up
+    inputs += (f"vcp_en_src cp_en_src 0 pwl(0 0 {PUMP_ON:.4e} 0 {PUMP_ON + 20e-12:.4e} {{vdd}})\n"
+               "Rcp_en_src cp_en_src cp_en 1k\n")
     ref = decks.reference_pwl("ref", "ref", periods)
     upper = "\n".join((spice.ROOT / "spice" / name).read_text()
                       for name in ("dll_line.sp", "dll_top.sp"))
     return f"""loop bench
 {header}
 {cells}
-{kit}
+{decks.DRIVERS}
 {upper}
 {decks.OPTIONS}
 vdd vdd 0 {{vdd}}
@@ -83,12 +86,16 @@ vdd vdd 0 {{vdd}}
 {inputs}
 Xdut vdd 0 ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
 + late inwin tq1 tq2 tq3 tq4 refdiv dll_top
-* clk_out carries 20 fF and a kit INVx4
+* clk_out carries 20 fF and an INVx4
 Cload clk_out 0 20f
-Xload 0 vdd clk_out clk_outb INVx4_ASAP7_75t_L
-.ic v(xdut.vctrl)={vstart:.5f}
+Xload vdd 0 clk_out clk_outb bench_inv4
+Cloadb clk_outb 0 1f
+* The whole loop has no DC solution that ngspice finds (latches, amplifiers
+* and the held control voltage), so it starts from zero with the control
+* voltage set, as a power-up.
+.ic v(xdut.vctrl)={vstart:.5f} v(xdut.xbias.vmid)={{vdd/2}} v(xdut.xbias.presetb)={{vdd}}
 .control
-tran {MAX_STEP} {stop:.4e}
+tran {MAX_STEP} {stop:.4e} uic
 wrdata {probe} v(xdut.t0) v(xdut.t1) v(xdut.t5) v(clk_out) v(xdut.vctrl) i(vdd)
 .endc
 .end
@@ -98,11 +105,11 @@ wrdata {probe} v(xdut.t0) v(xdut.t1) v(xdut.t5) v(clk_out) v(xdut.vctrl) i(vdd)
 def output_periods(edges, t0_edges):
     """Mean of each of the five output periods that follow a t0 edge."""
     slots = [[] for _ in range(5)]
-    for start, stop in zip(t0_edges, t0_edges[1:]):
-        inside = edges[(edges >= start) & (edges < stop)]
-        if len(inside) < 6:
+    for start in t0_edges[:-1]:
+        following = edges[edges >= start][:6]
+        if len(following) < 6:
             continue
-        for slot, period in enumerate(np.diff(inside[:6])):
+        for slot, period in enumerate(np.diff(following)):
             slots[slot].append(period)
     if not all(slots):
         raise ValueError("no cycle with five whole output periods")
@@ -158,7 +165,11 @@ def main():
     settle = waves.settling_time(step_reference, step_errors)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    waves.figure("start_error_pct", 100 * (dstart - period) / period)
+    # start error read on the transistors, in the first cycle with the pump on
+    first_on = t0[t0 > PUMP_ON][0]
+    _, start_errors = waves.pair_errors(np.array([first_on]), t5, period)
+    waves.figure("start_error_pct", 100 * float(start_errors[0]) / period)
+    waves.figure("table_start_error_pct", 100 * (dstart - period) / period)
     waves.figure("lock_ns", (locked_at - rises[0]) * 1e9)
     waves.figure("spe_ps", float(np.mean(errors)) * 1e12)
     waves.figure("power_mw", power * 1e3)

@@ -11,12 +11,19 @@ through OSDI add no conductance across an off channel. Every deck now sets ``rsh
 puts 1 GOhm from each node to ground. On the loop capacitor that leaks 0.35 nA, or about 0.02 ps of
 static phase error at the pump current, which is negligible.
 
-Time step collapses in decks with kit cells
--------------------------------------------
-Decks with kit inverters on the reference input stopped with "timestep too small" at an
-internal node of the kit inverter. The kit netlists carry extracted resistors of a few
-hundredths of an ohm and attofarad capacitors, and with the default ``chgtol`` of 10 fC the
-trapezoidal truncation check let those nodes ring. Every deck now sets ``chgtol=1e-18``.
+Time step collapses at nodes with no capacitance
+------------------------------------------------
+Line and loop decks stopped with "timestep too small" a few hundred picoseconds into the run,
+naming a quiet node near the reference input. Changing the integration method and ``chgtol``
+only moved the failure. The cause was a handful of nets with no capacitance at all: the outputs
+of the tap load inverters in the line bench, the dummy tap outputs, and several internal nets of
+the phase detector. An output driven by a FinFET into no capacitance makes the system stiff
+enough that the truncation check never settles. Every net now carries at least ``cwire``, as the
+specification asks, and the bench loads carry their fan-out capacitance. Trap at the default
+tolerances then ran the typical decks. Line decks at ff_cold still collapse at about 1 ns, under
+trap and under Gear, naming the reference driver or its source as the troubled node while an
+edge passes tap 4. That cause is not found yet, and the ff_cold line rows stand in the pending
+list.
 
 Kit buffers with a static input stall the run
 ---------------------------------------------
@@ -24,6 +31,23 @@ With ``BUFx2`` cells driving the static band and preset inputs, the line deck ad
 few picoseconds in two minutes, under trap and under Gear alike. A lone ``BUFx2`` with a static
 input simulates normally, so the cause was not found. Static inputs are now driven from a
 source through 1 kOhm, about the output resistance of a small kit buffer.
+
+Kit-cell phase detector made the loop too slow to run
+-----------------------------------------------------
+The first phase detector used kit flip-flops and gates, 520 transistors and about 15,300
+extracted resistors and capacitors. A 4 ns slice of the whole loop at tt took 351 s of
+transient time (3,346 time points and 10,772 iterations), so the 183 ns loop run would have
+taken hours. The phase detector was rewritten in own transistors (static flops with reset for the
+PFD and the slow divider stages, TSPC flops for the samplers), with no extracted parasitics.
+The bench drivers and the output load became inverters with the fin counts of the kit's INVx2
+and INVx4, which keeps extracted nodes out of every deck.
+
+Window flop read t5 late by its setup time
+------------------------------------------
+In the first own phase detector, the window used two flops with two inverters (about 10 ps) of
+delay each. At D = T exactly ``inwin`` read 0, because a TSPC flop needs its data about a setup
+time before the clock. The ``late`` flop now serves as the early side of the window, and the
+window flop's clock is four inverters (about 20 ps) after t0.
 
 Output buffer did not toggle
 ----------------------------

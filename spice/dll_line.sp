@@ -29,4 +29,6 @@ Cw3 n3 vss {cwire}
 Cw4 n4 vss {cwire}
 Cw5 n5 vss {cwire}
 Cw6 n6 vss {cwire}
+Cw7 t6 vss {cwire}
+Cw8 t6b vss {cwire}
 .ends dll_line

@@ -2,24 +2,21 @@
 .subckt dll_stage vdd vss in out vbn vbp b0 b1 b2 b3 b4
 
 * first inverter
-* starving devices are two stacked 16-fin devices: double length for flicker
-* noise and 32 fins of area for threshold matching
-Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=16
-Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=16
-* switches 4 fins, small next to the starving stack
-Mpa3 mid in pa2 vdd pmos_lvt l=21n nfin=4
-Mna3 mid in na2 vss nmos_lvt l=21n nfin=4
-Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=16
-Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=16
+Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=16 $ stacked like the bias diode, double length for flicker noise and 32 fins for matching
+Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=16 $ second half of the stack
+Mpa3 mid in pa2 vdd pmos_lvt l=21n nfin=4 $ switch, small next to the starving stack
+Mna3 mid in na2 vss nmos_lvt l=21n nfin=4 $ switch, small next to the starving stack
+Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=16 $ stacked like the bias mirror, double length for flicker noise and 32 fins for matching
+Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=16 $ second half of the stack
 Xbanka vdd vss mid b0 b1 b2 b3 b4 dll_bank
 
-* second inverter
-Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=16
-Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=16
-Mpb3 out mid pb2 vdd pmos_lvt l=21n nfin=4
-Mnb3 out mid nb2 vss nmos_lvt l=21n nfin=4
-Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=16
-Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=16
+* second inverter, a copy of the first
+Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=16 $ as Mpa1
+Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=16 $ as Mpa2
+Mpb3 out mid pb2 vdd pmos_lvt l=21n nfin=4 $ as Mpa3
+Mnb3 out mid nb2 vss nmos_lvt l=21n nfin=4 $ as Mna3
+Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=16 $ as Mna2
+Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=16 $ as Mna1
 Xbankb vdd vss out b0 b1 b2 b3 b4 dll_bank
 
 * wire loads
@@ -36,19 +33,39 @@ Cw10 out vss {cwire}
 .ends dll_stage
 
 * Binary capacitor bank
+* Each bit switches the far plate of its capacitor rather than the node. A
+* pass NMOS from the node stops conducting at vdd - Vth and the capacitor
+* then creeps up by subthreshold current, so a falling edge saw a load set by
+* how long the node had been high. A set bit grounds the far plate and loads
+* both edges over the whole swing. A clear bit's far plate is tied to the
+* node by a PMOS that conducts near the top of the swing, so the plate never
+* starts an edge from a stale voltage.
+* A clear bit still loads the node with about 0.2 fF of keeper and wire
+* through its capacitor whatever its weight, so every capacitor carries
+* cplate on top of its weight to keep the steps even.
 .subckt dll_bank vdd vss node b0 b1 b2 b3 b4
-.param cunit=0.7f
-* fixed part sets the first step: 15 units keeps band 0 to 1 under 7 %
-Cfix node vss {15*cunit*cspread}
-* switch fins scale with the weight so every bit has the same RC
-Ms0 c0 b0 node vss nmos_lvt l=21n nfin=1
-C0 c0 vss {1*cunit*cspread}
-Ms1 c1 b1 node vss nmos_lvt l=21n nfin=2
-C1 c1 vss {2*cunit*cspread}
-Ms2 c2 b2 node vss nmos_lvt l=21n nfin=4
-C2 c2 vss {4*cunit*cspread}
-Ms3 c3 b3 node vss nmos_lvt l=21n nfin=8
-C3 c3 vss {8*cunit*cspread}
-Ms4 c4 b4 node vss nmos_lvt l=21n nfin=16
-C4 c4 vss {16*cunit*cspread}
+.param cunit=0.7f cplate=0.2f
+Cfix node vss {9.0f*cspread} $ sets band 0 to 250 ps at ss_hot and the window top, about 200 ps at tt and 0.35 V
+C0 node c0 {(1*cunit+cplate)*cspread}
+Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=1 $ fins follow the weight, so every bit has the same RC
+Mk0 c0 b0 node vdd pmos_lvt l=21n nfin=1 $ least size, it only makes up leakage
+C1 node c1 {(2*cunit+cplate)*cspread}
+Ms1 c1 b1 vss vss nmos_lvt l=21n nfin=2 $ weight 2
+Mk1 c1 b1 node vdd pmos_lvt l=21n nfin=1 $ least size
+C2 node c2 {(4*cunit+cplate)*cspread}
+Ms2 c2 b2 vss vss nmos_lvt l=21n nfin=4 $ weight 4
+Mk2 c2 b2 node vdd pmos_lvt l=21n nfin=1 $ least size
+C3 node c3 {(8*cunit+cplate)*cspread}
+Ms3 c3 b3 vss vss nmos_lvt l=21n nfin=8 $ weight 8
+Mk3 c3 b3 node vdd pmos_lvt l=21n nfin=1 $ least size
+C4 node c4 {(16*cunit+cplate)*cspread}
+Ms4 c4 b4 vss vss nmos_lvt l=21n nfin=16 $ weight 16
+Mk4 c4 b4 node vdd pmos_lvt l=21n nfin=1 $ least size
+
+* wire loads
+Cw0 c0 vss {cwire}
+Cw1 c1 vss {cwire}
+Cw2 c2 vss {cwire}
+Cw3 c3 vss {cwire}
+Cw4 c4 vss {cwire}
 .ends dll_bank

@@ -39,4 +39,19 @@ Cw19 vbp vss {cwire}
 Cw20 vbcp vss {cwire}
 Cw21 outp vss {cwire}
 Cw22 outn vss {cwire}
+Cw23 late vss {cwire}
+Cw24 inwin vss {cwire}
+Cw25 tq1 vss {cwire}
+Cw26 tq2 vss {cwire}
+Cw27 tq3 vss {cwire}
+Cw28 tq4 vss {cwire}
+Cw29 refdiv vss {cwire}
+Cw30 guard_en vss {cwire}
+Cw31 cp_en vss {cwire}
+Cw32 preset vss {cwire}
+Cw33 band0 vss {cwire}
+Cw34 band1 vss {cwire}
+Cw35 band2 vss {cwire}
+Cw36 band3 vss {cwire}
+Cw37 band4 vss {cwire}
 .ends dll_top

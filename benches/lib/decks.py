@@ -1,14 +1,24 @@
 """Stimulus and load pieces shared by the iriedge benches"""
 import numpy as np
 
-DRIVER_CELLS = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
+# Bench drivers and loads are inverters with the fin counts of the kit's
+# INVx2 (6) and INVx4 (12). The kit netlists carry hundreds of extracted
+# elements a cell, which slow every deck that holds the whole loop.
+DRIVERS = """
+.subckt bench_inv2 vdd vss a y
+Nmp y a vdd vdd pmos_lvt l=21n nfin=6
+Nmn y a vss vss nmos_lvt l=21n nfin=6
+.ends bench_inv2
+.subckt bench_inv4 vdd vss a y
+Nmp y a vdd vdd pmos_lvt l=21n nfin=12
+Nmn y a vss vss nmos_lvt l=21n nfin=12
+.ends bench_inv4
+"""
 EDGE = 20e-12
 DUTY = 0.51
 
-# chgtol far below the default, because the kit cells' extracted nodes hold
-# attocoulombs and the default lets trap ring until the step collapses;
 # rshunt gives the bank capacitors behind open switches a DC path
-OPTIONS = ".option method=trap chgtol=1e-18 rshunt=1e9"
+OPTIONS = ".option method=trap rshunt=1e9"
 
 
 def reference_edges(periods, start=100e-12, duty=DUTY):
@@ -19,7 +29,7 @@ def reference_edges(periods, start=100e-12, duty=DUTY):
 
 
 def reference_pwl(name, node, periods, start=100e-12, duty=DUTY, edge=EDGE):
-    """Source with 20 ps edges, then kit INVx2 and INVx4 as the source impedance."""
+    """Source with 20 ps edges, then an INVx2 and an INVx4 as the source impedance."""
     rises, falls = reference_edges(periods, start, duty)
     points = ["0 0"]
     for rise, fall in zip(rises, falls):
@@ -27,8 +37,10 @@ def reference_pwl(name, node, periods, start=100e-12, duty=DUTY, edge=EDGE):
         points.append(f"{fall:.6e} {{vdd}} {fall + edge:.6e} 0")
     body = " ".join(points)
     return (f"v{name} {name}_src 0 pwl({body})\n"
-            f"X{name}1 0 vdd {name}_src {name}_b INVx2_ASAP7_75t_L\n"
-            f"X{name}2 0 vdd {name}_b {node} INVx4_ASAP7_75t_L\n")
+            f"X{name}1 vdd 0 {name}_src {name}_b bench_inv2\n"
+            f"X{name}2 vdd 0 {name}_b {node} bench_inv4\n"
+            f"C{name}_b {name}_b 0 {{cwire}}\n"
+            f"C{name}_in {node} 0 {{cwire}}\n")
 
 
 def static_inputs(levels):

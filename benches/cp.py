@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""Charge pump testbench"""
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib import spice  # noqa: E402
+
+PERIOD = 1.25e-9
+PULSE = 100e-12
+EDGE = 20e-12
+START = 0.3e-9
+SETTLE_CYCLES = 6
+CYCLES = 12
+ICP_NOMINAL = 20e-6
+ICP_CHECKS = (5e-6, 60e-6)
+# The pump current follows the starve current, so 5 uA occurs only low in the
+# window and 60 uA only high in it. The other pairings are printed, not judged.
+JUDGED = {(ICP_NOMINAL, "lo"), (ICP_NOMINAL, "mid"), (ICP_NOMINAL, "hi"),
+          (5e-6, "lo"), (60e-6, "hi")}
+MISMATCH_LIMIT = 1.5
+OFF_SHARE = 0.01
+SETTLE_SHARE = 0.2
+POWER_LIMIT_UW = 100.0
+SEEDS = range(1, 21)
+PELGROM = 25e-3
+INVERTER = "INVx2_ASAP7_75t_L"
+NUMBER = r"([-+0-9.eE]+)"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def choose_corner():
+    if len(sys.argv) > 2:
+        raise BenchError("usage: cp.py [corner]")
+    if len(sys.argv) == 2 and not os.environ.get("SIGNOFF_CORNER"):
+        os.environ["CORNER"] = sys.argv[1]
+    name = spice.corner_name()
+    if not os.environ.get("SIGNOFF_HEADER") and name not in spice.corners():
+        raise BenchError(f"unknown corner {name}")
+    return name
+
+
+def parse(text, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*{NUMBER}(?:\s|$)", text, re.M | re.I)
+        if not match:
+            raise BenchError(f"no value for {name} in the ngspice output")
+        values[name] = float(match.group(1))
+    return values
+
+
+def tag(label, icp):
+    return label if icp == ICP_NOMINAL else f"{label}_icp{icp * 1e6:.0f}"
+
+
+def common(header, cells, icp, enable):
+    return f"""{header}{cells}
+Vcell vdd 0 {{vdd}}
+Vaux vaux 0 {{vdd}}
+Ven en 0 {'{vdd}' if enable else 0}
+
+* bias block stand-in
+Ibias vaux vbcp {icp}
+Ndiode1 vbcp vbcp diode_mid 0 nmos_lvt l=21n nfin=8
+Ndiode2 diode_mid vbcp 0 0 nmos_lvt l=21n nfin=8
+
+X1 vdd 0 up upb dn dnb en vbcp vctrl dll_cp
+"""
+
+
+def dc_deck(header, cells, icp, points, vdd):
+    lines = [f"* dll_cp dc at {icp * 1e6:g} uA",
+             common(header, cells, icp, True),
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             f"Vhold vctrl 0 {points['lo']}",
+             ".control"]
+
+    # Sweep vctrl with the source alone, then the sink alone. Every point
+    # starts from its neighbour, because a cold operating point at 5 uA can
+    # pass through a singular matrix that the run helper rejects.
+    step = (points["hi"] - points["lo"]) / 80
+    for state, (up, dn) in {"source": (1, 0), "sink": (0, 1)}.items():
+        lines += [f"alter Vup dc={vdd * up}", f"alter Vupb dc={vdd * (1 - up)}",
+                  f"alter Vdn dc={vdd * dn}", f"alter Vdnb dc={vdd * (1 - dn)}",
+                  f"dc Vhold {points['lo']} {points['hi'] + step} {step}"]
+        for label, value in points.items():
+            lines.append(f"meas dc {state}_{label} find i(Vhold) at={value}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def drivers(skewed):
+    if skewed:
+        # Put each complement one inverter ahead of its true signal
+        return f"""* drivers, complements one stage early
+Xupb 0 vaux high_drive upb {INVERTER}
+Xup 0 vaux upb up {INVERTER}
+Xdnb 0 vaux high_drive dnb {INVERTER}
+Xdn 0 vaux dnb dn {INVERTER}
+"""
+    return f"""* drivers, one stage on every pin
+Xup 0 vaux low_drive up {INVERTER}
+Xupb 0 vaux high_drive upb {INVERTER}
+Xdn 0 vaux low_drive dn {INVERTER}
+Xdnb 0 vaux high_drive dnb {INVERTER}
+"""
+
+
+def tran_deck(header, cells, kit, icp, vctrl, enable=True, skewed=False):
+    first = SETTLE_CYCLES * PERIOD
+    middle = (SETTLE_CYCLES + CYCLES) / 2 * PERIOD
+    last = CYCLES * PERIOD
+    edge = SETTLE_CYCLES + 1
+
+    # Shorten the flat top by one edge so that the ideal pulse is PULSE wide
+    # at half supply
+    width = PULSE - EDGE
+    timing = f"{START} {EDGE} {EDGE} {width} {PERIOD}"
+    return f"""* dll_cp pulsed at 800 MHz, {icp * 1e6:g} uA
+{common(header, cells + kit, icp, enable)}
+Vhold vctrl 0 {vctrl}
+Vhigh high_drive 0 pulse(0 {{vdd}} {timing})
+Vlow low_drive 0 pulse({{vdd}} 0 {timing})
+{drivers(skewed)}
+* Tighten the charge tolerance because the residual is a few aC per cycle
+.option method=trap chgtol=1e-18
+.tran 1p {last} 0 1p
+
+.meas tran charge_early integ i(Vhold) from={first} to={middle}
+.meas tran charge_late integ i(Vhold) from={middle} to={last}
+.meas tran supply avg i(Vcell) from={first} to={last}
+.meas tran up_width trig v(up) val={{vdd/2}} rise={edge} targ v(up) val={{vdd/2}} fall={edge}
+.meas tran dn_width trig v(dn) val={{vdd/2}} rise={edge} targ v(dn) val={{vdd/2}} fall={edge}
+.meas tran up_skew trig v(upb) val={{vdd/2}} fall={edge} targ v(up) val={{vdd/2}} rise={edge}
+.meas tran dn_skew trig v(dnb) val={{vdd/2}} fall={edge} targ v(dn) val={{vdd/2}} rise={edge}
+.end
+"""
+
+
+def run_dc(folder, header, cells, icp, points, vdd):
+    name = f"dc_{tag('all', icp)}"
+    spice.log(f"dc sweep at {icp * 1e6:g} uA")
+    text = spice.run(dc_deck(header, cells, icp, points, vdd), folder, name)
+    keys = [f"{state}_{label}" for state in ("source", "sink") for label in points]
+    values = parse(text, keys)
+    result = {}
+    for label in points:
+        up = values[f"source_{label}"]
+        down = -values[f"sink_{label}"]
+        if up <= 0 or down <= 0:
+            raise BenchError(f"{name}: no pump current at {label} (up {up}, dn {down})")
+        result[label] = (up, down)
+    return result
+
+
+def run_tran(folder, header, cells, kit, icp, label, vctrl, enable=True, skewed=False):
+    name = f"tran_{tag(label, icp)}" + ("" if enable else "_off") + ("_skewed" if skewed else "")
+    spice.log(f"transient {name} at vctrl {vctrl:.3f} V")
+    text = spice.run(tran_deck(header, cells, kit, icp, vctrl, enable, skewed), folder, name)
+    values = parse(text, ["charge_early", "charge_late", "supply", "up_width", "dn_width",
+                          "up_skew", "dn_skew"])
+    half = (CYCLES - SETTLE_CYCLES) / 2
+    values["charge"] = (values["charge_early"] + values["charge_late"]) / (2 * half)
+    values["drift"] = (values["charge_late"] - values["charge_early"]) / half
+    return values
+
+
+def mismatch_deck(header, cells, seed, vctrl, vdd):
+    # Put a Pelgrom threshold offset on every device of the cell
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in cells.splitlines():
+        code, _, _ = line.partition(" $")
+        match = re.match(r"^N\S+\s.*\bnfin=(\d+)", code)
+        if match:
+            sigma = PELGROM / np.sqrt(int(match.group(1)))
+            line = f"{code} delvtrand={generator.normal(0.0, sigma):.6e}"
+        lines.append(line)
+    body = "\n".join(lines) + "\n"
+    return f"""* dll_cp mismatch seed {seed}
+{common(header, body, ICP_NOMINAL, True)}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vhold vctrl 0 {vctrl}
+.control
+alter Vup dc={vdd}
+alter Vupb dc=0
+op
+let source = i(Vhold)
+print source
+alter Vup dc=0
+alter Vupb dc={vdd}
+alter Vdn dc={vdd}
+alter Vdnb dc=0
+op
+let sink = i(Vhold)
+print sink
+.endc
+.end
+"""
+
+
+def run_mismatch(folder, header, cells, seed, vctrl, vdd):
+    text = spice.run(mismatch_deck(header, cells, seed, vctrl, vdd), folder, f"seed{seed}")
+    values = parse(text, ["source", "sink"])
+    up, down = values["source"], -values["sink"]
+    return 200 * (up - down) / (up + down)
+
+
+def main():
+    start = time.time()
+    corner = choose_corner()
+    vdd = spice.corner_vdd(corner)
+    header = spice.header_text(corner)
+    cells = spice.cell_netlist(["dll_cp"])
+    kit = spice.kit_cells([INVERTER])
+    folder = spice.work_dir("cp")
+    points = {"lo": 0.15, "mid": 0.35, "hi": round(vdd - 0.15, 4)}
+    currents_all = (ICP_NOMINAL, *ICP_CHECKS)
+    spice.log(f"corner {corner}, vdd {vdd} V, runs in {folder}")
+
+    figures = {}
+    failures = []
+
+    def judge(name, value, limit):
+        if abs(value) > limit:
+            failures.append(f"{name} = {value:.4g} beyond {limit:.4g}")
+
+    # Measure DC up and down currents at every held vctrl
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {icp: pool.submit(run_dc, folder, header, cells, icp, points, vdd)
+                for icp in currents_all}
+        currents = {icp: job.result() for icp, job in jobs.items()}
+    for icp, table in currents.items():
+        for label, (up, down) in table.items():
+            name = tag(label, icp)
+            figures[f"up_ua_{name}"] = up * 1e6
+            figures[f"dn_ua_{name}"] = down * 1e6
+            figures[f"mismatch_pct_{name}"] = 200 * (up - down) / (up + down)
+            judge(f"mismatch_pct_{name}", figures[f"mismatch_pct_{name}"], MISMATCH_LIMIT)
+
+    # Pulse both sides at every point, then with skewed complements and with en low
+    cases = [(icp, label) for icp in currents_all for label in points]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {case: pool.submit(run_tran, folder, header, cells, kit, case[0], case[1],
+                                  points[case[1]])
+                for case in cases}
+        jobs["skewed"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
+                                     "mid", points["mid"], True, True)
+        jobs["off"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
+                                  "mid", points["mid"], False)
+        pulsed = {key: job.result() for key, job in jobs.items()}
+
+    overlaps = []
+    for icp, label in cases:
+        values = pulsed[(icp, label)]
+        up, down = currents[icp][label]
+        name = tag(label, icp)
+        overlap = 0.5 * (values["up_width"] + values["dn_width"])
+        overlaps.append(overlap)
+        pump = 0.5 * (up + down)
+        figures[f"residual_ps_{name}"] = values["charge"] / pump * 1e12
+        limit = MISMATCH_LIMIT / 100 * overlap * 1e12
+        if (icp, label) in JUDGED:
+            judge(f"residual_ps_{name}", figures[f"residual_ps_{name}"], limit)
+        judge(f"drift_ps_{name}", values["drift"] / pump * 1e12, SETTLE_SHARE * limit)
+    figures["overlap_ps"] = 1e12 * sum(overlaps) / len(overlaps)
+    nominal = pulsed[(ICP_NOMINAL, "mid")]
+    figures["up_skew_ps"] = nominal["up_skew"] * 1e12
+    figures["dn_skew_ps"] = nominal["dn_skew"] * 1e12
+
+    # Judge the skewed drive like the nominal one
+    skewed = pulsed["skewed"]
+    pump = 0.5 * sum(currents[ICP_NOMINAL]["mid"])
+    figures["skewed_up_skew_ps"] = skewed["up_skew"] * 1e12
+    figures["skewed_dn_skew_ps"] = skewed["dn_skew"] * 1e12
+    figures["residual_ps_skewed"] = skewed["charge"] / pump * 1e12
+    judge("residual_ps_skewed", figures["residual_ps_skewed"],
+          MISMATCH_LIMIT / 100 * figures["overlap_ps"])
+
+    # Read power at 20 uA and 0.35 V from the cell supply alone
+    power = -nominal["supply"] * vdd * 1e6
+    figures["power_uw"] = power
+    if corner == "tt":
+        judge("power_uw", power, POWER_LIMIT_UW)
+
+    # Check that a disabled pump moves no charge
+    figures["off_charge_fc"] = pulsed["off"]["charge"] * 1e15
+    judge("off_charge_fc", figures["off_charge_fc"], OFF_SHARE * ICP_NOMINAL * PULSE * 1e15)
+
+    # Estimate random offsets at 0.35 V, DC only
+    spice.log(f"mismatch, seeds {SEEDS.start} to {SEEDS.stop - 1}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spread = list(pool.map(lambda seed: run_mismatch(folder, header, cells, seed,
+                                                         points["mid"], vdd), SEEDS))
+    figures["mismatch_sigma_pct"] = float(np.std(spread, ddof=1))
+
+    # Record run time
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = time.time() - start
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for failure in failures:
+        spice.log(f"FAIL {failure}")
+    spice.log("pass" if not failures else f"{len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimError, OSError, KeyError, ValueError) as error:
+        spice.log(f"FAIL {error}")
+        sys.exit(2)

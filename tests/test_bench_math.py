@@ -1,0 +1,63 @@
+"""Known-answer tests of the figures that the line and loop benches compute"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import line, loop  # noqa: E402
+
+
+def test_overlap_of_two_bands():
+    # 3.0-4.0 and 3.5-4.5 GHz share 0.5 of a 1.0 GHz span
+    assert line.overlap([(3.0, 4.0), (3.5, 4.5)]) == pytest.approx(50.0)
+
+
+def test_overlap_uses_the_narrower_band():
+    # 3.0-5.0 and 4.0-4.5: common 0.5, narrower span 0.5
+    assert line.overlap([(3.0, 5.0), (4.0, 4.5)]) == pytest.approx(100.0)
+    assert line.overlap([(4.0, 4.5), (3.0, 5.0)]) == pytest.approx(100.0)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    spans = [(3.0, 4.0), (3.5, 4.5), (4.4, 5.4)]
+    assert line.overlap(spans) == pytest.approx(10.0)
+    assert line.overlap(spans[::-1]) == pytest.approx(10.0)
+
+
+def test_overlap_of_a_gap_is_negative():
+    assert line.overlap([(3.0, 3.5), (4.0, 4.5)]) == pytest.approx(-100.0)
+
+
+def test_overlap_rejects_an_empty_band():
+    with pytest.raises(ValueError):
+        line.overlap([(3.0, 3.0), (3.0, 4.0)])
+
+
+def test_output_periods_by_slot():
+    period = 1.25e-9
+    slots = np.array([240e-12, 250e-12, 260e-12, 250e-12, 250e-12])
+    t0 = np.arange(4) * period
+    edges = []
+    for start in t0:
+        edges.extend(start + 10e-12 + np.concatenate(([0.0], np.cumsum(slots))))
+    edges = np.unique(np.round(np.array(edges), 15))
+    result = loop.output_periods(edges, t0)
+    assert result == pytest.approx(list(slots), abs=1e-15)
+
+
+def test_output_periods_swapped_slots_differ():
+    period = 1.25e-9
+    t0 = np.arange(4) * period
+    slots = [260e-12, 240e-12, 250e-12, 250e-12, 250e-12]
+    edges = np.concatenate([start + 5e-12 + np.concatenate(([0.0], np.cumsum(slots)))
+                            for start in t0])
+    result = loop.output_periods(np.unique(np.round(edges, 15)), t0)
+    assert result[0] == pytest.approx(260e-12)
+    assert result[1] == pytest.approx(240e-12)
+
+
+def test_output_periods_without_whole_cycles_fail():
+    with pytest.raises(ValueError):
+        loop.output_periods(np.array([0.1e-9, 0.3e-9]), np.array([0.0, 1.25e-9]))
