@@ -64,8 +64,13 @@ def tag(label, icp):
     return label if icp == ICP_NOMINAL else f"{label}_icp{icp * 1e6:.0f}"
 
 
-def common(header, cells, icp, enable):
+def common(header, cells, icp, enable, vdd):
+    # Start the steering latches in their idle state, because gmin stepping
+    # can pass through a singular matrix on them
+    idle = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in
+                    (("ub", 1), ("ua", 0), ("xb", 1), ("xa", 0), ("da", 0), ("db", 1)))
     return f"""{header}{cells}
+.nodeset {idle}
 Vcell vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 Ven en 0 {'{vdd}' if enable else 0}
@@ -81,7 +86,7 @@ X1 vdd 0 up upb dn dnb en vbcp vctrl dll_cp
 
 def dc_deck(header, cells, icp, points, vdd):
     lines = [f"* dll_cp dc at {icp * 1e6:g} uA",
-             common(header, cells, icp, True),
+             common(header, cells, icp, True, vdd),
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
              f"Vhold vctrl 0 {points['lo']}",
              ".control"]
@@ -117,7 +122,7 @@ Xdnb 0 vaux high_drive dnb {INVERTER}
 """
 
 
-def tran_deck(header, cells, kit, icp, vctrl, enable=True, skewed=False):
+def tran_deck(header, cells, kit, icp, vctrl, vdd, enable=True, skewed=False):
     first = SETTLE_CYCLES * PERIOD
     middle = (SETTLE_CYCLES + CYCLES) / 2 * PERIOD
     last = CYCLES * PERIOD
@@ -128,7 +133,7 @@ def tran_deck(header, cells, kit, icp, vctrl, enable=True, skewed=False):
     width = PULSE - EDGE
     timing = f"{START} {EDGE} {EDGE} {width} {PERIOD}"
     return f"""* dll_cp pulsed at 800 MHz, {icp * 1e6:g} uA
-{common(header, cells + kit, icp, enable)}
+{common(header, cells + kit, icp, enable, vdd)}
 Vhold vctrl 0 {vctrl}
 Vhigh high_drive 0 pulse(0 {{vdd}} {timing})
 Vlow low_drive 0 pulse({{vdd}} 0 {timing})
@@ -164,10 +169,10 @@ def run_dc(folder, header, cells, icp, points, vdd):
     return result
 
 
-def run_tran(folder, header, cells, kit, icp, label, vctrl, enable=True, skewed=False):
+def run_tran(folder, header, cells, kit, icp, label, vctrl, vdd, enable=True, skewed=False):
     name = f"tran_{tag(label, icp)}" + ("" if enable else "_off") + ("_skewed" if skewed else "")
     spice.log(f"transient {name} at vctrl {vctrl:.3f} V")
-    text = spice.run(tran_deck(header, cells, kit, icp, vctrl, enable, skewed), folder, name)
+    text = spice.run(tran_deck(header, cells, kit, icp, vctrl, vdd, enable, skewed), folder, name)
     values = parse(text, ["charge_early", "charge_late", "supply", "up_width", "dn_width",
                           "up_skew", "dn_skew"])
     half = (CYCLES - SETTLE_CYCLES) / 2
@@ -189,7 +194,7 @@ def mismatch_deck(header, cells, seed, vctrl, vdd):
         lines.append(line)
     body = "\n".join(lines) + "\n"
     return f"""* dll_cp mismatch seed {seed}
-{common(header, body, ICP_NOMINAL, True)}
+{common(header, body, ICP_NOMINAL, True, vdd)}
 Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
@@ -256,12 +261,12 @@ def main():
     cases = [(icp, label) for icp in currents_all for label in points]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {case: pool.submit(run_tran, folder, header, cells, kit, case[0], case[1],
-                                  points[case[1]])
+                                  points[case[1]], vdd)
                 for case in cases}
         jobs["skewed"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
-                                     "mid", points["mid"], True, True)
+                                     "mid", points["mid"], vdd, True, True)
         jobs["off"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
-                                  "mid", points["mid"], False)
+                                  "mid", points["mid"], vdd, False)
         pulsed = {key: job.result() for key, job in jobs.items()}
 
     overlaps = []

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Line bench: band coverage and overlap over the control window"""
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -79,6 +81,7 @@ def overlap(spans):
 
 
 def main():
+    started = time.time()
     vdd = spice.corner_vdd()
     window = (WINDOW_MARGIN, vdd - WINDOW_MARGIN)
     root = spice.work_dir("line")
@@ -121,6 +124,9 @@ def main():
     waves.figure("fmin_ghz", min(low for low, _ in spans))
     waves.figure("fmax_ghz", max(high for _, high in spans))
     waves.figure("overlap_pct", overlap(spans))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    waves.figure("wall_min", (time.time() - started) / 60)
 
 
 if __name__ == "__main__":

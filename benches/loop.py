@@ -160,8 +160,13 @@ def main():
     periods_out = output_periods(out, window)
 
     # settling after the period step, from 90 % to 10 % of the first error
-    after = t0[t0 > step_time]
+    # The t0 edge of the step's own reference edge still closes an old period,
+    # so the first error of the new period belongs to the next t0 edge.
+    after = t0[t0 > rises[STEP_CYCLE + 1]]
     step_reference, step_errors = waves.pair_errors(after, t5, period * (1 + PERIOD_STEP))
+    if abs(step_errors[0]) < 0.5 * abs(PERIOD_STEP) * period:
+        raise SystemExit(f"{corner}: the period step shows no error "
+                         f"({step_errors[0] * 1e12:.1f} ps)")
     settle = waves.settling_time(step_reference, step_errors)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -58,9 +58,9 @@ wrdata {probe} {nodes}
 def simulate(band, vctrl, periods, name, analysis, folder):
     """Run one line deck and load its line nodes.
 
-    At ff_cold the time step sometimes collapses on a driver node settling
-    onto a rail, and a finer maximum step gets past it, so a collapsed run is
-    repeated once at RETRY_STEP.
+    The time step sometimes collapses on a driver node settling onto a rail,
+    mostly at ff_cold, and a finer maximum step gets past it, so a collapsed
+    run is repeated once at RETRY_STEP.
     """
     for step in (MAX_STEP, RETRY_STEP):
         deck = line_deck(band, vctrl, periods, f"{name}.txt", analysis(step))

@@ -1,0 +1,218 @@
+Charge pump (dll_cp)
+====================
+
+``dll_cp`` moves the loop control voltage ``vctrl`` with a source and a sink current of equal
+size, steered either into ``vctrl`` or into a dump node held at the same voltage. The sink copies
+the pump current Icp from the bias block, and a replica branch sets the source so that both
+currents match at the actual ``vctrl``. It is one hand-written subcircuit in ``spice/dll_cp.sp``
+of ASAP7 LVT transistors on the 0.7 V supply, with two amplifiers of its own (``dll_cp_servo``
+and ``dll_cp_follower``) in the same file.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Type
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V supply and ground
+   * - ``up``, ``upb``
+     - input
+     - up request from the detector, true and complement. ``up`` high steers the source current
+       into ``vctrl``.
+   * - ``dn``, ``dnb``
+     - input
+     - down request, true and complement. ``dn`` high steers the sink current out of ``vctrl``.
+   * - ``en``
+     - input
+     - static CMOS level. Low holds both currents on the dump node, so no ``up`` or ``dn`` moves
+       charge.
+   * - ``vbcp``
+     - input
+     - gate and drain of the bias block's diode (two 8-fin ``nmos_lvt`` in series) carrying Icp,
+       5 to 60 uA, nominally 20 uA
+   * - ``vctrl``
+     - inout
+     - control voltage on the loop capacitor
+
+Each of ``up``, ``upb``, ``dn`` and ``dnb`` drives 5 or 6 fins of gate, within the 8 fins that
+the detector outputs can drive. ``vbcp`` drives only gates.
+
+Operation
+---------
+
+::
+
+            vdd                                 vdd
+             |                                   |
+     vbp --[Msp 48]                      vbp --[Mrp 48]
+             | sp                                | rp
+     ub --[Mup 10]---+  +---[Mud 8]-- ua   vss --[Mrsp 10]
+                     |  |                        |
+     vctrl ----------+  +----- dump              rep ---- servo b    vctrl -- servo a
+                     |  |        |               |        servo out -- vbp
+     da --[Mdn 5]----+  +---[Mdd 4]-- db   vdd --[Mrsn 5]  Cm from vbp to rep
+             | sn                |               | rn
+     vbcp --[Msn 2x8]      follower b = vctrl    vbcp --[Mrn 2x8]
+             |             follower out = dump   |
+            vss                                 vss
+
+The sink ``Msn`` is a 1:1 copy of the bias block's diode stack. The source ``Msp`` is a 48-fin
+PMOS whose gate ``vbp`` is set by the servo amplifier. The replica branch repeats the source, the
+sink and the two conducting switches, and the servo holds its middle node ``rep`` at ``vctrl``.
+The replica source then carries exactly the replica sink current at the actual ``vctrl``, and the
+main source, which sees the same gate and the same drain voltage, matches the main sink. This
+holds in the lower part of the window, where the sink leaves saturation, and in the upper part,
+where the source does.
+
+The servo has a rail-to-rail preamplifier (an NMOS and a PMOS input pair folded onto
+cross-coupled PMOS loads) and a second stage whose mirror diode runs at the current density of
+``Msp``, so its resting output lies close to the ``vbp`` it must produce. The servo loop is
+compensated by ``Cm`` across the replica source, because the replica stage adds up to 40 dB of
+loop gain. The dump follower uses the same preamplifier with a push-pull output stage, so its
+output reaches both ends of the window.
+
+Each side steers make before break. On the up side ``ub`` (gate of ``Mup``) is an AOI21 of
+``up``, ``en`` and ``ua``, and ``ua`` (gate of ``Mud``) is a NOR3 of ``upb``, ``ub`` and the
+inverted ``en``. The switch into ``vctrl`` therefore closes before the dump switch opens, and the
+dump switch closes before the ``vctrl`` switch opens, so the switched node never floats where the
+switches are weak. The down side uses a copy of the same two gates on ``dn`` and ``dnb``, followed
+by two equal inverters into ``Mdn`` and ``Mdd``. Both sides see the detector's true-to-complement
+skew in the same way, so a skew common to ``up`` and ``dn`` cancels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - ``up``, ``dn``
+     - ``en``
+     - Currents
+   * - 0, 0
+     - 1
+     - both to the dump node
+   * - 1, 0
+     - 1
+     - source into ``vctrl``, sink from the dump node
+   * - 0, 1
+     - 1
+     - sink out of ``vctrl``, source to the dump node
+   * - 1, 1
+     - 1
+     - both through ``vctrl``, which sees only their difference
+   * - any
+     - 0
+     - both to the dump node
+
+The steering requires ``upb`` and ``dnb`` to be the complements of ``up`` and ``dn``. A skew
+between a true signal and its complement only cancels when it is the same on the up and the
+down side, so the two detector paths must be built alike. The detector delivers the pulses with
+a common end, and the pump needs no separate reset path.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Device
+     - Size
+     - Reason
+   * - ``Msn``, ``Mrn``
+     - 2 x 8 fins
+     - the same stack as the bias diode, for a 1:1 copy of Icp
+   * - ``Msp``, ``Mrp``
+     - 48 fins
+     - 60 uA at ss_hot with 0.15 V of headroom, and a resting ``vbp`` near the servo's output
+   * - ``Mup``, ``Mrsp``
+     - 10 fins
+     - keeps ``sp`` high at 60 uA, so that the source, which is in triode there, surges little
+       while both up switches conduct
+   * - ``Mdn``, ``Mrsn``
+     - 5 fins
+     - half of ``Mup``, because the NMOS switch has more gate drive
+   * - ``Mud``, ``Mdd``
+     - 8 and 4 fins
+     - 0.8 of the ``vctrl`` switch on each side. The dump switch's turn-off kick reaches
+       ``vctrl``, and the smaller switch balances it at 5 uA.
+   * - servo and follower input pairs
+     - 8 fins
+     - weak inversion for gain, with an offset of 12 mV sigma for each pair
+   * - amplifier tails
+     - 2 x 1 fin
+     - Icp/8 each, so that the amplifiers scale with the pump current
+   * - ``Cm``, ``Cc``, ``Cd``
+     - 100 fF each
+     - servo phase margin above 50 degrees and follower phase margin above 65 degrees at every
+       corner and current
+
+Testbench
+---------
+
+Run the bench for one corner (tt when none is given)::
+
+    python3 benches/cp.py ss_hot
+
+The bench stands in for the bias block with an ideal current source into the same diode stack
+(two 8-fin ``nmos_lvt``) and holds ``vctrl`` with a voltage source at 0.15 V, 0.35 V and
+vdd - 0.15 V. It runs at Icp of 20 uA and, as checks, at 5 and 60 uA.
+
+* A DC sweep of ``vctrl`` with the source alone and then the sink alone gives the up and down
+  currents and their mismatch.
+* A transient at 800 MHz drives ``up`` and ``dn`` together with 100 ps pulses, each pin through
+  its own kit INVx2 from a source with 20 ps edges. The net charge into the held ``vctrl`` over
+  six periods, after six periods of settling, divided by Icp gives the residual in ps of static
+  phase error. Trap integration runs with a maximum step of 1 ps and a charge tolerance of
+  1e-18 C, because the residual is a few aC a period.
+* The same transient with each complement one inverter ahead of its true signal shows the
+  effect of a true-to-complement skew that is common to both sides.
+* The same transient with ``en`` low gives the charge of a disabled pump.
+* Twenty seeds of threshold offsets (25 mV / sqrt(nfin) on every device of the cell) give the
+  random spread of the DC mismatch at 0.35 V.
+
+The bench prints every figure as ``name = value``, logs its progress, and exits non-zero when any
+check fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Check
+     - Pass condition
+   * - DC mismatch
+     - within 1.5 % at every point and every current
+   * - residual
+     - within 1.5 % of the measured pulse width at every point at 20 uA, at 0.15 V for 5 uA,
+       at vdd - 0.15 V for 60 uA, and with the skewed drive
+   * - settling
+     - the two halves of the measured window agree within a fifth of the residual limit
+   * - disabled pump
+     - net charge within 1 % of one nominal pulse (0.02 fC) a period
+   * - power
+     - below 0.1 mW at tt, 20 uA and 0.35 V
+
+Icp follows the starve current, which is lowest at the bottom of the window and highest at the
+top. The bench therefore judges 5 uA at 0.15 V and 60 uA at vdd - 0.15 V, and it prints the
+other pairings without judging them.
+
+Results
+-------
+
+The figures below are from ``python3 benches/cp.py CORNER`` on the schematic netlist with
+``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
+phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
+
+RESULTS
+
+Limits
+------
+
+RANDOM
+
+The dump follower has a systematic offset of up to about 1 mV at the window ends, and up to
+5 mV at 60 uA. Its charge sharing is part of the residuals above.

@@ -25,7 +25,26 @@ holds still when neighbouring logic moves the supply.
 
 ## Results
 
-The figures below come from the CI run of `signoff run` on the schematic (transistors). Rows not met stand in `signoff/pending` with their reason.
+The figures below are the schematic's transistors (no layout exists), from `signoff run` on a
+clean clone. Rows that are not met, or whose bench does not run yet, stand in `signoff/pending`
+with the reason.
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lowest output frequency | at most 3.2 GHz | 1.28 GHz | 0.92 GHz | stops | `line` |
+| highest output frequency | at least 4.0 GHz | 6.44 GHz | 4.05 GHz | stops | `line` |
+| least band overlap | at least 10 % | 91.5 % | 86.0 % | stops | `line` |
+| lock from a 5 % short start | at most 100 ns | 9.0 ns | cannot start | stops | `loop` |
+| static phase error | at most 6 ps | -1.9 ps | cannot start | stops | `loop` |
+| power in lock | at most 13 mW | 1.12 mW | | | `loop` |
+
+At tt the loop searches band 4 at 800 MHz, starts 6.4 % short on the transistors (5.0 % by the
+line table, the rest is the power-up transient before the pump is enabled), and holds the five
+output periods at 251.7, 250.0, 249.5, 250.3 and 248.4 ps. After the -2 % period step the first
+error is +24 ps, and it falls from 90 % to 10 % in about 6 ns. The loop transient took 13 CPU
+minutes. "stops" means ngspice stopped with "timestep too small"; "cannot start" means band 0 at
+ss_hot is too slow to start the line 5 % short at 800 MHz. Random jitter, spur, ripple jitter,
+the model and the logic are not built yet.
 
 ## Using it
 
