@@ -62,8 +62,11 @@ First review
    * - DR-7
      - Six transistor loops did not fit the CI time on 2 cores.
      - high
-     - Each bench records its CPU and wall time. The budget is revisited once all loops exist.
-     - ``loop`` and ``line`` print ``cpu_min`` and ``wall_min``.
+     - Each bench records its CPU and wall time. The phase detector is built of own transistors,
+       because the kit cells' extracted netlists made the loop transient take hours.
+     - ``loop`` and ``line`` print ``cpu_min`` and ``wall_min``. The loop at tt took 13 CPU
+       minutes and the whole ``signoff run -j 4`` 16 minutes on 8 cores. A 2-core run is not
+       timed yet.
    * - DR-8
      - About 1 pF of starving gates on each bias line was missing from the loop budget, and the
        spur mean was undefined.

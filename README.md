@@ -41,8 +41,8 @@ with the reason.
 At tt the loop searches band 4 at 800 MHz, starts 6.4 % short on the transistors (5.0 % by the
 line table, the rest is the power-up transient before the pump is enabled), and holds the five
 output periods at 251.7, 250.0, 249.5, 250.3 and 248.4 ps. After the -2 % period step the first
-error is +24 ps, and it falls from 90 % to 10 % in about 6 ns. The loop transient took 13 CPU
-minutes. "stops" means ngspice stopped with "timestep too small"; "cannot start" means band 0 at
+error is +24 ps, and it falls from 90 % to 10 % in about 6 ns. The loop bench took 13.7 CPU
+minutes at tt, and the line bench 7.2 at tt and 9.8 at ss_hot. "stops" means ngspice stopped with "timestep too small"; "cannot start" means band 0 at
 ss_hot is too slow to start the line 5 % short at 800 MHz. Random jitter, spur, ripple jitter,
 the model and the logic are not built yet.
 
