@@ -60,7 +60,12 @@ the output. The same run then gave a 250.0 ps period and 124.5 ps high time (49.
 Stage rise and fall delays differ
 ---------------------------------
 The first line run at tt showed a stage delay of 558 ps for a rising edge and 521 ps for a
-falling edge at band 16, the same in every stage, while band 0 showed about 0.2 ps a stage. Both
-edges pass one pull-down and one pull-up in each stage, yet the two inverters' falling-output
-delays differed by about 40 ps. Because the combiner uses both edges, this difference would add
-up tap by tap into the output periods.
+falling edge at band 16, the same in every stage, while band 0 showed about 0.2 ps a stage. The
+two inverters' falling-output delays differed by about 40 ps. The bank's NMOS pass switch stops
+conducting near vdd - Vth, so a capacitor's switch node then creeps up by subthreshold current
+and a falling edge picks the capacitor up at a level set by how long the node had been high. The
+line bench measures the first edge after rest, where that history is largest, while steady
+clocking showed under 0.5 %. Each bit now switches the far plate of its capacitor to ground, and
+a 1-fin PMOS ties a clear bit's plate to the node, so no plate starts an edge from a stale
+voltage. The stage bench (``make stage``) then gave at most 0.33 % between rising and falling
+first edges at tt, ss_hot and ff_cold, for 10 more transistors a stage.
