@@ -67,8 +67,10 @@ def tag(label, icp):
 def common(header, cells, icp, enable, vdd):
     # Start the steering latches in their idle state, because gmin stepping
     # can pass through a singular matrix on them
-    idle = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in
-                    (("ub", 1), ("ua", 0), ("xb", 1), ("xa", 0), ("da", 0), ("db", 1)))
+    levels = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1,
+              "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
+              "da": 0, "db": 1, "enb": 0}
+    idle = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in levels.items())
     return f"""{header}{cells}
 .nodeset {idle}
 Vcell vdd 0 {{vdd}}
@@ -93,7 +95,7 @@ def dc_deck(header, cells, icp, points, vdd):
 
     # Sweep vctrl with the source alone, then the sink alone. Every point
     # starts from its neighbour, because a cold operating point at 5 uA can
-    # pass through a singular matrix that the run helper rejects.
+    # pass through a singular matrix that the run function rejects.
     step = (points["hi"] - points["lo"]) / 80
     for state, (up, dn) in {"source": (1, 0), "sink": (0, 1)}.items():
         lines += [f"alter Vup dc={vdd * up}", f"alter Vupb dc={vdd * (1 - up)}",

@@ -109,9 +109,8 @@ skew in the same way, so a skew common to ``up`` and ``dn`` cancels.
      - both to the dump node
 
 The steering requires ``upb`` and ``dnb`` to be the complements of ``up`` and ``dn``. A skew
-between a true signal and its complement only cancels when it is the same on the up and the
-down side, so the two detector paths must be built alike. The detector delivers the pulses with
-a common end, and the pump needs no separate reset path.
+between a true signal and its complement cancels only when it is the same on the up and the down
+side, so the two detector paths must be built alike.
 
 Sizes
 -----
@@ -148,7 +147,7 @@ Sizes
      - Icp/8 each, so that the amplifiers scale with the pump current
    * - ``Cm``, ``Cc``, ``Cd``
      - 100 fF each
-     - servo phase margin above 50 degrees and follower phase margin above 65 degrees at every
+     - servo phase margin above 50 degrees and follower phase margin above 60 degrees at every
        corner and current
 
 Testbench
@@ -165,10 +164,11 @@ vdd - 0.15 V. It runs at Icp of 20 uA and, as checks, at 5 and 60 uA.
 * A DC sweep of ``vctrl`` with the source alone and then the sink alone gives the up and down
   currents and their mismatch.
 * A transient at 800 MHz drives ``up`` and ``dn`` together with 100 ps pulses, each pin through
-  its own kit INVx2 from a source with 20 ps edges. The net charge into the held ``vctrl`` over
-  six periods, after six periods of settling, divided by Icp gives the residual in ps of static
-  phase error. Trap integration runs with a maximum step of 1 ps and a charge tolerance of
-  1e-18 C, because the residual is a few aC a period.
+  its own kit INVx2 from a source with 20 ps edges. The net charge a period into the held
+  ``vctrl``, averaged over six periods after six periods of settling and divided by the mean DC
+  pump current at that point, gives the residual in ps of static phase error. Trap integration
+  runs with a maximum step of 1 ps and a charge tolerance of 1e-18 C, because the residual is a
+  few aC a period.
 * The same transient with each complement one inverter ahead of its true signal shows the
   effect of a true-to-complement skew that is common to both sides.
 * The same transient with ``en`` low gives the charge of a disabled pump.
@@ -207,12 +207,120 @@ The figures below are from ``python3 benches/cp.py CORNER`` on the schematic net
 ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
 phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - DC mismatch at 20 uA, worst (%)
+     - +0.02
+     - +0.29
+     - +0.01
+   * - DC mismatch at 5 and 60 uA, worst (%)
+     - +0.10
+     - +0.77
+     - +0.05
+   * - up current at 0.15, 0.35 and vdd - 0.15 V (uA)
+     - 18.0, 19.8, 20.1
+     - 16.6, 19.7, 19.9
+     - 18.5, 19.9, 20.3
+   * - ``residual_ps_lo`` (20 uA, 0.15 V)
+     - -0.68
+     - -0.51
+     - -0.52
+   * - ``residual_ps_mid`` (20 uA, 0.35 V)
+     - -0.52
+     - -0.21
+     - -0.57
+   * - ``residual_ps_hi`` (20 uA, vdd - 0.15 V)
+     - +0.05
+     - +0.37
+     - -0.08
+   * - ``residual_ps_lo_icp5`` (5 uA, 0.15 V)
+     - +0.66
+     - +0.28
+     - +0.08
+   * - ``residual_ps_hi_icp60`` (60 uA, vdd - 0.15 V)
+     - +0.38
+     - +1.21
+     - +0.25
+   * - ``residual_ps_skewed`` (20 uA, 0.35 V)
+     - -0.57
+     - -0.30
+     - -0.84
+   * - complement skew of the skewed drive (ps)
+     - 3.3
+     - 4.2
+     - 2.6
+   * - residual limit, 1.5 % of ``overlap_ps`` (ps)
+     - 1.49
+     - 1.49
+     - 1.49
+   * - ``off_charge_fc``
+     - +0.00003
+     - +0.00001
+     - -0.00004
+   * - ``power_uw`` (cell supply)
+     - 48.4
+     - 45.6
+     - 51.6
+   * - ``mismatch_sigma_pct`` (20 seeds, 0.35 V)
+     - 18.9
+     - 14.2
+     - 24.0
+   * - CPU and wall time (s)
+     - 491, 260
+     - 445, 238
+     - 499, 262
+
+Every check passes at every corner. The wall time is for two decks running side by side on a
+shared 8-core machine. The pairings that the bench prints without judging are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Residual, not judged (ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 5 uA, 0.35 V
+     - -0.43
+     - -0.71
+     - -0.03
+   * - 5 uA, vdd - 0.15 V
+     - -1.44
+     - -1.33
+     - -1.93
+   * - 60 uA, 0.15 V
+     - -1.90
+     - -2.35
+     - -1.28
+   * - 60 uA, 0.35 V
+     - -0.68
+     - -0.86
+     - -0.73
+
+At 60 uA and 0.15 V the sink is deep in triode, and it surges while both down switches conduct
+during make before break. At 5 uA and vdd - 0.15 V the fixed charge of the switch edges is large
+against the small current. The loop reaches neither pairing, because Icp follows the starve
+current.
 
 Limits
 ------
 
-RANDOM
+The figures above are for nominal devices. With Pelgrom offsets on every device the DC mismatch
+has a sigma of 14 to 24 %, far beyond the 1.5 % budget of *Design review of the architecture*
+(DR-4). It is set by the two pairs that must match, the main and replica sinks (each a copy of
+the bias diode, 2 x 8 fins) and the main and replica sources (48 fins each), which run near weak
+inversion. In a locked loop this sigma times the overlap is a static phase error of 14 to 24 ps
+sigma. Bringing it to 1.5 % would take more than 100 times the area of both pairs, so the
+mismatch must be trimmed or the budget must move to the system level. The spur and loop benches
+of *iriedge architecture* (Benches) place offsets on the line and combiner only, so they do not
+show this.
 
-The dump follower has a systematic offset of up to about 1 mV at the window ends, and up to
+The dump follower has a systematic offset of 1 to 2 mV at the window ends at 20 uA and up to
 5 mV at 60 uA. Its charge sharing is part of the residuals above.

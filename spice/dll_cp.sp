@@ -177,7 +177,7 @@ Msn2 snm vbcp vss vss nmos_lvt l=21n nfin=8 $ lower half of the copy
 Msp sp vbp vdd vdd pmos_lvt l=21n nfin=48 $ 60 uA at ss_hot with 0.15 V headroom
 
 * steering switches
-Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ keeps sp up at 60 uA and vdd-0.15, so the source surges little
+Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ small drop at 60 uA, so the triode source surges little
 Mud dump ua sp vdd pmos_lvt l=21n nfin=8 $ 0.8 of Mup, balances its turn-off kick at low current
 Mdn vctrl da sn vss nmos_lvt l=21n nfin=5 $ half of Mup, the nmos has more gate drive
 Mdd dump db sn vss nmos_lvt l=21n nfin=4 $ 0.8 of Mdn, as on the up side
