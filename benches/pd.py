@@ -24,23 +24,6 @@ OUTPUTS = ["up", "upb", "dn", "dnb", "late", "inwin", "tq1", "tq2", "tq3", "tq4"
 PROBES = ["xpd.up_qn", "xpd.dn_qn", "xpd.both", "xpd.both_delayed", "xpd.reset_n", "xpd.clear"]
 
 
-# join continued kit lines
-# The shared helper takes the last word of an instance's first line as its
-# cell, which is a node name where the kit continues the line with '+'.
-def _instances(lines):
-    joined = []
-    for line in lines[1:]:
-        text = line.split("$")[0].rstrip()
-        if text.startswith("+") and joined:
-            joined[-1] += " " + text[1:]
-        else:
-            joined.append(text)
-    return [text.split()[-1] for text in joined if re.match(r"^\s*x", text, re.I)]
-
-
-spice._instances = _instances
-
-
 class Segment:
     def __init__(self, name, delay, cycles, guard=1):
         self.name = name

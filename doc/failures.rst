@@ -49,6 +49,15 @@ delay each. At D = T exactly ``inwin`` read 0, because a TSPC flop needs its dat
 time before the clock. The ``late`` flop now serves as the early side of the window, and the
 window flop's clock is four inverters (about 20 ps) after t0.
 
+Loop corrected too little each cycle
+------------------------------------
+The first transistor loop at tt, with a 0.5 pF loop capacitor, locked in 39 ns but removed only
+about 7 % of the phase error a cycle (about 9 MHz of bandwidth), against about 0.3 planned. The
+plan's estimate assumed that the stage delay is inverse to the V-I converter's current alone,
+and the supply compensation current and the switch resistance make the measured delay gain
+lower. The loop capacitor is now 0.12 pF, and the loop bench at tt gives lock in 9.0 ns and
+settles 90 % to 10 % of a -2 % period step in 6.1 ns.
+
 Output buffer did not toggle
 ----------------------------
 In the first combiner and output buffer run (tt, five ideal taps at 800 MHz) the amplifier output
