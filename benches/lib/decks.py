@@ -59,3 +59,15 @@ def static_inputs(levels):
 
 def band_levels(band, prefix="b"):
     return {f"{prefix}{bit}": bool(band >> bit & 1) for bit in range(5)}
+
+
+# Largest transient step a corner's decks run with. The ff_cold decks stop
+# with "timestep too small" at 5 ps and run at 2 ps, and the smaller step
+# costs about 2.5 times the CPU, so it goes only where it is needed.
+MAX_STEP = {"tt": 5e-12, "ss_hot": 5e-12, "ff_cold": 2e-12}
+
+
+def max_step(corner):
+    if corner not in MAX_STEP:
+        raise ValueError(f"no maximum step for corner {corner!r}")
+    return MAX_STEP[corner]
