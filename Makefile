@@ -7,16 +7,16 @@ CORNER ?= tt
 .PHONY: loop test unit signoff pending line stage pd cp clean
 
 # closed loop at the typical corner
-loop:
+loop: build/python.stamp
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # everything CI runs
 test: unit pending signoff
 
-unit:
+unit: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build/python.stamp
 	signoff run -j 4 $(CONFIG)
 
 pending:
@@ -24,17 +24,22 @@ pending:
 	@cat signoff/pending
 
 # block benches, run one corner at a time
-line:
+line: build/python.stamp
 	signoff sim $(CONFIG) line --corner $(CORNER)
 
-stage:
+stage: build/python.stamp
 	$(PYTHON) benches/stage.py $(CORNER)
 
-pd:
+pd: build/python.stamp
 	$(PYTHON) benches/pd.py $(CORNER)
 
-cp:
+cp: build/python.stamp
 	$(PYTHON) benches/cp.py $(CORNER)
+
+# Python packages that the benches and tests import
+build/python.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 clean:
 	rm -rf build
