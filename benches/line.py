@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Line bench: band coverage and overlap over the control window"""
+import os
 import resource
 import sys
 import time
@@ -11,18 +12,25 @@ from benches.lib import decks, spice, waves  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.15
-WORKERS = 4
+WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "4"))
 STOP_NS = 14.0
+EDGE_START = 20e-12
+
+# Plain Newton and gmin stepping meet a singular matrix in the bias block's
+# preset path at some bands, so the operating point goes straight to source
+# stepping, which also takes fewer iterations
+OP_OPTIONS = ".option noopiter gminsteps=0"
 
 
-def line_deck(band, vctrl, probe):
+def line_deck(band, vctrl, probe, step=None):
     """One rising edge through the line at a held control voltage."""
+    step = step or decks.max_step(spice.corner_name())
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
     line = (spice.ROOT / "spice/dll_line.sp").read_text()
     inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
     # one reference edge is enough for the delay of a rising edge
-    ref = decks.reference_pwl("ref", "in", [20e-9])
+    ref = decks.reference_pwl("ref", "in", [20e-9], start=EDGE_START)
     taps = " ".join(f"t{k}" for k in range(6))
     tapsb = " ".join(f"t{k}b" for k in range(6))
     # every tap carries the phase detector's receiver, and that its fan-out
@@ -34,6 +42,7 @@ def line_deck(band, vctrl, probe):
 {decks.DRIVERS}
 {line}
 {decks.OPTIONS}
+{OP_OPTIONS}
 vdd vdd 0 {{vdd}}
 {ref}
 {inputs}
@@ -46,17 +55,17 @@ Rln vdd outn 1
 {pd_load}
 .control
 stop when v(t5) > {0.75 * spice.corner_vdd():.4f}
-tran 5p {STOP_NS}n
-wrdata {probe} v(t0) v(t5)
+tran 5p {STOP_NS}n 0 {step * 1e12:g}p
+wrdata {probe} v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vbn) v(vbp) v(vctrl)
 .endc
 .end
 """
 
 
-def measure(band, vctrl, folder):
+def measure(band, vctrl, folder, step=None):
     """Stage delay td = (t5 - t0) / 5 of one rising edge."""
     probe = f"line_b{band}_v{vctrl:.3f}.txt"
-    spice.run(line_deck(band, vctrl, probe), folder, f"line_b{band}_v{vctrl:.3f}")
+    spice.run(line_deck(band, vctrl, probe, step), folder, f"line_b{band}_v{vctrl:.3f}")
     data = waves.load(folder / probe)
     half = spice.corner_vdd() / 2
     t0 = waves.crossings(data["time"], data["v(t0)"], half, "rise")

@@ -44,8 +44,9 @@ Cw10 out vss {cwire}
 * through its capacitor whatever its weight, so every capacitor carries
 * cplate on top of its weight to keep the steps even.
 .subckt dll_bank vdd vss node b0 b1 b2 b3 b4
-.param cunit=0.7f cplate=0.2f
-Cfix node vss {9.0f*cspread} $ sets band 0 to 250 ps at ss_hot and the window top, about 200 ps at tt and 0.35 V
+* cunit keeps the first step near 6.5 % of band 0
+.param cunit=0.6f cplate=0.2f
+Cfix node vss {7.5f*cspread} $ sets band 0 to 213 ps at ss_hot and the window top (4.7 GHz), so doubled wires still reach 4.0 GHz
 C0 node c0 {(1*cunit+cplate)*cspread}
 Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=1 $ fins follow the weight, so every bit has the same RC
 Mk0 c0 b0 node vdd pmos_lvt l=21n nfin=1 $ least size, it only makes up leakage
