@@ -89,6 +89,26 @@ def overlap(spans):
     return worst
 
 
+def reach(mid, ends):
+    """Least reach of a band beyond its mid-voltage delay, in band steps.
+
+    mid holds the mid-voltage delay of every band, and ends maps a band to its
+    delays at the bottom and the top of the window. A band's step is the larger
+    of the mid-voltage gaps to its neighbours.
+    """
+    worst = None
+    for band, (slow, fast) in ends.items():
+        neighbours = [abs(mid[other] - mid[band]) for other in (band - 1, band + 1)
+                      if 0 <= other < len(mid)]
+        if not neighbours or max(neighbours) <= 0:
+            raise ValueError(f"band {band} has no band step")
+        steps = min(slow - mid[band], mid[band] - fast) / max(neighbours)
+        worst = steps if worst is None else min(worst, steps)
+    if worst is None:
+        raise ValueError("no band to judge")
+    return worst
+
+
 def main():
     started = time.time()
     vdd = spice.corner_vdd()

@@ -6,17 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import line  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
 
 BANDS = 32
 CHECKED_BANDS = (0, 8, 16, 24, 31)
 WINDOW_MARGIN = 0.15
-SWEEP_VCTRL = 0.35
 STAGES = 5
 CYCLES = 5
-WORKERS = 3
-MAX_STEP = "5p"
-RETRY_STEP = "2p"
+WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "3"))
+RETRY_STEP = 2e-12
 FIRST_EDGE_STOP = 14e-9
 
 # Plain Newton and gmin stepping hit singular matrices in the bias block's
@@ -59,19 +58,21 @@ def simulate(band, vctrl, periods, name, analysis, folder):
     """Run one line deck and load its line nodes.
 
     The time step sometimes collapses on a driver node settling onto a rail,
-    mostly at ff_cold, and a finer maximum step gets past it, so a collapsed
-    run is repeated once at RETRY_STEP.
+    and a finer maximum step gets past it, so a collapsed run is repeated
+    once at RETRY_STEP.
     """
-    for step in (MAX_STEP, RETRY_STEP):
-        deck = line_deck(band, vctrl, periods, f"{name}.txt", analysis(step))
+    first = decks.max_step(spice.corner_name())
+    steps = [first] + ([RETRY_STEP] if first > RETRY_STEP else [])
+    for step in steps:
+        deck = line_deck(band, vctrl, periods, f"{name}.txt", analysis(f"{step * 1e12:g}p"))
         try:
             spice.run(deck, folder, name)
             return waves.load(folder / f"{name}.txt")
         except spice.SimError as error:
-            if step == RETRY_STEP or "timestep too small" not in str(error).lower():
+            if step == steps[-1] or "timestep too small" not in str(error).lower():
                 raise
-            spice.log(f"{name}: time step collapsed at a {step} maximum step, "
-                      f"repeating at {RETRY_STEP}")
+            spice.log(f"{name}: time step collapsed at a {step * 1e12:g} ps maximum step, "
+                      f"repeating at {RETRY_STEP * 1e12:g} ps")
 
 
 def node_edges(data, edge):
@@ -87,7 +88,7 @@ def first_edge(band, vctrl, folder):
 
     def analysis(step):
         return (f"stop when v(xline.n{STAGES}) > {threshold:.4f}\n"
-                f"tran {step} {FIRST_EDGE_STOP * 1e9:.3f}n")
+                f"tran {step} {FIRST_EDGE_STOP * 1e9:.3f}n 0 {step}")
 
     data = simulate(band, vctrl, [2 * FIRST_EDGE_STOP], name, analysis, folder)
     rises = node_edges(data, "rise")
@@ -105,7 +106,7 @@ def clocked(band, vctrl, period, folder):
     periods = [period] * (CYCLES + 3)
     stop_time = decks.reference_edges(periods)[0][CYCLES] + 1.5 * period
     data = simulate(band, vctrl, periods, name,
-                    lambda step: f"tran {step} {stop_time * 1e9:.4f}n", folder)
+                    lambda step: f"tran {step} {stop_time * 1e9:.4f}n 0 {step}", folder)
     delays = {}
     for edge in waves.EDGES:
         times = node_edges(data, edge)
@@ -159,10 +160,12 @@ def main():
     corner = select_corner()
     vdd = spice.corner_vdd()
     ends = {"vlow": WINDOW_MARGIN, "vhigh": vdd - WINDOW_MARGIN}
+    # the band search compares at mid-voltage
+    vmid = vdd / 2
     folder = spice.work_dir("stage")
     spice.log(f"{corner}: bands {', '.join(map(str, CHECKED_BANDS))} at "
               f"{ends['vlow']:.3f} and {ends['vhigh']:.3f} V, then bands 0 to {BANDS - 1} "
-              f"at {SWEEP_VCTRL:.2f} V")
+              f"at {vmid:.4f} V")
 
     # measure rising and falling delays at the window ends
     jobs = [(band, end) for band in CHECKED_BANDS for end in ends]
@@ -170,11 +173,11 @@ def main():
         results = dict(zip(jobs, pool.map(lambda job: point(job[0], ends[job[1]], folder),
                                           jobs)))
 
-    # sweep the bands at one control voltage
+    # sweep the bands at mid-voltage
     with ThreadPoolExecutor(WORKERS) as pool:
-        sweep = list(pool.map(lambda band: first_edge(band, SWEEP_VCTRL, folder), range(BANDS)))
+        sweep = list(pool.map(lambda band: first_edge(band, vmid, folder), range(BANDS)))
     for band, delay in enumerate(sweep):
-        spice.log(f"band {band:2d} at {SWEEP_VCTRL:.2f} V: first edge {delay * 1e12:.2f} ps")
+        spice.log(f"band {band:2d} at {vmid:.4f} V: first edge {delay * 1e12:.2f} ps")
     steps = [100 * (high - low) / low for low, high in zip(sweep, sweep[1:])]
 
     # write every point to a table
@@ -209,6 +212,10 @@ def main():
     waves.figure("td_band0_ps", sweep[0], 1e12)
     waves.figure("step_max_pct", max(steps))
     waves.figure("step_min_pct", min(steps))
+    reach = line.reach(sweep, {band: (results[(band, "vlow")]["first"],
+                                      results[(band, "vhigh")]["first"])
+                               for band in CHECKED_BANDS})
+    waves.figure("reach_min_steps", reach)
 
 
 if __name__ == "__main__":

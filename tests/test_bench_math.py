@@ -61,3 +61,46 @@ def test_output_periods_swapped_slots_differ():
 def test_output_periods_without_whole_cycles_fail():
     with pytest.raises(ValueError):
         loop.output_periods(np.array([0.1e-9, 0.3e-9]), np.array([0.0, 1.25e-9]))
+
+
+def test_reach_in_band_steps():
+    # steps of 10 ps, band 1 reaching 30 ps slower and 20 ps faster than its mid delay
+    mid = [100.0, 110.0, 120.0]
+    assert line.reach(mid, {1: (140.0, 90.0)}) == pytest.approx(2.0)
+    assert line.reach(mid, {1: (130.0, 60.0)}) == pytest.approx(2.0)
+
+
+def test_reach_takes_the_larger_neighbouring_step():
+    mid = [100.0, 105.0, 125.0]
+    assert line.reach(mid, {1: (145.0, 65.0)}) == pytest.approx(2.0)
+    assert line.reach(mid[::-1], {1: (145.0, 65.0)}) == pytest.approx(2.0)
+
+
+def test_reach_picks_the_worst_band_in_either_order():
+    mid = [100.0, 110.0, 120.0, 130.0]
+    ends = {0: (150.0, 50.0), 2: (125.0, 90.0)}
+    assert line.reach(mid, ends) == pytest.approx(0.5)
+    assert line.reach(mid, dict(reversed(list(ends.items())))) == pytest.approx(0.5)
+
+
+def test_reach_edge_band_has_one_neighbour():
+    assert line.reach([100.0, 110.0], {0: (130.0, 70.0)}) == pytest.approx(3.0)
+
+
+def test_reach_with_swapped_ends_is_negative():
+    assert line.reach([100.0, 110.0, 120.0], {1: (80.0, 140.0)}) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("mid, ends", [
+    ([100.0, 110.0], {}),
+    ([100.0, 100.0], {0: (130.0, 70.0)}),
+    ([100.0], {0: (130.0, 70.0)}),
+])
+def test_reach_rejects_missing_input(mid, ends):
+    with pytest.raises(ValueError):
+        line.reach(mid, ends)
+
+
+def test_reach_rejects_a_band_out_of_range():
+    with pytest.raises(IndexError):
+        line.reach([100.0, 110.0], {2: (130.0, 70.0)})
