@@ -56,7 +56,7 @@ Rln vdd outn 1
 .control
 stop when v(t5) > {0.75 * spice.corner_vdd():.4f}
 tran 5p {STOP_NS}n 0 {step * 1e12:g}p
-wrdata {probe} v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vbn) v(vbp) v(vctrl)
+wrdata {probe} v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vbn) v(vbp)
 .endc
 .end
 """

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line, loop  # noqa: E402
+from benches.lib import decks, spice  # noqa: E402
 
 
 def test_overlap_of_two_bands():
@@ -104,3 +105,26 @@ def test_reach_rejects_missing_input(mid, ends):
 def test_reach_rejects_a_band_out_of_range():
     with pytest.raises(IndexError):
         line.reach([100.0, 110.0], {2: (130.0, 70.0)})
+
+
+def test_every_corner_has_a_maximum_step():
+    for corner in spice.corners():
+        assert 0 < decks.max_step(corner) <= 5e-12
+    assert decks.max_step("ff_cold") == pytest.approx(2e-12)
+
+
+def test_maximum_step_of_an_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        decks.max_step("nocorner")
+
+
+def test_line_deck_carries_the_corner_step(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    for corner, step in (("ff_cold", "2p"), ("tt", "5p")):
+        monkeypatch.setenv("CORNER", corner)
+        deck = line.line_deck(0, 0.3, "probe.txt")
+        analysis = [text for text in deck.splitlines() if text.startswith("tran ")]
+        assert analysis == [f"tran 5p {line.STOP_NS}n 0 {step}"]
