@@ -61,11 +61,12 @@ def band_levels(band, prefix="b"):
     return {f"{prefix}{bit}": bool(band >> bit & 1) for bit in range(5)}
 
 
-# Largest transient step a corner's decks run with. The ff_cold line decks
-# stop with "timestep too small" at 5 ps, where Newton fails the 1 pA current
-# test on nodes resting at a rail, and run at 2 ps. At tt the 2 ps step moves
-# the line delay by under 0.05 ps and costs 2.3 times the CPU, so it goes only
-# where it is needed.
+# Largest transient step a corner's decks run with. At 5 ps the ff_cold line
+# decks stop with "timestep too small" at times that move with any change to
+# the deck, and looser tolerances or more capacitance on the named node only
+# move the stop, so ff_cold runs at 2 ps. At tt the 2 ps step moves the line
+# delay by under 0.05 ps and costs 2.3 times the CPU, so it goes only where it
+# is needed.
 MAX_STEP = {"tt": 5e-12, "ss_hot": 5e-12, "ff_cold": 2e-12}
 
 
