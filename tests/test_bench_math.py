@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line, loop  # noqa: E402
+from benches.lib import decks, spice  # noqa: E402
 
 
 def test_overlap_of_two_bands():
@@ -61,3 +62,69 @@ def test_output_periods_swapped_slots_differ():
 def test_output_periods_without_whole_cycles_fail():
     with pytest.raises(ValueError):
         loop.output_periods(np.array([0.1e-9, 0.3e-9]), np.array([0.0, 1.25e-9]))
+
+
+def test_reach_in_band_steps():
+    # steps of 10 ps, band 1 reaching 30 ps slower and 20 ps faster than its mid delay
+    mid = [100.0, 110.0, 120.0]
+    assert line.reach(mid, {1: (140.0, 90.0)}) == pytest.approx(2.0)
+    assert line.reach(mid, {1: (130.0, 60.0)}) == pytest.approx(2.0)
+
+
+def test_reach_takes_the_larger_neighbouring_step():
+    mid = [100.0, 105.0, 125.0]
+    assert line.reach(mid, {1: (145.0, 65.0)}) == pytest.approx(2.0)
+    assert line.reach(mid[::-1], {1: (145.0, 65.0)}) == pytest.approx(2.0)
+
+
+def test_reach_picks_the_worst_band_in_either_order():
+    mid = [100.0, 110.0, 120.0, 130.0]
+    ends = {0: (150.0, 50.0), 2: (125.0, 90.0)}
+    assert line.reach(mid, ends) == pytest.approx(0.5)
+    assert line.reach(mid, dict(reversed(list(ends.items())))) == pytest.approx(0.5)
+
+
+def test_reach_edge_band_has_one_neighbour():
+    assert line.reach([100.0, 110.0], {0: (130.0, 70.0)}) == pytest.approx(3.0)
+
+
+def test_reach_with_swapped_ends_is_negative():
+    assert line.reach([100.0, 110.0, 120.0], {1: (80.0, 140.0)}) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("mid, ends", [
+    ([100.0, 110.0], {}),
+    ([100.0, 100.0], {0: (130.0, 70.0)}),
+    ([100.0], {0: (130.0, 70.0)}),
+])
+def test_reach_rejects_missing_input(mid, ends):
+    with pytest.raises(ValueError):
+        line.reach(mid, ends)
+
+
+def test_reach_rejects_a_band_out_of_range():
+    with pytest.raises(IndexError):
+        line.reach([100.0, 110.0], {2: (130.0, 70.0)})
+
+
+def test_every_corner_has_a_maximum_step():
+    for corner in spice.corners():
+        assert 0 < decks.max_step(corner) <= 5e-12
+    assert decks.max_step("ff_cold") == pytest.approx(2e-12)
+
+
+def test_maximum_step_of_an_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        decks.max_step("nocorner")
+
+
+def test_line_deck_carries_the_corner_step(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    for corner, step in (("ff_cold", "2p"), ("tt", "5p")):
+        monkeypatch.setenv("CORNER", corner)
+        deck = line.line_deck(0, 0.3, "probe.txt")
+        analysis = [text for text in deck.splitlines() if text.startswith("tran ")]
+        assert analysis == [f"tran 5p {line.STOP_NS}n 0 {step}"]
