@@ -20,10 +20,15 @@ of the tap load inverters in the line bench, the dummy tap outputs, and several 
 the phase detector. An output driven by a FinFET into no capacitance makes the system stiff
 enough that the truncation check never settles. Every net now carries at least ``cwire``, as the
 specification asks, and the bench loads carry their fan-out capacitance. Trap at the default
-tolerances then ran the typical decks. Line decks at ff_cold still collapse at about 1 ns, under
-trap and under Gear, naming the reference driver or its source as the troubled node while an
-edge passes tap 4. That cause is not found yet, and the ff_cold line rows stand in the pending
-list.
+tolerances then ran the typical decks.
+
+Line decks at ff_cold still stop at a 5 ps maximum step, always naming the reference driver's
+node ``ref_b``, at a time that moves whenever the deck changes (0.30 to 1.27 ns). Gear, ``xmu``,
+a tighter ``abstol``, looser ``vntol`` and ``chgtol``, 2 fF on ``ref_b`` and capacitive combiner
+loads were tried, and band 9 at 0.15 V still stopped with each. The cause is not found. The
+ff_cold decks run at a 2 ps maximum step (``decks.max_step``). On three tt line decks the two
+steps gave delays within 0.04 ps, and the 2 ps step cost 2.3 times the CPU, so tt and ss_hot
+keep 5 ps.
 
 Kit buffers with a static input stall the run
 ---------------------------------------------
@@ -78,3 +83,17 @@ clocking showed under 0.5 %. Each bit now switches the far plate of its capacito
 a 1-fin PMOS ties a clear bit's plate to the node, so no plate starts an edge from a stale
 voltage. The stage bench (``make stage``) then gave at most 0.33 % between rising and falling
 first edges at tt, ss_hot and ff_cold, for 10 more transistors a stage.
+
+Band 0 too slow at ss_hot
+-------------------------
+The first line reached 4.05 GHz with band 0 at ss_hot (247 ps at the top of the window), so the
+loop could not start 5 % short at 800 MHz there and doubled wires would miss 4.0 GHz. The fixed
+bank capacitance was too large. ``Cfix`` is now 7.5 fF and ``cunit`` 0.6 fF, which keeps the
+first band step near 6.5 %. Band 0 at ss_hot then gives 212.8 ps (4.70 GHz) with 1x wires and
+230.8 ps (4.33 GHz) with the wire load doubled to 0.30 fF (line bench at ss_hot, schematic).
+
+Singular matrix at the operating point at ff_cold
+-------------------------------------------------
+The ff_cold line deck of band 14 at 0.585 V failed its operating point with a "singular matrix"
+warning in the preset path of the bias block, which ``spice.run`` rightly treats as a failure.
+The line decks now go straight to source stepping for the operating point.
