@@ -1,0 +1,138 @@
+// iriedge control logic
+`timescale 1ns / 1ps
+
+module iriedge_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    input  logic       late,
+    input  logic       inwin,
+    input  logic [3:0] tq,
+    input  logic       refdiv,
+    output logic [4:0] band,
+    output logic       cp_en,
+    output logic       preset,
+    output logic       guard_en,
+    output logic       locked,
+    output logic       lol,
+    output logic       cal_fail
+);
+
+    logic       late_s;
+    logic       inwin_s;
+    logic [3:0] tq_s;
+    logic       refdiv_s;
+
+    logic       enable;
+    logic       auto_relock;
+    logic       override;
+    logic [4:0] override_band;
+    logic [2:0] state;
+    logic       ref_absent;
+    logic       search_start;
+    logic       search_step;
+    logic       search_step_up;
+    logic       search_load;
+    logic       search_abort;
+    logic       search_done;
+    logic       search_found;
+    logic       search_busy;
+    logic       lock_clear;
+    logic       lock_run;
+    logic       lock;
+    logic       loss;
+
+    // synchronise the PD outputs
+    sync2 #(.WIDTH(7)) sync_pd (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     ({late, inwin, tq, refdiv}),
+        .q     ({late_s, inwin_s, tq_s, refdiv_s})
+    );
+
+    regs registers (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_we        (reg_we),
+        .reg_rdata     (reg_rdata),
+        .band          (band),
+        .locked        (locked),
+        .lol           (lol),
+        .cal_fail      (cal_fail),
+        .state         (state),
+        .enable        (enable),
+        .auto_relock   (auto_relock),
+        .override      (override),
+        .override_band (override_band)
+    );
+
+    ref_mon monitor (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .refdiv (refdiv_s),
+        .absent (ref_absent)
+    );
+
+    seq sequencer (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .enable         (enable),
+        .auto_relock    (auto_relock),
+        .override       (override),
+        .ref_absent     (ref_absent),
+        .inwin          (inwin_s),
+        .late           (late_s),
+        .search_done    (search_done),
+        .search_found   (search_found),
+        .lock           (lock),
+        .loss           (loss),
+        .search_start   (search_start),
+        .search_step    (search_step),
+        .search_step_up (search_step_up),
+        .search_load    (search_load),
+        .search_abort   (search_abort),
+        .lock_clear     (lock_clear),
+        .lock_run       (lock_run),
+        .state          (state),
+        .cp_en          (cp_en),
+        .preset         (preset),
+        .guard_en       (guard_en),
+        .locked         (locked),
+        .lol            (lol),
+        .cal_fail       (cal_fail)
+    );
+
+    band_search search (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (search_start),
+        .step      (search_step),
+        .step_up   (search_step_up),
+        .load      (search_load),
+        .load_band (override_band),
+        .abort     (search_abort),
+        .late      (late_s),
+        .tq        (tq_s),
+        .band      (band),
+        .busy      (search_busy),
+        .done      (search_done),
+        .found     (search_found)
+    );
+
+    lock_det detector (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .clear (lock_clear),
+        .run   (lock_run),
+        .inwin (inwin_s),
+        .tq    (tq_s),
+        .lock  (lock),
+        .loss  (loss)
+    );
+
+endmodule

@@ -1,0 +1,54 @@
+// Control and status registers
+`timescale 1ns / 1ps
+
+module regs (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    input  logic [4:0] band,
+    input  logic       locked,
+    input  logic       lol,
+    input  logic       cal_fail,
+    input  logic [2:0] state,
+    output logic       enable,
+    output logic       auto_relock,
+    output logic       override,
+    output logic [4:0] override_band
+);
+
+    localparam logic [3:0] CTRL   = 4'd0;
+    localparam logic [3:0] BAND   = 4'd1;
+    localparam logic [3:0] STATUS = 4'd2;
+
+    // write
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable        <= 1'b1;
+            auto_relock   <= 1'b1;
+            override      <= 1'b0;
+            override_band <= 5'd16;
+        end else if (reg_we) begin
+            if (reg_addr == CTRL) begin
+                enable      <= reg_wdata[0];
+                auto_relock <= reg_wdata[1];
+                override    <= reg_wdata[2];
+            end
+            if (reg_addr == BAND)
+                override_band <= reg_wdata[4:0];
+        end
+    end
+
+    // read
+    always_comb begin
+        case (reg_addr)
+            CTRL:    reg_rdata = {5'd0, override, auto_relock, enable};
+            BAND:    reg_rdata = {3'd0, band};
+            STATUS:  reg_rdata = {1'b0, state, 1'b0, cal_fail, lol, locked};
+            default: reg_rdata = 8'd0;
+        endcase
+    end
+
+endmodule
