@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp clean
+.PHONY: loop test unit signoff pending line stage pd cp rtl logic clean
 
 # closed loop at the typical corner
 loop:
@@ -35,6 +35,13 @@ pd:
 
 cp:
 	$(PYTHON) benches/cp.py $(CORNER)
+
+# control logic: Yosys check, then the Icarus benches around the model
+rtl:
+	$(PYTHON) benches/logic.py synth
+
+logic: rtl
+	signoff sim $(CONFIG) logic
 
 clean:
 	rm -rf build

@@ -1,0 +1,464 @@
+// Self-checking testbench of the control logic around the DLL model
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+    localparam real CLK_HALF    = 2.5;
+    localparam real LOCK_NS     = 2000.0;
+    localparam real FAIL_NS     = 3000.0;
+    localparam real HOLD_NS     = 10000.0;
+    localparam real LOCK_ERROR  = 10.0;
+    localparam real MID_SUPPLY  = 0.35;
+    localparam int  STATE_RESET = 0;
+    localparam int  STATE_TRACK = 4;
+
+    localparam logic [3:0] CTRL   = 4'd0;
+    localparam logic [3:0] BAND   = 4'd1;
+    localparam logic [3:0] STATUS = 4'd2;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    logic       reg_we = 1'b0;
+    logic [7:0] reg_rdata;
+    logic [4:0] band;
+    logic       cp_en;
+    logic       preset;
+    logic       guard_en;
+    logic       locked;
+    logic       lol;
+    logic       cal_fail;
+
+    dll_model dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .cp_en     (cp_en),
+        .preset    (preset),
+        .guard_en  (guard_en),
+        .locked    (locked),
+        .lol       (lol),
+        .cal_fail  (cal_fail)
+    );
+
+    // Clock, with a one-off stretch of the low phase to move its phase against the reference
+    real clk_shift = 0.0;
+
+    always begin
+        #(CLK_HALF) clk = 1'b1;
+        #(CLK_HALF) clk = 1'b0;
+        if (clk_shift > 0.0) begin
+            #(clk_shift);
+            clk_shift = 0.0;
+        end
+    end
+
+    // Case bookkeeping
+    int    cases = 0;
+    int    failures = 0;
+    string case_name;
+    bit    case_ok;
+    int    assertions_at_start;
+    real   case_start;
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_ok = 1'b1;
+        cases++;
+        assertions_at_start = dut.assert_failures;
+        $display("case %s: start at %0.1f ns", name, $realtime);
+    endtask
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            case_ok = 1'b0;
+            $display("  %s: %s", case_name, what);
+        end
+    endtask
+
+    task automatic end_case();
+        if (dut.assert_failures != assertions_at_start)
+            check(1'b0, $sformatf("%0d model assertions fired",
+                                  dut.assert_failures - assertions_at_start));
+        if (!case_ok)
+            failures++;
+        $display("case %s: %s", case_name, case_ok ? "PASS" : "FAIL");
+    endtask
+
+    // Watch the outputs that a case must never see
+    bit  locked_seen;
+    bit  lol_seen;
+    bit  cal_fail_seen;
+    bit  pump_in_fail;
+    bit  locked_in_fail;
+    int  lock_drops;
+    real worst_locked_error;
+
+    task automatic clear_watch();
+        locked_seen        = 1'b0;
+        lol_seen           = 1'b0;
+        cal_fail_seen      = 1'b0;
+        pump_in_fail       = 1'b0;
+        locked_in_fail     = 1'b0;
+        lock_drops         = 0;
+        worst_locked_error = 0.0;
+    endtask
+
+    always @(posedge clk) begin
+        if (locked) begin
+            locked_seen = 1'b1;
+            if ($abs(dut.phase_error_ps) > worst_locked_error)
+                worst_locked_error = $abs(dut.phase_error_ps);
+        end
+        if (lol)
+            lol_seen = 1'b1;
+        if (cal_fail) begin
+            cal_fail_seen = 1'b1;
+            if (cp_en || guard_en)
+                pump_in_fail = 1'b1;
+            if (locked)
+                locked_in_fail = 1'b1;
+        end
+    end
+
+    always @(negedge locked)
+        if (rst_n)
+            lock_drops++;
+
+    // Register access, between clock edges
+    task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        #1 data = reg_rdata;
+    endtask
+
+    // Set the reference and reset the logic
+    task automatic start(input real mhz, input real duty, input real offset_ps);
+        rst_n = 1'b0;
+        dut.ref_period_ps = 1.0e6 / mhz;
+        dut.ref_duty      = duty;
+        dut.ref_present   = 1'b1;
+        dut.pd_offset_ps  = offset_ps;
+        repeat (4) @(posedge clk);
+        #1.3 rst_n = 1'b1;
+        case_start = $realtime;
+        clear_watch();
+    endtask
+
+    // Wait for a level, by clock cycles
+    task automatic wait_for(input int which, input bit level, input real limit_ns,
+                            output real after_ns);
+        bit value;
+        int cycles;
+        after_ns = -1.0;
+        cycles = 0;
+        while (after_ns < 0.0 && cycles < $rtoi(limit_ns / (2.0 * CLK_HALF))) begin
+            @(posedge clk);
+            cycles++;
+            case (which)
+                0:       value = locked;
+                1:       value = lol;
+                2:       value = cal_fail;
+                default: value = cp_en;
+            endcase
+            if (value == level)
+                after_ns = $realtime - case_start;
+        end
+    endtask
+
+    localparam int LOCKED   = 0;
+    localparam int LOL      = 1;
+    localparam int CAL_FAIL = 2;
+    localparam int CP_EN    = 3;
+
+    task automatic hold(input real duration_ns);
+        #(duration_ns);
+    endtask
+
+    // Lock from reset within the lock time, then hold it
+    task automatic check_lock(input real hold_ns, output real lock_ns);
+        int ref_before, out_before, ref_count, out_count;
+        logic [7:0] status;
+
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", LOCK_NS));
+        if (lock_ns < 0.0)
+            return;
+        $display("  locked after %0.1f ns on band %0d, phase error %0.2f ps, vctrl %0.3f V",
+                 lock_ns, band, dut.phase_error_ps, dut.vctrl);
+        check(cp_en && guard_en && !preset, "loop not closed in lock");
+
+        ref_before = dut.ref_edges;
+        out_before = dut.out_edges;
+        hold(hold_ns);
+        ref_count = dut.ref_edges - ref_before;
+        out_count = dut.out_edges - out_before;
+        check(locked, "lock not held");
+        check(lock_drops == 0, $sformatf("lock dropped %0d times", lock_drops));
+        check(!lol_seen, "lol raised in lock");
+        check(!cal_fail_seen, "cal_fail raised");
+        check(worst_locked_error <= LOCK_ERROR,
+              $sformatf("phase error of %0.2f ps while locked", worst_locked_error));
+        check(out_count >= 5 * ref_count - 5 && out_count <= 5 * ref_count + 5,
+              $sformatf("%0d output edges for %0d reference edges", out_count, ref_count));
+
+        read_reg(STATUS, status);
+        check(status[0] && !status[1] && !status[2] && status[6:4] == 3'(STATE_TRACK),
+              $sformatf("STATUS reads %b in lock", status));
+    endtask
+
+    // Calibration must fail: pump off, never locked
+    task automatic check_cal_fail(input real limit_ns);
+        real fail_ns;
+        wait_for(CAL_FAIL, 1'b1, limit_ns, fail_ns);
+        check(fail_ns >= 0.0, $sformatf("no cal_fail within %0.0f ns", limit_ns));
+        if (fail_ns >= 0.0)
+            $display("  cal_fail after %0.1f ns on band %0d", fail_ns, band);
+        hold(2000.0);
+        check(cal_fail, "cal_fail not held");
+        check(!cp_en && !guard_en, "pump on after cal_fail");
+        check(!pump_in_fail, "pump on while cal_fail");
+        check(!locked_seen, "locked raised");
+    endtask
+
+    // Cases
+    real lock_ns;
+    real event_ns;
+    real start_error;
+    real error_now;
+    real error_before;
+    bit  monotonic;
+    int  found_band;
+    int  phase_step;
+    int  search_cycles;
+    bit  band_stray;
+    logic [7:0] value;
+
+    task automatic case_lock(input string name, input real mhz, input real duty);
+        begin_case(name);
+        start(mhz, duty, 0.0);
+        check_lock(1000.0, lock_ns);
+        end_case();
+    endtask
+
+    task automatic case_offset(input string name, input real offset_ps, input bit locks);
+        begin_case(name);
+        start(800.0, 0.5, offset_ps);
+        if (locks) begin
+            check_lock(HOLD_NS, lock_ns);
+            check($abs(dut.phase_error_ps - offset_ps) < 1.5,
+                  $sformatf("settled at %0.2f ps", dut.phase_error_ps));
+        end else begin
+            hold(HOLD_NS);
+            check(!locked_seen, "locked raised");
+            $display("  phase error %0.2f ps, cal_fail %b", dut.phase_error_ps, cal_fail);
+        end
+        end_case();
+    endtask
+
+    // Reference that toggles refdiv for a share of its 32 periods, for the monitor case
+    logic refdiv_forced;
+    int   refdiv_high = 16;
+
+    always @(dut.ref_edges)
+        refdiv_forced = (dut.ref_edges % 32) < refdiv_high;
+
+    initial begin
+        $display("logic_tb: start");
+
+        // lock over the reference range
+        case_lock("lock_640", 640.0, 0.5);
+        case_lock("lock_720", 720.0, 0.5);
+        case_lock("lock_800", 800.0, 0.5);
+
+        // start with the line at 0.87 T on the band found at 800 MHz
+        begin_case("start_087T");
+        start(800.0, 0.5, 0.0);
+        wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+        found_band = band;
+        write_reg(CTRL, 8'h00);
+        write_reg(BAND, 8'(found_band));
+        dut.ref_period_ps = dut.delay_ps / 0.87;
+        write_reg(CTRL, 8'h07);
+        case_start = $realtime;
+        clear_watch();
+        @(posedge cp_en);
+        start_error = dut.phase_error_ps / dut.ref_period_ps;
+        $display("  loop closed at D = %0.3f T on band %0d", 1.0 + start_error, band);
+        check($abs(start_error + 0.13) < 0.01, "start not at 0.87 T");
+        monotonic = 1'b1;
+        error_before = dut.phase_error_ps;
+        repeat (40) begin
+            @(dut.ref_edges);
+            if (dut.phase_error_ps < error_before - 0.5)
+                monotonic = 1'b0;
+            error_before = dut.phase_error_ps;
+        end
+        check(monotonic, "phase error moved away from lock");
+        $display("  after 40 cycles D = %0.3f T", 1.0 + dut.phase_error_ps / dut.ref_period_ps);
+        write_reg(CTRL, 8'h03);
+        end_case();
+
+        // reference duty at its limits
+        case_lock("duty_49", 800.0, 0.49);
+        case_lock("duty_51", 800.0, 0.51);
+
+        // static phase errors held by the loop
+        case_offset("offset_plus3", 3.0, 1'b1);
+        case_offset("offset_minus3", -3.0, 1'b1);
+        case_offset("offset_plus15", 15.0, 1'b0);
+
+        // reference absent from reset
+        begin_case("ref_absent_reset");
+        start(800.0, 0.5, 0.0);
+        rst_n = 1'b0;
+        dut.ref_present = 1'b0;
+        #20 rst_n = 1'b1;
+        case_start = $realtime;
+        check_cal_fail(FAIL_NS);
+        dut.ref_present = 1'b1;
+        end_case();
+
+        // reference removed while tracking, then back
+        begin_case("ref_removed");
+        start(800.0, 0.5, 0.0);
+        check_lock(500.0, lock_ns);
+        dut.ref_present = 1'b0;
+        case_start = $realtime;
+        wait_for(LOCKED, 1'b0, 500.0, event_ns);
+        check(event_ns >= 0.0, "lock held without a reference");
+        check(lol, "lol not raised");
+        hold(1000.0);
+        check(!cp_en, "pump on without a reference");
+        check(!locked, "locked without a reference");
+        dut.ref_present = 1'b1;
+        case_start = $realtime;
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0, "no relock after the reference came back");
+        $display("  relocked after %0.1f ns", event_ns);
+        check(!lol, "lol still raised after relock");
+        end_case();
+
+        // refdiv of unequal duty at every clock phase
+        begin_case("refdiv_duty_phase");
+        force dut.ctrl.refdiv = refdiv_forced;
+        for (phase_step = 0; phase_step < 20; phase_step++) begin
+            refdiv_high = (phase_step < 10) ? 8 : 24;
+            clk_shift = 0.5;
+            start(800.0, 0.5, 0.0);
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            hold(500.0);
+            check(event_ns >= 0.0 && locked && !lol_seen && !cal_fail_seen,
+                  $sformatf("refdiv high for %0d of 32, clock moved %0.1f ns: lock %0.1f ns, lol %b, cal_fail %b",
+                            refdiv_high, 0.5 * (phase_step % 10 + 1), event_ns, lol_seen,
+                            cal_fail_seen));
+        end
+        release dut.ctrl.refdiv;
+        end_case();
+
+        // references that no band reaches
+        begin_case("no_band_560");
+        start(560.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        begin_case("no_band_900");
+        start(900.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        // reset while locked
+        begin_case("reset_in_lock");
+        start(720.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        write_reg(CTRL, 8'h01);
+        #2.1 rst_n = 1'b0;
+        #1;
+        check(!locked && !lol && !cal_fail && !cp_en && !guard_en && preset && band == 5'd16,
+              "outputs not at their reset values");
+        reg_addr = CTRL;
+        #1 check(reg_rdata == 8'h03, $sformatf("CTRL reads %h in reset", reg_rdata));
+        reg_addr = STATUS;
+        #1 check(reg_rdata == 8'h00, $sformatf("STATUS reads %h in reset", reg_rdata));
+        repeat (10) @(posedge clk);
+        #1.3 rst_n = 1'b1;
+        case_start = $realtime;
+        clear_watch();
+        check_lock(200.0, lock_ns);
+        end_case();
+
+        // band override skips the search
+        begin_case("band_override");
+        start(720.0, 0.5, 0.0);
+        check_lock(100.0, lock_ns);
+        found_band = band;
+        write_reg(CTRL, 8'h00);
+        write_reg(BAND, 8'(found_band + 1));
+        write_reg(CTRL, 8'h07);
+        case_start = $realtime;
+        clear_watch();
+        search_cycles = 0;
+        band_stray = 1'b0;
+        while (!locked && $realtime - case_start < LOCK_NS) begin
+            @(posedge clk);
+            if (dut.ctrl.state == 3'd2)
+                search_cycles++;
+            if (dut.ctrl.state > 3'd2 && band != 5'(found_band + 1))
+                band_stray = 1'b1;
+        end
+        check(!band_stray, "band left the override");
+        check(search_cycles <= 2, $sformatf("%0d cycles in SEARCH", search_cycles));
+        check_lock(500.0, lock_ns);
+        check(band == 5'(found_band + 1), $sformatf("band %0d, not the override", band));
+        read_reg(BAND, value);
+        check(value == 8'(found_band + 1), $sformatf("BAND reads %0d", value));
+        write_reg(CTRL, 8'h03);
+        end_case();
+
+        // reference step beyond the band
+        begin_case("ref_step_lol");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        dut.ref_period_ps = 1.0e6 / 790.0;
+        hold(500.0);
+        check(locked && !lol_seen, "lock lost on a 1.25 % step");
+        dut.ref_period_ps = 1.0e6 / 640.0;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0, "no lol after the step to 640 MHz");
+        $display("  lol after %0.1f ns", event_ns);
+        check(!locked, "locked after the step");
+        clear_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0, "no relock at 640 MHz");
+        $display("  relocked after %0.1f ns on band %0d", event_ns, band);
+        check(!lol, "lol still raised after relock");
+        end_case();
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Stop a hung run; the summary is then missing and the bench fails
+    initial begin
+        #(400000.0);
+        $display("logic_tb: simulation time limit reached");
+        $finish;
+    end
+
+endmodule

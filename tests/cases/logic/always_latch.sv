@@ -1,0 +1,13 @@
+// Explicit latch for the synthesis check
+module latch_case (
+    input  logic en,
+    input  logic d,
+    output logic q
+);
+
+    always_latch begin
+        if (en)
+            q <= d;
+    end
+
+endmodule
