@@ -277,6 +277,16 @@ module logic_tb;
     always @(dut.ref_edges)
         refdiv_forced = (dut.ref_edges % 32) < refdiv_high;
 
+    // Window misses on a 16-cycle pattern, for the loss-of-lock case
+    logic [15:0] window_mask = '0;
+    logic        window_forced;
+    int          window_slot = 0;
+
+    always @(posedge clk) begin
+        window_slot = (window_slot + 1) % 16;
+        window_forced <= !window_mask[window_slot];
+    end
+
     initial begin
         $display("logic_tb: start");
 
@@ -427,6 +437,25 @@ module logic_tb;
         read_reg(BAND, value);
         check(value == 8'(found_band + 1), $sformatf("BAND reads %0d", value));
         write_reg(CTRL, 8'h03);
+        end_case();
+
+        // misses of the window in lock
+        begin_case("lol_window_misses");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        window_mask = 16'b0000_0000_0111_1111;
+        force dut.ctrl.inwin = window_forced;
+        hold(2000.0);
+        check(locked && !lol_seen, "lock lost with 7 misses in 16");
+        window_mask = 16'b0000_0000_1111_1111;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0 && !locked, "lock held with 8 misses in 16");
+        $display("  lol after %0.1f ns with 8 misses in 16", event_ns);
+        release dut.ctrl.inwin;
+        clear_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0, "no relock");
         end_case();
 
         // reference step beyond the band
