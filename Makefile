@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp rtl logic clean
+.PHONY: loop test unit signoff pending line stage pd cp rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop:
@@ -22,6 +22,14 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# real-number model bench at one corner
+model:
+	CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+# typical model parameters for the logic bench (model/default_params.svh)
+model-defaults:
+	CORNER=tt $(PYTHON) benches/model.py --defaults
 
 # block benches, run one corner at a time
 line:

@@ -1,0 +1,298 @@
+// iriedge real-number loop model
+`timescale 1ns/1fs
+
+module dll_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic [4:0] band,
+  output logic       cp_en,
+  output logic       preset,
+  output logic       guard_en,
+  output logic       locked,
+  output logic       lol,
+  output logic       cal_fail
+);
+
+`include "model_params.svh"
+
+  localparam int KNOTS = 5;
+  localparam int HISTORY = 8;
+  localparam real LOCK_ERROR_PS = 10.0;
+  localparam real WINDOW_MARGIN = 0.15;
+
+  // sequencer states, as STATUS reports them
+  localparam logic [2:0] STATE_RESET = 3'd0, STATE_SEARCH = 3'd2, STATE_ACQUIRE = 3'd3,
+                         STATE_TRACK = 3'd4;
+
+  // testbench inputs
+  real ref_period_ps = 1250.0;
+  real ref_duty = 0.5;
+  bit  ref_present = 1'b1;
+  real pd_offset_ps = 0.0;
+  // No sink trim exists, so the centre sampler's offset acts on nothing yet
+  real sampler_offset_ps = 0.0;
+
+  // observed state
+  real phase_error_ps = 0.0;
+  real vctrl = P_VDD / 2.0;
+  real delay_ps = 0.0;
+  int  ref_edges = 0;
+  int  out_edges = 0;
+  int  assert_failures = 0;
+
+  // detector outputs
+  logic       late = 1'b0;
+  logic       inwin = 1'b0;
+  logic [3:0] tq = 4'b0000;
+  logic       refdiv = 1'b0;
+
+  iriedge_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_we(reg_we), .reg_rdata(reg_rdata), .late(late), .inwin(inwin), .tq(tq),
+    .refdiv(refdiv), .band(band), .cp_en(cp_en), .preset(preset),
+    .guard_en(guard_en), .locked(locked), .lol(lol), .cal_fail(cal_fail)
+  );
+
+  // fitted curves at the knots: line A and B, pump up and dn
+  localparam int LINE_A = 0, LINE_B = 1, PUMP_UP = 2, PUMP_DN = 3;
+  real knot_v [0:KNOTS-1] = '{P_KNOT_V0, P_KNOT_V1, P_KNOT_V2, P_KNOT_V3, P_KNOT_V4};
+  real curve_y [0:3][0:KNOTS-1] = '{
+    '{P_LINE_A0, P_LINE_A1, P_LINE_A2, P_LINE_A3, P_LINE_A4},
+    '{P_LINE_B0, P_LINE_B1, P_LINE_B2, P_LINE_B3, P_LINE_B4},
+    '{P_UP_UA0, P_UP_UA1, P_UP_UA2, P_UP_UA3, P_UP_UA4},
+    '{P_DN_UA0, P_DN_UA1, P_DN_UA2, P_DN_UA3, P_DN_UA4}};
+  real curve_slope [0:3][0:KNOTS-1] = '{
+    '{P_LINE_SA0, P_LINE_SA1, P_LINE_SA2, P_LINE_SA3, P_LINE_SA4},
+    '{P_LINE_SB0, P_LINE_SB1, P_LINE_SB2, P_LINE_SB3, P_LINE_SB4},
+    '{P_UP_SU0, P_UP_SU1, P_UP_SU2, P_UP_SU3, P_UP_SU4},
+    '{P_DN_SU0, P_DN_SU1, P_DN_SU2, P_DN_SU3, P_DN_SU4}};
+  real bit_weight [0:4] = '{P_BIT_WEIGHT0, P_BIT_WEIGHT1, P_BIT_WEIGHT2, P_BIT_WEIGHT3,
+                            P_BIT_WEIGHT4};
+
+  // edge history of t0 and the line delay that each edge met
+  real rise_ps [0:HISTORY-1];
+  real fall_ps [0:HISTORY-1];
+  real line_ps [0:HISTORY-1];
+  int  t0_edges = 0;
+  int  valid_edges = 0;
+  event t0_tick;
+  real duty_now = 0.5;
+  real period_now = 1250.0;
+
+  // reject parameters that no block run could give
+  initial begin
+    if (!(P_VDD > 0.5 && P_VDD < 1.0) || !(P_CLOOP_FF > 0.0) || !(P_OVERLAP_PS > 0.0)
+        || !(P_WINDOW_PS > 0.0)) begin
+      $display("ASSERTION model parameters out of range (vdd %g, C %g fF, overlap %g ps)",
+               P_VDD, P_CLOOP_FF, P_OVERLAP_PS);
+      $fatal(1, "bad model parameters");
+    end
+    for (int k = 1; k < KNOTS; k++)
+      if (!(knot_v[k] > knot_v[k-1])) $fatal(1, "model knots are not increasing");
+  end
+
+  function automatic real now_ps();
+    return $realtime * 1000.0;
+  endfunction
+
+  // cubic Hermite on the knots, straight beyond the end knots
+  function automatic real hermite(input int curve, input real v);
+    int k;
+    real h, s;
+    if (v <= knot_v[0])
+      return curve_y[curve][0] + curve_slope[curve][0] * (v - knot_v[0]);
+    if (v >= knot_v[KNOTS-1])
+      return curve_y[curve][KNOTS-1] + curve_slope[curve][KNOTS-1] * (v - knot_v[KNOTS-1]);
+    k = 0;
+    while (v > knot_v[k+1]) k++;
+    h = knot_v[k+1] - knot_v[k];
+    s = (v - knot_v[k]) / h;
+    return (2*s**3 - 3*s**2 + 1) * curve_y[curve][k]
+         + (s**3 - 2*s**2 + s) * h * curve_slope[curve][k]
+         + (3*s**2 - 2*s**3) * curve_y[curve][k+1]
+         + (s**3 - s**2) * h * curve_slope[curve][k+1];
+  endfunction
+
+  function automatic real clamp(input real v, input real low, input real high);
+    return v < low ? low : (v > high ? high : v);
+  endfunction
+
+  function automatic real bank_share(input logic [4:0] code);
+    real share = 0.0;
+    for (int k = 0; k < 5; k++) if (code[k]) share += bit_weight[k];
+    return share;
+  endfunction
+
+  // Beyond the window the delay goes on along its end slope, and the pump
+  // keeps its end current, because no block run covers those voltages.
+  function automatic real line_delay(input logic [4:0] code, input real v);
+    real delay;
+    delay = hermite(LINE_A, v) + bank_share(code) * hermite(LINE_B, v);
+    return delay > 1.0 ? delay : 1.0;
+  endfunction
+
+  function automatic real up_current(input real v);
+    return hermite(PUMP_UP, clamp(v, knot_v[0], knot_v[KNOTS-1]));
+  endfunction
+
+  function automatic real dn_current(input real v);
+    return hermite(PUMP_DN, clamp(v, knot_v[0], knot_v[KNOTS-1]));
+  endfunction
+
+  // level of tap k (t0 = 0) at a time, from the launched edges
+  function automatic logic tap_level(input int k, input real at_ps);
+    real last_rise = -1.0e30;
+    real last_fall = -1.0e30;
+    real moment;
+    for (int age = 1; age <= HISTORY - 1 && age <= valid_edges; age++) begin
+      int slot = (t0_edges - age) % HISTORY;
+      moment = rise_ps[slot] + k * line_ps[slot] / 5.0;
+      if (moment <= at_ps && moment > last_rise) last_rise = moment;
+      // an edge whose t0 has not fallen yet carries its rise alone
+      if (fall_ps[slot] > rise_ps[slot]) begin
+        moment = fall_ps[slot] + k * line_ps[slot] / 5.0;
+        if (moment <= at_ps && moment > last_fall) last_fall = moment;
+      end
+    end
+    return last_rise > last_fall;
+  endfunction
+
+  task automatic fire(input string message);
+    assert_failures++;
+    $display("ASSERTION %0.3f ns: %s", $realtime, message);
+  endtask
+
+  // one rising edge of t0: detector, pump, then the delay that this edge meets
+  task automatic t0_rise();
+    real now, window_start, window_end, t5, error, pd_error, up_ps, dn_ps, charge;
+    logic paired, tq1, tq2, tq3, tq4, ok, short_line;
+    int slot;
+
+    now = now_ps();
+    window_start = valid_edges > 0 ? fall_ps[(t0_edges - 1) % HISTORY] : now;
+    window_end = now + duty_now * period_now;
+
+    // pair t5 with the nearest t0, the one whose falling edge follows it
+    paired = 1'b0;
+    for (int age = HISTORY - 1; age >= 1; age--) begin
+      if (age <= valid_edges && !paired) begin
+        slot = (t0_edges - age) % HISTORY;
+        t5 = rise_ps[slot] + line_ps[slot];
+        if (t5 > window_start && t5 <= window_end) begin
+          paired = 1'b1;
+          error = t5 - now;
+        end
+      end
+    end
+
+    // samplers on t0
+    tq1 = tap_level(1, now);
+    tq2 = tap_level(2, now);
+    tq3 = tap_level(3, now);
+    tq4 = tap_level(4, now);
+    tq = {tq4, tq3, tq2, tq1};
+    late = !tap_level(5, now);
+    inwin = paired && error <= P_WINDOW_PS && error >= -P_WINDOW_PS;
+    if (paired) phase_error_ps = error;
+
+    // PFD with its overlap, or the guard holding one side for the cycle
+    ok = !tq1 && !tq2 && tq3 && tq4;
+    short_line = !tq1 && !tq2 && !tq3;
+    if (guard_en && !ok) begin
+      up_ps = short_line ? 0.0 : period_now;
+      dn_ps = short_line ? period_now : 0.0;
+    end else if (paired) begin
+      pd_error = error - pd_offset_ps;
+      up_ps = P_OVERLAP_PS + (pd_error > 0.0 ? pd_error : 0.0);
+      dn_ps = P_OVERLAP_PS + (pd_error < 0.0 ? -pd_error : 0.0);
+    end else begin
+      // no t5 before t0 falls: up runs until the clear
+      up_ps = duty_now * period_now;
+      dn_ps = 0.0;
+    end
+
+    // pump charge on the loop capacitor, uA ps / fF = mV
+    if (cp_en && !preset) begin
+      charge = up_current(vctrl) * up_ps - dn_current(vctrl) * dn_ps;
+      vctrl = clamp(vctrl + 1.0e-3 * charge / P_CLOOP_FF, 0.0, P_VDD);
+    end
+    if (preset) vctrl = P_VDD / 2.0;
+
+    // launch this edge through the line
+    slot = t0_edges % HISTORY;
+    rise_ps[slot] = now;
+    fall_ps[slot] = now - 1.0;
+    line_ps[slot] = line_delay(band, vctrl);
+    delay_ps = line_ps[slot];
+    t0_edges++;
+    if (valid_edges < HISTORY) valid_edges++;
+    out_edges += 5;
+    if (t0_edges % 16 == 0) refdiv = !refdiv;
+    -> t0_tick;
+
+    // vctrl inside the window while tracking
+    if (ctrl.state == STATE_TRACK && (vctrl < WINDOW_MARGIN || vctrl > P_VDD - WINDOW_MARGIN))
+      fire($sformatf("vctrl %.4f V outside the window while tracking", vctrl));
+  endtask
+
+  // Stage 0 sits between the reference and t0 and shares vctrl, so a pump
+  // correction also moves the next t0 by a fifth of the line's change.
+  task automatic t0_fall();
+    fall_ps[(t0_edges - 1) % HISTORY] = now_ps();
+  endtask
+
+  initial begin : reference
+    real stage_ns;
+    forever begin
+      if (!ref_present) begin
+        wait (ref_present);
+        valid_edges = 0;
+      end
+      period_now = ref_period_ps;
+      duty_now = ref_duty;
+      ref_edges++;
+      stage_ns = line_delay(band, vctrl) / 5000.0;
+      fork
+        begin
+          #(stage_ns);
+          t0_rise();
+        end
+      join_none
+      #(duty_now * period_now / 1000.0);
+      stage_ns = line_delay(band, vctrl) / 5000.0;
+      fork
+        begin
+          #(stage_ns);
+          if (valid_edges > 0) t0_fall();
+        end
+      join_none
+      #((1.0 - duty_now) * period_now / 1000.0);
+    end
+  end
+
+  always @(posedge preset) vctrl = P_VDD / 2.0;
+
+  // band moves only while searching, the one-band retry of ACQUIRE included
+  logic [2:0] state_before = STATE_RESET;
+
+  function automatic logic searching(input logic [2:0] state);
+    return state == STATE_SEARCH || state == STATE_ACQUIRE;
+  endfunction
+
+  always @(posedge clk) state_before <= ctrl.state;
+
+  always @(band)
+    if (rst_n && ctrl.state != STATE_RESET && !$isunknown(band)
+        && !searching(ctrl.state) && !searching(state_before))
+      fire($sformatf("band moved to %0d in state %0d", band, ctrl.state));
+
+  // locked only with the phase error inside 10 ps
+  always @(posedge locked)
+    if (phase_error_ps > LOCK_ERROR_PS || phase_error_ps < -LOCK_ERROR_PS)
+      fire($sformatf("locked raised with a phase error of %.2f ps", phase_error_ps));
+
+endmodule

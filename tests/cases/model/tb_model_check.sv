@@ -1,0 +1,57 @@
+// Known answers of the model: decode, loop decay and the lock assertion
+`timescale 1ns/1fs
+
+module tb_model_check;
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic [4:0] band;
+  logic       cp_en, preset, guard_en, locked, lol, cal_fail;
+  real ratio, previous;
+
+  dll_model dut (.*);
+
+  // hold vctrl where the line is the given share of the period, then read the decode
+  task automatic decode(input real share);
+    // synthetic line: D = 1250 ps - 2000 ps/V (v - 0.35 V) for every band
+    dut.vctrl = 0.35 - (share * 1250.0 - 1250.0) / 2000.0;
+    repeat (6) @(dut.t0_tick);
+    $display("DECODE share=%.3f tq=%b late=%0d inwin=%0d error_ps=%.3f", share, dut.tq,
+             dut.late, dut.inwin, dut.phase_error_ps);
+  endtask
+
+  initial begin
+    dut.ref_period_ps = 1250.0;
+    dut.ref_duty = 0.5;
+    decode(1.0);
+    decode(0.80);
+    decode(0.86);
+    decode(1.004);
+    decode(1.02);
+    decode(1.22);
+    decode(1.30);
+    decode(2.0);
+
+    // loop from 24 ps long with the pump on
+    dut.vctrl = 0.35 - 24.0 / 2000.0;
+    repeat (3) @(dut.t0_tick);
+    dut.ctrl.cp_en_hold = 1'b1;
+    repeat (12) @(dut.t0_tick);
+    previous = dut.phase_error_ps;
+    @(dut.t0_tick);
+    ratio = dut.phase_error_ps / previous;
+    $display("DECAY ratio=%.4f error_ps=%.4f", ratio, dut.phase_error_ps);
+
+    // locked raised far from lock must fire
+    dut.vctrl = 0.35 - 30.0 / 2000.0;
+    dut.ctrl.cp_en_hold = 1'b0;
+    repeat (3) @(dut.t0_tick);
+    dut.ctrl.locked_hold = 1'b1;
+    #1;
+    $display("DONE assertions=%0d", dut.assert_failures);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,319 @@
+"""Known-answer tests of the model bench's fits, files and measurements, and of the model"""
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+KNOTS = [0.15, 0.25, 0.35, 0.45, 0.55]
+
+
+def synthetic_delays(knots, weights, a_of, b_of):
+    delays = {}
+    for band in range(32):
+        share = sum(weight for bit, weight in enumerate(weights) if band >> bit & 1)
+        for v in knots:
+            delays[(band, v)] = a_of(v) + share * b_of(v)
+    return delays
+
+
+def line_curves(v):
+    return 1300.0 - 900.0 * (v - 0.15) + 400.0 * (v - 0.15) ** 2, 2500.0 - 1500.0 * v
+
+
+# fits
+
+def test_fit_returns_the_synthetic_coefficients():
+    # unequal weights, so a swapped bit or a factor of 2 shows
+    weights = [0.05, 0.06, 0.14, 0.25, 0.50]
+    delays = synthetic_delays(KNOTS, weights, lambda v: line_curves(v)[0],
+                              lambda v: line_curves(v)[1])
+    fit = model.fit_line(delays, KNOTS)
+    assert fit["weights"] == pytest.approx(weights, abs=1e-9)
+    assert fit["a"] == pytest.approx([line_curves(v)[0] for v in KNOTS], abs=1e-6)
+    assert fit["b"] == pytest.approx([line_curves(v)[1] for v in KNOTS], abs=1e-6)
+    assert fit["residual_ps"] < 1e-6
+
+
+def test_fit_uses_only_the_planned_runs():
+    weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
+    full = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
+    runs = {key: full[key] for key in model.line_runs(KNOTS)}
+    assert len(runs) == 15
+    fit = model.fit_line(runs, KNOTS)
+    assert fit["weights"] == pytest.approx(weights, abs=1e-12)
+
+
+def test_fit_reports_a_superposition_residual():
+    weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
+    delays[(31, 0.35)] += 7.0
+    fit = model.fit_line(delays, KNOTS)
+    assert 1.0 < fit["residual_ps"] < 7.0
+
+
+def test_fit_fails_on_a_missing_run():
+    weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
+    del delays[(4, 0.35)]
+    with pytest.raises(model.ModelError):
+        model.fit_line(delays, KNOTS)
+
+
+def test_fit_fails_when_the_top_band_is_not_slower():
+    weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: -200.0)
+    with pytest.raises(model.ModelError):
+        model.fit_line(delays, KNOTS)
+
+
+def test_hermite_is_exact_on_a_line_and_beyond_the_ends():
+    values = [3.0 + 2.0 * v for v in KNOTS]
+    slopes = model.pchip_slopes(KNOTS, values)
+    assert slopes == pytest.approx([2.0] * 5)
+    for v in (0.05, 0.2, 0.33, 0.55, 0.7):
+        assert model.hermite(v, KNOTS, values, slopes) == pytest.approx(3.0 + 2.0 * v)
+
+
+def test_hermite_follows_a_falling_curve_between_knots():
+    x = np.linspace(0.15, 0.55, 5)
+    y = 1000.0 / (x + 0.1)
+    slopes = model.pchip_slopes(x, y)
+    assert all(slope < 0 for slope in slopes)
+    for v in (0.2, 0.3, 0.4, 0.5):
+        assert model.hermite(v, x, y, slopes) == pytest.approx(1000.0 / (v + 0.1), rel=0.02)
+
+
+def test_pchip_rejects_bad_knots():
+    with pytest.raises(ValueError):
+        model.pchip_slopes([0.1, 0.3, 0.2], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        model.pchip_slopes([0.1, 0.2], [1.0, 2.0])
+
+
+def test_model_delay_adds_the_set_bits():
+    weights = [0.05, 0.06, 0.14, 0.25, 0.50]
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0 - 500.0 * v, lambda v: 2000.0)
+    params = model.line_params(model.fit_line(delays, KNOTS), KNOTS)
+    # band 5 = bits 0 and 2
+    assert model.model_delay(params, 5, 0.3) == pytest.approx(850.0 + 0.19 * 2000.0)
+    assert model.model_delay(params, 16, 0.3) == pytest.approx(850.0 + 0.50 * 2000.0)
+
+
+# parameter files
+
+def synthetic_params(current=10.0, cap=100.0, slope=2000.0):
+    """Line D = 1250 ps - slope (v - 0.35 V) in every band, constant pump current."""
+    params = {"P_VDD": 0.7, "P_CLOOP_FF": cap, "P_OVERLAP_PS": 50.0, "P_WINDOW_PS": 10.0}
+    for index, v in enumerate(KNOTS):
+        params.update({f"P_KNOT_V{index}": v, f"P_LINE_A{index}": 1250.0 - slope * (v - 0.35),
+                       f"P_LINE_SA{index}": -slope, f"P_LINE_B{index}": 0.0,
+                       f"P_LINE_SB{index}": 0.0, f"P_UP_UA{index}": current,
+                       f"P_UP_SU{index}": 0.0, f"P_DN_UA{index}": current,
+                       f"P_DN_SU{index}": 0.0})
+    for bit in range(5):
+        params[f"P_BIT_WEIGHT{bit}"] = (1 << bit) / 31
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = synthetic_params()
+    path = tmp_path / "model_params.svh"
+    model.write_params(params, path, "tt", "a test")
+    read = model.read_params(path)
+    assert read.pop("P_CORNER") == "tt"
+    assert read == pytest.approx(params)
+    assert "Generated by benches/model.py" in path.read_text()
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "model_params.svh")
+
+
+@pytest.mark.parametrize("change", [
+    ("localparam real P_CLOOP_FF = 100;", "localparam real P_CLOOP_FF = 1OO;"),
+    ("localparam real P_CLOOP_FF = 100;", "localparam real P_CLOOP_FF = nan;"),
+    ("localparam real P_CLOOP_FF = 100;", ""),
+    ("localparam real P_CLOOP_FF = 100;", "localparam real P_CLOOP_FF = 100"),
+    ("localparam real P_VDD = 0.7;", "localparam real P_VDD = 0.7;\nlocalparam real P_VDD = 0.7;"),
+    ("localparam real P_VDD = 0.7;", "P_VDD = 0.7;"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change):
+    path = tmp_path / "model_params.svh"
+    model.write_params(synthetic_params(), path, "tt", "a test")
+    text = path.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+
+
+def test_write_refuses_an_incomplete_set(tmp_path):
+    params = synthetic_params()
+    del params["P_OVERLAP_PS"]
+    with pytest.raises(model.ModelError):
+        model.write_params(params, tmp_path / "model_params.svh", "tt", "a test")
+
+
+# measurements
+
+def test_parse_values_needs_exactly_one_value():
+    text = "cap0 = 1.2e-13\nsource0             =  8.15e-06\n"
+    assert model.parse_values(text, ["cap0", "source0"]) == {"cap0": 1.2e-13,
+                                                             "source0": 8.15e-06}
+    with pytest.raises(model.ModelError):
+        model.parse_values(text, ["sink0"])
+    with pytest.raises(model.ModelError):
+        model.parse_values(text + "cap0 = 1.3e-13\n", ["cap0"])
+
+
+def pulse_wave(time_axis, starts, width, vdd):
+    wave = np.zeros_like(time_axis)
+    for start in starts:
+        wave[(time_axis >= start) & (time_axis < start + width)] = vdd
+    return wave
+
+
+def test_overlap_reads_up_and_dn_apart():
+    vdd, period = 0.7, 1.25e-9
+    time_axis = np.arange(0, 6e-9, 0.5e-12)
+    edges = 0.3e-9 + period * np.arange(4)
+    data = {"time": time_axis,
+            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
+            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
+            "v(dn)": pulse_wave(time_axis, edges + 2e-12, 60e-12, vdd)}
+    up, down = model.overlap_from_waves(data, vdd, period, 2)
+    assert up == pytest.approx(50e-12, abs=1e-12)
+    assert down == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_overlap_fails_without_pulses():
+    vdd, period = 0.7, 1.25e-9
+    time_axis = np.arange(0, 6e-9, 0.5e-12)
+    edges = 0.3e-9 + period * np.arange(4)
+    data = {"time": time_axis,
+            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
+            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
+            "v(dn)": np.zeros_like(time_axis)}
+    with pytest.raises(model.ModelError):
+        model.overlap_from_waves(data, vdd, period, 2)
+
+
+def write_trace(path, before, after, ratio, first_error, old=1250.0, new=1225.0):
+    rows = []
+    moment = 0.0
+    for _ in range(before):
+        moment += old
+        rows.append((moment, old, 0.01))
+    error = first_error
+    for _ in range(after):
+        moment += new
+        rows.append((moment, new, error))
+        error *= ratio
+    path.write_text("".join(f"{t:.4f} {p:.6f} {e:.6f}\n" for t, p, e in rows))
+
+
+def test_settling_from_a_trace(tmp_path):
+    # halving each 1.225 ns cycle: 90 % at 0.2 cycles, 10 % at 3.4 cycles
+    trace = tmp_path / "trace.txt"
+    write_trace(trace, 8, 20, 0.5, 25.0)
+    assert model.settle_from_trace(trace, 1225.0) == pytest.approx(3.2 * 1.225e-9, rel=1e-6)
+
+
+def test_settling_from_a_negative_step(tmp_path):
+    trace = tmp_path / "trace.txt"
+    write_trace(trace, 8, 20, 0.5, -25.0, new=1275.0)
+    assert model.settle_from_trace(trace, 1275.0) == pytest.approx(3.2 * 1.275e-9, rel=1e-6)
+
+
+def test_settling_fails_without_a_step_or_a_trace(tmp_path):
+    trace = tmp_path / "trace.txt"
+    write_trace(trace, 20, 0, 0.5, 25.0)
+    with pytest.raises(model.ModelError):
+        model.settle_from_trace(trace, 1225.0)
+    with pytest.raises(model.ModelError):
+        model.settle_from_trace(tmp_path / "none.txt", 1225.0)
+    trace.write_text("1 2 x\n")
+    with pytest.raises(model.ModelError):
+        model.settle_from_trace(trace, 1225.0)
+
+
+# the model in Icarus, around a controller that holds its outputs
+
+def run_check(tmp_path, params):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    model.write_params(params, tmp_path / "model_params.svh", "tt", "a test")
+    binary = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary),
+                    "-s", "tb_model_check", str(model.MODEL / "dll_model.sv"),
+                    str(CASES / "tb_model_check.sv"), str(CASES / "hold_ctrl.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
+                            text=True)
+    return result.stdout
+
+
+def decode_rows(text):
+    rows = {}
+    for match in re.finditer(r"^DECODE share=(\S+) tq=(\d+) late=(\d) inwin=(\d) "
+                             r"error_ps=(\S+)", text, re.M):
+        rows[float(match.group(1))] = (match.group(2), int(match.group(3)),
+                                       int(match.group(4)), float(match.group(5)))
+    return rows
+
+
+def test_model_decode_and_window(tmp_path):
+    rows = decode_rows(run_check(tmp_path, synthetic_params()))
+    # tq[3:0] = tq4..tq1; 0011 in t1..t4 reads 1100
+    assert rows[1.0][0] == "1100"
+    assert rows[0.80][0] == "1000"
+    assert rows[0.86][0] == "1100"
+    assert rows[1.22][0] == "1100"
+    assert rows[1.30][0] == "0110"
+    assert rows[2.0][0] == "1010"
+    # late and inwin follow t5 - t0
+    assert rows[1.004][1:3] == (1, 1)
+    assert rows[1.004][3] == pytest.approx(5.0, abs=0.01)
+    assert rows[1.02][1:3] == (1, 0)
+    assert rows[1.02][3] == pytest.approx(25.0, abs=0.01)
+    assert rows[0.86][1:3] == (0, 0)
+
+
+def test_model_loop_decay(tmp_path):
+    # K = 10 uA x 2000 ps/V / 100 fF = 0.2; stage 0 takes a fifth of each
+    # correction one cycle late, so the error falls by the root of
+    # z^2 - (1 - 0.8 K) z + 0.2 K, 0.7893 a cycle
+    text = run_check(tmp_path, synthetic_params())
+    ratio = float(re.search(r"^DECAY ratio=(\S+)", text, re.M).group(1))
+    expected = (0.84 + math.sqrt(0.84 ** 2 - 0.16)) / 2
+    assert ratio == pytest.approx(expected, abs=0.003)
+    # twice the capacitance halves K
+    text = run_check(tmp_path, synthetic_params(cap=200.0))
+    ratio = float(re.search(r"^DECAY ratio=(\S+)", text, re.M).group(1))
+    expected = (0.92 + math.sqrt(0.92 ** 2 - 0.08)) / 2
+    assert ratio == pytest.approx(expected, abs=0.003)
+
+
+def test_model_flags_lock_far_from_lock(tmp_path):
+    text = run_check(tmp_path, synthetic_params())
+    assert re.search(r"^ASSERTION .*locked raised", text, re.M)
+    assert re.search(r"^DONE assertions=1$", text, re.M)
+
+
+def test_model_refuses_a_missing_parameter_file(tmp_path):
+    binary = tmp_path / "check.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary),
+                             "-s", "tb_model_check", str(model.MODEL / "dll_model.sv"),
+                             str(CASES / "tb_model_check.sv"), str(CASES / "hold_ctrl.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
