@@ -18,7 +18,7 @@ from benches.lib import decks, spice, waves  # noqa: E402
 MODEL = spice.ROOT / "model"
 RTL = spice.ROOT / "rtl"
 PARAMS_FILE = "model_params.svh"
-KNOTS = 5
+KNOTS = 9
 BITS = 5
 TOP_BAND = 2 ** BITS - 1
 WORKERS = 2
@@ -164,25 +164,25 @@ def bit_bands():
 
 
 def fit_line(delays, knots):
-    """D(band, v) = A(v) + B(v) c(band) from line runs.
+    """D(band, v) = A(v) + c(band) B(v) from line runs.
 
-    delays maps (band, vctrl) to the whole-line delay in ps. Every knot needs
-    bands 0 and 31, and the middle knot also every single-bit band. At fixed
-    current the delay is linear in the bank capacitance, so the middle knot's
-    seven bands fix the bit weights by least squares (A plus one term a bit),
-    and c(band) is the sum of the weights of its set bits, scaled so that
-    band 31 gives 1. Returns the knot values of A and B, the weights and the
-    largest residual of the middle-knot fit in ps.
+    delays maps (band, vctrl) to the whole-line delay in ps. A is band 0,
+    measured at every knot. Band 31 is measured at every other knot, where
+    it gives the ratio R = B / A, which stays within a few per cent over the
+    window, so B = R A takes the shape of A between them. At fixed current
+    the delay is linear in the bank capacitance, so the single-bit bands at
+    the middle knot fix the bit weights by least squares (band 0 plus one
+    term a bit), and c(band) is the sum of the weights of its set bits,
+    scaled so that band 31 gives 1. Returns A and B at the knots, the
+    weights and the largest residual of the weight fit in ps.
     """
     knots = [float(v) for v in knots]
     middle = knots[len(knots) // 2]
-    for v in knots:
-        for band in (0, TOP_BAND):
-            if (band, v) not in delays:
-                raise ModelError(f"no line run for band {band} at {v:.3f} V")
-    for band in bit_bands():
-        if (band, middle) not in delays:
-            raise ModelError(f"no line run for band {band} at {middle:.3f} V")
+    wanted = line_runs(knots)
+    missing = [key for key in wanted if key not in delays]
+    if missing:
+        band, v = missing[0]
+        raise ModelError(f"no line run for band {band} at {v:.3f} V")
 
     # bit weights at the middle knot
     bands = [0, *bit_bands(), TOP_BAND]
@@ -197,16 +197,14 @@ def fit_line(delays, knots):
         raise ModelError(f"band {TOP_BAND} is not slower than band 0 ({span:.3g} ps)")
     weights = solution[1:] / span
 
-    # A and B at each knot, the middle one from the fit
-    line_a = []
-    line_b = []
-    for v in knots:
-        if v == middle:
-            line_a.append(float(solution[0]))
-            line_b.append(span)
-        else:
-            line_a.append(delays[(0, v)])
-            line_b.append(delays[(TOP_BAND, v)] - delays[(0, v)])
+    # band 0 at every knot, the band 31 ratio carried between its knots
+    line_a = [delays[(0, v)] for v in knots]
+    ratio_knots = knots[::2]
+    ratios = [delays[(TOP_BAND, v)] / delays[(0, v)] - 1 for v in ratio_knots]
+    if min(ratios) <= 0:
+        raise ModelError(f"band {TOP_BAND} is not slower than band 0")
+    slopes = pchip_slopes(ratio_knots, ratios)
+    line_b = [hermite(v, ratio_knots, ratios, slopes) * a for v, a in zip(knots, line_a)]
     return {"a": line_a, "b": line_b, "weights": [float(w) for w in weights],
             "residual_ps": residual}
 
@@ -258,16 +256,18 @@ def knot_voltages(vdd):
 
 
 def line_runs(knots):
-    """Bands 0 and 31 at every knot, each single bit at the middle knot.
+    """Band 0 at every knot, band 31 at every other knot, each single bit at the middle knot.
 
-    Fifteen decks: the delay is close to linear in the bank capacitance, so
-    two bands fix it at a knot, and the single bits at one voltage give the
-    weights, which carry any wrong bit weight into the model. Between knots
-    the delay is smooth and monotone in vctrl, and five knots put the
-    Hermite curve within about 1 % of the line runs over the window.
+    Nineteen decks. The loop gain is the slope of the delay against vctrl,
+    which bends most near a third of the window, so band 0 gets nine knots
+    (the slope between them agrees within 1 % with line runs 30 mV apart at
+    tt). The ratio of band 31 to band 0 moves by 1 % over the window, so
+    five knots carry it. The delay is close to linear in the bank
+    capacitance, so the single bits at one voltage give the weights, and a
+    bit of the wrong weight moves the model's band table with it.
     """
     middle = knots[len(knots) // 2]
-    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots]
+    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots[::2]]
             + [(band, middle) for band in bit_bands()])
 
 
@@ -551,11 +551,10 @@ def step_settle(params, folder, fref=800e6, step=-0.02):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / PARAMS_FILE
     if isinstance(params, (str, Path)):
         params = read_params(params)
-    if not (target.is_file() and read_params(target) == params):
-        write_params(params, target, params.get("P_CORNER", "unknown"), "given parameters")
+    write_params(params, folder / PARAMS_FILE, params.get("P_CORNER", "unknown"),
+                 "the parameters given to step_settle")
     binary = compile_model(folder, MODEL / "tb_step.sv", "tb_step")
     period_ps = 1e12 / fref
     trace = folder / "step_trace.txt"
@@ -624,7 +623,11 @@ def main_model():
         if row["cal_fail"]:
             failures.append(f"{row['mhz']} MHz raised cal_fail")
         failures += [f"{row['mhz']} MHz: {line}" for line in row["failures"]]
-    settle = step_settle(params, folder / "step")
+    settle = None
+    try:
+        settle = step_settle(params, folder / "step")
+    except ModelError as error:
+        failures.append(str(error))
     top = max(rows, key=lambda row: row["mhz"])
     gain_up, gain_dn = loop_gains(params, top["band"], top["vctrl"])
 
@@ -633,7 +636,8 @@ def main_model():
     waves.figure("overlap_ps", params["P_OVERLAP_PS"])
     waves.figure("k_up", gain_up)
     waves.figure("k_dn", gain_dn)
-    waves.figure("step_settle_ns", settle * 1e9)
+    if settle is not None:
+        waves.figure("step_settle_ns", settle * 1e9)
     if rows and all(row["locked"] for row in rows):
         waves.figure("lock_us", max(row["lock_us"] for row in rows))
     waves.figure("cpu_min", cpu_minutes())

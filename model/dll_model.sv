@@ -19,7 +19,7 @@ module dll_model (
 
 `include "model_params.svh"
 
-  localparam int KNOTS = 5;
+  localparam int KNOTS = 9;
   localparam int HISTORY = 8;
   localparam real LOCK_ERROR_PS = 10.0;
   localparam real WINDOW_MARGIN = 0.15;
@@ -59,17 +59,26 @@ module dll_model (
 
   // fitted curves at the knots: line A and B, pump up and dn
   localparam int LINE_A = 0, LINE_B = 1, PUMP_UP = 2, PUMP_DN = 3;
-  real knot_v [0:KNOTS-1] = '{P_KNOT_V0, P_KNOT_V1, P_KNOT_V2, P_KNOT_V3, P_KNOT_V4};
+  real knot_v [0:KNOTS-1] = '{P_KNOT_V0, P_KNOT_V1, P_KNOT_V2, P_KNOT_V3, P_KNOT_V4,
+                             P_KNOT_V5, P_KNOT_V6, P_KNOT_V7, P_KNOT_V8};
   real curve_y [0:3][0:KNOTS-1] = '{
-    '{P_LINE_A0, P_LINE_A1, P_LINE_A2, P_LINE_A3, P_LINE_A4},
-    '{P_LINE_B0, P_LINE_B1, P_LINE_B2, P_LINE_B3, P_LINE_B4},
-    '{P_UP_UA0, P_UP_UA1, P_UP_UA2, P_UP_UA3, P_UP_UA4},
-    '{P_DN_UA0, P_DN_UA1, P_DN_UA2, P_DN_UA3, P_DN_UA4}};
+    '{P_LINE_A0, P_LINE_A1, P_LINE_A2, P_LINE_A3, P_LINE_A4,
+      P_LINE_A5, P_LINE_A6, P_LINE_A7, P_LINE_A8},
+    '{P_LINE_B0, P_LINE_B1, P_LINE_B2, P_LINE_B3, P_LINE_B4,
+      P_LINE_B5, P_LINE_B6, P_LINE_B7, P_LINE_B8},
+    '{P_UP_UA0, P_UP_UA1, P_UP_UA2, P_UP_UA3, P_UP_UA4,
+      P_UP_UA5, P_UP_UA6, P_UP_UA7, P_UP_UA8},
+    '{P_DN_UA0, P_DN_UA1, P_DN_UA2, P_DN_UA3, P_DN_UA4,
+      P_DN_UA5, P_DN_UA6, P_DN_UA7, P_DN_UA8}};
   real curve_slope [0:3][0:KNOTS-1] = '{
-    '{P_LINE_SA0, P_LINE_SA1, P_LINE_SA2, P_LINE_SA3, P_LINE_SA4},
-    '{P_LINE_SB0, P_LINE_SB1, P_LINE_SB2, P_LINE_SB3, P_LINE_SB4},
-    '{P_UP_SU0, P_UP_SU1, P_UP_SU2, P_UP_SU3, P_UP_SU4},
-    '{P_DN_SU0, P_DN_SU1, P_DN_SU2, P_DN_SU3, P_DN_SU4}};
+    '{P_LINE_SA0, P_LINE_SA1, P_LINE_SA2, P_LINE_SA3, P_LINE_SA4,
+      P_LINE_SA5, P_LINE_SA6, P_LINE_SA7, P_LINE_SA8},
+    '{P_LINE_SB0, P_LINE_SB1, P_LINE_SB2, P_LINE_SB3, P_LINE_SB4,
+      P_LINE_SB5, P_LINE_SB6, P_LINE_SB7, P_LINE_SB8},
+    '{P_UP_SU0, P_UP_SU1, P_UP_SU2, P_UP_SU3, P_UP_SU4,
+      P_UP_SU5, P_UP_SU6, P_UP_SU7, P_UP_SU8},
+    '{P_DN_SU0, P_DN_SU1, P_DN_SU2, P_DN_SU3, P_DN_SU4,
+      P_DN_SU5, P_DN_SU6, P_DN_SU7, P_DN_SU8}};
   real bit_weight [0:4] = '{P_BIT_WEIGHT0, P_BIT_WEIGHT1, P_BIT_WEIGHT2, P_BIT_WEIGHT3,
                             P_BIT_WEIGHT4};
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-KNOTS = [0.15, 0.25, 0.35, 0.45, 0.55]
+KNOTS = [round(0.15 + 0.05 * index, 2) for index in range(9)]
 
 
 def synthetic_delays(knots, weights, a_of, b_of):
@@ -26,7 +26,9 @@ def synthetic_delays(knots, weights, a_of, b_of):
 
 
 def line_curves(v):
-    return 1300.0 - 900.0 * (v - 0.15) + 400.0 * (v - 0.15) ** 2, 2500.0 - 1500.0 * v
+    # B / A moves linearly with v, which the ratio's Hermite curve carries exactly
+    a = 1300.0 - 900.0 * (v - 0.15) + 400.0 * (v - 0.15) ** 2
+    return a, (1.9 - 0.1 * v) * a
 
 
 # fits
@@ -47,7 +49,7 @@ def test_fit_uses_only_the_planned_runs():
     weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
     full = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
     runs = {key: full[key] for key in model.line_runs(KNOTS)}
-    assert len(runs) == 15
+    assert len(runs) == 19
     fit = model.fit_line(runs, KNOTS)
     assert fit["weights"] == pytest.approx(weights, abs=1e-12)
 
@@ -78,7 +80,7 @@ def test_fit_fails_when_the_top_band_is_not_slower():
 def test_hermite_is_exact_on_a_line_and_beyond_the_ends():
     values = [3.0 + 2.0 * v for v in KNOTS]
     slopes = model.pchip_slopes(KNOTS, values)
-    assert slopes == pytest.approx([2.0] * 5)
+    assert slopes == pytest.approx([2.0] * len(KNOTS))
     for v in (0.05, 0.2, 0.33, 0.55, 0.7):
         assert model.hermite(v, KNOTS, values, slopes) == pytest.approx(3.0 + 2.0 * v)
 
