@@ -349,16 +349,20 @@ def parse_values(text, names):
 
 
 def measure_pump(folder, knots, vdd):
-    text = spice.run(pump_deck(knots, vdd), folder, "pump")
-    names = ([f"cap{k}" for k in range(KNOTS)] + [f"source{k}" for k in range(KNOTS)]
-             + [f"sink{k}" for k in range(KNOTS)])
+    return pump_from_output(spice.run(pump_deck(knots, vdd), folder, "pump"), knots)
+
+
+def pump_from_output(text, knots):
+    """Up and dn currents (uA) and the capacitance on vctrl (fF) at the knots."""
+    names = ([f"cap{k}" for k in range(len(knots))] + [f"source{k}" for k in range(len(knots))]
+             + [f"sink{k}" for k in range(len(knots))])
     values = parse_values(text, names)
 
     # The source pushes current into vhold's + node, which ngspice reports as positive
-    up = [values[f"source{k}"] * 1e6 for k in range(KNOTS)]
-    down = [-values[f"sink{k}"] * 1e6 for k in range(KNOTS)]
-    caps = [values[f"cap{k}"] * 1e15 for k in range(KNOTS)]
-    for k in range(KNOTS):
+    up = [values[f"source{k}"] * 1e6 for k in range(len(knots))]
+    down = [-values[f"sink{k}"] * 1e6 for k in range(len(knots))]
+    caps = [values[f"cap{k}"] * 1e15 for k in range(len(knots))]
+    for k in range(len(knots)):
         if not (up[k] > 0 and down[k] > 0):
             raise ModelError(f"pump: no current at {knots[k]:.3f} V "
                              f"(up {up[k]:.3g} uA, dn {down[k]:.3g} uA)")

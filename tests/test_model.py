@@ -178,6 +178,39 @@ def test_parse_values_needs_exactly_one_value():
         model.parse_values(text + "cap0 = 1.3e-13\n", ["cap0"])
 
 
+def pump_text(sources, sinks, caps):
+    lines = [f"cap{k} = {value:.6e}" for k, value in enumerate(caps)]
+    lines += [f"source{k}             =  {value:.6e}" for k, value in enumerate(sources)]
+    lines += [f"sink{k}               =  {value:.6e}" for k, value in enumerate(sinks)]
+    return "\n".join(lines) + "\n"
+
+
+def test_pump_reads_each_side_with_its_sign():
+    # ngspice reports the source's current into the held node as positive
+    text = pump_text([8e-6, 13e-6, 22e-6], [-9e-6, -14e-6, -23e-6], [1.2e-13] * 3)
+    up, down, caps = model.pump_from_output(text, [0.15, 0.35, 0.55])
+    assert up == pytest.approx([8.0, 13.0, 22.0])
+    assert down == pytest.approx([9.0, 14.0, 23.0])
+    assert caps == pytest.approx([120.0] * 3)
+
+
+def test_pump_fails_on_a_reversed_side_or_a_missing_value():
+    text = pump_text([8e-6, 13e-6, 22e-6], [9e-6, 14e-6, 23e-6], [1.2e-13] * 3)
+    with pytest.raises(model.ModelError):
+        model.pump_from_output(text, [0.15, 0.35, 0.55])
+    text = pump_text([8e-6, 13e-6], [-9e-6, -14e-6], [1.2e-13] * 2)
+    with pytest.raises(model.ModelError):
+        model.pump_from_output(text, [0.15, 0.35, 0.55])
+
+
+def test_loop_gains_on_each_side():
+    # 10 uA up and 20 uA dn, 2000 ps/V, 100 fF: K = 0.2 and 0.4
+    params = synthetic_params()
+    for index in range(len(KNOTS)):
+        params[f"P_DN_UA{index}"] = 20.0
+    assert model.loop_gains(params, 3, 0.35) == pytest.approx([0.2, 0.4], rel=1e-6)
+
+
 def pulse_wave(time_axis, starts, width, vdd):
     wave = np.zeros_like(time_axis)
     for start in starts:
