@@ -91,6 +91,7 @@ module dll_model (
   event t0_tick;
   real duty_now = 0.5;
   real period_now = 1250.0;
+  logic outside_window = 1'b0;
 
   // reject parameters that no block run could give
   initial begin
@@ -243,17 +244,22 @@ module dll_model (
     if (t0_edges % 16 == 0) refdiv = !refdiv;
     -> t0_tick;
 
-    // vctrl inside the window while tracking
-    if (ctrl.state == STATE_TRACK && (vctrl < WINDOW_MARGIN || vctrl > P_VDD - WINDOW_MARGIN))
-      fire($sformatf("vctrl %.4f V outside the window while tracking", vctrl));
+    // vctrl inside the window while tracking, reported once an excursion
+    if (ctrl.state == STATE_TRACK && (vctrl < WINDOW_MARGIN || vctrl > P_VDD - WINDOW_MARGIN)) begin
+      if (!outside_window)
+        fire($sformatf("vctrl %.4f V outside the window while tracking", vctrl));
+      outside_window = 1'b1;
+    end else begin
+      outside_window = 1'b0;
+    end
   endtask
 
-  // Stage 0 sits between the reference and t0 and shares vctrl, so a pump
-  // correction also moves the next t0 by a fifth of the line's change.
   task automatic t0_fall();
     fall_ps[(t0_edges - 1) % HISTORY] = now_ps();
   endtask
 
+  // Stage 0 sits between the reference and t0 and shares vctrl, so a pump
+  // correction also moves the next t0 by a fifth of the line's change.
   initial begin : reference
     real stage_ns;
     forever begin

@@ -339,10 +339,20 @@ def test_model_loop_decay(tmp_path):
     assert ratio == pytest.approx(expected, abs=0.003)
 
 
-def test_model_flags_lock_far_from_lock(tmp_path):
+def test_model_assertions_fire(tmp_path):
     text = run_check(tmp_path, synthetic_params())
     assert re.search(r"^ASSERTION .*locked raised", text, re.M)
-    assert re.search(r"^DONE assertions=1$", text, re.M)
+    assert re.search(r"^LOCKCHECK assertions=1$", text, re.M)
+    assert re.search(r"^ASSERTION .*band moved to 3", text, re.M)
+    assert re.search(r"^BANDCHECK assertions=2$", text, re.M)
+    assert re.search(r"^ASSERTION .*outside the window", text, re.M)
+    assert re.search(r"^WINDOWCHECK assertions=3$", text, re.M)
+
+
+def test_model_fires_nothing_in_the_decode_and_decay_cases(tmp_path):
+    text = run_check(tmp_path, synthetic_params())
+    before = text.split("LOCKCHECK")[0]
+    assert before.count("ASSERTION") == 1
 
 
 def test_model_refuses_a_missing_parameter_file(tmp_path):

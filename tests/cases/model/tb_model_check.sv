@@ -51,7 +51,18 @@ module tb_model_check;
     repeat (3) @(dut.t0_tick);
     dut.ctrl.locked_hold = 1'b1;
     #1;
-    $display("DONE assertions=%0d", dut.assert_failures);
+    $display("LOCKCHECK assertions=%0d", dut.assert_failures);
+
+    // a band move in TRACK must fire
+    dut.ctrl.state = 3'd4;
+    #1 dut.ctrl.band_hold = 5'd3;
+    #1;
+    $display("BANDCHECK assertions=%0d", dut.assert_failures);
+
+    // vctrl below the window in TRACK fires once an excursion
+    dut.vctrl = 0.1;
+    repeat (4) @(dut.t0_tick);
+    $display("WINDOWCHECK assertions=%0d", dut.assert_failures);
     $finish;
   end
 endmodule
