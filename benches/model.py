@@ -19,6 +19,7 @@ MODEL = spice.ROOT / "model"
 RTL = spice.ROOT / "rtl"
 PARAMS_FILE = "model_params.svh"
 KNOTS = 9
+RATIO_SPACING = 4
 BITS = 5
 TOP_BAND = 2 ** BITS - 1
 WORKERS = 2
@@ -31,7 +32,8 @@ LOCK_TIMEOUT_CYCLES = 4000
 STEP_LOCK_CYCLES = 64
 STEP_AFTER_CYCLES = 48
 
-PD_CYCLES = 4
+PD_CYCLES = 3
+PD_SETTLE_EDGES = 2
 PD_READ_CYCLES = 2
 PD_PERIOD = 1.25e-9
 
@@ -167,9 +169,9 @@ def fit_line(delays, knots):
     """D(band, v) = A(v) + c(band) B(v) from line runs.
 
     delays maps (band, vctrl) to the whole-line delay in ps. A is band 0,
-    measured at every knot. Band 31 is measured at every other knot, where
-    it gives the ratio R = B / A, which stays within a few per cent over the
-    window, so B = R A takes the shape of A between them. At fixed current
+    measured at every knot. Band 31 is measured at both ends and the middle,
+    where it gives the ratio R = B / A, which stays within 2 % over the
+    window at every corner, so B = R A takes the shape of A between them. At fixed current
     the delay is linear in the bank capacitance, so the single-bit bands at
     the middle knot fix the bit weights by least squares (band 0 plus one
     term a bit), and c(band) is the sum of the weights of its set bits,
@@ -199,7 +201,7 @@ def fit_line(delays, knots):
 
     # band 0 at every knot, the band 31 ratio carried between its knots
     line_a = [delays[(0, v)] for v in knots]
-    ratio_knots = knots[::2]
+    ratio_knots = knots[::RATIO_SPACING]
     ratios = [delays[(TOP_BAND, v)] / delays[(0, v)] - 1 for v in ratio_knots]
     if min(ratios) <= 0:
         raise ModelError(f"band {TOP_BAND} is not slower than band 0")
@@ -256,18 +258,19 @@ def knot_voltages(vdd):
 
 
 def line_runs(knots):
-    """Band 0 at every knot, band 31 at every other knot, each single bit at the middle knot.
+    """Band 0 at every knot, band 31 at the ends and the middle, each single bit at the middle.
 
-    Nineteen decks. The loop gain is the slope of the delay against vctrl,
+    Seventeen decks. The loop gain is the slope of the delay against vctrl,
     which bends most near a third of the window, so band 0 gets nine knots
     (the slope between them agrees within 1 % with line runs 30 mV apart at
-    tt). The ratio of band 31 to band 0 moves by 1 % over the window, so
-    five knots carry it. The delay is close to linear in the bank
-    capacitance, so the single bits at one voltage give the weights, and a
-    bit of the wrong weight moves the model's band table with it.
+    tt). The ratio of band 31 to band 0 moves by at most 2 % over the window
+    at tt, ss_hot and ff_cold, nearly linearly, so three knots carry it
+    within 0.2 %. The delay is close to linear in the bank capacitance, so
+    the single bits at one voltage give the weights, and a bit of the wrong
+    weight moves the model's band table with it.
     """
     middle = knots[len(knots) // 2]
-    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots[::2]]
+    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots[::RATIO_SPACING]]
             + [(band, middle) for band in bit_bands()])
 
 
@@ -306,7 +309,7 @@ def pump_deck(knots, vdd):
     middle = knots[len(knots) // 2]
     step = (knots[-1] - knots[0]) / 40
     lines = [f"model bench, pump and bias with vctrl held",
-             header, cells, decks.OPTIONS,
+             header, cells, decks.OPTIONS, line.OP_OPTIONS,
              f".nodeset {idle}",
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
@@ -420,18 +423,18 @@ def pulse_widths(time_axis, wave, level, start):
     return np.array(widths)
 
 
-def overlap_from_waves(data, vdd, period, read_cycles):
-    """Mean up and dn pulse widths over the last cycles, with t5 on t0."""
+def overlap_from_waves(data, vdd, period, read_cycles, settle_edges=PD_SETTLE_EDGES):
+    """Mean up and dn pulse widths after the power-up edges, with t5 on t0."""
     time_axis = data["time"]
     t0 = waves.crossings(time_axis, data["v(t0)"], vdd / 2, "rise")
-    if t0.size < read_cycles + 1:
-        raise ModelError(f"PD run: {t0.size} t0 edges, {read_cycles + 1} needed")
-    start = t0[-read_cycles - 1] - period / 4
+    if t0.size < settle_edges + read_cycles:
+        raise ModelError(f"PD run: {t0.size} t0 edges, {settle_edges + read_cycles} needed")
+    start = t0[settle_edges] - period / 4
     up = pulse_widths(time_axis, data["v(up)"], vdd / 2, start)
     down = pulse_widths(time_axis, data["v(dn)"], vdd / 2, start)
     if up.size < read_cycles or down.size < read_cycles:
-        raise ModelError(f"PD run: {up.size} up and {down.size} dn pulses in the last "
-                         f"{read_cycles} cycles")
+        raise ModelError(f"PD run: {up.size} up and {down.size} dn pulses after "
+                         f"{settle_edges} t0 edges, {read_cycles} needed")
     if max(up.max(), down.max()) > period / 2:
         raise ModelError("PD run: a pump pulse longer than half a period in lock")
     return float(np.mean(up[:read_cycles])), float(np.mean(down[:read_cycles]))

@@ -49,7 +49,7 @@ def test_fit_uses_only_the_planned_runs():
     weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
     full = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
     runs = {key: full[key] for key in model.line_runs(KNOTS)}
-    assert len(runs) == 19
+    assert len(runs) == 17
     fit = model.fit_line(runs, KNOTS)
     assert fit["weights"] == pytest.approx(weights, abs=1e-12)
 
@@ -103,11 +103,12 @@ def test_pchip_rejects_bad_knots():
 
 def test_model_delay_adds_the_set_bits():
     weights = [0.05, 0.06, 0.14, 0.25, 0.50]
-    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0 - 500.0 * v, lambda v: 2000.0)
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0 - 500.0 * v,
+                              lambda v: (1.9 - 0.1 * v) * (1000.0 - 500.0 * v))
     params = model.line_params(model.fit_line(delays, KNOTS), KNOTS)
-    # band 5 = bits 0 and 2
-    assert model.model_delay(params, 5, 0.3) == pytest.approx(850.0 + 0.19 * 2000.0)
-    assert model.model_delay(params, 16, 0.3) == pytest.approx(850.0 + 0.50 * 2000.0)
+    # band 5 = bits 0 and 2, B = 1.87 x 850 ps at 0.3 V
+    assert model.model_delay(params, 5, 0.3) == pytest.approx(850.0 + 0.19 * 1589.5)
+    assert model.model_delay(params, 16, 0.3) == pytest.approx(850.0 + 0.50 * 1589.5)
 
 
 # parameter files
