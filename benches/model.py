@@ -24,17 +24,15 @@ BITS = 5
 TOP_BAND = 2 ** BITS - 1
 WORKERS = 2
 
-# Design half-width of the PD window, not measured here
-WINDOW_PS = 10.0
-
 SWEEP_MHZ = list(range(640, 801, 10))
 LOCK_TIMEOUT_CYCLES = 4000
 STEP_LOCK_CYCLES = 64
 STEP_AFTER_CYCLES = 48
 
-PD_CYCLES = 3
+# t5 against t0, edge by edge after two power-up edges: lock, then inside and
+# outside a window of about 10 ps either way
+PD_SKEWS_PS = (0.0, 0.0, 8.0, -8.0, 12.0, -12.0)
 PD_SETTLE_EDGES = 2
-PD_READ_CYCLES = 2
 PD_PERIOD = 1.25e-9
 
 
@@ -375,14 +373,22 @@ def pump_from_output(text, knots):
 
 
 def pd_deck(vdd, probe):
-    """PD in lock, every tap from a bench driver, t5 on the next t0."""
+    """PD with t5 set against t0 edge by edge, every tap from a bench driver."""
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_pd"])
-    periods = [PD_PERIOD] * (PD_CYCLES + 2)
+    start = 200e-12
+    edges = PD_SETTLE_EDGES + len(PD_SKEWS_PS)
     taps = []
-    for tap in range(6):
-        taps.append(decks.reference_pwl(f"tap{tap}", f"t{tap}", periods,
-                                        start=200e-12 + tap * PD_PERIOD / 5))
+    for tap in range(5):
+        taps.append(decks.reference_pwl(f"tap{tap}", f"t{tap}", [PD_PERIOD] * (edges + 1),
+                                        start=start + tap * PD_PERIOD / 5))
+
+    # t5 lands on t0 edge j, moved by that edge's skew
+    skews = [0.0] * (PD_SETTLE_EDGES - 1) + [skew * 1e-12 for skew in PD_SKEWS_PS]
+    rises = [start + (edge + 1) * PD_PERIOD + skew for edge, skew in enumerate(skews)]
+    periods = list(np.diff(rises)) + [PD_PERIOD]
+    taps.append(decks.reference_pwl("tap5", "t5", periods, start=rises[0]))
+
     # pump switch gates on every PD output, 3 fins of each type
     loads = []
     for net in ("up", "upb", "dn", "dnb"):
@@ -390,9 +396,9 @@ def pd_deck(vdd, probe):
         loads.append(f"Nload_{net}_p high {net} vdd vdd pmos_lvt l=21n nfin=3")
     for net in ("late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"):
         loads.append(f"C{net} {net} 0 0.5f")
-    stop = 200e-12 + (PD_CYCLES + 1) * PD_PERIOD
+    stop = start + (edges - 1 + 0.6) * PD_PERIOD
     inputs = decks.static_inputs({"guard_en": True})
-    return f"""model bench, PFD overlap in lock
+    return f"""model bench, PFD overlap and window
 {header}
 {cells}
 {decks.DRIVERS}
@@ -412,40 +418,73 @@ wrdata {probe} v(t0) v(t5) v(up) v(dn) v(inwin) v(late)
 """
 
 
-def pulse_widths(time_axis, wave, level, start):
+def first_pulse(time_axis, wave, level, start, stop):
     rises = waves.crossings(time_axis, wave, level, "rise")
     falls = waves.crossings(time_axis, wave, level, "fall")
-    widths = []
-    for rise in rises[rises >= start]:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
-    return np.array(widths)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        return None
+    later = falls[falls > rises[0]]
+    return float(later[0] - rises[0]) if later.size else None
 
 
-def overlap_from_waves(data, vdd, period, read_cycles, settle_edges=PD_SETTLE_EDGES):
-    """Mean up and dn pulse widths after the power-up edges, with t5 on t0."""
+def pd_cycles(data, vdd, period, skews, settle_edges=PD_SETTLE_EDGES):
+    """Per t0 edge after the power-up edges: skew, up and dn widths, late and inwin."""
     time_axis = data["time"]
-    t0 = waves.crossings(time_axis, data["v(t0)"], vdd / 2, "rise")
-    if t0.size < settle_edges + read_cycles:
-        raise ModelError(f"PD run: {t0.size} t0 edges, {settle_edges + read_cycles} needed")
-    start = t0[settle_edges] - period / 4
-    up = pulse_widths(time_axis, data["v(up)"], vdd / 2, start)
-    down = pulse_widths(time_axis, data["v(dn)"], vdd / 2, start)
-    if up.size < read_cycles or down.size < read_cycles:
-        raise ModelError(f"PD run: {up.size} up and {down.size} dn pulses after "
-                         f"{settle_edges} t0 edges, {read_cycles} needed")
-    if max(up.max(), down.max()) > period / 2:
-        raise ModelError("PD run: a pump pulse longer than half a period in lock")
-    return float(np.mean(up[:read_cycles])), float(np.mean(down[:read_cycles]))
+    half = vdd / 2
+    t0 = waves.crossings(time_axis, data["v(t0)"], half, "rise")
+    if t0.size < settle_edges + len(skews):
+        raise ModelError(f"PD run: {t0.size} t0 edges, {settle_edges + len(skews)} needed")
+    cycles = []
+    for edge, skew in zip(t0[settle_edges:], skews):
+        up = first_pulse(time_axis, data["v(up)"], half, edge - period / 4, edge + period / 4)
+        down = first_pulse(time_axis, data["v(dn)"], half, edge - period / 4, edge + period / 4)
+        if up is None or down is None:
+            raise ModelError(f"PD run: no up or dn pulse at the t0 edge of {skew:+.0f} ps")
+        sample = edge + 0.45 * period
+        cycles.append({"skew": skew, "up": up * 1e12, "dn": down * 1e12,
+                       "late": int(np.interp(sample, time_axis, data["v(late)"]) > half),
+                       "inwin": int(np.interp(sample, time_axis, data["v(inwin)"]) > half)})
+    return cycles
 
 
-def measure_overlap(folder, vdd):
+def window_edge(cycles, sign):
+    """Window edge on one side, midway between the last skew inside and the first outside."""
+    points = sorted((abs(cycle["skew"]), cycle["inwin"]) for cycle in cycles
+                    if cycle["skew"] * sign > 0 or cycle["skew"] == 0)
+    inside = 0.0
+    for skew, flag in points:
+        if not flag:
+            return sign * (inside + skew) / 2
+        inside = skew
+    # still inside at the last skew: the edge lies beyond it
+    return sign * inside
+
+
+def pd_params(cycles):
+    """PFD overlap and window half-width from the PD cycles; fails on a PD that cannot lock."""
+    locked = [cycle for cycle in cycles if cycle["skew"] == 0]
+    if not locked:
+        raise ModelError("PD run: no cycle with t5 on t0")
+    if not all(cycle["inwin"] for cycle in locked):
+        raise ModelError("PD run: inwin is low with t5 on t0, so no lock can be declared")
+    for cycle in cycles:
+        skew = cycle["skew"]
+        if skew and cycle["late"] != int(skew > 0):
+            raise ModelError(f"PD run: late = {cycle['late']} with t5 {skew:+.0f} ps from t0")
+        if skew and abs(cycle["up"] - cycle["dn"] - skew) > 3.0:
+            raise ModelError(f"PD run: up - dn = {cycle['up'] - cycle['dn']:.1f} ps for a "
+                             f"skew of {skew:+.0f} ps")
+    overlap = float(np.mean([0.5 * (cycle["up"] + cycle["dn"]) for cycle in locked]))
+    low, high = window_edge(cycles, -1), window_edge(cycles, 1)
+    return overlap, low, high
+
+
+def measure_pd(folder, vdd):
     probe = "pd.txt"
     spice.run(pd_deck(vdd, probe), folder, "pd")
     data = waves.load(folder / probe)
-    up, down = overlap_from_waves(data, vdd, PD_PERIOD, PD_READ_CYCLES)
-    return up * 1e12, down * 1e12
+    return pd_params(pd_cycles(data, vdd, PD_PERIOD, PD_SKEWS_PS))
 
 
 def measure(folder):
@@ -459,21 +498,22 @@ def measure(folder):
     # pump and PD side by side, then the line, two ngspice processes at most
     with ThreadPoolExecutor(WORKERS) as pool:
         pump = pool.submit(measure_pump, folder, knots, vdd)
-        detector = pool.submit(measure_overlap, folder, vdd)
+        detector = pool.submit(measure_pd, folder, vdd)
         up, down, caps = pump.result()
-        up_width, down_width = detector.result()
+        overlap, window_low, window_high = detector.result()
     delays = measure_line(folder, knots)
 
     fit = fit_line(delays, knots)
-    params = {"P_VDD": vdd, "P_WINDOW_PS": WINDOW_PS,
-              "P_CLOOP_FF": float(np.mean(caps)),
-              "P_OVERLAP_PS": 0.5 * (up_width + down_width)}
+    fit.update(window_low_ps=window_low, window_high_ps=window_high)
+    # The model's window is symmetric, so it takes the narrower side
+    params = {"P_VDD": vdd, "P_WINDOW_PS": min(-window_low, window_high),
+              "P_CLOOP_FF": float(np.mean(caps)), "P_OVERLAP_PS": overlap}
     params.update(line_params(fit, knots))
     params.update(pump_params(knots, up, down))
     spice.log(f"pump at the knots: up {', '.join(f'{x:.2f}' for x in up)} uA, "
               f"dn {', '.join(f'{x:.2f}' for x in down)} uA")
     spice.log(f"vctrl capacitance {', '.join(f'{x:.1f}' for x in caps)} fF, "
-              f"PFD pulses {up_width:.1f} and {down_width:.1f} ps in lock")
+              f"PFD overlap {overlap:.1f} ps, window {window_low:+.0f} to {window_high:+.0f} ps")
     spice.log(f"bit weights {', '.join(f'{w:.4f}' for w in fit['weights'])}, "
               f"largest residual {fit['residual_ps']:.2f} ps")
     write_params(params, folder / PARAMS_FILE, corner,
@@ -641,6 +681,8 @@ def main_model():
     waves.figure("fit_residual_ps", fit["residual_ps"])
     waves.figure("cloop_ff", params["P_CLOOP_FF"])
     waves.figure("overlap_ps", params["P_OVERLAP_PS"])
+    waves.figure("pd_window_low_ps", fit["window_low_ps"])
+    waves.figure("pd_window_high_ps", fit["window_high_ps"])
     waves.figure("k_up", gain_up)
     waves.figure("k_dn", gain_dn)
     if settle is not None:

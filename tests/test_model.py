@@ -212,36 +212,77 @@ def test_loop_gains_on_each_side():
     assert model.loop_gains(params, 3, 0.35) == pytest.approx([0.2, 0.4], rel=1e-6)
 
 
-def pulse_wave(time_axis, starts, width, vdd):
-    wave = np.zeros_like(time_axis)
-    for start in starts:
-        wave[(time_axis >= start) & (time_axis < start + width)] = vdd
-    return wave
+PERIOD = 1.25e-9
+SKEWS = (0.0, 0.0, 8.0, -8.0, 12.0, -12.0)
 
 
-def test_overlap_reads_up_and_dn_apart():
-    vdd, period = 0.7, 1.25e-9
-    time_axis = np.arange(0, 6e-9, 0.5e-12)
-    edges = 0.3e-9 + period * np.arange(4)
-    data = {"time": time_axis,
-            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
-            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
-            "v(dn)": pulse_wave(time_axis, edges + 2e-12, 60e-12, vdd)}
-    up, down = model.overlap_from_waves(data, vdd, period, 2)
-    assert up == pytest.approx(50e-12, abs=1e-12)
-    assert down == pytest.approx(60e-12, abs=1e-12)
+def pd_waves(overlap=50.0, low=-10.0, high=10.0, sign=1, late_sign=1, settle=2):
+    """Synthetic PD run: PFD pulses, late and a window from low to high ps."""
+    vdd = 0.7
+    time_axis = np.arange(0, 11e-9, 0.25e-12)
+    edges = 0.3e-9 + PERIOD * np.arange(settle + len(SKEWS))
+    waves = {name: np.zeros_like(time_axis) for name in ("v(t0)", "v(up)", "v(dn)",
+                                                         "v(inwin)", "v(late)")}
+
+    def high_between(name, start, stop):
+        waves[name][(time_axis >= start) & (time_axis < stop)] = vdd
+
+    skews = [0.0] * settle + list(SKEWS)
+    for edge, skew in zip(edges, skews):
+        high_between("v(t0)", edge, edge + PERIOD / 2)
+        t5 = edge + sign * skew * 1e-12
+        end = max(edge, t5) + overlap * 1e-12
+        high_between("v(up)", edge, end)
+        high_between("v(dn)", t5, end)
+        flags_from = edge + 30e-12
+        if low <= skew <= high:
+            high_between("v(inwin)", flags_from, flags_from + PERIOD)
+        if skew * late_sign > 0:
+            high_between("v(late)", flags_from, flags_from + PERIOD)
+    return {"time": time_axis, **waves}, vdd
 
 
-def test_overlap_fails_without_pulses():
-    vdd, period = 0.7, 1.25e-9
-    time_axis = np.arange(0, 6e-9, 0.5e-12)
-    edges = 0.3e-9 + period * np.arange(4)
-    data = {"time": time_axis,
-            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
-            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
-            "v(dn)": np.zeros_like(time_axis)}
+def test_pd_overlap_and_window():
+    data, vdd = pd_waves()
+    cycles = model.pd_cycles(data, vdd, PERIOD, SKEWS)
+    assert [cycle["skew"] for cycle in cycles] == list(SKEWS)
+    assert cycles[2]["up"] == pytest.approx(58.0, abs=0.5)
+    assert cycles[2]["dn"] == pytest.approx(50.0, abs=0.5)
+    overlap, low, high = model.pd_params(cycles)
+    assert overlap == pytest.approx(50.0, abs=0.5)
+    assert (low, high) == (-10.0, 10.0)
+
+
+def test_pd_window_sides_apart():
+    # inside at +8 only on the high side, at -12 as well on the low side
+    data, vdd = pd_waves(low=-13.0, high=9.0)
+    _, low, high = model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    assert (low, high) == (-12.0, 10.0)
+    data, vdd = pd_waves(low=-5.0, high=13.0)
+    _, low, high = model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    assert (low, high) == (-4.0, 12.0)
+
+
+def test_pd_fails_with_the_window_off_zero():
+    data, vdd = pd_waves(low=2.0, high=14.0)
     with pytest.raises(model.ModelError):
-        model.overlap_from_waves(data, vdd, period, 2)
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+
+
+def test_pd_fails_on_a_swapped_sign():
+    data, vdd = pd_waves(sign=-1)
+    with pytest.raises(model.ModelError):
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    data, vdd = pd_waves(late_sign=-1)
+    with pytest.raises(model.ModelError):
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+
+
+def test_pd_fails_without_pulses():
+    data, vdd = pd_waves()
+    data["v(dn)"] = np.zeros_like(data["time"])
+    with pytest.raises(model.ModelError):
+        model.pd_cycles(data, vdd, PERIOD, SKEWS)
 
 
 def write_trace(path, before, after, ratio, first_error, old=1250.0, new=1225.0):
