@@ -653,6 +653,21 @@ def loop_gains(params, band, v):
     return gains
 
 
+def sweep_result(rows):
+    """Worst lock time of a sweep, or None when any frequency failed, with the failures."""
+    failures = []
+    for row in rows:
+        if not row["locked"]:
+            failures.append(f"{row['mhz']} MHz never locked or lost lock")
+        if row["cal_fail"]:
+            failures.append(f"{row['mhz']} MHz raised cal_fail")
+        failures += [f"{row['mhz']} MHz: {line}" for line in row["failures"]]
+    if not rows:
+        failures.append("no frequency was run")
+    worst = None if failures else max(row["lock_us"] for row in rows)
+    return worst, failures
+
+
 def main_model():
     started = time.time()
     corner = spice.corner_name()
@@ -660,16 +675,11 @@ def main_model():
     params, fit = measure(folder)
     rows = lock_sweep(folder)
 
-    failures = []
     for row in rows:
         spice.log(f"{row['mhz']} MHz: locked {row['locked']} in {row['lock_us']:.3f} us, "
                   f"band {row['band']}, vctrl {row['vctrl']:.3f} V, "
                   f"error {row['error_ps']:.2f} ps")
-        if not row["locked"]:
-            failures.append(f"{row['mhz']} MHz never locked or lost lock")
-        if row["cal_fail"]:
-            failures.append(f"{row['mhz']} MHz raised cal_fail")
-        failures += [f"{row['mhz']} MHz: {line}" for line in row["failures"]]
+    worst, failures = sweep_result(rows)
     settle = None
     try:
         settle = step_settle(params, folder / "step")
@@ -687,8 +697,8 @@ def main_model():
     waves.figure("k_dn", gain_dn)
     if settle is not None:
         waves.figure("step_settle_ns", settle * 1e9)
-    if rows and all(row["locked"] for row in rows):
-        waves.figure("lock_us", max(row["lock_us"] for row in rows))
+    if worst is not None:
+        waves.figure("lock_us", worst)
     waves.figure("cpu_min", cpu_minutes())
     waves.figure("wall_min", (time.time() - started) / 60)
     for failure in failures:

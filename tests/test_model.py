@@ -285,6 +285,26 @@ def test_pd_fails_without_pulses():
         model.pd_cycles(data, vdd, PERIOD, SKEWS)
 
 
+def sweep_row(mhz, lock_us, locked=1, cal_fail=0, failures=()):
+    return {"mhz": mhz, "lock_us": lock_us, "locked": locked, "cal_fail": cal_fail,
+            "failures": list(failures)}
+
+
+def test_sweep_takes_the_worst_lock_in_either_order():
+    rows = [sweep_row(640, 1.2), sweep_row(720, 1.9), sweep_row(800, 1.1)]
+    assert model.sweep_result(rows) == (1.9, [])
+    assert model.sweep_result(rows[::-1]) == (1.9, [])
+
+
+def test_sweep_fails_on_any_bad_frequency():
+    for bad in (sweep_row(720, 20.0, locked=0), sweep_row(720, 1.0, cal_fail=1),
+                sweep_row(720, 1.0, failures=["ASSERTION 1.0 ns: band moved"])):
+        worst, failures = model.sweep_result([sweep_row(640, 1.2), bad])
+        assert worst is None
+        assert len(failures) == 1 and "720 MHz" in failures[0]
+    assert model.sweep_result([]) == (None, ["no frequency was run"])
+
+
 def write_trace(path, before, after, ratio, first_error, old=1250.0, new=1225.0):
     rows = []
     moment = 0.0
