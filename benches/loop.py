@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib.spice import SimError  # noqa: E402
 
 FREF = 800e6
 START_SHORT = 0.05
@@ -19,8 +20,11 @@ LOCK_CYCLES = 32
 SPE_CYCLES = 16
 STEP_CYCLE = 64
 AFTER_STEP_CYCLES = 16
-MAX_STEP = "5p"
+SETTLED_CYCLES = 4
 PUMP_ON = 2e-9
+# The detector's outputs are ports of dll_top, so they carry the bench's net names
+PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
+          "inwin", "late", "tq1", "tq2", "tq3", "tq4"]
 
 
 def search_band(folder, period):
@@ -62,7 +66,7 @@ def start_voltage(folder, band, target):
     return guess, delay
 
 
-def loop_deck(band, vstart, periods, probe, stop):
+def loop_deck(band, vstart, periods, probe, stop, step):
     header = spice.header_text()
     cells = spice.cell_netlist()
     levels = {f"band{bit}": high for bit, high in
@@ -95,8 +99,8 @@ Cloadb clk_outb 0 1f
 * voltage set, as a power-up.
 .ic v(xdut.vctrl)={vstart:.5f} v(xdut.xbias.vmid)={{vdd/2}} v(xdut.xbias.presetb)={{vdd}}
 .control
-tran {MAX_STEP} {stop:.4e} uic
-wrdata {probe} v(xdut.t0) v(xdut.t1) v(xdut.t5) v(clk_out) v(xdut.vctrl) i(vdd)
+tran {step:.3g} {stop:.4e} uic
+wrdata {probe} {' '.join(f'v({name})' for name in PROBES)} i(vdd)
 .endc
 .end
 """
@@ -116,13 +120,93 @@ def output_periods(edges, t0_edges):
     return [float(np.mean(slot)) for slot in slots]
 
 
+def logic_sees_lock(inwin, tq1, tq2, tq3, tq4):
+    """Cycles in which the window reads high and the taps read 0011."""
+    return (np.asarray(inwin, dtype=bool) & ~np.asarray(tq1, dtype=bool)
+            & ~np.asarray(tq2, dtype=bool) & np.asarray(tq3, dtype=bool)
+            & np.asarray(tq4, dtype=bool))
+
+
+def loop_bandwidth(k_short, k_long, fref):
+    """Bandwidth of the sampled loop from the larger of the two gains; both must be in range."""
+    return max(waves.sampled_bandwidth(k_short, fref), waves.sampled_bandwidth(k_long, fref))
+
+
+def analyse(probe, period, vdd, rises, step_cycle):
+    """Figures of one loop run from its waveforms."""
+    data = waves.load(probe)
+    t = data["time"]
+    half = vdd / 2
+    edges = {name: waves.crossings(t, data[f"v(xdut.{name})"], half, "rise")
+             for name in ("t0", "t1", "t5")}
+    t0, t1, t5 = edges["t0"], edges["t1"], edges["t5"]
+    out = waves.crossings(t, data["v(clk_out)"], half, "rise")
+    step_time = rises[step_cycle]
+
+    # read the detector's outputs once a cycle, well after t0 has clocked them
+    before = t0[t0 < step_time - period]
+    sample = before + 0.4 * period
+    flags = {name: waves.levels_at(t, data[f"v({name})"], sample, vdd)
+             for name in ("inwin", "late", "tq1", "tq2", "tq3", "tq4")}
+    logic_ok = logic_sees_lock(flags["inwin"], flags["tq1"], flags["tq2"], flags["tq3"],
+                               flags["tq4"])
+
+    # lock before the step
+    locked_at = waves.lock_time(before, t5[t5 < step_time], t1[t1 < step_time], period,
+                                cycles=LOCK_CYCLES, logic_ok=logic_ok)
+    if locked_at is None:
+        phase_only = waves.lock_time(before, t5[t5 < step_time], t1[t1 < step_time], period,
+                                     cycles=LOCK_CYCLES)
+        seen = ("" if phase_only is None else
+                f"; the phase alone holds from {phase_only * 1e9:.1f} ns, but inwin reads "
+                f"high in {np.mean(flags['inwin']) * 100:.0f} % of cycles and tq 0011 in "
+                f"{np.mean(logic_sees_lock(np.ones_like(logic_ok), flags['tq1'], flags['tq2'], flags['tq3'], flags['tq4'])) * 100:.0f} %")
+        raise SimError(f"the loop did not lock before the period step{seen}")
+    first = int(np.searchsorted(before, locked_at))
+    window = before[first + LOCK_CYCLES:first + LOCK_CYCLES + SPE_CYCLES + 1]
+    if len(window) < SPE_CYCLES + 1:
+        raise SimError(f"lock at {locked_at * 1e9:.1f} ns leaves too few cycles before the step")
+    _, errors = waves.pair_errors(window[:-1], t5, period)
+    if errors.size != SPE_CYCLES:
+        raise SimError(f"{SPE_CYCLES - errors.size} static-error cycles have no t5 partner")
+    static = float(np.mean(errors))
+    figures = {"lock_ns": (locked_at - rises[0]) * 1e9, "spe_ps": static * 1e12}
+    figures["power_mw"] = waves.mean_power(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e3
+    periods_out = output_periods(out, window)
+    figures["period_spread_ps"] = waves.spread(periods_out) * 1e12
+    figures["inwin_share"] = float(np.mean(flags["inwin"][first:]))
+
+    # acquisition: the line starts short, errors from the first cycle with the pump on
+    acquiring = t0[(t0 > PUMP_ON) & (t0 < window[-1])]
+    _, acquisition = waves.pair_errors(acquiring, t5, period)
+    figures["start_error_pct"] = 100 * float(acquisition[0]) / period
+    figures["k_short"] = waves.removed_fraction(acquisition, final=static)
+
+    # period step: the line is long, errors from the first t0 edge of a new period
+    # The t0 edge of the step's own reference edge still closes an old period,
+    # so the first error of the new period belongs to the next t0 edge.
+    after = t0[t0 > rises[step_cycle + 1]]
+    step_reference, step_errors = waves.pair_errors(after, t5, period * (1 + PERIOD_STEP))
+    if abs(step_errors[0]) < 0.5 * abs(PERIOD_STEP) * period:
+        raise SimError(f"the period step shows no error ({step_errors[0] * 1e12:.1f} ps)")
+    settled = float(np.mean(step_errors[-SETTLED_CYCLES:]))
+    figures["step_error_ps"] = float(step_errors[0]) * 1e12
+    figures["step_settle_ns"] = waves.settling_time(step_reference, step_errors - settled) * 1e9
+    figures["k_long"] = waves.removed_fraction(step_errors, final=settled)
+    figures["bw_mhz"] = loop_bandwidth(figures["k_short"], figures["k_long"], 1 / period) / 1e6
+    for slot, value in enumerate(periods_out, start=1):
+        figures[f"period{slot}_ps"] = value * 1e12
+    waves_seen = {"acquisition": acquisition, "step": step_errors, "flags": flags,
+                  "locked_at": locked_at}
+    return figures, waves_seen
+
+
 def main():
     started = time.time()
     corner = spice.corner_name()
     root = spice.work_dir("loop")
     period = 1 / FREF
     vdd = spice.corner_vdd()
-    half = vdd / 2
 
     # band search and start point from the line at this corner
     band = search_band(root, period)
@@ -132,59 +216,19 @@ def main():
     # whole loop on transistors
     periods = np.array([period] * STEP_CYCLE + [period * (1 + PERIOD_STEP)] * AFTER_STEP_CYCLES)
     rises, _ = decks.reference_edges(periods)
-    step_time = rises[STEP_CYCLE]
     stop = rises[-1] + period / 2
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
-    spice.run(loop_deck(band, vstart, periods, probe, stop), root, "loop")
-    data = waves.load(root / probe)
-    t = data["time"]
-    t0 = waves.crossings(t, data["v(xdut.t0)"], half, "rise")
-    t1 = waves.crossings(t, data["v(xdut.t1)"], half, "rise")
-    t5 = waves.crossings(t, data["v(xdut.t5)"], half, "rise")
-    out = waves.crossings(t, data["v(clk_out)"], half, "rise")
-
-    # lock before the step
-    before = t0 < step_time - period
-    locked_at = waves.lock_time(t0[before], t5[t5 < step_time], t1[t1 < step_time], period,
-                                cycles=LOCK_CYCLES)
-    if locked_at is None:
-        raise SystemExit(f"{corner}: the loop did not lock before the period step")
-    first = int(np.searchsorted(t0, locked_at))
-    window = t0[first + LOCK_CYCLES:first + LOCK_CYCLES + SPE_CYCLES + 1]
-    if len(window) < SPE_CYCLES + 1 or window[-1] > step_time:
-        raise SystemExit(f"{corner}: lock at {locked_at * 1e9:.1f} ns leaves too few cycles "
-                         "before the step")
-    reference, errors = waves.pair_errors(window[:-1], t5, period)
-    power = waves.mean_power(t, data["i(vdd)"], vdd, window[0], window[-1])
-    periods_out = output_periods(out, window)
-
-    # settling after the period step, from 90 % to 10 % of the first error
-    # The t0 edge of the step's own reference edge still closes an old period,
-    # so the first error of the new period belongs to the next t0 edge.
-    after = t0[t0 > rises[STEP_CYCLE + 1]]
-    step_reference, step_errors = waves.pair_errors(after, t5, period * (1 + PERIOD_STEP))
-    if abs(step_errors[0]) < 0.5 * abs(PERIOD_STEP) * period:
-        raise SystemExit(f"{corner}: the period step shows no error "
-                         f"({step_errors[0] * 1e12:.1f} ps)")
-    settle = waves.settling_time(step_reference, step_errors)
-
+    spice.run(loop_deck(band, vstart, periods, probe, stop, decks.max_step(corner)), root, "loop")
+    figures, _ = analyse(root / probe, period, vdd, rises, STEP_CYCLE)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # start error read on the transistors, in the first cycle with the pump on
-    first_on = t0[t0 > PUMP_ON][0]
-    _, start_errors = waves.pair_errors(np.array([first_on]), t5, period)
-    waves.figure("start_error_pct", 100 * float(start_errors[0]) / period)
-    waves.figure("table_start_error_pct", 100 * (dstart - period) / period)
-    waves.figure("lock_ns", (locked_at - rises[0]) * 1e9)
-    waves.figure("spe_ps", float(np.mean(errors)) * 1e12)
-    waves.figure("power_mw", power * 1e3)
-    for slot, value in enumerate(periods_out, start=1):
-        waves.figure(f"period{slot}_ps", value * 1e12)
-    waves.figure("step_error_ps", float(step_errors[0]) * 1e12)
-    waves.figure("step_settle_ns", settle * 1e9)
-    waves.figure("band", band)
-    waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
-    waves.figure("wall_min", (time.time() - started) / 60)
+
+    figures["table_start_error_pct"] = 100 * (dstart - period) / period
+    figures["band"] = band
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["wall_min"] = (time.time() - started) / 60
+    for name, value in figures.items():
+        waves.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -61,3 +61,27 @@ def test_output_periods_swapped_slots_differ():
 def test_output_periods_without_whole_cycles_fail():
     with pytest.raises(ValueError):
         loop.output_periods(np.array([0.1e-9, 0.3e-9]), np.array([0.0, 1.25e-9]))
+
+
+def test_logic_sees_lock_only_on_0011_with_the_window():
+    ones = np.ones(4, dtype=bool)
+    zeros = np.zeros(4, dtype=bool)
+    assert loop.logic_sees_lock(ones, zeros, zeros, ones, ones).all()
+
+    # The reversed pattern, a short line (0001) and a closed window are not lock
+    assert not loop.logic_sees_lock(ones, ones, ones, zeros, zeros).any()
+    assert not loop.logic_sees_lock(ones, zeros, zeros, zeros, ones).any()
+    assert not loop.logic_sees_lock(zeros, zeros, zeros, ones, ones).any()
+
+
+def test_loop_bandwidth_takes_the_larger_gain():
+    assert loop.loop_bandwidth(0.53, 0.36, 800e6) / 1e6 == pytest.approx(101.06, abs=0.01)
+    assert loop.loop_bandwidth(0.36, 0.53, 800e6) / 1e6 == pytest.approx(101.06, abs=0.01)
+    assert loop.loop_bandwidth(0.25, 0.2, 800e6) / 1e6 == pytest.approx(36.88, abs=0.01)
+
+
+def test_loop_bandwidth_fails_on_a_gain_out_of_range():
+    with pytest.raises(ValueError):
+        loop.loop_bandwidth(1.2, 0.3, 800e6)
+    with pytest.raises(ValueError):
+        loop.loop_bandwidth(0.3, -0.1, 800e6)

@@ -414,3 +414,129 @@ def test_figure_refuses_non_finite(capsys, value):
     with pytest.raises(ValueError, match="spe_ps"):
         waves.figure("spe_ps", value)
     assert capsys.readouterr().out == ""
+
+
+# Loop gain and bandwidth
+
+def magnitude(k, f, fref):
+    z = np.exp(2j * np.pi * f / fref)
+    return abs(k / (z - 1 + k))
+
+
+@pytest.mark.parametrize("k,expected", [(0.5, 92.02), (0.36, 57.79), (0.25, 36.88)])
+def test_sampled_bandwidth_known(k, expected):
+    # K fref / 2 pi would give 63.7 MHz for K = 0.5, well off the sampled answer
+    bandwidth = waves.sampled_bandwidth(k, 800e6)
+    assert bandwidth / 1e6 == pytest.approx(expected, abs=0.01)
+    assert magnitude(k, bandwidth, 800e6) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_sampled_bandwidth_scales_with_reference():
+    assert waves.sampled_bandwidth(0.36, 640e6) == pytest.approx(
+        0.8 * waves.sampled_bandwidth(0.36, 800e6), rel=1e-12)
+
+
+def test_sampled_bandwidth_rises_with_k():
+    bandwidths = [waves.sampled_bandwidth(k, 800e6) for k in (0.1, 0.2, 0.39, 0.6, 0.8)]
+    assert np.all(np.diff(bandwidths) > 0)
+    assert waves.sampled_bandwidth(0.39, 800e6) / 1e6 == pytest.approx(64.26, abs=0.01)
+
+
+def test_sampled_bandwidth_stops_at_half_the_reference():
+    # Deadbeat and near-deadbeat loops never fall to 0.707 below fref / 2
+    assert waves.sampled_bandwidth(1.0, 800e6) == pytest.approx(400e6)
+    assert waves.sampled_bandwidth(0.9, 800e6) == pytest.approx(400e6)
+    assert magnitude(0.9, 400e6, 800e6) > 1 / math.sqrt(2)
+
+
+@pytest.mark.parametrize("k", [0.0, -0.2, 1.01, 2.0, math.nan, math.inf, None, "0.5"])
+def test_sampled_bandwidth_rejects_k_outside_range(k):
+    with pytest.raises(ValueError, match="K"):
+        waves.sampled_bandwidth(k, 800e6)
+
+
+@pytest.mark.parametrize("fref", [0.0, -800e6, math.nan])
+def test_sampled_bandwidth_rejects_bad_reference(fref):
+    with pytest.raises(ValueError, match="reference"):
+        waves.sampled_bandwidth(0.3, fref)
+
+
+@pytest.mark.parametrize("k", [0.25, 0.36, 0.53])
+def test_removed_fraction_geometric(k):
+    errors = 25 * PS * (1 - k) ** np.arange(30)
+    assert waves.removed_fraction(errors) == pytest.approx(k, rel=1e-9)
+    assert waves.removed_fraction(-errors) == pytest.approx(k, rel=1e-9)
+
+
+def test_removed_fraction_about_final_value():
+    # Settling onto -2 ps from +25 ps with K = 0.4; read about zero the fit goes wrong
+    errors = -2 * PS + 27 * PS * 0.6 ** np.arange(25)
+    assert waves.removed_fraction(errors, final=-2 * PS) == pytest.approx(0.4, rel=1e-9)
+    assert waves.removed_fraction(errors) != pytest.approx(0.4, abs=0.02)
+
+
+def test_removed_fraction_halves_apart():
+    slow = waves.removed_fraction(10 * PS * 0.75 ** np.arange(20))
+    fast = waves.removed_fraction(10 * PS * 0.5 ** np.arange(20))
+    assert slow == pytest.approx(0.25) and fast == pytest.approx(0.5)
+
+
+def test_removed_fraction_over_one_fails_the_bandwidth():
+    # An error that flips sign each cycle is K = 1.5, outside the first-order range
+    errors = 20 * PS * (-0.5) ** np.arange(12)
+    k = waves.removed_fraction(errors)
+    assert k == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        waves.sampled_bandwidth(k, 800e6)
+
+
+@pytest.mark.parametrize("errors", [
+    [10 * PS, 5 * PS],
+    10 * PS * 0.95 ** np.arange(20),
+    [10 * PS, -5 * PS, -2 * PS, 1 * PS, 0.5 * PS],
+    [10 * PS, 5 * PS, math.nan, 1 * PS],
+    [0.0, 0.0, 0.0],
+])
+def test_removed_fraction_rejects_bad_errors(errors):
+    with pytest.raises(ValueError):
+        waves.removed_fraction(errors)
+
+
+# Period spread and logic levels
+
+def test_spread_in_both_orders():
+    values = [251.7, 250.0, 249.5, 250.3, 248.4]
+    assert waves.spread(values) == pytest.approx(3.3)
+    assert waves.spread(values[::-1]) == pytest.approx(3.3)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0, 4.0], [1.0] * 6, [1.0, 2.0, math.nan, 3.0, 4.0]])
+def test_spread_rejects_wrong_count_or_nan(values):
+    with pytest.raises(ValueError):
+        waves.spread(values)
+
+
+def test_levels_at_reads_square_wave():
+    time = np.linspace(0, 1000 * PS, 1001)
+    value = trapezoid(time, [(100 * PS, 0.7), (400 * PS, 0.0), (600 * PS, 0.7)])
+    levels = waves.levels_at(time, value, [50 * PS, 300 * PS, 500 * PS, 900 * PS], 0.7)
+    np.testing.assert_array_equal(levels, [False, True, False, True])
+
+
+def test_levels_at_rejects_mid_level_and_outside():
+    time = np.linspace(0, 1000 * PS, 1001)
+    value = trapezoid(time, [(100 * PS, 0.7)])
+    with pytest.raises(ValueError, match="neither"):
+        waves.levels_at(time, value, [110 * PS], 0.7)
+    with pytest.raises(ValueError, match="outside"):
+        waves.levels_at(time, value, [1100 * PS], 0.7)
+
+
+def test_lock_time_needs_the_logic_flags():
+    t0, t5, t1 = edges_for(np.zeros(70))
+    flags = np.ones(70, dtype=bool)
+    flags[10] = False
+    assert waves.lock_time(t0, t5, t1, T, logic_ok=flags) == pytest.approx(t0[11])
+    assert waves.lock_time(t0, t5, t1, T, logic_ok=np.zeros(70, dtype=bool)) is None
+    with pytest.raises(ValueError, match="logic_ok"):
+        waves.lock_time(t0, t5, t1, T, logic_ok=flags[:-1])

@@ -194,8 +194,12 @@ def pair_errors(reference, feedback, period):
     return reference[keep], error[keep]
 
 
-def lock_time(t0, t5, t1, period, window=10e-12, cycles=32, spacing_tol=0.10):
-    """Time of the first t0 edge that starts a run of locked cycles, or None."""
+def lock_time(t0, t5, t1, period, window=10e-12, cycles=32, spacing_tol=0.10, logic_ok=None):
+    """Time of the first t0 edge that starts a run of locked cycles, or None.
+
+    logic_ok, one flag a t0 edge, adds what the control logic must see in a
+    locked cycle (the detector's inwin high and tq reading 0011).
+    """
     t0 = _edge_list("t0", t0)
     t5 = _edge_list("t5", t5)
     t1 = _edge_list("t1", t1)
@@ -220,8 +224,15 @@ def lock_time(t0, t5, t1, period, window=10e-12, cycles=32, spacing_tol=0.10):
     spacing = t1[following[has_next]] - t0[has_next]
     spacing_ok[has_next] = np.abs(spacing - period / 5) <= spacing_tol * period / 5
 
+    # Judge what the logic sees
+    if logic_ok is None:
+        logic_ok = np.ones(t0.size, dtype=bool)
+    logic_ok = np.asarray(logic_ok)
+    if logic_ok.shape != t0.shape or logic_ok.dtype != bool:
+        raise ValueError(f"logic_ok must hold one flag for each of the {t0.size} t0 edges")
+
     # Find the first full run of good cycles
-    good = np.concatenate(([0], np.cumsum(phase_ok & spacing_ok)))
+    good = np.concatenate(([0], np.cumsum(phase_ok & spacing_ok & logic_ok)))
     runs = good[cycles:] - good[:-cycles]
     starts = np.flatnonzero(runs == cycles)
     if starts.size == 0:
@@ -290,3 +301,94 @@ def figure(name, value, unit_scale=1.0):
     if not math.isfinite(scaled):
         raise ValueError(f"figure {name}: {value!r} is not finite")
     print(f"{name} = {scaled:.6g}", flush=True)
+
+
+def removed_fraction(errors, final=0.0):
+    """Fraction K of the phase error that the loop removes each cycle.
+
+    The errors are one a reference cycle, from the first cycle after the
+    disturbance, and final is the value that they settle to. K comes from a
+    least-squares fit of log |error - final| over the cycles down to the first
+    one under 10 % of the first, which is exact for a first-order loop.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3:
+        raise ValueError(f"need at least three cycles of error, got {errors.size}")
+    if not (np.all(np.isfinite(errors)) and math.isfinite(final)):
+        raise ValueError("errors or final value are not finite")
+    relative = errors - final
+    initial = abs(relative[0])
+    if initial == 0:
+        raise ValueError("initial error equals the final value, nothing settles")
+
+    # Fit over the cycles down to the 10 % point
+    below = np.flatnonzero(np.abs(relative) <= 0.1 * initial)
+    if below.size == 0:
+        raise ValueError(f"error never falls to 10 % of its initial {initial:.6g}")
+    used = relative[:max(int(below[0]) + 1, 3)]
+    if np.any(used == 0):
+        raise ValueError("error crosses the final value exactly, no ratio to fit")
+
+    # An error that changes sign each cycle means K above 1
+    signs = np.sign(used)
+    if np.all(signs[1:] == -signs[:-1]):
+        sign = -1.0
+    elif np.all(signs == signs[0]):
+        sign = 1.0
+    else:
+        raise ValueError("error changes sign irregularly, not a first-order response")
+    cycles = np.arange(used.size)
+    slope = np.polyfit(cycles, np.log(np.abs(used)), 1)[0]
+    return float(1 - sign * math.exp(slope))
+
+
+def sampled_bandwidth(k, fref):
+    """-3 dB frequency of the sampled first-order loop H(z) = K / (z - 1 + K).
+
+    |H| falls from 1 at DC to K / (2 - K) at fref / 2. For K above
+    2 sqrt(2) - 2 (about 0.83) it never reaches 0.707 below fref / 2, and the
+    bandwidth is given as fref / 2.
+    """
+    if not (isinstance(k, (int, float, np.floating)) and math.isfinite(k) and 0 < k <= 1):
+        raise ValueError(f"K must lie in (0, 1], not {k!r}")
+    if not (math.isfinite(fref) and fref > 0):
+        raise ValueError(f"reference frequency must be positive, not {fref!r}")
+
+    # |exp(j theta) - (1 - K)|^2 = 2 K^2
+    remain = 1 - k
+    if remain == 0:
+        return fref / 2
+    cosine = (1 + remain ** 2 - 2 * k ** 2) / (2 * remain)
+    if cosine <= -1:
+        return fref / 2
+    return float(math.acos(cosine) / (2 * math.pi) * fref)
+
+
+def spread(values, count=5):
+    """Largest minus smallest of count values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size != count:
+        raise ValueError(f"need exactly {count} values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values are not finite")
+    return float(values.max() - values.min())
+
+
+def levels_at(time, value, at, vdd, low=0.3, high=0.7):
+    """Logic levels of a node at the given times, failing where it sits between rails."""
+    time, value = _pair(time, value)
+    at = np.asarray(at, dtype=float)
+    if at.ndim != 1 or not np.all(np.isfinite(at)):
+        raise ValueError("sample times must be a finite one-dimensional list")
+    if at.size and (at[0] < time[0] or at[-1] > time[-1]):
+        raise ValueError(f"sample times [{at[0]}, {at[-1]}] lie outside the data "
+                         f"[{time[0]}, {time[-1]}]")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply must be positive, not {vdd!r}")
+    sampled = np.interp(at, time, value) / vdd
+    unsettled = (sampled > low) & (sampled < high)
+    if np.any(unsettled):
+        index = int(np.argmax(unsettled))
+        raise ValueError(f"level {sampled[index] * vdd:.3f} V at {at[index]:.6g} s "
+                         "is neither low nor high")
+    return sampled >= high
