@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp clean
+.PHONY: loop test unit signoff pending line stage pd cp rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop:
@@ -23,6 +23,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# real-number model bench at one corner
+model:
+	CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+# typical model parameters for the logic bench (model/default_params.svh)
+model-defaults:
+	CORNER=tt $(PYTHON) benches/model.py --defaults
+
 # block benches, run one corner at a time
 line:
 	signoff sim $(CONFIG) line --corner $(CORNER)
@@ -35,6 +43,13 @@ pd:
 
 cp:
 	$(PYTHON) benches/cp.py $(CORNER)
+
+# control logic: Yosys check, then the Icarus benches around the model
+rtl:
+	$(PYTHON) benches/logic.py synth
+
+logic: rtl
+	signoff sim $(CONFIG) logic
 
 clean:
 	rm -rf build
