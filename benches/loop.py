@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench: the whole transistor loop from a short start to lock, then a period step"""
-import os
+import math
 import resource
 import sys
 import time
@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches import line  # noqa: E402
+from benches import line, model  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
 from benches.lib.spice import SimError  # noqa: E402
 
@@ -20,7 +20,6 @@ LOCK_CYCLES = 32
 SPE_CYCLES = 16
 STEP_CYCLE = 64
 AFTER_STEP_CYCLES = 16
-SETTLED_CYCLES = 4
 PUMP_ON = 2e-9
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
@@ -170,29 +169,34 @@ def analyse(probe, period, vdd, rises, step_cycle):
     if errors.size != SPE_CYCLES:
         raise SimError(f"{SPE_CYCLES - errors.size} static-error cycles have no t5 partner")
     static = float(np.mean(errors))
-    figures = {"lock_ns": (locked_at - rises[0]) * 1e9, "spe_ps": static * 1e12}
+    # The row bounds the size of the error, and the sign goes out on its own line
+    figures = {"lock_ns": (locked_at - rises[0]) * 1e9, "spe_ps": abs(static) * 1e12,
+               "spe_signed_ps": static * 1e12}
     figures["power_mw"] = waves.mean_power(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e3
     periods_out = output_periods(out, window)
     figures["period_spread_ps"] = waves.spread(periods_out) * 1e12
     figures["inwin_share"] = float(np.mean(flags["inwin"][first:]))
 
-    # acquisition: the line starts short, errors from the first cycle with the pump on
+    # acquisition: the line starts short
+    # The pump's enable moves vctrl too, so the fit starts at the largest
+    # error of the first cycles with the pump on.
     acquiring = t0[(t0 > PUMP_ON) & (t0 < window[-1])]
     _, acquisition = waves.pair_errors(acquiring, t5, period)
-    figures["start_error_pct"] = 100 * float(acquisition[0]) / period
-    figures["k_short"] = waves.removed_fraction(acquisition, final=static)
+    peak = int(np.argmax(np.abs(acquisition[:3] - static)))
+    figures["start_error_pct"] = 100 * float(acquisition[peak]) / period
+    figures["k_short"] = waves.removed_fraction(acquisition[peak:], final=static)
 
     # period step: the line is long, errors from the first t0 edge of a new period
     # The t0 edge of the step's own reference edge still closes an old period,
-    # so the first error of the new period belongs to the next t0 edge.
+    # so the first error of the new period belongs to the next t0 edge. Both
+    # gains and the settling are read about the static error before the step.
     after = t0[t0 > rises[step_cycle + 1]]
     step_reference, step_errors = waves.pair_errors(after, t5, period * (1 + PERIOD_STEP))
     if abs(step_errors[0]) < 0.5 * abs(PERIOD_STEP) * period:
         raise SimError(f"the period step shows no error ({step_errors[0] * 1e12:.1f} ps)")
-    settled = float(np.mean(step_errors[-SETTLED_CYCLES:]))
     figures["step_error_ps"] = float(step_errors[0]) * 1e12
-    figures["step_settle_ns"] = waves.settling_time(step_reference, step_errors - settled) * 1e9
-    figures["k_long"] = waves.removed_fraction(step_errors, final=settled)
+    figures["step_settle_ns"] = waves.settling_time(step_reference, step_errors - static) * 1e9
+    figures["k_long"] = waves.removed_fraction(step_errors, final=static)
     figures["bw_mhz"] = loop_bandwidth(figures["k_short"], figures["k_long"], 1 / period) / 1e6
     for slot, value in enumerate(periods_out, start=1):
         figures[f"period{slot}_ps"] = value * 1e12
@@ -225,11 +229,41 @@ def main():
 
     figures["table_start_error_pct"] = 100 * (dstart - period) / period
     figures["band"] = band
-    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
-    figures["wall_min"] = (time.time() - started) / 60
     for name, value in figures.items():
         waves.figure(name, value)
 
+    # the model at the same corner, on the same period step
+    settle_model = model_settle(root)
+    waves.figure("model_step_settle_ns", settle_model * 1e9)
+    waves.figure("model_error_pct", model_error(settle_model, figures["step_settle_ns"] * 1e-9))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    waves.figure("wall_min", (time.time() - started) / 60)
+
+
+def model_settle(root):
+    """Settling of the real-number model after the same step, parameters from this corner."""
+    folder = root / "model"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((root / ".spiceinit").read_text())
+    params, _ = model.measure(folder)
+    return model.step_settle(params, folder / "step", fref=FREF, step=PERIOD_STEP)
+
+
+def model_error(settle_model, settle_transistors):
+    """Model settling against the transistors', in per cent of the transistors'."""
+    if not (math.isfinite(settle_model) and settle_model > 0):
+        raise ValueError(f"model settling must be positive, not {settle_model!r}")
+    if not (math.isfinite(settle_transistors) and settle_transistors > 0):
+        raise ValueError(f"transistor settling must be positive, not {settle_transistors!r}")
+    return 100 * abs(settle_model - settle_transistors) / settle_transistors
+
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] not in ([], ["model"]):
+        raise SystemExit("usage: loop.py [model]")
+    try:
+        model.main_model() if sys.argv[1:] == ["model"] else main()
+    except (SimError, model.ModelError, ValueError, OSError) as error:
+        spice.log(f"FAIL {error}")
+        sys.exit(1)

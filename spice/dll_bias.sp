@@ -4,7 +4,7 @@
 * loop capacitor
 * 0.12 pF corrects about 0.3 of the error a cycle at tt (about 37 MHz at
 * 800 MHz); 0.5 pF gave 0.07 a cycle in the loop bench
-Cloop vctrl vss {0.12p*cspread}
+Cloop vctrl vss {0.2p*cspread}
 
 * preset to mid-supply
 Rtop vdd vmid {50k*rspread}

@@ -85,3 +85,16 @@ def test_loop_bandwidth_fails_on_a_gain_out_of_range():
         loop.loop_bandwidth(1.2, 0.3, 800e6)
     with pytest.raises(ValueError):
         loop.loop_bandwidth(0.3, -0.1, 800e6)
+
+
+def test_model_error_is_relative_to_the_transistors():
+    assert loop.model_error(12e-9, 10e-9) == pytest.approx(20.0)
+    assert loop.model_error(10e-9, 12e-9) == pytest.approx(100 * 2 / 12)
+    assert loop.model_error(8e-9, 10e-9) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model,transistors", [(0.0, 5e-9), (5e-9, 0.0), (-1e-9, 5e-9),
+                                               (float("nan"), 5e-9)])
+def test_model_error_rejects_no_settling(model, transistors):
+    with pytest.raises(ValueError):
+        loop.model_error(model, transistors)
