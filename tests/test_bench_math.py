@@ -61,3 +61,81 @@ def test_output_periods_swapped_slots_differ():
 def test_output_periods_without_whole_cycles_fail():
     with pytest.raises(ValueError):
         loop.output_periods(np.array([0.1e-9, 0.3e-9]), np.array([0.0, 1.25e-9]))
+
+
+def test_logic_sees_lock_only_on_0011_with_the_window():
+    ones = np.ones(4, dtype=bool)
+    zeros = np.zeros(4, dtype=bool)
+    assert loop.logic_sees_lock(ones, zeros, zeros, ones, ones).all()
+
+    # The reversed pattern, a short line (0001) and a closed window are not lock
+    assert not loop.logic_sees_lock(ones, ones, ones, zeros, zeros).any()
+    assert not loop.logic_sees_lock(ones, zeros, zeros, zeros, ones).any()
+    assert not loop.logic_sees_lock(zeros, zeros, zeros, ones, ones).any()
+
+
+def test_loop_bandwidth_takes_the_larger_gain():
+    assert loop.loop_bandwidth(0.53, 0.36, 800e6) / 1e6 == pytest.approx(101.06, abs=0.01)
+    assert loop.loop_bandwidth(0.36, 0.53, 800e6) / 1e6 == pytest.approx(101.06, abs=0.01)
+    assert loop.loop_bandwidth(0.25, 0.2, 800e6) / 1e6 == pytest.approx(36.88, abs=0.01)
+
+
+def test_loop_bandwidth_fails_on_a_gain_out_of_range():
+    with pytest.raises(ValueError):
+        loop.loop_bandwidth(1.2, 0.3, 800e6)
+    with pytest.raises(ValueError):
+        loop.loop_bandwidth(0.3, -0.1, 800e6)
+
+
+def test_model_error_is_relative_to_the_transistors():
+    assert loop.model_error(12e-9, 10e-9) == pytest.approx(20.0)
+    assert loop.model_error(10e-9, 12e-9) == pytest.approx(100 * 2 / 12)
+    assert loop.model_error(8e-9, 10e-9) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model,transistors", [(0.0, 5e-9), (5e-9, 0.0), (-1e-9, 5e-9),
+                                               (float("nan"), 5e-9)])
+def test_model_error_rejects_no_settling(model, transistors):
+    with pytest.raises(ValueError):
+        loop.model_error(model, transistors)
+def test_reach_in_band_steps():
+    # steps of 10 ps, band 1 reaching 30 ps slower and 20 ps faster than its mid delay
+    mid = [100.0, 110.0, 120.0]
+    assert line.reach(mid, {1: (140.0, 90.0)}) == pytest.approx(2.0)
+    assert line.reach(mid, {1: (130.0, 60.0)}) == pytest.approx(2.0)
+
+
+def test_reach_takes_the_larger_neighbouring_step():
+    mid = [100.0, 105.0, 125.0]
+    assert line.reach(mid, {1: (145.0, 65.0)}) == pytest.approx(2.0)
+    assert line.reach(mid[::-1], {1: (145.0, 65.0)}) == pytest.approx(2.0)
+
+
+def test_reach_picks_the_worst_band_in_either_order():
+    mid = [100.0, 110.0, 120.0, 130.0]
+    ends = {0: (150.0, 50.0), 2: (125.0, 90.0)}
+    assert line.reach(mid, ends) == pytest.approx(0.5)
+    assert line.reach(mid, dict(reversed(list(ends.items())))) == pytest.approx(0.5)
+
+
+def test_reach_edge_band_has_one_neighbour():
+    assert line.reach([100.0, 110.0], {0: (130.0, 70.0)}) == pytest.approx(3.0)
+
+
+def test_reach_with_swapped_ends_is_negative():
+    assert line.reach([100.0, 110.0, 120.0], {1: (80.0, 140.0)}) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("mid, ends", [
+    ([100.0, 110.0], {}),
+    ([100.0, 100.0], {0: (130.0, 70.0)}),
+    ([100.0], {0: (130.0, 70.0)}),
+])
+def test_reach_rejects_missing_input(mid, ends):
+    with pytest.raises(ValueError):
+        line.reach(mid, ends)
+
+
+def test_reach_rejects_a_band_out_of_range():
+    with pytest.raises(IndexError):
+        line.reach([100.0, 110.0], {2: (130.0, 70.0)})
