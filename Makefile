@@ -25,7 +25,7 @@ pending:
 
 # real-number model bench at one corner
 model:
-	CORNER=$(CORNER) $(PYTHON) benches/model.py
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # typical model parameters for the logic bench (model/default_params.svh)
 model-defaults:
