@@ -31,7 +31,7 @@ STEP_AFTER_CYCLES = 48
 
 # t5 against t0, edge by edge after two power-up edges: lock, then inside and
 # outside a window of about 10 ps either way
-PD_SKEWS_PS = (0.0, 0.0, 8.0, -8.0, 12.0, -12.0)
+PD_SKEWS_PS = (0.0, 8.0, -8.0, 12.0, -12.0)
 PD_SETTLE_EDGES = 2
 PD_PERIOD = 1.25e-9
 
