@@ -1,0 +1,188 @@
+Control logic
+=============
+
+The control logic calibrates the DLL and watches its lock. It runs on ``clk`` at 200 MHz,
+asynchronous to the reference, and is written in synthesisable SystemVerilog under ``rtl/``. It
+presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
+reference period, closes the loop, and declares lock once the phase detector's window and tap
+pattern agree. Every input from the phase detector passes two flops before use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``iriedge_ctrl``
+     - top level
+   * - ``sync2``
+     - two-flop synchroniser for ``late``, ``inwin``, ``tq`` and ``refdiv``
+   * - ``seq``
+     - sequencer and the loop controls ``preset``, ``cp_en`` and ``guard_en``
+   * - ``band_search``
+     - binary search over the 32 bands, the retry step and the band override
+   * - ``lock_det``
+     - lock and loss-of-lock detection
+   * - ``ref_mon``
+     - reference monitor on ``refdiv``
+   * - ``regs``
+     - CTRL, BAND and STATUS registers
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - 200 MHz logic clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register write port, written on the rising edge of ``clk``
+   * - ``reg_rdata[7:0]``
+     - out
+     - register read data, combinational from ``reg_addr``
+   * - ``late``
+     - in
+     - 1 when the line is long (D > T)
+   * - ``inwin``
+     - in
+     - 1 when t5 lies within the window around t0
+   * - ``tq[3:0]``
+     - in
+     - taps t1 to t4 sampled on t0, ``tq[k-1]`` = tq\ *k*, 4'b1100 in lock
+   * - ``refdiv``
+     - in
+     - t0 divided by 32
+   * - ``band[4:0]``
+     - out
+     - bank code, a larger code gives a longer delay
+   * - ``cp_en``
+     - out
+     - charge pump enable
+   * - ``preset``
+     - out
+     - holds ``vctrl`` at mid-supply
+   * - ``guard_en``
+     - out
+     - false-lock guard enable, asserted while the loop is closed
+   * - ``locked``, ``lol``, ``cal_fail``
+     - out
+     - status, also in STATUS
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 1 auto-relock, 2 band override
+     - 0x03
+   * - 1
+     - BAND
+     - 4:0 override band on write, present band on read
+     - 16
+   * - 2
+     - STATUS
+     - 0 locked, 1 lol, 2 cal_fail, 6:4 sequencer state (read only)
+     - 0x00
+
+Clearing the enable bit returns the sequencer to RESET and clears every status bit. Setting it
+again starts a new calibration. The override bit and the BAND register are read when the
+sequencer enters SEARCH, so you should clear the enable bit, write the band and the override,
+and then set the enable bit again.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - ``preset``
+     - ``cp_en``, ``guard_en``
+     - Leaves when
+   * - 0
+     - RESET
+     - 1
+     - 0
+     - enable is set
+   * - 1
+     - SETTLE
+     - 1
+     - 0
+     - 32 cycles have passed, to FAIL if the reference is absent
+   * - 2
+     - SEARCH
+     - 1
+     - 0
+     - the search ends, to ACQUIRE on a band that reads 0011, otherwise to FAIL
+   * - 3
+     - ACQUIRE
+     - 0
+     - 1
+     - lock is detected, or the acquisition times out
+   * - 4
+     - TRACK
+     - 0
+     - 1
+     - lock is lost or the reference goes absent
+   * - 5
+     - LOL
+     - 0
+     - 1 without auto-relock, otherwise 0
+     - auto-relock starts SETTLE again once the reference is present
+   * - 6
+     - FAIL
+     - 1
+     - 0
+     - the reference returns after a failure that its absence caused (auto-relock only)
+
+``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. ``lol`` is set when
+TRACK is left and cleared when TRACK is entered again or the sequencer returns to RESET. Every
+output is a flop, so none can glitch.
+
+Band search
+-----------
+
+The search is a binary search from the top bit down, made with ``preset`` asserted and the pump
+off. Each trial sets the band, waits 8 cycles for the line and the synchronisers, and takes 16
+samples. A sample reads long when ``tq`` is 4'b1100 and ``late`` is 1, or when ``tq`` holds any
+pattern other than 0011, 0001 and 0000. The bit under trial is cleared when more than 8 of the 16
+samples read long. The result is the largest band whose mid-supply delay is not longer than
+the period. The loop is closed only if more than 8 samples on that band read 0011, because at
+49 % reference duty a line of 2.50 to 2.52 T reads as too short. If every trial read long,
+band 0 is measured once more before this decision.
+
+A search takes 5 trials of 24 cycles (0.6 us), or 6 when every trial read long.
+
+Acquisition and lock
+--------------------
+
+ACQUIRE closes the loop on the searched band. If ``inwin`` has not been high within 64 cycles,
+or lock has not been declared within 256 cycles, the band is stepped once toward the side that
+the majority of ``late`` over the last 16 cycles shows, the step is measured like a search trial,
+and the loop is closed again. A second timeout, a step beyond band 0 or band 31, or a stepped
+band that does not read 0011 ends in FAIL. The override band is never stepped, so its first
+timeout ends in FAIL.
+
+Lock is declared after 64 samples in a row with ``inwin`` high and ``tq`` reading 4'b1100. In
+TRACK, lock is lost after 8 misses within the last 16 samples, or at once when ``tq`` leaves
+4'b1100. The pattern check acts on a single sample, because a line that has left 0011 is at
+least a sixth of a period away from lock.
+
+The reference counts as absent when ``refdiv`` has not toggled for 16 cycles. At 800 MHz it
+toggles every 4 cycles, and at 640 MHz every 5.
