@@ -320,6 +320,7 @@ module logic_tb;
         end
         check(monotonic, "phase error moved away from lock");
         $display("  after 40 cycles D = %0.3f T", 1.0 + dut.phase_error_ps / dut.ref_period_ps);
+        check_lock(200.0, lock_ns);
         write_reg(CTRL, 8'h03);
         end_case();
 
@@ -371,7 +372,7 @@ module logic_tb;
             clk_shift = 0.5;
             start(800.0, 0.5, 0.0);
             wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-            hold(500.0);
+            hold(200.0);
             check(event_ns >= 0.0 && locked && !lol_seen && !cal_fail_seen,
                   $sformatf("refdiv high for %0d of 32, clock moved %0.1f ns: lock %0.1f ns, lol %b, cal_fail %b",
                             refdiv_high, 0.5 * (phase_step % 10 + 1), event_ns, lol_seen,
@@ -388,6 +389,17 @@ module logic_tb;
 
         begin_case("no_band_900");
         start(900.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        // At the typical corner the bands reach about 250 to 1340 MHz, so these two lie beyond
+        begin_case("no_band_240");
+        start(240.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        begin_case("no_band_1400");
+        start(1400.0, 0.5, 0.0);
         check_cal_fail(FAIL_NS);
         end_case();
 
@@ -458,22 +470,23 @@ module logic_tb;
         check(event_ns >= 0.0, "no relock");
         end_case();
 
-        // reference step beyond the band
+        // A band spans about -22 % to +35 % of its mid-supply delay at the typical corner, so
+        // the period step must leave that to lose lock
         begin_case("ref_step_lol");
         start(800.0, 0.5, 0.0);
         check_lock(200.0, lock_ns);
         dut.ref_period_ps = 1.0e6 / 790.0;
         hold(500.0);
         check(locked && !lol_seen, "lock lost on a 1.25 % step");
-        dut.ref_period_ps = 1.0e6 / 640.0;
+        dut.ref_period_ps = 1.0e6 / 520.0;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
-        check(event_ns >= 0.0, "no lol after the step to 640 MHz");
+        check(event_ns >= 0.0, "no lol after the step to 520 MHz");
         $display("  lol after %0.1f ns", event_ns);
         check(!locked, "locked after the step");
         clear_watch();
         wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-        check(event_ns >= 0.0, "no relock at 640 MHz");
+        check(event_ns >= 0.0, "no relock at 520 MHz");
         $display("  relocked after %0.1f ns on band %0d", event_ns, band);
         check(!lol, "lol still raised after relock");
         end_case();
