@@ -126,6 +126,12 @@ module logic_tb;
         end
     end
 
+    // Error of the last cycle before the pump runs
+    real error_at_close;
+
+    always @(posedge cp_en)
+        error_at_close = dut.phase_error_ps / dut.ref_period_ps;
+
     always @(negedge locked)
         if (rst_n)
             lock_drops++;
@@ -159,16 +165,13 @@ module logic_tb;
         clear_watch();
     endtask
 
-    // Wait for a level, by clock cycles
+    // Wait for a level, at most limit_ns after the case started
     task automatic wait_for(input int which, input bit level, input real limit_ns,
                             output real after_ns);
         bit value;
-        int cycles;
         after_ns = -1.0;
-        cycles = 0;
-        while (after_ns < 0.0 && cycles < $rtoi(limit_ns / (2.0 * CLK_HALF))) begin
+        while (after_ns < 0.0 && $realtime - case_start < limit_ns) begin
             @(posedge clk);
-            cycles++;
             case (which)
                 0:       value = locked;
                 1:       value = lol;
@@ -248,9 +251,17 @@ module logic_tb;
     bit  band_stray;
     logic [7:0] value;
 
+    // The search keeps the longest band that is not long at mid-supply, so the loop must close
+    // with the line short by less than one band step (7 %)
     task automatic case_lock(input string name, input real mhz, input real duty);
         begin_case(name);
         start(mhz, duty, 0.0);
+        wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+        start_error = error_at_close;
+        $display("  loop closed after %0.1f ns on band %0d at D = %0.4f T", event_ns, band,
+                 1.0 + start_error);
+        check(event_ns >= 0.0 && start_error <= 0.0 && start_error > -0.07,
+              "searched band does not bracket T");
         check_lock(1000.0, lock_ns);
         end_case();
     endtask
@@ -265,7 +276,8 @@ module logic_tb;
         end else begin
             hold(HOLD_NS);
             check(!locked_seen, "locked raised");
-            $display("  phase error %0.2f ps, cal_fail %b", dut.phase_error_ps, cal_fail);
+            check(cal_fail_seen && !pump_in_fail, "no cal_fail after the retry, or pump left on");
+            $display("  band %0d, cal_fail %b", band, cal_fail);
         end
         end_case();
     endtask
@@ -332,6 +344,30 @@ module logic_tb;
         case_offset("offset_plus3", 3.0, 1'b1);
         case_offset("offset_minus3", -3.0, 1'b1);
         case_offset("offset_plus15", 15.0, 1'b0);
+
+        // first acquisition made to time out, then one band toward late (the search reads no
+        // inwin, so holding it low from reset leaves the search alone)
+        begin_case("acquire_retry");
+        for (int direction = 0; direction < 2; direction++) begin
+            start(720.0, 0.5, 0.0);
+            force dut.ctrl.inwin = 1'b0;
+            wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+            if (direction == 0)
+                force dut.ctrl.late = 1'b1;
+            else
+                force dut.ctrl.late = 1'b0;
+            found_band = band;
+            @(negedge cp_en);
+            release dut.ctrl.inwin;
+            release dut.ctrl.late;
+            check(band == 5'(direction == 0 ? found_band - 1 : found_band + 1),
+                  $sformatf("band %0d after the timeout on band %0d with late = %0d", band,
+                            found_band, direction == 0));
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            check(event_ns >= 0.0, "no lock on the stepped band");
+            $display("  band %0d to %0d, locked after %0.1f ns", found_band, band, event_ns);
+        end
+        end_case();
 
         // reference absent from reset
         begin_case("ref_absent_reset");
