@@ -186,3 +186,92 @@ least a sixth of a period away from lock.
 
 The reference counts as absent when ``refdiv`` has not toggled for 16 cycles. At 800 MHz it
 toggles every 4 cycles, and at 640 MHz every 5.
+
+Verification
+------------
+
+``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
+iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
+logic maps to 611 generic cells, 120 of them flops, with no latch.
+
+``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
+reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
+output, with every register address, at each clock edge and between edges for 400 cycles after
+release. An unknown or floating output bit counts once for each check and gives
+``reset_unknowns``. The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the
+real-number model with its committed typical parameters (``model/default_params.svh``). Each
+case resets the logic, prints its own PASS or FAIL, and counts the model's assertions as
+failures. Lock must come within 2 us of the reset release.
+
+The table gives the cases and their results with the typical model parameters, measured by the
+``logic`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Result
+   * - ``lock_640``, ``lock_720``, ``lock_800``
+     - the loop closes with the line short by less than 7 %, locks within 2 us, holds for 1 us
+       with the phase error within 10 ps and 5 output edges a reference edge
+     - pass, lock in 1.11 us
+   * - ``start_087T``
+     - override band with the reference set so that the line starts at 0.87 T, the error moves
+       only toward lock
+     - pass
+   * - ``duty_49``, ``duty_51``
+     - lock at 49 % and 51 % reference duty
+     - pass
+   * - ``offset_plus3``, ``offset_minus3``
+     - a static error of +3 or -3 ps locks within 2 us and ``lol`` stays low for 10 us
+     - pass
+   * - ``offset_plus15``
+     - a static error of +15 ps never locks, and ends in ``cal_fail`` after the retry
+     - pass
+   * - ``acquire_retry``
+     - with ``inwin`` held low the first acquisition times out and the band steps toward
+       ``late``, in both directions, then locks
+     - pass
+   * - ``ref_absent_reset``
+     - no reference from reset gives ``cal_fail`` with the pump off
+     - pass, 0.17 us
+   * - ``ref_removed``
+     - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
+       when it returns
+     - pass
+   * - ``refdiv_duty_phase``
+     - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
+       in 0.5 ns steps over two periods, never reads as absent
+     - pass
+   * - ``no_band_560``, ``no_band_900``
+     - ``cal_fail`` within 3 us with the pump off and no lock
+     - fail, see below
+   * - ``no_band_240``, ``no_band_1400``
+     - the same at references that no typical band reaches
+     - pass
+   * - ``reset_in_lock``
+     - reset in lock returns every output and register to its reset value, then locks again
+     - pass
+   * - ``band_override``
+     - the override band skips the search, is never left, and locks
+     - pass
+   * - ``lol_window_misses``
+     - 7 misses of ``inwin`` in 16 keep lock, 8 lose it
+     - pass
+   * - ``ref_step_lol``
+     - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol``, after
+       which the loop searches and locks again
+     - fail, see below
+
+With the typical parameters the bands reach references of about 250 to 1340 MHz over the whole
+control range. A reference of 560 or 900 MHz is therefore searched and locked like any other,
+so ``no_band_560`` and ``no_band_900`` fail. They are expected to pass only with the parameters
+of a corner whose bands stop short of those references. The cases at 240 and 1400 MHz check the
+same behaviour at the typical corner.
+
+In ``ref_step_lol``, ``lol`` rises 57 ns after the step to 520 MHz, with 8 misses of ``inwin``,
+because the line pulled to 0.9 T reads 0011 again. The pump drives ``vctrl`` to 0 V within
+about 40 ns of the step, so the model's check that ``vctrl`` stays in the control window while
+``locked`` is asserted fires 26 times before ``lol``. The loop then searches band 15 and locks
+again in 1.15 us.
