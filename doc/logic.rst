@@ -259,6 +259,10 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``lol_window_misses``
      - 7 misses of ``inwin`` in 16 keep lock, 8 lose it
      - pass
+   * - ``lol_hold``
+     - with auto-relock clear, 8 misses in 16 raise ``lol`` and the loop stays closed on its band
+       in LOL, then locks again on that band without a search
+     - pass
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol``, after
        which the loop searches and locks again

@@ -527,6 +527,31 @@ module logic_tb;
         check(!lol, "lol still raised after relock");
         end_case();
 
+        // without auto-relock the loop stays closed on its band after a loss
+        begin_case("lol_hold");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        found_band = band;
+        write_reg(CTRL, 8'h01);
+        window_mask = 16'b0000_0000_1111_1111;
+        force dut.ctrl.inwin = window_forced;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0, "no lol with 8 misses in 16");
+        hold(1000.0);
+        read_reg(STATUS, value);
+        check(value == 8'h52, $sformatf("STATUS reads %h after the loss", value));
+        check(cp_en && guard_en && band == 5'(found_band), "loop not held on its band");
+        release dut.ctrl.inwin;
+        case_start = $realtime;
+        clear_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0 && band == 5'(found_band), "no lock on the held band");
+        $display("  locked again after %0.1f ns on band %0d", event_ns, band);
+        check(!lol, "lol still raised in lock");
+        write_reg(CTRL, 8'h03);
+        end_case();
+
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $finish;
