@@ -192,12 +192,13 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to 611 generic cells, 120 of them flops, with no latch.
+logic maps to about 610 generic cells, 120 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
 output, with every register address, at each clock edge and between edges for 400 cycles after
-release. An unknown or floating output bit counts once for each check and gives
+release, with random register writes over the last 200 cycles. An unknown or floating output
+bit counts once for each check and gives
 ``reset_unknowns``. The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the
 real-number model with its committed typical parameters (``model/default_params.svh``). Each
 case resets the logic, prints its own PASS or FAIL, and counts the model's assertions as

@@ -17,7 +17,6 @@ module band_search #(
     input  logic       late,
     input  logic [3:0] tq,
     output logic [4:0] band,
-    output logic       busy,
     output logic       done,
     output logic       found
 );
@@ -55,7 +54,6 @@ module band_search #(
     assign long_line  = (long_votes + 5'(long_sample)) > 5'(SAMPLE_COUNT / 2);
     assign pattern_ok = (pattern_votes + 5'(tq == PATTERN)) > 5'(SAMPLE_COUNT / 2);
     assign kept_band  = long_line ? (band & ~trial_bit) : band;
-    assign busy       = (phase != IDLE);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -39,7 +39,6 @@ module iriedge_ctrl (
     logic       search_abort;
     logic       search_done;
     logic       search_found;
-    logic       search_busy;
     logic       lock_clear;
     logic       lock_run;
     logic       lock;
@@ -119,7 +118,6 @@ module iriedge_ctrl (
         .late      (late_s),
         .tq        (tq_s),
         .band      (band),
-        .busy      (search_busy),
         .done      (search_done),
         .found     (search_found)
     );

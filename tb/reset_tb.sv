@@ -99,10 +99,14 @@ module reset_tb;
         #1.2 rst_n = 1'b1;
         $display("reset_tb: reset released at %0.1f ns", $realtime);
 
-        // read every address while the sequencer runs
-        repeat (CHECK_CYCLES) begin
+        // read every address while the sequencer runs, with random writes in the second half
+        for (int cycle = 0; cycle < CHECK_CYCLES; cycle++) begin
             @(negedge clk);
             reg_addr = reg_addr + 4'd1;
+            if (cycle >= CHECK_CYCLES / 2) begin
+                reg_we    = $urandom(seed) % 4 == 0;
+                reg_wdata = 8'($urandom(seed));
+            end
             #0.5 check("after reset");
             @(posedge clk);
             #0.5 check("after edge");
