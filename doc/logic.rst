@@ -197,12 +197,13 @@ logic maps to about 610 generic cells, 120 of them flops, with no latch.
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
 output, with every register address, at each clock edge and between edges for 400 cycles after
-release, with random register writes over the last 200 cycles. An unknown or floating output
-bit counts once for each check and gives
-``reset_unknowns``. The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the
-real-number model with its committed typical parameters (``model/default_params.svh``). Each
-case resets the logic, prints its own PASS or FAIL, and counts the model's assertions as
-failures. Lock must come within 2 us of the reset release.
+release, with random register writes over the last 200 cycles. Each check that finds an
+unknown or floating output bit counts once in ``reset_unknowns``.
+
+The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
+with its committed typical parameters (``model/default_params.svh``). Each case resets the
+logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Lock must
+come within 2 us of the reset release.
 
 The table gives the cases and their results with the typical model parameters, measured by the
 ``logic`` bench.
