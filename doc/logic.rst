@@ -231,6 +231,9 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``offset_plus15``
      - a static error of +15 ps never locks, and ends in ``cal_fail`` after the retry
      - pass
+   * - ``offset_plus15_track``
+     - the +15 ps error applied in lock raises ``lol``, and the new search ends in ``cal_fail``
+     - pass
    * - ``acquire_retry``
      - with ``inwin`` held low the first acquisition times out and the band steps toward
        ``late``, in both directions, then locks

@@ -274,7 +274,7 @@ module logic_tb;
             check($abs(dut.phase_error_ps - offset_ps) < 1.5,
                   $sformatf("settled at %0.2f ps", dut.phase_error_ps));
         end else begin
-            hold(HOLD_NS);
+            hold(FAIL_NS + 2000.0);
             check(!locked_seen, "locked raised");
             check(cal_fail_seen && !pump_in_fail, "no cal_fail after the retry, or pump left on");
             $display("  band %0d, cal_fail %b", band, cal_fail);
@@ -344,6 +344,21 @@ module logic_tb;
         case_offset("offset_plus3", 3.0, 1'b1);
         case_offset("offset_minus3", -3.0, 1'b1);
         case_offset("offset_plus15", 15.0, 1'b0);
+
+        // the same offset applied in lock
+        begin_case("offset_plus15_track");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        dut.pd_offset_ps = 15.0;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0 && !locked, "lock held at +15 ps");
+        $display("  lol after %0.1f ns at %0.2f ps", event_ns, dut.phase_error_ps);
+        clear_watch();
+        hold(FAIL_NS + 2000.0);
+        check(!locked_seen, "locked again at +15 ps");
+        check(cal_fail && !pump_in_fail, "no cal_fail after the relock attempt, or pump left on");
+        end_case();
 
         // first acquisition made to time out, then one band toward late (the search reads no
         // inwin, so holding it low from reset leaves the search alone)
