@@ -280,7 +280,8 @@ of a corner whose bands stop short of those references. The cases at 240 and 140
 same behaviour at the typical corner.
 
 In ``ref_step_lol``, ``lol`` rises 57 ns after the step to 520 MHz, with 8 misses of ``inwin``,
-because the line pulled to 0.9 T reads 0011 again. The pump drives ``vctrl`` to 0 V within
-about 40 ns of the step, so the model's check that ``vctrl`` stays in the control window while
-``locked`` is asserted fires 26 times before ``lol``. The loop then searches band 15 and locks
-again in 1.15 us.
+because the line pulled to 0.9 T reads 0011 again. The pump drives ``vctrl`` out of the control
+window within about 40 ns of the step, so the model's check that ``vctrl`` stays in the window
+while the sequencer is in TRACK fires before ``lol``. The loop then searches band 15 and locks
+again in 1.15 us. Loss of lock takes at least 8 samples (40 ns) plus the synchroniser, so any
+step beyond the band's reach will trip that check.
