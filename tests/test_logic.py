@@ -69,6 +69,12 @@ def test_synth_passes_on_the_rtl(tmp_path):
     assert result["cells"] > result["flops"]
 
 
+def test_synth_counts_flops(tmp_path):
+    result = logic.synth_check([CASES / "three_flops.sv"], "three_flops", tmp_path)
+    assert result["flops"] == 3
+    assert result["cells"] == 3
+
+
 @pytest.mark.parametrize("name, message", [
     ("latch.sv", "logic loop"),
     ("always_latch.sv", "latch"),
