@@ -253,7 +253,10 @@ The table gives the cases and their results with the typical model parameters, m
      - ``cal_fail`` within 3 us with the pump off and no lock
      - fail, see below
    * - ``no_band_240``, ``no_band_1400``
-     - the same at references that no typical band reaches
+     - the same at references beyond the first typical parameters' bands
+     - 240 MHz pass, 1400 MHz fail, see below
+   * - ``no_band_below``, ``no_band_above``
+     - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
      - pass
    * - ``reset_in_lock``
      - reset in lock returns every output and register to its reset value, then locks again
@@ -273,11 +276,14 @@ The table gives the cases and their results with the typical model parameters, m
        which the loop searches and locks again
      - fail, see below
 
-With the typical parameters the bands reach references of about 250 to 1340 MHz over the whole
-control range. A reference of 560 or 900 MHz is therefore searched and locked like any other,
-so ``no_band_560`` and ``no_band_900`` fail. They are expected to pass only with the parameters
-of a corner whose bands stop short of those references. The cases at 240 and 1400 MHz check the
-same behaviour at the typical corner.
+With the typical parameters the bands reach references of about 300 to 1580 MHz between the
+supply rails (300 to 1490 MHz over the control window). A reference of 560, 900 or 1400 MHz is
+therefore searched and locked like any other, so ``no_band_560``, ``no_band_900`` and
+``no_band_1400`` fail. The first two are expected to pass only with the parameters of a corner
+whose bands stop short of those references. ``no_band_below`` and ``no_band_above`` take their
+references from the model's line delay, so they check the same behaviour with any parameters.
+At the typical corner a band's mid-supply pattern never reads 0011 at a reference beyond its
+reach, so both end in FAIL at the end of the search, without a trial acquisition.
 
 In ``ref_step_lol``, ``lol`` rises 57 ns after the step to 520 MHz, with 8 misses of ``inwin``,
 because the line pulled to 0.9 T reads 0011 again. The pump drives ``vctrl`` out of the control

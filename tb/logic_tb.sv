@@ -245,6 +245,7 @@ module logic_tb;
     real error_now;
     real error_before;
     bit  monotonic;
+    real reach_mhz;
     int  found_band;
     int  phase_step;
     int  search_cycles;
@@ -443,7 +444,7 @@ module logic_tb;
         check_cal_fail(FAIL_NS);
         end_case();
 
-        // At the typical corner the bands reach about 250 to 1340 MHz, so these two lie beyond
+        // The first typical parameters reached about 250 to 1340 MHz, so these two lay beyond
         begin_case("no_band_240");
         start(240.0, 0.5, 0.0);
         check_cal_fail(FAIL_NS);
@@ -451,6 +452,21 @@ module logic_tb;
 
         begin_case("no_band_1400");
         start(1400.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        // references 15 % beyond what band 31 at 0 V and band 0 at the supply reach
+        begin_case("no_band_below");
+        reach_mhz = 1.0e6 / dut.line_delay(5'd31, 0.0);
+        $display("  band 31 reaches down to %0.1f MHz", reach_mhz);
+        start(0.85 * reach_mhz, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        begin_case("no_band_above");
+        reach_mhz = 1.0e6 / dut.line_delay(5'd0, dut.P_VDD);
+        $display("  band 0 reaches up to %0.1f MHz", reach_mhz);
+        start(1.15 * reach_mhz, 0.5, 0.0);
         check_cal_fail(FAIL_NS);
         end_case();
 
