@@ -286,8 +286,8 @@ At the typical corner a band's mid-supply pattern never reads 0011 at a referenc
 reach, so both end in FAIL at the end of the search, without a trial acquisition.
 
 In ``ref_step_lol``, ``lol`` rises 57 ns after the step to 520 MHz, with 8 misses of ``inwin``,
-because the line pulled to 0.9 T reads 0011 again. The pump drives ``vctrl`` out of the control
+because the line pulled to 0.86 T reads 0011 again. The pump drives ``vctrl`` out of the control
 window within about 40 ns of the step, so the model's check that ``vctrl`` stays in the window
-while the sequencer is in TRACK fires before ``lol``. The loop then searches band 15 and locks
-again in 1.15 us. Loss of lock takes at least 8 samples (40 ns) plus the synchroniser, so any
+while the sequencer is in TRACK fires before ``lol``. The loop then searches band 20 and locks
+again in 1.16 us. Loss of lock takes at least 8 samples (40 ns) plus the synchroniser, so any
 step beyond the band's reach will trip that check.
