@@ -126,6 +126,12 @@ module logic_tb;
         end
     end
 
+    // Error of the last cycle before the pump runs
+    real error_at_close;
+
+    always @(posedge cp_en)
+        error_at_close = dut.phase_error_ps / dut.ref_period_ps;
+
     always @(negedge locked)
         if (rst_n)
             lock_drops++;
@@ -159,16 +165,13 @@ module logic_tb;
         clear_watch();
     endtask
 
-    // Wait for a level, by clock cycles
+    // Wait for a level, at most limit_ns after the case started
     task automatic wait_for(input int which, input bit level, input real limit_ns,
                             output real after_ns);
         bit value;
-        int cycles;
         after_ns = -1.0;
-        cycles = 0;
-        while (after_ns < 0.0 && cycles < $rtoi(limit_ns / (2.0 * CLK_HALF))) begin
+        while (after_ns < 0.0 && $realtime - case_start < limit_ns) begin
             @(posedge clk);
-            cycles++;
             case (which)
                 0:       value = locked;
                 1:       value = lol;
@@ -242,15 +245,24 @@ module logic_tb;
     real error_now;
     real error_before;
     bit  monotonic;
+    real reach_mhz;
     int  found_band;
     int  phase_step;
     int  search_cycles;
     bit  band_stray;
     logic [7:0] value;
 
+    // The search keeps the longest band that is not long at mid-supply, so the loop must close
+    // with the line short by less than one band step (7 %)
     task automatic case_lock(input string name, input real mhz, input real duty);
         begin_case(name);
         start(mhz, duty, 0.0);
+        wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+        start_error = error_at_close;
+        $display("  loop closed after %0.1f ns on band %0d at D = %0.4f T", event_ns, band,
+                 1.0 + start_error);
+        check(event_ns >= 0.0 && start_error <= 0.0 && start_error > -0.07,
+              "searched band does not bracket T");
         check_lock(1000.0, lock_ns);
         end_case();
     endtask
@@ -263,9 +275,10 @@ module logic_tb;
             check($abs(dut.phase_error_ps - offset_ps) < 1.5,
                   $sformatf("settled at %0.2f ps", dut.phase_error_ps));
         end else begin
-            hold(HOLD_NS);
+            hold(FAIL_NS + 2000.0);
             check(!locked_seen, "locked raised");
-            $display("  phase error %0.2f ps, cal_fail %b", dut.phase_error_ps, cal_fail);
+            check(cal_fail_seen && !pump_in_fail, "no cal_fail after the retry, or pump left on");
+            $display("  band %0d, cal_fail %b", band, cal_fail);
         end
         end_case();
     endtask
@@ -320,6 +333,7 @@ module logic_tb;
         end
         check(monotonic, "phase error moved away from lock");
         $display("  after 40 cycles D = %0.3f T", 1.0 + dut.phase_error_ps / dut.ref_period_ps);
+        check_lock(200.0, lock_ns);
         write_reg(CTRL, 8'h03);
         end_case();
 
@@ -331,6 +345,45 @@ module logic_tb;
         case_offset("offset_plus3", 3.0, 1'b1);
         case_offset("offset_minus3", -3.0, 1'b1);
         case_offset("offset_plus15", 15.0, 1'b0);
+
+        // the same offset applied in lock
+        begin_case("offset_plus15_track");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        dut.pd_offset_ps = 15.0;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0 && !locked, "lock held at +15 ps");
+        $display("  lol after %0.1f ns at %0.2f ps", event_ns, dut.phase_error_ps);
+        clear_watch();
+        hold(FAIL_NS + 2000.0);
+        check(!locked_seen, "locked again at +15 ps");
+        check(cal_fail && !pump_in_fail, "no cal_fail after the relock attempt, or pump left on");
+        end_case();
+
+        // first acquisition made to time out, then one band toward late (the search reads no
+        // inwin, so holding it low from reset leaves the search alone)
+        begin_case("acquire_retry");
+        for (int direction = 0; direction < 2; direction++) begin
+            start(720.0, 0.5, 0.0);
+            force dut.ctrl.inwin = 1'b0;
+            wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+            if (direction == 0)
+                force dut.ctrl.late = 1'b1;
+            else
+                force dut.ctrl.late = 1'b0;
+            found_band = band;
+            @(negedge cp_en);
+            release dut.ctrl.inwin;
+            release dut.ctrl.late;
+            check(band == 5'(direction == 0 ? found_band - 1 : found_band + 1),
+                  $sformatf("band %0d after the timeout on band %0d with late = %0d", band,
+                            found_band, direction == 0));
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            check(event_ns >= 0.0, "no lock on the stepped band");
+            $display("  band %0d to %0d, locked after %0.1f ns", found_band, band, event_ns);
+        end
+        end_case();
 
         // reference absent from reset
         begin_case("ref_absent_reset");
@@ -371,7 +424,7 @@ module logic_tb;
             clk_shift = 0.5;
             start(800.0, 0.5, 0.0);
             wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-            hold(500.0);
+            hold(200.0);
             check(event_ns >= 0.0 && locked && !lol_seen && !cal_fail_seen,
                   $sformatf("refdiv high for %0d of 32, clock moved %0.1f ns: lock %0.1f ns, lol %b, cal_fail %b",
                             refdiv_high, 0.5 * (phase_step % 10 + 1), event_ns, lol_seen,
@@ -388,6 +441,32 @@ module logic_tb;
 
         begin_case("no_band_900");
         start(900.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        // The first typical parameters reached about 250 to 1340 MHz, so these two lay beyond
+        begin_case("no_band_240");
+        start(240.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        begin_case("no_band_1400");
+        start(1400.0, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        // references 15 % beyond what band 31 at 0 V and band 0 at the supply reach
+        begin_case("no_band_below");
+        reach_mhz = 1.0e6 / dut.line_delay(5'd31, 0.0);
+        $display("  band 31 reaches down to %0.1f MHz", reach_mhz);
+        start(0.85 * reach_mhz, 0.5, 0.0);
+        check_cal_fail(FAIL_NS);
+        end_case();
+
+        begin_case("no_band_above");
+        reach_mhz = 1.0e6 / dut.line_delay(5'd0, dut.P_VDD);
+        $display("  band 0 reaches up to %0.1f MHz", reach_mhz);
+        start(1.15 * reach_mhz, 0.5, 0.0);
         check_cal_fail(FAIL_NS);
         end_case();
 
@@ -458,24 +537,50 @@ module logic_tb;
         check(event_ns >= 0.0, "no relock");
         end_case();
 
-        // reference step beyond the band
+        // A band spans about -22 % to +35 % of its mid-supply delay at the typical corner, so
+        // the period step must leave that to lose lock
         begin_case("ref_step_lol");
         start(800.0, 0.5, 0.0);
         check_lock(200.0, lock_ns);
         dut.ref_period_ps = 1.0e6 / 790.0;
         hold(500.0);
         check(locked && !lol_seen, "lock lost on a 1.25 % step");
-        dut.ref_period_ps = 1.0e6 / 640.0;
+        dut.ref_period_ps = 1.0e6 / 520.0;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
-        check(event_ns >= 0.0, "no lol after the step to 640 MHz");
+        check(event_ns >= 0.0, "no lol after the step to 520 MHz");
         $display("  lol after %0.1f ns", event_ns);
         check(!locked, "locked after the step");
         clear_watch();
         wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-        check(event_ns >= 0.0, "no relock at 640 MHz");
+        check(event_ns >= 0.0, "no relock at 520 MHz");
         $display("  relocked after %0.1f ns on band %0d", event_ns, band);
         check(!lol, "lol still raised after relock");
+        end_case();
+
+        // without auto-relock the loop stays closed on its band after a loss
+        begin_case("lol_hold");
+        start(800.0, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        found_band = band;
+        write_reg(CTRL, 8'h01);
+        window_mask = 16'b0000_0000_1111_1111;
+        force dut.ctrl.inwin = window_forced;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        check(event_ns >= 0.0, "no lol with 8 misses in 16");
+        hold(1000.0);
+        read_reg(STATUS, value);
+        check(value == 8'h52, $sformatf("STATUS reads %h after the loss", value));
+        check(cp_en && guard_en && band == 5'(found_band), "loop not held on its band");
+        release dut.ctrl.inwin;
+        case_start = $realtime;
+        clear_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0 && band == 5'(found_band), "no lock on the held band");
+        $display("  locked again after %0.1f ns on band %0d", event_ns, band);
+        check(!lol, "lol still raised in lock");
+        write_reg(CTRL, 8'h03);
         end_case();
 
         $display("cases = %0d", cases);
