@@ -179,7 +179,7 @@ module dll_model (
   // one rising edge of t0: detector, pump, then the delay that this edge meets
   task automatic t0_rise();
     real now, window_start, window_end, t5, error, pd_error, up_ps, dn_ps, charge;
-    logic paired, tq1, tq2, tq3, tq4, ok, short_line;
+    logic paired, tq1, tq2, tq3, tq4, ok, short_line, tracking;
     int slot;
 
     now = now_ps();
@@ -244,8 +244,12 @@ module dll_model (
     if (t0_edges % 16 == 0) refdiv = !refdiv;
     -> t0_tick;
 
-    // vctrl inside the window while tracking, reported once an excursion
-    if (ctrl.state == STATE_TRACK && (vctrl < WINDOW_MARGIN || vctrl > P_VDD - WINDOW_MARGIN)) begin
+    // vctrl inside the window while tracking, reported once an excursion. A
+    // reference step beyond the band drives vctrl to a rail before loss of
+    // lock is declared, so only cycles within the lock error count as tracking.
+    tracking = ctrl.state == STATE_TRACK && paired
+               && phase_error_ps <= LOCK_ERROR_PS && phase_error_ps >= -LOCK_ERROR_PS;
+    if (tracking && (vctrl < WINDOW_MARGIN || vctrl > P_VDD - WINDOW_MARGIN)) begin
       if (!outside_window)
         fire($sformatf("vctrl %.4f V outside the window while tracking", vctrl));
       outside_window = 1'b1;

@@ -407,8 +407,11 @@ def test_model_assertions_fire(tmp_path):
     assert re.search(r"^LOCKCHECK assertions=1$", text, re.M)
     assert re.search(r"^ASSERTION .*band moved to 3", text, re.M)
     assert re.search(r"^BANDCHECK assertions=2$", text, re.M)
+    assert re.search(r"^FARCHECK assertions=2$", text, re.M)
     assert re.search(r"^ASSERTION .*outside the window", text, re.M)
-    assert re.search(r"^WINDOWCHECK assertions=3$", text, re.M)
+    match = re.search(r"^WINDOWCHECK assertions=(\d+) error_ps=(\S+)$", text, re.M)
+    assert match and match.group(1) == "3"
+    assert abs(float(match.group(2))) < 1.0
 
 
 def test_model_fires_nothing_in_the_decode_and_decay_cases(tmp_path):

@@ -59,10 +59,16 @@ module tb_model_check;
     #1;
     $display("BANDCHECK assertions=%0d", dut.assert_failures);
 
-    // vctrl below the window in TRACK fires once an excursion
+    // vctrl below the window in TRACK: nothing while the error is large
     dut.vctrl = 0.1;
     repeat (4) @(dut.t0_tick);
-    $display("WINDOWCHECK assertions=%0d", dut.assert_failures);
+    $display("FARCHECK assertions=%0d", dut.assert_failures);
+
+    // then once an excursion, on a reference that the line meets there
+    dut.ref_period_ps = 1750.0;
+    repeat (6) @(dut.t0_tick);
+    $display("WINDOWCHECK assertions=%0d error_ps=%.3f", dut.assert_failures,
+             dut.phase_error_ps);
     $finish;
   end
 endmodule
