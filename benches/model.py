@@ -25,6 +25,8 @@ TOP_BAND = 2 ** BITS - 1
 WORKERS = 2
 
 SWEEP_MHZ = list(range(640, 801, 10))
+# the guard decode at both ends of the duty that the specification allows
+SWEEP_DUTIES = (0.49, 0.51)
 LOCK_TIMEOUT_CYCLES = 4000
 STEP_LOCK_CYCLES = 64
 STEP_AFTER_CYCLES = 48
@@ -564,29 +566,38 @@ def _field(text, key, kind=float):
     return kind(match.group(1))
 
 
-def lock_sweep(folder, frequencies=SWEEP_MHZ, duty=decks.DUTY):
-    """Lock from reset at each reference frequency; returns one row a frequency."""
+def lock_sweep(folder, frequencies=SWEEP_MHZ, duties=SWEEP_DUTIES):
+    """Lock from reset at each reference frequency and duty; one row a run."""
     folder = Path(folder)
     binary = compile_model(folder, MODEL / "tb_lock.sv", "tb_lock")
 
-    def one(mhz):
+    def one(case):
+        mhz, duty = case
         arguments = [f"+period_ps={1e6 / mhz:.6f}", f"+duty={duty}",
                      f"+timeout_cycles={LOCK_TIMEOUT_CYCLES}"]
-        text, failures = run_model(binary, arguments, folder / f"lock_{mhz}.log")
+        name = f"lock_{mhz}_{round(duty * 100)}"
+        text, failures = run_model(binary, arguments, folder / f"{name}.log")
         result = re.search(r"^RESULT .*$", text, re.M)
         if not result:
-            raise ModelError(f"{mhz} MHz: the lock testbench gave no result")
-        row = {"mhz": mhz, "failures": failures,
-               "locked": _field(result.group(0), "locked", int),
-               "lock_us": _field(result.group(0), "lock_us"),
-               "band": _field(result.group(0), "band", int),
-               "vctrl": _field(result.group(0), "vctrl"),
-               "error_ps": _field(result.group(0), "error_ps"),
-               "cal_fail": _field(result.group(0), "cal_fail", int)}
-        return row
+            raise ModelError(f"{name}: the lock testbench gave no result")
+        return {"mhz": mhz, "duty": duty, "failures": failures,
+                "locked": _field(result.group(0), "locked", int),
+                "lock_us": _field(result.group(0), "lock_us"),
+                "band": _field(result.group(0), "band", int),
+                "vctrl": _field(result.group(0), "vctrl"),
+                "error_ps": _field(result.group(0), "error_ps"),
+                "cal_fail": _field(result.group(0), "cal_fail", int)}
 
+    cases = [(mhz, duty) for duty in duties for mhz in frequencies]
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, frequencies))
+        return list(pool.map(one, cases))
+
+
+def case_name(row):
+    name = f"{row['mhz']} MHz"
+    if "duty" in row:
+        name += f" at {row['duty'] * 100:.0f} % duty"
+    return name
 
 
 def step_settle(params, folder, fref=800e6, step=-0.02):
@@ -658,10 +669,10 @@ def sweep_result(rows):
     failures = []
     for row in rows:
         if not row["locked"]:
-            failures.append(f"{row['mhz']} MHz never locked or lost lock")
+            failures.append(f"{case_name(row)} never locked or lost lock")
         if row["cal_fail"]:
-            failures.append(f"{row['mhz']} MHz raised cal_fail")
-        failures += [f"{row['mhz']} MHz: {line}" for line in row["failures"]]
+            failures.append(f"{case_name(row)} raised cal_fail")
+        failures += [f"{case_name(row)}: {line}" for line in row["failures"]]
     if not rows:
         failures.append("no frequency was run")
     worst = None if failures else max(row["lock_us"] for row in rows)
@@ -676,7 +687,7 @@ def main_model():
     rows = lock_sweep(folder)
 
     for row in rows:
-        spice.log(f"{row['mhz']} MHz: locked {row['locked']} in {row['lock_us']:.3f} us, "
+        spice.log(f"{case_name(row)}: locked {row['locked']} in {row['lock_us']:.3f} us, "
                   f"band {row['band']}, vctrl {row['vctrl']:.3f} V, "
                   f"error {row['error_ps']:.2f} ps")
     worst, failures = sweep_result(rows)
@@ -685,7 +696,7 @@ def main_model():
         settle = step_settle(params, folder / "step")
     except ModelError as error:
         failures.append(str(error))
-    top = max(rows, key=lambda row: row["mhz"])
+    top = max(rows, key=lambda row: (row["mhz"], row.get("duty", 0)))
     gain_up, gain_dn = loop_gains(params, top["band"], top["vctrl"])
 
     waves.figure("fit_residual_ps", fit["residual_ps"])
