@@ -29,7 +29,7 @@ SWEEP_MHZ = list(range(640, 801, 10))
 SWEEP_DUTIES = (0.49, 0.51)
 LOCK_TIMEOUT_CYCLES = 4000
 STEP_LOCK_CYCLES = 64
-STEP_AFTER_CYCLES = 48
+STEP_AFTER_CYCLES = 96
 
 # t5 against t0, edge by edge after two power-up edges: lock, then inside and
 # outside a window of about 10 ps either way

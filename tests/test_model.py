@@ -427,3 +427,8 @@ def test_model_refuses_a_missing_parameter_file(tmp_path):
                              str(CASES / "tb_model_check.sv"), str(CASES / "hold_ctrl.sv")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_model_compile_needs_a_parameter_file(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.compile_model(tmp_path, model.MODEL / "tb_lock.sv", "tb_lock")
