@@ -12,7 +12,7 @@ module tb_step;
   logic       cp_en, preset, guard_en, locked, lol, cal_fail;
 
   real period_ps, duty, step, last_edge_ps;
-  int  timeout_cycles, lock_cycles, after_cycles, cycles, trace, stepped_at;
+  int  timeout_cycles, lock_cycles, after_cycles, cycles, trace;
   string trace_name;
 
   dll_model dut (.*);
@@ -25,7 +25,7 @@ module tb_step;
     if (!$value$plusargs("trace=%s", trace_name)) $fatal(1, "no +trace");
     if (!$value$plusargs("duty=%f", duty)) duty = 0.5;
     if (!$value$plusargs("lock_cycles=%d", lock_cycles)) lock_cycles = 64;
-    if (!$value$plusargs("after_cycles=%d", after_cycles)) after_cycles = 48;
+    if (!$value$plusargs("after_cycles=%d", after_cycles)) after_cycles = 96;
     if (!$value$plusargs("timeout_cycles=%d", timeout_cycles)) timeout_cycles = 4000;
     dut.ref_period_ps = period_ps;
     dut.ref_duty = duty;
