@@ -153,23 +153,37 @@ module dll_model (
     return hermite(PUMP_DN, clamp(v, knot_v[0], knot_v[KNOTS-1]));
   endfunction
 
-  // level of tap k (t0 = 0) at a time, from the launched edges
-  function automatic logic tap_level(input int k, input real at_ps);
-    real last_rise = -1.0e30;
-    real last_fall = -1.0e30;
+  // Levels of taps 1 to 5 at a time, from the launched edges, newest first.
+  // Each tap keeps the newest rise and fall that have passed, because an
+  // edge cannot overtake an earlier one in the line.
+  task automatic sample_taps(input real at_ps, output logic [5:1] level);
     real moment;
+    logic [5:1] rise_seen, fall_seen;
+    real last_rise [1:5];
+    real last_fall [1:5];
+    int slot;
+    rise_seen = '0;
+    fall_seen = '0;
     for (int age = 1; age <= HISTORY - 1 && age <= valid_edges; age++) begin
-      int slot = (t0_edges - age) % HISTORY;
-      moment = rise_ps[slot] + k * line_ps[slot] / 5.0;
-      if (moment <= at_ps && moment > last_rise) last_rise = moment;
-      // an edge whose t0 has not fallen yet carries its rise alone
-      if (fall_ps[slot] > rise_ps[slot]) begin
+      slot = (t0_edges - age) % HISTORY;
+      for (int k = 1; k <= 5; k++) begin
+        moment = rise_ps[slot] + k * line_ps[slot] / 5.0;
+        if (!rise_seen[k] && moment <= at_ps) begin
+          rise_seen[k] = 1'b1;
+          last_rise[k] = moment;
+        end
+        // an edge whose t0 has not fallen yet carries its rise alone
         moment = fall_ps[slot] + k * line_ps[slot] / 5.0;
-        if (moment <= at_ps && moment > last_fall) last_fall = moment;
+        if (!fall_seen[k] && fall_ps[slot] > rise_ps[slot] && moment <= at_ps) begin
+          fall_seen[k] = 1'b1;
+          last_fall[k] = moment;
+        end
       end
+      if (&rise_seen && &fall_seen) break;
     end
-    return last_rise > last_fall;
-  endfunction
+    for (int k = 1; k <= 5; k++)
+      level[k] = rise_seen[k] && (!fall_seen[k] || last_rise[k] > last_fall[k]);
+  endtask
 
   task automatic fire(input string message);
     assert_failures++;
@@ -180,6 +194,7 @@ module dll_model (
   task automatic t0_rise();
     real now, window_start, window_end, t5, error, pd_error, up_ps, dn_ps, charge;
     logic paired, tq1, tq2, tq3, tq4, ok, short_line, tracking;
+    logic [5:1] taps;
     int slot;
 
     now = now_ps();
@@ -200,12 +215,10 @@ module dll_model (
     end
 
     // samplers on t0
-    tq1 = tap_level(1, now);
-    tq2 = tap_level(2, now);
-    tq3 = tap_level(3, now);
-    tq4 = tap_level(4, now);
-    tq = {tq4, tq3, tq2, tq1};
-    late = !tap_level(5, now);
+    sample_taps(now, taps);
+    {tq4, tq3, tq2, tq1} = taps[4:1];
+    tq = taps[4:1];
+    late = !taps[5];
     inwin = paired && error <= P_WINDOW_PS && error >= -P_WINDOW_PS;
     if (paired) phase_error_ps = error;
 

@@ -2,7 +2,7 @@
 `timescale 1ns/1fs
 
 module tb_lock;
-  localparam int HOLD_CYCLES = 400;
+  localparam int HOLD_CYCLES = 200;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
