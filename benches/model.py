@@ -308,7 +308,7 @@ def pump_deck(knots, vdd):
     idle = " ".join(f"v(xcp.{node})={level * vdd:g}" for node, level in levels.items())
     middle = knots[len(knots) // 2]
     step = (knots[-1] - knots[0]) / 40
-    lines = [f"model bench, pump and bias with vctrl held",
+    lines = ["model bench, pump and bias with vctrl held",
              header, cells, decks.OPTIONS, line.OP_OPTIONS,
              f".nodeset {idle}",
              "vdd vdd 0 {vdd}",
