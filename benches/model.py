@@ -691,11 +691,13 @@ def main_model():
                   f"band {row['band']}, vctrl {row['vctrl']:.3f} V, "
                   f"error {row['error_ps']:.2f} ps")
     worst, failures = sweep_result(rows)
-    settle = None
-    try:
-        settle = step_settle(params, folder / "step")
-    except ModelError as error:
-        failures.append(str(error))
+    # the loop bench's -2 % step leaves the line long; +2 % leaves it short
+    settles = {}
+    for name, step in (("step_settle_ns", -0.02), ("step_settle_plus_ns", 0.02)):
+        try:
+            settles[name] = step_settle(params, folder / name, step=step)
+        except ModelError as error:
+            failures.append(f"{step * 100:+.0f} % step: {error}")
     top = max(rows, key=lambda row: (row["mhz"], row.get("duty", 0)))
     gain_up, gain_dn = loop_gains(params, top["band"], top["vctrl"])
 
@@ -706,8 +708,8 @@ def main_model():
     waves.figure("pd_window_high_ps", fit["window_high_ps"])
     waves.figure("k_up", gain_up)
     waves.figure("k_dn", gain_dn)
-    if settle is not None:
-        waves.figure("step_settle_ns", settle * 1e9)
+    for name, settle in settles.items():
+        waves.figure(name, settle * 1e9)
     if worst is not None:
         waves.figure("lock_us", worst)
     waves.figure("cpu_min", cpu_minutes())
