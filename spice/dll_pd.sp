@@ -124,9 +124,11 @@ Xr5 vdd vss t5 r5 pd_rx
 * same load; the 4-fin ones drive the sampling clocks and data
 Xc0u vdd vss r0 c0u pd_inv
 Xc0s vdd vss r0 c0s pd_drv
+Xc0w vdd vss r0 c0w pd_drv
 Xc0r vdd vss r0 c0r pd_inv
 Xc5u vdd vss r5 c5u pd_inv
 Xd5 vdd vss r5 d5 pd_drv
+Xc5w vdd vss r5 c5w pd_drv
 Xc5x vdd vss r5 c5x pd_inv
 Xd1 vdd vss r1 d1 pd_inv
 Xd2 vdd vss r2 d2 pd_inv
@@ -154,29 +156,39 @@ Xcd4 vdd vss cd3 cd4 pd_inv
 Xcd5 vdd vss cd4 cd5 pd_inv
 Xcd6 vdd vss cd5 cd6 pd_inv
 Xclr vdd vss r0 cd6 clrb pd_nand2
+* dummy of the clear gate, so r5 carries the load of r0
+Xclr5 vdd vss r5 vss clr5 pd_nand2
 Xrst vdd vss rd6 clrb rst pd_nand2
 Xrn vdd vss rst rn pd_inv
+
+* dummy of the window clock's load, about four flop clocks
+* With cwire alone the 4-fin driver's edge stopped the tt bench with
+* "timestep too small".
+Cc5w c5w vss {2f*cspread}
 
 * tap samples on t0
 Xq1 vdd vss c0s d1 tq1 tq1b pd_tspc
 Xq2 vdd vss c0s d2 tq2 tq2b pd_tspc
 Xq3 vdd vss c0s d3 tq3 tq3b pd_tspc
-Xq4 vdd vss c0s d4 tq4 tq4b pd_tspc
+Xq4 vdd vss c0w d4 tq4 tq4b pd_tspc
 
-* late: a long line's t5 is still low at t0
-Xlate vdd vss c0s d5 t5s t5sb pd_tspc
+* t5 samplers on t0
+* A TSPC flop still reads data that rises shortly after its clock, by about
+* one inverter pair's delay at this clock's edge rate (four flop clocks on
+* a 4-fin driver). Each sampler takes t5 through its own pair count, so the
+* late flop's threshold sits at t0 and the other two bound the window at
+* about one pair either side, at every corner.
+Xwd1 vdd vss d5 wd1 pd_inv
+Xwd2 vdd vss wd1 wd2 pd_inv
+Xwd3 vdd vss wd2 wd3 pd_inv
+Xwd4 vdd vss wd3 wd4 pd_inv
+Xlate vdd vss c0w wd2 t5s t5sb pd_tspc
 Xlo vdd vss t5s late pd_inv
 
 * window: t5 within about 10 ps of t0
-* The late flop reads t5 high only if it rose a setup time before t0; the
-* window flop's clock is four inverters (about 20 ps) later, so the two
-* together bracket t0 by roughly 10 ps either way.
-Xwd1 vdd vss c0s wc1 pd_inv
-Xwd2 vdd vss wc1 wc2 pd_inv
-Xwd3 vdd vss wc2 wc3 pd_inv
-Xwd4 vdd vss wc3 wc4 pd_inv
-Xwa vdd vss wc4 d5 wa wab pd_tspc
-Xwin vdd vss wab t5s inwin pd_nor2
+Xwe vdd vss c0w d5 we web pd_tspc
+Xwl vdd vss c0w wd4 wl wlb pd_tspc
+Xwin vdd vss web wl inwin pd_nor2
 
 * guard decode: 0011 locked, 000x short, anything else long
 Xg1 vdd vss tq1 tq2 low12 pd_nor2
@@ -265,10 +277,14 @@ Cw58 v2b vss {cwire}
 Cw59 v3 vss {cwire}
 Cw60 v3n vss {cwire}
 Cw61 v4n vss {cwire}
-Cw62 wa vss {cwire}
-Cw63 wab vss {cwire}
-Cw64 wc1 vss {cwire}
-Cw65 wc2 vss {cwire}
-Cw66 wc3 vss {cwire}
-Cw67 wc4 vss {cwire}
+Cw62 wd1 vss {cwire}
+Cw63 wd2 vss {cwire}
+Cw64 wd3 vss {cwire}
+Cw65 wd4 vss {cwire}
+Cw66 we vss {cwire}
+Cw67 web vss {cwire}
+Cw68 wl vss {cwire}
+Cw69 wlb vss {cwire}
+Cw70 clr5 vss {cwire}
+Cw71 c0w vss {cwire}
 .ends dll_pd
