@@ -42,24 +42,25 @@ def test_fit_returns_the_synthetic_coefficients():
     assert fit["weights"] == pytest.approx(weights, abs=1e-9)
     assert fit["a"] == pytest.approx([line_curves(v)[0] for v in KNOTS], abs=1e-6)
     assert fit["b"] == pytest.approx([line_curves(v)[1] for v in KNOTS], abs=1e-6)
-    assert fit["residual_ps"] < 1e-6
 
 
 def test_fit_uses_only_the_planned_runs():
     weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
     full = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
     runs = {key: full[key] for key in model.line_runs(KNOTS)}
-    assert len(runs) == 17
+    assert len(runs) == 16
     fit = model.fit_line(runs, KNOTS)
     assert fit["weights"] == pytest.approx(weights, abs=1e-12)
 
 
-def test_fit_reports_a_superposition_residual():
+def test_fit_gives_band_31_to_the_top_bit():
+    # 62 ps more on band 31 at the middle knot all lands on bit 4
     weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
     delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
-    delays[(31, 0.35)] += 7.0
+    delays[(31, 0.35)] += 62.0
     fit = model.fit_line(delays, KNOTS)
-    assert 1.0 < fit["residual_ps"] < 7.0
+    low_bits = [weight * 2000.0 / 2062.0 for weight in weights[:4]]
+    assert fit["weights"] == pytest.approx(low_bits + [1 - sum(low_bits)], abs=1e-9)
 
 
 def test_fit_fails_on_a_missing_run():
