@@ -274,7 +274,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol``, after
        which the loop searches and locks again
-     - pass, ``lol`` after 57 ns
+     - pass, ``lol`` after 22 ns
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). A reference of 560, 900 or 1400 MHz is
@@ -285,6 +285,5 @@ references from the model's line delay, so they check the same behaviour with an
 At the typical corner a band's mid-supply pattern never reads 0011 at a reference beyond its
 reach, so both end in FAIL at the end of the search, without a trial acquisition.
 
-In ``ref_step_lol`` the pump pulls the line to 0.86 T within a few cycles of the step to
-520 MHz, where it reads 0011 again, so loss of lock is found by the misses of ``inwin`` and
-``lol`` rises 57 ns after the step. The loop then searches band 20 and locks again in 1.16 us.
+In ``ref_step_lol`` the line is left at 0.65 T by the step to 520 MHz. ``lol`` rises 22 ns
+after the step, and the loop then searches band 20 and locks again in 1.13 us.
