@@ -32,6 +32,9 @@ module iriedge_ctrl (
     logic [4:0] override_band;
     logic [2:0] state;
     logic       ref_absent;
+    logic       ref_measured;
+    logic       ref_out_of_range;
+    logic       ref_fault;
     logic       search_start;
     logic       search_step;
     logic       search_step_up;
@@ -63,6 +66,7 @@ module iriedge_ctrl (
         .locked        (locked),
         .lol           (lol),
         .cal_fail      (cal_fail),
+        .ref_fault     (ref_fault),
         .state         (state),
         .enable        (enable),
         .auto_relock   (auto_relock),
@@ -71,39 +75,45 @@ module iriedge_ctrl (
     );
 
     ref_mon monitor (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .refdiv (refdiv_s),
-        .absent (ref_absent)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .refdiv       (refdiv_s),
+        .absent       (ref_absent),
+        .measured     (ref_measured),
+        .out_of_range (ref_out_of_range)
     );
 
+    assign ref_fault = ref_absent || ref_out_of_range;
+
     seq sequencer (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .enable         (enable),
-        .auto_relock    (auto_relock),
-        .override       (override),
-        .ref_absent     (ref_absent),
-        .inwin          (inwin_s),
-        .late           (late_s),
-        .search_done    (search_done),
-        .search_found   (search_found),
-        .lock           (lock),
-        .loss           (loss),
-        .search_start   (search_start),
-        .search_step    (search_step),
-        .search_step_up (search_step_up),
-        .search_load    (search_load),
-        .search_abort   (search_abort),
-        .lock_clear     (lock_clear),
-        .lock_run       (lock_run),
-        .state          (state),
-        .cp_en          (cp_en),
-        .preset         (preset),
-        .guard_en       (guard_en),
-        .locked         (locked),
-        .lol            (lol),
-        .cal_fail       (cal_fail)
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .enable           (enable),
+        .auto_relock      (auto_relock),
+        .override         (override),
+        .ref_absent       (ref_absent),
+        .ref_measured     (ref_measured),
+        .ref_out_of_range (ref_out_of_range),
+        .inwin            (inwin_s),
+        .late             (late_s),
+        .search_done      (search_done),
+        .search_found     (search_found),
+        .lock             (lock),
+        .loss             (loss),
+        .search_start     (search_start),
+        .search_step      (search_step),
+        .search_step_up   (search_step_up),
+        .search_load      (search_load),
+        .search_abort     (search_abort),
+        .lock_clear       (lock_clear),
+        .lock_run         (lock_run),
+        .state            (state),
+        .cp_en            (cp_en),
+        .preset           (preset),
+        .guard_en         (guard_en),
+        .locked           (locked),
+        .lol              (lol),
+        .cal_fail         (cal_fail)
     );
 
     band_search search (

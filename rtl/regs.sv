@@ -12,6 +12,7 @@ module regs (
     input  logic       locked,
     input  logic       lol,
     input  logic       cal_fail,
+    input  logic       ref_fault,
     input  logic [2:0] state,
     output logic       enable,
     output logic       auto_relock,
@@ -46,7 +47,7 @@ module regs (
         case (reg_addr)
             CTRL:    reg_rdata = {5'd0, override, auto_relock, enable};
             BAND:    reg_rdata = {3'd0, band};
-            STATUS:  reg_rdata = {1'b0, state, 1'b0, cal_fail, lol, locked};
+            STATUS:  reg_rdata = {1'b0, state, ref_fault, cal_fail, lol, locked};
             default: reg_rdata = 8'd0;
         endcase
     end

@@ -13,6 +13,8 @@ module seq #(
     input  logic       auto_relock,
     input  logic       override,
     input  logic       ref_absent,
+    input  logic       ref_measured,
+    input  logic       ref_out_of_range,
     input  logic       inwin,
     input  logic       late,
     input  logic       search_done,
@@ -54,27 +56,32 @@ module seq #(
     logic [3:0] vote_count;
     logic       late_major;
     logic       hold_loop;
+    logic       ref_fault;
+    logic       search_over;
+    logic       search_ended;
 
     assign settled   = (timer == 9'(SETTLE_CYCLES - 1));
     assign timeout   = (!inwin_seen && !inwin && timer == 9'(INWIN_TIMEOUT - 1)) ||
                        (timer == 9'(ACQUIRE_LIMIT - 1));
-    assign hold_loop = !ref_absent && !auto_relock;
+    assign ref_fault    = ref_absent || ref_out_of_range;
+    assign hold_loop    = !ref_fault && !auto_relock;
+    assign search_ended = search_done || search_over;
 
     // next state
     always_comb begin
         next = state;
         case (state)
             RESET:   if (enable) next = SETTLE;
-            SETTLE:  if (settled) next = ref_absent ? FAIL : SEARCH;
-            SEARCH:  if (ref_absent) next = FAIL;
-                     else if (search_done) next = search_found ? ACQUIRE : FAIL;
-            ACQUIRE: if (ref_absent) next = FAIL;
+            SETTLE:  if (settled) next = ref_fault ? FAIL : SEARCH;
+            SEARCH:  if (ref_fault) next = FAIL;
+                     else if (search_ended && ref_measured) next = search_found ? ACQUIRE : FAIL;
+            ACQUIRE: if (ref_fault) next = FAIL;
                      else if (lock) next = TRACK;
                      else if (timeout) next = (retried || override) ? FAIL : SEARCH;
-            TRACK:   if (loss || ref_absent) next = LOL;
-            LOL:     if (!ref_absent && auto_relock) next = SETTLE;
+            TRACK:   if (loss || ref_fault) next = LOL;
+            LOL:     if (!ref_fault && auto_relock) next = SETTLE;
                      else if (lock) next = TRACK;
-            FAIL:    if (fail_ref && !ref_absent && auto_relock) next = SETTLE;
+            FAIL:    if (fail_ref && !ref_fault && auto_relock) next = SETTLE;
             default: next = RESET;
         endcase
         if (!enable)
@@ -98,6 +105,7 @@ module seq #(
             retried    <= 1'b0;
             inwin_seen <= 1'b0;
             fail_ref   <= 1'b0;
+            search_over <= 1'b0;
             late_votes <= '0;
             vote_count <= '0;
             late_major <= 1'b0;
@@ -141,8 +149,15 @@ module seq #(
                 vote_count <= vote_count + 4'd1;
             end
 
+            // The search can end before the first range measurement, with the override band
+            // for one, so its end is kept until the measurement is in.
+            if (state != SEARCH)
+                search_over <= 1'b0;
+            else if (search_done)
+                search_over <= 1'b1;
+
             if (next == FAIL && state != FAIL)
-                fail_ref <= ref_absent;
+                fail_ref <= ref_fault;
 
             // outputs from the next state
             preset   <= (next == RESET) || (next == SETTLE) || (next == SEARCH) ||

@@ -224,18 +224,25 @@ module logic_tb;
               $sformatf("STATUS reads %b in lock", status));
     endtask
 
-    // Calibration must fail: pump off, never locked
+    // Calibration must fail on the reference: pump off, band held, never locked
     task automatic check_cal_fail(input real limit_ns);
-        real fail_ns;
+        real        fail_ns;
+        logic [4:0] fail_band;
+        logic [7:0] status;
         wait_for(CAL_FAIL, 1'b1, limit_ns, fail_ns);
         check(fail_ns >= 0.0, $sformatf("no cal_fail within %0.0f ns", limit_ns));
         if (fail_ns >= 0.0)
             $display("  cal_fail after %0.1f ns on band %0d", fail_ns, band);
+        fail_band = band;
         hold(2000.0);
+        read_reg(STATUS, status);
         check(cal_fail, "cal_fail not held");
         check(!cp_en && !guard_en, "pump on after cal_fail");
         check(!pump_in_fail, "pump on while cal_fail");
         check(!locked_seen, "locked raised");
+        check(band == fail_band, "band moved in cal_fail");
+        check(status[3] && dut.ctrl.sequencer.fail_ref,
+              $sformatf("failure not on the reference, STATUS reads %b", status));
     endtask
 
     // Cases
@@ -280,6 +287,35 @@ module logic_tb;
             check(cal_fail_seen && !pump_in_fail, "no cal_fail after the retry, or pump left on");
             $display("  band %0d, cal_fail %b", band, cal_fail);
         end
+        end_case();
+    endtask
+
+    // Lock, step the reference out of the range, then back
+    task automatic case_leave_range(input string name, input real lock_mhz, input real out_mhz);
+        logic [7:0] status;
+        begin_case(name);
+        start(lock_mhz, 0.5, 0.0);
+        check_lock(200.0, lock_ns);
+        dut.ref_period_ps = 1.0e6 / out_mhz;
+        case_start = $realtime;
+        wait_for(LOCKED, 1'b0, 1000.0, event_ns);
+        check(event_ns >= 0.0, $sformatf("lock held at %0.0f MHz", out_mhz));
+        $display("  lock dropped after %0.1f ns at %0.0f MHz, phase error %0.2f ps", event_ns,
+                 out_mhz, dut.phase_error_ps);
+        clear_watch();
+        hold(2000.0);
+        read_reg(STATUS, status);
+        check(!locked_seen, "locked again out of range");
+        check(lol && !cp_en && !guard_en, "lol low or pump on out of range");
+        check(status[3] && status[1] && !status[0],
+              $sformatf("STATUS reads %b out of range", status));
+        dut.ref_period_ps = 1.0e6 / lock_mhz;
+        case_start = $realtime;
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0, "no relock back in range");
+        $display("  relocked after %0.1f ns", event_ns);
+        read_reg(STATUS, status);
+        check(!status[3] && !lol, $sformatf("STATUS reads %b back in range", status));
         end_case();
     endtask
 
@@ -340,6 +376,27 @@ module logic_tb;
         // reference duty at its limits
         case_lock("duty_49", 800.0, 0.49);
         case_lock("duty_51", 800.0, 0.51);
+
+        // both ends of the reference range at both duty limits
+        case_lock("range_640_49", 640.0, 0.49);
+        case_lock("range_640_51", 640.0, 0.51);
+        case_lock("range_800_49", 800.0, 0.49);
+        case_lock("range_800_51", 800.0, 0.51);
+
+        // both ends of the range with the clock moved in 0.5 ns steps over one period
+        begin_case("range_ends_phase");
+        for (phase_step = 0; phase_step < 20; phase_step++) begin
+            clk_shift = 0.5;
+            start((phase_step < 10) ? 640.0 : 800.0, 0.5, 0.0);
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            hold(400.0);
+            read_reg(STATUS, value);
+            check(event_ns >= 0.0 && locked && !lol_seen && !cal_fail_seen && !value[3],
+                  $sformatf("%0s MHz, clock moved %0.1f ns: lock %0.1f ns, lol %b, cal_fail %b, STATUS %b",
+                            (phase_step < 10) ? "640" : "800", 0.5 * (phase_step % 10 + 1),
+                            event_ns, lol_seen, cal_fail_seen, value));
+        end
+        end_case();
 
         // static phase errors held by the loop
         case_offset("offset_plus3", 3.0, 1'b1);
@@ -552,11 +609,20 @@ module logic_tb;
         $display("  lol after %0.1f ns", event_ns);
         check(!locked, "locked after the step");
         clear_watch();
+        hold(FAIL_NS);
+        check(!locked_seen, "locked at 520 MHz");
+        check(!cp_en && lol, "pump on or lol cleared at 520 MHz");
+        dut.ref_period_ps = 1.0e6 / 720.0;
+        case_start = $realtime;
         wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-        check(event_ns >= 0.0, "no relock at 520 MHz");
-        $display("  relocked after %0.1f ns on band %0d", event_ns, band);
+        check(event_ns >= 0.0, "no relock at 720 MHz");
+        $display("  relocked at 720 MHz after %0.1f ns on band %0d", event_ns, band);
         check(!lol, "lol still raised after relock");
         end_case();
+
+        // references that leave the range while tracking, within the reach of the band
+        case_leave_range("leave_range_900", 800.0, 900.0);
+        case_leave_range("leave_range_560", 640.0, 560.0);
 
         // without auto-relock the loop stays closed on its band after a loss
         begin_case("lol_hold");
