@@ -5,7 +5,8 @@ The control logic calibrates the DLL and watches its lock. It runs on ``clk`` at
 asynchronous to the reference, and is written in synthesisable SystemVerilog under ``rtl/``. It
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
-pattern agree. Every input from the phase detector passes two flops before use.
+pattern agree. It refuses a reference outside 640 to 800 MHz, the range the IP is specified for.
+Every input from the phase detector passes two flops before use.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ pattern agree. Every input from the phase detector passes two flops before use.
    * - ``lock_det``
      - lock and loss-of-lock detection
    * - ``ref_mon``
-     - reference monitor on ``refdiv``
+     - reference monitor on ``refdiv``, for absence and frequency range
    * - ``regs``
      - CTRL, BAND and STATUS registers
 
@@ -96,12 +97,13 @@ Registers
      - 16
    * - 2
      - STATUS
-     - 0 locked, 1 lol, 2 cal_fail, 6:4 sequencer state (read only)
+     - 0 locked, 1 lol, 2 cal_fail, 3 reference fault, 6:4 sequencer state (read only)
      - 0x00
 
 Clearing the enable bit returns the sequencer to RESET and clears every status bit. Setting it
-again starts a new calibration. The override bit and the BAND register are read when the
-sequencer enters SEARCH, so you should clear the enable bit, write the band and the override,
+again starts a new calibration. The reference fault bit is set while the reference is absent or
+outside its range (see Reference monitor). The override bit and the BAND register are read when
+the sequencer enters SEARCH, so you should clear the enable bit, write the band and the override,
 and then set the enable bit again.
 
 Sequencer
@@ -124,12 +126,13 @@ Sequencer
      - SETTLE
      - 1
      - 0
-     - 32 cycles have passed, to FAIL if the reference is absent
+     - 32 cycles have passed, to FAIL on a reference fault
    * - 2
      - SEARCH
      - 1
      - 0
-     - the search ends, to ACQUIRE on a band that reads 0011, otherwise to FAIL
+     - the search and the first range measurement have ended, to ACQUIRE on a band that reads
+       0011, otherwise to FAIL. A reference fault ends in FAIL at once.
    * - 3
      - ACQUIRE
      - 0
@@ -139,17 +142,17 @@ Sequencer
      - TRACK
      - 0
      - 1
-     - lock is lost or the reference goes absent
+     - lock is lost or a reference fault appears
    * - 5
      - LOL
      - 0
      - 1 without auto-relock, otherwise 0
-     - auto-relock starts SETTLE again once the reference is present
+     - auto-relock starts SETTLE again once the reference fault has cleared
    * - 6
      - FAIL
      - 1
      - 0
-     - the reference returns after a failure that its absence caused (auto-relock only)
+     - the reference fault that caused the failure clears (auto-relock only)
 
 ``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. ``lol`` is set when
 TRACK is left and cleared when TRACK is entered again or the sequencer returns to RESET. Every
@@ -184,15 +187,41 @@ TRACK, lock is lost after 8 misses within the last 16 samples, or at once when `
 4'b1100. The pattern check acts on a single sample, because a line that has left 0011 is at
 least a sixth of a period away from lock.
 
+Reference monitor
+-----------------
+
 The reference counts as absent when ``refdiv`` has not toggled for 16 cycles. At 800 MHz it
 toggles every 4 cycles, and at 640 MHz every 5.
+
+The monitor also counts ``clk`` cycles over 4 periods of the synchronised ``refdiv`` (128
+reference cycles), back to back and from reset. The count is 32 at 800 MHz and 40 at 640 MHz. The
+reference is out of range when a window counts fewer than 31 or more than 41 cycles, so one count
+either way (about 3 %) is left for the quantisation and the synchroniser. A reference of 800 MHz or
+640 MHz is always in range at any clock phase, and 900 MHz (28.4 cycles) and 560 MHz (45.7 cycles)
+are always out. Every reference from 625 to 825 MHz is in range, and only references between
+about 610 and 625 MHz or between 825 and 855 MHz can read either way. A window that passes 41 cycles is called out of range at once and the next window
+starts on the next rising edge, so a slow or stopped reference is reported within 42 cycles and a
+returning reference is judged on a whole window. Because the synchroniser leaves reset low, the
+first window starts only after a falling edge of ``refdiv``.
+
+A reference fault is an absent reference or one out of range, and the sequencer treats both alike.
+It ends the calibration in FAIL with the pump off, ``preset`` asserted and the band held, and
+``locked`` is never raised. In TRACK it drops ``locked`` and raises ``lol``, and the pump stays off
+in LOL until the fault clears. With auto-relock set, a calibration is started again once the fault
+clears, both from LOL and from a FAIL that the fault caused. The first measurement ends at most
+about 300 ns after reset, well before the search does, so the check does not lengthen the lock
+time. With the band override the search ends within two cycles and SEARCH waits for the
+measurement.
+
+Note that a ``refdiv`` faster than half the clock (a reference above 3.2 GHz) would alias. No band
+of the line reaches such a reference.
 
 Verification
 ------------
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 610 generic cells, 120 of them flops, with no latch.
+logic maps to about 670 generic cells, 133 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -225,6 +254,13 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``duty_49``, ``duty_51``
      - lock at 49 % and 51 % reference duty
      - pass
+   * - ``range_640_49``, ``range_640_51``, ``range_800_49``, ``range_800_51``
+     - lock at both ends of the reference range at 49 % and 51 % duty
+     - pass, lock in 1.11 us
+   * - ``range_ends_phase``
+     - 640 and 800 MHz with the clock moved in 0.5 ns steps over one period lock, and the
+       reference fault bit stays clear
+     - pass
    * - ``offset_plus3``, ``offset_minus3``
      - a static error of +3 or -3 ps locks within 2 us and ``lol`` stays low for 10 us
      - pass
@@ -239,7 +275,8 @@ The table gives the cases and their results with the typical model parameters, m
        ``late``, in both directions, then locks
      - pass
    * - ``ref_absent_reset``
-     - no reference from reset gives ``cal_fail`` with the pump off
+     - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
+       the band held
      - pass, 0.17 us
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
@@ -250,14 +287,15 @@ The table gives the cases and their results with the typical model parameters, m
        in 0.5 ns steps over two periods, never reads as absent
      - pass
    * - ``no_band_560``, ``no_band_900``
-     - ``cal_fail`` within 3 us with the pump off and no lock
-     - fail, see below
+     - ``cal_fail`` on the reference fault within 3 us, with the pump off, the band held and no
+       lock
+     - pass, 0.29 and 0.21 us
    * - ``no_band_240``, ``no_band_1400``
      - the same at references beyond the first typical parameters' bands
-     - 240 MHz pass, 1400 MHz fail, see below
+     - pass, 0.35 and 0.17 us
    * - ``no_band_below``, ``no_band_above``
      - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
-     - pass
+     - pass, 0.39 and 0.17 us
    * - ``reset_in_lock``
      - reset in lock returns every output and register to its reset value, then locks again
      - pass
@@ -272,18 +310,27 @@ The table gives the cases and their results with the typical model parameters, m
        in LOL, then locks again on that band without a search
      - pass
    * - ``ref_step_lol``
-     - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol``, after
-       which the loop searches and locks again
-     - pass, ``lol`` after 22 ns
+     - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol`` and leaves
+       the pump off and the loop unlocked for 3 us, after which a step to 720 MHz locks again
+     - pass, ``lol`` after 57 ns
+   * - ``leave_range_900``, ``leave_range_560``
+     - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
+       drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
+       loop locks again when the reference returns
+     - pass, ``locked`` drops after 0.18 us
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
-supply rails (300 to 1490 MHz over the control window). A reference of 560, 900 or 1400 MHz is
-therefore searched and locked like any other, so ``no_band_560``, ``no_band_900`` and
-``no_band_1400`` fail. The first two are expected to pass only with the parameters of a corner
-whose bands stop short of those references. ``no_band_below`` and ``no_band_above`` take their
-references from the model's line delay, so they check the same behaviour with any parameters.
-At the typical corner a band's mid-supply pattern never reads 0011 at a reference beyond its
-reach, so both end in FAIL at the end of the search, without a trial acquisition.
+supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at
+560, 900 or 1400 MHz, and only the range check ends these cases in FAIL. The testbench checks
+that the failure was caused by the reference (STATUS bit 3 and the sequencer's record of the
+cause). At 1400 MHz and above the first window has already failed when SETTLE ends, and the
+other references fail in SEARCH when the first window closes.
 
-In ``ref_step_lol`` the line is left at 0.65 T by the step to 520 MHz. ``lol`` rises 22 ns
-after the step, and the loop then searches band 20 and locks again in 1.13 us.
+In ``leave_range_900`` and ``leave_range_560`` the loop still tracks the new reference with a
+phase error of 0.01 ps when ``locked`` drops, so the drop comes from the range check and not from
+the lock detector. In ``ref_step_lol`` the step to 520 MHz leaves the line at 0.65 T, so the lock
+detector raises ``lol`` before the range check does.
+
+The check adds no lock time at the typical corner. Lock comes 1.114 us after the reset release at
+640 MHz, 1.104 us at 720 MHz and 1.114 us at 800 MHz, as before the check, because the first
+range measurement ends during the search.

@@ -12,9 +12,8 @@ module seq #(
     input  logic       enable,
     input  logic       auto_relock,
     input  logic       override,
-    input  logic       ref_absent,
+    input  logic       ref_fault,
     input  logic       ref_measured,
-    input  logic       ref_out_of_range,
     input  logic       inwin,
     input  logic       late,
     input  logic       search_done,
@@ -56,14 +55,12 @@ module seq #(
     logic [3:0] vote_count;
     logic       late_major;
     logic       hold_loop;
-    logic       ref_fault;
     logic       search_over;
     logic       search_ended;
 
-    assign settled   = (timer == 9'(SETTLE_CYCLES - 1));
-    assign timeout   = (!inwin_seen && !inwin && timer == 9'(INWIN_TIMEOUT - 1)) ||
-                       (timer == 9'(ACQUIRE_LIMIT - 1));
-    assign ref_fault    = ref_absent || ref_out_of_range;
+    assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
+    assign timeout      = (!inwin_seen && !inwin && timer == 9'(INWIN_TIMEOUT - 1)) ||
+                          (timer == 9'(ACQUIRE_LIMIT - 1));
     assign hold_loop    = !ref_fault && !auto_relock;
     assign search_ended = search_done || search_over;
 
@@ -100,21 +97,21 @@ module seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= RESET;
-            timer      <= '0;
-            retried    <= 1'b0;
-            inwin_seen <= 1'b0;
-            fail_ref   <= 1'b0;
+            state       <= RESET;
+            timer       <= '0;
+            retried     <= 1'b0;
+            inwin_seen  <= 1'b0;
+            fail_ref    <= 1'b0;
             search_over <= 1'b0;
-            late_votes <= '0;
-            vote_count <= '0;
-            late_major <= 1'b0;
-            cp_en      <= 1'b0;
-            preset     <= 1'b1;
-            guard_en   <= 1'b0;
-            locked     <= 1'b0;
-            lol        <= 1'b0;
-            cal_fail   <= 1'b0;
+            late_votes  <= '0;
+            vote_count  <= '0;
+            late_major  <= 1'b0;
+            cp_en       <= 1'b0;
+            preset      <= 1'b1;
+            guard_en    <= 1'b0;
+            locked      <= 1'b0;
+            lol         <= 1'b0;
+            cal_fail    <= 1'b0;
         end else begin
             state <= next;
 

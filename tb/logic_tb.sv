@@ -606,7 +606,7 @@ module logic_tb;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
         check(event_ns >= 0.0, "no lol after the step to 520 MHz");
-        $display("  lol after %0.1f ns", event_ns);
+        $display("  lol after %0.1f ns, reference fault %b", event_ns, dut.ctrl.ref_fault);
         check(!locked, "locked after the step");
         clear_watch();
         hold(FAIL_NS);
