@@ -229,6 +229,10 @@ output, with every register address, at each clock edge and between edges for 40
 release, with random register writes over the last 200 cycles. Each check that finds an
 unknown or floating output bit counts once in ``reset_unknowns``.
 
+The unit tests (``tests/test_logic.py``) also run ``ref_mon`` alone behind ``sync2`` at 40
+clock phases a frequency. Every phase must read in range at 640, 720 and 800 MHz and as a
+reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped.
+
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
 logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Lock must

@@ -1,4 +1,5 @@
 """Checks of the logic bench: summary parsing, the Yosys check and the reset test"""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -133,7 +134,34 @@ def test_reset_test_finds_a_flop_without_reset(tmp_path):
         sources.append(copy)
     sequencer = tmp_path / "seq.sv"
     original = sequencer.read_text()
-    changed = original.replace("            lol        <= 1'b0;\n", "", 1)
+    changed = re.sub(r"^ +lol +<= 1'b0;\n", "", original, count=1, flags=re.M)
     assert changed != original
     sequencer.write_text(changed)
     assert reset_unknowns(sources, tmp_path) > 0
+
+
+# Reference range check
+
+RANGE_TB = CASES / "ref_range_tb.sv"
+
+
+def range_counts(tmp_path, *arguments):
+    sources = [ROOT / "rtl/sync2.sv", ROOT / "rtl/ref_mon.sv", RANGE_TB]
+    logic.compile_sim(sources, "range.vvp", tmp_path)
+    text = logic.run_echo([logic.tool("vvp"), "-n", "range.vvp", *arguments], tmp_path, "range")
+    return logic.summary(text, ["in_range", "faults"])
+
+
+@pytest.mark.parametrize("mhz, in_range", [
+    (640.0, 40), (720.0, 40), (800.0, 40),
+    (560.0, 0), (900.0, 0), (320.0, 0), (1600.0, 0), (0.0, 0),
+])
+def test_range_check(tmp_path, mhz, in_range):
+    counts = range_counts(tmp_path, f"+mhz={mhz}")
+    assert counts["in_range"] == in_range
+    assert counts["faults"] == 40 - in_range
+
+
+def test_range_check_needs_a_frequency(tmp_path):
+    with pytest.raises(logic.BenchError):
+        range_counts(tmp_path)
