@@ -199,9 +199,10 @@ reference is out of range when a window counts fewer than 31 or more than 41 cyc
 either way (about 3 %) is left for the quantisation and the synchroniser. A reference of 800 MHz or
 640 MHz is always in range at any clock phase, and 900 MHz (28.4 cycles) and 560 MHz (45.7 cycles)
 are always out. Every reference from 625 to 825 MHz is in range, and only references between
-about 610 and 625 MHz or between 825 and 855 MHz can read either way. A window that passes 41 cycles is called out of range at once and the next window
-starts on the next rising edge, so a slow or stopped reference is reported within 42 cycles and a
-returning reference is judged on a whole window. Because the synchroniser leaves reset low, the
+about 610 and 625 MHz or between 825 and 855 MHz can read either way. A window that passes 41
+cycles is called out of range at once and the next window starts on the next rising edge, so a
+slow reference is reported within 42 cycles of a window's start and a returning reference is
+judged on a whole window. Because the synchroniser leaves reset low, the
 first window starts only after a falling edge of ``refdiv``.
 
 A reference fault is an absent reference or one out of range, and the sequencer treats both alike.
