@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp clean
+.PHONY: loop test unit signoff pending line stage pd cp rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -23,6 +23,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# real-number model bench at one corner
+model: build/python.stamp
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# typical model parameters for the logic bench (model/default_params.svh)
+model-defaults: build/python.stamp
+	CORNER=tt $(PYTHON) benches/model.py --defaults
+
 # block benches, run one corner at a time
 line: build/python.stamp
 	signoff sim $(CONFIG) line --corner $(CORNER)
@@ -35,6 +43,13 @@ pd: build/python.stamp
 
 cp: build/python.stamp
 	$(PYTHON) benches/cp.py $(CORNER)
+
+# control logic: Yosys check, then the Icarus benches around the model
+rtl: build/python.stamp
+	$(PYTHON) benches/logic.py synth
+
+logic: rtl
+	signoff sim $(CONFIG) logic
 
 # Python packages that the benches and tests import
 build/python.stamp: requirements.txt
