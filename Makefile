@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp clean
+.PHONY: loop test unit signoff pending line stage pd cp offset clean
 
 # closed loop at the typical corner
 loop:
@@ -35,6 +35,9 @@ pd:
 
 cp:
 	$(PYTHON) benches/cp.py $(CORNER)
+
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 clean:
 	rm -rf build
