@@ -18,21 +18,23 @@ from benches.lib import decks, spice, waves  # noqa: E402
 MODEL = spice.ROOT / "model"
 RTL = spice.ROOT / "rtl"
 PARAMS_FILE = "model_params.svh"
-KNOTS = 5
+KNOTS = 9
+RATIO_SPACING = 4
 BITS = 5
 TOP_BAND = 2 ** BITS - 1
 WORKERS = 2
 
-# Design half-width of the PD window, not measured here
-WINDOW_PS = 10.0
-
 SWEEP_MHZ = list(range(640, 801, 10))
+# the guard decode at both ends of the duty that the specification allows
+SWEEP_DUTIES = (0.49, 0.51)
 LOCK_TIMEOUT_CYCLES = 4000
 STEP_LOCK_CYCLES = 64
-STEP_AFTER_CYCLES = 48
+STEP_AFTER_CYCLES = 96
 
-PD_CYCLES = 4
-PD_READ_CYCLES = 2
+# t5 against t0, edge by edge after two power-up edges: lock, then inside and
+# outside a window of about 10 ps either way
+PD_SKEWS_PS = (0.0, 8.0, -8.0, 12.0, -12.0)
+PD_SETTLE_EDGES = 2
 PD_PERIOD = 1.25e-9
 
 
@@ -164,25 +166,25 @@ def bit_bands():
 
 
 def fit_line(delays, knots):
-    """D(band, v) = A(v) + B(v) c(band) from line runs.
+    """D(band, v) = A(v) + c(band) B(v) from line runs.
 
-    delays maps (band, vctrl) to the whole-line delay in ps. Every knot needs
-    bands 0 and 31, and the middle knot also every single-bit band. At fixed
-    current the delay is linear in the bank capacitance, so the middle knot's
-    seven bands fix the bit weights by least squares (A plus one term a bit),
-    and c(band) is the sum of the weights of its set bits, scaled so that
-    band 31 gives 1. Returns the knot values of A and B, the weights and the
-    largest residual of the middle-knot fit in ps.
+    delays maps (band, vctrl) to the whole-line delay in ps. A is band 0,
+    measured at every knot. Band 31 is measured at both ends and the middle,
+    where it gives the ratio R = B / A, which stays within 2 % over the
+    window at every corner, so B = R A takes the shape of A between them. At fixed current
+    the delay is linear in the bank capacitance, so the single-bit bands at
+    the middle knot fix the bit weights by least squares (band 0 plus one
+    term a bit), and c(band) is the sum of the weights of its set bits,
+    scaled so that band 31 gives 1. Returns A and B at the knots, the
+    weights and the largest residual of the weight fit in ps.
     """
     knots = [float(v) for v in knots]
     middle = knots[len(knots) // 2]
-    for v in knots:
-        for band in (0, TOP_BAND):
-            if (band, v) not in delays:
-                raise ModelError(f"no line run for band {band} at {v:.3f} V")
-    for band in bit_bands():
-        if (band, middle) not in delays:
-            raise ModelError(f"no line run for band {band} at {middle:.3f} V")
+    wanted = line_runs(knots)
+    missing = [key for key in wanted if key not in delays]
+    if missing:
+        band, v = missing[0]
+        raise ModelError(f"no line run for band {band} at {v:.3f} V")
 
     # bit weights at the middle knot
     bands = [0, *bit_bands(), TOP_BAND]
@@ -197,16 +199,14 @@ def fit_line(delays, knots):
         raise ModelError(f"band {TOP_BAND} is not slower than band 0 ({span:.3g} ps)")
     weights = solution[1:] / span
 
-    # A and B at each knot, the middle one from the fit
-    line_a = []
-    line_b = []
-    for v in knots:
-        if v == middle:
-            line_a.append(float(solution[0]))
-            line_b.append(span)
-        else:
-            line_a.append(delays[(0, v)])
-            line_b.append(delays[(TOP_BAND, v)] - delays[(0, v)])
+    # band 0 at every knot, the band 31 ratio carried between its knots
+    line_a = [delays[(0, v)] for v in knots]
+    ratio_knots = knots[::RATIO_SPACING]
+    ratios = [delays[(TOP_BAND, v)] / delays[(0, v)] - 1 for v in ratio_knots]
+    if min(ratios) <= 0:
+        raise ModelError(f"band {TOP_BAND} is not slower than band 0")
+    slopes = pchip_slopes(ratio_knots, ratios)
+    line_b = [hermite(v, ratio_knots, ratios, slopes) * a for v, a in zip(knots, line_a)]
     return {"a": line_a, "b": line_b, "weights": [float(w) for w in weights],
             "residual_ps": residual}
 
@@ -258,16 +258,19 @@ def knot_voltages(vdd):
 
 
 def line_runs(knots):
-    """Bands 0 and 31 at every knot, each single bit at the middle knot.
+    """Band 0 at every knot, band 31 at the ends and the middle, each single bit at the middle.
 
-    Fifteen decks: the delay is close to linear in the bank capacitance, so
-    two bands fix it at a knot, and the single bits at one voltage give the
-    weights, which carry any wrong bit weight into the model. Between knots
-    the delay is smooth and monotone in vctrl, and five knots put the
-    Hermite curve within about 1 % of the line runs over the window.
+    Seventeen decks. The loop gain is the slope of the delay against vctrl,
+    which bends most near a third of the window, so band 0 gets nine knots
+    (the slope between them agrees within 1 % with line runs 30 mV apart at
+    tt). The ratio of band 31 to band 0 moves by at most 2 % over the window
+    at tt, ss_hot and ff_cold, nearly linearly, so three knots carry it
+    within 0.2 %. The delay is close to linear in the bank capacitance, so
+    the single bits at one voltage give the weights, and a bit of the wrong
+    weight moves the model's band table with it.
     """
     middle = knots[len(knots) // 2]
-    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots]
+    return ([(0, v) for v in knots] + [(TOP_BAND, v) for v in knots[::RATIO_SPACING]]
             + [(band, middle) for band in bit_bands()])
 
 
@@ -306,7 +309,7 @@ def pump_deck(knots, vdd):
     middle = knots[len(knots) // 2]
     step = (knots[-1] - knots[0]) / 40
     lines = [f"model bench, pump and bias with vctrl held",
-             header, cells, decks.OPTIONS,
+             header, cells, decks.OPTIONS, line.OP_OPTIONS,
              f".nodeset {idle}",
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
@@ -349,16 +352,20 @@ def parse_values(text, names):
 
 
 def measure_pump(folder, knots, vdd):
-    text = spice.run(pump_deck(knots, vdd), folder, "pump")
-    names = ([f"cap{k}" for k in range(KNOTS)] + [f"source{k}" for k in range(KNOTS)]
-             + [f"sink{k}" for k in range(KNOTS)])
+    return pump_from_output(spice.run(pump_deck(knots, vdd), folder, "pump"), knots)
+
+
+def pump_from_output(text, knots):
+    """Up and dn currents (uA) and the capacitance on vctrl (fF) at the knots."""
+    names = ([f"cap{k}" for k in range(len(knots))] + [f"source{k}" for k in range(len(knots))]
+             + [f"sink{k}" for k in range(len(knots))])
     values = parse_values(text, names)
 
     # The source pushes current into vhold's + node, which ngspice reports as positive
-    up = [values[f"source{k}"] * 1e6 for k in range(KNOTS)]
-    down = [-values[f"sink{k}"] * 1e6 for k in range(KNOTS)]
-    caps = [values[f"cap{k}"] * 1e15 for k in range(KNOTS)]
-    for k in range(KNOTS):
+    up = [values[f"source{k}"] * 1e6 for k in range(len(knots))]
+    down = [-values[f"sink{k}"] * 1e6 for k in range(len(knots))]
+    caps = [values[f"cap{k}"] * 1e15 for k in range(len(knots))]
+    for k in range(len(knots)):
         if not (up[k] > 0 and down[k] > 0):
             raise ModelError(f"pump: no current at {knots[k]:.3f} V "
                              f"(up {up[k]:.3g} uA, dn {down[k]:.3g} uA)")
@@ -368,14 +375,22 @@ def measure_pump(folder, knots, vdd):
 
 
 def pd_deck(vdd, probe):
-    """PD in lock, every tap from a bench driver, t5 on the next t0."""
+    """PD with t5 set against t0 edge by edge, every tap from a bench driver."""
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_pd"])
-    periods = [PD_PERIOD] * (PD_CYCLES + 2)
+    start = 200e-12
+    edges = PD_SETTLE_EDGES + len(PD_SKEWS_PS)
     taps = []
-    for tap in range(6):
-        taps.append(decks.reference_pwl(f"tap{tap}", f"t{tap}", periods,
-                                        start=200e-12 + tap * PD_PERIOD / 5))
+    for tap in range(5):
+        taps.append(decks.reference_pwl(f"tap{tap}", f"t{tap}", [PD_PERIOD] * (edges + 1),
+                                        start=start + tap * PD_PERIOD / 5))
+
+    # t5 lands on t0 edge j, moved by that edge's skew
+    skews = [0.0] * (PD_SETTLE_EDGES - 1) + [skew * 1e-12 for skew in PD_SKEWS_PS]
+    rises = [start + (edge + 1) * PD_PERIOD + skew for edge, skew in enumerate(skews)]
+    periods = list(np.diff(rises)) + [PD_PERIOD]
+    taps.append(decks.reference_pwl("tap5", "t5", periods, start=rises[0]))
+
     # pump switch gates on every PD output, 3 fins of each type
     loads = []
     for net in ("up", "upb", "dn", "dnb"):
@@ -383,9 +398,9 @@ def pd_deck(vdd, probe):
         loads.append(f"Nload_{net}_p high {net} vdd vdd pmos_lvt l=21n nfin=3")
     for net in ("late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"):
         loads.append(f"C{net} {net} 0 0.5f")
-    stop = 200e-12 + (PD_CYCLES + 1) * PD_PERIOD
+    stop = start + (edges - 1 + 0.6) * PD_PERIOD
     inputs = decks.static_inputs({"guard_en": True})
-    return f"""model bench, PFD overlap in lock
+    return f"""model bench, PFD overlap and window
 {header}
 {cells}
 {decks.DRIVERS}
@@ -405,40 +420,73 @@ wrdata {probe} v(t0) v(t5) v(up) v(dn) v(inwin) v(late)
 """
 
 
-def pulse_widths(time_axis, wave, level, start):
+def first_pulse(time_axis, wave, level, start, stop):
     rises = waves.crossings(time_axis, wave, level, "rise")
     falls = waves.crossings(time_axis, wave, level, "fall")
-    widths = []
-    for rise in rises[rises >= start]:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
-    return np.array(widths)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        return None
+    later = falls[falls > rises[0]]
+    return float(later[0] - rises[0]) if later.size else None
 
 
-def overlap_from_waves(data, vdd, period, read_cycles):
-    """Mean up and dn pulse widths over the last cycles, with t5 on t0."""
+def pd_cycles(data, vdd, period, skews, settle_edges=PD_SETTLE_EDGES):
+    """Per t0 edge after the power-up edges: skew, up and dn widths, late and inwin."""
     time_axis = data["time"]
-    t0 = waves.crossings(time_axis, data["v(t0)"], vdd / 2, "rise")
-    if t0.size < read_cycles + 1:
-        raise ModelError(f"PD run: {t0.size} t0 edges, {read_cycles + 1} needed")
-    start = t0[-read_cycles - 1] - period / 4
-    up = pulse_widths(time_axis, data["v(up)"], vdd / 2, start)
-    down = pulse_widths(time_axis, data["v(dn)"], vdd / 2, start)
-    if up.size < read_cycles or down.size < read_cycles:
-        raise ModelError(f"PD run: {up.size} up and {down.size} dn pulses in the last "
-                         f"{read_cycles} cycles")
-    if max(up.max(), down.max()) > period / 2:
-        raise ModelError("PD run: a pump pulse longer than half a period in lock")
-    return float(np.mean(up[:read_cycles])), float(np.mean(down[:read_cycles]))
+    half = vdd / 2
+    t0 = waves.crossings(time_axis, data["v(t0)"], half, "rise")
+    if t0.size < settle_edges + len(skews):
+        raise ModelError(f"PD run: {t0.size} t0 edges, {settle_edges + len(skews)} needed")
+    cycles = []
+    for edge, skew in zip(t0[settle_edges:], skews):
+        up = first_pulse(time_axis, data["v(up)"], half, edge - period / 4, edge + period / 4)
+        down = first_pulse(time_axis, data["v(dn)"], half, edge - period / 4, edge + period / 4)
+        if up is None or down is None:
+            raise ModelError(f"PD run: no up or dn pulse at the t0 edge of {skew:+.0f} ps")
+        sample = edge + 0.45 * period
+        cycles.append({"skew": skew, "up": up * 1e12, "dn": down * 1e12,
+                       "late": int(np.interp(sample, time_axis, data["v(late)"]) > half),
+                       "inwin": int(np.interp(sample, time_axis, data["v(inwin)"]) > half)})
+    return cycles
 
 
-def measure_overlap(folder, vdd):
+def window_edge(cycles, sign):
+    """Window edge on one side, midway between the last skew inside and the first outside."""
+    points = sorted((abs(cycle["skew"]), cycle["inwin"]) for cycle in cycles
+                    if cycle["skew"] * sign > 0 or cycle["skew"] == 0)
+    inside = 0.0
+    for skew, flag in points:
+        if not flag:
+            return sign * (inside + skew) / 2
+        inside = skew
+    # still inside at the last skew: the edge lies beyond it
+    return sign * inside
+
+
+def pd_params(cycles):
+    """PFD overlap and window half-width from the PD cycles; fails on a PD that cannot lock."""
+    locked = [cycle for cycle in cycles if cycle["skew"] == 0]
+    if not locked:
+        raise ModelError("PD run: no cycle with t5 on t0")
+    if not all(cycle["inwin"] for cycle in locked):
+        raise ModelError("PD run: inwin is low with t5 on t0, so no lock can be declared")
+    for cycle in cycles:
+        skew = cycle["skew"]
+        if skew and cycle["late"] != int(skew > 0):
+            raise ModelError(f"PD run: late = {cycle['late']} with t5 {skew:+.0f} ps from t0")
+        if skew and abs(cycle["up"] - cycle["dn"] - skew) > 3.0:
+            raise ModelError(f"PD run: up - dn = {cycle['up'] - cycle['dn']:.1f} ps for a "
+                             f"skew of {skew:+.0f} ps")
+    overlap = float(np.mean([0.5 * (cycle["up"] + cycle["dn"]) for cycle in locked]))
+    low, high = window_edge(cycles, -1), window_edge(cycles, 1)
+    return overlap, low, high
+
+
+def measure_pd(folder, vdd):
     probe = "pd.txt"
     spice.run(pd_deck(vdd, probe), folder, "pd")
     data = waves.load(folder / probe)
-    up, down = overlap_from_waves(data, vdd, PD_PERIOD, PD_READ_CYCLES)
-    return up * 1e12, down * 1e12
+    return pd_params(pd_cycles(data, vdd, PD_PERIOD, PD_SKEWS_PS))
 
 
 def measure(folder):
@@ -452,21 +500,22 @@ def measure(folder):
     # pump and PD side by side, then the line, two ngspice processes at most
     with ThreadPoolExecutor(WORKERS) as pool:
         pump = pool.submit(measure_pump, folder, knots, vdd)
-        detector = pool.submit(measure_overlap, folder, vdd)
+        detector = pool.submit(measure_pd, folder, vdd)
         up, down, caps = pump.result()
-        up_width, down_width = detector.result()
+        overlap, window_low, window_high = detector.result()
     delays = measure_line(folder, knots)
 
     fit = fit_line(delays, knots)
-    params = {"P_VDD": vdd, "P_WINDOW_PS": WINDOW_PS,
-              "P_CLOOP_FF": float(np.mean(caps)),
-              "P_OVERLAP_PS": 0.5 * (up_width + down_width)}
+    fit.update(window_low_ps=window_low, window_high_ps=window_high)
+    # The model's window is symmetric, so it takes the narrower side
+    params = {"P_VDD": vdd, "P_WINDOW_PS": min(-window_low, window_high),
+              "P_CLOOP_FF": float(np.mean(caps)), "P_OVERLAP_PS": overlap}
     params.update(line_params(fit, knots))
     params.update(pump_params(knots, up, down))
     spice.log(f"pump at the knots: up {', '.join(f'{x:.2f}' for x in up)} uA, "
               f"dn {', '.join(f'{x:.2f}' for x in down)} uA")
     spice.log(f"vctrl capacitance {', '.join(f'{x:.1f}' for x in caps)} fF, "
-              f"PFD pulses {up_width:.1f} and {down_width:.1f} ps in lock")
+              f"PFD overlap {overlap:.1f} ps, window {window_low:+.0f} to {window_high:+.0f} ps")
     spice.log(f"bit weights {', '.join(f'{w:.4f}' for w in fit['weights'])}, "
               f"largest residual {fit['residual_ps']:.2f} ps")
     write_params(params, folder / PARAMS_FILE, corner,
@@ -517,29 +566,38 @@ def _field(text, key, kind=float):
     return kind(match.group(1))
 
 
-def lock_sweep(folder, frequencies=SWEEP_MHZ, duty=decks.DUTY):
-    """Lock from reset at each reference frequency; returns one row a frequency."""
+def lock_sweep(folder, frequencies=SWEEP_MHZ, duties=SWEEP_DUTIES):
+    """Lock from reset at each reference frequency and duty; one row a run."""
     folder = Path(folder)
     binary = compile_model(folder, MODEL / "tb_lock.sv", "tb_lock")
 
-    def one(mhz):
+    def one(case):
+        mhz, duty = case
         arguments = [f"+period_ps={1e6 / mhz:.6f}", f"+duty={duty}",
                      f"+timeout_cycles={LOCK_TIMEOUT_CYCLES}"]
-        text, failures = run_model(binary, arguments, folder / f"lock_{mhz}.log")
+        name = f"lock_{mhz}_{round(duty * 100)}"
+        text, failures = run_model(binary, arguments, folder / f"{name}.log")
         result = re.search(r"^RESULT .*$", text, re.M)
         if not result:
-            raise ModelError(f"{mhz} MHz: the lock testbench gave no result")
-        row = {"mhz": mhz, "failures": failures,
-               "locked": _field(result.group(0), "locked", int),
-               "lock_us": _field(result.group(0), "lock_us"),
-               "band": _field(result.group(0), "band", int),
-               "vctrl": _field(result.group(0), "vctrl"),
-               "error_ps": _field(result.group(0), "error_ps"),
-               "cal_fail": _field(result.group(0), "cal_fail", int)}
-        return row
+            raise ModelError(f"{name}: the lock testbench gave no result")
+        return {"mhz": mhz, "duty": duty, "failures": failures,
+                "locked": _field(result.group(0), "locked", int),
+                "lock_us": _field(result.group(0), "lock_us"),
+                "band": _field(result.group(0), "band", int),
+                "vctrl": _field(result.group(0), "vctrl"),
+                "error_ps": _field(result.group(0), "error_ps"),
+                "cal_fail": _field(result.group(0), "cal_fail", int)}
 
+    cases = [(mhz, duty) for duty in duties for mhz in frequencies]
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, frequencies))
+        return list(pool.map(one, cases))
+
+
+def case_name(row):
+    name = f"{row['mhz']} MHz"
+    if "duty" in row:
+        name += f" at {row['duty'] * 100:.0f} % duty"
+    return name
 
 
 def step_settle(params, folder, fref=800e6, step=-0.02):
@@ -551,11 +609,10 @@ def step_settle(params, folder, fref=800e6, step=-0.02):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / PARAMS_FILE
     if isinstance(params, (str, Path)):
         params = read_params(params)
-    if not (target.is_file() and read_params(target) == params):
-        write_params(params, target, params.get("P_CORNER", "unknown"), "given parameters")
+    write_params(params, folder / PARAMS_FILE, params.get("P_CORNER", "unknown"),
+                 "the parameters given to step_settle")
     binary = compile_model(folder, MODEL / "tb_step.sv", "tb_step")
     period_ps = 1e12 / fref
     trace = folder / "step_trace.txt"
@@ -607,6 +664,21 @@ def loop_gains(params, band, v):
     return gains
 
 
+def sweep_result(rows):
+    """Worst lock time of a sweep, or None when any frequency failed, with the failures."""
+    failures = []
+    for row in rows:
+        if not row["locked"]:
+            failures.append(f"{case_name(row)} never locked or lost lock")
+        if row["cal_fail"]:
+            failures.append(f"{case_name(row)} raised cal_fail")
+        failures += [f"{case_name(row)}: {line}" for line in row["failures"]]
+    if not rows:
+        failures.append("no frequency was run")
+    worst = None if failures else max(row["lock_us"] for row in rows)
+    return worst, failures
+
+
 def main_model():
     started = time.time()
     corner = spice.corner_name()
@@ -614,28 +686,30 @@ def main_model():
     params, fit = measure(folder)
     rows = lock_sweep(folder)
 
-    failures = []
     for row in rows:
-        spice.log(f"{row['mhz']} MHz: locked {row['locked']} in {row['lock_us']:.3f} us, "
+        spice.log(f"{case_name(row)}: locked {row['locked']} in {row['lock_us']:.3f} us, "
                   f"band {row['band']}, vctrl {row['vctrl']:.3f} V, "
                   f"error {row['error_ps']:.2f} ps")
-        if not row["locked"]:
-            failures.append(f"{row['mhz']} MHz never locked or lost lock")
-        if row["cal_fail"]:
-            failures.append(f"{row['mhz']} MHz raised cal_fail")
-        failures += [f"{row['mhz']} MHz: {line}" for line in row["failures"]]
-    settle = step_settle(params, folder / "step")
-    top = max(rows, key=lambda row: row["mhz"])
+    worst, failures = sweep_result(rows)
+    settle = None
+    try:
+        settle = step_settle(params, folder / "step")
+    except ModelError as error:
+        failures.append(str(error))
+    top = max(rows, key=lambda row: (row["mhz"], row.get("duty", 0)))
     gain_up, gain_dn = loop_gains(params, top["band"], top["vctrl"])
 
     waves.figure("fit_residual_ps", fit["residual_ps"])
     waves.figure("cloop_ff", params["P_CLOOP_FF"])
     waves.figure("overlap_ps", params["P_OVERLAP_PS"])
+    waves.figure("pd_window_low_ps", fit["window_low_ps"])
+    waves.figure("pd_window_high_ps", fit["window_high_ps"])
     waves.figure("k_up", gain_up)
     waves.figure("k_dn", gain_dn)
-    waves.figure("step_settle_ns", settle * 1e9)
-    if rows and all(row["locked"] for row in rows):
-        waves.figure("lock_us", max(row["lock_us"] for row in rows))
+    if settle is not None:
+        waves.figure("step_settle_ns", settle * 1e9)
+    if worst is not None:
+        waves.figure("lock_us", worst)
     waves.figure("cpu_min", cpu_minutes())
     waves.figure("wall_min", (time.time() - started) / 60)
     for failure in failures:

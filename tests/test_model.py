@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-KNOTS = [0.15, 0.25, 0.35, 0.45, 0.55]
+KNOTS = [round(0.15 + 0.05 * index, 2) for index in range(9)]
 
 
 def synthetic_delays(knots, weights, a_of, b_of):
@@ -26,7 +26,9 @@ def synthetic_delays(knots, weights, a_of, b_of):
 
 
 def line_curves(v):
-    return 1300.0 - 900.0 * (v - 0.15) + 400.0 * (v - 0.15) ** 2, 2500.0 - 1500.0 * v
+    # B / A moves linearly with v, which the ratio's Hermite curve carries exactly
+    a = 1300.0 - 900.0 * (v - 0.15) + 400.0 * (v - 0.15) ** 2
+    return a, (1.9 - 0.1 * v) * a
 
 
 # fits
@@ -47,7 +49,7 @@ def test_fit_uses_only_the_planned_runs():
     weights = [1 / 31, 2 / 31, 4 / 31, 8 / 31, 16 / 31]
     full = synthetic_delays(KNOTS, weights, lambda v: 1000.0, lambda v: 2000.0)
     runs = {key: full[key] for key in model.line_runs(KNOTS)}
-    assert len(runs) == 15
+    assert len(runs) == 17
     fit = model.fit_line(runs, KNOTS)
     assert fit["weights"] == pytest.approx(weights, abs=1e-12)
 
@@ -78,7 +80,7 @@ def test_fit_fails_when_the_top_band_is_not_slower():
 def test_hermite_is_exact_on_a_line_and_beyond_the_ends():
     values = [3.0 + 2.0 * v for v in KNOTS]
     slopes = model.pchip_slopes(KNOTS, values)
-    assert slopes == pytest.approx([2.0] * 5)
+    assert slopes == pytest.approx([2.0] * len(KNOTS))
     for v in (0.05, 0.2, 0.33, 0.55, 0.7):
         assert model.hermite(v, KNOTS, values, slopes) == pytest.approx(3.0 + 2.0 * v)
 
@@ -101,11 +103,12 @@ def test_pchip_rejects_bad_knots():
 
 def test_model_delay_adds_the_set_bits():
     weights = [0.05, 0.06, 0.14, 0.25, 0.50]
-    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0 - 500.0 * v, lambda v: 2000.0)
+    delays = synthetic_delays(KNOTS, weights, lambda v: 1000.0 - 500.0 * v,
+                              lambda v: (1.9 - 0.1 * v) * (1000.0 - 500.0 * v))
     params = model.line_params(model.fit_line(delays, KNOTS), KNOTS)
-    # band 5 = bits 0 and 2
-    assert model.model_delay(params, 5, 0.3) == pytest.approx(850.0 + 0.19 * 2000.0)
-    assert model.model_delay(params, 16, 0.3) == pytest.approx(850.0 + 0.50 * 2000.0)
+    # band 5 = bits 0 and 2, B = 1.87 x 850 ps at 0.3 V
+    assert model.model_delay(params, 5, 0.3) == pytest.approx(850.0 + 0.19 * 1589.5)
+    assert model.model_delay(params, 16, 0.3) == pytest.approx(850.0 + 0.50 * 1589.5)
 
 
 # parameter files
@@ -176,36 +179,130 @@ def test_parse_values_needs_exactly_one_value():
         model.parse_values(text + "cap0 = 1.3e-13\n", ["cap0"])
 
 
-def pulse_wave(time_axis, starts, width, vdd):
-    wave = np.zeros_like(time_axis)
-    for start in starts:
-        wave[(time_axis >= start) & (time_axis < start + width)] = vdd
-    return wave
+def pump_text(sources, sinks, caps):
+    lines = [f"cap{k} = {value:.6e}" for k, value in enumerate(caps)]
+    lines += [f"source{k}             =  {value:.6e}" for k, value in enumerate(sources)]
+    lines += [f"sink{k}               =  {value:.6e}" for k, value in enumerate(sinks)]
+    return "\n".join(lines) + "\n"
 
 
-def test_overlap_reads_up_and_dn_apart():
-    vdd, period = 0.7, 1.25e-9
-    time_axis = np.arange(0, 6e-9, 0.5e-12)
-    edges = 0.3e-9 + period * np.arange(4)
-    data = {"time": time_axis,
-            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
-            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
-            "v(dn)": pulse_wave(time_axis, edges + 2e-12, 60e-12, vdd)}
-    up, down = model.overlap_from_waves(data, vdd, period, 2)
-    assert up == pytest.approx(50e-12, abs=1e-12)
-    assert down == pytest.approx(60e-12, abs=1e-12)
+def test_pump_reads_each_side_with_its_sign():
+    # ngspice reports the source's current into the held node as positive
+    text = pump_text([8e-6, 13e-6, 22e-6], [-9e-6, -14e-6, -23e-6], [1.2e-13] * 3)
+    up, down, caps = model.pump_from_output(text, [0.15, 0.35, 0.55])
+    assert up == pytest.approx([8.0, 13.0, 22.0])
+    assert down == pytest.approx([9.0, 14.0, 23.0])
+    assert caps == pytest.approx([120.0] * 3)
 
 
-def test_overlap_fails_without_pulses():
-    vdd, period = 0.7, 1.25e-9
-    time_axis = np.arange(0, 6e-9, 0.5e-12)
-    edges = 0.3e-9 + period * np.arange(4)
-    data = {"time": time_axis,
-            "v(t0)": pulse_wave(time_axis, edges, period / 2, vdd),
-            "v(up)": pulse_wave(time_axis, edges, 50e-12, vdd),
-            "v(dn)": np.zeros_like(time_axis)}
+def test_pump_fails_on_a_reversed_side_or_a_missing_value():
+    text = pump_text([8e-6, 13e-6, 22e-6], [9e-6, 14e-6, 23e-6], [1.2e-13] * 3)
     with pytest.raises(model.ModelError):
-        model.overlap_from_waves(data, vdd, period, 2)
+        model.pump_from_output(text, [0.15, 0.35, 0.55])
+    text = pump_text([8e-6, 13e-6], [-9e-6, -14e-6], [1.2e-13] * 2)
+    with pytest.raises(model.ModelError):
+        model.pump_from_output(text, [0.15, 0.35, 0.55])
+
+
+def test_loop_gains_on_each_side():
+    # 10 uA up and 20 uA dn, 2000 ps/V, 100 fF: K = 0.2 and 0.4
+    params = synthetic_params()
+    for index in range(len(KNOTS)):
+        params[f"P_DN_UA{index}"] = 20.0
+    assert model.loop_gains(params, 3, 0.35) == pytest.approx([0.2, 0.4], rel=1e-6)
+
+
+PERIOD = 1.25e-9
+SKEWS = (0.0, 0.0, 8.0, -8.0, 12.0, -12.0)
+
+
+def pd_waves(overlap=50.0, low=-10.0, high=10.0, sign=1, late_sign=1, settle=2):
+    """Synthetic PD run: PFD pulses, late and a window from low to high ps."""
+    vdd = 0.7
+    time_axis = np.arange(0, 11e-9, 0.25e-12)
+    edges = 0.3e-9 + PERIOD * np.arange(settle + len(SKEWS))
+    waves = {name: np.zeros_like(time_axis) for name in ("v(t0)", "v(up)", "v(dn)",
+                                                         "v(inwin)", "v(late)")}
+
+    def high_between(name, start, stop):
+        waves[name][(time_axis >= start) & (time_axis < stop)] = vdd
+
+    skews = [0.0] * settle + list(SKEWS)
+    for edge, skew in zip(edges, skews):
+        high_between("v(t0)", edge, edge + PERIOD / 2)
+        t5 = edge + sign * skew * 1e-12
+        end = max(edge, t5) + overlap * 1e-12
+        high_between("v(up)", edge, end)
+        high_between("v(dn)", t5, end)
+        flags_from = edge + 30e-12
+        if low <= skew <= high:
+            high_between("v(inwin)", flags_from, flags_from + PERIOD)
+        if skew * late_sign > 0:
+            high_between("v(late)", flags_from, flags_from + PERIOD)
+    return {"time": time_axis, **waves}, vdd
+
+
+def test_pd_overlap_and_window():
+    data, vdd = pd_waves()
+    cycles = model.pd_cycles(data, vdd, PERIOD, SKEWS)
+    assert [cycle["skew"] for cycle in cycles] == list(SKEWS)
+    assert cycles[2]["up"] == pytest.approx(58.0, abs=0.5)
+    assert cycles[2]["dn"] == pytest.approx(50.0, abs=0.5)
+    overlap, low, high = model.pd_params(cycles)
+    assert overlap == pytest.approx(50.0, abs=0.5)
+    assert (low, high) == (-10.0, 10.0)
+
+
+def test_pd_window_sides_apart():
+    # inside at +8 only on the high side, at -12 as well on the low side
+    data, vdd = pd_waves(low=-13.0, high=9.0)
+    _, low, high = model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    assert (low, high) == (-12.0, 10.0)
+    data, vdd = pd_waves(low=-5.0, high=13.0)
+    _, low, high = model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    assert (low, high) == (-4.0, 12.0)
+
+
+def test_pd_fails_with_the_window_off_zero():
+    data, vdd = pd_waves(low=2.0, high=14.0)
+    with pytest.raises(model.ModelError):
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+
+
+def test_pd_fails_on_a_swapped_sign():
+    data, vdd = pd_waves(sign=-1)
+    with pytest.raises(model.ModelError):
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+    data, vdd = pd_waves(late_sign=-1)
+    with pytest.raises(model.ModelError):
+        model.pd_params(model.pd_cycles(data, vdd, PERIOD, SKEWS))
+
+
+def test_pd_fails_without_pulses():
+    data, vdd = pd_waves()
+    data["v(dn)"] = np.zeros_like(data["time"])
+    with pytest.raises(model.ModelError):
+        model.pd_cycles(data, vdd, PERIOD, SKEWS)
+
+
+def sweep_row(mhz, lock_us, locked=1, cal_fail=0, failures=()):
+    return {"mhz": mhz, "lock_us": lock_us, "locked": locked, "cal_fail": cal_fail,
+            "failures": list(failures)}
+
+
+def test_sweep_takes_the_worst_lock_in_either_order():
+    rows = [sweep_row(640, 1.2), sweep_row(720, 1.9), sweep_row(800, 1.1)]
+    assert model.sweep_result(rows) == (1.9, [])
+    assert model.sweep_result(rows[::-1]) == (1.9, [])
+
+
+def test_sweep_fails_on_any_bad_frequency():
+    for bad in (sweep_row(720, 20.0, locked=0), sweep_row(720, 1.0, cal_fail=1),
+                sweep_row(720, 1.0, failures=["ASSERTION 1.0 ns: band moved"])):
+        worst, failures = model.sweep_result([sweep_row(640, 1.2), bad])
+        assert worst is None
+        assert len(failures) == 1 and "720 MHz" in failures[0]
+    assert model.sweep_result([]) == (None, ["no frequency was run"])
 
 
 def write_trace(path, before, after, ratio, first_error, old=1250.0, new=1225.0):
@@ -304,10 +401,23 @@ def test_model_loop_decay(tmp_path):
     assert ratio == pytest.approx(expected, abs=0.003)
 
 
-def test_model_flags_lock_far_from_lock(tmp_path):
+def test_model_assertions_fire(tmp_path):
     text = run_check(tmp_path, synthetic_params())
     assert re.search(r"^ASSERTION .*locked raised", text, re.M)
-    assert re.search(r"^DONE assertions=1$", text, re.M)
+    assert re.search(r"^LOCKCHECK assertions=1$", text, re.M)
+    assert re.search(r"^ASSERTION .*band moved to 3", text, re.M)
+    assert re.search(r"^BANDCHECK assertions=2$", text, re.M)
+    assert re.search(r"^FARCHECK assertions=2$", text, re.M)
+    assert re.search(r"^ASSERTION .*outside the window", text, re.M)
+    match = re.search(r"^WINDOWCHECK assertions=(\d+) error_ps=(\S+)$", text, re.M)
+    assert match and match.group(1) == "3"
+    assert abs(float(match.group(2))) < 1.0
+
+
+def test_model_fires_nothing_in_the_decode_and_decay_cases(tmp_path):
+    text = run_check(tmp_path, synthetic_params())
+    before = text.split("LOCKCHECK")[0]
+    assert before.count("ASSERTION") == 1
 
 
 def test_model_refuses_a_missing_parameter_file(tmp_path):
@@ -317,3 +427,8 @@ def test_model_refuses_a_missing_parameter_file(tmp_path):
                              str(CASES / "tb_model_check.sv"), str(CASES / "hold_ctrl.sv")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_model_compile_needs_a_parameter_file(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.compile_model(tmp_path, model.MODEL / "tb_lock.sv", "tb_lock")

@@ -51,7 +51,24 @@ module tb_model_check;
     repeat (3) @(dut.t0_tick);
     dut.ctrl.locked_hold = 1'b1;
     #1;
-    $display("DONE assertions=%0d", dut.assert_failures);
+    $display("LOCKCHECK assertions=%0d", dut.assert_failures);
+
+    // a band move in TRACK must fire
+    dut.ctrl.state = 3'd4;
+    #1 dut.ctrl.band_hold = 5'd3;
+    #1;
+    $display("BANDCHECK assertions=%0d", dut.assert_failures);
+
+    // vctrl below the window in TRACK: nothing while the error is large
+    dut.vctrl = 0.1;
+    repeat (4) @(dut.t0_tick);
+    $display("FARCHECK assertions=%0d", dut.assert_failures);
+
+    // then once an excursion, on a reference that the line meets there
+    dut.ref_period_ps = 1750.0;
+    repeat (6) @(dut.t0_tick);
+    $display("WINDOWCHECK assertions=%0d error_ps=%.3f", dut.assert_failures,
+             dut.phase_error_ps);
     $finish;
   end
 endmodule
