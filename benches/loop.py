@@ -18,12 +18,20 @@ START_SHORT = 0.05
 PERIOD_STEP = -0.02
 LOCK_CYCLES = 32
 SPE_CYCLES = 16
-STEP_CYCLE = 64
-AFTER_STEP_CYCLES = 16
-PUMP_ON = 2e-9
+# Reference cycles before the period step and after it, at each corner. The
+# step waits for the pump's enable, lock at the corner's gain and the 48 held
+# cycles, and the run ends a few cycles after the 10 % point of the step. The
+# gain at ss_hot is about a quarter of that at ff_cold.
+CYCLES = {"tt": (76, 22), "ss_hot": (90, 33), "ff_cold": (66, 12)}
+# The dump follower needs about 10 ns at tt to bring the dump node from its
+# power-up dip to vctrl. A dn pulse while dump sits below vctrl draws extra
+# charge from vctrl, which the first loop read as a larger gain on the short side.
+PUMP_ON = 10e-9
+DUMP_TOLERANCE = 5e-3
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
-          "inwin", "late", "tq1", "tq2", "tq3", "tq4"]
+          "inwin", "late", "tq1", "tq2", "tq3", "tq4", "xdut.vbcp", "xdut.xcp.dump",
+          "xdut.xcp.sn", "xdut.xcp.sp", "xdut.xcp.vbp"]
 
 
 def search_band(folder, period):
@@ -72,7 +80,7 @@ def loop_deck(band, vstart, periods, probe, stop, step):
               zip(range(5), (band >> bit & 1 for bit in range(5)))}
     levels.update(preset=False, guard_en=True)
     inputs = decks.static_inputs(levels)
-    # pump enabled once the bias and the flops have settled from power-up
+    # pump enabled once the dump follower has settled from power-up
     inputs += (f"vcp_en_src cp_en_src 0 pwl(0 0 {PUMP_ON:.4e} 0 {PUMP_ON + 20e-12:.4e} {{vdd}})\n"
                "Rcp_en_src cp_en_src cp_en 1k\n")
     ref = decks.reference_pwl("ref", "ref", periods)
@@ -150,17 +158,27 @@ def analyse(probe, period, vdd, rises, step_cycle):
     logic_ok = logic_sees_lock(flags["inwin"], flags["tq1"], flags["tq2"], flags["tq3"],
                                flags["tq4"])
 
-    # lock before the step
-    locked_at = waves.lock_time(before, t5[t5 < step_time], t1[t1 < step_time], period,
-                                cycles=LOCK_CYCLES, logic_ok=logic_ok)
-    if locked_at is None:
-        phase_only = waves.lock_time(before, t5[t5 < step_time], t1[t1 < step_time], period,
-                                     cycles=LOCK_CYCLES)
-        seen = ("" if phase_only is None else
-                f"; the phase alone holds from {phase_only * 1e9:.1f} ns, but inwin reads "
-                f"high in {np.mean(flags['inwin']) * 100:.0f} % of cycles and tq 0011 in "
-                f"{np.mean(logic_sees_lock(np.ones_like(logic_ok), flags['tq1'], flags['tq2'], flags['tq3'], flags['tq4'])) * 100:.0f} %")
-        raise SimError(f"the loop did not lock before the period step{seen}")
+    # start state: the dump node must have reached vctrl before the pump acts
+    dump_gap = abs(np.interp(PUMP_ON, t, data["v(xdut.xcp.dump)"])
+                   - np.interp(PUMP_ON, t, data["v(xdut.vctrl)"]))
+    if dump_gap > DUMP_TOLERANCE:
+        raise SimError(f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl when the pump "
+                       "is enabled")
+
+    # lock before the step, as the logic sees it and by the phase alone
+    lock_args = (before, t5[t5 < step_time], t1[t1 < step_time], period)
+    logic_lock = waves.lock_time(*lock_args, cycles=LOCK_CYCLES, logic_ok=logic_ok)
+    phase_lock = waves.lock_time(*lock_args, cycles=LOCK_CYCLES)
+    if phase_lock is None:
+        raise SimError("the loop did not lock before the period step")
+    problem = None
+    if logic_lock is None:
+        pattern = logic_sees_lock(np.ones_like(logic_ok), flags["tq1"], flags["tq2"],
+                                  flags["tq3"], flags["tq4"])
+        problem = (f"the phase holds from {phase_lock * 1e9:.1f} ns, but the logic never sees "
+                   f"lock (inwin high in {np.mean(flags['inwin']) * 100:.0f} % of cycles, "
+                   f"tq 0011 in {np.mean(pattern) * 100:.0f} %)")
+    locked_at = phase_lock if logic_lock is None else logic_lock
     first = int(np.searchsorted(before, locked_at))
     window = before[first + LOCK_CYCLES:first + LOCK_CYCLES + SPE_CYCLES + 1]
     if len(window) < SPE_CYCLES + 1:
@@ -170,7 +188,7 @@ def analyse(probe, period, vdd, rises, step_cycle):
         raise SimError(f"{SPE_CYCLES - errors.size} static-error cycles have no t5 partner")
     static = float(np.mean(errors))
     # The row bounds the size of the error, and the sign goes out on its own line
-    figures = {"lock_ns": (locked_at - rises[0]) * 1e9, "spe_ps": abs(static) * 1e12,
+    figures = {"lock_ns": (locked_at - PUMP_ON) * 1e9, "spe_ps": abs(static) * 1e12,
                "spe_signed_ps": static * 1e12}
     figures["power_mw"] = waves.mean_power(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e3
     periods_out = output_periods(out, window)
@@ -202,7 +220,7 @@ def analyse(probe, period, vdd, rises, step_cycle):
         figures[f"period{slot}_ps"] = value * 1e12
     waves_seen = {"acquisition": acquisition, "step": step_errors, "flags": flags,
                   "locked_at": locked_at}
-    return figures, waves_seen
+    return figures, waves_seen, problem
 
 
 def main():
@@ -218,13 +236,20 @@ def main():
     spice.log(f"{corner}: band {band}, start at {vstart:.4f} V, D = {dstart / period:.4f} T")
 
     # whole loop on transistors
-    periods = np.array([period] * STEP_CYCLE + [period * (1 + PERIOD_STEP)] * AFTER_STEP_CYCLES)
+    if corner not in CYCLES:
+        raise SimError(f"no cycle counts for corner {corner!r}")
+    step_cycle, after_cycles = CYCLES[corner]
+    periods = np.array([period] * step_cycle + [period * (1 + PERIOD_STEP)] * after_cycles)
     rises, _ = decks.reference_edges(periods)
     stop = rises[-1] + period / 2
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
     spice.run(loop_deck(band, vstart, periods, probe, stop, decks.max_step(corner)), root, "loop")
-    figures, _ = analyse(root / probe, period, vdd, rises, STEP_CYCLE)
+    figures, _, problem = analyse(root / probe, period, vdd, rises, step_cycle)
+    if problem:
+        for name, value in figures.items():
+            spice.log(f"read from the phase lock alone: {name} = {value:.6g}")
+        raise SimError(problem)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures["table_start_error_pct"] = 100 * (dstart - period) / period

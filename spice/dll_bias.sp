@@ -2,9 +2,10 @@
 .subckt dll_bias vdd vss vctrl preset vbn vbp vbcp
 
 * loop capacitor
-* 0.12 pF corrects about 0.3 of the error a cycle at tt (about 37 MHz at
-* 800 MHz); 0.5 pF gave 0.07 a cycle in the loop bench
-Cloop vctrl vss {0.2p*cspread}
+* The delay gain grows with the band's capacitance, so the error removed a
+* cycle is about 4.6 times larger at ff_cold (band 21) than at ss_hot (band 0).
+* 0.22 pF holds it near 0.34 at ff_cold, under the 0.39 of the 64 MHz limit.
+Cloop vctrl vss {0.22p*cspread}
 
 * preset to mid-supply
 Rtop vdd vmid {50k*rspread}
