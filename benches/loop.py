@@ -22,11 +22,12 @@ SPE_CYCLES = 16
 # step waits for the pump's enable, lock at the corner's gain and the 48 held
 # cycles, and the run ends a few cycles after the 10 % point of the step. The
 # gain at ss_hot is about a quarter of that at ff_cold.
-CYCLES = {"tt": (76, 22), "ss_hot": (90, 33), "ff_cold": (66, 12)}
-# The dump follower needs about 10 ns at tt to bring the dump node from its
-# power-up dip to vctrl. A dn pulse while dump sits below vctrl draws extra
-# charge from vctrl, which the first loop read as a larger gain on the short side.
-PUMP_ON = 10e-9
+CYCLES = {"tt": (81, 22), "ss_hot": (95, 33), "ff_cold": (71, 12)}
+# The dump follower needs about 10 ns at tt and 14 ns at ss_hot to bring the
+# dump node from its power-up dip to vctrl. A dn pulse while dump sits below
+# vctrl draws extra charge from vctrl, which the first loop read as a larger
+# gain on the short side.
+PUMP_ON = 16e-9
 DUMP_TOLERANCE = 5e-3
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
@@ -250,10 +251,11 @@ def main():
         for name, value in figures.items():
             spice.log(f"read from the phase lock alone: {name} = {value:.6g}")
         raise SimError(problem)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures["table_start_error_pct"] = 100 * (dstart - period) / period
     figures["band"] = band
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["transistor_cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         waves.figure(name, value)
 
