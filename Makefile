@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp rtl logic model model-defaults clean
+.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop:
@@ -43,6 +43,9 @@ pd:
 
 cp:
 	$(PYTHON) benches/cp.py $(CORNER)
+
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 # control logic: Yosys check, then the Icarus benches around the model
 rtl:
