@@ -37,6 +37,7 @@ STEP_AFTER_CYCLES = 96
 # outside a window of about 10 ps either way
 PD_SKEWS_PS = (0.0, 8.0, -8.0, 12.0, -12.0)
 PD_SETTLE_EDGES = 2
+PD_START = 200e-12
 PD_PERIOD = 1.25e-9
 
 
@@ -380,7 +381,7 @@ def pd_deck(vdd, probe):
     """PD with t5 set against t0 edge by edge, every tap from a bench driver."""
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_pd"])
-    start = 200e-12
+    start = PD_START
     edges = PD_SETTLE_EDGES + len(PD_SKEWS_PS)
     taps = []
     for tap in range(5):
