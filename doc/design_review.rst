@@ -24,8 +24,9 @@ First review
      - high
      - ``dll_pd`` gives a window output ``inwin`` (t5 within about 10 ps of t0). Lock is 64
        in-window samples with ``tq`` reading 0011.
-     - ``inwin`` is built and checked in the PD bench (``make pd``). The logic bench cases at
-       +3, -3 and +15 ps are not built yet.
+     - The PD bench (``make pd``) sweeps the t0-to-t5 skew and shows the window, and ``loop``
+       needs ``inwin`` for lock and prints ``inwin_share``. The logic bench holds the model at
+       +3 and -3 ps (lock, no ``lol`` for 10 us) and at +15 ps (never locks).
    * - DR-2
      - t5 was taken after a tap buffer and the reference before one, so lock left one period in
        five 45 ps long.
@@ -40,7 +41,7 @@ First review
      - Both PFD flops are cleared by a pulse on every falling edge of t0, so t5 pairs with the
        nearest rising edge of t0.
      - ``loop`` starts 5 % short and later steps the period so the line is 2 % long. The PD
-       bench runs D = 0.7 T and 0.95 T. The logic case at 0.87 T is not built yet.
+       bench starts the line at 0.87 T, and so does a logic bench case.
    * - DR-4
      - A 5 % pump mismatch over a 117 ps PFD overlap gives 5.9 ps of static error at ss_hot.
      - high
@@ -51,14 +52,16 @@ First review
      - A 4-bit bank stepped 13 % against a 15 % band span, and the search could return a band
        that cannot reach T.
      - high
-     - 5-bit binary bank on 15 units of fixed capacitance (first step about 5 %).
-     - ``line`` prints the least overlap of every adjacent pair at every corner. The model sweep
-       from 640 to 800 MHz is not built yet.
+     - 5-bit binary bank on fixed capacitance (7.5 fF, first step about 6.5 %).
+     - ``line`` prints the least overlap of every adjacent pair at every corner. The stage bench
+       prints each band's reach in band steps. The ``model`` bench locks from preset codes at
+       640 to 800 MHz in 10 MHz steps at every corner.
    * - DR-6
      - ``cal_fail`` could not be decided, and a missing reference looked like a steady reading.
      - high
      - ``refdiv`` (t0 divided by 32) lets the logic see the reference.
-     - ``refdiv`` is checked in the PD bench. The logic cases are not built yet.
+     - The PD bench shows ``refdiv`` toggling. The logic bench runs the reference absent from
+       reset and removed while tracking, and 560 and 900 MHz, which end in ``cal_fail``.
    * - DR-7
      - Six transistor loops did not fit the CI time on 2 cores.
      - high
@@ -90,7 +93,8 @@ First review
      - At 49 % duty the guard called a line of 2.50 to 2.52 T too short.
      - low
      - The search closes the loop only on a band whose mid-voltage pattern reads 0011.
-     - Not built yet (logic and model benches at 49 % and 51 % duty).
+     - Logic bench cases at 49 % and 51 % duty, and the ``model`` bench's lock sweep at both
+       duties.
 
 Second review
 -------------
@@ -116,13 +120,15 @@ Second review
        give equal tap spacing.
      - high
      - Stage 0 sits between the reference input and t0, and a dummy stage loads stage 5.
-     - ``loop`` prints the five output periods. A judged period spread is not built yet.
+     - ``loop`` prints the five output periods and ``period_spread_ps``, judged by the row
+       ``period_spread`` at every corner.
    * - R2-3
      - ``refdiv`` at 100 MHz sampled at 200 MHz can read constant for 40 cycles with a live
        reference.
      - medium
      - ``refdiv`` divides t0 by 32, so each half period spans at least four ``clk`` cycles.
-     - PD bench checks the division. The logic case with swept clock phase is not built yet.
+     - The PD bench shows the division. The logic bench sweeps the clock phase at 800 MHz with
+       unequal ``refdiv`` duty.
    * - R2-4
      - The static phase error was judged without pump or detector mismatch, which alone can
        exceed 6 ps.
