@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""dll_pd testbench"""
+"""Phase detector bench"""
 import os
-import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,462 +9,515 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.lib import decks, spice, waves  # noqa: E402
 
 PERIOD = 1.25e-9
-START = 0.55e-9
 PS = 1e-12
-SWEEP = [offset * PS for offset in range(-16, 17, 2)]
-SKEW_LIMIT = 1.0
-PAIR_TOLERANCE = 4.0
-POWER_LIMIT = 300.0
-RESET_DELAY_MIN = 30.0
+QUIET = 3e-9
+POWER_UP = 100e-12
+GRID_STEP = 2e-12
+GRID_SPAN = (-20e-12, 70e-12)
+LOCKED_PATTERN = "0011"
+
+# Line cases as D / T and cycles. The start case comes first, straight
+# after the quiet time, so its first t0 edge has no t5 before it.
+CASES = [("start", 0.87, 3), ("short", 0.90, 2), ("lock", 1.00, 3), ("long", 1.10, 2)]
+# the pump settles for about eight cycles after the taps start at ss_hot
+SWEEP_SETTLE = 8
+SWEEP_PS = [-20, -17] + list(range(-14, 15)) + [17, 20]
+
+# Measurement span around each t0 rise, as shares of the period
+BEFORE = 0.35
+AFTER = 0.65
+SAMPLE = 0.45
+
+# judged figures
+DEAD_ZONE_PS = 5
+OUTER_PS = 10
+# The 5 ps step at tt and ss_hot leaves about 0.5 ps of noise on each pulse
+# width, so a departure below 1.5 ps is not a dead zone. The slope ratio is
+# the sharper test.
+RESIDUAL_LIMIT_PS = 1.5
+SLOPE_RATIO = (0.8, 1.25)
+WINDOW_EDGE_PS = (4.0, 12.0)
+CENTRE_LIMIT_PS = 3.0
+LATE_LIMIT_PS = 3.0
+STATIC_SKEW_LIMIT_PS = 1.0
+# The overlap is about 1.5 ps wider at zero skew than 10 ps away at ss_hot,
+# so up - dn moves up to 1.13 ps a ps there
+GAIN_RANGE = (0.8, 1.25)
+REFDIV_CYCLES = 32
+
 OUTPUTS = ["up", "upb", "dn", "dnb", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"]
-PROBES = ["xpd.up_qn", "xpd.dn_qn", "xpd.both", "xpd.both_delayed", "xpd.reset_n", "xpd.clear"]
+PROBES = ["xcp.ua", "xcp.db"]
 
 
-class Segment:
-    def __init__(self, name, delay, cycles, guard=1):
-        self.name = name
-        self.delay = delay
-        self.cycles = cycles
-        self.guard = guard
+def stimulus(segments):
+    """Line delay of every reference cycle, from (name, D/T, cycles) segments."""
+    names, delays = [], []
+    for name, ratio, cycles in segments:
+        names += [name] * cycles
+        delays += [ratio * PERIOD] * cycles
+    return names, np.array(delays)
 
 
-CASES = [
-    Segment("lock", PERIOD, 4),
-    Segment("late3", PERIOD + 3 * PS, 2),
-    Segment("missing", None, 1),
-    Segment("long5", 1.05 * PERIOD, 2),
-    Segment("short5", 0.95 * PERIOD, 2),
-    Segment("short30_open", 0.7 * PERIOD, 2, guard=0),
-    Segment("short30", 0.7 * PERIOD, 2),
-    Segment("harmonic_open", 2 * PERIOD, 2, guard=0),
-    Segment("harmonic", 2 * PERIOD, 2),
-]
-SWEEP_CASES = [Segment("settle", PERIOD + SWEEP[0], 1)] + [
-    Segment(f"sweep{index}", PERIOD + offset, 1) for index, offset in enumerate(SWEEP)]
-EXPECTED_LATE = {"late3": 1, "long5": 1, "short5": 0, "short30": 0}
-EXPECTED_INWIN = {"lock": 1, "late3": 1, "long5": 0, "short5": 0, "short30": 0, "harmonic": 1}
-
-
-def tap_phase(delay, tap):
-    """Rise of a tap after the t0 edge that it belongs to, wrapped into one period."""
-    if tap == 0:
-        return 0.0
-    phase = (tap * delay / 5) % PERIOD
-    if tap == 5 and phase >= PERIOD / 2:
-        phase -= PERIOD
-    return phase
-
-
-def pattern(delay):
-    return "".join("1" if (tap * delay / 5) % PERIOD > PERIOD / 2 else "0"
-                   for tap in range(1, 5))
-
-
-def cycles_of(segments):
-    out = []
-    for segment in segments:
-        out.extend([segment] * segment.cycles)
-    return out
-
-
-def tap_edges(cycles, tap):
-    # collect rises, one cycle of pre-roll first
-    rises = []
-    for index, segment in enumerate([cycles[0]] + cycles):
-        if segment.delay is None and tap == 5:
-            continue
-        delay = segment.delay if segment.delay is not None else PERIOD
-        rises.append(START + (index - 1) * PERIOD + tap_phase(delay, tap))
-    rises.sort()
-
-    # drop a rise that comes too soon after the last kept one
-    kept = []
-    for rise in rises:
-        if not kept or rise >= kept[-1] + 0.6 * PERIOD:
-            kept.append(rise)
-    edges = []
-    for rise in kept:
-        edges += [(rise, 1), (rise + PERIOD / 2, 0)]
-    return edges
-
-
-def pwl(edges, vdd, initial=0, ramp=20 * PS):
-    level = initial
-    points = []
-    for moment, value in edges:
-        if moment < ramp:
-            level = value
-            continue
-        points.append((moment - ramp / 2, level))
-        points.append((moment + ramp / 2, value))
-        level = value
-    points.insert(0, (0.0, points[0][1] if points else level))
-    return " ".join(f"{moment:.5e} {value * vdd:.4f}" for moment, value in points)
-
-
-def guard_edges(cycles):
-    edges = []
-    for index, segment in enumerate(cycles):
-        edges.append((START + index * PERIOD - PERIOD / 2, segment.guard))
-    return edges
-
-
-def deck(name, segments, corner, vdd, refdiv_start):
-    cycles = cycles_of(segments)
-    stop = START + len(cycles) * PERIOD
-    cells = spice.cell_netlist(["dll_pd"])
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", cells, re.M | re.I))
-    bench_cells = [cell for cell in ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L",
-                                     "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L")
-                   if cell not in defined]
-    lines = [spice.header_text(corner), cells, spice.kit_cells(bench_cells)]
-
-    # supplies
-    lines += ["vbench vdd 0 {vdd}", "vpd vdd_pd 0 {vdd}",
-              "vlow low 0 0.2", "vhigh high 0 {vdd-0.2}"]
-
-    # tap drivers
+def tap_edges(delays):
+    """Rise times and periods of every tap, tap k rising k D / 5 after its t0 edge."""
+    t0_rises = QUIET + PERIOD * np.arange(len(delays))
     for tap in range(6):
-        lines.append(f"vs{tap} s{tap} 0 pwl({pwl(tap_edges(cycles, tap), vdd)})")
-        lines.append(f"xdrive{tap}a 0 vdd s{tap} d{tap} INVx2_ASAP7_75t_L")
-        lines.append(f"xdrive{tap}b 0 vdd d{tap} t{tap} INVx4_ASAP7_75t_L")
-    lines.append(f"vsguard sguard 0 pwl({pwl(guard_edges(cycles), vdd, initial=cycles[0].guard)})")
-    lines.append("xdriveguard 0 vdd sguard guard_en BUFx2_ASAP7_75t_L")
-
-    # block
-    lines.append("xpd vdd_pd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin "
-                 "tq1 tq2 tq3 tq4 refdiv dll_pd")
-
-    # charge-pump switch gates, 6 fins each
-    for net in ("up", "upb", "dn", "dnb"):
-        lines.append(f"Nload_{net}_n low {net} 0 0 nmos_lvt l=21n nfin=3")
-        lines.append(f"Nload_{net}_p high {net} vdd vdd pmos_lvt l=21n nfin=3")
-    for net in OUTPUTS[4:]:
-        lines.append(f"xload_{net} 0 vdd {net} {net}_load INVx1_ASAP7_75t_L")
-
-    # divider start state
-    # Each stage's slave node is set so that the whole divider ripples on the
-    # first t0 edge, which brings a refdiv edge into the first cycle.
-    states = [1, 1, 1, 1, refdiv_start]
-    for stage, state in enumerate(states, start=1):
-        lines.append(f".ic v(xpd.xdiv{stage}.n_m11_g)={state * vdd:.4f}")
-
-    saved = " ".join(f"v({net})" for net in ["t0", "t1", "t2", "t3", "t4", "t5", "guard_en"]
-                     + OUTPUTS + PROBES)
-    # start from a pseudo-transient
-    # Direct, gmin and source stepping fail to find the operating point of the
-    # kit flops at some corners, so the start state comes from 300 ps of
-    # transient with the supplies on. KLU runs the extracted cells about
-    # 1.6 times as fast as the default solver.
-    lines += [".option method=trap klu",
-              f".tran 1p {stop:.5e} 0 1p",
-              ".control",
-              "optran 0 0 0 1p 300p 0",
-              "run",
-              f"wrdata {name}.txt {saved} i(vpd)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n", cycles
+        rises = t0_rises + tap * delays / 5
+        yield tap, rises, np.append(np.diff(rises), PERIOD)
 
 
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name: data[:, index] for index, name in enumerate(names)}
+def tap_sources(delays):
+    """Drivers of the six tap buffers."""
+    return "".join(decks.reference_pwl(f"s{tap}", f"n{tap}", periods, start=rises[0])
+                   for tap, rises, periods in tap_edges(delays))
 
 
-class Waves:
-    def __init__(self, table, vdd):
-        self.time = table["time"]
-        self.table = table
-        self.vdd = vdd
+def time_grid(delays):
+    """Source whose corners put time points every GRID_STEP around the t0 and t5 edges.
 
-    def v(self, net):
-        key = f"v({net})"
-        if key not in self.table:
-            raise KeyError(f"no vector {key}")
-        return self.table[key]
+    At the corners' maximum step an edge can land up to 1 ps off, which
+    swamps the skews that the bench resolves. The finer grid only covers the
+    edges, so it costs far less than a smaller step everywhere.
+    """
+    t0_rises = QUIET + PERIOD * np.arange(len(delays))
+    edges = np.sort(np.concatenate((t0_rises, t0_rises + delays)))
+    points = []
+    for edge in edges:
+        points.extend(np.arange(edge + GRID_SPAN[0], edge + GRID_SPAN[1], GRID_STEP))
+    points = np.unique(np.round(np.array(points) / GRID_STEP)) * GRID_STEP
 
-    def crossings(self, net, rising, start=-1.0, end=1.0):
-        wave = self.v(net)
-        half = self.vdd / 2
-        above = wave > half
-        index = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
-        times = self.time[index] + (half - wave[index]) * (
-            self.time[index + 1] - self.time[index]) / (wave[index + 1] - wave[index])
-        return times[(times >= start) & (times < end)]
+    # Keep clear of the tap sources' own corners, because two breakpoints a
+    # rounding error apart stopped a run with "timestep too small"
+    corners = []
+    for _, rises, periods in tap_edges(delays):
+        source_rises, falls = decks.reference_edges(periods, start=rises[0])
+        corners += [source_rises, source_rises + decks.EDGE, falls, falls + decks.EDGE]
+    corners = np.sort(np.concatenate(corners))
+    nearest = np.clip(np.searchsorted(corners, points), 1, corners.size - 1)
+    gap = np.minimum(np.abs(points - corners[nearest - 1]), np.abs(points - corners[nearest]))
+    points = points[gap > GRID_STEP / 4]
 
-    def level(self, net, moment):
-        return int(np.interp(moment, self.time, self.v(net)) > self.vdd / 2)
-
-    def high_time(self, net, start, end):
-        grid = np.linspace(start, end, int(round((end - start) / (0.1 * PS))) + 1)
-        wave = np.interp(grid, self.time, self.v(net))
-        return float(np.mean(wave > self.vdd / 2) * (end - start))
-
-    def extreme(self, net, start, end, kind):
-        mask = (self.time >= start) & (self.time <= end)
-        return float(kind(self.v(net)[mask]))
+    pairs = [f"{moment:.6e} {index % 2}m" for index, moment in enumerate(points)]
+    lines = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    body = "\n+ ".join(lines)
+    # A capacitor on this node stopped the tt deck at power-up with "timestep
+    # too small", so the grid source drives a resistor alone
+    return f"vgrid grid 0 pwl(0 0\n+ {body})\nRgrid grid 0 1k\n"
 
 
-def windows(waves, cycles):
-    rises = waves.crossings("t0", True)
-    if len(rises) < len(cycles):
-        raise spice.SimError(f"t0 has {len(rises)} rising edges, expected {len(cycles)}")
-    out = []
-    for index, segment in enumerate(cycles):
-        center = rises[index]
-        start, end = center - PERIOD / 2, center + PERIOD / 2
-        fives = waves.crossings("t5", True, start, end)
-        error = fives[0] - center if len(fives) == 1 else None
-        sample = center + 0.45 * PERIOD
-        out.append({
-            "segment": segment, "center": center, "start": start, "end": end,
-            "error": error,
-            "up": waves.high_time("up", start, end),
-            "dn": waves.high_time("dn", start, end),
-            "late": waves.level("late", sample),
-            "inwin": waves.level("inwin", sample),
-            "tq": "".join(str(waves.level(f"tq{tap}", sample)) for tap in range(1, 5)),
+def supplies():
+    """Supplies and static inputs, ramped up from zero.
+
+    The detector, the pump latches and the amplifiers have no DC solution
+    that ngspice finds, so every deck starts from zero as a power-up. A
+    supply that steps at time zero stopped the tt decks with "timestep too
+    small" 24 ps in, so the supplies and the 1 kOhm static inputs ramp up
+    over POWER_UP instead, and the taps stay quiet until the bias has settled.
+    """
+    ramp = f"pwl(0 0 {POWER_UP:.3e} {{vdd}})"
+    lines = [f"vdd vdd 0 {ramp}", f"vpd vdd_pd 0 {ramp}"]
+    for node, high in (("guard_en", True), ("cp_en", True), ("preset", False)):
+        lines.append(f"v{node}_src {node}_src 0 {ramp if high else 0}")
+        lines.append(f"R{node}_src {node}_src {node} 1k")
+    return "\n".join(lines)
+
+
+def deck(header, cells, delays, probe, corner):
+    stop = QUIET + PERIOD * (len(delays) + 0.5)
+    taps = " ".join(f"t{tap}" for tap in range(6))
+    tapbs = " ".join(f"t{tap}b" for tap in range(6))
+    loads = "\n".join(f"C{net} {net} 0 {{cwire}}" for net in
+                      ["up", "upb", "dn", "dnb", "vbn", "vbp", "vbcp", "outp", "outn",
+                       "guard_en", "cp_en", "preset"]
+                      + OUTPUTS[4:]
+                      + [f"t{tap}" for tap in range(6)] + [f"t{tap}b" for tap in range(6)])
+    saved = " ".join(f"v({net})" for net in ["t0", "t1", "t5"] + OUTPUTS + PROBES)
+    return f"""phase detector bench
+{header}
+{cells}
+{decks.DRIVERS}
+{decks.OPTIONS}
+{os.environ.get("PD_EXTRA", "")}
+{supplies()}
+* line nodes through bench drivers into alike tap buffers
+{tap_sources(delays)}
+{time_grid(delays)}
+""" + "\n".join(f"Xtap{tap} vdd 0 n{tap} t{tap} t{tap}b dll_tap" for tap in range(6)) + f"""
+
+* taps loaded by the combiner, as in dll_top
+Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
+
+* detector, pump and bias, with vctrl held at mid-window
+Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv dll_pd
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl dll_cp
+Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias
+vhold vctrl 0 {{vdd/2}}
+
+* wire loads
+{loads}
+
+.control
+tran {decks.max_step(corner):.3g} {stop:.5e} uic
+wrdata {probe} {saved} i(vhold) i(vpd)
+.endc
+.end
+"""
+
+
+# measurements
+
+def cycle_starts(t0_rises, count):
+    """The t0 rise of every stimulus cycle, checking that each is there."""
+    expected = QUIET + PERIOD * np.arange(count)
+    if len(t0_rises) < count:
+        raise ValueError(f"t0 rises {len(t0_rises)} times, the stimulus has {count} cycles")
+    rises = np.asarray(t0_rises[:count], dtype=float)
+    drift = np.abs(rises - expected - (rises[0] - expected[0]))
+    if np.max(drift) > 0.05 * PERIOD:
+        raise ValueError("t0 rises do not follow the stimulus period")
+    return rises
+
+
+def high_time(time, value, level, start, stop):
+    """Time that value spends above level within [start, stop]."""
+    if not start < stop:
+        raise ValueError(f"empty span [{start}, {stop}]")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"span [{start}, {stop}] lies outside the data")
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    edges = sorted([(moment, 1) for moment in rises] + [(moment, 0) for moment in falls])
+    state = int(np.interp(start, time, value) > level)
+    total, opened = 0.0, start if state else None
+    for moment, rising in edges:
+        if moment <= start:
+            continue
+        if moment >= stop:
+            break
+        if rising and opened is None:
+            opened = moment
+        elif not rising and opened is not None:
+            total += moment - opened
+            opened = None
+    if opened is not None:
+        total += stop - opened
+    return total
+
+
+def level_at(time, value, level, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{moment} lies outside the data")
+    return int(np.interp(moment, time, value) > level)
+
+
+def charge(time, current, start, stop):
+    """Charge that a held source takes in over [start, stop]."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError(f"span [{start}, {stop}] lies outside the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, current)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
+
+
+def intended_skews(delays):
+    """Skew of t5 against each t0 edge, from the delay of the edge before it."""
+    return [None] + [float(delay - PERIOD) for delay in delays[:-1]]
+
+
+def cycles(data, names, delays, vdd):
+    """Skew, pulse widths, flags and pump charge of every stimulus cycle."""
+    time = data["time"]
+    half = vdd / 2
+    starts = cycle_starts(waves.crossings(time, data["v(t0)"], half, "rise"), len(names))
+    t5 = waves.crossings(time, data["v(t5)"], half, "rise")
+    rows = []
+    for name, centre, intended in zip(names, starts, intended_skews(delays)):
+        begin, end = centre - BEFORE * PERIOD, centre + AFTER * PERIOD
+        sample = centre + SAMPLE * PERIOD
+        near = t5[(t5 > centre - PERIOD / 2) & (t5 < centre + PERIOD / 2)]
+        rows.append({
+            "name": name,
+            "t0": centre,
+            "intended": intended,
+            "skew": float(near[0] - centre) if len(near) == 1 else None,
+            "up": high_time(time, data["v(up)"], half, begin, end),
+            "dn": high_time(time, data["v(dn)"], half, begin, end),
+            "late": level_at(time, data["v(late)"], half, sample),
+            "inwin": level_at(time, data["v(inwin)"], half, sample),
+            "tq": "".join(str(level_at(time, data[f"v(tq{tap})"], half, sample))
+                          for tap in range(1, 5)),
+            "charge": charge(time, data["i(vhold)"], begin, end),
         })
-    return out
+    return rows
 
 
-def last_window(table, name):
-    found = [window for window in table if window["segment"].name == name]
-    if not found:
-        raise spice.SimError(f"no window for {name}")
-    return found[-1]
+def flag_edges(skews, flags):
+    """Skews at which a flag turns on and off, halfway between the samples either side.
+
+    The flag must read 0, then 1 over one run, then 0 again. A flag that
+    never opens, stays open at an end of the sweep or opens twice fails.
+    """
+    order = np.argsort(skews)
+    skews = np.asarray(skews, dtype=float)[order]
+    flags = np.asarray(flags, dtype=int)[order]
+    if skews.size < 3:
+        raise ValueError("too few points for a window")
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if flags[0] != 0 or flags[-1] != 0 or len(changes) != 2:
+        raise ValueError(f"the flag does not open once over the sweep: {''.join(map(str, flags))}")
+    low = (skews[changes[0]] + skews[changes[0] + 1]) / 2
+    high = (skews[changes[1]] + skews[changes[1] + 1]) / 2
+    return low, high
 
 
-def skew_between(waves, true_net, complement_net, start, end):
-    worst = 0.0
-    for rising in (True, False):
-        for moment in waves.crossings(true_net, rising, start, end):
-            other = waves.crossings(complement_net, not rising, moment - 50 * PS, moment + 50 * PS)
-            if len(other) != 1:
-                raise spice.SimError(f"{complement_net} has no edge opposite {true_net} at {moment:.4e}")
-            worst = max(worst, abs(other[0] - moment))
-    return worst
+def step_edge(skews, flags):
+    """Skew at which a flag steps from 0 to 1 exactly once."""
+    order = np.argsort(skews)
+    skews = np.asarray(skews, dtype=float)[order]
+    flags = np.asarray(flags, dtype=int)[order]
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if flags[0] != 0 or flags[-1] != 1 or len(changes) != 1:
+        raise ValueError(f"the flag does not step once from 0 to 1: {''.join(map(str, flags))}")
+    return (skews[changes[0]] + skews[changes[0] + 1]) / 2
 
 
-def threshold(points, rising=True):
-    """Error at which a flag steps from 0 to 1 (or 1 to 0), from sorted points."""
-    values = [value for _, value in points]
-    target = [0, 1] if rising else [1, 0]
-    steps = [index for index in range(1, len(values)) if values[index] != values[index - 1]]
-    if len(steps) != 1 or [values[0], values[-1]] != target:
-        return None
-    index = steps[0]
-    return (points[index - 1][0] + points[index][0]) / 2
+def zero_skew(skews, values):
+    """Skew at which a straight line through the points crosses zero, and its slope."""
+    skews = np.asarray(skews, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if skews.size < 2 or skews.size != values.size or np.ptp(skews) == 0:
+        raise ValueError("need points at two skews or more")
+    slope, offset = np.polyfit(skews, values, 1)
+    if slope == 0:
+        raise ValueError("the line has no slope")
+    return -offset / slope, slope
 
 
-class Report:
+def dead_zone(skews, charges, inner=DEAD_ZONE_PS * PS, outer=OUTER_PS * PS):
+    """Pump charge against skew near zero, measured against its slope further out.
+
+    Gives the slope within +-inner, its ratio to the slope of the points
+    beyond +-outer, the worst departure from the inner line in seconds of
+    skew, and the skew of zero charge.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    near = np.abs(skews) <= inner + 0.01 * PS
+    far = np.abs(skews) >= outer - 0.01 * PS
+    if np.sum(near) < 5 or np.sum(far & (skews > 0)) < 2 or np.sum(far & (skews < 0)) < 2:
+        raise ValueError("the sweep does not cover both signs near and far from zero")
+    zero, slope = zero_skew(skews[near], charges[near])
+    _, outer_slope = zero_skew(skews[far], charges[far])
+    if slope <= 0 or outer_slope <= 0:
+        raise ValueError("the pump charge does not rise with skew")
+    line = slope * (skews[near] - zero)
+    residual = float(np.max(np.abs(charges[near] - line)) / slope)
+    return {"slope": slope, "ratio": slope / outer_slope, "residual": residual, "zero": zero}
+
+
+def turn_on(time, trigger, target, level, trigger_edge, target_edge, start, stop):
+    """Worst delay from a trigger edge to the next target edge over [start, stop]."""
+    first = waves.crossings(time, trigger, level, trigger_edge)
+    then = waves.crossings(time, target, level, target_edge)
+    first = first[(first >= start) & (first <= stop)]
+    if first.size == 0:
+        raise ValueError("no trigger edge in the span")
+    delays = []
+    for moment in first:
+        following = then[then > moment]
+        if following.size == 0 or following[0] - moment > PERIOD / 2:
+            raise ValueError(f"no target edge after the trigger at {moment:.4e}")
+        delays.append(following[0] - moment)
+    return float(max(delays))
+
+
+def refdiv_halves(time, value, level, start):
+    """Lengths of the refdiv halves between successive edges after start."""
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    edges = np.sort(np.concatenate((rises, falls)))
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise ValueError(f"refdiv toggles {edges.size} times, two or more are needed")
+    return np.diff(edges)
+
+
+# bench
+
+class Checks:
     def __init__(self):
-        self.figures = {}
         self.failures = []
 
-    def figure(self, name, value, text=None):
-        self.figures[name] = value
-        print(f"{name} = {text if text is not None else value}", flush=True)
-
-    def check(self, ok, message):
+    def __call__(self, ok, message):
         if not ok:
             self.failures.append(message)
             spice.log(f"FAIL {message}")
 
 
-def simulate(corner, vdd, folder, report):
-    # build both decks
-    cases_text, case_cycles = deck("cases", CASES, corner, vdd, refdiv_start=1)
-    sweep_text, sweep_cycles = deck("sweep", SWEEP_CASES, corner, vdd, refdiv_start=0)
-
-    # run them side by side
-    spice.log(f"corner {corner}: {len(case_cycles)} + {len(sweep_cycles)} reference cycles")
-    started = time.time()
-
-    def run_one(item):
-        name, text = item
-        begin = time.time()
-        spice.run(text, folder, name)
-        spice.log(f"{name} finished in {time.time() - begin:.0f} s")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(run_one, [("cases", cases_text), ("sweep", sweep_text)]))
-    report.figure("sim_s", round(time.time() - started))
+def report_case(rows, name, check):
+    found = [row for row in rows if row["name"] == name]
+    if not found:
+        raise ValueError(f"no cycle for case {name}")
+    row = found[-1]
+    waves.figure(f"{name}_up_ps", row["up"] / PS)
+    waves.figure(f"{name}_dn_ps", row["dn"] / PS)
+    waves.figure(f"{name}_late", row["late"])
+    waves.figure(f"{name}_inwin", row["inwin"])
+    waves.figure(f"{name}_tq", int(row["tq"]))
+    waves.figure(f"{name}_charge_fc", row["charge"] * 1e15)
+    check(row["tq"] == LOCKED_PATTERN, f"{name}: tq reads {row['tq']}")
+    return row
 
 
-def evaluate(vdd, folder, report):
-    figure, check = report.figure, report.check
-    cases = Waves(load(folder / "cases.txt"), vdd)
-    sweep = Waves(load(folder / "sweep.txt"), vdd)
-    table = windows(cases, cycles_of(CASES))
+def evaluate_cases(data, vdd, check):
+    names, delays = stimulus(CASES)
+    rows = cycles(data, names, delays, vdd)
+    time = data["time"]
+    spice.log("case   skew ps   up ps   dn ps  late inwin  tq    charge fC")
+    for row in rows:
+        skew = f"{row['skew'] / PS:8.1f}" if row["skew"] is not None else "    none"
+        spice.log(f"{row['name']:6} {skew} {row['up'] / PS:7.1f} {row['dn'] / PS:7.1f} "
+                  f"{row['late']:5} {row['inwin']:5}  {row['tq']}  {row['charge'] * 1e15:8.3f}")
 
-    # pulse widths and flags per case
-    spice.log("checking cases")
-    for name in ("lock", "late3", "long5", "short5", "short30_open", "harmonic_open"):
-        window = last_window(table, name)
-        delay = window["segment"].delay
-        label = name.replace("_open", "")
-        figure(f"up_ps_{label}", window["up"] / PS, f"{window['up'] / PS:.1f}")
-        figure(f"dn_ps_{label}", window["dn"] / PS, f"{window['dn'] / PS:.1f}")
-        error = window["error"]
-        check(error is not None, f"{name}: no t5 edge paired with t0")
-        if error is not None:
-            expected = tap_phase(delay, 5)
-            check(abs(error - expected) < 2 * PS,
-                  f"{name}: t5 lands {error / PS:.1f} ps from t0, {expected / PS:.1f} intended")
-            difference = window["up"] - window["dn"]
-            check(abs(difference - error) < PAIR_TOLERANCE * PS,
-                  f"{name}: up - dn = {difference / PS:.1f} ps for an error of {error / PS:.1f} ps")
-            check(min(window["up"], window["dn"]) > RESET_DELAY_MIN * PS,
-                  f"{name}: shorter pulse {min(window['up'], window['dn']) / PS:.1f} ps")
+    # the first t0 edge has no partner and t0 falling clears it
+    first = rows[0]
+    check(first["skew"] is None, "start: a t5 edge came before the first t0 edge")
+    check(first["up"] < 0.6 * PERIOD, f"start: the lone up pulse lasts {first['up'] / PS:.0f} ps")
 
-    for name in ("lock", "late3", "long5", "short5", "short30", "harmonic"):
-        window = last_window(table, name)
-        figure(f"late_{name}", window["late"])
-        figure(f"inwin_{name}", window["inwin"])
-        figure(f"tq_{name}", window["tq"])
-        if name in EXPECTED_LATE:
-            check(window["late"] == EXPECTED_LATE[name], f"{name}: late = {window['late']}")
-        check(window["inwin"] == EXPECTED_INWIN[name], f"{name}: inwin = {window['inwin']}")
-        expected = pattern(window["segment"].delay)
-        check(window["tq"] == expected, f"{name}: tq = {window['tq']}, expected {expected}")
+    # the pump lengthens a line that starts 0.87 T short
+    start = [row for row in rows if row["name"] == "start"][1:]
+    worst = max(row["charge"] for row in start)
+    waves.figure("start_worst_charge_fc", worst * 1e15)
+    check(worst < 0, "start: the pump does not lengthen the line every cycle")
+    report_case(rows, "start", check)
 
-    # overlap and path skew with t0 and t5 together
-    window = last_window(table, "lock")
-    figure("overlap_ps", (window["up"] + window["dn"]) / 2 / PS,
-           f"{(window['up'] + window['dn']) / 2 / PS:.1f}")
-    start, end = window["start"], window["end"]
-    t0_edge = cases.crossings("t0", True, start, end)[0]
-    t5_edge = cases.crossings("t5", True, start, end)[0]
-    up_edge = cases.crossings("up", True, start, end)[0]
-    dn_edge = cases.crossings("dn", True, start, end)[0]
-    skew = ((up_edge - t0_edge) - (dn_edge - t5_edge)) / PS
-    figure("skew_ps", skew, f"{skew:.2f}")
-    check(abs(skew) <= SKEW_LIMIT, f"path skew {skew:.2f} ps")
-    flop_skew = ((cases.crossings("xpd.up_qn", False, start, end)[0] - t0_edge)
-                 - (cases.crossings("xpd.dn_qn", False, start, end)[0] - t5_edge)) / PS
-    figure("flop_skew_ps", flop_skew, f"{flop_skew:.2f}")
+    short = report_case(rows, "short", check)
+    check(short["late"] == 0 and short["inwin"] == 0 and short["charge"] < 0,
+          "short: late, inwin or the pump sign is wrong")
+    long = report_case(rows, "long", check)
+    check(long["late"] == 1 and long["inwin"] == 0 and long["charge"] > 0,
+          "long: late, inwin or the pump sign is wrong")
 
-    # reset delay element
-    both = cases.crossings("xpd.both", True, start, end)
-    delayed = cases.crossings("xpd.both_delayed", True, start, end)
-    check(len(both) == 1 and len(delayed) == 1, "no reset pulse at lock")
-    reset_delay = (delayed[0] - both[0]) / PS
-    figure("reset_delay_ps", reset_delay, f"{reset_delay:.1f}")
-    check(reset_delay >= RESET_DELAY_MIN, f"reset delay {reset_delay:.1f} ps")
+    # PFD overlap, pump steering and power in lock
+    lock = report_case(rows, "lock", check)
+    # the first locked cycle still meets the t5 of the short line
+    locked = [row for row in rows if row["name"] == "lock"][1:]
+    check(all(row["inwin"] == 1 for row in locked), "lock: inwin low in a locked cycle")
+    begin, end = locked[0]["t0"] - BEFORE * PERIOD, locked[-1]["t0"] + AFTER * PERIOD
+    up_on = turn_on(time, data["v(up)"], data["v(xcp.ua)"], vdd / 2, "rise", "rise", begin, end)
+    dn_on = turn_on(time, data["v(dn)"], data["v(xcp.db)"], vdd / 2, "rise", "fall", begin, end)
+    waves.figure("up_turn_on_ps", up_on / PS)
+    waves.figure("dn_turn_on_ps", dn_on / PS)
+    overlap = min(lock["up"], lock["dn"])
+    waves.figure("overlap_ps", overlap / PS)
+    check(overlap > max(up_on, dn_on), "the PFD overlap is shorter than the pump's steering")
+    power = waves.mean_power(time, data["i(vpd)"], vdd, locked[0]["t0"], locked[-1]["t0"])
+    waves.figure("power_uw", power * 1e6)
 
-    # true and complement
-    lock_start = table[1]["start"]
-    lock_end = last_window(table, "late3")["end"]
-    up_pair = skew_between(cases, "up", "upb", lock_start, lock_end) / PS
-    dn_pair = skew_between(cases, "dn", "dnb", lock_start, lock_end) / PS
-    figure("up_upb_skew_ps", up_pair, f"{up_pair:.2f}")
-    figure("dn_dnb_skew_ps", dn_pair, f"{dn_pair:.2f}")
-    check(max(up_pair, dn_pair) < 3.0, "true and complement outputs more than 3 ps apart")
 
-    # clear on the falling edge of t0
-    window = last_window(table, "missing")
-    check(window["error"] is None, "missing case still has a t5 edge")
-    t0_fall = cases.crossings("t0", False, window["center"], window["end"] + PERIOD / 2)[0]
-    up_fall = cases.crossings("up", False, window["center"], window["end"] + PERIOD / 2)
-    check(len(up_fall) > 0, "up never falls without t5")
-    if len(up_fall):
-        clear = (up_fall[0] - t0_fall) / PS
-        figure("clear_ps", clear, f"{clear:.1f}")
-        check(0 < clear < PERIOD / 4 / PS, f"up cleared {clear:.1f} ps after t0 falls")
-    check(cases.extreme("dn", window["start"], window["end"], np.max) < vdd / 2,
-          "dn asserted without t5")
+def evaluate_sweep(data, vdd, check):
+    names, delays = stimulus(sweep_segments())
+    rows = cycles(data, names, delays, vdd)[SWEEP_SETTLE + 1:]
+    time = data["time"]
+    if any(row["skew"] is None for row in rows):
+        raise ValueError("a sweep cycle has no t5 edge")
+    skews = np.array([row["skew"] for row in rows])
+    spice.log("skew ps   up ps   dn ps  late inwin  tq    charge fC")
+    for row in rows:
+        spice.log(f"{row['skew'] / PS:7.1f} {row['up'] / PS:7.1f} {row['dn'] / PS:7.1f} "
+                  f"{row['late']:5} {row['inwin']:5}  {row['tq']}  {row['charge'] * 1e15:8.3f}")
+    check(all(row["tq"] == LOCKED_PATTERN for row in rows), "sweep: tq leaves 0011")
 
-    # guard forcing
-    spice.log("checking guard")
-    for name, forced, idle in (("short30", "dn", "up"), ("harmonic", "up", "dn")):
-        window = last_window(table, name)
-        start, end = window["start"], window["end"]
-        high = cases.extreme(forced, start, end, np.min) / vdd
-        low = cases.extreme(idle, start, end, np.max) / vdd
-        figure(f"guard_{name}_{forced}_min", high, f"{high:.3f}")
-        figure(f"guard_{name}_{idle}_max", low, f"{low:.3f}")
-        check(high > 0.9 and low < 0.1, f"{name}: guard does not hold {forced}")
-        high_b = cases.extreme(forced + "b", start, end, np.max) / vdd
-        check(high_b < 0.1, f"{name}: {forced}b not held low")
-        window = last_window(table, name + "_open")
-        check(window["up"] < 0.5 * PERIOD and window["dn"] < 0.5 * PERIOD,
-              f"{name}: outputs still forced with guard_en low")
+    # window and late threshold
+    low, high = flag_edges(skews, [row["inwin"] for row in rows])
+    late = step_edge(skews, [row["late"] for row in rows])
+    waves.figure("inwin_low_ps", low / PS)
+    waves.figure("inwin_high_ps", high / PS)
+    waves.figure("inwin_centre_ps", (low + high) / 2 / PS)
+    waves.figure("late_threshold_ps", late / PS)
+    check(WINDOW_EDGE_PS[0] < -low / PS < WINDOW_EDGE_PS[1]
+          and WINDOW_EDGE_PS[0] < high / PS < WINDOW_EDGE_PS[1],
+          f"window {low / PS:.1f} to {high / PS:.1f} ps")
+    check(abs(low + high) / 2 / PS <= CENTRE_LIMIT_PS, "window off centre")
+    check(abs(late) / PS <= LATE_LIMIT_PS, f"late threshold {late / PS:.1f} ps")
+
+    # static skew of the detector paths, where up and dn are equal
+    near = np.abs(skews) <= OUTER_PS * PS
+    balance = np.array([row["up"] - row["dn"] for row in rows])
+    static, gain = zero_skew(skews[near], balance[near])
+    waves.figure("static_skew_ps", static / PS)
+    waves.figure("pd_gain", gain)
+    check(abs(static) / PS <= STATIC_SKEW_LIMIT_PS, f"static skew {static / PS:.2f} ps")
+    check(GAIN_RANGE[0] <= gain <= GAIN_RANGE[1], f"up - dn moves {gain:.3f} ps a ps of skew")
+
+    # dead zone, the real pump's charge a cycle near zero skew
+    zone = dead_zone(skews, [row["charge"] for row in rows])
+    waves.figure("pump_slope_ua", zone["slope"] * 1e6)
+    waves.figure("pump_slope_ratio", zone["ratio"])
+    waves.figure("pump_residual_ps", zone["residual"] / PS)
+    waves.figure("pump_zero_ps", zone["zero"] / PS)
+    check(SLOPE_RATIO[0] <= zone["ratio"] <= SLOPE_RATIO[1],
+          f"pump slope near zero is {zone['ratio']:.2f} of the slope further out")
+    check(zone["residual"] / PS <= RESIDUAL_LIMIT_PS,
+          f"pump charge departs {zone['residual'] / PS:.2f} ps from a line near zero")
 
     # reference divider
-    rise = cases.crossings("refdiv", True)
-    fall = cases.crossings("refdiv", False)
-    high_time = fall[0] - rise[0] if len(rise) and len(fall) and fall[0] > rise[0] else None
-    rise = sweep.crossings("refdiv", True)
-    fall = sweep.crossings("refdiv", False)
-    low_time = rise[0] - fall[0] if len(rise) and len(fall) and rise[0] > fall[0] else None
-    check(high_time is not None and low_time is not None, "refdiv edges missing")
-    if high_time is not None and low_time is not None:
-        periods = (high_time + low_time) / PERIOD
-        duty = high_time / (high_time + low_time) * 100
-        figure("refdiv_periods", periods, f"{periods:.3f}")
-        figure("refdiv_duty_pct", duty, f"{duty:.2f}")
-        check(abs(periods - 32) < 0.01, f"refdiv period {periods:.3f} T")
-        check(abs(duty - 50) < 1, f"refdiv duty {duty:.2f} %")
+    # Power-up leaves stray edges before t0 starts, so count from its first rise
+    halves = refdiv_halves(time, data["v(refdiv)"], vdd / 2, rows[0]["t0"] - PERIOD)
+    waves.figure("refdiv_toggles", halves.size + 1)
+    waves.figure("refdiv_half_cycles", float(np.mean(halves)) / PERIOD)
+    check(np.all(np.abs(halves - REFDIV_CYCLES / 2 * PERIOD) < 0.1 * PERIOD),
+          "refdiv halves are not 16 cycles")
 
-    # supply power in lock
-    first = table[1]["center"]
-    last = last_window(table, "lock")["center"]
-    mask = (cases.time >= first) & (cases.time <= last)
-    current = -np.trapezoid(cases.table["i(vpd)"][mask], cases.time[mask]) / (last - first)
-    power = current * vdd * 1e6
-    figure("power_uw", power, f"{power:.1f}")
-    check(0 < power < POWER_LIMIT, f"power {power:.1f} uW")
 
-    # thresholds and gain over the sweep
-    spice.log("checking sweep")
-    points = windows(sweep, cycles_of(SWEEP_CASES))[1:]
-    check(all(point["error"] is not None for point in points), "sweep lost a t5 edge")
-    points = [point for point in points if point["error"] is not None]
-    errors = np.array([point["error"] for point in points]) / PS
-    late_points = sorted(zip(errors, [point["late"] for point in points]))
-    inwin_points = sorted(zip(errors, [point["inwin"] for point in points]))
-    middle = len(inwin_points) // 2
-    late_threshold = threshold(late_points)
-    lower = threshold(inwin_points[:middle + 1])
-    upper = threshold(inwin_points[middle:], rising=False)
-    check(late_threshold is not None, "late does not switch once over the sweep")
-    check(lower is not None and upper is not None, "inwin does not open and close over the sweep")
-    if late_threshold is not None:
-        figure("late_threshold_ps", late_threshold, f"{late_threshold:.1f}")
-        check(-3 < late_threshold < 3, f"late threshold {late_threshold:.1f} ps")
-    if lower is not None and upper is not None:
-        figure("inwin_low_ps", lower, f"{lower:.1f}")
-        figure("inwin_high_ps", upper, f"{upper:.1f}")
-        check(-16 < lower < -4 and 4 < upper < 16, f"window {lower:.1f} to {upper:.1f} ps")
-    balance = np.array([(point["up"] - point["dn"]) / PS for point in points])
-    gain, offset = np.polyfit(errors, balance, 1)
-    figure("pd_gain", gain, f"{gain:.3f}")
-    figure("pd_offset_ps", -offset / gain, f"{-offset / gain:.2f}")
-    check(abs(gain - 1) < 0.1, f"phase detector gain {gain:.3f}")
-    check(abs(offset / gain) <= SKEW_LIMIT, f"phase detector offset {-offset / gain:.2f} ps")
-
+def sweep_segments():
+    # one more cycle, because each t0 edge meets the t5 of the cycle before
+    steps = SWEEP_PS + SWEEP_PS[-1:]
+    return ([("settle", 1 + SWEEP_PS[0] * PS / PERIOD, SWEEP_SETTLE)]
+            + [(f"skew{skew}", 1 + skew * PS / PERIOD, 1) for skew in steps])
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else spice.corner_name()
-    os.environ["CORNER"] = corner
-    vdd = spice.corner_vdd(corner)
+    started = time.time()
+    if len(sys.argv) > 2:
+        raise SystemExit("usage: pd.py [corner]")
+    if len(sys.argv) == 2 and not os.environ.get("SIGNOFF_CORNER"):
+        os.environ["CORNER"] = sys.argv[1]
+    corner = spice.corner_name()
+    vdd = spice.corner_vdd()
     folder = spice.work_dir("pd")
-    report = Report()
-    simulate(corner, vdd, folder, report)
-    evaluate(vdd, folder, report)
-    if report.failures:
-        spice.log(f"{len(report.failures)} checks failed")
-        for message in report.failures:
-            print(f"FAIL {message}", file=sys.stderr)
+    header = spice.header_text()
+    cells = spice.cell_netlist(["dll_pd", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
+    check = Checks()
+
+    # build and run both decks side by side
+    runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1]}
+    spice.log(f"{corner}: {len(runs['cases'])} case cycles and {len(runs['sweep'])} sweep cycles")
+
+    def run_one(name):
+        begin = time.time()
+        spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        spice.log(f"{name} ran in {time.time() - begin:.0f} s")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(run_one, runs))
+
+    # measure
+    spice.log("cases")
+    evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
+    spice.log("sweep")
+    evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    waves.figure("wall_min", (time.time() - started) / 60)
+    if check.failures:
+        spice.log(f"{len(check.failures)} checks failed")
         return 1
     spice.log("all checks passed")
     return 0
@@ -473,6 +526,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, KeyError, IndexError, ValueError, OSError) as error:
+    except (spice.SimError, ValueError, KeyError, OSError) as error:
         spice.log(f"FAIL {error}")
         sys.exit(1)

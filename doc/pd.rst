@@ -3,10 +3,10 @@ Phase detector
 
 ``dll_pd`` compares the rising edge of the last tap ``t5`` with the nearest rising edge of the
 first tap ``t0`` and drives the charge pump switches. The same cell samples the taps for the
-control logic, forces the pump while the false-lock guard is enabled, and divides t0 by 32 for
-the reference monitor. It is built of own transistors in ``spice/dll_pd.sp``: static
-master-slave flops with reset for the PFD and the two slow divider stages, TSPC flops for the
-samplers and the fast divider stages, and static gates.
+control logic, tells whether t5 lies within a window about t0, forces the pump while the
+false-lock guard is enabled, and divides t0 by 32 for the reference monitor. It is built of own
+transistors in ``spice/dll_pd.sp``: static master-slave flops with reset for the PFD and the two
+slow divider stages, TSPC flops for the samplers and the fast divider stages, and static gates.
 
 Ports
 -----
@@ -31,7 +31,7 @@ Ports
      - 1 when the line is long (t5 still low at the rising edge of t0)
    * - ``inwin``
      - out
-     - 1 when t5 rises within roughly 10 ps of t0
+     - 1 when t5 rises within the window about t0
    * - ``tq1`` to ``tq4``
      - out
      - t1 to t4 sampled on the rising edge of t0. Locked reads 0011 (``tq[3:0]`` = 4'b1100)
@@ -42,14 +42,101 @@ Ports
 Operation
 ---------
 
-Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by t5, through
-alike receiver and buffer paths. When both are set, a reset passes six inverters (over 30 ps) and
-clears them. A pulse on every falling edge of t0 also clears both, so t5 always pairs with the
-nearest rising edge of t0 and the detector range is half a period either way.
+Every tap enters through one alike receiver inverter. The t0 and t5 receivers carry the same
+fan-out (a PFD clock inverter, a 4-fin driver for the samplers, a second 4-fin driver, a spare
+inverter and one input of a NAND2), so both PFD clocks arrive through alike paths.
+
+Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by t5. When both
+are set, the reset passes a NAND2, two inverters, a NAND2 and an inverter and clears them. Both
+outputs therefore stay high together for a short overlap in every cycle. The overlap must outlast
+the pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
+because the static phase error under pump mismatch grows with it. The first loop used six
+inverters and an overlap of 54 ps at tt. Two inverters leave 36 ps at tt and 26 ps at ff_cold,
+against 28 ps and 22 ps of steering. A pulse on every falling edge of t0 also clears both flops,
+so t5 always pairs with the nearest rising edge of t0 and the detector range is half a period
+either way.
+
+Three TSPC samplers clocked by t0 read t5 for ``late`` and ``inwin``. A TSPC flop still reads
+data that rises shortly after its clock, by about the delay of one inverter pair at the edge rate
+of its clock driver (a 4-fin inverter driving four flop clocks, ``c0w``). Each sampler therefore
+takes t5 through its own number of inverter pairs. Through one pair the threshold sits at t0, and
+that sampler gives ``late``. Through none and through two the thresholds sit about one pair delay
+after and before t0, and ``inwin`` is high between them. The window is centred on the ``late``
+threshold by construction, so a trim that nulls ``late`` holds t5 at the window's centre. Both
+edges move with the gate delay, so the window is narrowest at ff_cold and widest at ss_hot.
+
+Note that the read-through time depends on the clock's edge rate. In the first cut the samplers
+shared ``c0s`` with the tap samplers and the clear delay, about eight flop clocks on one driver,
+and ``late`` turned on only when t5 came 12 ps after t0. Keep the load on ``c0w`` as it is, and
+give ``c5w`` the same load, if you move a sampler.
 
 The guard decodes the tap pattern. 0011 passes the PFD through. 0000 and 0001 mean the line is
 short and force ``dn``. Every other pattern means the line is long, a harmonic lock among them,
 and forces ``up``. With ``guard_en`` low the PFD always passes.
 
-The standalone bench ``benches/pd.py`` (``make pd``) was written for an earlier version of this
-cell built from kit flip-flops and has not been run on the present one.
+Testbench
+---------
+
+``make pd CORNER=tt`` runs ``benches/pd.py`` at one corner (``tt``, ``ss_hot`` or ``ff_cold``).
+Each tap is driven from a source with 20 ps edges through the bench's INVx2- and INVx4-sized
+inverters and a ``dll_tap`` buffer, and the taps are loaded by ``dll_comb`` as in ``dll_top``.
+The outputs ``up``, ``upb``, ``dn`` and ``dnb`` drive a real ``dll_cp`` with the pump enabled,
+biased by ``dll_bias``, while a bench source holds ``vctrl`` at mid-supply. The pump and bias start
+from their own operating point.
+
+The bench runs two decks side by side, each starting from zero with the supplies ramped up and
+the taps quiet for 3 ns. The first starts the line 0.87 T long, so the first t0 edge has no t5
+before it, and then holds it at 0.9 T, T and 1.1 T. The second holds a skew of -20 ps for eight
+cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from -14 to
++14 ps and 3 ps steps beyond, one reference cycle a step. A source with corners every 1 ps around the t0 and t5 edges forces the time points there,
+because at the corners' maximum step an edge can land up to 1 ps off. The bench prints, for the
+last cycle of each case and for every sweep step, the up and dn widths, ``late``, ``inwin``,
+``tq1`` to ``tq4`` and the pump's net charge, and it fails when a check below fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Check
+   * - ``overlap_ps``
+     - the shorter of the up and dn widths at zero skew
+     - above ``up_turn_on_ps`` and ``dn_turn_on_ps``
+   * - ``up_turn_on_ps``, ``dn_turn_on_ps``
+     - from ``up`` (``dn``) to the end of the pump's steering onto ``vctrl``
+     -
+   * - ``inwin_low_ps``, ``inwin_high_ps``
+     - skews at which ``inwin`` opens and closes
+     - each between 4 and 12 ps from t0, centre within 3 ps
+   * - ``late_threshold_ps``
+     - skew at which ``late`` turns on
+     - within 3 ps of t0
+   * - ``static_skew_ps``
+     - skew at which up and dn are equally wide, from a line through the steps within 10 ps
+     - within 1 ps
+   * - ``pd_gain``
+     - slope of that line, in ps of up minus dn a ps of skew
+     - 0.8 to 1.25
+   * - ``pump_slope_ratio``, ``pump_residual_ps``
+     - the pump charge's slope within 5 ps of zero skew against its slope beyond 10 ps, and its
+       largest departure from a line there, in ps of skew
+     - 0.8 to 1.25, at most 1.5 ps
+   * - ``start_worst_charge_fc``
+     - the least negative net charge of the cycles after the first at 0.87 T
+     - negative, so the pump lengthens the line
+   * - ``power_uw``
+     - the detector's own supply over the locked cycles
+     -
+   * - ``refdiv_half_cycles``
+     - mean time between ``refdiv`` edges after the first t0 edge, in reference periods
+     - every half 16 periods, two toggles at least
+
+Every case must read 0011 on ``tq1`` to ``tq4``, the short and long lines must read ``late`` 0
+and 1 with ``inwin`` low, and every locked cycle must read ``inwin`` high. The residual check is
+loose because the 5 ps step at tt and ss_hot leaves about 0.5 ps of noise on each pulse width.
+The slope ratio is the sharper test of a dead zone.
+
+Results
+-------
+
+To be filled from the runs.

@@ -1,0 +1,256 @@
+"""Known-answer tests of the phase detector bench's measurements"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import pd  # noqa: E402
+
+PS = 1e-12
+T = pd.PERIOD
+VDD = 0.7
+
+
+def pulses(edges, stop, step=0.5 * PS, ramp=4 * PS):
+    """Trapezoid wave from (rise, fall) pairs, on a uniform grid."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for rise, fall in edges:
+        up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((time - fall) / ramp + 0.5, 0, 1)
+        value += VDD * (up - down)
+    return time, value
+
+
+# high time within a span
+
+def test_high_time_of_one_pulse():
+    time, value = pulses([(100 * PS, 150 * PS)], 400 * PS)
+    assert pd.high_time(time, value, VDD / 2, 50 * PS, 300 * PS) == pytest.approx(50 * PS, abs=0.01 * PS)
+
+
+def test_high_time_adds_pulses_and_tells_widths_apart():
+    time, value = pulses([(100 * PS, 130 * PS), (200 * PS, 260 * PS)], 400 * PS)
+    assert pd.high_time(time, value, VDD / 2, 0, 180 * PS) == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert pd.high_time(time, value, VDD / 2, 180 * PS, 399 * PS) == pytest.approx(60 * PS, abs=0.01 * PS)
+    assert pd.high_time(time, value, VDD / 2, 0, 399 * PS) == pytest.approx(90 * PS, abs=0.01 * PS)
+
+
+def test_high_time_clips_at_the_span_ends():
+    time, value = pulses([(100 * PS, 200 * PS)], 400 * PS)
+    assert pd.high_time(time, value, VDD / 2, 150 * PS, 300 * PS) == pytest.approx(50 * PS, abs=0.01 * PS)
+    assert pd.high_time(time, value, VDD / 2, 0, 120 * PS) == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+def test_high_time_of_a_low_wave_is_zero():
+    time, value = pulses([], 400 * PS)
+    assert pd.high_time(time, value, VDD / 2, 0, 300 * PS) == 0.0
+
+
+@pytest.mark.parametrize("start, stop", [(200 * PS, 100 * PS), (-10 * PS, 100 * PS),
+                                         (100 * PS, 500 * PS)])
+def test_high_time_rejects_a_bad_span(start, stop):
+    time, value = pulses([(100 * PS, 150 * PS)], 400 * PS)
+    with pytest.raises(ValueError):
+        pd.high_time(time, value, VDD / 2, start, stop)
+
+
+def test_level_at():
+    time, value = pulses([(100 * PS, 150 * PS)], 400 * PS)
+    assert pd.level_at(time, value, VDD / 2, 125 * PS) == 1
+    assert pd.level_at(time, value, VDD / 2, 200 * PS) == 0
+    with pytest.raises(ValueError):
+        pd.level_at(time, value, VDD / 2, 500 * PS)
+
+
+# charge a cycle
+
+def test_charge_of_a_current_pulse():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.where((time >= 200e-12) & (time < 300e-12), 20e-6, 0.0)
+    assert pd.charge(time, current, 0, 1e-9) == pytest.approx(2e-15, rel=0.02)
+    assert pd.charge(time, -current, 0, 1e-9) == pytest.approx(-2e-15, rel=0.02)
+    assert pd.charge(time, current, 250e-12, 1e-9) == pytest.approx(1e-15, rel=0.02)
+
+
+def test_charge_rejects_a_span_outside_the_data():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        pd.charge(time, np.zeros_like(time), 0, 2e-9)
+
+
+# cycles and skews
+
+def test_cycle_starts_follow_the_stimulus():
+    rises = pd.QUIET + 3 * PS + T * np.arange(5)
+    assert pd.cycle_starts(rises, 4) == pytest.approx(rises[:4])
+
+
+def test_cycle_starts_reject_a_missing_edge():
+    rises = pd.QUIET + T * np.arange(5)
+    with pytest.raises(ValueError):
+        pd.cycle_starts(rises, 6)
+    with pytest.raises(ValueError):
+        pd.cycle_starts(np.delete(rises, 2), 4)
+
+
+def test_intended_skew_comes_from_the_cycle_before():
+    delays = np.array([T, T - 5 * PS, T + 7 * PS])
+    skews = pd.intended_skews(delays)
+    assert skews[0] is None
+    assert skews[1] == pytest.approx(0.0, abs=1e-18)
+    assert skews[2] == pytest.approx(-5 * PS)
+
+
+def test_stimulus_repeats_each_case():
+    names, delays = pd.stimulus([("a", 0.9, 2), ("b", 1.1, 1)])
+    assert names == ["a", "a", "b"]
+    assert delays == pytest.approx([0.9 * T, 0.9 * T, 1.1 * T])
+
+
+# window and threshold
+
+def sweep(low, high):
+    skews = np.arange(-20, 21) * PS
+    return skews, [int(low < skew / PS < high) for skew in skews]
+
+
+def test_window_edges():
+    skews, flags = sweep(-9.5, 11.5)
+    low, high = pd.flag_edges(skews, flags)
+    assert low == pytest.approx(-9.5 * PS)
+    assert high == pytest.approx(11.5 * PS)
+
+
+def test_window_edges_in_any_order():
+    skews, flags = sweep(-12.5, 6.5)
+    low, high = pd.flag_edges(skews[::-1], flags[::-1])
+    assert (low, high) == pytest.approx((-12.5 * PS, 6.5 * PS))
+
+
+@pytest.mark.parametrize("flags", [
+    [0] * 41,
+    [0] * 30 + [1] * 11,
+    [1] * 11 + [0] * 30,
+    [0] * 10 + [1] * 5 + [0] * 5 + [1] * 5 + [0] * 16,
+])
+def test_window_that_does_not_open_once_fails(flags):
+    with pytest.raises(ValueError):
+        pd.flag_edges(np.arange(-20, 21) * PS, flags)
+
+
+def test_late_threshold():
+    skews = np.arange(-20, 21) * PS
+    flags = [int(skew > 2.5 * PS) for skew in skews]
+    assert pd.step_edge(skews, flags) == pytest.approx(2.5 * PS)
+    assert pd.step_edge(skews[::-1], flags[::-1]) == pytest.approx(2.5 * PS)
+
+
+def test_late_threshold_of_the_wrong_sign_fails():
+    skews = np.arange(-20, 21) * PS
+    with pytest.raises(ValueError):
+        pd.step_edge(skews, [int(skew < 0) for skew in skews])
+    with pytest.raises(ValueError):
+        pd.step_edge(skews, [1] * len(skews))
+
+
+def test_zero_skew_of_a_line():
+    skews = np.arange(-10, 11) * PS
+    zero, slope = pd.zero_skew(skews, 2.0 * (skews - 3 * PS))
+    assert zero == pytest.approx(3 * PS)
+    assert slope == pytest.approx(2.0)
+    zero, slope = pd.zero_skew(skews, -0.5 * (skews + 1 * PS))
+    assert zero == pytest.approx(-1 * PS)
+    assert slope == pytest.approx(-0.5)
+
+
+def test_zero_skew_needs_two_skews():
+    with pytest.raises(ValueError):
+        pd.zero_skew([1 * PS], [0.0])
+    with pytest.raises(ValueError):
+        pd.zero_skew([1 * PS, 1 * PS], [0.0, 1.0])
+
+
+# dead zone
+
+ICP = 12e-6
+
+
+def test_dead_zone_of_a_linear_pump():
+    skews = np.arange(-20, 21) * PS
+    zone = pd.dead_zone(skews, ICP * (skews - 0.4 * PS))
+    assert zone["slope"] == pytest.approx(ICP)
+    assert zone["ratio"] == pytest.approx(1.0)
+    assert zone["residual"] == pytest.approx(0.0, abs=1e-16)
+    assert zone["zero"] == pytest.approx(0.4 * PS)
+
+
+def test_dead_zone_is_seen():
+    skews = np.arange(-20, 21) * PS
+    flat = np.sign(skews) * np.clip(np.abs(skews) - 3 * PS, 0, None)
+    zone = pd.dead_zone(skews, ICP * flat)
+    assert zone["ratio"] < 0.8
+    assert zone["residual"] > 0.5 * PS
+
+
+def test_dead_zone_ratio_catches_a_steeper_centre():
+    skews = np.arange(-20, 21) * PS
+    charges = ICP * np.where(np.abs(skews) <= 5 * PS, 2 * skews, skews)
+    assert pd.dead_zone(skews, charges)["ratio"] == pytest.approx(2.0)
+
+
+def test_dead_zone_rejects_a_falling_pump_or_a_short_sweep():
+    skews = np.arange(-20, 21) * PS
+    with pytest.raises(ValueError):
+        pd.dead_zone(skews, -ICP * skews)
+    short = np.arange(-5, 6) * PS
+    with pytest.raises(ValueError):
+        pd.dead_zone(short, ICP * short)
+
+
+# pump steering and divider
+
+def test_turn_on_takes_the_worst_delay():
+    trigger = [(100 * PS, 150 * PS), (1100 * PS, 1150 * PS)]
+    for first, second in ((20, 26), (26, 20)):
+        target = [(100 * PS + first * PS, 300 * PS), (1100 * PS + second * PS, 1300 * PS)]
+        time, a = pulses(trigger, 2e-9)
+        _, b = pulses(target, 2e-9)
+        delay = pd.turn_on(time, a, b, VDD / 2, "rise", "rise", 0, 2e-9)
+        assert delay == pytest.approx(26 * PS, abs=0.01 * PS)
+
+
+def test_turn_on_to_a_falling_target():
+    time, a = pulses([(100 * PS, 150 * PS)], 1e-9)
+    _, b = pulses([(0, 130 * PS)], 1e-9)
+    b = np.where(time < 10 * PS, VDD, b)
+    assert pd.turn_on(time, a, b, VDD / 2, "rise", "fall", 0, 1e-9) == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+def test_turn_on_without_a_target_edge_fails():
+    time, a = pulses([(100 * PS, 150 * PS)], 1e-9)
+    with pytest.raises(ValueError):
+        pd.turn_on(time, a, np.zeros_like(a), VDD / 2, "rise", "rise", 0, 1e-9)
+    with pytest.raises(ValueError):
+        pd.turn_on(time, a, a, VDD / 2, "rise", "rise", 500 * PS, 1e-9)
+
+
+def test_refdiv_halves():
+    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
+    time, value = pulses(edges, 70 * T, step=5 * PS)
+    halves = pd.refdiv_halves(time, value, VDD / 2, 0)
+    assert halves == pytest.approx([16 * T] * 3, abs=0.1 * PS)
+    assert pd.refdiv_halves(time, value, VDD / 2, 20 * T) == pytest.approx([16 * T], abs=0.1 * PS)
+
+
+def test_refdiv_that_never_toggles_fails():
+    time, value = pulses([(3 * PS, 100 * T)], 70 * T, step=5 * PS)
+    with pytest.raises(ValueError):
+        pd.refdiv_halves(time, value, VDD / 2, 0)
+    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
+    time, value = pulses(edges, 70 * T, step=5 * PS)
+    with pytest.raises(ValueError):
+        pd.refdiv_halves(time, value, VDD / 2, 50 * T)
+
