@@ -139,4 +139,77 @@ The slope ratio is the sharper test of a dead zone.
 Results
 -------
 
-To be filled from the runs.
+The table gives ``make pd`` on the schematic transistors of ``dll_pd``, ``dll_cp``,
+``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch. At tt
+and ss_hot the sweep deck was rerun alone after its settle time grew to eight cycles, and the
+cases deck is the one of the run before, which is otherwise the same bench. Every check passed at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up and dn width in lock (ps)
+     - 36.4, 36.0
+     - 47.8, 47.4
+     - 26.2, 25.8
+   * - pump steering after up and dn (ps)
+     - 20.7, 27.9
+     - 28.3, 37.3
+     - 15.4, 21.6
+   * - ``inwin`` high from, to (ps)
+     - -7.5, +8.5
+     - -9.5, +10.5
+     - -5.5, +6.5
+   * - ``late`` threshold (ps)
+     - -0.5
+     - -0.5
+     - +0.5
+   * - static skew (ps)
+     - -0.40
+     - -0.39
+     - -0.38
+   * - up minus dn a ps of skew
+     - 1.07
+     - 1.12
+     - 1.08
+   * - pump slope within 5 ps (uA), ratio to the slope beyond 10 ps
+     - 14.4, 1.03
+     - 12.0, 1.02
+     - 21.4, 1.13
+   * - pump charge's departure from its line within 5 ps (ps)
+     - 0.95
+     - 0.42
+     - 0.22
+   * - skew of zero pump charge (ps)
+     - -0.11
+     - -0.90
+     - -0.62
+   * - net charge at 0.87 T, cycles after the first (fC, least negative)
+     - -2.36
+     - -2.45
+     - -2.76
+   * - ``refdiv`` half period (reference periods)
+     - 16.00
+     - 16.00
+     - 16.00
+   * - detector power (uW)
+     - 32.8
+     - 23.1
+     - 30.3
+   * - CPU (minutes)
+     - 10.8
+     - 9.4
+     - 17.8
+
+``tq1`` to ``tq4`` read 0011 in every case and every sweep step. The first t0 edge at 0.87 T
+raises a lone up pulse that the falling edge of t0 clears after about 500 ps, and from the next
+cycle on dn is wider by the 162 ps that the line is short, so the pump lengthens it. A skew of
+zero pump charge away from the static skew belongs to the pump's own up and down mismatch.
+
+The bench takes 10 to 18 CPU minutes a corner, more than the other block benches, because the
+sweep needs one reference cycle a step and the time grid. It is a make target and is not part of
+CI.
