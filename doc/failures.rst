@@ -97,3 +97,60 @@ Singular matrix at the operating point at ff_cold
 The ff_cold line deck of band 14 at 0.585 V failed its operating point with a "singular matrix"
 warning in the preset path of the bias block, which ``spice.run`` rightly treats as a failure.
 The line decks now go straight to source stepping for the operating point.
+
+Lock window never high in lock
+------------------------------
+In the first loop at tt, t5 settled 1.9 ps before t0, and ``inwin`` read 0 on every cycle from
+12 ns to 40 ns while ``tq`` read 0011, so the logic could never have declared lock. The PD bench
+then showed the cause: a TSPC flop still reads data that rises up to 12 ps after its clock when
+that clock's edge is slow, and the shared sampling clock drove about eight flop clocks from one
+4-fin inverter. ``late`` therefore turned on at +12 ps and the window opened only after t0.
+``late`` and ``inwin`` now come from three samplers on their own clock driver, which read t5
+through none, one and two inverter pairs. The middle one gives ``late`` at t0, and the outer two
+bound ``inwin`` at about one pair delay either side (-7.5 to +8.5 ps at tt, PD bench).
+
+Window too wide
+---------------
+The first centred window used stacked inverters for its delays and ran from -13.5 to +12.5 ps at
+tt and -17.5 to +15.5 ps at ss_hot (PD bench), so lock could be declared beyond a 10 ps error.
+Plain inverter pairs and a sampler clock load chosen so the sampler's own offset is about one
+pair delay give -9.5 to +10.5 ps at ss_hot. The window follows the gate delay, so it is
+-5.5 to +6.5 ps at ff_cold.
+
+Time step collapse at a lightly loaded driver
+---------------------------------------------
+A PD bench run at tt stopped with "timestep too small" at 17.4 ns, naming ``guard_en``. The
+dummy 4-fin driver on the t5 receiver, which gives it the load of the t0 sampling clock, drove
+only ``cwire``. It now drives 2 fF, about the load of the real sampling clock.
+
+Combinational loop in the lock detector
+---------------------------------------
+The first RTL had a logic loop that Yosys reported: the loss signal of ``lock_det`` depended on
+its clear input, which came from the sequencer's next state, which depended on loss. Loss now
+depends only on the detector's own flops and inputs. Note that ``read_slang`` turns an
+incomplete ``always_comb`` into a combinational loop rather than a latch, so the synthesis check
+fails on loops as well as on latch cells.
+
+Reset test counted known outputs as unknown
+-------------------------------------------
+The first reset test counted 808 unknowns on a clean reset. Icarus 13 returns 1 from
+``$isunknown`` on a concatenation of known values. The outputs are now gathered into one vector
+before the check, and a copy of the logic with one reset removed shows the test still catches a
+real unknown.
+
+References outside the specified range locked
+---------------------------------------------
+The logic bench cases at 560 and 900 MHz expected ``cal_fail``, but with the typical model the
+bands reach references of about 300 to 1580 MHz, so the loop simply locked. Nothing in the logic
+knew the reference lay outside 640 to 800 MHz. The reference monitor now also counts ``clk``
+cycles over four ``refdiv`` periods (32 at 800 MHz, 40 at 640 MHz) and calls the reference out of
+range outside 31 to 41 counts. An out-of-range reference is handled as an absent one. The first
+version of the count read 800 MHz as out of range now and then, because the synchroniser leaves
+reset low and the first rise it shows can be false. A count now starts only after a falling edge
+of ``refdiv``.
+
+Model stepped out of the window at ss_hot
+-----------------------------------------
+Before the band 0 speed-up, 800 MHz locked with band 0 at 0.488 V at ss_hot, and the -2 % period
+step pushed ``vctrl`` past the top of the control window, which the model's window assertion
+reported. With the faster line the lock point there is 0.335 V.
