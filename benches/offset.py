@@ -22,7 +22,11 @@ SKEWS = (-5 * PS, 5 * PS)
 NOMINAL_SKEWS = tuple(value * PS for value in (-20, -10, -4, 4, 10, 20))
 FIRST_CYCLES = 2
 ENABLE = 1.2e-9
+ALTER_TIME = 50e-12
+INSTANCES = {"cp_mm": "xcp", "bias_mm": "xbias", "pd_mm": "xpd", "tap0_mm": "xt0",
+             "tap5_mm": "xt5"}
 RETRY_SPAN = 10 * PS
+MAX_RUNS = 3
 RETRY_REACH = 0.2 * PERIOD
 WORKERS = 2
 CELLS = ["dll_cp", "dll_bias", "dll_pd", "dll_tap", "dll_stage", "dll_comb"]
@@ -66,7 +70,7 @@ def source_edges(cycle_skews, start=100e-12):
 
 
 def offset_deck(cells, varied, band, vctrl, cycle_skews, probe, names, waves_out=(),
-                start=None):
+                start=None, alters=()):
     header = spice.header_text()
     cp, bias, pd, tap0, tap5 = names
     rises0, rises5 = source_edges(cycle_skews)
@@ -85,9 +89,16 @@ def offset_deck(cells, varied, band, vctrl, cycle_skews, probe, names, waves_out
         analysis = "op\nprint all"
         keyword = ".nodeset"
     else:
-        analysis = (f"tran {decks.max_step(spice.corner_name()):.3g} {stop:.6e} uic\n"
-                    f"rusage all\nwrdata {probe} {probes}")
-        keyword = ".ic"
+        # Start from the operating point without the detector's offsets, then
+        # put them on once the run is under way, because no operating point is
+        # found with them and a start from initial conditions kicks the servo
+        # far off
+        analysis = f"tran {decks.max_step(spice.corner_name()):.3g} {stop:.6e}\n"
+        if alters:
+            analysis = (f"stop when time > {ALTER_TIME:.4e}\n{analysis}"
+                        + "".join(f"{line}\n" for line in alters) + "delete all\nresume\n")
+        analysis += f"rusage all\nwrdata {probe} {probes}"
+        keyword = ".nodeset"
     nodeset = "\n".join(f"{keyword} v({node})={value:.6g}" for node, value in start.items())
     loads = "\n".join(f"C{node} {node} 0 {{cwire}}" for node in
                       ("t0", "t5", "t0b", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbn",
@@ -124,9 +135,8 @@ Rlp vdd outp 1
 Rln vdd outn 1
 {loads}
 * The nominal operating point starts from the steering latches idle, because
-* gmin stepping can otherwise pass through a singular matrix on them. With
-* mismatch on the detector no operating point is found at all, so every
-* transient starts from the nominal one instead.
+* gmin stepping can otherwise pass through a singular matrix on them, and
+* every later one starts from the nominal one.
 {nodeset}
 .option chgtol=1e-18
 .control
@@ -255,6 +265,33 @@ def find_band(folder, vmid):
     return low
 
 
+def source_stepping(deck):
+    if ".option chgtol=1e-18\n" not in deck:
+        raise BenchError("the deck has no option line to change")
+    return deck.replace(".option chgtol=1e-18\n", ".option chgtol=1e-18 gminsteps=0\n")
+
+
+def detector_alters(varied, table):
+    """Detector copies with zero offsets, and the alter lines that put them on."""
+    lines = []
+    for path, device, _, offset in table:
+        parts = path.split(".")
+        if parts[0] != "pd_mm":
+            continue
+        instance = ".".join(["n", INSTANCES[parts[0]], *parts[1:], device.lower()])
+        lines.append(f"alter @{instance}[delvtrand]={-offset:.6e}")
+    out = []
+    inside = False
+    for line in varied.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower().startswith("pd_mm")
+        if inside:
+            line = re.sub(r"delvtrand=\S+", "delvtrand=0", line)
+        out.append(line)
+    return "\n".join(out) + "\n", lines
+
+
 class Runner:
     def __init__(self, root, band, vctrl, vdd):
         self.root = root
@@ -274,7 +311,14 @@ class Runner:
         names = list(COPIES.values())
         cycle_skews, _ = schedule(SKEWS)
         deck = offset_deck(self.cells, "", self.band, self.vctrl, cycle_skews, "", names)
-        text = spice.run(deck, self.folder(0), "operating_point")
+
+        # Try gmin stepping first and source stepping alone second, because
+        # each fails on some sizes of the stacked pump devices
+        try:
+            text = spice.run(deck, self.folder(0), "operating_point")
+        except spice.SimError as error:
+            spice.log(f"operating point with gmin stepping failed, trying source stepping ({error})")
+            text = spice.run(source_stepping(deck), self.folder(0), "operating_point")
         start = {}
         for line in text.splitlines():
             match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -288,19 +332,25 @@ class Runner:
         self.start = start
 
     def run(self, seed, skews, worker, tag="", waves_out=()):
+        alters = []
         if seed == 0:
             varied, table = "", []
             names = list(COPIES.values())
         else:
             varied, table = mismatch.vary(self.cells, COPIES, seed)
+            varied, alters = detector_alters(varied, table)
             names = list(COPIES)
         cycle_skews, cycles = schedule(skews)
         name = f"seed{seed}{tag}"
         probe = f"{name}.txt"
         folder = self.folder(worker)
         deck = offset_deck(self.cells, varied, self.band, self.vctrl, cycle_skews, probe,
-                           names, waves_out, self.start)
-        spice.run(deck, folder, name)
+                           names, waves_out, self.start, alters)
+        try:
+            spice.run(deck, folder, name)
+        except spice.SimError as error:
+            spice.log(f"{name}: gmin stepping failed, trying source stepping ({error})")
+            spice.run(source_stepping(deck), folder, name)
         return measure(waves.load(folder / probe), cycles, self.vdd), table
 
     def search(self, seed, worker, skews=SKEWS, waves_out=()):
@@ -308,22 +358,22 @@ class Runner:
         (measured, charges, both), table = self.run(seed, skews, worker, waves_out=waves_out)
         zero = zero_skew(measured, charges)
         runs = 1
-        if zero is None:
+        while zero is None:
+            if runs == MAX_RUNS:
+                raise BenchError(f"seed {seed}: the search does not bracket zero charge in "
+                                 f"{runs} runs ({charges * 1e18} aC at {measured / PS} ps)")
             slope = np.polyfit(measured, charges, 1)[0]
             if not slope > 0:
                 raise BenchError(f"seed {seed}: the charge falls with the skew")
             guess = float(np.mean(measured) - np.mean(charges) / slope)
-            spice.log(f"seed {seed}: no bracket in the first run, estimate {guess / PS:+.1f} ps")
+            spice.log(f"seed {seed}: no bracket in run {runs}, estimate {guess / PS:+.1f} ps")
             if abs(guess) > RETRY_REACH:
                 raise BenchError(f"seed {seed}: zero-charge skew estimate {guess / PS:.1f} ps "
                                  "lies beyond the search")
             retry = (guess - RETRY_SPAN / 2, guess + RETRY_SPAN / 2)
-            (measured, charges, both), _ = self.run(seed, retry, worker, "_retry")
-            runs = 2
+            (measured, charges, both), _ = self.run(seed, retry, worker, f"_retry{runs}")
+            runs += 1
             zero = zero_skew(measured, charges)
-            if zero is None:
-                raise BenchError(f"seed {seed}: the search does not bracket zero charge "
-                                 f"({charges * 1e18} aC at {measured / PS} ps)")
         order = np.argsort(measured)
         overlap = float(np.interp(zero, measured[order], both[order]))
         return {"seed": seed, "zero": zero, "overlap": overlap, "runs": runs, "table": table,
@@ -383,8 +433,8 @@ def main():
     waves.figure("spe_mean_ps", float(np.mean(errors)) / PS)
     waves.figure("spe_nominal_ps", nominal["zero"] / PS)
     waves.figure("pfd_overlap_ps", nominal["overlap"] / PS)
-    waves.figure("charge_per_ps_dn_fc", dn_slope * PS * 1e15)
-    waves.figure("charge_per_ps_up_fc", up_slope * PS * 1e15)
+    waves.figure("charge_per_ps_dn_ac", dn_slope * PS * 1e18)
+    waves.figure("charge_per_ps_up_ac", up_slope * PS * 1e18)
     waves.figure("band", band)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
