@@ -86,6 +86,8 @@ def offset_deck(cells, varied, band, vctrl, cycle_skews, probe, names, waves_out
     if start is None:
         start = {f"xcp.{node}": level * spice.corner_vdd() for node, level in IDLE.items()}
         start["xcp.dump"] = vctrl
+        start.update({"xbias.presetb": spice.corner_vdd(), "ref0_b": spice.corner_vdd(),
+                      "ref5_b": spice.corner_vdd(), "in0": 0.0, "in5": 0.0})
         analysis = "op\nprint all"
         keyword = ".nodeset"
     else:

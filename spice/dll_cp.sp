@@ -51,14 +51,14 @@ Mk2c k2m2 x1 k2m3 vdd pmos_lvt l=21n nfin=4
 Mk2d k2m3 x1 vdd vdd pmos_lvt l=21n nfin=4
 
 * second stage
-Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=4 $ Icp/2, so vbp slews fast enough to recover from a kick
-Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=4 $ stacked to match the bias
+Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=1 $ Icp/8
+Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match the bias
 Msa d x1 ts vss nmos_lvt l=21n nfin=16 $ 16 fins keep its offset under 1 mV at the input
 Msb out x2 ts vss nmos_lvt l=21n nfin=16 $ matches Msa
-Mda1 d d dm vdd pmos_lvt l=21n nfin=24 $ near the current density of Msp, so d sits near vbp
-Mda2 dm d vdd vdd pmos_lvt l=21n nfin=24 $ stacked for output resistance
-Moa1 out d om vdd pmos_lvt l=21n nfin=24 $ copy of the d diode
-Moa2 om d vdd vdd pmos_lvt l=21n nfin=24 $ stacked for output resistance
+Mda1 d d dm vdd pmos_lvt l=21n nfin=6 $ near the current density of Msp, so d sits near vbp
+Mda2 dm d vdd vdd pmos_lvt l=21n nfin=6 $ stacked for output resistance
+Moa1 out d om vdd pmos_lvt l=21n nfin=6 $ copy of the d diode
+Moa2 om d vdd vdd pmos_lvt l=21n nfin=6 $ stacked for output resistance
 
 C1 tn vss {cwire}
 C2 tnm vss {cwire}
