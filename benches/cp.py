@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.lib import decks, mismatch, spice, waves  # noqa: E402
 
 PERIOD = 1.25e-9
 PULSE = 100e-12
@@ -30,8 +30,9 @@ OFF_SHARE = 0.01
 SETTLE_SHARE = 0.2
 POWER_LIMIT_UW = 100.0
 SEEDS = range(1, 21)
-PELGROM = 25e-3
-INVERTER = "INVx2_ASAP7_75t_L"
+# same stack as the bias block's pump diode
+DIODE_STACK = 12
+DIODE_FINS = 48
 NUMBER = r"([-+0-9.eE]+)"
 
 
@@ -71,16 +72,21 @@ def common(header, cells, icp, enable, vdd):
               "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
               "da": 0, "db": 1, "enb": 0}
     idle = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in levels.items())
+    nodes = ["vbcp"] + [f"diode{index}" for index in range(1, DIODE_STACK)] + ["0"]
+    diode = "\n".join(f"Ndiode{index} {nodes[index]} vbcp {nodes[index + 1]} 0 nmos_lvt l=21n "
+                      f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))
     return f"""{header}{cells}
 .nodeset {idle}
+* Gmin stepping passes through singular matrices at the thermal nodes of
+* idle stacked devices, so the operating point uses source stepping alone
+.option gminsteps=0
 Vcell vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 Ven en 0 {'{vdd}' if enable else 0}
 
 * bias block stand-in
 Ibias vaux vbcp {icp}
-Ndiode1 vbcp vbcp diode_mid 0 nmos_lvt l=21n nfin=8
-Ndiode2 diode_mid vbcp 0 0 nmos_lvt l=21n nfin=8
+{diode}
 
 X1 vdd 0 up upb dn dnb en vbcp vctrl dll_cp
 """
@@ -110,21 +116,21 @@ def dc_deck(header, cells, icp, points, vdd):
 def drivers(skewed):
     if skewed:
         # Put each complement one inverter ahead of its true signal
-        return f"""* drivers, complements one stage early
-Xupb 0 vaux high_drive upb {INVERTER}
-Xup 0 vaux upb up {INVERTER}
-Xdnb 0 vaux high_drive dnb {INVERTER}
-Xdn 0 vaux dnb dn {INVERTER}
+        return """* drivers, complements one stage early
+Xupb vaux 0 high_drive upb bench_inv2
+Xup vaux 0 upb up bench_inv2
+Xdnb vaux 0 high_drive dnb bench_inv2
+Xdn vaux 0 dnb dn bench_inv2
 """
-    return f"""* drivers, one stage on every pin
-Xup 0 vaux low_drive up {INVERTER}
-Xupb 0 vaux high_drive upb {INVERTER}
-Xdn 0 vaux low_drive dn {INVERTER}
-Xdnb 0 vaux high_drive dnb {INVERTER}
+    return """* drivers, one stage on every pin
+Xup vaux 0 low_drive up bench_inv2
+Xupb vaux 0 high_drive upb bench_inv2
+Xdn vaux 0 low_drive dn bench_inv2
+Xdnb vaux 0 high_drive dnb bench_inv2
 """
 
 
-def tran_deck(header, cells, kit, icp, vctrl, vdd, enable=True, skewed=False):
+def tran_deck(header, cells, icp, vctrl, vdd, enable=True, skewed=False):
     first = SETTLE_CYCLES * PERIOD
     middle = (SETTLE_CYCLES + CYCLES) / 2 * PERIOD
     last = CYCLES * PERIOD
@@ -135,7 +141,7 @@ def tran_deck(header, cells, kit, icp, vctrl, vdd, enable=True, skewed=False):
     width = PULSE - EDGE
     timing = f"{START} {EDGE} {EDGE} {width} {PERIOD}"
     return f"""* dll_cp pulsed at 800 MHz, {icp * 1e6:g} uA
-{common(header, cells + kit, icp, enable, vdd)}
+{common(header, cells + decks.DRIVERS, icp, enable, vdd)}
 Vhold vctrl 0 {vctrl}
 Vhigh high_drive 0 pulse(0 {{vdd}} {timing})
 Vlow low_drive 0 pulse({{vdd}} 0 {timing})
@@ -171,10 +177,10 @@ def run_dc(folder, header, cells, icp, points, vdd):
     return result
 
 
-def run_tran(folder, header, cells, kit, icp, label, vctrl, vdd, enable=True, skewed=False):
+def run_tran(folder, header, cells, icp, label, vctrl, vdd, enable=True, skewed=False):
     name = f"tran_{tag(label, icp)}" + ("" if enable else "_off") + ("_skewed" if skewed else "")
     spice.log(f"transient {name} at vctrl {vctrl:.3f} V")
-    text = spice.run(tran_deck(header, cells, kit, icp, vctrl, vdd, enable, skewed), folder, name)
+    text = spice.run(tran_deck(header, cells, icp, vctrl, vdd, enable, skewed), folder, name)
     values = parse(text, ["charge_early", "charge_late", "supply", "up_width", "dn_width",
                           "up_skew", "dn_skew"])
     half = (CYCLES - SETTLE_CYCLES) / 2
@@ -184,30 +190,27 @@ def run_tran(folder, header, cells, kit, icp, label, vctrl, vdd, enable=True, sk
 
 
 def mismatch_deck(header, cells, seed, vctrl, vdd):
-    # Put a Pelgrom threshold offset on every device of the cell
-    generator = np.random.default_rng(seed)
-    lines = []
-    for line in cells.splitlines():
-        code, _, _ = line.partition(" $")
-        match = re.match(r"^N\S+\s.*\bnfin=(\d+)", code)
-        if match:
-            sigma = PELGROM / np.sqrt(int(match.group(1)))
-            line = f"{code} delvtrand={generator.normal(0.0, sigma):.6e}"
-        lines.append(line)
-    body = "\n".join(lines) + "\n"
+    varied, _ = mismatch.vary(cells, {"cp_mm": "dll_cp"}, seed)
+    body = common(header, cells + varied, ICP_NOMINAL, True, vdd).replace(" dll_cp\n", " cp_mm\n")
     return f"""* dll_cp mismatch seed {seed}
-{common(header, body, ICP_NOMINAL, True, vdd)}
+{body}
 Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Vhold vctrl 0 {vctrl}
 .control
+alter Ven dc=0
+op
+let follower = v(x1.dump) - v(vctrl)
+print follower
+alter Ven dc={vdd}
 alter Vup dc={vdd}
 alter Vupb dc=0
 op
 let source = i(Vhold)
-print source
+let servo = v(x1.rep) - v(vctrl)
+print source servo
 alter Vup dc=0
 alter Vupb dc={vdd}
 alter Vdn dc={vdd}
@@ -222,9 +225,9 @@ print sink
 
 def run_mismatch(folder, header, cells, seed, vctrl, vdd):
     text = spice.run(mismatch_deck(header, cells, seed, vctrl, vdd), folder, f"seed{seed}")
-    values = parse(text, ["source", "sink"])
+    values = parse(text, ["follower", "source", "servo", "sink"])
     up, down = values["source"], -values["sink"]
-    return 200 * (up - down) / (up + down)
+    return 200 * (up - down) / (up + down), values["servo"], values["follower"]
 
 
 def main():
@@ -233,7 +236,6 @@ def main():
     vdd = spice.corner_vdd(corner)
     header = spice.header_text(corner)
     cells = spice.cell_netlist(["dll_cp"])
-    kit = spice.kit_cells([INVERTER])
     folder = spice.work_dir("cp")
     points = {"lo": 0.15, "mid": 0.35, "hi": round(vdd - 0.15, 4)}
     currents_all = (ICP_NOMINAL, *ICP_CHECKS)
@@ -262,12 +264,12 @@ def main():
     # Pulse both sides at every point, then with skewed complements and with en low
     cases = [(icp, label) for icp in currents_all for label in points]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {case: pool.submit(run_tran, folder, header, cells, kit, case[0], case[1],
+        jobs = {case: pool.submit(run_tran, folder, header, cells, case[0], case[1],
                                   points[case[1]], vdd)
                 for case in cases}
-        jobs["skewed"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
+        jobs["skewed"] = pool.submit(run_tran, folder, header, cells, ICP_NOMINAL,
                                      "mid", points["mid"], vdd, True, True)
-        jobs["off"] = pool.submit(run_tran, folder, header, cells, kit, ICP_NOMINAL,
+        jobs["off"] = pool.submit(run_tran, folder, header, cells, ICP_NOMINAL,
                                   "mid", points["mid"], vdd, False)
         pulsed = {key: job.result() for key, job in jobs.items()}
 
@@ -313,7 +315,10 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         spread = list(pool.map(lambda seed: run_mismatch(folder, header, cells, seed,
                                                          points["mid"], vdd), SEEDS))
-    figures["mismatch_sigma_pct"] = float(np.std(spread, ddof=1))
+    spread = np.array(spread)
+    figures["mismatch_sigma_pct"] = float(np.std(spread[:, 0], ddof=1))
+    figures["servo_offset_sigma_mv"] = 1e3 * float(np.std(spread[:, 1], ddof=1))
+    figures["follower_offset_sigma_mv"] = 1e3 * float(np.std(spread[:, 2], ddof=1))
 
     # Record run time
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -321,7 +326,7 @@ def main():
     figures["wall_s"] = time.time() - start
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        waves.figure(name, value)
     for failure in failures:
         spice.log(f"FAIL {failure}")
     spice.log("pass" if not failures else f"{len(failures)} failures")
@@ -331,6 +336,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimError, OSError, KeyError, ValueError) as error:
+    except (BenchError, spice.SimError, mismatch.MismatchError, OSError, KeyError,
+            ValueError) as error:
         spice.log(f"FAIL {error}")
         sys.exit(2)

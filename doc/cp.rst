@@ -289,6 +289,61 @@ made of about 2.5 mV from the input pairs, 2.9 mV from the folds, 3.0 mV from th
 fins (8 times the first cut's area at half its W/L) gave 6.1 %, so the source's area and not its
 inversion level sets its share.
 
+Pump bench at tt
+~~~~~~~~~~~~~~~~
+
+Measured by ``make cp CORNER=tt`` on the stacked design (765 CPU-s, 414 s wall with two decks
+side by side). Residuals are in ps of static phase error for the measured 99.2 ps pulse,
+positive when the net charge raises ``vctrl``. The bench fails on two checks, marked below. The
+ss_hot and ff_cold columns of the first cut are not repeated here, because neither corner was
+rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - tt
+     - check
+   * - DC mismatch at 20 uA, worst (%)
+     - +0.008
+     - pass
+   * - DC mismatch at 5 and 60 uA, worst (%)
+     - +0.054
+     - pass
+   * - up current at 0.15, 0.35 and vdd - 0.15 V (uA)
+     - 18.8, 20.0, 20.0
+     -
+   * - ``residual_ps_lo``, ``_mid``, ``_hi`` (20 uA)
+     - +0.35, +0.15, -0.07
+     - pass
+   * - ``residual_ps_lo_icp5`` (5 uA, 0.15 V)
+     - +2.84
+     - fails (1.49)
+   * - ``residual_ps_hi_icp60`` (60 uA, vdd - 0.15 V)
+     - +1.04
+     - pass
+   * - ``residual_ps_skewed`` (20 uA, 0.35 V)
+     - +0.19
+     - pass
+   * - drift at 60 uA and 0.35 V (ps)
+     - 3.30
+     - fails (0.30)
+   * - ``off_charge_fc``
+     - +0.00002
+     - pass
+   * - ``power_uw``
+     - 49.6
+     - pass
+   * - ``mismatch_sigma_pct``, ``servo_offset_sigma_mv``, ``follower_offset_sigma_mv``
+     - 3.10, 8.1, 4.3
+     -
+
+The residual at 5 uA and 0.15 V grew from +0.66 ps in the first cut, because the larger source
+and sink stacks carry more drain capacitance onto the switched nodes ``sp`` and ``sn``. The
+drift at 60 uA means that the two halves of the measured window disagree, so the servo has not
+settled there within six periods.
+
 Static phase error
 ~~~~~~~~~~~~~~~~~~
 
