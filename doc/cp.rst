@@ -339,9 +339,9 @@ rerun.
      - 3.10, 8.1, 4.3
      -
 
-The residual at 5 uA and 0.15 V grew from +0.66 ps in the first cut, because the larger source
-and sink stacks carry more drain capacitance onto the switched nodes ``sp`` and ``sn``. The
-drift at 60 uA means that the two halves of the measured window disagree, so the servo has not
+The residual at 5 uA and 0.15 V grew from +0.66 ps in the first cut. Its cause was not
+isolated. The larger source and sink stacks put more drain capacitance on the switched nodes
+``sp`` and ``sn``, which is the path to check first. The drift at 60 uA means that the two halves of the measured window disagree, so the servo has not
 settled there within six periods.
 
 Static phase error
