@@ -354,8 +354,13 @@ there. On the stacked design with the servo's output stage at four times its cur
 gives -0.34 ps, but the nominal run shows the servo ringing with a period of about 3.5 ns and
 growing amplitude (``rep`` from 0.341 to 0.370 V within 8 ns), so its charge a cycle does not
 rise with the skew and the bench fails. With the output stage back at Icp/8 the offset deck's
-operating point is not found (gmin and source stepping both fail), so that design has not run in
-a transient yet. No figure at ss_hot or ff_cold exists yet.
+operating point is not found (gmin and source stepping both fail). In a trial outside the
+project's decks, with 10 MOhm instead of 1 GOhm from every node to ground, the operating point
+was found and the nominal run at tt held ``rep`` within 0.2 mV of ``vctrl`` for 10 ns, so the
+servo is stable there. That run put the zero-charge skew at +16.7 ps (-283 aC a cycle at -4 ps
+of skew, 14.6 aC a ps of slope), against +0.47 ps for the first cut. Whether the 35 nA a node of
+that shunt or the larger switched-node capacitance causes it was not found. No figure at ss_hot
+or ff_cold exists yet.
 
 Limits
 ------
