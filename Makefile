@@ -44,8 +44,8 @@ pd: build/python.stamp
 cp: build/python.stamp
 	$(PYTHON) benches/cp.py $(CORNER)
 
-offset:
-	signoff sim $(CONFIG) offset --corner $(CORNER)
+offset: build/python.stamp
+	CORNER=$(CORNER) $(PYTHON) benches/offset.py
 
 # control logic: Yosys check, then the Icarus benches around the model
 rtl: build/python.stamp

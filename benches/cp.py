@@ -31,8 +31,8 @@ SETTLE_SHARE = 0.2
 POWER_LIMIT_UW = 100.0
 SEEDS = range(1, 21)
 # same stack as the bias block's pump diode
-DIODE_STACK = 12
-DIODE_FINS = 48
+DIODE_STACK = 2
+DIODE_FINS = 8
 NUMBER = r"([-+0-9.eE]+)"
 
 

@@ -37,21 +37,10 @@ Mnd2 vbn vbn nd1 vss nmos_lvt l=21n nfin=16
 Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=16
 
 * pump current, a quarter of the starve current
-* The diode repeats the pump's sink stack, so the sink is a 1:1 copy
 Mpc1 pc1 vbp vdd vdd pmos_lvt l=21n nfin=4
 Mpc2 vbcp vbp pc1 vdd pmos_lvt l=21n nfin=4
-Mnc1 vbcp vbcp nc1 vss nmos_lvt l=21n nfin=48
-Mnc2 nc1 vbcp nc2 vss nmos_lvt l=21n nfin=48
-Mnc3 nc2 vbcp nc3 vss nmos_lvt l=21n nfin=48
-Mnc4 nc3 vbcp nc4 vss nmos_lvt l=21n nfin=48
-Mnc5 nc4 vbcp nc5 vss nmos_lvt l=21n nfin=48
-Mnc6 nc5 vbcp nc6 vss nmos_lvt l=21n nfin=48
-Mnc7 nc6 vbcp nc7 vss nmos_lvt l=21n nfin=48
-Mnc8 nc7 vbcp nc8 vss nmos_lvt l=21n nfin=48
-Mnc9 nc8 vbcp nc9 vss nmos_lvt l=21n nfin=48
-Mnc10 nc9 vbcp nc10 vss nmos_lvt l=21n nfin=48
-Mnc11 nc10 vbcp nc11 vss nmos_lvt l=21n nfin=48
-Mnc12 nc11 vbcp vss vss nmos_lvt l=21n nfin=48
+Mnc2 vbcp vbcp nc1 vss nmos_lvt l=21n nfin=8
+Mnc1 nc1 vbcp vss vss nmos_lvt l=21n nfin=8
 
 * wire loads
 Cw1 vmid vss {cwire}
@@ -65,14 +54,4 @@ Cw8 nc1 vss {cwire}
 Cw9 vbp vss {cwire}
 Cw10 vbn vss {cwire}
 Cw11 vbcp vss {cwire}
-Cw12 nc2 vss {cwire}
-Cw13 nc3 vss {cwire}
-Cw14 nc4 vss {cwire}
-Cw15 nc5 vss {cwire}
-Cw16 nc6 vss {cwire}
-Cw17 nc7 vss {cwire}
-Cw18 nc8 vss {cwire}
-Cw19 nc9 vss {cwire}
-Cw20 nc10 vss {cwire}
-Cw21 nc11 vss {cwire}
 .ends dll_bias

@@ -3,59 +3,35 @@
 * Replica servo amplifier, out follows b
 .subckt dll_cp_servo vdd vss a b out vbn vbpt
 * preamplifier tails
-Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=1 $ Icp/8, an eighth of the bias diode's W/L
+Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=1 $ Icp/8 from the 2x8 bias stack
 Mtn2 tnm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match it
 Mtp1 tp vbpt tpm vdd pmos_lvt l=21n nfin=1 $ half the 2x2 pmos bias diode, Icp/8
 Mtp2 tpm vbpt vdd vdd pmos_lvt l=21n nfin=1 $ stacked to match it
 
 * complementary input pairs
-Mna x1 a tn vss nmos_lvt l=21n nfin=64 $ weak inversion, 64 fins for about 2 mV of offset with the folds
-Mnb x2 b tn vss nmos_lvt l=21n nfin=64 $ matches Mna
-Mpa y1 a tp vdd pmos_lvt l=21n nfin=64 $ takes over below about 0.3 V
-Mpb y2 b tp vdd pmos_lvt l=21n nfin=64 $ matches Mpa
+Mna x1 a tn vss nmos_lvt l=21n nfin=8 $ weak inversion, 8.8 mV sigma each
+Mnb x2 b tn vss nmos_lvt l=21n nfin=8 $ matches Mna
+Mpa y1 a tp vdd pmos_lvt l=21n nfin=8 $ takes over below about 0.3 V
+Mpb y2 b tp vdd pmos_lvt l=21n nfin=8 $ matches Mpa
 
 * fold the pmos pair onto the x loads
-My1a y1 y1 y1m vss nmos_lvt l=21n nfin=8 $ low-gain diode, stacked for matching
-My1b y1m y1 y1m2 vss nmos_lvt l=21n nfin=8
-My1c y1m2 y1 y1m3 vss nmos_lvt l=21n nfin=8
-My1d y1m3 y1 vss vss nmos_lvt l=21n nfin=8
-My2a y2 y2 y2m vss nmos_lvt l=21n nfin=8 $ matches My1
-My2b y2m y2 y2m2 vss nmos_lvt l=21n nfin=8
-My2c y2m2 y2 y2m3 vss nmos_lvt l=21n nfin=8
-My2d y2m3 y2 vss vss nmos_lvt l=21n nfin=8
-Mfy1a x2 y1 fy1m vss nmos_lvt l=21n nfin=8 $ 1:1 copy of My1
-Mfy1b fy1m y1 fy1m2 vss nmos_lvt l=21n nfin=8
-Mfy1c fy1m2 y1 fy1m3 vss nmos_lvt l=21n nfin=8
-Mfy1d fy1m3 y1 vss vss nmos_lvt l=21n nfin=8
-Mfy2a x1 y2 fy2m vss nmos_lvt l=21n nfin=8 $ 1:1 copy of My2
-Mfy2b fy2m y2 fy2m2 vss nmos_lvt l=21n nfin=8
-Mfy2c fy2m2 y2 fy2m3 vss nmos_lvt l=21n nfin=8
-Mfy2d fy2m3 y2 vss vss nmos_lvt l=21n nfin=8
+My1 y1 y1 vss vss nmos_lvt l=21n nfin=2 $ low-gain diode, keeps the fold fast
+My2 y2 y2 vss vss nmos_lvt l=21n nfin=2 $ matches My1
+Mfy1 x2 y1 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My1
+Mfy2 x1 y2 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My2
 
 * x loads, cross-coupled for twice the gain
-Mx1a x1 x1 x1m vdd pmos_lvt l=21n nfin=8 $ diode twice the cross device, stacked for matching
-Mx1b x1m x1 x1m2 vdd pmos_lvt l=21n nfin=8
-Mx1c x1m2 x1 x1m3 vdd pmos_lvt l=21n nfin=8
-Mx1d x1m3 x1 vdd vdd pmos_lvt l=21n nfin=8
-Mx2a x2 x2 x2m vdd pmos_lvt l=21n nfin=8 $ matches Mx1
-Mx2b x2m x2 x2m2 vdd pmos_lvt l=21n nfin=8
-Mx2c x2m2 x2 x2m3 vdd pmos_lvt l=21n nfin=8
-Mx2d x2m3 x2 vdd vdd pmos_lvt l=21n nfin=8
-Mk1a x1 x2 k1m vdd pmos_lvt l=21n nfin=4 $ half of Mx2, stays well clear of latching
-Mk1b k1m x2 k1m2 vdd pmos_lvt l=21n nfin=4
-Mk1c k1m2 x2 k1m3 vdd pmos_lvt l=21n nfin=4
-Mk1d k1m3 x2 vdd vdd pmos_lvt l=21n nfin=4
-Mk2a x2 x1 k2m vdd pmos_lvt l=21n nfin=4 $ matches Mk1
-Mk2b k2m x1 k2m2 vdd pmos_lvt l=21n nfin=4
-Mk2c k2m2 x1 k2m3 vdd pmos_lvt l=21n nfin=4
-Mk2d k2m3 x1 vdd vdd pmos_lvt l=21n nfin=4
+Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=2 $ diode twice the cross device
+Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=2 $ matches Mx1
+Mk1 x1 x2 vdd vdd pmos_lvt l=21n nfin=1 $ half of Mx2, stays well clear of latching
+Mk2 x2 x1 vdd vdd pmos_lvt l=21n nfin=1 $ matches Mk1
 
 * second stage
 Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=1 $ Icp/8
 Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match the bias
-Msa d x1 ts vss nmos_lvt l=21n nfin=16 $ 16 fins keep its offset under 1 mV at the input
-Msb out x2 ts vss nmos_lvt l=21n nfin=16 $ matches Msa
-Mda1 d d dm vdd pmos_lvt l=21n nfin=6 $ near the current density of Msp, so d sits near vbp
+Msa d x1 ts vss nmos_lvt l=21n nfin=4 $ gm for the second stage
+Msb out x2 ts vss nmos_lvt l=21n nfin=4 $ matches Msa
+Mda1 d d dm vdd pmos_lvt l=21n nfin=6 $ same current density as Msp, so d sits near vbp
 Mda2 dm d vdd vdd pmos_lvt l=21n nfin=6 $ stacked for output resistance
 Moa1 out d om vdd pmos_lvt l=21n nfin=6 $ copy of the d diode
 Moa2 om d vdd vdd pmos_lvt l=21n nfin=6 $ stacked for output resistance
@@ -73,87 +49,39 @@ C10 tsm vss {cwire}
 C11 d vss {cwire}
 C12 dm vss {cwire}
 C13 om vss {cwire}
-C14 y1m vss {cwire}
-C15 y2m vss {cwire}
-C16 fy1m vss {cwire}
-C17 fy2m vss {cwire}
-C18 x1m vss {cwire}
-C19 x2m vss {cwire}
-C20 k1m vss {cwire}
-C21 k2m vss {cwire}
-C22 fy1m2 vss {cwire}
-C23 fy1m3 vss {cwire}
-C24 fy2m2 vss {cwire}
-C25 fy2m3 vss {cwire}
-C26 k1m2 vss {cwire}
-C27 k1m3 vss {cwire}
-C28 k2m2 vss {cwire}
-C29 k2m3 vss {cwire}
-C30 x1m2 vss {cwire}
-C31 x1m3 vss {cwire}
-C32 x2m2 vss {cwire}
-C33 x2m3 vss {cwire}
-C34 y1m2 vss {cwire}
-C35 y1m3 vss {cwire}
-C36 y2m2 vss {cwire}
-C37 y2m3 vss {cwire}
 .ends
 
 * Dump follower, out follows b
 .subckt dll_cp_follower vdd vss a b out vbn vbpt
 * preamplifier tails
-Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=1 $ Icp/8, an eighth of the bias diode's W/L
+Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=1 $ Icp/8 from the 2x8 bias stack
 Mtn2 tnm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match it
 Mtp1 tp vbpt tpm vdd pmos_lvt l=21n nfin=1 $ half the 2x2 pmos bias diode, Icp/8
 Mtp2 tpm vbpt vdd vdd pmos_lvt l=21n nfin=1 $ stacked to match it
 
 * complementary input pairs
-Mna x1 a tn vss nmos_lvt l=21n nfin=64 $ weak inversion, same as the servo
-Mnb x2 b tn vss nmos_lvt l=21n nfin=64 $ matches Mna
-Mpa y1 a tp vdd pmos_lvt l=21n nfin=64 $ takes over below about 0.3 V
-Mpb y2 b tp vdd pmos_lvt l=21n nfin=64 $ matches Mpa
+Mna x1 a tn vss nmos_lvt l=21n nfin=8 $ weak inversion, same as the servo
+Mnb x2 b tn vss nmos_lvt l=21n nfin=8 $ matches Mna
+Mpa y1 a tp vdd pmos_lvt l=21n nfin=8 $ takes over below about 0.3 V
+Mpb y2 b tp vdd pmos_lvt l=21n nfin=8 $ matches Mpa
 
 * fold the pmos pair onto the x loads
-My1a y1 y1 y1m vss nmos_lvt l=21n nfin=8 $ low-gain diode, stacked for matching
-My1b y1m y1 y1m2 vss nmos_lvt l=21n nfin=8
-My1c y1m2 y1 y1m3 vss nmos_lvt l=21n nfin=8
-My1d y1m3 y1 vss vss nmos_lvt l=21n nfin=8
-My2a y2 y2 y2m vss nmos_lvt l=21n nfin=8 $ matches My1
-My2b y2m y2 y2m2 vss nmos_lvt l=21n nfin=8
-My2c y2m2 y2 y2m3 vss nmos_lvt l=21n nfin=8
-My2d y2m3 y2 vss vss nmos_lvt l=21n nfin=8
-Mfy1a x2 y1 fy1m vss nmos_lvt l=21n nfin=8 $ 1:1 copy of My1
-Mfy1b fy1m y1 fy1m2 vss nmos_lvt l=21n nfin=8
-Mfy1c fy1m2 y1 fy1m3 vss nmos_lvt l=21n nfin=8
-Mfy1d fy1m3 y1 vss vss nmos_lvt l=21n nfin=8
-Mfy2a x1 y2 fy2m vss nmos_lvt l=21n nfin=8 $ 1:1 copy of My2
-Mfy2b fy2m y2 fy2m2 vss nmos_lvt l=21n nfin=8
-Mfy2c fy2m2 y2 fy2m3 vss nmos_lvt l=21n nfin=8
-Mfy2d fy2m3 y2 vss vss nmos_lvt l=21n nfin=8
+My1 y1 y1 vss vss nmos_lvt l=21n nfin=2 $ low-gain diode, keeps the fold fast
+My2 y2 y2 vss vss nmos_lvt l=21n nfin=2 $ matches My1
+Mfy1 x2 y1 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My1
+Mfy2 x1 y2 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My2
 
 * x loads, cross-coupled for five times the gain
-Mx1a x1 x1 x1m vdd pmos_lvt l=21n nfin=20 $ diode, cross ratio 0.8, stacked for matching
-Mx1b x1m x1 x1m2 vdd pmos_lvt l=21n nfin=20
-Mx1c x1m2 x1 x1m3 vdd pmos_lvt l=21n nfin=20
-Mx1d x1m3 x1 vdd vdd pmos_lvt l=21n nfin=20
-Mx2a x2 x2 x2m vdd pmos_lvt l=21n nfin=20 $ matches Mx1
-Mx2b x2m x2 x2m2 vdd pmos_lvt l=21n nfin=20
-Mx2c x2m2 x2 x2m3 vdd pmos_lvt l=21n nfin=20
-Mx2d x2m3 x2 vdd vdd pmos_lvt l=21n nfin=20
-Mk1a x1 x2 k1m vdd pmos_lvt l=21n nfin=16 $ 0.8 of Mx2 cuts the follower offset
-Mk1b k1m x2 k1m2 vdd pmos_lvt l=21n nfin=16
-Mk1c k1m2 x2 k1m3 vdd pmos_lvt l=21n nfin=16
-Mk1d k1m3 x2 vdd vdd pmos_lvt l=21n nfin=16
-Mk2a x2 x1 k2m vdd pmos_lvt l=21n nfin=16 $ matches Mk1
-Mk2b k2m x1 k2m2 vdd pmos_lvt l=21n nfin=16
-Mk2c k2m2 x1 k2m3 vdd pmos_lvt l=21n nfin=16
-Mk2d k2m3 x1 vdd vdd pmos_lvt l=21n nfin=16
+Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=5 $ diode, cross ratio 0.8
+Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=5 $ matches Mx1
+Mk1 x1 x2 vdd vdd pmos_lvt l=21n nfin=4 $ 0.8 of Mx2 cuts the follower offset
+Mk2 x2 x1 vdd vdd pmos_lvt l=21n nfin=4 $ matches Mk1
 
 * push-pull second stage
 Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=1 $ Icp/8
 Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match the bias
-Msa p1 x1 ts vss nmos_lvt l=21n nfin=16 $ 16 fins keep its offset under 1 mV at the input
-Msb p2 x2 ts vss nmos_lvt l=21n nfin=16 $ matches Msa
+Msa p1 x1 ts vss nmos_lvt l=21n nfin=4 $ gm for the second stage
+Msb p2 x2 ts vss nmos_lvt l=21n nfin=4 $ matches Msa
 Mp1a p1 p1 p1m vdd pmos_lvt l=21n nfin=4 $ mirror diode, same ratio as the outputs
 Mp1b p1m p1 vdd vdd pmos_lvt l=21n nfin=4 $ stacked with Mp1a
 Mp2a p2 p2 p2m vdd pmos_lvt l=21n nfin=4 $ matches Mp1a
@@ -190,30 +118,6 @@ C18 om vss {cwire}
 C19 om2 vss {cwire}
 C20 on vss {cwire}
 C21 on2 vss {cwire}
-C22 y1m vss {cwire}
-C23 y2m vss {cwire}
-C24 fy1m vss {cwire}
-C25 fy2m vss {cwire}
-C26 x1m vss {cwire}
-C27 x2m vss {cwire}
-C28 k1m vss {cwire}
-C29 k2m vss {cwire}
-C30 fy1m2 vss {cwire}
-C31 fy1m3 vss {cwire}
-C32 fy2m2 vss {cwire}
-C33 fy2m3 vss {cwire}
-C34 k1m2 vss {cwire}
-C35 k1m3 vss {cwire}
-C36 k2m2 vss {cwire}
-C37 k2m3 vss {cwire}
-C38 x1m2 vss {cwire}
-C39 x1m3 vss {cwire}
-C40 x2m2 vss {cwire}
-C41 x2m3 vss {cwire}
-C42 y1m2 vss {cwire}
-C43 y1m3 vss {cwire}
-C44 y2m2 vss {cwire}
-C45 y2m3 vss {cwire}
 .ends
 
 .subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl
@@ -268,24 +172,9 @@ Mbp1 vbpt vbpt bpm vdd pmos_lvt l=21n nfin=2 $ diode for the pmos tails
 Mbp2 bpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked like the tails
 
 * sink and source
-Msn1 sn vbcp snm1 vss nmos_lvt l=21n nfin=48 $ 12 x 48 fins, a 1:1 copy of the bias diode; the area sets the 2 % sigma against the replica
-Msn2 snm1 vbcp snm2 vss nmos_lvt l=21n nfin=48
-Msn3 snm2 vbcp snm3 vss nmos_lvt l=21n nfin=48
-Msn4 snm3 vbcp snm4 vss nmos_lvt l=21n nfin=48
-Msn5 snm4 vbcp snm5 vss nmos_lvt l=21n nfin=48
-Msn6 snm5 vbcp snm6 vss nmos_lvt l=21n nfin=48
-Msn7 snm6 vbcp snm7 vss nmos_lvt l=21n nfin=48
-Msn8 snm7 vbcp snm8 vss nmos_lvt l=21n nfin=48
-Msn9 snm8 vbcp snm9 vss nmos_lvt l=21n nfin=48
-Msn10 snm9 vbcp snm10 vss nmos_lvt l=21n nfin=48
-Msn11 snm10 vbcp snm11 vss nmos_lvt l=21n nfin=48
-Msn12 snm11 vbcp vss vss nmos_lvt l=21n nfin=48
-Msp1 sp vbp spm1 vdd pmos_lvt l=21n nfin=288 $ 6 x 288 fins, the W/L of the first 48-fin source at 36 times its area
-Msp2 spm1 vbp spm2 vdd pmos_lvt l=21n nfin=288
-Msp3 spm2 vbp spm3 vdd pmos_lvt l=21n nfin=288
-Msp4 spm3 vbp spm4 vdd pmos_lvt l=21n nfin=288
-Msp5 spm4 vbp spm5 vdd pmos_lvt l=21n nfin=288
-Msp6 spm5 vbp vdd vdd pmos_lvt l=21n nfin=288
+Msn1 sn vbcp snm vss nmos_lvt l=21n nfin=8 $ 1:1 copy of the 2x8 bias diode
+Msn2 snm vbcp vss vss nmos_lvt l=21n nfin=8 $ lower half of the copy
+Msp sp vbp vdd vdd pmos_lvt l=21n nfin=48 $ 60 uA at ss_hot with 0.15 V headroom
 
 * steering switches
 Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ small drop at 60 uA, so the triode source surges little
@@ -294,26 +183,11 @@ Mdn vctrl da sn vss nmos_lvt l=21n nfin=5 $ half of Mup, the nmos has more gate 
 Mdd dump db sn vss nmos_lvt l=21n nfin=4 $ 0.8 of Mdn, as on the up side
 
 * replica branch
-Mrp1 rp vbp rpm1 vdd pmos_lvt l=21n nfin=288 $ copy of the Msp stack
-Mrp2 rpm1 vbp rpm2 vdd pmos_lvt l=21n nfin=288
-Mrp3 rpm2 vbp rpm3 vdd pmos_lvt l=21n nfin=288
-Mrp4 rpm3 vbp rpm4 vdd pmos_lvt l=21n nfin=288
-Mrp5 rpm4 vbp rpm5 vdd pmos_lvt l=21n nfin=288
-Mrp6 rpm5 vbp vdd vdd pmos_lvt l=21n nfin=288
+Mrp rp vbp vdd vdd pmos_lvt l=21n nfin=48 $ copy of Msp
 Mrsp rep vss rp vdd pmos_lvt l=21n nfin=10 $ always-on copy of Mup
 Mrsn rep vdd rn vss nmos_lvt l=21n nfin=5 $ always-on copy of Mdn
-Mrn1 rn vbcp rnm1 vss nmos_lvt l=21n nfin=48 $ copy of the Msn stack
-Mrn2 rnm1 vbcp rnm2 vss nmos_lvt l=21n nfin=48
-Mrn3 rnm2 vbcp rnm3 vss nmos_lvt l=21n nfin=48
-Mrn4 rnm3 vbcp rnm4 vss nmos_lvt l=21n nfin=48
-Mrn5 rnm4 vbcp rnm5 vss nmos_lvt l=21n nfin=48
-Mrn6 rnm5 vbcp rnm6 vss nmos_lvt l=21n nfin=48
-Mrn7 rnm6 vbcp rnm7 vss nmos_lvt l=21n nfin=48
-Mrn8 rnm7 vbcp rnm8 vss nmos_lvt l=21n nfin=48
-Mrn9 rnm8 vbcp rnm9 vss nmos_lvt l=21n nfin=48
-Mrn10 rnm9 vbcp rnm10 vss nmos_lvt l=21n nfin=48
-Mrn11 rnm10 vbcp rnm11 vss nmos_lvt l=21n nfin=48
-Mrn12 rnm11 vbcp vss vss nmos_lvt l=21n nfin=48
+Mrn1 rn vbcp rnm vss nmos_lvt l=21n nfin=8 $ copy of Msn1
+Mrn2 rnm vbcp vss vss nmos_lvt l=21n nfin=8 $ copy of Msn2
 
 * replica servo and dump follower
 Xrep vdd vss vctrl rep vbp vbcp vbpt dll_cp_servo
@@ -344,42 +218,12 @@ C16 vbpt vss {cwire}
 C17 bnm vss {cwire}
 C18 bpm vss {cwire}
 C19 sn vss {cwire}
+C20 snm vss {cwire}
 C21 sp vss {cwire}
 C22 vbp vss {cwire}
 C23 dump vss {cwire}
 C24 rp vss {cwire}
 C25 rep vss {cwire}
 C26 rn vss {cwire}
-C28 snm1 vss {cwire}
-C29 snm2 vss {cwire}
-C30 snm3 vss {cwire}
-C31 snm4 vss {cwire}
-C32 snm5 vss {cwire}
-C33 snm6 vss {cwire}
-C34 snm7 vss {cwire}
-C35 snm8 vss {cwire}
-C36 snm9 vss {cwire}
-C37 snm10 vss {cwire}
-C38 snm11 vss {cwire}
-C39 spm1 vss {cwire}
-C40 spm2 vss {cwire}
-C41 spm3 vss {cwire}
-C44 rpm1 vss {cwire}
-C45 rpm2 vss {cwire}
-C46 rpm3 vss {cwire}
-C49 rnm1 vss {cwire}
-C50 rnm2 vss {cwire}
-C51 rnm3 vss {cwire}
-C52 rnm4 vss {cwire}
-C53 rnm5 vss {cwire}
-C54 rnm6 vss {cwire}
-C55 rnm7 vss {cwire}
-C56 rnm8 vss {cwire}
-C57 rnm9 vss {cwire}
-C58 rnm10 vss {cwire}
-C59 rnm11 vss {cwire}
-C60 spm4 vss {cwire}
-C61 spm5 vss {cwire}
-C62 rpm4 vss {cwire}
-C63 rpm5 vss {cwire}
+C27 rnm vss {cwire}
 .ends
