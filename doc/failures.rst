@@ -154,3 +154,29 @@ Model stepped out of the window at ss_hot
 Before the band 0 speed-up, 800 MHz locked with band 0 at 0.488 V at ss_hot, and the -2 % period
 step pushed ``vctrl`` past the top of the control window, which the model's window assertion
 reported. With the faster line the lock point there is 0.335 V.
+
+Pump mismatch far over its budget
+---------------------------------
+The offset bench at tt, on the first-cut pump and the centred-window PD, gave a nominal static
+phase error of +0.47 ps, but seed 1 gave -9.54 ps and seeds 2 and 3 did not bring the pump's net
+charge through zero within 5 ps of skew (about -22 and -49 ps by extrapolation). The pump's
+source and sink run near weak inversion with about 8 to 48 fins, so their current mismatch sigma
+is about 19 % (pump bench, 20 seeds). A resize to a 6 x 288-fin source and a 12 x 48-fin sink and
+bias diode, with 64-fin amplifier pairs and stacked folds, brought the DC mismatch sigma to 3.1 to
+3.3 % over the window. With its servo output stage at Icp/2 the servo rang with growing
+amplitude at a period of about 3.5 ns. Back at Icp/8 the offset deck found no operating point,
+and with 10 MOhm shunts on every node, tried outside the project's decks, it gave a nominal error
+of +16.7 ps whose cause was not found. The loop keeps the first-cut pump, and the static phase
+error under mismatch stays open in ``signoff/pending`` with these three attempts.
+
+Offset bench start-up
+---------------------
+The first offset runs found the dump node near 0 V, because the PFD flops power up set and the
+sink drained the dump node, which took the follower about 10 ns to restore. The pump is now held
+off until the first falling edge of t0 has cleared the detector. A start from initial conditions
+kicked ``vbp`` by 54 mV, so each seed starts from its own operating point without detector
+offsets, and those are applied with ``alter`` 50 ps into the run. The first cycle after a skew
+step is off by about 0.9 ps because the stage delay remembers its previous period, so the skew
+is read on every cycle. The sign convention of ``delvtrand`` under OSDI was measured on a 2-fin
+device at tt: a positive value raises the current of both device types (NMOS at +20 mV, 12.78 to
+16.16 uA), so the mismatch helper writes the negative of the drawn threshold shift.
