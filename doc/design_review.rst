@@ -142,3 +142,42 @@ Second review
      - medium
      - Each band must reach one step plus the drift at fixed process.
      - Not built yet, listed in ``signoff/pending``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The static phase error budget added sigmas, while the row takes the worst of 20 seeds,
+       which lies about 1.9 sigma out.
+     - high
+     - Nominal error at most 1 ps and sigma at most 1.8 ps, budgeted apart. A trim of the sink
+       current if sizing falls short.
+     - The offset bench (``make offset``) prints the nominal error, the sigma and the worst seed.
+       At tt on the first-cut pump the nominal error is +0.47 ps and seed 1 gives -9.54 ps, so
+       the row is open in ``signoff/pending``. The trim is not built.
+   * - R3-2
+     - The dump follower's offset moves charge between ``vctrl`` and the dump node in every
+       make-before-break window.
+     - high
+     - Follower and servo offsets of about 2 mV sigma.
+     - The offset bench puts mismatch on the follower and the servo, and the pump bench prints
+       their offset sigmas. A resized pump gave 4.3 to 5.8 mV (follower) and 7.9 to 10.5 mV
+       (servo), and is not in the loop (see the failure notes). Open.
+   * - R3-3
+     - A trim driven by ``late`` would settle at the window's edge, because the window sat after
+       t0.
+     - high
+     - The trim's sign comes from a sampler at the window's centre, moved only while ``inwin``
+       holds, with a dead band.
+     - The window is now built about the ``late`` sampler, whose threshold the PD bench puts
+       within 0.5 ps of t0 at every corner, so a trim that nulls ``late`` holds t5 at the
+       window's centre. The trim and its logic case with a 10 ps sampler offset are not built.
