@@ -77,9 +77,6 @@ def common(header, cells, icp, enable, vdd):
                       f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))
     return f"""{header}{cells}
 .nodeset {idle}
-* Gmin stepping passes through singular matrices at the thermal nodes of
-* idle stacked devices, so the operating point uses source stepping alone
-.option gminsteps=0
 Vcell vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 Ven en 0 {'{vdd}' if enable else 0}
