@@ -324,3 +324,10 @@ show this.
 
 The dump follower has a systematic offset of 1 to 2 mV at the window ends at 20 uA and up to
 5 mV at 60 uA. Its charge sharing is part of the residuals above.
+
+The bench now also prints the random offsets of the servo and the follower over the same 20
+seeds. At tt (``make cp CORNER=tt``, schematic) the mismatch sigma is 19.8 %, the servo offset
+sigma 24 mV and the follower offset sigma 100 mV, against the 2 mV of *iriedge architecture*
+(Static phase error under mismatch). The follower's figure is large enough that some seeds
+likely leave its linear range; the seeds one by one were not read. The other corners were not
+rerun after the bench moved to the shared helpers.
