@@ -18,16 +18,15 @@ START_SHORT = 0.05
 PERIOD_STEP = -0.02
 LOCK_CYCLES = 32
 SPE_CYCLES = 16
-# Reference cycles before the period step and after it, at each corner. The
-# step waits for the pump's enable, lock at the corner's gain and the 48 held
-# cycles, and the run ends a few cycles after the 10 % point of the step. The
-# gain at ss_hot is about a quarter of that at ff_cold.
-CYCLES = {"tt": (81, 22), "ss_hot": (95, 33), "ff_cold": (71, 12)}
-# The dump follower needs about 10 ns at tt and 14 ns at ss_hot to bring the
-# dump node from its power-up dip to vctrl. A dn pulse while dump sits below
-# vctrl draws extra charge from vctrl, which the first loop read as a larger
-# gain on the short side.
-PUMP_ON = 16e-9
+# Pump enable, and reference cycles before the period step and after it, at
+# each corner. The dump follower needs about 8 ns at ff_cold, 10 ns at tt and
+# 14 ns at ss_hot to bring the dump node from its power-up dip to vctrl, and
+# a dn pulse while dump sits below vctrl draws extra charge from vctrl, which
+# the first loop read as a larger gain on the short side. The step waits for
+# lock at the corner's gain and the 48 held cycles, and the run ends a few
+# cycles after the 10 % point of the step. The gain at ss_hot is about a
+# quarter of that at ff_cold.
+CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 33), "ff_cold": (10e-9, 64, 10)}
 DUMP_TOLERANCE = 5e-3
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
@@ -74,7 +73,7 @@ def start_voltage(folder, band, target):
     return guess, delay
 
 
-def loop_deck(band, vstart, periods, probe, stop, step):
+def loop_deck(band, vstart, periods, probe, stop, step, pump_on):
     header = spice.header_text()
     cells = spice.cell_netlist()
     levels = {f"band{bit}": high for bit, high in
@@ -82,7 +81,7 @@ def loop_deck(band, vstart, periods, probe, stop, step):
     levels.update(preset=False, guard_en=True)
     inputs = decks.static_inputs(levels)
     # pump enabled once the dump follower has settled from power-up
-    inputs += (f"vcp_en_src cp_en_src 0 pwl(0 0 {PUMP_ON:.4e} 0 {PUMP_ON + 20e-12:.4e} {{vdd}})\n"
+    inputs += (f"vcp_en_src cp_en_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})\n"
                "Rcp_en_src cp_en_src cp_en 1k\n")
     ref = decks.reference_pwl("ref", "ref", periods)
     upper = "\n".join((spice.ROOT / "spice" / name).read_text()
@@ -140,7 +139,7 @@ def loop_bandwidth(k_short, k_long, fref):
     return max(waves.sampled_bandwidth(k_short, fref), waves.sampled_bandwidth(k_long, fref))
 
 
-def analyse(probe, period, vdd, rises, step_cycle):
+def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     """Figures of one loop run from its waveforms."""
     data = waves.load(probe)
     t = data["time"]
@@ -160,8 +159,8 @@ def analyse(probe, period, vdd, rises, step_cycle):
                                flags["tq4"])
 
     # start state: the dump node must have reached vctrl before the pump acts
-    dump_gap = abs(np.interp(PUMP_ON, t, data["v(xdut.xcp.dump)"])
-                   - np.interp(PUMP_ON, t, data["v(xdut.vctrl)"]))
+    dump_gap = abs(np.interp(pump_on, t, data["v(xdut.xcp.dump)"])
+                   - np.interp(pump_on, t, data["v(xdut.vctrl)"]))
     if dump_gap > DUMP_TOLERANCE:
         raise SimError(f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl when the pump "
                        "is enabled")
@@ -189,7 +188,7 @@ def analyse(probe, period, vdd, rises, step_cycle):
         raise SimError(f"{SPE_CYCLES - errors.size} static-error cycles have no t5 partner")
     static = float(np.mean(errors))
     # The row bounds the size of the error, and the sign goes out on its own line
-    figures = {"lock_ns": (locked_at - PUMP_ON) * 1e9, "spe_ps": abs(static) * 1e12,
+    figures = {"lock_ns": (locked_at - pump_on) * 1e9, "spe_ps": abs(static) * 1e12,
                "spe_signed_ps": static * 1e12}
     figures["power_mw"] = waves.mean_power(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e3
     periods_out = output_periods(out, window)
@@ -199,7 +198,7 @@ def analyse(probe, period, vdd, rises, step_cycle):
     # acquisition: the line starts short
     # The pump's enable moves vctrl too, so the fit starts at the largest
     # error of the first cycles with the pump on.
-    acquiring = t0[(t0 > PUMP_ON) & (t0 < window[-1])]
+    acquiring = t0[(t0 > pump_on) & (t0 < window[-1])]
     _, acquisition = waves.pair_errors(acquiring, t5, period)
     peak = int(np.argmax(np.abs(acquisition[:3] - static)))
     figures["start_error_pct"] = 100 * float(acquisition[peak]) / period
@@ -239,14 +238,15 @@ def main():
     # whole loop on transistors
     if corner not in CYCLES:
         raise SimError(f"no cycle counts for corner {corner!r}")
-    step_cycle, after_cycles = CYCLES[corner]
+    pump_on, step_cycle, after_cycles = CYCLES[corner]
     periods = np.array([period] * step_cycle + [period * (1 + PERIOD_STEP)] * after_cycles)
     rises, _ = decks.reference_edges(periods)
     stop = rises[-1] + period / 2
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
-    spice.run(loop_deck(band, vstart, periods, probe, stop, decks.max_step(corner)), root, "loop")
-    figures, _, problem = analyse(root / probe, period, vdd, rises, step_cycle)
+    spice.run(loop_deck(band, vstart, periods, probe, stop, decks.max_step(corner), pump_on),
+              root, "loop")
+    figures, _, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
     if problem:
         for name, value in figures.items():
             spice.log(f"read from the phase lock alone: {name} = {value:.6g}")
