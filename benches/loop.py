@@ -28,6 +28,9 @@ SPE_CYCLES = 16
 # quarter of that at ff_cold.
 CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 33), "ff_cold": (10e-9, 64, 10)}
 DUMP_TOLERANCE = 5e-3
+# The tt loop deck with the centred window stopped with "timestep too small"
+# at 69 ns (node xdut.xpd.r0) at the corner's 5 ps step, so it runs at 4 ps.
+STEP_LIMIT = {"tt": 4e-12}
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
           "inwin", "late", "tq1", "tq2", "tq3", "tq4", "xdut.vbcp", "xdut.xcp.dump",
@@ -244,8 +247,8 @@ def main():
     stop = rises[-1] + period / 2
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
-    spice.run(loop_deck(band, vstart, periods, probe, stop, decks.max_step(corner), pump_on),
-              root, "loop")
+    step = min(decks.max_step(corner), STEP_LIMIT.get(corner, math.inf))
+    spice.run(loop_deck(band, vstart, periods, probe, stop, step, pump_on), root, "loop")
     figures, _, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
     if problem:
         for name, value in figures.items():
