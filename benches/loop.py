@@ -26,7 +26,7 @@ SPE_CYCLES = 16
 # lock at the corner's gain and the 48 held cycles, and the run ends a few
 # cycles after the 10 % point of the step. The gain at ss_hot is about a
 # quarter of that at ff_cold.
-CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 33), "ff_cold": (10e-9, 64, 10)}
+CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 33), "ff_cold": (10e-9, 67, 10)}
 DUMP_TOLERANCE = 5e-3
 # The tt loop deck with the centred window stopped with "timestep too small"
 # at 69 ns (node xdut.xpd.r0) at the corner's 5 ps step, so it runs at 4 ps.
