@@ -4,7 +4,7 @@
 * loop capacitor
 * The delay gain grows with the band's capacitance, so the error removed a
 * cycle is about 4.6 times larger at ff_cold (band 21) than at ss_hot (band 0).
-* 0.22 pF holds it near 0.34 at ff_cold, under the 0.39 of the 64 MHz limit.
+* 0.22 pF holds it at 0.31 to 0.35 at ff_cold, under the 0.39 of the 64 MHz limit.
 Cloop vctrl vss {0.22p*cspread}
 
 * preset to mid-supply
