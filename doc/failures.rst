@@ -180,3 +180,33 @@ step is off by about 0.9 ps because the stage delay remembers its previous perio
 is read on every cycle. The sign convention of ``delvtrand`` under OSDI was measured on a 2-fin
 device at tt: a positive value raises the current of both device types (NMOS at +20 mV, 12.78 to
 16.16 uA), so the mismatch helper writes the negative of the drawn threshold shift.
+
+Loop gain differed with the error's sign
+----------------------------------------
+The first loop removed about 0.53 of its error a cycle while the line was short and 0.36 after
+the period step that left it long. The pump's DC currents match within 0.1 % and the guard never
+acted, so neither was the cause. A rerun of the first loop at tt with the dn side's charge read
+per ps of skew showed 0.13 to 0.19 mV on the dn side against 0.095 to 0.10 mV on the up side.
+After power-up the dump node sat at 0.15 V while ``vctrl`` was at 0.37 V, and the follower,
+which slews its 100 fF at about 2 uA, reached ``vctrl`` only after about 20 ns. Until then the
+sink node jumped from 0.13 to 0.32 V whenever the dn switch closed and drew that charge from
+``vctrl``. The loop bench now enables the pump once the dump node has reached ``vctrl`` (10 ns at
+tt, 14 ns at ss_hot, 8 ns at ff_cold) and fails if the two differ by more than 5 mV then. The
+gains on both sides then agree within 15 % (0.160 and 0.169 at tt). In operation the logic's
+band search holds the pump off long enough for the follower to settle.
+
+Loop gain spread over the corners
+---------------------------------
+The loop removes 4.5 to 4.8 times as much of its error a cycle at ff_cold (band 21) as at ss_hot
+(band 0), and about 2.1 times as much as at tt, because the delay gain grows with the band's
+capacitance while the pump current follows the starve current. A loop capacitor sized for K of
+0.25 at tt would give about 0.5 at ff_cold, over the 64 MHz row, so ``Cloop`` is 0.22 pF, sized
+at ff_cold (K 0.353, 56.4 MHz). That leaves K at 0.17 at tt and 0.075 at ss_hot, so the slow
+corner locks and settles slowly. Holding K near 0.25 everywhere needs a pump current or a loop
+capacitor that scales with the band.
+
+Loop deck stopped at tt
+-----------------------
+The tt loop deck stopped with "timestep too small" at 69 ns at a 5 ps maximum step, naming the
+t0 receiver of the phase detector, and now runs at 4 ps. Listing ``vdd`` in the ``.ic`` line
+under ``uic`` stopped the run at 21 ps on the reference driver, so the supply is not listed.
