@@ -193,7 +193,8 @@ sink node jumped from 0.13 to 0.32 V whenever the dn switch closed and drew that
 ``vctrl``. The loop bench now enables the pump once the dump node has reached ``vctrl`` (10 ns at
 tt, 14 ns at ss_hot, 8 ns at ff_cold) and fails if the two differ by more than 5 mV then. The
 gains on both sides then agree within 15 % (0.160 and 0.169 at tt). In operation the logic's
-band search holds the pump off long enough for the follower to settle.
+settle time and band search keep the pump off for about 1 us before the loop closes, far longer
+than the follower needs here, but that start has not been run on transistors.
 
 Loop gain spread over the corners
 ---------------------------------
