@@ -181,3 +181,70 @@ Third review
      - The window is now built about the ``late`` sampler, whose threshold the PD bench puts
        within 0.5 ps of t0 at every corner, so a trim that nulls ``late`` holds t5 at the
        window's centre. The trim and its logic case with a 10 ps sampler offset are not built.
+   * - R3-4
+     - The bandwidth formula read low, and the fast corner's passives take the row over 64 MHz.
+     - high
+     - ``bw_mhz`` from the sampled loop, where |K / (z - 1 + K)| = 0.707, and a larger loop
+       capacitor.
+     - ``loop`` prints ``k_short``, ``k_long`` and ``bw_mhz`` from the larger, a unit test gives
+       92 MHz for K = 0.5 at 800 MHz, and the row ``loop_bandwidth`` is judged at every corner.
+       ``Cloop`` is 0.22 pF, sized at ff_cold, because K spreads 4.5 times over the corners (see
+       the failure notes), so tt sits at K of about 0.17 rather than 0.25.
+   * - R3-5
+     - The CPU budget still counted the first loop's 5 ps step.
+     - medium
+     - The 2 ps step only where needed, one comparison of both steps, and a CPU figure for
+       every bench.
+     - ``decks.max_step`` gives 2 ps at ff_cold only (4 ps for the tt loop deck). Three tt line
+       decks at 5 and 2 ps differ by 0.04 ps and 2.3 times the CPU. Every bench prints
+       ``cpu_min``. The loop exceeds its 15 CPU-minute line at every corner (about 22 at tt, 25
+       at ss_hot and 33 at ff_cold), so the whole CI run is over its 150 CPU-minute budget.
+
+Waveforms of the first loop
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W-1
+     - ``inwin`` never went high in lock, because the window opened only after t0.
+     - high
+     - Three samplers on their own clock read t5 through none, one and two inverter pairs, so
+       ``late`` sits at t0 and the window about it.
+     - The PD bench sweeps the skew from -20 to +20 ps at every corner (window -7.5 to +8.5 ps
+       at tt, -9.5 to +10.5 ps at ss_hot, -5.5 to +6.5 ps at ff_cold). ``loop`` needs ``inwin``
+       and ``tq`` for lock and prints ``inwin_share``.
+   * - W-2
+     - The loop removed 0.53 of its error a cycle while short and 0.36 while long.
+     - high
+     - The dump node lagged ``vctrl`` after power-up, so the sink drew extra charge. The pump is
+       enabled once the dump node has settled, and the bench checks it.
+     - ``loop`` prints ``k_short`` and ``k_long`` and judges the larger. The model bench settles
+       steps of both signs.
+   * - W-3
+     - The PFD overlap was about 54 ps at tt.
+     - medium
+     - The reset path is two inverters instead of six.
+     - The PD bench prints the up and dn widths in lock: 36.4 and 36.0 ps at tt, 47.8 and
+       47.4 ps at ss_hot, 26.2 and 25.8 ps at ff_cold, with the pump's charge linear through
+       zero from -5 to +5 ps of skew.
+   * - W-4
+     - The ASAP7 models stop the ff_cold decks at a 5 ps maximum step.
+     - high
+     - ff_cold decks run at 2 ps.
+     - ``line`` and ``loop`` run at ff_cold in every CI run.
+
+Changes after the third review
+------------------------------
+
+The logic bench showed that with the present bands the loop locks to references from about 300 to
+1580 MHz, so the first review's cases at 560 and 900 MHz (DR-6) locked instead of ending in
+``cal_fail``. The reference monitor now counts ``clk`` cycles over four ``refdiv`` periods and
+treats a reference outside 640 to 800 MHz as absent. This changes the logic's behaviour from
+the plan, and it has not had a review of its own yet, which ``signoff/pending`` lists.
