@@ -139,13 +139,14 @@ Xd4 vdd vss r4 d4 pd_inv
 Xfu vdd vss c0u vdd rn upq upqn pd_dffr
 Xfd vdd vss c5u vdd rn dnq dnqn pd_dffr
 
-* reset when both are set, through two inverters
-* The overlap must outlast the pump's make-before-break steering at every
-* corner, so that the pump has no dead zone, and no more, because the
-* static phase error under pump mismatch grows with it.
+* reset when both are set, delayed by six inverters (over 30 ps at ff_cold)
 Xboth vdd vss upq dnq both pd_nand2
 Xrd1 vdd vss both rd1 pd_inv
 Xrd2 vdd vss rd1 rd2 pd_inv
+Xrd3 vdd vss rd2 rd3 pd_inv
+Xrd4 vdd vss rd3 rd4 pd_inv
+Xrd5 vdd vss rd4 rd5 pd_inv
+Xrd6 vdd vss rd5 rd6 pd_inv
 
 * clear pulse on the falling edge of t0, so t5 pairs with the nearest rising edge
 Xcd1 vdd vss c0s cd1 pd_inv
@@ -157,7 +158,7 @@ Xcd6 vdd vss cd5 cd6 pd_inv
 Xclr vdd vss r0 cd6 clrb pd_nand2
 * dummy of the clear gate, so r5 carries the load of r0
 Xclr5 vdd vss r5 vss clr5 pd_nand2
-Xrst vdd vss rd2 clrb rst pd_nand2
+Xrst vdd vss rd6 clrb rst pd_nand2
 Xrn vdd vss rst rn pd_inv
 
 * dummy of the window clock's load, about four flop clocks
@@ -255,6 +256,10 @@ Cw37 longb vss {cwire}
 Cw38 low12 vss {cwire}
 Cw39 rd1 vss {cwire}
 Cw40 rd2 vss {cwire}
+Cw41 rd3 vss {cwire}
+Cw42 rd4 vss {cwire}
+Cw43 rd5 vss {cwire}
+Cw44 rd6 vss {cwire}
 Cw45 rst vss {cwire}
 Cw46 short vss {cwire}
 Cw47 t5s vss {cwire}
