@@ -230,10 +230,12 @@ Waveforms of the first loop
    * - W-3
      - The PFD overlap was about 54 ps at tt.
      - medium
-     - The reset path is two inverters instead of six.
-     - The PD bench prints the up and dn widths in lock: 36.4 and 36.0 ps at tt, 47.8 and
-       47.4 ps at ss_hot, 26.2 and 25.8 ps at ff_cold, with the pump's charge linear through
-       zero from -5 to +5 ps of skew.
+     - A reset path of two inverters instead of six was tried and is not kept, because it moved
+       the loop's gain away from the model.
+     - The PD bench prints the up and dn widths in lock. With two inverters they were 36.4 and
+       36.0 ps at tt and 26.2 and 25.8 ps at ff_cold, with the pump's charge linear through zero
+       from -5 to +5 ps of skew. The loop bench's waveforms show about 51 ps at tt with the six
+       inverters kept. Open in ``signoff/pending``.
    * - W-4
      - The ASAP7 models stop the ff_cold decks at a 5 ps maximum step.
      - high

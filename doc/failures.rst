@@ -211,3 +211,13 @@ Loop deck stopped at tt
 The tt loop deck stopped with "timestep too small" at 69 ns at a 5 ps maximum step, naming the
 t0 receiver of the phase detector, and now runs at 4 ps. Listing ``vdd`` in the ``.ic`` line
 under ``uic`` stopped the run at 21 ps on the reference driver, so the supply is not listed.
+
+Shorter PFD overlap moved the loop away from the model
+------------------------------------------------------
+With the PFD reset through two inverters in place of six, the PD bench showed 36 ps of overlap at
+tt and 26 ps at ff_cold with the pump's charge linear through zero. In the closed loop, however,
+the fraction of the error removed a cycle after the period step rose from 0.169 to 0.200 at tt
+and from 0.074 to 0.087 at ss_hot, and the step settled in 11.95 ns at tt against the model's
+15.5 ns, a 29.8 % gap over the 20 % row (17.1 % at ss_hot). The model takes its pump gain from
+DC currents and its overlap from a lone PD run, so it does not see this. The six-inverter reset
+is kept until the model carries the gain of the shorter overlap.

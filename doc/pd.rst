@@ -47,12 +47,15 @@ fan-out (a PFD clock inverter, a 4-fin driver for the samplers, a second 4-fin d
 inverter and one input of a NAND2), so both PFD clocks arrive through alike paths.
 
 Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by t5. When both
-are set, the reset passes a NAND2, two inverters, a NAND2 and an inverter and clears them. Both
-outputs therefore stay high together for a short overlap in every cycle. The overlap must outlast
-the pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
-because the static phase error under pump mismatch grows with it. The first loop used six
-inverters and an overlap of 54 ps at tt. Two inverters leave 36 ps at tt and 26 ps at ff_cold,
-against 28 ps and 22 ps of steering. A pulse on every falling edge of t0 also clears both flops,
+are set, the reset passes a NAND2, six inverters, a NAND2 and an inverter and clears them. Both
+outputs therefore stay high together for an overlap in every cycle. The overlap must outlast the
+pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
+because the static phase error under pump mismatch grows with it. With six inverters the loop
+shows up and dn about 51 ps wide in lock at tt, 70 ps at ss_hot and 38 ps at ff_cold (loop
+bench waveforms). Two inverters left 36 ps at tt and 26 ps at ff_cold against 28 ps and 22 ps of
+steering, with no dead zone, but they raised the closed loop's gain on the long side, so the
+model no longer agreed with the transistors (see the failure notes), and the six-inverter reset
+is kept for now. A pulse on every falling edge of t0 also clears both flops,
 so t5 always pairs with the nearest rising edge of t0 and the detector range is half a period
 either way.
 
@@ -140,7 +143,10 @@ Results
 -------
 
 The table gives ``make pd`` on the schematic transistors of ``dll_pd``, ``dll_cp``,
-``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch. At tt
+``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch, on the
+detector with the two-inverter reset. The window, ``late``, ``tq``, skew and ``refdiv`` rows do
+not depend on the reset path, but the widths, the steering and the pump rows do, and the bench
+has not been rerun with the six-inverter reset. At tt
 and ss_hot the sweep deck was rerun alone after its settle time grew to eight cycles, and the
 cases deck is the one of the run before, which is otherwise the same bench. Every check passed at
 every corner.
