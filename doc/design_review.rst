@@ -67,9 +67,8 @@ First review
      - high
      - Each bench records its CPU and wall time. The phase detector is built of own transistors,
        because the kit cells' extracted netlists made the loop transient take hours.
-     - ``loop`` and ``line`` print ``cpu_min`` and ``wall_min``. The loop at tt took 13 CPU
-       minutes and the whole ``signoff run -j 4`` 16 minutes on 8 cores. A 2-core run is not
-       timed yet.
+     - Every bench prints ``cpu_min`` and ``wall_min``. The whole ``signoff run -j 4`` took
+       about 117 CPU-minutes and 36 minutes on 8 cores. A 2-core run is not timed yet.
    * - DR-8
      - About 1 pF of starving gates on each bias line was missing from the loop budget, and the
        spur mean was undefined.
@@ -135,7 +134,8 @@ Second review
      - high
      - A fixed-seed mismatch run of the pump, its mirrors and replica, the PD and the t0 and t5
        buffers.
-     - Not built yet, listed in ``signoff/pending``.
+     - The offset bench (``make offset``) is built but does not complete on the first-cut pump,
+       and the row stands in ``signoff/pending`` (see R3-1).
    * - R2-5
      - A band locked near the end of the window has no margin left for supply and temperature
        drift while the band is frozen.
@@ -197,8 +197,9 @@ Third review
        every bench.
      - ``decks.max_step`` gives 2 ps at ff_cold only (4 ps for the tt loop deck). Three tt line
        decks at 5 and 2 ps differ by 0.04 ps and 2.3 times the CPU. Every bench prints
-       ``cpu_min``. The loop exceeds its 15 CPU-minute line at every corner (about 22 at tt, 25
-       at ss_hot and 33 at ff_cold), so the whole CI run is over its 150 CPU-minute budget.
+       ``cpu_min``. The loop exceeds its 15 CPU-minute line at every corner (22.8 at tt, 25.5
+       at ss_hot and 32.3 at ff_cold). The whole CI run took about 117 CPU-minutes and 36
+       minutes on 8 cores. A 2-core run is not timed.
 
 Waveforms of the first loop
 ---------------------------

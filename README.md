@@ -7,10 +7,13 @@ pre-layout design on predictive models, and it is calibrated by its own logic.
 
 A delay line of five starved stages spans one reference period. The phase detector compares the
 first tap with the last and the charge pump moves the control voltage until the line delay equals
-the period. A current-summing combiner merges the rising and falling edges of the five taps into
-ten edges a period, and a CML-to-CMOS buffer drives the output. A 5-bit capacitor bank in every
-stage selects the band, and part of the starve current follows the supply, so the stage delay
-holds still when neighbouring logic moves the supply.
+the period. Control logic on a 200 MHz clock presets the control voltage, searches the bank for
+the band that brackets the period, closes the loop and declares lock from the detector's own
+window and tap pattern. A current-summing combiner merges the rising and falling edges of the
+five taps into ten edges a period, and a CML-to-CMOS buffer drives the output. A 5-bit capacitor
+bank in every stage selects the band. Part of the starve current follows the supply (`Rcomp`)
+to hold the stage delay still when neighbouring logic moves the supply, but it over-compensates
+at present (see `signoff/pending`).
 
 ```
  ref --> stage 0 -+-> stage 1 -> stage 2 -> stage 3 -> stage 4 -> stage 5 -> dummy
@@ -21,43 +24,63 @@ holds still when neighbouring logic moves the supply.
                   +-> [PD: PFD, window, guard, ref divider] <- t5, t1..t4 sampled on t0
                            | up, dn        | late, inwin, tq1..tq4, refdiv
                          [CP] -> vctrl -[loop capacitor, V-I bias]-> vbn, vbp, vbcp
+ clk 200 MHz -> [logic: sequencer, band search, lock detection, reference monitor, registers]
+                           -> band[4:0], cp_en, preset, guard_en; locked, lol, cal_fail
 ```
 
 ## Results
 
-The figures below are the schematic's transistors (no layout exists), from `signoff run` on a
-clean clone. Rows that are not met, or whose bench does not run yet, stand in `signoff/pending`
-with the reason.
+The figures below come from `signoff run` on a clean clone (`.ci/run`), on the schematic's
+transistors (no layout exists) unless the bench column says model. Rows that are not met, or
+whose bench does not exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest output frequency | at most 3.2 GHz | 1.28 GHz | 0.92 GHz | stops | `line` |
-| highest output frequency | at least 4.0 GHz | 6.44 GHz | 4.05 GHz | stops | `line` |
-| least band overlap | at least 10 % | 91.5 % | 86.0 % | stops | `line` |
-| lock from a 5 % short start | at most 100 ns | 9.0 ns | cannot start | stops | `loop` |
-| static phase error | at most 6 ps | -1.9 ps | cannot start | stops | `loop` |
+| lowest output frequency | at most 3.2 GHz | 1.49 GHz | 1.08 GHz | 2.23 GHz | `line` |
+| highest output frequency | at least 4.0 GHz | 7.43 GHz | 4.70 GHz | 11.97 GHz | `line` |
+| least band overlap | at least 10 % | 91.5 % | 85.9 % | 94.3 % | `line` |
+| lock from a 5 % short start | at most 100 ns | 17.1 ns | 33.1 ns | 10.4 ns | `loop` |
+| static phase error | at most 6 ps | -0.45 ps | -0.25 ps | -0.42 ps | `loop` |
+| period spread | at most 6 ps | 1.18 ps | 0.88 ps | 1.55 ps | `loop` |
+| loop bandwidth | at most 64 MHz | 23.7 MHz | 10.0 MHz | 56.4 MHz | `loop` |
 | power in lock | at most 13 mW | 1.12 mW | | | `loop` |
+| model against transistors, step settling | at most 20 % | 6.7 % | 3.6 % | 13.8 % | `loop` (model and schematic) |
+| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.12 us | 1.26 us | 1.11 us | `model` (model) |
+| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 32, 0 | | | `logic` (RTL and model) |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met | not met | not met | `make offset` |
+| spur, ripple jitter, random jitter, flow | | not built | | | |
 
-At tt the loop searches band 4 at 800 MHz, starts 6.4 % short on the transistors (5.0 % by the
-line table, the rest is the power-up transient before the pump is enabled), and holds the five
-output periods at 251.7, 250.0, 249.5, 250.3 and 248.4 ps. After the -2 % period step the first
-error is +24 ps, and it falls from 90 % to 10 % in about 6 ns. The loop bench took 13.7 CPU
-minutes at tt, and the line bench 7.2 at tt and 9.8 at ss_hot. "stops" means ngspice stopped with "timestep too small"; "cannot start" means band 0 at
-ss_hot is too slow to start the line 5 % short at 800 MHz. Random jitter, spur, ripple jitter,
-the model and the logic are not built yet.
+The static phase error is t5 - t0 in lock, negative when the line is short. In lock the PD's own
+`inwin` is high on every cycle at every corner (`inwin_share` 1) and `tq1`..`tq4` read 0011. At
+tt the loop removes 0.160 of its error a cycle while the line is short and 0.169 after the -2 %
+period step leaves it long (0.075 and 0.074 at ss_hot, 0.312 and 0.353 at ff_cold), and
+`bw_mhz` follows from the larger. The searched bands at 800 MHz are 7, 0 and 21.
+
+The loop bench took 22.8, 25.5 and 32.3 CPU-minutes at tt, ss_hot and ff_cold, the line bench
+6.9, 9.1 and 11.2, the model bench 2.3, 2.8 and 3.3, and the logic bench about 1. The whole CI
+run took about 117 CPU-minutes and 36 minutes of wall time on 8 cores.
+
+The pump's up and down currents mismatch by about 20 % sigma over 20 seeds (`make cp` at tt), so
+the static phase error under mismatch is far over its row. The attempts so far and the trim that
+would mend it are described in `doc/failures.rst` and `signoff/pending`.
 
 ## Using it
 
-You need the tools of this machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3
-with NumPy, and `signoff`, the project's sign-off command. `signoff` judges every figure
-against the specification's limits, and only a run whose last line reads `SIGNOFF PASS` is signed
-off. A run that ends `SIGNOFF OPEN` has failed items that all stand in `signoff/pending`.
+You need the tools of this machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3,
+Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the project's sign-off command.
+`signoff` judges every figure against the specification's limits, and only a run whose last line
+reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items that all
+stand in `signoff/pending`. The make targets install the Python packages of `requirements.txt`
+on first use.
 
 | command | what it does |
 |---|---|
 | `make` | runs the closed loop on transistors at the typical corner |
 | `make test` | runs the unit tests, prints the pending list and runs `signoff run` on every configuration |
-| `make line`, `make stage`, `make pd`, `make cp` | block benches at one corner (`CORNER=ss_hot`) |
+| `make line`, `make stage`, `make pd`, `make cp`, `make offset` | block benches at one corner (`CORNER=ss_hot`) |
+| `make model` | the real-number model's lock sweep at one corner, parameters from block runs |
+| `make rtl`, `make logic` | the logic's Yosys check, then its reset test and self-checking testbench around the model |
+| `make model-defaults` | regenerates `model/default_params.svh` at tt |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -66,7 +89,10 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, hand-written, with the reasons for the sizes |
+| `rtl/` | the control logic in synthesisable SystemVerilog |
+| `model/` | the real-number model around the logic and its small testbenches |
+| `tb/` | the logic's reset test and self-checking testbench |
 | `benches/` | command benches and their measurement library |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures and block notes |
+| `doc/` | design review, design failures and block notes (PD, pump, logic, model) |
