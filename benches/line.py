@@ -16,10 +16,6 @@ WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "4"))
 STOP_NS = 14.0
 EDGE_START = 20e-12
 
-# Plain Newton and gmin stepping meet a singular matrix in the bias block's
-# preset path at some bands, so the operating point goes straight to source
-# stepping, which also takes fewer iterations
-OP_OPTIONS = ".option noopiter gminsteps=0"
 
 
 def line_deck(band, vctrl, probe, step=None):
@@ -42,7 +38,7 @@ def line_deck(band, vctrl, probe, step=None):
 {decks.DRIVERS}
 {line}
 {decks.OPTIONS}
-{OP_OPTIONS}
+{decks.OP_SOURCE_STEPPING}
 vdd vdd 0 {{vdd}}
 {ref}
 {inputs}

@@ -312,7 +312,7 @@ def pump_deck(knots, vdd):
     middle = knots[len(knots) // 2]
     step = (knots[-1] - knots[0]) / 40
     lines = ["model bench, pump and bias with vctrl held",
-             header, cells, decks.OPTIONS, line.OP_OPTIONS,
+             header, cells, decks.OPTIONS, decks.OP_SOURCE_STEPPING,
              f".nodeset {idle}",
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",

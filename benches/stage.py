@@ -18,10 +18,6 @@ WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "3"))
 RETRY_STEP = 2e-12
 FIRST_EDGE_STOP = 14e-9
 
-# Plain Newton and gmin stepping hit singular matrices in the bias block's
-# preset path on some bands, so the operating point goes straight to source
-# stepping, which finds the same point
-OP_OPTIONS = ".option noopiter gminsteps=0"
 
 
 def cells():
@@ -40,7 +36,7 @@ def line_deck(band, vctrl, periods, probe, analysis):
 {(spice.ROOT / "spice/dll_line.sp").read_text()}
 {decks.DRIVERS}
 {decks.OPTIONS}
-{OP_OPTIONS}
+{decks.OP_SOURCE_STEPPING}
 vdd vdd 0 {{vdd}}
 {decks.reference_pwl("ref", "in", periods)}{inputs}
 vctl vctrl 0 {vctrl:.4f}

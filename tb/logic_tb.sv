@@ -490,7 +490,7 @@ module logic_tb;
         release dut.ctrl.refdiv;
         end_case();
 
-        // references that no band reaches
+        // references outside 640 to 800 MHz, refused by the reference monitor
         begin_case("no_band_560");
         start(560.0, 0.5, 0.0);
         check_cal_fail(FAIL_NS);
@@ -501,7 +501,7 @@ module logic_tb;
         check_cal_fail(FAIL_NS);
         end_case();
 
-        // The first typical parameters reached about 250 to 1340 MHz, so these two lay beyond
+        // further outside the range
         begin_case("no_band_240");
         start(240.0, 0.5, 0.0);
         check_cal_fail(FAIL_NS);

@@ -20,6 +20,11 @@ DUTY = 0.51
 # rshunt gives the bank capacitors behind open switches a DC path
 OPTIONS = ".option method=trap rshunt=1e9"
 
+# Plain Newton and gmin stepping meet a singular matrix in the bias block's
+# preset path at some bands, so the operating point goes straight to source
+# stepping, which finds the same point in fewer iterations
+OP_SOURCE_STEPPING = ".option noopiter gminsteps=0"
+
 
 def reference_edges(periods, start=100e-12, duty=DUTY):
     """Rising and falling times of a clock whose period may change."""
