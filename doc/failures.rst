@@ -221,3 +221,10 @@ and from 0.074 to 0.087 at ss_hot, and the step settled in 11.95 ns at tt agains
 15.5 ns, a 29.8 % gap over the 20 % row (17.1 % at ss_hot). The model takes its pump gain from
 DC currents and its overlap from a lone PD run, so it does not see this. The six-inverter reset
 is kept until the model carries the gain of the shorter overlap.
+
+Singular matrix in the pump bench's seeds
+-----------------------------------------
+After the pump bench moved to source stepping alone (``gminsteps=0``), which the resized pump
+needed, seed 4 at tt stopped with a "singular matrix" warning at the dn switch driver of the
+first-cut pump, and ``spice.run`` rightly failed the run. With gmin stepping back, ``make cp`` at
+tt passed every seed.
