@@ -75,17 +75,20 @@ def common(header, cells, icp, enable, vdd):
     nodes = ["vbcp"] + [f"diode{index}" for index in range(1, DIODE_STACK)] + ["0"]
     diode = "\n".join(f"Ndiode{index} {nodes[index]} vbcp {nodes[index + 1]} 0 nmos_lvt l=21n "
                       f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if high else 0}"
+                      for bit, high in enumerate(decks.trim_levels().values()))
     return f"""{header}{cells}
 .nodeset {idle}
 Vcell vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 Ven en 0 {'{vdd}' if enable else 0}
+{trims}
 
 * bias block stand-in
 Ibias vaux vbcp {icp}
 {diode}
 
-X1 vdd 0 up upb dn dnb en vbcp vctrl dll_cp
+X1 vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 """
 
 

@@ -81,7 +81,7 @@ def loop_deck(band, vstart, periods, probe, stop, step, pump_on):
     cells = spice.cell_netlist()
     levels = {f"band{bit}": high for bit, high in
               zip(range(5), (band >> bit & 1 for bit in range(5)))}
-    levels.update(preset=False, guard_en=True)
+    levels.update(preset=False, guard_en=True, **decks.trim_levels())
     inputs = decks.static_inputs(levels)
     # pump enabled once the dump follower has settled from power-up
     inputs += (f"vcp_en_src cp_en_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})\n"
@@ -99,7 +99,7 @@ vdd vdd 0 {{vdd}}
 {ref}
 {inputs}
 Xdut vdd 0 ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
-+ late inwin tq1 tq2 tq3 tq4 refdiv dll_top
++ late inwin tq1 tq2 tq3 tq4 refdiv trim0 trim1 trim2 trim3 dll_top
 * clk_out carries 20 fF and an INVx4
 Cload clk_out 0 20f
 Xload vdd 0 clk_out clk_outb bench_inv4

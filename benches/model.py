@@ -318,9 +318,11 @@ def pump_deck(knots, vdd):
              "ven en 0 {vdd}",
              "vpreset preset 0 0",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             *(f"v{node} {node} 0 {'{vdd}' if high else 0}"
+               for node, high in decks.trim_levels().items()),
              f"vhold vctrl 0 dc {middle} ac 1",
              "Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias",
-             "Xcp vdd 0 up upb dn dnb en vbcp vctrl dll_cp",
+             "Xcp vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp",
              ".control"]
 
     # capacitance with both switches open, at every knot

@@ -77,7 +77,7 @@ def offset_deck(cells, varied, band, vctrl, cycle_skews, probe, names, waves_out
     stop = rises0[-1] + PERIOD
     levels = {**decks.band_levels(band), "preset": False, "guard_en": True,
               "t1": False, "t2": False, "t3": True, "t4": True,
-              "t1b": True, "t2b": True, "t3b": False, "t4b": False}
+              "t1b": True, "t2b": True, "t3b": False, "t4b": False, **decks.trim_levels()}
     probes = " ".join(["i(vhold)", "v(n0)", "v(n5)", "v(up)", "v(dn)", *waves_out])
     # Static levels come straight from sources, because 1 kOhm into a few
     # fins of gate makes a node that stalls the time step
@@ -131,7 +131,7 @@ Xt5 vdd 0 n5 t5 t5b {tap5}
 
 Xbias vdd 0 vctrl preset vbn vbp vbcp {bias}
 Xpd vdd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv {pd}
-Xcp vdd 0 up upb dn dnb en vbcp vctrl {cp}
+Xcp vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
 Xcomb vdd 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b outp outn dll_comb
 Rlp vdd outp 1
 Rln vdd outn 1

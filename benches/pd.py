@@ -120,7 +120,8 @@ def supplies():
     """
     ramp = f"pwl(0 0 {POWER_UP:.3e} {{vdd}})"
     lines = [f"vdd vdd 0 {ramp}", f"vpd vdd_pd 0 {ramp}"]
-    for node, high in (("guard_en", True), ("cp_en", True), ("preset", False)):
+    levels = {"guard_en": True, "cp_en": True, "preset": False, **decks.trim_levels()}
+    for node, high in levels.items():
         lines.append(f"v{node}_src {node}_src 0 {ramp if high else 0}")
         lines.append(f"R{node}_src {node}_src {node} 1k")
     return "\n".join(lines)
@@ -153,7 +154,7 @@ Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
 
 * detector, pump and bias, with vctrl held at mid-window
 Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv dll_pd
-Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl dll_cp
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias
 vhold vctrl 0 {{vdd/2}}
 

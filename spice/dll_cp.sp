@@ -60,42 +60,42 @@ Mtp1 tp vbpt tpm vdd pmos_lvt l=21n nfin=1 $ half the 2x2 pmos bias diode, Icp/8
 Mtp2 tpm vbpt vdd vdd pmos_lvt l=21n nfin=1 $ stacked to match it
 
 * complementary input pairs
-Mna x1 a tn vss nmos_lvt l=21n nfin=8 $ weak inversion, same as the servo
-Mnb x2 b tn vss nmos_lvt l=21n nfin=8 $ matches Mna
-Mpa y1 a tp vdd pmos_lvt l=21n nfin=8 $ takes over below about 0.3 V
-Mpb y2 b tp vdd pmos_lvt l=21n nfin=8 $ matches Mpa
+Mna x1 a tn vss nmos_lvt l=21n nfin=192 $ 1.8 mV sigma; the whole follower is 6 mV sigma
+Mnb x2 b tn vss nmos_lvt l=21n nfin=192 $ matches Mna
+Mpa y1 a tp vdd pmos_lvt l=21n nfin=192 $ takes over below about 0.3 V
+Mpb y2 b tp vdd pmos_lvt l=21n nfin=192 $ matches Mpa
 
 * fold the pmos pair onto the x loads
-My1 y1 y1 vss vss nmos_lvt l=21n nfin=2 $ low-gain diode, keeps the fold fast
-My2 y2 y2 vss vss nmos_lvt l=21n nfin=2 $ matches My1
-Mfy1 x2 y1 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My1
-Mfy2 x1 y2 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My2
+My1 y1 y1 vss vss nmos_lvt l=21n nfin=96 $ low-gain diode, keeps the fold fast
+My2 y2 y2 vss vss nmos_lvt l=21n nfin=96 $ matches My1
+Mfy1 x2 y1 vss vss nmos_lvt l=21n nfin=96 $ 1:1 copy of My1
+Mfy2 x1 y2 vss vss nmos_lvt l=21n nfin=96 $ 1:1 copy of My2
 
-* x loads, cross-coupled for five times the gain
-Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=5 $ diode, cross ratio 0.8
-Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=5 $ matches Mx1
-Mk1 x1 x2 vdd vdd pmos_lvt l=21n nfin=4 $ 0.8 of Mx2 cuts the follower offset
-Mk2 x2 x1 vdd vdd pmos_lvt l=21n nfin=4 $ matches Mk1
+* x loads, cross-coupled for twice the gain
+Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=96 $ diode, area for the offset
+Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=96 $ matches Mx1
+Mk1 x1 x2 vdd vdd pmos_lvt l=21n nfin=48 $ half of Mx2, clear of latching under mismatch
+Mk2 x2 x1 vdd vdd pmos_lvt l=21n nfin=48 $ matches Mk1
 
 * push-pull second stage
-Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=1 $ Icp/8
-Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match the bias
-Msa p1 x1 ts vss nmos_lvt l=21n nfin=4 $ gm for the second stage
-Msb p2 x2 ts vss nmos_lvt l=21n nfin=4 $ matches Msa
-Mp1a p1 p1 p1m vdd pmos_lvt l=21n nfin=4 $ mirror diode, same ratio as the outputs
-Mp1b p1m p1 vdd vdd pmos_lvt l=21n nfin=4 $ stacked with Mp1a
-Mp2a p2 p2 p2m vdd pmos_lvt l=21n nfin=4 $ matches Mp1a
-Mp2b p2m p2 vdd vdd pmos_lvt l=21n nfin=4 $ stacked with Mp2a
-Mc2a n2 p2 c2m vdd pmos_lvt l=21n nfin=4 $ copy of p2 into the nmos diode
-Mc2b c2m p2 vdd vdd pmos_lvt l=21n nfin=4 $ stacked with Mc2a
-Mn2a n2 n2 n2m vss nmos_lvt l=21n nfin=4 $ mirror diode for the sink side
-Mn2b n2m n2 vss vss nmos_lvt l=21n nfin=4 $ stacked with Mn2a
-Moa1 out p1 om vdd pmos_lvt l=21n nfin=6 $ three 6-fin devices, same W/L as the diode
-Moa2 om p1 om2 vdd pmos_lvt l=21n nfin=6 $ longer stack for less drain pull
-Moa3 om2 p1 vdd vdd pmos_lvt l=21n nfin=6 $ third of the stack
-Mob1 out n2 on vss nmos_lvt l=21n nfin=6 $ three 6-fin devices, same W/L as the diode
-Mob2 on n2 on2 vss nmos_lvt l=21n nfin=6 $ longer stack for less drain pull
-Mob3 on2 n2 vss vss nmos_lvt l=21n nfin=6 $ third of the stack
+Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=4 $ Icp/2: the output carries the source-sink mismatch
+Mts2 tsm vbn vss vss nmos_lvt l=21n nfin=4 $ stacked to match the bias
+Msa p1 x1 ts vss nmos_lvt l=21n nfin=64 $ gm for the second stage
+Msb p2 x2 ts vss nmos_lvt l=21n nfin=64 $ matches Msa
+Mp1a p1 p1 p1m vdd pmos_lvt l=21n nfin=32 $ mirror diode, same ratio as the outputs
+Mp1b p1m p1 vdd vdd pmos_lvt l=21n nfin=32 $ stacked with Mp1a
+Mp2a p2 p2 p2m vdd pmos_lvt l=21n nfin=32 $ matches Mp1a
+Mp2b p2m p2 vdd vdd pmos_lvt l=21n nfin=32 $ stacked with Mp2a
+Mc2a n2 p2 c2m vdd pmos_lvt l=21n nfin=32 $ copy of p2 into the nmos diode
+Mc2b c2m p2 vdd vdd pmos_lvt l=21n nfin=32 $ stacked with Mc2a
+Mn2a n2 n2 n2m vss nmos_lvt l=21n nfin=32 $ mirror diode for the sink side
+Mn2b n2m n2 vss vss nmos_lvt l=21n nfin=32 $ stacked with Mn2a
+Moa1 out p1 om vdd pmos_lvt l=21n nfin=96 $ three 96-fin devices, twice the diode's current
+Moa2 om p1 om2 vdd pmos_lvt l=21n nfin=96 $ longer stack for less drain pull
+Moa3 om2 p1 vdd vdd pmos_lvt l=21n nfin=96 $ third of the stack
+Mob1 out n2 on vss nmos_lvt l=21n nfin=96 $ three 96-fin devices, twice the diode's current
+Mob2 on n2 on2 vss nmos_lvt l=21n nfin=96 $ longer stack for less drain pull
+Mob3 on2 n2 vss vss nmos_lvt l=21n nfin=96 $ third of the stack
 
 C1 tn vss {cwire}
 C2 tnm vss {cwire}
@@ -120,7 +120,7 @@ C20 on vss {cwire}
 C21 on2 vss {cwire}
 .ends
 
-.subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl
+.subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3
 * enable
 Mei enb en vdd vdd pmos_lvt l=21n nfin=2 $ static level, minimum useful size
 Mej enb en vss vss nmos_lvt l=21n nfin=2 $ static level, minimum useful size
@@ -172,9 +172,58 @@ Mbp1 vbpt vbpt bpm vdd pmos_lvt l=21n nfin=2 $ diode for the pmos tails
 Mbp2 bpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked like the tails
 
 * sink and source
-Msn1 sn vbcp snm vss nmos_lvt l=21n nfin=8 $ 1:1 copy of the 2x8 bias diode
-Msn2 snm vbcp vss vss nmos_lvt l=21n nfin=8 $ lower half of the copy
-Msp sp vbp vdd vdd pmos_lvt l=21n nfin=48 $ 60 uA at ss_hot with 0.15 V headroom
+* The sinks are stacks of eight on vbcp (a 2 x 8 diode), so a 32-fin stack
+* carries about Icp with sixteen times the diode's area for matching.
+Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=24 $ base sink, 0.75 Icp; the trim adds 0 to 15 Icp/32
+Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=24
+Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=24
+Msn4 sn3 vbcp sn4 vss nmos_lvt l=21n nfin=24
+Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=24
+Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=24
+Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=24
+Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=24
+Msp1 sp vbp sp1 vdd pmos_lvt l=21n nfin=48 $ small drain on sp, whose charge moves with the dump offset
+Msp2 sp1 vbp sp2 vdd pmos_lvt l=21n nfin=96 $ 336 fins in all: 5 % sigma against Mrp in weak inversion
+Msp3 sp2 vbp sp3 vdd pmos_lvt l=21n nfin=96
+Msp4 sp3 vbp vdd vdd pmos_lvt l=21n nfin=96
+
+* sink trim, binary legs of eight-stacks at 1, 2, 4 and 8 fins, 3.1 % of Icp a code
+Mw0 sn trim0 w0 vss nmos_lvt l=21n nfin=2 $ static switch, small drop at Icp/32
+Mw0a w0 vbcp w0a vss nmos_lvt l=21n nfin=1 $ Icp/32
+Mw0b w0a vbcp w0b vss nmos_lvt l=21n nfin=1
+Mw0c w0b vbcp w0c vss nmos_lvt l=21n nfin=1
+Mw0d w0c vbcp w0d vss nmos_lvt l=21n nfin=1
+Mw0e w0d vbcp w0e vss nmos_lvt l=21n nfin=1
+Mw0f w0e vbcp w0f vss nmos_lvt l=21n nfin=1
+Mw0g w0f vbcp w0g vss nmos_lvt l=21n nfin=1
+Mw0h w0g vbcp vss vss nmos_lvt l=21n nfin=1
+Mw1 sn trim1 w1 vss nmos_lvt l=21n nfin=2 $ static switch
+Mw1a w1 vbcp w1a vss nmos_lvt l=21n nfin=2 $ Icp/16
+Mw1b w1a vbcp w1b vss nmos_lvt l=21n nfin=2
+Mw1c w1b vbcp w1c vss nmos_lvt l=21n nfin=2
+Mw1d w1c vbcp w1d vss nmos_lvt l=21n nfin=2
+Mw1e w1d vbcp w1e vss nmos_lvt l=21n nfin=2
+Mw1f w1e vbcp w1f vss nmos_lvt l=21n nfin=2
+Mw1g w1f vbcp w1g vss nmos_lvt l=21n nfin=2
+Mw1h w1g vbcp vss vss nmos_lvt l=21n nfin=2
+Mw2 sn trim2 w2 vss nmos_lvt l=21n nfin=2 $ static switch
+Mw2a w2 vbcp w2a vss nmos_lvt l=21n nfin=4 $ Icp/8
+Mw2b w2a vbcp w2b vss nmos_lvt l=21n nfin=4
+Mw2c w2b vbcp w2c vss nmos_lvt l=21n nfin=4
+Mw2d w2c vbcp w2d vss nmos_lvt l=21n nfin=4
+Mw2e w2d vbcp w2e vss nmos_lvt l=21n nfin=4
+Mw2f w2e vbcp w2f vss nmos_lvt l=21n nfin=4
+Mw2g w2f vbcp w2g vss nmos_lvt l=21n nfin=4
+Mw2h w2g vbcp vss vss nmos_lvt l=21n nfin=4
+Mw3 sn trim3 w3 vss nmos_lvt l=21n nfin=4 $ static switch, Icp/4 at the same drop
+Mw3a w3 vbcp w3a vss nmos_lvt l=21n nfin=8 $ Icp/4, on at the mid code
+Mw3b w3a vbcp w3b vss nmos_lvt l=21n nfin=8
+Mw3c w3b vbcp w3c vss nmos_lvt l=21n nfin=8
+Mw3d w3c vbcp w3d vss nmos_lvt l=21n nfin=8
+Mw3e w3d vbcp w3e vss nmos_lvt l=21n nfin=8
+Mw3f w3e vbcp w3f vss nmos_lvt l=21n nfin=8
+Mw3g w3f vbcp w3g vss nmos_lvt l=21n nfin=8
+Mw3h w3g vbcp vss vss nmos_lvt l=21n nfin=8
 
 * steering switches
 Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ small drop at 60 uA, so the triode source surges little
@@ -183,11 +232,20 @@ Mdn vctrl da sn vss nmos_lvt l=21n nfin=5 $ half of Mup, the nmos has more gate 
 Mdd dump db sn vss nmos_lvt l=21n nfin=4 $ 0.8 of Mdn, as on the up side
 
 * replica branch
-Mrp rp vbp vdd vdd pmos_lvt l=21n nfin=48 $ copy of Msp
+Mrp1 rp vbp rp1 vdd pmos_lvt l=21n nfin=48 $ copy of Msp1
+Mrp2 rp1 vbp rp2 vdd pmos_lvt l=21n nfin=96 $ copy of Msp2
+Mrp3 rp2 vbp rp3 vdd pmos_lvt l=21n nfin=96
+Mrp4 rp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 Mrsp rep vss rp vdd pmos_lvt l=21n nfin=10 $ always-on copy of Mup
 Mrsn rep vdd rn vss nmos_lvt l=21n nfin=5 $ always-on copy of Mdn
-Mrn1 rn vbcp rnm vss nmos_lvt l=21n nfin=8 $ copy of Msn1
-Mrn2 rnm vbcp vss vss nmos_lvt l=21n nfin=8 $ copy of Msn2
+Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=32 $ the base sink and the mid code's leg, untrimmed
+Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=32
+Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=32
+Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=32
+Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=32
+Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=32
+Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=32
+Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=32
 
 * replica servo and dump follower
 Xrep vdd vss vctrl rep vbp vbcp vbpt dll_cp_servo
@@ -218,12 +276,62 @@ C16 vbpt vss {cwire}
 C17 bnm vss {cwire}
 C18 bpm vss {cwire}
 C19 sn vss {cwire}
-C20 snm vss {cwire}
 C21 sp vss {cwire}
 C22 vbp vss {cwire}
 C23 dump vss {cwire}
 C24 rp vss {cwire}
 C25 rep vss {cwire}
 C26 rn vss {cwire}
-C27 rnm vss {cwire}
+Cs1 sp1 vss {cwire}
+Cs2 rp1 vss {cwire}
+Cs3 sp2 vss {cwire}
+Cs4 rp2 vss {cwire}
+Cs5 sp3 vss {cwire}
+Cs6 rp3 vss {cwire}
+Ct1 sn1 vss {cwire}
+Ct2 sn2 vss {cwire}
+Ct3 sn3 vss {cwire}
+Ct4 sn4 vss {cwire}
+Ct5 sn5 vss {cwire}
+Ct6 sn6 vss {cwire}
+Ct7 sn7 vss {cwire}
+Ct8 rn1 vss {cwire}
+Ct9 rn2 vss {cwire}
+Ct10 rn3 vss {cwire}
+Ct11 rn4 vss {cwire}
+Ct12 rn5 vss {cwire}
+Ct13 rn6 vss {cwire}
+Ct14 rn7 vss {cwire}
+Ct15 w0 vss {cwire}
+Ct16 w0a vss {cwire}
+Ct17 w0b vss {cwire}
+Ct18 w0c vss {cwire}
+Ct19 w0d vss {cwire}
+Ct20 w0e vss {cwire}
+Ct21 w0f vss {cwire}
+Ct22 w0g vss {cwire}
+Ct23 w1 vss {cwire}
+Ct24 w1a vss {cwire}
+Ct25 w1b vss {cwire}
+Ct26 w1c vss {cwire}
+Ct27 w1d vss {cwire}
+Ct28 w1e vss {cwire}
+Ct29 w1f vss {cwire}
+Ct30 w1g vss {cwire}
+Ct31 w2 vss {cwire}
+Ct32 w2a vss {cwire}
+Ct33 w2b vss {cwire}
+Ct34 w2c vss {cwire}
+Ct35 w2d vss {cwire}
+Ct36 w2e vss {cwire}
+Ct37 w2f vss {cwire}
+Ct38 w2g vss {cwire}
+Ct39 w3 vss {cwire}
+Ct40 w3a vss {cwire}
+Ct41 w3b vss {cwire}
+Ct42 w3c vss {cwire}
+Ct43 w3d vss {cwire}
+Ct44 w3e vss {cwire}
+Ct45 w3f vss {cwire}
+Ct46 w3g vss {cwire}
 .ends

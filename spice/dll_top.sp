@@ -1,6 +1,6 @@
 * iriedge clock multiplier, top level
 .subckt dll_top vdd vss ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
-+ late inwin tq1 tq2 tq3 tq4 refdiv
++ late inwin tq1 tq2 tq3 tq4 refdiv trim0 trim1 trim2 trim3
 
 * delay line
 Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
@@ -9,7 +9,7 @@ Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
 * loop
 Xpd vdd vss t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv
 + dll_pd
-Xcp vdd vss up upb dn dnb cp_en vbcp vctrl dll_cp
+Xcp vdd vss up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 Xbias vdd vss vctrl preset vbn vbp vbcp dll_bias
 
 * output
@@ -54,4 +54,8 @@ Cw34 band1 vss {cwire}
 Cw35 band2 vss {cwire}
 Cw36 band3 vss {cwire}
 Cw37 band4 vss {cwire}
+Cw38 trim0 vss {cwire}
+Cw39 trim1 vss {cwire}
+Cw40 trim2 vss {cwire}
+Cw41 trim3 vss {cwire}
 .ends dll_top

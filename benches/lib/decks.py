@@ -66,6 +66,16 @@ def band_levels(band, prefix="b"):
     return {f"{prefix}{bit}": bool(band >> bit & 1) for bit in range(5)}
 
 
+# Sink trim code that gives the nominal sink current, as the logic resets it
+TRIM_MID = 8
+
+
+def trim_levels(code=TRIM_MID, prefix="trim"):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} outside 0 to 15")
+    return {f"{prefix}{bit}": bool(code >> bit & 1) for bit in range(4)}
+
+
 # Largest transient step a corner's decks run with. At 5 ps the ff_cold line
 # decks stop with "timestep too small" at times that move with any change to
 # the deck, and looser tolerances or more capacitance on the named node only
