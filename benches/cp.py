@@ -77,7 +77,10 @@ def common(header, cells, icp, enable, vdd):
                       f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if high else 0}"
                       for bit, high in enumerate(decks.trim_levels().values()))
+    # The 1 GOhm node shunts keep the off trim legs' inner nodes defined; without
+    # them one ff_cold seed's operating point ends in NaN
     return f"""{header}{cells}
+{decks.OPTIONS}
 .nodeset {idle}
 Vcell vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
@@ -224,7 +227,14 @@ print sink
 
 
 def run_mismatch(folder, header, cells, seed, vctrl, vdd):
-    text = spice.run(mismatch_deck(header, cells, seed, vctrl, vdd), folder, f"seed{seed}")
+    deck = mismatch_deck(header, cells, seed, vctrl, vdd)
+    try:
+        text = spice.run(deck, folder, f"seed{seed}")
+    except spice.SimError as error:
+        # Some seeds meet a singular matrix under gmin stepping
+        spice.log(f"seed {seed}: gmin stepping failed, trying source stepping ({error})")
+        deck = deck.replace(".control\n", f"{decks.OP_SOURCE_STEPPING}\n.control\n", 1)
+        text = spice.run(deck, folder, f"seed{seed}_source")
     values = parse(text, ["follower", "source", "servo", "sink"])
     up, down = values["source"], -values["sink"]
     return 200 * (up - down) / (up + down), values["servo"], values["follower"]
