@@ -10,8 +10,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["sync2.sv", "ref_mon.sv", "lock_det.sv", "band_search.sv", "seq.sv", "regs.sv",
-       "iriedge_ctrl.sv"]
+RTL = ["sync2.sv", "ref_mon.sv", "lock_det.sv", "band_search.sv", "seq.sv", "trim_ctl.sv",
+       "regs.sv", "iriedge_ctrl.sv"]
 RTL_FILES = [ROOT / "rtl" / name for name in RTL]
 MODEL = ROOT / "model/dll_model.sv"
 DEFAULT_PARAMS = ROOT / "model/default_params.svh"

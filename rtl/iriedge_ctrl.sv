@@ -13,6 +13,7 @@ module iriedge_ctrl (
     input  logic [3:0] tq,
     input  logic       refdiv,
     output logic [4:0] band,
+    output logic [3:0] trim,
     output logic       cp_en,
     output logic       preset,
     output logic       guard_en,
@@ -46,6 +47,9 @@ module iriedge_ctrl (
     logic       lock_run;
     logic       lock;
     logic       loss;
+    logic       trim_enable;
+    logic       trim_load;
+    logic [3:0] trim_code;
 
     // synchronise the PD outputs
     sync2 #(.WIDTH(7)) sync_pd (
@@ -68,10 +72,14 @@ module iriedge_ctrl (
         .cal_fail      (cal_fail),
         .ref_fault     (ref_fault),
         .state         (state),
+        .trim          (trim),
         .enable        (enable),
         .auto_relock   (auto_relock),
         .override      (override),
-        .override_band (override_band)
+        .override_band (override_band),
+        .trim_enable   (trim_enable),
+        .trim_load     (trim_load),
+        .trim_code     (trim_code)
     );
 
     ref_mon monitor (
@@ -140,6 +148,18 @@ module iriedge_ctrl (
         .tq    (tq_s),
         .lock  (lock),
         .loss  (loss)
+    );
+
+    trim_ctl trimmer (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .enable    (trim_enable),
+        .locked    (locked),
+        .late      (late_s),
+        .inwin     (inwin_s),
+        .load      (trim_load),
+        .load_code (trim_code),
+        .trim      (trim)
     );
 
 endmodule

@@ -18,6 +18,7 @@ module reset_tb;
     logic [3:0] tq;
     logic       refdiv;
     logic [4:0] band;
+    logic [3:0] trim;
     logic       cp_en;
     logic       preset;
     logic       guard_en;
@@ -25,7 +26,7 @@ module reset_tb;
     logic       lol;
     logic       cal_fail;
 
-    logic [19:0] outputs;
+    logic [23:0] outputs;
 
     int unknowns = 0;
     int checks   = 0;
@@ -43,6 +44,7 @@ module reset_tb;
         .tq        (tq),
         .refdiv    (refdiv),
         .band      (band),
+        .trim      (trim),
         .cp_en     (cp_en),
         .preset    (preset),
         .guard_en  (guard_en),
@@ -52,7 +54,7 @@ module reset_tb;
     );
 
     // Icarus 13 reads $isunknown of a concatenation as 1, so the outputs are gathered first
-    assign outputs = {reg_rdata, band, cp_en, preset, guard_en, locked, lol, cal_fail};
+    assign outputs = {reg_rdata, band, trim, cp_en, preset, guard_en, locked, lol, cal_fail};
 
     always #(CLK_HALF) clk = ~clk;
 
@@ -69,9 +71,9 @@ module reset_tb;
         checks++;
         if ($isunknown(outputs)) begin
             unknowns++;
-            $display("%0.1f ns %s: unknown output rdata=%b band=%b cp_en=%b preset=%b guard_en=%b locked=%b lol=%b cal_fail=%b (addr %0d)",
-                     $realtime, phase, reg_rdata, band, cp_en, preset, guard_en, locked, lol,
-                     cal_fail, reg_addr);
+            $display("%0.1f ns %s: unknown output rdata=%b band=%b trim=%b cp_en=%b preset=%b guard_en=%b locked=%b lol=%b cal_fail=%b (addr %0d)",
+                     $realtime, phase, reg_rdata, band, trim, cp_en, preset, guard_en, locked,
+                     lol, cal_fail, reg_addr);
         end
     endtask
 

@@ -165,3 +165,39 @@ def test_range_check(tmp_path, mhz, in_range):
 def test_range_check_needs_a_frequency(tmp_path):
     with pytest.raises(logic.BenchError):
         range_counts(tmp_path)
+
+
+# Sink-current trim
+
+TRIM_TB = CASES / "trim_tb.sv"
+
+TRIM_EXPECTED = {
+    # 48 of 64 late is the least that steps down, 16 the most that steps up
+    "share_64": 7, "share_0": 9, "share_48": 7, "share_47": 8, "share_16": 9, "share_17": 8,
+    "early_look": 8, "clamp_low": 0, "clamp_high": 15,
+    "reversal": 8, "frozen": 8, "reentry": 7, "undo": 8, "misses": 8,
+    "unlocked": 8, "disabled": 8, "loaded": 3, "loaded_step": 4,
+}
+
+
+def trim_results(tmp_path, sources):
+    logic.compile_sim(sources + [TRIM_TB], "trim.vvp", tmp_path)
+    text = logic.run_echo([logic.tool("vvp"), "-n", "trim.vvp"], tmp_path, "trim")
+    return {name: int(code) for name, code in re.findall(r"^RESULT (\w+)=(\d+)$", text, re.M)}
+
+
+def test_trim_known_answers(tmp_path):
+    assert trim_results(tmp_path, [ROOT / "rtl/trim_ctl.sv"]) == TRIM_EXPECTED
+
+
+def test_trim_catches_a_swapped_sign(tmp_path):
+    copy = tmp_path / "trim_ctl.sv"
+    original = (ROOT / "rtl/trim_ctl.sv").read_text()
+    changed = original.replace("assign want_down  = late_total >= 7'(MAJORITY);",
+                               "assign want_down  = late_total <= 7'(BATCH - MAJORITY);")
+    changed = changed.replace("assign want_up    = late_total <= 7'(BATCH - MAJORITY);",
+                              "assign want_up    = late_total >= 7'(MAJORITY);")
+    assert changed != original
+    copy.write_text(changed)
+    results = trim_results(tmp_path, [copy])
+    assert results["share_64"] == 9 and results["share_0"] == 7
