@@ -57,7 +57,7 @@ def _indexed(prefix):
     return [f"{prefix}{index}" for index in range(KNOTS)]
 
 
-REAL_NAMES = (["P_VDD", "P_CLOOP_FF", "P_OVERLAP_PS", "P_WINDOW_PS"]
+REAL_NAMES = (["P_VDD", "P_CLOOP_FF", "P_OVERLAP_PS", "P_WINDOW_PS", "P_TRIM_STEP"]
               + _indexed("P_KNOT_V") + _indexed("P_LINE_A") + _indexed("P_LINE_SA")
               + _indexed("P_LINE_B") + _indexed("P_LINE_SB")
               + [f"P_BIT_WEIGHT{bit}" for bit in range(BITS)]
@@ -338,6 +338,13 @@ def pump_deck(knots, vdd):
                   f"dc vhold {knots[0] - step} {knots[-1] + step} {step}"]
         for index, v in enumerate(knots):
             lines.append(f"meas dc {state}{index} find i(vhold) at={v}")
+
+    # sink alone at the middle knot, nominal code and one code up
+    nominal, raised = decks.trim_levels(), decks.trim_levels(decks.TRIM_MID + 1)
+    lines += [f"alter vhold dc={middle}", "op", "let sink_mid = i(vhold)", "print sink_mid"]
+    lines += [f"alter v{node} dc={vdd if high else 0}" for node, high in raised.items()
+              if high != nominal[node]]
+    lines += ["op", "let sink_up = i(vhold)", "print sink_up"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -357,7 +364,8 @@ def parse_values(text, names):
 
 
 def measure_pump(folder, knots, vdd):
-    return pump_from_output(spice.run(pump_deck(knots, vdd), folder, "pump"), knots)
+    text = spice.run(pump_deck(knots, vdd), folder, "pump")
+    return (*pump_from_output(text, knots), trim_step_from_output(text))
 
 
 def pump_from_output(text, knots):
@@ -377,6 +385,19 @@ def pump_from_output(text, knots):
         if not caps[k] > 0:
             raise ModelError(f"pump: no capacitance on vctrl at {knots[k]:.3f} V")
     return up, down, caps
+
+
+def trim_step_from_output(text):
+    """Sink current one trim code up over that at the nominal code, less one, at the middle knot."""
+    values = parse_values(text, ["sink_mid", "sink_up"])
+    nominal, raised = -values["sink_mid"] * 1e6, -values["sink_up"] * 1e6
+    if not nominal > 0:
+        raise ModelError(f"pump: no sink current at the nominal trim code ({nominal:.3g} uA)")
+    step = (raised - nominal) / nominal
+    if not 0 < step < 0.1:
+        raise ModelError(f"pump: one trim code moves the sink by {step * 100:+.2f} % of "
+                         f"{nominal:.2f} uA")
+    return step
 
 
 def pd_deck(vdd, probe):
@@ -506,7 +527,7 @@ def measure(folder):
     with ThreadPoolExecutor(WORKERS) as pool:
         pump = pool.submit(measure_pump, folder, knots, vdd)
         detector = pool.submit(measure_pd, folder, vdd)
-        up, down, caps = pump.result()
+        up, down, caps, trim_step = pump.result()
         overlap, window_low, window_high = detector.result()
     delays = measure_line(folder, knots)
 
@@ -514,14 +535,16 @@ def measure(folder):
     fit.update(window_low_ps=window_low, window_high_ps=window_high)
     # The model's window is symmetric, so it takes the narrower side
     params = {"P_VDD": vdd, "P_WINDOW_PS": min(-window_low, window_high),
-              "P_CLOOP_FF": float(np.mean(caps)), "P_OVERLAP_PS": overlap}
+              "P_CLOOP_FF": float(np.mean(caps)), "P_OVERLAP_PS": overlap,
+              "P_TRIM_STEP": trim_step}
     params.update(line_params(fit, knots))
     params.update(pump_params(knots, up, down))
     spice.log(f"pump at the knots: up {', '.join(f'{x:.2f}' for x in up)} uA, "
               f"dn {', '.join(f'{x:.2f}' for x in down)} uA")
     spice.log(f"vctrl capacitance {', '.join(f'{x:.1f}' for x in caps)} fF, "
               f"PFD overlap {overlap:.1f} ps, window {window_low:+.0f} to {window_high:+.0f} ps")
-    spice.log(f"bit weights {', '.join(f'{w:.4f}' for w in fit['weights'])}")
+    spice.log(f"bit weights {', '.join(f'{w:.4f}' for w in fit['weights'])}, "
+              f"trim step {trim_step * 100:.2f} % of the nominal sink")
     write_params(params, folder / PARAMS_FILE, corner,
                  f"line, pump and PD runs at the {corner} corner")
     params["P_CORNER"] = corner

@@ -5,7 +5,8 @@ The control logic calibrates the DLL and watches its lock. It runs on ``clk`` at
 asynchronous to the reference, and is written in synthesisable SystemVerilog under ``rtl/``. It
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
-pattern agree. It refuses a reference outside 640 to 800 MHz, the range the IP is specified for.
+pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
+of the detector reads t5 on t0. It refuses a reference outside 640 to 800 MHz, the range the IP is specified for.
 Every input from the phase detector passes two flops before use.
 
 .. list-table::
@@ -23,10 +24,12 @@ Every input from the phase detector passes two flops before use.
      - binary search over the 32 bands, the retry step and the band override
    * - ``lock_det``
      - lock and loss-of-lock detection
+   * - ``trim_ctl``
+     - sink-current trim in TRACK
    * - ``ref_mon``
      - reference monitor on ``refdiv``, for absence and frequency range
    * - ``regs``
-     - CTRL, BAND and STATUS registers
+     - CTRL, BAND, STATUS and TRIM registers
 
 Ports
 -----
@@ -51,7 +54,7 @@ Ports
      - register read data, combinational from ``reg_addr``
    * - ``late``
      - in
-     - 1 when the line is long (D > T)
+     - 1 when t5 comes after t0, from the detector's centre sampler
    * - ``inwin``
      - in
      - 1 when t5 lies within the window around t0
@@ -64,6 +67,10 @@ Ports
    * - ``band[4:0]``
      - out
      - bank code, a larger code gives a longer delay
+   * - ``trim[3:0]``
+     - out
+     - sink-current trim of ``dll_cp`` (``trim0`` to ``trim3``), 8 is the nominal sink and a
+       larger code a stronger sink
    * - ``cp_en``
      - out
      - charge pump enable
@@ -89,8 +96,8 @@ Registers
      - Reset
    * - 0
      - CTRL
-     - 0 enable, 1 auto-relock, 2 band override
-     - 0x03
+     - 0 enable, 1 auto-relock, 2 band override, 3 trim enable
+     - 0x0B
    * - 1
      - BAND
      - 4:0 override band on write, present band on read
@@ -99,6 +106,10 @@ Registers
      - STATUS
      - 0 locked, 1 lol, 2 cal_fail, 3 reference fault, 6:4 sequencer state (read only)
      - 0x00
+   * - 3
+     - TRIM
+     - 3:0 trim code, loaded on write
+     - 8
 
 Clearing the enable bit returns the sequencer to RESET and clears every status bit. Setting it
 again starts a new calibration. The reference fault bit is set while the reference is absent or
@@ -187,6 +198,50 @@ TRACK, lock is lost after 8 misses within the last 16 samples, or at once when `
 4'b1100. The pattern check acts on a single sample, because a line that has left 0011 is at
 least a sixth of a period away from lock.
 
+Sink-current trim
+-----------------
+
+The pump's up and down currents are matched by its replica, but the mismatch of the source and
+sink devices is left over, and it turns into a static phase error of the mismatch times the PFD
+overlap. ``trim_ctl`` nulls that error in lock. Each code step raises or lowers the sink current
+by about 3 % of Icp, while the replica branch stays at the nominal code, so the balance of source
+and sink moves. At the typical overlap of 54 ps a step moves the error by about 1.6 ps.
+
+The sign is taken from ``late``, which the detector drives from its centre sampler (``Xlate`` in
+``dll_pd``), whose threshold the PD bench places within 0.5 ps of t0. The window flops that make
+``inwin`` are a separate pair, one on each side of t0. A trim steered by a window-edge sampler
+would settle the error on the edge of the window, where lock is lost, so the centre sampler is
+used.
+
+The trim runs only in TRACK, with its CTRL bit set. Each trial goes as follows.
+
+1. Wait 64 cycles (320 ns, 205 reference cycles at 640 MHz) for the loop to settle. The slowest
+   corner removes about 7 % of the error a reference cycle.
+2. Take 64 synchronised samples of ``late``. A sample with ``inwin`` low discards the batch and
+   starts the wait again.
+3. Step the code down when at least 48 samples read late, up when at most 16 do, and hold it in
+   between. The code is clamped at 0 and 15.
+
+A late majority means that the sink is stronger than the source, so the code steps down. The
+first batch whose majority points against the previous step is a reversal: the code takes that
+step back and then stays frozen until the next entry to TRACK. A noiseless loop therefore ends on
+one of the two codes around zero error and does not dither between them.
+
+A window miss during the trial that follows a step undoes that step and freezes the code. This
+happens when the step has moved the error out of the window, for example when the centre sampler
+itself is offset by the window's half-width. The trim acts on the first synchronised miss, while
+the lock detector needs 8 misses in 16, so the loop can return to the window before lock is lost.
+The error does leave the window for the few cycles that this takes (see ``trim_sampler_10``
+below).
+
+Only reset returns the code to 8. Loss of lock, ``cal_fail``, a new search and a cleared enable
+bit leave the code where it is. A write to TRIM loads a code at any time and starts a new wait.
+With the trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
+
+A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
+3.2 us after lock. The trim does not act before lock, so it adds nothing to the lock time. Note
+that a static error beyond the window never reaches TRACK and is never trimmed.
+
 Reference monitor
 -----------------
 
@@ -222,7 +277,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 670 generic cells, 133 of them flops, with no latch.
+logic maps to about 840 generic cells, 158 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -232,7 +287,10 @@ unknown or floating output bit counts once in ``reset_unknowns``.
 
 The unit tests (``tests/test_logic.py``) also run ``ref_mon`` alone behind ``sync2`` at 40
 clock phases a frequency. Every phase must read in range at 640, 720 and 800 MHz and as a
-reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped.
+reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped. They run
+``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
+holds), through the clamps, a reversal, an undone step, a miss in every batch, a cleared enable
+bit and a loaded code, and check that a copy with the two majorities swapped is caught.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
@@ -267,14 +325,38 @@ The table gives the cases and their results with the typical model parameters, m
        reference fault bit stays clear
      - pass
    * - ``offset_plus3``, ``offset_minus3``
-     - a static error of +3 or -3 ps locks within 2 us and ``lol`` stays low for 10 us
+     - with the trim switched off, a static error of +3 or -3 ps locks within 2 us, settles
+       within 1.5 ps of the offset and ``lol`` stays low for 10 us
      - pass
    * - ``offset_plus15``
      - a static error of +15 ps never locks, and ends in ``cal_fail`` after the retry
      - pass
    * - ``offset_plus15_track``
-     - the +15 ps error applied in lock raises ``lol``, and the new search ends in ``cal_fail``
+     - the +15 ps error applied 2 us after lock, once the trim has settled, raises ``lol``, and
+       the new search ends in ``cal_fail``. The trim code never moves after the error is applied,
+       because ``inwin`` never holds again
+     - pass, ``lol`` after 62 ns
+   * - ``trim_plus6``, ``trim_minus6``
+     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero on whole batches in the
+       window only, takes one step back at the reversal and then stays, and the error ends
+       between the last two codes' errors, so within one code step of zero. Lock is held for
+       8 us with the error within 10 ps
+     - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.48 ps
+       (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.95 ps
+       (+0.73 ps at code 12)
+   * - ``trim_disabled``
+     - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 8
      - pass
+   * - ``trim_write``
+     - a code of 5 written through TRIM reads back and moves the error by about three steps
+       (within 0.75 to 1.33 times three steps of the model's overlap), and a new search keeps it
+     - pass, -5.52 ps at code 5 against 5.03 ps for three steps
+   * - ``trim_sampler_10``
+     - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
+       error. The trim steps the code up on early batches, every step after a whole batch in the
+       window, lock must be held for 8 us with the error within 10 ps
+     - fail, a listed miss (see below). The code ends at 13 with the error at 8.41 ps, lock
+       held
    * - ``acquire_retry``
      - with ``inwin`` held low the first acquisition times out and the band steps toward
        ``late``, in both directions, then locks
@@ -302,7 +384,8 @@ The table gives the cases and their results with the typical model parameters, m
      - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
      - pass, 0.39 and 0.17 us
    * - ``reset_in_lock``
-     - reset in lock returns every output and register to its reset value, then locks again
+     - a code written through TRIM, then reset in lock, returns every output and register to its
+       reset value, the trim code to 8 among them, then locks again
      - pass
    * - ``band_override``
      - the override band skips the search, is never left, and locks
@@ -323,6 +406,17 @@ The table gives the cases and their results with the typical model parameters, m
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
        loop locks again when the reference returns
      - pass, ``locked`` drops after 0.18 us
+
+At the typical corner one code moves the error by about 1.68 ps. In ``trim_sampler_10`` the
+code rises from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38, 5.05, 6.73 and
+8.41 ps before each step. The step to 14 moves the error to 10.07 ps, outside the window. The
+trim undoes it on the first synchronised miss and freezes at 13, where the error settles at
+8.41 ps. ``locked`` never drops and ``lol`` stays low, but the error lies beyond 10 ps for 11
+reference cycles, so the case fails on its check of the error in lock. No rule that reads only
+``late`` and ``inwin`` can avoid this in a noiseless loop: at code 13 the error is inside the
+window and reads early, exactly as it would far from the edge, so the trim cannot know that the
+next step leaves the window. The case therefore stays in as a miss, and the centre sampler's
+offset must be held well inside the window (the PD bench places it within 0.5 ps of t0).
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at

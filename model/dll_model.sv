@@ -9,6 +9,7 @@ module dll_model (
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [4:0] band,
+  output logic [3:0] trim,
   output logic       cp_en,
   output logic       preset,
   output logic       guard_en,
@@ -33,7 +34,6 @@ module dll_model (
   real ref_duty = 0.5;
   bit  ref_present = 1'b1;
   real pd_offset_ps = 0.0;
-  // No sink trim exists, so the centre sampler's offset acts on nothing yet
   real sampler_offset_ps = 0.0;
 
   // observed state
@@ -53,7 +53,7 @@ module dll_model (
   iriedge_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata), .late(late), .inwin(inwin), .tq(tq),
-    .refdiv(refdiv), .band(band), .cp_en(cp_en), .preset(preset),
+    .refdiv(refdiv), .band(band), .trim(trim), .cp_en(cp_en), .preset(preset),
     .guard_en(guard_en), .locked(locked), .lol(lol), .cal_fail(cal_fail)
   );
 
@@ -96,9 +96,9 @@ module dll_model (
   // reject parameters that no block run could give
   initial begin
     if (!(P_VDD > 0.5 && P_VDD < 1.0) || !(P_CLOOP_FF > 0.0) || !(P_OVERLAP_PS > 0.0)
-        || !(P_WINDOW_PS > 0.0)) begin
-      $display("ASSERTION model parameters out of range (vdd %g, C %g fF, overlap %g ps)",
-               P_VDD, P_CLOOP_FF, P_OVERLAP_PS);
+        || !(P_WINDOW_PS > 0.0) || !(P_TRIM_STEP > 0.0 && P_TRIM_STEP < 0.1)) begin
+      $display("ASSERTION model parameters out of range (vdd %g, C %g fF, overlap %g ps, trim step %g)",
+               P_VDD, P_CLOOP_FF, P_OVERLAP_PS, P_TRIM_STEP);
       $fatal(1, "bad model parameters");
     end
     for (int k = 1; k < KNOTS; k++)
@@ -149,8 +149,10 @@ module dll_model (
     return hermite(PUMP_UP, clamp(v, knot_v[0], knot_v[KNOTS-1]));
   endfunction
 
+  // Only the sink is trimmed, so each code step moves the balance of source and sink
   function automatic real dn_current(input real v);
-    return hermite(PUMP_DN, clamp(v, knot_v[0], knot_v[KNOTS-1]));
+    return hermite(PUMP_DN, clamp(v, knot_v[0], knot_v[KNOTS-1]))
+           * (1.0 + ($itor(trim) - 8.0) * P_TRIM_STEP);
   endfunction
 
   // Levels of taps 1 to 5 at a time, from the launched edges, newest first.
@@ -195,6 +197,7 @@ module dll_model (
     real now, window_start, window_end, t5, error, pd_error, up_ps, dn_ps, charge;
     logic paired, tq1, tq2, tq3, tq4, ok, short_line, tracking;
     logic [5:1] taps;
+    logic [5:1] centre;
     int slot;
 
     now = now_ps();
@@ -214,11 +217,13 @@ module dll_model (
       end
     end
 
-    // samplers on t0
+    // samplers on t0, the centre one with its own offset
     sample_taps(now, taps);
+    centre = taps;
+    if (sampler_offset_ps != 0.0) sample_taps(now + sampler_offset_ps, centre);
     {tq4, tq3, tq2, tq1} = taps[4:1];
     tq = taps[4:1];
-    late = !taps[5];
+    late = !centre[5];
     inwin = paired && error <= P_WINDOW_PS && error >= -P_WINDOW_PS;
     if (paired) phase_error_ps = error;
 

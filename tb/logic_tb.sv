@@ -15,6 +15,8 @@ module logic_tb;
     localparam logic [3:0] CTRL   = 4'd0;
     localparam logic [3:0] BAND   = 4'd1;
     localparam logic [3:0] STATUS = 4'd2;
+    localparam logic [3:0] TRIM   = 4'd3;
+    localparam real TRIM_HOLD   = 8000.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -23,6 +25,7 @@ module logic_tb;
     logic       reg_we = 1'b0;
     logic [7:0] reg_rdata;
     logic [4:0] band;
+    logic [3:0] trim;
     logic       cp_en;
     logic       preset;
     logic       guard_en;
@@ -38,6 +41,7 @@ module logic_tb;
         .reg_we    (reg_we),
         .reg_rdata (reg_rdata),
         .band      (band),
+        .trim      (trim),
         .cp_en     (cp_en),
         .preset    (preset),
         .guard_en  (guard_en),
@@ -152,6 +156,58 @@ module logic_tb;
         #1 data = reg_rdata;
     endtask
 
+    // Trim steps in lock, each with the synchronised window before it and the error it left
+    int         trim_steps;
+    int         trim_undos;
+    int         trim_blind;
+    int         inwin_run;
+    logic [3:0] trim_last = 4'd8;
+    real        error_last;
+    real        error_left;
+    real        last_step_ns;
+    bit         trim_written;
+    int         outside_cycles;
+
+    task automatic clear_trim_watch();
+        trim_steps   = 0;
+        trim_undos   = 0;
+        trim_blind   = 0;
+        error_left   = 0.0;
+        last_step_ns = -1.0;
+        trim_written = 1'b0;
+        outside_cycles = 0;
+    endtask
+
+    always @(dut.t0_tick)
+        if (locked && $abs(dut.phase_error_ps) > dut.P_WINDOW_PS)
+            outside_cycles++;
+
+    always @(posedge clk)
+        if (reg_we && reg_addr == TRIM)
+            trim_written = 1'b1;
+
+    // The trim acts on the posedge, so the window is read at the negedge before it
+    always @(negedge clk) begin
+        if (trim !== trim_last && rst_n) begin
+            if (inwin_run >= dut.ctrl.trimmer.BATCH)
+                trim_steps++;
+            else if (!dut.ctrl.inwin_s && locked)
+                trim_undos++;
+            else if (!trim_written)
+                trim_blind++;
+            if (!trim_written) begin
+                error_left   = error_last;
+                last_step_ns = $realtime;
+                $display("  trim %0d to %0d at %0.1f ns, error %0.2f ps before, window run %0d",
+                         trim_last, trim, $realtime, error_last, inwin_run);
+            end
+        end
+        trim_written = 1'b0;
+        trim_last  = trim;
+        error_last = dut.phase_error_ps;
+        inwin_run  = dut.ctrl.inwin_s ? inwin_run + 1 : 0;
+    end
+
     // Set the reference and reset the logic
     task automatic start(input real mhz, input real duty, input real offset_ps);
         rst_n = 1'b0;
@@ -159,10 +215,12 @@ module logic_tb;
         dut.ref_duty      = duty;
         dut.ref_present   = 1'b1;
         dut.pd_offset_ps  = offset_ps;
+        dut.sampler_offset_ps = 0.0;
         repeat (4) @(posedge clk);
         #1.3 rst_n = 1'b1;
         case_start = $realtime;
         clear_watch();
+        clear_trim_watch();
     endtask
 
     // Wait for a level, at most limit_ns after the case started
@@ -274,11 +332,14 @@ module logic_tb;
         end_case();
     endtask
 
+    // The trim is switched off here, so the loop must hold the error where the offset puts it
     task automatic case_offset(input string name, input real offset_ps, input bit locks);
         begin_case(name);
         start(800.0, 0.5, offset_ps);
         if (locks) begin
+            write_reg(CTRL, 8'h03);
             check_lock(HOLD_NS, lock_ns);
+            check(trim == 4'd8, $sformatf("trim moved to %0d while switched off", trim));
             check($abs(dut.phase_error_ps - offset_ps) < 1.5,
                   $sformatf("settled at %0.2f ps", dut.phase_error_ps));
         end else begin
@@ -288,6 +349,29 @@ module logic_tb;
             $display("  band %0d, cal_fail %b", band, cal_fail);
         end
         end_case();
+    endtask
+
+    // Lock with a static error or a centre-sampler offset and let the trim act
+    task automatic trim_run(input real offset_ps, input real sampler_ps);
+        start(800.0, 0.5, offset_ps);
+        dut.sampler_offset_ps = sampler_ps;
+        check_lock(TRIM_HOLD, lock_ns);
+        $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, %0.2f ps before the last step",
+                 trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
+        $display("  %0d reference cycles outside the window while locked, worst error %0.2f ps",
+                 outside_cycles, worst_locked_error);
+        check(trim_blind == 0, $sformatf("%0d trim steps without a whole batch in the window",
+                                         trim_blind));
+        check(last_step_ns < $realtime - 2000.0, "trim still moving 2 us before the end");
+    endtask
+
+    // The error must end within one code step of zero, on the far side of the last step
+    task automatic check_trimmed(input bit down);
+        check(down ? trim < 4'd8 : trim > 4'd8, $sformatf("trim %0d moved the wrong way", trim));
+        check(trim_undos == 0, "a step undone");
+        check(trim_steps > 0 && error_left * dut.phase_error_ps <= 0.0,
+              $sformatf("error %0.2f ps after the last step from %0.2f ps", dut.phase_error_ps,
+                        error_left));
     endtask
 
     // Lock, step the reference out of the range, then back
@@ -403,19 +487,75 @@ module logic_tb;
         case_offset("offset_minus3", -3.0, 1'b1);
         case_offset("offset_plus15", 15.0, 1'b0);
 
+        // static errors that the trim brings within one code step of zero
+        begin_case("trim_plus6");
+        trim_run(6.0, 0.0);
+        check_trimmed(1'b1);
+        end_case();
+
+        begin_case("trim_minus6");
+        trim_run(-6.0, 0.0);
+        check_trimmed(1'b0);
+        end_case();
+
+        // the trim switched off through CTRL leaves the code and the error alone
+        begin_case("trim_disabled");
+        start(800.0, 0.5, 6.0);
+        write_reg(CTRL, 8'h03);
+        check_lock(TRIM_HOLD, lock_ns);
+        read_reg(CTRL, value);
+        check(value == 8'h03, $sformatf("CTRL reads %h", value));
+        check(trim == 4'd8 && trim_steps + trim_undos + trim_blind == 0,
+              $sformatf("trim moved to %0d", trim));
+        check($abs(dut.phase_error_ps - 6.0) < 1.5, $sformatf("settled at %0.2f ps",
+                                                              dut.phase_error_ps));
+        end_case();
+
+        // a code written through TRIM sets the sink, and a new search keeps it
+        begin_case("trim_write");
+        start(800.0, 0.5, 0.0);
+        write_reg(CTRL, 8'h03);
+        check_lock(200.0, lock_ns);
+        write_reg(TRIM, 8'hF5);
+        read_reg(TRIM, value);
+        check(value == 8'h05 && trim == 4'd5, $sformatf("TRIM reads %h", value));
+        hold(1000.0);
+        start_error = 3.0 * dut.P_OVERLAP_PS * dut.P_TRIM_STEP;
+        $display("  error %0.2f ps at code 5, about %0.2f ps expected", dut.phase_error_ps,
+                 -start_error);
+        check(dut.phase_error_ps < -0.75 * start_error && dut.phase_error_ps > -1.33 * start_error,
+              $sformatf("error %0.2f ps at code 5", dut.phase_error_ps));
+        write_reg(CTRL, 8'h00);
+        write_reg(CTRL, 8'h03);
+        case_start = $realtime;
+        clear_watch();
+        check_lock(200.0, lock_ns);
+        check(trim == 4'd5, $sformatf("trim %0d after a new search", trim));
+        end_case();
+
+        // centre sampler 10 ps late, on the window's edge
+        begin_case("trim_sampler_10");
+        trim_run(0.0, 10.0);
+        check(trim > 4'd8, $sformatf("trim %0d did not follow the early samples", trim));
+        end_case();
+
         // the same offset applied in lock
         begin_case("offset_plus15_track");
         start(800.0, 0.5, 0.0);
-        check_lock(200.0, lock_ns);
+        check_lock(2000.0, lock_ns);
+        value = 8'(trim);
+        clear_trim_watch();
         dut.pd_offset_ps = 15.0;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
         check(event_ns >= 0.0 && !locked, "lock held at +15 ps");
-        $display("  lol after %0.1f ns at %0.2f ps", event_ns, dut.phase_error_ps);
+        $display("  lol after %0.1f ns at %0.2f ps, trim %0d", event_ns, dut.phase_error_ps, trim);
         clear_watch();
         hold(FAIL_NS + 2000.0);
         check(!locked_seen, "locked again at +15 ps");
         check(cal_fail && !pump_in_fail, "no cal_fail after the relock attempt, or pump left on");
+        check(trim == value[3:0] && trim_steps + trim_undos + trim_blind == 0,
+              $sformatf("trim moved from %0d to %0d outside the window", value, trim));
         end_case();
 
         // first acquisition made to time out, then one band toward late (the search reads no
@@ -531,15 +671,18 @@ module logic_tb;
         begin_case("reset_in_lock");
         start(720.0, 0.5, 0.0);
         check_lock(200.0, lock_ns);
-        write_reg(CTRL, 8'h09);
+        write_reg(CTRL, 8'h01);
+        write_reg(TRIM, 8'h03);
         #2.1 rst_n = 1'b0;
         #1;
-        check(!locked && !lol && !cal_fail && !cp_en && !guard_en && preset && band == 5'd16,
-              "outputs not at their reset values");
+        check(!locked && !lol && !cal_fail && !cp_en && !guard_en && preset && band == 5'd16
+              && trim == 4'd8, "outputs not at their reset values");
         reg_addr = CTRL;
         #1 check(reg_rdata == 8'h0B, $sformatf("CTRL reads %h in reset", reg_rdata));
         reg_addr = STATUS;
         #1 check(reg_rdata == 8'h00, $sformatf("STATUS reads %h in reset", reg_rdata));
+        reg_addr = TRIM;
+        #1 check(reg_rdata == 8'h08, $sformatf("TRIM reads %h in reset", reg_rdata));
         repeat (10) @(posedge clk);
         #1.3 rst_n = 1'b1;
         case_start = $realtime;

@@ -116,7 +116,8 @@ def test_model_delay_adds_the_set_bits():
 
 def synthetic_params(current=10.0, cap=100.0, slope=2000.0):
     """Line D = 1250 ps - slope (v - 0.35 V) in every band, constant pump current."""
-    params = {"P_VDD": 0.7, "P_CLOOP_FF": cap, "P_OVERLAP_PS": 50.0, "P_WINDOW_PS": 10.0}
+    params = {"P_VDD": 0.7, "P_CLOOP_FF": cap, "P_OVERLAP_PS": 50.0, "P_WINDOW_PS": 10.0,
+              "P_TRIM_STEP": 0.03}
     for index, v in enumerate(KNOTS):
         params.update({f"P_KNOT_V{index}": v, f"P_LINE_A{index}": 1250.0 - slope * (v - 0.35),
                        f"P_LINE_SA{index}": -slope, f"P_LINE_B{index}": 0.0,
@@ -203,6 +204,34 @@ def test_pump_fails_on_a_reversed_side_or_a_missing_value():
     text = pump_text([8e-6, 13e-6], [-9e-6, -14e-6], [1.2e-13] * 2)
     with pytest.raises(model.ModelError):
         model.pump_from_output(text, [0.15, 0.35, 0.55])
+
+
+def test_trim_step_from_the_sink_at_codes_8_and_9():
+    # ngspice reports the sink's current out of the held node as negative
+    text = "sink_mid = -1.300000e-05\nsink_up = -1.339000e-05\n"
+    assert model.trim_step_from_output(text) == pytest.approx(0.03, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "sink_mid = -1.339000e-05\nsink_up = -1.300000e-05\n",
+    "sink_mid = 1.300000e-05\nsink_up = 1.339000e-05\n",
+    "sink_mid = -1.300000e-05\nsink_up = -1.300000e-05\n",
+    "sink_mid = -1.300000e-05\nsink_up = -2.600000e-05\n",
+    "sink_mid = -1.300000e-05\n",
+    "sink_mid = -1.300000e-05\nsink_up = -1.3x9e-05\n",
+])
+def test_trim_step_fails_on_a_wrong_sign_size_or_value(text):
+    with pytest.raises(model.ModelError):
+        model.trim_step_from_output(text)
+
+
+def test_pump_deck_steps_the_trim_from_8_to_9():
+    deck = model.pump_deck([0.15, 0.35, 0.55], 0.7)
+    assert re.search(r"^Xcp .* trim0 trim1 trim2 trim3 dll_cp$", deck, re.M)
+    levels = dict(re.findall(r"^vtrim(\d) trim\d 0 (\S+)$", deck, re.M))
+    assert levels == {"0": "0", "1": "0", "2": "0", "3": "{vdd}"}
+    after = deck.split("print sink_mid")[1]
+    assert re.findall(r"^alter vtrim\d .*$", after, re.M) == ["alter vtrim0 dc=0.7"]
 
 
 def test_loop_gains_on_each_side():
@@ -400,6 +429,24 @@ def test_model_loop_decay(tmp_path):
     ratio = float(re.search(r"^DECAY ratio=(\S+)", text, re.M).group(1))
     expected = (0.92 + math.sqrt(0.92 ** 2 - 0.08)) / 2
     assert ratio == pytest.approx(expected, abs=0.003)
+
+
+def test_model_centre_sampler_and_trim(tmp_path):
+    text = run_check(tmp_path, synthetic_params())
+    samplers = {float(offset): (int(late), int(inwin), float(error)) for offset, late, inwin, error
+                in re.findall(r"^SAMPLER offset_ps=(\S+) late=(\d) inwin=(\d) error_ps=(\S+)",
+                              text, re.M)}
+    # t5 5 ps late: the window holds, and late follows the sampler's own threshold
+    assert samplers[8.0][:2] == (0, 1)
+    assert samplers[2.0][:2] == (1, 1)
+    assert samplers[-8.0][:2] == (1, 1)
+    assert all(error == pytest.approx(5.0, abs=0.01) for _, _, error in samplers.values())
+    # 50 ps overlap, equal 10 uA sides: code 10 makes the sink 6 % stronger, so
+    # 50 x 0.06 = +3.0 ps; code 6 makes it 6 % weaker, 50 x (1 / 0.94 - 1) = -3.19 ps
+    errors = {int(code): float(error) for code, error
+              in re.findall(r"^TRIM code=(\d+) error_ps=(\S+)", text, re.M)}
+    assert errors[10] == pytest.approx(3.0, abs=0.02)
+    assert errors[6] == pytest.approx(-50 * (1 / 0.94 - 1), abs=0.02)
 
 
 def test_model_assertions_fire(tmp_path):

@@ -9,8 +9,11 @@ module tb_model_check;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [4:0] band;
+  logic [3:0] trim;
   logic       cp_en, preset, guard_en, locked, lol, cal_fail;
   real ratio, previous;
+  real offsets [3] = '{8.0, 2.0, -8.0};
+  logic [3:0] codes [2] = '{4'd10, 4'd6};
 
   dll_model dut (.*);
 
@@ -21,6 +24,11 @@ module tb_model_check;
     repeat (6) @(dut.t0_tick);
     $display("DECODE share=%.3f tq=%b late=%0d inwin=%0d error_ps=%.3f", share, dut.tq,
              dut.late, dut.inwin, dut.phase_error_ps);
+  endtask
+
+  task automatic decode_quiet(input real share);
+    dut.vctrl = 0.35 - (share * 1250.0 - 1250.0) / 2000.0;
+    repeat (6) @(dut.t0_tick);
   endtask
 
   initial begin
@@ -44,6 +52,26 @@ module tb_model_check;
     @(dut.t0_tick);
     ratio = dut.phase_error_ps / previous;
     $display("DECAY ratio=%.4f error_ps=%.4f", ratio, dut.phase_error_ps);
+
+    // centre sampler offset: t5 5 ps late reads early behind a sampler 8 ps late
+    dut.ctrl.cp_en_hold = 1'b0;
+    foreach (offsets[k]) begin
+      dut.sampler_offset_ps = offsets[k];
+      decode_quiet(1.004);
+      $display("SAMPLER offset_ps=%.1f late=%0d inwin=%0d error_ps=%.3f", offsets[k], dut.late,
+               dut.inwin, dut.phase_error_ps);
+    end
+    dut.sampler_offset_ps = 0.0;
+
+    // trim codes 10 and 6 with the loop closed: the sink moves by 3 % a code
+    dut.ctrl.cp_en_hold = 1'b1;
+    foreach (codes[k]) begin
+      dut.ctrl.trim_hold = codes[k];
+      repeat (200) @(dut.t0_tick);
+      $display("TRIM code=%0d error_ps=%.4f", codes[k], dut.phase_error_ps);
+    end
+    dut.ctrl.trim_hold = 4'd8;
+    dut.ctrl.cp_en_hold = 1'b0;
 
     // locked raised far from lock must fire
     dut.vctrl = 0.35 - 30.0 / 2000.0;
