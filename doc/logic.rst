@@ -205,7 +205,7 @@ The pump's up and down currents are matched by its replica, but the mismatch of 
 sink devices is left over, and it turns into a static phase error of the mismatch times the PFD
 overlap. ``trim_ctl`` nulls that error in lock. Each code step raises or lowers the sink current
 by about 3 % of Icp, while the replica branch stays at the nominal code, so the balance of source
-and sink moves. At the typical overlap of 54 ps a step moves the error by about 1.6 ps.
+and sink moves. At the typical overlap of 54 ps a step moves the error by about 1.7 ps.
 
 The sign is taken from ``late``, which the detector drives from its centre sampler (``Xlate`` in
 ``dll_pd``), whose threshold the PD bench places within 0.5 ps of t0. The window flops that make
@@ -277,7 +277,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 840 generic cells, 158 of them flops, with no latch.
+logic maps to about 830 generic cells, 158 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every

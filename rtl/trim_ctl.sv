@@ -102,6 +102,7 @@ module trim_ctl #(
                 count      <= '0;
                 late_count <= '0;
                 on_trial   <= 1'b0;
+
                 // The step of a reversal goes back to a code already tried in the window, so it
                 // needs no trial, and the code stays there.
                 if (want_down || want_up) begin
