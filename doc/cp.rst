@@ -39,6 +39,10 @@ Ports
    * - ``vctrl``
      - inout
      - control voltage on the loop capacitor
+   * - ``trim0`` .. ``trim3``
+     - input
+     - static CMOS levels, the sink trim code with ``trim0`` the LSB. Code 8 gives the nominal
+       sink current.
 
 Each of ``up``, ``upb``, ``dn`` and ``dnb`` drives 5 or 6 fins of gate, within the 8 fins that
 the detector outputs can drive. ``vbcp`` drives only gates.
@@ -50,7 +54,7 @@ Operation
 
             vdd                                 vdd
              |                                   |
-     vbp --[Msp 48]                      vbp --[Mrp 48]
+     vbp --[Msp 48+3x96]                 vbp --[Mrp 48+3x96]
              | sp                                | rp
      ub --[Mup 10]---+  +---[Mud 8]-- ua   vss --[Mrsp 10]
                      |  |                        |
@@ -58,24 +62,32 @@ Operation
                      |  |        |               |        servo out -- vbp
      da --[Mdn 5]----+  +---[Mdd 4]-- db   vdd --[Mrsn 5]  Cm from vbp to rep
              | sn                |               | rn
-     vbcp --[Msn 2x8]      follower b = vctrl    vbcp --[Mrn 2x8]
-             |             follower out = dump   |
+     vbcp --[Msn 8x24] + trim legs   follower    vbcp --[Mrn 8x32]
+             |             b = vctrl, out = dump |
             vss                                 vss
 
-The sink ``Msn`` is a 1:1 copy of the bias block's diode stack. The source ``Msp`` is a 48-fin
-PMOS whose gate ``vbp`` is set by the servo amplifier. The replica branch repeats the source, the
-sink and the two conducting switches, and the servo holds its middle node ``rep`` at ``vctrl``.
-The replica source then carries exactly the replica sink current at the actual ``vctrl``, and the
-main source, which sees the same gate and the same drain voltage, matches the main sink. This
-holds in the lower part of the window, where the sink leaves saturation, and in the upper part,
-where the source does.
+The sinks are stacks of eight devices on ``vbcp``, the gate of the bias block's 2 x 8-fin diode.
+The replica sink ``Mrn`` (eight 32-fin devices) carries about Icp. The main sink is a base stack
+``Msn`` of eight 24-fin devices, 0.75 Icp, and four trim legs behind static switches, which add
+0 to 15 steps of Icp/32 (see Sink trim). At the mid code (8) the main sink equals the replica.
+The source ``Msp`` is a stack of one 48-fin and three 96-fin PMOS whose gate ``vbp`` is set by
+the servo amplifier. The replica branch repeats the source, the sink and the two conducting
+switches, and the servo holds its middle node ``rep`` at ``vctrl``. The replica source then
+carries exactly the replica sink current at the actual ``vctrl``, and the main source, which sees
+the same gate and the same drain voltage, matches the main sink at the mid code. This holds in
+the lower part of the window, where the sink leaves saturation, and in the upper part, where the
+source does.
 
 The servo has a rail-to-rail preamplifier (an NMOS and a PMOS input pair folded onto
 cross-coupled PMOS loads) and a second stage whose mirror diode runs at the current density of
-``Msp``, so its resting output lies close to the ``vbp`` it must produce. The servo loop is
+the source, so its resting output lies close to the ``vbp`` it must produce. The servo loop is
 compensated by ``Cm`` across the replica source, because the replica stage adds up to 40 dB of
-loop gain. The dump follower uses the same preamplifier with a push-pull output stage, so its
-output reaches both ends of the window.
+loop gain. The dump follower uses the same kind of preamplifier, built with far larger devices
+for a low offset, and a push-pull output stage that carries up to Icp in either direction. In
+lock the dump node takes the difference of the source and sink currents for most of the
+period, so a follower that cannot carry it leaves the dump node off ``vctrl``, and the charge on
+``sp`` and ``sn`` that moves at every switch edge becomes a static phase error of about 0.3 ps a
+millivolt.
 
 Each side steers make before break. On the up side ``ub`` (gate of ``Mup``) is an AOI21 of
 ``up``, ``en`` and ``ua``, and ``ua`` (gate of ``Mud``) is a NOR3 of ``upb``, ``ub`` and the
@@ -112,6 +124,46 @@ The steering requires ``upb`` and ``dnb`` to be the complements of ``up`` and ``
 between a true signal and its complement cancels only when it is the same on the up and the down
 side, so the two detector paths must be built alike.
 
+Sink trim
+---------
+
+Each trim leg is a stack of eight NMOS on ``vbcp`` behind an NMOS switch driven by one trim bit.
+The legs have 1, 2, 4 and 8 fins a device, so a leg carries 1, 2, 4 or 8 steps of Icp/32 and the
+sink current moves by 3.1 % of Icp a code. The replica is not trimmed, so the servo keeps the
+source where it was and the code moves the balance of source and sink. A higher code gives more
+sink current, which the loop answers with a wider ``up`` pulse, so the static phase error (t5
+after t0) grows with the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Code
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - -24.9 %
+     - -24.8 %
+     - -25.0 %
+   * - 7
+     - -3.1 %
+     - -3.1 %
+     - -3.1 %
+   * - 9
+     - +3.1 %
+     - +3.1 %
+     - +3.1 %
+   * - 15
+     - +21.8 %
+     - +21.6 %
+     - +21.8 %
+
+The table gives the main sink current against the source, both at 0.35 V and 20 uA with nominal
+devices, from one DC operating point a code (the pump bench's deck with its trim sources
+stepped). Every step of the 16 codes lies between 3.0 and 3.2 %. The control logic sets the
+code (see the control logic's guide).
+
 Sizes
 -----
 
@@ -122,12 +174,19 @@ Sizes
    * - Device
      - Size
      - Reason
-   * - ``Msn``, ``Mrn``
-     - 2 x 8 fins
-     - the same stack as the bias diode, for a 1:1 copy of Icp
+   * - ``Mrn``
+     - 8 x 32 fins
+     - about Icp from the 2 x 8-fin bias diode, with sixteen times its area for matching
+   * - ``Msn``
+     - 8 x 24 fins
+     - 0.75 Icp, so that the trim covers -25 to +22 % of Icp about the mid code
+   * - trim legs
+     - 8 x 1, 2, 4 and 8 fins
+     - Icp/32, Icp/16, Icp/8 and Icp/4, behind 2, 2, 2 and 4-fin switches
    * - ``Msp``, ``Mrp``
-     - 48 fins
-     - 60 uA at ss_hot with 0.15 V of headroom, and a resting ``vbp`` near the servo's output
+     - 48 + 3 x 96 fins, stacked
+     - 336 fins in all for 5 % mismatch sigma in weak inversion, with the small 48-fin device on
+       ``sp``, whose charge moves at every switch edge. 60 uA at ss_hot within the window.
    * - ``Mup``, ``Mrsp``
      - 10 fins
      - keeps ``sp`` high at 60 uA, so that the source, which is in triode there, surges little
@@ -139,16 +198,24 @@ Sizes
      - 8 and 4 fins
      - 0.8 of the ``vctrl`` switch on each side. The dump switch's turn-off kick reaches
        ``vctrl``, and the smaller switch balances it at 5 uA.
-   * - servo and follower input pairs
+   * - servo input pairs
      - 8 fins
-     - weak inversion for gain, with an offset of 12 mV sigma for each pair
+     - weak inversion for gain. The servo's offset moves the match of source and sink by under
+       0.4 % sigma, because both replica devices see it.
+   * - follower input pairs, fold and loads
+     - 192, 96 and 96 fins
+     - 6 mV offset sigma for the whole follower. The cross-coupled loads are half the diodes, so
+       no seed latches.
+   * - follower output stage
+     - 2 x 32-fin mirrors, 3 x 96-fin outputs
+     - twice the second stage's Icp/2, so the follower carries the whole source and sink
+       mismatch at about 1 kOhm
    * - amplifier tails
      - 2 x 1 fin
      - Icp/8 each, so that the amplifiers scale with the pump current
    * - ``Cm``, ``Cc``, ``Cd``
      - 100 fF each
-     - servo phase margin above 50 degrees and follower phase margin above 60 degrees at every
-       corner and current
+     - servo and follower compensation
 
 Testbench
 ---------

@@ -220,7 +220,7 @@ The trim runs only in TRACK, with its CTRL bit set. Each trial goes as follows.
 2. Take 64 synchronised samples of ``late``. A sample with ``inwin`` low discards the batch and
    starts the wait again.
 3. Step the code down when at least 48 samples read late, up when at most 16 do, and hold it in
-   between. The code is clamped at 0 and 15.
+   between. The trim's own steps stay within four codes of 8 (4 to 12).
 
 A late majority means that the sink is stronger than the source, so the code steps down. The
 first batch whose majority points against the previous step is a reversal: the code takes that
@@ -231,8 +231,9 @@ A window miss during the trial that follows a step undoes that step and freezes 
 happens when the step has moved the error out of the window, for example when the centre sampler
 itself is offset by the window's half-width. The trim acts on the first synchronised miss, while
 the lock detector needs 8 misses in 16, so the loop can return to the window before lock is lost.
-The error does leave the window for the few cycles that this takes (see ``trim_sampler_10``
-below).
+The four-code travel keeps such a sampler from walking the error out of the window at all:
+four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, within the window, and cover the pump's
+own static error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
 
 Only reset returns the code to 8. Loss of lock, ``cal_fail``, a new search and a cleared enable
 bit leave the code where it is. A write to TRIM loads a code at any time and starts a new wait.
@@ -355,8 +356,7 @@ The table gives the cases and their results with the typical model parameters, m
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
        error. The trim steps the code up on early batches, every step after a whole batch in the
        window, lock must be held for 8 us with the error within 10 ps
-     - fail, a listed miss (see below). The code ends at 13 with the error at 8.41 ps, lock
-       held
+     - pass, the code stops at the travel limit of 12 with the error at 6.73 ps, lock held
    * - ``acquire_retry``
      - with ``inwin`` held low the first acquisition times out and the band steps toward
        ``late``, in both directions, then locks
@@ -407,16 +407,13 @@ The table gives the cases and their results with the typical model parameters, m
        loop locks again when the reference returns
      - pass, ``locked`` drops after 0.18 us
 
-At the typical corner one code moves the error by about 1.68 ps. In ``trim_sampler_10`` the
-code rises from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38, 5.05, 6.73 and
-8.41 ps before each step. The step to 14 moves the error to 10.07 ps, outside the window. The
-trim undoes it on the first synchronised miss and freezes at 13, where the error settles at
-8.41 ps. ``locked`` never drops and ``lol`` stays low, but the error lies beyond 10 ps for 11
-reference cycles, so the case fails on its check of the error in lock. No rule that reads only
-``late`` and ``inwin`` can avoid this in a noiseless loop: at code 13 the error is inside the
-window and reads early, exactly as it would far from the edge, so the trim cannot know that the
-next step leaves the window. The case therefore stays in as a miss, and the centre sampler's
-offset must be held well inside the window (the PD bench places it within 0.5 ps of t0).
+At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the
+code in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
+5.05, 6.73 and 8.41 ps before each step. The step to 14 moved the error to 10.07 ps, outside the
+window, for 11 reference cycles before the undo brought it back. At code 13 the error was inside
+the window and read early, exactly as it would far from the edge, so no rule that reads only
+``late`` and ``inwin`` could know that the next step leaves the window. The travel limit bounds
+the error that a wrong sampler can cause instead, and the case now ends at code 12.
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at

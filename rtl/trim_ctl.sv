@@ -5,7 +5,8 @@ module trim_ctl #(
     parameter int         SETTLE_CYCLES = 64,
     parameter int         BATCH         = 64,
     parameter int         MAJORITY      = 48,
-    parameter logic [3:0] RESET_CODE    = 4'd8
+    parameter logic [3:0] RESET_CODE    = 4'd8,
+    parameter int         TRAVEL        = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,12 +32,19 @@ module trim_ctl #(
     logic       want_down;
     logic       want_up;
     logic       reversal;
+    logic       room_down;
+    logic       room_up;
 
     assign batch_end  = sampling && (count == 7'(BATCH - 1));
     assign late_total = late_count + 7'(late);
     assign want_down  = late_total >= 7'(MAJORITY);
     assign want_up    = late_total <= 7'(BATCH - MAJORITY);
     assign reversal   = stepped && (want_down != stepped_down);
+
+    // Steps stay within TRAVEL codes of the reset code, about 6.7 ps at tt and 8.8 ps at
+    // ss_hot, so a sampler that is offset by a whole window cannot walk the error out of it.
+    assign room_down  = trim > RESET_CODE - 4'(TRAVEL);
+    assign room_up    = trim < RESET_CODE + 4'(TRAVEL);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -109,12 +117,12 @@ module trim_ctl #(
                     if (reversal) begin
                         trim   <= stepped_down ? trim + 4'd1 : trim - 4'd1;
                         frozen <= 1'b1;
-                    end else if (want_down && trim != 4'd0) begin
+                    end else if (want_down && room_down) begin
                         trim         <= trim - 4'd1;
                         stepped      <= 1'b1;
                         stepped_down <= 1'b1;
                         on_trial     <= 1'b1;
-                    end else if (want_up && trim != 4'd15) begin
+                    end else if (want_up && room_up) begin
                         trim         <= trim + 4'd1;
                         stepped      <= 1'b1;
                         stepped_down <= 1'b0;

@@ -537,6 +537,7 @@ module logic_tb;
         begin_case("trim_sampler_10");
         trim_run(0.0, 10.0);
         check(trim > 4'd8, $sformatf("trim %0d did not follow the early samples", trim));
+        check(trim <= 4'd12, $sformatf("trim %0d beyond its travel of four codes", trim));
         end_case();
 
         // the same offset applied in lock
