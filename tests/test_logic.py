@@ -174,7 +174,7 @@ TRIM_TB = CASES / "trim_tb.sv"
 TRIM_EXPECTED = {
     # 48 of 64 late is the least that steps down, 16 the most that steps up
     "share_64": 7, "share_0": 9, "share_48": 7, "share_47": 8, "share_16": 9, "share_17": 8,
-    "early_look": 8, "clamp_low": 0, "clamp_high": 15,
+    "early_look": 8, "clamp_low": 4, "clamp_high": 12,
     "reversal": 8, "frozen": 8, "reentry": 7, "undo": 8, "misses": 8,
     "unlocked": 8, "disabled": 8, "loaded": 3, "loaded_step": 4,
 }

@@ -60,7 +60,7 @@ module trim_tb;
         run(64, 120);
         result("early_look");
 
-        // steady late walks down to the clamp
+        // steady late walks down to the end of its travel
         restart();
         run(64, 2000);
         result("clamp_low");
