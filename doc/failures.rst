@@ -228,3 +228,44 @@ After the pump bench moved to source stepping alone (``gminsteps=0``), which the
 needed, seed 4 at tt stopped with a "singular matrix" warning at the dn switch driver of the
 first-cut pump, and ``spice.run`` rightly failed the run. With gmin stepping back, ``make cp`` at
 tt passed every seed.
+
+Dump follower ran out of output current
+---------------------------------------
+With the first-cut pump, seeds put the dump node 80 to 225 mV away from ``vctrl`` (pump bench
+mismatch deck, tt, 20 seeds, follower sigma 100 mV). Zeroing the follower's own threshold
+offsets left that figure at 78 mV, so the follower was not the source of the error: its
+class-A output stage, biased at Icp/8, could carry only about 2.5 uA, while the dump node takes
+the difference of the source and sink currents for most of the period (4 uA and more at 20 %
+mismatch). A pulsed run of the pump alone gave about 0.3 ps of static phase error a millivolt of
+dump offset, from the charge on ``sp`` and ``sn`` that moves at every switch edge, so seeds
+reached 67 ps. The follower's second stage now runs at Icp/2 with an output at twice that
+current (about 1 kOhm against a load current, 3.4 mV at 6 uA), and its devices are 24 times
+larger (offset sigma 6 mV). The pulsed residual of the pump alone went from a sigma of 18.9 ps
+to 2.7 ps at tt (worst of 20 seeds 67 to 6.1 ps).
+
+Weak-inversion source pair set the pump's mismatch
+--------------------------------------------------
+With mismatch on one group of the pump's devices at a time (pump bench deck, tt, 20 seeds), the
+48-fin source and its replica gave 13.2 % of the 14.2 % up/down mismatch sigma, the sinks
+3.4 % and the switches 0.2 %, and the servo's 25 mV offset under 0.4 %. The source runs near
+weak inversion, where 5 mV of threshold difference is 13 % of current. A stack of one 48-fin and
+three 96-fin devices brought it to 5.3 % in all, with the small device on the switched node
+``sp``. The sinks became stacks of eight for sixteen times the area of the bias diode.
+
+Off trim legs left an operating point in NaN
+--------------------------------------------
+After the sink trim was added, one ff_cold seed of the pump bench ended its operating point with
+every node at NaN, under both gmin and source stepping. The off trim legs leave seven inner nodes
+of an eight-stack with no DC path except leakage at -40 C. The pump bench now adds the 1 GOhm
+node shunts that every other deck has, and the seed passes.
+
+Trim walked the error out of the window
+---------------------------------------
+In the logic bench, a centre sampler offset by 10 ps (``trim_sampler_10``) led the trim up from
+code 8 to 14, and the last step put the error at 10.07 ps, outside the 10 ps window, for 11
+reference cycles. Reading only ``late`` and ``inwin``, the logic cannot tell a step that will
+leave the window from one that will not. The trim's own steps now stay within four codes of the
+mid code (about 6.7 ps at tt and 8.8 ps at ss_hot), enough for the pump's residual. Two rules
+were also added on the way: a step followed by a window miss is undone, and the batch that
+reverses the direction steps back and freezes the code. The first stopped a search that kept a
+code out of the window; the second keeps a noiseless loop from resting one code off zero.
