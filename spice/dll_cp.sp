@@ -97,6 +97,10 @@ Mob1 out n2 on vss nmos_lvt l=21n nfin=96 $ three 96-fin devices, twice the diod
 Mob2 on n2 on2 vss nmos_lvt l=21n nfin=96 $ longer stack for less drain pull
 Mob3 on2 n2 vss vss nmos_lvt l=21n nfin=96 $ third of the stack
 
+* Miller compensation from the output back to x2, which drives it
+* inverted, splits the slow x pole (about 40 MHz) from the output pole
+Cf out x2 {50f*cspread}
+
 C1 tn vss {cwire}
 C2 tnm vss {cwire}
 C3 tp vss {cwire}
