@@ -54,7 +54,7 @@ Operation
 
             vdd                                 vdd
              |                                   |
-     vbp --[Msp 48+3x96]                 vbp --[Mrp 48+3x96]
+     vbp --[Msp 4x96]                    vbp --[Mrp 4x96]
              | sp                                | rp
      ub --[Mup 10]---+  +---[Mud 8]-- ua   vss --[Mrsp 10]
                      |  |                        |
@@ -62,16 +62,16 @@ Operation
                      |  |        |               |        servo out -- vbp
      da --[Mdn 5]----+  +---[Mdd 4]-- db   vdd --[Mrsn 5]  Cm from vbp to rep
              | sn                |               | rn
-     vbcp --[Msn 8x24] + trim legs   follower    vbcp --[Mrn 8x32]
+     vbcp --[Msn 8x24] + trim legs   follower    vbcp --[Mrn 8x24 + leg]
              |             b = vctrl, out = dump |
             vss                                 vss
 
 The sinks are stacks of eight devices on ``vbcp``, the gate of the bias block's 2 x 8-fin diode.
-The replica sink ``Mrn`` (eight 32-fin devices) carries about Icp. The main sink is a base stack
-``Msn`` of eight 24-fin devices, 0.75 Icp, and four trim legs behind static switches, which add
-0 to 15 steps of Icp/32 (see Sink trim). At the mid code (8) the main sink equals the replica.
-The source ``Msp`` is a stack of one 48-fin and three 96-fin PMOS whose gate ``vbp`` is set by
-the servo amplifier. The replica branch repeats the source, the sink and the two conducting
+The main sink is a base stack ``Msn`` of eight 24-fin devices, 0.75 Icp, and four trim legs
+behind static switches, which add 0 to 15 steps of Icp/32 (see Sink trim). The replica sink
+``Mrn`` copies the base stack and the mid code's leg with its switch held on, so at code 8 the
+main sink is an exact copy of the replica. The source ``Msp`` is a stack of four 96-fin PMOS
+whose gate ``vbp`` is set by the servo amplifier. The replica branch repeats the source, the sink and the two conducting
 switches, and the servo holds its middle node ``rep`` at ``vctrl``. The replica source then
 carries exactly the replica sink current at the actual ``vctrl``, and the main source, which sees
 the same gate and the same drain voltage, matches the main sink at the mid code. This holds in
@@ -174,19 +174,22 @@ Sizes
    * - Device
      - Size
      - Reason
-   * - ``Mrn``
-     - 8 x 32 fins
-     - about Icp from the 2 x 8-fin bias diode, with sixteen times its area for matching
    * - ``Msn``
      - 8 x 24 fins
-     - 0.75 Icp, so that the trim covers -25 to +22 % of Icp about the mid code
+     - 0.75 Icp from the 2 x 8-fin bias diode, so that the trim covers -25 to +22 % of Icp about
+       the mid code. Stacks of eight give the sinks twelve to sixteen times the diode's area.
    * - trim legs
      - 8 x 1, 2, 4 and 8 fins
-     - Icp/32, Icp/16, Icp/8 and Icp/4, behind 2, 2, 2 and 4-fin switches
+     - Icp/32, Icp/16, Icp/8 and Icp/4, behind 2, 4, 8 and 16-fin switches, about 15 mV each
+       at 60 uA, so the legs keep their headroom at 0.15 V
+   * - ``Mrn``
+     - 8 x 24 fins and a copy of the code-8 leg
+     - the main sink at the mid code, device for device
    * - ``Msp``, ``Mrp``
-     - 48 + 3 x 96 fins, stacked
-     - 336 fins in all for 5 % mismatch sigma in weak inversion, with the small 48-fin device on
-       ``sp``, whose charge moves at every switch edge. 60 uA at ss_hot within the window.
+     - 4 x 96 fins, stacked
+     - 384 fins for 4 % mismatch sigma in weak inversion. The devices are alike, because a
+       narrower device in the stack would set the current and the matching alone. About 55 uA
+       at ss_hot and vdd - 0.15 V.
    * - ``Mup``, ``Mrsp``
      - 10 fins
      - keeps ``sp`` high at 60 uA, so that the source, which is in triode there, surges little

@@ -176,8 +176,8 @@ Mbp1 vbpt vbpt bpm vdd pmos_lvt l=21n nfin=2 $ diode for the pmos tails
 Mbp2 bpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked like the tails
 
 * sink and source
-* The sinks are stacks of eight on vbcp (a 2 x 8 diode), so a 32-fin stack
-* carries about Icp with sixteen times the diode's area for matching.
+* The sinks are stacks of eight on vbcp (a 2 x 8 diode): 24 fins carry
+* 0.75 Icp with twelve times the diode's area for matching.
 Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=24 $ base sink, 0.75 Icp; the trim adds 0 to 15 Icp/32
 Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=24
 Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=24
@@ -186,8 +186,8 @@ Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=24
 Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=24
 Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=24
 Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=24
-Msp1 sp vbp sp1 vdd pmos_lvt l=21n nfin=48 $ small drain on sp, whose charge moves with the dump offset
-Msp2 sp1 vbp sp2 vdd pmos_lvt l=21n nfin=96 $ 336 fins in all: 5 % sigma against Mrp in weak inversion
+Msp1 sp vbp sp1 vdd pmos_lvt l=21n nfin=96 $ four alike devices, 384 fins: 4 % sigma against Mrp
+Msp2 sp1 vbp sp2 vdd pmos_lvt l=21n nfin=96 $ alike, so no one device sets the current; 55 uA at ss_hot, vdd - 0.15 V
 Msp3 sp2 vbp sp3 vdd pmos_lvt l=21n nfin=96
 Msp4 sp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 
@@ -201,7 +201,7 @@ Mw0e w0d vbcp w0e vss nmos_lvt l=21n nfin=1
 Mw0f w0e vbcp w0f vss nmos_lvt l=21n nfin=1
 Mw0g w0f vbcp w0g vss nmos_lvt l=21n nfin=1
 Mw0h w0g vbcp vss vss nmos_lvt l=21n nfin=1
-Mw1 sn trim1 w1 vss nmos_lvt l=21n nfin=2 $ static switch
+Mw1 sn trim1 w1 vss nmos_lvt l=21n nfin=4 $ static switch, same drop
 Mw1a w1 vbcp w1a vss nmos_lvt l=21n nfin=2 $ Icp/16
 Mw1b w1a vbcp w1b vss nmos_lvt l=21n nfin=2
 Mw1c w1b vbcp w1c vss nmos_lvt l=21n nfin=2
@@ -210,7 +210,7 @@ Mw1e w1d vbcp w1e vss nmos_lvt l=21n nfin=2
 Mw1f w1e vbcp w1f vss nmos_lvt l=21n nfin=2
 Mw1g w1f vbcp w1g vss nmos_lvt l=21n nfin=2
 Mw1h w1g vbcp vss vss nmos_lvt l=21n nfin=2
-Mw2 sn trim2 w2 vss nmos_lvt l=21n nfin=2 $ static switch
+Mw2 sn trim2 w2 vss nmos_lvt l=21n nfin=8 $ static switch, same drop
 Mw2a w2 vbcp w2a vss nmos_lvt l=21n nfin=4 $ Icp/8
 Mw2b w2a vbcp w2b vss nmos_lvt l=21n nfin=4
 Mw2c w2b vbcp w2c vss nmos_lvt l=21n nfin=4
@@ -219,7 +219,7 @@ Mw2e w2d vbcp w2e vss nmos_lvt l=21n nfin=4
 Mw2f w2e vbcp w2f vss nmos_lvt l=21n nfin=4
 Mw2g w2f vbcp w2g vss nmos_lvt l=21n nfin=4
 Mw2h w2g vbcp vss vss nmos_lvt l=21n nfin=4
-Mw3 sn trim3 w3 vss nmos_lvt l=21n nfin=4 $ static switch, Icp/4 at the same drop
+Mw3 sn trim3 w3 vss nmos_lvt l=21n nfin=16 $ static switch, 15 mV at Icp/4 of 60 uA, so the leg keeps its headroom
 Mw3a w3 vbcp w3a vss nmos_lvt l=21n nfin=8 $ Icp/4, on at the mid code
 Mw3b w3a vbcp w3b vss nmos_lvt l=21n nfin=8
 Mw3c w3b vbcp w3c vss nmos_lvt l=21n nfin=8
@@ -236,20 +236,29 @@ Mdn vctrl da sn vss nmos_lvt l=21n nfin=5 $ half of Mup, the nmos has more gate 
 Mdd dump db sn vss nmos_lvt l=21n nfin=4 $ 0.8 of Mdn, as on the up side
 
 * replica branch
-Mrp1 rp vbp rp1 vdd pmos_lvt l=21n nfin=48 $ copy of Msp1
-Mrp2 rp1 vbp rp2 vdd pmos_lvt l=21n nfin=96 $ copy of Msp2
+Mrp1 rp vbp rp1 vdd pmos_lvt l=21n nfin=96 $ copy of the source stack
+Mrp2 rp1 vbp rp2 vdd pmos_lvt l=21n nfin=96
 Mrp3 rp2 vbp rp3 vdd pmos_lvt l=21n nfin=96
 Mrp4 rp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 Mrsp rep vss rp vdd pmos_lvt l=21n nfin=10 $ always-on copy of Mup
 Mrsn rep vdd rn vss nmos_lvt l=21n nfin=5 $ always-on copy of Mdn
-Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=32 $ the base sink and the mid code's leg, untrimmed
-Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=32
-Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=32
-Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=32
-Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=32
-Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=32
-Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=32
-Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=32
+Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=24 $ copy of the base sink
+Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=24
+Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=24
+Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=24
+Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=24
+Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=24
+Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=24
+Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=24
+Mrw rn vdd rw vss nmos_lvt l=21n nfin=16 $ always-on copy of the mid code's leg and switch
+Mrwa rw vbcp rwa vss nmos_lvt l=21n nfin=8
+Mrwb rwa vbcp rwb vss nmos_lvt l=21n nfin=8
+Mrwc rwb vbcp rwc vss nmos_lvt l=21n nfin=8
+Mrwd rwc vbcp rwd vss nmos_lvt l=21n nfin=8
+Mrwe rwd vbcp rwe vss nmos_lvt l=21n nfin=8
+Mrwf rwe vbcp rwf vss nmos_lvt l=21n nfin=8
+Mrwg rwf vbcp rwg vss nmos_lvt l=21n nfin=8
+Mrwh rwg vbcp vss vss nmos_lvt l=21n nfin=8
 
 * replica servo and dump follower
 Xrep vdd vss vctrl rep vbp vbcp vbpt dll_cp_servo
@@ -292,6 +301,14 @@ Cs3 sp2 vss {cwire}
 Cs4 rp2 vss {cwire}
 Cs5 sp3 vss {cwire}
 Cs6 rp3 vss {cwire}
+Crw1 rw vss {cwire}
+Crw2 rwa vss {cwire}
+Crw3 rwb vss {cwire}
+Crw4 rwc vss {cwire}
+Crw5 rwd vss {cwire}
+Crw6 rwe vss {cwire}
+Crw7 rwf vss {cwire}
+Crw8 rwg vss {cwire}
 Ct1 sn1 vss {cwire}
 Ct2 sn2 vss {cwire}
 Ct3 sn3 vss {cwire}
