@@ -50,6 +50,9 @@ module iriedge_ctrl (
     logic       trim_enable;
     logic       trim_load;
     logic [3:0] trim_code;
+    logic       trim_busy;
+    logic       trim_step;
+    logic       acquiring;
 
     // synchronise the PD outputs
     sync2 #(.WIDTH(7)) sync_pd (
@@ -107,6 +110,8 @@ module iriedge_ctrl (
         .search_found   (search_found),
         .lock           (lock),
         .loss           (loss),
+        .trim_busy      (trim_busy),
+        .trim_step      (trim_step),
         .search_start   (search_start),
         .search_step    (search_step),
         .search_step_up (search_step_up),
@@ -150,16 +155,23 @@ module iriedge_ctrl (
         .loss  (loss)
     );
 
+    // sequencer state 3 is ACQUIRE
+    assign acquiring = (state == 3'd3);
+
     trim_ctl trimmer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (trim_enable),
-        .locked    (locked),
-        .late      (late_s),
-        .inwin     (inwin_s),
-        .load      (trim_load),
-        .load_code (trim_code),
-        .trim      (trim)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .enable       (trim_enable),
+        .acquire      (acquiring),
+        .locked       (locked),
+        .late         (late_s),
+        .inwin        (inwin_s),
+        .tq           (tq_s),
+        .load         (trim_load),
+        .load_code    (trim_code),
+        .trim         (trim),
+        .acquire_busy (trim_busy),
+        .acquire_step (trim_step)
     );
 
 endmodule

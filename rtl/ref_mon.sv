@@ -25,6 +25,10 @@ module ref_mon #(
     logic       counting;
     logic [1:0] periods;
     logic [5:0] cycles;
+    logic       window_long;
+    logic       window_end;
+    logic       window_ok;
+    logic       last_ok;
 
     assign rise = refdiv && !previous;
 
@@ -54,34 +58,49 @@ module ref_mon #(
     end
 
     // count cycles over a fixed number of refdiv periods
+    assign window_long = counting && (cycles == 6'(MAX_CYCLES + 1));
+    assign window_end  = window_long || (counting && rise && periods == 2'(PERIODS - 1));
+    assign window_ok   = !window_long && cycles >= 6'(MIN_CYCLES);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            counting     <= 1'b0;
-            periods      <= '0;
-            cycles       <= '0;
-            measured     <= 1'b0;
-            out_of_range <= 1'b0;
+            counting <= 1'b0;
+            periods  <= '0;
+            cycles   <= '0;
         end else if (!counting) begin
             if (rise && armed) begin
                 counting <= 1'b1;
                 periods  <= '0;
                 cycles   <= 6'd1;
             end
-        end else if (cycles == 6'(MAX_CYCLES + 1)) begin
+        end else if (window_long) begin
             // Call a slow or stopped reference out of range at once, and start again on the next
             // rising edge, so that a returning reference is judged on a whole window.
-            measured     <= 1'b1;
-            out_of_range <= 1'b1;
-            counting     <= 1'b0;
-        end else if (rise && periods == 2'(PERIODS - 1)) begin
-            measured     <= 1'b1;
-            out_of_range <= (cycles < 6'(MIN_CYCLES));
-            periods      <= '0;
-            cycles       <= 6'd1;
+            counting <= 1'b0;
+        end else if (window_end) begin
+            periods <= '0;
+            cycles  <= 6'd1;
         end else begin
             if (rise)
                 periods <= periods + 2'd1;
             cycles <= cycles + 6'd1;
+        end
+    end
+
+    // Set the fault on one window out of range, and clear it only after two in range in a row,
+    // so that a reference on the edge of the range does not restart calibration every window.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measured     <= 1'b0;
+            out_of_range <= 1'b0;
+            last_ok      <= 1'b0;
+        end else if (window_end) begin
+            measured <= 1'b1;
+            last_ok  <= window_ok;
+            if (!window_ok)
+                out_of_range <= 1'b1;
+            else if (last_ok)
+                out_of_range <= 1'b0;
         end
     end
 

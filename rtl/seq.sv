@@ -20,6 +20,8 @@ module seq #(
     input  logic       search_found,
     input  logic       lock,
     input  logic       loss,
+    input  logic       trim_busy,
+    input  logic       trim_step,
     output logic       search_start,
     output logic       search_step,
     output logic       search_step_up,
@@ -59,8 +61,10 @@ module seq #(
     logic       search_ended;
 
     assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
-    assign timeout      = (!inwin_seen && !inwin && timer == 9'(INWIN_TIMEOUT - 1)) ||
-                          (timer == 9'(ACQUIRE_LIMIT - 1));
+    // A trim trial on the 0011 pattern holds both timeouts, which can then fire late
+    assign timeout      = !trim_busy &&
+                          ((!inwin_seen && !inwin && timer >= 9'(INWIN_TIMEOUT - 1)) ||
+                           timer >= 9'(ACQUIRE_LIMIT - 1));
     assign hold_loop    = !ref_fault && !auto_relock;
     assign search_ended = search_done || search_over;
 
@@ -115,8 +119,8 @@ module seq #(
         end else begin
             state <= next;
 
-            // time each state
-            if (next != state)
+            // time each state, and ACQUIRE again after each trim step
+            if (next != state || trim_step)
                 timer <= '0;
             else if (timer != '1)
                 timer <= timer + 9'd1;
@@ -128,7 +132,7 @@ module seq #(
                 retried <= 1'b1;
 
             // remember whether the window ever opened
-            if (next != ACQUIRE || state != ACQUIRE)
+            if (next != ACQUIRE || state != ACQUIRE || trim_step)
                 inwin_seen <= 1'b0;
             else if (inwin)
                 inwin_seen <= 1'b1;

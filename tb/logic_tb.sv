@@ -17,6 +17,7 @@ module logic_tb;
     localparam logic [3:0] STATUS = 4'd2;
     localparam logic [3:0] TRIM   = 4'd3;
     localparam real TRIM_HOLD   = 8000.0;
+    localparam real ACQUIRE_TRIM_NS = 4000.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -156,21 +157,28 @@ module logic_tb;
         #1 data = reg_rdata;
     endtask
 
-    // Trim steps in lock, each with the synchronised window before it and the error it left
-    int         trim_steps;
-    int         trim_undos;
-    int         trim_blind;
-    int         inwin_run;
-    logic [3:0] trim_last = 4'd8;
-    real        error_last;
-    real        error_left;
-    real        last_step_ns;
-    bit         trim_written;
-    int         outside_cycles;
+    // Trim steps, each with the window misses of the 64 samples before it and the error it left
+    int          trim_steps;
+    int          trim_undos;
+    int          trim_acquire;
+    int          trim_blind;
+    logic [63:0] miss_history = '0;
+    int          recent_misses;
+    logic [3:0]  trim_last = 4'd8;
+    real         error_last;
+    real         error_left;
+    real         last_step_ns;
+    bit          trim_written;
+    int          outside_cycles;
+    logic [3:0]  trim_min;
+    logic [3:0]  trim_max;
 
     task automatic clear_trim_watch();
+        trim_min     = trim;
+        trim_max     = trim;
         trim_steps   = 0;
         trim_undos   = 0;
+        trim_acquire = 0;
         trim_blind   = 0;
         error_left   = 0.0;
         last_step_ns = -1.0;
@@ -186,26 +194,33 @@ module logic_tb;
         if (reg_we && reg_addr == TRIM)
             trim_written = 1'b1;
 
-    // The trim acts on the posedge, so the window is read at the negedge before it
+    // The trim acts on the posedge, so the window is read at the negedge before it. A step in
+    // TRACK needs fewer than 8 misses in its batch, one in ACQUIRE at least 8, and more than 8
+    // in TRACK mark an undo.
     always @(negedge clk) begin
-        if (trim !== trim_last && rst_n) begin
-            if (inwin_run >= dut.ctrl.trimmer.BATCH)
+        recent_misses = $countones(miss_history);
+        if (trim !== trim_last && rst_n && !trim_written) begin
+            if (dut.ctrl.state == 3'd3 && recent_misses >= 8)
+                trim_acquire++;
+            else if (locked && recent_misses < 8)
                 trim_steps++;
-            else if (!dut.ctrl.inwin_s && locked)
+            else if (locked)
                 trim_undos++;
-            else if (!trim_written)
+            else
                 trim_blind++;
-            if (!trim_written) begin
-                error_left   = error_last;
-                last_step_ns = $realtime;
-                $display("  trim %0d to %0d at %0.1f ns, error %0.2f ps before, window run %0d",
-                         trim_last, trim, $realtime, error_last, inwin_run);
-            end
+            error_left   = error_last;
+            last_step_ns = $realtime;
+            $display("  trim %0d to %0d at %0.1f ns in state %0d, error %0.2f ps before, %0d misses in 64",
+                     trim_last, trim, $realtime, dut.ctrl.state, error_last, recent_misses);
         end
+        if (trim < trim_min)
+            trim_min = trim;
+        if (trim > trim_max)
+            trim_max = trim;
         trim_written = 1'b0;
-        trim_last  = trim;
-        error_last = dut.phase_error_ps;
-        inwin_run  = dut.ctrl.inwin_s ? inwin_run + 1 : 0;
+        trim_last    = trim;
+        error_last   = dut.phase_error_ps;
+        miss_history = {miss_history[62:0], !dut.ctrl.inwin_s};
     end
 
     // Set the reference and reset the logic
@@ -336,8 +351,8 @@ module logic_tb;
     task automatic case_offset(input string name, input real offset_ps, input bit locks);
         begin_case(name);
         start(800.0, 0.5, offset_ps);
+        write_reg(CTRL, 8'h03);
         if (locks) begin
-            write_reg(CTRL, 8'h03);
             check_lock(HOLD_NS, lock_ns);
             check(trim == 4'd8, $sformatf("trim moved to %0d while switched off", trim));
             check($abs(dut.phase_error_ps - offset_ps) < 1.5,
@@ -360,7 +375,7 @@ module logic_tb;
                  trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
         $display("  %0d reference cycles outside the window while locked, worst error %0.2f ps",
                  outside_cycles, worst_locked_error);
-        check(trim_blind == 0, $sformatf("%0d trim steps without a whole batch in the window",
+        check(trim_blind == 0, $sformatf("%0d trim steps outside TRACK and ACQUIRE, or in ACQUIRE without 8 misses",
                                          trim_blind));
         check(last_step_ns < $realtime - 2000.0, "trim still moving 2 us before the end");
     endtask
@@ -410,15 +425,78 @@ module logic_tb;
     always @(dut.ref_edges)
         refdiv_forced = (dut.ref_edges % 32) < refdiv_high;
 
-    // Window misses on a 16-cycle pattern, for the loss-of-lock case
-    logic [15:0] window_mask = '0;
+    // Window misses on a 64-cycle pattern, for the loss-of-lock and trim cases
+    logic [63:0] window_mask = '0;
     logic        window_forced;
     int          window_slot = 0;
 
     always @(posedge clk) begin
-        window_slot = (window_slot + 1) % 16;
+        window_slot = (window_slot + 1) % 64;
         window_forced <= !window_mask[window_slot];
     end
+
+    // Windows of the reference monitor and entries to SETTLE, for the hysteresis case
+    int   windows_in;
+    int   windows_out;
+    int   windows_in_pairs;
+    int   settle_entries;
+    bit   window_last_ok;
+    logic [2:0] state_last;
+
+    task automatic clear_window_watch();
+        windows_in       = 0;
+        windows_out      = 0;
+        windows_in_pairs = 0;
+        settle_entries   = 0;
+        window_last_ok   = 1'b0;
+    endtask
+
+    always @(posedge clk) begin
+        if (rst_n && dut.ctrl.monitor.window_end) begin
+            if (dut.ctrl.monitor.window_ok) begin
+                windows_in++;
+                if (window_last_ok)
+                    windows_in_pairs++;
+            end else begin
+                windows_out++;
+            end
+            window_last_ok = dut.ctrl.monitor.window_ok;
+        end
+        if (rst_n && dut.ctrl.state == 3'd1 && state_last != 3'd1)
+            settle_entries++;
+        state_last = dut.ctrl.state;
+    end
+
+    // Reference switched between 720 and 560 MHz at the end of every range window
+    bit alternate_ref = 1'b0;
+
+    always @(posedge clk)
+        if (alternate_ref && dut.ctrl.monitor.window_end)
+            dut.ref_period_ps = dut.ctrl.monitor.window_ok ? 1.0e6 / 560.0 : 1.0e6 / 720.0;
+
+    // A static error just outside the window must lock through the trim in ACQUIRE, without
+    // the band retry
+    task automatic case_acquire_trim(input string name, input real offset_ps);
+        begin_case(name);
+        start(800.0, 0.5, offset_ps);
+        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", ACQUIRE_TRIM_NS));
+        $display("  locked after %0.1f ns on band %0d with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
+                 lock_ns, band, trim, trim_acquire, dut.phase_error_ps);
+        check(trim_acquire > 0 && (offset_ps > 0.0 ? trim < 4'd8 : trim > 4'd8),
+              "no trim step in ACQUIRE, or a step the wrong way");
+        check(!dut.ctrl.sequencer.retried, "band retried");
+        hold(TRIM_HOLD);
+        $display("  trim %0d after %0d steps in TRACK, error %0.2f ps, worst %0.2f ps", trim,
+                 trim_steps, dut.phase_error_ps, worst_locked_error);
+        check(locked && lock_drops == 0 && !lol_seen && !cal_fail_seen, "lock not held");
+        check(worst_locked_error <= LOCK_ERROR,
+              $sformatf("phase error of %0.2f ps while locked", worst_locked_error));
+        check(trim_blind == 0 && trim_undos == 0,
+              $sformatf("%0d steps outside TRACK and ACQUIRE, %0d undos", trim_blind, trim_undos));
+        check(trim >= 4'd4 && trim <= 4'd12, $sformatf("trim %0d beyond its travel", trim));
+        end_case();
+    endtask
 
     initial begin
         $display("logic_tb: start");
@@ -540,7 +618,7 @@ module logic_tb;
         check(trim <= 4'd12, $sformatf("trim %0d beyond its travel of four codes", trim));
         end_case();
 
-        // the same offset applied in lock
+        // the same offset applied in lock, which the trim of the next ACQUIRE brings back
         begin_case("offset_plus15_track");
         start(800.0, 0.5, 0.0);
         check_lock(2000.0, lock_ns);
@@ -552,11 +630,30 @@ module logic_tb;
         check(event_ns >= 0.0 && !locked, "lock held at +15 ps");
         $display("  lol after %0.1f ns at %0.2f ps, trim %0d", event_ns, dut.phase_error_ps, trim);
         clear_watch();
-        hold(FAIL_NS + 2000.0);
-        check(!locked_seen, "locked again at +15 ps");
-        check(cal_fail && !pump_in_fail, "no cal_fail after the relock attempt, or pump left on");
-        check(trim == value[3:0] && trim_steps + trim_undos + trim_blind == 0,
-              $sformatf("trim moved from %0d to %0d outside the window", value, trim));
+        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, event_ns);
+        check(event_ns >= 0.0 && trim_acquire > 0, "no relock through the trim in ACQUIRE");
+        check(trim_steps + trim_undos + trim_blind == 0,
+              $sformatf("trim moved from %0d outside ACQUIRE before the relock", value));
+        $display("  relocked after %0.1f ns with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
+                 event_ns, trim, trim_acquire, dut.phase_error_ps);
+        hold(4000.0);
+        check(locked && lock_drops == 0 && worst_locked_error <= LOCK_ERROR,
+              $sformatf("lock not held after the relock, worst error %0.2f ps",
+                        worst_locked_error));
+        end_case();
+
+        // beyond the trim's travel: the trim walks to code 4 in ACQUIRE, then the band retry
+        // and cal_fail
+        begin_case("offset_plus20");
+        start(800.0, 0.5, 20.0);
+        wait_for(CAL_FAIL, 1'b1, 15000.0, event_ns);
+        check(event_ns >= 0.0, "no cal_fail within 15 us");
+        $display("  cal_fail after %0.1f ns on band %0d, trim %0d after %0d steps in ACQUIRE",
+                 event_ns, band, trim, trim_acquire);
+        check(!locked_seen && !pump_in_fail, "locked, or pump on in cal_fail");
+        check(dut.ctrl.sequencer.retried, "cal_fail without the band retry");
+        check(trim == 4'd4 && trim_acquire == 4 && trim_blind == 0,
+              $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire));
         end_case();
 
         // first acquisition made to time out, then one band toward late (the search reads no
@@ -565,6 +662,7 @@ module logic_tb;
         for (int direction = 0; direction < 2; direction++) begin
             start(720.0, 0.5, 0.0);
             force dut.ctrl.inwin = 1'b0;
+            write_reg(CTRL, 8'h03);
             wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
             if (direction == 0)
                 force dut.ctrl.late = 1'b1;
@@ -581,6 +679,122 @@ module logic_tb;
             check(event_ns >= 0.0, "no lock on the stepped band");
             $display("  band %0d to %0d, locked after %0.1f ns", found_band, band, event_ns);
         end
+        end_case();
+
+        // the same with the trim on: the trim walks its travel toward late first, each step
+        // giving ACQUIRE its time again, and then the band steps
+        begin_case("acquire_trim_retry");
+        for (int direction = 0; direction < 2; direction++) begin
+            start(720.0, 0.5, 0.0);
+            force dut.ctrl.inwin = 1'b0;
+            wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+            if (direction == 0)
+                force dut.ctrl.late = 1'b1;
+            else
+                force dut.ctrl.late = 1'b0;
+            found_band = band;
+            error_now = $realtime;
+            @(negedge cp_en);
+            error_now = $realtime - error_now;
+            release dut.ctrl.inwin;
+            release dut.ctrl.late;
+            $display("  band retry %0.1f ns after the loop closed, trim %0d after %0d steps", error_now,
+                     trim, trim_acquire);
+            check(trim == (direction == 0 ? 4'd4 : 4'd12) && trim_acquire == 4,
+                  $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire));
+            check(error_now > 5 * 128 * 2.0 * CLK_HALF, "band retry before the trim's last batch");
+            check(band == 5'(direction == 0 ? found_band - 1 : found_band + 1),
+                  $sformatf("band %0d after the timeout on band %0d", band, found_band));
+            case_start = $realtime;
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            check(event_ns >= 0.0, "no lock on the stepped band");
+            $display("  band %0d to %0d, locked after %0.1f ns", found_band, band, event_ns);
+        end
+        end_case();
+
+        // static errors just outside the window
+        case_acquire_trim("acquire_trim_plus11", 11.0);
+        case_acquire_trim("acquire_trim_minus11", -11.0);
+
+        // scattered window misses, fewer than 8 in every batch and 16, leave the trim working
+        begin_case("trim_scattered_misses");
+        start(800.0, 0.5, 6.0);
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, "no lock");
+        window_mask = 64'h0100_0400_1000_4010;
+        force dut.ctrl.inwin = window_forced;
+        hold(TRIM_HOLD);
+        release dut.ctrl.inwin;
+        $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, %0.2f ps before the last step",
+                 trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
+        check(locked && lock_drops == 0 && !lol_seen, "lock lost");
+        check(trim_blind == 0, "trim steps outside TRACK");
+        check(last_step_ns < $realtime - 2000.0, "trim still moving 2 us before the end");
+        check_trimmed(1'b1);
+        end_case();
+
+        // 11 scattered misses after the first step undo it, and the trim tries again
+        begin_case("trim_undo_retry");
+        start(800.0, 0.5, 6.0);
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, "no lock");
+        @(trim);
+        window_mask = 64'h1041_0410_4104_1041;
+        force dut.ctrl.inwin = window_forced;
+        event_ns = $realtime;
+        while (trim != 4'd8 && $realtime - event_ns < 1000.0)
+            @(posedge clk);
+        release dut.ctrl.inwin;
+        check(trim == 4'd8, "step not undone");
+        $display("  undone %0.1f ns after the step", $realtime - event_ns);
+        hold(10000.0);
+        $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, %0.2f ps before the last step",
+                 trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
+        check(trim_undos == 1, $sformatf("%0d undos", trim_undos));
+        check(locked && lock_drops == 0 && !lol_seen, "lock lost");
+        check(trim_blind == 0, "trim steps outside TRACK");
+        check(trim < 4'd7 && error_left * dut.phase_error_ps <= 0.0,
+              $sformatf("no retry, trim %0d, error %0.2f ps after the last step from %0.2f ps",
+                        trim, dut.phase_error_ps, error_left));
+        end_case();
+
+        // written codes outside the travel step only back toward it, and a write clears the
+        // reversal's freeze
+        begin_case("trim_write_outside");
+        start(800.0, 0.5, 11.0);
+        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
+        hold(4000.0);
+        check(trim == 4'd4, $sformatf("trim %0d at +11 ps", trim));
+        write_reg(TRIM, 8'h03);
+        clear_trim_watch();
+        hold(4000.0);
+        $display("  +11 ps, code 3 written: trim %0d to %0d, error %0.2f ps", trim_min, trim_max,
+                 dut.phase_error_ps);
+        check(dut.phase_error_ps > 0.0 && trim_min == 4'd3 && trim_max == 4'd3 && locked,
+              "code 3 left, the error not late, or lock lost");
+        start(800.0, 0.5, -11.0);
+        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
+        hold(4000.0);
+        check(trim == 4'd12, $sformatf("trim %0d at -11 ps", trim));
+        write_reg(TRIM, 8'h0D);
+        clear_trim_watch();
+        hold(4000.0);
+        $display("  -11 ps, code 13 written: trim %0d to %0d, error %0.2f ps", trim_min, trim_max,
+                 dut.phase_error_ps);
+        check(dut.phase_error_ps < 0.0 && trim_min == 4'd13 && trim_max == 4'd13 && locked,
+              "code 13 left, the error not early, or lock lost");
+        start(800.0, 0.5, 0.0);
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        hold(3000.0);
+        check(dut.ctrl.trimmer.frozen, "no reversal before the write");
+        write_reg(TRIM, 8'h0D);
+        clear_trim_watch();
+        hold(6000.0);
+        $display("  0 ps, code 13 written: trim %0d to %0d, ends at %0d with %0.2f ps", trim_min,
+                 trim_max, trim, dut.phase_error_ps);
+        check(trim_max == 4'd13 && trim <= 4'd12 && trim_steps >= 4 && locked,
+              $sformatf("trim %0d after %0d steps from 13", trim, trim_steps));
+        check(lock_drops == 0 && worst_locked_error <= LOCK_ERROR, "lock not held");
         end_case();
 
         // reference absent from reset
@@ -723,11 +937,11 @@ module logic_tb;
         begin_case("lol_window_misses");
         start(800.0, 0.5, 0.0);
         check_lock(200.0, lock_ns);
-        window_mask = 16'b0000_0000_0111_1111;
+        window_mask = {4{16'b0000_0000_0111_1111}};
         force dut.ctrl.inwin = window_forced;
         hold(2000.0);
         check(locked && !lol_seen, "lock lost with 7 misses in 16");
-        window_mask = 16'b0000_0000_1111_1111;
+        window_mask = {4{16'b0000_0000_1111_1111}};
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
         check(event_ns >= 0.0 && !locked, "lock held with 8 misses in 16");
@@ -774,7 +988,7 @@ module logic_tb;
         check_lock(200.0, lock_ns);
         found_band = band;
         write_reg(CTRL, 8'h09);
-        window_mask = 16'b0000_0000_1111_1111;
+        window_mask = {4{16'b0000_0000_1111_1111}};
         force dut.ctrl.inwin = window_forced;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 500.0, event_ns);
@@ -791,6 +1005,33 @@ module logic_tb;
         $display("  locked again after %0.1f ns on band %0d", event_ns, band);
         check(!lol, "lol still raised in lock");
         write_reg(CTRL, 8'h0B);
+        end_case();
+
+        // references whose range windows alternate in and out must not restart calibration,
+        // and lock once back in range. The first switches between 720 and 560 MHz at the end of
+        // every window, the second is 615 MHz, where the windows read 41 or 42 cycles.
+        begin_case("ref_edge_alternate");
+        for (int part = 0; part < 2; part++) begin
+            start(part == 0 ? 720.0 : 615.0, 0.5, 0.0);
+            alternate_ref = (part == 0);
+            clear_window_watch();
+            hold(20000.0);
+            alternate_ref = 1'b0;
+            read_reg(STATUS, value);
+            $display("  %0s: %0d windows in range, %0d out, %0d pairs in range, %0d calibrations, STATUS %b",
+                     part == 0 ? "720 and 560 MHz" : "615 MHz", windows_in, windows_out,
+                     windows_in_pairs, settle_entries, value);
+            check(windows_in_pairs == 0 && windows_out + 1 >= windows_in
+                  && windows_in > (part == 0 ? 40 : 2),
+                  "windows do not alternate");
+            check(settle_entries <= 1, $sformatf("%0d calibrations", settle_entries));
+            check(cal_fail && value[3], "no reference fault in cal_fail");
+            dut.ref_period_ps = 1.0e6 / 720.0;
+            case_start = $realtime;
+            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+            check(event_ns >= 0.0, "no lock back at 720 MHz");
+            $display("  locked after %0.1f ns at 720 MHz", event_ns);
+        end
         end_case();
 
         $display("cases = %0d", cases);

@@ -167,6 +167,39 @@ def test_range_check_needs_a_frequency(tmp_path):
         range_counts(tmp_path)
 
 
+# Reference monitor hysteresis
+
+HYSTERESIS_TB = CASES / "ref_hyst_tb.sv"
+
+
+def window_faults(tmp_path, *arguments):
+    sources = [ROOT / "rtl/sync2.sv", ROOT / "rtl/ref_mon.sv", HYSTERESIS_TB]
+    logic.compile_sim(sources, "hysteresis.vvp", tmp_path)
+    text = logic.run_echo([logic.tool("vvp"), "-n", "hysteresis.vvp", *arguments], tmp_path,
+                          "hysteresis")
+    found = re.findall(r"^FAULTS ([01]+)$", text, re.M)
+    if len(found) != 1:
+        raise logic.BenchError("no fault pattern printed")
+    return found[0]
+
+
+@pytest.mark.parametrize("windows, faults", [
+    # one window out sets the fault, two in a row clear it
+    ("IOIOIO", "011111"),
+    ("OIIO", "1101"),
+    ("IIOIIOI", "0011011"),
+    ("OOIIIO", "111001"),
+])
+def test_range_fault_hysteresis(tmp_path, windows, faults):
+    assert window_faults(tmp_path, f"+windows={windows}") == faults
+
+
+@pytest.mark.parametrize("arguments", [(), ("+windows=IXO",)])
+def test_range_fault_hysteresis_needs_a_pattern(tmp_path, arguments):
+    with pytest.raises(logic.BenchError):
+        window_faults(tmp_path, *arguments)
+
+
 # Sink-current trim
 
 TRIM_TB = CASES / "trim_tb.sv"
@@ -175,8 +208,17 @@ TRIM_EXPECTED = {
     # 48 of 64 late is the least that steps down, 16 the most that steps up
     "share_64": 7, "share_0": 9, "share_48": 7, "share_47": 8, "share_16": 9, "share_17": 8,
     "early_look": 8, "clamp_low": 4, "clamp_high": 12,
-    "reversal": 8, "frozen": 8, "reentry": 7, "undo": 8, "misses": 8,
+    "reversal": 8, "frozen": 8, "reentry": 7,
+    # eight misses undo a step, which is tried again after eight waits
+    "undo": 8, "holdoff": 8, "retry": 7, "misses": 4, "dense_misses": 8,
+    # 60 then 10 late keeps the later code, 52 then 2 steps back
+    "spread_keep": 7, "spread_back": 8,
     "unlocked": 8, "disabled": 8, "loaded": 3, "loaded_step": 4,
+    "loaded_low_late": 3, "loaded_high_early": 14, "loaded_high_late": 13, "load_unfreezes": 7,
+    "acquire_down": 7, "acquire_up": 9, "acquire_step_pulses": 1,
+    "acquire_travel": 4, "acquire_travel_steps": 4, "acquire_busy_end": 0,
+    "acquire_window": 8, "acquire_window_busy": 0, "acquire_pattern": 8,
+    "acquire_pattern_busy": 0, "acquire_disabled": 8,
 }
 
 
@@ -201,3 +243,30 @@ def test_trim_catches_a_swapped_sign(tmp_path):
     copy.write_text(changed)
     results = trim_results(tmp_path, [copy])
     assert results["share_64"] == 9 and results["share_0"] == 7
+
+
+def test_trim_catches_a_swapped_reversal_choice(tmp_path):
+    copy = tmp_path / "trim_ctl.sv"
+    original = (ROOT / "rtl/trim_ctl.sv").read_text()
+    changed = original.replace("assign keep_last     = spread_now < spread_before;",
+                               "assign keep_last     = spread_now > spread_before;")
+    assert changed != original
+    copy.write_text(changed)
+    results = trim_results(tmp_path, [copy])
+    assert results["spread_keep"] == 8 and results["spread_back"] == 7
+
+
+def test_trim_catches_an_undo_on_one_miss(tmp_path):
+    copy = tmp_path / "trim_ctl.sv"
+    original = (ROOT / "rtl/trim_ctl.sv").read_text()
+    changed = original.replace("parameter int         MISS_LIMIT    = 8,",
+                               "parameter int         MISS_LIMIT    = 1,")
+    assert changed != original
+    copy.write_text(changed)
+    results = trim_results(tmp_path, [copy])
+    assert results["misses"] == 8
+
+
+def test_trim_fails_on_a_missing_module(tmp_path):
+    with pytest.raises(logic.BenchError):
+        trim_results(tmp_path, [])

@@ -6,17 +6,23 @@ module trim_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       enable = 1'b1;
+    logic       acquire = 1'b0;
     logic       locked = 1'b0;
     logic       late = 1'b0;
     logic       inwin = 1'b1;
+    logic [3:0] tq = 4'b1100;
     logic       load = 1'b0;
     logic [3:0] load_code = 4'd0;
     logic [3:0] trim;
+    logic       acquire_busy;
+    logic       acquire_step;
 
     int shares [6] = '{64, 0, 48, 47, 16, 17};
     int late_share = 0;
     int miss_every = 0;
     int cycle = 0;
+    int acquire_steps = 0;
+    bit pattern = 1'b1;
 
     trim_ctl dut (.*);
 
@@ -27,15 +33,36 @@ module trim_tb;
         cycle++;
         late  = (cycle % 64) < late_share;
         inwin = !(miss_every > 0 && cycle % miss_every == 0);
+        tq    = pattern ? 4'b1100 : 4'b1000;
     end
+
+    always @(posedge clk)
+        if (acquire_step)
+            acquire_steps++;
 
     task automatic restart();
         rst_n = 1'b0;
         locked = 1'b0;
+        acquire = 1'b0;
         enable = 1'b1;
+        pattern = 1'b1;
         miss_every = 0;
+        acquire_steps = 0;
         #7 rst_n = 1'b1;
         @(negedge clk) locked = 1'b1;
+    endtask
+
+    // ACQUIRE instead of TRACK, the window missed on every sample unless told otherwise
+    task automatic restart_acquire();
+        restart();
+        locked = 1'b0;
+        acquire = 1'b1;
+        miss_every = 1;
+    endtask
+
+    task automatic load_now(input logic [3:0] code);
+        @(negedge clk) begin load = 1'b1; load_code = code; end
+        @(negedge clk) load = 1'b0;
     endtask
 
     task automatic run(input int share, input int cycles);
@@ -80,20 +107,38 @@ module trim_tb;
         run(64, 140);
         result("reentry");
 
-        // a miss on the trial after a step undoes it and freezes
+        // eight misses on the trial after a step undo it, and the step is tried again after
+        // the hold-off
         restart();
         run(64, 140);
         miss_every = 7;
-        run(64, 10);
-        miss_every = 0;
-        run(64, 600);
+        run(64, 70);
         result("undo");
+        miss_every = 0;
+        run(64, 400);
+        result("holdoff");
+        run(64, 300);
+        result("retry");
 
-        // a miss in every batch keeps the code
+        // fewer than eight misses in a batch leave the trim working, more discard every batch
         restart();
         miss_every = 50;
         run(64, 1000);
         result("misses");
+        restart();
+        miss_every = 6;
+        run(64, 1000);
+        result("dense_misses");
+
+        // a reversal keeps the code whose batch was nearer an even split, in both orders
+        restart();
+        run(60, 140);
+        run(10, 300);
+        result("spread_keep");
+        restart();
+        run(52, 140);
+        run(2, 300);
+        result("spread_back");
 
         // no trim out of lock or with the enable bit clear
         restart();
@@ -107,11 +152,66 @@ module trim_tb;
 
         // a loaded code, then a trial from it
         restart();
-        @(negedge clk) begin load = 1'b1; load_code = 4'd3; end
-        @(negedge clk) load = 1'b0;
+        load_now(4'd3);
         result("loaded");
         run(0, 140);
         result("loaded_step");
+
+        // codes written outside the travel step only back toward it
+        restart();
+        load_now(4'd3);
+        run(64, 600);
+        result("loaded_low_late");
+        restart();
+        load_now(4'd14);
+        run(0, 600);
+        result("loaded_high_early");
+        restart();
+        load_now(4'd14);
+        run(64, 140);
+        result("loaded_high_late");
+
+        // a write clears the freeze of a reversal
+        restart();
+        run(64, 140);
+        run(0, 300);
+        load_now(4'd8);
+        run(64, 140);
+        result("load_unfreezes");
+
+        // ACQUIRE steps on a batch on 0011 that the window did not hold, in both directions
+        restart_acquire();
+        run(64, 140);
+        result("acquire_down");
+        restart_acquire();
+        run(0, 140);
+        result("acquire_up");
+        $display("RESULT acquire_step_pulses=%0d", acquire_steps);
+
+        // ACQUIRE to the end of the travel, then idle and no longer busy
+        restart_acquire();
+        run(64, 2000);
+        result("acquire_travel");
+        $display("RESULT acquire_travel_steps=%0d", acquire_steps);
+        $display("RESULT acquire_busy_end=%0d", acquire_busy);
+
+        // no ACQUIRE step with fewer than eight misses, or off the 0011 pattern
+        restart_acquire();
+        miss_every = 10;
+        run(64, 400);
+        result("acquire_window");
+        $display("RESULT acquire_window_busy=%0d", acquire_busy);
+        restart_acquire();
+        pattern = 1'b0;
+        run(64, 400);
+        result("acquire_pattern");
+        $display("RESULT acquire_pattern_busy=%0d", acquire_busy);
+
+        // no ACQUIRE step with the enable bit clear
+        restart_acquire();
+        enable = 1'b0;
+        run(64, 400);
+        result("acquire_disabled");
 
         $finish;
     end
