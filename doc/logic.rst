@@ -6,8 +6,9 @@ asynchronous to the reference, and is written in synthesisable SystemVerilog und
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
 pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
-of the detector reads t5 on t0. It refuses a reference outside 640 to 800 MHz, the range the IP is specified for.
-Every input from the phase detector passes two flops before use.
+of the detector reads t5 on t0, and it uses the same trim during acquisition when a static error
+keeps the loop just outside the window. It refuses a reference outside 640 to 800 MHz, the range
+the IP is specified for. Every input from the phase detector passes two flops before use.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ Every input from the phase detector passes two flops before use.
    * - ``lock_det``
      - lock and loss-of-lock detection
    * - ``trim_ctl``
-     - sink-current trim in TRACK
+     - sink-current trim in TRACK, and in ACQUIRE outside the window
    * - ``ref_mon``
      - reference monitor on ``refdiv``, for absence and frequency range
    * - ``regs``
@@ -148,7 +149,7 @@ Sequencer
      - ACQUIRE
      - 0
      - 1
-     - lock is detected, or the acquisition times out
+     - lock is detected, or the acquisition times out. Each trim step restarts the timeouts
    * - 4
      - TRACK
      - 0
@@ -191,7 +192,8 @@ or lock has not been declared within 256 cycles, the band is stepped once toward
 the majority of ``late`` over the last 16 cycles shows, the step is measured like a search trial,
 and the loop is closed again. A second timeout, a step beyond band 0 or band 31, or a stepped
 band that does not read 0011 ends in FAIL. The override band is never stepped, so its first
-timeout ends in FAIL.
+timeout ends in FAIL. Both timeouts are held while the trim runs a trial on a settled 0011
+pattern, and each trim step starts them again (see Sink-current trim).
 
 Lock is declared after 64 samples in a row with ``inwin`` high and ``tq`` reading 4'b1100. In
 TRACK, lock is lost after 8 misses within the last 16 samples, or at once when ``tq`` leaves
@@ -213,35 +215,80 @@ The sign is taken from ``late``, which the detector drives from its centre sampl
 would settle the error on the edge of the window, where lock is lost, so the centre sampler is
 used.
 
-The trim runs only in TRACK, with its CTRL bit set. Each trial goes as follows.
+The trim acts in TRACK, and in ACQUIRE when the loop has settled on the right harmonic but
+outside the window. Its CTRL bit must be set in both. Each trial goes as follows.
 
 1. Wait 64 cycles (320 ns, 205 reference cycles at 640 MHz) for the loop to settle. The slowest
    corner removes about 7 % of the error a reference cycle.
-2. Take 64 synchronised samples of ``late``. A sample with ``inwin`` low discards the batch and
-   starts the wait again.
+2. Take 64 synchronised samples of ``late`` and count the samples with ``inwin`` low.
 3. Step the code down when at least 48 samples read late, up when at most 16 do, and hold it in
    between. The trim's own steps stay within four codes of 8 (4 to 12).
 
-A late majority means that the sink is stronger than the source, so the code steps down. The
-first batch whose majority points against the previous step is a reversal: the code takes that
-step back and then stays frozen until the next entry to TRACK. A noiseless loop therefore ends on
-one of the two codes around zero error and does not dither between them.
+A late majority means that the sink is stronger than the source, so the code steps down. A
+sample on which ``tq`` is not 4'b1100 restarts the trial.
 
-A window miss during the trial that follows a step undoes that step and freezes the code. This
-happens when the step has moved the error out of the window, for example when the centre sampler
-itself is offset by the window's half-width. The trim acts on the first synchronised miss, while
-the lock detector needs 8 misses in 16, so the loop can return to the window before lock is lost.
-The four-code travel keeps such a sampler from walking the error out of the window at all:
-four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, within the window, and cover the pump's
-own static error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Value
+   * - window misses that discard a trial in TRACK
+     - 8 within the wait or within the batch
+   * - window misses that allow a step in ACQUIRE
+     - 8 within the batch
+   * - hold after an undo
+     - 8 waits (2.56 us)
+
+Tracking
+~~~~~~~~
+
+In TRACK, a trial discarded on its misses starts again. The lock detector counts a loss at the
+same number of misses. Fewer misses are ignored, so a loop with about 1 ps of jitter near the
+window edge still completes its batches.
+
+Those misses in the trial that follows a step also undo that step. The trim then holds the code
+and starts afresh after the hold, so a correct step that jitter undid is tried again, and a step
+that really leaves the window costs one excursion every 3.2 us at most. Note that a step which
+moves the error wholly out of the window gives its misses in a row, so the undo falls on the
+same cycle on which the lock detector declares the loss. The undo then only restores the code for the
+relock. The four-code travel, not the undo, keeps the trim's own steps inside the window: four
+steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static error
+(about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
+
+The first batch whose majority points against the previous step is a reversal. The code then
+settles on whichever of the last two codes gave a late count nearer an even split (32 of 64),
+and stays there until the next entry to TRACK or write to TRIM. With jitter on the loop the
+count tells which code is nearer zero error. A tie steps back to the code before the last step. The model has no jitter, so its
+counts are 64 or 0 and always tie.
+
+Acquisition
+~~~~~~~~~~~
+
+In ACQUIRE, a batch on which ``tq`` read 4'b1100 on every sample and ``inwin`` missed often
+enough steps the code toward the late majority, within the same travel. Each step starts both
+ACQUIRE timeouts again, and the sequencer holds them while a trial runs on an unbroken 4'b1100
+pattern. A batch that ends without a step (no majority, too few misses, or no room) ends
+the trim's part in that acquisition, and the timeouts then run on to the band retry. A static
+error of up to about four steps beyond the window is therefore brought inside during
+acquisition, and the trim in TRACK goes on from there.
+
+With no static error the loop locks about 68 cycles into ACQUIRE, before the trim's first batch
+ends at 128, so the trim does not change the lock time. On a band that reads 0011 but cannot
+reach the window (``vctrl`` at a rail, for example), each step costs 128 cycles, so the band
+retry comes up to about 3.2 us later than without the trim.
+
+Code and timing
+~~~~~~~~~~~~~~~
 
 Only reset returns the code to 8. Loss of lock, ``cal_fail``, a new search and a cleared enable
-bit leave the code where it is. A write to TRIM loads a code at any time and starts a new wait.
-With the trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
+bit leave the code where it is. A write to TRIM loads a code at any time, clears the reversal
+and the hold after an undo, and starts a new wait. A written code outside 4 to 12 only steps back
+toward that range, never further out. With the trim enable bit cleared the code holds, so you can
+set the code through TRIM and keep it.
 
 A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
-3.2 us after lock. The trim does not act before lock, so it adds nothing to the lock time. Note
-that a static error beyond the window never reaches TRACK and is never trimmed.
+3.2 us after lock. A static error more than about four steps beyond the window still never locks,
+and ends in ``cal_fail`` after the trim's travel and the band retry.
 
 Reference monitor
 -----------------
@@ -261,6 +308,13 @@ slow reference is reported within 42 cycles of a window's start and a returning 
 judged on a whole window. Because the synchroniser leaves reset low, the
 first window starts only after a falling edge of ``refdiv``.
 
+A single window out of range sets the fault, and it is cleared only after two windows in a row
+read in range. A reference near the edge of the range, whose windows read either way (615 MHz
+counts 41.6 cycles a window on average), therefore holds the fault instead of starting and
+aborting a calibration at every in-range window. From reset the fault is clear, so a reference
+in range adds nothing to the lock time. A reference that returns into the range is accepted
+after two windows, about 360 ns at 720 MHz.
+
 A reference fault is an absent reference or one out of range, and the sequencer treats both alike.
 It ends the calibration in FAIL with the pump off, ``preset`` asserted and the band held, and
 ``locked`` is never raised. In TRACK it drops ``locked`` and raises ``lol``, and the pump stays off
@@ -278,7 +332,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 830 generic cells, 158 of them flops, with no latch.
+logic maps to about 1010 generic cells, 177 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -289,9 +343,15 @@ unknown or floating output bit counts once in ``reset_unknowns``.
 The unit tests (``tests/test_logic.py``) also run ``ref_mon`` alone behind ``sync2`` at 40
 clock phases a frequency. Every phase must read in range at 640, 720 and 800 MHz and as a
 reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped. They run
+``ref_mon`` on patterns of in-range and out-of-range windows (for example in, out, in, out
+must hold the fault after the first out, and out, in, in clears it on the second in). They run
 ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
-holds), through the clamps, a reversal, an undone step, a miss in every batch, a cleared enable
-bit and a loaded code, and check that a copy with the two majorities swapped is caught.
+holds), through the clamps, a reversal in both orders of batch counts (60 then 10 late keeps the
+later code, 52 then 2 steps back), an undone step with its hold and retry, 2 or 3 misses a
+batch (the trim goes on) and 10 or 11 (every trial discarded), a cleared enable bit, loaded codes
+inside and outside the travel, and the steps in ACQUIRE. They check that copies with the two
+majorities swapped, with the reversal choice swapped and with an undo on a single miss are
+caught.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
@@ -330,13 +390,25 @@ The table gives the cases and their results with the typical model parameters, m
        within 1.5 ps of the offset and ``lol`` stays low for 10 us
      - pass
    * - ``offset_plus15``
-     - a static error of +15 ps never locks, and ends in ``cal_fail`` after the retry
+     - with the trim switched off, a static error of +15 ps never locks, and ends in
+       ``cal_fail`` after the retry
      - pass
    * - ``offset_plus15_track``
-     - the +15 ps error applied 2 us after lock, once the trim has settled, raises ``lol``, and
-       the new search ends in ``cal_fail``. The trim code never moves after the error is applied,
-       because ``inwin`` never holds again
-     - pass, ``lol`` after 62 ns
+     - the +15 ps error applied 2 us after lock, once the trim has settled, raises ``lol``. The
+       trim does not move in TRACK or LOL, because ``inwin`` never holds there, and the trim of
+       the next ACQUIRE brings the error into the window and locks, held for 4 us
+     - pass, ``lol`` after 62 ns, lock again 3.10 us later at code 5 (9.48 ps) after three
+       steps in ACQUIRE, then code 4 in TRACK
+   * - ``offset_plus20``
+     - a static error of +20 ps, beyond the trim's travel, never locks. The trim walks to code 4
+       in ACQUIRE, and the band retry ends in ``cal_fail``
+     - pass, ``cal_fail`` after 5.39 us
+   * - ``acquire_trim_plus11``, ``acquire_trim_minus11``
+     - a static error of +11 or -11 ps, just outside the window, locks within 4 us through a
+       trim step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while
+       the trim goes on in TRACK
+     - pass, lock in 1.76 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
+       or 12 (-4.27 ps)
    * - ``trim_plus6``, ``trim_minus6``
      - a static error of +6 or -6 ps in TRACK. The trim steps toward zero on whole batches in the
        window only, takes one step back at the reversal and then stays, and the error ends
@@ -358,9 +430,27 @@ The table gives the cases and their results with the typical model parameters, m
        window, lock must be held for 8 us with the error within 10 ps
      - pass, the code stops at the travel limit of 12 with the error at 6.73 ps, lock held
    * - ``acquire_retry``
-     - with ``inwin`` held low the first acquisition times out and the band steps toward
-       ``late``, in both directions, then locks
+     - with the trim switched off and ``inwin`` held low, the first acquisition times out and
+       the band steps toward ``late``, in both directions, then locks
      - pass
+   * - ``acquire_trim_retry``
+     - the same with the trim on. The trim first takes four steps toward ``late`` in ACQUIRE,
+       each restarting the timeouts, and the band steps after its fifth batch
+     - pass, band retry 3.21 us after the loop closed, at code 4 or 12
+   * - ``trim_scattered_misses``
+     - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
+       in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
+     - pass, code 5 at +0.48 ps, as without the misses
+   * - ``trim_undo_retry``
+     - a static error of +6 ps, with ``inwin`` forced low on 11 scattered samples of every 64
+       after the first step, until it is undone. Lock is held, and the trim tries again after
+       its hold and ends within one code step of zero
+     - pass, undone 225 ns after the step, next step 3.2 us after the undo, code 5 at
+       +0.48 ps
+   * - ``trim_write_outside``
+     - code 3 written at +11 ps and code 13 at -11 ps, where ``late`` points further out, stay
+       put for 4 us. Code 13 written at 0 ps after a reversal steps back toward the range
+     - pass, +1.10 ps at code 3, -2.59 ps at code 13, and 13 down to 7 and back to 8
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -368,7 +458,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
        when it returns
-     - pass
+     - pass, lock 1.48 us after the return
    * - ``refdiv_duty_phase``
      - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
        in 0.5 ns steps over two periods, never reads as absent
@@ -405,7 +495,13 @@ The table gives the cases and their results with the typical model parameters, m
      - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
        loop locks again when the reference returns
-     - pass, ``locked`` drops after 0.18 us
+     - pass, ``locked`` drops after 0.18 us, lock 1.41 and 1.57 us after the return
+   * - ``ref_edge_alternate``
+     - a reference switched between 720 and 560 MHz at the end of every range window, and
+       one at 615 MHz, hold the reference fault for 20 us with at most one calibration
+       started, then lock within 2 us at 720 MHz
+     - pass, one calibration over 99 and 78 windows (50 and 7 in range), lock 1.25 and
+       1.47 us after the return
 
 At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the
 code in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
@@ -427,6 +523,31 @@ phase error of 0.01 ps when ``locked`` drops, so the drop comes from the range c
 the lock detector. In ``ref_step_lol`` the step to 520 MHz leaves the line at 0.65 T, so the lock
 detector raises ``lol`` before the range check does.
 
-The check adds no lock time at the typical corner. Lock comes 1.114 us after the reset release at
-640 MHz, 1.104 us at 720 MHz and 1.114 us at 800 MHz, as before the check, because the first
-range measurement ends during the search.
+Neither the range check, its hysteresis nor the trim in ACQUIRE adds lock time at the typical
+corner. Lock comes 1.114 us after the reset release at 640 MHz, 1.104 us at 720 MHz and
+1.114 us at 800 MHz, because the first range measurement ends during the search and the loop
+locks before the trim's first batch in ACQUIRE ends.
+
+Review of the trim and the monitor
+----------------------------------
+
+A review of the trim and the reference monitor raised the findings below. Each was mended, and
+the cases named cover them.
+
+1. A static error just outside the window never reached TRACK, so the trim never ran and the
+   calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE (``acquire_trim_plus11``,
+   ``acquire_trim_minus11``, ``offset_plus15_track``, ``offset_plus20``,
+   ``acquire_trim_retry``, and the unit cases of ACQUIRE).
+2. A single window miss discarded a batch or undid and froze a step, so jitter near the window
+   edge could stop the trim. A trial is now discarded, or a step undone, only at 8 misses, and
+   an undo is retried after a hold (``trim_scattered_misses``, ``trim_undo_retry``, and the unit
+   cases of misses, the undo and its retry).
+3. A reversal kept the code before the last step, which can be the worse of the two. It now
+   keeps the code whose batch count was nearer an even split (unit cases with both orders of
+   counts, since the model's counts always tie).
+4. A write to TRIM did not clear the reversal's freeze. It now does, and a written code outside
+   the travel steps only toward it (``trim_write_outside`` and the unit cases of loaded codes).
+5. The range fault had no hysteresis, so a reference near 615 MHz started and aborted a
+   calibration at every in-range window. The fault now clears after two in-range windows in a
+   row (``ref_edge_alternate`` and the unit window patterns).
+
