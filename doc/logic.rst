@@ -235,7 +235,7 @@ sample on which ``tq`` is not 4'b1100 restarts the trial.
    * - window misses that discard a trial in TRACK
      - 8 within the wait or within the batch
    * - window misses that allow a step in ACQUIRE
-     - 8 within the batch
+     - 1 within the batch
    * - hold after an undo
      - 8 waits (2.56 us)
 
@@ -264,10 +264,12 @@ counts are 64 or 0 and always tie.
 Acquisition
 ~~~~~~~~~~~
 
-In ACQUIRE, a batch on which ``tq`` read 4'b1100 on every sample and ``inwin`` missed often
-enough steps the code toward the late majority, within the same travel. Each step starts both
+In ACQUIRE, a batch on which ``tq`` read 4'b1100 on every sample and ``inwin`` missed at all
+steps the code toward the late majority, within the same travel. One miss is enough, because
+the lock detector declares lock only on 64 samples in a row, so a few misses from jitter near
+the window edge already keep the loop out of TRACK. Each step starts both
 ACQUIRE timeouts again, and the sequencer holds them while a trial runs on an unbroken 4'b1100
-pattern. A batch that ends without a step (no majority, too few misses, or no room) ends
+pattern. A batch that ends without a step (no majority, no miss, or no room) ends
 the trim's part in that acquisition, and the timeouts then run on to the band retry. A static
 error of up to about four steps beyond the window is therefore brought inside during
 acquisition, and the trim in TRACK goes on from there.
@@ -332,7 +334,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 1010 generic cells, 177 of them flops, with no latch.
+logic maps to about 1000 generic cells, 177 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -349,7 +351,8 @@ must hold the fault after the first out, and out, in, in clears it on the second
 holds), through the clamps, a reversal in both orders of batch counts (60 then 10 late keeps the
 later code, 52 then 2 steps back), an undone step with its hold and retry, 2 or 3 misses a
 batch (the trim goes on) and 10 or 11 (every trial discarded), a cleared enable bit, loaded codes
-inside and outside the travel, and the steps in ACQUIRE. They check that copies with the two
+inside and outside the travel, and the steps in ACQUIRE (a step on 6 misses a batch, none on a
+batch wholly in the window or off 0011). They check that copies with the two
 majorities swapped, with the reversal choice swapped and with an undo on a single miss are
 caught.
 
@@ -437,6 +440,11 @@ The table gives the cases and their results with the typical model parameters, m
      - the same with the trim on. The trim first takes four steps toward ``late`` in ACQUIRE,
        each restarting the timeouts, and the band steps after its fifth batch
      - pass, band retry 3.21 us after the loop closed, at code 4 or 12
+   * - ``acquire_edge_misses``
+     - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
+       samples of every 64 while the error is beyond 7 ps, as jitter near the edge would give.
+       The trim steps once in ACQUIRE and the loop locks without the band retry
+     - pass, lock in 1.72 us at code 7 (+6.80 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
@@ -445,7 +453,7 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +6 ps, with ``inwin`` forced low on 11 scattered samples of every 64
        after the first step, until it is undone. Lock is held, and the trim tries again after
        its hold and ends within one code step of zero
-     - pass, undone 225 ns after the step, next step 3.2 us after the undo, code 5 at
+     - pass, undone 245 ns after the step, next step 3.2 us after the undo, code 5 at
        +0.48 ps
    * - ``trim_write_outside``
      - code 3 written at +11 ps and code 13 at -11 ps, where ``late`` points further out, stay
@@ -536,8 +544,8 @@ the cases named cover them.
 
 1. A static error just outside the window never reached TRACK, so the trim never ran and the
    calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE (``acquire_trim_plus11``,
-   ``acquire_trim_minus11``, ``offset_plus15_track``, ``offset_plus20``,
-   ``acquire_trim_retry``, and the unit cases of ACQUIRE).
+   ``acquire_trim_minus11``, ``acquire_edge_misses``, ``offset_plus15_track``,
+   ``offset_plus20``, ``acquire_trim_retry``, and the unit cases of ACQUIRE).
 2. A single window miss discarded a batch or undid and froze a step, so jitter near the window
    edge could stop the trim. A trial is now discarded, or a step undone, only at 8 misses, and
    an undo is retried after a hold (``trim_scattered_misses``, ``trim_undo_retry``, and the unit

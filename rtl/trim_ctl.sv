@@ -175,11 +175,12 @@ module trim_ctl #(
                 on_trial   <= 1'b0;
 
                 if (acquiring) begin
-                    // In ACQUIRE a step needs a batch on 0011 that the window did not hold
-                    if (miss_limit && want_down && room_down) begin
+                    // In ACQUIRE a step needs a batch on 0011 with at least one miss, because
+                    // the lock detector declares lock only on 64 samples in a row in the window
+                    if (miss_total != '0 && want_down && room_down) begin
                         trim         <= trim - 4'd1;
                         acquire_step <= 1'b1;
-                    end else if (miss_limit && want_up && room_up) begin
+                    end else if (miss_total != '0 && want_up && room_up) begin
                         trim         <= trim + 4'd1;
                         acquire_step <= 1'b1;
                     end else begin

@@ -195,12 +195,12 @@ module logic_tb;
             trim_written = 1'b1;
 
     // The trim acts on the posedge, so the window is read at the negedge before it. A step in
-    // TRACK needs fewer than 8 misses in its batch, one in ACQUIRE at least 8, and more than 8
-    // in TRACK mark an undo.
+    // TRACK needs fewer than 8 misses in its batch and one in ACQUIRE at least one, and 8 or
+    // more in TRACK mark an undo.
     always @(negedge clk) begin
         recent_misses = $countones(miss_history);
         if (trim !== trim_last && rst_n && !trim_written) begin
-            if (dut.ctrl.state == 3'd3 && recent_misses >= 8)
+            if (dut.ctrl.state == 3'd3 && recent_misses >= 1)
                 trim_acquire++;
             else if (locked && recent_misses < 8)
                 trim_steps++;
@@ -428,11 +428,17 @@ module logic_tb;
     // Window misses on a 64-cycle pattern, for the loss-of-lock and trim cases
     logic [63:0] window_mask = '0;
     logic        window_forced;
+    logic        edge_inwin;
     int          window_slot = 0;
 
+    // The window read from the model's error, with the mask acting only beyond 7 ps, stands in
+    // for jitter near the window edge. Forcing the port cannot read the model's own inwin,
+    // because Icarus joins the two nets.
     always @(posedge clk) begin
         window_slot = (window_slot + 1) % 64;
         window_forced <= !window_mask[window_slot];
+        edge_inwin    <= $abs(dut.phase_error_ps) <= dut.P_WINDOW_PS
+                         && !(window_mask[window_slot] && $abs(dut.phase_error_ps) > 7.0);
     end
 
     // Windows of the reference monitor and entries to SETTLE, for the hysteresis case
@@ -715,6 +721,23 @@ module logic_tb;
         // static errors just outside the window
         case_acquire_trim("acquire_trim_plus11", 11.0);
         case_acquire_trim("acquire_trim_minus11", -11.0);
+
+        // a static error of +8.5 ps with 5 misses in every 64 samples while the error is beyond
+        // 7 ps. No run of 64 for lock comes until the trim in ACQUIRE steps on the misses.
+        begin_case("acquire_edge_misses");
+        start(800.0, 0.5, 8.5);
+        window_mask = 64'h0100_0400_1000_4010;
+        force dut.ctrl.inwin = edge_inwin;
+        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", ACQUIRE_TRIM_NS));
+        $display("  locked after %0.1f ns with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
+                 lock_ns, trim, trim_acquire, dut.phase_error_ps);
+        check(trim == 4'd7 && trim_acquire == 1 && !dut.ctrl.sequencer.retried,
+              "not one trim step in ACQUIRE, or band retried");
+        hold(4000.0);
+        release dut.ctrl.inwin;
+        check(locked && lock_drops == 0 && !lol_seen && trim_blind == 0, "lock not held");
+        end_case();
 
         // scattered window misses, fewer than 8 in every batch and 16, leave the trim working
         begin_case("trim_scattered_misses");

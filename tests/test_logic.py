@@ -217,7 +217,7 @@ TRIM_EXPECTED = {
     "loaded_low_late": 3, "loaded_high_early": 14, "loaded_high_late": 13, "load_unfreezes": 7,
     "acquire_down": 7, "acquire_up": 9, "acquire_step_pulses": 1,
     "acquire_travel": 4, "acquire_travel_steps": 4, "acquire_busy_end": 0,
-    "acquire_window": 8, "acquire_window_busy": 0, "acquire_pattern": 8,
+    "acquire_few_misses": 7, "acquire_window": 8, "acquire_window_busy": 0, "acquire_pattern": 8,
     "acquire_pattern_busy": 0, "acquire_disabled": 8,
 }
 

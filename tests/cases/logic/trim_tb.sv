@@ -195,9 +195,14 @@ module trim_tb;
         $display("RESULT acquire_travel_steps=%0d", acquire_steps);
         $display("RESULT acquire_busy_end=%0d", acquire_busy);
 
-        // no ACQUIRE step with fewer than eight misses, or off the 0011 pattern
+        // an ACQUIRE step on a few misses, none on a batch wholly in the window or off the 0011
+        // pattern
         restart_acquire();
         miss_every = 10;
+        run(64, 140);
+        result("acquire_few_misses");
+        restart_acquire();
+        miss_every = 0;
         run(64, 400);
         result("acquire_window");
         $display("RESULT acquire_window_busy=%0d", acquire_busy);
