@@ -62,7 +62,7 @@ module seq #(
 
     assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
     // A trim trial on the 0011 pattern holds both timeouts, which can then fire late
-    assign timeout      = !trim_busy &&
+    assign timeout      = !trim_busy && !trim_step &&
                           ((!inwin_seen && !inwin && timer >= 9'(INWIN_TIMEOUT - 1)) ||
                            timer >= 9'(ACQUIRE_LIMIT - 1));
     assign hold_loop    = !ref_fault && !auto_relock;
