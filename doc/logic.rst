@@ -514,8 +514,8 @@ The table gives the cases and their results with the typical model parameters, m
 At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the
 code in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
 5.05, 6.73 and 8.41 ps before each step. The step to 14 moved the error to 10.07 ps, outside the
-window, for 11 reference cycles before the undo brought it back. At code 13 the error was inside
-the window and read early, exactly as it would far from the edge, so no rule that reads only
+window, for 11 reference cycles before the undo, then made on the first miss, brought it back.
+At code 13 the error was inside the window and read early, exactly as it would far from the edge, so no rule that reads only
 ``late`` and ``inwin`` could know that the next step leaves the window. The travel limit bounds
 the error that a wrong sampler can cause instead, and the case now ends at code 12.
 
