@@ -246,20 +246,20 @@ In TRACK, a trial discarded on its misses starts again. The lock detector counts
 same number of misses. Fewer misses are ignored, so a loop with about 1 ps of jitter near the
 window edge still completes its batches.
 
-Those misses in the trial that follows a step also undo that step. The trim then holds the code
-and starts afresh after the hold, so a correct step that jitter undid is tried again, and a step
-that really leaves the window costs one excursion every 3.2 us at most. Note that a step which
-moves the error wholly out of the window gives its misses in a row, so the undo falls on the
-same cycle on which the lock detector declares the loss. The undo then only restores the code for the
-relock. The four-code travel, not the undo, keeps the trim's own steps inside the window: four
-steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static error
-(about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
+Those misses in the trial that follows a step also undo that step. The trim then holds the code and
+starts afresh after the hold, so a correct step that jitter undid is tried again, and a step that
+really leaves the window costs one excursion every 3.2 us at most. Note that a step which moves the
+error wholly out of the window gives its misses in a row, so the undo falls on the same cycle on
+which the lock detector declares the loss. The undo then only restores the code for the relock. The
+four-code travel, not the undo, keeps the trim's own steps inside the window: four steps are about
+6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static error (about 6 ps at the
+worst of 20 seeds, pump bench deck at tt and ss_hot).
 
 The first batch whose majority points against the previous step is a reversal. The code then
-settles on whichever of the last two codes gave a late count nearer an even split (32 of 64),
-and stays there until the next entry to TRACK or write to TRIM. With jitter on the loop the
-count tells which code is nearer zero error. A tie steps back to the code before the last step. The model has no jitter, so its
-counts are 64 or 0 and always tie.
+settles on whichever of the last two codes gave a late count nearer an even split (32 of 64), and
+stays there until the next entry to TRACK or write to TRIM. With jitter on the loop the count tells
+which code is nearer zero error. A tie steps back to the code before the last step. The model has
+no jitter, so its counts are 64 or 0 and always tie.
 
 Acquisition
 ~~~~~~~~~~~
@@ -511,13 +511,14 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, one calibration over 99 and 78 windows (50 and 7 in range), lock 1.25 and
        1.47 us after the return
 
-At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the
-code in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
+At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the code
+in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
 5.05, 6.73 and 8.41 ps before each step. The step to 14 moved the error to 10.07 ps, outside the
-window, for 11 reference cycles before the undo, then made on the first miss, brought it back.
-At code 13 the error was inside the window and read early, exactly as it would far from the edge, so no rule that reads only
-``late`` and ``inwin`` could know that the next step leaves the window. The travel limit bounds
-the error that a wrong sampler can cause instead, and the case now ends at code 12.
+window, for 11 reference cycles before the undo, then made on the first miss, brought it back. At
+code 13 the error was inside the window and read early, exactly as it would far from the edge, so
+no rule that reads only ``late`` and ``inwin`` could know that the next step leaves the window. The
+travel limit bounds the error that a wrong sampler can cause instead, and the case now ends at code
+12.
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at
