@@ -375,7 +375,7 @@ module logic_tb;
                  trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
         $display("  %0d reference cycles outside the window while locked, worst error %0.2f ps",
                  outside_cycles, worst_locked_error);
-        check(trim_blind == 0, $sformatf("%0d trim steps outside TRACK and ACQUIRE, or in ACQUIRE without 8 misses",
+        check(trim_blind == 0, $sformatf("%0d trim steps outside TRACK and ACQUIRE, or in ACQUIRE without a miss",
                                          trim_blind));
         check(last_step_ns < $realtime - 2000.0, "trim still moving 2 us before the end");
     endtask
