@@ -18,6 +18,7 @@ START_SHORT = 0.05
 PERIOD_STEP = -0.02
 LOCK_CYCLES = 32
 SPE_CYCLES = 16
+REFDIV_RATIO = 32
 # Pump enable, and reference cycles before the period step and after it, at
 # each corner. The dump follower needs about 8 ns at ff_cold, 10 ns at tt and
 # 14 ns at ss_hot to bring the dump node from its power-up dip to vctrl, and
@@ -33,7 +34,7 @@ DUMP_TOLERANCE = 5e-3
 STEP_LIMIT = {"tt": 4e-12}
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
-          "inwin", "late", "tq1", "tq2", "tq3", "tq4", "xdut.vbcp", "xdut.xcp.dump",
+          "inwin", "late", "tq1", "tq2", "tq3", "tq4", "refdiv", "xdut.vbcp", "xdut.xcp.dump",
           "xdut.xcp.sn", "xdut.xcp.sp", "xdut.xcp.vbp"]
 
 
@@ -198,6 +199,12 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     figures["period_spread_ps"] = waves.spread(periods_out) * 1e12
     figures["inwin_share"] = float(np.mean(flags["inwin"][first:]))
 
+    # reference divider over the locked cycles before the step
+    halves = waves.divider_halves(t, data["v(refdiv)"], half, period, locked_at, step_time)
+    figures["refdiv_half_cycles"] = float(np.mean(halves))
+    figures["refdiv_halves"] = halves.size
+    refdiv_ok = waves.divides_by(halves, REFDIV_RATIO)
+
     # acquisition: the line starts short
     # The pump's enable moves vctrl too, so the fit starts at the largest
     # error of the first cycles with the pump on.
@@ -222,7 +229,7 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     for slot, value in enumerate(periods_out, start=1):
         figures[f"period{slot}_ps"] = value * 1e12
     waves_seen = {"acquisition": acquisition, "step": step_errors, "flags": flags,
-                  "locked_at": locked_at}
+                  "locked_at": locked_at, "refdiv_halves": halves, "refdiv_ok": refdiv_ok}
     return figures, waves_seen, problem
 
 
@@ -249,7 +256,7 @@ def main():
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
     step = min(decks.max_step(corner), STEP_LIMIT.get(corner, math.inf))
     spice.run(loop_deck(band, vstart, periods, probe, stop, step, pump_on), root, "loop")
-    figures, _, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
+    figures, seen, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
     if problem:
         for name, value in figures.items():
             spice.log(f"read from the phase lock alone: {name} = {value:.6g}")
@@ -269,6 +276,12 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
+
+    # fail on a wrong divider once every figure is out
+    if not seen["refdiv_ok"]:
+        halves = ", ".join(f"{value:.2f}" for value in seen["refdiv_halves"])
+        raise SimError(f"refdiv halves of {halves} reference periods in lock, "
+                       f"not {REFDIV_RATIO // 2}")
 
 
 def model_settle(root):

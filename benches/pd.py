@@ -336,17 +336,6 @@ def turn_on(time, trigger, target, level, trigger_edge, target_edge, start, stop
     return float(max(delays))
 
 
-def refdiv_halves(time, value, level, start):
-    """Lengths of the refdiv halves between successive edges after start."""
-    rises = waves.crossings(time, value, level, "rise")
-    falls = waves.crossings(time, value, level, "fall")
-    edges = np.sort(np.concatenate((rises, falls)))
-    edges = edges[edges > start]
-    if edges.size < 2:
-        raise ValueError(f"refdiv toggles {edges.size} times, two or more are needed")
-    return np.diff(edges)
-
-
 # bench
 
 class Checks:
@@ -468,11 +457,11 @@ def evaluate_sweep(data, vdd, check):
 
     # reference divider
     # Power-up leaves stray edges before t0 starts, so count from its first rise
-    halves = refdiv_halves(time, data["v(refdiv)"], vdd / 2, rows[0]["t0"] - PERIOD)
+    halves = waves.divider_halves(time, data["v(refdiv)"], vdd / 2, PERIOD,
+                                  rows[0]["t0"] - PERIOD)
     waves.figure("refdiv_toggles", halves.size + 1)
-    waves.figure("refdiv_half_cycles", float(np.mean(halves)) / PERIOD)
-    check(np.all(np.abs(halves - REFDIV_CYCLES / 2 * PERIOD) < 0.1 * PERIOD),
-          "refdiv halves are not 16 cycles")
+    waves.figure("refdiv_half_cycles", float(np.mean(halves)))
+    check(waves.divides_by(halves, REFDIV_CYCLES), "refdiv halves are not 16 cycles")
 
 
 def sweep_segments():

@@ -235,22 +235,3 @@ def test_turn_on_without_a_target_edge_fails():
         pd.turn_on(time, a, np.zeros_like(a), VDD / 2, "rise", "rise", 0, 1e-9)
     with pytest.raises(ValueError):
         pd.turn_on(time, a, a, VDD / 2, "rise", "rise", 500 * PS, 1e-9)
-
-
-def test_refdiv_halves():
-    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
-    time, value = pulses(edges, 70 * T, step=5 * PS)
-    halves = pd.refdiv_halves(time, value, VDD / 2, 0)
-    assert halves == pytest.approx([16 * T] * 3, abs=0.1 * PS)
-    assert pd.refdiv_halves(time, value, VDD / 2, 20 * T) == pytest.approx([16 * T], abs=0.1 * PS)
-
-
-def test_refdiv_that_never_toggles_fails():
-    time, value = pulses([(3 * PS, 100 * T)], 70 * T, step=5 * PS)
-    with pytest.raises(ValueError):
-        pd.refdiv_halves(time, value, VDD / 2, 0)
-    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
-    time, value = pulses(edges, 70 * T, step=5 * PS)
-    with pytest.raises(ValueError):
-        pd.refdiv_halves(time, value, VDD / 2, 50 * T)
-

@@ -540,3 +540,58 @@ def test_lock_time_needs_the_logic_flags():
     assert waves.lock_time(t0, t5, t1, T, logic_ok=np.zeros(70, dtype=bool)) is None
     with pytest.raises(ValueError, match="logic_ok"):
         waves.lock_time(t0, t5, t1, T, logic_ok=flags[:-1])
+
+
+# divided clock
+
+def divided(ratio, cycles, skip=None):
+    """Clock t0 divided by ratio, toggling on t0 rises 3 ps late; skip drops one toggle."""
+    toggles = [k * ratio // 2 for k in range(1, 2 * cycles // ratio + 1) if k != skip]
+    level, edges = 0.0, []
+    for cycle in toggles:
+        level = 0.7 - level
+        edges.append((cycle * T + 3 * PS, level))
+    time = np.arange(0, (cycles + 1) * T, 5 * PS)
+    return time, trapezoid(time, edges)
+
+
+def test_divider_halves_of_a_known_divider():
+    time, value = divided(32, 100)
+    halves = waves.divider_halves(time, value, 0.35, T, 0)
+    np.testing.assert_allclose(halves, [16, 16, 16, 16, 16], atol=1e-3)
+    assert waves.divides_by(halves, 32)
+    np.testing.assert_allclose(waves.divider_halves(time, value, 0.35, T, 20 * T, 70 * T),
+                               [16, 16], atol=1e-3)
+
+
+def test_divides_by_catches_a_wrong_count():
+    time, value = divided(30, 100)
+    halves = waves.divider_halves(time, value, 0.35, T, 0)
+    np.testing.assert_allclose(halves[:3], [15, 15, 15], atol=1e-3)
+    assert not waves.divides_by(halves, 32)
+    assert waves.divides_by(halves, 30)
+    assert not waves.divides_by(waves.divider_halves(time, value, 0.35, T / 2, 0), 30)
+
+
+def test_divides_by_catches_a_missed_toggle():
+    time, value = divided(32, 100, skip=3)
+    halves = waves.divider_halves(time, value, 0.35, T, 0)
+    np.testing.assert_allclose(halves, [16, 32, 16, 16], atol=1e-3)
+    assert not waves.divides_by(halves, 32)
+    assert not waves.divides_by(halves[::-1], 32)
+
+
+def test_divider_halves_rejects_a_missing_input():
+    time, value = divided(32, 100)
+    with pytest.raises(ValueError, match="edges"):
+        waves.divider_halves(time, np.zeros_like(time), 0.35, T, 0)
+    with pytest.raises(ValueError, match="edges"):
+        waves.divider_halves(time, value, 0.35, T, 85 * T)
+    with pytest.raises(ValueError):
+        waves.divider_halves(time, value[:-1], 0.35, T, 0)
+    with pytest.raises(ValueError):
+        waves.divider_halves(time, value, 0.35, 0, 0)
+    with pytest.raises(ValueError):
+        waves.divides_by([], 32)
+    with pytest.raises(ValueError):
+        waves.divides_by([16, math.nan], 32)

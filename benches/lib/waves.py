@@ -392,3 +392,36 @@ def levels_at(time, value, at, vdd, low=0.3, high=0.7):
         raise ValueError(f"level {sampled[index] * vdd:.3f} V at {at[index]:.6g} s "
                          "is neither low nor high")
     return sampled >= high
+
+
+def divider_halves(time, value, level, period, start, stop=None):
+    """Times between successive edges of a divided clock within [start, stop], in periods."""
+    time, value = _pair(time, value)
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, not {period!r}")
+    if stop is None:
+        stop = time[-1]
+    if not start < stop:
+        raise ValueError(f"empty span [{start}, {stop}]")
+
+    # Take both edges, each half of the divided clock
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    edges = np.sort(np.concatenate((rises, falls)))
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < 2:
+        raise ValueError(f"the divided clock has {edges.size} edges in the span, "
+                         "two or more are needed")
+    return np.diff(edges) / period
+
+
+def divides_by(halves, ratio, tolerance=0.1):
+    """Whether every half of a divided clock lasts ratio / 2 periods, within tolerance."""
+    halves = np.asarray(halves, dtype=float)
+    if halves.ndim != 1 or halves.size == 0:
+        raise ValueError("no halves to judge")
+    if not np.all(np.isfinite(halves)):
+        raise ValueError("halves are not finite")
+    if not ratio > 0:
+        raise ValueError(f"ratio must be positive, not {ratio!r}")
+    return bool(np.all(np.abs(halves - ratio / 2) <= tolerance))
