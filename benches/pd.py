@@ -26,6 +26,10 @@ CASES = [("start", 0.87, 3), ("short", 0.90, 2), ("lock", 1.00, 3), ("long", 1.1
 # the pump settles for about eight cycles after the taps start at ss_hot
 SWEEP_SETTLE = 8
 SWEEP_PS = [-20, -17] + list(range(-14, 15)) + [17, 20]
+# The late threshold is read again in 0.2 ps steps, up and then down, so a
+# threshold that hangs on the sampler's previous state shows as hysteresis
+FINE_STEP_PS = 0.2
+FINE_SPAN_PS = 2.0
 
 # Measurement span around each t0 rise, as shares of the period
 BEFORE = 0.35
@@ -44,6 +48,7 @@ WINDOW_EDGE_PS = (4.0, 12.0)
 CENTRE_LIMIT_PS = 3.0
 LATE_LIMIT_PS = 3.0
 STATIC_SKEW_LIMIT_PS = 1.0
+HYSTERESIS_LIMIT_PS = 0.5
 # The overlap is about 1.5 ps wider at zero skew than 10 ps away at ss_hot,
 # so up - dn moves up to 1.13 ps a ps there
 GAIN_RANGE = (0.8, 1.25)
@@ -428,12 +433,11 @@ def evaluate_sweep(data, vdd, check):
     waves.figure("inwin_low_ps", low / PS)
     waves.figure("inwin_high_ps", high / PS)
     waves.figure("inwin_centre_ps", (low + high) / 2 / PS)
-    waves.figure("late_threshold_ps", late / PS)
+    waves.figure("late_coarse_ps", late / PS)
     check(WINDOW_EDGE_PS[0] < -low / PS < WINDOW_EDGE_PS[1]
           and WINDOW_EDGE_PS[0] < high / PS < WINDOW_EDGE_PS[1],
           f"window {low / PS:.1f} to {high / PS:.1f} ps")
     check(abs(low + high) / 2 / PS <= CENTRE_LIMIT_PS, "window off centre")
-    check(abs(late) / PS <= LATE_LIMIT_PS, f"late threshold {late / PS:.1f} ps")
 
     # static skew of the detector paths, where up and dn are equal
     near = np.abs(skews) <= OUTER_PS * PS
@@ -462,6 +466,52 @@ def evaluate_sweep(data, vdd, check):
     waves.figure("refdiv_toggles", halves.size + 1)
     waves.figure("refdiv_half_cycles", float(np.mean(halves)))
     check(waves.divides_by(halves, REFDIV_CYCLES), "refdiv halves are not 16 cycles")
+    return late
+
+
+def fine_passes(skews, flags):
+    """Late thresholds of the rising and the falling pass of the fine sweep.
+
+    The sweep climbs to its largest skew and comes back down, so each pass
+    must step exactly once.
+    """
+    skews = np.asarray(skews, dtype=float)
+    flags = np.asarray(flags, dtype=int)
+    if skews.size < 4 or skews.size != flags.size:
+        raise ValueError("too few fine sweep points")
+    top = int(np.argmax(skews))
+    if top in (0, skews.size - 1):
+        raise ValueError("the fine sweep does not climb and come back down")
+    rising = step_edge(skews[:top + 1], flags[:top + 1])
+    falling = step_edge(skews[top:], flags[top:])
+    return rising, falling
+
+
+def evaluate_fine(data, vdd, coarse, check):
+    names, delays = stimulus(fine_segments())
+    rows = cycles(data, names, delays, vdd)[SWEEP_SETTLE + 1:]
+    if any(row["skew"] is None for row in rows):
+        raise ValueError("a fine sweep cycle has no t5 edge")
+    spice.log("skew ps  intended  late inwin  tq")
+    for row in rows:
+        spice.log(f"{row['skew'] / PS:7.2f} {row['intended'] / PS:8.2f} "
+                  f"{row['late']:5} {row['inwin']:5}  {row['tq']}")
+    check(all(row["tq"] == LOCKED_PATTERN for row in rows), "fine sweep: tq leaves 0011")
+    check(all(row["inwin"] == 1 for row in rows), "fine sweep: inwin low near t0")
+
+    # threshold from both passes
+    skews = [row["skew"] for row in rows]
+    rising, falling = fine_passes(skews, [row["late"] for row in rows])
+    late = (rising + falling) / 2
+    waves.figure("late_rising_ps", rising / PS)
+    waves.figure("late_falling_ps", falling / PS)
+    waves.figure("late_threshold_ps", late / PS)
+    waves.figure("late_hysteresis_ps", (rising - falling) / PS)
+    check(abs(late) / PS <= LATE_LIMIT_PS, f"late threshold {late / PS:.2f} ps")
+    check(abs(rising - falling) / PS <= HYSTERESIS_LIMIT_PS,
+          f"late hysteresis {(rising - falling) / PS:.2f} ps")
+    check(abs(late - coarse) / PS <= 0.5 + FINE_STEP_PS,
+          f"fine threshold {late / PS:.2f} ps against {coarse / PS:.2f} ps coarse")
 
 
 def sweep_segments():
@@ -469,6 +519,15 @@ def sweep_segments():
     steps = SWEEP_PS + SWEEP_PS[-1:]
     return ([("settle", 1 + SWEEP_PS[0] * PS / PERIOD, SWEEP_SETTLE)]
             + [(f"skew{skew}", 1 + skew * PS / PERIOD, 1) for skew in steps])
+
+
+def fine_segments():
+    count = int(round(FINE_SPAN_PS / FINE_STEP_PS))
+    climb = [index * FINE_STEP_PS for index in range(-count, count + 1)]
+    steps = climb + climb[-2::-1]
+    steps += steps[-1:]
+    return ([("settle", 1 + steps[0] * PS / PERIOD, SWEEP_SETTLE)]
+            + [(f"fine{skew:+.1f}", 1 + skew * PS / PERIOD, 1) for skew in steps])
 
 
 def main():
@@ -485,22 +544,28 @@ def main():
     check = Checks()
 
     # build and run both decks side by side
-    runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1]}
-    spice.log(f"{corner}: {len(runs['cases'])} case cycles and {len(runs['sweep'])} sweep cycles")
+    runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1],
+            "fine": stimulus(fine_segments())[1]}
+    spice.log(f"{corner}: {len(runs['cases'])} case cycles, {len(runs['sweep'])} sweep cycles "
+              f"and {len(runs['fine'])} fine sweep cycles")
 
     def run_one(name):
         begin = time.time()
         spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
         spice.log(f"{name} ran in {time.time() - begin:.0f} s")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # PD_JOBS=1 runs the decks one after the other, beside another bench
+    jobs = int(os.environ.get("PD_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(run_one, runs))
 
     # measure
     spice.log("cases")
     evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
     spice.log("sweep")
-    evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+    coarse = evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+    spice.log("fine sweep")
+    evaluate_fine(waves.load(folder / "fine.txt"), vdd, coarse, check)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

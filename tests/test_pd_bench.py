@@ -156,6 +156,54 @@ def test_late_threshold_of_the_wrong_sign_fails():
         pd.step_edge(skews, [1] * len(skews))
 
 
+def fine_sweep(rising, falling, step=0.2):
+    climb = np.round(np.arange(-2.0, 2.0 + step / 2, step), 6)
+    skews = np.concatenate((climb, climb[-2::-1])) * PS
+    top = climb.size - 1
+    flags = [int(skew > (rising if index <= top else falling) * PS)
+             for index, skew in enumerate(skews)]
+    return skews, flags
+
+
+def test_fine_passes_read_both_thresholds():
+    skews, flags = fine_sweep(0.3, -0.1)
+    rising, falling = pd.fine_passes(skews, flags)
+    assert rising == pytest.approx(0.3 * PS)
+    assert falling == pytest.approx(-0.1 * PS)
+    skews, flags = fine_sweep(-0.1, 0.3)
+    assert pd.fine_passes(skews, flags) == pytest.approx((-0.1 * PS, 0.3 * PS))
+
+
+def test_fine_passes_resolve_a_tenth_of_a_ps():
+    a = pd.fine_passes(*fine_sweep(0.5, 0.5))
+    b = pd.fine_passes(*fine_sweep(0.7, 0.7))
+    assert b[0] - a[0] == pytest.approx(0.2 * PS)
+    assert b[1] - a[1] == pytest.approx(0.2 * PS)
+
+
+def test_fine_passes_fail_without_a_clean_step():
+    skews, flags = fine_sweep(0.3, 0.3)
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, [1 - flag for flag in flags])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, flags[:15] + [0] + flags[16:])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews[:21], flags[:21])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, flags[:-1])
+    with pytest.raises(ValueError):
+        pd.fine_passes([], [])
+
+
+def test_fine_segments_climb_and_come_back():
+    names, delays = pd.stimulus(pd.fine_segments())
+    skews = [skew for skew in pd.intended_skews(delays)[pd.SWEEP_SETTLE + 1:]]
+    assert skews[0] == pytest.approx(-2 * PS) and skews[-1] == pytest.approx(-2 * PS)
+    assert max(skews) == pytest.approx(2 * PS)
+    assert np.diff(skews[:21]) == pytest.approx([0.2 * PS] * 20)
+    assert len(skews) == 41
+
+
 def test_zero_skew_of_a_line():
     skews = np.arange(-10, 11) * PS
     zero, slope = pd.zero_skew(skews, 2.0 * (skews - 3 * PS))
