@@ -53,6 +53,8 @@ HYSTERESIS_LIMIT_PS = 0.5
 # so up - dn moves up to 1.13 ps a ps there
 GAIN_RANGE = (0.8, 1.25)
 REFDIV_CYCLES = 32
+# share of a period after t0 by which the guard has read the new tap pattern
+GUARD_SETTLE = 0.1
 
 OUTPUTS = ["up", "upb", "dn", "dnb", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"]
 PROBES = ["xcp.ua", "xcp.db"]
@@ -378,10 +380,14 @@ def evaluate_cases(data, vdd, check):
         spice.log(f"{row['name']:6} {skew} {row['up'] / PS:7.1f} {row['dn'] / PS:7.1f} "
                   f"{row['late']:5} {row['inwin']:5}  {row['tq']}  {row['charge'] * 1e15:8.3f}")
 
-    # the first t0 edge has no partner and t0 falling clears it
+    # the first t0 edge has no partner, and up stays low after it
+    # The tap samplers power up reading 1111, so the guard forces up until the
+    # first t0 edge samples 0000 and forces dn for a cycle instead.
     first = rows[0]
     check(first["skew"] is None, "start: a t5 edge came before the first t0 edge")
-    check(first["up"] < 0.6 * PERIOD, f"start: the lone up pulse lasts {first['up'] / PS:.0f} ps")
+    after_first = high_time(time, data["v(up)"], vdd / 2, first["t0"] + GUARD_SETTLE * PERIOD,
+                            first["t0"] + AFTER * PERIOD)
+    check(after_first == 0, f"start: up is high for {after_first / PS:.0f} ps after the first t0 edge")
 
     # the pump lengthens a line that starts 0.87 T short
     start = [row for row in rows if row["name"] == "start"][1:]
@@ -522,8 +528,10 @@ def sweep_segments():
 
 
 def fine_segments():
+    # Steps sit half a step off the coarse grid. With a step on -1.6 ps the tt
+    # deck stopped with "timestep too small" at that t5 edge, at 5 ps and at 4 ps.
     count = int(round(FINE_SPAN_PS / FINE_STEP_PS))
-    climb = [index * FINE_STEP_PS for index in range(-count, count + 1)]
+    climb = [(index + 0.5) * FINE_STEP_PS for index in range(-count, count)]
     steps = climb + climb[-2::-1]
     steps += steps[-1:]
     return ([("settle", 1 + steps[0] * PS / PERIOD, SWEEP_SETTLE)]
@@ -549,23 +557,32 @@ def main():
     spice.log(f"{corner}: {len(runs['cases'])} case cycles, {len(runs['sweep'])} sweep cycles "
               f"and {len(runs['fine'])} fine sweep cycles")
 
+    # A deck that fails is reported and leaves the others to be measured
     def run_one(name):
         begin = time.time()
-        spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        try:
+            spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        except spice.SimError as error:
+            check(False, f"{name}: {error}")
+            return False
         spice.log(f"{name} ran in {time.time() - begin:.0f} s")
+        return True
 
     # PD_JOBS=1 runs the decks one after the other, beside another bench
     jobs = int(os.environ.get("PD_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(run_one, runs))
+        ran = dict(zip(runs, pool.map(run_one, runs)))
 
     # measure
-    spice.log("cases")
-    evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
-    spice.log("sweep")
-    coarse = evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
-    spice.log("fine sweep")
-    evaluate_fine(waves.load(folder / "fine.txt"), vdd, coarse, check)
+    if ran["cases"]:
+        spice.log("cases")
+        evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
+    if ran["sweep"]:
+        spice.log("sweep")
+        coarse = evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+        if ran["fine"]:
+            spice.log("fine sweep")
+            evaluate_fine(waves.load(folder / "fine.txt"), vdd, coarse, check)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

@@ -87,14 +87,24 @@ The outputs ``up``, ``upb``, ``dn`` and ``dnb`` drive a real ``dll_cp`` with the
 biased by ``dll_bias``, while a bench source holds ``vctrl`` at mid-supply. The pump and bias start
 from their own operating point.
 
-The bench runs two decks side by side, each starting from zero with the supplies ramped up and
-the taps quiet for 3 ns. The first starts the line 0.87 T long, so the first t0 edge has no t5
-before it, and then holds it at 0.9 T, T and 1.1 T. The second holds a skew of -20 ps for eight
-cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from -14 to
-+14 ps and 3 ps steps beyond, one reference cycle a step. A source with corners every 1 ps around the t0 and t5 edges forces the time points there,
-because at the corners' maximum step an edge can land up to 1 ps off. The bench prints, for the
-last cycle of each case and for every sweep step, the up and dn widths, ``late``, ``inwin``,
-``tq1`` to ``tq4`` and the pump's net charge, and it fails when a check below fails.
+The bench runs three decks, two at a time, each starting from zero with the supplies ramped up
+and the taps quiet for 3 ns. Set ``PD_JOBS=1`` to run them one after the other, for example
+beside another bench. The cases deck starts the line 0.87 T long, so the first t0 edge has no t5
+before it, and then holds it at 0.9 T, T and 1.1 T. The sweep deck holds a skew of -20 ps for
+eight cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from
+-14 to +14 ps and 3 ps steps beyond, one reference cycle a step. The fine deck reads ``late``
+again about t0. After eight settle cycles it climbs from -2 ps to +2 ps in 0.2 ps steps and comes
+back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps after
+each t0 and t5 edge forces the time points there, because at the corners' maximum step an edge
+can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
+crossings of vdd/2, never taken from the stimulus. The bench prints, for the last cycle of each
+case and for every sweep step, the up and dn widths, ``late``, ``inwin``, ``tq1`` to ``tq4`` and
+the pump's net charge, and it fails when a check below fails.
+
+The ``late`` threshold is the skew halfway between the last step that reads 0 and the first
+that reads 1. Each pass of the fine deck therefore gives it to within 0.1 ps, and each pass must
+step exactly once. ``late_threshold_ps`` is the mean of the rising and the falling pass, and their
+difference shows whether the sampler's previous state moves the threshold.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +122,14 @@ last cycle of each case and for every sweep step, the up and dn widths, ``late``
      - skews at which ``inwin`` opens and closes
      - each between 4 and 12 ps from t0, centre within 3 ps
    * - ``late_threshold_ps``
-     - skew at which ``late`` turns on
-     - within 3 ps of t0
+     - skew at which ``late`` turns on, mean of both fine passes
+     - within 3 ps of t0, and within 0.7 ps of ``late_coarse_ps``
+   * - ``late_rising_ps``, ``late_falling_ps``, ``late_hysteresis_ps``
+     - threshold of the rising and the falling fine pass, and rising minus falling
+     - hysteresis at most 0.5 ps
+   * - ``late_coarse_ps``
+     - skew at which ``late`` turns on in the 1 ps sweep
+     -
    * - ``static_skew_ps``
      - skew at which up and dn are equally wide, from a line through the steps within 10 ps
      - within 1 ps
@@ -135,7 +151,8 @@ last cycle of each case and for every sweep step, the up and dn widths, ``late``
      - every half 16 periods, two toggles at least
 
 Every case must read 0011 on ``tq1`` to ``tq4``, the short and long lines must read ``late`` 0
-and 1 with ``inwin`` low, and every locked cycle must read ``inwin`` high. The residual check is
+and 1 with ``inwin`` low, and every locked cycle and every fine step must read ``inwin`` high.
+The residual check is
 loose because the 5 ps step at tt and ss_hot leaves about 0.5 ps of noise on each pulse width.
 The slope ratio is the sharper test of a dead zone.
 

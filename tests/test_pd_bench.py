@@ -198,10 +198,10 @@ def test_fine_passes_fail_without_a_clean_step():
 def test_fine_segments_climb_and_come_back():
     names, delays = pd.stimulus(pd.fine_segments())
     skews = [skew for skew in pd.intended_skews(delays)[pd.SWEEP_SETTLE + 1:]]
-    assert skews[0] == pytest.approx(-2 * PS) and skews[-1] == pytest.approx(-2 * PS)
-    assert max(skews) == pytest.approx(2 * PS)
-    assert np.diff(skews[:21]) == pytest.approx([0.2 * PS] * 20)
-    assert len(skews) == 41
+    assert skews[0] == pytest.approx(-1.9 * PS) and skews[-1] == pytest.approx(-1.9 * PS)
+    assert max(skews) == pytest.approx(1.9 * PS)
+    assert np.diff(skews[:20]) == pytest.approx([0.2 * PS] * 19)
+    assert len(skews) == 39
 
 
 def test_zero_skew_of_a_line():
