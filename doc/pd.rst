@@ -50,12 +50,12 @@ Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by
 are set, the reset passes a NAND2, six inverters, a NAND2 and an inverter and clears them. Both
 outputs therefore stay high together for an overlap in every cycle. The overlap must outlast the
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
-because the static phase error under pump mismatch grows with it. With six inverters the loop
-shows up and dn about 51 ps wide in lock at tt, 70 ps at ss_hot and 38 ps at ff_cold (loop
-bench waveforms). Two inverters left 36 ps at tt and 26 ps at ff_cold against 28 ps and 22 ps of
-steering, with no dead zone, but they raised the closed loop's gain on the long side, so the
-model no longer agreed with the transistors (see the failure notes), and the six-inverter reset
-is kept for now. A pulse on every falling edge of t0 also clears both flops,
+because the static phase error under pump mismatch grows with it. With six inverters up and
+dn are 53 ps wide in lock at tt, 69 ps at ss_hot and 38 ps at ff_cold in the PD bench, against
+28, 37 and 22 ps of pump steering. Two inverters left 36 ps at tt and 26 ps at ff_cold, also with
+no dead zone, but they raised the closed loop's gain on the long side, so the model no longer
+agreed with the transistors (see the failure notes), and the six-inverter reset is kept for now.
+A pulse on every falling edge of t0 also clears both flops,
 so t5 always pairs with the nearest rising edge of t0 and the detector range is half a period
 either way.
 
@@ -93,8 +93,8 @@ beside another bench. The cases deck starts the line 0.87 T long, so the first t
 before it, and then holds it at 0.9 T, T and 1.1 T. The sweep deck holds a skew of -20 ps for
 eight cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from
 -14 to +14 ps and 3 ps steps beyond, one reference cycle a step. The fine deck reads ``late``
-again about t0. After eight settle cycles it climbs from -2 ps to +2 ps in 0.2 ps steps and comes
-back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps after
+again about t0. After eight settle cycles it climbs from -1.9 ps to +1.9 ps in 0.2 ps steps and
+comes back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps after
 each t0 and t5 edge forces the time points there, because at the corners' maximum step an edge
 can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
 crossings of vdd/2, never taken from the stimulus. The bench prints, for the last cycle of each
@@ -102,9 +102,16 @@ case and for every sweep step, the up and dn widths, ``late``, ``inwin``, ``tq1`
 the pump's net charge, and it fails when a check below fails.
 
 The ``late`` threshold is the skew halfway between the last step that reads 0 and the first
-that reads 1. Each pass of the fine deck therefore gives it to within 0.1 ps, and each pass must
-step exactly once. ``late_threshold_ps`` is the mean of the rising and the falling pass, and their
-difference shows whether the sampler's previous state moves the threshold.
+that reads 1, and each pass of the fine deck must step exactly once. A pass therefore places the
+threshold within half a step (0.1 ps) of the measured skews. The measured skews themselves sit
+up to 0.09 ps from the stimulus's, the same at each value in both passes, so the threshold is
+known to about 0.2 ps. ``late_threshold_ps`` is the mean of the rising and the falling pass, and
+their difference shows whether the sampler's previous state moves the threshold.
+
+Note that the fine steps sit half a step off the 1 ps points. With steps on the even tenths, the
+fine deck stopped with "timestep too small" at the t5 edge of the -1.6 ps step on the way down,
+at the same instant at tt (at a 5 ps and at a 4 ps maximum step) and at ss_hot, while nothing in
+the circuit was switching. The cause was not found.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +130,8 @@ difference shows whether the sampler's previous state moves the threshold.
      - each between 4 and 12 ps from t0, centre within 3 ps
    * - ``late_threshold_ps``
      - skew at which ``late`` turns on, mean of both fine passes
-     - within 3 ps of t0, and within 0.7 ps of ``late_coarse_ps``
+     - within 3 ps of t0, and within 0.7 ps of ``late_coarse_ps``. Every fine step must read
+       ``inwin`` high and ``tq`` 0011.
    * - ``late_rising_ps``, ``late_falling_ps``, ``late_hysteresis_ps``
      - threshold of the rising and the falling fine pass, and rising minus falling
      - hysteresis at most 0.5 ps
@@ -142,7 +150,8 @@ difference shows whether the sampler's previous state moves the threshold.
      - 0.8 to 1.25, at most 1.5 ps
    * - ``start_worst_charge_fc``
      - the least negative net charge of the cycles after the first at 0.87 T
-     - negative, so the pump lengthens the line
+     - negative, so the pump lengthens the line. ``up`` must stay low from 0.1 T after the first
+       t0 edge to the end of that cycle.
    * - ``power_uw``
      - the detector's own supply over the locked cycles
      -
@@ -151,8 +160,7 @@ difference shows whether the sampler's previous state moves the threshold.
      - every half 16 periods, two toggles at least
 
 Every case must read 0011 on ``tq1`` to ``tq4``, the short and long lines must read ``late`` 0
-and 1 with ``inwin`` low, and every locked cycle and every fine step must read ``inwin`` high.
-The residual check is
+and 1 with ``inwin`` low, and every locked cycle must read ``inwin`` high. The residual check is
 loose because the 5 ps step at tt and ss_hot leaves about 0.5 ps of noise on each pulse width.
 The slope ratio is the sharper test of a dead zone.
 
@@ -160,13 +168,10 @@ Results
 -------
 
 The table gives ``make pd`` on the schematic transistors of ``dll_pd``, ``dll_cp``,
-``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch, on the
-detector with the two-inverter reset. The window, ``late``, ``tq``, skew and ``refdiv`` rows do
-not depend on the reset path, but the widths, the steering and the pump rows do, and the bench
-has not been rerun with the six-inverter reset. At tt
-and ss_hot the sweep deck was rerun alone after its settle time grew to eight cycles, and the
-cases deck is the one of the run before, which is otherwise the same bench. Every check passed at
-every corner.
+``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch. It
+was run on the present detector, with the six-inverter reset that ``spice/dll_pd.sp`` has held
+since commit 25aa8e6, using the bench of commit 14a95a0, one whole run a corner. Every check
+passed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +181,9 @@ every corner.
      - ss_hot
      - ff_cold
    * - up and dn width in lock (ps)
-     - 36.4, 36.0
-     - 47.8, 47.4
-     - 26.2, 25.8
+     - 53.4, 53.1
+     - 69.2, 68.8
+     - 38.3, 37.9
    * - pump steering after up and dn (ps)
      - 20.7, 27.9
      - 28.3, 37.3
@@ -187,52 +192,93 @@ every corner.
      - -7.5, +8.5
      - -9.5, +10.5
      - -5.5, +6.5
-   * - ``late`` threshold (ps)
-     - -0.5
-     - -0.5
-     - +0.5
+   * - ``late`` threshold, rising and falling fine pass (ps)
+     - -0.21, -0.42
+     - -0.40, -0.81
+     - 0.00, -0.20
+   * - ``late`` threshold, mean of both passes (ps)
+     - -0.32
+     - -0.60
+     - -0.10
+   * - ``late`` threshold in the 1 ps sweep (ps)
+     - -0.48
+     - -0.50
+     - +0.47
    * - static skew (ps)
-     - -0.40
+     - -0.43
      - -0.39
-     - -0.38
+     - -0.40
    * - up minus dn a ps of skew
-     - 1.07
-     - 1.12
+     - 1.04
      - 1.08
+     - 1.04
    * - pump slope within 5 ps (uA), ratio to the slope beyond 10 ps
-     - 14.4, 1.03
-     - 12.0, 1.02
-     - 21.4, 1.13
+     - 13.7, 1.04
+     - 11.8, 1.06
+     - 19.0, 1.06
    * - pump charge's departure from its line within 5 ps (ps)
-     - 0.95
-     - 0.42
-     - 0.22
+     - 0.82
+     - 0.44
+     - 0.23
    * - skew of zero pump charge (ps)
-     - -0.11
-     - -0.90
-     - -0.62
+     - -0.15
+     - -0.46
+     - +0.21
    * - net charge at 0.87 T, cycles after the first (fC, least negative)
-     - -2.36
-     - -2.45
-     - -2.76
+     - -2.32
+     - -2.44
+     - -2.73
    * - ``refdiv`` half period (reference periods)
      - 16.00
      - 16.00
      - 16.00
    * - detector power (uW)
-     - 32.8
-     - 23.1
-     - 30.3
+     - 33.6
+     - 23.8
+     - 31.3
    * - CPU (minutes)
-     - 10.8
-     - 9.4
-     - 17.8
+     - 20.1
+     - 18.4
+     - 28.5
 
-``tq1`` to ``tq4`` read 0011 in every case and every sweep step. The first t0 edge at 0.87 T
-raises a lone up pulse that the falling edge of t0 clears after about 500 ps, and from the next
-cycle on dn is wider by the 162 ps that the line is short, so the pump lengthens it. A skew of
-zero pump charge away from the static skew belongs to the pump's own up and down mismatch.
+The ``late`` sampler is the one that a trim of the pump current would null. In the bench its
+threshold lies between t0 and 0.81 ps before it in both passes at every corner. The falling pass
+turns ``late`` off one step (0.2 ps) below the rising pass at tt and ff_cold and two steps below
+it at ss_hot, so the sampler's previous state moves its threshold by up to 0.4 ps. An earlier
+fine deck with steps on the even tenths, which stopped as noted above, gave the same thresholds
+within about 0.1 ps up to that point. The window's centre lies 0.45 to 0.5 ps after
+t0, from edges read at 1 ps steps. A loop that nulls ``late`` would therefore hold t5 within about
+1 ps of the window's centre, where the window leaves at least 5 ps either way. In lock ``late``
+reads 0 or 1 from one cycle to the next, and near its threshold the sampler resolves slowly,
+settling up to about 180 ps after t0 at tt. The bench reads it at 0.45 T.
 
-The bench takes 10 to 18 CPU minutes a corner, more than the other block benches, because the
-sweep needs one reference cycle a step and the time grid. It is a make target and is not part of
-CI.
+The closed loop places the threshold about 1 ps earlier. In the loop bench at tt the phase error
+creeps up by about 0.1 ps a cycle after lock, and ``late`` first reads 1 when t5 comes 1.16 ps
+before t0, after reading 0 at 1.28 ps before. The loop settles with t5 0.45 ps before t0, where
+``late`` reads 1 on every cycle, against a static skew of -0.43 ps in the bench. The loop bench
+reads its edges without the bench's time grid, at a 4 ps maximum step, so part of this
+difference may lie in its own edge times. It has not been resolved, and a trim designed from the
+bench's threshold must allow for it.
+
+``tq1`` to ``tq4`` read 0011 in every case and every sweep step. The tap samplers power up
+reading 1111, which the guard takes for a long line, so ``up`` is high from power-up to the first
+t0 edge. That edge samples 0000, because no tap has risen yet, and the guard forces ``dn`` for
+one cycle. From the next cycle on dn is wider by the 162 ps that the line is short, so the pump
+lengthens it. The control logic keeps the pump off until the band search ends, so the forced
+pulses at power-up move no charge in the loop. A skew of zero pump charge away from the static
+skew belongs to the pump's own up and down mismatch.
+
+The closed loop shows ``refdiv`` too. In the loop bench at tt it toggles 102 to 105 ps after
+every 16th rising edge of t0, at full swing, and the three whole halves between lock and the
+period step last 16.00 reference periods each (``refdiv_half_cycles``).
+
+An earlier version of this table came from the detector with a two-inverter reset (commit
+ce4db33), which was later reverted, measured by the bench of commit c3ec7ef without the fine
+deck. Its window edges, its 1 ps ``late`` thresholds and its steering times are the same as
+above, and its static skew, gain and ``refdiv`` rows lie within 0.05 of the present ones. Its
+up and dn widths were 36.4 and 36.0 ps at tt, 47.8 and 47.4 ps at ss_hot and 26.2 and 25.8 ps at
+ff_cold, so the six-inverter reset adds 12 to 21 ps of overlap.
+
+The bench takes 20 to 29 CPU minutes a corner, more than the other block benches, because the
+sweeps need one reference cycle a step and the time grid. It is a make target and is not part
+of CI.
