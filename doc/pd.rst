@@ -55,9 +55,8 @@ dn are 53 ps wide in lock at tt, 69 ps at ss_hot and 38 ps at ff_cold in the PD 
 28, 37 and 22 ps of pump steering. Two inverters left 36 ps at tt and 26 ps at ff_cold, also with
 no dead zone, but they raised the closed loop's gain on the long side, so the model no longer
 agreed with the transistors (see the failure notes), and the six-inverter reset is kept for now.
-A pulse on every falling edge of t0 also clears both flops,
-so t5 always pairs with the nearest rising edge of t0 and the detector range is half a period
-either way.
+A pulse on every falling edge of t0 also clears both flops, so t5 always pairs with the nearest
+rising edge of t0 and the detector range is half a period either way.
 
 Three TSPC samplers clocked by t0 read t5 for ``late`` and ``inwin``. A TSPC flop still reads
 data that rises shortly after its clock, by about the delay of one inverter pair at the edge rate
@@ -65,7 +64,8 @@ of its clock driver (a 4-fin inverter driving four flop clocks, ``c0w``). Each s
 takes t5 through its own number of inverter pairs. Through one pair the threshold sits at t0, and
 that sampler gives ``late``. Through none and through two the thresholds sit about one pair delay
 after and before t0, and ``inwin`` is high between them. The window is centred on the ``late``
-threshold by construction, so a trim that nulls ``late`` holds t5 at the window's centre. Both
+threshold by construction, so a trim that nulls ``late`` holds t5 near the window's centre
+(about 1 ps from it in the PD bench). Both
 edges move with the gate delay, so the window is narrowest at ff_cold and widest at ss_hot.
 
 Note that the read-through time depends on the clock's edge rate. In the first cut the samplers
@@ -94,9 +94,9 @@ before it, and then holds it at 0.9 T, T and 1.1 T. The sweep deck holds a skew 
 eight cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from
 -14 to +14 ps and 3 ps steps beyond, one reference cycle a step. The fine deck reads ``late``
 again about t0. After eight settle cycles it climbs from -1.9 ps to +1.9 ps in 0.2 ps steps and
-comes back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps after
-each t0 and t5 edge forces the time points there, because at the corners' maximum step an edge
-can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
+comes back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps
+after each t0 and t5 edge forces the time points there, because at the corners' maximum step an
+edge can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
 crossings of vdd/2, never taken from the stimulus. The bench prints, for the last cycle of each
 case and for every sweep step, the up and dn widths, ``late``, ``inwin``, ``tq1`` to ``tq4`` and
 the pump's net charge, and it fails when a check below fails.
@@ -246,7 +246,9 @@ threshold lies between t0 and 0.81 ps before it in both passes at every corner. 
 turns ``late`` off one step (0.2 ps) below the rising pass at tt and ff_cold and two steps below
 it at ss_hot, so the sampler's previous state moves its threshold by up to 0.4 ps. An earlier
 fine deck with steps on the even tenths, which stopped as noted above, gave the same thresholds
-within about 0.1 ps up to that point. The window's centre lies 0.45 to 0.5 ps after
+within about 0.1 ps up to that point. The fine deck at tt was also run once on its own with the
+time grid at 1 ps (11 CPU minutes), and gave -0.20 and -0.40 ps, so the 2 ps grid moves the
+threshold by no more than 0.02 ps. The window's centre lies 0.45 to 0.5 ps after
 t0, from edges read at 1 ps steps. A loop that nulls ``late`` would therefore hold t5 within about
 1 ps of the window's centre, where the window leaves at least 5 ps either way. In lock ``late``
 reads 0 or 1 from one cycle to the next, and near its threshold the sampler resolves slowly,
@@ -268,9 +270,9 @@ lengthens it. The control logic keeps the pump off until the band search ends, s
 pulses at power-up move no charge in the loop. A skew of zero pump charge away from the static
 skew belongs to the pump's own up and down mismatch.
 
-The closed loop shows ``refdiv`` too. In the loop bench at tt it toggles 102 to 105 ps after
-every 16th rising edge of t0, at full swing, and the three whole halves between lock and the
-period step last 16.00 reference periods each (``refdiv_half_cycles``).
+The closed loop shows ``refdiv`` too. In the loop bench at tt (commit 765a709) it toggles 102 to
+105 ps after every 16th rising edge of t0, at full swing, and the three whole halves between lock
+and the period step last 16.00 reference periods each (``refdiv_half_cycles``).
 
 An earlier version of this table came from the detector with a two-inverter reset (commit
 ce4db33), which was later reverted, measured by the bench of commit c3ec7ef without the fine
