@@ -26,6 +26,10 @@ CASES = [("start", 0.87, 3), ("short", 0.90, 2), ("lock", 1.00, 3), ("long", 1.1
 # the pump settles for about eight cycles after the taps start at ss_hot
 SWEEP_SETTLE = 8
 SWEEP_PS = [-20, -17] + list(range(-14, 15)) + [17, 20]
+# The late threshold is read again in 0.2 ps steps, up and then down, so a
+# threshold that hangs on the sampler's previous state shows as hysteresis
+FINE_STEP_PS = 0.2
+FINE_SPAN_PS = 2.0
 
 # Measurement span around each t0 rise, as shares of the period
 BEFORE = 0.35
@@ -44,10 +48,13 @@ WINDOW_EDGE_PS = (4.0, 12.0)
 CENTRE_LIMIT_PS = 3.0
 LATE_LIMIT_PS = 3.0
 STATIC_SKEW_LIMIT_PS = 1.0
+HYSTERESIS_LIMIT_PS = 0.5
 # The overlap is about 1.5 ps wider at zero skew than 10 ps away at ss_hot,
 # so up - dn moves up to 1.13 ps a ps there
 GAIN_RANGE = (0.8, 1.25)
 REFDIV_CYCLES = 32
+# share of a period after t0 by which the guard has read the new tap pattern
+GUARD_SETTLE = 0.1
 
 OUTPUTS = ["up", "upb", "dn", "dnb", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"]
 PROBES = ["xcp.ua", "xcp.db"]
@@ -337,17 +344,6 @@ def turn_on(time, trigger, target, level, trigger_edge, target_edge, start, stop
     return float(max(delays))
 
 
-def refdiv_halves(time, value, level, start):
-    """Lengths of the refdiv halves between successive edges after start."""
-    rises = waves.crossings(time, value, level, "rise")
-    falls = waves.crossings(time, value, level, "fall")
-    edges = np.sort(np.concatenate((rises, falls)))
-    edges = edges[edges > start]
-    if edges.size < 2:
-        raise ValueError(f"refdiv toggles {edges.size} times, two or more are needed")
-    return np.diff(edges)
-
-
 # bench
 
 class Checks:
@@ -385,10 +381,14 @@ def evaluate_cases(data, vdd, check):
         spice.log(f"{row['name']:6} {skew} {row['up'] / PS:7.1f} {row['dn'] / PS:7.1f} "
                   f"{row['late']:5} {row['inwin']:5}  {row['tq']}  {row['charge'] * 1e15:8.3f}")
 
-    # the first t0 edge has no partner and t0 falling clears it
+    # the first t0 edge has no partner, and up stays low after it
+    # The tap samplers power up reading 1111, so the guard forces up until the
+    # first t0 edge samples 0000 and forces dn for a cycle instead.
     first = rows[0]
     check(first["skew"] is None, "start: a t5 edge came before the first t0 edge")
-    check(first["up"] < 0.6 * PERIOD, f"start: the lone up pulse lasts {first['up'] / PS:.0f} ps")
+    after_first = high_time(time, data["v(up)"], vdd / 2, first["t0"] + GUARD_SETTLE * PERIOD,
+                            first["t0"] + AFTER * PERIOD)
+    check(after_first == 0, f"start: up is high for {after_first / PS:.0f} ps after the first t0 edge")
 
     # the pump lengthens a line that starts 0.87 T short
     start = [row for row in rows if row["name"] == "start"][1:]
@@ -440,12 +440,11 @@ def evaluate_sweep(data, vdd, check):
     waves.figure("inwin_low_ps", low / PS)
     waves.figure("inwin_high_ps", high / PS)
     waves.figure("inwin_centre_ps", (low + high) / 2 / PS)
-    waves.figure("late_threshold_ps", late / PS)
+    waves.figure("late_coarse_ps", late / PS)
     check(WINDOW_EDGE_PS[0] < -low / PS < WINDOW_EDGE_PS[1]
           and WINDOW_EDGE_PS[0] < high / PS < WINDOW_EDGE_PS[1],
           f"window {low / PS:.1f} to {high / PS:.1f} ps")
     check(abs(low + high) / 2 / PS <= CENTRE_LIMIT_PS, "window off centre")
-    check(abs(late) / PS <= LATE_LIMIT_PS, f"late threshold {late / PS:.1f} ps")
 
     # static skew of the detector paths, where up and dn are equal
     near = np.abs(skews) <= OUTER_PS * PS
@@ -469,11 +468,57 @@ def evaluate_sweep(data, vdd, check):
 
     # reference divider
     # Power-up leaves stray edges before t0 starts, so count from its first rise
-    halves = refdiv_halves(time, data["v(refdiv)"], vdd / 2, rows[0]["t0"] - PERIOD)
+    halves = waves.divider_halves(time, data["v(refdiv)"], vdd / 2, PERIOD,
+                                  rows[0]["t0"] - PERIOD)
     waves.figure("refdiv_toggles", halves.size + 1)
-    waves.figure("refdiv_half_cycles", float(np.mean(halves)) / PERIOD)
-    check(np.all(np.abs(halves - REFDIV_CYCLES / 2 * PERIOD) < 0.1 * PERIOD),
-          "refdiv halves are not 16 cycles")
+    waves.figure("refdiv_half_cycles", float(np.mean(halves)))
+    check(waves.divides_by(halves, REFDIV_CYCLES), "refdiv halves are not 16 cycles")
+    return late
+
+
+def fine_passes(skews, flags):
+    """Late thresholds of the rising and the falling pass of the fine sweep.
+
+    The sweep climbs to its largest skew and comes back down, so each pass
+    must step exactly once.
+    """
+    skews = np.asarray(skews, dtype=float)
+    flags = np.asarray(flags, dtype=int)
+    if skews.size < 4 or skews.size != flags.size:
+        raise ValueError("too few fine sweep points")
+    top = int(np.argmax(skews))
+    if top in (0, skews.size - 1):
+        raise ValueError("the fine sweep does not climb and come back down")
+    rising = step_edge(skews[:top + 1], flags[:top + 1])
+    falling = step_edge(skews[top:], flags[top:])
+    return rising, falling
+
+
+def evaluate_fine(data, vdd, coarse, check):
+    names, delays = stimulus(fine_segments())
+    rows = cycles(data, names, delays, vdd)[SWEEP_SETTLE + 1:]
+    if any(row["skew"] is None for row in rows):
+        raise ValueError("a fine sweep cycle has no t5 edge")
+    spice.log("skew ps  intended  late inwin  tq")
+    for row in rows:
+        spice.log(f"{row['skew'] / PS:7.2f} {row['intended'] / PS:8.2f} "
+                  f"{row['late']:5} {row['inwin']:5}  {row['tq']}")
+    check(all(row["tq"] == LOCKED_PATTERN for row in rows), "fine sweep: tq leaves 0011")
+    check(all(row["inwin"] == 1 for row in rows), "fine sweep: inwin low near t0")
+
+    # threshold from both passes
+    skews = [row["skew"] for row in rows]
+    rising, falling = fine_passes(skews, [row["late"] for row in rows])
+    late = (rising + falling) / 2
+    waves.figure("late_rising_ps", rising / PS)
+    waves.figure("late_falling_ps", falling / PS)
+    waves.figure("late_threshold_ps", late / PS)
+    waves.figure("late_hysteresis_ps", (rising - falling) / PS)
+    check(abs(late) / PS <= LATE_LIMIT_PS, f"late threshold {late / PS:.2f} ps")
+    check(abs(rising - falling) / PS <= HYSTERESIS_LIMIT_PS,
+          f"late hysteresis {(rising - falling) / PS:.2f} ps")
+    check(abs(late - coarse) / PS <= 0.5 + FINE_STEP_PS,
+          f"fine threshold {late / PS:.2f} ps against {coarse / PS:.2f} ps coarse")
 
 
 def sweep_segments():
@@ -481,6 +526,17 @@ def sweep_segments():
     steps = SWEEP_PS + SWEEP_PS[-1:]
     return ([("settle", 1 + SWEEP_PS[0] * PS / PERIOD, SWEEP_SETTLE)]
             + [(f"skew{skew}", 1 + skew * PS / PERIOD, 1) for skew in steps])
+
+
+def fine_segments():
+    # Steps sit half a step off the coarse grid. With a step on -1.6 ps the tt
+    # deck stopped with "timestep too small" at that t5 edge, at 5 ps and at 4 ps.
+    count = int(round(FINE_SPAN_PS / FINE_STEP_PS))
+    climb = [(index + 0.5) * FINE_STEP_PS for index in range(-count, count)]
+    steps = climb + climb[-2::-1]
+    steps += steps[-1:]
+    return ([("settle", 1 + steps[0] * PS / PERIOD, SWEEP_SETTLE)]
+            + [(f"fine{skew:+.1f}", 1 + skew * PS / PERIOD, 1) for skew in steps])
 
 
 def main():
@@ -497,22 +553,37 @@ def main():
     check = Checks()
 
     # build and run both decks side by side
-    runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1]}
-    spice.log(f"{corner}: {len(runs['cases'])} case cycles and {len(runs['sweep'])} sweep cycles")
+    runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1],
+            "fine": stimulus(fine_segments())[1]}
+    spice.log(f"{corner}: {len(runs['cases'])} case cycles, {len(runs['sweep'])} sweep cycles "
+              f"and {len(runs['fine'])} fine sweep cycles")
 
+    # A deck that fails is reported and leaves the others to be measured
     def run_one(name):
         begin = time.time()
-        spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        try:
+            spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        except spice.SimError as error:
+            check(False, f"{name}: {error}")
+            return False
         spice.log(f"{name} ran in {time.time() - begin:.0f} s")
+        return True
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(run_one, runs))
+    # PD_JOBS=1 runs the decks one after the other, beside another bench
+    jobs = int(os.environ.get("PD_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        ran = dict(zip(runs, pool.map(run_one, runs)))
 
     # measure
-    spice.log("cases")
-    evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
-    spice.log("sweep")
-    evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+    if ran["cases"]:
+        spice.log("cases")
+        evaluate_cases(waves.load(folder / "cases.txt"), vdd, check)
+    if ran["sweep"]:
+        spice.log("sweep")
+        coarse = evaluate_sweep(waves.load(folder / "sweep.txt"), vdd, check)
+        if ran["fine"]:
+            spice.log("fine sweep")
+            evaluate_fine(waves.load(folder / "fine.txt"), vdd, coarse, check)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

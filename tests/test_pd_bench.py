@@ -156,6 +156,54 @@ def test_late_threshold_of_the_wrong_sign_fails():
         pd.step_edge(skews, [1] * len(skews))
 
 
+def fine_sweep(rising, falling, step=0.2):
+    climb = np.round(np.arange(-2.0, 2.0 + step / 2, step), 6)
+    skews = np.concatenate((climb, climb[-2::-1])) * PS
+    top = climb.size - 1
+    flags = [int(skew > (rising if index <= top else falling) * PS)
+             for index, skew in enumerate(skews)]
+    return skews, flags
+
+
+def test_fine_passes_read_both_thresholds():
+    skews, flags = fine_sweep(0.3, -0.1)
+    rising, falling = pd.fine_passes(skews, flags)
+    assert rising == pytest.approx(0.3 * PS)
+    assert falling == pytest.approx(-0.1 * PS)
+    skews, flags = fine_sweep(-0.1, 0.3)
+    assert pd.fine_passes(skews, flags) == pytest.approx((-0.1 * PS, 0.3 * PS))
+
+
+def test_fine_passes_resolve_a_tenth_of_a_ps():
+    a = pd.fine_passes(*fine_sweep(0.5, 0.5))
+    b = pd.fine_passes(*fine_sweep(0.7, 0.7))
+    assert b[0] - a[0] == pytest.approx(0.2 * PS)
+    assert b[1] - a[1] == pytest.approx(0.2 * PS)
+
+
+def test_fine_passes_fail_without_a_clean_step():
+    skews, flags = fine_sweep(0.3, 0.3)
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, [1 - flag for flag in flags])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, flags[:15] + [0] + flags[16:])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews[:21], flags[:21])
+    with pytest.raises(ValueError):
+        pd.fine_passes(skews, flags[:-1])
+    with pytest.raises(ValueError):
+        pd.fine_passes([], [])
+
+
+def test_fine_segments_climb_and_come_back():
+    names, delays = pd.stimulus(pd.fine_segments())
+    skews = [skew for skew in pd.intended_skews(delays)[pd.SWEEP_SETTLE + 1:]]
+    assert skews[0] == pytest.approx(-1.9 * PS) and skews[-1] == pytest.approx(-1.9 * PS)
+    assert max(skews) == pytest.approx(1.9 * PS)
+    assert np.diff(skews[:20]) == pytest.approx([0.2 * PS] * 19)
+    assert len(skews) == 39
+
+
 def test_zero_skew_of_a_line():
     skews = np.arange(-10, 11) * PS
     zero, slope = pd.zero_skew(skews, 2.0 * (skews - 3 * PS))
@@ -235,22 +283,3 @@ def test_turn_on_without_a_target_edge_fails():
         pd.turn_on(time, a, np.zeros_like(a), VDD / 2, "rise", "rise", 0, 1e-9)
     with pytest.raises(ValueError):
         pd.turn_on(time, a, a, VDD / 2, "rise", "rise", 500 * PS, 1e-9)
-
-
-def test_refdiv_halves():
-    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
-    time, value = pulses(edges, 70 * T, step=5 * PS)
-    halves = pd.refdiv_halves(time, value, VDD / 2, 0)
-    assert halves == pytest.approx([16 * T] * 3, abs=0.1 * PS)
-    assert pd.refdiv_halves(time, value, VDD / 2, 20 * T) == pytest.approx([16 * T], abs=0.1 * PS)
-
-
-def test_refdiv_that_never_toggles_fails():
-    time, value = pulses([(3 * PS, 100 * T)], 70 * T, step=5 * PS)
-    with pytest.raises(ValueError):
-        pd.refdiv_halves(time, value, VDD / 2, 0)
-    edges = [(k * 32 * T + 3 * PS, k * 32 * T + 16 * T + 3 * PS) for k in range(2)]
-    time, value = pulses(edges, 70 * T, step=5 * PS)
-    with pytest.raises(ValueError):
-        pd.refdiv_halves(time, value, VDD / 2, 50 * T)
-
