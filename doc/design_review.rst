@@ -249,5 +249,72 @@ Changes after the third review
 The logic bench showed that with the present bands the loop locks to references from about 300 to
 1580 MHz, so the first review's cases at 560 and 900 MHz (DR-6) locked instead of ending in
 ``cal_fail``. The reference monitor now counts ``clk`` cycles over four ``refdiv`` periods and
-treats a reference outside 640 to 800 MHz as absent. This changes the logic's behaviour from
-the plan, and it has not had a review of its own yet, which ``signoff/pending`` lists.
+treats a reference outside 640 to 800 MHz as absent. The pump's static error under mismatch
+also led to a 4-bit trim of the sink current, stepped by the logic, and to larger pump devices.
+
+Fourth review
+-------------
+
+The three changes (the reference range check, the sink trim and its controller, and the pump's
+new sizes) were reviewed by reading the specification, the architecture and a description of
+the changes, with no access to the design files and nothing simulated. The review checked the
+range window at 640 and 800 MHz at any clock phase, reset during a window and a returning
+reference, the trim's sign chain, its range at each corner and its settling wait, and found no
+fault there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - A seed whose static error before the trim lies just outside the window (about 8 to 9 ps
+       at ss_hot) never reaches TRACK, so the trim never runs and calibration ends in
+       ``cal_fail``.
+     - high
+     - The trim also steps in ACQUIRE when a whole batch reads 0011 but misses the window, and
+       each step gives ACQUIRE its time again.
+     - Logic cases ``acquire_trim_plus11``, ``acquire_trim_minus11``, ``acquire_edge_misses``,
+       ``offset_plus15_track``, ``offset_plus20``, ``acquire_trim_retry``
+   * - R4-2
+     - One window miss discarded a batch or undid and froze a step, so about 1 ps of jitter
+       near the window edge stalls the trim or freezes it off zero.
+     - medium
+     - Discard or undo only at 8 misses in a batch, and retry after an undo. In ACQUIRE one
+       miss still lets a batch step, because lock needs 64 clean samples in a row.
+     - Logic cases ``trim_scattered_misses``, ``trim_undo_retry``
+   * - R4-3
+     - The follower's offset turns into static error as 1/Icp, so at 5 uA a 4.9 mV offset
+       sigma is about 4.9 ps sigma.
+     - medium
+     - None yet. The offset bench runs at the preset voltage, where Icp is near 20 uA at every
+       corner. The band drift can move a held loop low in the window.
+     - Open, listed with the band drift in ``signoff/pending``
+   * - R4-4
+     - A reversal kept the code before the last step, which can be the worse one (+2.0 ps
+       against -0.2 ps at ss_hot).
+     - low
+     - Keep the code whose batch count was nearer an even split.
+     - Unit cases of the trim controller, both orders of counts
+   * - R4-5
+     - A TRIM write left the reversal state set, and a written code outside 4 to 12 was not
+       defined.
+     - low
+     - A write clears the state, and the trim steps only toward 4 to 12.
+     - Logic case ``trim_write_outside``
+   * - R4-6
+     - A reference near 615 MHz fails 63 % of range windows, so with auto-relock calibrations
+       start and abort without end.
+     - low
+     - The range fault clears after two in-range windows in a row.
+     - Logic case ``ref_edge_alternate`` and the monitor's unit window patterns
+   * - R4-7
+     - One more skew search a seed in the offset bench takes CI over 150 CPU-minutes.
+     - low
+     - The trim's second code is measured in the same transient as the skew search.
+     - The offset bench's ``cpu_min`` at every corner, and ``cpu-budget`` in
+       ``signoff/pending``

@@ -269,3 +269,21 @@ mid code (about 6.7 ps at tt and 8.8 ps at ss_hot), enough for the pump's residu
 were also added on the way: a step followed by a window miss is undone, and the batch that
 reverses the direction steps back and freezes the code. The first stopped a search that kept a
 code out of the window; the second keeps a noiseless loop from resting one code off zero.
+
+Fine PD deck stopped on an even step
+------------------------------------
+The PD bench's first fine deck, with the t5 skew stepped on even tenths of a picosecond, stopped
+with "timestep too small" at 61.7484 ns (node ``vhold#branch``), the t5 edge of the -1.6 ps
+step on the way down, at exactly the same instant at tt (5 and 4 ps maximum step) and at
+ss_hot, with nothing else switching. The cause was not found. With the steps moved half a step
+off the 1 ps points the deck runs at all three corners.
+
+Ringing of the enlarged follower
+--------------------------------
+With its devices 24 times larger, the dump follower rang at about 33 MHz with 15 mV amplitude
+that did not decay (pump bench pulsed deck, tt, 60 uA), and in the tt loop the dump node was
+still 46 mV from ``vctrl`` when the pump was enabled, so the loop bench failed. The first stage's
+output nodes, loaded by the large devices, made a pole near 40 MHz beside the output's own. A
+50 fF Miller capacitor from the output back to the inverting input of the second stage splits
+the two, and the dump node now stays within 2.1 to 6.5 mV of ``vctrl`` from 10 to 30 ns at every
+corner and at 5, 20 and 60 uA.
