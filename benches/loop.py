@@ -26,8 +26,9 @@ REFDIV_RATIO = 32
 # the first loop read as a larger gain on the short side. The step waits for
 # lock at the corner's gain and the 48 held cycles, and the run ends a few
 # cycles after the 10 % point of the step. The gain at ss_hot is about a
-# quarter of that at ff_cold.
-CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 33), "ff_cold": (10e-9, 67, 10)}
+# quarter of that at ff_cold, and the dump follower's inputs on vctrl lowered
+# it to about 0.067 a cycle, so ss_hot runs 40 cycles after the step.
+CYCLES = {"tt": (12e-9, 76, 22), "ss_hot": (16e-9, 95, 40), "ff_cold": (10e-9, 67, 10)}
 DUMP_TOLERANCE = 5e-3
 # The tt loop deck with the centred window stopped with "timestep too small"
 # at 69 ns (node xdut.xpd.r0) at the corner's 5 ps step, so it runs at 4 ps.
@@ -249,13 +250,16 @@ def main():
     if corner not in CYCLES:
         raise SimError(f"no cycle counts for corner {corner!r}")
     pump_on, step_cycle, after_cycles = CYCLES[corner]
+    step = min(decks.max_step(corner), STEP_LIMIT.get(corner, math.inf))
+    shift = power_up_shift(root, band, vstart, period, pump_on, step)
+    spice.log(f"vctrl moves {shift * 1e3:+.1f} mV while the supply comes up, so the run "
+              f"starts it at {vstart - shift:.4f} V")
     periods = np.array([period] * step_cycle + [period * (1 + PERIOD_STEP)] * after_cycles)
     rises, _ = decks.reference_edges(periods)
     stop = rises[-1] + period / 2
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns")
-    step = min(decks.max_step(corner), STEP_LIMIT.get(corner, math.inf))
-    spice.run(loop_deck(band, vstart, periods, probe, stop, step, pump_on), root, "loop")
+    spice.run(loop_deck(band, vstart - shift, periods, probe, stop, step, pump_on), root, "loop")
     figures, seen, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
     if problem:
         for name, value in figures.items():
@@ -263,6 +267,7 @@ def main():
         raise SimError(problem)
 
     figures["table_start_error_pct"] = 100 * (dstart - period) / period
+    figures["power_up_shift_mv"] = shift * 1e3
     figures["band"] = band
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["transistor_cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
@@ -282,6 +287,22 @@ def main():
         halves = ", ".join(f"{value:.2f}" for value in seen["refdiv_halves"])
         raise SimError(f"refdiv halves of {halves} reference periods in lock, "
                        f"not {REFDIV_RATIO // 2}")
+
+
+def power_up_shift(root, band, vstart, period, pump_on, step):
+    """Move of vctrl from its initial value to pump_on, with the pump held off.
+
+    The supply steps up at time zero, and the pump's amplifiers couple charge
+    onto vctrl through their input devices as they come up (+17 mV at tt).
+    """
+    periods = np.array([period] * (math.ceil(pump_on / period) + 1))
+    probe = "power_up.txt"
+    deck = loop_deck(band, vstart, periods, probe, pump_on, step, 2 * pump_on)
+    spice.run(deck, root, "power_up")
+    data = waves.load(root / probe)
+    if data["time"][-1] < 0.99 * pump_on:
+        raise SimError(f"the power-up run ended at {data['time'][-1]:.4e} s")
+    return float(data["v(xdut.vctrl)"][-1]) - vstart
 
 
 def model_settle(root):

@@ -364,7 +364,17 @@ def parse_values(text, names):
 
 
 def measure_pump(folder, knots, vdd):
-    text = spice.run(pump_deck(knots, vdd), folder, "pump")
+    deck = pump_deck(knots, vdd)
+    try:
+        text = spice.run(deck, folder, "pump")
+    except spice.SimError as error:
+        # Source stepping meets a singular matrix at the preset gate's off
+        # devices at some corners; a smaller gmin passes
+        spice.log(f"pump deck: retrying with gmin 1e-14 ({error})")
+        if decks.OP_SOURCE_STEPPING not in deck:
+            raise
+        deck = deck.replace(decks.OP_SOURCE_STEPPING, f"{decks.OP_SOURCE_STEPPING} gmin=1e-14")
+        text = spice.run(deck, folder, "pump_gmin")
     return (*pump_from_output(text, knots), trim_step_from_output(text))
 
 
