@@ -285,5 +285,17 @@ that did not decay (pump bench pulsed deck, tt, 60 uA), and in the tt loop the d
 still 46 mV from ``vctrl`` when the pump was enabled, so the loop bench failed. The first stage's
 output nodes, loaded by the large devices, made a pole near 40 MHz beside the output's own. A
 50 fF Miller capacitor from the output back to the inverting input of the second stage splits
-the two, and the dump node now stays within 2.1 to 6.5 mV of ``vctrl`` from 10 to 30 ns at every
-corner and at 5, 20 and 60 uA.
+the two. On the final pump the dump node stays within 6.8 mV of ``vctrl`` from 10 to 30 ns, with
+no ringing, at every corner and at 5 uA (0.15 V), 20 uA (0.35 V) and 60 uA (0.35 V and
+vdd - 0.15 V), in the pump bench's pulsed deck run for 30 ns.
+
+Loop start moved by the follower's power-up
+-------------------------------------------
+With the larger follower, whose 384 fins of input gate sit on ``vctrl``, the loop decks'
+power-up from zero moved ``vctrl`` by +17 mV at tt before the pump was enabled, so the line
+started 8.1 % short at tt and about 10 % at ff_cold instead of 5 %. The ff_cold loop then locked
+at 22.9 ns, too late for its 48 held cycles before the period step, and at ss_hot the step
+response had not reached its 10 % point when the run ended. The loop bench now runs the
+power-up alone up to the pump's enable, reads the move of ``vctrl``, and starts the full run
+that much lower. The inputs also add capacitance to ``vctrl``, which lowered the gain at ss_hot
+to about 0.067 a cycle, so the ss_hot run goes on 40 cycles after the step instead of 33.
