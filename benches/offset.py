@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Offset bench: static phase error of the pump and detector under mismatch"""
+"""Offset bench"""
 import csv
-import re
 import resource
 import sys
 import time
@@ -16,116 +15,165 @@ from benches.lib import decks, mismatch, spice, waves  # noqa: E402
 
 FREF = 800e6
 PERIOD = 1 / FREF
-SEEDS = range(1, 21)
 PS = 1e-12
-SKEWS = (-5 * PS, 5 * PS)
-NOMINAL_SKEWS = tuple(value * PS for value in (-20, -10, -4, 4, 10, 20))
-FIRST_CYCLES = 2
-ENABLE = 1.2e-9
-ALTER_TIME = 50e-12
-INSTANCES = {"cp_mm": "xcp", "bias_mm": "xbias", "pd_mm": "xpd", "tap0_mm": "xt0",
-             "tap5_mm": "xt5"}
-RETRY_SPAN = 10 * PS
-MAX_RUNS = 3
-RETRY_REACH = 0.2 * PERIOD
-WORKERS = 2
+SEEDS = range(1, 21)
+WORKERS = 4
 CELLS = ["dll_cp", "dll_bias", "dll_pd", "dll_tap", "dll_stage", "dll_comb"]
 
-# Mismatch goes on the pump, the whole bias block, the whole detector and the
-# two tap buffers that feed it, each drawn in this order
+# Mismatch goes on the pump with its servo and follower, the bias block, the
+# detector, and the t0 and t5 stages and tap buffers, drawn in this order
 COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
-          "tap0_mm": "dll_tap", "tap5_mm": "dll_tap"}
-IDLE = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1, "xb": 1, "xb_p": 1,
-        "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1, "da": 0, "db": 1, "enb": 1}
+          "stage0_mm": "dll_stage", "tap0_mm": "dll_tap",
+          "stage5_mm": "dll_stage", "tap5_mm": "dll_tap"}
+
+# power-up and schedule
+POWER_UP = 100e-12
+FIRST_EDGE = 0.3e-9
+SETTLE_CYCLES = 14
+SEED_SETTLE_CYCLES = 6
+HOLD_CYCLES = 4
+TRIM_HOLD_CYCLES = 2
+TRIM_OTHER = 12
+STAIRCASE_PS = [-16, -9, -4, -2, 0, 2, 4, 9, 16]
+TRIM_STAIRCASE_PS = [0, 6, 12]
+CHECK_SPAN_PS = 3
+CHECKED = 4
+START_NODES = ("xcp.vbp", "xcp.rep", "xcp.dump", "xcp.vbpt", "vbcp")
+
+# settling and measurement limits
+FIT_SPAN = 5.5 * PS
+HOLD_DRIFT = 0.5 * PS
+EXTRAPOLATION = 8 * PS
+AGREEMENT = 0.5 * PS
+SAMPLE = 0.45
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def schedule(skews, first=FIRST_CYCLES):
-    """Source skew of every cycle, and the cycles that are measured."""
-    cycle_skews = [skews[0]] * first + list(skews)
-    return cycle_skews, list(range(first, first + len(skews)))
+# schedule
+
+def schedule(skews_ps, trim_skews_ps=(), trim_other=TRIM_OTHER, settle=SETTLE_CYCLES,
+             hold=HOLD_CYCLES, trim_hold=TRIM_HOLD_CYCLES, code=decks.TRIM_MID):
+    """Cycles of one deck as (segment, skew, trim code, pump enabled).
+
+    Segments: settle (pump off), hold (pump on at zero skew), stair (the
+    first code's skews) and, with trim_skews_ps, trim (the other code's
+    skews after trim_hold cycles). Every skew is held for two cycles,
+    because the charge a cycle can alternate from one cycle to the next.
+    """
+    cycles = [("settle", 0.0, code, False)] * settle
+    cycles += [("hold", 0.0, code, True)] * hold
+    cycles += [("stair", value * PS, code, True) for value in skews_ps for _ in range(2)]
+    if trim_skews_ps:
+        cycles += [("trim_hold", trim_skews_ps[0] * PS, trim_other, True)] * trim_hold
+        cycles += [("trim", value * PS, trim_other, True)
+                   for value in trim_skews_ps for _ in range(2)]
+    return cycles
 
 
-def edge_pwl(name, node, rises, period=PERIOD, duty=decks.DUTY, edge=decks.EDGE):
+def pairs(rows, cycles, segment):
+    """Mean skew and charge of each two successive cycles of a segment, and their difference."""
+    chosen = [row for row, cycle in zip(rows, cycles) if cycle[0] == segment]
+    if not chosen or len(chosen) % 2:
+        raise ValueError(f"segment {segment} has {len(chosen)} cycles, not a whole number of pairs")
+    out = []
+    for first, second in zip(chosen[::2], chosen[1::2]):
+        if first["charge"] is None or second["charge"] is None:
+            raise ValueError(f"segment {segment} has a cycle with the pump off")
+        out.append({"skew": (first["skew"] + second["skew"]) / 2,
+                    "charge": (first["charge"] + second["charge"]) / 2,
+                    "alternation": (first["charge"] - second["charge"]) / 2,
+                    "late": (first["late"], second["late"]),
+                    "inwin": (first["inwin"], second["inwin"]),
+                    "overlap": (first["overlap"] + second["overlap"]) / 2})
+    return out
+
+
+def t0_rises(count):
+    return FIRST_EDGE + PERIOD * np.arange(count)
+
+
+# deck
+
+def edge_pwl(name, node, rises, ramp):
     """Clock source with given rising edges through the bench's INVx2 and INVx4."""
     points = ["0 0"]
     for rise in rises:
-        fall = rise + duty * period
-        points.append(f"{rise:.6e} 0 {rise + edge:.6e} {{vdd}}")
-        points.append(f"{fall:.6e} {{vdd}} {fall + edge:.6e} 0")
+        fall = rise + decks.DUTY * PERIOD
+        points.append(f"{rise:.6e} 0 {rise + decks.EDGE:.6e} {{vdd}}")
+        points.append(f"{fall:.6e} {{vdd}} {fall + decks.EDGE:.6e} 0")
     return (f"v{name} {name}_src 0 pwl({' '.join(points)})\n"
-            f"X{name}1 vdd 0 {name}_src {name}_b bench_inv2\n"
-            f"X{name}2 vdd 0 {name}_b {node} bench_inv4\n"
+            f"X{name}1 {ramp} 0 {name}_src {name}_b bench_inv2\n"
+            f"X{name}2 {ramp} 0 {name}_b {node} bench_inv4\n"
             f"C{name}_b {name}_b 0 {{cwire}}\n"
             f"C{name}_in {node} 0 {{cwire}}\n")
 
 
-def source_edges(cycle_skews, start=100e-12):
-    """Rising edges of the t0 and t5 sources; the t5 source carries the skew."""
-    rises = start + PERIOD * np.arange(len(cycle_skews))
-    return rises, rises + np.asarray(cycle_skews)
+def level_pwl(levels_by_cycle, rises):
+    """Breakpoints of a static input that changes at t0 falling edges."""
+    points = [f"0 0 {POWER_UP:.4e} {{vdd}}" if levels_by_cycle[0] else "0 0"]
+    for index in range(1, len(levels_by_cycle)):
+        if levels_by_cycle[index] == levels_by_cycle[index - 1]:
+            continue
+        moment = rises[index] - 0.5 * PERIOD
+        before, after = [("{vdd}" if level else "0")
+                         for level in (levels_by_cycle[index - 1], levels_by_cycle[index])]
+        points.append(f"{moment:.6e} {before} {moment + decks.EDGE:.6e} {after}")
+    return f"pwl({' '.join(points)})"
 
 
-def offset_deck(cells, varied, band, vctrl, cycle_skews, probe, names, waves_out=(),
-                start=None, alters=()):
+def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, start=None):
     header = spice.header_text()
-    cp, bias, pd, tap0, tap5 = names
-    rises0, rises5 = source_edges(cycle_skews)
-    stop = rises0[-1] + PERIOD
-    levels = {**decks.band_levels(band), "preset": False, "guard_en": True,
-              "t1": False, "t2": False, "t3": True, "t4": True,
-              "t1b": True, "t2b": True, "t3b": False, "t4b": False, **decks.trim_levels()}
-    probes = " ".join(["i(vhold)", "v(n0)", "v(n5)", "v(up)", "v(dn)", *waves_out])
-    # Static levels come straight from sources, because 1 kOhm into a few
-    # fins of gate makes a node that stalls the time step
-    statics = "\n".join(f"v{node} {node} 0 {'{vdd}' if high else 0}"
-                         for node, high in levels.items())
-    if start is None:
-        start = {f"xcp.{node}": level * spice.corner_vdd() for node, level in IDLE.items()}
-        start["xcp.dump"] = vctrl
-        start.update({"xbias.presetb": spice.corner_vdd(), "ref0_b": spice.corner_vdd(),
-                      "ref5_b": spice.corner_vdd(), "in0": 0.0, "in5": 0.0})
-        analysis = "op\nprint all"
-        keyword = ".nodeset"
-    else:
-        # Start from the operating point without the detector's offsets, then
-        # put them on once the run is under way, because no operating point is
-        # found with them and a start from initial conditions kicks the servo
-        # far off
-        analysis = f"tran {decks.max_step(spice.corner_name()):.3g} {stop:.6e}\n"
-        if alters:
-            analysis = (f"stop when time > {ALTER_TIME:.4e}\n{analysis}"
-                        + "".join(f"{line}\n" for line in alters) + "delete all\nresume\n")
-        analysis += f"rusage all\nwrdata {probe} {probes}"
-        keyword = ".nodeset"
-    nodeset = "\n".join(f"{keyword} v({node})={value:.6g}" for node, value in start.items())
+    cp, bias, pd, stage0, tap0, stage5, tap5 = names
+    rises = t0_rises(len(cycles))
+    stop = rises[-1] + PERIOD
+    ramp = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})"
+
+    # static inputs, ramped with the supply
+    statics = {**decks.band_levels(band), "guard_en": True,
+               "t1": False, "t2": False, "t3": True, "t4": True,
+               "t1b": True, "t2b": True, "t3b": False, "t4b": False}
+    lines = [f"v{node} {node} 0 {ramp if high else 0}" for node, high in statics.items()]
+    lines.append("vpreset preset 0 0")
+
+    # pump enable and trim code, which change between cycles
+    lines.append(f"ven en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
+    for bit in range(4):
+        levels = [bool(cycle[2] >> bit & 1) for cycle in cycles]
+        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises)}")
+    inputs = "\n".join(lines)
+
+    skews = np.array([cycle[1] for cycle in cycles])
     loads = "\n".join(f"C{node} {node} 0 {{cwire}}" for node in
-                      ("t0", "t5", "t0b", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbn",
-                       "vbp", "vbcp", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv",
-                       "n0", "n5", "l0", "l5", "outp", "outn"))
+                      ("t0", "t5", "t0b", "t5b", "up", "upb", "dn", "dnb", "vbn", "vbp",
+                       "vbcp", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv",
+                       "n0", "n5", "l0", "l5", "outp", "outn", "en"))
+    # Start the servo and follower where the nominal deck settled, because
+    # from zero the servo takes about 14 cycles to slew
+    initial = ""
+    if start:
+        initial = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())
+    saved = ("i(vhold) v(n0) v(n5) v(up) v(dn) v(late) v(inwin) v(xcp.dump) v(vctrl) "
+             "v(xcp.vbp) v(xcp.rep) v(xcp.vbpt) v(vbcp)")
     return f"""offset bench, band {band}, vctrl {vctrl:.4f}
 {header}
 {cells}
 {varied}
 {decks.DRIVERS}
 {decks.OPTIONS}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {ramp}
 vhold vctrl 0 {vctrl:.5f}
-{statics}
-* The pump is enabled after the first falling edge of t0 has cleared the
-* detector, whose flops power up in any state
-ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + decks.EDGE:.4e} {{vdd}})
-{edge_pwl("ref0", "in0", rises0)}
-{edge_pwl("ref5", "in5", rises5)}
+{inputs}
+{edge_pwl("ref0", "in0", rises, "vdd")}
+{edge_pwl("ref5", "in5", rises + skews, "vdd")}
 
 * t0 and t5 each come from a stage of the line and load the next one
-Xs0 vdd 0 in0 n0 vbn vbp b0 b1 b2 b3 b4 dll_stage
+Xs0 vdd 0 in0 n0 vbn vbp b0 b1 b2 b3 b4 {stage0}
 Xl0 vdd 0 n0 l0 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xt0 vdd 0 n0 t0 t0b {tap0}
-Xs5 vdd 0 in5 n5 vbn vbp b0 b1 b2 b3 b4 dll_stage
+Xs5 vdd 0 in5 n5 vbn vbp b0 b1 b2 b3 b4 {stage5}
 Xl5 vdd 0 n5 l5 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xt5 vdd 0 n5 t5 t5b {tap5}
 
@@ -136,17 +184,21 @@ Xcomb vdd 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b outp outn dll_comb
 Rlp vdd outp 1
 Rln vdd outn 1
 {loads}
-* The nominal operating point starts from the steering latches idle, because
-* gmin stepping can otherwise pass through a singular matrix on them, and
-* every later one starts from the nominal one.
-{nodeset}
-.option chgtol=1e-18
+
+* The detector, the pump latches and the amplifiers have no operating point
+* that ngspice finds in reasonable time, so every deck starts as a power-up
+{initial}
+.option chgtol=1e-16
 .control
-{analysis}
+tran {step:.3g} {stop:.6e} uic
+rusage all
+wrdata {probe} {saved}
 .endc
 .end
 """
 
+
+# measurements
 
 def cycle_charges(time_points, current, bounds):
     """Charge into the held node between successive bounds, by the trapezoid rule."""
@@ -164,47 +216,6 @@ def cycle_charges(time_points, current, bounds):
         samples = np.interp(points, time_points, current)
         charges.append(float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))))
     return np.array(charges)
-
-
-def zero_skew(skews, charges):
-    """Skew at which the net charge a cycle crosses zero, by linear interpolation.
-
-    The charge must rise with the skew, because a late t5 widens up.
-    """
-    skews = np.asarray(skews, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
-        raise ValueError("need at least two skews with one charge each")
-    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
-        raise ValueError("skews or charges are not finite")
-    order = np.argsort(skews)
-    skews, charges = skews[order], charges[order]
-    if np.any(np.diff(skews) <= 0):
-        raise ValueError("two measurements share one skew")
-    if np.any(np.diff(charges) <= 0):
-        raise ValueError("the charge does not rise with the skew at every step")
-    if not charges[0] <= 0 <= charges[-1]:
-        return None
-    index = int(np.searchsorted(charges, 0.0))
-    if index == 0:
-        return float(skews[0])
-    low, high = index - 1, index
-    share = -charges[low] / (charges[high] - charges[low])
-    return float(skews[low] + share * (skews[high] - skews[low]))
-
-
-def side_slopes(skews, charges, zero):
-    """Charge per unit skew below (dn side) and above (up side) the zero crossing."""
-    skews = np.asarray(skews, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    below = np.flatnonzero(skews < zero)
-    above = np.flatnonzero(skews > zero)
-    if below.size < 2 or above.size < 2:
-        raise ValueError("need two skews on each side of the zero crossing")
-    low = below[np.argsort(skews[below])[-2:]]
-    high = above[np.argsort(skews[above])[:2]]
-    slope = lambda pair: (charges[pair[1]] - charges[pair[0]]) / (skews[pair[1]] - skews[pair[0]])
-    return float(slope(low)), float(slope(high))
 
 
 def overlaps(time_points, up, dn, level, starts, stops):
@@ -226,32 +237,175 @@ def overlaps(time_points, up, dn, level, starts, stops):
     return np.array(both)
 
 
-def measure(data, cycles, vdd):
-    """Line skew, charge and detector overlap of every measured cycle.
+def read_cycles(data, count, vdd, enabled):
+    """Skew at the stage outputs, charge, overlap, late and inwin of every cycle.
 
-    The skew is read where the tap buffers take the edges, at the stage
-    outputs n0 and n5, so a tap buffer's own delay offset counts as static
-    phase error. A stage's delay depends a little on the period before, so
-    the first cycle after a change of skew keeps its own measured skew.
+    The skew is read where the tap buffers take the edges, at n0 and n5, so
+    a tap buffer's own delay offset counts as static phase error. A stage's
+    delay depends a little on the period before, so each cycle keeps its
+    own measured skew rather than the source's.
     """
     time_points = data["time"]
-    n0 = waves.crossings(time_points, data["v(n0)"], vdd / 2, "rise")
-    n5 = waves.crossings(time_points, data["v(n5)"], vdd / 2, "rise")
-    if n0.size <= max(cycles):
-        raise ValueError(f"{n0.size} rising edges on n0, too few for cycle {max(cycles)}")
-    skews, charges, both = [], [], []
-    for cycle in cycles:
-        edge = n0[cycle]
-        _, skew = waves.pair_errors(np.array([edge]), n5, PERIOD)
-        if skew.size != 1:
-            raise ValueError(f"no n5 edge within half a period of the n0 edge at {edge:.4e} s")
+    half = vdd / 2
+    n0 = waves.crossings(time_points, data["v(n0)"], half, "rise")
+    n5 = waves.crossings(time_points, data["v(n5)"], half, "rise")
+    expected = t0_rises(count)
+    if n0.size < count:
+        raise ValueError(f"{n0.size} rising edges on n0 against {count} cycles")
+    rows = []
+    for index, nominal in enumerate(expected):
+        near = n0[np.abs(n0 - nominal) < PERIOD / 2]
+        if near.size != 1:
+            raise ValueError(f"cycle {index}: {near.size} n0 edges near {nominal:.4e} s")
+        edge = float(near[0])
+        partner = n5[np.abs(n5 - edge) < PERIOD / 2]
+        if partner.size != 1:
+            raise ValueError(f"cycle {index}: {partner.size} n5 edges within half a period")
         bounds = np.array([edge - PERIOD / 2, edge + PERIOD / 2])
-        charges.append(float(cycle_charges(time_points, data["i(vhold)"], bounds)[0]))
-        both.append(float(overlaps(time_points, data["v(up)"], data["v(dn)"], vdd / 2,
-                                   bounds[:1], bounds[1:])[0]))
-        skews.append(float(skew[0]))
-    return np.array(skews), np.array(charges), np.array(both)
+        row = {"skew": float(partner[0] - edge), "charge": None,
+               "late": level(time_points, data["v(late)"], half, edge + SAMPLE * PERIOD),
+               "inwin": level(time_points, data["v(inwin)"], half, edge + SAMPLE * PERIOD),
+               "dump_gap": float(np.interp(edge, time_points, data["v(xcp.dump)"])
+                                 - np.interp(edge, time_points, data["v(vctrl)"])),
+               "vbp": float(np.interp(edge, time_points, data["v(xcp.vbp)"])),
+               "overlap": None}
+        if enabled[index]:
+            row["charge"] = float(cycle_charges(time_points, data["i(vhold)"], bounds)[0])
+            row["overlap"] = float(overlaps(time_points, data["v(up)"], data["v(dn)"], half,
+                                            bounds[:1], bounds[1:])[0])
+        rows.append(row)
+    return rows
 
+
+def level(time_points, value, threshold, moment):
+    if not time_points[0] <= moment <= time_points[-1]:
+        raise ValueError(f"{moment:.4e} s lies outside the data")
+    return int(np.interp(moment, time_points, value) > threshold)
+
+
+def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
+    """Skew of zero net charge a cycle, and the charge per second of skew there.
+
+    The crossing is bracketed by the first change of sign in skew order, then
+    a straight line is fitted to every point within span of it, so a cycle's
+    step noise averages out. Where every charge has one sign, the line through
+    the three nearest points may reach up to reach beyond the last skew.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 3:
+        raise ValueError("need at least three skews with one charge each")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise ValueError("skews or charges are not finite")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("two measurements share one skew")
+    slope = np.polyfit(skews, charges, 1)[0]
+    if not slope > 0:
+        raise ValueError("the charge does not rise with the skew")
+
+    # bracket, or extrapolate from the nearer end
+    changes = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
+    if changes.size:
+        low = changes[0]
+        rough = skews[low] - charges[low] * (skews[low + 1] - skews[low]) / (
+            charges[low + 1] - charges[low])
+        near = np.abs(skews - rough) <= span
+    elif charges[0] > 0:
+        near = np.arange(skews.size) < 3
+    elif charges[-1] < 0:
+        near = np.arange(skews.size) >= skews.size - 3
+    else:
+        raise ValueError("the charge changes sign but never from below to above zero")
+    if np.count_nonzero(near) < 2:
+        raise ValueError("fewer than two points near the zero crossing")
+    slope, offset = np.polyfit(skews[near], charges[near], 1)
+    if not slope > 0:
+        raise ValueError("the charge falls with the skew near the zero crossing")
+    zero = -offset / slope
+    if zero < skews[0] - reach or zero > skews[-1] + reach:
+        raise ValueError(f"zero charge at {zero / PS:.1f} ps lies beyond the skews measured")
+    return float(zero), float(slope)
+
+
+def threshold(skews, flags):
+    """Skew at which a sampler's output steps from 0 to 1, halfway between the samples.
+
+    The flag must read 0 at the lowest skews and 1 at the highest, with one
+    change only.
+    """
+    skews = np.asarray(skews, dtype=float)
+    flags = np.asarray(flags)
+    if skews.ndim != 1 or skews.shape != flags.shape or skews.size < 2:
+        raise ValueError("need at least two skews with one flag each")
+    if not np.all(np.isin(flags, (0, 1))):
+        raise ValueError("flags must be 0 or 1")
+    order = np.argsort(skews)
+    skews, flags = skews[order], flags[order].astype(int)
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if flags[0] != 0 or flags[-1] != 1 or changes.size != 1:
+        raise ValueError(f"the flag does not step once from 0 to 1: "
+                         f"{''.join(str(flag) for flag in flags)}")
+    return float((skews[changes[0]] + skews[changes[0] + 1]) / 2)
+
+
+def end_code(errors, sampler, start=decks.TRIM_MID, window=None):
+    """Code at which the trim logic stops, and its path.
+
+    errors maps every code to the seed's static error there. The logic steps
+    the code down while the error lies beyond the sampler's threshold (late)
+    and up while it lies before it, takes the first step of a reversal back
+    and then freezes. It holds at either end of the range. Where window is
+    given, as (low, high), a step that leaves it is undone and freezes the
+    code, and an error outside it at the start never locks, so the code stays.
+    """
+    inside = (lambda value: True) if window is None else (
+        lambda value: window[0] < value < window[1])
+    code = start
+    if not inside(errors[code]):
+        return code, [code]
+    path = [code]
+    direction = None
+    for _ in range(2 * len(errors)):
+        want = -1 if errors[code] > sampler else 1
+        if direction is not None and want != direction:
+            code += want
+            path.append(code)
+            return code, path
+        following = code + want
+        if following not in errors:
+            return code, path
+        code, direction = following, want
+        path.append(code)
+        if not inside(errors[code]):
+            code -= want
+            path.append(code)
+            return code, path
+    raise BenchError(f"the trim does not stop: {path}")
+
+
+def predicted_errors(zero, step, codes=range(16), start=decks.TRIM_MID):
+    """Static error at every code, from the error at the start code and the step."""
+    return {code: zero + step * (code - start) for code in codes}
+
+
+def settle_checks(rows, cycles, slope):
+    """Dump node against vctrl at enable, drift of the charge over the hold pairs
+    and the largest alternation over the staircase, the last two in seconds of skew."""
+    if not slope > 0:
+        raise ValueError("the charge slope must be positive")
+    enable = next(index for index, cycle in enumerate(cycles) if cycle[3])
+    hold = pairs(rows, cycles, "hold")
+    stair = pairs(rows, cycles, "stair")
+    if len(hold) < 2:
+        raise ValueError("too few hold cycles to judge settling")
+    return {"dump_gap": rows[enable]["dump_gap"],
+            "hold_drift": (hold[-1]["charge"] - hold[-2]["charge"]) / slope,
+            "alternation": max(abs(pair["alternation"]) for pair in stair) / slope}
+
+
+# runs
 
 def find_band(folder, vmid):
     """Band whose line is nearest one period at the preset voltage, from below."""
@@ -267,33 +421,6 @@ def find_band(folder, vmid):
     return low
 
 
-def source_stepping(deck):
-    if ".option chgtol=1e-18\n" not in deck:
-        raise BenchError("the deck has no option line to change")
-    return deck.replace(".option chgtol=1e-18\n", ".option chgtol=1e-18 gminsteps=0\n")
-
-
-def detector_alters(varied, table):
-    """Detector copies with zero offsets, and the alter lines that put them on."""
-    lines = []
-    for path, device, _, offset in table:
-        parts = path.split(".")
-        if parts[0] != "pd_mm":
-            continue
-        instance = ".".join(["n", INSTANCES[parts[0]], *parts[1:], device.lower()])
-        lines.append(f"alter @{instance}[delvtrand]={-offset:.6e}")
-    out = []
-    inside = False
-    for line in varied.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1].lower().startswith("pd_mm")
-        if inside:
-            line = re.sub(r"delvtrand=\S+", "delvtrand=0", line)
-        out.append(line)
-    return "\n".join(out) + "\n", lines
-
-
 class Runner:
     def __init__(self, root, band, vctrl, vdd):
         self.root = root
@@ -301,6 +428,8 @@ class Runner:
         self.vctrl = vctrl
         self.vdd = vdd
         self.cells = spice.cell_netlist(CELLS)
+        self.step = decks.max_step(spice.corner_name())
+        self.start = None
 
     def folder(self, worker):
         path = self.root / f"worker{worker}"
@@ -308,78 +437,117 @@ class Runner:
         (path / ".spiceinit").write_text((self.root / ".spiceinit").read_text())
         return path
 
-    def operating_point(self):
-        """Node voltages of the nominal deck with the pump disabled."""
-        names = list(COPIES.values())
-        cycle_skews, _ = schedule(SKEWS)
-        deck = offset_deck(self.cells, "", self.band, self.vctrl, cycle_skews, "", names)
-
-        # Try gmin stepping first and source stepping alone second, because
-        # each fails on some sizes of the stacked pump devices
-        try:
-            text = spice.run(deck, self.folder(0), "operating_point")
-        except spice.SimError as error:
-            spice.log(f"operating point with gmin stepping failed, trying source stepping ({error})")
-            text = spice.run(source_stepping(deck), self.folder(0), "operating_point")
-        start = {}
-        for line in text.splitlines():
-            match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match and "#" not in match.group(1):
-                start[match.group(1).lower()] = float(match.group(2))
-        for node in ("vctrl", "vbcp", "xcp.dump", "xcp.rep", "up", "dn"):
-            if node not in start:
-                raise BenchError(f"the operating point gives no voltage for {node}")
-        spice.log(f"operating point: {len(start)} nodes, vbcp {start['vbcp']:.3f} V, "
-                  f"dump {start['xcp.dump']:.4f} V, rep {start['xcp.rep']:.4f} V")
-        self.start = start
-
-    def run(self, seed, skews, worker, tag="", waves_out=()):
-        alters = []
+    def run(self, seed, cycles, worker, tag=""):
         if seed == 0:
             varied, table = "", []
             names = list(COPIES.values())
         else:
             varied, table = mismatch.vary(self.cells, COPIES, seed)
-            varied, alters = detector_alters(varied, table)
             names = list(COPIES)
-        cycle_skews, cycles = schedule(skews)
         name = f"seed{seed}{tag}"
-        probe = f"{name}.txt"
         folder = self.folder(worker)
-        deck = offset_deck(self.cells, varied, self.band, self.vctrl, cycle_skews, probe,
-                           names, waves_out, self.start, alters)
-        try:
-            spice.run(deck, folder, name)
-        except spice.SimError as error:
-            spice.log(f"{name}: gmin stepping failed, trying source stepping ({error})")
-            spice.run(source_stepping(deck), folder, name)
-        return measure(waves.load(folder / probe), cycles, self.vdd), table
+        probe = f"{name}.txt"
+        deck = offset_deck(self.cells, varied, names, self.band, self.vctrl, cycles, probe,
+                           self.step, self.start)
+        text = spice.run(deck, folder, name)
+        data = waves.load(folder / probe)
+        rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
+        return rows, data, cpu_seconds(text)
 
-    def search(self, seed, worker, skews=SKEWS, waves_out=()):
-        """Zero-charge skew of one seed, with a second run centred on the estimate if needed."""
-        (measured, charges, both), table = self.run(seed, skews, worker, waves_out=waves_out)
-        zero = zero_skew(measured, charges)
-        runs = 1
-        while zero is None:
-            if runs == MAX_RUNS:
-                raise BenchError(f"seed {seed}: the search does not bracket zero charge in "
-                                 f"{runs} runs ({charges * 1e18} aC at {measured / PS} ps)")
-            slope = np.polyfit(measured, charges, 1)[0]
-            if not slope > 0:
-                raise BenchError(f"seed {seed}: the charge falls with the skew")
-            guess = float(np.mean(measured) - np.mean(charges) / slope)
-            spice.log(f"seed {seed}: no bracket in run {runs}, estimate {guess / PS:+.1f} ps")
-            if abs(guess) > RETRY_REACH:
-                raise BenchError(f"seed {seed}: zero-charge skew estimate {guess / PS:.1f} ps "
-                                 "lies beyond the search")
-            retry = (guess - RETRY_SPAN / 2, guess + RETRY_SPAN / 2)
-            (measured, charges, both), _ = self.run(seed, retry, worker, f"_retry{runs}")
-            runs += 1
-            zero = zero_skew(measured, charges)
-        order = np.argsort(measured)
-        overlap = float(np.interp(zero, measured[order], both[order]))
-        return {"seed": seed, "zero": zero, "overlap": overlap, "runs": runs, "table": table,
-                "measured": measured, "charges": charges}
+    def measure(self, seed, worker):
+        """Static error at two codes, the sampler's threshold and the predicted end code."""
+        settle = SETTLE_CYCLES if self.start is None else SEED_SETTLE_CYCLES
+        cycles = schedule(STAIRCASE_PS, TRIM_STAIRCASE_PS, settle=settle)
+        rows, data, cpu = self.run(seed, cycles, worker)
+        stair, trim = pairs(rows, cycles, "stair"), pairs(rows, cycles, "trim")
+        zero, slope = zero_skew([pair["skew"] for pair in stair],
+                                [pair["charge"] for pair in stair])
+        zero_other, _ = zero_skew([pair["skew"] for pair in trim],
+                                  [pair["charge"] for pair in trim])
+        step = (zero_other - zero) / (TRIM_OTHER - decks.TRIM_MID)
+        stair_rows = [row for row, cycle in zip(rows, cycles) if cycle[0] == "stair"]
+        sampler = threshold([row["skew"] for row in stair_rows],
+                            [row["late"] for row in stair_rows])
+        window = inwin_edges(stair_rows)
+        code, path = end_code(predicted_errors(zero, step), sampler, window=window)
+        order = np.argsort([pair["skew"] for pair in stair])
+        overlap = float(np.interp(zero, np.array([pair["skew"] for pair in stair])[order],
+                                  np.array([pair["overlap"] for pair in stair])[order]))
+        enable = next(index for index, cycle in enumerate(cycles) if cycle[3])
+        moment = t0_rises(len(cycles))[enable] - 0.5 * PERIOD
+        settled = {node: float(np.interp(moment, data["time"], data[f"v({node})"]))
+                   for node in START_NODES}
+        return {"seed": seed, "zero": zero, "slope": slope, "zero_other": zero_other,
+                "step": step, "sampler": sampler, "window": window, "code": code,
+                "path": path, "predicted": zero + step * (code - decks.TRIM_MID),
+                "overlap": overlap, "cpu": cpu, "stair": stair, "settled": settled,
+                **settle_checks(rows, cycles, slope)}
+
+    def check(self, result, worker):
+        """Static error measured at the predicted end code."""
+        centre = round(result["predicted"] / PS)
+        skews = [centre - CHECK_SPAN_PS, centre, centre + CHECK_SPAN_PS]
+        cycles = schedule(skews, code=result["code"], settle=SEED_SETTLE_CYCLES)
+        rows, _, cpu = self.run(result["seed"], cycles, worker, f"_code{result['code']}")
+        stair = pairs(rows, cycles, "stair")
+        zero, _ = zero_skew([pair["skew"] for pair in stair],
+                            [pair["charge"] for pair in stair])
+        return zero, cpu
+
+
+def inwin_edges(rows):
+    """Skews at which inwin opens and closes over a staircase."""
+    skews = np.array([row["skew"] for row in rows])
+    flags = np.array([row["inwin"] for row in rows])
+    order = np.argsort(skews)
+    skews, flags = skews[order], flags[order]
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if flags[0] != 0 or flags[-1] != 0 or changes.size != 2:
+        raise ValueError(f"inwin does not open once over the staircase: "
+                         f"{''.join(str(flag) for flag in flags)}")
+    return (float((skews[changes[0]] + skews[changes[0] + 1]) / 2),
+            float((skews[changes[1]] + skews[changes[1] + 1]) / 2))
+
+
+def cpu_seconds(text):
+    """ngspice's own CPU time from rusage."""
+    for line_text in text.splitlines():
+        words = line_text.split()
+        if line_text.strip().lower().startswith("total analysis time") and words:
+            return float(words[-1])
+    raise ValueError("the ngspice log has no total analysis time")
+
+
+def summary(result):
+    return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code 8, "
+            f"{result['step'] / PS:+.2f} ps a code, sampler {result['sampler'] / PS:+.2f} ps, "
+            f"end code {result['code']:2d} at {result['predicted'] / PS:+6.2f} ps; "
+            f"drift {result['hold_drift'] / PS:+.2f} ps, alternation "
+            f"{result['alternation'] / PS:.1f} ps, dump {result['dump_gap'] * 1e3:+.1f} mV "
+            f"at enable; {result['cpu']:.0f} s")
+
+
+def write_table(path, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "spe_code8_ps", "trim_step_ps", "sampler_ps", "end_code",
+                         "spe_predicted_ps", "spe_checked_ps", "overlap_ps", "hold_drift_ps",
+                         "alternation_ps", "dump_gap_mv", "cpu_s", "skews_ps", "charges_aC",
+                         "late"])
+        for result in results:
+            checked = result.get("checked")
+            writer.writerow([
+                result["seed"], f"{result['zero'] / PS:.3f}", f"{result['step'] / PS:.3f}",
+                f"{result['sampler'] / PS:.2f}", result["code"],
+                f"{result['predicted'] / PS:.3f}",
+                "" if checked is None else f"{checked / PS:.3f}",
+                f"{result['overlap'] / PS:.2f}", f"{result['hold_drift'] / PS:.3f}",
+                f"{result['alternation'] / PS:.2f}", f"{result['dump_gap'] * 1e3:.2f}",
+                f"{result['cpu']:.1f}",
+                " ".join(f"{pair['skew'] / PS:.2f}" for pair in result["stair"]),
+                " ".join(f"{pair['charge'] * 1e18:.1f}" for pair in result["stair"]),
+                " ".join("".join(str(flag) for flag in pair["late"])
+                         for pair in result["stair"])])
 
 
 def main():
@@ -390,56 +558,87 @@ def main():
     root = spice.work_dir("offset")
     spice.log(f"corner {corner}, runs in {root}")
 
-    # pick the band that the search would leave at the preset voltage
+    # band that the search leaves at the preset voltage
     band = find_band(root, vmid)
     spice.log(f"band {band}, vctrl held at {vmid:.3f} V")
     runner = Runner(root, band, vmid, vdd)
-    runner.operating_point()
 
-    # nominal devices over a wider skew range, then every seed
-    probes = ("v(xcp.ub)", "v(xcp.ua)", "v(xcp.da)", "v(xcp.db)", "v(xcp.dump)",
-              "v(xcp.rep)", "v(xcp.vbp)", "v(vbcp)", "i(vdd)")
-    nominal = runner.search(0, 0, NOMINAL_SKEWS, probes)
-    dn_slope, up_slope = side_slopes(nominal["measured"], nominal["charges"], nominal["zero"])
-    spice.log(f"nominal: zero charge at {nominal['zero'] / PS:+.2f} ps, overlap "
-              f"{nominal['overlap'] / PS:.1f} ps")
+    # nominal devices from power-up
+    nominal = runner.measure(0, 1)
+    spice.log(summary(nominal))
+    runner.start = nominal["settled"]
+    spice.log("seeds start from " + ", ".join(f"{node} {value:.4f} V" for node, value in
+                                              runner.start.items()))
 
-    def task(worker):
-        results = []
-        for seed in list(SEEDS)[worker::WORKERS]:
-            result = runner.search(seed, worker)
-            spice.log(f"seed {seed:2d}: static phase error {result['zero'] / PS:+.2f} ps")
-            results.append(result)
-        return results
-
+    # every seed, four decks at a time
+    results = {0: nominal}
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = sorted((result for part in pool.map(task, range(WORKERS)) for result in part),
-                         key=lambda result: result["seed"])
+        futures = {seed: pool.submit(runner.measure, seed, index % WORKERS + 1)
+                   for index, seed in enumerate(SEEDS)}
+        for seed, future in futures.items():
+            results[seed] = future.result()
+            spice.log(summary(results[seed]))
 
-    # per-seed table
+        # Check the prediction on the nominal deck and on the seeds with the
+        # largest predicted error after the trim
+        worst = sorted(SEEDS, key=lambda seed: -abs(results[seed]["predicted"]))[:CHECKED]
+        checks = {seed: pool.submit(runner.check, results[seed], index % WORKERS + 1)
+                  for index, seed in enumerate([0, *worst])}
+        misses = []
+        for seed, future in checks.items():
+            measured, cpu = future.result()
+            result = results[seed]
+            result["checked"] = measured
+            result["cpu"] += cpu
+            gap = measured - result["predicted"]
+            spice.log(f"seed {seed:2d}: {measured / PS:+.2f} ps measured at code "
+                      f"{result['code']}, {gap / PS:+.2f} ps from the prediction")
+            if abs(gap) > AGREEMENT:
+                misses.append(seed)
+
+        # one miss and every seed is measured at its end code
+        if misses:
+            spice.log(f"the prediction misses by over {AGREEMENT / PS:.1f} ps for seeds "
+                      f"{misses}, so every seed is measured at its end code")
+            rest = [seed for seed in SEEDS if "checked" not in results[seed]]
+            more = {seed: pool.submit(runner.check, results[seed], index % WORKERS + 1)
+                    for index, seed in enumerate(rest)}
+            for seed, future in more.items():
+                results[seed]["checked"], cpu = future.result()
+                results[seed]["cpu"] += cpu
+
     table = root / "offset_table.csv"
-    with open(table, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["seed", "spe_ps", "overlap_ps", "runs", "skews_ps", "charges_aC"])
-        for result in [nominal] + results:
-            writer.writerow([result["seed"], f"{result['zero'] / PS:.3f}",
-                             f"{result['overlap'] / PS:.2f}", len(result["runs"]),
-                             " ".join(f"{value / PS:.2f}" for value in result["measured"]),
-                             " ".join(f"{value * 1e18:.2f}" for value in result["charges"])])
+    write_table(table, [results[seed] for seed in [0, *SEEDS]])
     spice.log(f"table in {table}")
 
-    errors = np.array([result["zero"] for result in results])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    waves.figure("spe_worst_ps", float(np.max(np.abs(errors))) / PS)
-    waves.figure("spe_sigma_ps", float(np.std(errors, ddof=1)) / PS)
-    waves.figure("spe_mean_ps", float(np.mean(errors)) / PS)
+    # after the trim, the measured error wherever there is one
+    seeds = [results[seed] for seed in SEEDS]
+    before = np.array([result["zero"] for result in seeds])
+    after = np.array([result.get("checked", result["predicted"]) for result in seeds])
+    samplers = np.array([result["sampler"] for result in seeds])
+    waves.figure("spe_worst_ps", float(np.max(np.abs(after))) / PS)
+    waves.figure("spe_worst_pretrim_ps", float(np.max(np.abs(before))) / PS)
+    waves.figure("spe_sigma_ps", float(np.std(after, ddof=1)) / PS)
+    waves.figure("spe_sigma_pretrim_ps", float(np.std(before, ddof=1)) / PS)
     waves.figure("spe_nominal_ps", nominal["zero"] / PS)
+    waves.figure("sampler_offset_sigma_ps", float(np.std(samplers, ddof=1)) / PS)
+    waves.figure("sampler_nominal_ps", nominal["sampler"] / PS)
+    waves.figure("trim_step_ps", nominal["step"] / PS)
     waves.figure("pfd_overlap_ps", nominal["overlap"] / PS)
-    waves.figure("charge_per_ps_dn_ac", dn_slope * PS * 1e18)
-    waves.figure("charge_per_ps_up_ac", up_slope * PS * 1e18)
+    waves.figure("prediction_misses", len(misses))
+    everything = seeds + [nominal]
+    drift = max(abs(result["hold_drift"]) for result in everything)
+    waves.figure("hold_drift_worst_ps", drift / PS)
+    waves.figure("alternation_worst_ps", max(result["alternation"] for result in everything) / PS)
     waves.figure("band", band)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
+
+    # A pump whose charge a cycle still drifts gives no static error
+    if drift > HOLD_DRIFT:
+        raise BenchError(f"the pump's charge a cycle drifts by {drift / PS:.2f} ps over the "
+                         f"hold cycles, over {HOLD_DRIFT / PS:.1f} ps")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Known-answer tests of the offset bench's measurements"""
+"""Offset bench measurements"""
 import sys
 from pathlib import Path
 
@@ -18,6 +18,8 @@ def pulse(time_points, start, width, edge=2 * PS, high=0.7):
     fall = np.clip((start + width + edge / 2 - time_points) / edge, 0, 1)
     return high * np.minimum(rise, fall)
 
+
+# charge a cycle
 
 def test_cycle_charges_of_square_pulses():
     # 10 uA for 50 ps, then -20 uA for 10 ps: +500 aC and -200 aC
@@ -44,114 +46,253 @@ def test_cycle_charges_reject_bad_bounds(bounds):
         offset.cycle_charges(time_points, np.zeros(11), bounds)
 
 
-def test_zero_skew_interpolates():
-    # 15 aC a ps through zero at +2 ps
-    skews = np.array([-5, 5]) * PS
+# zero-charge skew
+
+def test_zero_skew_of_a_straight_line():
+    # 15 aC a ps through zero at +2 ps, in both orders
+    skews = np.arange(-6, 7) * PS
     charges = 15e-18 * (skews / PS - 2)
-    assert offset.zero_skew(skews, charges) == pytest.approx(2 * PS)
-    assert offset.zero_skew(skews[::-1], charges[::-1]) == pytest.approx(2 * PS)
+    zero, slope = offset.zero_skew(skews, charges)
+    assert zero == pytest.approx(2 * PS, abs=1e-3 * PS)
+    assert slope == pytest.approx(15e-18 / PS)
+    assert offset.zero_skew(skews[::-1], charges[::-1])[0] == pytest.approx(2 * PS, abs=1e-3 * PS)
 
 
-def test_zero_skew_picks_the_bracketing_pair():
-    skews = np.array([-20, -10, -4, 4, 10, 20]) * PS
-    slopes = np.where(skews < -3 * PS, 10e-18, 20e-18) / PS
-    charges = slopes * (skews + 3 * PS)
-    # -10 aC at -4 ps and +140 aC at +4 ps, so the straight line crosses at -3.467 ps
-    assert offset.zero_skew(skews, charges) == pytest.approx(-3.4667 * PS, abs=0.001 * PS)
+def test_zero_skew_of_unequal_sides():
+    # 18 aC a ps below -1 ps and 22 above it, a 20 % kink, moves the crossing
+    # fitted over the bench's staircase by under 0.3 ps
+    skews = np.array(offset.STAIRCASE_PS) * PS
+    for below, above in ((18e-18, 22e-18), (22e-18, 18e-18)):
+        charges = np.where(skews < -PS, below, above) * (skews / PS + 1)
+        assert offset.zero_skew(skews, charges)[0] == pytest.approx(-PS, abs=0.3 * PS)
 
 
-def test_zero_skew_without_bracket_is_none():
-    skews = np.array([-5, 5]) * PS
-    assert offset.zero_skew(skews, np.array([10e-18, 30e-18])) is None
-    assert offset.zero_skew(skews, np.array([-30e-18, -10e-18])) is None
+def test_zero_skew_extrapolates_a_little():
+    # every charge positive; the line through the three lowest points
+    # crosses 3 ps below the first skew
+    skews = np.array([-10, -8, -6, 0, 6]) * PS
+    charges = 20e-18 * (skews / PS + 13)
+    assert offset.zero_skew(skews, charges)[0] == pytest.approx(-13 * PS)
+    charges = 20e-18 * (skews / PS - 9)
+    assert offset.zero_skew(skews, charges)[0] == pytest.approx(9 * PS)
+
+
+def test_zero_skew_refuses_a_far_extrapolation():
+    skews = np.array([-10, -8, -6, 0, 6]) * PS
+    with pytest.raises(ValueError, match="beyond"):
+        offset.zero_skew(skews, 20e-18 * (skews / PS + 30))
 
 
 def test_zero_skew_rejects_a_falling_charge():
-    # A swapped sign would show as charge that falls with the skew
+    # a swapped sign shows as charge that falls with the skew
+    skews = np.arange(-4, 5) * PS
     with pytest.raises(ValueError, match="does not rise"):
-        offset.zero_skew(np.array([-5, 5]) * PS, np.array([10e-18, -10e-18]))
+        offset.zero_skew(skews, -15e-18 * skews / PS)
 
 
 @pytest.mark.parametrize("skews, charges", [
-    ([1e-12], [0.0]),
-    ([1e-12, 1e-12], [-1e-18, 1e-18]),
-    ([0.0, np.nan], [-1e-18, 1e-18]),
-    ([0.0, 1e-12], [-1e-18]),
+    ([1e-12, 2e-12], [0.0, 1e-18]),
+    ([1e-12, 1e-12, 2e-12], [-1e-18, 0.0, 1e-18]),
+    ([0.0, np.nan, 2e-12], [-1e-18, 0.0, 1e-18]),
+    ([0.0, 1e-12, 2e-12], [-1e-18, 1e-18]),
 ])
 def test_zero_skew_rejects_garbled_input(skews, charges):
     with pytest.raises(ValueError):
         offset.zero_skew(np.array(skews), np.array(charges))
 
 
-def test_side_slopes_of_unequal_sides():
-    # dn side 12 aC/ps, up side 16 aC/ps, zero at +1 ps
-    skews = np.array([-20, -10, -4, 4, 10, 20]) * PS
-    charges = np.where(skews < PS, 12e-6, 16e-6) * (skews - PS)
-    dn, up = offset.side_slopes(skews, charges, PS)
-    assert dn == pytest.approx(12e-6)
-    assert up == pytest.approx(16e-6)
-    dn, up = offset.side_slopes(skews[::-1], charges[::-1], PS)
-    assert (dn, up) == (pytest.approx(12e-6), pytest.approx(16e-6))
+# sampler threshold and window
+
+def test_threshold_halfway_between_samples():
+    skews = np.arange(-5, 6) * PS
+    flags = (skews > 1.5 * PS).astype(int)
+    assert offset.threshold(skews, flags) == pytest.approx(1.5 * PS)
+    assert offset.threshold(skews[::-1], flags[::-1]) == pytest.approx(1.5 * PS)
 
 
-def test_side_slopes_need_two_points_a_side():
+@pytest.mark.parametrize("flags", ["11111000000", "00000000000", "00010100111", "0000011111x"])
+def test_threshold_rejects_a_bad_step(flags):
+    skews = np.arange(-5, 6) * PS
+    values = [int(flag) if flag in "01" else 2 for flag in flags]
     with pytest.raises(ValueError):
-        offset.side_slopes(np.array([-4, 4, 10]) * PS, np.array([-1, 1, 2]) * 1e-18, 0.0)
+        offset.threshold(skews, np.array(values))
 
 
-def test_overlaps_of_known_pulses():
-    # up 60 ps from 100 ps, dn 45 ps from 110 ps: both high for 45 ps
-    time_points = np.linspace(0, PERIOD, 125001)
-    up = pulse(time_points, 100 * PS, 60 * PS)
-    dn = pulse(time_points, 110 * PS, 45 * PS)
-    both = offset.overlaps(time_points, up, dn, 0.35, [0.0], [PERIOD])
-    assert both == pytest.approx([45 * PS], abs=0.05 * PS)
-    swapped = offset.overlaps(time_points, dn, up, 0.35, [0.0], [PERIOD])
-    assert swapped == pytest.approx([45 * PS], abs=0.05 * PS)
-
-
-def test_overlaps_need_one_pulse_each():
-    time_points = np.linspace(0, PERIOD, 12501)
-    up = pulse(time_points, 100 * PS, 60 * PS) + pulse(time_points, 600 * PS, 60 * PS)
-    dn = pulse(time_points, 110 * PS, 45 * PS)
-    with pytest.raises(ValueError, match="single pulse"):
-        offset.overlaps(time_points, up, dn, 0.35, [0.0], [PERIOD])
-    with pytest.raises(ValueError, match="single pulse"):
-        offset.overlaps(time_points, np.zeros_like(up), dn, 0.35, [0.0], [PERIOD])
-
-
-def test_measure_reads_skew_charge_and_overlap():
-    # Two measured cycles with the line 3 ps short, then 5 ps long; the pump
-    # puts 14 aC a ps of up width net of a fixed 40 aC of dn
-    vdd = 0.7
-    time_points = np.linspace(0, 5 * PERIOD, 500001)
-    n0 = np.zeros_like(time_points)
-    n5 = np.zeros_like(time_points)
-    up = np.zeros_like(time_points)
-    dn = np.zeros_like(time_points)
-    current = np.zeros_like(time_points)
-    for cycle, skew in enumerate([0.0, 0.0, -3 * PS, 5 * PS, 5 * PS]):
-        edge = 0.3e-9 + cycle * PERIOD
-        n0 += pulse(time_points, edge, PERIOD / 2, 20 * PS)
-        n5 += pulse(time_points, edge + skew, PERIOD / 2, 20 * PS)
-        up_width = 50 * PS + max(skew, 0.0)
-        dn_width = 50 * PS + max(-skew, 0.0)
-        up += pulse(time_points, edge + 20 * PS, up_width)
-        dn += pulse(time_points, edge + 20 * PS, dn_width)
-        window = (time_points > edge + 20 * PS) & (time_points < edge + 20 * PS + 1e-11)
-        current += np.where(window, (14e-18 * skew / PS - 40e-18) / 1e-11, 0.0)
-    data = {"time": time_points, "v(n0)": n0, "v(n5)": n5, "v(up)": up, "v(dn)": dn,
-            "i(vhold)": current}
-    skews, charges, both = offset.measure(data, [2, 3], vdd)
-    assert skews == pytest.approx([-3 * PS, 5 * PS], abs=0.01 * PS)
-    assert charges == pytest.approx([-82e-18, 30e-18], rel=2e-3)
-    assert both == pytest.approx([50 * PS, 50 * PS], abs=0.05 * PS)
-    assert offset.zero_skew(skews, charges) == pytest.approx(2.857 * PS, abs=0.01 * PS)
+def test_inwin_edges():
+    rows = [{"skew": value * PS, "inwin": int(-9 < value < 10)} for value in range(12, -13, -1)]
+    low, high = offset.inwin_edges(rows)
+    assert low == pytest.approx(-9.5 * PS)
+    assert high == pytest.approx(9.5 * PS)
     with pytest.raises(ValueError):
-        offset.measure(data, [2, 7], vdd)
+        offset.inwin_edges([{"skew": value * PS, "inwin": int(value > -9)}
+                            for value in range(-12, 13)])
 
 
-def test_schedule_holds_the_first_skew_then_steps():
-    cycle_skews, cycles = offset.schedule((-5 * PS, 5 * PS), first=2)
-    assert cycle_skews == [-5 * PS, -5 * PS, -5 * PS, 5 * PS]
-    assert cycles == [2, 3]
+# trim prediction
+
+def test_end_code_steps_down_from_late_and_takes_the_reversal_back():
+    # +4 ps at code 8, 1.6 ps a code, sampler at +0.5 ps: late at 8, 7 and 6
+    # (+0.8 ps), early at 5 (-0.8 ps), so the logic steps back to 6
+    errors = offset.predicted_errors(4 * PS, 1.6 * PS)
+    code, path = offset.end_code(errors, 0.5 * PS)
+    assert path == [8, 7, 6, 5, 6]
+    assert code == 6
+
+
+def test_end_code_steps_up_from_early():
+    # -3 ps at code 8 and a sampler at -1 ps: early at 8 and 9, late at 10
+    errors = offset.predicted_errors(-3 * PS, 1.6 * PS)
+    code, path = offset.end_code(errors, -1 * PS)
+    assert path == [8, 9, 10, 9]
+    assert code == 9
+
+
+def test_end_code_holds_at_the_end_of_the_range():
+    errors = offset.predicted_errors(30 * PS, 1.6 * PS)
+    code, path = offset.end_code(errors, 0.0)
+    assert code == 0
+    assert path == list(range(8, -1, -1))
+
+
+def test_end_code_undoes_a_step_out_of_the_window():
+    # code 7 sits at -12 ps, outside a window of +-10 ps
+    errors = {7: -12 * PS, 8: 3 * PS, 9: 5 * PS}
+    code, path = offset.end_code(errors, 0.0, window=(-10 * PS, 10 * PS))
+    assert path == [8, 7, 8]
+    assert code == 8
+
+
+def test_end_code_never_starts_outside_the_window():
+    errors = offset.predicted_errors(12 * PS, 1.6 * PS)
+    assert offset.end_code(errors, 0.0, window=(-10 * PS, 10 * PS)) == (8, [8])
+
+
+def test_predicted_errors_follow_the_step():
+    errors = offset.predicted_errors(2 * PS, -1.5 * PS, codes=[6, 8, 12])
+    assert errors == {6: pytest.approx(5 * PS), 8: pytest.approx(2 * PS),
+                      12: pytest.approx(-4 * PS)}
+
+
+# waveform reading
+
+def synthetic_run(skews, enabled, vdd=0.7, late_at=0.5 * PS):
+    """Waveforms of a pump that puts 14 aC a ps of up width net of 40 aC."""
+    count = len(skews)
+    time_points = np.linspace(0, offset.FIRST_EDGE + (count + 0.5) * PERIOD, 60001 * count)
+    waves_out = {name: np.zeros_like(time_points) for name in
+                 ("v(n0)", "v(n5)", "v(up)", "v(dn)", "v(late)", "v(inwin)", "i(vhold)")}
+    for index, (skew, on) in enumerate(zip(skews, enabled)):
+        edge = offset.FIRST_EDGE + index * PERIOD
+        waves_out["v(n0)"] += pulse(time_points, edge, PERIOD / 2, 20 * PS)
+        waves_out["v(n5)"] += pulse(time_points, edge + skew, PERIOD / 2, 20 * PS)
+        waves_out["v(up)"] += pulse(time_points, edge + 20 * PS, 50 * PS + max(skew, 0.0))
+        waves_out["v(dn)"] += pulse(time_points, edge + 20 * PS, 50 * PS + max(-skew, 0.0))
+        sample = (time_points > edge + 50 * PS) & (time_points < edge + 0.9 * PERIOD)
+        waves_out["v(late)"] += np.where(sample & (skew > late_at), vdd, 0.0)
+        waves_out["v(inwin)"] += np.where(sample & (abs(skew) < 10 * PS), vdd, 0.0)
+        if on:
+            window = (time_points > edge + 20 * PS) & (time_points < edge + 30 * PS)
+            waves_out["i(vhold)"] += np.where(window, (14e-18 * skew / PS - 40e-18) / 1e-11, 0.0)
+    waves_out["time"] = time_points
+    waves_out["v(xcp.dump)"] = np.full_like(time_points, 0.352)
+    waves_out["v(vctrl)"] = np.full_like(time_points, 0.35)
+    waves_out["v(xcp.vbp)"] = np.full_like(time_points, 0.44)
+    return waves_out
+
+
+def test_read_cycles_gives_skew_charge_and_flags():
+    skews = [0.0, -3 * PS, 5 * PS]
+    data = synthetic_run(skews, [False, True, True])
+    rows = offset.read_cycles(data, 3, 0.7, [False, True, True])
+    assert [row["skew"] for row in rows] == pytest.approx(skews, abs=0.02 * PS)
+    assert rows[0]["charge"] is None
+    assert [row["charge"] for row in rows[1:]] == pytest.approx([-82e-18, 30e-18], abs=0.2e-18)
+    assert [row["late"] for row in rows] == [0, 0, 1]
+    assert [row["inwin"] for row in rows] == [1, 1, 1]
+    assert rows[0]["overlap"] is None
+    assert rows[1]["overlap"] == pytest.approx(50 * PS, abs=0.05 * PS)
+    assert rows[1]["dump_gap"] == pytest.approx(2e-3)
+
+
+def test_read_cycles_needs_every_cycle():
+    data = synthetic_run([0.0, 0.0], [True, True])
+    with pytest.raises(ValueError):
+        offset.read_cycles(data, 3, 0.7, [True, True, True])
+
+
+def stepped_rows(cycles, slope=20e-18 / PS):
+    rows = []
+    for cycle in cycles:
+        on = cycle[3]
+        rows.append({"skew": cycle[1], "charge": slope * cycle[1] if on else None,
+                     "late": int(cycle[1] > 0), "inwin": 1, "overlap": 50 * PS if on else None,
+                     "dump_gap": 0.0, "vbp": 0.44})
+    return rows
+
+
+def test_pairs_average_an_alternating_charge():
+    cycles = offset.schedule([-2, 3], settle=1, hold=2)
+    rows = stepped_rows(cycles)
+    # +-300 aC from one cycle to the next over the staircase
+    for index, row in enumerate(rows[3:]):
+        row["charge"] += 300e-18 * (-1) ** index
+    out = offset.pairs(rows, cycles, "stair")
+    assert [pair["skew"] for pair in out] == pytest.approx([-2 * PS, 3 * PS])
+    assert [pair["charge"] for pair in out] == pytest.approx([-40e-18, 60e-18])
+    assert [pair["alternation"] for pair in out] == pytest.approx([300e-18, 300e-18])
+    assert out[1]["late"] == (1, 1)
+
+
+def test_pairs_need_whole_pairs_with_the_pump_on():
+    cycles = offset.schedule([0], settle=2, hold=3)
+    rows = stepped_rows(cycles)
+    with pytest.raises(ValueError, match="whole number"):
+        offset.pairs(rows, cycles, "hold")
+    with pytest.raises(ValueError, match="pump off"):
+        offset.pairs(rows, cycles, "settle")
+    with pytest.raises(ValueError):
+        offset.pairs(rows, cycles, "trim")
+
+
+def test_settle_checks_read_drift_and_alternation_in_ps():
+    cycles = offset.schedule([-2, 0, 2], settle=2, hold=4)
+    rows = stepped_rows(cycles)
+    # the second hold pair carries 10 aC more than the first: 0.5 ps at 20 aC a ps
+    rows[4]["charge"] += 10e-18
+    rows[5]["charge"] += 10e-18
+    # one staircase pair alternates by +-60 aC: 3 ps
+    rows[8]["charge"] += 60e-18
+    rows[9]["charge"] -= 60e-18
+    rows[2]["dump_gap"] = -3e-3
+    checks = offset.settle_checks(rows, cycles, 20e-18 / PS)
+    assert checks["hold_drift"] == pytest.approx(0.5 * PS)
+    assert checks["alternation"] == pytest.approx(3 * PS)
+    assert checks["dump_gap"] == pytest.approx(-3e-3)
+    with pytest.raises(ValueError):
+        offset.settle_checks(rows, cycles, -20e-18 / PS)
+
+
+# deck pieces
+
+def test_schedule_segments_hold_each_skew_for_two_cycles():
+    cycles = offset.schedule([-1, 1], [4], trim_other=12, settle=2, hold=2, trim_hold=1)
+    assert [cycle[0] for cycle in cycles] == ["settle"] * 2 + ["hold"] * 2 + ["stair"] * 4 + [
+        "trim_hold", "trim", "trim"]
+    assert [cycle[2] for cycle in cycles] == [8] * 8 + [12] * 3
+    assert [cycle[3] for cycle in cycles] == [False, False] + [True] * 9
+    assert [cycle[1] / PS for cycle in cycles[4:]] == pytest.approx([-1, -1, 1, 1, 4, 4, 4])
+
+
+def test_level_pwl_changes_at_the_falling_edge_of_t0():
+    rises = offset.t0_rises(3)
+    text = offset.level_pwl([False, True, True], rises)
+    moment = rises[1] - 0.5 * PERIOD
+    assert text.startswith("pwl(0 0 ")
+    assert f"{moment:.6e} 0 " in text
+    assert text.count("{vdd}") == 1
+
+
+def test_cpu_seconds_from_the_log():
+    assert offset.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+    with pytest.raises(ValueError):
+        offset.cpu_seconds("Transient analysis time = 3\n")
