@@ -287,8 +287,8 @@ def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
     """Skew of zero net charge a cycle, and the charge per second of skew there.
 
     The crossing is bracketed by the first change of sign in skew order, then
-    a straight line is fitted to every point within span of it, so a cycle's
-    step noise averages out. Where every charge has one sign, the line through
+    a straight line is fitted to the bracketing pair and every point within
+    span of the crossing, so a cycle's step noise averages out. Where every charge has one sign, the line through
     the three nearest points may reach up to reach beyond the last skew.
     """
     skews = np.asarray(skews, dtype=float)
@@ -312,6 +312,7 @@ def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
         rough = skews[low] - charges[low] * (skews[low + 1] - skews[low]) / (
             charges[low + 1] - charges[low])
         near = np.abs(skews - rough) <= span
+        near[low:low + 2] = True
     elif charges[0] > 0:
         near = np.arange(skews.size) < 3
     elif charges[-1] < 0:

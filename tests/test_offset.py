@@ -67,6 +67,13 @@ def test_zero_skew_of_unequal_sides():
         assert offset.zero_skew(skews, charges)[0] == pytest.approx(-PS, abs=0.3 * PS)
 
 
+def test_zero_skew_of_a_sparse_bracket():
+    # only the bracketing pair lies near the crossing at +7 ps
+    skews = np.array([0, 6, 13]) * PS
+    charges = 12e-18 * (skews / PS - 7)
+    assert offset.zero_skew(skews, charges)[0] == pytest.approx(7 * PS)
+
+
 def test_zero_skew_extrapolates_a_little():
     # every charge positive; the line through the three lowest points
     # crosses 3 ps below the first skew
