@@ -21,10 +21,12 @@ WORKERS = 4
 CELLS = ["dll_cp", "dll_bias", "dll_pd", "dll_tap", "dll_stage", "dll_comb"]
 
 # Mismatch goes on the pump with its servo and follower, the bias block, the
-# detector, and the t0 and t5 stages and tap buffers, drawn in this order
+# detector and the t0 and t5 tap buffers, drawn in this order. The stages
+# that drive the taps stay nominal: the skew is read at their outputs, so
+# their delay offset (up to 19 ps at tt) only moves the staircase off the
+# zero-charge skew.
 COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
-          "stage0_mm": "dll_stage", "tap0_mm": "dll_tap",
-          "stage5_mm": "dll_stage", "tap5_mm": "dll_tap"}
+          "tap0_mm": "dll_tap", "tap5_mm": "dll_tap"}
 
 # power-up and schedule
 POWER_UP = 100e-12
@@ -41,6 +43,8 @@ CHECKED = 4
 START_NODES = ("xcp.vbp", "xcp.rep", "xcp.dump", "xcp.vbpt", "vbcp")
 
 # settling and measurement limits
+# The fit spans the staircase's pairs at 0, 2 and 4 ps from a crossing near
+# zero, which averages the cycle noise and keeps the kink at zero skew small
 FIT_SPAN = 5.5 * PS
 HOLD_DRIFT = 0.5 * PS
 EXTRAPOLATION = 8 * PS
@@ -126,7 +130,7 @@ def level_pwl(levels_by_cycle, rises):
 
 def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, start=None):
     header = spice.header_text()
-    cp, bias, pd, stage0, tap0, stage5, tap5 = names
+    cp, bias, pd, tap0, tap5 = names
     rises = t0_rises(len(cycles))
     stop = rises[-1] + PERIOD
     ramp = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})"
@@ -170,10 +174,10 @@ vhold vctrl 0 {vctrl:.5f}
 {edge_pwl("ref5", "in5", rises + skews, "vdd")}
 
 * t0 and t5 each come from a stage of the line and load the next one
-Xs0 vdd 0 in0 n0 vbn vbp b0 b1 b2 b3 b4 {stage0}
+Xs0 vdd 0 in0 n0 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xl0 vdd 0 n0 l0 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xt0 vdd 0 n0 t0 t0b {tap0}
-Xs5 vdd 0 in5 n5 vbn vbp b0 b1 b2 b3 b4 {stage5}
+Xs5 vdd 0 in5 n5 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xl5 vdd 0 n5 l5 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xt5 vdd 0 n5 t5 t5b {tap5}
 
@@ -440,10 +444,10 @@ class Runner:
 
     def run(self, seed, cycles, worker, tag=""):
         if seed == 0:
-            varied, table = "", []
+            varied = ""
             names = list(COPIES.values())
         else:
-            varied, table = mismatch.vary(self.cells, COPIES, seed)
+            varied, _ = mismatch.vary(self.cells, COPIES, seed)
             names = list(COPIES)
         name = f"seed{seed}{tag}"
         folder = self.folder(worker)
@@ -577,7 +581,11 @@ def main():
         futures = {seed: pool.submit(runner.measure, seed, index % WORKERS + 1)
                    for index, seed in enumerate(SEEDS)}
         for seed, future in futures.items():
-            results[seed] = future.result()
+            try:
+                results[seed] = future.result()
+            except (spice.SimError, ValueError) as error:
+                pool.shutdown(cancel_futures=True)
+                raise BenchError(f"seed {seed} cannot be measured: {error}") from None
             spice.log(summary(results[seed]))
 
         # Check the prediction on the nominal deck and on the seeds with the
