@@ -32,7 +32,6 @@ COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
 POWER_UP = 100e-12
 FIRST_EDGE = 0.3e-9
 SETTLE_CYCLES = 14
-SEED_SETTLE_CYCLES = 6
 HOLD_CYCLES = 4
 TRIM_HOLD_CYCLES = 2
 TRIM_OTHER = 12
@@ -40,7 +39,6 @@ STAIRCASE_PS = [-16, -9, -4, -2, 0, 2, 4, 9, 16]
 TRIM_STAIRCASE_PS = [0, 6, 12]
 CHECK_SPAN_PS = 3
 CHECKED = 4
-START_NODES = ("xcp.vbp", "xcp.rep", "xcp.dump", "xcp.vbpt", "vbcp")
 
 # settling and measurement limits
 # The fit spans the staircase's pairs at 0, 2 and 4 ps from a crossing near
@@ -49,6 +47,7 @@ FIT_SPAN = 5.5 * PS
 HOLD_DRIFT = 0.5 * PS
 EXTRAPOLATION = 8 * PS
 AGREEMENT = 0.5 * PS
+MIXED = 0.5 * PS
 SAMPLE = 0.45
 
 
@@ -128,7 +127,7 @@ def level_pwl(levels_by_cycle, rises):
     return f"pwl({' '.join(points)})"
 
 
-def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, start=None):
+def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step):
     header = spice.header_text()
     cp, bias, pd, tap0, tap5 = names
     rises = t0_rises(len(cycles))
@@ -154,11 +153,6 @@ def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, start=No
                       ("t0", "t5", "t0b", "t5b", "up", "upb", "dn", "dnb", "vbn", "vbp",
                        "vbcp", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv",
                        "n0", "n5", "l0", "l5", "outp", "outn", "en"))
-    # Start the servo and follower where the nominal deck settled, because
-    # from zero the servo takes about 14 cycles to slew
-    initial = ""
-    if start:
-        initial = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())
     saved = ("i(vhold) v(n0) v(n5) v(up) v(dn) v(late) v(inwin) v(xcp.dump) v(vctrl) "
              "v(xcp.vbp) v(xcp.rep) v(xcp.vbpt) v(vbcp)")
     return f"""offset bench, band {band}, vctrl {vctrl:.4f}
@@ -191,7 +185,6 @@ Rln vdd outn 1
 
 * The detector, the pump latches and the amplifiers have no operating point
 * that ngspice finds in reasonable time, so every deck starts as a power-up
-{initial}
 .option chgtol=1e-16
 .control
 tran {step:.3g} {stop:.6e} uic
@@ -334,11 +327,14 @@ def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
     return float(zero), float(slope)
 
 
-def threshold(skews, flags):
-    """Skew at which a sampler's output steps from 0 to 1, halfway between the samples.
+def threshold(skews, flags, mixed=MIXED):
+    """Skew at which a sampler's output steps from 0 to 1.
 
-    The flag must read 0 at the lowest skews and 1 at the highest, with one
-    change only.
+    The flag must read 0 at the lowest skew and 1 at the highest. Near its
+    threshold a sampler can read either way on two cycles of almost the same
+    skew, so 0s and 1s may mix over up to mixed of skew, and the threshold
+    lies halfway between the lowest skew that reads 1 and the highest that
+    reads 0.
     """
     skews = np.asarray(skews, dtype=float)
     flags = np.asarray(flags)
@@ -346,13 +342,16 @@ def threshold(skews, flags):
         raise ValueError("need at least two skews with one flag each")
     if not np.all(np.isin(flags, (0, 1))):
         raise ValueError("flags must be 0 or 1")
-    order = np.argsort(skews)
+    order = np.argsort(skews, kind="stable")
     skews, flags = skews[order], flags[order].astype(int)
-    changes = np.flatnonzero(np.diff(flags) != 0)
-    if flags[0] != 0 or flags[-1] != 1 or changes.size != 1:
-        raise ValueError(f"the flag does not step once from 0 to 1: "
-                         f"{''.join(str(flag) for flag in flags)}")
-    return float((skews[changes[0]] + skews[changes[0] + 1]) / 2)
+    pattern = "".join(str(flag) for flag in flags)
+    if flags[0] != 0 or flags[-1] != 1:
+        raise ValueError(f"the flag does not step from 0 to 1: {pattern}")
+    lowest_one = skews[flags == 1].min()
+    highest_zero = skews[flags == 0].max()
+    if highest_zero - lowest_one > mixed:
+        raise ValueError(f"the flag mixes 0 and 1 over more than {mixed / PS:.1f} ps: {pattern}")
+    return float((lowest_one + highest_zero) / 2)
 
 
 def end_code(errors, sampler, start=decks.TRIM_MID, window=None):
@@ -434,7 +433,6 @@ class Runner:
         self.vdd = vdd
         self.cells = spice.cell_netlist(CELLS)
         self.step = decks.max_step(spice.corner_name())
-        self.start = None
 
     def folder(self, worker):
         path = self.root / f"worker{worker}"
@@ -453,7 +451,7 @@ class Runner:
         folder = self.folder(worker)
         probe = f"{name}.txt"
         deck = offset_deck(self.cells, varied, names, self.band, self.vctrl, cycles, probe,
-                           self.step, self.start)
+                           self.step)
         text = spice.run(deck, folder, name)
         data = waves.load(folder / probe)
         rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
@@ -461,9 +459,8 @@ class Runner:
 
     def measure(self, seed, worker):
         """Static error at two codes, the sampler's threshold and the predicted end code."""
-        settle = SETTLE_CYCLES if self.start is None else SEED_SETTLE_CYCLES
-        cycles = schedule(STAIRCASE_PS, TRIM_STAIRCASE_PS, settle=settle)
-        rows, data, cpu = self.run(seed, cycles, worker)
+        cycles = schedule(STAIRCASE_PS, TRIM_STAIRCASE_PS)
+        rows, _, cpu = self.run(seed, cycles, worker)
         stair, trim = pairs(rows, cycles, "stair"), pairs(rows, cycles, "trim")
         zero, slope = zero_skew([pair["skew"] for pair in stair],
                                 [pair["charge"] for pair in stair])
@@ -478,21 +475,17 @@ class Runner:
         order = np.argsort([pair["skew"] for pair in stair])
         overlap = float(np.interp(zero, np.array([pair["skew"] for pair in stair])[order],
                                   np.array([pair["overlap"] for pair in stair])[order]))
-        enable = next(index for index, cycle in enumerate(cycles) if cycle[3])
-        moment = t0_rises(len(cycles))[enable] - 0.5 * PERIOD
-        settled = {node: float(np.interp(moment, data["time"], data[f"v({node})"]))
-                   for node in START_NODES}
         return {"seed": seed, "zero": zero, "slope": slope, "zero_other": zero_other,
                 "step": step, "sampler": sampler, "window": window, "code": code,
                 "path": path, "predicted": zero + step * (code - decks.TRIM_MID),
-                "overlap": overlap, "cpu": cpu, "stair": stair, "settled": settled,
+                "overlap": overlap, "cpu": cpu, "stair": stair,
                 **settle_checks(rows, cycles, slope)}
 
     def check(self, result, worker):
         """Static error measured at the predicted end code."""
         centre = round(result["predicted"] / PS)
         skews = [centre - CHECK_SPAN_PS, centre, centre + CHECK_SPAN_PS]
-        cycles = schedule(skews, code=result["code"], settle=SEED_SETTLE_CYCLES)
+        cycles = schedule(skews, code=result["code"])
         rows, _, cpu = self.run(result["seed"], cycles, worker, f"_code{result['code']}")
         stair = pairs(rows, cycles, "stair")
         zero, _ = zero_skew([pair["skew"] for pair in stair],
@@ -568,18 +561,11 @@ def main():
     spice.log(f"band {band}, vctrl held at {vmid:.3f} V")
     runner = Runner(root, band, vmid, vdd)
 
-    # nominal devices from power-up
-    nominal = runner.measure(0, 1)
-    spice.log(summary(nominal))
-    runner.start = nominal["settled"]
-    spice.log("seeds start from " + ", ".join(f"{node} {value:.4f} V" for node, value in
-                                              runner.start.items()))
-
-    # every seed, four decks at a time
-    results = {0: nominal}
+    # nominal devices and every seed, four decks at a time
+    results = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {seed: pool.submit(runner.measure, seed, index % WORKERS + 1)
-                   for index, seed in enumerate(SEEDS)}
+                   for index, seed in enumerate([0, *SEEDS])}
         for seed, future in futures.items():
             try:
                 results[seed] = future.result()
@@ -616,6 +602,7 @@ def main():
                 results[seed]["checked"], cpu = future.result()
                 results[seed]["cpu"] += cpu
 
+    nominal = results[0]
     table = root / "offset_table.csv"
     write_table(table, [results[seed] for seed in [0, *SEEDS]])
     spice.log(f"table in {table}")

@@ -117,6 +117,14 @@ def test_threshold_halfway_between_samples():
     assert offset.threshold(skews[::-1], flags[::-1]) == pytest.approx(1.5 * PS)
 
 
+def test_threshold_with_a_mixed_pair():
+    # two cycles 0.01 ps apart read 1 and 0 at +2 ps
+    skews = np.array([-4, -2, 0, 2.0, 2.01, 4, 6]) * PS
+    flags = np.array([0, 0, 0, 1, 0, 1, 1])
+    assert offset.threshold(skews, flags) == pytest.approx(2.005 * PS)
+    assert offset.threshold(skews[::-1], flags[::-1]) == pytest.approx(2.005 * PS)
+
+
 @pytest.mark.parametrize("flags", ["11111000000", "00000000000", "00010100111", "0000011111x"])
 def test_threshold_rejects_a_bad_step(flags):
     skews = np.arange(-5, 6) * PS
