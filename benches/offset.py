@@ -493,18 +493,28 @@ class Runner:
         return zero, cpu
 
 
-def inwin_edges(rows):
-    """Skews at which inwin opens and closes over a staircase."""
-    skews = np.array([row["skew"] for row in rows])
+def inwin_edges(rows, mixed=MIXED):
+    """Skews at which inwin opens and closes over a staircase.
+
+    inwin must read 1 over one run of skews, with 0s and 1s mixed over up to
+    mixed at either edge, as at the late threshold. An edge beyond either
+    end of the staircase is given as minus or plus infinity.
+    """
+    skews = np.array([row["skew"] for row in rows], dtype=float)
     flags = np.array([row["inwin"] for row in rows])
-    order = np.argsort(skews)
+    order = np.argsort(skews, kind="stable")
     skews, flags = skews[order], flags[order]
-    changes = np.flatnonzero(np.diff(flags) != 0)
-    if flags[0] != 0 or flags[-1] != 0 or changes.size != 2:
-        raise ValueError(f"inwin does not open once over the staircase: "
-                         f"{''.join(str(flag) for flag in flags)}")
-    return (float((skews[changes[0]] + skews[changes[0] + 1]) / 2),
-            float((skews[changes[1]] + skews[changes[1] + 1]) / 2))
+    pattern = "".join(str(flag) for flag in flags)
+    ones, zeros = skews[flags == 1], skews[flags == 0]
+    if ones.size == 0:
+        raise ValueError(f"inwin does not open once over the staircase: {pattern}")
+    first, last = ones.min(), ones.max()
+    if np.any((zeros > first + mixed) & (zeros < last - mixed)):
+        raise ValueError(f"inwin does not open once over the staircase: {pattern}")
+    below, above = zeros[zeros <= first + mixed], zeros[zeros >= last - mixed]
+    low = -np.inf if below.size == 0 else float((below.max() + first) / 2)
+    high = np.inf if above.size == 0 else float((above.min() + last) / 2)
+    return low, high
 
 
 def cpu_seconds(text):

@@ -138,9 +138,28 @@ def test_inwin_edges():
     low, high = offset.inwin_edges(rows)
     assert low == pytest.approx(-9.5 * PS)
     assert high == pytest.approx(9.5 * PS)
-    with pytest.raises(ValueError):
-        offset.inwin_edges([{"skew": value * PS, "inwin": int(value > -9)}
-                            for value in range(-12, 13)])
+
+
+def test_inwin_edges_beyond_the_staircase():
+    rows = [{"skew": value * PS, "inwin": int(value < 0)} for value in range(-12, 13)]
+    assert offset.inwin_edges(rows) == (-np.inf, pytest.approx(-0.5 * PS))
+    rows = [{"skew": value * PS, "inwin": int(value > 3)} for value in range(12, -13, -1)]
+    assert offset.inwin_edges(rows) == (pytest.approx(3.5 * PS), np.inf)
+
+
+def test_inwin_edges_with_a_mixed_pair():
+    skews = [-6, -4, -2, -2.01, 0, 2]
+    rows = [{"skew": value * PS, "inwin": flag} for value, flag in zip(skews, [1, 1, 1, 0, 0, 0])]
+    low, high = offset.inwin_edges(rows)
+    assert low == -np.inf
+    assert high == pytest.approx(-2.005 * PS)
+
+
+@pytest.mark.parametrize("pattern", ["0000000", "0110110"])
+def test_inwin_edges_need_one_run(pattern):
+    rows = [{"skew": index * PS, "inwin": int(flag)} for index, flag in enumerate(pattern)]
+    with pytest.raises(ValueError, match="open once"):
+        offset.inwin_edges(rows)
 
 
 # trim prediction
