@@ -464,8 +464,11 @@ class Runner:
         stair, trim = pairs(rows, cycles, "stair"), pairs(rows, cycles, "trim")
         zero, slope = zero_skew([pair["skew"] for pair in stair],
                                 [pair["charge"] for pair in stair])
-        zero_other, _ = zero_skew([pair["skew"] for pair in trim],
-                                  [pair["charge"] for pair in trim])
+        try:
+            zero_other, _ = zero_skew([pair["skew"] for pair in trim],
+                                      [pair["charge"] for pair in trim])
+        except ValueError as error:
+            raise ValueError(f"at code {TRIM_OTHER}: {error}") from None
         step = (zero_other - zero) / (TRIM_OTHER - decks.TRIM_MID)
         stair_rows = [row for row, cycle in zip(rows, cycles) if cycle[0] == "stair"]
         sampler = threshold([row["skew"] for row in stair_rows],
