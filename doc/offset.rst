@@ -27,13 +27,13 @@ mid-supply, and the charge that it takes in over a period centred on each t0 edg
 net charge in that cycle. The skew is read at the stage outputs ``n0`` and ``n5``, where the tap
 buffers take the edges, so a tap buffer's own delay offset counts as static error. The band is
 the one whose line is nearest one period from below at mid-supply, found by a binary search with
-line bench decks.
+line bench decks. At ss_hot every band is long at mid-supply, so band 0 is used.
 
 Mismatch is a threshold offset on every device of the pump, the bias block, the detector and the
 two tap buffers, drawn with a sigma of 25 mV over the square root of the fin count by the mismatch
 helper (seeds 1 to 20, NumPy's default generator). The stages that drive the taps stay nominal.
 Their delay offset cannot enter the error, which is read at their outputs, but with mismatch on
-them the first tt seeds moved the measured skews by 6 to 19 ps, so the staircase missed the
+them the first tt seeds moved the measured skews by 5 to 19 ps, so the staircase missed the
 zero-charge skew.
 
 Schedule
@@ -130,7 +130,7 @@ Settling checks
 
 The bench compares the two pairs of the hold segment. If the net charge moves by more than
 0.5 ps of skew between them, the pump has not settled and the bench fails after printing its
-figures and table. The largest difference between the two cycles of a pair over the staircase is
+figures and table. Half the largest difference between the two cycles of a pair over the staircase is
 printed as ``alternation_worst_ps``, and the dump node against ``vctrl`` at the enable is logged
 for every seed.
 
