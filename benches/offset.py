@@ -31,12 +31,12 @@ COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
 # power-up and schedule
 POWER_UP = 100e-12
 FIRST_EDGE = 0.3e-9
-SETTLE_CYCLES = 14
+SETTLE_CYCLES = 18
 HOLD_CYCLES = 4
 TRIM_HOLD_CYCLES = 2
 TRIM_OTHER = 12
 STAIRCASE_PS = [-16, -9, -4, -2, 0, 2, 4, 9, 16]
-TRIM_STAIRCASE_PS = [0, 6, 12]
+TRIM_STAIRCASE_PS = [0, 8, 16, 24]
 CHECK_SPAN_PS = 3
 CHECKED = 4
 

@@ -55,7 +55,7 @@ cycle to the next (see Known problems).
      - Trim code
      - t5 skew (ps)
    * - settle
-     - 14
+     - 18
      - off
      - 8
      - 0
@@ -70,10 +70,10 @@ cycle to the next (see Known problems).
      - 8
      - -16, -9, -4, -2, 0, 2, 4, 9, 16
    * - trim
-     - 8
+     - 10
      - on
      - 12
-     - 0, 0, 6, 12
+     - 0, 0, 8, 16, 24
    * - check
      - 6 after the settle and hold segments
      - on
@@ -84,8 +84,10 @@ From zero the servo needs about 14 cycles to slew ``vbp`` until its replica foll
 the follower settles within 10 cycles at ss_hot. A start from the nominal deck's settled servo and
 follower voltages (``.ic``) was tried with 6 settle cycles, but the follower's inner nodes still
 started from zero, and seed 1 at ss_hot enabled its pump with ``dump`` 210 mV below ``vctrl`` and
-drifted by 8.6 ps over the hold. Every deck therefore settles for 14 cycles, and the nominal deck
-and the seeds run side by side.
+drifted by 8.6 ps over the hold. Every deck therefore settles from zero, and the nominal deck and
+the seeds run side by side. After 14 settle cycles seeds 2 and 6 at ss_hot still drifted by 1.3 and
+2.1 ps over the hold, and after 18 by 0.3 and 1.2 ps, while their error at code 8 moved by under
+0.15 ps. The bench settles for 18 cycles.
 
 Measurements
 ------------
@@ -179,7 +181,8 @@ Results
 
 No corner has completed all 20 seeds, so the bench gives no ``spe_worst_ps`` yet and the row
 stays open. The table gives what was measured on the schematic, by ``signoff sim`` runs of the
-bench that stopped at their first unmeasurable seed. Seeds 4 to 7 at ss_hot were read from the
+bench with 14 settle cycles and code-12 skews up to 12 ps, which stopped at their first
+unmeasurable seed. Seeds 4 to 7 at ss_hot were read from the
 same run's waveforms with the bench's own functions, after the window and threshold reading had
 been made to accept a mixed pair and a window edge beyond the staircase. ff_cold was not run.
 
@@ -236,20 +239,20 @@ been made to accept a mixed pair and a window edge beyond the staircase. ff_cold
      - +0.37
    * - 4
      - ss_hot
-     - about +12.6
-     - not found
-     - about +1.1
-     -
-     -
-     -
+     - +12.47
+     - +3.68
+     - +1.05
+     - 5
+     - +1.42
+     - +0.59
    * - 5
      - ss_hot
-     - about +10.8
-     - not found
-     - about +3.2
-     -
-     -
-     -
+     - +10.71
+     - +2.98
+     - +3.24
+     - 6
+     - +4.76
+     - +0.25
    * - 6
      - ss_hot
      - -10.25
@@ -267,19 +270,21 @@ been made to accept a mixed pair and a window edge beyond the staircase. ff_cold
      - +10.62
      - +0.53
 
-For seeds 4 and 5 the zero-charge skew at code 12 lies near +25 ps, beyond the trim segment's
-reach, and their error at code 8 is the straight line between the staircase pairs at +9.4 and
-+16.7 ps. A sampler given as 13.2 ps lies somewhere between the pairs at 9.4 and 16.7 ps. No end
+Seeds 4 and 5 come from a later run of the bench's measurement alone (seeds 2, 4, 5 and 6, 18
+settle cycles and the code-12 skews up to 24 ps), because in the first their zero-charge skew at
+code 12 lay near +25 ps, beyond the trim segment's reach. That run gave seeds 2 and 6 within
+0.15 ps of the table. A sampler given as 13.2 ps lies somewhere between the pairs at 9.4 and 16.7 ps. No end
 code was checked by a run. The nominal PFD overlap at the zero-charge skew is 50 ps at tt and
 68 ps at ss_hot, and the charge rises by 11.7 and 10.7 aC a ps of skew.
 
 Over seeds 1 to 7 at ss_hot the error at code 8 spreads by about 10 ps (sigma), against 1.8 ps in
 the architecture's budget, and the ``late`` sampler lies 10 to 13 ps from t0 in four of the seven.
-Because the trim moves the error toward that sampler, it makes seeds 2, 3 and 7 worse. Both must
+Because the trim moves the error toward that sampler, it makes seeds 2, 3 and 7 worse. Over the
+seven seeds the worst predicted error after the trim is 12.7 ps (seed 2), against 12.5 ps before. Both must
 be resolved in the pump and the detector before the row can be met.
 
 Each deck (nominal or seed, 44 cycles) took 345 to 382 CPU-seconds at ss_hot and 353 to 425 at tt
-on the shared machine, so a corner of 21 decks, the band search and five checks takes about
+on the shared machine, and 430 to 464 at ss_hot with 50 cycles, so a corner of 21 decks, the band search and five checks takes about
 150 CPU-minutes, against the architecture's 5. The configuration gives the bench 120 minutes of
 wall time, which four workers need at one corner.
 
