@@ -280,12 +280,13 @@ code was checked by a run. The nominal PFD overlap at the zero-charge skew is 50
 Over seeds 1 to 7 at ss_hot the error at code 8 spreads by about 10 ps (sigma), against 1.8 ps in
 the architecture's budget, and the ``late`` sampler lies 10 to 13 ps from t0 in four of the seven.
 Because the trim moves the error toward that sampler, it makes seeds 2, 3 and 7 worse. Over the
-seven seeds the worst predicted error after the trim is 12.7 ps (seed 2), against 12.5 ps before. Both must
+seven seeds the worst predicted error after the trim is 12.5 to 12.7 ps (seed 2, in the two runs),
+against 12.5 ps (seed 4) before it. Both must
 be resolved in the pump and the detector before the row can be met.
 
 Each deck (nominal or seed, 44 cycles) took 345 to 382 CPU-seconds at ss_hot and 353 to 425 at tt
-on the shared machine, and 430 to 464 at ss_hot with 50 cycles, so a corner of 21 decks, the band search and five checks takes about
-150 CPU-minutes, against the architecture's 5. The configuration gives the bench 120 minutes of
+on the shared machine, and 430 to 464 at ss_hot with 50 cycles, so a corner of 21 decks of 50 cycles, the band search and five checks takes
+about 180 CPU-minutes, against the architecture's 5. The configuration gives the bench 120 minutes of
 wall time, which four workers need at one corner.
 
 Known problems
