@@ -474,7 +474,10 @@ class Runner:
         sampler = threshold([row["skew"] for row in stair_rows],
                             [row["late"] for row in stair_rows])
         window = inwin_edges(stair_rows)
-        code, path = end_code(predicted_errors(zero, step), sampler, window=window)
+        # The logic steps in ACQUIRE as well as in TRACK, so an error outside the
+        # window is trimmed too, within its travel about the mid code
+        travel = range(decks.TRIM_MID - decks.TRIM_TRAVEL, decks.TRIM_MID + decks.TRIM_TRAVEL + 1)
+        code, path = end_code(predicted_errors(zero, step, codes=travel), sampler)
         order = np.argsort([pair["skew"] for pair in stair])
         overlap = float(np.interp(zero, np.array([pair["skew"] for pair in stair])[order],
                                   np.array([pair["overlap"] for pair in stair])[order]))

@@ -66,8 +66,10 @@ def band_levels(band, prefix="b"):
     return {f"{prefix}{bit}": bool(band >> bit & 1) for bit in range(5)}
 
 
-# Sink trim code that gives the nominal sink current, as the logic resets it
+# Sink trim code that gives the nominal sink current, as the logic resets it,
+# and the codes either side of it that the logic's own steps reach
 TRIM_MID = 8
+TRIM_TRAVEL = 4
 
 
 def trim_levels(code=TRIM_MID, prefix="trim"):
