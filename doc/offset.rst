@@ -115,9 +115,11 @@ Trim prediction and its check
 -----------------------------
 
 The trim logic steps the code down while the batch of ``late`` samples shows the line late and up
-while it shows it early, takes the first step of a reversal back and then freezes. It holds at
-code 0 and 15, and a step that leaves the window is undone and freezes the code. In a noiseless
-simulation every sample of a batch reads alike, so the bench applies the rule to the error at
+while it shows it early, takes the first step of a reversal back and then freezes. Its own
+steps stay within codes 4 to 12, and it steps in ACQUIRE as well as in TRACK, so an error
+outside the window is trimmed too. The undo of a step that leaves the window in TRACK is not
+followed here. In a noiseless simulation every sample of a batch reads alike, and a reversal's
+two batch counts tie, so the bench applies the rule to the error at
 each code, predicted as the error at code 8 plus the seed's trim step times the code change. The
 code where the rule stops is the end code, and the predicted error there is the seed's error
 after the trim.
@@ -172,153 +174,150 @@ predicted and the checked error, the settling checks, the CPU seconds and the st
 Running
 -------
 
-Run one corner with ``signoff sim signoff/iriedge.toml offset --corner tt``, or outside signoff
-with ``make offset CORNER=ss_hot``. The bench runs four ngspice processes at a time, one thread
-each.
+Run one corner with ``make offset CORNER=ss_hot`` (``tt`` when none is given). The bench runs four
+ngspice processes at a time, one thread each. A corner takes about 180 CPU-minutes (six to seven
+a deck), far over the architecture's 5, so the bench is a make target and is not in the
+configuration that CI runs, and the row stays open in ``signoff/pending``.
 
 Results
 -------
 
-No corner has completed all 20 seeds, so the bench gives no ``spe_worst_ps`` yet and the row
-stays open. The table gives what was measured on the schematic, by ``signoff sim`` runs of the
-bench with 14 settle cycles and code-12 skews up to 12 ps, which stopped at their first
-unmeasurable seed. Seeds 4 to 7 at ss_hot were read from the
-same run's waveforms with the bench's own functions, after the window and threshold reading had
-been made to accept a mixed pair and a window edge beyond the staircase. ff_cold was not run.
+No corner has been run through all 20 seeds. The figures below are on the schematic.
+
+**Final pump, tt.** A run of the bench's measurement alone on the nominal devices and seeds 1 to
+7 (``Runner.measure`` from ``benches/offset.py``, the pump with its compensated follower, as
+committed with this guide) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - Corner
      - Error at code 8 (ps)
      - Trim step (ps a code)
      - Sampler (ps)
+     - Window (ps)
      - End code
      - Predicted error (ps)
-     - Hold drift (ps)
    * - nominal
-     - tt
-     - +0.99
-     - +1.53
+     - +0.31
+     - +1.77
      - -1.11
-     - 7
-     - -0.54
-     - +2.14
-   * - nominal
-     - ss_hot
-     - +1.89
-     - +2.99
-     - -1.03
+     - -6.8 to +6.8
      - 8
-     - +1.89
-     - +0.20
+     - +0.31
    * - 1
-     - ss_hot
-     - +7.61
-     - +3.06
-     - +2.18
-     - 7
-     - +4.55
-     - +0.03
-   * - 2
-     - ss_hot
-     - -9.88
-     - +2.78
-     - -13.2
-     - 7
-     - -12.66
-     - -1.33
-   * - 3
-     - ss_hot
-     - -1.46
-     - +3.26
-     - -13.2
-     - 5
-     - -11.23
-     - +0.37
-   * - 4
-     - ss_hot
-     - +12.47
-     - +3.68
-     - +1.05
-     - 5
-     - +1.42
-     - +0.59
-   * - 5
-     - ss_hot
-     - +10.71
-     - +2.98
-     - +3.24
-     - 6
-     - +4.76
-     - +0.25
-   * - 6
-     - ss_hot
-     - -10.25
-     - +3.50
-     - -13.2
+     - +0.22
+     - +1.88
+     - +1.08
+     - -6.9 to +13.1
      - 8
-     - -10.25
-     - +2.08
+     - +0.22
+   * - 2
+     - +14.70
+     - +1.80
+     - +13.12
+     - +2.3 to beyond +16
+     - 8
+     - +14.70
+   * - 3
+     - -2.12
+     - +2.02
+     - -6.88
+     - -13.2 to +4.3
+     - 6
+     - -6.17
+   * - 4
+     - +18.99
+     - +1.84
+     - +13.42
+     - +7.1 to beyond +16
+     - 5
+     - +13.48
+   * - 5
+     - +3.96
+     - +1.78
+     - +3.34
+     - -3.2 to +13.3
+     - 8
+     - +3.96
+   * - 6
+     - -2.27
+     - +1.90
+     - -6.95
+     - -13.3 to +3.2
+     - 6
+     - -6.08
    * - 7
-     - ss_hot
-     - +7.72
-     - +2.90
-     - +13.2
-     - 9
-     - +10.62
-     - +0.53
+     - -5.16
+     - +2.61
+     - +1.16
+     - -6.8 to +6.9
+     - 10
+     - +0.07
 
-Seeds 4 and 5 come from a later run of the bench's measurement alone (seeds 2, 4, 5 and 6, 18
-settle cycles and the code-12 skews up to 24 ps), because in the first their zero-charge skew at
-code 12 lay near +25 ps, beyond the trim segment's reach. That run gave seeds 2 and 6 within
-0.15 ps of the table. A sampler given as 13.2 ps lies somewhere between the pairs at 9.4 and 16.7 ps. No end
-code was checked by a run. The nominal PFD overlap at the zero-charge skew is 50 ps at tt and
-68 ps at ss_hot, and the charge rises by 11.7 and 10.7 aC a ps of skew.
+The run took 63 CPU-minutes for the eight decks. Seed 7's charge had not settled (it drifted by
+2.55 ps over the hold cycles and alternated by 7.7 ps between cycles), so the whole bench would
+stop at it. No end code was checked by a run.
 
-Over seeds 1 to 7 at ss_hot the error at code 8 spreads by about 10 ps (sigma), against 1.8 ps in
-the architecture's budget, and the ``late`` sampler lies 10 to 13 ps from t0 in four of the seven.
-Because the trim moves the error toward that sampler, it makes seeds 2, 3 and 7 worse. Over the
-seven seeds the worst predicted error after the trim is 12.5 to 12.7 ps (seed 2, in the two runs),
-against 12.5 ps (seed 4) before it. Both must
-be resolved in the pump and the detector before the row can be met.
+The nominal deck settles, with the charge a cycle steady within 0.26 ps of skew over the hold
+cycles and alternating by under 0.7 ps between cycles. The seeds show that the detector, not the
+pump, now sets the error: where the error at code 8 is large, the ``late`` sampler and the window
+have moved with it, and where the sampler lies away from zero the trim moves the error toward
+it. The pump alone gives 2.75 ps sigma at tt over 20 seeds (pump bench pulsed deck, 51 ps
+pulses), far less than the spread here.
 
-Each deck (nominal or seed, 44 cycles) took 345 to 382 CPU-seconds at ss_hot and 353 to 425 at tt
-on the shared machine, and 430 to 464 at ss_hot with 50 cycles, so a corner of 21 decks of 50 cycles, the band search and five checks takes
-about 180 CPU-minutes, against the architecture's 5. The configuration gives the bench 120 minutes of
-wall time, which four workers need at one corner.
-
-Known problems
---------------
-
-The pump's dump follower oscillates at tt and ff_cold, so the bench cannot measure the static
-error there. Decks with nominal devices and the pump disabled (band 7 at tt, 2 at ss_hot and 20
-at ff_cold, ``vctrl`` at mid-supply, 24 cycles) show:
+**Earlier pump, ss_hot.** The first runs of the bench, on the pump before its follower was
+compensated, gave the table below at ss_hot (nominal and seeds 1 to 7, 14 and 18 settle cycles,
+read from the runs with the bench's own functions). The follower settled at ss_hot but oscillated
+at tt and ff_cold, so those corners gave no figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ``dump`` against ``vctrl`` after 18 ns
-     - Servo replica against ``vctrl``
-   * - tt
-     - oscillates about 40 mV either way with a period of about 3 ns, with no decay to 37 ns
-     - within 1 mV from 17 ns
-   * - ss_hot
-     - settles to -4 mV by 12 ns
-     - within 1 mV from 17 ns
-   * - ff_cold
-     - oscillates about 65 mV either way with a period of about 2 ns, slowly growing
-     - within 1.2 mV from 13 ns
+   * - Seed
+     - Error at code 8 (ps)
+     - Trim step (ps a code)
+     - Sampler (ps)
+   * - nominal
+     - +1.89
+     - +2.99
+     - -1.03
+   * - 1
+     - +7.61
+     - +3.06
+     - +2.18
+   * - 2
+     - -9.88
+     - +2.78
+     - beyond -9.4
+   * - 3
+     - -1.46
+     - +3.26
+     - beyond -9.4
+   * - 4
+     - +12.47
+     - +3.68
+     - +1.05
+   * - 5
+     - +10.71
+     - +2.98
+     - +3.24
+   * - 6
+     - -10.25
+     - +3.50
+     - beyond -9.4
+   * - 7
+     - +7.72
+     - +2.90
+     - beyond +9.4
 
-The same tt deck integrated with gear instead of trap oscillates alike, so the oscillation is not
-an artefact of the integration method. With the pump enabled in the nominal tt deck, it locks to
-half the reference frequency and the charge alternates by about 370 aC from one cycle to the
-next, falling to about 180 aC over 30 cycles. That is about 32 ps of skew at the measured
-11.7 aC a ps, and it would move ``vctrl`` by about 1.7 mV every cycle on the 0.22 pF loop
-capacitor. The mean of each pair of cycles is smooth for the nominal devices, but with mismatch
-the oscillation no longer locks to two cycles. The first four tt seeds gave pair means that do
-not rise steadily with the skew, with slopes of 28 to 83 aC a ps, so no static error could be read
-from them. The follower needs more phase margin before the bench can give the row at tt and
-ff_cold.
+Known problems
+--------------
+
+The detector's samplers and its t0 and t5 paths are built of 1 to 4-fin devices, and their
+mismatch moves the ``late`` threshold and the window by up to about 13 ps. The trim steps toward
+that threshold, so it helps only where the sampler sits near t0. The detector must be sized for
+about 1 ps sigma on these paths, as the architecture budgets, before the row can be met.
+
+A corner costs about 180 CPU-minutes. Each deck holds about 700 devices and runs 44 to 50 cycles
+from a power-up, at about 10 ms a Newton iteration.
