@@ -299,3 +299,14 @@ response had not reached its 10 % point when the run ended. The loop bench now r
 power-up alone up to the pump's enable, reads the move of ``vctrl``, and starts the full run
 that much lower. The inputs also add capacitance to ``vctrl``, which lowered the gain at ss_hot
 to about 0.067 a cycle, so the ss_hot run goes on 40 cycles after the step instead of 33.
+
+Detector mismatch sets the static error
+---------------------------------------
+Once the pump alone came to 2.75 ps sigma (pump bench pulsed deck, tt, 20 seeds), the offset
+bench at tt on the same pump (nominal and seeds 1 to 7) still gave errors of up to +19.0 ps at the
+mid trim code, and in those seeds the ``late`` sampler and the ``inwin`` window had moved by
+13 ps with the error. The detector's samplers and its t0 and t5 paths are built of 1 to 4-fin
+devices, 12.5 to 25 mV of threshold sigma each, and the TSPC samplers' first stage runs on a
+single fin. The trim, which steps toward the ``late`` sampler, then moves some seeds away from
+zero (seed 3 from -2.1 to -6.2 ps). The detector must be sized for its paths' matching before
+the row can be met; it stands in ``signoff/pending``.
