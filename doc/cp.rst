@@ -273,8 +273,8 @@ other pairings without judging them.
 Results
 -------
 
-The figures below are from ``python3 benches/cp.py CORNER`` on the schematic netlist with
-``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
+The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump
+with ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
 phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
 
 .. list-table::
@@ -286,118 +286,81 @@ phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
      - ss_hot
      - ff_cold
    * - DC mismatch at 20 uA, worst (%)
-     - +0.02
-     - +0.29
-     - +0.01
-   * - DC mismatch at 5 and 60 uA, worst (%)
-     - +0.10
-     - +0.77
-     - +0.05
-   * - up current at 0.15, 0.35 and vdd - 0.15 V (uA)
-     - 18.0, 19.8, 20.1
-     - 16.6, 19.7, 19.9
-     - 18.5, 19.9, 20.3
-   * - ``residual_ps_lo`` (20 uA, 0.15 V)
-     - -0.68
-     - -0.51
-     - -0.52
-   * - ``residual_ps_mid`` (20 uA, 0.35 V)
-     - -0.52
-     - -0.21
-     - -0.57
-   * - ``residual_ps_hi`` (20 uA, vdd - 0.15 V)
-     - +0.05
-     - +0.37
-     - -0.08
-   * - ``residual_ps_lo_icp5`` (5 uA, 0.15 V)
-     - +0.66
-     - +0.28
-     - +0.08
-   * - ``residual_ps_hi_icp60`` (60 uA, vdd - 0.15 V)
-     - +0.38
-     - +1.21
-     - +0.25
-   * - ``residual_ps_skewed`` (20 uA, 0.35 V)
-     - -0.57
-     - -0.30
-     - -0.84
-   * - complement skew of the skewed drive (ps)
-     - 3.3
-     - 4.2
-     - 2.6
-   * - residual limit, 1.5 % of ``overlap_ps`` (ps)
-     - 1.49
-     - 1.49
-     - 1.49
-   * - ``off_charge_fc``
-     - +0.00003
-     - +0.00001
-     - -0.00004
-   * - ``power_uw`` (cell supply)
-     - 48.4
-     - 45.6
-     - 51.6
-   * - ``mismatch_sigma_pct`` (20 seeds, 0.35 V)
-     - 18.9
-     - 14.2
-     - 24.0
-   * - CPU and wall time (s)
-     - 491, 260
-     - 445, 238
-     - 499, 262
-
-Every check passes at every corner. The wall time is for two decks running side by side on a
-shared 8-core machine. The pairings that the bench prints without judging are below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Residual, not judged (ps)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - 5 uA, 0.35 V
-     - -0.43
-     - -0.71
+     - -0.05
+     - -0.25
      - -0.03
-   * - 5 uA, vdd - 0.15 V
-     - -1.44
-     - -1.33
-     - -1.93
-   * - 60 uA, 0.15 V
-     - -1.90
-     - -2.35
-     - -1.28
-   * - 60 uA, 0.35 V
-     - -0.68
-     - -0.86
+   * - DC mismatch at 5 and 60 uA, worst (%)
+     - -0.20
+     - -1.05
+     - -0.10
+   * - up current at 0.15, 0.35 and vdd - 0.15 V (uA)
+     - 18.1, 19.3, 19.3
+     - 16.7, 19.5, 19.6
+     - 18.4, 19.0, 19.1
+   * - ``residual_ps_lo`` (20 uA, 0.15 V)
      - -0.73
+     - -1.28
+     - -0.44
+   * - ``residual_ps_mid`` (20 uA, 0.35 V)
+     - -1.10
+     - -1.47
+     - -0.97
+   * - ``residual_ps_hi`` (20 uA, vdd - 0.15 V)
+     - -1.44
+     - -2.11 (over)
+     - -1.67 (over)
+   * - ``residual_ps_lo_icp5`` (5 uA, 0.15 V)
+     - +0.95
+     - -3.11 (over)
+     - +0.31
+   * - ``residual_ps_hi_icp60`` (60 uA, vdd - 0.15 V)
+     - -0.07
+     - -0.88
+     - -0.37
+   * - ``residual_ps_skewed`` (20 uA, 0.35 V)
+     - -1.15
+     - -1.52 (over)
+     - -0.92
+   * - ``off_charge_fc``
+     - -0.0015
+     - -0.0013
+     - -0.0010
+   * - ``power_uw`` (cell supply)
+     - 63.2
+     - 60.9
+     - 66.4
+   * - ``mismatch_sigma_pct`` (20 seeds, 0.35 V)
+     - 3.98
+     - 3.11
+     - 5.05
+   * - ``follower_offset_sigma_mv``
+     - 4.69
+     - 5.32
+     - 4.76
+   * - ``servo_offset_sigma_mv``
+     - 26.2
+     - 26.0
+     - 26.6
+   * - CPU (s)
+     - 837
+     - 817
+     - 743
 
-At 60 uA and 0.15 V the sink is deep in triode, and it surges while both down switches conduct
-during make before break. At 5 uA and vdd - 0.15 V the fixed charge of the switch edges is large
-against the small current. The loop reaches neither pairing, because Icp follows the starve
-current.
+The bench passes at tt. At ss_hot three residuals and at ff_cold one residual lie over the
+1.5 % check, and at ff_cold the two 5 uA transients drift by 0.30 and 0.35 ps against 0.30 ps.
+These stand in ``signoff/pending``. The residual of the nominal pump is a fixed charge a cycle,
+which the trim can take out. Of the pairings that the bench prints without judging, 5 uA at
+vdd - 0.15 V gives -7.0, -20.8 and -7.5 ps and 60 uA at 0.15 V gives -3.0, -3.7 and -2.2 ps,
+because at 5 uA the fixed charge of the switch edges is large against the small current and at
+60 uA and 0.15 V the sink is deep in triode. The loop reaches neither pairing, because Icp follows
+the starve current.
 
 Limits
 ------
 
-The figures above are for nominal devices. With Pelgrom offsets on every device the DC mismatch
-has a sigma of 14 to 24 %, far beyond the 1.5 % budget of *Design review of the architecture*
-(DR-4). It is set by the two pairs that must match, the main and replica sinks (each a copy of
-the bias diode, 2 x 8 fins) and the main and replica sources (48 fins each), which run near weak
-inversion. In a locked loop this sigma times the overlap is a static phase error of 14 to 24 ps
-sigma. Bringing it to 1.5 % would take more than 100 times the area of both pairs, so the
-mismatch must be trimmed or the budget must move to the system level. The spur and loop benches
-of *iriedge architecture* (Benches) place offsets on the line and combiner only, so they do not
-show this.
-
-The dump follower has a systematic offset of 1 to 2 mV at the window ends at 20 uA and up to
-5 mV at 60 uA. Its charge sharing is part of the residuals above.
-
-The bench now also prints the random offsets of the servo and the follower over the same 20
-seeds. At tt (``make cp CORNER=tt``, schematic) the mismatch sigma is 19.8 %, the servo offset
-sigma 24 mV and the follower offset sigma 100 mV, against the 2 mV of *iriedge architecture*
-(Static phase error under mismatch). The follower's figure is large enough that some seeds
-likely leave its linear range; the seeds one by one were not read. The other corners were not
-rerun after the bench moved to the shared helpers.
+With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 % (20 seeds), against
+the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV. The
+servo's offset (26 mV sigma) moves the match by under 0.4 %, because the replica source and sink
+both see it. The pump alone, pulsed with 51 ps pulses like the PFD overlap (the bench's pulsed
+deck with mismatch, 20 seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, of
+which the sink trim takes out up to four codes (about 7 ps at tt).
