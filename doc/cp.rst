@@ -362,5 +362,6 @@ With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 %
 the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV. The
 servo's offset (26 mV sigma) moves the match by under 0.4 %, because the replica source and sink
 both see it. The pump alone, pulsed with 51 ps pulses like the PFD overlap (the bench's pulsed
-deck with mismatch, 20 seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, of
+deck run outside the bench with the mismatch of each of 20 seeds), gives a static error of
+2.75 ps sigma and 8.6 ps worst at tt, of
 which the sink trim takes out up to four codes (about 7 ps at tt).
