@@ -161,26 +161,31 @@ Third review
      - high
      - Nominal error at most 1 ps and sigma at most 1.8 ps, budgeted apart. A trim of the sink
        current if sizing falls short.
-     - The offset bench (``make offset``) prints the nominal error, the sigma and the worst seed.
-       At tt on the first-cut pump the nominal error is +0.47 ps and seed 1 gives -9.54 ps, so
-       the row is open in ``signoff/pending``. The trim is not built.
+     - The offset bench (``make offset``) prints the nominal error, the sigma and the worst seed,
+       before and after the trim. The sink trim is built. At tt on the final pump (nominal and
+       seeds 1 to 7) the nominal error is +0.31 ps and the worst after the trim 13.5 ps, set by
+       the detector's mismatch, so the row is open in ``signoff/pending``. The bench takes about
+       180 CPU-minutes a corner and is not in CI.
    * - R3-2
      - The dump follower's offset moves charge between ``vctrl`` and the dump node in every
        make-before-break window.
      - high
      - Follower and servo offsets of about 2 mV sigma.
      - The offset bench puts mismatch on the follower and the servo, and the pump bench prints
-       their offset sigmas. A resized pump gave 4.3 to 5.8 mV (follower) and 7.9 to 10.5 mV
-       (servo), and is not in the loop (see the failure notes). Open.
+       their offset sigmas: 4.7 to 5.3 mV (follower) and 26 mV (servo) on the final pump, whose
+       servo offset moves the source-sink match by under 0.4 %. The follower misses 2 mV, open
+       in ``signoff/pending``.
    * - R3-3
      - A trim driven by ``late`` would settle at the window's edge, because the window sat after
        t0.
      - high
      - The trim's sign comes from a sampler at the window's centre, moved only while ``inwin``
        holds, with a dead band.
-     - The window is now built about the ``late`` sampler, whose threshold the PD bench puts
-       within 0.5 ps of t0 at every corner, so a trim that nulls ``late`` holds t5 at the
-       window's centre. The trim and its logic case with a 10 ps sampler offset are not built.
+     - The window is built about the ``late`` sampler, whose threshold the PD bench puts 0.1 to
+       0.6 ps before t0 at every corner, and the trim steps on ``late``. The logic case
+       ``trim_sampler_10`` holds lock with a 10 ps sampler offset. Under mismatch the offset
+       bench finds the sampler up to 13 ps from t0, so the trim helps only once the detector is
+       sized for matching (``pd-matching`` in ``signoff/pending``).
    * - R3-4
      - The bandwidth formula read low, and the fast corner's passives take the row over 64 MHz.
      - high
@@ -197,9 +202,10 @@ Third review
        every bench.
      - ``decks.max_step`` gives 2 ps at ff_cold only (4 ps for the tt loop deck). Three tt line
        decks at 5 and 2 ps differ by 0.04 ps and 2.3 times the CPU. Every bench prints
-       ``cpu_min``. The loop exceeds its 15 CPU-minute line at every corner (22.8 at tt, 25.5
-       at ss_hot and 32.3 at ff_cold). The whole CI run took about 117 CPU-minutes and 36
-       minutes on 8 cores. A 2-core run is not timed.
+       ``cpu_min``. The loop exceeds its 15 CPU-minute line at every corner (27.5 at tt, 32.4
+       at ss_hot and 40.6 at ff_cold on the final pump, with the power-up run), and the offset
+       bench takes about 180 CPU-minutes a corner, so it is not in CI. A 2-core run is not
+       timed. Open in ``signoff/pending``.
 
 Waveforms of the first loop
 ---------------------------

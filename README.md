@@ -11,9 +11,10 @@ the period. Control logic on a 200 MHz clock presets the control voltage, search
 the band that brackets the period, closes the loop and declares lock from the detector's own
 window and tap pattern. A current-summing combiner merges the rising and falling edges of the
 five taps into ten edges a period, and a CML-to-CMOS buffer drives the output. A 5-bit capacitor
-bank in every stage selects the band. Part of the starve current follows the supply (`Rcomp`)
-to hold the stage delay still when neighbouring logic moves the supply, but it over-compensates
-at present (see `signoff/pending`).
+bank in every stage selects the band. A replica-matched charge pump with a 4-bit trim of its sink
+current, stepped by the logic from the detector's centre sampler, nulls the pump's own mismatch.
+Part of the starve current follows the supply (`Rcomp`) to hold the stage delay still when
+neighbouring logic moves the supply, but it over-compensates at present (see `signoff/pending`).
 
 ```
  ref --> stage 0 -+-> stage 1 -> stage 2 -> stage 3 -> stage 4 -> stage 5 -> dummy
@@ -30,9 +31,12 @@ at present (see `signoff/pending`).
 
 ## Results
 
-The figures below come from `signoff run` on a clean clone (`.ci/run`), on the schematic's
-transistors (no layout exists) unless the bench column says model. Rows that are not met, or
-whose bench does not exist yet, stand in `signoff/pending` with the reason.
+The figures below are on the schematic's transistors (no layout exists) unless the bench column
+says model. The loop and model rows come from `signoff sim signoff/iriedge.toml BENCH --corner
+CORNER` runs of each bench on the final design, the line rows from the CI run at 25aa8e6 (the
+line's blocks have not changed since), and the logic row from `signoff sim signoff/iriedge.toml
+logic`. Rows that are not met, or whose bench does not exist yet, stand in `signoff/pending` with
+the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -40,29 +44,30 @@ whose bench does not exist yet, stand in `signoff/pending` with the reason.
 | highest output frequency | at least 4.0 GHz | 7.43 GHz | 4.70 GHz | 11.97 GHz | `line` |
 | least band overlap | at least 10 % | 91.5 % | 85.9 % | 94.3 % | `line` |
 | lock from a 5 % short start | at most 100 ns | 17.1 ns | 33.1 ns | 10.4 ns | `loop` |
-| static phase error | at most 6 ps | -0.45 ps | -0.25 ps | -0.42 ps | `loop` |
-| period spread | at most 6 ps | 1.18 ps | 0.88 ps | 1.55 ps | `loop` |
-| loop bandwidth | at most 64 MHz | 23.7 MHz | 10.0 MHz | 56.4 MHz | `loop` |
-| power in lock | at most 13 mW | 1.12 mW | | | `loop` |
-| model against transistors, step settling | at most 20 % | 6.7 % | 3.6 % | 13.8 % | `loop` (model and schematic) |
+| static phase error | at most 6 ps | -0.12 ps | +1.56 ps | +0.10 ps | `loop` |
+| period spread | at most 6 ps | 1.29 ps | 2.56 ps | 1.58 ps | `loop` |
+| loop bandwidth | at most 64 MHz | 22.2 MHz | 9.6 MHz | 48.7 MHz | `loop` |
+| power in lock | at most 13 mW | 1.13 mW | | | `loop` |
+| model against transistors, step settling | at most 20 % | 7.1 % | 6.2 % | 9.8 % | `loop` (model and schematic) |
 | lock from preset codes, 640 to 800 MHz | at most 2 us | 1.12 us | 1.26 us | 1.11 us | `model` (model) |
-| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 32, 0 | | | `logic` (RTL and model) |
+| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 46, 0 | | | `logic` (RTL and model) |
 | static phase error, worst of 20 mismatch seeds | at most 6 ps | not met | not met | not met | `make offset` |
 | spur, ripple jitter, random jitter, flow | | not built | | | |
 
 The static phase error is t5 - t0 in lock, negative when the line is short. In lock the PD's own
-`inwin` is high on every cycle at every corner (`inwin_share` 1) and `tq1`..`tq4` read 0011. At
-tt the loop removes 0.160 of its error a cycle while the line is short and 0.169 after the -2 %
-period step leaves it long (0.075 and 0.074 at ss_hot, 0.312 and 0.353 at ff_cold), and
-`bw_mhz` follows from the larger. The searched bands at 800 MHz are 7, 0 and 21.
+`inwin` is high on every cycle at every corner (`inwin_share` 1), `tq1`..`tq4` read 0011 and
+`refdiv` toggles every 16 reference periods. The loop removes 0.155 of its error a cycle while the
+line is short and 0.159 after the -2 % period step leaves it long at tt (0.071 and 0.073 at
+ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger. The searched bands at
+800 MHz are 7, 0 and 21.
 
-The loop bench took 22.8, 25.5 and 32.3 CPU-minutes at tt, ss_hot and ff_cold, the line bench
-6.9, 9.1 and 11.2, the model bench 2.3, 2.8 and 3.3, and the logic bench about 1. The whole CI
-run took about 117 CPU-minutes and 36 minutes of wall time on 8 cores.
+The loop bench took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold (its power-up
+run included), the model bench 2.3, 2.8 and 3.7, and the logic bench about 2.
 
-The pump's up and down currents mismatch by about 20 % sigma over 20 seeds (`make cp` at tt), so
-the static phase error under mismatch is far over its row. The attempts so far and the trim that
-would mend it are described in `doc/failures.rst` and `signoff/pending`.
+The pump alone now matches within 4 % sigma, and its trim takes out up to four codes of static
+error, but the offset bench (`make offset`, about 180 CPU-minutes a corner, so not in CI) finds the
+detector's own samplers and t0 and t5 paths moving the error by up to 19 ps at tt. The row is open
+until the detector is sized for matching; `doc/offset.rst` and `signoff/pending` give the figures.
 
 ## Using it
 
@@ -95,4 +100,4 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `benches/` | command benches and their measurement library |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures and block notes (PD, pump, logic, model) |
+| `doc/` | design review, design failures and block notes (PD, pump, offset bench, logic, model) |
