@@ -75,8 +75,8 @@ def common(header, cells, icp, enable, vdd):
     nodes = ["vbcp"] + [f"diode{index}" for index in range(1, DIODE_STACK)] + ["0"]
     diode = "\n".join(f"Ndiode{index} {nodes[index]} vbcp {nodes[index + 1]} 0 nmos_lvt l=21n "
                       f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))
-    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if high else 0}"
-                      for bit, high in enumerate(decks.trim_levels().values()))
+    trims = "\n".join(f"V{node} {node} 0 {'{vdd}' if high else 0}"
+                      for node, high in decks.trim_levels().items())
     # The 1 GOhm node shunts keep the off trim legs' inner nodes defined; without
     # them one ff_cold seed's operating point ends in NaN
     return f"""{header}{cells}

@@ -232,38 +232,35 @@ def test_trim_known_answers(tmp_path):
     assert trim_results(tmp_path, [ROOT / "rtl/trim_ctl.sv"]) == TRIM_EXPECTED
 
 
-def test_trim_catches_a_swapped_sign(tmp_path):
+def broken_trim(tmp_path, *swaps):
+    """Results of a copy of the trim controller with each (old, new) text swapped in."""
     copy = tmp_path / "trim_ctl.sv"
-    original = (ROOT / "rtl/trim_ctl.sv").read_text()
-    changed = original.replace("assign want_down  = late_total >= 7'(MAJORITY);",
-                               "assign want_down  = late_total <= 7'(BATCH - MAJORITY);")
-    changed = changed.replace("assign want_up    = late_total <= 7'(BATCH - MAJORITY);",
-                              "assign want_up    = late_total >= 7'(MAJORITY);")
-    assert changed != original
+    changed = (ROOT / "rtl/trim_ctl.sv").read_text()
+    for old, new in swaps:
+        assert old in changed
+        changed = changed.replace(old, new)
     copy.write_text(changed)
-    results = trim_results(tmp_path, [copy])
+    return trim_results(tmp_path, [copy])
+
+
+def test_trim_catches_a_swapped_sign(tmp_path):
+    results = broken_trim(tmp_path,
+                          ("assign want_down  = late_total >= 7'(MAJORITY);",
+                           "assign want_down  = late_total <= 7'(BATCH - MAJORITY);"),
+                          ("assign want_up    = late_total <= 7'(BATCH - MAJORITY);",
+                           "assign want_up    = late_total >= 7'(MAJORITY);"))
     assert results["share_64"] == 9 and results["share_0"] == 7
 
 
 def test_trim_catches_a_swapped_reversal_choice(tmp_path):
-    copy = tmp_path / "trim_ctl.sv"
-    original = (ROOT / "rtl/trim_ctl.sv").read_text()
-    changed = original.replace("assign keep_last     = spread_now < spread_before;",
-                               "assign keep_last     = spread_now > spread_before;")
-    assert changed != original
-    copy.write_text(changed)
-    results = trim_results(tmp_path, [copy])
+    results = broken_trim(tmp_path, ("assign keep_last     = spread_now < spread_before;",
+                                     "assign keep_last     = spread_now > spread_before;"))
     assert results["spread_keep"] == 8 and results["spread_back"] == 7
 
 
 def test_trim_catches_an_undo_on_one_miss(tmp_path):
-    copy = tmp_path / "trim_ctl.sv"
-    original = (ROOT / "rtl/trim_ctl.sv").read_text()
-    changed = original.replace("parameter int         MISS_LIMIT    = 8,",
-                               "parameter int         MISS_LIMIT    = 1,")
-    assert changed != original
-    copy.write_text(changed)
-    results = trim_results(tmp_path, [copy])
+    results = broken_trim(tmp_path, ("parameter int         MISS_LIMIT    = 8,",
+                                     "parameter int         MISS_LIMIT    = 1,"))
     assert results["misses"] == 8
 
 
