@@ -310,3 +310,20 @@ devices, 12.5 to 25 mV of threshold sigma each, and the TSPC samplers' first sta
 single fin. The trim, which steps toward the ``late`` sampler, then moves some seeds away from
 zero (seed 3 from -2.1 to -6.2 ps). The detector must be sized for its paths' matching before
 the row can be met; it stands in ``signoff/pending``.
+
+Model pump deck stopped on the preset gate
+------------------------------------------
+On the final pump the model's pump deck at tt (run inside the loop bench) stopped with a
+"singular matrix" warning at the drain of the preset gate's off PMOS during source stepping,
+which ``spice.run`` rightly rejects, although the stepping then completed. Gmin stepping met the
+same warning at ``presetb``. Source stepping with gmin at 1e-14 runs clean, so the deck retries
+with it.
+
+Offset decks started from another deck's voltages
+-------------------------------------------------
+Seeds of the offset bench started from the nominal deck's settled node voltages left the
+follower's inner nodes at zero, so seed 1 enabled its pump with the dump node 210 mV low and its
+charge drifted by 8.6 ps. Mismatch on the stages that drive t0 and t5 moved the measured skews
+by 5 to 19 ps, so the skew staircase missed the zero-charge point. Every deck now starts from a
+power-up and settles for 18 cycles before the pump is enabled, and those stages stay nominal
+(their delay is read at their outputs, so it cannot enter the error).
