@@ -171,7 +171,10 @@ The table gives ``make pd`` on the schematic transistors of ``dll_pd``, ``dll_cp
 ``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch. It
 was run on the present detector, with the six-inverter reset that ``spice/dll_pd.sp`` has held
 since commit 25aa8e6, using the bench of commit 14a95a0, one whole run a corner. Every check
-passed at every corner.
+passed at every corner. The pump in those runs was the first-cut pump, before its resize and
+sink trim. The PD bench has not been rerun on the present pump. The closed loop on the present
+pump reads ``up`` and ``dn`` overlapping by 52.0, 68.6 and 38.1 ps at tt, ss_hot and ff_cold,
+so the detector's widths did not move with the pump.
 
 .. list-table::
    :header-rows: 1
