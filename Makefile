@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
+.PHONY: loop test unit signoff pending line stage pd cp offset ripple ripple-nocomp rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -46,6 +46,13 @@ cp: build/python.stamp
 
 offset: build/python.stamp
 	CORNER=$(CORNER) $(PYTHON) benches/offset.py
+
+# supply ripple on the locked loop at ss_hot, and the same run without Rcomp
+ripple: build/python.stamp
+	signoff sim $(CONFIG) ripple --corner ss_hot
+
+ripple-nocomp: build/python.stamp
+	CORNER=ss_hot $(PYTHON) benches/ripple.py nocomp
 
 # control logic: Yosys check, then the Icarus benches around the model
 rtl: build/python.stamp

@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Ripple bench: supply ripple on the locked loop"""
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import line, loop  # noqa: E402
+from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib.spice import SimError  # noqa: E402
+
+FREF = 640e6
+RIPPLE_HZ = 50e6
+RIPPLE_V = 10e-3
+# The supply reaches the block through 0.5 Ohm and no decoupling capacitor,
+# so the whole 50 MHz ripple lands on the block's supply pins.
+SOURCE_OHMS = 0.5
+# Reference cycles held in lock after the pump is enabled, before the ripple
+HOLD_CYCLES = 12
+LOCK_CYCLES = 8
+# The measurement starts a quarter ripple period after the onset and covers
+# whole ripple periods
+LEAD_PERIODS = 0.25
+RIPPLE_PERIODS = 2
+# The open-loop line runs from its operating point and skips its first edges
+OPEN_LOOP_SKIP = 2e-9
+WORKERS = min(3, int(os.environ.get("IRIEDGE_WORKERS", "3")))
+PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.vbp", "xdut.vbn",
+          "vdd_ip", "inwin", "late", "tq1", "tq2", "tq3", "tq4", "xdut.xcp.dump"]
+
+
+def sine_fit(times, values, frequency):
+    """Least-squares fit of mean + a sin(wt) + b cos(wt); returns (mean, phasor).
+
+    The phasor is a + jb, whose size is the amplitude. The samples must span
+    at least one whole period of the frequency.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError(f"{times.size} times but {values.size} values")
+    if times.size < 8:
+        raise ValueError(f"{times.size} samples are too few for a sine fit")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("times or values are not finite")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, not {frequency!r}")
+    if (times.max() - times.min()) * frequency < 0.99:
+        raise ValueError("the samples span less than one period of the fit")
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack((np.ones_like(times), np.sin(omega * times),
+                             np.cos(omega * times)))
+    (mean, a, b), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(mean), complex(a, b)
+
+
+def sensitivity(delay_times, delays, supply_times, supply, frequency):
+    """Supply sensitivity s = (delta td / td) / (delta vdd / vdd) at one frequency.
+
+    Both signals are fitted at the frequency. The size is the ratio of their
+    relative amplitudes, and the sign is that of the in-phase part, so a delay
+    that falls as the supply rises gives a negative s.
+    """
+    delay_mean, delay_phasor = sine_fit(delay_times, delays, frequency)
+    supply_mean, supply_phasor = sine_fit(supply_times, supply, frequency)
+    if delay_mean <= 0 or supply_mean <= 0:
+        raise ValueError("delay and supply must have positive means")
+    if abs(supply_phasor) < 1e-6 * supply_mean:
+        raise ValueError("the supply carries no ripple at the fit frequency")
+    ratio = (delay_phasor / delay_mean) / (supply_phasor / supply_mean)
+    sign = 1.0 if ratio.real >= 0 else -1.0
+    return sign * abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+def period_peak_to_peak(edges, start, stop, nominal):
+    """Largest minus smallest period between successive edges within [start, stop].
+
+    The edges must cover the span to within one nominal period at each end,
+    and every period must lie within half a nominal period of it, so a lost
+    or extra edge fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite one-dimensional list")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not in time order")
+    if not (math.isfinite(nominal) and nominal > 0 and start < stop):
+        raise ValueError("the span or the nominal period is not valid")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3 or inside[0] > start + nominal or inside[-1] < stop - nominal:
+        raise ValueError(f"the edges do not cover [{start:.4e}, {stop:.4e}]")
+    periods = np.diff(inside)
+    odd = np.flatnonzero(np.abs(periods - nominal) > nominal / 2)
+    if odd.size:
+        raise ValueError(f"a period of {periods[odd[0]] * 1e12:.1f} ps at "
+                         f"{inside[odd[0]]:.4e} s, against {nominal * 1e12:.1f} ps")
+    return float(periods.max() - periods.min())
+
+
+def indexed_delays(t0, t5):
+    """Line delay of each edge from its own t0 and t5 crossings, paired by count."""
+    t0 = np.asarray(t0, dtype=float)
+    t5 = np.asarray(t5, dtype=float)
+    if t0.size == 0 or t5.size == 0:
+        raise ValueError("no edge through the line")
+    if t5.size > t0.size:
+        raise ValueError(f"{t5.size} t5 edges from {t0.size} t0 edges")
+    delays = t5 - t0[:t5.size]
+    if np.any(delays <= 0):
+        raise ValueError("a t5 edge comes before its t0 edge")
+    return t0[:t5.size], delays
+
+
+def supply_lines(onset):
+    """Bench supply with its ripple and source resistance, outside the block."""
+    return (f"vsupply vsupply_src 0 sin({{vdd}} {RIPPLE_V:g} {RIPPLE_HZ:g} {onset:.5e} 0 0)\n"
+            f"Rsupply vsupply_src vdd_ip {SOURCE_OHMS:g}\n")
+
+
+def replace_once(text, old, new, regex=False):
+    count = len(re.findall(old if regex else re.escape(old), text, flags=re.M))
+    if count != 1:
+        raise SimError(f"the loop deck holds {count} copies of {old!r}, not one")
+    if regex:
+        return re.sub(old, new.replace("\\", r"\\"), text, flags=re.M)
+    return text.replace(old, new)
+
+
+def ripple_deck(band, vstart, periods, probe, stop, step, pump_on, onset):
+    """The loop bench's deck with the block on a rippled supply."""
+    deck = loop.loop_deck(band, vstart, periods, probe, stop, step, pump_on)
+    deck = replace_once(deck, "\nvdd vdd 0 {vdd}\n", "\nvdd vdd 0 {vdd}\n" + supply_lines(onset))
+    deck = replace_once(deck, "\nXdut vdd 0 ref", "\nXdut vdd_ip 0 ref")
+    deck = replace_once(deck, "\nXload vdd 0 clk_out", "\nXload vdd_ip 0 clk_out")
+    names = " ".join(f"v({name})" for name in PROBES)
+    return replace_once(deck, r"^wrdata .*$", f"wrdata {probe} {names} i(vsupply)", regex=True)
+
+
+def open_loop_deck(band, vctrl, periods, probe, stop, step):
+    """Line, bias, combiner and detector inputs on the rippled supply, vctrl held."""
+    header = spice.header_text()
+    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
+    line_text = (spice.ROOT / "spice/dll_line.sp").read_text()
+    inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
+    ref = decks.reference_pwl("ref", "in", periods)
+    taps = " ".join(f"t{k}" for k in range(6))
+    tapsb = " ".join(f"t{k}b" for k in range(6))
+    pd_load = "\n".join(f"Xpdin{k} vdd_ip 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 0.5f"
+                        for k in range(6))
+    return f"""open-loop line on a rippled supply, band {band}, vctrl {vctrl:.3f}
+{header}
+{cells}
+{decks.DRIVERS}
+{line_text}
+{decks.OPTIONS}
+{decks.OP_SOURCE_STEPPING}
+vdd vdd 0 {{vdd}}
+{supply_lines(0)}
+{ref}
+{inputs}
+* vctrl held from vss, as the loop capacitor holds it
+vctl vctrl 0 {vctrl:.4f}
+Xbias vdd_ip 0 vctrl preset vbn vbp vbcp dll_bias
+Xline vdd_ip 0 in {taps} {tapsb} vbn vbp b0 b1 b2 b3 b4 dll_line
+Xcomb vdd_ip 0 {taps} {tapsb} outp outn dll_comb
+Rlp vdd_ip outp 1
+Rln vdd_ip outn 1
+{pd_load}
+.control
+tran 5p {stop:.4e} 0 {step:.3g}
+wrdata {probe} v(t0) v(t5) v(vdd_ip) v(vbp) v(vbn)
+.endc
+.end
+"""
+
+
+def open_loop(band, vctrl, folder, step):
+    """Supply sensitivity of the line delay at the ripple frequency, vctrl held."""
+    period = 1 / FREF
+    span = RIPPLE_PERIODS / RIPPLE_HZ
+    count = math.ceil((OPEN_LOOP_SKIP + span) / period) + 3
+    stop = OPEN_LOOP_SKIP + span + 2.5 * period
+    probe = f"open_v{vctrl:.3f}.txt"
+    spice.run(open_loop_deck(band, vctrl, [period] * count, probe, stop, step), folder,
+              f"open_v{vctrl:.3f}")
+    data = waves.load(folder / probe)
+    t = data["time"]
+    half = spice.corner_vdd() / 2
+    t0 = waves.crossings(t, data["v(t0)"], half, "rise")
+    t5 = waves.crossings(t, data["v(t5)"], half, "rise")
+    starts, delays = indexed_delays(t0, t5)
+    middle = starts + delays / 2
+    used = (middle >= OPEN_LOOP_SKIP) & (middle < OPEN_LOOP_SKIP + span)
+    inside = (t >= OPEN_LOOP_SKIP) & (t < OPEN_LOOP_SKIP + span)
+    value, phase = sensitivity(middle[used], delays[used], t[inside], data["v(vdd_ip)"][inside],
+                               RIPPLE_HZ)
+    _, vbp = sine_fit(t[inside], data["v(vbp)"][inside], RIPPLE_HZ)
+    _, vbn = sine_fit(t[inside], data["v(vbn)"][inside], RIPPLE_HZ)
+    spice.log(f"open loop at {vctrl:.3f} V: D {np.mean(delays[used]) * 1e12:.1f} ps, "
+              f"{np.ptp(delays[used]) * 1e12:.2f} ps pk-pk over {used.sum()} cycles, "
+              f"s = {value:+.3f} at {phase:+.0f} deg, vbp {abs(vbp) * 1e3:.2f} mV, "
+              f"vbn {abs(vbn) * 1e3:.2f} mV")
+    return value, phase
+
+
+def power_up_shift(band, vstart, folder, step, pump_on):
+    """Move of vctrl while the supply comes up with the pump held off."""
+    period = 1 / FREF
+    periods = np.array([period] * (math.ceil(pump_on / period) + 1))
+    probe = "power_up.txt"
+    deck = ripple_deck(band, vstart, periods, probe, pump_on, step, 2 * pump_on, 4 * pump_on)
+    spice.run(deck, folder, "power_up")
+    data = waves.load(folder / probe)
+    if data["time"][-1] < 0.99 * pump_on:
+        raise SimError(f"the power-up run ended at {data['time'][-1]:.4e} s")
+    return float(data["v(xdut.vctrl)"][-1]) - vstart
+
+
+def analyse(probe, vdd, onset, pump_on):
+    """Lock before the ripple, and the output periods over whole ripple periods."""
+    period = 1 / FREF
+    data = waves.load(probe)
+    t = data["time"]
+    half = vdd / 2
+    t0, t1, t5 = (waves.crossings(t, data[f"v(xdut.{name})"], half, "rise")
+                  for name in ("t0", "t1", "t5"))
+    out = waves.crossings(t, data["v(clk_out)"], half, "rise")
+    start = onset + LEAD_PERIODS / RIPPLE_HZ
+    stop = start + RIPPLE_PERIODS / RIPPLE_HZ
+    figures = {}
+
+    # check the start state
+    dump_gap = abs(np.interp(pump_on, t, data["v(xdut.xcp.dump)"])
+                   - np.interp(pump_on, t, data["v(xdut.vctrl)"]))
+    if dump_gap > loop.DUMP_TOLERANCE:
+        raise SimError(f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl at the pump's enable")
+
+    # check lock over the last held cycles
+    held = t0[(t0 > pump_on) & (t0 < onset - 0.5 * period)][-LOCK_CYCLES:]
+    if held.size < LOCK_CYCLES:
+        raise SimError(f"only {held.size} reference cycles before the ripple")
+    if waves.lock_time(held, t5, t1, period, cycles=LOCK_CYCLES) is None:
+        raise SimError("the loop is not in lock when the ripple starts")
+    _, errors = waves.pair_errors(held, t5, period)
+    flags = {name: waves.levels_at(t, data[f"v({name})"], held + 0.4 * period, vdd)
+             for name in ("inwin", "tq1", "tq2", "tq3", "tq4")}
+    figures["held_phase_error_ps"] = float(np.mean(errors)) * 1e12
+    figures["held_inwin_share"] = float(np.mean(flags["inwin"]))
+    figures["held_tq_share"] = float(np.mean(loop.logic_sees_lock(
+        np.ones(held.size, dtype=bool), flags["tq1"], flags["tq2"], flags["tq3"], flags["tq4"])))
+    figures["held_vctrl_v"] = float(np.interp(held, t, data["v(xdut.vctrl)"]).mean())
+    figures["held_period_pp_ps"] = period_peak_to_peak(out, held[0], held[-1], period / 5) * 1e12
+
+    # read the loop under ripple
+    cycles = t0[(t0 >= start) & (t0 < stop)]
+    _, errors = waves.pair_errors(cycles, t5, period)
+    _, line_error = waves.pair_errors(cycles + period, t5, period)
+    if errors.size != cycles.size or line_error.size != cycles.size:
+        raise SimError("a cycle under ripple has no t5 edge near its t0 edge")
+    # A window sampler that decides near its edge can leave inwin between the
+    # rails for a cycle under ripple, so it is read against half the supply.
+    inwin = np.interp(cycles + 0.4 * period, t, data["v(inwin)"]) > half
+    inside = (t >= start) & (t <= stop)
+    vctrl = data["v(xdut.vctrl)"][inside]
+    supply_mean, supply = sine_fit(t[inside], data["v(vdd_ip)"][inside], RIPPLE_HZ)
+    figures["ripple_inwin_share"] = float(np.mean(inwin))
+    figures["ripple_phase_error_pp_ps"] = float(np.ptp(errors)) * 1e12
+    figures["ripple_line_delay_pp_ps"] = float(np.ptp(line_error)) * 1e12
+    figures["ripple_vctrl_v"] = float(np.mean(vctrl))
+    figures["ripple_vctrl_pp_mv"] = float(np.ptp(vctrl)) * 1e3
+    figures["vdd_ip_v"] = supply_mean
+    figures["vdd_ip_amplitude_mv"] = abs(supply) * 1e3
+    for node in ("vbp", "vbn"):
+        _, phasor = sine_fit(t[inside], data[f"v(xdut.{node})"][inside], RIPPLE_HZ)
+        figures[f"{node}_amplitude_mv"] = abs(phasor) * 1e3
+    figures["ripple_cycles"] = cycles.size
+    figures["period_pp_ps"] = period_peak_to_peak(out, start, stop, period / 5) * 1e12
+    figures["power_mw"] = waves.mean_power(t, data["i(vsupply)"], vdd, start, stop) * 1e3
+
+    # keep a cycle table for reading the run
+    table = Path(probe).with_name("cycles.csv")
+    with open(table, "w") as handle:
+        handle.write("t0_ns,phase_error_ps,line_delay_ps,vctrl_v,vdd_ip_v,vbp_v,vbn_v,inwin\n")
+        for edge, error, delay, flag in zip(cycles, errors, line_error + period, inwin):
+            values = [np.interp(edge, t, data[f"v({name})"])
+                      for name in ("xdut.vctrl", "vdd_ip", "xdut.vbp", "xdut.vbn")]
+            handle.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{delay * 1e12:.3f},"
+                         + ",".join(f"{value:.5f}" for value in values) + f",{int(flag)}\n")
+    spice.log(f"cycle table in {table}")
+    return figures
+
+
+def main(compensated=True):
+    started = time.time()
+    corner = spice.corner_name()
+    root = spice.work_dir("ripple" if compensated else "ripple_nocomp")
+    period = 1 / FREF
+    vdd = spice.corner_vdd()
+    step = min(decks.max_step(corner), loop.STEP_LIMIT.get(corner, math.inf))
+    if corner not in loop.CYCLES:
+        raise SimError(f"no pump enable time for corner {corner!r}")
+    pump_on = loop.CYCLES[corner][0]
+
+    # drop Rcomp from every deck of the comparison run
+    if not compensated:
+        text = spice.cell_netlist()
+        stripped, count = re.subn(r"^Rcomp .*\n", "", text, flags=re.M)
+        if count != 1:
+            raise SimError(f"the bias block holds {count} Rcomp lines, not one")
+        netlist = root / "cells_nocomp.sp"
+        netlist.write_text(stripped)
+        os.environ["SIGNOFF_NETLIST"] = str(netlist)
+        spice.log("supply compensation removed (no Rcomp)")
+
+    # band and start voltage from the line, in lock
+    band = loop.search_band(root, period)
+    vstart, dstart = loop.start_voltage(root, band, period)
+    spice.log(f"{corner}: band {band}, lock at {vstart:.4f} V, D = {dstart / period:.4f} T")
+
+    # open loop at both window ends, and the power-up, side by side
+    folders = [root / name for name in ("low", "high", "power_up")]
+    for folder in folders:
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text((root / ".spiceinit").read_text())
+    ends = (line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sides = [pool.submit(open_loop, band, vctrl, folder, step)
+                 for vctrl, folder in zip(ends, folders)]
+        shift_job = pool.submit(power_up_shift, band, vstart, folders[2], step, pump_on)
+        shift = shift_job.result()
+        sensitivities = {}
+        for end, vctrl, side in zip(("lo", "hi"), ends, sides):
+            try:
+                sensitivities[f"sensitivity_{end}"], sensitivities[f"sensitivity_{end}_phase_deg"] \
+                    = side.result()
+            except ValueError as error:
+                # Without Rcomp nothing holds a current at the bottom of the window
+                if compensated:
+                    raise
+                spice.log(f"no sensitivity at {vctrl:.3f} V without Rcomp: {error}")
+    spice.log(f"vctrl moves {shift * 1e3:+.1f} mV while the supply comes up, so the run "
+              f"starts it at {vstart - shift:.4f} V")
+
+    # closed loop with the ripple
+    rises = pump_on + HOLD_CYCLES * period
+    count = math.ceil((rises + (LEAD_PERIODS + RIPPLE_PERIODS) / RIPPLE_HZ) / period) + 4
+    reference, _ = decks.reference_edges(np.array([period] * count))
+    onset = reference[np.searchsorted(reference, rises)]
+    stop = onset + (LEAD_PERIODS + RIPPLE_PERIODS) / RIPPLE_HZ + 1.5 * period
+    probe = "ripple.txt"
+    spice.log(f"running the loop to {stop * 1e9:.1f} ns, ripple from {onset * 1e9:.1f} ns")
+    spice.run(ripple_deck(band, vstart - shift, [period] * count, probe, stop, step, pump_on,
+                          onset), root, "ripple")
+    figures = analyse(root / probe, vdd, onset, pump_on)
+
+    figures.update(sensitivities)
+    figures.update(band=band, start_v=vstart - shift, lock_v=vstart,
+                   power_up_shift_mv=shift * 1e3, source_ohms=SOURCE_OHMS)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["wall_min"] = (time.time() - started) / 60
+    for name, value in figures.items():
+        waves.figure(name, value)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["nocomp"]):
+        raise SystemExit("usage: ripple.py [nocomp]")
+    try:
+        main(compensated=sys.argv[1:] != ["nocomp"])
+    except (SimError, ValueError, OSError) as error:
+        spice.log(f"FAIL {error}")
+        sys.exit(1)

@@ -1,0 +1,188 @@
+"""Known-answer tests of the ripple bench's measurements"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import ripple  # noqa: E402
+
+PS = 1e-12
+RIPPLE_HZ = 50e6
+NOMINAL = 312.5 * PS
+
+
+def modulated_edges(amplitude, count=160, phase=0.0, start=1e-9):
+    """Edge train whose period is NOMINAL + amplitude sin(2 pi f t)."""
+    edges = [start]
+    for _ in range(count):
+        now = edges[-1]
+        edges.append(now + NOMINAL
+                     + amplitude * math.sin(2 * math.pi * RIPPLE_HZ * now + phase))
+    return np.array(edges)
+
+
+# period peak to peak
+
+def test_period_peak_to_peak_of_a_sine_modulated_train():
+    edges = modulated_edges(4 * PS)
+    span = (edges[0], edges[0] + 2 / RIPPLE_HZ)
+    assert ripple.period_peak_to_peak(edges, *span, NOMINAL) == pytest.approx(8 * PS, abs=0.05 * PS)
+
+
+def test_period_peak_to_peak_scales_with_the_modulation():
+    span = (1e-9, 1e-9 + 2 / RIPPLE_HZ)
+    small = ripple.period_peak_to_peak(modulated_edges(2 * PS), *span, NOMINAL)
+    large = ripple.period_peak_to_peak(modulated_edges(4 * PS, phase=1.0), *span, NOMINAL)
+    assert small == pytest.approx(4 * PS, abs=0.05 * PS)
+    assert large == pytest.approx(8 * PS, abs=0.05 * PS)
+
+
+def test_period_peak_to_peak_of_a_steady_train_is_zero():
+    edges = modulated_edges(0.0)
+    assert ripple.period_peak_to_peak(edges, 1e-9, 40e-9, NOMINAL) == pytest.approx(0, abs=1e-16)
+
+
+def test_period_peak_to_peak_reads_only_the_span():
+    # one period of 330 ps after the span must not count
+    edges = modulated_edges(0.0, count=200)
+    edges[150:] += 17.5 * PS
+    stop = edges[140]
+    assert ripple.period_peak_to_peak(edges, edges[0], stop, NOMINAL) == pytest.approx(
+        0, abs=1e-16)
+    assert ripple.period_peak_to_peak(edges, edges[0], edges[160], NOMINAL) == pytest.approx(
+        17.5 * PS)
+
+
+def test_period_peak_to_peak_fails_on_a_lost_edge():
+    edges = np.delete(modulated_edges(2 * PS), 60)
+    with pytest.raises(ValueError, match="period of"):
+        ripple.period_peak_to_peak(edges, 1e-9, 40e-9, NOMINAL)
+
+
+def test_period_peak_to_peak_fails_on_an_extra_edge():
+    edges = modulated_edges(2 * PS)
+    edges = np.sort(np.append(edges, edges[60] + 20 * PS))
+    with pytest.raises(ValueError, match="period of"):
+        ripple.period_peak_to_peak(edges, 1e-9, 40e-9, NOMINAL)
+
+
+def test_period_peak_to_peak_fails_when_the_edges_stop_early():
+    edges = modulated_edges(2 * PS, count=60)
+    with pytest.raises(ValueError, match="do not cover"):
+        ripple.period_peak_to_peak(edges, 1e-9, 41e-9, NOMINAL)
+
+
+def test_period_peak_to_peak_fails_on_garbled_edges():
+    edges = modulated_edges(2 * PS)
+    with pytest.raises(ValueError):
+        ripple.period_peak_to_peak(edges[::-1], 1e-9, 40e-9, NOMINAL)
+    edges[10] = np.nan
+    with pytest.raises(ValueError):
+        ripple.period_peak_to_peak(edges, 1e-9, 40e-9, NOMINAL)
+    with pytest.raises(ValueError):
+        ripple.period_peak_to_peak([], 1e-9, 40e-9, NOMINAL)
+
+
+# sine fit and sensitivity
+
+def test_sine_fit_recovers_mean_amplitude_and_phase():
+    t = np.linspace(0, 40e-9, 300)
+    mean, phasor = ripple.sine_fit(t, 0.665 + 0.010 * np.sin(2 * math.pi * RIPPLE_HZ * t + 0.5),
+                                   RIPPLE_HZ)
+    assert mean == pytest.approx(0.665, abs=1e-9)
+    assert abs(phasor) == pytest.approx(0.010, rel=1e-6)
+    assert math.atan2(phasor.imag, phasor.real) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_sine_fit_needs_a_whole_period():
+    t = np.linspace(0, 10e-9, 100)
+    with pytest.raises(ValueError, match="less than one period"):
+        ripple.sine_fit(t, np.sin(2 * math.pi * RIPPLE_HZ * t), RIPPLE_HZ)
+
+
+def test_sine_fit_fails_on_garbled_input():
+    t = np.linspace(0, 40e-9, 100)
+    values = np.sin(2 * math.pi * RIPPLE_HZ * t)
+    with pytest.raises(ValueError):
+        ripple.sine_fit(t[:5], values[:5], RIPPLE_HZ)
+    with pytest.raises(ValueError):
+        ripple.sine_fit(t, values[:-1], RIPPLE_HZ)
+    values[3] = np.nan
+    with pytest.raises(ValueError):
+        ripple.sine_fit(t, values, RIPPLE_HZ)
+
+
+def delay_and_supply(s, lag=0.0):
+    """Delay samples at 640 MHz with sensitivity s against a 10 mV ripple on 0.665 V."""
+    vdd, td = 0.665, 1562.5 * PS
+    delay_times = 2e-9 + np.arange(26) / 640e6
+    relative = 0.010 / vdd * np.sin(2 * math.pi * RIPPLE_HZ * delay_times - lag)
+    supply_times = np.linspace(2e-9, 42e-9, 4001)
+    supply = vdd + 0.010 * np.sin(2 * math.pi * RIPPLE_HZ * supply_times)
+    return delay_times, td * (1 + s * relative), supply_times, supply
+
+
+def test_sensitivity_of_a_known_delay():
+    value, phase = ripple.sensitivity(*delay_and_supply(0.25), RIPPLE_HZ)
+    assert value == pytest.approx(0.25, rel=1e-3)
+    assert phase == pytest.approx(0, abs=0.1)
+
+
+def test_sensitivity_sign_follows_the_delay():
+    value, phase = ripple.sensitivity(*delay_and_supply(-1.0), RIPPLE_HZ)
+    assert value == pytest.approx(-1.0, rel=1e-3)
+    assert abs(phase) == pytest.approx(180, abs=0.1)
+
+
+def test_sensitivity_keeps_its_size_behind_a_lag():
+    value, phase = ripple.sensitivity(*delay_and_supply(0.5, lag=math.radians(30)), RIPPLE_HZ)
+    assert value == pytest.approx(0.5, rel=1e-3)
+    assert phase == pytest.approx(-30, abs=0.1)
+
+
+def test_sensitivity_fails_without_ripple():
+    delay_times, delays, supply_times, _ = delay_and_supply(0.25)
+    with pytest.raises(ValueError, match="no ripple"):
+        ripple.sensitivity(delay_times, delays, supply_times, np.full(supply_times.size, 0.665),
+                           RIPPLE_HZ)
+
+
+# line delays paired by count
+
+def test_indexed_delays_pair_each_edge_with_its_own():
+    t0 = np.array([1.0, 2.0, 3.0]) * 1e-9
+    t5 = t0[:2] + 1.7e-9
+    starts, delays = ripple.indexed_delays(t0, t5)
+    assert starts == pytest.approx(t0[:2])
+    assert delays == pytest.approx([1.7e-9, 1.7e-9])
+
+
+def test_indexed_delays_fail_on_missing_or_swapped_edges():
+    with pytest.raises(ValueError):
+        ripple.indexed_delays([1e-9], [])
+    with pytest.raises(ValueError):
+        ripple.indexed_delays([1e-9], [2e-9, 3e-9])
+    with pytest.raises(ValueError):
+        ripple.indexed_delays([2e-9], [1e-9])
+
+
+# deck
+
+def test_ripple_deck_puts_only_the_block_on_the_rippled_supply():
+    deck = ripple.ripple_deck(3, 0.3, [1 / 640e6] * 4, "probe.txt", 5e-9, 5e-12, 2e-9, 3e-9)
+    assert "\nXdut vdd_ip 0 ref" in deck
+    assert "\nXload vdd_ip 0 clk_out" in deck
+    assert "sin({vdd} 0.01 5e+07 3.00000e-09 0 0)" in deck
+    assert f"Rsupply vsupply_src vdd_ip {ripple.SOURCE_OHMS:g}" in deck
+    assert "Xref1 vdd 0 ref_src" in deck
+    assert deck.count("wrdata ") == 1 and "i(vsupply)" in deck
+
+
+def test_replace_once_fails_on_a_changed_deck():
+    with pytest.raises(ripple.SimError):
+        ripple.replace_once("vdd vdd 0 1\nvdd vdd 0 1\n", "vdd vdd 0 1", "x")
+    with pytest.raises(ripple.SimError):
+        ripple.replace_once("nothing here", "vdd vdd 0 1", "x")
