@@ -22,6 +22,7 @@ RIPPLE_V = 10e-3
 # The supply reaches the block through 0.5 Ohm and no decoupling capacitor,
 # so the whole 50 MHz ripple lands on the block's supply pins.
 SOURCE_OHMS = 0.5
+START_TOLERANCE = 0.002
 # Reference cycles held in lock after the pump is enabled, before the ripple
 HOLD_CYCLES = 12
 LOCK_CYCLES = 8
@@ -223,6 +224,30 @@ def power_up_shift(band, vstart, folder, step, pump_on):
     return float(data["v(xdut.vctrl)"][-1]) - vstart
 
 
+def lock_voltage(folder, band, target, low, high, steps=8):
+    """Control voltage between low and high at which the line is target long, by bisection.
+
+    Without Rcomp no edge passes the line at the bottom of the window, so the
+    comparison run searches from the preset voltage up.
+    """
+    delay_low = 5 * line.measure(band, low, folder)
+    delay_high = 5 * line.measure(band, high, folder)
+    if not delay_high <= target <= delay_low:
+        raise SimError(f"band {band} spans {delay_high * 1e12:.0f} to {delay_low * 1e12:.0f} ps "
+                       f"from {low:.3f} to {high:.3f} V, which misses {target * 1e12:.0f} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        delay = 5 * line.measure(band, middle, folder)
+        spice.log(f"start: {middle:.4f} V gives D = {delay * 1e12:.1f} ps")
+        if delay > target:
+            low, delay_low = middle, delay
+        else:
+            high, delay_high = middle, delay
+    share = (delay_low - target) / (delay_low - delay_high)
+    voltage = low + share * (high - low)
+    return voltage, 5 * line.measure(band, voltage, folder)
+
+
 def analyse(probe, vdd, onset, pump_on):
     """Lock before the ripple, and the output periods over whole ripple periods."""
     period = 1 / FREF
@@ -321,7 +346,15 @@ def main(compensated=True):
 
     # band and start voltage from the line, in lock
     band = loop.search_band(root, period)
-    vstart, dstart = loop.start_voltage(root, band, period)
+    if compensated:
+        vstart, dstart = loop.start_voltage(root, band, period)
+        # the secant can stop short on a bent delay curve
+        if abs(dstart - period) > START_TOLERANCE * period:
+            spice.log(f"D = {dstart / period:.4f} T after the secant, so the start is bisected")
+            vstart, dstart = lock_voltage(root, band, period, line.WINDOW_MARGIN,
+                                          vdd - line.WINDOW_MARGIN)
+    else:
+        vstart, dstart = lock_voltage(root, band, period, vdd / 2, vdd - line.WINDOW_MARGIN)
     spice.log(f"{corner}: band {band}, lock at {vstart:.4f} V, D = {dstart / period:.4f} T")
 
     # open loop at both window ends, and the power-up, side by side
@@ -338,13 +371,15 @@ def main(compensated=True):
         sensitivities = {}
         for end, vctrl, side in zip(("lo", "hi"), ends, sides):
             try:
-                sensitivities[f"sensitivity_{end}"], sensitivities[f"sensitivity_{end}_phase_deg"] \
-                    = side.result()
+                value, phase = side.result()
             except ValueError as error:
                 # Without Rcomp nothing holds a current at the bottom of the window
                 if compensated:
                     raise
                 spice.log(f"no sensitivity at {vctrl:.3f} V without Rcomp: {error}")
+                continue
+            sensitivities[f"sensitivity_{end}"] = value
+            sensitivities[f"sensitivity_{end}_phase_deg"] = phase
     spice.log(f"vctrl moves {shift * 1e3:+.1f} mV while the supply comes up, so the run "
               f"starts it at {vstart - shift:.4f} V")
 

@@ -186,3 +186,25 @@ def test_replace_once_fails_on_a_changed_deck():
         ripple.replace_once("vdd vdd 0 1\nvdd vdd 0 1\n", "vdd vdd 0 1", "x")
     with pytest.raises(ripple.SimError):
         ripple.replace_once("nothing here", "vdd vdd 0 1", "x")
+
+
+# lock voltage by bisection
+
+def linear_line(band, vctrl, folder):
+    # td falls from 400 ps at 0.3 V to 200 ps at 0.5 V
+    return 400e-12 - (vctrl - 0.3) * 1e-9
+
+
+def test_lock_voltage_finds_the_span(monkeypatch):
+    monkeypatch.setattr(ripple.line, "measure", linear_line)
+    voltage, delay = ripple.lock_voltage(None, 0, 5 * 312.5e-12, 0.3, 0.5)
+    assert voltage == pytest.approx(0.3875, abs=1e-4)
+    assert delay == pytest.approx(5 * 312.5e-12, rel=1e-3)
+
+
+def test_lock_voltage_fails_outside_the_span(monkeypatch):
+    monkeypatch.setattr(ripple.line, "measure", linear_line)
+    with pytest.raises(ripple.SimError, match="misses"):
+        ripple.lock_voltage(None, 0, 5 * 150e-12, 0.3, 0.5)
+    with pytest.raises(ripple.SimError, match="misses"):
+        ripple.lock_voltage(None, 0, 5 * 450e-12, 0.3, 0.5)
