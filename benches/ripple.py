@@ -248,8 +248,12 @@ def lock_voltage(folder, band, target, low, high, steps=8):
     return voltage, 5 * line.measure(band, voltage, folder)
 
 
-def analyse(probe, vdd, onset, pump_on):
-    """Lock before the ripple, and the output periods over whole ripple periods."""
+def analyse(probe, vdd, onset, pump_on, strict=True):
+    """Lock before the ripple, and the output periods over whole ripple periods.
+
+    strict fails a run whose dump node has not reached vctrl when the pump
+    is enabled, and otherwise the gap is only printed.
+    """
     period = 1 / FREF
     data = waves.load(probe)
     t = data["time"]
@@ -264,8 +268,12 @@ def analyse(probe, vdd, onset, pump_on):
     # check the start state
     dump_gap = abs(np.interp(pump_on, t, data["v(xdut.xcp.dump)"])
                    - np.interp(pump_on, t, data["v(xdut.vctrl)"]))
+    figures["dump_gap_mv"] = dump_gap * 1e3
     if dump_gap > loop.DUMP_TOLERANCE:
-        raise SimError(f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl at the pump's enable")
+        message = f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl at the pump's enable"
+        if strict:
+            raise SimError(message)
+        spice.log(message)
 
     # check lock over the last held cycles
     held = t0[(t0 > pump_on) & (t0 < onset - 0.5 * period)][-LOCK_CYCLES:]
@@ -393,7 +401,7 @@ def main(compensated=True):
     spice.log(f"running the loop to {stop * 1e9:.1f} ns, ripple from {onset * 1e9:.1f} ns")
     spice.run(ripple_deck(band, vstart - shift, [period] * count, probe, stop, step, pump_on,
                           onset), root, "ripple")
-    figures = analyse(root / probe, vdd, onset, pump_on)
+    figures = analyse(root / probe, vdd, onset, pump_on, strict=compensated)
 
     figures.update(sensitivities)
     figures.update(band=band, start_v=vstart - shift, lock_v=vstart,
