@@ -116,6 +116,11 @@ def indexed_delays(t0, t5):
     delays = t5 - t0[:t5.size]
     if np.any(delays <= 0):
         raise ValueError("a t5 edge comes before its t0 edge")
+
+    # a lost edge shifts every later pair by a period
+    middle = np.median(delays)
+    if np.any(np.abs(delays - middle) > 0.25 * middle):
+        raise ValueError("the line delay jumps, so an edge was lost in the line")
     return t0[:t5.size], delays
 
 

@@ -160,6 +160,13 @@ def test_indexed_delays_pair_each_edge_with_its_own():
     assert delays == pytest.approx([1.7e-9, 1.7e-9])
 
 
+def test_indexed_delays_fail_on_an_edge_lost_in_the_line():
+    t0 = np.arange(10) * 1.5625e-9
+    t5 = np.delete(t0 + 1.9e-9, 4)
+    with pytest.raises(ValueError, match="lost"):
+        ripple.indexed_delays(t0, t5)
+
+
 def test_indexed_delays_fail_on_missing_or_swapped_edges():
     with pytest.raises(ValueError):
         ripple.indexed_delays([1e-9], [])
