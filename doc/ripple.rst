@@ -226,14 +226,20 @@ search (the bench's own search and start, run on the changed bias block).
      - -0.81
      - -1.11
 
+Two trials were also run in the closed loop on a driver of the bench's own functions (band
+search, start by bisection, power-up run, the same deck and analysis). ``Rcomp`` of 40 kOhm gave
+``period_pp_ps`` of 21.2 ps (band 0 at 0.350 V, ``inwin`` high in 62 % of the cycles under ripple),
+and the stacked 16-fin V-I with ``Rcomp`` of 40 kOhm gave 19.8 ps (band 0 at 0.351 V, 65 %). In the
+second, no 640 MHz clock passes the line at the bottom of the window on band 0. The line delay
+swing in both (26.1 and 24.7 ps) is close to the 23 ps that s at the lock point gives.
+
 A larger ``Rcomp`` brings the bottom of the window toward zero, but it slows the middle of the
 window, so the 640 MHz lock moves to band 0 and up the window, where the V-I device's own
 supply dependence takes over. None of the trials brings s within 0.27 at the lock point or at
-the top of the window, and every one moves the band plan, so ``dll_bias`` is unchanged. With s near
--0.45 at the lock point the architecture's estimate of about 37 s ps gives 17 ps, still over the
-15 ps row. Reaching the budget needs a V-I converter whose output does not sit at ``vbp``
-(for example its own wider diode and a mirror to ``vbp``) and a floor of lower supply
-sensitivity, which changes the architecture's bias block.
+the top of the window, and every one moves the band plan, so ``dll_bias`` is unchanged.
+Reaching the budget needs a V-I converter whose output does not sit at ``vbp`` (for example its
+own wider diode and a mirror to ``vbp``) and a floor of lower supply sensitivity, which changes
+the architecture's bias block.
 
 CPU
 ---
