@@ -20,8 +20,8 @@ The block's supply pins (``vdd_ip``) are fed from a sine source through 0.5 Ohm,
 decoupling capacitor in the block or beside it. The whole ripple therefore reaches the block,
 which is the worst case for this row. Any decoupling that a floorplan adds would lower the
 ripple at 50 MHz only with several nF, so none is assumed. The reference drivers, the static
-inputs and the pump enable stay on a clean bench supply, because the specification puts the
-ripple on the block and not on the reference source. The output load (20 fF and an INVx4) sits on
+inputs and the pump enable stay on a clean bench supply, because the ripple comes from the logic
+beside the block and is not meant to reach the reference source. The output load (20 fF and an INVx4) sits on
 ``vdd_ip``.
 
 .. code-block:: text
@@ -43,7 +43,8 @@ therefore started in lock and needs no acquisition. A short run with the pump he
 how far ``vctrl`` moves while the supply comes up, and the loop run starts ``vctrl`` that far
 below the table's value (the loop bench does the same).
 
-The pump is enabled at 16 ns, when the dump follower has settled. The loop is held for
+The pump is enabled at 16 ns, the loop bench's time at ss_hot for the dump follower to settle.
+The bench prints the dump node's distance from ``vctrl`` at that time and fails above 5 mV. The loop is held for
 12 reference cycles, and the last 8 of them must show lock (phase error within 10 ps and t1
 within 10 % of T/5). The ripple then starts on a reference edge at 36.0 ns. The measurement
 begins a quarter ripple period later and covers exactly two ripple periods (40 ns, 26 reference
