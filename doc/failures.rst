@@ -327,3 +327,30 @@ charge drifted by 8.6 ps. Mismatch on the stages that drive t0 and t5 moved the 
 by 5 to 19 ps, so the skew staircase missed the zero-charge point. Every deck now starts from a
 power-up and settles for 18 cycles before the pump is enabled, and those stages stay nominal
 (their delay is read at their outputs, so it cannot enter the error).
+
+Supply ripple drops lock at ss_hot
+----------------------------------
+With 10 mV of 50 MHz ripple on the supply at ss_hot and 640 MHz, the output period swung 43.8 ps
+peak to peak and ``inwin`` was low in 20 of 26 cycles, so the logic would raise ``lol``
+(``signoff sim signoff/iriedge.toml ripple --corner ss_hot``, schematic). The line's supply
+sensitivity is about -1 over the whole window, the same at 50 MHz as at DC. ``Rcomp``'s current
+rises about 1.6 % for 1 % of vdd, and the V-I device's drain is ``vbp``, only 0.25 to 0.30 V at
+ss_hot, so near the top of the window it is close to triode and its current follows the supply
+too. A larger ``Rcomp``, other V-I devices and a self-biased floor brought the sensitivity at the
+lock point to -0.45 at best and left the top of the window near -1.1. The row stands in
+``signoff/pending``.
+
+Ripple bench read ``inwin`` between the rails
+---------------------------------------------
+Under ripple the window sampler decides close to its edge and ``inwin`` settled between the
+rails on some cycles, so a strict logic-level read rejected the run. The bench now reads each
+cycle's ``inwin`` against half the supply.
+
+Ripple comparison without ``Rcomp`` had no start voltage
+--------------------------------------------------------
+Without ``Rcomp`` no edge passes the line at 0.15 V, and the loop bench's start search begins
+there, so the comparison run stopped. It now bisects from the preset voltage upward, and a
+secant start that ends more than 0.2 % off (it stopped 1.5 % short on one trial's bent delay
+curve) also falls back to bisection. In that run the dump node was still 25.6 mV from ``vctrl``
+when the pump came on and stayed about 7 mV below it, so the comparison run prints that gap,
+while the row's run still fails above 5 mV.
