@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
+from model import noise  # noqa: E402
 
 MODEL = spice.ROOT / "model"
 RTL = spice.ROOT / "rtl"
@@ -700,6 +701,19 @@ def loop_gains(params, band, v):
     return gains
 
 
+def noise_loop(params, band, v):
+    """Loop figures that the noise estimate takes from the model at its lock point."""
+    knots = [params[f"P_KNOT_V{k}"] for k in range(KNOTS)]
+    clamped = min(max(v, knots[0]), knots[-1])
+    currents = [hermite(clamped, knots, [params[f"P_{side}_UA{k}"] for k in range(KNOTS)],
+                        [params[f"P_{side}_SU{k}"] for k in range(KNOTS)]) * 1e-6
+                for side in ("UP", "DN")]
+    dv = 1e-3
+    slope = (model_delay(params, band, v + dv) - model_delay(params, band, v - dv)) / (2 * dv)
+    return {"k": list(loop_gains(params, band, v)), "current": currents, "kv": slope * 1e-12,
+            "overlap": params["P_OVERLAP_PS"] * 1e-12, "cloop": params["P_CLOOP_FF"] * 1e-15}
+
+
 def sweep_result(rows):
     """Worst lock time of a sweep, or None when any frequency failed, with the failures."""
     failures = []
@@ -737,6 +751,15 @@ def main_model():
     top = max(rows, key=lambda row: (row["mhz"], row.get("duty", 0)))
     gain_up, gain_dn = loop_gains(params, top["band"], top["vctrl"])
 
+    # random jitter estimate at the 800 MHz lock point
+    noise_started = (time.time(), cpu_minutes())
+    jitter = {}
+    try:
+        jitter, _ = noise.estimate(folder / "noise", top["band"], top["vctrl"],
+                                   noise_loop(params, top["band"], top["vctrl"]))
+    except (noise.NoiseError, spice.SimError, ValueError) as error:
+        failures.append(f"noise estimate: {error}")
+
     waves.figure("cloop_ff", params["P_CLOOP_FF"])
     waves.figure("overlap_ps", params["P_OVERLAP_PS"])
     waves.figure("pd_window_low_ps", fit["window_low_ps"])
@@ -747,6 +770,10 @@ def main_model():
         waves.figure(name, settle * 1e9)
     if worst is not None:
         waves.figure("lock_us", worst)
+    for name, value in jitter.items():
+        waves.figure(name, value)
+    waves.figure("noise_cpu_min", cpu_minutes() - noise_started[1])
+    waves.figure("noise_wall_min", (time.time() - noise_started[0]) / 60)
     waves.figure("cpu_min", cpu_minutes())
     waves.figure("wall_min", (time.time() - started) / 60)
     for failure in failures:

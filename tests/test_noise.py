@@ -1,0 +1,207 @@
+"""Known-answer tests of the random jitter estimate"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.lib import waves  # noqa: E402
+from model import noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "noise"
+sys.path.insert(0, str(CASES))
+import ramps  # noqa: E402
+
+FREF = 800e6
+
+
+def test_kick_on_a_ramp_moves_the_crossing_by_q_over_i():
+    zero = waves.load(CASES / "ramp_zero.txt")
+    kicked = waves.load(CASES / "ramp_kick.txt")
+    level = ramps.VDD / 2
+    base = waves.crossings(zero["time"], zero["v(node)"], level, "fall")
+    moved = waves.crossings(kicked["time"], kicked["v(node)"], level, "fall")
+    shift = noise.edge_shift(base, moved, base[0])
+    print(f"shift {shift * 1e12:.3f} ps for q / I = {ramps.CHARGE / ramps.CURRENT * 1e12:.3f} ps")
+    assert shift == pytest.approx(ramps.CHARGE / ramps.CURRENT, rel=0.01)
+
+
+def test_kick_after_the_crossing_moves_nothing():
+    zero = waves.load(CASES / "ramp_zero.txt")
+    time, value = ramps.ramp(False)
+    late = np.where(time >= 100e-12, np.clip(value + ramps.CHARGE / ramps.CAP, 0, 0.7), value)
+    base = waves.crossings(zero["time"], zero["v(node)"], 0.35, "fall")
+    moved = waves.crossings(time, late, 0.35, "fall")
+    assert noise.edge_shift(base, moved, base[0]) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_edge_without_partner_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_shift([1e-9], [1.1e-9], 1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_shift([1e-9], [], 1e-9)
+
+
+def test_white_sensitivity_integral():
+    # constant sensitivity 1/I over 100 ps: variance S w / (2 I^2)
+    current, width, white = 50e-6, 100e-12, 2e-23
+    offsets = np.linspace(0, width, 201)
+    gammas = np.full_like(offsets, 1 / current)
+    variance, gain = noise.sensitivity_integrals(offsets, gammas, np.full_like(offsets, white),
+                                                 np.full_like(offsets, 4e-18))
+    print(f"sigma {math.sqrt(variance) * 1e12:.4f} ps, flicker gain {gain:.4g} s")
+    assert variance == pytest.approx(white * width / 2 / current ** 2, rel=0.01)
+    assert gain == pytest.approx(width * math.sqrt(4e-18) / current, rel=0.01)
+
+
+def test_sensitivity_order_does_not_matter():
+    offsets = np.array([2.0, 0.0, 1.0, 3.0]) * 1e-12
+    gammas = np.array([3.0, 1.0, 2.0, 1.0]) * 1e4
+    flat = np.ones(4) * 1e-23
+    forward = noise.sensitivity_integrals(offsets, gammas, flat, flat)
+    order = np.argsort(offsets)[::-1]
+    backward = noise.sensitivity_integrals(offsets[order], gammas[order], flat, flat)
+    assert forward == pytest.approx(backward)
+
+
+def test_too_few_kicks_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity_integrals([0, 1e-12], [1, 1], [1, 1], [1, 1])
+
+
+def test_white_phase_noise_integrates_to_known_rms():
+    f = noise.frequency_grid()
+    level = 1e-30
+    rms = noise.integrate_jitter(f, np.full_like(f, level))
+    print(f"white {level:g} s^2/Hz from 1 to 400 MHz: {rms * 1e12:.4f} ps")
+    assert rms == pytest.approx(math.sqrt(level * (400e6 - 1e6)), rel=0.002)
+
+
+def test_flicker_term_integrates_to_log_of_the_band():
+    f = noise.frequency_grid()
+    coefficient = 1e-22
+    rms = noise.integrate_jitter(f, coefficient / f)
+    assert rms == pytest.approx(math.sqrt(coefficient * math.log(400)), rel=0.002)
+
+
+def test_white_sequence_keeps_its_variance():
+    sigma = 1.5e-12
+    f = np.geomspace(1, FREF / 2, 2000)
+    psd = np.full_like(f, noise.white_density(sigma ** 2, FREF))
+    assert noise.integrate_jitter(f, psd, 1, FREF / 2) == pytest.approx(sigma, rel=0.001)
+
+
+def test_integration_needs_the_whole_band():
+    f = np.geomspace(1e6, 100e6, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(f, np.ones_like(f))
+    f = noise.frequency_grid()
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(f, np.full_like(f, -1.0))
+
+
+def test_spectrum_fit_recovers_flicker_and_white():
+    f = np.geomspace(1e3, 1e10, 22)
+    density = 8e-18 / f + 2.3e-23
+    flicker, white = noise.fit_spectrum(f, density)
+    assert flicker == pytest.approx(8e-18, rel=1e-6)
+    assert white == pytest.approx(2.3e-23, rel=1e-6)
+
+
+def test_noise_output_is_read_as_a_density():
+    f, density = noise.read_spectrum(CASES / "spectrum_good.txt")
+    assert f[0] == 1e3
+    assert density[-1] == pytest.approx(9e-24)
+
+
+@pytest.mark.parametrize("name", ["spectrum_garbled.txt", "spectrum_no_column.txt",
+                                  "spectrum_zero.txt", "no_such_spectrum.txt"])
+def test_missing_or_garbled_noise_output_fails(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(CASES / name)
+
+
+def test_loop_transfer_at_known_gain():
+    k = 0.5
+    assert abs(noise.loop_transfer(1.0, k, FREF)) == pytest.approx(1.0, abs=1e-6)
+    assert abs(noise.loop_transfer(FREF / 2, k, FREF)) == pytest.approx(k / (2 - k))
+    # the sampled loop at K = 0.5 and 800 MHz has its -3 dB point at 92 MHz
+    bandwidth = waves.sampled_bandwidth(k, FREF)
+    assert bandwidth == pytest.approx(92e6, rel=0.01)
+    assert abs(noise.loop_transfer(bandwidth, k, FREF)) == pytest.approx(1 / math.sqrt(2))
+    # 1 - H removes the low frequencies, about 2 pi f / (K fref)
+    low = 1e5
+    assert abs(1 - noise.loop_transfer(low, k, FREF)) == pytest.approx(
+        2 * math.pi * low / (k * FREF), rel=0.01)
+
+
+@pytest.mark.parametrize("k", [0.0, -0.1, 1.5, float("nan")])
+def test_loop_gain_out_of_range_fails(k):
+    with pytest.raises(noise.NoiseError):
+        noise.loop_transfer(1e6, k, FREF)
+
+
+def test_line_noise_through_the_loop():
+    f = np.array([1.0])
+    ones = {"stage2_rise": np.ones(1), "stage0_rise": np.ones(1), "bias": np.ones(1),
+            "pump": np.ones(1), "comb_fall": np.ones(1)}
+    # t5 on the rising wave: the loop takes out 6/5 of a slow stage error
+    terms = noise.slot_psd(f, 0.2, FREF, 5, "rise", ones)
+    assert terms["stage2_rise"][0] == pytest.approx(0.04, rel=1e-3)
+    assert terms["stage0_rise"][0] == pytest.approx(1.0)
+    assert terms["bias"][0] == pytest.approx(0.0, abs=1e-6)
+    assert terms["pump"][0] == pytest.approx(1.44, rel=1e-3)
+    # t1 on the rising wave sees stage 2 only through the loop
+    terms = noise.slot_psd(f, 0.2, FREF, 1, "rise", ones)
+    assert terms["stage2_rise"][0] == pytest.approx(0.16, rel=1e-3)
+    # the falling wave keeps its own line noise and takes the rising wave's correction
+    terms = noise.slot_psd(f, 0.2, FREF, 5, "fall", ones)
+    assert terms["stage2_rise"][0] == pytest.approx(1.44, rel=1e-3)
+    assert terms["comb_fall"][0] == pytest.approx(1.0)
+
+
+def test_worst_case_in_both_orders():
+    small = ("a", {"total": 1e-12})
+    large = ("b", {"total": 2e-12})
+    assert noise.worst_case([small, large])[0] == "b"
+    assert noise.worst_case([large, small])[0] == "b"
+    with pytest.raises(noise.NoiseError):
+        noise.worst_case([])
+
+
+def test_fold_of_a_flat_spectrum():
+    spectrum_f = np.geomspace(1, 1e10, 200)
+    folded = noise.fold(np.array([100e6]), spectrum_f, np.full_like(spectrum_f, 1e-20), FREF, 0.0)
+    # images at m fref +- f for m = 1 to 12 lie under 10 GHz
+    assert folded[0] == pytest.approx(25e-20, rel=1e-6)
+
+
+def kick(kind, gamma, charge=1e-16):
+    return {"class": kind, "gamma": gamma, "charge": charge}
+
+
+def test_kick_checks_pass_a_linear_set():
+    check = [kick("stage", 2e4), kick("stage", -1.5e4), kick("comb", 1e3)]
+    linearity, repeat = noise.kick_checks(check, [2e4, -1.5e4, 1e3])
+    assert linearity == pytest.approx(0.0)
+    assert repeat == pytest.approx(0.0)
+
+
+def test_kick_checks_fail_a_nonlinear_stage():
+    check = [kick("stage", 2e4), kick("comb", 1e3)]
+    with pytest.raises(noise.NoiseError):
+        noise.kick_checks(check, [1.4e4, 1e3])
+
+
+def test_kick_checks_need_both_kinds():
+    with pytest.raises(noise.NoiseError):
+        noise.kick_checks([kick("comb", 1e3)], [1e3])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_checks([kick("stage", 2e4)], [2e4])
+
+
+def test_phase_noise_of_a_known_time_density():
+    value = noise.phase_noise_dbc(np.array([1e6]), np.array([1e-30]), 4e9)[0]
+    assert value == pytest.approx(10 * math.log10((2 * math.pi * 4e9) ** 2 * 1e-30 / 2))
