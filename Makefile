@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
+.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -30,6 +30,10 @@ model: build/python.stamp
 # typical model parameters for the logic bench (model/default_params.svh)
 model-defaults: build/python.stamp
 	CORNER=tt $(PYTHON) benches/model.py --defaults
+
+# estimated phase noise by source at tt (doc/plots/phase_noise.png, committed)
+noise-plot: build/python.stamp
+	CORNER=tt $(PYTHON) benches/model.py --noise-plot doc/plots/phase_noise.png
 
 # block benches, run one corner at a time
 line: build/python.stamp

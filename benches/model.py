@@ -798,11 +798,32 @@ def write_defaults():
     spice.log(f"wrote {MODEL / 'default_params.svh'}")
 
 
+def noise_plot(path):
+    """Estimated phase noise at tt by source, from the same estimate as the bench's rj_ps."""
+    if spice.corner_name() != "tt":
+        raise ModelError("the phase noise plot is made at the tt corner")
+    folder = spice.work_dir("noise_plot")
+    params, _ = measure(folder)
+    rows = lock_sweep(folder, cases=[(800, decks.DUTY)])
+    _, failures = sweep_result(rows)
+    if failures:
+        raise ModelError(f"800 MHz: {failures[0]}")
+    band, vctrl = rows[0]["band"], rows[0]["vctrl"]
+    figures, record = noise.estimate(folder / "noise", band, vctrl,
+                                     noise_loop(params, band, vctrl))
+    for name, value in figures.items():
+        waves.figure(name, value)
+    noise.plot(record, path)
+    spice.log(f"wrote {path}")
+
+
 def main():
     if sys.argv[1:] == ["--defaults"]:
         write_defaults()
+    elif len(sys.argv) == 3 and sys.argv[1] == "--noise-plot":
+        noise_plot(sys.argv[2])
     elif sys.argv[1:]:
-        raise ModelError("usage: model.py [--defaults]")
+        raise ModelError("usage: model.py [--defaults | --noise-plot PNG]")
     else:
         main_model()
 
@@ -810,6 +831,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, spice.SimError, ValueError, OSError) as error:
+    except (ModelError, noise.NoiseError, spice.SimError, ValueError, OSError) as error:
         spice.log(f"FAIL {error}")
         sys.exit(1)

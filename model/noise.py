@@ -427,6 +427,16 @@ def nearest(items, target, direction=None):
     return min(chosen, key=lambda item: abs(item[0] - target))
 
 
+def middle_out(index, count):
+    """Position of the index-th kick in a window of count, from the middle outwards.
+
+    The first cycles are repeated at twice the charge, so they take the
+    kicks nearest the crossing, where the shifts are largest.
+    """
+    order = sorted(range(count), key=lambda position: (abs(position - (count - 1) / 2), position))
+    return order[index]
+
+
 def schedule(steady, period):
     """Kicks of the ISF cycles, each with the edges that read it."""
     edges = {}
@@ -468,7 +478,7 @@ def schedule(steady, period):
                 own = line_edge(stage, wave, launch)
                 target = own - period / 10 if kind == "mid" else own
                 move = nearest(moves[node_name(kind, stage)], target)
-                phase = 2 * (cycle // 2) + position
+                phase = 2 * middle_out(cycle // 2, KICK_CYCLES // 2) + position
                 kicks.append(kick(kind, stage, move, phase, KICK_CYCLES, {
                     "class": "stage", "wave": wave, "cycle": cycle,
                     "after": (f"xline.n{stage + 1}", wave, line_edge(stage + 1, wave, launch)),
@@ -493,7 +503,8 @@ def schedule(steady, period):
                 else:
                     move = nearest([item for item in candidates if item[0] <= output + 5e-12],
                                    output)
-                kicks.append(kick(kind, index, move, slot // len(OUTPUT_NODES), output_phases, {
+                phase = middle_out(slot // len(OUTPUT_NODES), output_phases)
+                kicks.append(kick(kind, index, move, phase, output_phases, {
                     "class": "tap" if kind.startswith("tap") else "comb", "wave": wave,
                     "cycle": cycle, "tap": tap, "after": ("clk_out", None, output),
                     "before": (f"xline.n{tap}", wave, own)}))
