@@ -17,7 +17,7 @@ GRID_POINTS = 400
 # within 0.01 ps, so kicks start there and the run without kicks is one
 # steady cycle repeated
 SETTLE_CYCLES = 3
-KICK_CYCLES = 10
+KICK_CYCLES = 8
 GAIN_CYCLES = 2
 CHECK_CYCLES = 2
 KICK_WIDTH = 4e-12
@@ -26,6 +26,9 @@ KICK_WIDTH = 4e-12
 # before its crossing, because its input ramps as slowly.
 WINDOW = (-1.6, 1.0)
 LINE_TOLERANCE = 0.03
+# The model's lock point leaves the line up to 2 % long in this deck at tt,
+# so a line more than 1 % off moves vctrl by the model's gain and runs again
+LINE_RETRY = 0.01
 VCTRL_KICK = 1e-3
 MATCH_LIMIT = 20e-12
 LINEARITY_LIMIT = 0.1
@@ -535,6 +538,21 @@ def read_kicks(kicks, steady, kicked, vdd, scale):
             for kick in kicks]
 
 
+def steady_error(zero, period, vdd):
+    """t5 - t0 less one period on the first steady rising wave of the run without kicks."""
+    t = zero["time"]
+    t0 = waves.crossings(t, zero["v(t0)"], vdd / 2, "rise")
+    t5 = waves.crossings(t, zero["v(t5)"], vdd / 2, "rise")
+    start = 100e-12 + SETTLE_CYCLES * period
+    launches = t0[(t0 > start) & (t0 < start + period / 2)]
+    if launches.size != 1:
+        raise NoiseError(f"{launches.size} t0 edges in the first steady cycle, not one")
+    _, errors = waves.pair_errors(launches, t5, period)
+    if errors.size != 1:
+        raise NoiseError("the first steady t0 edge has no t5 partner")
+    return float(errors[0])
+
+
 def kick_checks(check, doubled, least=0.3e-12):
     """Linearity of the stage kicks and step noise of the others, from kicks at q and 2 q.
 
@@ -834,44 +852,42 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
         worker.mkdir(exist_ok=True)
         (worker / ".spiceinit").write_text(settings.read_text())
 
-    # one steady cycle without kicks, beside the device noise
+    # one steady cycle without kicks
     spice.log(f"noise: band {band}, vctrl {vctrl:.4f} V, {cycles} cycles with kicks")
-    zero_cycles = SETTLE_CYCLES + 2
-    with ThreadPoolExecutor(2) as pool:
-        zero_job = pool.submit(run_line, workers[0], "zero", band, vctrl, period, zero_cycles,
-                               [], 1.0, step, 100e-12 + (SETTLE_CYCLES + 2.3) * period)
-        noise_job = pool.submit(device_noise, workers[1], band, vctrl, vdd)
-        zero = zero_job.result()
-        points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()
-    steady = Steady(zero, period, vdd, cycles)
-
-    # line length at the lock point, and how far the steady cycle still moves
-    t = zero["time"]
-    half = vdd / 2
-    t0 = waves.crossings(t, zero["v(t0)"], half, "rise")
-    t5 = waves.crossings(t, zero["v(t5)"], half, "rise")
-    launches = t0[(t0 > steady.start - period / 2) & (t0 < t[-1] - 1.2 * period)]
-    _, errors = waves.pair_errors(launches, t5, period)
-    if errors.size < 1:
-        raise NoiseError("the run without kicks holds no steady t0 to t5 pair")
-    line_error = float(errors[0])
+    zero_stop = 100e-12 + (SETTLE_CYCLES + 2.3) * period
+    zero = run_line(workers[0], "zero", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
+                    zero_stop)
+    line_error = steady_error(zero, period, vdd)
+    if abs(line_error) > LINE_RETRY * period:
+        moved = vctrl - line_error / loop["kv"]
+        spice.log(f"noise: the line is {line_error * 1e12:+.1f} ps off at {vctrl:.4f} V, "
+                  f"so it runs again at {moved:.4f} V")
+        vctrl = moved
+        zero = run_line(workers[0], "zero_again", band, vctrl, period, SETTLE_CYCLES + 2, [],
+                        1.0, step, zero_stop)
+        line_error = steady_error(zero, period, vdd)
     if abs(line_error) > LINE_TOLERANCE * period:
         raise NoiseError(f"the line misses the lock point by {line_error * 1e12:+.1f} ps")
+    steady = Steady(zero, period, vdd, cycles)
+    half = vdd / 2
 
-    # kicks at q and at 2 q over the first ISF cycles, and one on vctrl
+    # kicks at q, and at 2 q over the first ISF cycles followed by the device noise
     kicks = schedule(steady, period)
     gain_cycle = SETTLE_CYCLES + KICK_CYCLES
     vctrl_kick = {"kind": "vctrl", "node": "vctrl", "charge": VCTRL_KICK * loop["cloop"],
                   "time": 100e-12 + (gain_cycle + 0.9) * period}
     check = [kick for kick in kicks if kick["cycle"] < CHECK_CYCLES]
     check_stop = 100e-12 + (SETTLE_CYCLES + CHECK_CYCLES + 1.3) * period
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         single_job = pool.submit(run_line, workers[0], "kicks", band, vctrl, period, cycles,
                                  kicks + [vctrl_kick], 1.0, step, stop)
         double_job = pool.submit(run_line, workers[1], "kicks2", band, vctrl, period,
                                  SETTLE_CYCLES + CHECK_CYCLES + 1, check, 2.0, step, check_stop)
+        noise_job = pool.submit(lambda: (double_job.result(),
+                                         device_noise(workers[1], band, vctrl, vdd))[1])
         single = single_job.result()
         double = double_job.result()
+        points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()
 
     gammas = read_kicks(kicks, steady, single, vdd, 1.0)
     doubled = read_kicks(check, steady, double, vdd, 2.0)
@@ -948,7 +964,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
                "rj_bias_ps": worst["bias"] * 1e12, "rj_comb_ps": worst["comb"] * 1e12,
                "rj_pump_ps": pump_only * 1e12, "rj_k": k,
                "rj_wave_fall": float(wave == "fall"),
-               "noise_line_error_ps": line_error * 1e12, "kick_floor_ps": floor * 1e12,
+               "noise_line_error_ps": line_error * 1e12, "noise_vctrl_v": vctrl,
+               "kick_floor_ps": floor * 1e12,
                "kick_linearity_pct": 100 * linearity, "kick_repeat_ps": repeat * 1e12,
                "kick_kv_ratio": kv_kick / abs(loop["kv"])}
     record = {"corner": corner, "band": band, "vctrl": vctrl, "k": k, "wave": wave,
