@@ -99,3 +99,55 @@ its own small deck, because a noise analysis costs in proportion to the devices 
    * - pump
      - both switches on, ``vctrl`` held at the lock point, the trim at code 8, and the noise
        current into the held ``vctrl``
+
+Every spectrum is fitted as S(f) = F / f + B from 1 kHz to 1 GHz. The flicker exponent of the
+kit's devices is 1 at every point seen. The decks are checked to run on the Sparse solver. No
+transient noise source is used, so no seed is needed.
+
+Combination
+~~~~~~~~~~~
+
+Each kicked node and wave gives, from its sensitivity g(t) and the current noise at the bias point
+of each kick,
+
+- a white variance a cycle of 0.5 times the integral of g(t)^2 B(t), which is flat to 400 MHz as
+  a sequence sampled once a reference cycle,
+- a flicker term (integral of g(t) sqrt(F(t)))^2 / f, taken as fully correlated along the edge.
+
+The rising and falling waves of the reference pass different devices (a stage's N-starved
+inverter on one edge is its P-starved inverter on the other), so the two waves are independent
+sources. The detector compares the rising edges of t0 and t5 only, so the loop removes the rising
+wave's own line noise at low frequency, and the falling wave keeps its own and also takes the
+rising wave's correction. With H = K / (z - 1 + K) of the sampled loop and z = exp(j 2 pi f /
+fref), tap k (k = 1 to 5, after stages 0 to k) carries
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Source
+     - Transfer to tap k
+   * - stage j of its own wave
+     - 1 for j <= k, less (k + 1) / 5 H on the rising wave for j >= 1
+   * - stage j of the rising wave, on a falling-wave tap
+     - (k + 1) / 5 H
+   * - tap buffer k, combiner and buffer
+     - 1 (tap 5 and tap 0 also enter the detector's error)
+   * - bias, as delay noise of the whole line
+     - (k + 1) / 5 (1 - H)
+   * - pump, as charge over the PFD overlap divided by the pump current
+     - (k + 1) / 5 H
+
+Stage 0 lies before t0, so its noise reaches every tap and the loop never sees it, as with the
+reference's own jitter, which is left out. The bias noise referred to ``vctrl`` becomes delay
+noise through the model's delay gain dD/dvctrl at the lock point, averaged over the line's
+passage (a sinc over one period) and folded into the first Nyquist band. The pump's current noise
+acts only while both switches are on, for the PFD overlap of the model's parameters.
+
+The jitter of an output edge is its density integrated from 1 to 400 MHz. ``rj_ps`` is the rms
+over the five taps' edges of the worse wave, at the worse of the model's two loop gains (up and
+dn). ``rj_line_ps``, ``rj_bias_ps`` (bias and pump) and ``rj_comb_ps`` (combiner and buffer) are
+the same case split by source group, and ``rj_pump_ps`` is the pump alone.
+
+Results
+-------

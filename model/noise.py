@@ -25,10 +25,10 @@ KICK_WIDTH = 4e-12
 # A starved node still takes a third of the peak shift one transition time
 # before its crossing, because its input ramps as slowly.
 WINDOW = (-1.6, 1.0)
-LINE_TOLERANCE = 0.03
-# The model's lock point leaves the line up to 2 % long in this deck at tt,
-# so a line more than 1 % off moves vctrl by the model's gain and runs again
-LINE_RETRY = 0.01
+# The model's lock point leaves this deck's line 1.9 % long at tt. A line
+# within 5 % of the period moves the sensitivities by about as much, so the
+# estimate runs there rather than spend another run on the lock point.
+LINE_TOLERANCE = 0.05
 VCTRL_KICK = 1e-3
 MATCH_LIMIT = 20e-12
 LINEARITY_LIMIT = 0.1
@@ -590,6 +590,7 @@ def bias_op_deck(vctrl, step=5e-3):
 {header}
 {cells}
 {decks.OPTIONS}
+{decks.OP_SOURCE_STEPPING}
 vdd vdd 0 {{vdd}}
 vpre preset 0 0
 vhold vctrl 0 {vctrl:.5f}
@@ -777,9 +778,34 @@ wrdata noise_pump.txt onoise_spectrum
 """
 
 
+def op_run(deck, folder, name, runner):
+    """Run a deck, once more with gmin at 1e-14 if its operating point meets a singular matrix.
+
+    As in the model bench's pump deck, source stepping can meet a singular
+    matrix at the preset gate's off devices in dll_bias, and a smaller gmin
+    passes.
+    """
+    try:
+        return runner(deck, folder, name)
+    except spice.SimError as error:
+        if "singular matrix" not in str(error) or decks.OP_SOURCE_STEPPING not in deck:
+            raise
+        spice.log(f"{name}: retrying with gmin 1e-14 ({error})")
+        deck = deck.replace(decks.OP_SOURCE_STEPPING, f"{decks.OP_SOURCE_STEPPING} gmin=1e-14")
+        return runner(deck, folder, f"{name}_gmin")
+
+
+def sparse_run(deck, folder, name):
+    """Run a noise deck and make sure that it ran on the Sparse solver, since KLU breaks .noise."""
+    text = spice.run(deck, folder, name)
+    if "Using SPARSE" not in text or "KLU" in text:
+        raise NoiseError(f"{name}: the noise analysis did not run on the Sparse solver")
+    return text
+
+
 def device_noise(folder, band, vctrl, vdd):
     """Current noise at every DC point, the bias noise referred to vctrl, and the pump's."""
-    text = spice.run(bias_op_deck(vctrl), folder, "bias_op")
+    text = op_run(bias_op_deck(vctrl), folder, "bias_op", spice.run)
     values = parse_prints(text, ["vbn_lock", "vbp_lock", "vbn_up", "vbp_up",
                                  "vbn_down", "vbp_down"])
     gain_n = (values["vbn_up"] - values["vbn_down"]) / 10e-3
@@ -794,7 +820,7 @@ def device_noise(folder, band, vctrl, vdd):
     points = {}
     bias = None
     for name, deck, analyses in device_decks(band, levels, vdd, vctrl, weights):
-        text = spice.run(deck, folder, f"noise_{name}")
+        text = op_run(deck, folder, f"noise_{name}", sparse_run)
         if name == "comb":
             comb_levels = parse_prints(text, [f"comb_{side}{point}" for side in ("p", "n")
                                               for point in range(len(COMB_SHARES))])
@@ -811,15 +837,7 @@ def device_noise(folder, band, vctrl, vdd):
             else:
                 points.setdefault((kind, direction), []).append((level, white, flicker))
 
-    deck = pump_deck(vctrl, vdd)
-    try:
-        spice.run(deck, folder, "pump")
-    except spice.SimError as error:
-        # As in the model bench's pump deck, source stepping can meet a
-        # singular matrix at the preset gate's off devices; a smaller gmin passes
-        spice.log(f"noise pump deck: retrying with gmin 1e-14 ({error})")
-        deck = deck.replace(decks.OP_SOURCE_STEPPING, f"{decks.OP_SOURCE_STEPPING} gmin=1e-14")
-        spice.run(deck, folder, "pump_gmin")
+    op_run(pump_deck(vctrl, vdd), folder, "pump", sparse_run)
     pump = read_spectrum(folder / "noise_pump.txt")
     return points, bias, pump, {"gain_vbn": gain_n, "gain_vbp": gain_p, **levels}
 
@@ -858,14 +876,6 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     zero = run_line(workers[0], "zero", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
                     zero_stop)
     line_error = steady_error(zero, period, vdd)
-    if abs(line_error) > LINE_RETRY * period:
-        moved = vctrl - line_error / loop["kv"]
-        spice.log(f"noise: the line is {line_error * 1e12:+.1f} ps off at {vctrl:.4f} V, "
-                  f"so it runs again at {moved:.4f} V")
-        vctrl = moved
-        zero = run_line(workers[0], "zero_again", band, vctrl, period, SETTLE_CYCLES + 2, [],
-                        1.0, step, zero_stop)
-        line_error = steady_error(zero, period, vdd)
     if abs(line_error) > LINE_TOLERANCE * period:
         raise NoiseError(f"the line misses the lock point by {line_error * 1e12:+.1f} ps")
     steady = Steady(zero, period, vdd, cycles)

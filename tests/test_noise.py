@@ -205,3 +205,17 @@ def test_kick_checks_need_both_kinds():
 def test_phase_noise_of_a_known_time_density():
     value = noise.phase_noise_dbc(np.array([1e6]), np.array([1e-30]), 4e9)[0]
     assert value == pytest.approx(10 * math.log10((2 * math.pi * 4e9) ** 2 * 1e-30 / 2))
+
+
+@pytest.mark.parametrize("log", ["Using KLU as Direct Linear Solver\n", "no solver line\n"])
+def test_noise_deck_off_the_sparse_solver_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: log)
+    with pytest.raises(noise.NoiseError):
+        noise.sparse_run("deck", tmp_path, "bias")
+
+
+def test_middle_out_visits_every_phase_once():
+    for count in (5, 8, 9, 12):
+        order = [noise.middle_out(index, count) for index in range(count)]
+        assert sorted(order) == list(range(count))
+        assert abs(order[0] - (count - 1) / 2) <= 0.5
