@@ -25,6 +25,10 @@ KICK_WIDTH = 4e-12
 # A starved node still takes a third of the peak shift one transition time
 # before its crossing, because its input ramps as slowly.
 WINDOW = (-1.6, 1.0)
+# The combiner's outputs switch in 7 ps, but the buffer's amplifier answers
+# over 30 to 60 ps, so a kick there still moves clk_out well after the
+# node's own crossing. Output-edge kicks span at least this transition time.
+LEAST_OUTPUT_SPAN = 40e-12
 # The model's lock point leaves this deck's line 1.9 % long at tt. A line
 # within 5 % of the period moves the sensitivities by about as much, so the
 # estimate runs there rather than spend another run on the lock point.
@@ -462,6 +466,8 @@ def schedule(steady, period):
 
     def kick(kind, index, move, phase, phases, extra):
         center, direction, duration = move
+        if extra["class"] != "stage":
+            duration = max(duration, LEAST_OUTPUT_SPAN)
         share = WINDOW[0] + (WINDOW[1] - WINDOW[0]) * phase / (phases - 1)
         node = node_name(kind, index)
         return {"kind": kind, "node": node, "center": center, "direction": direction,
