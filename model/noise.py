@@ -17,7 +17,7 @@ GRID_POINTS = 400
 # within 0.01 ps, so kicks start there and the run without kicks is one
 # steady cycle repeated
 SETTLE_CYCLES = 3
-KICK_CYCLES = 8
+KICK_CYCLES = 10
 GAIN_CYCLES = 2
 CHECK_CYCLES = 2
 KICK_WIDTH = 4e-12
