@@ -40,7 +40,7 @@ A current pulse of 4 ps puts a small charge on one node at a stepped phase of it
 and the shift of the following edges against the run without kicks is the node's sensitivity
 (s/C) at that phase. The line repeats exactly from the fourth reference cycle on (t5 - t0 agrees
 within 0.01 ps), so the run without kicks is 5.3 cycles long and its fourth cycle, repeated,
-gives every reference edge. One transient of 15 cycles carries all the kicks:
+gives every reference edge. One transient of 15.5 cycles carries all the kicks:
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ gives every reference edge. One transient of 15 cycles carries all the kicks:
      - Kicks
      - Read as
    * - stage ``mid`` and ``out`` (inverter outputs) in stages 1 and 3
-     - 20 a node and wave
+     - 10 a node and wave
      - shift of the next stage's output less that of the previous stage's, so the kick's effect
        on the following stage counts and no other kick does
    * - tap buffer ``a``, ``t``, ``tb``; combiner ``outp``, ``outn``; buffer ``amp``, ``o1``,
@@ -64,8 +64,11 @@ gives every reference edge. One transient of 15 cycles carries all the kicks:
 
 Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and after its
 50 % crossing. A starved node still takes a third of its peak shift one transition time before
-its crossing, because its input ramps as slowly. The first two kick cycles are run again at twice
-the charge. The stage kicks must be linear within 10 % rms (they are within 1.5 % at tt), and the
+its crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at
+least 40 ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the
+combiner's 7 ps edge still moves ``clk_out`` well after that edge. The phases are visited from
+the middle of the window outwards, and the first two kick cycles are run again at twice the
+charge. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
 repeated output-edge kicks give the step noise of one shift (``kick_repeat_ps``). ``t0``, which
 no kick reaches, gives the run's own step noise against the repeated cycle (``kick_floor_ps``).
 
@@ -242,10 +245,8 @@ The noise part ran within the model bench on a shared machine:
      - 3.98
      - 5.76
 
-The three transients take 25 reference cycles of the line deck together (13.5 with kicks, 6.3 at
-twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at ff_cold. On an
-idle machine the tt part took 2.35 CPU-minutes with ten kick cycles. The noise decks take a few
-seconds.
+The three transients take 27 reference cycles of the line deck together (15.5 with kicks, 6.3 at
+twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at ff_cold. The noise decks take a few seconds.
 
 Phase noise
 -----------

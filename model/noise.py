@@ -477,7 +477,7 @@ def schedule(steady, period):
 
     kicks = []
     slots = 10 * KICK_CYCLES
-    output_phases = math.ceil(slots / len(OUTPUT_NODES))
+    output_phases = 2 * math.ceil(slots / len(OUTPUT_NODES) / 2)
     for cycle in range(KICK_CYCLES):
         rise = steady.start + cycle * period
         for wave, launch in zip(WAVES, (rise, rise + decks.DUTY * period)):
@@ -512,7 +512,10 @@ def schedule(steady, period):
                 else:
                     move = nearest([item for item in candidates if item[0] <= output + 5e-12],
                                    output)
-                phase = middle_out(slot // len(OUTPUT_NODES), output_phases)
+                # A node's kicks alternate between the waves, so each wave takes
+                # every other phase and spans the whole window
+                visit = slot // len(OUTPUT_NODES)
+                phase = 2 * middle_out(visit // 2, output_phases // 2) + visit % 2
                 kicks.append(kick(kind, index, move, phase, output_phases, {
                     "class": "tap" if kind.startswith("tap") else "comb", "wave": wave,
                     "cycle": cycle, "tap": tap, "after": ("clk_out", None, output),
