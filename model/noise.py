@@ -444,6 +444,24 @@ def middle_out(index, count):
     return order[index]
 
 
+def output_slot(slot, slots):
+    """Node and place in its window (0 to 1) of the kick at one output edge.
+
+    Slots run tap by tap with both waves each, so a node's kicks alternate
+    between the waves. Each wave spreads its own kicks over the whole window,
+    from the middle outwards.
+    """
+    count = len(OUTPUT_NODES)
+    node = slot % count
+    visit = slot // count
+    visits = len(range(node, slots, count))
+    wave = visit % 2
+    own = len(range(wave, visits, 2))
+    if own < 2:
+        raise NoiseError(f"{OUTPUT_NODES[node]} gets {own} kick on one wave")
+    return OUTPUT_NODES[node], middle_out(visit // 2, own) / (own - 1)
+
+
 def schedule(steady, period):
     """Kicks of the ISF cycles, each with the edges that read it."""
     edges = {}
@@ -464,11 +482,11 @@ def schedule(steady, period):
         crossings = edges[f"xline.n{k}"][wave]
         return float(crossings[np.argmin(np.abs(crossings - launch - delay - k * period / 5))])
 
-    def kick(kind, index, move, phase, phases, extra):
+    def kick(kind, index, move, place, extra):
         center, direction, duration = move
         if extra["class"] != "stage":
             duration = max(duration, LEAST_OUTPUT_SPAN)
-        share = WINDOW[0] + (WINDOW[1] - WINDOW[0]) * phase / (phases - 1)
+        share = WINDOW[0] + (WINDOW[1] - WINDOW[0]) * place
         node = node_name(kind, index)
         return {"kind": kind, "node": node, "center": center, "direction": direction,
                 "duration": duration, "offset": share * duration,
@@ -476,8 +494,7 @@ def schedule(steady, period):
                 "voltage": steady.voltage(node, center + share * duration), **extra}
 
     kicks = []
-    slots = 10 * KICK_CYCLES
-    output_phases = 2 * math.ceil(slots / len(OUTPUT_NODES) / 2)
+    pairs = KICK_CYCLES // 2
     for cycle in range(KICK_CYCLES):
         rise = steady.start + cycle * period
         for wave, launch in zip(WAVES, (rise, rise + decks.DUTY * period)):
@@ -487,8 +504,8 @@ def schedule(steady, period):
                 own = line_edge(stage, wave, launch)
                 target = own - period / 10 if kind == "mid" else own
                 move = nearest(moves[node_name(kind, stage)], target)
-                phase = 2 * middle_out(cycle // 2, KICK_CYCLES // 2) + position
-                kicks.append(kick(kind, stage, move, phase, KICK_CYCLES, {
+                phase = 2 * middle_out(cycle // 2, pairs) + position
+                kicks.append(kick(kind, stage, move, phase / (2 * pairs - 1), {
                     "class": "stage", "wave": wave, "cycle": cycle,
                     "after": (f"xline.n{stage + 1}", wave, line_edge(stage + 1, wave, launch)),
                     "before": (f"xline.n{stage - 1}", wave, line_edge(stage - 1, wave, launch))}))
@@ -496,7 +513,7 @@ def schedule(steady, period):
             # tap, combiner and buffer nodes, one an output edge
             for tap in TAPS:
                 slot = 10 * cycle + 2 * (tap - 1) + WAVES.index(wave)
-                kind = OUTPUT_NODES[slot % len(OUTPUT_NODES)]
+                kind, place = output_slot(slot, 10 * KICK_CYCLES)
                 own = line_edge(tap, wave, launch)
                 taps = edges[f"t{tap}"][wave]
                 tap_edge = float(taps[np.argmin(np.abs(taps - own))])
@@ -512,11 +529,7 @@ def schedule(steady, period):
                 else:
                     move = nearest([item for item in candidates if item[0] <= output + 5e-12],
                                    output)
-                # A node's kicks alternate between the waves, so each wave takes
-                # every other phase and spans the whole window
-                visit = slot // len(OUTPUT_NODES)
-                phase = 2 * middle_out(visit // 2, output_phases // 2) + visit % 2
-                kicks.append(kick(kind, index, move, phase, output_phases, {
+                kicks.append(kick(kind, index, move, place, {
                     "class": "tap" if kind.startswith("tap") else "comb", "wave": wave,
                     "cycle": cycle, "tap": tap, "after": ("clk_out", None, output),
                     "before": (f"xline.n{tap}", wave, own)}))

@@ -219,3 +219,21 @@ def test_middle_out_visits_every_phase_once():
         order = [noise.middle_out(index, count) for index in range(count)]
         assert sorted(order) == list(range(count))
         assert abs(order[0] - (count - 1) / 2) <= 0.5
+
+
+def test_output_kicks_span_the_window_on_both_waves():
+    slots = 10 * noise.KICK_CYCLES
+    seen = {}
+    for slot in range(slots):
+        kind, place = noise.output_slot(slot, slots)
+        seen.setdefault((kind, slot % 2), []).append(place)
+    assert len(seen) == 2 * len(noise.OUTPUT_NODES)
+    for (kind, wave), places in seen.items():
+        print(kind, wave, sorted(round(place, 3) for place in places))
+        assert len(set(places)) == len(places)
+        assert min(places) == 0 and max(places) == 1
+
+
+def test_output_slots_too_few_for_a_wave_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.output_slot(0, len(noise.OUTPUT_NODES))
