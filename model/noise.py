@@ -898,6 +898,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     zero = run_line(workers[0], "zero", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
                     zero_stop)
     line_error = steady_error(zero, period, vdd)
+    spice.log(f"noise: t5 - t0 is {line_error * 1e12:+.1f} ps from one period without kicks")
     if abs(line_error) > LINE_TOLERANCE * period:
         raise NoiseError(f"the line misses the lock point by {line_error * 1e12:+.1f} ps")
     steady = Steady(zero, period, vdd, cycles)
@@ -926,6 +927,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     for kick, gamma in zip(kicks, gammas):
         kick["gamma"] = gamma
     linearity, repeat = kick_checks(check, doubled)
+    spice.log(f"noise: {len(kicks)} kicks, stage kicks linear within {100 * linearity:.1f} % "
+              f"from q to 2 q, output-edge step noise {repeat * 1e12:.2f} ps")
 
     # step noise: stage 0 is never kicked, so t0 should not move
     t0_steady = steady.crossings("t0", "rise")
@@ -1007,6 +1010,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
               "kicks": [{key: value for key, value in kick.items()
                          if key not in ("after", "before")} for kick in kicks]}
     (folder / "noise.json").write_text(json.dumps(record, indent=1))
+    spice.log(f"noise: estimated rj {figures['rj_ps']:.2f} ps on the {wave} wave at K = {k:.3f}")
     return figures, record
 
 
