@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 run shows random jitter, and the jitter of a noiseless run is never reported as such.
 ``model/noise.py`` makes the estimate at the corner's 800 MHz lock point and the model bench
 prints it as ``rj_ps``, the specification's random jitter row (1 to 400 MHz, at most 5 ps rms at
-every corner). The architecture budgets 3 ps: 2.5 ps for the line, 1.5 ps for the bias and pump
+every corner). The design budgets 3 ps for it: 2.5 ps for the line, 1.5 ps for the bias and pump
 and 1.0 ps for the combiner and buffer, in root sum of squares.
 
 Running it
@@ -156,8 +156,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/iriedge.toml model --corner CORNER`` at
-44613ec, each a model bench run whose noise part takes its sensitivities and device noise from
-the schematic's transistors at that corner. Every one is an estimate, not a simulation of noise.
+4d5002a (tt and ss_hot) and f64c4f4 (ff_cold, which adds only progress messages), each a model
+bench run whose noise part takes its sensitivities and device noise from the schematic's
+transistors at that corner. Every one is an estimate, not a simulation of noise.
 
 .. list-table::
    :header-rows: 1
@@ -172,13 +173,13 @@ the schematic's transistors at that corner. Every one is an estimate, not a simu
      - 0, 0.336 V
      - 20, 0.360 V
    * - ``rj_ps`` (limit 5, target 3)
-     - 2.04 ps
-     - 2.14 ps
-     - 1.72 ps
+     - 2.00 ps
+     - 2.19 ps
+     - 1.70 ps
    * - ``rj_line_ps`` (budget 2.5)
-     - 1.46 ps
-     - 1.61 ps
-     - 1.26 ps
+     - 1.51 ps
+     - 1.68 ps
+     - 1.21 ps
    * - ``rj_bias_ps``, bias and pump (budget 1.5)
      - 0.92 ps
      - 0.73 ps
@@ -188,35 +189,36 @@ the schematic's transistors at that corner. Every one is an estimate, not a simu
      - 0.27 ps
      - 0.35 ps
    * - ``rj_comb_ps`` (budget 1.0)
-     - 1.07 ps
-     - 1.20 ps
-     - 0.74 ps
-   * - loop gain K of the worst case
-     - 0.150
-     - 0.070
-     - 0.282
+     - 0.93 ps
+     - 1.19 ps
+     - 0.78 ps
+   * - worse wave, loop gain K
+     - falling, 0.150
+     - falling, 0.070
+     - rising, 0.282
    * - ``noise_line_error_ps``
      - +23.7 ps
      - +9.4 ps
      - +23.0 ps
    * - ``kick_linearity_pct``
-     - 0.79 %
-     - 0.83 %
-     - 0.97 %
+     - 1.33 %
+     - 1.12 %
+     - 1.21 %
    * - ``kick_floor_ps``, ``kick_repeat_ps``
-     - 0.15, 0.18 ps
-     - 0.06, 0.12 ps
-     - 0.07, 0.06 ps
+     - 0.05, 0.24 ps
+     - 0.10, 0.34 ps
+     - 0.03, 0.14 ps
    * - ``kick_kv_ratio``
      - 1.12
      - 1.08
      - 1.13
 
-The falling wave is the worse one at every corner, because the loop corrects it only through the
-rising wave. The combiner and buffer exceed their 1.0 ps share at tt and ss_hot, and the whole
-estimate stays within the 3 ps target. A stage inverter's white jitter is 0.41 to 0.55 ps an
-edge at tt, and flicker adds under 0.02 ps an edge from 1 to 400 MHz, because only the 200 ps of a
-starved edge integrates it.
+The whole estimate stays within the 3 ps target at every corner, and the line and the bias and
+pump stay within their shares. The combiner and buffer exceed their 1.0 ps share at ss_hot. The
+falling wave is the worse one at tt and ss_hot, because the loop corrects it only through the
+rising wave, and at ff_cold the two waves lie within a few per cent of each other. A stage
+inverter's white jitter is 0.41 to 0.55 ps an edge at tt, and flicker adds under 0.02 ps an edge
+from 1 to 400 MHz, because only the 200 ps of a starved edge integrates it.
 
 The noise part ran within the model bench on a shared machine:
 
@@ -229,24 +231,26 @@ The noise part ran within the model bench on a shared machine:
      - ss_hot
      - ff_cold
    * - noise part, CPU-minutes (``noise_cpu_min``)
-     - 2.98
-     - 2.78
-     - 4.63
+     - 3.10
+     - 3.06
+     - 4.20
    * - noise part, wall minutes (``noise_wall_min``)
-     - 2.21
-     - 2.13
-     - 3.38
+     - 2.36
+     - 2.39
+     - 3.25
    * - whole model bench, CPU-minutes (``cpu_min``)
-     - 5.36
-     - 5.66
-     - 8.21
+     - 5.31
+     - 5.41
+     - 7.73
    * - whole model bench, wall minutes (``wall_min``)
      - 3.70
-     - 3.98
-     - 5.76
+     - 3.74
+     - 5.54
 
 The three transients take 27 reference cycles of the line deck together (15.5 with kicks, 6.3 at
-twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at ff_cold. The noise decks take a few seconds.
+twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at ff_cold. The
+noise decks take a few seconds. The noise part is over the 2 CPU-minutes a corner that the
+model bench's budget leaves it.
 
 Phase noise
 -----------
@@ -255,7 +259,11 @@ Phase noise
 
 The plot shows the estimated single-sideband phase noise of the 4 GHz output by source group at
 tt, for the worse wave and loop gain, averaged over the five taps' edges. It is generated by
-``make noise-plot`` from the same code as ``rj_ps`` and is committed as made.
+``make noise-plot`` from the same code as ``rj_ps`` (a run at f64c4f4 that gave the tt figures
+of the table) and is committed as made. The line sets the level everywhere. Its noise steps
+down by about 3 dB above the loop bandwidth (about 20 MHz at tt), where the falling wave no
+longer takes the rising wave's correction. The pump's noise passes the loop below its bandwidth
+and the bias noise above it, and the combiner and buffer are flat.
 
 What the estimate leaves out
 ----------------------------
@@ -272,7 +280,8 @@ What the estimate leaves out
 - The output-edge kicks of the fast nodes (tap outputs, combiner, buffer inverters) move
   ``clk_out`` by little more than the run's step noise, which adds to every squared
   sensitivity. The combiner and buffer figure therefore leans high. The buffer's amplifier node
-  ``amp`` is slow and sensitive (a shift of 3.5 ps for 0.02 fC at one phase at tt) and sets most
-  of that figure.
+  ``amp`` is slow and sensitive (up to 1.7 ps for 0.02 fC at tt, 2.7 ps at ss_hot) and sets most
+  of that figure. Most output-edge shifts are only a few times ``kick_repeat_ps``, so that
+  figure is the least certain of the three groups.
 - Flicker noise is taken as fully correlated along each edge, and the noise at each kick is
   read from the DC point nearest in voltage on the same edge.
