@@ -97,7 +97,7 @@ def white_density(variance, fref):
 
 
 def fit_spectrum(f, density, band=FIT_BAND):
-    """Flicker F and white B of a current density S = F / f + B (A^2/Hz), fitted in relative terms."""
+    """Flicker F and white B of a current density S = F / f + B (A^2/Hz), in relative terms."""
     f = np.asarray(f, dtype=float)
     density = np.asarray(density, dtype=float)
     inside = (f >= band[0]) & (f <= band[1])
@@ -184,7 +184,7 @@ def interpolate_points(points, voltage):
 # loop and output edges
 
 def slot_psd(f, k, fref, tap, wave, sources):
-    """Time PSD of the output edge from one tap and wave.
+    """Time PSD terms, by source, of the output edge from one tap and wave.
 
     sources maps a name to a one-sided PSD array on f: stage0 .. stage5 and
     tap0 .. tap5 for each wave (suffix _rise or _fall), comb_rise,
@@ -427,11 +427,10 @@ class Steady:
         return float(np.interp(folded, self.data["time"], self.data[f"v({name})"]))
 
 
-def nearest(items, target, direction=None):
-    chosen = [item for item in items if direction is None or item[1] == direction]
-    if not chosen:
+def nearest(items, target):
+    if not items:
         raise NoiseError("no transition to kick")
-    return min(chosen, key=lambda item: abs(item[0] - target))
+    return min(items, key=lambda item: abs(item[0] - target))
 
 
 def middle_out(index, count):
