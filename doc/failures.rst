@@ -354,3 +354,18 @@ secant start that ends more than 0.2 % off (it stopped 1.5 % short on one trial'
 curve) also falls back to bisection. In that run the dump node was still 25.6 mV from ``vctrl``
 when the pump came on and stayed about 7 mV below it, so the comparison run prints that gap,
 while the row's run still fails above 5 mV.
+
+Noise deck too slow as one deck
+-------------------------------
+The first ``.noise`` deck of the jitter estimate held every block with the whole line and took
+3 minutes a bias point, because a noise analysis costs in proportion to the devices in the deck.
+It is now one small deck a block, a few seconds each.
+
+Kick windows missed the buffer's answer
+---------------------------------------
+The kicks on the combiner's output edge were spread over a window that closed before the output
+buffer had answered, because the buffer's amplifier responds over 30 to 60 ps, well after the
+combiner's 7 ps edge. Output-edge kick windows are now at least 40 ps wide, and each wave (rising
+and falling) spreads its own kicks over the whole window. A unit test checks the spread. The
+first linearity check also found no stage kick large enough, because its twice-charge cycles
+visited only the window's edges, so the kicks now go from the middle of the window outward.
