@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
+.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean \
+	plots wires2x
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -53,6 +54,23 @@ rtl: build/python.stamp
 
 logic: rtl
 	signoff sim $(CONFIG) logic
+
+# datasheet plots on transistors (about 90 CPU-minutes)
+# The phase-noise plot joins through its own target wherever this Makefile has one.
+NOISE_PLOT := $(if $(shell grep -s '^noise-plot:' $(firstword $(MAKEFILE_LIST))),noise-plot)
+
+plots: build/python.stamp $(NOISE_PLOT)
+	$(PYTHON) doc/plots/plots.py
+
+# every row with doubled wire loads, against the last whole 1x run (about 110 CPU-minutes)
+# Both runs are kept under build/wires, because every signoff run empties its own folder.
+# signoff exits 1 when a row fails, which the doubled loads may cause, and 2 when it can't run.
+wires2x: build/python.stamp
+	$(PYTHON) benches/wires.py keep build/signoff/iriedge build/wires/1x --wires spice/wires_1x.sp
+	signoff run -j 4 $(CONFIG) -D wires=spice/wires_2x.sp --out build/signoff/iriedge-2x \
+		|| test $$? -eq 1
+	$(PYTHON) benches/wires.py keep build/signoff/iriedge-2x build/wires/2x --wires spice/wires_2x.sp
+	$(PYTHON) benches/wires.py table build/wires/1x build/wires/2x doc/wires_table.rst
 
 # Python packages that the benches and tests import
 build/python.stamp: requirements.txt
