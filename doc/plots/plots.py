@@ -2,6 +2,7 @@
 """Datasheet plots"""
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -105,7 +106,7 @@ def staircase_delays(data, levels, steps, vdd):
     return np.array(delays)
 
 
-def tuning(corner):
+def tuning(corner, simulate=True):
     """Output frequency 1/td of every band at LEVELS control voltages."""
     os.environ["CORNER"] = corner
     vdd = spice.corner_vdd()
@@ -118,8 +119,9 @@ def tuning(corner):
     for band in reversed(range(line.BANDS)):
         probe = f"tuning_b{band}.txt"
         steps = step_times(estimate)
-        deck = staircase_deck(band, levels, steps, probe, decks.max_step(corner))
-        spice.run(deck, folder, f"tuning_b{band}")
+        if simulate:
+            deck = staircase_deck(band, levels, steps, probe, decks.max_step(corner))
+            spice.run(deck, folder, f"tuning_b{band}")
         estimate = staircase_delays(waves.load(folder / probe), levels, steps, vdd)
         curves[band] = 1 / estimate / 1e9
         log(f"{corner} band {band:2d}: {curves[band][0]:.2f} to {curves[band][-1]:.2f} GHz "
@@ -163,7 +165,19 @@ def lock_run():
     stop = rises[-1] + period / 2
     deck = loop.loop_deck(band, vstart - shift, periods, "lock.txt", stop, step, pump_on)
     spice.run(deck, folder, "lock")
-    return waves.load(folder / "lock.txt"), band, pump_on, period
+    return lock_data(folder)
+
+
+def lock_data(folder):
+    """Waveforms of the lock run, with the band that its deck holds."""
+    deck = (folder / "lock.sp").read_text()
+    band = 0
+    for bit in range(5):
+        match = re.search(rf"^vband{bit}_src band{bit}_src 0 (\S+)$", deck, re.M)
+        if not match:
+            raise spice.SimError(f"{folder / 'lock.sp'}: no source for band{bit}")
+        band |= (match.group(1) == "{vdd}") << bit
+    return waves.load(folder / "lock.txt"), band, loop.CYCLES["tt"][0], 1 / loop.FREF
 
 
 def plot_lock(data, band, pump_on, period):
@@ -172,6 +186,10 @@ def plot_lock(data, band, pump_on, period):
     t0 = waves.crossings(t, data["v(xdut.t0)"], vdd / 2, "rise")
     t5 = waves.crossings(t, data["v(xdut.t5)"], vdd / 2, "rise")
     reference, errors = waves.pair_errors(t0, t5, period)
+
+    # drop the first t0 edge, whose nearest t5 edge is the taps' power-up step
+    keep = reference > period
+    reference, errors = reference[keep], errors[keep]
     if errors.size < LOCK_CYCLES // 2:
         raise spice.SimError(f"only {errors.size} t0 edges have a t5 partner")
 
@@ -200,16 +218,23 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="tuning curves at this corner only (repeatable)")
     parser.add_argument("--no-lock", action="store_true", help="leave out the lock transient")
+    parser.add_argument("--redraw", action="store_true",
+                        help="draw again from the waveforms that the last run left, simulating "
+                             "nothing")
     args = parser.parse_args()
     started = time.time()
 
     # lock transient
     if not args.no_lock:
-        plot_lock(*lock_run())
+        if args.redraw:
+            os.environ["CORNER"] = "tt"
+            plot_lock(*lock_data(spice.work_dir("plots")))
+        else:
+            plot_lock(*lock_run())
 
     # tuning curves
     for corner in args.corner or CORNERS:
-        levels, curves = tuning(corner)
+        levels, curves = tuning(corner, simulate=not args.redraw)
         plot_tuning(corner, levels, curves)
     log(f"done in {cpu_minutes():.1f} CPU-minutes, {(time.time() - started) / 60:.1f} "
         "minutes of wall time")
