@@ -102,6 +102,8 @@ def staircase_delays(data, levels, steps, vdd):
         if len(first) != 1 or len(last) != 1:
             raise spice.SimError(f"step {index} ({levels[index]:.3f} V) holds {len(first)} t0 "
                                  f"and {len(last)} t5 rising edges, not one each")
+        if last[0] <= first[0]:
+            raise spice.SimError(f"step {index} ({levels[index]:.3f} V): t5 rises before t0")
         delays.append((last[0] - first[0]) / 5)
     return np.array(delays)
 
