@@ -4,8 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean \
-	plots wires2x
+.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -54,6 +53,8 @@ rtl: build/python.stamp
 
 logic: rtl
 	signoff sim $(CONFIG) logic
+
+.PHONY: plots wires2x
 
 # datasheet plots on transistors (about 90 CPU-minutes)
 # The phase-noise plot joins through its own target wherever this Makefile has one.
