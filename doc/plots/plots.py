@@ -53,8 +53,8 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def staircase_levels(vdd):
-    return np.linspace(line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN, LEVELS)
+def staircase_levels(vdd, count=LEVELS):
+    return np.linspace(line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN, count)
 
 
 def step_times(delays):
@@ -108,11 +108,11 @@ def staircase_delays(data, levels, steps, vdd):
     return np.array(delays)
 
 
-def tuning(corner, simulate=True):
-    """Output frequency 1/td of every band at LEVELS control voltages."""
+def tuning(corner, count=LEVELS, simulate=True):
+    """Output frequency 1/td of every band at count control voltages."""
     os.environ["CORNER"] = corner
     vdd = spice.corner_vdd()
-    levels = staircase_levels(vdd)
+    levels = staircase_levels(vdd, count)
     folder = spice.work_dir("plots")
     curves = {}
 
@@ -138,7 +138,7 @@ def plot_tuning(corner, levels, curves):
         axes.plot(levels, frequencies, color=colours[band], linewidth=1,
                   label=f"band {band}" if band in (0, len(curves) - 1) else None)
     axes.axhspan(3.2, 4.0, color="grey", alpha=0.2, label="3.2 to 4.0 GHz")
-    axes.set_xlabel("vctrl (V)")
+    axes.set_xlabel(f"vctrl (V), {len(levels)} levels a band")
     axes.set_ylabel("output frequency 1/td (GHz)")
     axes.set_title(f"Tuning curves of the 32 bands, {corner} (schematic)")
     axes.grid(True, alpha=0.3)
@@ -220,10 +220,14 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="tuning curves at this corner only (repeatable)")
     parser.add_argument("--no-lock", action="store_true", help="leave out the lock transient")
+    parser.add_argument("--levels", type=int, default=LEVELS,
+                        help=f"control voltages a band (default {LEVELS})")
     parser.add_argument("--redraw", action="store_true",
                         help="draw again from the waveforms that the last run left, simulating "
                              "nothing")
     args = parser.parse_args()
+    if args.levels < 2:
+        parser.error("--levels must be at least 2")
     started = time.time()
 
     # lock transient
@@ -236,7 +240,7 @@ def main():
 
     # tuning curves
     for corner in args.corner or CORNERS:
-        levels, curves = tuning(corner, simulate=not args.redraw)
+        levels, curves = tuning(corner, args.levels, simulate=not args.redraw)
         plot_tuning(corner, levels, curves)
     log(f"done in {cpu_minutes():.1f} CPU-minutes, {(time.time() - started) / 60:.1f} "
         "minutes of wall time")
