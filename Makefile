@@ -56,7 +56,7 @@ logic: rtl
 
 .PHONY: plots wires2x
 
-# datasheet plots on transistors (about 140 CPU-minutes)
+# datasheet plots on transistors (about 150 CPU-minutes)
 # The phase-noise plot joins through its own target wherever this Makefile has one.
 NOISE_PLOT := $(if $(shell grep -s '^noise-plot:' $(firstword $(MAKEFILE_LIST))),noise-plot)
 

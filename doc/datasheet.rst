@@ -430,7 +430,8 @@ transistors. The tuning curves give the output frequency 1/td of every band acro
 window, at six control voltages at tt and ss_hot and at three at ff_cold. Each band comes from one
 transient of the line bench's deck with a ``vctrl`` staircase and one reference edge a step. The
 grey band is the 3.2 to 4.0 GHz that every corner must cover. The curves' ends agree with the
-line bench within 0.02 GHz (band 0 reaches 7.45 GHz at tt and 4.71 GHz at ss_hot).
+line bench within 0.04 GHz. Band 0 reaches 7.45, 4.71 and 12.01 GHz at tt, ss_hot and ff_cold, and
+band 31 comes down to 1.49, 1.08 and 2.23 GHz.
 
 .. image:: plots/tuning_tt.png
 
