@@ -65,6 +65,25 @@ rtl: build/python.stamp
 logic: rtl
 	signoff sim $(CONFIG) logic
 
+.PHONY: plots wires2x
+
+# datasheet plots on transistors (about 150 CPU-minutes)
+# The phase-noise plot joins through its own target wherever this Makefile has one.
+NOISE_PLOT := $(if $(shell grep -s '^noise-plot:' $(firstword $(MAKEFILE_LIST))),noise-plot)
+
+plots: build/python.stamp $(NOISE_PLOT)
+	$(PYTHON) doc/plots/plots.py
+
+# every row with doubled wire loads, against the last whole 1x run (about 110 CPU-minutes)
+# Both runs are kept under build/wires, because every signoff run empties its own folder.
+# signoff exits 1 when a row fails, which the doubled loads may cause, and 2 when it can't run.
+wires2x: build/python.stamp
+	$(PYTHON) benches/wires.py keep build/signoff/iriedge build/wires/1x --wires spice/wires_1x.sp
+	signoff run -j 4 $(CONFIG) -D wires=spice/wires_2x.sp --out build/signoff/iriedge-2x \
+		|| test $$? -eq 1
+	$(PYTHON) benches/wires.py keep build/signoff/iriedge-2x build/wires/2x --wires spice/wires_2x.sp
+	$(PYTHON) benches/wires.py table build/wires/1x build/wires/2x doc/wires_table.rst
+
 # Python packages that the benches and tests import
 build/python.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
