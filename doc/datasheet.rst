@@ -292,7 +292,7 @@ bench. A blank cell is a corner that the row does not apply to.
    * - period jitter with 10 mV of 50 MHz supply ripple, peak to peak
      - at most 15 ps
      -
-     - not measured
+     - not met (43.8 ps)
      -
      - ripple bench, schematic
    * - power in lock at 4.0 GHz
@@ -327,9 +327,9 @@ bench. A blank cell is a corner that the row does not apply to.
      - model bench, model
    * - random jitter, 1 to 400 MHz
      - at most 5 ps rms
-     - not measured
-     - not measured
-     - not measured
+     - 2.00 ps
+     - 2.19 ps
+     - 1.70 ps
      - model bench, estimate
    * - logic bench failures
      - 0
@@ -391,9 +391,16 @@ The lock time from preset codes is a model figure, because a calibration of abou
 transistors would take about three CPU-hours at tt. The model takes its line, pump and PD parameters from block
 runs at the same corner, and it settles within 10 % of the transistors after a period step.
 
-Random jitter will be an estimate from device noise and simulated sensitivities. ngspice has no
+Random jitter is an estimate from device noise and simulated sensitivities. ngspice has no
 periodic noise analysis and its devices make no noise in a transient, so the jitter of a
-transient run can never be read as random jitter.
+transient run can never be read as random jitter. The model bench kicks every stage, tap,
+combiner and buffer node with small charges in one transient of the schematic line to get each
+node's sensitivity, takes thermal and flicker noise from ``.noise`` at the bias points along each
+edge, and carries each source through the loop's jitter transfer (the noise guide gives the
+method). The line gives 1.51 ps of the 2.00 ps at tt, the bias and pump 0.92 ps and the combiner
+and buffer 0.93 ps (``signoff sim signoff/iriedge.toml model`` at 5595574). The combiner and
+buffer's share is the least certain, because a kick there moves ``clk_out`` by only a few times
+the transient's own step noise.
 
 Mismatch is a threshold offset on each device, with a sigma of 25 mV / sqrt(nfin nf), over fixed
 seeds 1 to 20, because the kit has no mismatch models.
@@ -445,4 +452,7 @@ the lower one ``vctrl``.
 
 .. image:: plots/lock_tt.png
 
-A phase-noise plot is not made yet.
+The estimated phase noise at tt, split by source, is made by ``make noise-plot`` from the model
+bench's noise estimate.
+
+.. image:: plots/phase_noise.png
