@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset rtl logic model model-defaults clean
+.PHONY: loop test unit signoff pending line stage pd cp offset spur rtl logic model model-defaults clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -46,6 +46,10 @@ cp: build/python.stamp
 
 offset: build/python.stamp
 	CORNER=$(CORNER) $(PYTHON) benches/offset.py
+
+# spur bench, tt and ss_hot only (20 mismatch seeds, FFT of the combiner)
+spur: build/python.stamp
+	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # control logic: Yosys check, then the Icarus benches around the model
 rtl: build/python.stamp

@@ -114,9 +114,14 @@ def edge_pwl(name, node, rises, ramp):
             f"C{name}_in {node} 0 {{cwire}}\n")
 
 
-def level_pwl(levels_by_cycle, rises):
+def level_pwl(levels_by_cycle, rises, power_up=True):
     """Breakpoints of a static input that changes at t0 falling edges."""
-    points = [f"0 0 {POWER_UP:.4e} {{vdd}}" if levels_by_cycle[0] else "0 0"]
+    if not levels_by_cycle[0]:
+        points = ["0 0"]
+    elif power_up:
+        points = [f"0 0 {POWER_UP:.4e} {{vdd}}"]
+    else:
+        points = ["0 {vdd}"]
     for index in range(1, len(levels_by_cycle)):
         if levels_by_cycle[index] == levels_by_cycle[index - 1]:
             continue
@@ -127,12 +132,21 @@ def level_pwl(levels_by_cycle, rises):
     return f"pwl({' '.join(points)})"
 
 
-def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step):
+def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, guess=None,
+                keep_from=0.0, extra="", operating_point=""):
+    """Deck of the pump, detector, bias and t0 and t5 paths over the given cycles.
+
+    By default the deck starts as a power-up. With guess, a map of node to
+    voltage, the supply and static inputs start at their levels and the
+    operating point is solved from those voltages as a first guess. Data
+    before keep_from is not kept.
+    """
     header = spice.header_text()
     cp, bias, pd, tap0, tap5 = names
     rises = t0_rises(len(cycles))
     stop = rises[-1] + PERIOD
-    ramp = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})"
+    power_up = guess is None
+    ramp = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})" if power_up else "{vdd}"
 
     # static inputs, ramped with the supply
     statics = {**decks.band_levels(band), "guard_en": True,
@@ -142,10 +156,10 @@ def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step):
     lines.append("vpreset preset 0 0")
 
     # pump enable and trim code, which change between cycles
-    lines.append(f"ven en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
+    lines.append(f"ven en 0 {level_pwl([cycle[3] for cycle in cycles], rises, power_up)}")
     for bit in range(4):
         levels = [bool(cycle[2] >> bit & 1) for cycle in cycles]
-        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises)}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises, power_up)}")
     inputs = "\n".join(lines)
 
     skews = np.array([cycle[1] for cycle in cycles])
@@ -155,6 +169,10 @@ def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step):
                        "n0", "n5", "l0", "l5", "outp", "outn", "en"))
     saved = ("i(vhold) v(n0) v(n5) v(up) v(dn) v(late) v(inwin) v(xcp.dump) v(vctrl) "
              "v(xcp.vbp) v(xcp.rep) v(xcp.vbpt) v(vbcp)")
+    start = "uic" if power_up else ""
+    held = "" if power_up else "\n".join(
+        [operating_point]
+        + [f".nodeset v({node})={value:.6f}" for node, value in sorted(guess.items())])
     return f"""offset bench, band {band}, vctrl {vctrl:.4f}
 {header}
 {cells}
@@ -186,10 +204,12 @@ Rln vdd outn 1
 * The detector, the pump latches and the amplifiers have no operating point
 * that ngspice finds in reasonable time, so every deck starts as a power-up
 .option chgtol=1e-16
+{held}
 .control
-tran {step:.3g} {stop:.6e} uic
+tran {step:.3g} {stop:.6e} {keep_from:.6e} {step:.3g} {start}
 rusage all
 wrdata {probe} {saved}
+{extra}
 .endc
 .end
 """

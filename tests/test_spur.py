@@ -1,0 +1,239 @@
+"""Spur bench and Rayleigh estimate checks"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import spur  # noqa: E402
+from benches.lib import spectrum, waves  # noqa: E402
+from model import spur as rayleigh  # noqa: E402
+
+PS = 1e-12
+FREF = 800e6
+T = 1 / FREF
+
+
+def uneven_grid(stop, count, seed=3):
+    """Time points with uneven steps, as a simulator writes them."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
+
+
+def carrier_and_sideband(time, sideband, carrier=5, spur=4, phase=0.7):
+    return (0.3 + np.cos(2 * np.pi * carrier * FREF * time)
+            + sideband * np.cos(2 * np.pi * spur * FREF * time + phase)
+            + 0.2 * np.cos(2 * np.pi * 15 * FREF * time))
+
+
+def tap_sum(time, rises, falls, ramp=20 * PS):
+    """Sum of the taps' pulse trains with linear edges, high from each rise to its fall."""
+    total = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        for shift in np.arange(-1, time[-1] / T + 1) * T:
+            total += (np.clip((time - rise - shift) / ramp + 0.5, 0, 1)
+                      - np.clip((time - fall - shift) / ramp + 0.5, 0, 1))
+    return total
+
+
+# spectrum
+
+def test_sideband_of_known_level():
+    time = uneven_grid(6 * T, 200000)
+    value = carrier_and_sideband(time, 0.01)
+    print("sideband 0.01 at 4 fref against a carrier of 1 at 5 fref")
+    ratio = spectrum.spur_ratio(time, value, T, FREF, 4, 5, 4)
+    assert ratio == pytest.approx(0.01, rel=1e-3)
+    assert spectrum.decibels(ratio) == pytest.approx(-40.0, abs=0.01)
+    amplitudes = spectrum.tone_amplitudes(time, value, T, FREF, 4, [5, 4, 15])
+    assert amplitudes[5] == pytest.approx(1.0, rel=1e-3)
+    assert amplitudes[15] == pytest.approx(0.2, rel=1e-2)
+
+
+def test_window_and_record_length_do_not_move_the_level():
+    time = uneven_grid(10 * T, 400000)
+    value = carrier_and_sideband(time, 0.02)
+    for window, periods in (("hann", 4), ("rectangular", 8), ("hann", 8)):
+        print(f"{window} window over {periods} periods")
+        ratio = spectrum.spur_ratio(time, value, 1.5 * T, FREF, periods, 5, 4, window=window)
+        assert ratio == pytest.approx(0.02, rel=2e-3)
+
+
+def test_carrier_and_spur_are_not_swapped():
+    time = uneven_grid(6 * T, 200000)
+    value = carrier_and_sideband(time, 0.01)
+    assert spectrum.spur_ratio(time, value, T, FREF, 4, 4, 5) == pytest.approx(100, rel=1e-3)
+    assert spectrum.spur_ratio(time, value, T, FREF, 4, 5, 3) < 1e-4
+
+
+def test_fft_of_taps_matches_their_fourier_series():
+    rises = np.arange(1, 6) * T / 5 + np.array([0.0, 3.0, -2.0, 1.0, 0.0]) * PS
+    falls = rises + 0.51 * T + np.array([1.0, 0.0, 0.0, -2.0, 0.0]) * PS
+    time = np.linspace(0, 5 * T, 200001)
+    value = tap_sum(time, rises, falls)
+    fft = spectrum.spur_ratio(time, value, T, FREF, 4, 5, 4)
+    # 20 ps edges scale each harmonic by sinc(n fref 20 ps)
+    series = float(rayleigh.edge_ratio(T, rises, falls, 5, 4)) * (
+        np.sinc(4 * FREF * 20 * PS) / np.sinc(5 * FREF * 20 * PS))
+    print(f"FFT {spectrum.decibels(fft):.2f} dBc, Fourier series {spectrum.decibels(series):.2f} dBc")
+    assert fft == pytest.approx(series, rel=0.005)
+    assert spectrum.decibels(series) > -45
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "periods", "window", "flat", "order"])
+def test_garbled_waveforms_fail(case):
+    time = uneven_grid(6 * T, 20000)
+    value = carrier_and_sideband(time, 0.01)
+    arguments = dict(start=T, fref=FREF, periods=4, carrier=5, spur=4)
+    if case == "nan":
+        value[100] = np.nan
+    elif case == "short":
+        arguments["start"] = 3 * T
+    elif case == "periods":
+        arguments["periods"] = 2.5
+    elif case == "window":
+        arguments["window"] = "kaiser"
+    elif case == "flat":
+        value = np.zeros_like(time)
+    elif case == "order":
+        time = time[::-1].copy()
+    with pytest.raises(ValueError):
+        spectrum.spur_ratio(time, value, **arguments)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        waves.load(tmp_path / "seed1_fft0.txt")
+    garbled = tmp_path / "seed1_fft0.txt"
+    garbled.write_text("time v(outp) v(outn)\n0 0.6 0.5\n1e-12 0.6\n")
+    with pytest.raises(ValueError):
+        waves.load(garbled)
+
+
+@pytest.mark.parametrize("ratios, index", [([0.01, 0.03], 1), ([0.03, 0.01], 0)])
+def test_mean_and_worst_in_both_orders(ratios, index):
+    assert spectrum.mean_ratio_db(ratios) == pytest.approx(20 * math.log10(0.02))
+    assert spectrum.worst(ratios) == (index, pytest.approx(20 * math.log10(0.03)))
+
+
+@pytest.mark.parametrize("ratios", [[], [0.01, 0.0], [0.01, -0.02], [0.01, np.nan]])
+def test_mean_and_worst_refuse_bad_ratios(ratios):
+    with pytest.raises(ValueError):
+        spectrum.mean_ratio_db(ratios)
+    with pytest.raises(ValueError):
+        spectrum.worst(ratios)
+
+
+# Rayleigh estimate
+
+def test_rayleigh_of_independent_edges():
+    # 1 ps on each of ten edges: sigma_cof = sqrt(5) sigma / T, carrier 1 / pi
+    spread = rayleigh.Spread(T, 5, 0.5, 0.0, 0.0, 1 * PS, 1 * PS)
+    expected = math.sqrt(5) * PS / T * math.sqrt(math.pi / 2) * math.pi
+    assert rayleigh.rayleigh_mean(spread) == pytest.approx(expected, rel=1e-9)
+    assert rayleigh.carrier_level(spread) == pytest.approx(1 / math.pi)
+
+
+def test_rayleigh_scales_with_the_spread():
+    base = rayleigh.rayleigh_mean(rayleigh.Spread(T, 5, 0.51, 2 * PS, 2 * PS))
+    double = rayleigh.rayleigh_mean(rayleigh.Spread(T, 5, 0.51, 4 * PS, 4 * PS))
+    assert 20 * math.log10(double / base) == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("spread", [
+    rayleigh.Spread(T, 5, 0.51, 2.25 * PS, 2.25 * PS),
+    rayleigh.Spread(T, 5, 0.51, 2 * PS, 1.5 * PS, 0.5 * PS, 0.8 * PS, 1 * PS, 3 * PS, 0.3 * PS),
+    rayleigh.Spread(T, 5, 0.5, 1 * PS, 1 * PS, spe_sigma=4 * PS),
+])
+def test_rayleigh_against_random_lines(spread):
+    estimate = 20 * math.log10(rayleigh.rayleigh_mean(spread))
+    drawn = 20 * math.log10(float(np.mean(rayleigh.monte_carlo(spread, 20000, 5))))
+    print(f"Rayleigh {estimate:.2f} dBc, 20000 random lines {drawn:.2f} dBc")
+    assert estimate == pytest.approx(drawn, abs=0.5)
+
+
+def test_static_error_alone_gives_its_sawtooth():
+    # A line that spans T + s puts tap m m s / 5 late, with no random part
+    error = 5 * PS
+    spread = rayleigh.Spread(T, 5, 0.5, 0.0, 0.0, spe_mean=error)
+    rises, falls = rayleigh.ideal_edges(T, 5, 0.5)
+    shift = np.arange(1, 6) * error / 5
+    exact = float(rayleigh.edge_ratio(T, rises + shift, falls + shift, 5, 4))
+    # Rayleigh mean of a fixed coefficient of that size
+    assert rayleigh.rayleigh_mean(spread) == pytest.approx(
+        exact * math.sqrt(math.pi / 2) / math.sqrt(2), rel=0.02)
+
+
+@pytest.mark.parametrize("fields", [dict(duty=1.2), dict(stage_rise=-1 * PS),
+                                    dict(stages=1), dict(period=0.0),
+                                    dict(spe_mean=float("nan"))])
+def test_rayleigh_refuses_a_bad_spread(fields):
+    values = dict(period=T, stages=5, duty=0.5, stage_rise=1 * PS, stage_fall=1 * PS)
+    values.update(fields)
+    with pytest.raises(ValueError):
+        rayleigh.rayleigh_mean(rayleigh.Spread(**values))
+
+
+# bench helpers
+
+def test_spread_sigma_takes_away_each_seed_mean():
+    nominal = np.array([250.0, 251.0, 249.0, 250.0, 250.0]) * PS
+    # seed rows: a common shift, which does not count, plus +-1 ps
+    rows = [nominal + 3 * PS + np.array([1, -1, 1, -1, 0]) * PS,
+            nominal - 2 * PS + np.array([-1, 1, -1, 1, 0]) * PS]
+    assert spur.spread_sigma(rows, nominal) == pytest.approx(1 * PS)
+    with pytest.raises(ValueError):
+        spur.spread_sigma([nominal[:4]], nominal)
+
+
+def test_final_state_reads_the_last_point(tmp_path):
+    raw = tmp_path / "state.raw"
+    raw.write_text("""Title: state
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xcp.dump)\tvoltage
+\t3\tv(xcp.n1#dbody)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.0
+\t0.0
+\t0.0
+\t0.0
+\t0.0
+
+ 1\t1.0e-9
+\t0.7
+\t0.3512
+\t0.1
+\t-2e-4
+""")
+    deck = "title\nvdd vdd 0 {vdd}\n"
+    assert spur.final_state(raw, deck) == {"xcp.dump": pytest.approx(0.3512)}
+    raw.write_text(raw.read_text().rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ValueError):
+        spur.final_state(raw, deck)
+
+
+def test_line_spans_pair_each_edge_with_the_next_period():
+    time = np.linspace(0, 5 * T, 500001)
+    starts = 0.1e-9 + np.arange(4) * T
+
+    def clock(delay):
+        return 0.7 * (np.mod(time - delay, T) < 0.51 * T) * (time > delay)
+
+    data = {"time": time, "v(xline.n0)": clock(0.1e-9), "v(xline.n5)": clock(0.1e-9 + 3 * PS)}
+    spans = spur.line_spans(data, 0.35)
+    print(f"{spans.size} spans at {starts.size} reference edges")
+    assert spans == pytest.approx(np.full(spans.size, T + 3 * PS), abs=0.05 * PS)
+    data["v(xline.n5)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        spur.line_spans(data, 0.35)
