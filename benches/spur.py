@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Spur bench"""
 import csv
+import importlib.util
 import math
 import os
 import queue
@@ -16,7 +17,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import offset  # noqa: E402
 from benches.lib import decks, mismatch, spectrum, spice, waves  # noqa: E402
-from model import spur as rayleigh  # noqa: E402
+
+# Load the estimate by path, because benches/model.py hides the model folder
+# from a script run out of benches/
+_SPEC = importlib.util.spec_from_file_location("rayleigh", spice.ROOT / "model/spur.py")
+rayleigh = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(rayleigh)
 
 FREF = 800e6
 PERIOD = 1 / FREF
@@ -308,18 +314,22 @@ class Runner:
 
         # Newton and gmin stepping fail on the nominal deck even from its own
         # settled voltages and take about 30 s to give up, so source stepping
-        # comes first, and the full sequence only where it fails
-        for attempt, options in enumerate((decks.OP_SOURCE_STEPPING, "")):
+        # comes first, then the full sequence. Where both fail, the deck starts
+        # from a power-up and settles as the offset bench does.
+        starts = [(decks.OP_SOURCE_STEPPING, state, cycles), ("", state, cycles),
+                  ("", None, offset.schedule(STAIR_PS, settle=offset.SETTLE_CYCLES, hold=2))]
+        for attempt, (options, guess, cycles) in enumerate(starts):
             deck = offset.offset_deck(self.cells, self.line_text + varied, names, self.band,
-                                      vctrl, cycles, f"{name}.txt", self.step, guess=state,
+                                      vctrl, cycles, f"{name}.txt", self.step, guess=guess,
                                       operating_point=options)
             try:
                 cpu = offset.cpu_seconds(spice.run(deck, folder, name))
                 break
             except spice.SimError as error:
-                if attempt:
+                if attempt == len(starts) - 1:
                     raise
-                spice.log(f"seed {seed}: static error deck retried after: {error}")
+                spice.log(f"seed {seed}: static error deck {attempt + 1} failed, "
+                          f"{error.args[0].split(': ngspice failed: ')[-1][:80]}")
         data = waves.load(folder / f"{name}.txt")
         rows = offset.read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
         points = offset.pairs(rows, cycles, "hold") + offset.pairs(rows, cycles, "stair")
@@ -330,8 +340,10 @@ class Runner:
         # The three pairs must lie on one line, or the pump was still settling
         residual = float(np.max(np.abs(charges - slope * (skews - zero)))) / slope
         alternation = max(abs(pair["alternation"]) for pair in points) / slope
+        enable = next(index for index, cycle in enumerate(cycles) if cycle[3])
         return {"spe": zero, "charge_slope": slope, "alternation": alternation,
-                "residual": residual, "dump_gap": rows[1]["dump_gap"], "cpu": cpu,
+                "residual": residual, "dump_gap": rows[enable]["dump_gap"], "cpu": cpu,
+                "start": attempt,
                 "stair": [(pair["skew"], pair["charge"]) for pair in points]}
 
     def spur(self, seed, target, start_vctrl, gain, folder):
@@ -390,7 +402,7 @@ class Runner:
         finally:
             self.folders.put(folder)
         result.update({"seed": seed, "spe": error["spe"], "alternation": error["alternation"],
-                       "residual": error["residual"],
+                       "residual": error["residual"], "start": error["start"],
                        "dump_gap": error["dump_gap"], "stair": error["stair"],
                        "cpu": result["cpu"] + error["cpu"], "cpu_offset": error["cpu"]})
         return result
@@ -432,7 +444,7 @@ def write_table(path, results):
         writer = csv.writer(handle)
         writer.writerow(["seed", "spe_ps", "vctrl_v", "span_ps", "spur_dbc", "clk_out_dbc",
                          "edge_dbc", "periodic_gap_ps", "tap_duty", "alternation_ps",
-                         "fit_residual_ps",
+                         "fit_residual_ps", "offset_start",
                          "line_runs", "cpu_s", "stage_rise_ps", "stage_fall_ps",
                          "tap_rise_ps", "tap_fall_ps", "stair_ps_aC"])
         for result in results:
@@ -444,6 +456,7 @@ def write_table(path, results):
                 f"{spectrum.decibels(result['edge_ratio']):.2f}",
                 f"{result['periodic_gap'] / PS:.3f}", f"{result['duty']:.4f}",
                 f"{result['alternation'] / PS:.2f}", f"{result['residual'] / PS:.2f}",
+                ("source stepping", "full sequence", "power-up")[result["start"]],
                 result["runs"], f"{result['cpu']:.1f}",
                 " ".join(f"{value / PS:.3f}" for value in table["stage"][0]),
                 " ".join(f"{value / PS:.3f}" for value in table["stage"][1]),

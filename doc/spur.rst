@@ -1,0 +1,178 @@
+Spur bench
+==========
+
+The edge combiner sums the five taps t1 to t5, so its output repeats every reference period and
+any unevenness in the tap edges puts tones at multiples of fref beside the carrier at 5 fref. The
+largest is the spur at fc - fref (4 fref). Mismatch in the stages, the tap buffers and the
+combiner spreads the tap delays, and the loop's static phase error stretches the line to T plus
+that error, which adds a sawtooth to the tap positions. The spur bench measures the spur on the
+schematic's transistors over 20 fixed mismatch seeds and holds the specification's row on the
+mean spur before the trim (``mean_dbc``, at ss_hot). It also compares that mean with the Rayleigh
+estimate of Ojani et al., "Modeling and Analysis of Harmonic Spurs in DLL-Based Frequency
+Synthesizers" (sections III and IV), from the tap delay spread and the static errors that the
+same run measures (``rayleigh_gap_db``, at tt).
+
+Testbench
+---------
+
+Each seed draws one threshold offset for every device of the pump, the bias block, the detector,
+the line (its stages and tap buffers) and the combiner, in that order, with a sigma of 25 mV over
+the square root of the fin count (mismatch helper, NumPy's default generator, seeds 1 to 20).
+The output buffer stays nominal. The nominal devices are run alongside as seed 0. Every seed runs
+three decks, one after another in the same run folder:
+
+1. the static error deck, which finds the seed's own static phase error before the trim (trim
+   code 8),
+2. a short line deck, which measures the line at a first guess of ``vctrl``,
+3. the record deck, which holds the line at the corrected ``vctrl`` and gives the spectrum.
+
+The band is the one that the offset bench uses, the band whose line is nearest one period from
+below at mid-supply. The nominal line is measured at mid-supply and 30 mV below it, and its lock
+voltage and delay gain follow by a straight line.
+
+Static error
+------------
+
+The static error is the t5 to t0 skew at which the pump's net charge a cycle is zero, measured
+with the offset bench's deck and fit (``benches/offset.py``): the seed's pump, bias block and
+detector, its own t0 and t5 tap buffers from the line, nominal stages in front of them, and the
+combiner as their load. ``vctrl`` is held at the nominal lock voltage.
+
+A power-up from zero needs 18 cycles before the pump's servo and follower have settled, about
+130 CPU-seconds at tt. The bench pays this once a corner, on the nominal devices, and keeps the
+voltage of every node at the end. Each seed's deck then solves its operating point with those
+voltages as the first guess (``.nodeset``), which lands on the seed's own settled servo and
+follower, and runs seven cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Cycles
+     - Pump
+     - t5 skew (ps)
+   * - clear
+     - 1
+     - off
+     - 0
+   * - hold
+     - 2
+     - on
+     - 0
+   * - stair
+     - 4
+     - on
+     - -12, +12
+
+The zero-charge skew comes from a straight line through the means of the three pairs, and may
+lie up to 10 ps beyond them. The bench fails if a pair lies more than 1 ps of skew off that line,
+because the pump would then still be settling. Source stepping finds the operating point of most
+seeds in about 8 CPU-seconds, where Newton and gmin stepping fail on the nominal deck and take
+about 30 s to give up. A seed whose source stepping fails is retried with the full sequence.
+
+Line setting and record
+-----------------------
+
+The record deck holds the seed's line, the combiner and the output buffer. The reference comes
+from the bench's 20 ps source through an INVx2 and an INVx4, with 51 % duty. Each tap carries
+the detector's receiver, the combiner drives ``dll_obuf``, and ``clk_out`` carries 20 fF and an
+INVx4. A source holds ``vctrl``, and the bias block makes ``vbn`` and ``vbp`` from it.
+
+The line spans the stage outputs ``n0`` to ``n5``, where the static error deck reads its skew,
+and its span is the time from a rising edge at ``n0`` to the same reference edge at ``n5``. The
+bench sets it to T plus the seed's static error:
+
+- The first guess is the nominal lock voltage moved by the static error over the nominal delay
+  gain.
+- A short deck (two reference edges, 2.95 ns) reads the span of the second edge, which lies
+  within 0.1 ps of the settled span on the nominal line, and corrects ``vctrl`` by the delay gain.
+- The record deck runs seven reference periods. The mean span over its last four must lie within
+  0.3 ps of the target. Otherwise ``vctrl`` is corrected from the last two runs and the record is
+  run again, up to three times.
+
+The spectrum is read over the last four reference periods (3.85 to 8.85 ns), after three
+periods from the operating point. On the nominal line at tt a record that starts one period
+earlier moved the spur by 0.6 dB, and a tap edge moved by 0.9 ps from one period to the next.
+The bench fails if any tap edge moves by more than 0.1 ps between periods of the record.
+
+Spectrum
+--------
+
+The bench takes the FFT of the combiner's differential output ``outp - outn``. This is the sum
+of the five steered pair currents through the load resistors, so it is the summing combiner that
+the Rayleigh estimate describes, with the pairs' own current and timing mismatch in it. The
+output buffer's ``clk_out`` is a limited copy whose spur is also printed (``clk_out_mean_dbc``).
+The record is resampled onto 8192 even points and the amplitude of the 4 fref bin is divided by
+that of the 5 fref bin. Four whole periods put every harmonic of fref exactly on a bin, so no
+window is needed (a Hann window gives the same ratio, see the unit tests).
+
+The mean spur is 20 log10 of the mean of the 20 amplitude ratios, the Rayleigh mean of design
+review DR-8. The bench also prints the largest seed and its number.
+
+Rayleigh estimate
+-----------------
+
+``model/spur.py`` computes the Fourier coefficients of the tap sum at harmonics 4 and 5 to first
+order in the edge errors (the paper's section III), takes the spur coefficients' cosine and
+sine parts as zero-mean Gaussians, and gives the mean spur over carrier as sigma_cof
+sqrt(pi / 2) / E[C] (section IV). The edge errors are built from the quantities that the bench
+measures on the 20 seeds:
+
+- the sigma of a stage's rising and falling delay, from ``n0`` to ``n5``, which adds up along the
+  line while the loop takes away the mean of the rising delays,
+- the sigma of a tap buffer's rising and falling delay, from ``n1`` to ``t1`` and so on, which
+  does not add up,
+- the mean and sigma of the static errors, which stretch the line,
+- the nominal tap duty and the nominal falling minus rising stage delay.
+
+Each sigma is taken over the seeds' deviations from the nominal line, less each seed's own mean.
+The tap buffers and the falling delays are not in the paper's model, and they enter here in the
+same way as its stage errors. A fixed part (the mean static error and the fall offset) enters the
+coefficients' second moments. The unit tests check the estimate against 20,000 random lines of
+the same spread, within 0.5 dB.
+
+``edge_mean_dbc`` is the same exact Fourier form applied to each seed's measured tap edges,
+without any statistics. It checks the FFT against the edges on the real waveforms.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``mean_dbc``
+     - 20 log10 of the mean spur-to-carrier amplitude ratio over seeds 1 to 20 (the
+       specification's row at ss_hot, stretch -38 dBc)
+   * - ``worst_dbc``, ``worst_seed``
+     - the largest seed
+   * - ``nominal_dbc``
+     - the nominal devices
+   * - ``clk_out_mean_dbc``, ``edge_mean_dbc``
+     - the same mean from ``clk_out`` and from the tap edges
+   * - ``rayleigh_dbc``, ``rayleigh_gap_db``
+     - the Rayleigh estimate and its distance from ``mean_dbc`` (the specification's row at tt)
+   * - ``sigma_td_pct``
+     - sigma of the tap-to-tap delays (t0 to t1 and so on, rising and falling) over td = T/5
+   * - ``sigma_stage_rise_pct``, ``sigma_stage_fall_pct``
+     - sigma of a stage's delay over td
+   * - ``sigma_tap_rise_ps``, ``sigma_tap_fall_ps``
+     - sigma of a tap buffer's delay
+   * - ``spe_sigma_ps``, ``spe_mean_ps``, ``spe_worst_ps``, ``spe_nominal_ps``
+     - the static errors before the trim
+   * - ``periodic_gap_worst_ps``, ``fit_residual_worst_ps``, ``alternation_worst_ps``
+     - settling checks
+   * - ``offset_cpu_s_mean``, ``cpu_min``, ``wall_min``
+     - CPU of a static error deck, CPU of every ngspice run, and the bench's wall time
+
+The run folder also holds ``spur_table.csv``, one row a seed with its static error, ``vctrl``,
+span, spur, tap delays and the static error deck's pairs.
+
+Running
+-------
+
+Run one corner with ``make spur CORNER=ss_hot`` (``tt`` when none is given), or with
+``signoff sim signoff/iriedge.toml spur --corner ss_hot``. The configuration runs the bench at tt
+and ss_hot only, where its rows stand. It runs ``IRIEDGE_WORKERS`` seeds at a time (4 when
+unset), one ngspice process each.
