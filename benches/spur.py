@@ -160,8 +160,18 @@ def final_state(path, deck_text):
 # measurements
 
 def rising_falling(data, node, level):
-    return (waves.crossings(data["time"], data[f"v({node})"], level, "rise"),
-            waves.crossings(data["time"], data[f"v({node})"], level, "fall"))
+    """Edges of a stage node at level, or of a tap where its true and complement cross.
+
+    A combiner pair switches where its two gates cross, so a tap's edge
+    carries the complement path's offset as well.
+    """
+    if node in TAPS:
+        value = data[f"v({node})"] - data[f"v({node}b)"]
+        level = 0.0
+    else:
+        value = data[f"v({node})"]
+    return (waves.crossings(data["time"], value, level, "rise"),
+            waves.crossings(data["time"], value, level, "fall"))
 
 
 def line_spans(data, level):
