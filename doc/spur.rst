@@ -90,6 +90,10 @@ bench sets it to T plus the seed's static error:
   0.3 ps of the target. Otherwise ``vctrl`` is corrected from the last two runs and the record is
   run again, up to three times.
 
+A stage node's edge is where it crosses half the supply. A tap's edge is where its true and
+complement outputs cross, because that is where its combiner pair switches, so the tap edge
+carries the complement path's offset too.
+
 The spectrum is read over the last four reference periods (3.85 to 8.85 ns), after three
 periods from the operating point. On the nominal line at tt a record that starts one period
 earlier moved the spur by 0.6 dB, and a tap edge moved by 0.9 ps from one period to the next.
@@ -120,8 +124,8 @@ measures on the 20 seeds:
 
 - the sigma of a stage's rising and falling delay, from ``n0`` to ``n5``, which adds up along the
   line while the loop takes away the mean of the rising delays,
-- the sigma of a tap buffer's rising and falling delay, from ``n1`` to ``t1`` and so on, which
-  does not add up,
+- the sigma of a tap buffer's rising and falling delay, from ``n1`` to the crossing of ``t1``
+  and ``t1b`` and so on, which does not add up,
 - the mean and sigma of the static errors, which stretch the line,
 - the nominal tap duty and the nominal falling minus rising stage delay.
 

@@ -237,3 +237,19 @@ def test_line_spans_pair_each_edge_with_the_next_period():
     data["v(xline.n5)"] = np.zeros_like(time)
     with pytest.raises(ValueError):
         spur.line_spans(data, 0.35)
+
+
+def test_tap_edges_where_true_and_complement_cross():
+    time = np.linspace(0, 2 * T, 200001)
+
+    def ramp(at, rising):
+        value = np.clip((time - at) / (20 * PS) + 0.5, 0, 1) * 0.7
+        return value if rising else 0.7 - value
+
+    # the complement falls 4 ps after the true output rises: the pair switches 2 ps late
+    data = {"time": time, "v(t1)": ramp(0.5e-9, True), "v(t1b)": ramp(0.5e-9 + 4 * PS, False),
+            "v(xline.n1)": ramp(0.4e-9, True)}
+    rises, _ = spur.rising_falling(data, "t1", 0.35)
+    assert rises == pytest.approx([0.5e-9 + 2 * PS], abs=0.01 * PS)
+    stage, _ = spur.rising_falling(data, "xline.n1", 0.35)
+    assert stage == pytest.approx([0.4e-9], abs=0.01 * PS)
