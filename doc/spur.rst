@@ -184,3 +184,79 @@ Run one corner with ``make spur CORNER=ss_hot`` (``tt`` when none is given), or 
 ``signoff sim signoff/iriedge.toml spur --corner ss_hot``. The configuration runs the bench at tt
 and ss_hot only, where its rows stand. It runs ``IRIEDGE_WORKERS`` seeds at a time (4 when
 unset), one ngspice process each.
+
+Results
+-------
+
+The figures below are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml
+spur --corner ss_hot`` (band 0, nominal lock at 0.331 V) on the bench as committed with this
+guide, except that the run still failed on the fitted line's distance, which the bench now
+prints only. The figures did not change with that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - Limit
+   * - ``mean_dbc``
+     - -18.6 dBc
+     - at most -32 dBc (stretch -38 dBc)
+   * - ``worst_dbc`` (seed)
+     - -3.9 dBc (20)
+     -
+   * - ``nominal_dbc``
+     - -59.3 dBc
+     -
+   * - ``clk_out_mean_dbc``, ``edge_mean_dbc``
+     - -16.6, -18.3 dBc
+     -
+   * - ``rayleigh_dbc``, ``rayleigh_gap_db``
+     - -23.5 dBc, 4.95 dB
+     - gap at most 3 dB at tt
+   * - ``sigma_td_pct``
+     - 3.94 %
+     -
+   * - ``sigma_stage_rise_pct``, ``sigma_stage_fall_pct``
+     - 2.86 %, 2.45 %
+     -
+   * - ``sigma_tap_rise_ps``, ``sigma_tap_fall_ps``
+     - 5.25 ps, 3.96 ps
+     -
+   * - ``spe_sigma_ps``, ``spe_mean_ps``, ``spe_worst_ps``, ``spe_nominal_ps``
+     - 9.06, +5.38, 20.8, +2.25 ps
+     -
+   * - ``periodic_gap_worst_ps``, ``alternation_worst_ps``, ``fit_residual_worst_ps``
+     - 0.026, 1.42, 1.50 ps
+     -
+   * - ``offset_cpu_s_mean``, ``cpu_min``, ``wall_min``
+     - 81 s, 62.9, 33.9
+     -
+
+The mean spur misses the specification's row by 13 dB. The nominal line gives -59 dBc, so the
+spur is mismatch. The stage delay spread (about 2.6 % of td) and the tap buffers' spread
+(about 4.6 ps, 11 % of their own 42 ps) set it. With the estimate's expressions the stage spread
+alone gives -24.7 dBc, the tap buffers alone -30.0 dBc and the static errors alone -48 dBc. Both
+spreads must shrink about three times (nine times the device area) for about -33 dBc.
+
+Seed 20 shows what such a spread does to the output. Its falling edges run 0.067 T later than
+its rising edges by t5 (tap duty 56.7 %), so falling and rising edges of different taps come
+within a few ps of each other, the combiner's output stays put for up to a period, and
+``clk_out`` loses pulses (-3.9 dBc). The loop locks only the rising edges, so nothing holds the
+falling ones.
+
+The Rayleigh estimate lies 4.95 dB below the FFT mean at ss_hot. The per-seed Fourier form of
+the measured tap edges (``edge_mean_dbc``) lies within 0.3 dB of the FFT, so the gap is the
+statistics: at these spreads the spur coefficients are no longer small, zero-mean Gaussians,
+and a few seeds (4, 7, 9, 20) carry the mean.
+
+CPU
+---
+
+The architecture gives the bench 15 CPU-minutes a corner. The ss_hot run took 62.9 CPU-minutes
+(33.9 minutes of wall time on two workers, on a machine shared with other runs), about four times
+the budget. A static error deck costs 81 CPU-seconds on average (about 8 s for the operating
+point and 7 s a cycle for its seven cycles, more for the three seeds that fell back to a full
+sequence or a power-up), and the line decks about 70 CPU-seconds a seed. The large spread makes
+most seeds need a second record, because their lock voltage lies up to 47 mV from the nominal
+one, where the delay gain has moved. The nominal settle costs 130 CPU-seconds once a corner.
