@@ -260,3 +260,54 @@ point and 7 s a cycle for its seven cycles, more for the three seeds that fell b
 sequence or a power-up), and the line decks about 70 CPU-seconds a seed. The large spread makes
 most seeds need a second record, because their lock voltage lies up to 47 mV from the nominal
 one, where the delay gain has moved. The nominal settle costs 130 CPU-seconds once a corner.
+
+Which devices set the spread
+----------------------------
+
+Each ss_hot seed's stage and tap buffer delays were fitted by least squares against the threshold
+offsets drawn for that stage's or tap's own devices, with one free offset a seed for the shift
+that ``vctrl`` takes up. The fit leaves 0.6 to 0.8 ps of the stage spread and 0.3 to 0.5 ps of the
+tap spread unexplained. The sigma that each device group adds, in ps of delay, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Stage rise
+     - Stage fall
+     - Tap rise
+     - Tap fall
+   * - stage switches (4 fins, ``Mna3`` and ``Mpb3`` on the rising edge)
+     - 4.6, 4.0
+     - 4.3, 4.3
+     -
+     -
+   * - starving stacks (2 x 16 fins)
+     - 2.8, 1.6, 1.3, 0.7
+     - 2.0, 1.5, 1.4, 1.1
+     -
+     -
+   * - tap input inverter (2 fins)
+     -
+     -
+     - 4.7, 1.7
+     - 3.6, 1.9
+   * - bank switches and keepers, tap output stages
+     - under 0.3 each
+     - under 0.3 each
+     - under 0.6 each
+     - under 0.6 each
+
+The switches and the tap's input inverter turn on where the slow starved edge before them crosses
+their threshold, so their threshold offset moves the delay by about 0.35 ps/mV (0.27 ps/mV for
+the tap), against 0.2 to 0.45 ps/mV for a starving device. They carry three quarters of the
+stage's delay variance and nearly all of the tap buffer's.
+
+By the Rayleigh estimate, switches of 36 fins, starving devices of 64 fins and a tap input
+inverter of 18 fins would bring ss_hot to about -32 dBc, on the limit, and starving devices of 144
+fins to about -33 dBc. The switch and tap gates add about 5 fF and 2.4 fF to every stage node,
+which the fixed bank capacitance (7.5 fF) must give back to keep the range. The starving stacks
+load the bias lines: 448 fins on each line now, 1792 fins (about 0.14 pF) at 64 fins, 4032 fins
+(about 0.31 pF) at 144 fins, at the 0.076 fF a fin of design review DR-8, which lowers the
+bias-line pole by the same four or nine times. That pole must stay above 300 MHz, and it has not
+been measured. No resize has been simulated.
