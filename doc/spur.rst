@@ -39,7 +39,7 @@ detector, its own t0 and t5 tap buffers from the line, nominal stages in front o
 combiner as their load. ``vctrl`` is held at the nominal lock voltage.
 
 A power-up from zero needs 18 cycles before the pump's servo and follower have settled, about
-130 CPU-seconds at tt. The bench pays this once a corner, on the nominal devices, and keeps the
+130 CPU-seconds. The bench pays this once a corner, on the nominal devices, and keeps the
 voltage of every node at the end. Each seed's deck then solves its operating point with those
 voltages as the first guess (``.nodeset``), which lands on the seed's own settled servo and
 follower, and runs seven cycles:
@@ -70,9 +70,13 @@ pair lay up to 1.5 ps of skew off that line (seed 14), which the bench prints
 (``fit_residual_worst_ps``). Each seed starts from its own operating point, so its pump has no
 power-up to settle from, and the bench has no hold drift check of the offset bench's kind. The
 two cycles of a pair differed by at most 1.4 ps of skew (``alternation_worst_ps``, seed 9 at
-ss_hot). Source stepping finds the operating point of most
-seeds in about 8 CPU-seconds, where Newton and gmin stepping fail on the nominal deck and take
-about 30 s to give up. A seed whose source stepping fails is retried with the full sequence.
+ss_hot).
+
+Source stepping finds the operating point of most seeds in about 8 CPU-seconds, where Newton and
+gmin stepping fail on the nominal deck and take about 30 s to give up. A seed whose source
+stepping fails is retried with the full sequence, and where that fails too the deck starts from
+a power-up with the offset bench's 18 settle cycles (seeds 10 and 12 at ss_hot). The table
+records which start each seed took.
 
 Line setting and record
 -----------------------
