@@ -265,6 +265,17 @@ sequence or a power-up), and the line decks about 70 CPU-seconds a seed. The lar
 most seeds need a second record, because their lock voltage lies up to 47 mV from the nominal
 one, where the delay gain has moved. The nominal settle costs 130 CPU-seconds once a corner.
 
+The tt run (``signoff sim signoff/iriedge.toml spur --corner tt``, band 7, nominal lock at
+0.340 V, the bench as committed) stopped at seed 2 and gave no figures. All three starts of its
+static error deck failed: source stepping and the full sequence found no operating point, and the
+power-up deck stopped with "timestep too small" at 30.0 ns on the reference driver's node
+``ref0_b``. Seeds 2, 4 and 5 at tt all failed both operating point starts, against 2 of 20 seeds at
+ss_hot. Before it stopped, the run gave the nominal line at -45.1 dBc with a static error of
++0.19 ps, and seed 1 at -24.7 dBc with -6.21 ps. An earlier tt run on the single-ended tap edges
+gave seed 3 a stage spread of 2.6 ps rising and 5.3 ps falling and a tap spread of 3.0 ps, so tt
+misses the row as ss_hot does. The spread at tt has not been read over all 20 seeds, so
+``rayleigh_gap_db`` has no tt figure.
+
 Which devices set the spread
 ----------------------------
 
