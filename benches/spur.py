@@ -324,12 +324,15 @@ class Runner:
         # Newton and gmin stepping fail on the nominal deck even from its own
         # settled voltages and take about 30 s to give up, so source stepping
         # comes first, then the full sequence. Where both fail, the deck starts
-        # from a power-up and settles as the offset bench does.
-        starts = [(decks.OP_SOURCE_STEPPING, state, cycles), ("", state, cycles),
-                  ("", None, offset.schedule(STAIR_PS, settle=offset.SETTLE_CYCLES, hold=2))]
-        for attempt, (options, guess, cycles) in enumerate(starts):
+        # from a power-up and settles as the offset bench does, and where that
+        # stops on the time step (seed 2 at tt), it runs again at 2 ps.
+        power_up = offset.schedule(STAIR_PS, settle=offset.SETTLE_CYCLES, hold=2)
+        starts = [(decks.OP_SOURCE_STEPPING, state, cycles, self.step),
+                  ("", state, cycles, self.step), ("", None, power_up, self.step),
+                  ("", None, power_up, decks.MAX_STEP["ff_cold"])]
+        for attempt, (options, guess, cycles, step) in enumerate(starts):
             deck = offset.offset_deck(self.cells, self.line_text + varied, names, self.band,
-                                      vctrl, cycles, f"{name}.txt", self.step, guess=guess,
+                                      vctrl, cycles, f"{name}.txt", step, guess=guess,
                                       operating_point=options)
             try:
                 cpu = offset.cpu_seconds(spice.run(deck, folder, name))
@@ -466,7 +469,8 @@ def write_table(path, results):
                 f"{spectrum.decibels(result['edge_ratio']):.2f}",
                 f"{result['periodic_gap'] / PS:.3f}", f"{result['duty']:.4f}",
                 f"{result['alternation'] / PS:.2f}", f"{result['residual'] / PS:.2f}",
-                ("source stepping", "full sequence", "power-up")[result["start"]],
+                ("source stepping", "full sequence", "power-up", "power-up at 2 ps")[
+                    result["start"]],
                 result["runs"], f"{result['cpu']:.1f}",
                 " ".join(f"{value / PS:.3f}" for value in table["stage"][0]),
                 " ".join(f"{value / PS:.3f}" for value in table["stage"][1]),

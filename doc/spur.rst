@@ -75,8 +75,9 @@ ss_hot).
 Source stepping finds the operating point of most seeds in about 8 CPU-seconds, where Newton and
 gmin stepping fail on the nominal deck and take about 30 s to give up. A seed whose source
 stepping fails is retried with the full sequence, and where that fails too the deck starts from
-a power-up with the offset bench's 18 settle cycles (seeds 10 and 12 at ss_hot). The table
-records which start each seed took.
+a power-up with the offset bench's 18 settle cycles (seeds 10 and 12 at ss_hot). Where the
+power-up stops on the time step, it runs again at a 2 ps maximum step. The table records which
+start each seed took.
 
 Line setting and record
 -----------------------
@@ -270,7 +271,9 @@ The tt run (``signoff sim signoff/iriedge.toml spur --corner tt``, band 7, nomin
 static error deck failed: source stepping and the full sequence found no operating point, and the
 power-up deck stopped with "timestep too small" at 30.0 ns on the reference driver's node
 ``ref0_b``. Seeds 2, 4 and 5 at tt all failed both operating point starts, against 2 of 20 seeds at
-ss_hot. Before it stopped, the run gave the nominal line at -45.1 dBc with a static error of
+ss_hot. Seed 2's power-up deck, run again by hand at a 2 ps maximum step, ran through in 472
+CPU-seconds and gave a static error of +0.65 ps, so the bench now takes that as its last start.
+The bench with this start has not been run at either corner. Before it stopped, the run gave the nominal line at -45.1 dBc with a static error of
 +0.19 ps, and seed 1 at -24.7 dBc with -6.21 ps. An earlier tt run on the single-ended tap edges
 gave seed 3 a stage spread of 2.6 ps rising and 5.3 ps falling and a tap spread of 3.0 ps, so tt
 misses the row as ss_hot does. The spread at tt has not been read over all 20 seeds, so
