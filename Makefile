@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset ripple ripple-nocomp rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit signoff pending line stage pd cp offset spur ripple ripple-nocomp rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -50,6 +50,10 @@ cp: build/python.stamp
 
 offset: build/python.stamp
 	CORNER=$(CORNER) $(PYTHON) benches/offset.py
+
+# spur bench, tt and ss_hot only (20 mismatch seeds, FFT of the combiner)
+spur: build/python.stamp
+	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # supply ripple on the locked loop at ss_hot, and the same run without Rcomp
 ripple: build/python.stamp
