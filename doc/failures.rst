@@ -369,3 +369,44 @@ combiner's 7 ps edge. Output-edge kick windows are now at least 40 ps wide, and 
 and falling) spreads its own kicks over the whole window. A unit test checks the spread. The
 first linearity check also found no stage kick large enough, because its twice-charge cycles
 visited only the window's edges, so the kicks now go from the middle of the window outward.
+
+Mismatch spur far over the row
+------------------------------
+The spur bench at ss_hot gave a mean spur of -18.6 dBc over seeds 1 to 20 against the
+specification's -32 dBc, while the nominal devices gave -59.3 dBc (``signoff sim
+signoff/iriedge.toml spur --corner ss_hot``, schematic). The tap-to-tap delays spread by 3.94 % of
+td. Fitting each seed's delays against its own drawn offsets puts about three quarters of a
+stage's variance on its 4-fin switches, whose threshold meets a slow starved edge at about
+0.35 ps/mV, and most of the rest on the tap buffers' 2-fin input inverters. The line was sized
+for its range and noise, and its matching was never sized against the spur. The row stands in
+``signoff/pending`` with the resize that the estimate asks for.
+
+Seed 20 loses output pulses
+---------------------------
+In seed 20 at ss_hot the falling edges reach t5 0.067 T later than the rising ones (tap duty
+56.7 %), so falling and rising edges of different taps meet, the combiner's output stands still
+for up to a period and ``clk_out`` drops pulses (-3.9 dBc). The loop locks the rising edges only,
+and nothing holds the falling ones. A duty-cycle trim is later work, so the datasheet lists it.
+
+Spur bench could not import the Rayleigh model
+----------------------------------------------
+Scripts run from ``benches/`` found ``benches/model.py`` before the ``model/`` folder, so the
+import of ``model/spur.py`` failed under ``signoff``. The bench loads it by path, and ``model/``
+has an ``__init__.py`` for the noise estimate.
+
+Static-error decks without an operating point
+---------------------------------------------
+The spur bench first settled each seed's static-error deck from a power-up at a coarse step,
+which stopped with "timestep too small" at 10 to 50 ps steps on the reference driver and a bank
+node. Starting from saved node voltages with ``uic`` kicked the hold source to -1.5 A. The bench
+now settles the nominal deck once a corner and solves each seed's operating point from those
+voltages with ``.nodeset``, by source stepping first (about 8 s) because Newton and gmin stepping
+fail even from good voltages. Seeds 10 and 12 at ss_hot and 2, 4 and 5 at tt still found none, and
+the power-up fallback then stopped at seed 2 at tt. That deck ran through at a 2 ps maximum step
+(472 CPU-seconds), which is now the last fallback.
+
+Single-ended tap edges misread the spur
+---------------------------------------
+Tap edges read at vdd/2 on the true output alone put the spur computed from the edges 2.8 dB off
+the FFT for seed 1 at ss_hot. The combiner pair switches where the true and complement outputs
+cross, and edges read there come within 0.5 dB.
