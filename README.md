@@ -51,8 +51,12 @@ the reason.
 | model against transistors, step settling | at most 20 % | 7.1 % | 6.2 % | 9.8 % | `loop` (model and schematic) |
 | lock from preset codes, 640 to 800 MHz | at most 2 us | 1.12 us | 1.26 us | 1.11 us | `model` (model) |
 | logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 46, 0 | | | `logic` (RTL and model) |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met | not met | not met | `make offset` |
-| spur, ripple jitter, random jitter, flow | | not built | | | |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (13.5 ps, seeds 1 to 7) | not measured on the present pump | not measured | `make offset` |
+| mean spur at fc - fref, 20 seeds | at most -32 dBc | | not met (-18.6 dBc) | | `spur` |
+| Rayleigh estimate against the FFT mean | at most 3 dB | not measured | (4.95 dB) | | `spur` |
+| period jitter, 10 mV of 50 MHz ripple | at most 15 ps | | not met (43.8 ps) | | `ripple` |
+| random jitter, 1 to 400 MHz | at most 5 ps rms | 2.00 ps | 2.19 ps | 1.70 ps | `model` (estimate) |
+| logic flow slack and routing | | not built | | | |
 
 The static phase error is t5 - t0 in lock, negative when the line is short. In lock the PD's own
 `inwin` is high on every cycle at every corner (`inwin_share` 1), `tq1`..`tq4` read 0011 and
@@ -62,7 +66,15 @@ ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger. The s
 800 MHz are 7, 0 and 21.
 
 The loop bench took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold (its power-up
-run included), the model bench 2.3, 2.8 and 3.7, and the logic bench about 2.
+run included), the model bench 5.2, 4.9 and 8.6 with its noise estimate, the spur bench 62.9 at
+ss_hot, the ripple bench 22.0, and the logic bench about 2.
+
+The random jitter is an estimate from the schematic's kick sensitivities and `.noise` device
+noise carried through the loop's jitter transfer (`doc/noise.rst`), never from a transient's own
+jitter. The spur and ripple figures are from `signoff sim` runs of their benches at ss_hot. Both
+miss by far. The line's matching was sized for range and noise, not for the spur, and the supply
+compensation (`Rcomp`) over-compensates, so the line's delay moves about one for one against the
+supply (`doc/spur.rst`, `doc/ripple.rst`).
 
 The pump alone now matches within 4 % sigma, and its trim takes out up to four codes of static
 error, but the offset bench (`make offset`, about 180 CPU-minutes a corner, so not in CI) finds the
@@ -83,6 +95,10 @@ on first use.
 | `make` | runs the closed loop on transistors at the typical corner |
 | `make test` | runs the unit tests, prints the pending list and runs `signoff run` on every configuration |
 | `make line`, `make stage`, `make pd`, `make cp`, `make offset` | block benches at one corner (`CORNER=ss_hot`) |
+| `make spur`, `make ripple` | the spur bench at one corner (tt or ss_hot), the ripple bench at ss_hot |
+| `make ripple-nocomp` | the ripple run without the supply compensation, for comparison |
+| `make noise-plot`, `make plots` | the datasheet's plots (about 150 CPU-minutes for all) |
+| `make wires2x` | every row again with doubled wire loads, and the margin table against the last whole run |
 | `make model` | the real-number model's lock sweep at one corner, parameters from block runs |
 | `make rtl`, `make logic` | the logic's Yosys check, then its reset test and self-checking testbench around the model |
 | `make model-defaults` | regenerates `model/default_params.svh` at tt |
@@ -100,4 +116,5 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `benches/` | command benches and their measurement library |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures and block notes (PD, pump, offset bench, logic, model) |
+| `doc/` | the datasheet, design review, design failures and guides (PD, pump, offset, spur, ripple, noise, logic, model) |
+| `doc/plots/` | the datasheet's plots and their generator |
