@@ -250,13 +250,13 @@ bench. A blank cell is a corner that the row does not apply to.
    * - mean spur at fc - fref, 20 mismatch seeds, before trim
      - at most -32 dBc
      -
-     - not measured
+     - not met (-18.6 dBc)
      -
      - spur bench, schematic
    * - the same, stretch goal
      - at most -38 dBc
      -
-     - not measured
+     - not met (-18.6 dBc)
      -
      - spur bench, schematic
    * - Rayleigh estimate against the FFT mean spur
@@ -417,9 +417,11 @@ Not covered
 
 Nothing of iriedge is drawn on ASAP7, so no DRC, LVS or extracted netlist exists and the
 specification's layout fault does not apply. The duty cycle of ``clk_out`` is not trimmed, and a
-duty-cycle trim loop is later work. The spur, supply-ripple and random-jitter benches, the logic's
-stock flow, the crossings of the corners and the band drift check stand open in
-``signoff/pending``.
+duty-cycle trim loop is later work. Note that the loop holds only the rising edges of the line,
+so under mismatch the falling edges drift: in one of the spur bench's 20 seeds at ss_hot they
+reach t5 0.067 T late, edges of different taps meet and ``clk_out`` drops pulses. The logic's
+stock flow, the planted faults, the crossings of the corners and the band drift check stand open
+in ``signoff/pending``.
 
 Doubled wire loads
 ------------------
