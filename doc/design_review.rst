@@ -67,21 +67,32 @@ First review
      - high
      - Each bench records its CPU and wall time. The phase detector is built of own transistors,
        because the kit cells' extracted netlists made the loop transient take hours.
-     - Every bench prints ``cpu_min`` and ``wall_min``. The whole ``signoff run -j 4`` took
-       about 117 CPU-minutes and 36 minutes on 8 cores. A 2-core run is not timed yet.
+     - Every bench prints ``cpu_min`` and ``wall_min``. Before the spur, ripple and noise work
+       the whole ``signoff run -j 4`` took about 107 CPU-minutes and 36 minutes on 8 cores. The
+       spur bench (62.9 CPU-minutes at ss_hot), the ripple bench (22.0) and the noise estimate
+       (2.6 to 4.9 a corner) take the whole run well over 150 CPU-minutes, and the loop bench is
+       still about twice its line. Open in ``signoff/pending`` (``cpu-budget``). A 2-core run is
+       not timed.
    * - DR-8
      - About 1 pF of starving gates on each bias line was missing from the loop budget, and the
        spur mean was undefined.
      - medium
      - The spur is the Rayleigh mean of 20 seeds. Starving device sizes are set from the stage
        mismatch bench.
-     - Not built yet (``spur`` bench, stage mismatch bench, bias-line AC bench).
+     - The ``spur`` bench gives -18.6 dBc at ss_hot with sigma(td)/td of 3.94 % (``signoff
+       sim`` at ss_hot), so the starving and switching devices were not sized for matching. The
+       stage mismatch bench and the bias-line AC bench are not built. Open in
+       ``signoff/pending``.
    * - DR-9
      - The ripple estimate was 25 % low and the compensation was checked only at DC.
      - medium
      - Supply compensation in ``dll_bias`` (``Rcomp``). Its sensitivity is to be measured at
        50 MHz through the bias lines.
-     - Not built yet (``ripple`` bench).
+     - The ``ripple`` bench measures the line's sensitivity at 50 MHz through the bias lines at
+       both ends of the window: -1.06 and -1.27 at ss_hot, the same as at DC, so the bias-line
+       pole filters nothing, and the period jitter is 43.8 ps against 15 ps (``signoff sim`` at
+       ss_hot). The loop gain at ss_hot is about 0.07, not the 0.28 assumed. Open in
+       ``signoff/pending``.
    * - DR-10
      - A 15 % start error is out of reach of one band, and a DLL sees a reference phase step for
        one cycle only.
