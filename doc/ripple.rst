@@ -5,8 +5,10 @@ The line's stage delay is set by the starve current, which the bias block in ``s
 makes from ``vctrl``. The starving devices take their gates from the P diode (``vbp``) and the
 N diode (``vbn``), and the diode current is the V-I converter's current plus the current of
 ``Rcomp`` (10 kOhm from ``vbp`` to vss). ``Rcomp`` is the supply compensation. It draws a current
-that rises with vdd, so the starve current rises with the supply and works against the stage's
-own slowing at a higher swing. The same resistor holds a current floor at the bottom of the
+that rises with vdd, so the starve current rises with the supply. It was meant to work against
+the stage's own slowing at a higher swing, but at the currents of the window the stage speeds up
+with the supply instead (see the supply compensation below), so it adds to the error. The same
+resistor holds a current floor at the bottom of the
 control window, where the V-I converter is nearly off.
 
 The ripple bench in ``benches/ripple.py`` measures how far this holds the output clock still
@@ -157,15 +159,15 @@ before the ripple (+4.0 ps).
 Supply compensation at ss_hot
 -----------------------------
 
-Two effects add up. With a constant starve current the stage slows as the supply rises. Without
-``Rcomp`` and with the V-I device saturated (0.25 V) the line's s is +0.75, while a probe of the
-starve current shows that this current still rises 0.3 % for 1 % of vdd there. A stage at
-constant current would therefore give s of about +1. The diode current, on the other hand, rises
-with vdd. ``Rcomp``'s current rises about 1.6 % for 1 % of vdd
-(DC sweep of the bias block at 0.15 V), and it carries most of the current below mid-window. Above
-about 0.45 V the V-I device's drain (``vbp``, only 0.25 to 0.30 V at ss_hot) leaves it close to
-triode, and the starve current rises about 0.8 % for 1 % of vdd even without ``Rcomp``. The net s
-is about -1 everywhere in the window.
+Two effects add up. The diode current rises with vdd. ``Rcomp``'s current rises about 1.6 % for
+1 % of vdd (DC sweep of the bias block at 0.15 V), and it carries most of the current below
+mid-window. Above about 0.45 V the V-I device's drain (``vbp``, only 0.25 to 0.30 V at ss_hot)
+leaves it close to triode, and the starve current rises about 0.8 % for 1 % of vdd even without
+``Rcomp``. The stage itself does not slow with the supply at the currents that the window uses.
+With both diode currents held by bench current sources in a screening deck (line decks of band 3
+at vdd 1 % either side), the line's s falls from +0.54 at 15 uA to -0.79 at 62 uA, because the
+4-fin switching devices set more of the delay as the starve current grows. The net s is about -1
+everywhere in the window.
 
 Three changes to the compensation were tried. Each was measured with DC line runs at vdd 1 %
 either side, with ``vctrl`` held, at the window ends and at the lock point of the 640 MHz band
@@ -229,11 +231,201 @@ search (the bench's own search and start, run on the changed bias block).
 A larger ``Rcomp`` brings the bottom of the window toward zero, but it slows the middle of the
 window, so the 640 MHz lock moves to band 0 and up the window, where the V-I device's own
 supply dependence takes over. None of the trials brings s within 0.27 at the lock point or at
-the top of the window, and every one moves the band plan, so ``dll_bias`` is unchanged. With s near
--0.45 at the lock point the architecture's estimate of about 37 s ps gives 17 ps, still over the
-15 ps row. Reaching the budget needs a V-I converter whose output does not sit at ``vbp``
-(for example its own wider diode and a mirror to ``vbp``) and a floor of lower supply
-sensitivity, which changes the architecture's bias block.
+the top of the window, and every one moves the band plan.
+
+Converter with its own diode
+----------------------------
+
+The fourth attempt takes the V-I device's drain off ``vbp``. The device draws its current from
+its own wide PMOS diode, which holds the drain at 0.38 to 0.45 V at ss_hot, so it stays
+saturated. A PMOS mirror of the same size copies the current into the N diode,
+and a copy of the N starving stack sinks it from the P diode, so ``vbn`` comes first and ``vbp``
+follows it. The current floor is a resistor from the converter's diode to vss.
+
+What the line needs from the bias is set by the held-current decks above. The needed supply
+sensitivity of the starve current is s0 / k, where s0 is the line's s with both diode currents
+held and k is the fall of s for a current that rises 1 % for 1 % of vdd. Its tolerance for
+|s| of 0.27 is 0.27 / k. Each corner was run on the band of its 640 MHz lock with the present
+``dll_bias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Diode current
+     - s0
+     - k
+     - Needed current sensitivity
+   * - ss_hot, band 3
+     - 15, 28, 38, 50, 62 uA
+     - +0.54, -0.01, -0.36, -0.64, -0.79
+     - 0.87, 0.67, 0.53, 0.40, 0.32
+     - +0.62, -0.02, -0.68, -1.60, -2.47
+   * - tt, band 13
+     - 20, 35, 50, 70, 88 uA
+     - +0.51, +0.14, -0.20, -0.62, -0.85
+     - 0.89, 0.78, 0.64, 0.45, 0.34
+     - +0.58, +0.18, -0.31, -1.38, -2.50
+   * - ff_cold, band 30
+     - 30, 45, 70, 95, 119 uA
+     - +0.48, +0.24, -0.07, -0.43, -0.72
+     - 0.90, 0.83, 0.72, 0.55, 0.40
+     - +0.53, +0.29, -0.09, -0.78, -1.79
+
+The starve current must therefore rise with the supply at the bottom of the window and fall with
+it, steeply, at the top. No single slope holds s within 0.27 at both ends, so the ends of DR-9 are
+out of reach for a bias block that feeds this stage. Near the lock point a current that falls
+slightly with the supply is enough. The fall comes from ``Rinj``, a resistor from vdd to the
+converter's source. It lifts the source by a fixed share of vdd, so the converter's current falls
+as the supply rises, more so where the device's transconductance is high. The lift also delays
+the converter's turn-on by the same voltage.
+
+Every trial below has the converter's own diode and the floor resistor. Trials 4a to 4d use a
+single 32-fin device for the diode and for the mirror, and 4e stacks two of each, which keeps the
+mirror's output from following its drain voltage. Each trial was screened with DC line decks at
+vdd 1 % either side with ``vctrl`` held, at the window ends and at the 640 MHz lock from the band
+search, and at 20 mV either side of the lock where given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial (converter fins, ``Rvi``, ``Rinj``, floor)
+     - Corner, 640 MHz lock
+     - s at 0.15 V
+     - s at lock - 20 mV, lock, lock + 20 mV
+     - s at the top
+   * - 4a. 96, 1.2 kOhm, 5 kOhm, 60 kOhm
+     - ss_hot, band 0, 0.327 V
+     - -0.41
+     - +0.33 at the lock
+     - -1.24
+   * - 4b. 96, 1.2 kOhm, 6.5 kOhm, 60 kOhm
+     - ss_hot, band 3, 0.331 V
+     - -0.34
+     - +0.04 (0.310 V), -0.16 (0.325 V), -0.27 (0.333 V)
+     - -1.29
+   * -
+     - tt, band 6, 0.350 V
+     - -0.83
+     - +0.65, +0.46, +0.20
+     - -1.29
+   * -
+     - ff_cold, band 12, 0.367 V
+     - -1.13
+     - +0.86, +0.75, +0.53
+     - -1.23
+   * - 4c. 32, 2 kOhm, 6 kOhm, 25 kOhm
+     - ss_hot, band 0, 0.382 V
+     - -0.86
+     - -0.15, -0.14, -0.21
+     - -0.86
+   * - 4d. 48, 1.5 kOhm, 5 kOhm, 30 kOhm
+     - ss_hot, band 0, 0.360 V
+     - -0.78
+     - +0.07, +0.04, -0.09
+     - -1.03
+   * -
+     - tt, band 0, 0.365 V
+     - -1.04
+     - -0.21, +0.12, +0.33
+     - -0.96
+   * -
+     - ff_cold, band 2, no lock
+     - -1.25
+     - -1.23, -1.20, -1.13 (0.286 to 0.326 V)
+     - -0.85
+   * - 4e. 16, 1.5 kOhm, 10 kOhm, 35 kOhm
+     - ss_hot, band 0, 0.363 V
+     - -0.59
+     - -0.07, -0.17, -0.30
+     - -1.05
+   * -
+     - tt, band 0, 0.351 V
+     - -0.79
+     - +0.04, +0.12, +0.12
+     - -1.07
+   * -
+     - ff_cold, band 5, 0.365 V
+     - -0.93
+     - +0.00, +0.18, +0.23
+     - -1.01
+
+A strong ``Rinj`` over-compensates where the converter has just turned on, because its
+transconductance is then high for its current. Trial 4b does this at tt and ff_cold. Trials 4c and
+4d lift the source by 0.15 to 0.17 V, and the converter stays off up to 0.30 to 0.40 V at tt and
+ff_cold, so ``vctrl`` has almost no hold on the delay over half the window (for 4d at ff_cold the
+start search in band 2 ended 4.9 % long). A floor from a self-biased current source (a beta multiplier of stacked devices
+and a mirror into the converter's diode) was also tried in the DC sweep of the bias block. Its
+current rose 1.0, 1.3 and 1.8 % for 1 % of vdd at ss_hot, tt and ff_cold, no better than the
+resistor, because every device in it works in weak inversion and follows its drain voltage.
+
+Trial 4e was the candidate. It passed the DC screen at the lock of every corner, and the line
+bench, the ripple bench and the loop bench were run on it with a loop capacitor of 0.33 pF. The
+converter's gain at the lock is about twice the present one, and its lock current is lower, so an
+estimate from the line's delay gain and a pump current of a quarter of the diode current gave K
+of 0.16, 0.31 and 0.34 at ss_hot, tt and ff_cold on 0.22 pF against 0.085, 0.16 and 0.26 for the
+present block. The larger capacitor holds ff_cold under the 64 MHz bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on trial 4e
+     - Result
+   * - ``line`` at tt, ss_hot, ff_cold
+     - fmin 0.66, 0.53, 0.93 GHz, fmax 7.35, 4.69, 11.85 GHz, overlap 97.8, 96.6, 98.5 %
+   * - ``ripple`` at ss_hot
+     - failed its start check, the dump node 20.7 mV from ``vctrl`` at the pump's enable
+   * - the same run read with the start check relaxed
+     - ``period_pp_ps`` 11.5 ps, phase error 11.1 ps peak to peak, ``inwin`` high in all 26
+       cycles, ``vbp`` 9.6 mV and ``vbn`` 0.2 mV of the 10 mV ripple, ``vctrl`` 0.8 mV
+   * - open loop at 50 MHz
+     - s +0.83 at -49 degrees at 0.15 V, -1.04 at 0.515 V
+   * - bias lines (AC from ``vctrl``, band 0, ss_hot)
+     - ``vbn`` pole 2.2 GHz at 0.15 V and 2.8 GHz at 0.363 V, ``vbp`` 1.0 and 1.6 GHz
+   * - ``loop`` at ss_hot
+     - not finished when this record was written
+   * - ``loop`` at ff_cold
+     - stopped after its power-up run, whose 12 mV dump gap fails the loop bench's start check
+   * - ``loop`` at tt
+     - not run, for lack of time
+
+Every lock at 640 and 800 MHz falls in band 0 at ss_hot and tt, and in band 0 or 5 at ff_cold,
+because the current at mid-window is half the present one or less. The band-0 line at ss_hot
+still reaches 4.69 GHz.
+
+The pump's current is a quarter of the diode current, about 7 uA at the 640 MHz lock at ss_hot
+against 9.5 uA before, and the dump follower takes its bias from the same line. The follower
+then settles slowly. The dump node was 20.7 mV below ``vctrl`` at 16 ns and still 4 mV below it
+at 80 ns, so the ripple bench refuses the run. The power-up run of the ff_cold loop showed 12 mV
+at its 10 ns enable, over the loop bench's 5 mV. With the start check relaxed, the ripple row
+reads 11.5 ps, under the specification's 15 ps, and ``vbp`` follows 96 % of the ripple, so the
+starve current barely moves. The open-loop figure at 0.15 V is not comparable with the DC screen
+(-0.59), because the line delay there is 4.5 ns, about three reference periods, and the pulses of
+successive edges overlap inside the line.
+
+Trial 4f is 4e with the pump current raised to half the starve current (8 fins in ``Mpc1`` and
+``Mpc2``) and the loop capacitor doubled to 0.66 pF, so that K stays where 4e put it. The bias
+lines and the DC screen are those of 4e. In the ripple bench's power-up run at ss_hot the dump
+node is 3.9 mV from ``vctrl`` at 16 ns (4.4 mV with the present block).
+
+The ripple bench on 4f had not finished when this record was written, and no loop bench was run
+on it.
+
+Neither trial was run through every row, so ``dll_bias`` is unchanged. The sizes of 4e are
+recorded here so that the next attempt can start from them.
+
+.. code-block:: text
+
+   Cloop  vctrl vss   0.33 pF
+   Mvi    vi vctrl vs          nmos_lvt 16 fins
+   Rvi    vs vss      1.5 kOhm
+   Rinj   vdd vs      10 kOhm
+   Mvd1/2 vi (diode) from vdd  pmos_lvt 32 + 32 fins, stacked
+   Mvm1/2 vbn, gate vi         pmos_lvt 32 + 32 fins, stacked
+   Rfloor vi vss      35 kOhm
+   Mnd1/2 vbn diode, Mns1/2 vbp sink from the vbn gate   nmos_lvt 16 + 16 fins
+   Mpd1/2 vbp diode            pmos_lvt 16 + 16 fins
+   pump mirror and preset as in dll_bias
 
 CPU
 ---
@@ -253,6 +445,15 @@ CPU
    * - ``make ripple-nocomp``
      - 21.3
      - 18.9
+   * - DC screens and held-current decks of the fourth attempt (about 650 line decks)
+     - about 90
+     - 80
+   * - ``line`` on trial 4e at tt, ss_hot, ff_cold (one worker each)
+     - 10.8, 13.9, 17.9
+     - 11.0, 14.3, 18.3
+   * - ``ripple`` on trial 4e (one worker, stopped at the start check)
+     - about 20
+     - 20
 
 The architecture gives the bench 15 CPU-minutes. The closed-loop transient (83 ns at a 5 ps
 maximum step) takes most of it, and the line runs, the power-up run and the two open-loop runs
