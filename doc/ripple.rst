@@ -244,9 +244,9 @@ follows it. The current floor is a resistor from the converter's diode to vss.
 
 What the line needs from the bias is set by the held-current decks above. The needed supply
 sensitivity of the starve current is s0 / k, where s0 is the line's s with both diode currents
-held and k is the fall of s for a current that rises 1 % for 1 % of vdd. Its tolerance for
-an s of at most 0.27 in size is 0.27 / k. Each corner was run on the band of its 640 MHz lock with the present
-``dll_bias``.
+held and k is the fall of s for a current that rises 1 % for 1 % of vdd. Its tolerance for an s
+of at most 0.27 in size is 0.27 / k. Each corner was run on the band of its 640 MHz lock with the
+present ``dll_bias``.
 
 .. list-table::
    :header-rows: 1
