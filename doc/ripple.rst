@@ -382,8 +382,11 @@ present block. The larger capacitor holds ff_cold under the 64 MHz bandwidth.
      - s +0.83 at -49 degrees at 0.15 V, -1.04 at 0.515 V
    * - bias lines (AC from ``vctrl``, band 0, ss_hot)
      - ``vbn`` pole 2.2 GHz at 0.15 V and 2.8 GHz at 0.363 V, ``vbp`` 1.0 and 1.6 GHz
-   * - ``loop`` at ss_hot
-     - not finished when this record was written
+   * - ``loop`` at ss_hot (transistors)
+     - lock 28.1 ns, static error 2.4 ps, period spread 3.2 ps, ``inwin_share`` 1, K 0.087 and
+       0.094, ``bw_mhz`` 12.6, band 0
+   * - ``loop`` at ss_hot (model)
+     - failed, the model did not lock at 800 MHz, so ``model_error_pct`` is missing
    * - ``loop`` at ff_cold
      - stopped after its power-up run, whose 12 mV dump gap fails the loop bench's start check
    * - ``loop`` at tt
@@ -408,8 +411,13 @@ Trial 4f is 4e with the pump current raised to half the starve current (8 fins i
 lines and the DC screen are those of 4e. In the ripple bench's power-up run at ss_hot the dump
 node is 3.9 mV from ``vctrl`` at 16 ns (4.4 mV with the present block).
 
-The ripple bench on 4f had not finished when this record was written, and no loop bench was run
-on it.
+The ripple bench on 4f meets the row. ``period_pp_ps`` is 8.3 ps against the specification's
+15 ps, with the dump node 4.0 mV from ``vctrl`` at the enable, a held phase error of -2.5 ps, the
+held periods within 5.9 ps, ``inwin`` high in all 26 cycles under the ripple, a phase error of
+10.0 ps peak to peak, ``vbp`` 9.6 mV and ``vbn`` 0.2 mV of the ripple and ``vctrl`` 0.6 mV. The
+open-loop figures are those of 4e (+0.84 at 0.15 V, -1.04 at 0.515 V), so DR-9 is still not met
+at the window ends. No line or loop bench was run on 4f for lack of time, and the loop model's
+failure at ss_hot on 4e is not understood yet.
 
 Neither trial was run through every row, so ``dll_bias`` is unchanged. The sizes of 4e are
 recorded here so that the next attempt can start from them.
@@ -454,6 +462,12 @@ CPU
    * - ``ripple`` on trial 4e (one worker, stopped at the start check)
      - about 20
      - 20
+   * - ``ripple`` on trial 4f (two workers)
+     - 20.7
+     - 18.2
+   * - ``loop`` at ss_hot on trial 4e, transistor part
+     - 29.5
+     - 33
 
 The architecture gives the bench 15 CPU-minutes. The closed-loop transient (83 ns at a 5 ps
 maximum step) takes most of it, and the line runs, the power-up run and the two open-loop runs
