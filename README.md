@@ -13,8 +13,8 @@ window and tap pattern. A current-summing combiner merges the rising and falling
 five taps into ten edges a period, and a CML-to-CMOS buffer drives the output. A 5-bit capacitor
 bank in every stage selects the band. A replica-matched charge pump with a 4-bit trim of its sink
 current, stepped by the logic from the detector's centre sampler, nulls the pump's own mismatch.
-Part of the starve current follows the supply (`Rcomp`) to hold the stage delay still when
-neighbouring logic moves the supply, but it over-compensates at present (see `signoff/pending`).
+Part of the starve current follows the supply (`Rcomp`) so that neighbouring logic moving the
+supply moves the stage delay less, but it over-compensates at present (see `signoff/pending`).
 
 ```
  ref --> stage 0 -+-> stage 1 -> stage 2 -> stage 3 -> stage 4 -> stage 5 -> dummy
