@@ -410,3 +410,16 @@ Single-ended tap edges misread the spur
 Tap edges read at vdd/2 on the true output alone put the spur computed from the edges 2.8 dB off
 the FFT for seed 1 at ss_hot. The combiner pair switches where the true and complement outputs
 cross, and edges read there come within 0.5 dB.
+
+Compensation built on a wrong premise
+-------------------------------------
+The supply compensation assumed that a starved stage at constant current slows as the supply
+rises, about one for one. With both bias diode currents held by bench sources, the line's
+sensitivity at ss_hot runs from +0.54 at 15 uA to -0.79 at 62 uA (tt and ff_cold alike), because
+the small switching devices set more of the delay as the current grows. A starve current with one
+supply slope therefore cannot hold the delay at both ends of the window. A converter on its own
+diode (fourth trial in the ripple guide) met the ripple row at ss_hot in one variant, but it
+halved the current at mid-window, which moved every lock to band 0, slowed the dump follower
+(20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
+800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
+row.
