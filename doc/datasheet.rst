@@ -429,7 +429,36 @@ Doubled wire loads
 ``make wires2x`` runs every row again with 0.30 fF on every local net (``spice/wires_2x.sp``) and
 writes each row's margin at 1x and 2x, and how it moves, to ``doc/wires_table.rst``. It needs a
 whole 1x run (``make signoff``) on the same design first. The doubled-wire run has not been made
-yet, so no table is included.
+whole yet, so no table is included. One run on the design of commit 380a53a was stopped after its
+line bench had finished at every corner, so that the 1x run could complete. The table below gives
+those line figures (schematic, 0.30 fF a net) beside the 1x figures of the Results section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, 1x / 2x
+     - ss_hot, 1x / 2x
+     - ff_cold, 1x / 2x
+   * - lowest output frequency
+     - at most 3.2 GHz
+     - 1.49 / 1.48 GHz
+     - 1.08 / 1.07 GHz
+     - 2.23 / 2.22 GHz
+   * - highest output frequency
+     - at least 4.0 GHz
+     - 7.43 / 6.81 GHz
+     - 4.70 / 4.33 GHz
+     - 11.97 / 10.89 GHz
+   * - least overlap of adjacent bands
+     - at least 10 %
+     - 91.5 / 91.9 %
+     - 85.9 / 87.8 %
+     - 94.3 / 93.2 %
+
+Doubling every wire load takes 8 % off the top of band 0 at ss_hot, which still reaches 4.33 GHz,
+so the range holds with 8 % margin. The other rows have not been run with doubled loads.
 
 Plots
 -----

@@ -91,7 +91,9 @@ First review
      - The ``ripple`` bench measures the line's sensitivity at 50 MHz through the bias lines at
        both ends of the window: -1.06 and -1.27 at ss_hot, the same as at DC, so the bias-line
        pole filters nothing, and the period jitter is 43.8 ps against 15 ps (``signoff sim`` at
-       ss_hot). The loop gain at ss_hot is about 0.07, not the 0.28 assumed. Open in
+       ss_hot). The loop gain at ss_hot is about 0.07, not the 0.28 assumed. With its currents
+       held, the stage's own sensitivity changes sign across the window (+0.54 to -0.79 at
+       ss_hot), so one supply slope of the starve current cannot meet 0.27 at both ends. Open in
        ``signoff/pending``.
    * - DR-10
      - A 15 % start error is out of reach of one band, and a DLL sees a reference phase step for
