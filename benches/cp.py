@@ -68,10 +68,7 @@ def tag(label, icp):
 def common(header, cells, icp, enable, vdd):
     # Start the steering latches in their idle state, because gmin stepping
     # can pass through a singular matrix on them
-    levels = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1,
-              "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
-              "da": 0, "db": 1, "enb": 0}
-    idle = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in levels.items())
+    idle = decks.pump_idle("x1", vdd)
     nodes = ["vbcp"] + [f"diode{index}" for index in range(1, DIODE_STACK)] + ["0"]
     diode = "\n".join(f"Ndiode{index} {nodes[index]} vbcp {nodes[index + 1]} 0 nmos_lvt l=21n "
                       f"nfin={DIODE_FINS}" for index in range(DIODE_STACK))

@@ -306,10 +306,7 @@ def pump_deck(knots, vdd):
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_cp", "dll_bias"])
     # Start the steering latches idle, as the pump bench does
-    levels = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1,
-              "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
-              "da": 0, "db": 1, "enb": 0}
-    idle = " ".join(f"v(xcp.{node})={level * vdd:g}" for node, level in levels.items())
+    idle = decks.pump_idle("xcp", vdd)
     middle = knots[len(knots) // 2]
     step = (knots[-1] - knots[0]) / 40
     lines = ["model bench, pump and bias with vctrl held",

@@ -764,10 +764,7 @@ def pump_deck(vctrl, vdd):
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_cp", "dll_bias"])
     # steering latches start idle, as in the model bench's pump deck
-    levels = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1,
-              "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
-              "da": 0, "db": 1, "enb": 0}
-    idle = " ".join(f"v(xcp.{node})={level * vdd:g}" for node, level in levels.items())
+    idle = decks.pump_idle("xcp", vdd)
     trims = "\n".join(f"v{node} {node} 0 {vdd if high else 0}"
                       for node, high in decks.trim_levels().items())
     return f"""noise estimate, pump with both switches on at the lock point

@@ -163,3 +163,12 @@ def test_line_deck_carries_the_corner_step(monkeypatch):
         deck = line.line_deck(0, 0.3, "probe.txt")
         analysis = [text for text in deck.splitlines() if text.startswith("tran ")]
         assert analysis == [f"tran 5p {line.STOP_NS}n 0 {step}"]
+
+
+def test_pump_idle_sets_each_latch_to_its_rail():
+    text = decks.pump_idle("xcp", 0.7)
+    settings = dict(item.split("=") for item in text.split())
+    assert settings["v(xcp.ub)"] == "0.7"
+    assert settings["v(xcp.ua)"] == "0"
+    assert settings["v(xcp.enb)"] == "0"
+    assert len(settings) == len(decks.PUMP_IDLE)

@@ -78,6 +78,18 @@ def trim_levels(code=TRIM_MID, prefix="trim"):
     return {f"{prefix}{bit}": bool(code >> bit & 1) for bit in range(4)}
 
 
+# Pump steering latches in their idle state, because gmin stepping can pass
+# through a singular matrix on them
+PUMP_IDLE = {"ub": 1, "ub_p": 1, "ub_n": 0, "ua": 0, "ua_1": 1, "ua_2": 1,
+             "xb": 1, "xb_p": 1, "xb_n": 0, "xa": 0, "xa_1": 1, "xa_2": 1,
+             "da": 0, "db": 1, "enb": 0}
+
+
+def pump_idle(instance, vdd):
+    """Node settings of a pump instance's idle latches, for .nodeset or .ic."""
+    return " ".join(f"v({instance}.{node})={level * vdd:g}" for node, level in PUMP_IDLE.items())
+
+
 # Largest transient step a corner's decks run with. At 5 ps the ff_cold line
 # decks stop with "timestep too small" at times that move with any change to
 # the deck, and looser tolerances or more capacitance on the named node only
