@@ -423,3 +423,51 @@ halved the current at mid-window, which moved every lock to band 0, slowed the d
 (20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
 800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
 row.
+
+Locked held after the detector dropped lock
+-------------------------------------------
+In the logic bench at 5b5d115 with the case ``lock_cleared_at_entry`` added, one sample off 0011
+in the cycle in which the lock detector raised lock cleared that lock while the sequencer entered
+TRACK. TRACK was left only on a loss, and the detector reports a loss only while it holds lock,
+so ``locked`` stayed high for the whole case (241 cycles) without the detector's lock, and a
++15 ps error raised no ``lol`` within 1 us. The sequencer now enters TRACK only on lock without a
+loss in the same cycle, and leaves TRACK whenever the detector's lock drops.
+
+Lock needing an unbroken run of samples
+---------------------------------------
+With the window missed on one logic clock in six (``lock_window_sixth``, same run), the loop
+never locked within 2 us, because lock needed 64 in-window samples in a row and ACQUIRE timed out
+only when ``inwin`` never rose. Lock is now declared on four batches of 16 samples in a row, each
+with at least 12 samples in the window on 0011, and ACQUIRE times out when lock has not come.
+
+Trim stepping to and fro outside the window
+-------------------------------------------
+A seed at +12 ps with the centre sampler 10.5 ps late (``trim_seed_12``, same run) stepped the
+trim from 8 to 7 (10.30 ps, still outside the window and now reading early) and back, 30 steps
+in 20 us, with no lock, no band retry and no ``cal_fail``. Each ACQUIRE step restarted the
+timeouts, and a trial ran on the 0011 pattern whether or not the window had been seen. The trim
+now steps only on batches that saw the window, at most four steps, and ends at its first
+reversal.
+
+Trim walking out of the window in TRACK
+---------------------------------------
+A sampler 10 ps late with +4 ps of pump error (``trim_sampler_pump``, same run) stepped the trim
+from 8 to 12 in TRACK. The error reached 10.73 ps, the undo fell on the cycle of the loss, the
+undo was forgotten at the next TRACK entry, and the cycle repeated: 10 lock drops and 11
+calibrations in 20 us. A step is now undone at 4 misses in 16 samples, before the detector's 8,
+and the undone code is never tried again until the start code is restored.
+
+Trim moved while the window stayed shut
+---------------------------------------
+Band 0 forced at 800 MHz (``override_rail_fail``, same run) put ``vctrl`` on the rail at
+-91.79 ps with 0011 on the taps. The trim stepped from 8 to 10 on batches with every sample
+missed, each step holding off the timeout, so no ``cal_fail`` came within 1 us of the enable, and
+the next calibration locked at code 10. The trim now needs the window seen in its batch, and its
+start code and travel are restored at a band retry and at ``cal_fail``.
+
+Band retry beyond the lock time
+-------------------------------
+With the window held shut until the first acquisition timed out at 720 MHz
+(``retry_lock_time``, same run), the trim took its four steps first, and the loop locked 4.47 us
+after reset on the retried band, against 2 us. With the trim stepping only on a seen window and a
+single ACQUIRE timeout of 112 cycles, the same case locks 1.78 us after reset.

@@ -6,8 +6,8 @@ asynchronous to the reference, and is written in synthesisable SystemVerilog und
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
 pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
-of the detector reads t5 on t0, and it uses the same trim during acquisition when a static error
-keeps the loop just outside the window. It refuses a reference outside 640 to 800 MHz, the range
+of the detector reads t5 on t0, and it uses the same trim during acquisition when the loop
+reaches the edge of the window without lock. It refuses a reference outside 640 to 800 MHz, the range
 the IP is specified for. Every input from the phase detector passes two flops before use.
 
 .. list-table::
@@ -26,7 +26,7 @@ the IP is specified for. Every input from the phase detector passes two flops be
    * - ``lock_det``
      - lock and loss-of-lock detection
    * - ``trim_ctl``
-     - sink-current trim in TRACK, and in ACQUIRE outside the window
+     - sink-current trim in TRACK, and in ACQUIRE at the edge of the window
    * - ``ref_mon``
      - reference monitor on ``refdiv``, for absence and frequency range
    * - ``regs``
@@ -149,12 +149,12 @@ Sequencer
      - ACQUIRE
      - 0
      - 1
-     - lock is detected, or the acquisition times out. Each trim step restarts the timeouts
+     - lock is detected with no loss in the same cycle, or the acquisition times out
    * - 4
      - TRACK
      - 0
      - 1
-     - lock is lost or a reference fault appears
+     - the lock detector's lock drops, or a reference fault appears
    * - 5
      - LOL
      - 0
@@ -166,7 +166,8 @@ Sequencer
      - 0
      - the reference fault that caused the failure clears (auto-relock only)
 
-``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. ``lol`` is set when
+``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. TRACK is held only
+while the lock detector holds lock (see Acquisition and lock). ``lol`` is set when
 TRACK is left and cleared when TRACK is entered again or the sequencer returns to RESET. Every
 output is a flop, so none can glitch.
 
@@ -187,18 +188,47 @@ A search takes 5 trials of 24 cycles (0.6 us), or 6 when every trial read long.
 Acquisition and lock
 --------------------
 
-ACQUIRE closes the loop on the searched band. If ``inwin`` has not been high within 64 cycles,
-or lock has not been declared within 256 cycles, the band is stepped once toward the side that
-the majority of ``late`` over the last 16 cycles shows, the step is measured like a search trial,
-and the loop is closed again. A second timeout, a step beyond band 0 or band 31, or a stepped
-band that does not read 0011 ends in FAIL. The override band is never stepped, so its first
-timeout ends in FAIL. Both timeouts are held while the trim runs a trial on a settled 0011
-pattern, and each trim step starts them again (see Sink-current trim).
+ACQUIRE closes the loop on the searched band. If lock has not been declared within 112 cycles
+(560 ns), the band is stepped once toward the side that the majority of ``late`` over the last 16
+cycles shows, the step is measured like a search trial, and the loop is closed again. A second
+timeout, a step beyond band 0 or band 31, or a stepped band that does not read 0011 ends in FAIL.
+The override band is never stepped, so its first timeout ends in FAIL. The timeout counts from
+the start of ACQUIRE and again from each trim step, and it waits for the end of a trim batch that
+has seen the window (see Sink-current trim).
 
-Lock is declared after 64 samples in a row with ``inwin`` high and ``tq`` reading 4'b1100. In
-TRACK, lock is lost after 8 misses within the last 16 samples, or at once when ``tq`` leaves
-4'b1100. The pattern check acts on a single sample, because a line that has left 0011 is at
-least a sixth of a period away from lock.
+Lock is declared on four batches of 16 samples in a row, each with at least 12 samples in which
+``inwin`` is high and ``tq`` reads 4'b1100. In TRACK, lock is lost after 8 misses within the last
+16 samples, or at once when ``tq`` leaves 4'b1100. The pattern check acts on a single sample,
+because a line that has left 0011 is at least a sixth of a period away from lock. A loop whose
+window holds in three cycles of four, as under supply ripple, therefore acquires lock as well as
+it holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Value
+   * - samples a batch
+     - 16
+   * - samples in the window on 0011 that a batch needs
+     - 12
+   * - batches in a row for lock
+     - 4
+   * - misses within the last 16 samples for a loss
+     - 8
+   * - ACQUIRE timeout
+     - 112 cycles
+
+The sequencer enters TRACK only when the detector holds lock and reports no loss in the same
+cycle, and it leaves TRACK as soon as the detector's lock drops. ``locked`` is therefore high only
+while the detector holds lock. A loss in the cycle of lock keeps the sequencer in ACQUIRE, where
+the detector starts counting batches again.
+
+With no static error the loop locks 65 cycles into ACQUIRE, and the lock comes 1.10 us after the
+reset release at 640, 720 and 800 MHz (``lock_640`` to ``lock_800``). After a band retry it comes
+1.78 us after the reset release (``retry_lock_time``). Without the window a calibration on the
+override band ends in ``cal_fail`` 0.76 us after the enable (``override_rail_fail``), and a
+searched one about 2.0 us after the reset release, after its band retry (``offset_plus20``).
 
 Sink-current trim
 -----------------
@@ -215,82 +245,86 @@ The sign is taken from ``late``, which the detector drives from its centre sampl
 would settle the error on the edge of the window, where lock is lost, so the centre sampler is
 used.
 
-The trim acts in TRACK, and in ACQUIRE when the loop has settled on the right harmonic but
-outside the window. Its CTRL bit must be set in both. Each trial goes as follows.
+The trim acts in TRACK, and in ACQUIRE when the loop reaches the edge of the window without lock.
+Its CTRL bit must be set in both. Each trial goes as follows.
 
 1. Wait 64 cycles (320 ns, 205 reference cycles at 640 MHz) for the loop to settle. The slowest
    corner removes about 7 % of the error a reference cycle.
-2. Take 64 synchronised samples of ``late`` and count the samples with ``inwin`` low.
+2. Take 64 synchronised samples of ``late``, count the samples with ``inwin`` low, and note
+   whether ``inwin`` was high in any of them.
 3. Step the code down when at least 48 samples read late, up when at most 16 do, and hold it in
-   between. The trim's own steps stay within four codes of 8 (4 to 12).
+   between.
 
 A late majority means that the sink is stronger than the source, so the code steps down. A
-sample on which ``tq`` is not 4'b1100 restarts the trial.
+sample on which ``tq`` is not 4'b1100 restarts the trial. A batch in which ``inwin`` was never
+high is not used, so the trim never moves while the window stays shut (``vctrl`` on a rail, or a
+static error wholly outside the window). A seed whose error before the trim lies wholly outside
+the window is a calibration failure, which the detector's matching must prevent.
 
 .. list-table::
    :header-rows: 1
 
    * - Count
      - Value
-   * - window misses that discard a trial in TRACK
-     - 8 within the wait or within the batch
-   * - window misses that allow a step in ACQUIRE
-     - 1 within the batch
-   * - hold after an undo
-     - 8 waits (2.56 us)
+   * - travel, in steps from the start code
+     - 4
+   * - misses that discard a batch in TRACK
+     - 16 of 64
+   * - misses that a batch in ACQUIRE needs for a step
+     - 1 of 64
+   * - misses within the last 16 samples that undo a step in TRACK
+     - 4
+
+The trim ends at the first of these events, and then holds its code through any loss of lock and
+relock until the start code is restored:
+
+- the first reversal, a batch whose majority points against the previous step
+- an undo in TRACK
+- a batch that asks for a step when the travel is spent or the code is at 0 or 15
+
+At a reversal the code settles on whichever of the last two codes gave a late count nearer an
+even split (32 of 64). With jitter on the loop the count tells which code is nearer zero error. A
+tie steps back to the code before the last step. The model has no jitter, so its counts are 64
+or 0 and always tie.
 
 Tracking
 ~~~~~~~~
 
-In TRACK, a trial discarded on its misses starts again. The lock detector counts a loss at the
-same number of misses. Fewer misses are ignored, so a loop with about 1 ps of jitter near the
-window edge still completes its batches.
+In TRACK a batch with fewer than 16 misses is used, so a loop that holds its lock under jitter
+near the window edge still completes its batches. A step is undone when 4 of the last 16 samples
+after it miss the window, well before the lock detector's 8, so a step that moves the error out
+of the window costs no loss of lock. Because the undo ends the trim, the undone code is never
+tried again, a relock included. Jitter that gives 4 misses in 16 after a correct step also undoes
+it, which leaves the error one step from the best code but never outside the window.
 
-Those misses in the trial that follows a step also undo that step. The trim then holds the code and
-starts afresh after the hold, so a correct step that jitter undid is tried again, and a step that
-really leaves the window costs one excursion every 3.2 us at most. Note that a step which moves the
-error wholly out of the window gives its misses in a row, so the undo falls on the same cycle on
-which the lock detector declares the loss. The undo then only restores the code for the relock. The
-four-code travel, not the undo, keeps the trim's own steps inside the window: four steps are about
-6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static error (about 6 ps at the
-worst of 20 seeds, pump bench deck at tt and ss_hot).
-
-The first batch whose majority points against the previous step is a reversal. The code then
-settles on whichever of the last two codes gave a late count nearer an even split (32 of 64), and
-stays there until the next entry to TRACK or write to TRIM. With jitter on the loop the count tells
-which code is nearer zero error. A tie steps back to the code before the last step. The model has
-no jitter, so its counts are 64 or 0 and always tie.
+Four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static
+error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
 
 Acquisition
 ~~~~~~~~~~~
 
-In ACQUIRE, a batch on which ``tq`` read 4'b1100 on every sample and ``inwin`` missed at all
-steps the code toward the late majority, within the same travel. One miss is enough, because
-the lock detector declares lock only on 64 samples in a row, so a few misses from jitter near
-the window edge already keep the loop out of TRACK. Each step starts both
-ACQUIRE timeouts again, and the sequencer holds them while a trial runs on an unbroken 4'b1100
-pattern. A batch that ends without a step (no majority, no miss, or no room) ends
-the trim's part in that acquisition, and the timeouts then run on to the band retry. A static
-error of up to about four steps beyond the window is therefore brought inside during
-acquisition, and the trim in TRACK goes on from there.
-
-With no static error the loop locks about 68 cycles into ACQUIRE, before the trim's first batch
-ends at 128, so the trim does not change the lock time. On a band that reads 0011 but cannot
-reach the window (``vctrl`` at a rail, for example), each step costs 128 cycles, so the band
-retry comes up to about 3.2 us later than without the trim.
+In ACQUIRE, a batch that saw the window and also missed it at least once steps the code toward
+the late majority. One miss is enough, because the loop is not locked, so misses from jitter
+near the window edge are keeping it out of TRACK. Each step restarts the ACQUIRE timeout, and the
+timeout waits while a batch that has seen the window is running, so the batch can end in a step.
+A static error just beyond the window, which jitter brings into it from time to time, is brought
+inside during acquisition, and the trim in TRACK goes on from there with the travel that is
+left. Because the trim has four steps at most and ends at its first reversal, ACQUIRE lasts at
+most four trials (2.56 us) beyond its timeout.
 
 Code and timing
 ~~~~~~~~~~~~~~~
 
-Only reset returns the code to 8. Loss of lock, ``cal_fail``, a new search and a cleared enable
-bit leave the code where it is. A write to TRIM loads a code at any time, clears the reversal
-and the hold after an undo, and starts a new wait. A written code outside 4 to 12 only steps back
-toward that range, never further out. With the trim enable bit cleared the code holds, so you can
-set the code through TRIM and keep it.
+The start code is 8 after reset, or the code last written to TRIM. The start code and the whole
+travel are restored at every band retry and at ``cal_fail``, so a retried band starts from the
+same code as the first, and a failed calibration leaves no trim behind. A loss of lock, a relock
+and a cleared enable bit keep the code, the travel left and whether the trim has ended. A write
+to TRIM loads a code at any time, makes it the start code, and starts the travel afresh. With the
+trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
 
 A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
-3.2 us after lock. A static error more than about four steps beyond the window still never locks,
-and ends in ``cal_fail`` after the trim's travel and the band retry.
+3.2 us after lock. The first trial in ACQUIRE ends 128 cycles into it, after the loop has locked
+at 65, so the trim does not change the lock time.
 
 Reference monitor
 -----------------

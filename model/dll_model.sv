@@ -332,4 +332,19 @@ module dll_model (
     if (phase_error_ps > LOCK_ERROR_PS || phase_error_ps < -LOCK_ERROR_PS)
       fire($sformatf("locked raised with a phase error of %.2f ps", phase_error_ps));
 
+  // An error beyond 10 ps may keep locked high only as long as the loss rule needs to see it:
+  // 8 misses, two synchroniser flops and the output flop.
+  localparam int LOSS_CYCLES = 11;
+  int beyond_cycles = 0;
+
+  always @(posedge clk)
+    if (!locked || (phase_error_ps <= LOCK_ERROR_PS && phase_error_ps >= -LOCK_ERROR_PS)) begin
+      beyond_cycles = 0;
+    end else begin
+      beyond_cycles++;
+      if (beyond_cycles == LOSS_CYCLES + 1)
+        fire($sformatf("locked held for %0d cycles with a phase error of %.2f ps",
+                       beyond_cycles, phase_error_ps));
+    end
+
 endmodule

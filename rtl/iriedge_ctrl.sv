@@ -52,6 +52,7 @@ module iriedge_ctrl (
     logic [3:0] trim_code;
     logic       trim_busy;
     logic       trim_step;
+    logic       trim_restore;
     logic       acquiring;
 
     // synchronise the PD outputs
@@ -104,7 +105,6 @@ module iriedge_ctrl (
         .override       (override),
         .ref_fault      (ref_fault),
         .ref_measured   (ref_measured),
-        .inwin          (inwin_s),
         .late           (late_s),
         .search_done    (search_done),
         .search_found   (search_found),
@@ -119,6 +119,7 @@ module iriedge_ctrl (
         .search_abort   (search_abort),
         .lock_clear     (lock_clear),
         .lock_run       (lock_run),
+        .trim_restore   (trim_restore),
         .state          (state),
         .cp_en          (cp_en),
         .preset         (preset),
@@ -169,6 +170,7 @@ module iriedge_ctrl (
         .tq           (tq_s),
         .load         (trim_load),
         .load_code    (trim_code),
+        .restore      (trim_restore),
         .trim         (trim),
         .acquire_busy (trim_busy),
         .acquire_step (trim_step)

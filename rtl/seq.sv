@@ -3,8 +3,7 @@
 
 module seq #(
     parameter int SETTLE_CYCLES  = 32,
-    parameter int INWIN_TIMEOUT  = 64,
-    parameter int ACQUIRE_LIMIT  = 256,
+    parameter int ACQUIRE_LIMIT  = 112,
     parameter int VOTE_CYCLES    = 16
 ) (
     input  logic       clk,
@@ -14,7 +13,6 @@ module seq #(
     input  logic       override,
     input  logic       ref_fault,
     input  logic       ref_measured,
-    input  logic       inwin,
     input  logic       late,
     input  logic       search_done,
     input  logic       search_found,
@@ -29,6 +27,7 @@ module seq #(
     output logic       search_abort,
     output logic       lock_clear,
     output logic       lock_run,
+    output logic       trim_restore,
     output logic [2:0] state,
     output logic       cp_en,
     output logic       preset,
@@ -50,7 +49,6 @@ module seq #(
     logic [8:0] timer;
     logic       settled;
     logic       retried;
-    logic       inwin_seen;
     logic       timeout;
     logic       fail_ref;
     logic [4:0] late_votes;
@@ -61,10 +59,8 @@ module seq #(
     logic       search_ended;
 
     assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
-    // A trim trial on the 0011 pattern holds both timeouts, which can then fire late
-    assign timeout      = !trim_busy && !trim_step &&
-                          ((!inwin_seen && !inwin && timer >= 9'(INWIN_TIMEOUT - 1)) ||
-                           timer >= 9'(ACQUIRE_LIMIT - 1));
+    // A trim batch that has seen the window holds the timeout to its end, at most 16 cycles
+    assign timeout      = !trim_busy && !trim_step && timer >= 9'(ACQUIRE_LIMIT - 1);
     assign hold_loop    = !ref_fault && !auto_relock;
     assign search_ended = search_done || search_over;
 
@@ -77,11 +73,11 @@ module seq #(
             SEARCH:  if (ref_fault) next = FAIL;
                      else if (search_ended && ref_measured) next = search_found ? ACQUIRE : FAIL;
             ACQUIRE: if (ref_fault) next = FAIL;
-                     else if (lock) next = TRACK;
+                     else if (lock && !loss) next = TRACK;
                      else if (timeout) next = (retried || override) ? FAIL : SEARCH;
-            TRACK:   if (loss || ref_fault) next = LOL;
+            TRACK:   if (!lock || loss || ref_fault) next = LOL;
             LOL:     if (!ref_fault && auto_relock) next = SETTLE;
-                     else if (lock) next = TRACK;
+                     else if (lock && !loss) next = TRACK;
             FAIL:    if (fail_ref && !ref_fault && auto_relock) next = SETTLE;
             default: next = RESET;
         endcase
@@ -98,13 +94,13 @@ module seq #(
     assign lock_clear     = (next != state) && (next == ACQUIRE || next == LOL);
     assign lock_run       = (state == ACQUIRE) || (state == TRACK) ||
                             (state == LOL && hold_loop);
+    assign trim_restore   = search_step || (next == FAIL && state != FAIL);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= RESET;
             timer       <= '0;
             retried     <= 1'b0;
-            inwin_seen  <= 1'b0;
             fail_ref    <= 1'b0;
             search_over <= 1'b0;
             late_votes  <= '0;
@@ -130,12 +126,6 @@ module seq #(
                 retried <= 1'b0;
             else if (search_step)
                 retried <= 1'b1;
-
-            // remember whether the window ever opened
-            if (next != ACQUIRE || state != ACQUIRE || trim_step)
-                inwin_seen <= 1'b0;
-            else if (inwin)
-                inwin_seen <= 1'b1;
 
             // majority of late over each block of cycles
             if (state != ACQUIRE) begin

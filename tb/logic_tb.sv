@@ -17,7 +17,6 @@ module logic_tb;
     localparam logic [3:0] STATUS = 4'd2;
     localparam logic [3:0] TRIM   = 4'd3;
     localparam real TRIM_HOLD   = 8000.0;
-    localparam real ACQUIRE_TRIM_NS = 4000.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -70,12 +69,19 @@ module logic_tb;
     bit    case_ok;
     int    assertions_at_start;
     real   case_start;
+    int    locked_unheld;
+
+    // locked must follow the detector's own lock
+    always @(negedge clk)
+        if (rst_n && locked && !dut.ctrl.lock)
+            locked_unheld++;
 
     task automatic begin_case(input string name);
         case_name = name;
         case_ok = 1'b1;
         cases++;
         assertions_at_start = dut.assert_failures;
+        locked_unheld = 0;
         $display("case %s: start at %0.1f ns", name, $realtime);
     endtask
 
@@ -87,6 +93,8 @@ module logic_tb;
     endtask
 
     task automatic end_case();
+        check(locked_unheld == 0,
+              $sformatf("locked high for %0d cycles without the detector's lock", locked_unheld));
         if (dut.assert_failures != assertions_at_start)
             check(1'b0, $sformatf("%0d model assertions fired",
                                   dut.assert_failures - assertions_at_start));
@@ -190,28 +198,38 @@ module logic_tb;
         if (locked && $abs(dut.phase_error_ps) > dut.P_WINDOW_PS)
             outside_cycles++;
 
-    always @(posedge clk)
+    // Causes of a trim change, read at the posedge before the flops update
+    bit         trim_undone;
+    bit         trim_restored;
+    logic [2:0] state_at_edge;
+
+    always @(posedge clk) begin
         if (reg_we && reg_addr == TRIM)
             trim_written = 1'b1;
+        trim_undone   = dut.ctrl.trimmer.undo;
+        trim_restored = dut.ctrl.trim_restore;
+        state_at_edge = dut.ctrl.state;
+    end
 
     // The trim acts on the posedge, so the window is read at the negedge before it. A step in
-    // TRACK needs fewer than 8 misses in its batch and one in ACQUIRE at least one, and 8 or
-    // more in TRACK mark an undo.
+    // ACQUIRE needs a batch that both saw and missed the window, and one in TRACK a lock.
     always @(negedge clk) begin
         recent_misses = $countones(miss_history);
-        if (trim !== trim_last && rst_n && !trim_written) begin
-            if (dut.ctrl.state == 3'd3 && recent_misses >= 1)
-                trim_acquire++;
-            else if (locked && recent_misses < 8)
-                trim_steps++;
-            else if (locked)
+        if (trim !== trim_last && rst_n && !trim_written && !trim_restored) begin
+            if (trim_undone)
                 trim_undos++;
+            else if (state_at_edge == 3'd3 && recent_misses >= 1 && recent_misses < 64)
+                trim_acquire++;
+            else if (locked)
+                trim_steps++;
             else
                 trim_blind++;
             error_left   = error_last;
             last_step_ns = $realtime;
             $display("  trim %0d to %0d at %0.1f ns in state %0d, error %0.2f ps before, %0d misses in 64",
-                     trim_last, trim, $realtime, dut.ctrl.state, error_last, recent_misses);
+                     trim_last, trim, $realtime, state_at_edge, error_last, recent_misses);
+        end else if (trim !== trim_last && rst_n && trim_restored) begin
+            $display("  trim %0d restored to %0d at %0.1f ns", trim_last, trim, $realtime);
         end
         if (trim < trim_min)
             trim_min = trim;
@@ -480,19 +498,37 @@ module logic_tb;
         if (alternate_ref && dut.ctrl.monitor.window_end)
             dut.ref_period_ps = dut.ctrl.monitor.window_ok ? 1.0e6 / 560.0 : 1.0e6 / 720.0;
 
-    // A static error just outside the window must lock through the trim in ACQUIRE, without
-    // the band retry
+    // Window missed on one logic clock in six, and seen on one in three up to 3 ps beyond its
+    // edge unless blocked
+    int   clock_slot = 0;
+    bit   window_blocked = 1'b0;
+    logic window_sixth;
+    logic window_edge;
+
+    always @(posedge clk) begin
+        clock_slot = (clock_slot + 1) % 6;
+        window_sixth <= $abs(dut.phase_error_ps) <= dut.P_WINDOW_PS && clock_slot != 0;
+        window_edge  <= !window_blocked
+                        && ($abs(dut.phase_error_ps) <= dut.P_WINDOW_PS
+                            || ($abs(dut.phase_error_ps) <= dut.P_WINDOW_PS + 3.0
+                                && clock_slot % 3 == 0));
+    end
+
+    // A static error just outside the window, seen on its edge, must lock through the trim in
+    // ACQUIRE without the band retry
     task automatic case_acquire_trim(input string name, input real offset_ps);
         begin_case(name);
         start(800.0, 0.5, offset_ps);
-        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
-        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", ACQUIRE_TRIM_NS));
+        force dut.ctrl.inwin = window_edge;
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", LOCK_NS));
         $display("  locked after %0.1f ns on band %0d with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
                  lock_ns, band, trim, trim_acquire, dut.phase_error_ps);
-        check(trim_acquire > 0 && (offset_ps > 0.0 ? trim < 4'd8 : trim > 4'd8),
-              "no trim step in ACQUIRE, or a step the wrong way");
+        check(trim_acquire == 1 && (offset_ps > 0.0 ? trim == 4'd7 : trim == 4'd9),
+              "not one trim step in ACQUIRE, or a step the wrong way");
         check(!dut.ctrl.sequencer.retried, "band retried");
         hold(TRIM_HOLD);
+        release dut.ctrl.inwin;
         $display("  trim %0d after %0d steps in TRACK, error %0.2f ps, worst %0.2f ps", trim,
                  trim_steps, dut.phase_error_ps, worst_locked_error);
         check(locked && lock_drops == 0 && !lol_seen && !cal_fail_seen, "lock not held");
@@ -511,6 +547,125 @@ module logic_tb;
         case_lock("lock_640", 640.0, 0.5);
         case_lock("lock_720", 720.0, 0.5);
         case_lock("lock_800", 800.0, 0.5);
+
+        // one sample off 0011 in the cycle that lock rises, then +15 ps once locked
+        begin_case("lock_cleared_at_entry");
+        start(800.0, 0.5, 0.0);
+        @(posedge dut.ctrl.lock);
+        #0.1 force dut.ctrl.tq_s = 4'b1000;
+        @(posedge clk);
+        #0.1 release dut.ctrl.tq_s;
+        $display("  sample off 0011 at %0.1f ns, state %0d, detector lock %b", $realtime - case_start,
+                 dut.ctrl.state, dut.ctrl.lock);
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, "no lock after the cleared sample");
+        dut.pd_offset_ps = 15.0;
+        event_ns = $realtime;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 1000.0, event_ns);
+        check(event_ns >= 0.0, "no lol within 1 us of the +15 ps error");
+        $display("  locked at %0.1f ns, lol %0.1f ns after the +15 ps error", lock_ns, event_ns);
+        hold(200.0);
+        check(!locked, "locked with +15 ps of error");
+        end_case();
+
+        // the window missed on one logic clock in six, in lock and in acquisition
+        begin_case("lock_window_sixth");
+        start(800.0, 0.5, 0.0);
+        force dut.ctrl.inwin = window_sixth;
+        check_lock(HOLD_NS, lock_ns);
+        release dut.ctrl.inwin;
+        end_case();
+
+        // a seed at +12 ps with the centre sampler 10.5 ps late must lock, retry or fail in time
+        begin_case("trim_seed_12");
+        for (int part = 0; part < 2; part++) begin
+            start(800.0, 0.5, 12.0);
+            dut.sampler_offset_ps = 10.5;
+            if (part == 1)
+                force dut.ctrl.inwin = window_edge;
+            event_ns = -1.0;
+            while (event_ns < 0.0 && $realtime - case_start < 20000.0) begin
+                @(posedge clk);
+                if (locked || cal_fail || dut.ctrl.sequencer.retried)
+                    event_ns = $realtime - case_start;
+            end
+            $display("  %0s: lock %b, retry %b, cal_fail %b after %0.1f ns, trim %0d after %0d steps in ACQUIRE",
+                     part == 0 ? "no window" : "window edge seen", locked,
+                     dut.ctrl.sequencer.retried, cal_fail, event_ns, trim, trim_acquire);
+            if (part == 0)
+                check(event_ns >= 0.0 && event_ns <= LOCK_NS,
+                      $sformatf("no lock, retry or cal_fail within %0.0f ns", LOCK_NS));
+            wait_for(CAL_FAIL, 1'b1, 5000.0, event_ns);
+            $display("  cal_fail after %0.1f ns, trim %0d, %0d steps in ACQUIRE", event_ns, trim,
+                     trim_acquire + trim_blind);
+            check(event_ns >= 0.0 && !locked_seen, "no cal_fail within 5 us, or locked");
+            check(trim == 4'd8, $sformatf("trim %0d at cal_fail", trim));
+            check(trim_acquire + trim_blind <= 2 * (part + 1) * 2,
+                  $sformatf("%0d trim steps", trim_acquire + trim_blind));
+            release dut.ctrl.inwin;
+        end
+        end_case();
+
+        // sampler 10 ps late with +4 ps of pump error, held for 20 us
+        begin_case("trim_sampler_pump");
+        start(800.0, 0.5, 4.0);
+        dut.sampler_offset_ps = 10.0;
+        clear_window_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, "no lock");
+        hold(20000.0);
+        $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, worst %0.2f ps, %0d calibrations",
+                 trim, trim_steps, trim_undos, dut.phase_error_ps, worst_locked_error, settle_entries);
+        check(locked && lock_drops == 0 && !lol_seen,
+              $sformatf("%0d lock drops in 20 us", lock_drops));
+        check(settle_entries <= 1, $sformatf("%0d calibrations", settle_entries));
+        end_case();
+
+        // band 0 forced at 800 MHz leaves vctrl on the rail: cal_fail soon, trim at its start
+        begin_case("override_rail_fail");
+        start(800.0, 0.5, 0.0);
+        write_reg(CTRL, 8'h00);
+        write_reg(BAND, 8'h00);
+        write_reg(CTRL, 8'h0F);
+        case_start = $realtime;
+        clear_watch();
+        clear_trim_watch();
+        wait_for(CAL_FAIL, 1'b1, 1000.0, event_ns);
+        $display("  cal_fail after %0.1f ns, vctrl %0.3f V, error %0.2f ps, trim %0d after %0d steps",
+                 event_ns, dut.vctrl, dut.phase_error_ps, trim, trim_acquire + trim_blind);
+        check(event_ns >= 0.0, "no cal_fail within 1 us of the enable");
+        hold(500.0);
+        check(cal_fail && trim == 4'd8, $sformatf("trim %0d in cal_fail", trim));
+        write_reg(CTRL, 8'h00);
+        write_reg(CTRL, 8'h0B);
+        case_start = $realtime;
+        clear_watch();
+        check_lock(1000.0, lock_ns);
+        $display("  next calibration locked after %0.1f ns with trim %0d, error %0.2f ps", lock_ns,
+                 trim, dut.phase_error_ps);
+        end_case();
+
+        // lock after a band retry, timed from the reset release
+        begin_case("retry_lock_time");
+        for (int direction = 0; direction < 2; direction++) begin
+            start(720.0, 0.5, 0.0);
+            force dut.ctrl.inwin = 1'b0;
+            wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
+            force dut.ctrl.late = (direction == 0);
+            found_band = band;
+            @(negedge cp_en);
+            release dut.ctrl.inwin;
+            release dut.ctrl.late;
+            error_now = $realtime - case_start;
+            wait_for(LOCKED, 1'b1, 4.0 * LOCK_NS, event_ns);
+            $display("  band %0d to %0d, retry at %0.1f ns, locked %0.1f ns after reset, trim %0d",
+                     found_band, band, error_now, event_ns, trim);
+            check(event_ns >= 0.0 && event_ns <= LOCK_NS,
+                  $sformatf("no lock within %0.0f ns of reset", LOCK_NS));
+            check(trim == 4'd8, $sformatf("trim %0d after the retry", trim));
+        end
+        end_case();
 
         // start with the line at 0.87 T on the band found at 800 MHz
         begin_case("start_087T");
@@ -624,7 +779,8 @@ module logic_tb;
         check(trim <= 4'd12, $sformatf("trim %0d beyond its travel of four codes", trim));
         end_case();
 
-        // the same offset applied in lock, which the trim of the next ACQUIRE brings back
+        // the same offset applied in lock: the relock cannot reach the window, so the
+        // calibration fails after the band retry with the trim back at its start code
         begin_case("offset_plus15_track");
         start(800.0, 0.5, 0.0);
         check_lock(2000.0, lock_ns);
@@ -636,30 +792,26 @@ module logic_tb;
         check(event_ns >= 0.0 && !locked, "lock held at +15 ps");
         $display("  lol after %0.1f ns at %0.2f ps, trim %0d", event_ns, dut.phase_error_ps, trim);
         clear_watch();
-        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, event_ns);
-        check(event_ns >= 0.0 && trim_acquire > 0, "no relock through the trim in ACQUIRE");
-        check(trim_steps + trim_undos + trim_blind == 0,
-              $sformatf("trim moved from %0d outside ACQUIRE before the relock", value));
-        $display("  relocked after %0.1f ns with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
-                 event_ns, trim, trim_acquire, dut.phase_error_ps);
-        hold(4000.0);
-        check(locked && lock_drops == 0 && worst_locked_error <= LOCK_ERROR,
-              $sformatf("lock not held after the relock, worst error %0.2f ps",
-                        worst_locked_error));
+        wait_for(CAL_FAIL, 1'b1, FAIL_NS, event_ns);
+        $display("  cal_fail %0.1f ns after the offset, trim %0d after %0d steps", event_ns, trim,
+                 trim_steps + trim_acquire + trim_blind);
+        check(event_ns >= 0.0 && !locked_seen, "no cal_fail, or locked at +15 ps");
+        check(dut.ctrl.sequencer.retried, "cal_fail without the band retry");
+        check(trim == 4'd8 && trim_acquire + trim_blind == 0,
+              $sformatf("trim %0d in cal_fail after %0d steps", trim, trim_acquire + trim_blind));
         end_case();
 
-        // beyond the trim's travel: the trim walks to code 4 in ACQUIRE, then the band retry
-        // and cal_fail
+        // beyond the window from the start: no trim step, the band retry and cal_fail
         begin_case("offset_plus20");
         start(800.0, 0.5, 20.0);
-        wait_for(CAL_FAIL, 1'b1, 15000.0, event_ns);
-        check(event_ns >= 0.0, "no cal_fail within 15 us");
+        wait_for(CAL_FAIL, 1'b1, FAIL_NS, event_ns);
+        check(event_ns >= 0.0, $sformatf("no cal_fail within %0.0f ns", FAIL_NS));
         $display("  cal_fail after %0.1f ns on band %0d, trim %0d after %0d steps in ACQUIRE",
                  event_ns, band, trim, trim_acquire);
         check(!locked_seen && !pump_in_fail, "locked, or pump on in cal_fail");
         check(dut.ctrl.sequencer.retried, "cal_fail without the band retry");
-        check(trim == 4'd4 && trim_acquire == 4 && trim_blind == 0,
-              $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire));
+        check(trim == 4'd8 && trim_acquire + trim_blind == 0,
+              $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire + trim_blind));
         end_case();
 
         // first acquisition made to time out, then one band toward late (the search reads no
@@ -687,59 +839,49 @@ module logic_tb;
         end
         end_case();
 
-        // the same with the trim on: the trim walks its travel toward late first, each step
-        // giving ACQUIRE its time again, and then the band steps
-        begin_case("acquire_trim_retry");
-        for (int direction = 0; direction < 2; direction++) begin
-            start(720.0, 0.5, 0.0);
-            force dut.ctrl.inwin = 1'b0;
-            wait_for(CP_EN, 1'b1, LOCK_NS, event_ns);
-            if (direction == 0)
-                force dut.ctrl.late = 1'b1;
-            else
-                force dut.ctrl.late = 1'b0;
-            found_band = band;
-            error_now = $realtime;
-            @(negedge cp_en);
-            error_now = $realtime - error_now;
-            release dut.ctrl.inwin;
-            release dut.ctrl.late;
-            $display("  band retry %0.1f ns after the loop closed, trim %0d after %0d steps", error_now,
-                     trim, trim_acquire);
-            check(trim == (direction == 0 ? 4'd4 : 4'd12) && trim_acquire == 4,
-                  $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire));
-            check(error_now > 5 * 128 * 2.0 * CLK_HALF, "band retry before the trim's last batch");
-            check(band == 5'(direction == 0 ? found_band - 1 : found_band + 1),
-                  $sformatf("band %0d after the timeout on band %0d", band, found_band));
-            case_start = $realtime;
-            wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
-            check(event_ns >= 0.0, "no lock on the stepped band");
-            $display("  band %0d to %0d, locked after %0.1f ns", found_band, band, event_ns);
-        end
+        // a trim step in ACQUIRE, then a band retry that restores the start code
+        begin_case("acquire_trim_restore");
+        start(800.0, 0.5, 11.0);
+        force dut.ctrl.inwin = window_edge;
+        while (!dut.ctrl.trimmer.acquire_step && $realtime - case_start < LOCK_NS)
+            @(posedge clk);
+        window_blocked = 1'b1;
+        found_band = band;
+        $display("  trim %0d after a step in ACQUIRE at %0.1f ns", trim, $realtime - case_start);
+        wait_for(CP_EN, 1'b0, 2.0 * LOCK_NS, event_ns);
+        release dut.ctrl.inwin;
+        window_blocked = 1'b0;
+        @(negedge clk);
+        $display("  band retry at %0.1f ns, band %0d to %0d, trim %0d", event_ns, found_band, band,
+                 trim);
+        check(trim_acquire == 1 && trim_min == 4'd7, "no single step in ACQUIRE");
+        check(event_ns >= 0.0 && dut.ctrl.sequencer.retried, "no band retry");
+        check(trim == 4'd8, $sformatf("trim %0d after the retry", trim));
         end_case();
 
-        // static errors just outside the window
+        // static errors just outside the window, seen in it on one clock of three as jitter at
+        // its edge would give: one trim step in ACQUIRE brings the loop into lock
         case_acquire_trim("acquire_trim_plus11", 11.0);
         case_acquire_trim("acquire_trim_minus11", -11.0);
 
         // a static error of +8.5 ps with 5 misses in every 64 samples while the error is beyond
-        // 7 ps. No run of 64 for lock comes until the trim in ACQUIRE steps on the misses.
+        // 7 ps locks on the 12-of-16 rule, without a trim step in ACQUIRE
         begin_case("acquire_edge_misses");
         start(800.0, 0.5, 8.5);
         window_mask = 64'h0100_0400_1000_4010;
         force dut.ctrl.inwin = edge_inwin;
-        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
-        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", ACQUIRE_TRIM_NS));
+        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", LOCK_NS));
         $display("  locked after %0.1f ns with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
                  lock_ns, trim, trim_acquire, dut.phase_error_ps);
-        check(trim == 4'd7 && trim_acquire == 1 && !dut.ctrl.sequencer.retried,
-              "not one trim step in ACQUIRE, or band retried");
+        check(trim_acquire == 0 && !dut.ctrl.sequencer.retried,
+              "a trim step in ACQUIRE, or band retried");
         hold(4000.0);
         release dut.ctrl.inwin;
         check(locked && lock_drops == 0 && !lol_seen && trim_blind == 0, "lock not held");
         end_case();
 
-        // scattered window misses, fewer than 8 in every batch and 16, leave the trim working
+        // scattered window misses, at most 2 in any 16 samples, leave the trim working
         begin_case("trim_scattered_misses");
         start(800.0, 0.5, 6.0);
         wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
@@ -756,13 +898,14 @@ module logic_tb;
         check_trimmed(1'b1);
         end_case();
 
-        // 11 scattered misses after the first step undo it, and the trim tries again
-        begin_case("trim_undo_retry");
+        // four misses in a row after the first step undo it, and the undone code stays a limit
+        // through a loss of lock and the relock
+        begin_case("trim_undo_limit");
         start(800.0, 0.5, 6.0);
         wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
         check(lock_ns >= 0.0, "no lock");
         @(trim);
-        window_mask = 64'h1041_0410_4104_1041;
+        window_mask = 64'h0000_0000_0000_000F;
         force dut.ctrl.inwin = window_forced;
         event_ns = $realtime;
         while (trim != 4'd8 && $realtime - event_ns < 1000.0)
@@ -770,54 +913,41 @@ module logic_tb;
         release dut.ctrl.inwin;
         check(trim == 4'd8, "step not undone");
         $display("  undone %0.1f ns after the step", $realtime - event_ns);
-        hold(10000.0);
-        $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, %0.2f ps before the last step",
-                 trim, trim_steps, trim_undos, dut.phase_error_ps, error_left);
+        hold(4000.0);
+        window_mask = {4{16'b0000_0000_1111_1111}};
+        force dut.ctrl.inwin = window_forced;
+        case_start = $realtime;
+        wait_for(LOL, 1'b1, 500.0, event_ns);
+        release dut.ctrl.inwin;
+        check(event_ns >= 0.0, "no loss of lock on 8 misses in 16");
+        clear_watch();
+        wait_for(LOCKED, 1'b1, LOCK_NS, event_ns);
+        check(event_ns >= 0.0, "no relock");
+        hold(6000.0);
+        $display("  relocked after %0.1f ns, trim %0d to %0d, %0d steps and %0d undos, error %0.2f ps",
+                 event_ns, trim_min, trim_max, trim_steps, trim_undos, dut.phase_error_ps);
         check(trim_undos == 1, $sformatf("%0d undos", trim_undos));
-        check(locked && lock_drops == 0 && !lol_seen, "lock lost");
-        check(trim_blind == 0, "trim steps outside TRACK");
-        check(trim < 4'd7 && error_left * dut.phase_error_ps <= 0.0,
-              $sformatf("no retry, trim %0d, error %0.2f ps after the last step from %0.2f ps",
-                        trim, dut.phase_error_ps, error_left));
+        check(trim == 4'd8 && trim_min == 4'd7 && trim_steps == 1,
+              $sformatf("trim %0d, the undone code tried again", trim));
+        check(locked && lock_drops == 0 && !lol && trim_blind == 0, "lock not held");
         end_case();
 
-        // written codes outside the travel step only back toward it, and a write clears the
-        // reversal's freeze
-        begin_case("trim_write_outside");
-        start(800.0, 0.5, 11.0);
-        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
-        hold(4000.0);
-        check(trim == 4'd4, $sformatf("trim %0d at +11 ps", trim));
-        write_reg(TRIM, 8'h03);
-        clear_trim_watch();
-        hold(4000.0);
-        $display("  +11 ps, code 3 written: trim %0d to %0d, error %0.2f ps", trim_min, trim_max,
-                 dut.phase_error_ps);
-        check(dut.phase_error_ps > 0.0 && trim_min == 4'd3 && trim_max == 4'd3 && locked,
-              "code 3 left, the error not late, or lock lost");
-        start(800.0, 0.5, -11.0);
-        wait_for(LOCKED, 1'b1, ACQUIRE_TRIM_NS, lock_ns);
-        hold(4000.0);
-        check(trim == 4'd12, $sformatf("trim %0d at -11 ps", trim));
-        write_reg(TRIM, 8'h0D);
-        clear_trim_watch();
-        hold(4000.0);
-        $display("  -11 ps, code 13 written: trim %0d to %0d, error %0.2f ps", trim_min, trim_max,
-                 dut.phase_error_ps);
-        check(dut.phase_error_ps < 0.0 && trim_min == 4'd13 && trim_max == 4'd13 && locked,
-              "code 13 left, the error not early, or lock lost");
+        // a written code is the start code that a failed calibration returns to
+        begin_case("trim_write_start");
         start(800.0, 0.5, 0.0);
-        wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
-        hold(3000.0);
-        check(dut.ctrl.trimmer.frozen, "no reversal before the write");
-        write_reg(TRIM, 8'h0D);
+        check_lock(200.0, lock_ns);
+        write_reg(TRIM, 8'h05);
         clear_trim_watch();
         hold(6000.0);
-        $display("  0 ps, code 13 written: trim %0d to %0d, ends at %0d with %0.2f ps", trim_min,
+        $display("  code 5 written at 0 ps: trim %0d to %0d, ends at %0d with %0.2f ps", trim_min,
                  trim_max, trim, dut.phase_error_ps);
-        check(trim_max == 4'd13 && trim <= 4'd12 && trim_steps >= 4 && locked,
-              $sformatf("trim %0d after %0d steps from 13", trim, trim_steps));
-        check(lock_drops == 0 && worst_locked_error <= LOCK_ERROR, "lock not held");
+        check(trim_max <= 4'd9 && trim >= 4'd6 && locked && lock_drops == 0,
+              $sformatf("trim %0d, at most %0d, from the written 5", trim, trim_max));
+        dut.pd_offset_ps = 20.0;
+        case_start = $realtime;
+        wait_for(CAL_FAIL, 1'b1, FAIL_NS, event_ns);
+        $display("  cal_fail %0.1f ns after a +20 ps error, trim %0d", event_ns, trim);
+        check(event_ns >= 0.0 && trim == 4'd5, "no cal_fail, or the trim not back at 5");
         end_case();
 
         // reference absent from reset
@@ -1064,7 +1194,7 @@ module logic_tb;
 
     // Stop a hung run; the summary is then missing and the bench fails
     initial begin
-        #(400000.0);
+        #(800000.0);
         $display("logic_tb: simulation time limit reached");
         $finish;
     end

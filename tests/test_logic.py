@@ -208,17 +208,21 @@ TRIM_EXPECTED = {
     # 48 of 64 late is the least that steps down, 16 the most that steps up
     "share_64": 7, "share_0": 9, "share_48": 7, "share_47": 8, "share_16": 9, "share_17": 8,
     "early_look": 8, "clamp_low": 4, "clamp_high": 12,
-    "reversal": 8, "frozen": 8, "reentry": 7,
-    # eight misses undo a step, which is tried again after eight waits
-    "undo": 8, "holdoff": 8, "retry": 7, "misses": 4, "dense_misses": 8,
+    # the first reversal ends the trim, a relock included, until a restore
+    "reversal": 8, "frozen": 8, "reentry": 8, "restore_unfreezes": 7,
+    # four misses in 16 undo a step, whose code is never tried again
+    "undo": 8, "undo_held": 8, "undo_relock": 8, "sparse_no_undo": 6,
+    "misses": 4, "some_misses": 4, "dense_misses": 8,
+    "restore": 8, "restore_travel": 4, "restore_loaded": 5,
     # 60 then 10 late keeps the later code, 52 then 2 steps back
     "spread_keep": 7, "spread_back": 8,
     "unlocked": 8, "disabled": 8, "loaded": 3, "loaded_step": 4,
-    "loaded_low_late": 3, "loaded_high_early": 14, "loaded_high_late": 13, "load_unfreezes": 7,
+    "loaded_low_late": 0, "loaded_high_early": 15, "loaded_high_late": 13, "load_unfreezes": 7,
     "acquire_down": 7, "acquire_up": 9, "acquire_step_pulses": 1,
     "acquire_travel": 4, "acquire_travel_steps": 4, "acquire_busy_end": 0,
-    "acquire_few_misses": 7, "acquire_window": 8, "acquire_window_busy": 0, "acquire_pattern": 8,
-    "acquire_pattern_busy": 0, "acquire_disabled": 8,
+    "acquire_few_misses": 7, "acquire_window": 8, "acquire_blind": 8, "acquire_blind_busy": 0,
+    "acquire_pattern": 8, "acquire_pattern_busy": 0, "acquire_reversal": 8,
+    "acquire_reversal_steps": 1, "acquire_disabled": 8,
 }
 
 
@@ -245,10 +249,10 @@ def broken_trim(tmp_path, *swaps):
 
 def test_trim_catches_a_swapped_sign(tmp_path):
     results = broken_trim(tmp_path,
-                          ("assign want_down  = late_total >= 7'(MAJORITY);",
-                           "assign want_down  = late_total <= 7'(BATCH - MAJORITY);"),
-                          ("assign want_up    = late_total <= 7'(BATCH - MAJORITY);",
-                           "assign want_up    = late_total >= 7'(MAJORITY);"))
+                          ("assign want_down   = late_total >= 7'(MAJORITY);",
+                           "assign want_down   = late_total <= 7'(BATCH - MAJORITY);"),
+                          ("assign want_up     = late_total <= 7'(BATCH - MAJORITY);",
+                           "assign want_up     = late_total >= 7'(MAJORITY);"))
     assert results["share_64"] == 9 and results["share_0"] == 7
 
 
@@ -259,9 +263,22 @@ def test_trim_catches_a_swapped_reversal_choice(tmp_path):
 
 
 def test_trim_catches_an_undo_on_one_miss(tmp_path):
-    results = broken_trim(tmp_path, ("parameter int         MISS_LIMIT    = 8,",
-                                     "parameter int         MISS_LIMIT    = 1,"))
-    assert results["misses"] == 8
+    results = broken_trim(tmp_path, ("parameter int         UNDO_MISSES   = 4,",
+                                     "parameter int         UNDO_MISSES   = 1,"))
+    assert results["sparse_no_undo"] == 8
+
+
+def test_trim_catches_an_acquire_step_without_the_window(tmp_path):
+    results = broken_trim(tmp_path, ("assign batch_used  = (seen || inwin) &&",
+                                     "assign batch_used  = 1'b1 &&"))
+    assert results["acquire_blind"] < 8
+
+
+def test_trim_catches_a_freeze_cleared_on_relock(tmp_path):
+    results = broken_trim(tmp_path, ("                on_trial   <= 1'b0;\n                sampling   <= 1'b0;",
+                                     "                on_trial   <= 1'b0;\n                done       <= 1'b0;\n"
+                                     "                sampling   <= 1'b0;"))
+    assert results["reentry"] == 7 and results["undo_relock"] < 8
 
 
 def test_trim_fails_on_a_missing_module(tmp_path):

@@ -13,6 +13,7 @@ module trim_tb;
     logic [3:0] tq = 4'b1100;
     logic       load = 1'b0;
     logic [3:0] load_code = 4'd0;
+    logic       restore = 1'b0;
     logic [3:0] trim;
     logic       acquire_busy;
     logic       acquire_step;
@@ -22,6 +23,7 @@ module trim_tb;
     int miss_every = 0;
     int cycle = 0;
     int acquire_steps = 0;
+    int busy_cycles = 0;
     bit pattern = 1'b1;
 
     trim_ctl dut (.*);
@@ -36,9 +38,12 @@ module trim_tb;
         tq    = pattern ? 4'b1100 : 4'b1000;
     end
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         if (acquire_step)
             acquire_steps++;
+        if (acquire_busy)
+            busy_cycles++;
+    end
 
     task automatic restart();
         rst_n = 1'b0;
@@ -48,16 +53,22 @@ module trim_tb;
         pattern = 1'b1;
         miss_every = 0;
         acquire_steps = 0;
+        busy_cycles = 0;
         #7 rst_n = 1'b1;
         @(negedge clk) locked = 1'b1;
     endtask
 
-    // ACQUIRE instead of TRACK, the window missed on every sample unless told otherwise
+    // ACQUIRE instead of TRACK, the window missed on every other sample unless told otherwise
     task automatic restart_acquire();
         restart();
         locked = 1'b0;
         acquire = 1'b1;
-        miss_every = 1;
+        miss_every = 2;
+    endtask
+
+    task automatic restore_now();
+        @(negedge clk) restore = 1'b1;
+        @(negedge clk) restore = 1'b0;
     endtask
 
     task automatic load_now(input logic [3:0] code);
@@ -95,7 +106,7 @@ module trim_tb;
         run(0, 2000);
         result("clamp_high");
 
-        // a reversal steps back and freezes until TRACK is entered again
+        // a reversal steps back and ends the trim, through a relock, until a restore
         restart();
         run(64, 140);
         run(0, 300);
@@ -106,21 +117,31 @@ module trim_tb;
         @(negedge clk) locked = 1'b1;
         run(64, 140);
         result("reentry");
+        restore_now();
+        run(64, 140);
+        result("restore_unfreezes");
 
-        // eight misses on the trial after a step undo it, and the step is tried again after
-        // the hold-off
+        // four misses in 16 on the trial after a step undo it, and the undone code is never
+        // tried again, a relock included
         restart();
         run(64, 140);
-        miss_every = 7;
+        miss_every = 3;
         run(64, 70);
         result("undo");
         miss_every = 0;
-        run(64, 400);
-        result("holdoff");
-        run(64, 300);
-        result("retry");
+        run(64, 1000);
+        result("undo_held");
+        @(negedge clk) locked = 1'b0;
+        @(negedge clk) locked = 1'b1;
+        run(64, 600);
+        result("undo_relock");
+        restart();
+        run(64, 140);
+        miss_every = 7;
+        run(64, 140);
+        result("sparse_no_undo");
 
-        // fewer than eight misses in a batch leave the trim working, more discard every batch
+        // batches that miss in fewer than a quarter of their samples count, denser ones not
         restart();
         miss_every = 50;
         run(64, 1000);
@@ -128,7 +149,24 @@ module trim_tb;
         restart();
         miss_every = 6;
         run(64, 1000);
+        result("some_misses");
+        restart();
+        miss_every = 3;
+        run(64, 1000);
         result("dense_misses");
+
+        // a restore returns the start code, written or from reset, with the whole travel
+        restart();
+        run(64, 300);
+        restore_now();
+        result("restore");
+        run(64, 1000);
+        result("restore_travel");
+        restart();
+        load_now(4'd5);
+        run(64, 140);
+        restore_now();
+        result("restore_loaded");
 
         // a reversal keeps the code whose batch was nearer an even split, in both orders
         restart();
@@ -157,7 +195,7 @@ module trim_tb;
         run(0, 140);
         result("loaded_step");
 
-        // codes written outside the travel step only back toward it
+        // the travel counts from a written code, up to the ends of the code range
         restart();
         load_now(4'd3);
         run(64, 600);
@@ -179,7 +217,7 @@ module trim_tb;
         run(64, 140);
         result("load_unfreezes");
 
-        // ACQUIRE steps on a batch on 0011 that the window did not hold, in both directions
+        // ACQUIRE steps on a batch on 0011 that saw and missed the window, in both directions
         restart_acquire();
         run(64, 140);
         result("acquire_down");
@@ -195,8 +233,8 @@ module trim_tb;
         $display("RESULT acquire_travel_steps=%0d", acquire_steps);
         $display("RESULT acquire_busy_end=%0d", acquire_busy);
 
-        // an ACQUIRE step on a few misses, none on a batch wholly in the window or off the 0011
-        // pattern
+        // an ACQUIRE step on a few misses, none on a batch wholly in the window, wholly out of
+        // it or off the 0011 pattern, and no hold of the timeout without the window
         restart_acquire();
         miss_every = 10;
         run(64, 140);
@@ -205,12 +243,24 @@ module trim_tb;
         miss_every = 0;
         run(64, 400);
         result("acquire_window");
-        $display("RESULT acquire_window_busy=%0d", acquire_busy);
+        restart_acquire();
+        miss_every = 1;
+        run(64, 400);
+        result("acquire_blind");
+        $display("RESULT acquire_blind_busy=%0d", busy_cycles);
         restart_acquire();
         pattern = 1'b0;
         run(64, 400);
         result("acquire_pattern");
-        $display("RESULT acquire_pattern_busy=%0d", acquire_busy);
+        $display("RESULT acquire_pattern_busy=%0d", busy_cycles);
+
+        // a reversal in ACQUIRE steps back without a new timeout and ends the trim
+        restart_acquire();
+        run(64, 140);
+        run(0, 300);
+        run(64, 600);
+        result("acquire_reversal");
+        $display("RESULT acquire_reversal_steps=%0d", acquire_steps);
 
         // no ACQUIRE step with the enable bit clear
         restart_acquire();
