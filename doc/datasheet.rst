@@ -164,13 +164,14 @@ to 1. The times are in cycles of the 200 MHz ``clk``.
    delay at mid-supply does not exceed the period. The loop is closed only on a band whose
    pattern reads 0011.
 3. ACQUIRE. ``preset`` is released and ``cp_en`` and ``guard_en`` are asserted. Lock is declared
-   after 64 samples in a row with ``inwin`` high and the pattern 0011, about 68 cycles into
-   ACQUIRE. If ``inwin`` has not gone high within 64 cycles, or lock has not come within 256, the
-   band steps once toward the side that ``late`` shows and the loop closes again. A second
-   timeout ends in FAIL.
-4. TRACK. ``locked`` is asserted. The trim steps the sink current one code every 128 cycles
-   (640 ns) toward the centre sampler's zero, within four codes of 8. Lock is lost after 8
-   misses of ``inwin`` within 16 samples, or at once when the pattern leaves 0011.
+   on four batches of 16 samples in a row, each with at least 12 samples that have ``inwin``
+   high and the pattern 0011, about 65 cycles into ACQUIRE. If lock has not come within 112
+   cycles, the band steps once toward the side that ``late`` shows and the loop closes again. A
+   second timeout ends in FAIL.
+4. TRACK. ``locked`` is asserted, and only while the lock detector holds lock. The trim steps the
+   sink current one code every 128 cycles (640 ns) toward the centre sampler's zero, at most
+   four steps from its start code, and ends at its first reversal. Lock is lost after 8 misses
+   of ``inwin`` within 16 samples, or at once when the pattern leaves 0011.
 
 Lock comes 1.11 to 1.26 us after reset in the model (see Electrical characteristics). A reference
 that is absent for 16 cycles, or that the monitor reads out of range, is a reference fault. Every

@@ -297,15 +297,15 @@ fault there.
      - high
      - The trim also steps in ACQUIRE when a whole batch reads 0011 but misses the window, and
        each step gives ACQUIRE its time again.
-     - Logic cases ``acquire_trim_plus11``, ``acquire_trim_minus11``, ``acquire_edge_misses``,
-       ``offset_plus15_track``, ``offset_plus20``, ``acquire_trim_retry``
+     - Logic cases ``acquire_trim_plus11``, ``acquire_trim_minus11``, ``acquire_trim_restore``,
+       ``offset_plus20``
    * - R4-2
      - One window miss discarded a batch or undid and froze a step, so about 1 ps of jitter
        near the window edge stalls the trim or freezes it off zero.
      - medium
      - Discard or undo only at 8 misses in a batch, and retry after an undo. In ACQUIRE one
        miss still lets a batch step, because lock needs 64 clean samples in a row.
-     - Logic cases ``trim_scattered_misses``, ``trim_undo_retry``
+     - Logic cases ``trim_scattered_misses``, ``trim_undo_limit``
    * - R4-3
      - The follower's offset turns into static error as 1/Icp, so at 5 uA a 4.9 mV offset
        sigma is about 4.9 ps sigma.
@@ -324,7 +324,7 @@ fault there.
        defined.
      - low
      - A write clears the state, and the trim steps only toward 4 to 12.
-     - Logic case ``trim_write_outside``
+     - Logic case ``trim_write_start``
    * - R4-6
      - A reference near 615 MHz fails 63 % of range windows, so with auto-relock calibrations
        start and abort without end.

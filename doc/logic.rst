@@ -295,7 +295,7 @@ near the window edge still completes its batches. A step is undone when 4 of the
 after it miss the window, well before the lock detector's 8, so a step that moves the error out
 of the window costs no loss of lock. Because the undo ends the trim, the undone code is never
 tried again, a relock included. Jitter that gives 4 misses in 16 after a correct step also undoes
-it, which leaves the error one step from the best code but never outside the window.
+it, which ends the trim short of its best code but never outside the window.
 
 Four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static
 error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
@@ -310,7 +310,7 @@ timeout waits while a batch that has seen the window is running, so the batch ca
 A static error just beyond the window, which jitter brings into it from time to time, is brought
 inside during acquisition, and the trim in TRACK goes on from there with the travel that is
 left. Because the trim has four steps at most and ends at its first reversal, ACQUIRE lasts at
-most four trials (2.56 us) beyond its timeout.
+most about 2.6 us longer than its timeout.
 
 Code and timing
 ~~~~~~~~~~~~~~~
@@ -368,7 +368,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 1000 generic cells, 177 of them flops, with no latch.
+logic maps to about 1070 generic cells, 208 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -382,18 +382,28 @@ reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped. Th
 ``ref_mon`` on patterns of in-range and out-of-range windows (for example in, out, in, out
 must hold the fault after the first out, and out, in, in clears it on the second in). They run
 ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
-holds), through the clamps, a reversal in both orders of batch counts (60 then 10 late keeps the
-later code, 52 then 2 steps back), an undone step with its hold and retry, 2 or 3 misses a
-batch (the trim goes on) and 10 or 11 (every trial discarded), a cleared enable bit, loaded codes
-inside and outside the travel, and the steps in ACQUIRE (a step on 6 misses a batch, none on a
-batch wholly in the window or off 0011). They check that copies with the two
-majorities swapped, with the reversal choice swapped and with an undo on a single miss are
-caught.
+holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
+late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
+that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
+batch (the first two step, the last is discarded), restores of the reset and of a written start
+code, a cleared enable bit, loaded codes, and the steps in ACQUIRE (a step on a batch that saw and
+missed the window, none on a batch wholly in or wholly out of the window or off 0011, no hold of
+the timeout without the window, and a reversal that ends the trim). They check that copies with
+the two majorities swapped, with the reversal choice swapped, with an undo on a single miss, with
+ACQUIRE steps that ignore the window and with a reversal forgotten at a relock are caught.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
-logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Lock must
-come within 2 us of the reset release.
+logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Every case
+also fails when ``locked`` is high in a cycle in which the lock detector does not hold lock. The
+model asserts that ``locked`` never rises with the phase error beyond 10 ps, and that it stays
+high with the error beyond 10 ps for at most 11 cycles, the time that the loss rule needs (8
+misses, two synchroniser flops and the output flop). Lock must come within 2 us of the reset
+release.
+
+Some cases force ``inwin`` to stand for jitter that the model does not have. ``window_sixth``
+misses the window on one logic clock in six. ``window_edge`` reads the window up to 3 ps beyond
+its edge on one clock in three, as jitter near the edge would.
 
 The table gives the cases and their results with the typical model parameters, measured by the
 ``logic`` bench.
@@ -407,7 +417,32 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``lock_640``, ``lock_720``, ``lock_800``
      - the loop closes with the line short by less than 7 %, locks within 2 us, holds for 1 us
        with the phase error within 10 ps and 5 output edges a reference edge
-     - pass, lock in 1.11 us
+     - pass, lock in 1.10 us
+   * - ``lock_cleared_at_entry``
+     - one sample off 0011 in the cycle in which the detector raises lock keeps the sequencer
+       out of TRACK. Once locked again, a +15 ps error must raise ``lol`` within 1 us
+     - pass, lock 1.86 us after reset (after a band retry), ``lol`` 60 ns after the error
+   * - ``lock_window_sixth``
+     - the window missed on one clock in six from reset, lock within 2 us, held for 10 us
+     - pass, lock in 1.18 us
+   * - ``trim_seed_12``
+     - +12 ps of static error with the centre sampler 10.5 ps late. Lock, a band retry or
+       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 8. Again with
+       ``window_edge``, where the trim may take at most two steps a band
+     - pass, retry at 1.33 us, ``cal_fail`` at 2.02 us without a step. With the window edge,
+       8 to 7 and back on each band, retry at 2.06 us and ``cal_fail`` at 3.48 us
+   * - ``trim_sampler_pump``
+     - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
+       calibration in 20 us
+     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later, code 11 at 9.05 ps
+   * - ``override_rail_fail``
+     - band 0 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
+       enable with the trim at 8, then a calibration without the override locks
+     - pass, ``cal_fail`` after 0.76 us, lock 1.10 us after the next enable
+   * - ``retry_lock_time``
+     - ``inwin`` held low until the first acquisition times out at 720 MHz, with ``late`` forced
+       either way. Lock on the stepped band within 2 us of reset, the trim at 8
+     - pass, retry at 1.33 us, lock at 1.78 us
    * - ``start_087T``
      - override band with the reference set so that the line starts at 0.87 T, the error moves
        only toward lock
@@ -417,7 +452,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass
    * - ``range_640_49``, ``range_640_51``, ``range_800_49``, ``range_800_51``
      - lock at both ends of the reference range at 49 % and 51 % duty
-     - pass, lock in 1.11 us
+     - pass, lock in 1.10 us
    * - ``range_ends_phase``
      - 640 and 800 MHz with the clock moved in 0.5 ns steps over one period lock, and the
        reference fault bit stays clear
@@ -431,26 +466,28 @@ The table gives the cases and their results with the typical model parameters, m
        ``cal_fail`` after the retry
      - pass
    * - ``offset_plus15_track``
-     - the +15 ps error applied 2 us after lock, once the trim has settled, raises ``lol``. The
-       trim does not move in TRACK or LOL, because ``inwin`` never holds there, and the trim of
-       the next ACQUIRE brings the error into the window and locks, held for 4 us
-     - pass, ``lol`` after 62 ns, lock again 3.10 us later at code 5 (9.48 ps) after three
-       steps in ACQUIRE, then code 4 in TRACK
+     - the +15 ps error applied 2 us after lock raises ``lol``. The relock cannot reach the
+       window, so the calibration ends in ``cal_fail`` after the band retry, with no trim step
+       and the trim at 8
+     - pass, ``lol`` after 62 ns, ``cal_fail`` 2.08 us after the error
    * - ``offset_plus20``
-     - a static error of +20 ps, beyond the trim's travel, never locks. The trim walks to code 4
-       in ACQUIRE, and the band retry ends in ``cal_fail``
-     - pass, ``cal_fail`` after 5.39 us
+     - a static error of +20 ps never locks, and ends in ``cal_fail`` after the band retry with
+       no trim step
+     - pass, ``cal_fail`` after 2.02 us
    * - ``acquire_trim_plus11``, ``acquire_trim_minus11``
-     - a static error of +11 or -11 ps, just outside the window, locks within 4 us through a
-       trim step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while
-       the trim goes on in TRACK
-     - pass, lock in 1.76 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
+     - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
+       step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
+       trim goes on in TRACK
+     - pass, lock in 1.74 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
        or 12 (-4.27 ps)
+   * - ``acquire_trim_restore``
+     - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
+       band retry restores code 8
+     - pass, step at 1.42 us, retry at 1.98 us with code 8
    * - ``trim_plus6``, ``trim_minus6``
-     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero on whole batches in the
-       window only, takes one step back at the reversal and then stays, and the error ends
-       between the last two codes' errors, so within one code step of zero. Lock is held for
-       8 us with the error within 10 ps
+     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
+       at the reversal and then stays, and the error ends between the last two codes' errors,
+       so within one code step of zero. Lock is held for 8 us with the error within 10 ps
      - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.48 ps
        (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.95 ps
        (+0.73 ps at code 12)
@@ -463,36 +500,31 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, -5.52 ps at code 5 against 5.03 ps for three steps
    * - ``trim_sampler_10``
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
-       error. The trim steps the code up on early batches, every step after a whole batch in the
-       window, lock must be held for 8 us with the error within 10 ps
-     - pass, the code stops at the travel limit of 12 with the error at 6.73 ps, lock held
+       error. The trim steps the code up on early batches, lock must be held for 8 us with the
+       error within 10 ps
+     - pass, the code stops at the end of its travel, 12, with the error at 6.73 ps
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
-     - pass
-   * - ``acquire_trim_retry``
-     - the same with the trim on. The trim first takes four steps toward ``late`` in ACQUIRE,
-       each restarting the timeouts, and the band steps after its fifth batch
-     - pass, band retry 3.21 us after the loop closed, at code 4 or 12
+     - pass, lock 1.78 us after reset
    * - ``acquire_edge_misses``
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
-       samples of every 64 while the error is beyond 7 ps, as jitter near the edge would give.
-       The trim steps once in ACQUIRE and the loop locks without the band retry
-     - pass, lock in 1.72 us at code 7 (+6.80 ps)
+       samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
+       without a trim step in ACQUIRE and without the band retry
+     - pass, lock in 1.18 us at code 8 (+8.53 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
      - pass, code 5 at +0.48 ps, as without the misses
-   * - ``trim_undo_retry``
-     - a static error of +6 ps, with ``inwin`` forced low on 11 scattered samples of every 64
-       after the first step, until it is undone. Lock is held, and the trim tries again after
-       its hold and ends within one code step of zero
-     - pass, undone 245 ns after the step, next step 3.2 us after the undo, code 5 at
-       +0.48 ps
-   * - ``trim_write_outside``
-     - code 3 written at +11 ps and code 13 at -11 ps, where ``late`` points further out, stay
-       put for 4 us. Code 13 written at 0 ps after a reversal steps back toward the range
-     - pass, +1.10 ps at code 3, -2.59 ps at code 13, and 13 down to 7 and back to 8
+   * - ``trim_undo_limit``
+     - a static error of +6 ps, with 4 misses in a row after the first step. The step is
+       undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
+       trim stays at 8 and lock is held
+     - pass, undone 160 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
+   * - ``trim_write_start``
+     - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
+       then ends in ``cal_fail``, which restores code 5
+     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 2.08 us at code 5
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -500,7 +532,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
        when it returns
-     - pass, lock 1.48 us after the return
+     - pass, lock 1.47 us after the return
    * - ``refdiv_duty_phase``
      - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
        in 0.5 ns steps over two periods, never reads as absent
@@ -514,7 +546,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 0.35 and 0.17 us
    * - ``no_band_below``, ``no_band_above``
      - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
-     - pass, 0.39 and 0.17 us
+     - pass, 0.40 and 0.17 us
    * - ``reset_in_lock``
      - a code written through TRIM, then reset in lock, returns every output and register to its
        reset value, the trim code to 8 among them, then locks again
@@ -532,27 +564,31 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol`` and leaves
        the pump off and the loop unlocked for 3 us, after which a step to 720 MHz locks again
-     - pass, ``lol`` after 57 ns
+     - pass, ``lol`` after 22 ns
    * - ``leave_range_900``, ``leave_range_560``
      - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
        loop locks again when the reference returns
-     - pass, ``locked`` drops after 0.18 us, lock 1.41 and 1.57 us after the return
+     - pass, ``locked`` drops after 0.20 and 0.17 us, lock 1.39 and 1.55 us after the return
    * - ``ref_edge_alternate``
      - a reference switched between 720 and 560 MHz at the end of every range window, and
        one at 615 MHz, hold the reference fault for 20 us with at most one calibration
        started, then lock within 2 us at 720 MHz
-     - pass, one calibration over 99 and 78 windows (50 and 7 in range), lock 1.25 and
-       1.47 us after the return
+     - pass, one calibration over 99 and 77 windows (50 and 5 in range), lock 1.25 and
+       1.34 us after the return
+
+The first six cases after ``lock_800`` each failed on the logic before these rules (see the
+design failures). In ``lock_cleared_at_entry`` the loss in the cycle of lock leaves 47 cycles of
+the ACQUIRE timeout, fewer than four batches, so the band is retried before the relock.
 
 At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the code
 in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
 5.05, 6.73 and 8.41 ps before each step. The step to 14 moved the error to 10.07 ps, outside the
-window, for 11 reference cycles before the undo, then made on the first miss, brought it back. At
-code 13 the error was inside the window and read early, exactly as it would far from the edge, so
-no rule that reads only ``late`` and ``inwin`` could know that the next step leaves the window. The
-travel limit bounds the error that a wrong sampler can cause instead, and the case now ends at code
-12.
+window. At code 13 the error was inside the window and read early, exactly as it would far from
+the edge, so no rule that reads only ``late`` and ``inwin`` could know that the next step leaves
+the window. The travel limit bounds the error that a wrong sampler can cause, and the undo on 4
+misses in 16 takes back a step that leaves the window before the lock detector counts a loss
+(``trim_sampler_pump``).
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at
@@ -562,14 +598,13 @@ cause). At 1400 MHz and above the first window has already failed when SETTLE en
 other references fail in SEARCH when the first window closes.
 
 In ``leave_range_900`` and ``leave_range_560`` the loop still tracks the new reference with a
-phase error of 0.01 ps when ``locked`` drops, so the drop comes from the range check and not from
+phase error of 0.02 ps when ``locked`` drops, so the drop comes from the range check and not from
 the lock detector. In ``ref_step_lol`` the step to 520 MHz leaves the line at 0.65 T, so the lock
 detector raises ``lol`` before the range check does.
 
 Neither the range check, its hysteresis nor the trim in ACQUIRE adds lock time at the typical
-corner. Lock comes 1.114 us after the reset release at 640 MHz, 1.104 us at 720 MHz and
-1.114 us at 800 MHz, because the first range measurement ends during the search and the loop
-locks before the trim's first batch in ACQUIRE ends.
+corner, because the first range measurement ends during the search and the loop locks before
+the trim's first batch in ACQUIRE ends.
 
 Review of the trim and the monitor
 ----------------------------------
@@ -578,18 +613,19 @@ A review of the trim and the reference monitor raised the findings below. Each w
 the cases named cover them.
 
 1. A static error just outside the window never reached TRACK, so the trim never ran and the
-   calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE (``acquire_trim_plus11``,
-   ``acquire_trim_minus11``, ``acquire_edge_misses``, ``offset_plus15_track``,
-   ``offset_plus20``, ``acquire_trim_retry``, and the unit cases of ACQUIRE).
+   calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE on batches that saw the
+   window (``acquire_trim_plus11``, ``acquire_trim_minus11``, ``acquire_trim_restore``, and the
+   unit cases of ACQUIRE). An error wholly outside the window still ends in ``cal_fail``
+   (``offset_plus20``).
 2. A single window miss discarded a batch or undid and froze a step, so jitter near the window
-   edge could stop the trim. A trial is now discarded, or a step undone, only at 8 misses, and
-   an undo is retried after a hold (``trim_scattered_misses``, ``trim_undo_retry``, and the unit
-   cases of misses, the undo and its retry).
+   edge could stop the trim. A batch in TRACK is now discarded only at 16 misses of 64, and a
+   step is undone at 4 misses in 16 (``trim_scattered_misses``, ``trim_undo_limit``, and the
+   unit cases of misses and the undo).
 3. A reversal kept the code before the last step, which can be the worse of the two. It now
    keeps the code whose batch count was nearer an even split (unit cases with both orders of
    counts, since the model's counts always tie).
-4. A write to TRIM did not clear the reversal's freeze. It now does, and a written code outside
-   the travel steps only toward it (``trim_write_outside`` and the unit cases of loaded codes).
+4. A write to TRIM did not clear the reversal's freeze. It now does, and the written code becomes
+   the start code (``trim_write_start`` and the unit cases of loaded codes).
 5. The range fault had no hysteresis, so a reference near 615 MHz started and aborted a
    calibration at every in-range window. The fault now clears after two in-range windows in a
    row (``ref_edge_alternate`` and the unit window patterns).

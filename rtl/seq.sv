@@ -59,7 +59,7 @@ module seq #(
     logic       search_ended;
 
     assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
-    // A trim batch that has seen the window holds the timeout to its end, at most 16 cycles
+    // A trim batch that has seen the window holds the timeout until the batch ends
     assign timeout      = !trim_busy && !trim_step && timer >= 9'(ACQUIRE_LIMIT - 1);
     assign hold_loop    = !ref_fault && !auto_relock;
     assign search_ended = search_done || search_over;

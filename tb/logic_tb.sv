@@ -617,6 +617,7 @@ module logic_tb;
         hold(20000.0);
         $display("  trim %0d after %0d steps and %0d undos, error %0.2f ps, worst %0.2f ps, %0d calibrations",
                  trim, trim_steps, trim_undos, dut.phase_error_ps, worst_locked_error, settle_entries);
+        $display("  %0d reference cycles outside the window while locked", outside_cycles);
         check(locked && lock_drops == 0 && !lol_seen,
               $sformatf("%0d lock drops in 20 us", lock_drops));
         check(settle_entries <= 1, $sformatf("%0d calibrations", settle_entries));
