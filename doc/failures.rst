@@ -470,4 +470,4 @@ Band retry beyond the lock time
 With the window held shut until the first acquisition timed out at 720 MHz
 (``retry_lock_time``, same run), the trim took its four steps first, and the loop locked 4.47 us
 after reset on the retried band, against 2 us. With the trim stepping only on a seen window and a
-single ACQUIRE timeout of 112 cycles, the same case locks 1.78 us after reset.
+single ACQUIRE timeout of 96 cycles, the same case locks 1.70 us after reset.

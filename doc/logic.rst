@@ -188,13 +188,15 @@ A search takes 5 trials of 24 cycles (0.6 us), or 6 when every trial read long.
 Acquisition and lock
 --------------------
 
-ACQUIRE closes the loop on the searched band. If lock has not been declared within 112 cycles
-(560 ns), the band is stepped once toward the side that the majority of ``late`` over the last 16
+ACQUIRE closes the loop on the searched band. If lock has not been declared within 96 cycles
+(480 ns), the band is stepped once toward the side that the majority of ``late`` over the last 16
 cycles shows, the step is measured like a search trial, and the loop is closed again. A second
 timeout, a step beyond band 0 or band 31, or a stepped band that does not read 0011 ends in FAIL.
 The override band is never stepped, so its first timeout ends in FAIL. The timeout counts from
-the start of ACQUIRE and again from each trim step, and it waits for the end of a trim batch that
-has seen the window (see Sink-current trim).
+the start of ACQUIRE and again from each trim step. It waits while the lock detector has counted
+at least one good batch toward lock, until lock or the first batch that fails, so a loop that
+settles slowly is not retried on the brink of lock. It also waits for the end of a trim batch
+that has seen the window (see Sink-current trim).
 
 Lock is declared on four batches of 16 samples in a row, each with at least 12 samples in which
 ``inwin`` is high and ``tq`` reads 4'b1100. In TRACK, lock is lost after 8 misses within the last
@@ -217,18 +219,18 @@ it holds it.
    * - misses within the last 16 samples for a loss
      - 8
    * - ACQUIRE timeout
-     - 112 cycles
+     - 96 cycles
 
 The sequencer enters TRACK only when the detector holds lock and reports no loss in the same
 cycle, and it leaves TRACK as soon as the detector's lock drops. ``locked`` is therefore high only
 while the detector holds lock. A loss in the cycle of lock keeps the sequencer in ACQUIRE, where
-the detector starts counting batches again.
+the detector starts counting batches again (``lock_cleared_at_entry`` locks 0.33 us later).
 
 With no static error the loop locks 65 cycles into ACQUIRE, and the lock comes 1.10 us after the
 reset release at 640, 720 and 800 MHz (``lock_640`` to ``lock_800``). After a band retry it comes
-1.78 us after the reset release (``retry_lock_time``). Without the window a calibration on the
-override band ends in ``cal_fail`` 0.76 us after the enable (``override_rail_fail``), and a
-searched one about 2.0 us after the reset release, after its band retry (``offset_plus20``).
+1.70 us after the reset release (``retry_lock_time``). Without the window a calibration on the
+override band ends in ``cal_fail`` 0.68 us after the enable (``override_rail_fail``), and a
+searched one 1.86 us after the reset release, after its band retry (``offset_plus20``).
 
 Sink-current trim
 -----------------
@@ -381,7 +383,10 @@ clock phases a frequency. Every phase must read in range at 640, 720 and 800 MHz
 reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped. They run
 ``ref_mon`` on patterns of in-range and out-of-range windows (for example in, out, in, out
 must hold the fault after the first out, and out, in, in clears it on the second in). They run
-``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
+``lock_det`` alone on window patterns. Four batches with 12 of 16 samples in the window lock on
+the 64th sample and 11 of 16 never lock, a good batch starts the wait on lock and a failed one
+ends it, 7 misses in 16 keep lock, 8 lose it on the eighth, and one sample off 0011 loses it at
+once. Copies that lock on 11 of 16 or on three batches are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
 holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
 late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
 that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
@@ -421,7 +426,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``lock_cleared_at_entry``
      - one sample off 0011 in the cycle in which the detector raises lock keeps the sequencer
        out of TRACK. Once locked again, a +15 ps error must raise ``lol`` within 1 us
-     - pass, lock 1.86 us after reset (after a band retry), ``lol`` 60 ns after the error
+     - pass, lock 1.42 us after reset without a band retry, ``lol`` 60 ns after the error
    * - ``lock_window_sixth``
      - the window missed on one clock in six from reset, lock within 2 us, held for 10 us
      - pass, lock in 1.18 us
@@ -429,20 +434,21 @@ The table gives the cases and their results with the typical model parameters, m
      - +12 ps of static error with the centre sampler 10.5 ps late. Lock, a band retry or
        ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 8. Again with
        ``window_edge``, where the trim may take at most two steps a band
-     - pass, retry at 1.33 us, ``cal_fail`` at 2.02 us without a step. With the window edge,
+     - pass, retry at 1.25 us, ``cal_fail`` at 1.86 us without a step. With the window edge,
        8 to 7 and back on each band, retry at 2.06 us and ``cal_fail`` at 3.48 us
    * - ``trim_sampler_pump``
      - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
        calibration in 20 us
-     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later, code 11 at 9.05 ps
+     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later after 26 reference cycles outside the
+       window, code 11 at 9.05 ps
    * - ``override_rail_fail``
      - band 0 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
        enable with the trim at 8, then a calibration without the override locks
-     - pass, ``cal_fail`` after 0.76 us, lock 1.10 us after the next enable
+     - pass, ``cal_fail`` after 0.68 us, lock 1.10 us after the next enable
    * - ``retry_lock_time``
      - ``inwin`` held low until the first acquisition times out at 720 MHz, with ``late`` forced
        either way. Lock on the stepped band within 2 us of reset, the trim at 8
-     - pass, retry at 1.33 us, lock at 1.78 us
+     - pass, retry at 1.25 us, lock at 1.70 us
    * - ``start_087T``
      - override band with the reference set so that the line starts at 0.87 T, the error moves
        only toward lock
@@ -469,11 +475,11 @@ The table gives the cases and their results with the typical model parameters, m
      - the +15 ps error applied 2 us after lock raises ``lol``. The relock cannot reach the
        window, so the calibration ends in ``cal_fail`` after the band retry, with no trim step
        and the trim at 8
-     - pass, ``lol`` after 62 ns, ``cal_fail`` 2.08 us after the error
+     - pass, ``lol`` after 62 ns, ``cal_fail`` 1.92 us after the error
    * - ``offset_plus20``
      - a static error of +20 ps never locks, and ends in ``cal_fail`` after the band retry with
        no trim step
-     - pass, ``cal_fail`` after 2.02 us
+     - pass, ``cal_fail`` after 1.86 us
    * - ``acquire_trim_plus11``, ``acquire_trim_minus11``
      - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
        step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
@@ -483,7 +489,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``acquire_trim_restore``
      - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
        band retry restores code 8
-     - pass, step at 1.42 us, retry at 1.98 us with code 8
+     - pass, step at 1.42 us, retry at 1.90 us with code 8
    * - ``trim_plus6``, ``trim_minus6``
      - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
        at the reversal and then stays, and the error ends between the last two codes' errors,
@@ -506,7 +512,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
-     - pass, lock 1.78 us after reset
+     - pass, lock 1.70 us after reset
    * - ``acquire_edge_misses``
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
        samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
@@ -520,11 +526,11 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +6 ps, with 4 misses in a row after the first step. The step is
        undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
        trim stays at 8 and lock is held
-     - pass, undone 160 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
+     - pass, undone 200 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
    * - ``trim_write_start``
      - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
        then ends in ``cal_fail``, which restores code 5
-     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 2.08 us at code 5
+     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 1.92 us at code 5
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -532,7 +538,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
        when it returns
-     - pass, lock 1.47 us after the return
+     - pass, lock 1.45 us after the return
    * - ``refdiv_duty_phase``
      - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
        in 0.5 ns steps over two periods, never reads as absent
@@ -564,7 +570,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol`` and leaves
        the pump off and the loop unlocked for 3 us, after which a step to 720 MHz locks again
-     - pass, ``lol`` after 22 ns
+     - pass, ``lol`` after 22 ns, lock again 1.41 us after the step to 720 MHz
    * - ``leave_range_900``, ``leave_range_560``
      - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
@@ -574,12 +580,13 @@ The table gives the cases and their results with the typical model parameters, m
      - a reference switched between 720 and 560 MHz at the end of every range window, and
        one at 615 MHz, hold the reference fault for 20 us with at most one calibration
        started, then lock within 2 us at 720 MHz
-     - pass, one calibration over 99 and 77 windows (50 and 5 in range), lock 1.25 and
-       1.34 us after the return
+     - pass, one calibration over 99 and 78 windows (50 and 8 in range), lock 1.23 and
+       1.21 us after the return
 
 The first six cases after ``lock_800`` each failed on the logic before these rules (see the
-design failures). In ``lock_cleared_at_entry`` the loss in the cycle of lock leaves 47 cycles of
-the ACQUIRE timeout, fewer than four batches, so the band is retried before the relock.
+design failures). In ``lock_cleared_at_entry`` the loss in the cycle of lock leaves 31 cycles of
+the ACQUIRE timeout, fewer than four batches, and the wait on the good batches lets the relock
+come without a band retry.
 
 At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the code
 in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,

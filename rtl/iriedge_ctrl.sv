@@ -47,6 +47,7 @@ module iriedge_ctrl (
     logic       lock_run;
     logic       lock;
     logic       loss;
+    logic       lock_pending;
     logic       trim_enable;
     logic       trim_load;
     logic [3:0] trim_code;
@@ -110,6 +111,7 @@ module iriedge_ctrl (
         .search_found   (search_found),
         .lock           (lock),
         .loss           (loss),
+        .lock_pending   (lock_pending),
         .trim_busy      (trim_busy),
         .trim_step      (trim_step),
         .search_start   (search_start),
@@ -146,14 +148,15 @@ module iriedge_ctrl (
     );
 
     lock_det detector (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .clear (lock_clear),
-        .run   (lock_run),
-        .inwin (inwin_s),
-        .tq    (tq_s),
-        .lock  (lock),
-        .loss  (loss)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .clear   (lock_clear),
+        .run     (lock_run),
+        .inwin   (inwin_s),
+        .tq      (tq_s),
+        .lock    (lock),
+        .loss    (loss),
+        .pending (lock_pending)
     );
 
     // sequencer state 3 is ACQUIRE

@@ -15,7 +15,8 @@ module lock_det #(
     input  logic       inwin,
     input  logic [3:0] tq,
     output logic       lock,
-    output logic       loss
+    output logic       loss,
+    output logic       pending
 );
 
     localparam logic [3:0] PATTERN = 4'b1100;
@@ -38,6 +39,7 @@ module lock_det #(
     assign batch_end   = (sample == 4'(BATCH - 1));
     assign batch_ok    = good_total >= 5'(BATCH_GOOD);
     assign misses_next = misses + 5'(!good) - 5'(history[MISS_WINDOW-1]);
+    assign pending     = !lock && batches != '0;
 
     // The pattern check acts on one sample, because a line that has left 0011 is off by a
     // sixth of a period or more, far outside anything the loop corrects in a few cycles.

@@ -3,7 +3,7 @@
 
 module seq #(
     parameter int SETTLE_CYCLES  = 32,
-    parameter int ACQUIRE_LIMIT  = 112,
+    parameter int ACQUIRE_LIMIT  = 96,
     parameter int VOTE_CYCLES    = 16
 ) (
     input  logic       clk,
@@ -18,6 +18,7 @@ module seq #(
     input  logic       search_found,
     input  logic       lock,
     input  logic       loss,
+    input  logic       lock_pending,
     input  logic       trim_busy,
     input  logic       trim_step,
     output logic       search_start,
@@ -59,8 +60,11 @@ module seq #(
     logic       search_ended;
 
     assign settled      = (timer == 9'(SETTLE_CYCLES - 1));
-    // A trim batch that has seen the window holds the timeout until the batch ends
-    assign timeout      = !trim_busy && !trim_step && timer >= 9'(ACQUIRE_LIMIT - 1);
+    // The timeout waits while good batches are being counted toward lock, and while a trim
+    // batch that has seen the window runs, so a slow loop is not retried on the brink of lock.
+    // Either wait ends at the first failed batch.
+    assign timeout      = !lock_pending && !trim_busy && !trim_step &&
+                          timer >= 9'(ACQUIRE_LIMIT - 1);
     assign hold_loop    = !ref_fault && !auto_relock;
     assign search_ended = search_done || search_over;
 

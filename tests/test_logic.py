@@ -284,3 +284,52 @@ def test_trim_catches_a_freeze_cleared_on_relock(tmp_path):
 def test_trim_fails_on_a_missing_module(tmp_path):
     with pytest.raises(logic.BenchError):
         trim_results(tmp_path, [])
+
+
+# Lock detector
+
+LOCK_TB = CASES / "lock_tb.sv"
+
+LOCK_EXPECTED = {
+    # four batches of 16 with 12 in the window lock at sample 64, 11 never do
+    "lock_clean": 64, "lock_12": 64, "lock_11": 0,
+    "pending_after_batch": 1, "pending_after_failure": 0,
+    # 8 misses in 16 lose lock on the eighth, 7 never, one sample off 0011 at once
+    "relock_clean": 64, "loss_7": 0, "relock_clean_8": 64, "loss_8": 8,
+    "relock_clean_pattern": 64, "loss_pattern": 1,
+}
+
+
+def lock_results(tmp_path, sources):
+    logic.compile_sim(sources + [LOCK_TB], "lock.vvp", tmp_path)
+    text = logic.run_echo([logic.tool("vvp"), "-n", "lock.vvp"], tmp_path, "lock")
+    return {name: int(value) for name, value in re.findall(r"^RESULT (\w+)=(\d+)$", text, re.M)}
+
+
+def test_lock_known_answers(tmp_path):
+    assert lock_results(tmp_path, [ROOT / "rtl/lock_det.sv"]) == LOCK_EXPECTED
+
+
+def broken_lock(tmp_path, old, new):
+    copy = tmp_path / "lock_det.sv"
+    text = (ROOT / "rtl/lock_det.sv").read_text()
+    assert old in text
+    copy.write_text(text.replace(old, new))
+    return lock_results(tmp_path, [copy])
+
+
+def test_lock_catches_a_batch_rule_of_11(tmp_path):
+    results = broken_lock(tmp_path, "parameter int BATCH_GOOD   = 12,",
+                          "parameter int BATCH_GOOD   = 11,")
+    assert results["lock_11"] != 0
+
+
+def test_lock_catches_three_batches(tmp_path):
+    results = broken_lock(tmp_path, "parameter int LOCK_BATCHES = 4,",
+                          "parameter int LOCK_BATCHES = 3,")
+    assert results["lock_clean"] == 48
+
+
+def test_lock_fails_on_a_missing_module(tmp_path):
+    with pytest.raises(logic.BenchError):
+        lock_results(tmp_path, [])
