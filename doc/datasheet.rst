@@ -173,7 +173,7 @@ to 1. The times are in cycles of the 200 MHz ``clk``.
    four steps from its start code, and ends at its first reversal. Lock is lost after 8 misses
    of ``inwin`` within 16 samples, or at once when the pattern leaves 0011.
 
-Lock comes 1.11 to 1.26 us after reset in the model (see Electrical characteristics). A reference
+Lock comes 1.10 to 1.30 us after reset in the model (see Electrical characteristics). A reference
 that is absent for 16 cycles, or that the monitor reads out of range, is a reference fault. Every
 reference from 625 to 825 MHz reads in range. It ends a calibration in FAIL with ``cal_fail`` asserted, the pump off and the
 band held, and in TRACK it raises ``lol``. With auto-relock set, a new calibration starts when the
@@ -322,9 +322,9 @@ bench. A blank cell is a corner that the row does not apply to.
      - loop bench, model and schematic
    * - lock from preset codes, 640 to 800 MHz, band search included
      - at most 2 us
-     - 1.12 us
-     - 1.26 us
-     - 1.11 us
+     - 1.10 us
+     - 1.30 us
+     - 1.10 us
      - model bench, model
    * - random jitter, 1 to 400 MHz
      - at most 5 ps rms

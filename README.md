@@ -49,8 +49,8 @@ the reason.
 | loop bandwidth | at most 64 MHz | 22.2 MHz | 9.6 MHz | 48.7 MHz | `loop` |
 | power in lock | at most 13 mW | 1.13 mW | | | `loop` |
 | model against transistors, step settling | at most 20 % | 7.1 % | 6.2 % | 9.8 % | `loop` (model and schematic) |
-| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.12 us | 1.26 us | 1.11 us | `model` (model) |
-| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 46, 0 | | | `logic` (RTL and model) |
+| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.10 us | 1.30 us | 1.10 us | `model` (model) |
+| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 52, 0 | | | `logic` (RTL and model) |
 | static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (13.5 ps, seeds 1 to 7) | not measured on the present pump | not measured | `make offset` |
 | mean spur at fc - fref, 20 seeds | at most -32 dBc | | not met (-18.6 dBc) | | `spur` |
 | Rayleigh estimate against the FFT mean | at most 3 dB | not measured | (4.95 dB) | | `spur` |
@@ -66,7 +66,7 @@ ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger. The s
 800 MHz are 7, 0 and 21.
 
 The loop bench took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold (its power-up
-run included), the model bench 5.2, 4.9 and 8.6 with its noise estimate, the spur bench 62.9 at
+run included), the model bench 5.1, 5.6 and 8.5 with its noise estimate, the spur bench 62.9 at
 ss_hot, the ripple bench 22.0, and the logic bench about 2.
 
 The random jitter is an estimate from the schematic's kick sensitivities and `.noise` device
