@@ -75,7 +75,8 @@ module trim_ctl #(
     assign recent_next = recent + 5'(!inwin) - 5'(history[15]);
 
     // A batch counts only if the window was seen in it. In TRACK it must also hold the window
-    // in three samples of four, as the lock detector asks. In ACQUIRE it must have missed.
+    // in more than three samples of four, as the lock detector asks. In ACQUIRE it must have
+    // missed it.
     assign batch_used  = (seen || inwin) &&
                          (acquiring ? miss_total != '0 : miss_total < 7'(BATCH_MISSES));
 
