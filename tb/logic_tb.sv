@@ -560,7 +560,6 @@ module logic_tb;
         wait_for(LOCKED, 1'b1, LOCK_NS, lock_ns);
         check(lock_ns >= 0.0, "no lock after the cleared sample");
         dut.pd_offset_ps = 15.0;
-        event_ns = $realtime;
         case_start = $realtime;
         wait_for(LOL, 1'b1, 1000.0, event_ns);
         check(event_ns >= 0.0, "no lol within 1 us of the +15 ps error");
@@ -601,8 +600,8 @@ module logic_tb;
                      trim_acquire + trim_blind);
             check(event_ns >= 0.0 && !locked_seen, "no cal_fail within 5 us, or locked");
             check(trim == 4'd8, $sformatf("trim %0d at cal_fail", trim));
-            check(trim_acquire + trim_blind <= 2 * (part + 1) * 2,
-                  $sformatf("%0d trim steps", trim_acquire + trim_blind));
+            check(trim_acquire + trim_blind <= 4 * part,
+                  $sformatf("%0d trim steps, more than two a band", trim_acquire + trim_blind));
             release dut.ctrl.inwin;
         end
         end_case();
