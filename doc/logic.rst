@@ -188,8 +188,8 @@ A search takes 5 trials of 24 cycles (0.6 us), or 6 when every trial read long.
 Acquisition and lock
 --------------------
 
-ACQUIRE closes the loop on the searched band. If lock has not been declared within 96 cycles
-(480 ns), the band is stepped once toward the side that the majority of ``late`` over the last 16
+ACQUIRE closes the loop on the searched band. If lock has not been declared when the ACQUIRE
+timeout (table below) ends, the band is stepped once toward the side that the majority of ``late`` over the last 16
 cycles shows, the step is measured like a search trial, and the loop is closed again. A second
 timeout, a step beyond band 0 or band 31, or a stepped band that does not read 0011 ends in FAIL.
 The override band is never stepped, so its first timeout ends in FAIL. The timeout counts from
@@ -219,7 +219,7 @@ it holds it.
    * - misses within the last 16 samples for a loss
      - 8
    * - ACQUIRE timeout
-     - 96 cycles
+     - 96 cycles (480 ns)
 
 The sequencer enters TRACK only when the detector holds lock and reports no loss in the same
 cycle, and it leaves TRACK as soon as the detector's lock drops. ``locked`` is therefore high only
