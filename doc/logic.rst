@@ -6,8 +6,8 @@ asynchronous to the reference, and is written in synthesisable SystemVerilog und
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
 pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
-of the detector reads t5 on t0, and it uses the same trim during acquisition when a static error
-keeps the loop just outside the window. It refuses a reference outside 640 to 800 MHz, the range
+of the detector reads t5 on t0, and it uses the same trim during acquisition when the loop
+reaches the edge of the window without lock. It refuses a reference outside 640 to 800 MHz, the range
 the IP is specified for. Every input from the phase detector passes two flops before use.
 
 .. list-table::
@@ -26,7 +26,7 @@ the IP is specified for. Every input from the phase detector passes two flops be
    * - ``lock_det``
      - lock and loss-of-lock detection
    * - ``trim_ctl``
-     - sink-current trim in TRACK, and in ACQUIRE outside the window
+     - sink-current trim in TRACK, and in ACQUIRE at the edge of the window
    * - ``ref_mon``
      - reference monitor on ``refdiv``, for absence and frequency range
    * - ``regs``
@@ -149,12 +149,12 @@ Sequencer
      - ACQUIRE
      - 0
      - 1
-     - lock is detected, or the acquisition times out. Each trim step restarts the timeouts
+     - lock is detected with no loss in the same cycle, or the acquisition times out
    * - 4
      - TRACK
      - 0
      - 1
-     - lock is lost or a reference fault appears
+     - the lock detector's lock drops, or a reference fault appears
    * - 5
      - LOL
      - 0
@@ -166,7 +166,8 @@ Sequencer
      - 0
      - the reference fault that caused the failure clears (auto-relock only)
 
-``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. ``lol`` is set when
+``locked`` is asserted exactly in TRACK and ``cal_fail`` exactly in FAIL. TRACK is held only
+while the lock detector holds lock (see Acquisition and lock). ``lol`` is set when
 TRACK is left and cleared when TRACK is entered again or the sequencer returns to RESET. Every
 output is a flop, so none can glitch.
 
@@ -187,18 +188,49 @@ A search takes 5 trials of 24 cycles (0.6 us), or 6 when every trial read long.
 Acquisition and lock
 --------------------
 
-ACQUIRE closes the loop on the searched band. If ``inwin`` has not been high within 64 cycles,
-or lock has not been declared within 256 cycles, the band is stepped once toward the side that
-the majority of ``late`` over the last 16 cycles shows, the step is measured like a search trial,
-and the loop is closed again. A second timeout, a step beyond band 0 or band 31, or a stepped
-band that does not read 0011 ends in FAIL. The override band is never stepped, so its first
-timeout ends in FAIL. Both timeouts are held while the trim runs a trial on a settled 0011
-pattern, and each trim step starts them again (see Sink-current trim).
+ACQUIRE closes the loop on the searched band. If lock has not been declared when the ACQUIRE
+timeout (table below) ends, the band is stepped once toward the side that the majority of ``late`` over the last 16
+cycles shows, the step is measured like a search trial, and the loop is closed again. A second
+timeout, a step beyond band 0 or band 31, or a stepped band that does not read 0011 ends in FAIL.
+The override band is never stepped, so its first timeout ends in FAIL. The timeout counts from
+the start of ACQUIRE and again from each trim step. It waits while the lock detector has counted
+at least one good batch toward lock, until lock or the first batch that fails, so a loop that
+settles slowly is not retried on the brink of lock. It also waits for the end of a trim batch
+that has seen the window (see Sink-current trim).
 
-Lock is declared after 64 samples in a row with ``inwin`` high and ``tq`` reading 4'b1100. In
-TRACK, lock is lost after 8 misses within the last 16 samples, or at once when ``tq`` leaves
-4'b1100. The pattern check acts on a single sample, because a line that has left 0011 is at
-least a sixth of a period away from lock.
+Lock is declared on four batches of 16 samples in a row, each with at least 12 samples in which
+``inwin`` is high and ``tq`` reads 4'b1100. In TRACK, lock is lost after 8 misses within the last
+16 samples, or at once when ``tq`` leaves 4'b1100. The pattern check acts on a single sample,
+because a line that has left 0011 is at least a sixth of a period away from lock. A loop whose
+window holds in three cycles of four, as under supply ripple, therefore acquires lock as well as
+it holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Value
+   * - samples a batch
+     - 16
+   * - samples in the window on 0011 that a batch needs
+     - 12
+   * - batches in a row for lock
+     - 4
+   * - misses within the last 16 samples for a loss
+     - 8
+   * - ACQUIRE timeout
+     - 96 cycles (480 ns)
+
+The sequencer enters TRACK only when the detector holds lock and reports no loss in the same
+cycle, and it leaves TRACK as soon as the detector's lock drops. ``locked`` is therefore high only
+while the detector holds lock. A loss in the cycle of lock keeps the sequencer in ACQUIRE, where
+the detector starts counting batches again (``lock_cleared_at_entry`` locks 0.33 us later).
+
+With no static error the loop locks 65 cycles into ACQUIRE, and the lock comes 1.10 us after the
+reset release at 640, 720 and 800 MHz (``lock_640`` to ``lock_800``). After a band retry it comes
+1.70 us after the reset release (``retry_lock_time``). Without the window a calibration on the
+override band ends in ``cal_fail`` 0.68 us after the enable (``override_rail_fail``), and a
+searched one 1.86 us after the reset release, after its band retry (``offset_plus20``).
 
 Sink-current trim
 -----------------
@@ -215,82 +247,86 @@ The sign is taken from ``late``, which the detector drives from its centre sampl
 would settle the error on the edge of the window, where lock is lost, so the centre sampler is
 used.
 
-The trim acts in TRACK, and in ACQUIRE when the loop has settled on the right harmonic but
-outside the window. Its CTRL bit must be set in both. Each trial goes as follows.
+The trim acts in TRACK, and in ACQUIRE when the loop reaches the edge of the window without lock.
+Its CTRL bit must be set in both. Each trial goes as follows.
 
 1. Wait 64 cycles (320 ns, 205 reference cycles at 640 MHz) for the loop to settle. The slowest
    corner removes about 7 % of the error a reference cycle.
-2. Take 64 synchronised samples of ``late`` and count the samples with ``inwin`` low.
+2. Take 64 synchronised samples of ``late``, count the samples with ``inwin`` low, and note
+   whether ``inwin`` was high in any of them.
 3. Step the code down when at least 48 samples read late, up when at most 16 do, and hold it in
-   between. The trim's own steps stay within four codes of 8 (4 to 12).
+   between.
 
 A late majority means that the sink is stronger than the source, so the code steps down. A
-sample on which ``tq`` is not 4'b1100 restarts the trial.
+sample on which ``tq`` is not 4'b1100 restarts the trial. A batch in which ``inwin`` was never
+high is not used, so the trim never moves while the window stays shut (``vctrl`` on a rail, or a
+static error wholly outside the window). A seed whose error before the trim lies wholly outside
+the window is a calibration failure, which the detector's matching must prevent.
 
 .. list-table::
    :header-rows: 1
 
    * - Count
      - Value
-   * - window misses that discard a trial in TRACK
-     - 8 within the wait or within the batch
-   * - window misses that allow a step in ACQUIRE
-     - 1 within the batch
-   * - hold after an undo
-     - 8 waits (2.56 us)
+   * - travel, in steps from the start code
+     - 4
+   * - misses that discard a batch in TRACK
+     - 16 of 64
+   * - misses that a batch in ACQUIRE needs for a step
+     - 1 of 64
+   * - misses within the last 16 samples that undo a step in TRACK
+     - 4
+
+The trim ends at the first of these events, and then holds its code through any loss of lock and
+relock until the start code is restored:
+
+- the first reversal, a batch whose majority points against the previous step
+- an undo in TRACK
+- a batch that asks for a step when the travel is spent or the code is at 0 or 15
+
+At a reversal the code settles on whichever of the last two codes gave a late count nearer an
+even split (32 of 64). With jitter on the loop the count tells which code is nearer zero error. A
+tie steps back to the code before the last step. The model has no jitter, so its counts are 64
+or 0 and always tie.
 
 Tracking
 ~~~~~~~~
 
-In TRACK, a trial discarded on its misses starts again. The lock detector counts a loss at the
-same number of misses. Fewer misses are ignored, so a loop with about 1 ps of jitter near the
-window edge still completes its batches.
+In TRACK a batch with fewer than 16 misses is used, so a loop that holds its lock under jitter
+near the window edge still completes its batches. A step is undone when 4 of the last 16 samples
+after it miss the window, well before the lock detector's 8, so a step that moves the error out
+of the window costs no loss of lock. Because the undo ends the trim, the undone code is never
+tried again, a relock included. Jitter that gives 4 misses in 16 after a correct step also undoes
+it, which ends the trim short of its best code but never outside the window.
 
-Those misses in the trial that follows a step also undo that step. The trim then holds the code and
-starts afresh after the hold, so a correct step that jitter undid is tried again, and a step that
-really leaves the window costs one excursion every 3.2 us at most. Note that a step which moves the
-error wholly out of the window gives its misses in a row, so the undo falls on the same cycle on
-which the lock detector declares the loss. The undo then only restores the code for the relock. The
-four-code travel, not the undo, keeps the trim's own steps inside the window: four steps are about
-6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static error (about 6 ps at the
-worst of 20 seeds, pump bench deck at tt and ss_hot).
-
-The first batch whose majority points against the previous step is a reversal. The code then
-settles on whichever of the last two codes gave a late count nearer an even split (32 of 64), and
-stays there until the next entry to TRACK or write to TRIM. With jitter on the loop the count tells
-which code is nearer zero error. A tie steps back to the code before the last step. The model has
-no jitter, so its counts are 64 or 0 and always tie.
+Four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static
+error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
 
 Acquisition
 ~~~~~~~~~~~
 
-In ACQUIRE, a batch on which ``tq`` read 4'b1100 on every sample and ``inwin`` missed at all
-steps the code toward the late majority, within the same travel. One miss is enough, because
-the lock detector declares lock only on 64 samples in a row, so a few misses from jitter near
-the window edge already keep the loop out of TRACK. Each step starts both
-ACQUIRE timeouts again, and the sequencer holds them while a trial runs on an unbroken 4'b1100
-pattern. A batch that ends without a step (no majority, no miss, or no room) ends
-the trim's part in that acquisition, and the timeouts then run on to the band retry. A static
-error of up to about four steps beyond the window is therefore brought inside during
-acquisition, and the trim in TRACK goes on from there.
-
-With no static error the loop locks about 68 cycles into ACQUIRE, before the trim's first batch
-ends at 128, so the trim does not change the lock time. On a band that reads 0011 but cannot
-reach the window (``vctrl`` at a rail, for example), each step costs 128 cycles, so the band
-retry comes up to about 3.2 us later than without the trim.
+In ACQUIRE, a batch that saw the window and also missed it at least once steps the code toward
+the late majority. One miss is enough, because the loop is not locked, so misses from jitter
+near the window edge are keeping it out of TRACK. Each step restarts the ACQUIRE timeout, and the
+timeout waits while a batch that has seen the window is running, so the batch can end in a step.
+A static error just beyond the window, which jitter brings into it from time to time, is brought
+inside during acquisition, and the trim in TRACK goes on from there with the travel that is
+left. Because the trim has four steps at most and ends at its first reversal, ACQUIRE lasts at
+most about 2.6 us longer than its timeout.
 
 Code and timing
 ~~~~~~~~~~~~~~~
 
-Only reset returns the code to 8. Loss of lock, ``cal_fail``, a new search and a cleared enable
-bit leave the code where it is. A write to TRIM loads a code at any time, clears the reversal
-and the hold after an undo, and starts a new wait. A written code outside 4 to 12 only steps back
-toward that range, never further out. With the trim enable bit cleared the code holds, so you can
-set the code through TRIM and keep it.
+The start code is 8 after reset, or the code last written to TRIM. The start code and the whole
+travel are restored at every band retry and at ``cal_fail``, so a retried band starts from the
+same code as the first, and a failed calibration leaves no trim behind. A loss of lock, a relock
+and a cleared enable bit keep the code, the travel left and whether the trim has ended. A write
+to TRIM loads a code at any time, makes it the start code, and starts the travel afresh. With the
+trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
 
 A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
-3.2 us after lock. A static error more than about four steps beyond the window still never locks,
-and ends in ``cal_fail`` after the trim's travel and the band retry.
+3.2 us after lock. The first trial in ACQUIRE ends 128 cycles into it, after the loop has locked
+at 65, so the trim does not change the lock time.
 
 Reference monitor
 -----------------
@@ -334,7 +370,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 1000 generic cells, 177 of them flops, with no latch.
+logic maps to about 1070 generic cells, 208 of them flops, with no latch.
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -347,19 +383,32 @@ clock phases a frequency. Every phase must read in range at 640, 720 and 800 MHz
 reference fault at 320, 560, 900 and 1600 MHz and with the reference stopped. They run
 ``ref_mon`` on patterns of in-range and out-of-range windows (for example in, out, in, out
 must hold the fault after the first out, and out, in, in clears it on the second in). They run
-``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
-holds), through the clamps, a reversal in both orders of batch counts (60 then 10 late keeps the
-later code, 52 then 2 steps back), an undone step with its hold and retry, 2 or 3 misses a
-batch (the trim goes on) and 10 or 11 (every trial discarded), a cleared enable bit, loaded codes
-inside and outside the travel, and the steps in ACQUIRE (a step on 6 misses a batch, none on a
-batch wholly in the window or off 0011). They check that copies with the two
-majorities swapped, with the reversal choice swapped and with an undo on a single miss are
-caught.
+``lock_det`` alone on window patterns. Four batches with 12 of 16 samples in the window lock on
+the 64th sample and 11 of 16 never lock, a good batch starts the wait on lock and a failed one
+ends it, 7 misses in 16 keep lock, 8 lose it on the eighth, and one sample off 0011 loses it at
+once. Copies that lock on 11 of 16 or on three batches are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
+holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
+late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
+that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
+batch (the first two step, the last is discarded), restores of the reset and of a written start
+code, a cleared enable bit, loaded codes, and the steps in ACQUIRE (a step on a batch that saw and
+missed the window, none on a batch wholly in or wholly out of the window or off 0011, no hold of
+the timeout without the window, and a reversal that ends the trim). They check that copies with
+the two majorities swapped, with the reversal choice swapped, with an undo on a single miss, with
+ACQUIRE steps that ignore the window and with a reversal forgotten at a relock are caught.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
-logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Lock must
-come within 2 us of the reset release.
+logic, prints its own PASS or FAIL, and counts the model's assertions as failures. Every case
+also fails when ``locked`` is high in a cycle in which the lock detector does not hold lock. The
+model asserts that ``locked`` never rises with the phase error beyond 10 ps, and that it stays
+high with the error beyond 10 ps for at most 11 cycles, the time that the loss rule needs (8
+misses, two synchroniser flops and the output flop). Lock must come within 2 us of the reset
+release.
+
+Some cases force ``inwin`` to stand for jitter that the model does not have. ``window_sixth``
+misses the window on one logic clock in six. ``window_edge`` reads the window up to 3 ps beyond
+its edge on one clock in three, as jitter near the edge would.
 
 The table gives the cases and their results with the typical model parameters, measured by the
 ``logic`` bench.
@@ -373,7 +422,33 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``lock_640``, ``lock_720``, ``lock_800``
      - the loop closes with the line short by less than 7 %, locks within 2 us, holds for 1 us
        with the phase error within 10 ps and 5 output edges a reference edge
-     - pass, lock in 1.11 us
+     - pass, lock in 1.10 us
+   * - ``lock_cleared_at_entry``
+     - one sample off 0011 in the cycle in which the detector raises lock keeps the sequencer
+       out of TRACK. Once locked again, a +15 ps error must raise ``lol`` within 1 us
+     - pass, lock 1.42 us after reset without a band retry, ``lol`` 60 ns after the error
+   * - ``lock_window_sixth``
+     - the window missed on one clock in six from reset, lock within 2 us, held for 10 us
+     - pass, lock in 1.18 us
+   * - ``trim_seed_12``
+     - +12 ps of static error with the centre sampler 10.5 ps late. Lock, a band retry or
+       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 8. Again with
+       ``window_edge``, where the trim may take at most two steps a band
+     - pass, retry at 1.25 us, ``cal_fail`` at 1.86 us without a step. With the window edge,
+       8 to 7 and back on each band, retry at 2.06 us and ``cal_fail`` at 3.48 us
+   * - ``trim_sampler_pump``
+     - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
+       calibration in 20 us
+     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later after 26 reference cycles outside the
+       window, code 11 at 9.05 ps
+   * - ``override_rail_fail``
+     - band 0 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
+       enable with the trim at 8, then a calibration without the override locks
+     - pass, ``cal_fail`` after 0.68 us, lock 1.10 us after the next enable
+   * - ``retry_lock_time``
+     - ``inwin`` held low until the first acquisition times out at 720 MHz, with ``late`` forced
+       either way. Lock on the stepped band within 2 us of reset, the trim at 8
+     - pass, retry at 1.25 us, lock at 1.70 us
    * - ``start_087T``
      - override band with the reference set so that the line starts at 0.87 T, the error moves
        only toward lock
@@ -383,7 +458,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass
    * - ``range_640_49``, ``range_640_51``, ``range_800_49``, ``range_800_51``
      - lock at both ends of the reference range at 49 % and 51 % duty
-     - pass, lock in 1.11 us
+     - pass, lock in 1.10 us
    * - ``range_ends_phase``
      - 640 and 800 MHz with the clock moved in 0.5 ns steps over one period lock, and the
        reference fault bit stays clear
@@ -397,26 +472,28 @@ The table gives the cases and their results with the typical model parameters, m
        ``cal_fail`` after the retry
      - pass
    * - ``offset_plus15_track``
-     - the +15 ps error applied 2 us after lock, once the trim has settled, raises ``lol``. The
-       trim does not move in TRACK or LOL, because ``inwin`` never holds there, and the trim of
-       the next ACQUIRE brings the error into the window and locks, held for 4 us
-     - pass, ``lol`` after 62 ns, lock again 3.10 us later at code 5 (9.48 ps) after three
-       steps in ACQUIRE, then code 4 in TRACK
+     - the +15 ps error applied 2 us after lock raises ``lol``. The relock cannot reach the
+       window, so the calibration ends in ``cal_fail`` after the band retry, with no trim step
+       and the trim at 8
+     - pass, ``lol`` after 62 ns, ``cal_fail`` 1.92 us after the error
    * - ``offset_plus20``
-     - a static error of +20 ps, beyond the trim's travel, never locks. The trim walks to code 4
-       in ACQUIRE, and the band retry ends in ``cal_fail``
-     - pass, ``cal_fail`` after 5.39 us
+     - a static error of +20 ps never locks, and ends in ``cal_fail`` after the band retry with
+       no trim step
+     - pass, ``cal_fail`` after 1.86 us
    * - ``acquire_trim_plus11``, ``acquire_trim_minus11``
-     - a static error of +11 or -11 ps, just outside the window, locks within 4 us through a
-       trim step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while
-       the trim goes on in TRACK
-     - pass, lock in 1.76 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
+     - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
+       step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
+       trim goes on in TRACK
+     - pass, lock in 1.74 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
        or 12 (-4.27 ps)
+   * - ``acquire_trim_restore``
+     - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
+       band retry restores code 8
+     - pass, step at 1.42 us, retry at 1.90 us with code 8
    * - ``trim_plus6``, ``trim_minus6``
-     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero on whole batches in the
-       window only, takes one step back at the reversal and then stays, and the error ends
-       between the last two codes' errors, so within one code step of zero. Lock is held for
-       8 us with the error within 10 ps
+     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
+       at the reversal and then stays, and the error ends between the last two codes' errors,
+       so within one code step of zero. Lock is held for 8 us with the error within 10 ps
      - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.48 ps
        (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.95 ps
        (+0.73 ps at code 12)
@@ -429,36 +506,31 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, -5.52 ps at code 5 against 5.03 ps for three steps
    * - ``trim_sampler_10``
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
-       error. The trim steps the code up on early batches, every step after a whole batch in the
-       window, lock must be held for 8 us with the error within 10 ps
-     - pass, the code stops at the travel limit of 12 with the error at 6.73 ps, lock held
+       error. The trim steps the code up on early batches, lock must be held for 8 us with the
+       error within 10 ps
+     - pass, the code stops at the end of its travel, 12, with the error at 6.73 ps
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
-     - pass
-   * - ``acquire_trim_retry``
-     - the same with the trim on. The trim first takes four steps toward ``late`` in ACQUIRE,
-       each restarting the timeouts, and the band steps after its fifth batch
-     - pass, band retry 3.21 us after the loop closed, at code 4 or 12
+     - pass, lock 1.70 us after reset
    * - ``acquire_edge_misses``
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
-       samples of every 64 while the error is beyond 7 ps, as jitter near the edge would give.
-       The trim steps once in ACQUIRE and the loop locks without the band retry
-     - pass, lock in 1.72 us at code 7 (+6.80 ps)
+       samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
+       without a trim step in ACQUIRE and without the band retry
+     - pass, lock in 1.18 us at code 8 (+8.53 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
      - pass, code 5 at +0.48 ps, as without the misses
-   * - ``trim_undo_retry``
-     - a static error of +6 ps, with ``inwin`` forced low on 11 scattered samples of every 64
-       after the first step, until it is undone. Lock is held, and the trim tries again after
-       its hold and ends within one code step of zero
-     - pass, undone 245 ns after the step, next step 3.2 us after the undo, code 5 at
-       +0.48 ps
-   * - ``trim_write_outside``
-     - code 3 written at +11 ps and code 13 at -11 ps, where ``late`` points further out, stay
-       put for 4 us. Code 13 written at 0 ps after a reversal steps back toward the range
-     - pass, +1.10 ps at code 3, -2.59 ps at code 13, and 13 down to 7 and back to 8
+   * - ``trim_undo_limit``
+     - a static error of +6 ps, with 4 misses in a row after the first step. The step is
+       undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
+       trim stays at 8 and lock is held
+     - pass, undone 200 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
+   * - ``trim_write_start``
+     - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
+       then ends in ``cal_fail``, which restores code 5
+     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 1.92 us at code 5
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -466,7 +538,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
        when it returns
-     - pass, lock 1.48 us after the return
+     - pass, lock 1.45 us after the return
    * - ``refdiv_duty_phase``
      - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
        in 0.5 ns steps over two periods, never reads as absent
@@ -480,7 +552,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 0.35 and 0.17 us
    * - ``no_band_below``, ``no_band_above``
      - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
-     - pass, 0.39 and 0.17 us
+     - pass, 0.40 and 0.17 us
    * - ``reset_in_lock``
      - a code written through TRIM, then reset in lock, returns every output and register to its
        reset value, the trim code to 8 among them, then locks again
@@ -498,27 +570,32 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol`` and leaves
        the pump off and the loop unlocked for 3 us, after which a step to 720 MHz locks again
-     - pass, ``lol`` after 57 ns
+     - pass, ``lol`` after 22 ns, lock again 1.41 us after the step to 720 MHz
    * - ``leave_range_900``, ``leave_range_560``
      - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
        loop locks again when the reference returns
-     - pass, ``locked`` drops after 0.18 us, lock 1.41 and 1.57 us after the return
+     - pass, ``locked`` drops after 0.20 and 0.17 us, lock 1.39 and 1.55 us after the return
    * - ``ref_edge_alternate``
      - a reference switched between 720 and 560 MHz at the end of every range window, and
        one at 615 MHz, hold the reference fault for 20 us with at most one calibration
        started, then lock within 2 us at 720 MHz
-     - pass, one calibration over 99 and 78 windows (50 and 7 in range), lock 1.25 and
-       1.47 us after the return
+     - pass, one calibration over 99 and 78 windows (50 and 8 in range), lock 1.23 and
+       1.21 us after the return
+
+The first six cases after ``lock_800`` each failed on the logic before these rules (see the
+design failures). In ``lock_cleared_at_entry`` the loss in the cycle of lock leaves 31 cycles of
+the ACQUIRE timeout, fewer than four batches, and the wait on the good batches lets the relock
+come without a band retry.
 
 At the typical corner one code moves the error by about 1.68 ps. Without the travel limit, the code
 in ``trim_sampler_10`` rose from 8 to 14 on early batches, with the error at 0.03, 1.70, 3.38,
 5.05, 6.73 and 8.41 ps before each step. The step to 14 moved the error to 10.07 ps, outside the
-window, for 11 reference cycles before the undo, then made on the first miss, brought it back. At
-code 13 the error was inside the window and read early, exactly as it would far from the edge, so
-no rule that reads only ``late`` and ``inwin`` could know that the next step leaves the window. The
-travel limit bounds the error that a wrong sampler can cause instead, and the case now ends at code
-12.
+window. At code 13 the error was inside the window and read early, exactly as it would far from
+the edge, so no rule that reads only ``late`` and ``inwin`` could know that the next step leaves
+the window. The travel limit bounds the error that a wrong sampler can cause, and the undo on 4
+misses in 16 takes back a step that leaves the window before the lock detector counts a loss
+(``trim_sampler_pump``).
 
 With the typical parameters the bands reach references of about 300 to 1580 MHz between the
 supply rails (300 to 1490 MHz over the control window). The loop alone would therefore lock at
@@ -528,14 +605,13 @@ cause). At 1400 MHz and above the first window has already failed when SETTLE en
 other references fail in SEARCH when the first window closes.
 
 In ``leave_range_900`` and ``leave_range_560`` the loop still tracks the new reference with a
-phase error of 0.01 ps when ``locked`` drops, so the drop comes from the range check and not from
+phase error of 0.02 ps when ``locked`` drops, so the drop comes from the range check and not from
 the lock detector. In ``ref_step_lol`` the step to 520 MHz leaves the line at 0.65 T, so the lock
 detector raises ``lol`` before the range check does.
 
 Neither the range check, its hysteresis nor the trim in ACQUIRE adds lock time at the typical
-corner. Lock comes 1.114 us after the reset release at 640 MHz, 1.104 us at 720 MHz and
-1.114 us at 800 MHz, because the first range measurement ends during the search and the loop
-locks before the trim's first batch in ACQUIRE ends.
+corner, because the first range measurement ends during the search and the loop locks before
+the trim's first batch in ACQUIRE ends.
 
 Review of the trim and the monitor
 ----------------------------------
@@ -544,18 +620,19 @@ A review of the trim and the reference monitor raised the findings below. Each w
 the cases named cover them.
 
 1. A static error just outside the window never reached TRACK, so the trim never ran and the
-   calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE (``acquire_trim_plus11``,
-   ``acquire_trim_minus11``, ``acquire_edge_misses``, ``offset_plus15_track``,
-   ``offset_plus20``, ``acquire_trim_retry``, and the unit cases of ACQUIRE).
+   calibration ended in ``cal_fail``. The trim now also acts in ACQUIRE on batches that saw the
+   window (``acquire_trim_plus11``, ``acquire_trim_minus11``, ``acquire_trim_restore``, and the
+   unit cases of ACQUIRE). An error wholly outside the window still ends in ``cal_fail``
+   (``offset_plus20``).
 2. A single window miss discarded a batch or undid and froze a step, so jitter near the window
-   edge could stop the trim. A trial is now discarded, or a step undone, only at 8 misses, and
-   an undo is retried after a hold (``trim_scattered_misses``, ``trim_undo_retry``, and the unit
-   cases of misses, the undo and its retry).
+   edge could stop the trim. A batch in TRACK is now discarded only at 16 misses of 64, and a
+   step is undone at 4 misses in 16 (``trim_scattered_misses``, ``trim_undo_limit``, and the
+   unit cases of misses and the undo).
 3. A reversal kept the code before the last step, which can be the worse of the two. It now
    keeps the code whose batch count was nearer an even split (unit cases with both orders of
    counts, since the model's counts always tie).
-4. A write to TRIM did not clear the reversal's freeze. It now does, and a written code outside
-   the travel steps only toward it (``trim_write_outside`` and the unit cases of loaded codes).
+4. A write to TRIM did not clear the reversal's freeze. It now does, and the written code becomes
+   the start code (``trim_write_start`` and the unit cases of loaded codes).
 5. The range fault had no hysteresis, so a reference near 615 MHz started and aborted a
    calibration at every in-range window. The fault now clears after two in-range windows in a
    row (``ref_edge_alternate`` and the unit window patterns).

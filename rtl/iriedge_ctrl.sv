@@ -47,11 +47,13 @@ module iriedge_ctrl (
     logic       lock_run;
     logic       lock;
     logic       loss;
+    logic       lock_pending;
     logic       trim_enable;
     logic       trim_load;
     logic [3:0] trim_code;
     logic       trim_busy;
     logic       trim_step;
+    logic       trim_restore;
     logic       acquiring;
 
     // synchronise the PD outputs
@@ -104,12 +106,12 @@ module iriedge_ctrl (
         .override       (override),
         .ref_fault      (ref_fault),
         .ref_measured   (ref_measured),
-        .inwin          (inwin_s),
         .late           (late_s),
         .search_done    (search_done),
         .search_found   (search_found),
         .lock           (lock),
         .loss           (loss),
+        .lock_pending   (lock_pending),
         .trim_busy      (trim_busy),
         .trim_step      (trim_step),
         .search_start   (search_start),
@@ -119,6 +121,7 @@ module iriedge_ctrl (
         .search_abort   (search_abort),
         .lock_clear     (lock_clear),
         .lock_run       (lock_run),
+        .trim_restore   (trim_restore),
         .state          (state),
         .cp_en          (cp_en),
         .preset         (preset),
@@ -145,14 +148,15 @@ module iriedge_ctrl (
     );
 
     lock_det detector (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .clear (lock_clear),
-        .run   (lock_run),
-        .inwin (inwin_s),
-        .tq    (tq_s),
-        .lock  (lock),
-        .loss  (loss)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .clear   (lock_clear),
+        .run     (lock_run),
+        .inwin   (inwin_s),
+        .tq      (tq_s),
+        .lock    (lock),
+        .loss    (loss),
+        .pending (lock_pending)
     );
 
     // sequencer state 3 is ACQUIRE
@@ -169,6 +173,7 @@ module iriedge_ctrl (
         .tq           (tq_s),
         .load         (trim_load),
         .load_code    (trim_code),
+        .restore      (trim_restore),
         .trim         (trim),
         .acquire_busy (trim_busy),
         .acquire_step (trim_step)
