@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line, loop  # noqa: E402
-from benches.lib import decks, spice  # noqa: E402
+from benches.lib import decks, spice, waves  # noqa: E402
 
 
 def test_overlap_of_two_bands():
@@ -172,3 +172,48 @@ def test_pump_idle_sets_each_latch_to_its_rail():
     assert settings["v(xcp.ua)"] == "0"
     assert settings["v(xcp.enb)"] == "0"
     assert len(settings) == len(decks.PUMP_IDLE)
+
+
+def test_drift_of_a_ramp():
+    errors = 1.5e-12 + 0.08e-12 * np.arange(16)
+    assert waves.drift_per_cycle(errors) == pytest.approx(0.08e-12)
+    assert waves.drift_per_cycle(errors[::-1]) == pytest.approx(-0.08e-12)
+
+
+def test_drift_of_a_flat_error_with_alternating_noise():
+    errors = 0.3e-12 + 0.02e-12 * (-1.0) ** np.arange(16)
+    assert abs(waves.drift_per_cycle(errors)) < 0.005e-12
+
+
+@pytest.mark.parametrize("errors", [[1.0, 2.0], [1.0, np.nan, 2.0], [[1.0, 2.0, 3.0]]])
+def test_drift_rejects_short_or_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        waves.drift_per_cycle(errors)
+
+
+def test_settled_cycle_of_a_first_order_creep():
+    # K = 0.1 from 10 ps: the slope at mid-window is about 0.1 e, under the limit once
+    # e < 0.5 ps, about 29 cycles on, so the window starts about 7.5 cycles earlier
+    errors = 2e-12 - 10e-12 * 0.9 ** np.arange(80)
+    settled = loop.settled_cycle(errors)
+    window = errors[settled:settled + loop.SPE_CYCLES]
+    assert abs(waves.drift_per_cycle(window)) < loop.DRIFT_LIMIT
+    earlier = errors[settled - 1:settled - 1 + loop.SPE_CYCLES]
+    assert abs(waves.drift_per_cycle(earlier)) >= loop.DRIFT_LIMIT
+    assert 20 < settled < 26
+
+
+def test_settled_cycle_is_none_while_the_last_window_drifts():
+    errors = 0.1e-12 * np.arange(40)
+    assert loop.settled_cycle(errors) is None
+    assert loop.settled_cycle(np.zeros(10)) is None
+
+
+def test_settled_cycle_of_a_flat_error_is_zero():
+    assert loop.settled_cycle(np.full(30, 1e-12)) == 0
+
+
+def test_loop_step_is_never_finer_than_needed():
+    assert loop.LOOP_STEP["ff_cold"] > decks.max_step("ff_cold")
+    assert loop.FALLBACK_STEP == pytest.approx(decks.max_step("ff_cold"))
+    assert set(loop.LOOP_STEP) == set(loop.CYCLES) == set(spice.corners())

@@ -425,3 +425,14 @@ def divides_by(halves, ratio, tolerance=0.1):
     if not ratio > 0:
         raise ValueError(f"ratio must be positive, not {ratio!r}")
     return bool(np.all(np.abs(halves - ratio / 2) <= tolerance))
+
+
+def drift_per_cycle(errors):
+    """Least-squares slope of an error taken once a cycle, in its unit a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3:
+        raise ValueError(f"need at least three cycles of error, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors are not finite")
+    cycles = np.arange(errors.size, dtype=float)
+    return float(np.polyfit(cycles, errors, 1)[0])
