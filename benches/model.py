@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line  # noqa: E402
+from benches import noise as noise_bench  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -731,6 +732,7 @@ def main_model():
     corner = spice.corner_name()
     folder = spice.work_dir("model")
     params, fit = measure(folder)
+    block_cpu = cpu_minutes()
     rows = lock_sweep(folder)
 
     for row in rows:
@@ -752,8 +754,8 @@ def main_model():
     noise_started = (time.time(), cpu_minutes())
     jitter = {}
     try:
-        jitter, _ = noise.estimate(folder / "noise", top["band"], top["vctrl"],
-                                   noise_loop(params, top["band"], top["vctrl"]))
+        jitter, _ = noise_bench.estimate(folder / "noise", top["band"], top["vctrl"],
+                                         noise_loop(params, top["band"], top["vctrl"]))
     except (noise.NoiseError, spice.SimError, ValueError) as error:
         failures.append(f"noise estimate: {error}")
 
@@ -769,6 +771,8 @@ def main_model():
         waves.figure("lock_us", worst)
     for name, value in jitter.items():
         waves.figure(name, value)
+    waves.figure("block_cpu_min", block_cpu)
+    waves.figure("sweep_cpu_min", noise_started[1] - block_cpu)
     waves.figure("noise_cpu_min", cpu_minutes() - noise_started[1])
     waves.figure("noise_wall_min", (time.time() - noise_started[0]) / 60)
     waves.figure("cpu_min", cpu_minutes())
@@ -806,8 +810,8 @@ def noise_plot(path):
     if failures:
         raise ModelError(f"800 MHz: {failures[0]}")
     band, vctrl = rows[0]["band"], rows[0]["vctrl"]
-    figures, record = noise.estimate(folder / "noise", band, vctrl,
-                                     noise_loop(params, band, vctrl))
+    figures, record = noise_bench.estimate(folder / "noise", band, vctrl,
+                                           noise_loop(params, band, vctrl))
     for name, value in figures.items():
         waves.figure(name, value)
     noise.plot(record, path)

@@ -4,9 +4,10 @@ Random jitter estimate
 The random jitter of the output is an estimate from simulated sensitivities and device noise.
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no transient
 run shows random jitter, and the jitter of a noiseless run is never reported as such.
-``model/noise.py`` makes the estimate at the corner's 800 MHz lock point and the model bench
-prints it as ``rj_ps``, the specification's random jitter row (1 to 400 MHz, at most 5 ps rms at
-every corner). The design budgets 3 ps for it: 2.5 ps for the line, 1.5 ps for the bias and pump
+``benches/noise.py`` runs the kick transients and the ``.noise`` decks at the corner's 800 MHz
+lock point, ``model/noise.py`` carries them through the loop's jitter transfer, and the model
+bench prints the result as ``rj_ps``, the specification's random jitter row (1 to 400 MHz, at
+most 5 ps rms at every corner). The design budgets 3 ps for it: 2.5 ps for the line, 1.5 ps for the bias and pump
 and 1.0 ps for the combiner and buffer, in root sum of squares.
 
 Running it

@@ -1,4 +1,4 @@
-"""Known-answer tests of the random jitter estimate"""
+"""Known-answer tests of the random jitter estimate and its kick runs"""
 import math
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import noise as runs  # noqa: E402
 from benches.lib import waves  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -23,7 +24,7 @@ def test_kick_on_a_ramp_moves_the_crossing_by_q_over_i():
     level = ramps.VDD / 2
     base = waves.crossings(zero["time"], zero["v(node)"], level, "fall")
     moved = waves.crossings(kicked["time"], kicked["v(node)"], level, "fall")
-    shift = noise.edge_shift(base, moved, base[0])
+    shift = runs.edge_shift(base, moved, base[0])
     print(f"shift {shift * 1e12:.3f} ps for q / I = {ramps.CHARGE / ramps.CURRENT * 1e12:.3f} ps")
     assert shift == pytest.approx(ramps.CHARGE / ramps.CURRENT, rel=0.01)
 
@@ -34,14 +35,14 @@ def test_kick_after_the_crossing_moves_nothing():
     late = np.where(time >= 100e-12, np.clip(value + ramps.CHARGE / ramps.CAP, 0, 0.7), value)
     base = waves.crossings(zero["time"], zero["v(node)"], 0.35, "fall")
     moved = waves.crossings(time, late, 0.35, "fall")
-    assert noise.edge_shift(base, moved, base[0]) == pytest.approx(0.0, abs=1e-15)
+    assert runs.edge_shift(base, moved, base[0]) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_edge_without_partner_fails():
     with pytest.raises(noise.NoiseError):
-        noise.edge_shift([1e-9], [1.1e-9], 1e-9)
+        runs.edge_shift([1e-9], [1.1e-9], 1e-9)
     with pytest.raises(noise.NoiseError):
-        noise.edge_shift([1e-9], [], 1e-9)
+        runs.edge_shift([1e-9], [], 1e-9)
 
 
 def test_white_sensitivity_integral():
@@ -111,7 +112,7 @@ def test_spectrum_fit_recovers_flicker_and_white():
 
 
 def test_noise_output_is_read_as_a_density():
-    f, density = noise.read_spectrum(CASES / "spectrum_good.txt")
+    f, density = runs.read_spectrum(CASES / "spectrum_good.txt")
     assert f[0] == 1e3
     assert density[-1] == pytest.approx(9e-24)
 
@@ -120,7 +121,7 @@ def test_noise_output_is_read_as_a_density():
                                   "spectrum_zero.txt", "no_such_spectrum.txt"])
 def test_missing_or_garbled_noise_output_fails(name):
     with pytest.raises(noise.NoiseError):
-        noise.read_spectrum(CASES / name)
+        runs.read_spectrum(CASES / name)
 
 
 def test_loop_transfer_at_known_gain():
@@ -184,7 +185,7 @@ def kick(kind, gamma, charge=1e-16):
 
 def test_kick_checks_pass_a_linear_set():
     check = [kick("stage", 2e4), kick("stage", -1.5e4), kick("comb", 1e3)]
-    linearity, repeat = noise.kick_checks(check, [2e4, -1.5e4, 1e3])
+    linearity, repeat = runs.kick_checks(check, [2e4, -1.5e4, 1e3])
     assert linearity == pytest.approx(0.0)
     assert repeat == pytest.approx(0.0)
 
@@ -192,14 +193,14 @@ def test_kick_checks_pass_a_linear_set():
 def test_kick_checks_fail_a_nonlinear_stage():
     check = [kick("stage", 2e4), kick("comb", 1e3)]
     with pytest.raises(noise.NoiseError):
-        noise.kick_checks(check, [1.4e4, 1e3])
+        runs.kick_checks(check, [1.4e4, 1e3])
 
 
 def test_kick_checks_need_both_kinds():
     with pytest.raises(noise.NoiseError):
-        noise.kick_checks([kick("comb", 1e3)], [1e3])
+        runs.kick_checks([kick("comb", 1e3)], [1e3])
     with pytest.raises(noise.NoiseError):
-        noise.kick_checks([kick("stage", 2e4)], [2e4])
+        runs.kick_checks([kick("stage", 2e4)], [2e4])
 
 
 def test_phase_noise_of_a_known_time_density():
@@ -209,25 +210,25 @@ def test_phase_noise_of_a_known_time_density():
 
 @pytest.mark.parametrize("log", ["Using KLU as Direct Linear Solver\n", "no solver line\n"])
 def test_noise_deck_off_the_sparse_solver_fails(monkeypatch, tmp_path, log):
-    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: log)
+    monkeypatch.setattr(runs.spice, "run", lambda deck, folder, name: log)
     with pytest.raises(noise.NoiseError):
-        noise.sparse_run("deck", tmp_path, "bias")
+        runs.sparse_run("deck", tmp_path, "bias")
 
 
 def test_middle_out_visits_every_phase_once():
     for count in (5, 8, 9, 12):
-        order = [noise.middle_out(index, count) for index in range(count)]
+        order = [runs.middle_out(index, count) for index in range(count)]
         assert sorted(order) == list(range(count))
         assert abs(order[0] - (count - 1) / 2) <= 0.5
 
 
 def test_output_kicks_span_the_window_on_both_waves():
-    slots = 10 * noise.KICK_CYCLES
+    slots = 10 * runs.KICK_CYCLES
     seen = {}
     for slot in range(slots):
-        kind, place = noise.output_slot(slot, slots)
+        kind, place = runs.output_slot(slot, slots)
         seen.setdefault((kind, slot % 2), []).append(place)
-    assert len(seen) == 2 * len(noise.OUTPUT_NODES)
+    assert len(seen) == 2 * len(runs.OUTPUT_NODES)
     for (kind, wave), places in seen.items():
         print(kind, wave, sorted(round(place, 3) for place in places))
         assert len(set(places)) == len(places)
@@ -236,4 +237,44 @@ def test_output_kicks_span_the_window_on_both_waves():
 
 def test_output_slots_too_few_for_a_wave_fail():
     with pytest.raises(noise.NoiseError):
-        noise.output_slot(0, len(noise.OUTPUT_NODES))
+        runs.output_slot(0, len(runs.OUTPUT_NODES))
+
+
+def comb_transition(wave, gamma, white=1e-24):
+    return {"node": "o2", "wave": wave, "edge": "rise", "class": "comb",
+            "offsets": [-2e-12, 0.0, 2e-12], "gammas": [gamma] * 3,
+            "voltages": [0.2, 0.35, 0.5], "points": [(0.0, white, 0.0), (0.7, white, 0.0)]}
+
+
+def test_white_transition_integrates_over_its_closed_window():
+    f = noise.frequency_grid()
+    psd, sigma, flicker = noise.transition_psd(f, FREF, comb_transition("rise", 1e15))
+    # window closed one spacing beyond the end kicks: 1.5 x 2 ps x gamma^2 x white
+    variance = 1.5 * 2e-12 * 1e30 * 1e-24
+    assert sigma == pytest.approx(math.sqrt(variance))
+    assert flicker == 0.0
+    assert psd == pytest.approx(np.full(f.size, 2 * variance / FREF))
+
+
+def quiet_loop():
+    return {"k": [0.15, 0.16], "current": [20e-6, 20e-6], "kv": 1e-9, "overlap": 50e-12}
+
+
+def quiet_spectrum():
+    f = np.geomspace(1e3, 1e10, 22)
+    return f, np.full(f.size, 1e-60)
+
+
+@pytest.mark.parametrize("loud", ["rise", "fall"])
+def test_combiner_noise_reaches_the_output_whole_on_the_worse_wave(loud):
+    quiet = "fall" if loud == "rise" else "rise"
+    transitions = [comb_transition(loud, 2e15), comb_transition(quiet, 1e15)]
+    figures, record = noise.random_jitter(transitions, quiet_spectrum(), quiet_spectrum(),
+                                          quiet_loop(), FREF)
+    variance = 1.5 * 2e-12 * 4e30 * 1e-24
+    expected = math.sqrt(2 * variance / FREF * (noise.F_HIGH - noise.F_LOW))
+    assert figures["rj_ps"] == pytest.approx(expected * 1e12, rel=1e-3)
+    assert figures["rj_comb_ps"] == pytest.approx(expected * 1e12, rel=1e-3)
+    assert figures["rj_line_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rj_wave_fall"] == float(loud == "fall")
+    assert record["wave"] == loud
