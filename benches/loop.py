@@ -28,16 +28,15 @@ REFDIV_RATIO = 32
 # few cycles after the 10 % point of the step. At ss_hot the error creeps on
 # for about 20 cycles after the loop's own settling (K about 0.07), so the
 # static error is read there no earlier than 85 cycles from the start.
-CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (16e-9, 100, 36), "ff_cold": (10e-9, 52, 10)}
+CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (16e-9, 100, 36), "ff_cold": (10e-9, 54, 10)}
 DUMP_TOLERANCE = 5e-3
 DRIFT_LIMIT = 0.05e-12
-# Largest step of the loop and power-up decks. The tt loop deck with the
-# centred window stopped with "timestep too small" at 69 ns (node
-# xdut.xpd.r0) at 5 ps, so tt runs at 4 ps. The 2 ps step that the ff_cold
-# line decks need costs 2.3 times the CPU, so the ff_cold loop runs at 4 ps
-# and goes to 2 ps only if that stops.
-LOOP_STEP = {"tt": 4e-12, "ss_hot": 5e-12, "ff_cold": 4e-12}
-FALLBACK_STEP = 2e-12
+# The tt loop deck with the centred window stopped with "timestep too small"
+# at 69 ns (node xdut.xpd.r0) at the corner's 5 ps step, so it runs at 4 ps.
+# At ff_cold the loop needs the corner's 2 ps: at 4 ps the power-up stopped
+# at 16 ps, and with a 2 ps print step under the 4 ps maximum at 1.62 ns,
+# both times on the reference driver's node ref_b.
+STEP_LIMIT = {"tt": 4e-12}
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
           "inwin", "late", "tq1", "tq2", "tq3", "tq4", "refdiv", "xdut.vbcp", "xdut.xcp.dump",
@@ -268,30 +267,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_stepped(make_deck, root, name, step):
-    """Run a loop deck at the given step, and once more at 2 ps if it stops; returns the step."""
-    try:
-        spice.run(make_deck(step), root, name)
-        return step
-    except SimError as error:
-        if "timestep too small" not in str(error) or step <= FALLBACK_STEP:
-            raise
-    # The same name overwrites the stopped run's log, and ngspice's message
-    # stays out of the bench's output, because signoff voids a run that prints it
-    spice.log(f"{name}: stopped at a {step * 1e12:g} ps step, rerunning at "
-              f"{FALLBACK_STEP * 1e12:g} ps")
-    spice.run(make_deck(FALLBACK_STEP), root, name)
-    return FALLBACK_STEP
-
-
 def main():
     started = time.time()
     corner = spice.corner_name()
     root = spice.work_dir("loop")
     period = 1 / FREF
     vdd = spice.corner_vdd()
-    if corner not in CYCLES or corner not in LOOP_STEP:
-        raise SimError(f"no cycle counts or step for corner {corner!r}")
+    if corner not in CYCLES:
+        raise SimError(f"no cycle counts for corner {corner!r}")
     cpu = {}
 
     # band search and start point from the line at this corner
@@ -305,7 +288,8 @@ def main():
     # power-up with the pump held off
     pump_on, step_cycle, after_cycles = CYCLES[corner]
     mark = cpu_seconds()
-    shift, step = power_up_shift(root, band, vstart, period, pump_on, LOOP_STEP[corner])
+    step = min(decks.max_step(corner), STEP_LIMIT.get(corner, math.inf))
+    shift = power_up_shift(root, band, vstart, period, pump_on, step)
     cpu["power_up"] = cpu_seconds() - mark
     spice.log(f"vctrl moves {shift * 1e3:+.1f} mV while the supply comes up, so the run "
               f"starts it at {vstart - shift:.4f} V")
@@ -317,8 +301,7 @@ def main():
     probe = "loop.txt"
     spice.log(f"running the loop to {stop * 1e9:.1f} ns at a {step * 1e12:g} ps step")
     mark = cpu_seconds()
-    step = run_stepped(lambda value: loop_deck(band, vstart - shift, periods, probe, stop, value,
-                                               pump_on), root, "loop", step)
+    spice.run(loop_deck(band, vstart - shift, periods, probe, stop, step, pump_on), root, "loop")
     cpu["loop"] = cpu_seconds() - mark
     figures, seen, problem = analyse(root / probe, period, vdd, rises, step_cycle, pump_on)
     if problem:
@@ -362,19 +345,19 @@ def main():
 
 
 def power_up_shift(root, band, vstart, period, pump_on, step):
-    """Move of vctrl from its initial value to pump_on with the pump held off, and the step used.
+    """Move of vctrl from its initial value to pump_on, with the pump held off.
 
     The supply steps up at time zero, and the pump's amplifiers couple charge
     onto vctrl through their input devices as they come up (+17 mV at tt).
     """
     periods = np.array([period] * (math.ceil(pump_on / period) + 1))
     probe = "power_up.txt"
-    step = run_stepped(lambda value: loop_deck(band, vstart, periods, probe, pump_on, value,
-                                               2 * pump_on), root, "power_up", step)
+    deck = loop_deck(band, vstart, periods, probe, pump_on, step, 2 * pump_on)
+    spice.run(deck, root, "power_up")
     data = waves.load(root / probe)
     if data["time"][-1] < 0.99 * pump_on:
         raise SimError(f"the power-up run ended at {data['time'][-1]:.4e} s")
-    return float(data["v(xdut.vctrl)"][-1]) - vstart, step
+    return float(data["v(xdut.vctrl)"][-1]) - vstart
 
 
 def model_settle(root):

@@ -211,9 +211,3 @@ def test_settled_cycle_is_none_while_the_last_window_drifts():
 
 def test_settled_cycle_of_a_flat_error_is_zero():
     assert loop.settled_cycle(np.full(30, 1e-12)) == 0
-
-
-def test_loop_step_is_never_finer_than_needed():
-    assert loop.LOOP_STEP["ff_cold"] > decks.max_step("ff_cold")
-    assert loop.FALLBACK_STEP == pytest.approx(decks.max_step("ff_cold"))
-    assert set(loop.LOOP_STEP) == set(loop.CYCLES) == set(spice.corners())
