@@ -423,3 +423,19 @@ halved the current at mid-window, which moved every lock to band 0, slowed the d
 (20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
 800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
 row.
+
+Static error read while it still drifted
+----------------------------------------
+The loop bench read ``spe_ps`` over the 16 cycles that follow the 32 lock cycles. At ss_hot the
+loop removes only about 0.07 of its error a cycle, and a slower creep follows as the dump node
+settles below ``vctrl``, so those cycles still drifted by 0.18 ps a cycle (CI run at cf476ce). The
+bench now reads the error over the last 16 cycles before the period step, prints their drift
+(``spe_drift_ps_per_cycle``, the least-squares slope) and fails above 0.05 ps a cycle. The step
+comes late enough at each corner for that to hold.
+
+ff_cold loop at a 4 ps step
+---------------------------
+To save CPU, the ff_cold loop deck was run at a 4 ps maximum step. Its power-up stopped with
+"timestep too small" at 16 ps on the reference driver's node ``ref_b``, and with a 2 ps print step
+under the 4 ps maximum it stopped at 1.62 ns on the same node. The ff_cold loop keeps the
+corner's 2 ps step, which is why its CPU a cycle is about twice that at tt.
