@@ -430,8 +430,9 @@ The loop bench read ``spe_ps`` over the 16 cycles that follow the 32 lock cycles
 loop removes only about 0.07 of its error a cycle, and a slower creep follows as the dump node
 settles below ``vctrl``, so those cycles still drifted by 0.18 ps a cycle (CI run at cf476ce). The
 bench now reads the error over the last 16 cycles before the period step, prints their drift
-(``spe_drift_ps_per_cycle``, the least-squares slope) and fails above 0.05 ps a cycle. The step
-comes late enough at each corner for that to hold.
+(``spe_drift_ps_per_cycle``, the least-squares slope) and fails above 0.05 ps a cycle. At ss_hot
+the step now comes at cycle 100, and the error reads +1.94 ps with a drift of 0.016 ps a cycle
+(``signoff sim`` at 3e6bc80).
 
 ff_cold loop at a 4 ps step
 ---------------------------

@@ -1,0 +1,172 @@
+Bench CPU
+=========
+
+A whole CI run must stay within 150 CPU-minutes, so that it finishes within the CI time limit on
+two cores. Every bench prints ``cpu_min`` and ``wall_min``. The loop bench and the model bench
+also print the CPU of each of their decks, a cycle for the transients, so that the cost of a
+change in cycle counts or time step can be worked out before it is run.
+
+CPU-seconds depend on the load of the machine. The figures below were taken on a shared machine
+with a load average of 7 to 8 on 8 cores, and the same model bench decks took 4.53 CPU-minutes at
+tt with three other processes running and 5.13 with the loop at ss_hot running beside them.
+Compare figures of one load only.
+
+Loop bench
+----------
+
+The loop bench runs four groups of decks, one after the other:
+
+1. line decks at the preset voltage for the band search and near the start point (one rising
+   edge each, stopped once it reaches t5),
+2. the whole loop from power-up with the pump held off, to read how far ``vctrl`` moves while the
+   supply comes up, so that the main run starts with the line 5 % short when the pump is enabled,
+3. the whole loop from the same power-up, through lock and the -2 % period step,
+4. the model part: the pump, PD and sixteen line decks that give the model's parameters, then
+   the model's own step response in Icarus.
+
+The period step comes once the 32 lock cycles have passed and the phase error has stopped
+drifting. The static phase error, the power and the five output periods are read over the last
+16 cycles before the step. The least-squares slope of the error over those cycles is printed as
+``spe_drift_ps_per_cycle``, and the bench fails when it reaches 0.05 ps a cycle, after printing
+every figure. The run ends a few cycles after the step's error has fallen under 10 % of its first
+value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16 14 26
+
+   * - Corner
+     - Pump enabled (ns)
+     - Cycles before the step
+     - Cycles after the step
+     - Maximum step (ps)
+     - Reason for the step
+   * - tt
+     - 12
+     - 60
+     - 18
+     - 4
+     - the loop stopped at 5 ps
+   * - ss_hot
+     - 16
+     - 100
+     - 36
+     - 5
+     - the corner's step
+   * - ff_cold
+     - 10
+     - 54
+     - 10
+     - 2
+     - the loop stopped at 4 ps
+
+Two figures show the margin of the cycle counts. ``spe_settled_cycles`` is the number of cycles
+from lock to the first 16-cycle window after which every window drifts less than the limit, and
+``spe_spare_cycles`` is the number of cycles from the end of that window to the end of the
+static-error window. A spare count near zero means that the step must come later. The CPU of each
+group is printed as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``line_deck_cpu_s``
+     - CPU of the band search and start-point line decks, a deck
+   * - ``power_up_cpu_s_per_cycle``
+     - CPU of the power-up run over its reference cycles
+   * - ``loop_cpu_s_per_cycle``
+     - CPU of the whole loop deck over its reference cycles
+   * - ``transistor_cpu_min``
+     - CPU of the first three groups
+   * - ``model_cpu_min``
+     - CPU of the model part
+
+The whole loop deck costs 14 CPU-seconds a cycle at tt and twice that at ff_cold, where the
+reference driver's node stops a coarser step. Most of a run is fixed by the loop itself: the
+power-up and the pump's enable, the acquisition from a 5 % short start, the 32 lock cycles and the
+step's settling come to about 75 cycles at tt and 130 at ss_hot, where the loop removes only 0.07
+of its error a cycle and the error creeps on for about 20 cycles after that. The loop bench
+therefore stays above its 14 CPU-minute target at every corner.
+
+Model bench
+-----------
+
+The model bench measures the model's parameters on the blocks (``block_cpu_min``), runs the lock
+sweep and the two step responses in Icarus (``sweep_cpu_min``) and makes the random jitter
+estimate (``noise_cpu_min``). The estimate is set by its three kick transients of the line,
+combiner and buffer (5.3, 15.5 and 6.3 reference cycles), which cost 6.5 CPU-seconds a cycle at
+tt (``noise_cpu_s_per_cycle``, with the short ``.noise`` decks counted in). The kick
+count and the settling cycles set the estimate's resolution and its checks, so they were not cut.
+The block runs are set by the sixteen line decks and by the PD deck, which runs its kit
+flip-flops for seven reference edges. At ff_cold the line, PD and kick decks all run at 2 ps.
+The bench therefore takes about 5 CPU-minutes at tt and ss_hot against its target of 3, and
+about 9 at ff_cold.
+
+Measured cost
+-------------
+
+Every row comes from ``signoff sim signoff/iriedge.toml BENCH --corner CORNER --out DIR`` on the
+schematic at the commit given. The loop rows are on the cycle counts above. CPU a cycle is that of
+the whole loop deck for the loop bench and of the kick transients for the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 16 14 28
+
+   * - Bench
+     - Corner
+     - CPU-seconds a cycle
+     - CPU-minutes
+     - Wall minutes
+     - Commit
+   * - ``loop``
+     - tt
+     - 13.9
+     - 23.0
+     - 24.4
+     - 2c0f291
+   * - ``loop``
+     - ss_hot
+     - 12.0
+     - 32.7
+     - 36.9
+     - 3e6bc80
+   * - ``loop``
+     - ff_cold
+     - 23.8
+     - 33.8
+     - 35.6
+     - 3e6bc80
+   * - ``model``
+     - tt
+     - 6.5
+     - 5.13
+     - 4.28
+     - 9b9b265
+   * - ``model``
+     - ss_hot
+     - 5.3
+     - 5.17
+     - 4.45
+     - 38d7c9c
+   * - ``model``
+     - ff_cold
+     - 11.5
+     - 8.88
+     - 8.80
+     - 38d7c9c
+
+In the tt loop run the band search took 10 line decks at 4.6 CPU-seconds each, the power-up
+14.9 CPU-seconds a cycle over 9.6 cycles, the loop deck 13.9 over 77 cycles and the model part
+2.0 CPU-minutes. At ss_hot the line decks took 4.4 CPU-seconds each, the power-up 12.0 a cycle
+over 12.8 cycles, the loop deck 12.0 over 135 cycles and the model part 2.3 CPU-minutes. At
+ff_cold the line decks took 11.5 CPU-seconds each, the power-up 25.4 a cycle
+over 8 cycles, the loop deck 23.8 over 64 cycles and the model part 3.4 CPU-minutes. The earlier
+loop runs, with the static error read right after the lock cycles and ff_cold running 77 cycles,
+took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold.
+
+The line, offset, spur, ripple and logic benches were not run for this table, and the flow bench
+is not built. Their last figures stand in the Budgets
+section of the architecture.
