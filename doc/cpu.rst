@@ -100,7 +100,8 @@ combiner and buffer (5.3, 15.5 and 6.3 reference cycles), which cost 6.5 CPU-sec
 tt (``noise_cpu_s_per_cycle``, with the short ``.noise`` decks counted in). The kick
 count and the settling cycles set the estimate's resolution and its checks, so they were not cut.
 The block runs are set by the sixteen line decks and by the PD deck, which runs its kit
-flip-flops for seven reference edges. At ff_cold the line, PD and kick decks all run at 2 ps.
+flip-flops for seven reference edges. At ff_cold the line, PD and kick decks all run at 2 ps, because the reference driver's node
+stopped the loop and the kick run at 4 ps.
 The bench therefore takes about 5 CPU-minutes at tt and ss_hot against its target of 3, and
 about 9 at ff_cold.
 

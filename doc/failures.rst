@@ -438,5 +438,9 @@ ff_cold loop at a 4 ps step
 ---------------------------
 To save CPU, the ff_cold loop deck was run at a 4 ps maximum step. Its power-up stopped with
 "timestep too small" at 16 ps on the reference driver's node ``ref_b``, and with a 2 ps print step
-under the 4 ps maximum it stopped at 1.62 ns on the same node. The ff_cold loop keeps the
-corner's 2 ps step, which is why its CPU a cycle is about twice that at tt.
+under the 4 ps maximum it stopped at 1.62 ns on the same node. The noise estimate's kick run at
+ff_cold stopped at 5.89 ns on ``ref_b`` at 4 ps as well, although its run without kicks passed.
+Every ff_cold deck that holds the reference driver therefore keeps the corner's 2 ps step, which
+is why its CPU a cycle is about twice that at tt. The noise estimate's retry at 2 ps had never
+fired, because it looked for ngspice's message in lower case only, and it now logs the retry
+without that message.
