@@ -157,9 +157,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/iriedge.toml model --corner CORNER`` at
-5595574, each a model
-bench run whose noise part takes its sensitivities and device noise from the schematic's
-transistors at that corner. Every one is an estimate, not a simulation of noise.
+5595574, each a model bench run whose noise part takes its sensitivities and device noise from the
+schematic's transistors at that corner. Every one is an estimate, not a simulation of noise. The kick
+and device-noise runs have since moved out of the model into ``benches/noise.py``. At tt the
+bench printed the same ``rj_ps`` and groups to every digit before the move (5b5d115) and after it
+(9b9b265), and the ss_hot and ff_cold runs after it (38d7c9c) round to the figures below.
 
 .. list-table::
    :header-rows: 1
