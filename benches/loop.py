@@ -25,9 +25,11 @@ REFDIV_RATIO = 32
 # a dn pulse while dump sits below vctrl draws extra charge from vctrl, which
 # the first loop read as a larger gain on the short side. The step waits for
 # the 32 lock cycles and for the error to stop drifting, and the run ends a
-# few cycles after the 10 % point of the step. At ss_hot the error creeps on
-# for about 20 cycles after the loop's own settling (K about 0.07), so the
-# static error is read there no earlier than 85 cycles from the start.
+# few cycles after the 10 % point of the step. At ss_hot the loop removes
+# about 0.07 of its error a cycle and the error then creeps on, so it first
+# drifts less than 0.05 ps a cycle about 34 cycles after lock, and the step
+# comes 9 cycles later than that. tt and ff_cold have 7 and 17 such cycles
+# to spare, but the 32 lock cycles set their step.
 CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (16e-9, 100, 36), "ff_cold": (10e-9, 54, 10)}
 DUMP_TOLERANCE = 5e-3
 DRIFT_LIMIT = 0.05e-12
