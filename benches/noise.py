@@ -361,6 +361,16 @@ def schedule(steady, period):
     return kicks
 
 
+def repeated(kick, delay):
+    """The same kick at twice the charge, delay later, with the edges that read it."""
+    def later(reference):
+        name, wave, edge = reference
+        return name, wave, edge + delay
+
+    return {**kick, "time": kick["time"] + delay, "charge": 2 * kick["charge"],
+            "after": later(kick["after"]), "before": later(kick["before"])}
+
+
 def crossings_of(data, name, wave, vdd):
     t = data["time"]
     if wave is None:
@@ -709,7 +719,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     vdd = spice.corner_vdd()
     period = 1 / fref
     step = min(decks.max_step(corner), 4e-12)
-    cycles = SETTLE_CYCLES + KICK_CYCLES + GAIN_CYCLES
+    cycles = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES + GAIN_CYCLES
     stop = 100e-12 + (cycles + 0.5) * period
     workers = [folder / "worker0", folder / "worker1"]
     for worker in workers:
@@ -728,26 +738,24 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     steady = Steady(zero, period, vdd, cycles)
     half = vdd / 2
 
-    # kicks at q, and at 2 q over the first ISF cycles followed by the device noise
+    # kicks at q, the first ISF cycles again at 2 q, then the vctrl kick
+    # The repeated cycles follow in the same run, because the held line
+    # repeats every cycle and a kick moves only the edges of its own cycle.
     kicks = schedule(steady, period)
-    gain_cycle = SETTLE_CYCLES + KICK_CYCLES
+    check = [kick for kick in kicks if kick["cycle"] < CHECK_CYCLES]
+    doubled_kicks = [repeated(kick, KICK_CYCLES * period) for kick in check]
+    gain_cycle = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES
     vctrl_kick = {"kind": "vctrl", "node": "vctrl", "charge": VCTRL_KICK * loop["cloop"],
                   "time": 100e-12 + (gain_cycle + 0.9) * period}
-    check = [kick for kick in kicks if kick["cycle"] < CHECK_CYCLES]
-    check_stop = 100e-12 + (SETTLE_CYCLES + CHECK_CYCLES + 1.3) * period
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         single_job = pool.submit(run_line, workers[0], "kicks", band, vctrl, period, cycles,
-                                 kicks + [vctrl_kick], 1.0, step, stop)
-        double_job = pool.submit(run_line, workers[1], "kicks2", band, vctrl, period,
-                                 SETTLE_CYCLES + CHECK_CYCLES + 1, check, 2.0, step, check_stop)
-        noise_job = pool.submit(lambda: (double_job.result(),
-                                         device_noise(workers[1], band, vctrl, vdd))[1])
+                                 kicks + doubled_kicks + [vctrl_kick], 1.0, step, stop)
+        noise_job = pool.submit(device_noise, workers[1], band, vctrl, vdd)
         single = single_job.result()
-        double = double_job.result()
         points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()
 
     gammas = read_kicks(kicks, steady, single, vdd, 1.0)
-    doubled = read_kicks(check, steady, double, vdd, 2.0)
+    doubled = read_kicks(doubled_kicks, steady, single, vdd, 1.0)
     for kick, gamma in zip(kicks, gammas):
         kick["gamma"] = gamma
     linearity, repeat = kick_checks(check, doubled)
@@ -789,9 +797,9 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     jitter, record = random_jitter(transitions, bias_spectrum, pump_spectrum, loop, fref)
     k, wave = record["k"], record["wave"]
 
-    # CPU a cycle of the three kick runs, with the short device-noise decks counted in
+    # CPU a cycle of the two line runs, with the short device-noise decks counted in
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kick_cycles = (zero_stop + stop + check_stop - 300e-12) / period
+    kick_cycles = (zero_stop + stop - 200e-12) / period
     cpu_per_cycle = (usage.ru_utime + usage.ru_stime - started_cpu) / kick_cycles
 
     figures = {**jitter, "noise_line_error_ps": line_error * 1e12, "noise_vctrl_v": vctrl,

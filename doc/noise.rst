@@ -19,7 +19,7 @@ The estimate is part of the model bench::
 
 The bench first measures the model's parameters and runs its lock sweep. The 800 MHz row of the
 sweep gives the band and ``vctrl`` of the lock point, and the model's fit gives the loop gain,
-the pump currents and the line's delay gain there. The noise part then runs three transients
+the pump currents and the line's delay gain there. The noise part then runs two transients
 and a few short noise decks in ``$SIGNOFF_DIR/noise``, with at most two ngspice processes.
 
 ``make noise-plot`` runs the same estimate at tt and writes ``doc/plots/phase_noise.png``, the
@@ -41,7 +41,7 @@ A current pulse of 4 ps puts a small charge on one node at a stepped phase of it
 and the shift of the following edges against the run without kicks is the node's sensitivity
 (s/C) at that phase. The line repeats exactly from the fourth reference cycle on (t5 - t0 agrees
 within 0.01 ps), so the run without kicks is 5.3 cycles long and its fourth cycle, repeated,
-gives every reference edge. One transient of 15.5 cycles carries all the kicks:
+gives every reference edge. One transient of 17.5 cycles carries all the kicks:
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +68,8 @@ Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and 
 its crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at
 least 40 ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the
 combiner's 7 ps edge still moves ``clk_out`` well after that edge. The phases are visited from
-the middle of the window outwards, and the first two kick cycles are run again at twice the
-charge. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
+the middle of the window outwards, and the first two kick cycles are repeated at twice the
+charge in the two cycles that follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
 repeated output-edge kicks give the step noise of one shift (``kick_repeat_ps``). ``t0``, which
 no kick reaches, gives the run's own step noise against the repeated cycle (``kick_floor_ps``).
 
@@ -250,10 +250,13 @@ The noise part ran within the model bench on a shared machine:
      - 3.51
      - 6.27
 
-The three transients take 27 reference cycles of the line deck together (15.5 with kicks, 6.3 at
-twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at ff_cold. The
-noise decks take a few seconds. The noise part is over the 2 CPU-minutes a corner that the
-model bench's budget leaves it.
+These runs took three transients of 27 reference cycles of the line deck together (15.5 with
+kicks, 6.3 at twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at
+ff_cold. The noise decks take a few seconds. The repeated cycles now follow the first ten in the
+kick run, which leaves two transients of 22.8 cycles (17.5 with kicks, 5.3 without). At tt that
+took the noise part to 2.01 CPU-minutes (5.27 CPU-seconds a cycle) and moved ``rj_ps`` from
+1.9970 to 1.9971 ps and ``kick_linearity_pct`` from 1.33 to 1.35 % (``signoff sim`` at the
+commit that made the change).
 
 Phase noise
 -----------

@@ -296,3 +296,15 @@ def test_a_stopped_kick_run_retries_at_2_ps_without_the_ngspice_message(monkeypa
     runs.run_line(tmp_path, "kicks", 0, 0.35, 1.25e-9, 3, [], 1.0, 4e-12, 5e-9)
     assert decks == [4e-12, 2e-12]
     assert "too small" not in capsys.readouterr().err.lower()
+
+
+def test_a_repeated_kick_doubles_its_charge_and_moves_its_edges():
+    kick = {"kind": "mid", "node": "xline.xs1.mid", "time": 5.0e-9, "charge": 0.1e-15,
+            "cycle": 1, "after": ("xline.n2", "rise", 5.1e-9),
+            "before": ("xline.n0", "rise", 4.9e-9)}
+    again = runs.repeated(kick, 12.5e-9)
+    assert again["time"] == pytest.approx(17.5e-9)
+    assert again["charge"] == pytest.approx(0.2e-15)
+    assert again["after"] == ("xline.n2", "rise", pytest.approx(17.6e-9))
+    assert again["before"] == ("xline.n0", "rise", pytest.approx(17.4e-9))
+    assert kick["time"] == 5.0e-9 and kick["charge"] == 0.1e-15
