@@ -95,15 +95,16 @@ Model bench
 
 The model bench measures the model's parameters on the blocks (``block_cpu_min``), runs the lock
 sweep and the two step responses in Icarus (``sweep_cpu_min``) and makes the random jitter
-estimate (``noise_cpu_min``). The estimate is set by its three kick transients of the line,
-combiner and buffer (5.3, 15.5 and 6.3 reference cycles), which cost 6.5 CPU-seconds a cycle at
-tt (``noise_cpu_s_per_cycle``, with the short ``.noise`` decks counted in). The kick
-count and the settling cycles set the estimate's resolution and its checks, so they were not cut.
-The block runs are set by the sixteen line decks and by the PD deck, which runs its kit
-flip-flops for seven reference edges. At ff_cold the line, PD and kick decks all run at 2 ps, because the reference driver's node
-stopped the loop and the kick run at 4 ps.
-The bench therefore takes about 5 CPU-minutes at tt and ss_hot against its target of 3, and
-about 9 at ff_cold.
+estimate (``noise_cpu_min``). The estimate is set by its two transients of the line, combiner and
+buffer (5.3 reference cycles without kicks and 17.5 with them), which cost 5.3 CPU-seconds a
+cycle at tt (``noise_cpu_s_per_cycle``, with the short ``.noise`` decks counted in). The cycles at
+twice the charge used to run as a third transient of 6.3 cycles, and they now follow the first
+kick cycles in the kick run. The kick count and the settling cycles set the estimate's
+resolution and its checks, so they were not cut. The block runs are set by the sixteen line
+decks and by the PD deck, which runs its kit flip-flops for seven reference edges. At ff_cold the
+line, PD and kick decks all run at 2 ps, because the reference driver's node stopped the loop and
+the kick run at 4 ps. The bench takes about 3.8 CPU-minutes at tt and 4.8 at ss_hot against its
+target of 3, and about 7 at ff_cold.
 
 Measured cost
 -------------
@@ -142,32 +143,35 @@ the whole loop deck for the loop bench and of the kick transients for the model 
      - 3e6bc80
    * - ``model``
      - tt
-     - 6.5
-     - 5.13
-     - 4.28
-     - 9b9b265
+     - 5.3
+     - 3.75
+     - 3.07
+     - 1204dd3
    * - ``model``
      - ss_hot
-     - 5.3
-     - 5.17
-     - 4.45
-     - 38d7c9c
+     - 6.0
+     - 4.84
+     - 4.01
+     - 1204dd3
    * - ``model``
      - ff_cold
-     - 11.5
-     - 8.88
-     - 8.80
-     - 38d7c9c
+     - 9.9
+     - 7.06
+     - 5.90
+     - 1204dd3
 
-In the tt loop run the band search took 10 line decks at 4.6 CPU-seconds each, the power-up
-14.9 CPU-seconds a cycle over 9.6 cycles, the loop deck 13.9 over 77 cycles and the model part
-2.0 CPU-minutes. At ss_hot the line decks took 4.4 CPU-seconds each, the power-up 12.0 a cycle
-over 12.8 cycles, the loop deck 12.0 over 135 cycles and the model part 2.3 CPU-minutes. At
-ff_cold the line decks took 11.5 CPU-seconds each, the power-up 25.4 a cycle
-over 8 cycles, the loop deck 23.8 over 64 cycles and the model part 3.4 CPU-minutes. The earlier
-loop runs, with the static error read right after the lock cycles and ff_cold running 77 cycles,
-took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold.
+In the tt loop run the band search took 10 line decks at 4.6 CPU-seconds each, the power-up 14.9
+CPU-seconds a cycle over 9.6 cycles, the loop deck 13.9 over 77 cycles and the model part 2.0 CPU-
+minutes. At ss_hot the line decks took 4.4 CPU-seconds each, the power-up 12.0 a cycle over 12.8
+cycles, the loop deck 12.0 over 135 cycles and the model part 2.3 CPU-minutes. At ff_cold the line
+decks took 11.5 CPU-seconds each, the power-up 25.4 a cycle over 8 cycles, the loop deck 23.8 over
+64 cycles and the model part 3.4 CPU-minutes. The earlier loop runs, with the static error read
+right after the lock cycles and ff_cold running 77 cycles, took 27.5, 32.4 and 40.6 CPU-minutes at
+tt, ss_hot and ff_cold. With three kick transients the model bench took 5.13 CPU-minutes at tt
+(9b9b265), 5.17 at ss_hot and 8.88 at ff_cold (38d7c9c).
+
+In the model runs the block runs took 1.54, 2.26 and 3.04 CPU-minutes at tt, ss_hot and ff_cold, and
+the noise part 2.01, 2.31 and 3.77.
 
 The line, offset, spur, ripple and logic benches were not run for this table, and the flow bench
-is not built. Their last figures stand in the Budgets
-section of the architecture.
+is not built. Their last figures stand in the Budgets section of the architecture.

@@ -4,11 +4,11 @@ Random jitter estimate
 The random jitter of the output is an estimate from simulated sensitivities and device noise.
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no transient
 run shows random jitter, and the jitter of a noiseless run is never reported as such.
-``benches/noise.py`` runs the kick transients and the ``.noise`` decks at the corner's 800 MHz
-lock point, ``model/noise.py`` carries them through the loop's jitter transfer, and the model
-bench prints the result as ``rj_ps``, the specification's random jitter row (1 to 400 MHz, at
-most 5 ps rms at every corner). The design budgets 3 ps for it: 2.5 ps for the line, 1.5 ps for the bias and pump
-and 1.0 ps for the combiner and buffer, in root sum of squares.
+``benches/noise.py`` runs the kick transients and the ``.noise`` decks at the corner's 800 MHz lock
+point, ``model/noise.py`` carries them through the loop's jitter transfer, and the model bench
+prints the result as ``rj_ps``, the specification's random jitter row (1 to 400 MHz, at most 5 ps
+rms at every corner). The design budgets 3 ps for it: 2.5 ps for the line, 1.5 ps for the bias and
+pump and 1.0 ps for the combiner and buffer, in root sum of squares.
 
 Running it
 ----------
@@ -63,15 +63,15 @@ gives every reference edge. One transient of 17.5 cycles carries all the kicks:
      - 1
      - change of t5 - t0 one cycle later, against the model's delay gain
 
-Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and after its
-50 % crossing. A starved node still takes a third of its peak shift one transition time before
-its crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at
-least 40 ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the
-combiner's 7 ps edge still moves ``clk_out`` well after that edge. The phases are visited from
-the middle of the window outwards, and the first two kick cycles are repeated at twice the
-charge in the two cycles that follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
-repeated output-edge kicks give the step noise of one shift (``kick_repeat_ps``). ``t0``, which
-no kick reaches, gives the run's own step noise against the repeated cycle (``kick_floor_ps``).
+Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and after its 50 %
+crossing. A starved node still takes a third of its peak shift one transition time before its
+crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at least 40
+ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the combiner's 7 ps edge
+still moves ``clk_out`` well after that edge. The phases are visited from the middle of the window
+outwards, and the first two kick cycles are repeated at twice the charge in the two cycles that
+follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
+repeated output-edge kicks give the step noise of one shift (``kick_repeat_ps``). ``t0``, which no
+kick reaches, gives the run's own step noise against the repeated cycle (``kick_floor_ps``).
 
 Device noise
 ~~~~~~~~~~~~
@@ -156,10 +156,10 @@ the same case split by source group, and ``rj_pump_ps`` is the pump alone.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/iriedge.toml model --corner CORNER`` at
-5595574, each a model bench run whose noise part takes its sensitivities and device noise from the
-schematic's transistors at that corner. Every one is an estimate, not a simulation of noise. The kick
-and device-noise runs have since moved out of the model into ``benches/noise.py``. At tt the
+The figures below come from ``signoff sim signoff/iriedge.toml model --corner CORNER`` at 5595574,
+each a model bench run whose noise part takes its sensitivities and device noise from the
+schematic's transistors at that corner. Every one is an estimate, not a simulation of noise. The
+kick and device-noise runs have since moved out of the model into ``benches/noise.py``. At tt the
 bench printed the same ``rj_ps`` and groups to every digit before the move (5b5d115) and after it
 (9b9b265), and the ss_hot and ff_cold runs after it (38d7c9c) round to the figures below.
 
@@ -255,8 +255,7 @@ kicks, 6.3 at twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_
 ff_cold. The noise decks take a few seconds. The repeated cycles now follow the first ten in the
 kick run, which leaves two transients of 22.8 cycles (17.5 with kicks, 5.3 without). At tt that
 took the noise part to 2.01 CPU-minutes (5.27 CPU-seconds a cycle) and moved ``rj_ps`` from
-1.9970 to 1.9971 ps and ``kick_linearity_pct`` from 1.33 to 1.35 % (``signoff sim`` at the
-commit that made the change).
+1.9970 to 1.9971 ps and ``kick_linearity_pct`` from 1.33 to 1.35 % (``signoff sim`` at 1204dd3).
 
 Phase noise
 -----------
