@@ -2,16 +2,13 @@
 import json
 import math
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.lib import decks, spice, waves  # noqa: E402
-from model.noise import (TAPS, WAVES, NoiseError, fit_spectrum,  # noqa: E402
-                         random_jitter)
+from benches.lib import decks, spice, waves
+from model.noise import TAPS, WAVES, NoiseError, fit_spectrum, random_jitter
 
 # Runs of the line at the lock point, in reference cycles
 # The wave launched in the third cycle is the first whose t5 - t0 repeats
