@@ -7,9 +7,9 @@ also print the CPU of each of their decks, a cycle for the transients, so that t
 change in cycle counts or time step can be worked out before it is run.
 
 CPU-seconds depend on the load of the machine. The figures below were taken on a shared machine
-with a load average of 7 to 8 on 8 cores, and the same model bench decks took 4.53 CPU-minutes at
-tt with three other processes running and 5.13 with the loop at ss_hot running beside them.
-Compare figures of one load only.
+with a load average of 7 to 8 on 8 cores, where two runs of the same model bench at tt (1204dd3
+and 352eb8f, whose decks are the same) took 3.75 and 4.36 CPU-minutes. Compare figures of one
+load only.
 
 Loop bench
 ----------
