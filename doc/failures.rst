@@ -471,3 +471,24 @@ With the window held shut until the first acquisition timed out at 720 MHz
 (``retry_lock_time``, same run), the trim took its four steps first, and the loop locked 4.47 us
 after reset on the retried band, against 2 us. With the trim stepping only on a seen window and a
 single ACQUIRE timeout of 96 cycles, the same case locks 1.70 us after reset.
+
+Static error read while it still drifted
+----------------------------------------
+The loop bench read ``spe_ps`` over the 16 cycles that follow the 32 lock cycles. At ss_hot the
+loop removes only about 0.07 of its error a cycle, and a slower creep follows as the dump node
+settles below ``vctrl``, so those cycles still drifted by 0.18 ps a cycle (CI run at cf476ce). The
+bench now reads the error over the last 16 cycles before the period step, prints their drift
+(``spe_drift_ps_per_cycle``, the least-squares slope) and fails above 0.05 ps a cycle. At ss_hot
+the step now comes at cycle 100, and the error reads +1.94 ps with a drift of 0.016 ps a cycle
+(``signoff sim`` at 3e6bc80).
+
+ff_cold loop at a 4 ps step
+---------------------------
+To save CPU, the ff_cold loop deck was run at a 4 ps maximum step. Its power-up stopped with
+"timestep too small" at 16 ps on the reference driver's node ``ref_b``, and with a 2 ps print step
+under the 4 ps maximum it stopped at 1.62 ns on the same node. The noise estimate's kick run at
+ff_cold stopped at 5.89 ns on ``ref_b`` at 4 ps as well, although its run without kicks passed.
+Every ff_cold deck that holds the reference driver therefore keeps the corner's 2 ps step, which
+is why its CPU a cycle is about twice that at tt. The noise estimate's retry at 2 ps had never
+fired, because it looked for ngspice's message in lower case only, and it now logs the retry
+without that message.
