@@ -49,7 +49,7 @@ cp: build/python.stamp
 	$(PYTHON) benches/cp.py $(CORNER)
 
 offset: build/python.stamp
-	CORNER=$(CORNER) $(PYTHON) benches/offset.py
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 # spur bench, tt and ss_hot only (20 mismatch seeds, FFT of the combiner)
 spur: build/python.stamp

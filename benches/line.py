@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib import decks, linedeck, spice, waves  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.15
@@ -21,41 +21,15 @@ EDGE_START = 20e-12
 def line_deck(band, vctrl, probe, step=None):
     """One rising edge through the line at a held control voltage."""
     step = step or decks.max_step(spice.corner_name())
-    header = spice.header_text()
     cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
-    line = (spice.ROOT / "spice/dll_line.sp").read_text()
-    inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
+
     # one reference edge is enough for the delay of a rising edge
-    ref = decks.reference_pwl("ref", "in", [20e-9], start=EDGE_START)
-    taps = " ".join(f"t{k}" for k in range(6))
-    tapsb = " ".join(f"t{k}b" for k in range(6))
-    # every tap carries the phase detector's receiver, and that its fan-out
-    pd_load = "\n".join(f"Xpdin{k} vdd 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 0.5f"
-                        for k in range(6))
-    return f"""line bench, band {band}, vctrl {vctrl:.3f}
-{header}
-{cells}
-{decks.DRIVERS}
-{line}
-{decks.OPTIONS}
-{decks.OP_SOURCE_STEPPING}
-vdd vdd 0 {{vdd}}
-{ref}
-{inputs}
-vctl vctrl 0 {vctrl:.4f}
-Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias
-Xline vdd 0 in {taps} {tapsb} vbn vbp b0 b1 b2 b3 b4 dll_line
-Xcomb vdd 0 {taps} {tapsb} outp outn dll_comb
-Rlp vdd outp 1
-Rln vdd outn 1
-{pd_load}
-.control
-stop when v(t5) > {0.75 * spice.corner_vdd():.4f}
-tran 5p {STOP_NS}n 0 {step * 1e12:g}p
-wrdata {probe} v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vbn) v(vbp)
-.endc
-.end
-"""
+    return linedeck.LineDeck(
+        title=f"line bench, band {band}, vctrl {vctrl:.3f}", band=band, vctrl=vctrl,
+        reference=decks.reference_pwl("ref", "in", [20e-9], start=EDGE_START), probe=probe,
+        saved=[f"v(t{k})" for k in range(6)] + ["v(vbn)", "v(vbp)"], stop=f"{STOP_NS}n",
+        step=step, cells=cells,
+        before_tran=[f"stop when v(t5) > {0.75 * spice.corner_vdd():.4f}"]).text()
 
 
 def measure(band, vctrl, folder, step=None):

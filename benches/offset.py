@@ -4,49 +4,67 @@ import csv
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line  # noqa: E402
-from benches.lib import decks, mismatch, spice, waves  # noqa: E402
+from benches.lib import (decks, linedeck, loads, mismatch, records, seeds,  # noqa: E402
+                         spice, waves)
 
 FREF = 800e6
 PERIOD = 1 / FREF
 PS = 1e-12
 SEEDS = range(1, 21)
-WORKERS = 4
 CELLS = ["dll_cp", "dll_bias", "dll_pd", "dll_tap", "dll_stage", "dll_comb"]
 
 # Mismatch goes on the pump with its servo and follower, the bias block, the
-# detector and the t0 and t5 tap buffers, drawn in this order. The stages
-# that drive the taps stay nominal: the skew is read at their outputs, so
-# their delay offset (up to 19 ps at tt) only moves the staircase off the
-# zero-charge skew.
+# detector and the t0 and t5 tap buffers, drawn in this order. The stages are
+# not in the deck: the skew is read at the tap inputs, so a stage's own delay
+# offset is line spread, not static error.
 COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
           "tap0_mm": "dll_tap", "tap5_mm": "dll_tap"}
+NOMINAL = list(COPIES.values())
 
-# power-up and schedule
+# nodes of the loop that the deck holds, loaded as the top level loads them
+TOP_NODES = ["t0", "t0b", "t5", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbcp", "late",
+             "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv", "guard_en", "cp_en",
+             "trim0", "trim1", "trim2", "trim3"]
+TOP_HELD = ["Xline", "Xpd", "Xcp", "Xbias"]
+
+# The stage edges come through 1 kOhm, the output resistance of a small kit
+# buffer, which keeps the tap input's kickback on its node without slowing
+# the replayed edge by more than a few percent
+SOURCE_OHMS = 1000
+FIRST_STEP = 5e-12
+FALLBACK_STEP = 2e-12
+# Each edge is replayed with 8 points of a pwl source. A behavioural source
+# with no breakpoints ran a quarter faster but moved the charge a cycle by up
+# to 1 ps from one cycle to the next, because its time steps fall differently
+# in every cycle.
+EDGE_POINTS = 8
+EDGE_LOW = 0.02
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+SLEW_AGREEMENT = 0.10
+SHAPE_PERIODS = 3
+
+# schedule
+FIRST_EDGE = 0.7e-9
 POWER_UP = 100e-12
-FIRST_EDGE = 0.3e-9
-SETTLE_CYCLES = 18
+SETTLE_CYCLES = 16
 HOLD_CYCLES = 4
-TRIM_HOLD_CYCLES = 2
-TRIM_OTHER = 12
-STAIRCASE_PS = [-16, -9, -4, -2, 0, 2, 4, 9, 16]
-TRIM_STAIRCASE_PS = [0, 8, 16, 24]
-CHECK_SPAN_PS = 3
-CHECKED = 4
+START_HOLD = 1
+STAIR = 12 * PS
 
 # settling and measurement limits
-# The fit spans the staircase's pairs at 0, 2 and 4 ps from a crossing near
-# zero, which averages the cycle noise and keeps the kink at zero skew small
-FIT_SPAN = 5.5 * PS
+FIT_SPAN = 14 * PS
+REACH = 10 * PS
+READ_TOLERANCE = 0.5 * PS
+REREADS = 2
+START_AGREEMENT = 0.5 * PS
+SAMPLER_WIDTH = 3 * PS
 HOLD_DRIFT = 0.5 * PS
-EXTRAPOLATION = 8 * PS
-AGREEMENT = 0.5 * PS
 MIXED = 0.5 * PS
 SAMPLE = 0.45
 
@@ -57,22 +75,20 @@ class BenchError(RuntimeError):
 
 # schedule
 
-def schedule(skews_ps, trim_skews_ps=(), trim_other=TRIM_OTHER, settle=SETTLE_CYCLES,
-             hold=HOLD_CYCLES, trim_hold=TRIM_HOLD_CYCLES, code=decks.TRIM_MID):
+def schedule(segments):
     """Cycles of one deck as (segment, skew, trim code, pump enabled).
 
-    Segments: settle (pump off), hold (pump on at zero skew), stair (the
-    first code's skews) and, with trim_skews_ps, trim (the other code's
-    skews after trim_hold cycles). Every skew is held for two cycles,
-    because the charge a cycle can alternate from one cycle to the next.
+    segments holds (name, code, skews, repeats, enabled); each skew is held
+    for repeats cycles, two where the charge is read, because the charge a
+    cycle can alternate from one cycle to the next.
     """
-    cycles = [("settle", 0.0, code, False)] * settle
-    cycles += [("hold", 0.0, code, True)] * hold
-    cycles += [("stair", value * PS, code, True) for value in skews_ps for _ in range(2)]
-    if trim_skews_ps:
-        cycles += [("trim_hold", trim_skews_ps[0] * PS, trim_other, True)] * trim_hold
-        cycles += [("trim", value * PS, trim_other, True)
-                   for value in trim_skews_ps for _ in range(2)]
+    cycles = []
+    for name, code, skews, repeats, enabled in segments:
+        if not 0 <= code <= 15:
+            raise ValueError(f"trim code {code} outside 0 to 15")
+        cycles += [(name, float(skew), code, enabled) for skew in skews for _ in range(repeats)]
+    if not cycles:
+        raise ValueError("a deck needs at least one cycle")
     return cycles
 
 
@@ -89,8 +105,7 @@ def pairs(rows, cycles, segment):
                     "charge": (first["charge"] + second["charge"]) / 2,
                     "alternation": (first["charge"] - second["charge"]) / 2,
                     "late": (first["late"], second["late"]),
-                    "inwin": (first["inwin"], second["inwin"]),
-                    "overlap": (first["overlap"] + second["overlap"]) / 2})
+                    "inwin": (first["inwin"], second["inwin"])})
     return out
 
 
@@ -98,30 +113,95 @@ def t0_rises(count):
     return FIRST_EDGE + PERIOD * np.arange(count)
 
 
-# deck
+# stage edges
 
-def edge_pwl(name, node, rises, ramp):
-    """Clock source with given rising edges through the bench's INVx2 and INVx4."""
+def edge_shape(time_points, value, vdd, level_time, edge):
+    """Normalised shape of one edge around its mid-supply crossing.
+
+    Returns times relative to the crossing and the fraction of the swing,
+    from where the edge leaves EDGE_LOW of the swing to where it comes within
+    EDGE_LOW of the other rail, EDGE_POINTS points evenly in time.
+    """
+    fraction = np.asarray(value, dtype=float) / vdd
+    if edge == "fall":
+        fraction = 1 - fraction
+    index = int(np.searchsorted(time_points, level_time))
+    low = np.flatnonzero(fraction[:index] <= EDGE_LOW)
+    high = np.flatnonzero(fraction[index:] >= 1 - EDGE_LOW)
+    if low.size == 0 or high.size == 0:
+        raise ValueError(f"the {edge} edge at {level_time:.4e} s does not span the swing")
+    start, stop = time_points[low[-1]], time_points[index + high[0]]
+    grid = np.linspace(start, stop, EDGE_POINTS)
+    shape = np.clip(np.interp(grid, time_points, fraction), 0.0, 1.0)
+    shape[0], shape[-1] = 0.0, 1.0
+    return grid - level_time, shape
+
+
+def slew(relative, shape, low=SLEW_LOW, high=SLEW_HIGH):
+    """Time from low to high of a rising fraction of the swing."""
+    relative, shape = np.asarray(relative, dtype=float), np.asarray(shape, dtype=float)
+    if np.any(np.diff(shape) < 0):
+        shape = np.maximum.accumulate(shape)
+    first = waves.crossings(relative, shape, low, "rise")
+    last = waves.crossings(relative, shape, high, "rise")
+    if first.size == 0 or last.size == 0:
+        raise ValueError(f"the edge does not pass {low:.0%} and {high:.0%} of the swing")
+    return float(last[-1] - first[0])
+
+
+def node_edges(data, node, vdd, periods=SHAPE_PERIODS):
+    """Rising and falling shapes, slews and high time of a line node in its last whole period."""
+    time_points = data["time"]
+    value = data[f"v({node})"]
+    rises = waves.crossings(time_points, value, vdd / 2, "rise")
+    falls = waves.crossings(time_points, value, vdd / 2, "fall")
+    if rises.size < periods - 1:
+        raise ValueError(f"{node}: {rises.size} rising edges in {periods} periods")
+    rise = float(rises[-2]) if rises.size >= 2 else float(rises[-1])
+    later = falls[falls > rise]
+    if later.size == 0:
+        raise ValueError(f"{node}: no falling edge after {rise:.4e} s")
+    fall = float(later[0])
+    rise_shape = edge_shape(time_points, value, vdd, rise, "rise")
+    fall_shape = edge_shape(time_points, value, vdd, fall, "fall")
+    return {"rise": rise_shape, "fall": fall_shape, "high": fall - rise,
+            "rise_slew": slew(*rise_shape), "fall_slew": slew(*fall_shape)}
+
+
+def measure_edges(folder, band, vctrl, vdd, cells, line_text):
+    """Edges of the nominal stages that drive t0 and t5, at the bench's band and vctrl."""
+    name = f"edges_b{band}"
+    step = decks.max_step(spice.corner_name())
+    deck = linedeck.LineDeck(
+        title=f"offset bench, stage edges, band {band}, vctrl {vctrl:.4f}", band=band,
+        vctrl=vctrl, cells=cells, line=line_text,
+        reference=decks.reference_pwl("ref", "in", [PERIOD] * (SHAPE_PERIODS + 1)),
+        probe=f"{name}.txt", saved=["v(xline.n0)", "v(xline.n5)"],
+        stop=100e-12 + SHAPE_PERIODS * PERIOD + 0.6e-9, step=step).text()
+    spice.run(deck, folder, name)
+    data = waves.load(folder / f"{name}.txt")
+    records.check_record(data, ["v(xline.n0)", "v(xline.n5)"], name=name)
+    return {"n0": node_edges(data, "xline.n0", vdd), "n5": node_edges(data, "xline.n5", vdd)}
+
+
+def edge_source(name, node, rises, edges, vdd):
+    """A stage's own edges replayed at the given crossing times, through SOURCE_OHMS."""
     points = ["0 0"]
     for rise in rises:
-        fall = rise + decks.DUTY * PERIOD
-        points.append(f"{rise:.6e} 0 {rise + decks.EDGE:.6e} {{vdd}}")
-        points.append(f"{fall:.6e} {{vdd}} {fall + decks.EDGE:.6e} 0")
+        for kind, moment in (("rise", rise), ("fall", rise + edges["high"])):
+            relative, shape = edges[kind]
+            levels = shape if kind == "rise" else 1 - shape
+            points += [f"{moment + offset:.6e} {level * vdd:.5f}"
+                       for offset, level in zip(relative, levels)]
     return (f"v{name} {name}_src 0 pwl({' '.join(points)})\n"
-            f"X{name}1 {ramp} 0 {name}_src {name}_b bench_inv2\n"
-            f"X{name}2 {ramp} 0 {name}_b {node} bench_inv4\n"
-            f"C{name}_b {name}_b 0 {{cwire}}\n"
-            f"C{name}_in {node} 0 {{cwire}}\n")
+            f"R{name} {name}_src {node} {SOURCE_OHMS}\n")
 
 
-def level_pwl(levels_by_cycle, rises, power_up=True):
-    """Breakpoints of a static input that changes at t0 falling edges."""
-    if not levels_by_cycle[0]:
-        points = ["0 0"]
-    elif power_up:
-        points = [f"0 0 {POWER_UP:.4e} {{vdd}}"]
-    else:
-        points = ["0 {vdd}"]
+# deck
+
+def level_pwl(levels_by_cycle, rises):
+    """A static input that changes at t0 falling edges, from its first level at the start."""
+    points = ["0 {vdd}" if levels_by_cycle[0] else "0 0"]
     for index in range(1, len(levels_by_cycle)):
         if levels_by_cycle[index] == levels_by_cycle[index - 1]:
             continue
@@ -132,81 +212,64 @@ def level_pwl(levels_by_cycle, rises, power_up=True):
     return f"pwl({' '.join(points)})"
 
 
-def offset_deck(cells, varied, names, band, vctrl, cycles, probe, step, guess=None,
-                keep_from=0.0, extra="", operating_point=""):
-    """Deck of the pump, detector, bias and t0 and t5 paths over the given cycles.
+def offset_deck(setup, varied, names, cycles, probe, state=None, operating_point="",
+                extra="", clamp=".ic"):
+    """Pump, detector, bias and t0 and t5 tap buffers over the given cycles.
 
-    By default the deck starts as a power-up. With guess, a map of node to
-    voltage, the supply and static inputs start at their levels and the
-    operating point is solved from those voltages as a first guess. Data
-    before keep_from is not kept.
+    With state, a map of node to voltage, the deck starts from an operating
+    point guided by those voltages. Without it the supply ramps up and the
+    run starts from zero.
     """
-    header = spice.header_text()
     cp, bias, pd, tap0, tap5 = names
+    vdd = setup["vdd"]
     rises = t0_rises(len(cycles))
+    skews = np.array([cycle[1] for cycle in cycles])
     stop = rises[-1] + PERIOD
-    power_up = guess is None
-    ramp = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})" if power_up else "{vdd}"
+    power_up = state is None
+    supply = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})" if power_up else "{vdd}"
 
-    # static inputs, ramped with the supply
-    statics = {**decks.band_levels(band), "guard_en": True,
-               "t1": False, "t2": False, "t3": True, "t4": True,
-               "t1b": True, "t2b": True, "t3b": False, "t4b": False}
-    lines = [f"v{node} {node} 0 {ramp if high else 0}" for node, high in statics.items()]
+    # detector inputs that the deck does not move, as in lock
+    statics = {"guard_en": True, "t1": False, "t2": False, "t3": True, "t4": True}
+    lines = [f"v{node} {node} 0 {supply if high else 0}" for node, high in statics.items()]
     lines.append("vpreset preset 0 0")
-
-    # pump enable and trim code, which change between cycles
-    lines.append(f"ven en 0 {level_pwl([cycle[3] for cycle in cycles], rises, power_up)}")
+    lines.append(f"ven cp_en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
     for bit in range(4):
         levels = [bool(cycle[2] >> bit & 1) for cycle in cycles]
-        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises, power_up)}")
+        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises)}")
     inputs = "\n".join(lines)
 
-    skews = np.array([cycle[1] for cycle in cycles])
-    loads = "\n".join(f"C{node} {node} 0 {{cwire}}" for node in
-                      ("t0", "t5", "t0b", "t5b", "up", "upb", "dn", "dnb", "vbn", "vbp",
-                       "vbcp", "late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv",
-                       "n0", "n5", "l0", "l5", "outp", "outn", "en"))
     saved = ("i(vhold) v(n0) v(n5) v(up) v(dn) v(late) v(inwin) v(xcp.dump) v(vctrl) "
-             "v(xcp.vbp) v(xcp.rep) v(xcp.vbpt) v(vbcp)")
-    start = "uic" if power_up else ""
-    held = "" if power_up else "\n".join(
-        [operating_point]
-        + [f".nodeset v({node})={value:.6f}" for node, value in sorted(guess.items())])
-    return f"""offset bench, band {band}, vctrl {vctrl:.4f}
-{header}
-{cells}
+             "v(xcp.vbp)")
+    if power_up:
+        start, held = "uic", ""
+    else:
+        start = ""
+        held = "\n".join([operating_point] + [f"{clamp} v({node})={value:.6f}"
+                                              for node, value in sorted(state.items())])
+    return f"""offset bench, vctrl {setup['vctrl']:.4f}
+{spice.header_text()}
+{setup['cells']}
 {varied}
-{decks.DRIVERS}
 {decks.OPTIONS}
-vdd vdd 0 {ramp}
-vhold vctrl 0 {vctrl:.5f}
+vdd vdd 0 {supply}
+vhold vctrl 0 {setup['vctrl']:.5f}
 {inputs}
-{edge_pwl("ref0", "in0", rises, "vdd")}
-{edge_pwl("ref5", "in5", rises + skews, "vdd")}
 
-* t0 and t5 each come from a stage of the line and load the next one
-Xs0 vdd 0 in0 n0 vbn vbp b0 b1 b2 b3 b4 dll_stage
-Xl0 vdd 0 n0 l0 vbn vbp b0 b1 b2 b3 b4 dll_stage
+* stage edges into the tap inputs, loaded as the line loads them
+{edge_source("e0", "n0", rises, setup["edges"]["n0"], vdd)}
+{edge_source("e5", "n5", rises + skews, setup["edges"]["n5"], vdd)}
+{setup["line_loads"]}
 Xt0 vdd 0 n0 t0 t0b {tap0}
-Xs5 vdd 0 in5 n5 vbn vbp b0 b1 b2 b3 b4 dll_stage
-Xl5 vdd 0 n5 l5 vbn vbp b0 b1 b2 b3 b4 dll_stage
 Xt5 vdd 0 n5 t5 t5b {tap5}
 
 Xbias vdd 0 vctrl preset vbn vbp vbcp {bias}
 Xpd vdd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv {pd}
-Xcp vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
-Xcomb vdd 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b outp outn dll_comb
-Rlp vdd outp 1
-Rln vdd outn 1
-{loads}
-
-* The detector, the pump latches and the amplifiers have no operating point
-* that ngspice finds in reasonable time, so every deck starts as a power-up
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
+{setup["top_loads"]}
 .option chgtol=1e-16
 {held}
 .control
-tran {step:.3g} {stop:.6e} {keep_from:.6e} {step:.3g} {start}
+tran {setup['step']:.3g} {stop:.6e} 0 {setup['step']:.3g} {start}
 rusage all
 wrdata {probe} {saved}
 {extra}
@@ -235,40 +298,29 @@ def cycle_charges(time_points, current, bounds):
     return np.array(charges)
 
 
-def overlaps(time_points, up, dn, level, starts, stops):
-    """Time for which up and dn are both above level, within each [start, stop)."""
-    both = []
-    for start, stop in zip(starts, stops):
-        span = (time_points >= start) & (time_points <= stop)
-        t = time_points[span]
-        pulses = []
-        for wave in (up, dn):
-            value = wave[span]
-            rise = waves.crossings(t, value, level, "rise")
-            fall = waves.crossings(t, value, level, "fall")
-            if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
-                raise ValueError(f"no single pulse between {start:.4e} and {stop:.4e} s")
-            pulses.append((rise[0], fall[0]))
-        (up_rise, up_fall), (dn_rise, dn_fall) = pulses
-        both.append(max(0.0, min(up_fall, dn_fall) - max(up_rise, dn_rise)))
-    return np.array(both)
+def level(time_points, value, threshold, moment):
+    if not time_points[0] <= moment <= time_points[-1]:
+        raise ValueError(f"{moment:.4e} s lies outside the data")
+    return int(np.interp(moment, time_points, value) > threshold)
+
+
+RECORD_COLUMNS = ["i(vhold)", "v(n0)", "v(n5)", "v(late)", "v(inwin)", "v(xcp.dump)",
+                  "v(vctrl)"]
 
 
 def read_cycles(data, count, vdd, enabled):
-    """Skew at the stage outputs, charge, overlap, late and inwin of every cycle.
+    """Skew at the tap inputs, charge, late and inwin of every cycle.
 
     The skew is read where the tap buffers take the edges, at n0 and n5, so
-    a tap buffer's own delay offset counts as static phase error. A stage's
-    delay depends a little on the period before, so each cycle keeps its
-    own measured skew rather than the source's.
+    a tap buffer's own delay offset counts as static phase error.
     """
+    expected = t0_rises(count)
+    records.check_record(data, RECORD_COLUMNS, expected[0] - PERIOD / 2,
+                         expected[-1] + PERIOD / 2, "offset record")
     time_points = data["time"]
     half = vdd / 2
     n0 = waves.crossings(time_points, data["v(n0)"], half, "rise")
     n5 = waves.crossings(time_points, data["v(n5)"], half, "rise")
-    expected = t0_rises(count)
-    if n0.size < count:
-        raise ValueError(f"{n0.size} rising edges on n0 against {count} cycles")
     rows = []
     for index, nominal in enumerate(expected):
         near = n0[np.abs(n0 - nominal) < PERIOD / 2]
@@ -283,35 +335,26 @@ def read_cycles(data, count, vdd, enabled):
                "late": level(time_points, data["v(late)"], half, edge + SAMPLE * PERIOD),
                "inwin": level(time_points, data["v(inwin)"], half, edge + SAMPLE * PERIOD),
                "dump_gap": float(np.interp(edge, time_points, data["v(xcp.dump)"])
-                                 - np.interp(edge, time_points, data["v(vctrl)"])),
-               "vbp": float(np.interp(edge, time_points, data["v(xcp.vbp)"])),
-               "overlap": None}
+                                 - np.interp(edge, time_points, data["v(vctrl)"]))}
         if enabled[index]:
             row["charge"] = float(cycle_charges(time_points, data["i(vhold)"], bounds)[0])
-            row["overlap"] = float(overlaps(time_points, data["v(up)"], data["v(dn)"], half,
-                                            bounds[:1], bounds[1:])[0])
         rows.append(row)
     return rows
 
 
-def level(time_points, value, threshold, moment):
-    if not time_points[0] <= moment <= time_points[-1]:
-        raise ValueError(f"{moment:.4e} s lies outside the data")
-    return int(np.interp(moment, time_points, value) > threshold)
-
-
-def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
+def zero_skew(skews, charges, span=FIT_SPAN, reach=REACH):
     """Skew of zero net charge a cycle, and the charge per second of skew there.
 
     The crossing is bracketed by the first change of sign in skew order, then
     a straight line is fitted to the bracketing pair and every point within
-    span of the crossing, so a cycle's step noise averages out. Where every charge has one sign, the line through
-    the three nearest points may reach up to reach beyond the last skew.
+    span of the crossing, so a cycle's step noise averages out. Where every
+    charge has one sign, the line through the three nearest points may reach
+    up to reach beyond the last skew.
     """
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 3:
-        raise ValueError("need at least three skews with one charge each")
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
+        raise ValueError("need at least two skews with one charge each")
     if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
         raise ValueError("skews or charges are not finite")
     order = np.argsort(skews)
@@ -347,6 +390,17 @@ def zero_skew(skews, charges, span=FIT_SPAN, reach=EXTRAPOLATION):
     return float(zero), float(slope)
 
 
+def nearer_zero(skew, charge, slope, reach=REACH):
+    """Zero-charge skew from one measured pair near it and the charge slope."""
+    if not slope > 0:
+        raise ValueError("the charge slope must be positive")
+    zero = skew - charge / slope
+    if abs(zero - skew) > reach:
+        raise ValueError(f"zero charge {abs(zero - skew) / PS:.1f} ps from the skew read, "
+                         f"beyond {reach / PS:.0f} ps")
+    return float(zero)
+
+
 def threshold(skews, flags, mixed=MIXED):
     """Skew at which a sampler's output steps from 0 to 1.
 
@@ -374,59 +428,67 @@ def threshold(skews, flags, mixed=MIXED):
     return float((lowest_one + highest_zero) / 2)
 
 
-def end_code(errors, sampler, start=decks.TRIM_MID, window=None):
-    """Code at which the trim logic stops, and its path.
+def late_at(samples, skew):
+    """late at a skew where the samples settle it: 1 above a skew that read 1, 0 below one
+    that read 0, None in between."""
+    ones = [value for value, flag in samples if flag == 1 and value <= skew]
+    zeros = [value for value, flag in samples if flag == 0 and value >= skew]
+    if ones and not zeros:
+        return 1
+    if zeros and not ones:
+        return 0
+    return None
 
-    errors maps every code to the seed's static error there. The logic steps
-    the code down while the error lies beyond the sampler's threshold (late)
-    and up while it lies before it, takes the first step of a reversal back
-    and then freezes. It holds at either end of the range. Where window is
-    given, as (low, high), a step that leaves it is undone and freezes the
-    code, and an error outside it at the start never locks, so the code stays.
+
+class TrimWalk:
+    """The sink trim's steps as the logic takes them.
+
+    It starts at the reset code and steps one code toward the side that late
+    shows, at most travel steps, and stops at the first reversal, where late
+    flips. A batch that reads late and early alike leaves the code where it is.
     """
-    inside = (lambda value: True) if window is None else (
-        lambda value: window[0] < value < window[1])
-    code = start
-    if not inside(errors[code]):
-        return code, [code]
-    path = [code]
-    direction = None
-    for _ in range(2 * len(errors)):
-        want = -1 if errors[code] > sampler else 1
-        if direction is not None and want != direction:
-            code += want
-            path.append(code)
-            return code, path
-        following = code + want
-        if following not in errors:
-            return code, path
-        code, direction = following, want
-        path.append(code)
-        if not inside(errors[code]):
-            code -= want
-            path.append(code)
-            return code, path
-    raise BenchError(f"the trim does not stop: {path}")
 
+    def __init__(self, start=decks.TRIM_MID, travel=decks.TRIM_TRAVEL):
+        self.code = start
+        self.direction = None
+        self.steps = 0
+        self.travel = travel
+        self.path = [start]
+        self.reason = None
 
-def predicted_errors(zero, step, codes=range(16), start=decks.TRIM_MID):
-    """Static error at every code, from the error at the start code and the step."""
-    return {code: zero + step * (code - start) for code in codes}
+    @property
+    def done(self):
+        return self.reason is not None
 
+    def can_step(self):
+        return not self.done and self.steps < self.travel
 
-def settle_checks(rows, cycles, slope):
-    """Dump node against vctrl at enable, drift of the charge over the hold pairs
-    and the largest alternation over the staircase, the last two in seconds of skew."""
-    if not slope > 0:
-        raise ValueError("the charge slope must be positive")
-    enable = next(index for index, cycle in enumerate(cycles) if cycle[3])
-    hold = pairs(rows, cycles, "hold")
-    stair = pairs(rows, cycles, "stair")
-    if len(hold) < 2:
-        raise ValueError("too few hold cycles to judge settling")
-    return {"dump_gap": rows[enable]["dump_gap"],
-            "hold_drift": (hold[-1]["charge"] - hold[-2]["charge"]) / slope,
-            "alternation": max(abs(pair["alternation"]) for pair in stair) / slope}
+    def read(self, flags):
+        """Take late as read at the zero-charge skew of the present code; give the next code
+        or None where the walk stops."""
+        if self.done:
+            raise ValueError("the walk has stopped")
+        flags = list(flags)
+        if not flags or any(flag not in (0, 1) for flag in flags):
+            raise ValueError(f"late must read 0 or 1: {flags}")
+        if 0 < sum(flags) < len(flags):
+            self.reason = "split"
+            return None
+        want = -1 if flags[0] else 1
+        if self.direction is not None and want != self.direction:
+            self.reason = "reversal"
+            return None
+        if self.steps >= self.travel:
+            self.reason = "travel"
+            return None
+        if not 0 <= self.code + want <= 15:
+            self.reason = "range"
+            return None
+        self.code += want
+        self.direction = want
+        self.steps += 1
+        self.path.append(self.code)
+        return self.code
 
 
 # runs
@@ -445,104 +507,6 @@ def find_band(folder, vmid):
     return low
 
 
-class Runner:
-    def __init__(self, root, band, vctrl, vdd):
-        self.root = root
-        self.band = band
-        self.vctrl = vctrl
-        self.vdd = vdd
-        self.cells = spice.cell_netlist(CELLS)
-        self.step = decks.max_step(spice.corner_name())
-
-    def folder(self, worker):
-        path = self.root / f"worker{worker}"
-        path.mkdir(exist_ok=True)
-        (path / ".spiceinit").write_text((self.root / ".spiceinit").read_text())
-        return path
-
-    def run(self, seed, cycles, worker, tag=""):
-        if seed == 0:
-            varied = ""
-            names = list(COPIES.values())
-        else:
-            varied, _ = mismatch.vary(self.cells, COPIES, seed)
-            names = list(COPIES)
-        name = f"seed{seed}{tag}"
-        folder = self.folder(worker)
-        probe = f"{name}.txt"
-        deck = offset_deck(self.cells, varied, names, self.band, self.vctrl, cycles, probe,
-                           self.step)
-        text = spice.run(deck, folder, name)
-        data = waves.load(folder / probe)
-        rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
-        return rows, data, cpu_seconds(text)
-
-    def measure(self, seed, worker):
-        """Static error at two codes, the sampler's threshold and the predicted end code."""
-        cycles = schedule(STAIRCASE_PS, TRIM_STAIRCASE_PS)
-        rows, _, cpu = self.run(seed, cycles, worker)
-        stair, trim = pairs(rows, cycles, "stair"), pairs(rows, cycles, "trim")
-        zero, slope = zero_skew([pair["skew"] for pair in stair],
-                                [pair["charge"] for pair in stair])
-        try:
-            zero_other, _ = zero_skew([pair["skew"] for pair in trim],
-                                      [pair["charge"] for pair in trim])
-        except ValueError as error:
-            raise ValueError(f"at code {TRIM_OTHER}: {error}") from None
-        step = (zero_other - zero) / (TRIM_OTHER - decks.TRIM_MID)
-        stair_rows = [row for row, cycle in zip(rows, cycles) if cycle[0] == "stair"]
-        sampler = threshold([row["skew"] for row in stair_rows],
-                            [row["late"] for row in stair_rows])
-        window = inwin_edges(stair_rows)
-        # The logic steps in ACQUIRE as well as in TRACK, so an error outside the
-        # window is trimmed too, within its travel about the mid code
-        travel = range(decks.TRIM_MID - decks.TRIM_TRAVEL, decks.TRIM_MID + decks.TRIM_TRAVEL + 1)
-        code, path = end_code(predicted_errors(zero, step, codes=travel), sampler)
-        order = np.argsort([pair["skew"] for pair in stair])
-        overlap = float(np.interp(zero, np.array([pair["skew"] for pair in stair])[order],
-                                  np.array([pair["overlap"] for pair in stair])[order]))
-        return {"seed": seed, "zero": zero, "slope": slope, "zero_other": zero_other,
-                "step": step, "sampler": sampler, "window": window, "code": code,
-                "path": path, "predicted": zero + step * (code - decks.TRIM_MID),
-                "overlap": overlap, "cpu": cpu, "stair": stair,
-                **settle_checks(rows, cycles, slope)}
-
-    def check(self, result, worker):
-        """Static error measured at the predicted end code."""
-        centre = round(result["predicted"] / PS)
-        skews = [centre - CHECK_SPAN_PS, centre, centre + CHECK_SPAN_PS]
-        cycles = schedule(skews, code=result["code"])
-        rows, _, cpu = self.run(result["seed"], cycles, worker, f"_code{result['code']}")
-        stair = pairs(rows, cycles, "stair")
-        zero, _ = zero_skew([pair["skew"] for pair in stair],
-                            [pair["charge"] for pair in stair])
-        return zero, cpu
-
-
-def inwin_edges(rows, mixed=MIXED):
-    """Skews at which inwin opens and closes over a staircase.
-
-    inwin must read 1 over one run of skews, with 0s and 1s mixed over up to
-    mixed at either edge, as at the late threshold. An edge beyond either
-    end of the staircase is given as minus or plus infinity.
-    """
-    skews = np.array([row["skew"] for row in rows], dtype=float)
-    flags = np.array([row["inwin"] for row in rows])
-    order = np.argsort(skews, kind="stable")
-    skews, flags = skews[order], flags[order]
-    pattern = "".join(str(flag) for flag in flags)
-    ones, zeros = skews[flags == 1], skews[flags == 0]
-    if ones.size == 0:
-        raise ValueError(f"inwin does not open once over the staircase: {pattern}")
-    first, last = ones.min(), ones.max()
-    if np.any((zeros > first + mixed) & (zeros < last - mixed)):
-        raise ValueError(f"inwin does not open once over the staircase: {pattern}")
-    below, above = zeros[zeros <= first + mixed], zeros[zeros >= last - mixed]
-    low = -np.inf if below.size == 0 else float((below.max() + first) / 2)
-    high = np.inf if above.size == 0 else float((above.min() + last) / 2)
-    return low, high
-
-
 def cpu_seconds(text):
     """ngspice's own CPU time from rusage."""
     for line_text in text.splitlines():
@@ -552,36 +516,220 @@ def cpu_seconds(text):
     raise ValueError("the ngspice log has no total analysis time")
 
 
+def bench_setup(root, band, vctrl, vdd):
+    """Netlists, loads and the nominal stage edges that every deck of a corner shares."""
+    cells = spice.cell_netlist(CELLS)
+    line_text = linedeck.line_text()
+    top = (spice.ROOT / "spice/dll_top.sp").read_text()
+    line_loads = (loads.node_loads(cells + line_text, "dll_line", ["n0"], ["Xs0", "Xt0"], "l0")
+                  + loads.node_loads(cells + line_text, "dll_line", ["n5"], ["Xs5", "Xt5"],
+                                     "l5"))
+    top_loads = loads.node_loads(cells + line_text + top, "dll_top", TOP_NODES, TOP_HELD, "top")
+    edges = measure_edges(root, band, vctrl, vdd, spice.cell_netlist(linedeck.CELLS[:-1]),
+                          line_text)
+    return {"cells": cells, "line_loads": line_loads, "top_loads": top_loads, "edges": edges,
+            "vdd": vdd, "vctrl": vctrl, "band": band,
+            "step": decks.max_step(spice.corner_name())}
+
+
+class Runner:
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup["vdd"]
+        self.state = None
+        self.step = None
+
+    def names(self, seed):
+        if seed == 0:
+            return "", NOMINAL
+        varied, _ = mismatch.vary(self.setup["cells"], COPIES, seed)
+        return varied, list(COPIES)
+
+    def deck(self, seed, segments, folder, name):
+        """One deck of a seed from the settled nominal state, with its fallback; rows and CPU.
+
+        The operating point is solved with every node of the settled nominal
+        deck held at its voltage, then released, so the run starts within a
+        cycle of its own settled state. A plain operating point from the
+        same voltages as a guess leaves the pump's dump node 25 mV off and
+        takes three cycles to settle.
+        """
+        varied, names = self.names(seed)
+        cycles = schedule(segments)
+        probe = f"{name}.txt"
+        starts = []
+        for label, step in (("5 ps", FIRST_STEP), ("2 ps", FALLBACK_STEP)):
+            setup = {**self.setup, "step": step}
+            starts.append((label, offset_deck(setup, varied, names, cycles, probe, self.state)))
+        text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
+        data = waves.load(folder / probe)
+        rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
+        return rows, cycles, cpu_seconds(text)
+
+    def power_up(self, folder):
+        """Nominal deck from a power-up: its settled node voltages and its zero-charge skew."""
+        code = decks.TRIM_MID
+        segments = [("settle", code, [0.0], SETTLE_CYCLES, False),
+                    ("hold", code, [0.0], HOLD_CYCLES, True),
+                    ("stair", code, [-STAIR, STAIR], 2, True),
+                    ("end", code, [0.0], 2, True)]
+        cycles = schedule(segments)
+        name = "nominal_power_up"
+        stop = t0_rises(len(cycles))[-1] + PERIOD
+        starts = []
+        for label, step in (("5 ps", FIRST_STEP), ("2 ps", FALLBACK_STEP)):
+            setup = {**self.setup, "step": step}
+            starts.append((label, offset_deck(setup, "", NOMINAL, cycles, f"{name}.txt",
+                                              extra=f"set filetype=ascii\nwrite {name}.raw")))
+        text, index = seeds.run_starts(folder, name, starts, "nominal")
+        data = waves.load(folder / f"{name}.txt")
+        records.check_record(data, RECORD_COLUMNS, FIRST_EDGE - PERIOD / 2, stop, name)
+        rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
+        hold = pairs(rows, cycles, "hold")
+        points = hold[-1:] + pairs(rows, cycles, "stair")
+        zero, slope = zero_skew([point["skew"] for point in points],
+                                [point["charge"] for point in points])
+        drift = (hold[-1]["charge"] - hold[-2]["charge"]) / slope
+        self.state = records.final_state(folder / f"{name}.raw", starts[index][1])
+        (folder / f"{name}.raw").unlink()
+
+        # the replayed edges must keep the stage's slew at the tap inputs
+        slews = {}
+        for node in ("n0", "n5"):
+            edges = node_edges(data, node, self.vdd)
+            for kind in ("rise_slew", "fall_slew"):
+                stage = self.setup["edges"][node][kind]
+                slews[f"{node}_{kind}"] = edges[kind] / stage - 1
+        return {"zero": zero, "slope": slope, "drift": drift, "cpu": cpu_seconds(text),
+                "cycles": len(cycles), "slews": slews}
+
+    def coarse(self, seed, folder, code=decks.TRIM_MID):
+        """Zero-charge skew at one code from two skews either side of it."""
+        segments = [("start", code, [0.0], START_HOLD, True),
+                    ("stair", code, [-STAIR, STAIR], 2, True)]
+        rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_coarse")
+        stair = pairs(rows, cycles, "stair")
+        zero, slope = zero_skew([point["skew"] for point in stair],
+                                [point["charge"] for point in stair])
+        return zero, slope, rows, len(cycles), cpu
+
+    def read(self, seed, code, skew, slope, folder, tag):
+        """Charge and late at one skew of one code: the zero-charge skew near it and the flags."""
+        segments = [("start", code, [skew], START_HOLD, True),
+                    ("read", code, [skew], 2, True)]
+        rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_{tag}")
+        pair = pairs(rows, cycles, "read")[0]
+        zero = nearer_zero(pair["skew"], pair["charge"], slope)
+        return {"zero": zero, "skew": pair["skew"], "late": pair["late"],
+                "alternation": abs(pair["alternation"]) / slope, "rows": rows,
+                "cycles": len(cycles), "cpu": cpu}
+
+    def measure(self, seed, folder):
+        """Walk the trim as the logic would, reading late at each code's zero-charge skew."""
+        zero, slope, rows, cycles, cpu = self.coarse(seed, folder)
+        samples = [(row["skew"], row["late"]) for row in rows]
+        first = zero
+        zeros, reads = {}, {}
+        alternation = 0.0
+        decks_run = 1
+        walk = TrimWalk()
+        code, guess = walk.code, zero
+        far = 0
+        while True:
+            # read at the best guess of the zero until late there is known
+            for attempt in range(REREADS + 1):
+                result = self.read(seed, code, guess, slope, folder, decks_run)
+                decks_run += 1
+                cycles += result["cycles"]
+                cpu += result["cpu"]
+                alternation = max(alternation, result["alternation"])
+                samples += [(row["skew"], row["late"]) for row in result["rows"]]
+                near = abs(result["zero"] - result["skew"]) <= READ_TOLERANCE
+                settled = late_at(samples, result["zero"])
+                if near or settled is not None:
+                    break
+                guess = result["zero"]
+            zeros[code] = result["zero"]
+            if not near and settled is None:
+                far += 1
+                spice.log(f"seed {seed}: late read {abs(result['zero'] - result['skew']) / PS:.2f} "
+                          f"ps from the zero at code {code} after {REREADS} rereads")
+            flags = (settled, settled) if settled is not None and not near else result["late"]
+            reads[code] = flags
+            taken = walk.read(flags)
+            if taken is None:
+                break
+            guess = zeros[code] + (taken - code) * self.step
+            code = taken
+
+        low, high = sampler_bracket(samples)
+        sampler = (low + high) / 2 if np.isfinite(low + high) else None
+        return {"seed": seed, "zero": first, "slope": slope, "code": walk.code,
+                "path": walk.path, "reason": walk.reason, "trimmed": zeros[walk.code],
+                "zeros": zeros, "reads": reads, "sampler": sampler,
+                "sampler_width": high - low, "far_reads": far, "cpu": cpu, "cycles": cycles,
+                "decks": decks_run, "alternation": alternation}
+
+
+def sampler_bracket(samples):
+    """Highest skew that read early and lowest that read late, at least the mixed span apart."""
+    zeros = [skew for skew, flag in samples if flag == 0]
+    ones = [skew for skew, flag in samples if flag == 1]
+    if not zeros or not ones:
+        return -np.inf if not zeros else max(zeros), np.inf if not ones else min(ones)
+    low, high = max(zeros), min(ones)
+    if low - high > MIXED:
+        raise ValueError(f"late reads 0 at {low / PS:+.2f} ps and 1 at {high / PS:+.2f} ps")
+    return min(low, high), max(low, high)
+
+
+def nominal_static_error(root, band, vctrl, vdd, pool):
+    """Static error of the nominal loop at one band and vctrl, trimmed as the logic would.
+
+    The offset bench's own method on nominal devices, for a bench that needs
+    the loop's static error without running the loop.
+    """
+    setup = bench_setup(root, band, vctrl, vdd)
+    runner = Runner(setup)
+    settle = pool.call(lambda seed, folder: runner.power_up(folder), 0)
+    far = decks.TRIM_MID + decks.TRIM_TRAVEL
+    zero_far, _, _, far_cycles, far_cpu = pool.call(
+        lambda seed, folder: runner.coarse(seed, folder, far), 0)
+    runner.step = (zero_far - settle["zero"]) / decks.TRIM_TRAVEL
+    result = pool.call(runner.measure, 0)
+    result.update({"power_up": settle["zero"], "step": runner.step,
+                   "cycles": result["cycles"] + settle["cycles"] + far_cycles,
+                   "cpu": result["cpu"] + settle["cpu"] + far_cpu})
+    return result
+
+
 def summary(result):
-    return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code 8, "
-            f"{result['step'] / PS:+.2f} ps a code, sampler {result['sampler'] / PS:+.2f} ps, "
-            f"end code {result['code']:2d} at {result['predicted'] / PS:+6.2f} ps; "
-            f"drift {result['hold_drift'] / PS:+.2f} ps, alternation "
-            f"{result['alternation'] / PS:.1f} ps, dump {result['dump_gap'] * 1e3:+.1f} mV "
-            f"at enable; {result['cpu']:.0f} s")
+    path = " ".join(f"{code}:{result['zeros'][code] / PS:+.2f}" for code in result["path"])
+    sampler = ("unbracketed" if result["sampler"] is None
+               else f"{result['sampler'] / PS:+.1f} ps (+-{result['sampler_width'] / 2 / PS:.1f})")
+    return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code 8, sampler "
+            f"{sampler}, codes {path} ps, stops at {result['code']} ({result['reason']}) "
+            f"with {result['trimmed'] / PS:+6.2f} ps; {result['decks']} decks, "
+            f"{result['cycles']} cycles, {result['cpu']:.0f} s")
 
 
 def write_table(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "spe_code8_ps", "trim_step_ps", "sampler_ps", "end_code",
-                         "spe_predicted_ps", "spe_checked_ps", "overlap_ps", "hold_drift_ps",
-                         "alternation_ps", "dump_gap_mv", "cpu_s", "skews_ps", "charges_aC",
-                         "late"])
+        writer.writerow(["seed", "spe_code8_ps", "sampler_ps", "sampler_width_ps", "end_code",
+                         "stop", "spe_trimmed_ps", "codes_ps", "late_reads", "alternation_ps",
+                         "decks", "cycles", "cpu_s"])
         for result in results:
-            checked = result.get("checked")
             writer.writerow([
-                result["seed"], f"{result['zero'] / PS:.3f}", f"{result['step'] / PS:.3f}",
-                f"{result['sampler'] / PS:.2f}", result["code"],
-                f"{result['predicted'] / PS:.3f}",
-                "" if checked is None else f"{checked / PS:.3f}",
-                f"{result['overlap'] / PS:.2f}", f"{result['hold_drift'] / PS:.3f}",
-                f"{result['alternation'] / PS:.2f}", f"{result['dump_gap'] * 1e3:.2f}",
-                f"{result['cpu']:.1f}",
-                " ".join(f"{pair['skew'] / PS:.2f}" for pair in result["stair"]),
-                " ".join(f"{pair['charge'] * 1e18:.1f}" for pair in result["stair"]),
-                " ".join("".join(str(flag) for flag in pair["late"])
-                         for pair in result["stair"])])
+                result["seed"], f"{result['zero'] / PS:.3f}",
+                "" if result["sampler"] is None else f"{result['sampler'] / PS:.2f}",
+                f"{result['sampler_width'] / PS:.2f}",
+                result["code"], result["reason"], f"{result['trimmed'] / PS:.3f}",
+                " ".join(f"{code}:{result['zeros'][code] / PS:.3f}" for code in result["path"]),
+                " ".join(f"{code}:{''.join(str(flag) for flag in flags)}"
+                         for code, flags in result["reads"].items()),
+                f"{result['alternation'] / PS:.2f}", result["decks"], result["cycles"],
+                f"{result['cpu']:.1f}"])
 
 
 def main():
@@ -590,92 +738,93 @@ def main():
     vdd = spice.corner_vdd()
     vmid = vdd / 2
     root = spice.work_dir("offset")
-    spice.log(f"corner {corner}, runs in {root}")
+    workers = seeds.worker_count()
+    spice.log(f"corner {corner}, runs in {root}, {workers} workers")
 
-    # band that the search leaves at the preset voltage
+    # band that the search leaves at the preset voltage, and its stage edges
     band = find_band(root, vmid)
-    spice.log(f"band {band}, vctrl held at {vmid:.3f} V")
-    runner = Runner(root, band, vmid, vdd)
+    setup = bench_setup(root, band, vmid, vdd)
+    runner = Runner(setup)
+    for node in ("n0", "n5"):
+        edges = setup["edges"][node]
+        spice.log(f"band {band}, vctrl {vmid:.3f} V: the stage edge into {node} rises in "
+                  f"{edges['rise_slew'] / PS:.1f} ps and falls in {edges['fall_slew'] / PS:.1f} "
+                  f"ps (20 to 80 %)")
 
-    # nominal devices and every seed, four decks at a time
-    results = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {seed: pool.submit(runner.measure, seed, index % WORKERS + 1)
-                   for index, seed in enumerate([0, *SEEDS])}
-        for seed, future in futures.items():
-            try:
-                results[seed] = future.result()
-            except (spice.SimError, ValueError) as error:
-                pool.shutdown(cancel_futures=True)
-                raise BenchError(f"seed {seed} cannot be measured: {error}") from None
-            spice.log(summary(results[seed]))
+    # nominal power-up, whose settled state starts every other deck
+    pool = seeds.SeedRunner(root, workers)
+    settle = pool.call(lambda seed, folder: runner.power_up(folder), 0)
+    slew_gap = max(abs(value) for value in settle["slews"].values())
+    spice.log(f"nominal power-up: {settle['zero'] / PS:+.2f} ps at code 8, hold drift "
+              f"{settle['drift'] / PS:+.2f} ps, tap input slews within {100 * slew_gap:.1f} % "
+              f"of the stage's, {len(runner.state)} node voltages kept")
 
-        # Check the prediction on the nominal deck and on the seeds with the
-        # largest predicted error after the trim
-        worst = sorted(SEEDS, key=lambda seed: -abs(results[seed]["predicted"]))[:CHECKED]
-        checks = {seed: pool.submit(runner.check, results[seed], index % WORKERS + 1)
-                  for index, seed in enumerate([0, *worst])}
-        misses = []
-        for seed, future in checks.items():
-            measured, cpu = future.result()
-            result = results[seed]
-            result["checked"] = measured
-            result["cpu"] += cpu
-            gap = measured - result["predicted"]
-            spice.log(f"seed {seed:2d}: {measured / PS:+.2f} ps measured at code "
-                      f"{result['code']}, {gap / PS:+.2f} ps from the prediction")
-            if abs(gap) > AGREEMENT:
-                misses.append(seed)
+    # trim step on the nominal devices, for the first guess at each new code
+    far = decks.TRIM_MID + decks.TRIM_TRAVEL
+    zero_far, _, _, far_cycles, far_cpu = pool.call(
+        lambda seed, folder: runner.coarse(seed, folder, far), 0)
+    runner.step = (zero_far - settle["zero"]) / decks.TRIM_TRAVEL
+    spice.log(f"nominal: {zero_far / PS:+.2f} ps at code {far}, so "
+              f"{runner.step / PS:+.2f} ps a code")
 
-        # one miss and every seed is measured at its end code
-        if misses:
-            spice.log(f"the prediction misses by over {AGREEMENT / PS:.1f} ps for seeds "
-                      f"{misses}, so every seed is measured at its end code")
-            rest = [seed for seed in SEEDS if "checked" not in results[seed]]
-            more = {seed: pool.submit(runner.check, results[seed], index % WORKERS + 1)
-                    for index, seed in enumerate(rest)}
-            for seed, future in more.items():
-                results[seed]["checked"], cpu = future.result()
-                results[seed]["cpu"] += cpu
-
-    nominal = results[0]
+    # nominal and every seed over the workers
+    def report(seed, result):
+        spice.log(summary(result))
+    results = pool.run(runner.measure, [0, *SEEDS], report)
+    by_seed = {result["seed"]: result for result in results}
     table = root / "offset_table.csv"
-    write_table(table, [results[seed] for seed in [0, *SEEDS]])
+    write_table(table, results)
     spice.log(f"table in {table}")
 
-    # after the trim, the measured error wherever there is one
-    seeds = [results[seed] for seed in SEEDS]
-    before = np.array([result["zero"] for result in seeds])
-    after = np.array([result.get("checked", result["predicted"]) for result in seeds])
-    samplers = np.array([result["sampler"] for result in seeds])
+    # figures
+    seeds_only = [by_seed[seed] for seed in SEEDS]
+    nominal = by_seed[0]
+    start_gap = nominal["zero"] - settle["zero"]
+    before = np.array([result["zero"] for result in seeds_only])
+    after = np.array([result["trimmed"] for result in seeds_only])
+    samplers = [result["sampler"] for result in seeds_only
+                if result["sampler"] is not None and result["sampler_width"] <= SAMPLER_WIDTH]
+    worst = int(np.argmax(np.abs(after)))
     waves.figure("spe_worst_ps", float(np.max(np.abs(after))) / PS)
-    waves.figure("spe_worst_pretrim_ps", float(np.max(np.abs(before))) / PS)
+    waves.figure("spe_worst_seed", SEEDS[worst])
     waves.figure("spe_sigma_ps", float(np.std(after, ddof=1)) / PS)
+    waves.figure("spe_worst_pretrim_ps", float(np.max(np.abs(before))) / PS)
     waves.figure("spe_sigma_pretrim_ps", float(np.std(before, ddof=1)) / PS)
     waves.figure("spe_nominal_ps", nominal["zero"] / PS)
-    waves.figure("sampler_offset_sigma_ps", float(np.std(samplers, ddof=1)) / PS)
-    waves.figure("sampler_nominal_ps", nominal["sampler"] / PS)
-    waves.figure("trim_step_ps", nominal["step"] / PS)
-    waves.figure("pfd_overlap_ps", nominal["overlap"] / PS)
-    waves.figure("prediction_misses", len(misses))
-    everything = seeds + [nominal]
-    drift = max(abs(result["hold_drift"]) for result in everything)
-    waves.figure("hold_drift_worst_ps", drift / PS)
-    waves.figure("alternation_worst_ps", max(result["alternation"] for result in everything) / PS)
+    waves.figure("spe_nominal_trimmed_ps", nominal["trimmed"] / PS)
+    if len(samplers) >= 2:
+        waves.figure("sampler_offset_sigma_ps", float(np.std(samplers, ddof=1)) / PS)
+    waves.figure("sampler_bracketed_seeds", len(samplers))
+    waves.figure("trim_step_ps", runner.step / PS)
+    waves.figure("start_gap_ps", start_gap / PS)
+    waves.figure("slew_gap_pct", 100 * slew_gap)
+    waves.figure("stage_rise_slew_ps", setup["edges"]["n5"]["rise_slew"] / PS)
+    waves.figure("stage_fall_slew_ps", setup["edges"]["n5"]["fall_slew"] / PS)
+    waves.figure("alternation_worst_ps", max(result["alternation"] for result in results) / PS)
+    waves.figure("late_far_reads", sum(result["far_reads"] for result in results))
     waves.figure("band", band)
+    cycles = settle["cycles"] + far_cycles + sum(result["cycles"] for result in results)
+    seconds = settle["cpu"] + far_cpu + sum(result["cpu"] for result in results)
+    waves.figure("cpu_s_per_cycle", seconds / cycles)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
 
-    # A pump whose charge a cycle still drifts gives no static error
-    if drift > HOLD_DRIFT:
-        raise BenchError(f"the pump's charge a cycle drifts by {drift / PS:.2f} ps over the "
-                         f"hold cycles, over {HOLD_DRIFT / PS:.1f} ps")
+    # a start, a drift or an edge that the deck does not hold gives no figure
+    if abs(start_gap) > START_AGREEMENT:
+        raise BenchError(f"the nominal from the settled state lies {start_gap / PS:+.2f} ps from "
+                         f"the power-up, over {START_AGREEMENT / PS:.1f} ps")
+    if abs(settle["drift"]) > HOLD_DRIFT:
+        raise BenchError(f"the power-up deck still drifts {settle['drift'] / PS:+.2f} ps a pair")
+    if slew_gap > SLEW_AGREEMENT:
+        raise BenchError(f"the tap input slews lie {100 * slew_gap:.1f} % from the stage's, "
+                         f"over {100 * SLEW_AGREEMENT:.0f} %")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimError, mismatch.MismatchError, ValueError, OSError) as error:
+    except (BenchError, seeds.SeedError, spice.SimError, mismatch.MismatchError, ValueError,
+            OSError) as error:
         spice.log(f"FAIL {error}")
         sys.exit(1)

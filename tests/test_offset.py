@@ -58,13 +58,16 @@ def test_zero_skew_of_a_straight_line():
     assert offset.zero_skew(skews[::-1], charges[::-1])[0] == pytest.approx(2 * PS, abs=1e-3 * PS)
 
 
-def test_zero_skew_of_unequal_sides():
-    # 18 aC a ps below -1 ps and 22 above it, a 20 % kink, moves the crossing
-    # fitted over the bench's staircase by under 0.3 ps
-    skews = np.array(offset.STAIRCASE_PS) * PS
+def test_zero_skew_of_unequal_sides_and_one_read_near_it():
+    # 18 aC a ps below -1 ps and 22 above it, a 20 % kink: the line through
+    # +-12 ps misses the crossing, and one read at its zero comes within 0.3 ps
+    skews = np.array([-12, 12]) * PS
     for below, above in ((18e-18, 22e-18), (22e-18, 18e-18)):
-        charges = np.where(skews < -PS, below, above) * (skews / PS + 1)
-        assert offset.zero_skew(skews, charges)[0] == pytest.approx(-PS, abs=0.3 * PS)
+        def charge(skew):
+            return (below if skew < -PS else above) * (skew / PS + 1)
+        zero, slope = offset.zero_skew(skews, [charge(skew) for skew in skews])
+        assert zero == pytest.approx(-PS, abs=2.5 * PS)
+        assert offset.nearer_zero(zero, charge(zero), slope) == pytest.approx(-PS, abs=0.3 * PS)
 
 
 def test_zero_skew_of_a_sparse_bracket():
@@ -133,78 +136,85 @@ def test_threshold_rejects_a_bad_step(flags):
         offset.threshold(skews, np.array(values))
 
 
-def test_inwin_edges():
-    rows = [{"skew": value * PS, "inwin": int(-9 < value < 10)} for value in range(12, -13, -1)]
-    low, high = offset.inwin_edges(rows)
-    assert low == pytest.approx(-9.5 * PS)
-    assert high == pytest.approx(9.5 * PS)
+def test_late_at_takes_only_what_the_samples_settle():
+    samples = [(-4 * PS, 0), (-1 * PS, 0), (2 * PS, 1), (6 * PS, 1)]
+    assert offset.late_at(samples, 3 * PS) == 1
+    assert offset.late_at(samples, -2 * PS) == 0
+    assert offset.late_at(samples, 0.5 * PS) is None
+    assert offset.late_at(samples[::-1], 7 * PS) == 1
 
 
-def test_inwin_edges_beyond_the_staircase():
-    rows = [{"skew": value * PS, "inwin": int(value < 0)} for value in range(-12, 13)]
-    assert offset.inwin_edges(rows) == (-np.inf, pytest.approx(-0.5 * PS))
-    rows = [{"skew": value * PS, "inwin": int(value > 3)} for value in range(12, -13, -1)]
-    assert offset.inwin_edges(rows) == (pytest.approx(3.5 * PS), np.inf)
+def test_sampler_bracket_in_both_orders():
+    samples = [(-4 * PS, 0), (-1 * PS, 0), (2 * PS, 1), (6 * PS, 1)]
+    assert offset.sampler_bracket(samples) == pytest.approx((-1 * PS, 2 * PS))
+    assert offset.sampler_bracket(samples[::-1]) == pytest.approx((-1 * PS, 2 * PS))
+    low, high = offset.sampler_bracket([(-4 * PS, 0), (-3 * PS, 0)])
+    assert low == pytest.approx(-3 * PS) and high == np.inf
 
 
-def test_inwin_edges_with_a_mixed_pair():
-    skews = [-6, -4, -2, -2.01, 0, 2]
-    rows = [{"skew": value * PS, "inwin": flag} for value, flag in zip(skews, [1, 1, 1, 0, 0, 0])]
-    low, high = offset.inwin_edges(rows)
-    assert low == -np.inf
-    assert high == pytest.approx(-2.005 * PS)
+def test_sampler_bracket_refuses_a_mixed_span():
+    with pytest.raises(ValueError):
+        offset.sampler_bracket([(3 * PS, 0), (-1 * PS, 1)])
 
 
-@pytest.mark.parametrize("pattern", ["0000000", "0110110"])
-def test_inwin_edges_need_one_run(pattern):
-    rows = [{"skew": index * PS, "inwin": int(flag)} for index, flag in enumerate(pattern)]
-    with pytest.raises(ValueError, match="open once"):
-        offset.inwin_edges(rows)
+def test_nearer_zero_from_one_pair():
+    # -30 aC at +2 ps with 15 aC a ps puts the zero at +4 ps, not at 0 or +1
+    assert offset.nearer_zero(2 * PS, -30e-18, 15e-18 / PS) == pytest.approx(4 * PS)
+    assert offset.nearer_zero(2 * PS, 30e-18, 15e-18 / PS) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        offset.nearer_zero(0.0, 300e-18, 15e-18 / PS)
+    with pytest.raises(ValueError):
+        offset.nearer_zero(0.0, 1e-18, -15e-18 / PS)
 
 
-# trim prediction
+# trim walk
 
-def test_end_code_steps_down_from_late_and_takes_the_reversal_back():
-    # +4 ps at code 8, 1.6 ps a code, sampler at +0.5 ps: late at 8, 7 and 6
-    # (+0.8 ps), early at 5 (-0.8 ps), so the logic steps back to 6
-    errors = offset.predicted_errors(4 * PS, 1.6 * PS)
-    code, path = offset.end_code(errors, 0.5 * PS)
-    assert path == [8, 7, 6, 5, 6]
-    assert code == 6
-
-
-def test_end_code_steps_up_from_early():
-    # -3 ps at code 8 and a sampler at -1 ps: early at 8 and 9, late at 10
-    errors = offset.predicted_errors(-3 * PS, 1.6 * PS)
-    code, path = offset.end_code(errors, -1 * PS)
-    assert path == [8, 9, 10, 9]
-    assert code == 9
+def walk(errors, sampler, travel=4):
+    """Run the walk on an error a code and a sampler threshold, as the bench reads them."""
+    trim = offset.TrimWalk(travel=travel)
+    code = trim.code
+    while code is not None:
+        late = int(errors[code] > sampler)
+        code = trim.read([late, late])
+    return trim
 
 
-def test_end_code_holds_at_the_end_of_the_range():
-    errors = offset.predicted_errors(30 * PS, 1.6 * PS)
-    code, path = offset.end_code(errors, 0.0)
-    assert code == 0
-    assert path == list(range(8, -1, -1))
+def test_walk_steps_down_from_late_and_stops_where_late_flips():
+    # +4 ps at code 8 and 1.6 ps a code, sampler at +0.5 ps: late at 8, 7 and 6
+    # (+0.8 ps), early at 5 (-0.8 ps), where the walk stops
+    errors = {code: (4 + 1.6 * (code - 8)) * PS for code in range(16)}
+    trim = walk(errors, 0.5 * PS)
+    assert trim.path == [8, 7, 6, 5]
+    assert trim.code == 5 and trim.reason == "reversal"
 
 
-def test_end_code_undoes_a_step_out_of_the_window():
-    # code 7 sits at -12 ps, outside a window of +-10 ps
-    errors = {7: -12 * PS, 8: 3 * PS, 9: 5 * PS}
-    code, path = offset.end_code(errors, 0.0, window=(-10 * PS, 10 * PS))
-    assert path == [8, 7, 8]
-    assert code == 8
+def test_walk_steps_up_from_early():
+    errors = {code: (-3 + 1.6 * (code - 8)) * PS for code in range(16)}
+    trim = walk(errors, -1 * PS)
+    assert trim.path == [8, 9, 10]
+    assert trim.reason == "reversal"
 
 
-def test_end_code_never_starts_outside_the_window():
-    errors = offset.predicted_errors(12 * PS, 1.6 * PS)
-    assert offset.end_code(errors, 0.0, window=(-10 * PS, 10 * PS)) == (8, [8])
+def test_walk_stops_after_its_travel():
+    errors = {code: (30 + 1.6 * (code - 8)) * PS for code in range(16)}
+    trim = walk(errors, 0.0)
+    assert trim.path == [8, 7, 6, 5, 4]
+    assert trim.reason == "travel"
+    assert not trim.can_step()
 
 
-def test_predicted_errors_follow_the_step():
-    errors = offset.predicted_errors(2 * PS, -1.5 * PS, codes=[6, 8, 12])
-    assert errors == {6: pytest.approx(5 * PS), 8: pytest.approx(2 * PS),
-                      12: pytest.approx(-4 * PS)}
+def test_walk_holds_on_a_split_read():
+    trim = offset.TrimWalk()
+    assert trim.read([1, 0]) is None
+    assert trim.code == 8 and trim.reason == "split"
+    with pytest.raises(ValueError):
+        trim.read([1, 1])
+
+
+@pytest.mark.parametrize("flags", [[], [2, 2], [None, 1]])
+def test_walk_refuses_a_bad_read(flags):
+    with pytest.raises(ValueError):
+        offset.TrimWalk().read(flags)
 
 
 # waveform reading
@@ -243,8 +253,6 @@ def test_read_cycles_gives_skew_charge_and_flags():
     assert [row["charge"] for row in rows[1:]] == pytest.approx([-82e-18, 30e-18], abs=0.2e-18)
     assert [row["late"] for row in rows] == [0, 0, 1]
     assert [row["inwin"] for row in rows] == [1, 1, 1]
-    assert rows[0]["overlap"] is None
-    assert rows[1]["overlap"] == pytest.approx(50 * PS, abs=0.05 * PS)
     assert rows[1]["dump_gap"] == pytest.approx(2e-3)
 
 
@@ -259,13 +267,13 @@ def stepped_rows(cycles, slope=20e-18 / PS):
     for cycle in cycles:
         on = cycle[3]
         rows.append({"skew": cycle[1], "charge": slope * cycle[1] if on else None,
-                     "late": int(cycle[1] > 0), "inwin": 1, "overlap": 50 * PS if on else None,
-                     "dump_gap": 0.0, "vbp": 0.44})
+                     "late": int(cycle[1] > 0), "inwin": 1, "dump_gap": 0.0})
     return rows
 
 
 def test_pairs_average_an_alternating_charge():
-    cycles = offset.schedule([-2, 3], settle=1, hold=2)
+    cycles = offset.schedule([("settle", 8, [0.0], 1, False), ("hold", 8, [0.0], 2, True),
+                              ("stair", 8, [-2 * PS, 3 * PS], 2, True)])
     rows = stepped_rows(cycles)
     # +-300 aC from one cycle to the next over the staircase
     for index, row in enumerate(rows[3:]):
@@ -278,7 +286,7 @@ def test_pairs_average_an_alternating_charge():
 
 
 def test_pairs_need_whole_pairs_with_the_pump_on():
-    cycles = offset.schedule([0], settle=2, hold=3)
+    cycles = offset.schedule([("settle", 8, [0.0], 2, False), ("hold", 8, [0.0], 3, True)])
     rows = stepped_rows(cycles)
     with pytest.raises(ValueError, match="whole number"):
         offset.pairs(rows, cycles, "hold")
@@ -288,33 +296,18 @@ def test_pairs_need_whole_pairs_with_the_pump_on():
         offset.pairs(rows, cycles, "trim")
 
 
-def test_settle_checks_read_drift_and_alternation_in_ps():
-    cycles = offset.schedule([-2, 0, 2], settle=2, hold=4)
-    rows = stepped_rows(cycles)
-    # the second hold pair carries 10 aC more than the first: 0.5 ps at 20 aC a ps
-    rows[4]["charge"] += 10e-18
-    rows[5]["charge"] += 10e-18
-    # one staircase pair alternates by +-60 aC: 3 ps
-    rows[8]["charge"] += 60e-18
-    rows[9]["charge"] -= 60e-18
-    rows[2]["dump_gap"] = -3e-3
-    checks = offset.settle_checks(rows, cycles, 20e-18 / PS)
-    assert checks["hold_drift"] == pytest.approx(0.5 * PS)
-    assert checks["alternation"] == pytest.approx(3 * PS)
-    assert checks["dump_gap"] == pytest.approx(-3e-3)
-    with pytest.raises(ValueError):
-        offset.settle_checks(rows, cycles, -20e-18 / PS)
-
-
 # deck pieces
 
-def test_schedule_segments_hold_each_skew_for_two_cycles():
-    cycles = offset.schedule([-1, 1], [4], trim_other=12, settle=2, hold=2, trim_hold=1)
-    assert [cycle[0] for cycle in cycles] == ["settle"] * 2 + ["hold"] * 2 + ["stair"] * 4 + [
-        "trim_hold", "trim", "trim"]
-    assert [cycle[2] for cycle in cycles] == [8] * 8 + [12] * 3
-    assert [cycle[3] for cycle in cycles] == [False, False] + [True] * 9
-    assert [cycle[1] / PS for cycle in cycles[4:]] == pytest.approx([-1, -1, 1, 1, 4, 4, 4])
+def test_schedule_holds_each_skew_for_its_repeats():
+    cycles = offset.schedule([("start", 8, [0.0], 1, True), ("read", 8, [-1 * PS, 1 * PS], 2, True),
+                              ("next", 12, [4 * PS], 2, True)])
+    assert [cycle[0] for cycle in cycles] == ["start"] + ["read"] * 4 + ["next"] * 2
+    assert [cycle[2] for cycle in cycles] == [8] * 5 + [12] * 2
+    assert [cycle[1] / PS for cycle in cycles] == pytest.approx([0, -1, -1, 1, 1, 4, 4])
+    with pytest.raises(ValueError):
+        offset.schedule([("read", 16, [0.0], 2, True)])
+    with pytest.raises(ValueError):
+        offset.schedule([])
 
 
 def test_level_pwl_changes_at_the_falling_edge_of_t0():

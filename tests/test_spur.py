@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spur  # noqa: E402
-from benches.lib import spectrum, waves  # noqa: E402
+from benches.lib import records, spectrum, waves  # noqa: E402
 from model import spur as rayleigh  # noqa: E402
 
 PS = 1e-12
@@ -217,10 +217,10 @@ Values:
 \t-2e-4
 """)
     deck = "title\nvdd vdd 0 {vdd}\n"
-    assert spur.final_state(raw, deck) == {"xcp.dump": pytest.approx(0.3512)}
+    assert records.final_state(raw, deck) == {"xcp.dump": pytest.approx(0.3512)}
     raw.write_text(raw.read_text().rsplit("\n", 3)[0] + "\n")
     with pytest.raises(ValueError):
-        spur.final_state(raw, deck)
+        records.final_state(raw, deck)
 
 
 def test_line_spans_pair_each_edge_with_the_next_period():
@@ -253,3 +253,39 @@ def test_tap_edges_where_true_and_complement_cross():
     assert rises == pytest.approx([0.5e-9 + 2 * PS], abs=0.01 * PS)
     stage, _ = spur.rising_falling(data, "xline.n1", 0.35)
     assert stage == pytest.approx([0.4e-9], abs=0.01 * PS)
+
+
+def clock(time, rises, width=0.1e-9, ramp=10e-12, high=0.7):
+    """A clock with the given rising edges, each high for width."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, high * np.clip(np.minimum((time - rise) / ramp + 0.5,
+                                                            (rise + width - time) / ramp + 0.5),
+                                                 0, 1))
+    return value
+
+
+def test_edge_counts_of_a_whole_and_a_broken_clock():
+    period = spur.PERIOD
+    start = 1e-9
+    time = np.linspace(0, start + 5 * period, 200001)
+    # five edges a period, from well before the record
+    rises = list(0.18e-9 + np.arange(30) * period / 5)
+    assert spur.edge_counts(time, clock(time, rises), 0.7, start, 4) == [5, 5, 5, 5]
+
+    # one pulse gone in the third period and one gained in the first
+    broken = [rise for rise in rises if abs(rise - (start + 2.5 * period)) > 0.1 * period]
+    counts = spur.edge_counts(time, clock(time, broken), 0.7, start, 4)
+    assert sorted(counts) == [4, 5, 5, 5]
+    extra = sorted(rises + [start + 0.3 * period / 5])
+    counts = spur.edge_counts(time, clock(time, extra, width=0.05e-9), 0.7, start, 4)
+    assert 6 in counts
+
+
+def test_edge_counts_fail_on_a_short_or_silent_record():
+    period = spur.PERIOD
+    time = np.linspace(0, 3 * period, 20001)
+    with pytest.raises(ValueError):
+        spur.edge_counts(time, np.zeros_like(time), 0.7, 0.1e-9, 2)
+    with pytest.raises(ValueError):
+        spur.edge_counts(time, np.zeros_like(time), 0.7, 0.1e-9, 4)

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches import line, loop  # noqa: E402
-from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib import decks, linedeck, spice, waves  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -45,14 +45,6 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def replace_once(text, old, new):
-    count = text.count(old)
-    if count != 1:
-        raise spice.SimError(f"the line deck holds {count} copies of {old.splitlines()[0]!r}, "
-                             "not one")
-    return text.replace(old, new)
-
-
 def staircase_levels(vdd, count=LEVELS):
     return np.linspace(line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN, count)
 
@@ -64,7 +56,6 @@ def step_times(delays):
 
 def staircase_deck(band, levels, steps, probe, max_step):
     """The line bench's deck with vctrl stepped and one reference edge a step."""
-    deck = line.line_deck(band, 0.0, probe, max_step)
     bounds = np.concatenate(([0.0], np.cumsum(steps)))
 
     # stepped control voltage, 50 ps ramps
@@ -73,20 +64,16 @@ def staircase_deck(band, levels, steps, probe, max_step):
         start = bounds[index]
         points.append(f"{start:.6e} {levels[index - 1]:.4f} "
                       f"{start + 50e-12:.6e} {levels[index]:.4f}")
-    deck = replace_once(deck, "vctl vctrl 0 0.0000", f"vctl vctrl 0 pwl({' '.join(points)})")
 
     # one rising edge a step, once the bias lines have settled
-    single = decks.reference_pwl("ref", "in", [20e-9], start=line.EDGE_START)
-    stepped = decks.reference_pwl("ref", "in", list(steps), start=SETTLE)
-    deck = replace_once(deck, single, stepped)
-
-    # whole staircase, taps and bias lines
-    control = deck[deck.index(".control"):deck.index(".endc")]
-    deck = replace_once(deck, control, f""".control
-tran 5p {bounds[-1]:.4e} 0 {max_step * 1e12:g}p
-wrdata {probe} v(t0) v(t5) v(vctrl) v(vbn) v(vbp)
-""")
-    return deck.replace("vctrl 0.000", "vctrl staircase", 1)
+    return linedeck.LineDeck(
+        title=f"line bench, band {band}, vctrl staircase", band=band,
+        vctrl=f"pwl({' '.join(points)})",
+        reference=decks.reference_pwl("ref", "in", list(steps), start=SETTLE), probe=probe,
+        saved=["v(t0)", "v(t5)", "v(vctrl)", "v(vbn)", "v(vbp)"], stop=bounds[-1],
+        step=max_step,
+        cells=spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
+    ).text()
 
 
 def staircase_delays(data, levels, steps, vdd):
