@@ -423,3 +423,18 @@ halved the current at mid-window, which moved every lock to band 0, slowed the d
 (20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
 800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
 row.
+
+Offset decks from the nominal state
+-----------------------------------
+The offset bench's decks first replayed the stage edges with 24 points each from a pwl source, and
+every point was a breakpoint, so a cycle cost about 12 CPU-seconds at tt. A behavioural source
+with the same points has no breakpoints and cost half as much, but it moved the nominal charge a
+cycle by up to 15 aC (about 1.2 ps) from one cycle to the next and its mean by 0.6 ps, because its
+time steps fall differently in every cycle. Eight points from a pwl source keep the charge within
+2 aC from cycle to cycle at about 9 CPU-seconds a cycle. An operating point guided by the settled
+nominal voltages (``.nodeset``) left the dump node 25 mV below ``vctrl`` and took in 9.7 fC in the
+first cycle, so every deck now holds those voltages while its operating point is solved (``.ic``).
+A seed's pump still starts from the nominal servo and follower voltages, and at tt its first read
+cycle lay up to 150 aC from its settled charge, settling by a factor of about 0.2 a cycle (seed 2)
+or ringing by a factor of about -0.6 (seed 5), so the pair that follows can still lie about 1 to
+2 ps of skew from the settled value.

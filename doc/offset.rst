@@ -1,142 +1,124 @@
 Offset bench
 ============
 
-The offset bench measures the static phase error that device mismatch leaves in the locked loop.
-In lock the pump's net charge a cycle is zero, so the static error is the skew of t5 against t0
-at which that charge crosses zero. The bench finds this skew for the nominal devices and for 20
-fixed mismatch seeds, first at the reset trim code and then at the code where the sink-current
-trim logic would stop. It holds the specification's row for the static phase error under
-mismatch: the worst of seeds 1 to 20 after the trim (``spe_worst_ps``) must be at most 6 ps at
-every corner.
+The offset bench measures the static phase error that device mismatch leaves in the locked loop,
+after the sink-current trim has stepped as the control logic steps it. In lock the pump's net
+charge a cycle is zero, so the static error is the skew of t5 against t0 at which that charge
+crosses zero. The bench finds this skew for the nominal devices and for 20 fixed mismatch seeds
+and holds the specification's row for the static phase error under mismatch: the worst of seeds
+1 to 20 after the trim (``spe_worst_ps``) must be at most 6 ps at every corner. It runs in CI at
+tt, ss_hot and ff_cold.
 
 Testbench
 ---------
 
-The deck contains every block that sets the static error, each loaded by its next stage:
+Only the blocks that set the static error are in the deck:
 
-- the phase detector ``dll_pd``, with ``t1`` to ``t4`` held at the locked pattern so that the
-  false-lock guard passes the PFD,
-- the pump ``dll_cp`` with its replica servo and dump follower,
-- the bias block ``dll_bias``,
-- the stages that drive t0 and t5 and the two tap buffers, each stage loaded by a further stage,
-- the edge combiner on the taps.
+- the phase detector ``dll_pd``, with ``t1`` to ``t4`` held at the locked pattern (0011) so that
+  the false-lock guard passes the PFD,
+- the pump ``dll_cp`` with its replica servo and dump follower, its enable and its 4-bit trim,
+- the bias block ``dll_bias``, which makes ``vbcp`` for the pump,
+- the t0 and t5 tap buffers ``dll_tap``.
 
-Two clock sources with 20 ps edges drive the t0 and t5 stages through the bench's INVx2 and
-INVx4 inverters, and the t5 source carries the skew of each cycle. A source holds ``vctrl`` at
-mid-supply, and the charge that it takes in over a period centred on each t0 edge is the pump's
-net charge in that cycle. The skew is read at the stage outputs ``n0`` and ``n5``, where the tap
-buffers take the edges, so a tap buffer's own delay offset counts as static error. The band is
-the one whose line is nearest one period from below at mid-supply, found by a binary search with
-line bench decks. At ss_hot every band is long at mid-supply, so band 0 is used.
-
-Mismatch is a threshold offset on every device of the pump, the bias block, the detector and the
-two tap buffers, drawn with a sigma of 25 mV over the square root of the fin count by the mismatch
-helper (seeds 1 to 20, NumPy's default generator). The stages that drive the taps stay nominal.
-Their delay offset cannot enter the error, which is read at their outputs, but with mismatch on
-them the first tt seeds moved the measured skews by 5 to 19 ps, so the staircase missed the
-zero-charge skew.
-
-Schedule
---------
-
-The detector, the pump latches and the amplifiers have no operating point that ngspice finds in
-reasonable time, so every deck starts as a power-up (``uic``) with the supply and the static
-inputs ramped over 100 ps. The pump stays disabled while its servo and follower settle, and the
-detector runs from the first cycle so that its flops start cleared. Every skew is then held for
-two cycles, and the bench uses the mean of each pair, because the charge can alternate from one
-cycle to the next (see Known problems).
+A source holds ``vctrl``, and the charge that it takes in over a period centred on each t0 edge
+is the pump's net charge in that cycle. The stages are not in the deck. Each tap buffer's input
+node (``n0``, ``n5``) is driven with the edges of the nominal stage that drives it in the line,
+replayed from a pwl source through 1 kOhm. The node is loaded as the line loads it, and the tap
+outputs and the detector's outputs are loaded as the top level loads them. These loads are read
+from the netlists when the bench starts, so a resized stage, tap or combiner needs no change to
+the bench:
 
 .. list-table::
    :header-rows: 1
 
-   * - Segment
+   * - Node
+     - Load, from
+     - Taken as
+   * - ``n0``, ``n5``
+     - ``dll_line``: the next stage's input and the node's wire
+     - each gate of the next stage on the node, at its own size, with drain and source on its
+       bulk, and the wire capacitor
+   * - ``t0``, ``t0b``, ``t5``, ``t5b``
+     - ``dll_top``: the combiner's pair on the tap and the wire
+     - the same, for the combiner's devices
+   * - ``up``, ``dn``, ``vctrl``, ``vbcp``, ``late``, ``inwin`` and the other detector and pump
+       nodes
+     - ``dll_top``: wires
+     - the wire capacitors
+
+The stage edges are measured once a corner on a nominal line deck (the shared line deck, with
+the bias block, the combiner and the detector's receivers) at the bench's band and ``vctrl``, three
+reference periods long. Each rising and falling edge of ``n0`` and ``n5`` in the last whole period
+is kept as eight points from 2 % to 98 % of the swing, with the node's high time. At tt (band 7,
+0.35 V) the stage edges rise in about 142 ps and fall in about 132 ps from 20 to 80 % of the
+supply. The bench checks that the replayed edges at ``n0`` and ``n5`` keep these slews within
+10 % (``slew_gap_pct``).
+
+The band is the one whose line is nearest one period from below at mid-supply, found by a binary
+search with line bench decks, and ``vctrl`` is held at mid-supply.
+
+Mismatch is a threshold offset on every device of the pump, the bias block, the detector and the
+two tap buffers, drawn with a sigma of 25 mV over the square root of the fin count by the mismatch
+helper (seeds 1 to 20, NumPy's default generator), in that order. A stage's own delay offset is
+line spread and is read by the spur bench.
+
+Start
+-----
+
+The nominal deck runs once a corner from a power-up (``uic``, supply ramped over 100 ps): 16
+cycles with the pump disabled while its servo and follower settle, 4 cycles with it enabled at
+zero skew, then two cycles at -12 ps and two at +12 ps, and two at zero. The voltage of every node
+at its end is kept. Every other deck of the corner solves its operating point with those
+voltages held (``.ic``), so it starts within a cycle of its own settled state. An operating point
+from the same voltages as a first guess only (``.nodeset``) left the dump node 25 mV below
+``vctrl`` and needed three cycles to settle, and its first cycle took in 9.7 fC.
+
+The bench checks the start. The nominal zero-charge skew from the kept state must lie within
+0.5 ps of the power-up's (``start_gap_ps``), and the power-up's two hold pairs must agree within
+0.5 ps of skew.
+
+A deck that ngspice does not complete at a 5 ps maximum step is run again at 2 ps. Only the last
+start's ngspice messages reach the bench's output, because signoff voids a run whose output holds
+an ngspice error line. The messages of a start that a later one replaced stay in its own log file.
+
+Trim walk
+---------
+
+For each seed the bench steps the trim code as the logic does: from the reset code 8, one code a
+step toward the side that the centre sampler's ``late`` shows (late steps the code down), at most
+four steps, and never past the first reversal. ``late`` is read at the zero-charge skew of every
+code that the walk reaches, and the walk stops at the code where ``late`` flips. The error there
+is the seed's error after the trim. It is always a measured zero, never a predicted one.
+
+Every deck runs at one trim code. A skew is held for two cycles and the mean of the pair is used:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
      - Cycles
-     - Pump
-     - Trim code
-     - t5 skew (ps)
-   * - settle
-     - 18
-     - off
-     - 8
-     - 0
-   * - hold
-     - 4
-     - on
-     - 8
-     - 0
-   * - stair
-     - 18
-     - on
-     - 8
-     - -16, -9, -4, -2, 0, 2, 4, 9, 16
-   * - trim
-     - 10
-     - on
-     - 12
-     - 0, 0, 8, 16, 24
-   * - check
-     - 6 after the settle and hold segments
-     - on
-     - end code
-     - prediction rounded, and 3 ps either side
+     - t5 skew
+     - Gives
+   * - coarse, code 8
+     - 1 + 2 x 2
+     - 0, then -12 and +12 ps
+     - a first zero and the seed's charge per ps
+   * - read, every code of the walk
+     - 1 + 2
+     - the best estimate of that code's zero
+     - the zero from the pair's charge and that slope, and ``late`` on both cycles
 
-From zero the servo needs about 14 cycles to slew ``vbp`` until its replica follows ``vctrl``, and
-the follower settles within 10 cycles at ss_hot. A start from the nominal deck's settled servo and
-follower voltages (``.ic``) was tried with 6 settle cycles, but the follower's inner nodes still
-started from zero, and seed 1 at ss_hot enabled its pump with ``dump`` 210 mV below ``vctrl`` and
-drifted by 8.6 ps over the hold. Every deck therefore settles from zero, and the nominal deck and
-the seeds run side by side. After 14 settle cycles seeds 2 and 6 at ss_hot still drifted by 1.3 and
-2.1 ps over the hold, and after 18 by 0.3 and 1.2 ps, while their error at code 8 moved by under
-0.15 ps. The bench settles for 18 cycles.
+The first read of a new code is at the last code's zero plus the nominal trim step. Where the read
+zero lies more than 0.5 ps from the skew read and the ``late`` samples of the seed so far do not
+settle ``late`` there, the code is read again at the new zero, up to twice. Two reads of ``late``
+that disagree stop the walk, as a batch without a majority leaves the logic's code in place.
 
-Measurements
-------------
+The nominal trim step is measured on a coarse deck at code 12 and divided by four
+(``trim_step_ps``).
 
-For every cycle the bench reads the skew, the net charge, the time that ``up`` and ``dn`` are
-both high (the PFD overlap), and ``late`` and ``inwin`` at 0.45 of a period after the t0 edge.
-
-- The zero-charge skew comes from a straight line fitted to the pair means that bracket the first
-  change of sign and to every pair within 5.5 ps of it. Where every charge has one sign, the line
-  through the three nearest pairs may reach up to 8 ps beyond the staircase. Further out, the
-  seed cannot be measured and the bench fails.
-- The trim step is the change of the zero-charge skew from code 8 to code 12, divided by four.
-- The sampler's threshold is the skew halfway between the lowest skew where ``late`` reads 1 and
-  the highest where it reads 0. ``late`` comes from the centre sampler of the detector with the
-  seed's own mismatch. It must read 0 at the lowest skew and 1 at the highest, and near its
-  threshold two cycles of almost the same skew may read differently, which is accepted over
-  0.5 ps of skew (seed 1 at ss_hot read 1 and then 0 at +2.07 ps).
-- The window edges are read the same way from ``inwin``. An edge beyond the staircase is taken
-  as unbounded.
-
-A higher code gives more sink current and a larger static error, because the loop balances
-Iup (overlap + s) against Idn overlap. The nominal deck at tt shows +1.5 ps a code.
-
-Trim prediction and its check
------------------------------
-
-The trim logic steps the code down while the batch of ``late`` samples shows the line late and up
-while it shows it early, takes the first step of a reversal back and then freezes. Its own
-steps stay within codes 4 to 12, and it steps in ACQUIRE as well as in TRACK, so an error
-outside the window is trimmed too. The undo of a step that leaves the window in TRACK is not
-followed here. In a noiseless simulation every sample of a batch reads alike, and a reversal's
-two batch counts tie, so the bench applies the rule to the error at
-each code, predicted as the error at code 8 plus the seed's trim step times the code change. The
-code where the rule stops is the end code, and the predicted error there is the seed's error
-after the trim.
-
-The prediction is checked by a run at the end code for the nominal devices and for the four
-seeds with the largest predicted error after the trim. If one of these misses its prediction by
-more than 0.5 ps, every seed is measured at its end code. ``spe_worst_ps`` and ``spe_sigma_ps``
-use the measured error wherever there is one.
-
-Settling checks
----------------
-
-The bench compares the two pairs of the hold segment. If the net charge moves by more than
-0.5 ps of skew between them, the pump has not settled and the bench fails after printing its
-figures and table. Half the largest difference between the two cycles of a pair over the staircase is
-printed as ``alternation_worst_ps``, and the dump node against ``vctrl`` at the enable is logged
-for every seed.
+The sampler's threshold lies between the highest skew at which ``late`` read 0 and the lowest at
+which it read 1, over all the cycles of the seed. ``sampler_offset_sigma_ps`` is taken over the
+seeds where that bracket is at most 3 ps wide, and ``sampler_bracketed_seeds`` counts them.
 
 Figures
 -------
@@ -146,178 +128,112 @@ Figures
 
    * - Figure
      - Meaning
-   * - ``spe_worst_ps``
-     - largest magnitude over seeds 1 to 20 after the trim (the specification's row)
-   * - ``spe_worst_pretrim_ps``
-     - largest magnitude over seeds 1 to 20 at code 8
-   * - ``spe_sigma_ps``, ``spe_sigma_pretrim_ps``
-     - standard deviation over the seeds after and before the trim
-   * - ``spe_nominal_ps``
-     - nominal devices at code 8
-   * - ``sampler_offset_sigma_ps``, ``sampler_nominal_ps``
-     - the ``late`` sampler's threshold over the seeds, and nominal
+   * - ``spe_worst_ps``, ``spe_worst_seed``
+     - largest magnitude over seeds 1 to 20 after the trim (the specification's row), and its seed
+   * - ``spe_sigma_ps``
+     - standard deviation over the seeds after the trim
+   * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
+     - the same at code 8
+   * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
+     - nominal devices at code 8 and after the walk
+   * - ``sampler_offset_sigma_ps``, ``sampler_bracketed_seeds``
+     - the ``late`` sampler's threshold over the seeds
    * - ``trim_step_ps``
      - nominal static error change a code
-   * - ``pfd_overlap_ps``
-     - nominal ``up`` and ``dn`` overlap at the zero-charge skew
-   * - ``prediction_misses``
-     - checked seeds whose end-code error missed the prediction by over 0.5 ps
-   * - ``hold_drift_worst_ps``, ``alternation_worst_ps``
-     - settling checks, worst over the nominal deck and the seeds
-   * - ``cpu_min``, ``wall_min``
-     - CPU time of every ngspice run, and the bench's wall time
+   * - ``start_gap_ps``, ``slew_gap_pct``, ``alternation_worst_ps``, ``late_far_reads``
+     - checks of the start, the replayed edges, the pairs and the reads
+   * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
+     - the nominal stage edges into t5, 20 to 80 %
+   * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
+     - ngspice CPU a simulated cycle with its operating points, CPU of every ngspice run, and the
+       bench's wall time
 
-The bench also writes ``offset_table.csv`` in its run folder, with one row for the nominal deck
-(seed 0) and each seed: the error at code 8, the trim step, the threshold, the end code, the
-predicted and the checked error, the settling checks, the CPU seconds and the staircase itself.
+The run folder also holds ``offset_table.csv``, one row for the nominal devices (seed 0) and each
+seed, with the error at code 8, the sampler bracket, the codes walked with their zeros and
+``late`` reads, the stop and its reason, and the CPU.
 
 Running
 -------
 
-Run one corner with ``make offset CORNER=ss_hot`` (``tt`` when none is given). The bench runs four
-ngspice processes at a time, one thread each. A corner takes about 180 CPU-minutes (six to seven
-a deck), far over the architecture's 5, so the bench is a make target and is not in the
-configuration that CI runs, and the row stays open in ``signoff/pending``.
+Run one corner with ``make offset CORNER=ss_hot`` (``tt`` when none is given) or with ``signoff
+sim signoff/iriedge.toml offset --corner ss_hot``. The bench runs ``IRIEDGE_WORKERS`` decks at a
+time (2 when unset), one ngspice process and one run folder each.
 
 Results
 -------
 
-No corner has been run through all 20 seeds. The figures below are on the schematic.
-
-**Final pump, tt.** A run of the bench's measurement alone on the nominal devices and seeds 1 to
-7 (``Runner.measure`` from ``benches/offset.py``, the pump with its compensated follower, as
-committed with this guide) gave:
+The figures are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml offset
+--corner C`` on the bench of bc0c75b with two workers. Every deck of the tt run completed at its
+first start.
 
 .. list-table::
    :header-rows: 1
 
-   * - Seed
-     - Error at code 8 (ps)
-     - Trim step (ps a code)
-     - Sampler (ps)
-     - Window (ps)
-     - End code
-     - Predicted error (ps)
-   * - nominal
-     - +0.31
-     - +1.77
-     - -1.11
-     - -6.8 to +6.8
-     - 8
-     - +0.31
-   * - 1
-     - +0.22
-     - +1.88
-     - +1.08
-     - -6.9 to +13.1
-     - 8
-     - +0.22
-   * - 2
-     - +14.70
-     - +1.80
-     - +13.12
-     - +2.3 to beyond +16
-     - 8
-     - +14.70
-   * - 3
-     - -2.12
-     - +2.02
-     - -6.88
-     - -13.2 to +4.3
-     - 6
-     - -6.17
-   * - 4
-     - +18.99
-     - +1.84
-     - +13.42
-     - +7.1 to beyond +16
-     - 5
-     - +13.48
-   * - 5
-     - +3.96
-     - +1.78
-     - +3.34
-     - -3.2 to +13.3
-     - 8
-     - +3.96
-   * - 6
-     - -2.27
-     - +1.90
-     - -6.95
-     - -13.3 to +3.2
-     - 6
-     - -6.08
-   * - 7
-     - -5.16
-     - +2.61
-     - +1.16
-     - -6.8 to +6.9
-     - 10
-     - +0.07
+   * - Figure
+     - tt
+     - Limit
+   * - ``spe_worst_ps`` (seed)
+     - 14.35 ps (4)
+     - at most 6 ps
+   * - ``spe_sigma_ps``
+     - 7.75 ps
+     -
+   * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
+     - 20.95, 8.98 ps
+     -
+   * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
+     - +0.84, -0.97 ps
+     -
+   * - ``sampler_offset_sigma_ps`` (seeds)
+     - 7.12 ps (17)
+     -
+   * - ``trim_step_ps``
+     - +1.80 ps
+     -
+   * - ``start_gap_ps``, ``slew_gap_pct``
+     - +0.03 ps, 3.0 %
+     -
+   * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
+     - 141.9, 131.7 ps
+     -
+   * - ``alternation_worst_ps``, ``late_far_reads``
+     - 18.9 ps (seed 7), 0
+     -
+   * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
+     - 9.28 s, 61.4, 36.4
+     - the architecture's 7 CPU-minutes
 
-The run took 63 CPU-minutes for the eight decks. Seed 7's charge had not settled (it drifted by
-2.55 ps over the hold cycles and alternated by 7.7 ps between cycles), so the whole bench would
-stop at it. No end code was checked by a run.
+At tt (band 7) the walk stopped on a reversal for 15 seeds and after its four steps for 5. The
+seeds whose error after the trim exceeds 6 ps are 2 (+9.3 ps), 3 (-6.8), 4 (+14.4), 6 (-6.6),
+9 (+9.1), 11 (-10.6), 12 (-13.6), 17 (+8.3), 19 (+11.5) and 20 (-8.2). In every one of them the
+``late`` threshold lies several ps from zero (seed 4 at +15.0 ps, seed 12 at -11.4 ps), and the
+walk stops where the error meets it. The trim can only take the error to the sampler, so the
+detector, not the pump, sets the row.
 
-The nominal deck settles, with the charge a cycle steady within 0.26 ps of skew over the hold
-cycles and alternating by under 0.7 ps between cycles. The seeds show that the detector, not the
-pump, now sets the error: where the error at code 8 is large, the ``late`` sampler and the window
-have moved with it, and where the sampler lies away from zero the trim moves the error toward
-it. The pump alone gives 2.75 ps sigma at tt over 20 seeds (pump bench pulsed deck, 51 ps
-pulses), far less than the spread here.
-
-**Earlier pump, ss_hot.** The first runs of the bench, on the pump before its follower was
-compensated, gave the table below at ss_hot (nominal and seeds 1 to 7, 14 and 18 settle cycles,
-read from the runs with the bench's own functions). The follower settled at ss_hot but oscillated
-at tt and ff_cold, so those corners gave no figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Error at code 8 (ps)
-     - Trim step (ps a code)
-     - Sampler (ps)
-   * - nominal
-     - +1.89
-     - +2.99
-     - -1.03
-   * - 1
-     - +7.61
-     - +3.06
-     - +2.18
-   * - 2
-     - -9.88
-     - +2.78
-     - beyond -9.4
-   * - 3
-     - -1.46
-     - +3.26
-     - beyond -9.4
-   * - 4
-     - +12.47
-     - +3.68
-     - +1.05
-   * - 5
-     - +10.71
-     - +2.98
-     - +3.24
-   * - 6
-     - -10.25
-     - +3.50
-     - beyond -9.4
-   * - 7
-     - +7.72
-     - +2.90
-     - beyond +9.4
+The run costs about nine times the architecture's 7 CPU-minutes. A seed took 93 to 275
+CPU-seconds (11 to 29 cycles in 3 to 9 decks), and the power-up, the trim step and the stage
+edges about 8 CPU-minutes together.
 
 Known problems
 --------------
 
 The detector's samplers and its t0 and t5 paths are built of 1 to 4-fin devices, and their
-mismatch moves the ``late`` threshold and the window by up to about 13 ps. The trim steps toward
-that threshold, so it helps only where the sampler sits near t0. The detector must be sized for
-about 1 ps sigma on these paths, as the architecture budgets, before the row can be met.
+mismatch moves the ``late`` threshold by several ps. The trim steps toward that threshold, so it
+helps only where the sampler sits near t0. The detector must be sized for about 1 ps sigma on
+these paths, as the architecture budgets, before the row can be met.
 
-A corner costs about 180 CPU-minutes. Each deck holds about 700 devices and runs 44 to 50 cycles
-from a power-up, at about 10 ms a Newton iteration.
+The seeds' reads are not all settled. Every deck of a seed starts from the nominal devices'
+settled state, and a seed's servo and follower settle from there by a factor of about 0.2 a
+cycle, or ring by about -0.6 a cycle, so the pair after one start cycle can lie 1 to 2 ps of skew
+from the settled charge, and much more where it rings (seed 7 alternated by 18.9 ps in one pair).
+The signs are in the tt table: the first zero at code 8 from the ±12 ps pairs and the read at
+code 8 differ by up to 8.3 ps (seed 17), and the zeros along some walks are not monotonic in the
+code (seed 17: -2.1, +4.2, +3.5 ps at codes 8, 9 and 10). The walk's decisions and the figures
+therefore carry errors of a few ps for some seeds. Starting each deck of a seed from that seed's
+own settled state (the last deck's end state) is the planned fix and has not been tried.
+
+A cycle costs 6 to 9 CPU-seconds although the deck holds only the detector (about 350 devices),
+the pump (about 170), the bias block and two tap buffers. Each BSIM-CMG device evaluation costs
+about 10 us and the 5 ps maximum step gives at least 250 time points a cycle, so the deck cannot
+be much cheaper a cycle. The cost a corner comes from the cycles that the walk needs, 19 a
+seed on average at tt.

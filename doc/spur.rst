@@ -19,65 +19,33 @@ Each seed draws one threshold offset for every device of the pump, the bias bloc
 the line (its stages and tap buffers) and the combiner, in that order, with a sigma of 25 mV over
 the square root of the fin count (mismatch helper, NumPy's default generator, seeds 1 to 20).
 The output buffer stays nominal. The nominal devices are run alongside as seed 0. Every seed runs
-three decks, one after another in the same run folder:
+two decks, one after another in its worker's run folder:
 
-1. the static error deck, which finds the seed's own static phase error before the trim (trim
-   code 8),
-2. a short line deck, which measures the line at a first guess of ``vctrl``,
-3. the record deck, which holds the line at the corrected ``vctrl`` and gives the spectrum.
+1. a short line deck, which measures the line at a first guess of ``vctrl``,
+2. the record deck, which holds the line at the corrected ``vctrl`` and gives the spectrum.
 
 The band is the one that the offset bench uses, the band whose line is nearest one period from
 below at mid-supply. The nominal line is measured at mid-supply and 30 mV below it, and its lock
-voltage and delay gain follow by a straight line.
+voltage and delay gain follow by a straight line. Both decks come from the shared line deck
+(``benches/lib/linedeck.py``), which the line, ripple and plot scripts also use.
 
 Static error
 ------------
 
-The static error is the t5 to t0 skew at which the pump's net charge a cycle is zero, measured
-with the offset bench's deck and fit (``benches/offset.py``): the seed's pump, bias block and
-detector, its own t0 and t5 tap buffers from the line, nominal stages in front of them, and the
-combiner as their load. ``vctrl`` is held at the nominal lock voltage.
+The loop stretches the line to T plus its static phase error. A static error that every tap takes
+in proportion to its position puts a sawtooth on the taps, which lands at fc - 2 fref and not at
+the spur, so the bench measures one static error a corner, on the nominal devices, and drives
+every seed's line with it. It is measured by the offset bench's own function
+(``nominal_static_error`` in ``benches/offset.py``) at the spur bench's band and nominal lock
+voltage, in the spur bench's own run: the nominal power-up, the trim step at code 12 and the trim
+walk from code 8, as the offset guide describes. The error after the walk is the target, and the
+bench prints it as ``spe_nominal_ps``.
 
-A power-up from zero needs 18 cycles before the pump's servo and follower have settled, about
-130 CPU-seconds. The bench pays this once a corner, on the nominal devices, and keeps the
-voltage of every node at the end. Each seed's deck then solves its operating point with those
-voltages as the first guess (``.nodeset``), which lands on the seed's own settled servo and
-follower, and runs seven cycles:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Segment
-     - Cycles
-     - Pump
-     - t5 skew (ps)
-   * - clear
-     - 1
-     - off
-     - 0
-   * - hold
-     - 2
-     - on
-     - 0
-   * - stair
-     - 4
-     - on
-     - -12, +12
-
-The zero-charge skew comes from a straight line through the means of the three pairs, and may
-lie up to 10 ps beyond them. The charge a cycle bends a little with the skew, and at ss_hot a
-pair lay up to 1.5 ps of skew off that line (seed 14), which the bench prints
-(``fit_residual_worst_ps``). Each seed starts from its own operating point, so its pump has no
-power-up to settle from, and the bench has no hold drift check of the offset bench's kind. The
-two cycles of a pair differed by at most 1.4 ps of skew (``alternation_worst_ps``, seed 9 at
-ss_hot).
-
-Source stepping finds the operating point of most seeds in about 8 CPU-seconds, where Newton and
-gmin stepping fail on the nominal deck and take about 30 s to give up. A seed whose source
-stepping fails is retried with the full sequence, and where that fails too the deck starts from
-a power-up with the offset bench's 18 settle cycles (seeds 10 and 12 at ss_hot). Where the
-power-up stops on the time step, it runs again at a 2 ps maximum step. The table records which
-start each seed took.
+A deck that ngspice does not complete is run again with its next start: gmin stepping then
+source stepping for the line decks, and a 5 ps then a 2 ps maximum step for the static error
+decks. Only the final start's ngspice messages reach the bench's output, because signoff voids a
+run whose output holds an ngspice error line. The log file of a replaced start stays in the run
+folder.
 
 Line setting and record
 -----------------------
@@ -87,9 +55,9 @@ from the bench's 20 ps source through an INVx2 and an INVx4, with 51 % duty. Eac
 the detector's receiver, the combiner drives ``dll_obuf``, and ``clk_out`` carries 20 fF and an
 INVx4. A source holds ``vctrl``, and the bias block makes ``vbn`` and ``vbp`` from it.
 
-The line spans the stage outputs ``n0`` to ``n5``, where the static error deck reads its skew,
-and its span is the time from a rising edge at ``n0`` to the same reference edge at ``n5``. The
-bench sets it to T plus the seed's static error:
+The line spans the stage outputs ``n0`` to ``n5``, where the offset bench reads its skew, and
+its span is the time from a rising edge at ``n0`` to the same reference edge at ``n5``. The bench
+sets it to T plus the nominal static error:
 
 - The first guess is the nominal lock voltage moved by the static error over the nominal delay
   gain.
@@ -122,6 +90,17 @@ window is needed (a Hann window gives the same ratio, see the unit tests).
 The mean spur is 20 log10 of the mean of the 20 amplitude ratios, the Rayleigh mean of design
 review DR-8. The bench also prints the largest seed and its number.
 
+Output edges
+------------
+
+A line whose falling edges drift far from its rising ones can make the combiner's output stay
+put for part of a period, so ``clk_out`` loses pulses while the mean spur hides it. The bench
+counts the rising edges of ``clk_out`` (mid-supply, counted again only after the output has
+fallen below 40 % of the supply) in each of the four reference periods of the record. The periods
+are cut in the widest gap between output edges, so an edge near a cut is never counted twice.
+Every period must hold five edges. ``lost_edge_seeds`` is the number of seeds 1 to 20 with a
+period that holds more or fewer, and the seeds are logged.
+
 Rayleigh estimate
 -----------------
 
@@ -135,7 +114,7 @@ measures on the 20 seeds:
   line while the loop takes away the mean of the rising delays,
 - the sigma of a tap buffer's rising and falling delay, from ``n1`` to the crossing of ``t1``
   and ``t1b`` and so on, which does not add up,
-- the mean and sigma of the static errors, which stretch the line,
+- the one nominal static error, which stretches every seed's line alike,
 - the nominal tap duty and the nominal falling minus rising stage delay.
 
 Each sigma is taken over the seeds' deviations from the nominal line, less each seed's own mean.
@@ -172,31 +151,34 @@ Figures
      - sigma of a stage's delay over td
    * - ``sigma_tap_rise_ps``, ``sigma_tap_fall_ps``
      - sigma of a tap buffer's delay
-   * - ``spe_sigma_ps``, ``spe_mean_ps``, ``spe_worst_ps``, ``spe_nominal_ps``
-     - the static errors before the trim
-   * - ``periodic_gap_worst_ps``, ``fit_residual_worst_ps``, ``alternation_worst_ps``
-     - settling checks
-   * - ``offset_cpu_s_mean``, ``cpu_min``, ``wall_min``
-     - CPU of a static error deck, CPU of every ngspice run, and the bench's wall time
+   * - ``lost_edge_seeds``, ``nominal_lost_edges``
+     - seeds whose ``clk_out`` loses or gains an edge in a reference period (the specification's
+       row at tt and ss_hot), and the same for the nominal devices
+   * - ``spe_nominal_ps``
+     - the nominal static error after the trim walk, which every seed's line spans beyond T
+   * - ``periodic_gap_worst_ps``
+     - settling check of the record
+   * - ``static_error_cpu_min``, ``cpu_min``, ``wall_min``
+     - CPU of the static error, CPU of every ngspice run, and the bench's wall time
 
-The run folder also holds ``spur_table.csv``, one row a seed with its static error, ``vctrl``,
-span, spur, tap delays and the static error deck's pairs.
+The run folder also holds ``spur_table.csv``, one row a seed with its ``vctrl``, span, spur,
+edge counts and tap delays.
 
 Running
 -------
 
 Run one corner with ``make spur CORNER=ss_hot`` (``tt`` when none is given), or with
 ``signoff sim signoff/iriedge.toml spur --corner ss_hot``. The configuration runs the bench at tt
-and ss_hot only, where its rows stand. It runs ``IRIEDGE_WORKERS`` seeds at a time (4 when
-unset), one ngspice process each.
+and ss_hot only, where its rows stand. It runs ``IRIEDGE_WORKERS`` seeds at a time (2 when
+unset), one ngspice process and one run folder each.
 
 Results
 -------
 
-The figures below are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml
-spur --corner ss_hot`` (band 0, nominal lock at 0.331 V) on the bench as committed with this
-guide, except that the run still failed on the fitted line's distance, which the bench now
-prints only. The figures did not change with that.
+The bench as described here has not been run at either corner yet. The figures below are on the
+schematic's transistors, from ``signoff sim signoff/iriedge.toml spur --corner ss_hot`` (band 0,
+nominal lock at 0.331 V) on the earlier bench of cf476ce, which measured a static error for every
+seed on its own deck and gave no ``lost_edge_seeds``.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +210,7 @@ prints only. The figures did not change with that.
    * - ``sigma_tap_rise_ps``, ``sigma_tap_fall_ps``
      - 5.25 ps, 3.96 ps
      -
-   * - ``spe_sigma_ps``, ``spe_mean_ps``, ``spe_worst_ps``, ``spe_nominal_ps``
+   * - static error of each seed before the trim: sigma, mean, worst, nominal
      - 9.06, +5.38, 20.8, +2.25 ps
      -
    * - ``periodic_gap_worst_ps``, ``alternation_worst_ps``, ``fit_residual_worst_ps``
@@ -258,26 +240,18 @@ and a few seeds (4, 7, 9, 20) carry the mean.
 CPU
 ---
 
-The architecture gives the bench 15 CPU-minutes a corner. The ss_hot run took 62.9 CPU-minutes
-(33.9 minutes of wall time on two workers, on a machine shared with other runs), about four times
-the budget. A static error deck costs 81 CPU-seconds on average (about 8 s for the operating
-point and 7 s a cycle for its seven cycles, more for the three seeds that fell back to a full
-sequence or a power-up), and the line decks about 70 CPU-seconds a seed. The large spread makes
-most seeds need a second record, because their lock voltage lies up to 47 mV from the nominal
-one, where the delay gain has moved. The nominal settle costs 130 CPU-seconds once a corner.
+The architecture gives the bench 15 CPU-minutes a corner. The ss_hot run of the earlier bench
+took 62.9 CPU-minutes, of which about 81 CPU-seconds a seed went to its own static error deck and
+about 70 to its line decks. The bench now measures the static error once a corner, which the
+offset bench's nominal runs put at about 6 CPU-minutes at tt (power-up, code 12 and the walk),
+so a corner should take about 30 CPU-minutes, twice the budget. This has not been measured.
 
-The tt run (``signoff sim signoff/iriedge.toml spur --corner tt``, band 7, nominal lock at
-0.340 V, the bench as committed) stopped at seed 2 and gave no figures. All three starts of its
-static error deck failed: source stepping and the full sequence found no operating point, and the
-power-up deck stopped with "timestep too small" at 30.0 ns on the reference driver's node
-``ref0_b``. Seeds 2, 4 and 5 at tt all failed both operating point starts, against 2 of 20 seeds at
-ss_hot. Seed 2's power-up deck, run again by hand at a 2 ps maximum step, ran through in 472
-CPU-seconds and gave a static error of +0.65 ps, so the bench now takes that as its last start.
-The bench with this start has not been run at either corner. Before it stopped, the run gave the nominal line at -45.1 dBc with a static error of
-+0.19 ps, and seed 1 at -24.7 dBc with -6.21 ps. An earlier tt run on the single-ended tap edges
-gave seed 3 a stage spread of 2.6 ps rising and 5.3 ps falling and a tap spread of 3.0 ps, so tt
-misses the row as ss_hot does. The spread at tt has not been read over all 20 seeds, so
-``rayleigh_gap_db`` has no tt figure.
+The tt run of the earlier bench (band 7, nominal lock at 0.340 V) stopped at seed 2 and gave no
+figures, because all starts of that seed's static error deck failed and the last stopped with
+"timestep too small". A recovered start's ngspice message in the same bench's log voided an
+earlier tt run. Before it stopped, the run gave the nominal line at -45.1 dBc and seed 1 at
+-24.7 dBc. The spread at tt has not been read over all 20 seeds, so ``rayleigh_gap_db`` has no tt
+figure.
 
 Which devices set the spread
 ----------------------------
