@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line, loop  # noqa: E402
-from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib import decks, linedeck, spice, waves  # noqa: E402
 from benches.lib.spice import SimError  # noqa: E402
 
 FREF = 640e6
@@ -151,40 +151,12 @@ def ripple_deck(band, vstart, periods, probe, stop, step, pump_on, onset):
 
 def open_loop_deck(band, vctrl, periods, probe, stop, step):
     """Line, bias, combiner and detector inputs on the rippled supply, vctrl held."""
-    header = spice.header_text()
-    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
-    line_text = (spice.ROOT / "spice/dll_line.sp").read_text()
-    inputs = decks.static_inputs({**decks.band_levels(band), "preset": False})
-    ref = decks.reference_pwl("ref", "in", periods)
-    taps = " ".join(f"t{k}" for k in range(6))
-    tapsb = " ".join(f"t{k}b" for k in range(6))
-    pd_load = "\n".join(f"Xpdin{k} vdd_ip 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 0.5f"
-                        for k in range(6))
-    return f"""open-loop line on a rippled supply, band {band}, vctrl {vctrl:.3f}
-{header}
-{cells}
-{decks.DRIVERS}
-{line_text}
-{decks.OPTIONS}
-{decks.OP_SOURCE_STEPPING}
-vdd vdd 0 {{vdd}}
-{supply_lines(0)}
-{ref}
-{inputs}
-* vctrl held from vss, as the loop capacitor holds it
-vctl vctrl 0 {vctrl:.4f}
-Xbias vdd_ip 0 vctrl preset vbn vbp vbcp dll_bias
-Xline vdd_ip 0 in {taps} {tapsb} vbn vbp b0 b1 b2 b3 b4 dll_line
-Xcomb vdd_ip 0 {taps} {tapsb} outp outn dll_comb
-Rlp vdd_ip outp 1
-Rln vdd_ip outn 1
-{pd_load}
-.control
-tran 5p {stop:.4e} 0 {step:.3g}
-wrdata {probe} v(t0) v(t5) v(vdd_ip) v(vbp) v(vbn)
-.endc
-.end
-"""
+    return linedeck.LineDeck(
+        title=f"open-loop line on a rippled supply, band {band}, vctrl {vctrl:.3f}", band=band,
+        vctrl=vctrl, reference=decks.reference_pwl("ref", "in", periods), probe=probe,
+        saved=["v(t0)", "v(t5)", "v(vdd_ip)", "v(vbp)", "v(vbn)"], stop=stop, step=step,
+        cells=spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"]),
+        supply="vdd_ip", supply_lines=supply_lines(0)).text()
 
 
 def open_loop(band, vctrl, folder, step):
