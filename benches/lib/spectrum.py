@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from benches.lib import records
+
 WINDOWS = ("rectangular", "hann")
 
 
@@ -19,10 +21,6 @@ def tone_amplitudes(time, value, start, fundamental, periods, harmonics, window=
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise ValueError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("time or value is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
     if window not in WINDOWS:
         raise ValueError(f"unknown window {window!r}, expected one of {WINDOWS}")
     if not (isinstance(periods, int) and periods >= 1):
@@ -30,9 +28,7 @@ def tone_amplitudes(time, value, start, fundamental, periods, harmonics, window=
     if not (math.isfinite(fundamental) and fundamental > 0):
         raise ValueError(f"fundamental must be positive, not {fundamental!r}")
     stop = start + periods / fundamental
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise ValueError(f"record [{start:.4e}, {stop:.4e}] s lies outside the data "
-                         f"[{time[0]:.4e}, {time[-1]:.4e}] s")
+    records.check_record({"time": time, "value": value}, ["value"], start, stop, "waveform")
     count = periods * points_per_period
     bins = [int(harmonic) * periods for harmonic in harmonics]
     if any(harmonic <= 0 or harmonic != int(harmonic) for harmonic in harmonics):
