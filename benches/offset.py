@@ -401,33 +401,6 @@ def nearer_zero(skew, charge, slope, reach=REACH):
     return float(zero)
 
 
-def threshold(skews, flags, mixed=MIXED):
-    """Skew at which a sampler's output steps from 0 to 1.
-
-    The flag must read 0 at the lowest skew and 1 at the highest. Near its
-    threshold a sampler can read either way on two cycles of almost the same
-    skew, so 0s and 1s may mix over up to mixed of skew, and the threshold
-    lies halfway between the lowest skew that reads 1 and the highest that
-    reads 0.
-    """
-    skews = np.asarray(skews, dtype=float)
-    flags = np.asarray(flags)
-    if skews.ndim != 1 or skews.shape != flags.shape or skews.size < 2:
-        raise ValueError("need at least two skews with one flag each")
-    if not np.all(np.isin(flags, (0, 1))):
-        raise ValueError("flags must be 0 or 1")
-    order = np.argsort(skews, kind="stable")
-    skews, flags = skews[order], flags[order].astype(int)
-    pattern = "".join(str(flag) for flag in flags)
-    if flags[0] != 0 or flags[-1] != 1:
-        raise ValueError(f"the flag does not step from 0 to 1: {pattern}")
-    lowest_one = skews[flags == 1].min()
-    highest_zero = skews[flags == 0].max()
-    if highest_zero - lowest_one > mixed:
-        raise ValueError(f"the flag mixes 0 and 1 over more than {mixed / PS:.1f} ps: {pattern}")
-    return float((lowest_one + highest_zero) / 2)
-
-
 def late_at(samples, skew):
     """late at a skew where the samples settle it: 1 above a skew that read 1, 0 below one
     that read 0, None in between."""

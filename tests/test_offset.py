@@ -111,30 +111,7 @@ def test_zero_skew_rejects_garbled_input(skews, charges):
         offset.zero_skew(np.array(skews), np.array(charges))
 
 
-# sampler threshold and window
-
-def test_threshold_halfway_between_samples():
-    skews = np.arange(-5, 6) * PS
-    flags = (skews > 1.5 * PS).astype(int)
-    assert offset.threshold(skews, flags) == pytest.approx(1.5 * PS)
-    assert offset.threshold(skews[::-1], flags[::-1]) == pytest.approx(1.5 * PS)
-
-
-def test_threshold_with_a_mixed_pair():
-    # two cycles 0.01 ps apart read 1 and 0 at +2 ps
-    skews = np.array([-4, -2, 0, 2.0, 2.01, 4, 6]) * PS
-    flags = np.array([0, 0, 0, 1, 0, 1, 1])
-    assert offset.threshold(skews, flags) == pytest.approx(2.005 * PS)
-    assert offset.threshold(skews[::-1], flags[::-1]) == pytest.approx(2.005 * PS)
-
-
-@pytest.mark.parametrize("flags", ["11111000000", "00000000000", "00010100111", "0000011111x"])
-def test_threshold_rejects_a_bad_step(flags):
-    skews = np.arange(-5, 6) * PS
-    values = [int(flag) if flag in "01" else 2 for flag in flags]
-    with pytest.raises(ValueError):
-        offset.threshold(skews, np.array(values))
-
+# sampler and zero reads
 
 def test_late_at_takes_only_what_the_samples_settle():
     samples = [(-4 * PS, 0), (-1 * PS, 0), (2 * PS, 1), (6 * PS, 1)]

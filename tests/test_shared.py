@@ -1,4 +1,4 @@
-"""Shared bench code: record check, seed runner, node loads, line deck"""
+"""Shared bench code"""
 import sys
 import threading
 import time
