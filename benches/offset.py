@@ -61,7 +61,7 @@ STAIR = 12 * PS
 FIT_SPAN = 14 * PS
 REACH = 10 * PS
 READ_TOLERANCE = 0.5 * PS
-REREADS = 2
+REREADS = 3
 START_AGREEMENT = 0.5 * PS
 SAMPLER_WIDTH = 3 * PS
 HOLD_DRIFT = 0.5 * PS
@@ -391,14 +391,19 @@ def zero_skew(skews, charges, span=FIT_SPAN, reach=REACH):
 
 
 def nearer_zero(skew, charge, slope, reach=REACH):
-    """Zero-charge skew from one measured pair near it and the charge slope."""
+    """Zero-charge skew from one measured pair near it and the charge slope.
+
+    A zero further than reach from the skew read is cut to reach, and the
+    second value tells that it was, so the caller reads again there.
+    """
     if not slope > 0:
         raise ValueError("the charge slope must be positive")
-    zero = skew - charge / slope
-    if abs(zero - skew) > reach:
-        raise ValueError(f"zero charge {abs(zero - skew) / PS:.1f} ps from the skew read, "
-                         f"beyond {reach / PS:.0f} ps")
-    return float(zero)
+    move = -charge / slope
+    if not np.isfinite(move):
+        raise ValueError("the charge or slope is not finite")
+    if abs(move) > reach:
+        return float(skew + np.copysign(reach, move)), True
+    return float(skew + move), False
 
 
 def late_at(samples, skew):
@@ -592,8 +597,8 @@ class Runner:
                     ("read", code, [skew], 2, True)]
         rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_{tag}")
         pair = pairs(rows, cycles, "read")[0]
-        zero = nearer_zero(pair["skew"], pair["charge"], slope)
-        return {"zero": zero, "skew": pair["skew"], "late": pair["late"],
+        zero, cut = nearer_zero(pair["skew"], pair["charge"], slope)
+        return {"zero": zero, "cut": cut, "skew": pair["skew"], "late": pair["late"],
                 "alternation": abs(pair["alternation"]) / slope, "rows": rows,
                 "cycles": len(cycles), "cpu": cpu}
 
@@ -618,10 +623,13 @@ class Runner:
                 alternation = max(alternation, result["alternation"])
                 samples += [(row["skew"], row["late"]) for row in result["rows"]]
                 near = abs(result["zero"] - result["skew"]) <= READ_TOLERANCE
-                settled = late_at(samples, result["zero"])
+                settled = None if result["cut"] else late_at(samples, result["zero"])
                 if near or settled is not None:
                     break
                 guess = result["zero"]
+            if result["cut"]:
+                raise ValueError(f"seed {seed}: no zero-charge skew within {REACH / PS:.0f} ps "
+                                 f"of the last of {REREADS + 1} reads at code {code}")
             zeros[code] = result["zero"]
             if not near and settled is None:
                 far += 1

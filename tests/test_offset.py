@@ -67,7 +67,7 @@ def test_zero_skew_of_unequal_sides_and_one_read_near_it():
             return (below if skew < -PS else above) * (skew / PS + 1)
         zero, slope = offset.zero_skew(skews, [charge(skew) for skew in skews])
         assert zero == pytest.approx(-PS, abs=2.5 * PS)
-        assert offset.nearer_zero(zero, charge(zero), slope) == pytest.approx(-PS, abs=0.3 * PS)
+        assert offset.nearer_zero(zero, charge(zero), slope)[0] == pytest.approx(-PS, abs=0.3 * PS)
 
 
 def test_zero_skew_of_a_sparse_bracket():
@@ -136,12 +136,15 @@ def test_sampler_bracket_refuses_a_mixed_span():
 
 def test_nearer_zero_from_one_pair():
     # -30 aC at +2 ps with 15 aC a ps puts the zero at +4 ps, not at 0 or +1
-    assert offset.nearer_zero(2 * PS, -30e-18, 15e-18 / PS) == pytest.approx(4 * PS)
-    assert offset.nearer_zero(2 * PS, 30e-18, 15e-18 / PS) == pytest.approx(0.0, abs=1e-18)
-    with pytest.raises(ValueError):
-        offset.nearer_zero(0.0, 300e-18, 15e-18 / PS)
+    assert offset.nearer_zero(2 * PS, -30e-18, 15e-18 / PS) == (pytest.approx(4 * PS), False)
+    assert offset.nearer_zero(2 * PS, 30e-18, 15e-18 / PS)[0] == pytest.approx(0.0, abs=1e-18)
     with pytest.raises(ValueError):
         offset.nearer_zero(0.0, 1e-18, -15e-18 / PS)
+
+
+def test_nearer_zero_cuts_a_far_zero_in_both_directions():
+    assert offset.nearer_zero(0.0, 300e-18, 15e-18 / PS) == (pytest.approx(-10 * PS), True)
+    assert offset.nearer_zero(1 * PS, -300e-18, 15e-18 / PS) == (pytest.approx(11 * PS), True)
 
 
 # trim walk
