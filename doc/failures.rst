@@ -438,3 +438,7 @@ A seed's pump still starts from the nominal servo and follower voltages, and at 
 cycle lay up to 150 aC from its settled charge, settling by a factor of about 0.2 a cycle (seed 2)
 or ringing by a factor of about -0.6 (seed 5), so the pair that follows can still lie about 1 to
 2 ps of skew from the settled value.
+The first ss_hot run of the bench stopped at seed 2, whose read at its first zero at code 8 put
+the zero 12.5 ps away, beyond the 10 ps that one pair may move it. Such a read now moves the skew
+by 10 ps and reads again, up to three times, and the bench fails only where no read comes within
+10 ps.
