@@ -110,7 +110,8 @@ Every deck runs at one trim code. A skew is held for two cycles and the mean of 
 
 The first read of a new code is at the last code's zero plus the nominal trim step. Where the read
 zero lies more than 0.5 ps from the skew read and the ``late`` samples of the seed so far do not
-settle ``late`` there, the code is read again at the new zero, up to twice. Two reads of ``late``
+settle ``late`` there, the code is read again at the new zero, up to three times. One read moves
+the zero by at most 10 ps, and the bench fails where no read of a code comes within that. Two reads of ``late``
 that disagree stop the walk, as a batch without a majority leaves the logic's code in place.
 
 The nominal trim step is measured on a coarse deck at code 12 and divided by four
@@ -163,8 +164,9 @@ Results
 -------
 
 The figures are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml offset
---corner C`` on the bench of bc0c75b with two workers. Every deck of the tt run completed at its
-first start.
+--corner C`` with two workers, at tt on the bench of bc0c75b and at ss_hot on that of ebe32f7,
+which differ only where a read's zero lies beyond 10 ps (never at tt). Every deck of the tt run
+completed at its first start. ff_cold has not been run.
 
 .. list-table::
    :header-rows: 1
