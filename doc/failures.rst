@@ -441,4 +441,6 @@ or ringing by a factor of about -0.6 (seed 5), so the pair that follows can stil
 The first ss_hot run of the bench stopped at seed 2, whose read at its first zero at code 8 put
 the zero 12.5 ps away, beyond the 10 ps that one pair may move it. Such a read now moves the skew
 by 10 ps and reads again, up to three times, and the bench fails only where no read comes within
-10 ps.
+10 ps. The second ss_hot run stopped at seed 4, whose first zero from the +-12 ps pairs lay at
++24.4 ps, beyond the 10 ps that the fit may reach past them. That zero is only the first guess
+for the reads, so it may now reach 30 ps.

@@ -102,7 +102,7 @@ Every deck runs at one trim code. A skew is held for two cycles and the mean of 
    * - coarse, code 8
      - 1 + 2 x 2
      - 0, then -12 and +12 ps
-     - a first zero and the seed's charge per ps
+     - a first zero (up to 30 ps beyond the pairs) and the seed's charge per ps
    * - read, every code of the walk
      - 1 + 2
      - the best estimate of that code's zero
@@ -164,8 +164,9 @@ Results
 -------
 
 The figures are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml offset
---corner C`` with two workers, at tt on the bench of bc0c75b and at ss_hot on that of ebe32f7,
-which differ only where a read's zero lies beyond 10 ps (never at tt). Every deck of the tt run
+--corner C`` with two workers, at tt on the bench of bc0c75b and at ss_hot on that of 4cc6ae2,
+which differ only where a read's zero lies beyond 10 ps or the first zero beyond 22 ps (never
+at tt). Every deck of the tt run
 completed at its first start. ff_cold has not been run.
 
 .. list-table::
