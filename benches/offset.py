@@ -60,7 +60,6 @@ STAIR = 12 * PS
 # settling and measurement limits
 FIT_SPAN = 14 * PS
 REACH = 10 * PS
-COARSE_REACH = 30 * PS
 READ_TOLERANCE = 0.5 * PS
 REREADS = 3
 START_AGREEMENT = 0.5 * PS
@@ -589,9 +588,9 @@ class Runner:
         rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_coarse")
         stair = pairs(rows, cycles, "stair")
 
-        # The reads that follow measure the zero, so this first guess may lie far out
+        # The reads that follow measure the zero, so this first guess may lie any way out
         zero, slope = zero_skew([point["skew"] for point in stair],
-                                [point["charge"] for point in stair], reach=COARSE_REACH)
+                                [point["charge"] for point in stair], reach=np.inf)
         return zero, slope, rows, len(cycles), cpu
 
     def read(self, seed, code, skew, slope, folder, tag):

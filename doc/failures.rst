@@ -443,4 +443,5 @@ the zero 12.5 ps away, beyond the 10 ps that one pair may move it. Such a read n
 by 10 ps and reads again, up to three times, and the bench fails only where no read comes within
 10 ps. The second ss_hot run stopped at seed 4, whose first zero from the +-12 ps pairs lay at
 +24.4 ps, beyond the 10 ps that the fit may reach past them. That zero is only the first guess
-for the reads, so it may now reach 30 ps.
+for the reads. With a 30 ps reach the third run stopped at seed 9 (+46.2 ps), so the first guess
+now has no limit and the reads, each moving at most 10 ps, decide.

@@ -102,7 +102,7 @@ Every deck runs at one trim code. A skew is held for two cycles and the mean of 
    * - coarse, code 8
      - 1 + 2 x 2
      - 0, then -12 and +12 ps
-     - a first zero (up to 30 ps beyond the pairs) and the seed's charge per ps
+     - a first guess of the zero, however far beyond the pairs, and the seed's charge per ps
    * - read, every code of the walk
      - 1 + 2
      - the best estimate of that code's zero
@@ -164,10 +164,16 @@ Results
 -------
 
 The figures are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml offset
---corner C`` with two workers, at tt on the bench of bc0c75b and at ss_hot on that of 4cc6ae2,
-which differ only where a read's zero lies beyond 10 ps or the first zero beyond 22 ps (never
-at tt). Every deck of the tt run
-completed at its first start. ff_cold has not been run.
+--corner tt`` with two workers on the bench of bc0c75b. The bench has changed since only where a
+read's zero lies beyond 10 ps or the first zero beyond 22 ps, which never happened at tt. Every
+deck of the tt run completed at its first start.
+
+No ss_hot run has completed. Three runs stopped at seeds 2, 4 and 9, each on a zero further out
+than the bench then allowed (see the failure notes), and the bench as it now stands has not been
+run at ss_hot. Before stopping, the third run (4cc6ae2) gave the nominal devices +2.25 ps at code
+8 from the power-up (+1.77 ps read, -0.93 ps after the walk) and a trim step of +3.16 ps a code,
+and seeds 2 and 4 +13.15 and +15.15 ps after the trim (samplers at +12.3 and +16.7 ps), so ss_hot
+misses the row as tt does. ff_cold has not been run.
 
 .. list-table::
    :header-rows: 1

@@ -303,3 +303,12 @@ def test_cpu_seconds_from_the_log():
     assert offset.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
     with pytest.raises(ValueError):
         offset.cpu_seconds("Transient analysis time = 3\n")
+
+
+def test_zero_skew_reaches_any_way_out_when_asked():
+    # the first guess of a seed 46 ps out, from pairs at +-12 ps
+    skews = np.array([-12, 0, 12]) * PS
+    charges = 12e-18 * (skews / PS - 46)
+    assert offset.zero_skew(skews, charges, reach=np.inf)[0] == pytest.approx(46 * PS)
+    with pytest.raises(ValueError):
+        offset.zero_skew(skews, charges)
