@@ -492,3 +492,25 @@ Every ff_cold deck that holds the reference driver therefore keeps the corner's 
 is why its CPU a cycle is about twice that at tt. The noise estimate's retry at 2 ps had never
 fired, because it looked for ngspice's message in lower case only, and it now logs the retry
 without that message.
+
+Offset decks from the nominal state
+-----------------------------------
+The offset bench's decks first replayed the stage edges with 24 points each from a pwl source, and
+every point was a breakpoint, so a cycle cost about 12 CPU-seconds at tt. A behavioural source
+with the same points has no breakpoints and cost half as much, but it moved the nominal charge a
+cycle by up to 15 aC (about 1.2 ps) from one cycle to the next and its mean by 0.6 ps, because its
+time steps fall differently in every cycle. Eight points from a pwl source keep the charge within
+2 aC from cycle to cycle at about 9 CPU-seconds a cycle. An operating point guided by the settled
+nominal voltages (``.nodeset``) left the dump node 25 mV below ``vctrl`` and took in 9.7 fC in the
+first cycle, so every deck now holds those voltages while its operating point is solved (``.ic``).
+A seed's pump still starts from the nominal servo and follower voltages, and at tt its first read
+cycle lay up to 150 aC from its settled charge, settling by a factor of about 0.2 a cycle (seed 2)
+or ringing by a factor of about -0.6 (seed 5), so the pair that follows can still lie about 1 to
+2 ps of skew from the settled value.
+The first ss_hot run of the bench stopped at seed 2, whose read at its first zero at code 8 put
+the zero 12.5 ps away, beyond the 10 ps that one pair may move it. Such a read now moves the skew
+by 10 ps and reads again, up to three times, and the bench fails only where no read comes within
+10 ps. The second ss_hot run stopped at seed 4, whose first zero from the +-12 ps pairs lay at
++24.4 ps, beyond the 10 ps that the fit may reach past them. That zero is only the first guess
+for the reads. With a 30 ps reach the third run stopped at seed 9 (+46.2 ps), so the first guess
+now has no limit and the reads, each moving at most 10 ps, decide.
