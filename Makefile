@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd cp offset spur ripple ripple-nocomp rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -44,6 +44,10 @@ stage: build/python.stamp
 
 pd: build/python.stamp
 	$(PYTHON) benches/pd.py $(CORNER)
+
+# detector alone under mismatch, seeds 1 to 20 (about 45 CPU-minutes a corner)
+pd-mismatch: build/python.stamp
+	$(PYTHON) benches/pd.py $(CORNER) --seeds
 
 cp: build/python.stamp
 	$(PYTHON) benches/cp.py $(CORNER)

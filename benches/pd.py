@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.lib import decks, spice, waves  # noqa: E402
+from benches.lib import decks, mismatch, spice, waves  # noqa: E402
 
 PERIOD = 1.25e-9
 PS = 1e-12
@@ -69,28 +69,28 @@ def stimulus(segments):
     return names, np.array(delays)
 
 
-def tap_edges(delays):
+def tap_edges(delays, quiet=QUIET):
     """Rise times and periods of every tap, tap k rising k D / 5 after its t0 edge."""
-    t0_rises = QUIET + PERIOD * np.arange(len(delays))
+    t0_rises = quiet + PERIOD * np.arange(len(delays))
     for tap in range(6):
         rises = t0_rises + tap * delays / 5
         yield tap, rises, np.append(np.diff(rises), PERIOD)
 
 
-def tap_sources(delays):
+def tap_sources(delays, quiet=QUIET):
     """Drivers of the six tap buffers."""
     return "".join(decks.reference_pwl(f"s{tap}", f"n{tap}", periods, start=rises[0])
-                   for tap, rises, periods in tap_edges(delays))
+                   for tap, rises, periods in tap_edges(delays, quiet))
 
 
-def time_grid(delays):
+def time_grid(delays, quiet=QUIET):
     """Source whose corners put time points every GRID_STEP around the t0 and t5 edges.
 
     At the corners' maximum step an edge can land up to 1 ps off, which
     swamps the skews that the bench resolves. The finer grid only covers the
     edges, so it costs far less than a smaller step everywhere.
     """
-    t0_rises = QUIET + PERIOD * np.arange(len(delays))
+    t0_rises = quiet + PERIOD * np.arange(len(delays))
     edges = np.sort(np.concatenate((t0_rises, t0_rises + delays)))
     points = []
     for edge in edges:
@@ -100,7 +100,7 @@ def time_grid(delays):
     # Keep clear of the tap sources' own corners, because two breakpoints a
     # rounding error apart stopped a run with "timestep too small"
     corners = []
-    for _, rises, periods in tap_edges(delays):
+    for _, rises, periods in tap_edges(delays, quiet):
         source_rises, falls = decks.reference_edges(periods, start=rises[0])
         corners += [source_rises, source_rises + decks.EDGE, falls, falls + decks.EDGE]
     corners = np.sort(np.concatenate(corners))
@@ -178,9 +178,9 @@ wrdata {probe} {saved} i(vhold) i(vpd)
 
 # measurements
 
-def cycle_starts(t0_rises, count):
+def cycle_starts(t0_rises, count, quiet=QUIET):
     """The t0 rise of every stimulus cycle, checking that each is there."""
-    expected = QUIET + PERIOD * np.arange(count)
+    expected = quiet + PERIOD * np.arange(count)
     if len(t0_rises) < count:
         raise ValueError(f"t0 rises {len(t0_rises)} times, the stimulus has {count} cycles")
     rises = np.asarray(t0_rises[:count], dtype=float)
@@ -237,11 +237,12 @@ def intended_skews(delays):
     return [None] + [float(delay - PERIOD) for delay in delays[:-1]]
 
 
-def cycles(data, names, delays, vdd):
+def cycles(data, names, delays, vdd, quiet=QUIET, pump=True):
     """Skew, pulse widths, flags and pump charge of every stimulus cycle."""
     time = data["time"]
     half = vdd / 2
-    starts = cycle_starts(waves.crossings(time, data["v(t0)"], half, "rise"), len(names))
+    starts = cycle_starts(waves.crossings(time, data["v(t0)"], half, "rise"), len(names),
+                          quiet)
     t5 = waves.crossings(time, data["v(t5)"], half, "rise")
     rows = []
     for name, centre, intended in zip(names, starts, intended_skews(delays)):
@@ -259,7 +260,7 @@ def cycles(data, names, delays, vdd):
             "inwin": level_at(time, data["v(inwin)"], half, sample),
             "tq": "".join(str(level_at(time, data[f"v(tq{tap})"], half, sample))
                           for tap in range(1, 5)),
-            "charge": charge(time, data["i(vhold)"], begin, end),
+            "charge": charge(time, data["i(vhold)"], begin, end) if pump else None,
         })
     return rows
 
@@ -539,18 +540,247 @@ def fine_segments():
             + [(f"fine{skew:+.1f}", 1 + skew * PS / PERIOD, 1) for skew in steps])
 
 
+# seeded mismatch mode
+
+SEEDS = range(1, 21)
+# The pump is held off and vctrl is held, so nothing needs long to settle
+# and the taps start soon after the supplies
+SEED_QUIET = 0.5e-9
+# A cycle costs about 9 CPU-seconds a seed, so the sweep takes 2 ps steps
+# and places each threshold within 1 ps
+SEED_STEP_PS = 2
+SEED_SWEEP_PS = list(range(-13, 14, SEED_STEP_PS))
+SIGMA_LIMIT_PS = 1.0
+# A seed's deck can stop with "timestep too small" where the nominal one ran
+# through, at a different edge for every seed. It is run again at these
+# shares of the corner's maximum step, which moves the time points off the
+# failing instant.
+SEED_RETRY_STEPS = (0.8, 0.4)
+SEED_FIGURES = ["path_skew", "late", "inwin_low", "inwin_high"]
+
+
+def seed_segments():
+    # The first t0 edge has no t5 before it, and the edge after it meets the
+    # first skew, so the sweep needs no settling cycles
+    steps = SEED_SWEEP_PS + SEED_SWEEP_PS[-1:]
+    return [(f"skew{skew}", 1 + skew * PS / PERIOD, 1) for skew in steps]
+
+
+def seed_deck(header, cells, detector, delays, probe, corner, step=None):
+    """The detector on t0 and t5 tap buffers, loaded by the combiner and a pump held off.
+
+    t1 to t4 sit at their locked levels through 1 kOhm, so the guard passes
+    the PFD from the first t0 edge on.
+    """
+    stop = SEED_QUIET + PERIOD * (len(delays) + 0.5)
+    taps = " ".join(f"t{tap}" for tap in range(6))
+    tapbs = " ".join(f"t{tap}b" for tap in range(6))
+    loads = "\n".join(f"C{net} {net} 0 {{cwire}}" for net in
+                      ["up", "upb", "dn", "dnb", "vbn", "vbp", "vbcp", "outp", "outn"]
+                      + OUTPUTS[4:])
+    saved = " ".join(f"v({net})" for net in ["t0", "t5"] + OUTPUTS[:10])
+    ramp = f"pwl(0 0 {POWER_UP:.3e} {{vdd}})"
+    levels = {"guard_en": True, "cp_en": False, "preset": False, **decks.trim_levels(),
+              "t1": False, "t2": False, "t3": True, "t4": True,
+              "t1b": True, "t2b": True, "t3b": False, "t4b": False}
+    statics = []
+    for node, high in levels.items():
+        statics.append(f"v{node}_src {node}_src 0 {ramp if high else 0}")
+        statics.append(f"R{node}_src {node}_src {node} 1k")
+        statics.append(f"C{node} {node} 0 {{cwire}}")
+    sources = "".join(decks.reference_pwl(f"s{tap}", f"n{tap}", periods, start=rises[0])
+                      for tap, rises, periods in tap_edges(delays, SEED_QUIET)
+                      if tap in (0, 5))
+    return f"""phase detector mismatch bench
+{header}
+{cells}
+{decks.DRIVERS}
+{decks.OPTIONS}
+vdd vdd 0 {ramp}
+vpd vdd_pd 0 {ramp}
+""" + "\n".join(statics) + f"""
+
+* t0 and t5 through bench drivers into alike tap buffers
+{sources}
+{time_grid(delays, SEED_QUIET)}
+Xtap0 vdd 0 n0 t0 t0b dll_tap
+Xtap5 vdd 0 n5 t5 t5b dll_tap
+Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
+
+* detector, and the pump as its load
+* Without the pump the decks stopped with "timestep too small" at the PFD
+* reset, with bench inverters of the pump's gate fins on up and dn or
+* without them, so the pump stays in and is disabled.
+Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv {detector}
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
+Xbias vdd 0 vctrl preset vbn vbp vbcp dll_bias
+vhold vctrl 0 {{vdd/2}}
+
+* wire loads
+{loads}
+
+.control
+tran {step or decks.max_step(corner):.3g} {stop:.5e} uic
+wrdata {probe} {saved} i(vpd)
+.endc
+.end
+"""
+
+
+def seed_figures(rows):
+    """Path skew, late threshold and window edges of one seed's sweep.
+
+    The path skew is the skew of t5 against t0 at which up and dn are
+    equally wide, so a slow t0 path reads negative. A figure that the sweep
+    cannot give is None, with the reason in the list of problems.
+    """
+    if any(row["skew"] is None for row in rows):
+        raise ValueError("a sweep cycle has no t5 edge")
+    bad = [row["tq"] for row in rows if row["tq"] != LOCKED_PATTERN]
+    if bad:
+        raise ValueError(f"tq leaves 0011 in the sweep: {' '.join(bad)}")
+    skews = np.array([row["skew"] for row in rows])
+    near = np.abs(skews) <= OUTER_PS * PS
+    balance = np.array([row["up"] - row["dn"] for row in rows])
+    figures, problems = {}, []
+    figures["path_skew"], _ = zero_skew(skews[near], balance[near])
+    centre = rows[int(np.argmin(np.abs(skews)))]
+    figures["overlap"] = min(centre["up"], centre["dn"])
+    try:
+        figures["inwin_low"], figures["inwin_high"] = flag_edges(
+            skews, [row["inwin"] for row in rows])
+    except ValueError as error:
+        figures["inwin_low"] = figures["inwin_high"] = None
+        problems.append(f"inwin: {error}")
+    try:
+        figures["late"] = step_edge(skews, [row["late"] for row in rows])
+    except ValueError as error:
+        figures["late"] = None
+        problems.append(f"late: {error}")
+    return figures, problems
+
+
+def seed_spread(nominal, seeds):
+    """Mean, sigma and worst departure from nominal of each figure over the seeds.
+
+    seeds maps a seed to its figures, None where a figure is missing. The
+    worst is the seed farthest from the nominal value, kept with its sign.
+    """
+    spread = {}
+    for name in SEED_FIGURES:
+        if nominal.get(name) is None:
+            raise ValueError(f"no nominal {name}")
+        found = {seed: figures[name] for seed, figures in seeds.items()
+                 if figures.get(name) is not None}
+        if len(found) < 2:
+            raise ValueError(f"{name}: need two seeds or more for a sigma")
+        values = np.array(list(found.values()), dtype=float)
+        departures = values - nominal[name]
+        worst = int(np.argmax(np.abs(departures)))
+        spread[name] = {"nominal": nominal[name], "mean": float(np.mean(values)),
+                        "sigma": float(np.std(values, ddof=1)),
+                        "worst": float(departures[worst]),
+                        "worst_seed": list(found)[worst], "count": len(found)}
+    return spread
+
+
+def run_seeds(corner, vdd, check, seeds=SEEDS):
+    folder = spice.work_dir("pd_seeds")
+    header = spice.header_text()
+    cells = spice.cell_netlist(["dll_pd", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
+    names, delays = stimulus(seed_segments())
+    spice.log(f"{corner}: nominal and seeds {seeds[0]} to {seeds[-1]}, "
+              f"{len(delays)} cycles a deck, skews {SEED_SWEEP_PS[0]} to {SEED_SWEEP_PS[-1]} ps "
+              f"in {SEED_STEP_PS} ps steps")
+
+    # draw the detector's offsets, one copy a seed
+    detectors = {0: ("", "dll_pd")}
+    for seed in seeds:
+        name = f"dll_pd_seed{seed}"
+        varied, _ = mismatch.vary(cells, {name: "dll_pd"}, seed)
+        detectors[seed] = (varied, name)
+
+    # Retry a stopped deck at a smaller step, and report only the last failure
+    def run_seed_deck(label, netlist, name):
+        steps = [None] + [share * decks.max_step(corner) for share in SEED_RETRY_STEPS]
+        for index, step in enumerate(steps):
+            try:
+                return spice.run(seed_deck(header, netlist, name, delays, f"{label}.txt",
+                                           corner, step), folder, label)
+            except spice.SimError as error:
+                if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                    raise
+                spice.log(f"{label}: deck stopped, running it again at a "
+                          f"{steps[index + 1] / PS:.1f} ps maximum step")
+
+    def run_one(seed):
+        begin = time.time()
+        varied, name = detectors[seed]
+        label = f"seed{seed}" if seed else "nominal"
+        try:
+            run_seed_deck(label, cells + varied, name)
+            rows = cycles(waves.load(folder / f"{label}.txt"), names, delays, vdd,
+                          SEED_QUIET, pump=False)[1:]
+            figures, problems = seed_figures(rows)
+        except (spice.SimError, ValueError) as error:
+            check(False, f"{label}: {error}")
+            return None
+        for problem in problems:
+            check(False, f"{label}: {problem}")
+        spice.log(f"{label} ran in {time.time() - begin:.0f} s: " + ", ".join(
+            f"{key} {value / PS:+.2f} ps" if value is not None else f"{key} none"
+            for key, value in figures.items()))
+        return figures
+
+    jobs = int(os.environ.get("IRIEDGE_WORKERS", os.environ.get("PD_JOBS", "2")))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(detectors, pool.map(run_one, detectors)))
+
+    # sigma and worst over the seeds that ran
+    nominal = results.pop(0)
+    found = {seed: figures for seed, figures in results.items() if figures is not None}
+    check(len(found) == len(seeds), f"{len(seeds) - len(found)} seeds gave no figures")
+    if nominal is None or len(found) < 2:
+        check(False, "no nominal figures or too few seeds for a sigma")
+        return
+    spread = seed_spread(nominal, found)
+    spice.log("figure       nominal ps  mean ps  sigma ps  worst ps  seed  seeds")
+    for name, row in spread.items():
+        spice.log(f"{name:12} {row['nominal'] / PS:10.2f} {row['mean'] / PS:8.2f} "
+                  f"{row['sigma'] / PS:9.2f} {row['worst'] / PS:+9.2f} {row['worst_seed']:5} "
+                  f"{row['count']:6}")
+        waves.figure(f"{name}_nominal_ps", row["nominal"] / PS)
+        waves.figure(f"{name}_sigma_ps", row["sigma"] / PS)
+        waves.figure(f"{name}_worst_ps", row["worst"] / PS)
+        waves.figure(f"{name}_worst_seed", row["worst_seed"])
+        check(row["sigma"] / PS <= SIGMA_LIMIT_PS,
+              f"{name} sigma {row['sigma'] / PS:.2f} ps, budget {SIGMA_LIMIT_PS} ps")
+    centre = (nominal["inwin_low"] + nominal["inwin_high"]) / 2
+    waves.figure("inwin_centre_nominal_ps", centre / PS)
+    waves.figure("overlap_nominal_ps", nominal["overlap"] / PS)
+
+
 def main():
     started = time.time()
-    if len(sys.argv) > 2:
-        raise SystemExit("usage: pd.py [corner]")
-    if len(sys.argv) == 2 and not os.environ.get("SIGNOFF_CORNER"):
-        os.environ["CORNER"] = sys.argv[1]
+    arguments = sys.argv[1:]
+    seeded = "--seeds" in arguments
+    if seeded:
+        arguments.remove("--seeds")
+    if len(arguments) > 1:
+        raise SystemExit("usage: pd.py [corner] [--seeds]")
+    if arguments and not os.environ.get("SIGNOFF_CORNER"):
+        os.environ["CORNER"] = arguments[0]
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
+    check = Checks()
+    if seeded:
+        # PD_SEEDS=N takes seeds 1 to N alone, for a quick look while sizing
+        count = int(os.environ.get("PD_SEEDS", len(SEEDS)))
+        run_seeds(corner, vdd, check, SEEDS[:count])
+        return finish(started, check)
     folder = spice.work_dir("pd")
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_pd", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
-    check = Checks()
 
     # build and run both decks side by side
     runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1],
@@ -585,6 +815,10 @@ def main():
             spice.log("fine sweep")
             evaluate_fine(waves.load(folder / "fine.txt"), vdd, coarse, check)
 
+    return finish(started, check)
+
+
+def finish(started, check):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
@@ -598,6 +832,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, ValueError, KeyError, OSError) as error:
+    except (spice.SimError, mismatch.MismatchError, ValueError, KeyError, OSError) as error:
         spice.log(f"FAIL {error}")
         sys.exit(1)

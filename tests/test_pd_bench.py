@@ -283,3 +283,108 @@ def test_turn_on_without_a_target_edge_fails():
         pd.turn_on(time, a, np.zeros_like(a), VDD / 2, "rise", "rise", 0, 1e-9)
     with pytest.raises(ValueError):
         pd.turn_on(time, a, a, VDD / 2, "rise", "rise", 500 * PS, 1e-9)
+
+
+# seeded mismatch mode
+
+def seed_rows(path_skew=1.5, late=3.0, low=-7.0, high=9.0, gain=1.0):
+    """Sweep rows whose up - dn crosses zero at path_skew and whose flags step as given."""
+    rows = []
+    for skew in pd.SEED_SWEEP_PS:
+        balance = gain * (skew - path_skew)
+        rows.append({"skew": skew * PS, "up": (50 + balance / 2) * PS,
+                     "dn": (50 - balance / 2) * PS, "late": int(skew > late),
+                     "inwin": int(low < skew < high), "tq": pd.LOCKED_PATTERN})
+    return rows
+
+
+def test_seed_figures_of_a_known_sweep():
+    figures, problems = pd.seed_figures(seed_rows())
+    assert problems == []
+    assert figures["path_skew"] == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert figures["late"] == pytest.approx(4.0 * PS)
+    assert figures["inwin_low"] == pytest.approx(-6.0 * PS)
+    assert figures["inwin_high"] == pytest.approx(8.0 * PS)
+
+
+def test_seed_figures_tell_a_slow_t0_path_from_a_slow_t5_path():
+    slow_t0, _ = pd.seed_figures(seed_rows(path_skew=-2.0))
+    slow_t5, _ = pd.seed_figures(seed_rows(path_skew=+2.0))
+    assert slow_t0["path_skew"] == pytest.approx(-2.0 * PS, abs=0.01 * PS)
+    assert slow_t5["path_skew"] == pytest.approx(+2.0 * PS, abs=0.01 * PS)
+    steep, _ = pd.seed_figures(seed_rows(path_skew=-2.0, gain=2.0))
+    assert steep["path_skew"] == pytest.approx(-2.0 * PS, abs=0.01 * PS)
+
+
+def test_seed_figures_keep_a_window_that_does_not_close():
+    figures, problems = pd.seed_figures(seed_rows(high=20.0))
+    assert figures["inwin_low"] is None and figures["inwin_high"] is None
+    assert figures["late"] == pytest.approx(4.0 * PS)
+    assert len(problems) == 1 and problems[0].startswith("inwin")
+
+
+def test_seed_figures_reject_a_missing_edge_or_a_broken_pattern():
+    rows = seed_rows()
+    rows[3]["skew"] = None
+    with pytest.raises(ValueError):
+        pd.seed_figures(rows)
+    rows = seed_rows()
+    rows[5]["tq"] = "0111"
+    with pytest.raises(ValueError):
+        pd.seed_figures(rows)
+
+
+def figures(path_skew, late, low=-8.0, high=8.0):
+    return {"path_skew": path_skew * PS, "late": late * PS,
+            "inwin_low": low * PS, "inwin_high": high * PS}
+
+
+def test_seed_spread_gives_sigma_and_the_signed_worst():
+    nominal = figures(0.0, 0.0)
+    seeds = {1: figures(1.0, -3.0), 2: figures(-1.0, 2.0), 3: figures(0.0, 1.0)}
+    spread = pd.seed_spread(nominal, seeds)
+    assert spread["path_skew"]["sigma"] == pytest.approx(1.0 * PS)
+    assert spread["late"]["worst"] == pytest.approx(-3.0 * PS)
+    assert spread["late"]["worst_seed"] == 1
+    seeds[1], seeds[2] = figures(1.0, 3.0), figures(-1.0, -2.0)
+    spread = pd.seed_spread(nominal, seeds)
+    assert spread["late"]["worst"] == pytest.approx(3.0 * PS)
+    assert spread["late"]["worst_seed"] == 1
+
+
+def test_seed_spread_measures_from_the_nominal_value():
+    spread = pd.seed_spread(figures(0.0, 2.0), {1: figures(0.0, 2.5), 2: figures(0.0, 3.5)})
+    assert spread["late"]["worst"] == pytest.approx(1.5 * PS)
+    assert spread["late"]["mean"] == pytest.approx(3.0 * PS)
+
+
+def test_seed_spread_skips_a_missing_figure_and_fails_without_two():
+    seeds = {1: figures(1.0, 1.0), 2: figures(2.0, 2.0), 3: figures(0.0, 0.0)}
+    seeds[3]["inwin_high"] = None
+    spread = pd.seed_spread(figures(0.0, 0.0), seeds)
+    assert spread["inwin_high"]["count"] == 2
+    assert spread["path_skew"]["count"] == 3
+    seeds[2]["inwin_high"] = None
+    with pytest.raises(ValueError):
+        pd.seed_spread(figures(0.0, 0.0), seeds)
+    with pytest.raises(ValueError):
+        pd.seed_spread({**figures(0.0, 0.0), "late": None}, {1: figures(1, 1), 2: figures(2, 2)})
+
+
+def test_seed_segments_start_at_the_first_skew():
+    names, delays = pd.stimulus(pd.seed_segments())
+    skews = [skew / PS for skew in pd.intended_skews(delays)[1:]]
+    assert skews == pytest.approx(pd.SEED_SWEEP_PS)
+    assert len(delays) == len(pd.SEED_SWEEP_PS) + 1
+
+
+def test_seed_deck_holds_the_varied_detector():
+    cells = ".subckt dll_pd vdd vss a y\nMn y a vss vss nmos_lvt l=21n nfin=4\n.ends dll_pd\n"
+    varied, table = pd.mismatch.vary(cells, {"dll_pd_seed3": "dll_pd"}, 3)
+    _, delays = pd.stimulus(pd.seed_segments())
+    text = pd.seed_deck("* tt", cells + varied, "dll_pd_seed3", delays, "x.txt", "tt")
+    detector = [line for line in text.splitlines() if line.startswith("Xpd ")]
+    assert len(detector) == 1 and detector[0].endswith(" dll_pd_seed3")
+    assert "delvtrand" in varied and len(table) == 1
+    assert "Xtap0 " in text and "Xtap5 " in text and "Xtap1 " not in text
+    assert "vcp_en_src cp_en_src 0 0" in text
