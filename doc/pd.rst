@@ -287,3 +287,91 @@ ff_cold, so the six-inverter reset adds 12 to 21 ps of overlap.
 The bench takes 20 to 29 CPU minutes a corner, more than the other block benches, because the
 sweeps need one reference cycle a step and the time grid. It is a make target and is not part
 of CI.
+
+Matching
+--------
+
+Every threshold that a slow edge crosses turns its own offset into delay (offset over slew), so
+the t0 and t5 paths up to the PFD flops and the three samplers that read t5 for ``late`` and
+``inwin`` set the detector's share of the static phase error under mismatch. Each of them has
+its own budget, at tt, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget (sigma over seeds 1 to 20)
+   * - skew of the t0 and t5 paths up to the PFD flops (``path_skew``)
+     - at most 1 ps
+   * - ``late`` threshold against t0 (``late``)
+     - at most 1 ps
+   * - ``inwin`` opening and closing edges (``inwin_low``, ``inwin_high``)
+     - at most 1 ps each
+
+Mismatch testbench
+~~~~~~~~~~~~~~~~~~
+
+``make pd-mismatch CORNER=tt`` runs ``benches/pd.py tt --seeds``. It runs one deck with the
+nominal devices and one a seed, two at a time (``IRIEDGE_WORKERS``), and each seed's detector is
+a copy of ``dll_pd`` with a threshold offset drawn on every device by the mismatch helper
+(25 mV over the square root of the fin count, NumPy's default generator). ``PD_SEEDS=N`` takes
+seeds 1 to N alone, for a quick look while sizing.
+
+The deck holds the detector, driven on t0 and t5 by nominal ``dll_tap`` buffers behind the bench's
+INVx2- and INVx4-sized inverters, so the receivers see the slew of a real tap. The taps are
+loaded by ``dll_comb``, and t1 to t4 sit at their locked levels (0011) through 1 kOhm, so the
+guard passes the PFD from the first t0 edge on. The outputs drive a nominal ``dll_cp``, held off
+with ``cp_en`` low, with ``dll_bias`` and a source holding ``vctrl`` at mid-supply. The taps start
+0.5 ns after the supply ramp, and the skew of t5 against t0 steps from -13 to +13 ps in 2 ps
+steps, one reference cycle a step. The time grid of the nominal bench covers the rising and the
+falling edges of t0 and t5. A deck that stops with "timestep too small" is run again at a 4 ps
+and then a 2 ps maximum step.
+
+For each deck the bench gives the skew at which ``up`` and ``dn`` are equally wide, from a line
+through the steps within 10 ps (a slow t0 path reads negative), and the skews at which ``late``
+turns on and ``inwin`` opens and closes, each halfway between the steps either side. A threshold
+is therefore placed within 1 ps, which adds about 0.6 ps rms to its spread. It prints each
+figure's nominal value, sigma over the seeds, and the seed farthest from nominal with its signed
+departure (``late_sigma_ps``, ``late_worst_ps``, ``late_worst_seed`` and so on), and it fails when
+a sigma exceeds 1 ps or a seed gives no figure. A deck costs about 2.5 CPU-minutes at 5 ps.
+
+Results
+~~~~~~~
+
+The first table gives ``PD_SEEDS=10 python3 benches/pd.py tt --seeds`` on the detector of commit
+5b5d115 (1 to 4-fin paths), seeds 1 to 10, 31 CPU-minutes. Seeds 1 and 3 ran at 4 ps after
+stopping at 5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nominal (ps)
+     - sigma (ps)
+     - worst departure (ps, seed)
+   * - ``path_skew``
+     - -0.45
+     - 1.60
+     - -2.87 (8)
+   * - ``late``
+     - +0.02
+     - 1.27
+     - -2.02 (4)
+   * - ``inwin_low``
+     - -7.99
+     - 1.28
+     - +2.03 (6)
+   * - ``inwin_high``
+     - +8.01
+     - 0.65
+     - +2.03 (6)
+
+The path skew, the ``late`` threshold and the opening edge miss the budget. The thresholds fall
+on the 2 ps grid of the sweep in most seeds, so their sigma is known only to about 0.3 ps. Note
+that the detector alone moves ``late`` by at most 2 ps, far less than the 13 ps that the offset
+bench found with the pump, the bias and the tap buffers varied as well.
+
+The nominal PD bench on the same detector (``python3 benches/pd.py tt``, 24.1 CPU-minutes)
+passed every check: ``overlap_ps`` 53.1, ``inwin_low_ps`` -7.50, ``inwin_high_ps`` +8.51,
+``inwin_centre_ps`` +0.50, ``late_threshold_ps`` -0.32, ``static_skew_ps`` -0.43, ``pd_gain``
+1.04, ``pump_slope_ratio`` 1.05, ``pump_residual_ps`` 0.72 and ``power_uw`` 33.6.
