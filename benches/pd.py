@@ -83,15 +83,19 @@ def tap_sources(delays, quiet=QUIET):
                    for tap, rises, periods in tap_edges(delays, quiet))
 
 
-def time_grid(delays, quiet=QUIET):
+def time_grid(delays, quiet=QUIET, falling=False):
     """Source whose corners put time points every GRID_STEP around the t0 and t5 edges.
 
     At the corners' maximum step an edge can land up to 1 ps off, which
     swamps the skews that the bench resolves. The finer grid only covers the
-    edges, so it costs far less than a smaller step everywhere.
+    edges, so it costs far less than a smaller step everywhere. With falling
+    set it covers the falling edges of t0 and t5 too.
     """
     t0_rises = quiet + PERIOD * np.arange(len(delays))
-    edges = np.sort(np.concatenate((t0_rises, t0_rises + delays)))
+    edges = [t0_rises, t0_rises + delays]
+    if falling:
+        edges += [rises + decks.DUTY * PERIOD for rises in edges]
+    edges = np.sort(np.concatenate(edges))
     points = []
     for edge in edges:
         points.extend(np.arange(edge + GRID_SPAN[0], edge + GRID_SPAN[1], GRID_STEP))
@@ -551,11 +555,12 @@ SEED_QUIET = 0.5e-9
 SEED_STEP_PS = 2
 SEED_SWEEP_PS = list(range(-13, 14, SEED_STEP_PS))
 SIGMA_LIMIT_PS = 1.0
-# A seed's deck can stop with "timestep too small" where the nominal one ran
-# through, at a different edge for every seed. It is run again at these
-# shares of the corner's maximum step, which moves the time points off the
-# failing instant.
-SEED_RETRY_STEPS = (0.8, 0.4)
+# The time grid fixes the points at the t0 and t5 edges, so the seed decks
+# run at 5 ps at every corner, ff_cold included. A seed's deck can stop with
+# "timestep too small" where the nominal one ran through, at a different
+# edge for every seed, so it is run again at 4 ps and then 2 ps, which moves
+# the time points off the failing instant.
+SEED_STEPS = (5e-12, 4e-12, 2e-12)
 SEED_FIGURES = ["path_skew", "late", "inwin_low", "inwin_high"]
 
 
@@ -601,8 +606,11 @@ vpd vdd_pd 0 {ramp}
 """ + "\n".join(statics) + f"""
 
 * t0 and t5 through bench drivers into alike tap buffers
+* The time grid covers the falling edges too, because t0 and t5 fall within
+* a few ps of each other near zero skew and the sized detector's decks
+* stopped there with "timestep too small" at 5 and 4 ps.
 {sources}
-{time_grid(delays, SEED_QUIET)}
+{time_grid(delays, SEED_QUIET, falling=True)}
 Xtap0 vdd 0 n0 t0 t0b dll_tap
 Xtap5 vdd 0 n5 t5 t5b dll_tap
 Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
@@ -689,7 +697,8 @@ def run_seeds(corner, vdd, check, seeds=SEEDS):
     header = spice.header_text()
     cells = spice.cell_netlist(["dll_pd", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
     names, delays = stimulus(seed_segments())
-    spice.log(f"{corner}: nominal and seeds {seeds[0]} to {seeds[-1]}, "
+    chosen = f"seeds {seeds[0]} to {seeds[-1]}" if len(seeds) else "no seeds"
+    spice.log(f"{corner}: nominal and {chosen}, "
               f"{len(delays)} cycles a deck, skews {SEED_SWEEP_PS[0]} to {SEED_SWEEP_PS[-1]} ps "
               f"in {SEED_STEP_PS} ps steps")
 
@@ -702,7 +711,7 @@ def run_seeds(corner, vdd, check, seeds=SEEDS):
 
     # Retry a stopped deck at a smaller step, and report only the last failure
     def run_seed_deck(label, netlist, name):
-        steps = [None] + [share * decks.max_step(corner) for share in SEED_RETRY_STEPS]
+        steps = SEED_STEPS
         for index, step in enumerate(steps):
             try:
                 return spice.run(seed_deck(header, netlist, name, delays, f"{label}.txt",
