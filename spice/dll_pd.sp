@@ -8,35 +8,17 @@ Mp y a vdd vdd pmos_lvt l=21n nfin=2
 Mn y a vss vss nmos_lvt l=21n nfin=2
 .ends pd_inv
 
-* receiver inverter
+* receiver inverter, 3 fins
 .subckt pd_rx vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=8 $ 8.8 mV sigma where the tap's edge crosses
-Mn y a vss vss nmos_lvt l=21n nfin=8 $ same as Mp
+Mp y a vdd vdd pmos_lvt l=21n nfin=3
+Mn y a vss vss nmos_lvt l=21n nfin=3
 .ends pd_rx
-
-* inverter of the matched t0 and t5 paths
-.subckt pd_inv8 vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins at every matched crossing
-Mn y a vss vss nmos_lvt l=21n nfin=8 $ same as Mp
-.ends pd_inv8
 
 * output driver, 4 fins for the pump switch gates
 .subckt pd_drv vdd vss a y
 Mp y a vdd vdd pmos_lvt l=21n nfin=4
 Mn y a vss vss nmos_lvt l=21n nfin=4
 .ends pd_drv
-
-* driver inside the matched paths
-.subckt pd_drv8 vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins at every matched crossing
-Mn y a vss vss nmos_lvt l=21n nfin=8 $ same as Mp
-.ends pd_drv8
-
-* sampler clock driver
-.subckt pd_drv16 vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=16 $ four times pd_drv for three 8-fin samplers
-Mn y a vss vss nmos_lvt l=21n nfin=16 $ same as Mp
-.ends pd_drv16
 
 .subckt pd_nand2 vdd vss a b y
 Mpa y a vdd vdd pmos_lvt l=21n nfin=2
@@ -45,14 +27,6 @@ Mna y a x vss nmos_lvt l=21n nfin=2
 Mnb x b vss vss nmos_lvt l=21n nfin=2
 Cw x vss {cwire}
 .ends pd_nand2
-
-.subckt pd_nand2_8 vdd vss a b y
-Mpa y a vdd vdd pmos_lvt l=21n nfin=8 $ 8 fins at every matched crossing
-Mpb y b vdd vdd pmos_lvt l=21n nfin=8 $ same as Mpa
-Mna y a x vss nmos_lvt l=21n nfin=8 $ same as Mpa, 16 fins of area in the stack
-Mnb x b vss vss nmos_lvt l=21n nfin=8 $ same as Mna
-Cw x vss {cwire}
-.ends pd_nand2_8
 
 .subckt pd_nand3 vdd vss a b c y
 Mpa y a vdd vdd pmos_lvt l=21n nfin=2
@@ -109,57 +83,6 @@ Cw5 x3 vss {cwire}
 Cw6 qb vss {cwire}
 .ends pd_tspc
 
-* late and window sampler, four times pd_tspc so that every device that
-* races the clock against t5 has 8 fins. The output inverter stays small,
-* because q is read long after the race is decided.
-.subckt pd_tspc8 vdd vss clk d q qb
-Mp1 x1 d vdd vdd pmos_lvt l=21n nfin=8 $ data input, alike in all three samplers
-Mp2 a clk x1 vdd pmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mn1 a d vss vss nmos_lvt l=21n nfin=8 $ data input, 8 fins like Mp1
-Mp3 b clk vdd vdd pmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mn2 b a x2 vss nmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mn3 x2 clk vss vss nmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mp4 qb b vdd vdd pmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mn4 qb clk x3 vss nmos_lvt l=21n nfin=8 $ four times pd_tspc
-Mn5 x3 b vss vss nmos_lvt l=21n nfin=8 $ four times pd_tspc
-Xq vdd vss qb q pd_inv
-* The cell is four times pd_tspc, so its local nets carry four times cwire,
-* and qb, which drives only the small output inverter, carries 1 fF. With
-* cwire alone the PD bench stopped with "timestep too small".
-Cw1 x1 vss {4*cwire}
-Cw2 a vss {4*cwire}
-Cw3 b vss {4*cwire}
-Cw4 x2 vss {4*cwire}
-Cw5 x3 vss {4*cwire}
-Cw6 qb vss {1f*cspread}
-.ends pd_tspc8
-
-* PFD flop, pd_dffr at four times the fins, because its clock, slave and
-* reset path set the width of up and dn
-.subckt pd_dffr8 vdd vss clk d rn q qn
-Xck vdd vss clk clkb pd_inv8
-Mm1 m clkb d vss nmos_lvt l=21n nfin=8 $ four times pd_dffr
-Mm2 m clk d vdd pmos_lvt l=21n nfin=8 $ four times pd_dffr
-Xm vdd vss m rn mb pd_nand2_8
-Mmf1 mf mb vdd vdd pmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Mmf2 mf mb vss vss nmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Mm3 m clk mf vss nmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Mm4 m clkb mf vdd pmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Ms1 s clk mb vss nmos_lvt l=21n nfin=8 $ four times pd_dffr
-Ms2 s clkb mb vdd pmos_lvt l=21n nfin=8 $ four times pd_dffr
-Xs vdd vss s sb pd_inv8
-Xqn vdd vss sb rn qn pd_nand2_8
-Ms3 s clkb qn vss nmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Ms4 s clk qn vdd pmos_lvt l=21n nfin=4 $ keeper, half the gate it holds
-Xq vdd vss qn q pd_inv8
-Cw1 clkb vss {cwire}
-Cw2 m vss {cwire}
-Cw3 mb vss {cwire}
-Cw4 mf vss {cwire}
-Cw5 s vss {cwire}
-Cw6 sb vss {cwire}
-.ends pd_dffr8
-
 * static master-slave flop, rising edge, active-low reset
 * keepers are 1-fin, so the 2-fin transmission gates overwrite them
 .subckt pd_dffr vdd vss clk d rn q qn
@@ -198,15 +121,14 @@ Xr4 vdd vss t4 r4 pd_rx
 Xr5 vdd vss t5 r5 pd_rx
 
 * t0 and t5 fan out through alike inverters, so both PFD clocks see the
-* same load. The 8 and 16-fin ones drive the sampler data and clock, and
-* c0s copies d5 so that r0 and r5 stay loaded alike.
-Xc0u vdd vss r0 c0u pd_inv8
-Xc0s vdd vss r0 c0s pd_drv8
-Xc0w vdd vss r0 c0w pd_drv16
+* same load; the 4-fin ones drive the sampling clocks and data
+Xc0u vdd vss r0 c0u pd_inv
+Xc0s vdd vss r0 c0s pd_drv
+Xc0w vdd vss r0 c0w pd_drv
 Xc0r vdd vss r0 c0r pd_inv
-Xc5u vdd vss r5 c5u pd_inv8
-Xd5 vdd vss r5 d5 pd_drv8
-Xc5w vdd vss r5 c5w pd_drv16
+Xc5u vdd vss r5 c5u pd_inv
+Xd5 vdd vss r5 d5 pd_drv
+Xc5w vdd vss r5 c5w pd_drv
 Xc5x vdd vss r5 c5x pd_inv
 Xd1 vdd vss r1 d1 pd_inv
 Xd2 vdd vss r2 d2 pd_inv
@@ -214,8 +136,8 @@ Xd3 vdd vss r3 d3 pd_inv
 Xd4 vdd vss r4 d4 pd_inv
 
 * PFD
-Xfu vdd vss c0u vdd rn upq upqn pd_dffr8
-Xfd vdd vss c5u vdd rn dnq dnqn pd_dffr8
+Xfu vdd vss c0u vdd rn upq upqn pd_dffr
+Xfd vdd vss c5u vdd rn dnq dnqn pd_dffr
 
 * reset when both are set, delayed by six inverters (over 30 ps at ff_cold)
 Xboth vdd vss upq dnq both pd_nand2
@@ -237,14 +159,12 @@ Xclr vdd vss r0 cd6 clrb pd_nand2
 * dummy of the clear gate, so r5 carries the load of r0
 Xclr5 vdd vss r5 vss clr5 pd_nand2
 Xrst vdd vss rd6 clrb rst pd_nand2
-* rn drives four 8-fin gates. A 16-fin driver here stopped the decks with
-* "timestep too small" at the release of the reset.
-Xrn vdd vss rst rn pd_drv8
+Xrn vdd vss rst rn pd_inv
 
-* dummy of the window clock's load, about three sampler clocks
+* dummy of the window clock's load, about four flop clocks
 * With cwire alone the 4-fin driver's edge stopped the tt bench with
 * "timestep too small".
-Cc5w c5w vss {8f*cspread}
+Cc5w c5w vss {2f*cspread}
 
 * tap samples on t0
 Xq1 vdd vss c0s d1 tq1 tq1b pd_tspc
@@ -254,20 +174,20 @@ Xq4 vdd vss c0w d4 tq4 tq4b pd_tspc
 
 * t5 samplers on t0
 * A TSPC flop still reads data that rises shortly after its clock, by about
-* one inverter pair's delay at this clock's edge rate (three samplers and a
-* tap sampler on a 16-fin driver). Each sampler takes t5 through its own
-* pair count, so the late flop's threshold sits at t0 and the other two
-* bound the window at about one pair either side, at every corner.
-Xwd1 vdd vss d5 wd1 pd_inv8
-Xwd2 vdd vss wd1 wd2 pd_inv8
-Xwd3 vdd vss wd2 wd3 pd_inv8
-Xwd4 vdd vss wd3 wd4 pd_inv8
-Xlate vdd vss c0w wd2 t5s t5sb pd_tspc8
+* one inverter pair's delay at this clock's edge rate (four flop clocks on
+* a 4-fin driver). Each sampler takes t5 through its own pair count, so the
+* late flop's threshold sits at t0 and the other two bound the window at
+* about one pair either side, at every corner.
+Xwd1 vdd vss d5 wd1 pd_inv
+Xwd2 vdd vss wd1 wd2 pd_inv
+Xwd3 vdd vss wd2 wd3 pd_inv
+Xwd4 vdd vss wd3 wd4 pd_inv
+Xlate vdd vss c0w wd2 t5s t5sb pd_tspc
 Xlo vdd vss t5s late pd_inv
 
 * window: t5 within about 10 ps of t0
-Xwe vdd vss c0w d5 we web pd_tspc8
-Xwl vdd vss c0w wd4 wl wlb pd_tspc8
+Xwe vdd vss c0w d5 we web pd_tspc
+Xwl vdd vss c0w wd4 wl wlb pd_tspc
 Xwin vdd vss web wl inwin pd_nor2
 
 * guard decode: 0011 locked, 000x short, anything else long
@@ -295,21 +215,6 @@ Xv3 vdd vss v2 v3n vdd v3 v3n pd_dffr
 Xv4 vdd vss v3 v4n vdd v4 v4n pd_dffr
 Xvo vdd vss v4n refdiv pd_drv
 
-* dummies of the load on r0 and r5
-* Receivers of 8 fins that drove one 2-fin inverter each stopped the PD
-* bench with "timestep too small", and the load keeps every tap's Miller
-* load alike too.
-Cr1 r1 vss {4f*cspread}
-Cr2 r2 vss {4f*cspread}
-Cr3 r3 vss {4f*cspread}
-Cr4 r4 vss {4f*cspread}
-
-* upq and dnq carry 2 fF, because their 8-fin drivers otherwise drive less
-* than their own gate area, and the PD bench stopped with "timestep too
-* small" at the reset
-Cw12 upq vss {2f*cspread}
-Cw13 dnq vss {2f*cspread}
-
 * wire loads
 Cw1 r0 vss {cwire}
 Cw2 r1 vss {cwire}
@@ -322,6 +227,8 @@ Cw8 c0s vss {cwire}
 Cw9 c0r vss {cwire}
 Cw10 c5u vss {cwire}
 Cw11 d5 vss {cwire}
+Cw12 upq vss {cwire}
+Cw13 dnq vss {cwire}
 Cw14 rn vss {cwire}
 Cw15 both vss {cwire}
 Cw16 clrb vss {cwire}
