@@ -45,7 +45,7 @@ stage: build/python.stamp
 pd: build/python.stamp
 	$(PYTHON) benches/pd.py $(CORNER)
 
-# detector alone under mismatch, seeds 1 to 20 (about 45 CPU-minutes a corner)
+# detector under mismatch, seeds 1 to 20 (about an hour of CPU a corner)
 pd-mismatch: build/python.stamp
 	$(PYTHON) benches/pd.py $(CORNER) --seeds
 

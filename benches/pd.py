@@ -606,9 +606,8 @@ vpd vdd_pd 0 {ramp}
 """ + "\n".join(statics) + f"""
 
 * t0 and t5 through bench drivers into alike tap buffers
-* The time grid covers the falling edges too, because t0 and t5 fall within
-* a few ps of each other near zero skew and the sized detector's decks
-* stopped there with "timestep too small" at 5 and 4 ps.
+* The time grid covers the falling edges too, where t0 and t5 fall within a
+* few ps of each other near zero skew.
 {sources}
 {time_grid(delays, SEED_QUIET, falling=True)}
 Xtap0 vdd 0 n0 t0 t0b dll_tap

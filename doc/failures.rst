@@ -423,3 +423,42 @@ halved the current at mid-window, which moved every lock to band 0, slowed the d
 (20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
 800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
 row.
+
+Mismatch decks of the detector without the pump
+-----------------------------------------------
+The first seeded PD deck held the detector alone, with its outputs loaded by bench inverters of
+the pump's gate fins or by ``cwire`` alone. At tt it stopped with "timestep too small" 60 to 90 ps
+after a t0 edge, with trap and with gear, whether the static inputs came through 1 kOhm, 1 mOhm or
+a tie, naming whichever node came first in the deck. With the nominal pump in place, held off by
+``cp_en`` low, with its bias block and ``vctrl`` held, the same deck ran. The cause was not found,
+so the seed decks keep the disabled pump.
+
+Seed decks that stop where the nominal one runs
+-----------------------------------------------
+Seeds 1 and 3 of the detector of commit 5b5d115 stopped the seeded deck at 5 ps near an edge of t0
+at tt, where the nominal deck ran through, and both ran at 4 ps. A larger ``itl4`` (60 Newton
+iterations) left the failure at the same instant. The bench runs a stopped deck again at 4 ps and
+then at 2 ps, and prints only the last failure.
+
+Lightly loaded drivers in the sized detector
+--------------------------------------------
+The first sizing for matching (every matched device at 8 fins, 16-fin drivers for ``c0s``,
+``c0w``, ``d5`` and ``rn``, the up and dn gates at four times with 8-fin drivers) stopped every PD
+bench deck at tt with "timestep too small", the sweep deck at the first falling edge of t0
+(3.69 ns), and its seeded nominal deck ran only at 2 ps. The PD bench's own decks, stopped at
+5 ns, located the cause in drivers that drive less than their own gate area. Receivers of 8 fins
+alone, each driving one 2-fin inverter on t1 to t4, stopped the sweep deck at 5.27 ns, and with
+4 fF on ``r1`` to ``r4`` it ran. Four times ``cwire`` on the samplers' internal nets, 8-fin
+drivers for ``c0s``, ``d5`` and ``rn`` with ``rn`` driven from a 2-fin NAND, a 2-fin output
+inverter in the samplers and the up and dn gates at their first sizes removed the other early
+stops.
+
+Sized detector stops the fine deck
+----------------------------------
+With the fixes above the sized detector passed the checks of the PD bench's cases deck at tt,
+but its sweep deck stopped at 9.36 ns (the PFD reset) and its fine deck at 18.71 ns, where t0
+and t5 fall within a fraction of a picosecond of each other and the clear pulse starts. 2 fF on
+``upq`` and ``dnq`` and 1 fF on the samplers' ``qb`` took the sweep deck past 9.8 ns, but the fine
+deck stopped at the same instant, and so it did with the up and dn gates sized too. The cause was
+not found, so ``dll_pd`` keeps its first-cut sizes and the attempt stands in
+commit 8216bc5.

@@ -388,3 +388,18 @@ def test_seed_deck_holds_the_varied_detector():
     assert "delvtrand" in varied and len(table) == 1
     assert "Xtap0 " in text and "Xtap5 " in text and "Xtap1 " not in text
     assert "vcp_en_src cp_en_src 0 0" in text
+
+
+def grid_points(text):
+    body = text.split("pwl(0 0", 1)[1].split(")", 1)[0].replace("+", " ").split()
+    return np.array([float(word) for word in body[0::2]])
+
+
+def test_time_grid_covers_the_falling_edges_on_request():
+    delays = np.array([T, T - 3 * PS, T])
+    fall = pd.QUIET + T + pd.decks.DUTY * T + 30 * PS
+    rising_only = grid_points(pd.time_grid(delays))
+    both = grid_points(pd.time_grid(delays, falling=True))
+    assert np.min(np.abs(rising_only - fall)) > 100 * PS
+    assert np.min(np.abs(both - fall)) <= pd.GRID_STEP
+    assert np.min(np.abs(both - (pd.QUIET + T + 10 * PS))) <= pd.GRID_STEP
