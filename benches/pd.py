@@ -556,10 +556,10 @@ SEED_STEP_PS = 2
 SEED_SWEEP_PS = list(range(-13, 14, SEED_STEP_PS))
 SIGMA_LIMIT_PS = 1.0
 # The time grid fixes the points at the t0 and t5 edges, so the seed decks
-# run at 5 ps at every corner, ff_cold included. A seed's deck can stop with
-# "timestep too small" where the nominal one ran through, at a different
-# edge for every seed, so it is run again at 4 ps and then 2 ps, which moves
-# the time points off the failing instant.
+# start at 5 ps at every corner. A deck can stop with "timestep too small",
+# at a different edge for every seed and at ff_cold even for the nominal
+# one, so it is run again at 4 ps and then 2 ps, which moves the time points
+# off the failing instant.
 SEED_STEPS = (5e-12, 4e-12, 2e-12)
 SEED_FIGURES = ["path_skew", "late", "inwin_low", "inwin_high"]
 
