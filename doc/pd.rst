@@ -416,8 +416,11 @@ passed every check: ``overlap_ps`` 53.1, ``up_turn_on_ps`` 20.8, ``dn_turn_on_ps
 ``inwin_low_ps`` -7.50, ``inwin_high_ps`` +8.51, ``inwin_centre_ps`` +0.50,
 ``late_threshold_ps`` -0.32 (hysteresis 0.20), ``static_skew_ps`` -0.43, ``pd_gain`` 1.04,
 ``pump_slope_ratio`` 1.05, ``pump_residual_ps`` 0.72, ``refdiv_half_cycles`` 16.00 and
-``power_uw`` 33.6. It was not rerun at ss_hot and ff_cold, where the table above (older pump)
-stands.
+``power_uw`` 33.6. At ss_hot (``python3 benches/pd.py ss_hot``, 22.4 CPU-minutes) it also passed
+every check: ``overlap_ps`` 68.8, ``up_turn_on_ps`` 28.4, ``dn_turn_on_ps`` 37.3, ``inwin_low_ps``
+-9.51, ``inwin_high_ps`` +10.50, ``late_threshold_ps`` -0.60 (hysteresis 0.40), ``static_skew_ps``
+-0.39, ``pd_gain`` 1.08, ``pump_slope_ratio`` 1.06, ``pump_residual_ps`` 0.35 and ``power_uw``
+23.8. It was not rerun at ff_cold, where the table above (older pump) stands.
 
 Sizing attempt
 ~~~~~~~~~~~~~~
