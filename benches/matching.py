@@ -297,7 +297,7 @@ def main():
     nominal = results[0]
     td = PERIOD / STAGES
     sigma = {}
-    for kind in ("stage", "tap"):
+    for kind in ("stage", "tap", "spacing"):
         for edge, label in ((0, "rise"), (1, "fall")):
             sigma[f"{kind}_{label}"] = spur.spread_sigma(
                 [result["delays"][kind][edge] for result in seeds], nominal["delays"][kind][edge])
@@ -312,6 +312,8 @@ def main():
     waves.figure("sigma_stage_fall_pct", 100 * sigma["stage_fall"] / td)
     waves.figure("sigma_tap_rise_ps", sigma["tap_rise"] / PS)
     waves.figure("sigma_tap_fall_ps", sigma["tap_fall"] / PS)
+    waves.figure("sigma_spacing_rise_pct", 100 * sigma["spacing_rise"] / td)
+    waves.figure("sigma_spacing_fall_pct", 100 * sigma["spacing_fall"] / td)
     waves.figure("sigma_pair_ps", pair_sigma / PS)
     waves.figure("record_cpu_s_mean", float(np.mean([result["cpu"] for result in seeds])))
     print_bias(band, vctrl, slope, gains, poles, pole_cpu, started)

@@ -423,3 +423,28 @@ halved the current at mid-window, which moved every lock to band 0, slowed the d
 (20.7 mV from ``vctrl`` when the pump came on at ss_hot) and left the loop's model unlocked at
 800 MHz at ss_hot for a reason not yet found. ``dll_bias`` is unchanged until a trial holds every
 row.
+
+Matching resize of the line
+---------------------------
+The first resize (128-fin switches, starving stacks of four 64-fin devices, a 64-fin tap input)
+halved the stage spread at ss_hot but left it at 1.45 % of td, against the 0.5 % that the area
+alone predicted. A least-squares fit of the matching bench's seeds against their drawn offsets
+showed three causes. The starving stacks run in moderate inversion, so their current error is
+about 15 % per volt of threshold offset and the stack near the switch carries more of it than the
+device next to the rail. The switches turn the slow edge at their gates into about 0.4 ps/mV on
+both of their own devices, not only on the one that conducts. The tap input inverter, once large,
+kicks the line node through its gate-drain capacitance at the moment that it switches, which
+moved the stage delay read at half the supply by 0.27 ps/mV of its threshold (0.63 ps/mV at 128
+fins). That kick moves the tap delay by the opposite amount, so the tap-to-tap spacing, which sets
+the spur, is smaller than the stage and tap spreads added up. The matching bench therefore also
+prints the spacing spread. Stacks of eight 128-fin devices then brought the spacing spread to
+1.15 % of td.
+
+With the switches no longer setting part of the delay, the line's delay gain at ss_hot rose from
+1.9 to 4.5 ns/V, and at ff_cold the pump and the new gain gave K = 0.47, over the 0.39 of the
+64 MHz row. The pump mirror was cut from 20 to 13 fins against the diode's 768.
+
+The spur bench's record deck found no operating point at ff_cold (time step too small at the
+reference driver's ``ref_b`` at the first time point, with and without source stepping). The
+matching bench takes its lock voltage and delay gain from the line bench's own deck, which runs
+at every corner.

@@ -2,8 +2,8 @@
 .subckt dll_tap vdd vss in out outb
 
 * input inverter
-Mp1 a in vdd vdd pmos_lvt l=21n nfin=128 $ the slow line edge turns its threshold into delay at about 0.3 ps/mV, so 128 fins (2.2 mV)
-Mn1 a in vss vss nmos_lvt l=21n nfin=128 $ as Mp1
+Mp1 a in vdd vdd pmos_lvt l=21n nfin=64 $ 64 fins (3.1 mV) at about 0.3 ps/mV on the slow line edge. A larger input kicks the line node harder through its gate-drain capacitance
+Mn1 a in vss vss nmos_lvt l=21n nfin=64 $ as Mp1
 
 * true output, two inversions
 Mp2 out a vdd vdd pmos_lvt l=21n nfin=12 $ drives a 48-fin combiner gate at the edge rate that 6 fins gave an 8-fin one
