@@ -2,7 +2,7 @@
 .subckt dll_tap vdd vss in out outb
 
 * input inverter
-Mp1 a in vdd vdd pmos_lvt l=21n nfin=64 $ 64 fins (3.1 mV) at about 0.3 ps/mV on the slow line edge. A larger input kicks the line node harder through its gate-drain capacitance
+Mp1 a in vdd vdd pmos_lvt l=21n nfin=64 $ the slow line edge turns its threshold into delay at about 0.27 ps/mV, so 64 fins (3.1 mV) for about 0.6 ps with Mn1
 Mn1 a in vss vss nmos_lvt l=21n nfin=64 $ as Mp1
 
 * true output, two inversions
@@ -10,8 +10,8 @@ Mp2 out a vdd vdd pmos_lvt l=21n nfin=12 $ drives a 48-fin combiner gate at the 
 Mn2 out a vss vss nmos_lvt l=21n nfin=12 $ as Mp2
 
 * complement output, three inversions
-Mp3 b a vdd vdd pmos_lvt l=21n nfin=12 $ 12 fins (7 mV) so the complement path adds under 0.4 ps
-Mn3 b a vss vss nmos_lvt l=21n nfin=12 $ as Mp3
+Mp3 b a vdd vdd pmos_lvt l=21n nfin=4 $ twice the former 2 fins, for twice the load of Mp4 and Mn4
+Mn3 b a vss vss nmos_lvt l=21n nfin=4 $ as Mp3
 Mp4 outb b vdd vdd pmos_lvt l=21n nfin=12 $ as Mp2
 Mn4 outb b vss vss nmos_lvt l=21n nfin=12 $ as Mp2
 
