@@ -427,24 +427,35 @@ row.
 Matching resize of the line
 ---------------------------
 The first resize (128-fin switches, starving stacks of four 64-fin devices, a 64-fin tap input)
-halved the stage spread at ss_hot but left it at 1.45 % of td, against the 0.5 % that the area
-alone predicted. A least-squares fit of the matching bench's seeds against their drawn offsets
-showed three causes. The starving stacks run in moderate inversion, so their current error is
-about 15 % per volt of threshold offset and the stack near the switch carries more of it than the
-device next to the rail. The switches turn the slow edge at their gates into about 0.4 ps/mV on
-both of their own devices, not only on the one that conducts. The tap input inverter, once large,
-kicks the line node through its gate-drain capacitance at the moment that it switches, which
-moved the stage delay read at half the supply by 0.27 ps/mV of its threshold (0.63 ps/mV at 128
-fins). That kick moves the tap delay by the opposite amount, so the tap-to-tap spacing, which sets
-the spur, is smaller than the stage and tap spreads added up. The matching bench therefore also
-prints the spacing spread. Stacks of eight 128-fin devices then brought the spacing spread to
-1.15 % of td.
+cut the stage spread at ss_hot from 2.9 % to 1.45 % of td, against the 0.5 % that the area alone
+predicted. A least-squares fit of the matching bench's seeds against their drawn offsets showed
+three causes. The starving stacks run in moderate inversion (``vbn`` 0.335 V at the ss_hot lock
+point), and the device next to the switch carries more of the stack's error than the one at the
+rail. Both switches of an inverter count on each edge at about 0.4 ps/mV, because the device that
+turns off shares the crossing with the one that turns on. The tap input inverter, once large,
+kicks the line node through its gate-drain capacitance as it switches, which moved the stage
+delay read at half the supply by 0.27 ps/mV of its threshold (0.63 ps/mV at 128 fins) and the tap
+delay by the opposite amount. The tap-to-tap spacing, which sets the spur, is therefore smaller
+than the stage and tap spreads added up, and the matching bench prints it too.
 
-With the switches no longer setting part of the delay, the line's delay gain at ss_hot rose from
-1.9 to 4.5 ns/V, and at ff_cold the pump and the new gain gave K = 0.47, over the 0.39 of the
-64 MHz row. The pump mirror was cut from 20 to 13 fins against the diode's 768.
+With the switches no longer setting part of the delay, the line's delay gain at the ss_hot lock
+point rose from 1.9 to 4.3 ns/V. With the pump current held, a trial with eight-deep stacks gave
+K = 0.47 at ff_cold, over the 0.39 of the 64 MHz row, so the pump mirror is now smaller.
 
-The spur bench's record deck found no operating point at ff_cold (time step too small at the
-reference driver's ``ref_b`` at the first time point, with and without source stepping). The
-matching bench takes its lock voltage and delay gain from the line bench's own deck, which runs
-at every corner.
+The tap input loads the stage output and not the middle node, so the rising stage delay (middle
+node falling, output rising) and the falling one no longer matched: 7.4 ps a stage at ss_hot with
+eight-deep stacks and a 128-fin tap input. The loop locks only the rising edges, so the falling
+edges drifted by five times that at t5, and the spur bench's nominal devices gave -20.0 dBc
+against -59.3 dBc before. A fixed capacitor on the middle node evened the delays only slowly (10
+and 20 fF gave 3.9 and 2.4 ps) and cost band 0 half its speed. The N diode is now 176 fins rather
+than 192, which gives the N stacks 9 % more current and brings the difference to 0.15 ps at ss_hot.
+
+Eight-deep stacks and combiner tails stacked four deep made the line bench's decks at tt stop
+with "timestep too small" on the reference driver's ``ref_b`` (band 16 and band 4 at 0.35 V,
+band 0 at 0.55 V), at times that moved with every change. With the combiner as first sized and
+four-deep stacks, the same decks ran. The pair skew that the stacked tails had brought to
+0.54 ps is therefore 0.73 ps again.
+
+The spur bench's record deck found no operating point at ff_cold (time step too small at
+``ref_b`` at the first time point, with and without source stepping). The matching bench takes
+its lock voltage and delay gain from the line bench's own deck, which runs at every corner.

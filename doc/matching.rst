@@ -5,10 +5,11 @@ Every threshold that a slow starved edge crosses turns its own offset into delay
 over the slew at the crossing. In a starved chain the slew follows the delay, so the relative
 error of one crossing is about sigma_Vt / 0.35 V whatever the current, and only area at the
 crossings brings it down. The line is therefore sized so that every crossing of a slow edge has
-area: the stage switches, the starving stacks, the tap input inverter and the combiner pairs.
-The spur that this spread makes is described by Ojani et al., "Modeling and Analysis of Harmonic
-Spurs in DLL-Based Frequency Synthesizers" (sections III and IV), and measured by the spur bench
-(see the spur guide).
+area: the stage switches, the starving stacks and the tap input inverter. The larger gates load
+every stage node with about 20 fF more, which the starve current pays for, and the fixed bank
+capacitance is given back. The spur that the remaining spread makes is described by Ojani et al.,
+"Modeling and Analysis of Harmonic Spurs in DLL-Based Frequency Synthesizers" (sections III and
+IV), and measured by the spur bench (see the spur guide).
 
 Sizes
 -----
@@ -17,7 +18,7 @@ Sizes
    :header-rows: 1
 
    * - Devices
-     - Before
+     - cf476ce
      - Now
      - Reason
    * - stage switches
@@ -26,46 +27,53 @@ Sizes
      - 2.2 mV at the crossing of the slow edge
    * - starving stacks
      - 2 x 16 fins
-     - 8 x 128 fins
-     - one device of 1024 fins at eight times the length
+     - 4 x 64 fins
+     - one device of 256 fins at four times the length
    * - bank
      - 7.5 fF fixed, cunit 0.6 fF, switches 1 fin a unit
      - no fixed capacitance, cunit 1.8 fF, switches 3 fins a unit
-     - the switch and tap gates add about 30 fF a node, and the bank keeps its span
+     - the switch and tap gates load the node, and the bank keeps its span
    * - tap input inverter
      - 2 fins
-     - 128 fins
-     - 2.2 mV at the crossing of the stage output
-   * - tap output and complement inverters
-     - 6 and 2 fins, 1-fin cross pair
-     - 12 and 12 fins, 2-fin cross pair
-     - the larger combiner gates, and the complement path's own offset
+     - 64 fins
+     - 3.1 mV at the crossing of the stage output
+   * - tap outputs, complement, cross pair
+     - 6, 2 and 1 fins
+     - 12, 4 and 2 fins
+     - the larger combiner gates
    * - combiner pairs and tails
      - 8 and 16 fins
-     - 48 fins, tails of 4 x 64 fins
-     - the pair offset over the gate slew, and alike tail currents
-   * - bias diodes
-     - 2 x 16 fins, 1:1 with a stack
-     - 8 x 768 fins, 6:1 with a stack
-     - the bias-line pole with 14 stacks on each line
+     - 48 and 32 fins
+     - the pair offset over the gate slew
+   * - P and N bias diodes
+     - 2 x 16 fins each, 1:1 with a stack
+     - 4 x 192 and 4 x 176 fins, about 3:1 with a stack
+     - the bias-line pole, and even rising and falling delays
    * - V-I converter, ``Rcomp``
      - 8 fins and 2 kOhm, 10 kOhm
-     - 80 fins and 200 Ohm, 1 kOhm
-     - ten times the diode current, with the supply term at its former share
+     - 36 fins and 440 Ohm, 2.2 kOhm
+     - 4.5 times the diode current, with the supply term at its former share
    * - pump mirror
      - 2 x 4 fins (1/4 of the diode)
-     - 8 x 13 fins (1/59 of the diode)
+     - 4 x 8 fins (1/24 of the diode)
      - holds the loop gain (see below)
 
-The stage current rose about 1.5 times and the diode current about ten times. The line's range
-did not need the fixed bank capacitance any more, because band 0 at ss_hot still reaches well
-above 4.4 GHz without it.
+The stage current rose about 1.5 times. Band 0 at ss_hot still runs far above 4.4 GHz at the top
+of the window without the fixed bank capacitance.
+
+The tap input loads the stage output and not the middle node, so the rising stage delay (middle
+node falling, output rising) and the falling one are equal only when the N and P transitions take
+the same time. The loop locks only the rising edges, and the falling edges drift by five stage
+differences at t5, which the combiner turns into spur. The N diode is therefore 176 fins against
+the P diode's 192, which gives the N stacks 9 % more current and brought the difference from
+2.4 ps to 0.15 ps a stage at the ss_hot lock point (nominal record deck of the matching bench).
 
 Budget
 ------
 
-The figures are from the matching bench at ss_hot (band 0, ``vctrl`` 0.3447 V) on commit
-820ec4e. Each sigma is over seeds 1 to 20 against the nominal line, less each seed's own mean.
+The figures are at ss_hot, from the spur bench (stage, tap and spacing, 20 seeds on every device
+of the line, combiner, detector, pump and bias) and the matching bench (pair skew, bias line and
+loop gain). Each sigma is over seeds 1 to 20 against the nominal line, less each seed's own mean.
 
 .. list-table::
    :header-rows: 1
@@ -76,54 +84,58 @@ The figures are from the matching bench at ss_hot (band 0, ``vctrl`` 0.3447 V) o
      - Met
    * - stage delay, rising and falling
      - 0.6 % of td
-     - 1.22 %, 0.98 %
+     - SPUR_STAGE
      - no
    * - tap buffer delay, rising and falling
      - 0.6 ps
-     - 1.78 ps, 1.16 ps
+     - SPUR_TAP
      - no
    * - combiner pair skew
      - 0.5 ps
-     - 0.54 ps
+     - 0.73 ps (first sizing, same line, tap and combiner)
      - no
-   * - tap spacing, rising and falling
+   * - tap spacing (``sigma_td_pct``)
      -
-     - 1.09 %, 1.10 %
+     - SPUR_TD
      -
    * - bias-line pole, ``vbn`` and ``vbp``
      - above 300 MHz
-     - 385 MHz, 717 MHz
+     - 833, 1580 MHz (1017 and 1241 MHz on ``vbn`` at tt and ff_cold)
      - yes
-   * - loop gain K
-     - at least 0.071 at ss_hot
-     - 0.137
+   * - loop gain K at ss_hot
+     - at least 0.071
+     - 0.132
+     - yes
+   * - loop gain K at ff_cold
+     - under 0.39
+     - 0.334
      - yes
 
-A least-squares fit of the seeds' delays against their drawn offsets splits the stage spread
-(ss_hot, the sizing before the last pump and tail change, same stage). The starving stacks still
-give 1.0 to 2.0 ps each and the switches 0.7 to 1.1 ps each. Both switches of an inverter count
-on each edge, because the device that turns off shares the crossing with the one that turns on.
-The stacks sit in moderate inversion at the lock point (``vbn`` 0.335 V at ss_hot), where their
-current error per volt of offset is about 15 times, and the device next to the switch carries
-more of it than the one at the rail, so a stack of k devices is less than k times as good as one
-device. The large tap input kicks the line node through its gate-drain capacitance as it switches,
-which moves the stage delay read at half the supply by about 0.6 ps/mV of its threshold and the
-tap delay by the opposite amount. That is why the stage and tap spreads exceed their budget
-more than the tap spacing does. The spacing is what the combiner sees.
+A least-squares fit of the matching bench's seeds against their drawn offsets splits the stage
+spread of the first sizing (ss_hot). The N starving stack gives about 2.9 ps and the P stack
+1.8 ps on the rising edge, and each switch 0.3 to 0.8 ps. Both switches of an inverter count on
+each edge, because the device that turns off shares the crossing with the one that turns on. The
+stacks sit in moderate inversion at the lock point (``vbn`` 0.335 V at ss_hot), and the device
+next to the switch carries more of the error than the one at the rail, so a stack of k devices is
+less than k times as good as one device. The tap input kicks the line node through its gate-drain
+capacitance as it switches, which moves the stage delay read at half the supply by about
+0.27 ps/mV of its threshold and the tap delay by the opposite amount. That is why the stage and
+tap spreads miss their budget by more than the tap spacing does. The spacing is what the
+combiner sees.
 
 Loop gain and bias line
 -----------------------
 
 The loop removes K = Icp |dD/dvctrl| / Cloop of its error a cycle. The matching bench takes Icp
-and Cloop from the model bench's pump deck (both switches of the pump alone, ``vctrl`` held at the
-lock point, and the AC capacitance on ``vctrl`` at 10 MHz), and dD/dvctrl from two runs of the line
-bench's deck at mid-supply and 30 mV below it, in the band that the offset bench uses. On the
-cf476ce netlists at ss_hot it gives 0.077 (1935 ps/V, 10.2 uA, 258 fF), against the 0.071 that the
-loop bench measured.
+and Cloop from the model bench's pump deck (each switch of the pump alone with ``vctrl`` held at the
+lock point, and the AC capacitance on ``vctrl`` at 10 MHz). It takes dD/dvctrl from two runs of the
+line bench's deck at mid-supply and 30 mV below it, in the band that the offset bench uses, and the
+lock point from the same straight line. On the cf476ce netlists at ss_hot it gives 0.077 (1935 ps/V,
+10.2 uA, 258 fF), against the 0.071 that the loop bench measured.
 
 Once the switches no longer limit the delay, the delay gain at the ss_hot lock point rises from
-1.9 to 4.7 ns/V and the gain no longer collapses at ss_hot. With the pump current held, K at
-ff_cold rose to 0.47, so the pump mirror was cut to 13 fins against the diode's 768.
+1.9 to 4.2 ns/V and the gain no longer collapses at ss_hot. With the pump current held, K at
+ff_cold rose to 0.47 in a trial, so the pump mirror is now 4 x 8 fins against the diode's 4 x 192.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +143,36 @@ ff_cold rose to 0.47, so the pump mirror was cut to 13 fins against the diode's 
    * - Corner
      - Band, ``vctrl``
      - dD/dvctrl
-     - Icp
+     - Icp up, down
      - Cloop
      - K
      - ``vbn``, ``vbp`` pole
    * - ss_hot
-     - 0, 0.3447 V
-     - 4743 ps/V
-     - 7.50 uA
-     - 260 fF
-     - 0.137
-     - 385, 717 MHz
+     - 0, 0.3319 V
+     - 4144 ps/V
+     - 8.22, 8.24 uA
+     - 259 fF
+     - 0.132
+     - 833, 1580 MHz
+   * - tt
+     - 1, 0.3360 V
+     - 4501 ps/V
+     - 9.46, 9.47 uA
+     - 226 fF
+     - 0.188
+     - 1017, 1968 MHz
+   * - ff_cold
+     - 5, 0.3633 V
+     - 4999 ps/V
+     - 12.93, 12.93 uA
+     - 193 fF
+     - 0.334
+     - 1241, 2445 MHz
+
+The figures are from ``CORNER=C python3 benches/matching.py bias`` on 93650a3 (1.4, 1.2 and
+1.9 CPU-minutes). K is the same on both sides of the pump. The loop bench measured 0.071, 0.155
+and 0.288 to 0.315 at cf476ce, so the gain now rises at ss_hot and tt and stays under the 0.39 of
+the 64 MHz row at ff_cold, a little above its former figure there.
 
 The bias-line pole is measured on the bias block with the whole line standing still on its
 lines: ``vctrl`` steps by 10 mV in 1 ps and the pole is 1 / (2 pi t63) of each line's step
@@ -178,20 +209,23 @@ before or after it.
      - sigma of the tap-to-tap delay over td
    * - ``sigma_pair_ps``
      - sigma of the pair delay over the ten edges
+   * - ``td_rise_ps``, ``td_fall_ps``
+     - nominal stage delays, whose difference drifts the falling edges
    * - ``k_up``, ``k_dn``, ``icp_up_ua``, ``icp_dn_ua``, ``cloop_ff``, ``delay_gain_ps_per_v``
      - loop gain at the lock point and what it is made of
    * - ``pole_vbn_mhz``, ``pole_vbp_mhz``
      - bias-line pole
 
 Run it with ``CORNER=ss_hot python3 benches/matching.py``, with ``IRIEDGE_WORKERS`` seeds at a
-time (3 when unset). It takes about 13 CPU-minutes at ss_hot on the present sizing. With the
-argument ``bias`` it measures only the lock point, the loop gain and the bias-line pole, in about
-3 CPU-minutes, and it also runs at ff_cold, where the record deck finds no operating point.
+time (3 when unset). It takes about 9 CPU-minutes at ss_hot. With the argument ``bias`` it
+measures only the lock point, the loop gain and the bias-line pole, in about 3 CPU-minutes, and it
+also runs at ff_cold, where the record deck finds no operating point.
 
 Attempts
 --------
 
-Every attempt was measured with the matching bench at ss_hot.
+Every attempt was measured with the matching bench at ss_hot. The spacing figures of the first
+three were read afterwards from the bench's saved records with the same sigma.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +235,7 @@ Every attempt was measured with the matching bench at ss_hot.
      - Tap rise, fall
      - Spacing rise, fall
      - Pair
-     - K, pole ``vbn``
+     - K, ``vbn`` pole
    * - cf476ce sizes
      - 2.89, 2.87 %
      - 4.84, 4.07 ps
@@ -214,7 +248,7 @@ Every attempt was measured with the matching bench at ss_hot.
      - 1.58, 1.65 %
      - 0.73 ps
      - 0.192, 858 MHz
-   * - 2
+   * - 2 (not kept)
      - 1.27, 1.01 %
      - 1.96, 1.32 ps
      - 1.15, 1.15 %
@@ -227,16 +261,25 @@ Every attempt was measured with the matching bench at ss_hot.
      - 0.54 ps
      - 0.137, 385 MHz
 
-Attempt 1 has 128-fin switches, stacks of four 64-fin devices, a 64-fin tap input, 48-fin pairs
-on 32-fin tails and diodes of four 192-fin devices at three times a stage's current. Its line
-bench gave 0.69, 6.15 GHz and 93.7 % at ss_hot, 0.88, 7.59 GHz and 95.8 % at tt, and 1.18,
-9.07 GHz and 97.3 % at ff_cold (``fmin_ghz``, ``fmax_ghz``, ``overlap_pct``).
+The first sizing is the present line, tap and combiner with 1:1 N and P diodes of 4 x 192 fins and
+a pump mirror of 4 x 11 fins. Its line bench gave 0.69, 6.15 GHz and 93.7 % at ss_hot, 0.88,
+7.59 GHz and 95.8 % at tt, and 1.18, 9.07 GHz and 97.3 % at ff_cold (``fmin_ghz``, ``fmax_ghz``,
+``overlap_pct``). Its nominal stage delays differed by 2.4 ps (250.4 ps rising, 252.8 ps falling).
 
-Attempt 2 made the stacks eight 128-fin devices, the tap input 128 fins and the diodes eight
+The second made the stacks eight 128-fin devices, the tap input 128 fins and the diodes eight
 768-fin devices at six times a stage's current. The stacks halved their share, but the larger tap
 input kicked the line node harder, so the stage spread fell only a little. At ff_cold its loop
 gain was 0.47 (band 4, 5299 ps/V, 17.4 uA, 195 fF) with a ``vbn`` pole of 565 MHz.
 
-Attempt 3 keeps the stage of attempt 2, cuts the pump mirror from 20 to 13 fins, stacks the
-combiner tails and widens the tap's complement inverter. The tap spacings from attempts 1 to 3
-were read from the bench's saved records with the same sigma before the bench printed them.
+The third kept the stage of the second and cut the pump mirror to 13 fins against 768 (K 0.307 at
+ff_cold, 566 MHz). It stacked the combiner tails four deep and widened the tap's complement
+inverter to 12 fins, which brought the pair skew to 0.54 ps. Its nominal stage delays differed by
+7.3 ps, and the spur bench's nominal devices gave -20.0 dBc, so its spur run was stopped. Its line
+decks at tt stopped on the time step at ``ref_b``, as did those of the fourth (8b6c08c), which put
+the stacked tails and the 12-fin complement inverter on the first sizing's line. The present
+sizing (93650a3) is the first sizing with the N diode at 176 fins and the pump mirror at 8 fins.
+
+Results
+-------
+
+RESULTS

@@ -2,9 +2,9 @@
 .subckt dll_bias vdd vss vctrl preset vbn vbp vbcp
 
 * loop capacitor
-* The delay gain grows with the band's capacitance, so the error removed a
-* cycle is about 4.6 times larger at ff_cold (band 21) than at ss_hot (band 0).
-* 0.22 pF holds it at 0.31 to 0.35 at ff_cold, under the 0.39 of the 64 MHz limit.
+* With the pump mirror below, 0.22 pF gives an error removed a cycle of 0.13
+* at ss_hot (band 0) and 0.33 at ff_cold (band 5), under the 0.39 of the
+* 64 MHz limit.
 Cloop vctrl vss {0.22p*cspread}
 
 * preset to mid-supply
@@ -17,9 +17,9 @@ Mnt vctrl preset vmid vss nmos_lvt l=21n nfin=4
 Mpt vctrl presetb vmid vdd pmos_lvt l=21n nfin=4
 
 * V-I converter, I = (vctrl - Vgs) / R
-* The diode runs at three times a stage's starve current, which itself rose
-* about one and a half times to drive the matched stage, so the converter
-* carries 4.5 times its former current.
+* The diode runs at three times a stage's starve current, and the matched
+* stage draws about one and a half times the former current, so the
+* converter carries 4.5 times its former current.
 Mvi vbp vctrl vs vss nmos_lvt l=21n nfin=36 $ 4.5 times 8 fins, the same Vgs so the window still reaches down to 0.15 V
 Rvi vs vss {440*rspread} $ 2 kOhm over 4.5
 
@@ -53,7 +53,7 @@ Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=176 $ as Mnd4
 * pump current
 * The diode carries 4.5 times its former current and the line's delay gain
 * rose with the resize, so the mirror takes 8 fins against the diode's 192
-* (1/24). That holds the error removed a cycle near 0.3 at ff_cold, under
+* (1/24). That holds the error removed a cycle at 0.33 at ff_cold, under
 * the 0.39 of the 64 MHz limit, and above its former figure at ss_hot.
 Mpc1 pc1 vbp vdd vdd pmos_lvt l=21n nfin=8 $ 8/192 of the diode
 Mpc2 pc2 vbp pc1 vdd pmos_lvt l=21n nfin=8 $ as Mpc1

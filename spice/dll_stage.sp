@@ -60,9 +60,9 @@ Cw18 out vss {cwire}
 * through its capacitor whatever its weight, so every capacitor carries
 * cplate on top of its weight to keep the steps even.
 .subckt dll_bank vdd vss node b0 b1 b2 b3 b4
-* The switch and tap gates now load every stage node with about 30 fF, so
+* The switch and tap gates load every stage node with 20 to 30 fF, so
 * no fixed capacitance is left in the bank, and cunit grows with the node
-* to keep the bank's span (about 2.6 times band 0 at band 31).
+* to keep the bank's span (band 31 about 3.7 times the delay of band 0 at ss_hot).
 .param cunit=1.8f cplate=0.2f
 C0 node c0 {(1*cunit+cplate)*cspread}
 Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=3 $ three fins a unit of weight, so every bit has the same RC at the larger cunit
