@@ -459,3 +459,12 @@ four-deep stacks, the same decks ran. The pair skew that the stacked tails had b
 The spur bench's record deck found no operating point at ff_cold (time step too small at
 ``ref_b`` at the first time point, with and without source stepping). The matching bench takes
 its lock voltage and delay gain from the line bench's own deck, which runs at every corner.
+
+Spur run stopped by a power-up start
+------------------------------------
+On the resized line the spur bench at ss_hot found no operating point for the static error decks
+of seeds 2 and 3 (time step too small at the first time point, with source stepping and with the
+full sequence), against 2 of 20 seeds before. Seed 2's power-up start then stopped the bench with
+"cycle 0: 2 n0 edges near 3.0000e-10 s", so the run gave no figure. The static error deck's
+operating point on the larger bias block and line is the open cause. Until it is found, the spur
+rows have no figure on this sizing.

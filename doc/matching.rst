@@ -66,14 +66,15 @@ node falling, output rising) and the falling one are equal only when the N and P
 the same time. The loop locks only the rising edges, and the falling edges drift by five stage
 differences at t5, which the combiner turns into spur. The N diode is therefore 176 fins against
 the P diode's 192, which gives the N stacks 9 % more current and brought the difference from
-2.4 ps to 0.15 ps a stage at the ss_hot lock point (nominal record deck of the matching bench).
+2.4 ps to 0.15 ps a stage at the ss_hot lock point (nominal record deck of the matching bench,
+247.8 ps rising and 247.6 ps falling in the full run).
 
 Budget
 ------
 
-The figures are at ss_hot, from the spur bench (stage, tap and spacing, 20 seeds on every device
-of the line, combiner, detector, pump and bias) and the matching bench (pair skew, bias line and
-loop gain). Each sigma is over seeds 1 to 20 against the nominal line, less each seed's own mean.
+The figures are from ``CORNER=ss_hot python3 benches/matching.py`` on 93650a3 (band 0, ``vctrl``
+0.3319 V, 8.4 CPU-minutes), with the loop gain at ff_cold from its ``bias`` run. Each sigma is over
+seeds 1 to 20 against the nominal line, less each seed's own mean.
 
 .. list-table::
    :header-rows: 1
@@ -84,19 +85,19 @@ loop gain). Each sigma is over seeds 1 to 20 against the nominal line, less each
      - Met
    * - stage delay, rising and falling
      - 0.6 % of td
-     - SPUR_STAGE
+     - 1.45 %, 1.38 %
      - no
    * - tap buffer delay, rising and falling
      - 0.6 ps
-     - SPUR_TAP
+     - 1.91 ps, 1.19 ps
      - no
    * - combiner pair skew
      - 0.5 ps
-     - 0.73 ps (first sizing, same line, tap and combiner)
+     - 0.67 ps
      - no
-   * - tap spacing (``sigma_td_pct``)
+   * - tap spacing, rising and falling
      -
-     - SPUR_TD
+     - 1.57 %, 1.52 %
      -
    * - bias-line pole, ``vbn`` and ``vbp``
      - above 300 MHz
@@ -260,6 +261,12 @@ three were read afterwards from the bench's saved records with the same sigma.
      - 1.09, 1.10 %
      - 0.54 ps
      - 0.137, 385 MHz
+   * - present (93650a3)
+     - 1.45, 1.38 %
+     - 1.91, 1.19 ps
+     - 1.57, 1.52 %
+     - 0.67 ps
+     - 0.132, 833 MHz
 
 The first sizing is the present line, tap and combiner with 1:1 N and P diodes of 4 x 192 fins and
 a pump mirror of 4 x 11 fins. Its line bench gave 0.69, 6.15 GHz and 93.7 % at ss_hot, 0.88,
@@ -282,4 +289,94 @@ sizing (93650a3) is the first sizing with the N diode at 176 fins and the pump m
 Results
 -------
 
-RESULTS
+All figures below are on the schematic's transistors from ``signoff sim signoff/iriedge.toml
+BENCH --corner C`` on 93650a3 (the later commits change comments and documents only). The tt
+line run was made from a copy of that commit's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - cf476ce (tt, ss_hot, ff_cold)
+   * - ``fmin_ghz``
+     - at most 3.2 GHz
+     - 0.92
+     - 0.73
+     - LINE_FF_MIN
+     - 1.49, 1.08, 2.23
+   * - ``fmax_ghz``
+     - at least 4.0 GHz
+     - 7.87
+     - 6.39
+     - LINE_FF_MAX
+     - 7.43, 4.70, 11.97
+   * - ``overlap_pct``
+     - at least 10 %
+     - 95.8
+     - 93.7
+     - LINE_FF_OV
+     - 91.5, 85.9, 94.3
+   * - ``lock_ns``
+     - at most 100 ns
+     - 14.6
+     - LOOP_SS_LOCK
+     - not run
+     - 17.1, 33.1, 10.4
+   * - ``spe_ps``
+     - at most 6 ps
+     - 0.69
+     - LOOP_SS_SPE
+     - not run
+     - 0.12, 1.56, 0.10
+   * - ``period_spread_ps``
+     - at most 6 ps
+     - 5.55
+     - LOOP_SS_SPREAD
+     - not run
+     - 1.29, 2.56, 1.58
+   * - ``bw_mhz``
+     - 20 to 64 MHz
+     - 30.8
+     - LOOP_SS_BW
+     - not run
+     - 22.2, 9.6, 48.7
+   * - ``power_mw``
+     - at most 13 mW
+     - 1.91
+     - LOOP_SS_POWER
+     - not run
+     - 1.13 at tt
+   * - ``model_error_pct``
+     - at most 20 %
+     - 12.4
+     - LOOP_SS_MODEL
+     - not run
+     - 7.1, 6.2, 9.8
+
+The line bench took 10.5, 13.5 and LINE_FF_CPU CPU-minutes at tt, ss_hot and ff_cold, and the
+loop bench 29.8 CPU-minutes at tt. In the tt loop run ``inwin`` is high in every reference cycle
+of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
+the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
+
+The period spread at tt grew from 1.29 to 5.55 ps. The five output periods alternate (247.4,
+253.0, 247.9, 252.4 and 249.3 ps), because the N diode evens the rising and falling stage delays
+at ss_hot and leaves them uneven at tt. The row is met, with little margin.
+
+The spur bench at ss_hot (``signoff sim signoff/iriedge.toml spur --corner ss_hot`` with
+``IRIEDGE_WORKERS=2``) gave no figure. Seed 0 (nominal devices) gave -44.3 dBc with a static error
+of +4.42 ps and seed 1 gave -21.1 dBc. Seed 2 found no operating point for its static error deck
+by source stepping nor by the full sequence (time step too small at the first time point), and
+the power-up start that the bench then takes stopped the run with "cycle 0: 2 n0 edges near
+3.0000e-10 s". Seed 3 had met the same two operating point failures before the run stopped. The specification's spur rows therefore stay open without a figure on this sizing. The
+matching bench's spacing of about 1.6 % of td puts the mean spur near -30 dBc by the
+architecture's ideal-edge estimate (-34 dBc at 1 %), short of the -32 dBc row.
+
+The falling edges are not locked, and a stage's rising and falling delays come from different
+devices (the N stack of the first inverter and the P stack of the second on a rising edge, the
+other two on a falling one), so their difference walks along the line. On the first sizing's
+matching run the falling edge at t5 moved against the rising one with a sigma of 13 ps over the
+seeds (27 ps on the cf476ce sizes). Seed 1's -21.1 dBc is of that kind.
