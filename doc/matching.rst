@@ -58,8 +58,10 @@ Sizes
      - 4 x 8 fins (1/24 of the diode)
      - holds the loop gain (see below)
 
-The stage current rose about 1.5 times. Band 0 at ss_hot still runs far above 4.4 GHz at the top
-of the window without the fixed bank capacitance.
+The converter and the supply term carry 4.5 times their former current and each starving stack
+takes a third of the diode's, so at a given ``vctrl`` a stage draws about 1.5 times its former
+starve current. Band 0 at ss_hot still runs far above 4.4 GHz at the top of the window without
+the fixed bank capacitance (6.39 GHz).
 
 The tap input loads the stage output and not the middle node, so the rising stage delay (middle
 node falling, output rising) and the falling one are equal only when the N and P transitions take
@@ -171,7 +173,8 @@ ff_cold rose to 0.47 in a trial, so the pump mirror is now 4 x 8 fins against th
      - 1241, 2445 MHz
 
 The figures are from ``CORNER=C python3 benches/matching.py bias`` on 93650a3 (1.4, 1.2 and
-1.9 CPU-minutes). K is the same on both sides of the pump. The loop bench measured 0.071, 0.155
+1.9 CPU-minutes). K is the same on both sides of the pump. The tt loop run below measured 0.189
+while the line was short and 0.214 after the period step (``k_short``, ``k_long``). The loop bench measured 0.071, 0.155
 and 0.288 to 0.315 at cf476ce, so the gain now rises at ss_hot and tt and stays under the 0.39 of
 the 64 MHz row at ff_cold, a little above its former figure there.
 
@@ -306,59 +309,60 @@ line run was made from a copy of that commit's files.
      - at most 3.2 GHz
      - 0.92
      - 0.73
-     - LINE_FF_MIN
+     - 1.23
      - 1.49, 1.08, 2.23
    * - ``fmax_ghz``
      - at least 4.0 GHz
      - 7.87
      - 6.39
-     - LINE_FF_MAX
+     - 9.41
      - 7.43, 4.70, 11.97
    * - ``overlap_pct``
      - at least 10 %
      - 95.8
      - 93.7
-     - LINE_FF_OV
+     - 97.3
      - 91.5, 85.9, 94.3
    * - ``lock_ns``
      - at most 100 ns
      - 14.6
-     - LOOP_SS_LOCK
+     - not finished
      - not run
      - 17.1, 33.1, 10.4
    * - ``spe_ps``
      - at most 6 ps
      - 0.69
-     - LOOP_SS_SPE
+     - not finished
      - not run
      - 0.12, 1.56, 0.10
    * - ``period_spread_ps``
      - at most 6 ps
      - 5.55
-     - LOOP_SS_SPREAD
+     - not finished
      - not run
      - 1.29, 2.56, 1.58
    * - ``bw_mhz``
      - 20 to 64 MHz
      - 30.8
-     - LOOP_SS_BW
+     - not finished
      - not run
      - 22.2, 9.6, 48.7
    * - ``power_mw``
      - at most 13 mW
      - 1.91
-     - LOOP_SS_POWER
+     - not finished
      - not run
      - 1.13 at tt
    * - ``model_error_pct``
      - at most 20 %
      - 12.4
-     - LOOP_SS_MODEL
+     - not finished
      - not run
      - 7.1, 6.2, 9.8
 
-The line bench took 10.5, 13.5 and LINE_FF_CPU CPU-minutes at tt, ss_hot and ff_cold, and the
-loop bench 29.8 CPU-minutes at tt. In the tt loop run ``inwin`` is high in every reference cycle
+The line bench took 10.5, 13.5 and 19.1 CPU-minutes at tt, ss_hot and ff_cold, and the
+loop bench 29.8 CPU-minutes at tt. The ss_hot loop run (167 ns of loop) had not finished when
+this guide was written, and no loop run was made at ff_cold. In the tt loop run ``inwin`` is high in every reference cycle
 of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
 the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
 
