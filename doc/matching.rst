@@ -326,43 +326,44 @@ line run was made from a copy of that commit's files.
    * - ``lock_ns``
      - at most 100 ns
      - 14.6
-     - not finished
+     - stopped
      - not run
      - 17.1, 33.1, 10.4
    * - ``spe_ps``
      - at most 6 ps
      - 0.69
-     - not finished
+     - stopped
      - not run
      - 0.12, 1.56, 0.10
    * - ``period_spread_ps``
      - at most 6 ps
      - 5.55
-     - not finished
+     - stopped
      - not run
      - 1.29, 2.56, 1.58
    * - ``bw_mhz``
      - 20 to 64 MHz
      - 30.8
-     - not finished
+     - stopped
      - not run
      - 22.2, 9.6, 48.7
    * - ``power_mw``
      - at most 13 mW
      - 1.91
-     - not finished
+     - stopped
      - not run
      - 1.13 at tt
    * - ``model_error_pct``
      - at most 20 %
      - 12.4
-     - not finished
+     - stopped
      - not run
      - 7.1, 6.2, 9.8
 
 The line bench took 10.5, 13.5 and 19.1 CPU-minutes at tt, ss_hot and ff_cold, and the
-loop bench 29.8 CPU-minutes at tt. The ss_hot loop run (167 ns of loop) had not finished when
-this guide was written, and no loop run was made at ff_cold. In the tt loop run ``inwin`` is high in every reference cycle
+loop bench 29.8 CPU-minutes at tt. The ss_hot loop run (167 ns of loop) was stopped after 24
+CPU-minutes of its transient, short of its end, to keep to the time available, and no loop run
+was made at ff_cold. In the tt loop run ``inwin`` is high in every reference cycle
 of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
 the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
 
