@@ -4,12 +4,18 @@ Line matching
 Every threshold that a slow starved edge crosses turns its own offset into delay, as the offset
 over the slew at the crossing. In a starved chain the slew follows the delay, so the relative
 error of one crossing is about sigma_Vt / 0.35 V whatever the current, and only area at the
-crossings brings it down. The line is therefore sized so that every crossing of a slow edge has
-area: the stage switches, the starving stacks and the tap input inverter. The larger gates load
-every stage node with about 20 fF more, which the starve current pays for, and the fixed bank
-capacitance is given back. The spur that the remaining spread makes is described by Ojani et al.,
-"Modeling and Analysis of Harmonic Spurs in DLL-Based Frequency Synthesizers" (sections III and
-IV), and measured by the spur bench (see the spur guide).
+crossings brings it down. The line must therefore be sized so that every crossing of a slow edge
+has area: the stage switches, the starving stacks and the tap input inverter. The larger gates
+load every stage node with about 20 fF more, which the starve current pays for, and the fixed
+bank capacitance is given back. The spur that the remaining spread makes is described by Ojani et
+al., "Modeling and Analysis of Harmonic Spurs in DLL-Based Frequency Synthesizers" (sections III
+and IV), and measured by the spur bench (see the spur guide).
+
+Note that the netlists under ``spice/`` still carry the cf476ce sizes. The resized line described
+below (commit 93650a3) met the line bench at every corner and the closed loop at tt, but its loop
+was not run at ss_hot or ff_cold, its period spread at tt rose to 5.55 ps against the 6 ps row,
+and the spur bench's static-error deck found no operating point on it. It stays a recorded
+attempt until those runs pass, and ``signoff/pending`` lists the spur rows as open.
 
 Sizes
 -----
@@ -264,15 +270,15 @@ three were read afterwards from the bench's saved records with the same sigma.
      - 1.09, 1.10 %
      - 0.54 ps
      - 0.137, 385 MHz
-   * - present (93650a3)
+   * - last attempt (93650a3)
      - 1.45, 1.38 %
      - 1.91, 1.19 ps
      - 1.57, 1.52 %
      - 0.67 ps
      - 0.132, 833 MHz
 
-The first sizing is the present line, tap and combiner with 1:1 N and P diodes of 4 x 192 fins and
-a pump mirror of 4 x 11 fins. Its line bench gave 0.69, 6.15 GHz and 93.7 % at ss_hot, 0.88,
+The first sizing has the line, tap and combiner of the last attempt, with 1:1 N and P diodes of
+4 x 192 fins and a pump mirror of 4 x 11 fins. Its line bench gave 0.69, 6.15 GHz and 93.7 % at ss_hot, 0.88,
 7.59 GHz and 95.8 % at tt, and 1.18, 9.07 GHz and 97.3 % at ff_cold (``fmin_ghz``, ``fmax_ghz``,
 ``overlap_pct``). Its nominal stage delays differed by 2.4 ps (250.4 ps rising, 252.8 ps falling).
 
@@ -286,7 +292,7 @@ ff_cold, 566 MHz). It stacked the combiner tails four deep and widened the tap's
 inverter to 12 fins, which brought the pair skew to 0.54 ps. Its nominal stage delays differed by
 7.3 ps, and the spur bench's nominal devices gave -20.0 dBc, so its spur run was stopped. Its line
 decks at tt stopped on the time step at ``ref_b``, as did those of the fourth (8b6c08c), which put
-the stacked tails and the 12-fin complement inverter on the first sizing's line. The present
+the stacked tails and the 12-fin complement inverter on the first sizing's line. The last
 sizing (93650a3) is the first sizing with the N diode at 176 fins and the pump mirror at 8 fins.
 
 Results
