@@ -337,3 +337,140 @@ fault there.
      - The trim's second code is measured in the same transient as the skew search.
      - The offset bench's ``cpu_min`` at every corner, and ``cpu-budget`` in
        ``signoff/pending``
+
+Fifth review
+------------
+
+The design after the corners, noise, spur and ripple benches was reviewed against the
+specification, the locked rows and the project's own figures. Its logic was run through extra
+sequences in its own bench. Findings R5-1 to R5-13 and W-5 rest on those runs, and R5-14 to R5-18
+on a reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Slow starved edges meet 4-fin switches and a 2-fin tap input, so the taps spread 3.94 %
+       of td at ss_hot, the mean spur is -18.6 dBc, and seed 20 loses output pulses.
+     - high
+     - Not adopted yet. A resize with 128-fin switches, 4 x 64-fin starving stacks and a 64-fin
+       tap input brought the tap spacing from 4.5 % to 1.6 % of td at ss_hot, but left the stage
+       at 1.45 %, and its loop ran at tt only, so the netlists keep the cf476ce sizes (line
+       matching guide).
+     - ``spur`` at tt and ss_hot, rows ``spur`` and ``output_edges`` in ``signoff/pending``;
+       the matching bench (``benches/matching.py``)
+   * - R5-2
+     - ``Rcomp`` raises the starve current 1.6 % for 1 % of vdd against a stage that speeds up
+       with the supply, so the ripple gives 43.8 ps at ss_hot.
+     - high
+     - Not fixed yet. The supply slope is to be matched to the resized stage.
+     - Open: ``ripple`` at ss_hot, rows ``ripple_jitter`` and ``ripple_lock`` in
+       ``signoff/pending``
+   * - R5-3
+     - The ripple record starts before the ss_hot loop has settled.
+     - medium
+     - Not fixed yet. The hold is to last four loop time constants, with the held drift judged.
+     - Open, with ``ripple_jitter`` in ``signoff/pending``
+   * - R5-4
+     - Under the ripple ``inwin`` is high in 6 of 26 cycles, and nothing judges it.
+     - high
+     - Row ``ripple_lock`` (``ripple_inwin_share`` at least 0.75).
+     - ``ripple`` at ss_hot; the row stands in ``signoff/pending``
+   * - R5-5
+     - The offset bench read the trimmed error at a predicted code.
+     - medium
+     - The bench steps the code as the logic does and reads ``late`` at the measured zero of
+       each code, reporting the error where ``late`` flips.
+     - ``offset`` at every corner (``spe_worst_ps``, ``late_far_reads``)
+   * - R5-6
+     - ``locked`` stayed high with no ``lol`` after the detector dropped lock at TRACK entry.
+     - high
+     - TRACK is entered on lock without loss and left whenever the detector's lock drops.
+     - Logic case ``lock_cleared_at_entry``
+   * - R5-7
+     - The trim oscillated in ACQUIRE for ever (8 to 7 and back, 30 steps in 20 us).
+     - high
+     - The trim stops at its first reversal or after its travel of 4 steps.
+     - Logic case ``trim_seed_12``
+   * - R5-8
+     - The TRACK trim walked a seed out of the window and relocked without end.
+     - high
+     - An undone code ends the trim until its start code is restored, so it is never tried
+       again across a relock.
+     - Logic cases ``trim_sampler_pump``, ``trim_undo_limit``
+   * - R5-9
+     - The ACQUIRE trim stepped while the window never opened, delaying ``cal_fail`` to 3.4 us
+       and leaving the trim at 12.
+     - medium
+     - The trim steps only on batches in which ``inwin`` was seen, and its start code and travel
+       are restored at every band retry and at ``cal_fail``.
+     - Logic cases ``override_rail_fail``, ``retry_lock_time``, ``acquire_trim_restore``
+   * - R5-10
+     - The loop gain spreads 4.4 times over the corners (9.6 MHz at ss_hot).
+     - medium
+     - Not fixed yet. A pump current that follows the band is planned.
+     - Open: ``loop`` at every corner, row ``loop_bandwidth_min`` in ``signoff/pending``
+   * - R5-11
+     - CI took 308 CPU-minutes and held no offset bench.
+     - high
+     - The offset bench joins the configuration, on decks that hold only the detector, pump,
+       bias and the t0 and t5 taps.
+     - The whole CI run, timed, and every bench's ``cpu_min``; ``cpu-budget`` in
+       ``signoff/pending`` while the total exceeds 150
+   * - R5-12
+     - A recovered ngspice error in the spur bench's log voided the tt run.
+     - medium
+     - The seed runner logs only the failure of the start that it gives up on.
+     - ``spur`` at tt in CI
+   * - R5-13
+     - The detector's 1 to 4-fin t0 and t5 paths and samplers set the static error under
+       mismatch (13.5 ps after the trim at tt).
+     - high
+     - Not fixed yet. Sizings with 8 to 16 fins at every crossing gave 0.84 ps of path skew and
+       1.05 ps of sampler offset sigma at tt (seeds 1 to 6), but stopped the nominal PD bench's
+       fine deck on the time step, so the detector keeps its sizes (PD guide).
+     - ``make pd-mismatch``, and ``offset`` at every corner; ``static_phase_error_mismatch`` and
+       ``pd-matching`` in ``signoff/pending``
+   * - R5-14
+     - The first matching sizes met their targets by only 1 dB of spur, and the bias-line pole
+       fell under 300 MHz.
+     - high
+     - In the resize of R5-1 the bias diodes run at about three times a stage's current and
+       the bias-line pole measures 833 MHz on ``vbn`` at ss_hot. Not adopted, as R5-1.
+     - ``CORNER=C python3 benches/matching.py bias``, and ``spur`` at tt and ss_hot
+   * - R5-15
+     - A supply term that adds a fixed current cannot hold the supply sensitivity at both ends
+       of the window.
+     - high
+     - Not fixed yet. The supply term is to be a fixed fraction of the starve current.
+     - Open: ``ripple`` open-loop sensitivities, ``supply-compensation`` in ``signoff/pending``
+   * - R5-16
+     - With 64 in-window samples in a row for lock, a loop whose window holds in 84 % of cycles
+       never locks.
+     - high
+     - Lock on at least 12 of 16 samples in each of four batches in a row, loss at 8 misses in
+       16, and an ACQUIRE time-out of 96 cycles without lock.
+     - Logic case ``lock_window_sixth``
+   * - R5-17
+     - An ACQUIRE trim gated on the 0011 pattern repeats R5-9.
+     - medium
+     - The trim is gated on ``inwin`` seen in the batch, not on the pattern.
+     - Logic cases ``override_rail_fail``, ``retry_lock_time``
+   * - R5-18
+     - The revised CPU table could not fit 150 CPU-minutes.
+     - high
+     - One nominal static error a corner for the spur bench, offset decks without the line,
+       and a loop run that ends soon after its step has settled.
+     - Every bench's ``cpu_min`` in the timed CI run; ``cpu-budget`` in ``signoff/pending``
+   * - W-5
+     - At ss_hot ``spe_ps`` was read while the error still drifted 0.18 ps a cycle.
+     - medium
+     - ``spe_ps`` is read over the last 16 cycles before the step, and the bench fails when
+       their drift reaches 0.05 ps a cycle.
+     - ``loop`` at every corner (``spe_drift_ps_per_cycle``)
