@@ -368,8 +368,15 @@ line run was made from a copy of that commit's files.
 
 The line bench took 10.5, 13.5 and 19.1 CPU-minutes at tt, ss_hot and ff_cold, and the
 loop bench 29.8 CPU-minutes at tt. The ss_hot loop run (167 ns of loop) was stopped after 24
-CPU-minutes of its transient, short of its end, to keep to the time available, and no loop run
-was made at ff_cold. In the tt loop run ``inwin`` is high in every reference cycle
+CPU-minutes of its transient, short of its end, to keep to the time available.
+
+The loop bench of the settled static-error read then ran on 93650a3 at ss_hot and ff_cold
+(``signoff sim signoff/iriedge.toml loop --corner C`` on the netlists of 93650a3 with the loop
+bench of c9058c1). At ss_hot it stopped before its loop transient, because the dump node sat
+7.1 mV from ``vctrl`` when the pump was enabled, against the bench's 5 mV. At ff_cold every row
+was met (``lock_ns`` 9.14, ``spe_ps`` 0.90, ``period_spread_ps`` 4.72, ``bw_mhz`` 60.9 against
+at most 64, ``model_error_pct`` 17.7, ``power_mw`` 2.68; 30.8 CPU-minutes), with K 0.312 on the
+short side and 0.374 on the long side. In the tt loop run ``inwin`` is high in every reference cycle
 of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
 the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
 
