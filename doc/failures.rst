@@ -598,3 +598,13 @@ full sequence), against 2 of 20 seeds before. Seed 2's power-up start then stopp
 "cycle 0: 2 n0 edges near 3.0000e-10 s", so the run gave no figure. The static error deck's
 operating point on the larger bias block and line is the open cause. Until it is found, the spur
 rows have no figure on this sizing.
+
+Resized line's dump node off at the pump's enable
+-------------------------------------------------
+On the resized line (93650a3) the ss_hot loop bench stopped before its loop transient, because
+the pump's dump node sat 7.1 mV from ``vctrl`` when the pump was enabled, against the bench's
+5 mV. The follower that holds the dump node sees a bias block whose diodes now carry about ten
+times the current and whose pump mirror is 4 x 8 fins against 4 x 192, so the pump's own bias
+current is far smaller than before. The cause is not yet confirmed. The netlists keep the
+cf476ce sizes until the resized line's loop runs at every corner, and the fix is to size the
+pump mirror and the follower's bias together with the line.
