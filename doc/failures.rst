@@ -603,8 +603,8 @@ Resized line's dump node off at the pump's enable
 -------------------------------------------------
 On the resized line (93650a3) the ss_hot loop bench stopped before its loop transient, because
 the pump's dump node sat 7.1 mV from ``vctrl`` when the pump was enabled, against the bench's
-5 mV. The follower that holds the dump node sees a bias block whose diodes now carry about ten
-times the current and whose pump mirror is 4 x 8 fins against 4 x 192, so the pump's own bias
-current is far smaller than before. The cause is not yet confirmed. The netlists keep the
-cf476ce sizes until the resized line's loop runs at every corner, and the fix is to size the
-pump mirror and the follower's bias together with the line.
+5 mV. The resize changed the bias block the pump hangs on (the converter and the supply term
+carry 4.5 times their former current, and the pump mirror is 4 x 8 fins against diodes of
+4 x 192), and the cause has not been found yet. The netlists keep the cf476ce sizes until the
+resized line's loop runs at every corner, the next step is to read the follower's
+settling on the new bias block.
