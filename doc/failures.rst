@@ -606,5 +606,5 @@ the pump's dump node sat 7.1 mV from ``vctrl`` when the pump was enabled, agains
 5 mV. The resize changed the bias block the pump hangs on (the converter and the supply term
 carry 4.5 times their former current, and the pump mirror is 4 x 8 fins against diodes of
 4 x 192), and the cause has not been found yet. The netlists keep the cf476ce sizes until the
-resized line's loop runs at every corner, the next step is to read the follower's
-settling on the new bias block.
+resized line's loop runs at every corner. The next step is to read the follower's settling on
+the new bias block.
