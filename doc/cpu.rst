@@ -175,3 +175,53 @@ the noise part 2.01, 2.31 and 3.77.
 
 The line, offset, spur, ripple and logic benches were not run for this table, and the flow bench
 is not built. Their last figures stand in the Budgets section of the architecture.
+
+Whole CI run
+------------
+
+The whole CI run of abc8128 (``/usr/bin/time -v bash .ci/run`` on a clean clone with an empty
+HOME, 8 cores) took 59.6 minutes of wall time and 338 CPU-minutes (20209 s user, 103 s system),
+against the budget of 150. The benches ran four at a time under ``signoff run -j 4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Target each
+   * - ``line``
+     - 5.5
+     - 7.0
+     - 8.2
+     - 8
+   * - ``loop``
+     - 16.7
+     - 24.2
+     - 29.1
+     - 14
+   * - ``model``
+     - 3.8
+     - 4.8
+     - 6.7
+     - 3
+   * - ``offset``
+     - 55.0
+     - stopped at seed 18, not printed
+     - 52.7
+     - 7
+   * - ``spur``
+     - 26.4
+     - 24.4
+     -
+     - 15
+   * - ``ripple``
+     -
+     - 19.0
+     -
+     - 12
+
+The offset bench costs 8.0 CPU-seconds a cycle at tt and 8.3 at ff_cold, and a seed needs about
+19 cycles, so it is the largest share. On a 2-core machine the run would take about three hours,
+over the 120-minute CI limit, so ``cpu-budget`` stands in ``signoff/pending``.

@@ -216,10 +216,10 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification is listed at each corner it applies to. The analog figures are on
-the schematic's transistors with 0.15 fF on every local net and no layout. The line rows come from
-the CI run at 25aa8e6 (the line's blocks have not changed since), the loop and model rows from
-``signoff sim`` runs of those benches on the final design, and the logic rows from the ``logic``
-bench. A blank cell is a corner that the row does not apply to.
+the schematic's transistors with 0.15 fF on every local net and no layout. Every figure is from the
+whole CI run of abc8128 (``signoff run`` of every bench at its corners). A blank cell is a corner
+that the row does not apply to, and a figure in parentheses is printed at a corner that the row
+does not judge.
 
 .. list-table::
    :header-rows: 1
@@ -250,50 +250,68 @@ bench. A blank cell is a corner that the row does not apply to.
      - line bench, schematic
    * - mean spur at fc - fref, 20 mismatch seeds, before trim
      - at most -32 dBc
-     -
-     - not met (-18.6 dBc)
+     - (-18.6 dBc)
+     - not met (-19.5 dBc)
      -
      - spur bench, schematic
    * - the same, stretch goal
      - at most -38 dBc
      -
-     - not met (-18.6 dBc)
+     - not met (-19.5 dBc)
      -
      - spur bench, schematic
    * - Rayleigh estimate against the FFT mean spur
      - at most 3 dB
-     - not measured
+     - not met (4.37 dB)
+     - (4.05 dB)
      -
+     - spur bench, schematic
+   * - mismatch seeds whose output loses or gains an edge
+     - 0
+     - not met (1, seed 20)
+     - not met (1, seed 20)
      -
      - spur bench, schematic
    * - static phase error in lock (t5 - t0)
      - at most 6 ps
      - -0.12 ps
-     - +1.56 ps
+     - +1.94 ps
      - +0.10 ps
      - loop bench, schematic
    * - static phase error, worst of 20 mismatch seeds
      - at most 6 ps
-     - not met (13.5 ps after the trim, nominal and seeds 1 to 7 only)
-     - not measured on the final pump
-     - not measured
-     - offset bench (``make offset``), schematic
+     - not met (14.35 ps)
+     - no figure (the bench stopped at seed 18; seeds 0 to 17 up to 15.15 ps)
+     - not met (14.62 ps)
+     - offset bench, schematic
    * - period spread of the five output periods
      - at most 6 ps
      - 1.29 ps
-     - 2.56 ps
+     - 3.06 ps
      - 1.58 ps
      - loop bench, schematic
    * - loop bandwidth
      - at most 64 MHz
      - 22.2 MHz
-     - 9.6 MHz
+     - 10.2 MHz
+     - 48.7 MHz
+     - loop bench, schematic
+   * - loop bandwidth, lower limit
+     - at least 20 MHz
+     - 22.2 MHz
+     - not met (10.2 MHz)
      - 48.7 MHz
      - loop bench, schematic
    * - period jitter with 10 mV of 50 MHz supply ripple, peak to peak
      - at most 15 ps
      -
      - not met (43.8 ps)
+     -
+     - ripple bench, schematic
+   * - share of reference cycles with the window high under the ripple
+     - at least 0.75
+     -
+     - not met (0.23)
      -
      - ripple bench, schematic
    * - power in lock at 4.0 GHz
@@ -311,14 +329,14 @@ bench. A blank cell is a corner that the row does not apply to.
    * - lock from a 5 % short start
      - at most 100 ns
      - 17.1 ns
-     - 33.1 ns
+     - 31.9 ns
      - 10.4 ns
      - loop bench, schematic
    * - model against transistors, step settling
      - at most 20 %
      - 7.1 %
-     - 6.2 %
-     - 9.8 %
+     - 12.1 %
+     - 9.9 %
      - loop bench, model and schematic
    * - lock from preset codes, 640 to 800 MHz, band search included
      - at most 2 us
@@ -340,7 +358,7 @@ bench. A blank cell is a corner that the row does not apply to.
      - logic bench, RTL and model
    * - logic bench cases
      - at least 12
-     - 46
+     - 52
      -
      -
      - logic bench, RTL and model
@@ -370,14 +388,16 @@ bench. A blank cell is a corner that the row does not apply to.
      - stock flow
 
 The static phase error is negative when the line is short. In lock the loop removes 0.155 of its
-phase error a reference cycle at tt (0.071 at ss_hot and 0.288 at ff_cold), and the loop
+phase error a reference cycle at tt (0.070 at ss_hot and 0.288 at ff_cold), and the loop
 bandwidth follows from the larger of the gains on the short and the long side. The bands searched
 at 800 MHz are 7 at tt, 0 at ss_hot and 21 at ff_cold.
 
-The static phase error under mismatch is open. The pump alone matches within its budget, but the
-PD's samplers and its t0 and t5 paths move the error by up to 19 ps in single seeds at tt, and the
-trim, which steps toward the centre sampler, cannot remove an offset of that sampler. The offset
-bench guide gives the seeds.
+The static phase error under mismatch is open. The offset bench runs in CI at every corner and
+gives 14.35 ps after the trim at tt and 14.62 ps at ff_cold, and its ss_hot run stopped at seed
+18. The pump alone matches within its budget, but the PD's samplers and its t0 and t5 paths move
+the error by up to 21 ps in single seeds at tt before the trim (late-sampler offset sigma 7.1 ps),
+and the trim stops where the centre sampler flips, so it cannot remove that sampler's offset. The
+offset bench guide gives the seeds.
 
 Estimates
 ---------

@@ -32,10 +32,9 @@ supply moves the stage delay less, but it over-compensates at present (see `sign
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. The loop and model rows come from `signoff sim signoff/iriedge.toml BENCH --corner
-CORNER` runs of each bench on the final design, the line rows from the CI run at 25aa8e6 (the
-line's blocks have not changed since), and the logic row from `signoff sim signoff/iriedge.toml
-logic`. Rows that are not met, or whose bench does not exist yet, stand in `signoff/pending` with
+says model. Every figure is from the whole CI run of abc8128 (`bash .ci/run` on a clean clone,
+`signoff run` of every bench at its corners); later commits change documents and the pending list
+only. Rows that are not met, or whose bench does not exist yet, stand in `signoff/pending` with
 the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
@@ -43,43 +42,53 @@ the reason.
 | lowest output frequency | at most 3.2 GHz | 1.49 GHz | 1.08 GHz | 2.23 GHz | `line` |
 | highest output frequency | at least 4.0 GHz | 7.43 GHz | 4.70 GHz | 11.97 GHz | `line` |
 | least band overlap | at least 10 % | 91.5 % | 85.9 % | 94.3 % | `line` |
-| lock from a 5 % short start | at most 100 ns | 17.1 ns | 33.1 ns | 10.4 ns | `loop` |
-| static phase error | at most 6 ps | -0.12 ps | +1.56 ps | +0.10 ps | `loop` |
-| period spread | at most 6 ps | 1.29 ps | 2.56 ps | 1.58 ps | `loop` |
-| loop bandwidth | at most 64 MHz | 22.2 MHz | 9.6 MHz | 48.7 MHz | `loop` |
+| lock from a 5 % short start | at most 100 ns | 17.1 ns | 31.9 ns | 10.4 ns | `loop` |
+| static phase error | at most 6 ps | -0.12 ps | +1.94 ps | +0.10 ps | `loop` |
+| period spread | at most 6 ps | 1.29 ps | 3.06 ps | 1.58 ps | `loop` |
+| loop bandwidth | at most 64 MHz | 22.2 MHz | 10.2 MHz | 48.7 MHz | `loop` |
+| loop bandwidth, lower limit | at least 20 MHz | 22.2 MHz | not met (10.2 MHz) | 48.7 MHz | `loop` |
 | power in lock | at most 13 mW | 1.13 mW | | | `loop` |
-| model against transistors, step settling | at most 20 % | 7.1 % | 6.2 % | 9.8 % | `loop` (model and schematic) |
+| model against transistors, step settling | at most 20 % | 7.1 % | 12.1 % | 9.9 % | `loop` (model and schematic) |
 | lock from preset codes, 640 to 800 MHz | at most 2 us | 1.10 us | 1.30 us | 1.10 us | `model` (model) |
 | logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 52, 0 | | | `logic` (RTL and model) |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (13.5 ps, seeds 1 to 7) | not measured on the present pump | not measured | `make offset` |
-| mean spur at fc - fref, 20 seeds | at most -32 dBc | | not met (-18.6 dBc) | | `spur` |
-| Rayleigh estimate against the FFT mean | at most 3 dB | not measured | (4.95 dB) | | `spur` |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (14.4 ps) | no figure (seed 18 stopped the bench) | not met (14.6 ps) | `offset` |
+| mean spur at fc - fref, 20 seeds | at most -32 dBc | (-18.6 dBc) | not met (-19.5 dBc) | | `spur` |
+| Rayleigh estimate against the FFT mean | at most 3 dB | not met (4.37 dB) | (4.05 dB) | | `spur` |
+| seeds whose output loses or gains an edge | 0 | not met (1, seed 20) | not met (1, seed 20) | | `spur` |
 | period jitter, 10 mV of 50 MHz ripple | at most 15 ps | | not met (43.8 ps) | | `ripple` |
+| window high under the ripple | at least 0.75 of cycles | | not met (0.23) | | `ripple` |
 | random jitter, 1 to 400 MHz | at most 5 ps rms | 2.00 ps | 2.19 ps | 1.70 ps | `model` (estimate) |
 | logic flow slack and routing | | not built | | | |
 
-The static phase error is t5 - t0 in lock, negative when the line is short. In lock the PD's own
-`inwin` is high on every cycle at every corner (`inwin_share` 1), `tq1`..`tq4` read 0011 and
-`refdiv` toggles every 16 reference periods. The loop removes 0.155 of its error a cycle while the
-line is short and 0.159 after the -2 % period step leaves it long at tt (0.071 and 0.073 at
-ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger. The searched bands at
-800 MHz are 7, 0 and 21.
+The static phase error is t5 - t0 in lock, negative when the line is short. It is read over the
+last 16 cycles before the period step, and the loop bench fails if it drifts by 0.05 ps a cycle
+or more there (0.0009, 0.016 and 0.000006 ps a cycle at tt, ss_hot and ff_cold). In lock the PD's
+own `inwin` is high on every cycle at every corner (`inwin_share` 1). The loop removes 0.155 of
+its error a cycle while the line is short and 0.159 after the -2 % period step leaves it long at
+tt (0.070 and 0.077 at ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger.
+The searched bands at 800 MHz are 7, 0 and 21.
 
-The loop bench took 27.5, 32.4 and 40.6 CPU-minutes at tt, ss_hot and ff_cold (its power-up
-run included), the model bench 5.1, 5.6 and 8.5 with its noise estimate, the spur bench 62.9 at
-ss_hot, the ripple bench 22.0, and the logic bench about 2.
+The whole CI run took 59.6 minutes on 8 cores and 338 CPU-minutes, against a budget of 150. In it
+the line bench took 5.5, 7.0 and 8.2 CPU-minutes at tt, ss_hot and ff_cold, the loop bench 16.7,
+24.2 and 29.1, the model bench 3.8, 4.8 and 6.7, the offset bench 55.0 at tt and 52.7 at
+ff_cold (its ss_hot run stopped at seed 18), the spur bench 26.4 and 24.4 at tt and ss_hot, and
+the ripple bench 19.0. `doc/cpu.rst` gives each bench's CPU a cycle.
 
 The random jitter is an estimate from the schematic's kick sensitivities and `.noise` device
 noise carried through the loop's jitter transfer (`doc/noise.rst`), never from a transient's own
-jitter. The spur and ripple figures are from `signoff sim` runs of their benches at ss_hot. Both
-miss by far. The line's matching was sized for range and noise, not for the spur, and the supply
-compensation (`Rcomp`) over-compensates, so the line's delay moves about one for one against the
-supply (`doc/spur.rst`, `doc/ripple.rst`).
+jitter. The spur and ripple rows miss by far. The line's matching was sized for range and noise,
+not for the spur: its taps spread 3.9 to 4.1 % of td, and seed 20 loses output edges at tt and
+ss_hot. A resize for matching is recorded in `doc/matching.rst`; it brought the tap spacing to
+1.6 % of td at ss_hot, but its loop has not run at every corner, so the netlists keep the present
+sizes. The supply compensation (`Rcomp`) over-compensates, so the line's delay moves about one for
+one against the supply (`doc/spur.rst`, `doc/ripple.rst`).
 
-The pump alone now matches within 4 % sigma, and its trim takes out up to four codes of static
-error, but the offset bench (`make offset`, about 180 CPU-minutes a corner, so not in CI) finds the
-detector's own samplers and t0 and t5 paths moving the error by up to 19 ps at tt. The row is open
-until the detector is sized for matching; `doc/offset.rst` and `signoff/pending` give the figures.
+The offset bench runs in CI at every corner. Its decks hold only the detector, the pump, the bias
+and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump alone
+matches within 4 % sigma, but the detector's own samplers and t0 and t5 paths move the error by
+up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt), and the trim stops where
+`late` flips, so the row is open until the detector is sized for matching (`doc/offset.rst`,
+`doc/pd.rst`).
 
 ## Using it
 
@@ -95,6 +104,8 @@ on first use.
 | `make` | runs the closed loop on transistors at the typical corner |
 | `make test` | runs the unit tests, prints the pending list and runs `signoff run` on every configuration |
 | `make line`, `make stage`, `make pd`, `make cp`, `make offset` | block benches at one corner (`CORNER=ss_hot`) |
+| `make pd-mismatch` | the detector alone over mismatch seeds 1 to 20 at one corner (about an hour) |
+| `CORNER=ss_hot python3 benches/matching.py` | stage, tap and pair delay spread of the line and combiner over 20 seeds, for sizing work |
 | `make spur`, `make ripple` | the spur bench at one corner (tt or ss_hot), the ripple bench at ss_hot |
 | `make ripple-nocomp` | the ripple run without the supply compensation, for comparison |
 | `make noise-plot`, `make plots` | the datasheet's plots (about 150 CPU-minutes for all) |
@@ -116,5 +127,5 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `benches/` | command benches and their measurement library |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the datasheet, design review, design failures and guides (PD, pump, offset, spur, ripple, noise, logic, model) |
+| `doc/` | the datasheet, design review, design failures and guides (PD, pump, offset, spur, line matching, ripple, noise, logic, model, CPU) |
 | `doc/plots/` | the datasheet's plots and their generator |
