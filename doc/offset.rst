@@ -163,53 +163,64 @@ time (2 when unset), one ngspice process and one run folder each.
 Results
 -------
 
-The figures are on the schematic's transistors, from ``signoff sim signoff/iriedge.toml offset
---corner tt`` with two workers on the bench of bc0c75b. The bench has changed since only where a
-read's zero lies beyond 10 ps or the first zero beyond 22 ps, which never happened at tt. Every
-deck of the tt run completed at its first start.
+The figures are on the schematic's transistors. The tt column is from ``signoff sim
+signoff/iriedge.toml offset --corner tt`` with two workers on the bench of bc0c75b, and the
+ff_cold column from the whole CI run of abc8128 (four workers). In that CI run the tt figures came
+out the same as below, with 55.0 CPU-minutes and 8.0 CPU-seconds a cycle.
 
-No ss_hot run has completed. Three runs stopped at seeds 2, 4 and 9, each on a zero further out
-than the bench then allowed (see the failure notes), and the bench as it now stands has not been
-run at ss_hot. Before stopping, the third run (4cc6ae2) gave the nominal devices +2.25 ps at code
-8 from the power-up (+1.77 ps read, -0.93 ps after the walk) and a trim step of +3.16 ps a code,
-and seeds 2 and 4 +13.15 and +15.15 ps after the trim (samplers at +12.3 and +16.7 ps), so ss_hot
-misses the row as tt does. ff_cold has not been run.
+The ss_hot run of the same CI run stopped at seed 18, which found no zero-charge skew within
+10 ps of the last of its four reads at code 8, so ss_hot has no figure. Before it stopped, the
+nominal devices gave +2.36 ps at code 8 and -0.93 ps after the walk, and seeds 0 to 17 read up to
++15.15 ps after the trim (seed 4, its sampler at +16.7 ps), so ss_hot misses the row as tt does.
+Seed 9 shows how far a seed's first reads can lie from its settled charge: its first zero at code
+8 was +46.2 ps and its read there +27.7 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ff_cold
      - Limit
    * - ``spe_worst_ps`` (seed)
      - 14.35 ps (4)
+     - 14.62 ps (4)
      - at most 6 ps
    * - ``spe_sigma_ps``
      - 7.75 ps
+     - 6.96 ps
      -
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
      - 20.95, 8.98 ps
+     - 17.72, 7.85 ps
      -
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
      - +0.84, -0.97 ps
+     - +0.44, -0.83 ps
      -
    * - ``sampler_offset_sigma_ps`` (seeds)
      - 7.12 ps (17)
+     - 6.90 ps (18)
      -
    * - ``trim_step_ps``
      - +1.80 ps
+     - +1.42 ps
      -
    * - ``start_gap_ps``, ``slew_gap_pct``
      - +0.03 ps, 3.0 %
+     - -0.08 ps, 1.9 %
      -
    * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
      - 141.9, 131.7 ps
+     - 143.7, 136.5 ps
      -
    * - ``alternation_worst_ps``, ``late_far_reads``
      - 18.9 ps (seed 7), 0
+     - 13.9 ps, 0
      -
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
      - 9.28 s, 61.4, 36.4
+     - 8.28 s, 52.7, 30.3
      - the architecture's 7 CPU-minutes
 
 At tt (band 7) the walk stopped on a reversal for 15 seeds and after its four steps for 5. The
