@@ -165,7 +165,7 @@ Results
 
 The figures are on the schematic's transistors. The tt column is from ``signoff sim
 signoff/iriedge.toml offset --corner tt`` with two workers on the bench of bc0c75b, and the
-ff_cold column from the whole CI run of abc8128 (four workers). In that CI run the tt figures came
+ff_cold column from the whole CI run of abc8128 (two workers). In that CI run the tt figures came
 out the same as below, with 55.0 CPU-minutes and 8.0 CPU-seconds a cycle.
 
 The ss_hot run of the same CI run stopped at seed 18, which found no zero-charge skew within
