@@ -175,49 +175,73 @@ unset), one ngspice process and one run folder each.
 Results
 -------
 
-The bench as described here has not been run at either corner yet. The figures below are on the
-schematic's transistors, from ``signoff sim signoff/iriedge.toml spur --corner ss_hot`` (band 0,
-nominal lock at 0.331 V) on the earlier bench of cf476ce, which measured a static error for every
-seed on its own deck and gave no ``lost_edge_seeds``.
+The figures below are on the schematic's transistors, from the whole CI run of abc8128
+(``signoff run``, band 7 at tt and band 0 at ss_hot, two workers), the first runs of the bench as
+described here. The last column is the earlier bench of cf476ce at ss_hot (``signoff sim``),
+which measured a static error for every seed on its own deck.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss_hot
+     - ss_hot, cf476ce
      - Limit
    * - ``mean_dbc``
      - -18.6 dBc
-     - at most -32 dBc (stretch -38 dBc)
+     - -19.5 dBc
+     - -18.6 dBc
+     - at most -32 dBc at ss_hot (stretch -38 dBc)
    * - ``worst_dbc`` (seed)
+     - -6.0 dBc (20)
+     - -6.9 dBc (20)
      - -3.9 dBc (20)
      -
    * - ``nominal_dbc``
+     - -49.0 dBc
+     - -71.8 dBc
      - -59.3 dBc
      -
+   * - ``lost_edge_seeds``
+     - 1
+     - 1
+     - not printed
+     - 0 at tt and ss_hot
    * - ``clk_out_mean_dbc``, ``edge_mean_dbc``
+     - -16.5, -18.3 dBc
+     - -17.0, -19.3 dBc
      - -16.6, -18.3 dBc
      -
    * - ``rayleigh_dbc``, ``rayleigh_gap_db``
+     - -23.0 dBc, 4.37 dB
+     - -23.6 dBc, 4.05 dB
      - -23.5 dBc, 4.95 dB
      - gap at most 3 dB at tt
    * - ``sigma_td_pct``
+     - 4.13 %
+     - 3.93 %
      - 3.94 %
      -
    * - ``sigma_stage_rise_pct``, ``sigma_stage_fall_pct``
+     - 3.19 %, 2.70 %
+     - 2.84 %, 2.45 %
      - 2.86 %, 2.45 %
      -
    * - ``sigma_tap_rise_ps``, ``sigma_tap_fall_ps``
+     - 4.84 ps, 4.01 ps
+     - 5.28 ps, 3.98 ps
      - 5.25 ps, 3.96 ps
      -
-   * - static error of each seed before the trim: sigma, mean, worst, nominal
-     - 9.06, +5.38, 20.8, +2.25 ps
+   * - ``spe_nominal_ps`` (the one static error a corner)
+     - -1.09 ps
+     - -1.07 ps
+     - +2.25 ps (nominal of the seeds' own errors)
      -
-   * - ``periodic_gap_worst_ps``, ``alternation_worst_ps``, ``fit_residual_worst_ps``
-     - 0.026, 1.42, 1.50 ps
-     -
-   * - ``offset_cpu_s_mean``, ``cpu_min``, ``wall_min``
-     - 81 s, 62.9, 33.9
+   * - ``static_error_cpu_min``, ``cpu_min``, ``wall_min``
+     - 4.8, 26.4, 17.2
+     - 4.3, 24.4, 16.0
+     - no single static error, 62.9, 33.9
      -
 
 The mean spur misses the specification's row by 13 dB. The nominal line gives -59 dBc, so the
