@@ -376,7 +376,16 @@ bench of c9058c1). At ss_hot it stopped before its loop transient, because the d
 7.1 mV from ``vctrl`` when the pump was enabled, against the bench's 5 mV. At ff_cold every row
 was met (``lock_ns`` 9.14, ``spe_ps`` 0.90, ``period_spread_ps`` 4.72, ``bw_mhz`` 60.9 against
 at most 64, ``model_error_pct`` 17.7, ``power_mw`` 2.68; 30.8 CPU-minutes), with K 0.312 on the
-short side and 0.374 on the long side. In the tt loop run ``inwin`` is high in every reference cycle
+short side and 0.374 on the long side.
+
+The spur bench of abc8128, which measures one nominal static error a corner, then ran on the
+netlists of 93650a3 (``signoff sim signoff/iriedge.toml spur --corner C`` with four workers). At
+ss_hot it printed a mean spur of -26.9 dBc (worst -16.1 dBc, seed 20; nominal -48.0 dBc), no seed
+losing an edge, ``sigma_td_pct`` 1.56 % (stage 1.34 % rising and 1.13 % falling, taps 1.78 and
+1.30 ps) and a Rayleigh gap of 3.83 dB, in 31.1 CPU-minutes. The bench then failed its own check,
+because a tap edge moved by 0.41 ps between periods of a record, so the line had not settled and
+signoff takes no figure from the run. At tt seed 1 stopped on the time step at ``ref_b``
+(nominal -36.9 dBc). In the tt loop run ``inwin`` is high in every reference cycle
 of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
 the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
 
