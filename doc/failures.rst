@@ -608,3 +608,25 @@ carry 4.5 times their former current, and the pump mirror is 4 x 8 fins against 
 4 x 192), and the cause has not been found yet. The netlists keep the cf476ce sizes until the
 resized line's loop runs at every corner. The next step is to read the follower's settling on
 the new bias block.
+
+Offset seed that never settles at ss_hot
+----------------------------------------
+In the whole CI run of abc8128 the ss_hot offset run stopped at seed 18 after four reads at code 8
+(skews +20, +10, 0 and -10 ps), none of which bracketed a zero within 10 ps. The records show why.
+Within each read the pump's charge a cycle fell by 40 to 60 aC from one cycle to the next (336,
+298 and 234 aC at +20 ps, 49, 17 and -39 aC at -10 ps), while a step of skew moves it by only
+about 9 aC/ps, so every read was set by the seed's servo settling from the nominal state and not
+by its skew. The sampler flipped between +10 and 0 ps, so the seed's zero is not far out. Moving
+the reads further, as was done for seeds 2, 4 and 9, cannot cure this. The fix is to start each
+seed's decks from that seed's own settled state (a settling deck with the pump off, whose final
+voltages seed the reads), and the bench keeps its present reads until that is built.
+
+Spur bench on the resized line
+------------------------------
+The spur bench of abc8128 ran on the resized line of 93650a3. At ss_hot every seed's record was
+measured (mean -26.9 dBc, no seed losing an edge), but the bench then failed its own check, because
+a tap edge moved by 0.41 ps between periods of a record against its 0.1 ps limit, so the line had
+not settled within the record's warm-up. At tt seed 1 stopped on the time step at ``ref_b`` at
+4.96 ns with both starts, the node that also stopped the line bench's decks of the stacked
+tails. Neither cause has been found, and both stand with the resize until it is taken up again
+(line matching guide).
