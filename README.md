@@ -78,15 +78,17 @@ The random jitter is an estimate from the schematic's kick sensitivities and `.n
 noise carried through the loop's jitter transfer (`doc/noise.rst`), never from a transient's own
 jitter. The spur and ripple rows miss by far. The line's matching was sized for range and noise,
 not for the spur: its taps spread 3.9 to 4.1 % of td, and seed 20 loses output edges at tt and
-ss_hot. A resize for matching is recorded in `doc/matching.rst`; it brought the tap spacing to
-1.6 % of td at ss_hot, but its loop has not run at every corner, so the netlists keep the present
-sizes. The supply compensation (`Rcomp`) over-compensates, so the line's delay moves about one for
+ss_hot. A resize for matching is recorded in `doc/matching.rst`. It brought the tap spacing to
+1.6 % of td at ss_hot (matching bench, `CORNER=ss_hot python3 benches/matching.py` on 93650a3),
+but its loop stopped at ss_hot on the pump's dump node (`signoff sim` of `loop`), so the netlists
+keep the present sizes. The supply compensation (`Rcomp`) over-compensates, so the line's delay moves about one for
 one against the supply (`doc/spur.rst`, `doc/ripple.rst`).
 
 The offset bench runs in CI at every corner. Its decks hold only the detector, the pump, the bias
 and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump alone
-matches within 4 % sigma, but the detector's own samplers and t0 and t5 paths move the error by
-up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt), and the trim stops where
+matches within 4 % sigma (pump bench, `make cp`, 20 seeds), but the detector's own samplers and t0
+and t5 paths move the error by up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt,
+offset bench in the CI run), and the trim stops where
 `late` flips, so the row is open until the detector is sized for matching (`doc/offset.rst`,
 `doc/pd.rst`).
 
