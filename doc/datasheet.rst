@@ -394,7 +394,7 @@ at 800 MHz are 7 at tt, 0 at ss_hot and 21 at ff_cold.
 
 The static phase error under mismatch is open. The offset bench runs in CI at every corner and
 gives 14.35 ps after the trim at tt and 14.62 ps at ff_cold, and its ss_hot run stopped at seed
-18. The pump alone matches within its budget, but the PD's samplers and its t0 and t5 paths move
+18. The pump alone gives 2.75 ps of static error sigma at tt (its source and sink match within 3.1 to 5.0 % sigma against 2.5 %, pump bench), but the PD's samplers and its t0 and t5 paths move
 the error by up to 21 ps in single seeds at tt before the trim (late-sampler offset sigma 7.1 ps),
 and the trim stops where the centre sampler flips, so it cannot remove that sampler's offset. The
 offset bench guide gives the seeds.

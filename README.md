@@ -85,9 +85,10 @@ keep the present sizes. The supply compensation (`Rcomp`) over-compensates, so t
 one against the supply (`doc/spur.rst`, `doc/ripple.rst`).
 
 The offset bench runs in CI at every corner. Its decks hold only the detector, the pump, the bias
-and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump alone
-matches within 4 % sigma (pump bench, `make cp`, 20 seeds), but the detector's own samplers and t0
-and t5 paths move the error by up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt,
+and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump's
+source and sink match within 3.1 to 5.0 % sigma against the architecture's 2.5 % (pump bench,
+`make cp`, 20 seeds), which gives 2.75 ps of static error sigma at tt (the pump alone, pulsed), but
+the detector's own samplers and t0 and t5 paths move the error by up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt,
 offset bench in the CI run), and the trim stops where
 `late` flips, so the row is open until the detector is sized for matching (`doc/offset.rst`,
 `doc/pd.rst`).
