@@ -2,9 +2,9 @@
 .subckt dll_bias vdd vss vctrl preset vbn vbp vbcp
 
 * loop capacitor
-* The delay gain grows with the band's capacitance, so the error removed a
-* cycle is about 4.6 times larger at ff_cold (band 21) than at ss_hot (band 0).
-* 0.22 pF holds it at 0.31 to 0.35 at ff_cold, under the 0.39 of the 64 MHz limit.
+* With the pump mirror below, 0.22 pF gives an error removed a cycle of 0.13
+* at ss_hot (band 0) and 0.33 at ff_cold (band 5), under the 0.39 of the
+* 64 MHz limit.
 Cloop vctrl vss {0.22p*cspread}
 
 * preset to mid-supply
@@ -17,28 +17,48 @@ Mnt vctrl preset vmid vss nmos_lvt l=21n nfin=4
 Mpt vctrl presetb vmid vdd pmos_lvt l=21n nfin=4
 
 * V-I converter, I = (vctrl - Vgs) / R
-* 8 fins keeps Vgs low so the window reaches down to 0.15 V
-Mvi vbp vctrl vs vss nmos_lvt l=21n nfin=8
-Rvi vs vss {2k*rspread}
+* The diode runs at three times a stage's starve current, and the matched
+* stage draws about one and a half times the former current, so the
+* converter carries 4.5 times its former current.
+Mvi vbp vctrl vs vss nmos_lvt l=21n nfin=36 $ 4.5 times 8 fins, the same Vgs so the window still reaches down to 0.15 V
+Rvi vs vss {440*rspread} $ 2 kOhm over 4.5
 
 * supply compensation
 * Rcomp draws (vdd - Vsg) / Rcomp through the diode, so the starve current
 * rises with the supply and the stage delay holds still
-Rcomp vbp vss {10k*rspread}
+Rcomp vbp vss {2.2k*rspread} $ 10 kOhm over 4.5, the same share of the diode current
 
-* P diode, a copy of the starving stack of every inverter
-Mpd1 pd1 vbp vdd vdd pmos_lvt l=21n nfin=16
-Mpd2 vbp vbp pd1 vdd pmos_lvt l=21n nfin=16
+* P diode, the starving stack of an inverter at three times its width
+* The diode's own conductance sets the pole of the bias line, which carries
+* the gates of 14 starving stacks (about 3600 fins), so it runs at three times
+* a stage's current to hold that pole above 300 MHz.
+Mpd1 pd1 vbp vdd vdd pmos_lvt l=21n nfin=192 $ three times the 64 fins of a stage's stack device
+Mpd2 pd2 vbp pd1 vdd pmos_lvt l=21n nfin=192 $ as Mpd1, four in series like the stage
+Mpd3 pd3 vbp pd2 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
+Mpd4 vbp vbp pd3 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
 
-* N side, mirrored 1:1 into a copy of the N starving stack
-Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=16
-Mpm2 vbn vbp pm1 vdd pmos_lvt l=21n nfin=16
-Mnd2 vbn vbn nd1 vss nmos_lvt l=21n nfin=16
-Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=16
+* N side, mirrored 1:1 into the N starving stack
+* The output node carries the tap input and the middle node does not, so
+* the rising and falling stage delays are equal only when the N and P
+* transitions take the same time, which the N diode's width sets.
+Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=192 $ as Mpd1
+Mpm2 pm2 vbp pm1 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
+Mpm3 pm3 vbp pm2 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
+Mpm4 vbn vbp pm3 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
+Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=176 $ 176 fins rather than 192 give the N stacks 9 % more current, which evens the rising and falling stage delays at ss_hot
+Mnd3 nd3 vbn nd2 vss nmos_lvt l=21n nfin=176 $ as Mnd4
+Mnd2 nd2 vbn nd1 vss nmos_lvt l=21n nfin=176 $ as Mnd4
+Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=176 $ as Mnd4
 
-* pump current, a quarter of the starve current
-Mpc1 pc1 vbp vdd vdd pmos_lvt l=21n nfin=4
-Mpc2 vbcp vbp pc1 vdd pmos_lvt l=21n nfin=4
+* pump current
+* The diode carries 4.5 times its former current and the line's delay gain
+* rose with the resize, so the mirror takes 8 fins against the diode's 192
+* (1/24). That holds the error removed a cycle at 0.33 at ff_cold, under
+* the 0.39 of the 64 MHz limit, and above its former figure at ss_hot.
+Mpc1 pc1 vbp vdd vdd pmos_lvt l=21n nfin=8 $ 8/192 of the diode
+Mpc2 pc2 vbp pc1 vdd pmos_lvt l=21n nfin=8 $ as Mpc1
+Mpc3 pc3 vbp pc2 vdd pmos_lvt l=21n nfin=8 $ as Mpc1
+Mpc4 vbcp vbp pc3 vdd pmos_lvt l=21n nfin=8 $ as Mpc1
 Mnc2 vbcp vbcp nc1 vss nmos_lvt l=21n nfin=8
 Mnc1 nc1 vbcp vss vss nmos_lvt l=21n nfin=8
 
@@ -54,4 +74,12 @@ Cw8 nc1 vss {cwire}
 Cw9 vbp vss {cwire}
 Cw10 vbn vss {cwire}
 Cw11 vbcp vss {cwire}
+Cw12 pd2 vss {cwire}
+Cw13 pd3 vss {cwire}
+Cw14 pm2 vss {cwire}
+Cw15 pm3 vss {cwire}
+Cw16 nd2 vss {cwire}
+Cw17 nd3 vss {cwire}
+Cw18 pc2 vss {cwire}
+Cw19 pc3 vss {cwire}
 .ends dll_bias

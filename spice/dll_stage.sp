@@ -2,34 +2,50 @@
 .subckt dll_stage vdd vss in out vbn vbp b0 b1 b2 b3 b4
 
 * first inverter
-Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=16 $ stacked like the bias diode, double length for flicker noise and 32 fins for matching
-Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=16 $ second half of the stack
-Mpa3 mid in pa2 vdd pmos_lvt l=21n nfin=4 $ switch, small next to the starving stack
-Mna3 mid in na2 vss nmos_lvt l=21n nfin=4 $ switch, small next to the starving stack
-Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=16 $ stacked like the bias mirror, double length for flicker noise and 32 fins for matching
-Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=16 $ second half of the stack
+Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=64 $ four in series act as one device of 256 fins (1.6 mV) at four times the length, which matches the starve current eight times better in area than 2 x 16
+Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=64 $ second of the stack
+Mpa3 pa3 vbp pa2 vdd pmos_lvt l=21n nfin=64 $ third of the stack
+Mpa4 pa4 vbp pa3 vdd pmos_lvt l=21n nfin=64 $ fourth of the stack
+Mpa5 mid in pa4 vdd pmos_lvt l=21n nfin=128 $ switch, 128 fins (2.2 mV) because the slow edge at in turns its offset into about 0.4 ps/mV of delay
+Mna5 mid in na4 vss nmos_lvt l=21n nfin=128 $ switch, as Mpa5
+Mna4 na4 vbn na3 vss nmos_lvt l=21n nfin=64 $ fourth of the stack, as Mpa4
+Mna3 na3 vbn na2 vss nmos_lvt l=21n nfin=64 $ third of the stack
+Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=64 $ second of the stack
+Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=64 $ as Mpa1, mirrored from the bias block's N diode
 Xbanka vdd vss mid b0 b1 b2 b3 b4 dll_bank
 
 * second inverter, a copy of the first
-Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=16 $ as Mpa1
-Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=16 $ as Mpa2
-Mpb3 out mid pb2 vdd pmos_lvt l=21n nfin=4 $ as Mpa3
-Mnb3 out mid nb2 vss nmos_lvt l=21n nfin=4 $ as Mna3
-Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=16 $ as Mna2
-Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=16 $ as Mna1
+Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=64 $ as Mpa1
+Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=64 $ as Mpa2
+Mpb3 pb3 vbp pb2 vdd pmos_lvt l=21n nfin=64 $ as Mpa3
+Mpb4 pb4 vbp pb3 vdd pmos_lvt l=21n nfin=64 $ as Mpa4
+Mpb5 out mid pb4 vdd pmos_lvt l=21n nfin=128 $ as Mpa5
+Mnb5 out mid nb4 vss nmos_lvt l=21n nfin=128 $ as Mna5
+Mnb4 nb4 vbn nb3 vss nmos_lvt l=21n nfin=64 $ as Mna4
+Mnb3 nb3 vbn nb2 vss nmos_lvt l=21n nfin=64 $ as Mna3
+Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=64 $ as Mna2
+Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=64 $ as Mna1
 Xbankb vdd vss out b0 b1 b2 b3 b4 dll_bank
 
 * wire loads
 Cw1 pa1 vss {cwire}
 Cw2 pa2 vss {cwire}
-Cw3 na2 vss {cwire}
-Cw4 na1 vss {cwire}
-Cw5 mid vss {cwire}
-Cw6 pb1 vss {cwire}
-Cw7 pb2 vss {cwire}
-Cw8 nb2 vss {cwire}
-Cw9 nb1 vss {cwire}
-Cw10 out vss {cwire}
+Cw3 pa3 vss {cwire}
+Cw4 pa4 vss {cwire}
+Cw5 na4 vss {cwire}
+Cw6 na3 vss {cwire}
+Cw7 na2 vss {cwire}
+Cw8 na1 vss {cwire}
+Cw9 mid vss {cwire}
+Cw10 pb1 vss {cwire}
+Cw11 pb2 vss {cwire}
+Cw12 pb3 vss {cwire}
+Cw13 pb4 vss {cwire}
+Cw14 nb4 vss {cwire}
+Cw15 nb3 vss {cwire}
+Cw16 nb2 vss {cwire}
+Cw17 nb1 vss {cwire}
+Cw18 out vss {cwire}
 .ends dll_stage
 
 * Binary capacitor bank
@@ -44,23 +60,24 @@ Cw10 out vss {cwire}
 * through its capacitor whatever its weight, so every capacitor carries
 * cplate on top of its weight to keep the steps even.
 .subckt dll_bank vdd vss node b0 b1 b2 b3 b4
-* cunit keeps the first step near 6.5 % of band 0
-.param cunit=0.6f cplate=0.2f
-Cfix node vss {7.5f*cspread} $ sets band 0 to 213 ps at ss_hot and the window top (4.7 GHz), so doubled wires still reach 4.0 GHz
+* The switch and tap gates load every stage node with 20 to 30 fF, so
+* no fixed capacitance is left in the bank, and cunit grows with the node
+* to keep the bank's span (band 31 about 3.7 times the delay of band 0 at ss_hot).
+.param cunit=1.8f cplate=0.2f
 C0 node c0 {(1*cunit+cplate)*cspread}
-Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=1 $ fins follow the weight, so every bit has the same RC
+Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=3 $ three fins a unit of weight, so every bit has the same RC at the larger cunit
 Mk0 c0 b0 node vdd pmos_lvt l=21n nfin=1 $ least size, it only makes up leakage
 C1 node c1 {(2*cunit+cplate)*cspread}
-Ms1 c1 b1 vss vss nmos_lvt l=21n nfin=2 $ weight 2
+Ms1 c1 b1 vss vss nmos_lvt l=21n nfin=6 $ weight 2
 Mk1 c1 b1 node vdd pmos_lvt l=21n nfin=1 $ least size
 C2 node c2 {(4*cunit+cplate)*cspread}
-Ms2 c2 b2 vss vss nmos_lvt l=21n nfin=4 $ weight 4
+Ms2 c2 b2 vss vss nmos_lvt l=21n nfin=12 $ weight 4
 Mk2 c2 b2 node vdd pmos_lvt l=21n nfin=1 $ least size
 C3 node c3 {(8*cunit+cplate)*cspread}
-Ms3 c3 b3 vss vss nmos_lvt l=21n nfin=8 $ weight 8
+Ms3 c3 b3 vss vss nmos_lvt l=21n nfin=24 $ weight 8
 Mk3 c3 b3 node vdd pmos_lvt l=21n nfin=1 $ least size
 C4 node c4 {(16*cunit+cplate)*cspread}
-Ms4 c4 b4 vss vss nmos_lvt l=21n nfin=16 $ weight 16
+Ms4 c4 b4 vss vss nmos_lvt l=21n nfin=48 $ weight 16
 Mk4 c4 b4 node vdd pmos_lvt l=21n nfin=1 $ least size
 
 * wire loads
