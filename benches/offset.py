@@ -54,8 +54,22 @@ FIRST_EDGE = 0.7e-9
 POWER_UP = 100e-12
 SETTLE_CYCLES = 16
 HOLD_CYCLES = 4
-START_HOLD = 1
 STAIR = 12 * PS
+
+# A guided start solves the operating point of these nodes, with the rest held
+GUIDED_PREFIXES = ("xcp.", "xbias.")
+GUIDED_NODES = {"vbn", "vbp", "vbcp"}
+
+# A read deck ends just after its last cycle's charge window
+READ_TAIL = PERIOD / 2 + 50e-12
+
+# pump settling check
+SETTLE_TIME = 80e-9
+SETTLE_STEP = 50e-12
+SETTLE_FALLBACK_STEP = 10e-12
+RIPPLE_SPAN = 10e-9
+RIPPLE_LIMIT = 0.5e-3
+RIPPLE_NODES = ["v(xcp.rep)", "v(xcp.dump)", "v(xcp.vbp)"]
 
 # settling and measurement limits
 FIT_SPAN = 14 * PS
@@ -212,19 +226,56 @@ def level_pwl(levels_by_cycle, rises):
     return f"pwl({' '.join(points)})"
 
 
-def offset_deck(setup, varied, names, cycles, probe, state=None, operating_point="",
-                extra="", clamp=".ic"):
+def start_lines(state, guided):
+    """Deck start from kept node voltages.
+
+    Every node is held while the operating point is solved (.ic). In a
+    guided start the pump and bias nodes take the voltages only as a first
+    guess (.nodeset), so they settle to their own operating point.
+    """
+    lines = []
+    for node, value in sorted(state.items()):
+        free = guided and (node.startswith(GUIDED_PREFIXES) or node in GUIDED_NODES)
+        lines.append(f"{'.nodeset' if free else '.ic'} v({node})={value:.6f}")
+    return "\n".join(lines)
+
+
+def trim_guess(state, code, kept=decks.TRIM_MID):
+    """Kept voltages with the pump's trim legs set as a code other than the kept one sets them.
+
+    An enabled leg takes the stack voltages of a leg that the kept code
+    enables, a disabled one those of a leg that it disables. From the kept
+    legs' own voltages the operating point at another code fell back on gmin
+    stepping, which took as long as a cycle.
+    """
+    if code == kept:
+        return dict(state)
+    on = next(bit for bit in range(4) if kept >> bit & 1)
+    off = next(bit for bit in range(4) if not kept >> bit & 1)
+    guess = dict(state)
+    for bit in range(4):
+        source = on if code >> bit & 1 else off
+        for suffix in ["", *"abcdefg"]:
+            node = f"xcp.w{source}{suffix}"
+            if node not in state:
+                raise ValueError(f"no kept voltage of {node}")
+            guess[f"xcp.w{bit}{suffix}"] = state[node]
+    return guess
+
+
+def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guided=False,
+                tail=PERIOD):
     """Pump, detector, bias and t0 and t5 tap buffers over the given cycles.
 
-    With state, a map of node to voltage, the deck starts from an operating
-    point guided by those voltages. Without it the supply ramps up and the
-    run starts from zero.
+    With state, a map of node to voltage, the deck starts from those
+    voltages (start_lines). Without it the supply ramps up and the run
+    starts from zero. The run ends tail after the last t0 edge.
     """
     cp, bias, pd, tap0, tap5 = names
     vdd = setup["vdd"]
     rises = t0_rises(len(cycles))
     skews = np.array([cycle[1] for cycle in cycles])
-    stop = rises[-1] + PERIOD
+    stop = rises[-1] + tail
     power_up = state is None
     supply = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})" if power_up else "{vdd}"
 
@@ -244,8 +295,7 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, operating_point
         start, held = "uic", ""
     else:
         start = ""
-        held = "\n".join([operating_point] + [f"{clamp} v({node})={value:.6f}"
-                                              for node, value in sorted(state.items())])
+        held = start_lines(state, guided)
     return f"""offset bench, vctrl {setup['vctrl']:.4f}
 {spice.header_text()}
 {setup['cells']}
@@ -510,12 +560,66 @@ def bench_setup(root, band, vctrl, vdd):
             "step": decks.max_step(spice.corner_name())}
 
 
+def pump_deck(setup, varied, names, state, probe, step=SETTLE_STEP):
+    """Pump and bias block alone with the pump idle, from the nominal settled voltages.
+
+    The seed's own devices start from the nominal servo and follower
+    voltages, which kicks them by a few mV, and the record shows whether
+    that kick dies away.
+    """
+    cp, bias = names[0], names[1]
+    levels = {"up": False, "upb": True, "dn": False, "dnb": True, "cp_en": True,
+              "preset": False, **decks.trim_levels()}
+    kept = {node: value for node, value in state.items()
+            if node.startswith(GUIDED_PREFIXES) or node in GUIDED_NODES}
+    nodes = set(levels) | {"vctrl", "vbcp"}
+    wires = [line for line in setup["top_loads"].splitlines()
+             if line[:1] in "cC" and len(line.split()) > 2 and line.split()[1] in nodes]
+    return f"""offset bench, pump settling, vctrl {setup['vctrl']:.4f}
+{spice.header_text()}
+{setup['cells']}
+{varied}
+{decks.OPTIONS}
+vdd vdd 0 {{vdd}}
+vhold vctrl 0 {setup['vctrl']:.5f}
+{decks.static_inputs(levels)}
+Xbias vdd 0 vctrl preset vbn vbp vbcp {bias}
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
+{chr(10).join(wires)}
+{start_lines(kept, False)}
+.control
+tran {step:.3g} {SETTLE_TIME:.4g} 0 {step:.3g}
+rusage all
+wrdata {probe} {' '.join(RIPPLE_NODES)}
+.endc
+.end
+"""
+
+
+def ripple(data, columns, span):
+    """Largest peak-to-peak swing of the given columns over the last span of a record."""
+    time_points = records.check_record(data, columns, name="settling record")
+    if not span > 0 or time_points[-1] - time_points[0] < span:
+        raise ValueError(f"the record spans {time_points[-1] - time_points[0]:.3e} s, "
+                         f"not the {span:.3e} s asked for")
+    inside = time_points >= time_points[-1] - span
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("fewer than three points in the span")
+    swings = {column: float(np.ptp(np.asarray(data[column], dtype=float)[inside]))
+              for column in columns}
+    worst = max(swings, key=swings.get)
+    return swings[worst], worst
+
+
 class Runner:
     def __init__(self, setup):
         self.setup = setup
         self.vdd = setup["vdd"]
         self.state = None
         self.step = None
+        self.slope = None
+        self.zero = None
+        self.lead = 0.0
 
     def names(self, seed):
         if seed == 0:
@@ -524,13 +628,14 @@ class Runner:
         return varied, list(COPIES)
 
     def deck(self, seed, segments, folder, name):
-        """One deck of a seed from the settled nominal state, with its fallback; rows and CPU.
+        """One deck of a seed from its own operating point, with its fallback; rows and CPU.
 
-        The operating point is solved with every node of the settled nominal
-        deck held at its voltage, then released, so the run starts within a
-        cycle of its own settled state. A plain operating point from the
-        same voltages as a guess leaves the pump's dump node 25 mV off and
-        takes three cycles to settle.
+        The detector and tap buffers are held at the settled nominal voltages
+        while the operating point is solved and the pump and bias block find
+        their own, so the run starts within a cycle of the seed's settled
+        state. Holding every node left a seed's servo and follower at the
+        nominal voltages, from which they took tens of cycles to settle at
+        ss_hot.
         """
         varied, names = self.names(seed)
         cycles = schedule(segments)
@@ -538,11 +643,25 @@ class Runner:
         starts = []
         for label, step in (("5 ps", FIRST_STEP), ("2 ps", FALLBACK_STEP)):
             setup = {**self.setup, "step": step}
-            starts.append((label, offset_deck(setup, varied, names, cycles, probe, self.state)))
+            starts.append((label, offset_deck(setup, varied, names, cycles, probe,
+                                              trim_guess(self.state, cycles[0][2]),
+                                              guided=True, tail=READ_TAIL)))
         text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
         data = waves.load(folder / probe)
         rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
         return rows, cycles, cpu_seconds(text)
+
+    def settling(self, seed, folder):
+        """Swing of the seed's idle pump after the nominal voltages' kick, and its CPU."""
+        varied, names = self.names(seed)
+        name = f"seed{seed}_settling"
+        starts = [(f"{step / PS:.0f} ps", pump_deck(self.setup, varied, names, self.state,
+                                                    f"{name}.txt", step))
+                  for step in (SETTLE_STEP, SETTLE_FALLBACK_STEP)]
+        text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
+        data = waves.load(folder / f"{name}.txt")
+        swing, node = ripple(data, RIPPLE_NODES, RIPPLE_SPAN)
+        return swing, node, cpu_seconds(text)
 
     def power_up(self, folder):
         """Nominal deck from a power-up: its settled node voltages and its zero-charge skew."""
@@ -570,6 +689,9 @@ class Runner:
         drift = (hold[-1]["charge"] - hold[-2]["charge"]) / slope
         self.state = records.final_state(folder / f"{name}.raw", starts[index][1])
         (folder / f"{name}.raw").unlink()
+        self.slope, self.zero = slope, zero
+        self.lead = float(np.mean([cycle[1] - row["skew"] for row, cycle in zip(rows, cycles)
+                                   if cycle[0] == "hold"]))
 
         # the replayed edges must keep the stage's slew at the tap inputs
         slews = {}
@@ -581,58 +703,84 @@ class Runner:
         return {"zero": zero, "slope": slope, "drift": drift, "cpu": cpu_seconds(text),
                 "cycles": len(cycles), "slews": slews}
 
-    def coarse(self, seed, folder, code=decks.TRIM_MID):
-        """Zero-charge skew at one code from two skews either side of it."""
-        segments = [("start", code, [0.0], START_HOLD, True),
-                    ("stair", code, [-STAIR, STAIR], 2, True)]
-        rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_coarse")
-        stair = pairs(rows, cycles, "stair")
+    def read(self, seed, code, skew, folder, tag, lead=None):
+        """Charge and late of one pair at one code: the zero-charge skew near it and the flags.
 
-        # The reads that follow measure the zero, so this first guess may lie any way out
-        zero, slope = zero_skew([point["skew"] for point in stair],
-                                [point["charge"] for point in stair], reach=np.inf)
-        return zero, slope, rows, len(cycles), cpu
-
-    def read(self, seed, code, skew, slope, folder, tag):
-        """Charge and late at one skew of one code: the zero-charge skew near it and the flags."""
-        segments = [("start", code, [skew], START_HOLD, True),
-                    ("read", code, [skew], 2, True)]
-        rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_{tag}")
+        skew is the skew wanted at the tap inputs. The edge source is moved by
+        lead more, the gap between the source's skew and the tap inputs' of
+        the seed's last read.
+        """
+        lead = self.lead if lead is None else lead
+        rows, cycles, cpu = self.deck(seed, [("read", code, [skew + lead], 2, True)], folder,
+                                      f"seed{seed}_code{code}_{tag}")
         pair = pairs(rows, cycles, "read")[0]
-        zero, cut = nearer_zero(pair["skew"], pair["charge"], slope)
+        zero, cut = nearer_zero(pair["skew"], pair["charge"], self.slope)
         return {"zero": zero, "cut": cut, "skew": pair["skew"], "late": pair["late"],
-                "alternation": abs(pair["alternation"]) / slope, "rows": rows,
+                "lead": skew + lead - pair["skew"],
+                "alternation": abs(pair["alternation"]) / self.slope, "rows": rows,
                 "cycles": len(cycles), "cpu": cpu}
 
+    def trim_step(self, folder, code=decks.TRIM_MID + decks.TRIM_TRAVEL):
+        """Nominal zero-charge skew at a far code from one read, and from it the step a code."""
+        result = self.read(0, code, self.zero, folder, "step")
+        if result["cut"]:
+            raise ValueError(f"the nominal zero at code {code} lies over {REACH / PS:.0f} ps "
+                             f"from the one at code {decks.TRIM_MID}")
+        self.step = (result["zero"] - self.zero) / (code - decks.TRIM_MID)
+        return result["zero"], result["cycles"], result["cpu"]
+
     def measure(self, seed, folder):
+        """Settling check, then the trim walk; a seed that fails either carries its reason."""
+        swing, node, cpu = self.settling(seed, folder)
+        base = {"seed": seed, "swing": swing, "swing_node": node, "settling_cpu": cpu,
+                "cpu": cpu, "read_cpu": 0.0, "cycles": 0, "decks": 1, "error": None}
+        if swing > RIPPLE_LIMIT:
+            base["error"] = (f"the idle pump still swings {swing * 1e3:.2f} mV on {node} "
+                             f"{SETTLE_TIME * 1e9:.0f} ns after the kick")
+            return base
+        try:
+            return {**base, **self.walk(seed, folder, cpu)}
+        except (spice.SimError, ValueError, ArithmeticError) as error:
+            base["error"] = str(error)
+            return base
+
+    def walk(self, seed, folder, cpu):
         """Walk the trim as the logic would, reading late at each code's zero-charge skew."""
-        zero, slope, rows, cycles, cpu = self.coarse(seed, folder)
-        samples = [(row["skew"], row["late"]) for row in rows]
-        first = zero
-        zeros, reads = {}, {}
+        samples = []
+        zeros, reads, near_codes = {}, {}, {}
         alternation = 0.0
+        cycles = 0
         decks_run = 1
+        settling_cpu = cpu
         walk = TrimWalk()
-        code, guess = walk.code, zero
+        code, target, lead = walk.code, self.zero, self.lead
         far = 0
-        while True:
-            # read at the best guess of the zero until late there is known
+
+        def read_code(code, target, lead):
+            nonlocal cycles, cpu, decks_run, alternation
             for attempt in range(REREADS + 1):
-                result = self.read(seed, code, guess, slope, folder, decks_run)
+                result = self.read(seed, code, target, folder, decks_run, lead)
                 decks_run += 1
                 cycles += result["cycles"]
                 cpu += result["cpu"]
+                lead = result["lead"]
                 alternation = max(alternation, result["alternation"])
-                samples += [(row["skew"], row["late"]) for row in result["rows"]]
+                samples.extend((row["skew"], row["late"]) for row in result["rows"])
                 near = abs(result["zero"] - result["skew"]) <= READ_TOLERANCE
                 settled = None if result["cut"] else late_at(samples, result["zero"])
                 if near or settled is not None:
                     break
-                guess = result["zero"]
+                target = result["zero"]
             if result["cut"]:
                 raise ValueError(f"seed {seed}: no zero-charge skew within {REACH / PS:.0f} ps "
                                  f"of the last of {REREADS + 1} reads at code {code}")
+            return result, near, settled, lead
+
+        while True:
+            # read at the best guess of the zero until late there is known
+            result, near, settled, lead = read_code(code, target, lead)
             zeros[code] = result["zero"]
+            near_codes[code] = near
             if not near and settled is None:
                 far += 1
                 spice.log(f"seed {seed}: late read {abs(result['zero'] - result['skew']) / PS:.2f} "
@@ -642,16 +790,37 @@ class Runner:
             taken = walk.read(flags)
             if taken is None:
                 break
-            guess = zeros[code] + (taken - code) * self.step
+            target = zeros[code] + (taken - code) * self.step
             code = taken
+
+        # the error after the trim is a read within the tolerance
+        if not near_codes[walk.code]:
+            target = zeros[walk.code]
+            for attempt in range(REREADS + 1):
+                result = self.read(seed, walk.code, target, folder, decks_run, lead)
+                decks_run += 1
+                cycles += result["cycles"]
+                cpu += result["cpu"]
+                lead = result["lead"]
+                samples.extend((row["skew"], row["late"]) for row in result["rows"])
+                target = result["zero"]
+                if abs(result["zero"] - result["skew"]) <= READ_TOLERANCE and not result["cut"]:
+                    break
+            else:
+                far += 1
+                spice.log(f"seed {seed}: the zero at code {walk.code} lies "
+                          f"{abs(result['zero'] - result['skew']) / PS:.2f} ps from its last "
+                          f"read after {REREADS + 1} reads")
+            zeros[walk.code] = result["zero"]
 
         low, high = sampler_bracket(samples)
         sampler = (low + high) / 2 if np.isfinite(low + high) else None
-        return {"seed": seed, "zero": first, "slope": slope, "code": walk.code,
+        return {"zero": zeros[decks.TRIM_MID], "code": walk.code,
                 "path": walk.path, "reason": walk.reason, "trimmed": zeros[walk.code],
                 "zeros": zeros, "reads": reads, "sampler": sampler,
-                "sampler_width": high - low, "far_reads": far, "cpu": cpu, "cycles": cycles,
-                "decks": decks_run, "alternation": alternation}
+                "sampler_width": high - low, "far_reads": far, "cpu": cpu,
+                "read_cpu": cpu - settling_cpu, "cycles": cycles, "decks": decks_run,
+                "alternation": alternation}
 
 
 def sampler_bracket(samples):
@@ -675,11 +844,10 @@ def nominal_static_error(root, band, vctrl, vdd, pool):
     setup = bench_setup(root, band, vctrl, vdd)
     runner = Runner(setup)
     settle = pool.call(lambda seed, folder: runner.power_up(folder), 0)
-    far = decks.TRIM_MID + decks.TRIM_TRAVEL
-    zero_far, _, _, far_cycles, far_cpu = pool.call(
-        lambda seed, folder: runner.coarse(seed, folder, far), 0)
-    runner.step = (zero_far - settle["zero"]) / decks.TRIM_TRAVEL
+    _, far_cycles, far_cpu = pool.call(lambda seed, folder: runner.trim_step(folder), 0)
     result = pool.call(runner.measure, 0)
+    if result["error"]:
+        raise ValueError(f"nominal devices: {result['error']}")
     result.update({"power_up": settle["zero"], "step": runner.step,
                    "cycles": result["cycles"] + settle["cycles"] + far_cycles,
                    "cpu": result["cpu"] + settle["cpu"] + far_cpu})
@@ -687,6 +855,8 @@ def nominal_static_error(root, band, vctrl, vdd, pool):
 
 
 def summary(result):
+    if result["error"]:
+        return f"seed {result['seed']:2d}: no figure, {result['error']}"
     path = " ".join(f"{code}:{result['zeros'][code] / PS:+.2f}" for code in result["path"])
     sampler = ("unbracketed" if result["sampler"] is None
                else f"{result['sampler'] / PS:+.1f} ps (+-{result['sampler_width'] / 2 / PS:.1f})")
@@ -701,8 +871,14 @@ def write_table(path, results):
         writer = csv.writer(handle)
         writer.writerow(["seed", "spe_code8_ps", "sampler_ps", "sampler_width_ps", "end_code",
                          "stop", "spe_trimmed_ps", "codes_ps", "late_reads", "alternation_ps",
-                         "decks", "cycles", "cpu_s"])
+                         "pump_swing_mv", "decks", "cycles", "cpu_s", "error"])
         for result in results:
+            swing = f"{result['swing'] * 1e3:.3f}"
+            if result["error"]:
+                writer.writerow([result["seed"]] + [""] * 9
+                                + [swing, result["decks"], result["cycles"],
+                                   f"{result['cpu']:.1f}", result["error"]])
+                continue
             writer.writerow([
                 result["seed"], f"{result['zero'] / PS:.3f}",
                 "" if result["sampler"] is None else f"{result['sampler'] / PS:.2f}",
@@ -711,8 +887,8 @@ def write_table(path, results):
                 " ".join(f"{code}:{result['zeros'][code] / PS:.3f}" for code in result["path"]),
                 " ".join(f"{code}:{''.join(str(flag) for flag in flags)}"
                          for code, flags in result["reads"].items()),
-                f"{result['alternation'] / PS:.2f}", result["decks"], result["cycles"],
-                f"{result['cpu']:.1f}"])
+                f"{result['alternation'] / PS:.2f}", swing, result["decks"], result["cycles"],
+                f"{result['cpu']:.1f}", ""])
 
 
 def main():
@@ -743,12 +919,9 @@ def main():
               f"of the stage's, {len(runner.state)} node voltages kept")
 
     # trim step on the nominal devices, for the first guess at each new code
-    far = decks.TRIM_MID + decks.TRIM_TRAVEL
-    zero_far, _, _, far_cycles, far_cpu = pool.call(
-        lambda seed, folder: runner.coarse(seed, folder, far), 0)
-    runner.step = (zero_far - settle["zero"]) / decks.TRIM_TRAVEL
-    spice.log(f"nominal: {zero_far / PS:+.2f} ps at code {far}, so "
-              f"{runner.step / PS:+.2f} ps a code")
+    zero_far, far_cycles, far_cpu = pool.call(lambda seed, folder: runner.trim_step(folder), 0)
+    spice.log(f"nominal: {zero_far / PS:+.2f} ps at code "
+              f"{decks.TRIM_MID + decks.TRIM_TRAVEL}, so {runner.step / PS:+.2f} ps a code")
 
     # nominal and every seed over the workers
     def report(seed, result):
@@ -758,50 +931,69 @@ def main():
     table = root / "offset_table.csv"
     write_table(table, results)
     spice.log(f"table in {table}")
-
-    # figures
-    seeds_only = [by_seed[seed] for seed in SEEDS]
     nominal = by_seed[0]
+    if nominal["error"]:
+        raise BenchError(f"nominal devices: {nominal['error']}")
+
+    # figures over the seeds that have one
+    measured = [by_seed[seed] for seed in SEEDS if not by_seed[seed]["error"]]
+    failed = [seed for seed in SEEDS if by_seed[seed]["error"]]
     start_gap = nominal["zero"] - settle["zero"]
-    before = np.array([result["zero"] for result in seeds_only])
-    after = np.array([result["trimmed"] for result in seeds_only])
-    samplers = [result["sampler"] for result in seeds_only
+    before = np.array([result["zero"] for result in measured])
+    after = np.array([result["trimmed"] for result in measured])
+    samplers = [result["sampler"] for result in measured
                 if result["sampler"] is not None and result["sampler_width"] <= SAMPLER_WIDTH]
-    worst = int(np.argmax(np.abs(after)))
-    waves.figure("spe_worst_ps", float(np.max(np.abs(after))) / PS)
-    waves.figure("spe_worst_seed", SEEDS[worst])
-    waves.figure("spe_sigma_ps", float(np.std(after, ddof=1)) / PS)
-    waves.figure("spe_worst_pretrim_ps", float(np.max(np.abs(before))) / PS)
-    waves.figure("spe_sigma_pretrim_ps", float(np.std(before, ddof=1)) / PS)
+    if len(measured) >= 2:
+        worst = int(np.argmax(np.abs(after)))
+        waves.figure("spe_worst_ps", float(np.max(np.abs(after))) / PS)
+        waves.figure("spe_worst_seed", measured[worst]["seed"])
+        waves.figure("spe_sigma_ps", float(np.std(after, ddof=1)) / PS)
+        waves.figure("spe_worst_pretrim_ps", float(np.max(np.abs(before))) / PS)
+        waves.figure("spe_sigma_pretrim_ps", float(np.std(before, ddof=1)) / PS)
     waves.figure("spe_nominal_ps", nominal["zero"] / PS)
     waves.figure("spe_nominal_trimmed_ps", nominal["trimmed"] / PS)
     if len(samplers) >= 2:
         waves.figure("sampler_offset_sigma_ps", float(np.std(samplers, ddof=1)) / PS)
     waves.figure("sampler_bracketed_seeds", len(samplers))
+    waves.figure("measured_seeds", len(measured))
+    waves.figure("unsettled_seeds", sum(1 for seed in failed
+                                        if by_seed[seed]["swing"] > RIPPLE_LIMIT))
+    waves.figure("pump_swing_worst_mv", max(result["swing"] for result in results) * 1e3)
     waves.figure("trim_step_ps", runner.step / PS)
     waves.figure("start_gap_ps", start_gap / PS)
     waves.figure("slew_gap_pct", 100 * slew_gap)
     waves.figure("stage_rise_slew_ps", setup["edges"]["n5"]["rise_slew"] / PS)
     waves.figure("stage_fall_slew_ps", setup["edges"]["n5"]["fall_slew"] / PS)
-    waves.figure("alternation_worst_ps", max(result["alternation"] for result in results) / PS)
-    waves.figure("late_far_reads", sum(result["far_reads"] for result in results))
+    walked = [result for result in results if not result["error"]]
+    waves.figure("alternation_worst_ps", max(result["alternation"] for result in walked) / PS)
+    waves.figure("late_far_reads", sum(result["far_reads"] for result in walked))
     waves.figure("band", band)
+
+    # cost
     cycles = settle["cycles"] + far_cycles + sum(result["cycles"] for result in results)
-    seconds = settle["cpu"] + far_cpu + sum(result["cpu"] for result in results)
+    seconds = settle["cpu"] + far_cpu + sum(result["read_cpu"] for result in results)
     waves.figure("cpu_s_per_cycle", seconds / cycles)
+    waves.figure("cycles_per_seed", float(np.mean([result["cycles"] for result in measured]))
+                 if measured else 0.0)
+    waves.figure("settling_cpu_s_per_seed",
+                 float(np.mean([result["settling_cpu"] for result in results])))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     waves.figure("wall_min", (time.time() - started) / 60)
 
-    # a start, a drift or an edge that the deck does not hold gives no figure
+    # a start, a drift or an edge that the deck does not hold, or a seed without a figure
+    problems = []
     if abs(start_gap) > START_AGREEMENT:
-        raise BenchError(f"the nominal from the settled state lies {start_gap / PS:+.2f} ps from "
-                         f"the power-up, over {START_AGREEMENT / PS:.1f} ps")
+        problems.append(f"the nominal from its own operating point lies {start_gap / PS:+.2f} ps "
+                        f"from the power-up, over {START_AGREEMENT / PS:.1f} ps")
     if abs(settle["drift"]) > HOLD_DRIFT:
-        raise BenchError(f"the power-up deck still drifts {settle['drift'] / PS:+.2f} ps a pair")
+        problems.append(f"the power-up deck still drifts {settle['drift'] / PS:+.2f} ps a pair")
     if slew_gap > SLEW_AGREEMENT:
-        raise BenchError(f"the tap input slews lie {100 * slew_gap:.1f} % from the stage's, "
-                         f"over {100 * SLEW_AGREEMENT:.0f} %")
+        problems.append(f"the tap input slews lie {100 * slew_gap:.1f} % from the stage's, "
+                        f"over {100 * SLEW_AGREEMENT:.0f} %")
+    problems += [f"no figure for seed {seed}: {by_seed[seed]['error']}" for seed in failed]
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 if __name__ == "__main__":

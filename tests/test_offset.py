@@ -312,3 +312,166 @@ def test_zero_skew_reaches_any_way_out_when_asked():
     assert offset.zero_skew(skews, charges, reach=np.inf)[0] == pytest.approx(46 * PS)
     with pytest.raises(ValueError):
         offset.zero_skew(skews, charges)
+
+
+# seed start and settling
+
+def test_start_lines_free_only_the_pump_and_bias():
+    state = {"xcp.dump": 0.351, "xbias.vg": 0.3, "vbcp": 0.302, "xpd.upq": 0.7, "t0": 0.0}
+    lines = offset.start_lines(state, guided=True).splitlines()
+    assert ".nodeset v(xcp.dump)=0.351000" in lines
+    assert ".nodeset v(xbias.vg)=0.300000" in lines
+    assert ".nodeset v(vbcp)=0.302000" in lines
+    assert ".ic v(xpd.upq)=0.700000" in lines
+    assert ".ic v(t0)=0.000000" in lines
+    held = offset.start_lines(state, guided=False).splitlines()
+    assert len(held) == 5 and all(line.startswith(".ic ") for line in held)
+
+
+def settling_record(swings, stop=80e-9, points=8001):
+    """Idle pump nodes that ring at 200 MHz, each decaying from its own swing."""
+    time_points = np.linspace(0, stop, points)
+    data = {"time": time_points}
+    for column, (start, end) in swings.items():
+        envelope = start * (end / start) ** (time_points / stop)
+        data[column] = 0.35 + envelope / 2 * np.sin(2 * np.pi * 200e6 * time_points)
+    return data
+
+
+def test_ripple_reads_the_last_span_and_its_worst_node_in_both_orders():
+    # rep decays from 20 mV to 0.1 mV, dump from 2 mV to 0.6 mV: dump is the worst at the end
+    data = settling_record({"v(xcp.rep)": (20e-3, 0.1e-3), "v(xcp.dump)": (2e-3, 0.6e-3)})
+    swing, node = offset.ripple(data, ["v(xcp.rep)", "v(xcp.dump)"], 10e-9)
+    assert node == "v(xcp.dump)"
+    assert 0.6e-3 < swing < 0.7e-3
+    swing, node = offset.ripple(data, ["v(xcp.dump)", "v(xcp.rep)"], 10e-9)
+    assert node == "v(xcp.dump)"
+    # a growing swing is read at its end, not its start
+    data = settling_record({"v(xcp.rep)": (0.1e-3, 8e-3)})
+    assert 6.5e-3 < offset.ripple(data, ["v(xcp.rep)"], 10e-9)[0] < 8e-3
+
+
+def test_ripple_refuses_a_short_or_garbled_record():
+    data = settling_record({"v(xcp.rep)": (1e-3, 1e-3)}, stop=5e-9)
+    with pytest.raises(ValueError, match="spans"):
+        offset.ripple(data, ["v(xcp.rep)"], 10e-9)
+    data = settling_record({"v(xcp.rep)": (1e-3, 1e-3)})
+    with pytest.raises(ValueError):
+        offset.ripple(data, ["v(xcp.dump)"], 10e-9)
+    data["v(xcp.rep)"][-5] = np.nan
+    with pytest.raises(ValueError):
+        offset.ripple(data, ["v(xcp.rep)"], 10e-9)
+    with pytest.raises(ValueError):
+        offset.ripple(settling_record({"v(xcp.rep)": (1e-3, 1e-3)}), ["v(xcp.rep)"], 0.0)
+
+
+def test_pump_deck_holds_only_the_pump_and_bias_start():
+    setup = {"vctrl": 0.35, "cells": "* cells", "top_loads":
+             "Ctop_Cw20 vbcp 0 {cwire}\nCtop_Cw1 t0 0 {cwire}\nNtop_x 0 t0 0 0 nmos_lvt"}
+    state = {"xcp.dump": 0.351, "vbcp": 0.302, "xpd.upq": 0.7}
+    text = offset.pump_deck(setup, "* varied", ["cp_mm", "bias_mm", "pd_mm"], state, "p.txt",
+                            20e-12)
+    assert ".ic v(xcp.dump)=0.351000" in text and ".ic v(vbcp)=0.302000" in text
+    assert "xpd.upq" not in text and "Ctop_Cw1 " not in text and "Ntop_x" not in text
+    assert "Ctop_Cw20 vbcp" in text
+    assert " cp_mm\n" in text and " bias_mm\n" in text and "pd_mm" not in text
+    assert "wrdata p.txt v(xcp.rep) v(xcp.dump) v(xcp.vbp)" in text
+    assert "tran 2e-11 8e-08 0 2e-11" in text
+
+
+# walk of a whole seed on a synthetic pump
+
+class SyntheticRunner(offset.Runner):
+    """A seed whose charge is linear in the skew and whose late flips at a threshold.
+
+    The zero at code 8 is zero8, it moves by step a code, the charge slope
+    is slope (the bench's guess of it is 15 aC a ps), and the tap inputs see
+    the source's skew less lead.
+    """
+
+    def __init__(self, zero8, step, sampler, slope=15e-18 / PS, lead=0.8 * PS, swing=0.0):
+        super().__init__({"vdd": 0.7})
+        self.zero, self.slope, self.step, self.lead = 0.0, 15e-18 / PS, 1.6 * PS, 0.8 * PS
+        self.truth = (zero8, step, sampler, slope, lead)
+        self.swing = swing
+        self.reads = []
+
+    def settling(self, seed, folder):
+        return self.swing, "v(xcp.rep)", 5.0
+
+    def read(self, seed, code, skew, folder, tag, lead=None):
+        zero8, step, sampler, slope, true_lead = self.truth
+        lead = self.lead if lead is None else lead
+        measured = skew + lead - true_lead
+        charge = slope * (measured - zero8 - (code - 8) * step)
+        zero, cut = offset.nearer_zero(measured, charge, self.slope)
+        late = int(measured > sampler)
+        self.reads.append((code, measured))
+        rows = [{"skew": measured, "late": late}] * 2
+        return {"zero": zero, "cut": cut, "skew": measured, "late": (late, late),
+                "lead": skew + lead - measured, "alternation": 0.0, "rows": rows,
+                "cycles": 2, "cpu": 16.0}
+
+
+def test_seed_walk_steps_down_to_where_late_flips():
+    # +5 ps at code 8, 1.8 ps a code, sampler at +1 ps: late at 8, 7 and 6
+    # (+1.4 ps), early at 5 (-0.4 ps), where the walk stops
+    runner = SyntheticRunner(5 * PS, 1.8 * PS, 1 * PS, slope=17e-18 / PS, lead=0.5 * PS)
+    result = runner.measure(3, None)
+    assert result["error"] is None
+    assert result["path"] == [8, 7, 6, 5] and result["reason"] == "reversal"
+    assert result["zero"] == pytest.approx(5 * PS, abs=0.1 * PS)
+    assert result["trimmed"] == pytest.approx(-0.4 * PS, abs=0.1 * PS)
+    final = [measured for code, measured in runner.reads if code == 5][-1]
+    assert abs(final - result["trimmed"]) <= offset.READ_TOLERANCE
+    assert result["cycles"] == 2 * len(runner.reads)
+    assert result["cpu"] == pytest.approx(5.0 + 16.0 * len(runner.reads))
+
+
+def test_seed_walk_steps_up_from_early():
+    # -6 ps at code 8 with the sampler at -1 ps: early until code 11 (-0.6 ps)
+    runner = SyntheticRunner(-6 * PS, 1.8 * PS, -1 * PS)
+    result = runner.measure(4, None)
+    assert result["path"] == [8, 9, 10, 11]
+    assert result["trimmed"] == pytest.approx(-0.6 * PS, abs=0.1 * PS)
+    assert result["sampler"] == pytest.approx(-1 * PS, abs=1.0 * PS)
+
+
+def test_seed_walk_reaches_a_far_zero():
+    # +25 ps at code 8 is two and a half reaches away from the first read
+    runner = SyntheticRunner(25 * PS, 1.8 * PS, 24 * PS)
+    result = runner.measure(5, None)
+    assert result["zero"] == pytest.approx(25 * PS, abs=0.1 * PS)
+    assert result["path"] == [8, 7]
+
+
+def test_seed_walk_fails_a_zero_out_of_reach():
+    runner = SyntheticRunner(60 * PS, 1.8 * PS, 0.0)
+    result = runner.measure(6, None)
+    assert "no zero-charge skew" in result["error"]
+
+
+def test_swinging_pump_gives_no_figure():
+    runner = SyntheticRunner(1 * PS, 1.8 * PS, 0.0, swing=2e-3)
+    result = runner.measure(7, None)
+    assert "swings 2.00 mV" in result["error"]
+    assert runner.reads == [] and result["cycles"] == 0
+
+
+def test_trim_guess_sets_each_leg_as_the_code_does():
+    # at code 8 leg 3 conducts (0.1 V a node) and legs 0 to 2 are off (0.01 V)
+    suffixes = ["", *"abcdefg"]
+    state = {f"xcp.w{bit}{suffix}": (0.1 if bit == 3 else 0.01) + 0.001 * index
+             for bit in range(4) for index, suffix in enumerate(suffixes)}
+    state["xpd.upq"] = 0.7
+    guess = offset.trim_guess(state, 0b0111)
+    for index, suffix in enumerate(suffixes):
+        for bit in range(3):
+            assert guess[f"xcp.w{bit}{suffix}"] == pytest.approx(0.1 + 0.001 * index)
+        assert guess[f"xcp.w3{suffix}"] == pytest.approx(0.01 + 0.001 * index)
+    assert guess["xpd.upq"] == 0.7
+    assert offset.trim_guess(state, 8) == state
+    assert state["xcp.w0"] == pytest.approx(0.01)
+    del state["xcp.w3c"]
+    with pytest.raises(ValueError, match="w3c"):
+        offset.trim_guess(state, 12)
