@@ -54,6 +54,9 @@ FIRST_EDGE = 0.7e-9
 POWER_UP = 100e-12
 SETTLE_CYCLES = 16
 HOLD_CYCLES = 4
+# The first cycle from a seed's own operating point can still lie 8 aC from
+# the settled charge (seed 5 at code 6 at tt), so every read starts with one
+START_HOLD = 1
 STAIR = 12 * PS
 
 # A guided start solves the operating point of these nodes, with the rest held
@@ -704,15 +707,17 @@ class Runner:
                 "cycles": len(cycles), "slews": slews}
 
     def read(self, seed, code, skew, folder, tag, lead=None):
-        """Charge and late of one pair at one code: the zero-charge skew near it and the flags.
+        """Charge and late of one pair at one code, after a start cycle: the zero-charge skew
+        near it and the flags.
 
         skew is the skew wanted at the tap inputs. The edge source is moved by
         lead more, the gap between the source's skew and the tap inputs' of
         the seed's last read.
         """
         lead = self.lead if lead is None else lead
-        rows, cycles, cpu = self.deck(seed, [("read", code, [skew + lead], 2, True)], folder,
-                                      f"seed{seed}_code{code}_{tag}")
+        segments = [("start", code, [skew + lead], START_HOLD, True),
+                    ("read", code, [skew + lead], 2, True)]
+        rows, cycles, cpu = self.deck(seed, segments, folder, f"seed{seed}_code{code}_{tag}")
         pair = pairs(rows, cycles, "read")[0]
         zero, cut = nearer_zero(pair["skew"], pair["charge"], self.slope)
         return {"zero": zero, "cut": cut, "skew": pair["skew"], "late": pair["late"],
