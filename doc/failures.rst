@@ -630,3 +630,50 @@ not settled within the record's warm-up. At tt seed 1 stopped on the time step a
 4.96 ns with both starts, the node that also stopped the line bench's decks of the stacked
 tails. Neither cause has been found, and both stand with the resize until it is taken up again
 (line matching guide).
+
+Offset seeds settling from the nominal servo state
+--------------------------------------------------
+Every deck of an offset seed held all its nodes at the nominal power-up's settled voltages while
+its operating point was solved, so the seed's servo and follower started a few mV away from their
+own balance. In such a deck at ss_hot (netlists of d701938, band 0, 12 cycles at the nominal
+zero) seed 18 rang from +163 aC to -51 aC and back to +35 aC a cycle, and seed 4 crept from
+-60 aC to -29 aC, still moving 2 aC a cycle after 12 cycles. That is the drift that stopped seed
+18 in the CI run. The
+reads now solve the pump's and bias block's own operating point (``.nodeset`` from the nominal
+voltages) with the detector and tap buffers held (``.ic``). From that start seed 18 read +5.5 aC
+in its first cycle and 4.4 to 5.3 aC after it, and seed 4 read -24.0 aC and then -22.2 to
+-23.0 aC. The first cycle is not always that close (seed 5 at code 6 at tt: -19.5 aC, then
+-11.7 to -12.0 aC), so every read keeps its start cycle.
+
+Pump servo that oscillates under mismatch
+-----------------------------------------
+With the pump idle (``up`` and ``dn`` low, ``vctrl`` held) and the edges stopped, seeds 7, 9,
+15 and 18 at tt keep swinging after the kick of the nominal voltages, on the netlists of
+d701938. Seed 9 swings 35.5 mV peak to peak on the replica node ``rep`` and 7.6 mV on ``dump``
+with a period of 10.1 ns, seed 7 22 mV on ``rep`` with 4.6 ns, seed 18 23 mV and seed 15 3.4 mV,
+40 ns after the start. Seed 9 gave the same swing and period at a 5 ps step with trap and at a
+20 ps step with gear, so the oscillation is not the integration's. The nominal devices and
+the other seeds settle to under 0.01 mV. The replica servo and the dump follower share the
+replica source and ``vctrl``, and mismatch moves their operating points enough to leave one of
+the two loops without phase margin. The cause inside the pump has not been found, and the pump
+is not changed by this work. The offset bench checks every seed's idle pump on a deck of the pump
+and bias block alone and gives no static error for a seed that still swings 0.5 mV after 80 ns,
+so the row stays open with the seeds named.
+
+Whole offset deck stopped when its edges were stopped
+-----------------------------------------------------
+A settling deck of the whole offset deck with the edges held low, run for 40 ns at a 50 ps step,
+settled every stable tt seed in about 14 CPU-seconds. At ss_hot the nominal deck stopped with
+"timestep too small" at ``n0`` at 17.9 ns, at 50 ps and at 20 ps alike. With no clock the
+dynamic nodes of the detector's TSPC divider flops leak to mid-supply at 125 C, and ``v1`` and
+``v2`` then cross over slowly, which the step control cannot follow. The settling check now holds
+the pump and bias block only, whose nodes are all static.
+
+Operating point at another trim code
+------------------------------------
+A read at a code other than 8 from the kept voltages of code 8 fell back on gmin stepping, and its
+operating point took 11.5 CPU-seconds against 0.3 s at code 8 (nominal read at code 12, tt). The
+legs that the new code turns on start from 0 V stack voltages. The reads now take the kept
+voltages of the conducting leg of code 8 for every leg that the new code turns on, and those of an
+open leg for every leg that it turns off. The same read then solved its operating point without
+gmin stepping and gave the same zero within 0.01 ps.

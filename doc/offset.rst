@@ -68,18 +68,43 @@ Start
 The nominal deck runs once a corner from a power-up (``uic``, supply ramped over 100 ps): 16
 cycles with the pump disabled while its servo and follower settle, 4 cycles with it enabled at
 zero skew, then two cycles at -12 ps and two at +12 ps, and two at zero. The voltage of every node
-at its end is kept. Every other deck of the corner solves its operating point with those
-voltages held (``.ic``), so it starts within a cycle of its own settled state. An operating point
-from the same voltages as a first guess only (``.nodeset``) left the dump node 25 mV below
-``vctrl`` and needed three cycles to settle, and its first cycle took in 9.7 fC.
+at its end is kept, and the hold and staircase pairs give the nominal zero-charge skew and the
+charge slope (about 10.5 aC/ps at tt) that every read uses.
 
-The bench checks the start. The nominal zero-charge skew from the kept state must lie within
-0.5 ps of the power-up's (``start_gap_ps``), and the power-up's two hold pairs must agree within
-0.5 ps of skew.
+Every other deck solves its operating point from those voltages in two ways at once. The detector
+and the tap buffers are held at them (``.ic``), so the detector starts in its settled idle state.
+The pump and the bias block take them only as a first guess (``.nodeset``), so a seed's servo and
+follower start at their own balance, not at the nominal one. Holding every node left some seeds
+ringing or creeping for tens of cycles (design failures), and a guess for every node put the
+detector in another state. Where a read runs at a code other than 8, each trim leg that the code
+turns on starts from the voltages of the leg that conducts at code 8, and each leg that it turns
+off from those of an open leg, because the operating point otherwise falls back on gmin stepping.
+
+The first cycle from that start lies within about 1 aC of the settled charge for most seeds, but
+up to 8 aC for some (seed 5 at code 6 at tt), so every read keeps one start cycle before its pair.
+In ten-cycle decks from that start at tt (seed 1 at code 8, seed 5 at code 6) the pair after the
+start cycle agreed with the mean of cycles 5 to 10 within 0.1 ps of skew. The detector's reference divider gives the charge a pattern of about 4 aC that
+repeats every four cycles, and every read sees the same phase of it, which puts a pair within
+about 0.1 ps of the four-cycle mean.
+
+The bench checks the start. The nominal zero-charge skew from its own operating point must lie
+within 0.5 ps of the power-up's (``start_gap_ps``), and the power-up's two hold pairs must agree
+within 0.5 ps of skew.
 
 A deck that ngspice does not complete at a 5 ps maximum step is run again at 2 ps. Only the last
 start's ngspice messages reach the bench's output, because signoff voids a run whose output holds
 an ngspice error line. The messages of a start that a later one replaced stay in its own log file.
+
+Pump settling check
+-------------------
+
+Before its reads every seed's pump and bias block run alone for 80 ns with the pump idle (``up``
+and ``dn`` low, ``vctrl`` held, code 8, 50 ps step, 10 ps where that stops), from the nominal
+voltages. A seed whose ``rep``, ``dump`` or servo output ``vbp`` in the pump still swings by more
+than 0.5 mV peak to peak over the last 10 ns has no operating point to read, because its servo or
+follower oscillates. It gets no static error, the bench prints its swing in the run's table and
+fails after printing the figures of the other seeds. Stable seeds settle to under 0.01 mV. The
+check costs 6 to 11 CPU-seconds a seed at tt.
 
 Trim walk
 ---------
@@ -90,36 +115,41 @@ four steps, and never past the first reversal. ``late`` is read at the zero-char
 code that the walk reaches, and the walk stops at the code where ``late`` flips. The error there
 is the seed's error after the trim. It is always a measured zero, never a predicted one.
 
-Every deck runs at one trim code. A skew is held for two cycles and the mean of the pair is used:
+Every read is one deck at one code and one skew: a start cycle, then two cycles whose mean charge
+gives the zero from the nominal charge slope, with ``late`` on every cycle. The deck ends just after
+its last cycle's charge window.
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
-     - Cycles
-     - t5 skew
-     - Gives
-   * - coarse, code 8
-     - 1 + 2 x 2
-     - 0, then -12 and +12 ps
-     - a first guess of the zero, however far beyond the pairs, and the seed's charge per ps
-   * - read, every code of the walk
-     - 1 + 2
-     - the best estimate of that code's zero
-     - the zero from the pair's charge and that slope, and ``late`` on both cycles
+   * - Read
+     - Skew asked for at the tap inputs
+   * - first at code 8
+     - the nominal zero-charge skew
+   * - again at the same code
+     - the zero from the read before, moved at most 10 ps
+   * - first at a new code
+     - the last code's zero plus the nominal trim step
+   * - again at the stop code
+     - the zero from the read before
 
-The first read of a new code is at the last code's zero plus the nominal trim step. Where the read
-zero lies more than 0.5 ps from the skew read and the ``late`` samples of the seed so far do not
-settle ``late`` there, the code is read again at the new zero, up to three times. One read moves
-the zero by at most 10 ps, and the bench fails where no read of a code comes within that. Two reads of ``late``
-that disagree stop the walk, as a batch without a majority leaves the logic's code in place.
+The edge source moves t5 by the skew asked for plus the gap between the source's skew and the one
+that the tap inputs saw in the seed's last read, because the tap buffers' own mismatch shifts
+them. A code is read again, up to three times, where its zero lies more than 0.5 ps from the
+skew read and the ``late`` samples of the seed so far do not settle ``late`` there. The bench fails
+a seed where no read of a code comes within 10 ps. The stop code is read again until a read lies
+within 0.5 ps of its zero, so the figure after the trim is always from a read near it. Two reads of
+``late`` that disagree stop the walk, as a batch without a majority leaves the logic's code in
+place.
 
-The nominal trim step is measured on a coarse deck at code 12 and divided by four
+The nominal trim step is one read at code 12 at the nominal zero, divided by four
 (``trim_step_ps``).
 
 The sampler's threshold lies between the highest skew at which ``late`` read 0 and the lowest at
 which it read 1, over all the cycles of the seed. ``sampler_offset_sigma_ps`` is taken over the
-seeds where that bracket is at most 3 ps wide, and ``sampler_bracketed_seeds`` counts them.
+seeds where that bracket is at most 3 ps wide, and ``sampler_bracketed_seeds`` counts them. The
+walk's reads cluster near each code's zero, so a seed whose walk ends after four steps without a
+flip has no bracket.
 
 Figures
 -------
@@ -130,7 +160,11 @@ Figures
    * - Figure
      - Meaning
    * - ``spe_worst_ps``, ``spe_worst_seed``
-     - largest magnitude over seeds 1 to 20 after the trim (the specification's row), and its seed
+     - largest magnitude after the trim over the seeds of 1 to 20 that have a figure (the
+       specification's row), and its seed
+   * - ``measured_seeds``, ``unsettled_seeds``, ``pump_swing_worst_mv``
+     - seeds with a figure, seeds whose idle pump did not settle, and the largest swing of the
+       settling check
    * - ``spe_sigma_ps``
      - standard deviation over the seeds after the trim
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
@@ -146,18 +180,21 @@ Figures
    * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
      - the nominal stage edges into t5, 20 to 80 %
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
-     - ngspice CPU a simulated cycle with its operating points, CPU of every ngspice run, and the
-       bench's wall time
+     - ngspice CPU a counted cycle of the power-up and the reads, with their operating points and
+       the lead-in and tail of every deck, CPU of every ngspice run, and the bench's wall time
+   * - ``cycles_per_seed``, ``settling_cpu_s_per_seed``
+     - mean cycles of a measured seed's reads, and mean CPU of the settling check
 
 The run folder also holds ``offset_table.csv``, one row for the nominal devices (seed 0) and each
 seed, with the error at code 8, the sampler bracket, the codes walked with their zeros and
-``late`` reads, the stop and its reason, and the CPU.
+``late`` reads, the stop and its reason, the settling check's swing, the CPU and, for a seed
+without a figure, the reason.
 
 Running
 -------
 
 Run one corner with ``make offset CORNER=ss_hot`` (``tt`` when none is given) or with ``signoff
-sim signoff/iriedge.toml offset --corner ss_hot``. The bench runs ``IRIEDGE_WORKERS`` decks at a
+sim signoff/iriedge.toml offset --corner ss_hot``. The bench runs ``IRIEDGE_WORKERS`` seeds at a
 time (2 when unset), one ngspice process and one run folder each.
 
 Results
