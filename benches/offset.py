@@ -726,13 +726,25 @@ class Runner:
                 "cycles": len(cycles), "cpu": cpu}
 
     def trim_step(self, folder, code=decks.TRIM_MID + decks.TRIM_TRAVEL):
-        """Nominal zero-charge skew at a far code from one read, and from it the step a code."""
-        result = self.read(0, code, self.zero, folder, "step")
-        if result["cut"]:
-            raise ValueError(f"the nominal zero at code {code} lies over {REACH / PS:.0f} ps "
-                             f"from the one at code {decks.TRIM_MID}")
+        """Nominal zero-charge skew at a far code, and from it the step a code.
+
+        The code is read again at the zero of the read before while that zero
+        lies beyond one read's reach, as it does at ss_hot.
+        """
+        target, lead, cycles, cpu = self.zero, self.lead, 0, 0.0
+        for attempt in range(REREADS + 1):
+            result = self.read(0, code, target, folder, f"step{attempt + 1}", lead)
+            cycles += result["cycles"]
+            cpu += result["cpu"]
+            if not result["cut"]:
+                break
+            target, lead = result["zero"], result["lead"]
+        else:
+            raise ValueError(f"the nominal zero at code {code} lies over "
+                             f"{(REREADS + 1) * REACH / PS:.0f} ps from the one at code "
+                             f"{decks.TRIM_MID}")
         self.step = (result["zero"] - self.zero) / (code - decks.TRIM_MID)
-        return result["zero"], result["cycles"], result["cpu"]
+        return result["zero"], cycles, cpu
 
     def measure(self, seed, folder):
         """Settling check, then the trim walk; a seed that fails either carries its reason."""

@@ -142,8 +142,9 @@ within 0.5 ps of its zero, so the figure after the trim is always from a read ne
 ``late`` that disagree stop the walk, as a batch without a majority leaves the logic's code in
 place.
 
-The nominal trim step is one read at code 12 at the nominal zero, divided by four
-(``trim_step_ps``).
+The nominal trim step is the nominal zero at code 12 less the one at code 8, divided by four
+(``trim_step_ps``). Code 12 is read first at the code-8 zero and again while the zero lies beyond
+that read's 10 ps.
 
 The sampler's threshold lies between the highest skew at which ``late`` read 0 and the lowest at
 which it read 1, over all the cycles of the seed. ``sampler_offset_sigma_ps`` is taken over the

@@ -475,3 +475,18 @@ def test_trim_guess_sets_each_leg_as_the_code_does():
     del state["xcp.w3c"]
     with pytest.raises(ValueError, match="w3c"):
         offset.trim_guess(state, 12)
+
+
+def test_trim_step_reads_again_beyond_one_reach():
+    # 2.8 ps a code puts code 12 at +11.2 ps, beyond the 10 ps of one read
+    runner = SyntheticRunner(0.0, 2.8 * PS, 0.0)
+    zero, cycles, cpu = runner.trim_step(None)
+    assert zero == pytest.approx(11.2 * PS, abs=0.05 * PS)
+    assert runner.step == pytest.approx(2.8 * PS, abs=0.02 * PS)
+    assert [code for code, _ in runner.reads] == [12, 12] and cycles == 4
+    # a negative step the same way, and one out of every reach
+    runner = SyntheticRunner(0.0, -1.5 * PS, 0.0)
+    runner.trim_step(None)
+    assert runner.step == pytest.approx(-1.5 * PS, abs=0.02 * PS)
+    with pytest.raises(ValueError, match="over 40 ps"):
+        SyntheticRunner(0.0, 12 * PS, 0.0).trim_step(None)
