@@ -106,6 +106,75 @@ line, PD and kick decks all run at 2 ps, because the reference driver's node sto
 the kick run at 4 ps. The bench takes about 3.8 CPU-minutes at tt and 4.8 at ss_hot against its
 target of 3, and about 7 at ff_cold.
 
+Offset bench
+------------
+
+The offset bench's cost is set by the reads that its trim walks need. A read is one deck of the
+detector, pump, bias block and two tap buffers at a 5 ps maximum step, with a start cycle and a
+pair, 3.1 reference periods with its lead-in and tail, and it costs about 30 CPU-seconds at tt.
+A seed needs one read for each code of its walk, the reads that bring the code-8 zero within
+0.5 ps of a read, and a settling check of its idle pump (about 8 CPU-seconds). The nominal
+power-up (26 cycles, 4.5 CPU-minutes at tt), the trim step, the band search and the stage edges
+are paid once a corner.
+
+Each seed's reads start from its own pump and bias operating point, so a read needs no more than
+its start cycle to settle. That removed the coarse deck of every seed and most of the reads that
+chased a drifting zero. The figures below come from seeds 1, 3 and 5 at tt, the same seeds on the
+same netlists (d701938, band 1). Before is the bench of d701938, its own seed walk run after its
+own power-up with a trim step of 1.74 ps. After is the whole tt run of the bench of cf97750, whose
+reads the later commit does not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Cycles before
+     - Cycles after
+     - CPU-seconds before
+     - CPU-seconds after
+     - CPU-seconds a cycle before
+     - CPU-seconds a cycle after
+   * - 1
+     - 20
+     - 9
+     - 211
+     - 100
+     - 10.5
+     - 10.3
+   * - 3
+     - 29
+     - 15
+     - 300
+     - 155
+     - 10.3
+     - 9.7
+   * - 5
+     - 23
+     - 12
+     - 248
+     - 127
+     - 10.8
+     - 9.9
+
+The CPU a cycle is the seed's ngspice CPU over its counted cycles, so it includes every deck's
+operating point, lead-in and tail, and after the change the settling check is left out of it.
+Both ran on the shared machine beside the other benches of the day. Over the whole tt run a
+measured seed took 12.2
+cycles (``cycles_per_seed``) against about 19 in the CI run of abc8128, and the bench's figure
+``cpu_s_per_cycle`` was 9.8 s.
+
+A coarser time step was tried on the nominal deck at tt (nine cycles from the settled state).
+At a 10 ps maximum step a cycle cost 8 % less, the zero moved by -0.09 ps, and the charge of
+single cycles at one skew spread over 7 aC against about 2 aC at 5 ps, so a pair would carry
+about 0.2 ps of that noise. At 20 ps a cycle cost 21 % less, but the charge slope rose from
+10.3 aC/ps to 12.9 aC/ps and the zero moved by -0.36 ps. Both were left out. The deck's
+CPU goes into its device evaluations (61 of 69 CPU-seconds in matrix loads at 5 ps), and the
+edges' breakpoints, not the maximum step, set most of its time points.
+
+The bench stays far over its 7 CPU-minute target. At the present cost of a read, 7 CPU-minutes
+would allow about one read a seed after the fixed part, while the walks of tt needed two to
+nine.
+
 Measured cost
 -------------
 
@@ -173,7 +242,7 @@ tt, ss_hot and ff_cold. With three kick transients the model bench took 5.13 CPU
 In the model runs the block runs took 1.54, 2.26 and 3.04 CPU-minutes at tt, ss_hot and ff_cold, and
 the noise part 2.01, 2.31 and 3.77.
 
-The line, offset, spur, ripple and logic benches were not run for this table, and the flow bench
+The line, spur, ripple and logic benches were not run for this table, and the flow bench
 is not built. Their last figures stand in the Budgets section of the architecture.
 
 Whole CI run

@@ -677,3 +677,10 @@ legs that the new code turns on start from 0 V stack voltages. The reads now tak
 voltages of the conducting leg of code 8 for every leg that the new code turns on, and those of an
 open leg for every leg that it turns off. The same read then solved its operating point without
 gmin stepping and gave the same zero within 0.01 ps.
+
+Nominal trim step beyond one read at ss_hot
+-------------------------------------------
+The first ss_hot run of the offset bench with one read for the trim step (bench of cf97750) stopped
+after the power-up, because the nominal zero at code 12 lay more than 10 ps from the one at code
+8 (+3.19 ps), beyond what one read may move it. Code 12 is now read again at the zero of the read
+before, up to four reads, as every code of a seed's walk is.
