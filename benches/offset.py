@@ -53,7 +53,10 @@ SHAPE_PERIODS = 3
 FIRST_EDGE = 0.7e-9
 POWER_UP = 100e-12
 SETTLE_CYCLES = 16
-HOLD_CYCLES = 4
+# The pump's first two enabled cycles after the power-up still settle at ff_cold
+# (-5.0 and -13.0 aC against -16 aC), so the drift is read on the last two of
+# three hold pairs
+HOLD_CYCLES = 6
 # The first cycle from a seed's own operating point can still lie 8 aC from
 # the settled charge (seed 5 at code 6 at tt), so every read starts with one
 START_HOLD = 1

@@ -684,3 +684,11 @@ The first ss_hot run of the offset bench with one read for the trim step (bench 
 after the power-up, because the nominal zero at code 12 lay more than 10 ps from the one at code
 8 (+3.19 ps), beyond what one read may move it. Code 12 is now read again at the zero of the read
 before, up to four reads, as every code of a seed's walk is.
+
+Offset power-up still settling at ff_cold
+-----------------------------------------
+On the netlists of d701938 the ff_cold run of the offset bench (bench of bf7cffc) found its
+nominal power-up's two hold pairs 0.51 ps apart, over the bench's 0.5 ps. The first two cycles
+after the pump's enable took -5.0 and -13.0 aC against -16.2 and -15.6 aC in the next two, so the
+first pair still held the enable's transient (at tt only the first cycle did, -12.4 against
+-16.3 aC). The hold now runs three pairs and the drift is read on the last two.

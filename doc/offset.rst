@@ -49,8 +49,8 @@ the bench:
 The stage edges are measured once a corner on a nominal line deck (the shared line deck, with
 the bias block, the combiner and the detector's receivers) at the bench's band and ``vctrl``, three
 reference periods long. Each rising and falling edge of ``n0`` and ``n5`` in the last whole period
-is kept as eight points from 2 % to 98 % of the swing, with the node's high time. At tt (band 7,
-0.35 V) the stage edges rise in about 142 ps and fall in about 132 ps from 20 to 80 % of the
+is kept as eight points from 2 % to 98 % of the swing, with the node's high time. At tt (band 1,
+0.35 V) the stage edges rise in about 167 ps and fall in about 144 ps from 20 to 80 % of the
 supply. The bench checks that the replayed edges at ``n0`` and ``n5`` keep these slews within
 10 % (``slew_gap_pct``).
 
@@ -66,7 +66,7 @@ Start
 -----
 
 The nominal deck runs once a corner from a power-up (``uic``, supply ramped over 100 ps): 16
-cycles with the pump disabled while its servo and follower settle, 4 cycles with it enabled at
+cycles with the pump disabled while its servo and follower settle, 6 cycles with it enabled at
 zero skew, then two cycles at -12 ps and two at +12 ps, and two at zero. The voltage of every node
 at its end is kept, and the hold and staircase pairs give the nominal zero-charge skew and the
 charge slope (about 10.5 aC/ps at tt) that every read uses.
@@ -75,21 +75,22 @@ Every other deck solves its operating point from those voltages in two ways at o
 and the tap buffers are held at them (``.ic``), so the detector starts in its settled idle state.
 The pump and the bias block take them only as a first guess (``.nodeset``), so a seed's servo and
 follower start at their own balance, not at the nominal one. Holding every node left some seeds
-ringing or creeping for tens of cycles (design failures), and a guess for every node put the
-detector in another state. Where a read runs at a code other than 8, each trim leg that the code
+ringing or creeping for tens of cycles (design failures), and a guess for every node left the dump
+node 25 mV off and 9.7 fC in the first cycle. Where a read runs at a code other than 8, each trim leg that the code
 turns on starts from the voltages of the leg that conducts at code 8, and each leg that it turns
 off from those of an open leg, because the operating point otherwise falls back on gmin stepping.
 
-The first cycle from that start lies within about 1 aC of the settled charge for most seeds, but
-up to 8 aC for some (seed 5 at code 6 at tt), so every read keeps one start cycle before its pair.
-In ten-cycle decks from that start at tt (seed 1 at code 8, seed 5 at code 6) the pair after the
-start cycle agreed with the mean of cycles 5 to 10 within 0.1 ps of skew. The detector's reference divider gives the charge a pattern of about 4 aC that
-repeats every four cycles, and every read sees the same phase of it, which puts a pair within
-about 0.1 ps of the four-cycle mean.
+The first cycle from that start lies within about 1 aC of the settled charge for most seeds, but up
+to 8 aC away for some, so every read keeps one start cycle before its pair. In ten-cycle decks from
+that start at tt (seeds 1, 4, 5, 10 and 13, each at a code and skew that its walk read) the pair
+after the start cycle agreed with the mean of cycles 5 to 10 within 0.1 ps of skew, while the start
+cycle lay up to 8 aC away (seed 13 at code 4). The detector's reference divider gives the charge a
+pattern of up to about 4 aC that repeats every four cycles, and every read sees the same phase of
+it, which puts a pair within about 0.1 ps of the four-cycle mean.
 
 The bench checks the start. The nominal zero-charge skew from its own operating point must lie
-within 0.5 ps of the power-up's (``start_gap_ps``), and the power-up's two hold pairs must agree
-within 0.5 ps of skew.
+within 0.5 ps of the power-up's (``start_gap_ps``), and the power-up's last two hold pairs must
+agree within 0.5 ps of skew.
 
 A deck that ngspice does not complete at a 5 ps maximum step is run again at 2 ps. Only the last
 start's ngspice messages reach the bench's output, because signoff voids a run whose output holds
@@ -136,9 +137,10 @@ its last cycle's charge window.
 The edge source moves t5 by the skew asked for plus the gap between the source's skew and the one
 that the tap inputs saw in the seed's last read, because the tap buffers' own mismatch shifts
 them. A code is read again, up to three times, where its zero lies more than 0.5 ps from the
-skew read and the ``late`` samples of the seed so far do not settle ``late`` there. The bench fails
-a seed where no read of a code comes within 10 ps. The stop code is read again until a read lies
-within 0.5 ps of its zero, so the figure after the trim is always from a read near it. Two reads of
+skew read and the ``late`` samples of the seed so far do not settle ``late`` there. A seed where no
+read of a code comes within 10 ps gets no figure. The stop code is read again, up to four times,
+until a read lies within 0.5 ps of its zero, so the figure after the trim is from a read near it,
+and ``late_far_reads`` counts the codes where no read came that close. Two reads of
 ``late`` that disagree stop the walk, as a batch without a majority leaves the logic's code in
 place.
 
@@ -201,97 +203,126 @@ time (2 when unset), one ngspice process and one run folder each.
 Results
 -------
 
-The figures are on the schematic's transistors. The tt column is from ``signoff sim
-signoff/iriedge.toml offset --corner tt`` with two workers on the bench of bc0c75b, and the
-ff_cold column from the whole CI run of abc8128 (two workers). In that CI run the tt figures came
-out the same as below, with 55.0 CPU-minutes and 8.0 CPU-seconds a cycle.
-
-The ss_hot run of the same CI run stopped at seed 18, which found no zero-charge skew within
-10 ps of the last of its four reads at code 8, so ss_hot has no figure. Before it stopped, the
-nominal devices gave +2.36 ps at code 8 and -0.93 ps after the walk, and seeds 0 to 17 read up to
-+15.15 ps after the trim (seed 4, its sampler at +16.7 ps), so ss_hot misses the row as tt does.
-Seed 9 shows how far a seed's first reads can lie from its settled charge: its first zero at code
-8 was +46.2 ps and its read there +27.7 ps.
+The figures are on the schematic's transistors, on the netlists of d701938. Each column is from
+``IRIEDGE_WORKERS=3 signoff sim signoff/iriedge.toml offset --corner CORNER`` with three workers.
+The tt run is on the bench of cf97750, whose reads at tt are those of bf7cffc (the tt trim step
+needed one read), and the ss_hot and ff_cold runs are on bf7cffc. Every run ends in a failure,
+because seeds whose idle pump oscillates have no figure, and the row is open at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
      - Limit
    * - ``spe_worst_ps`` (seed)
-     - 14.35 ps (4)
-     - 14.62 ps (4)
+     - 7.85 ps (10)
+     - 10.19 ps (10)
+     - FFWORST
      - at most 6 ps
    * - ``spe_sigma_ps``
-     - 7.75 ps
-     - 6.96 ps
+     - 2.73 ps
+     - 3.76 ps
+     - FFSIGMA
      -
+   * - ``measured_seeds``, ``unsettled_seeds``
+     - 16, 4
+     - 19, 1
+     - FFSEEDS
+     - 20, 0
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
-     - 20.95, 8.98 ps
-     - 17.72, 7.85 ps
+     - 15.42, 4.67 ps
+     - 25.49, 8.23 ps
+     - FFPRE
      -
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
-     - +0.84, -0.97 ps
-     - +0.44, -0.83 ps
+     - +0.28, -1.15 ps
+     - +3.18, -3.71 ps
+     - FFNOM
      -
    * - ``sampler_offset_sigma_ps`` (seeds)
-     - 7.12 ps (17)
-     - 6.90 ps (18)
+     - 1.76 ps (15)
+     - 2.10 ps (10)
+     - FFSAMP
      -
    * - ``trim_step_ps``
-     - +1.80 ps
-     - +1.42 ps
+     - +1.75 ps
+     - +3.55 ps
+     - FFSTEP
      -
    * - ``start_gap_ps``, ``slew_gap_pct``
-     - +0.03 ps, 3.0 %
-     - -0.08 ps, 1.9 %
-     -
+     - -0.31 ps, 8.0 %
+     - -0.02 ps, 4.5 %
+     - FFGAP
+     - 0.5 ps, 10 %
    * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
-     - 141.9, 131.7 ps
-     - 143.7, 136.5 ps
+     - 167.2, 143.9 ps
+     - 184.9, 152.9 ps
+     - FFSLEW
      -
    * - ``alternation_worst_ps``, ``late_far_reads``
-     - 18.9 ps (seed 7), 0
-     - 13.9 ps, 0
+     - 0.38 ps, 0
+     - 0.34 ps, 0
+     - FFALT
+     -
+   * - ``pump_swing_worst_mv``
+     - 35.5 mV
+     - 15.6 mV
+     - FFSWING
+     - 0.5 mV
+   * - ``cycles_per_seed``, ``settling_cpu_s_per_seed``
+     - 12.2, 8.5 s
+     - 14.8, 7.4 s
+     - FFCYC
      -
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
-     - 9.28 s, 61.4, 36.4
-     - 8.28 s, 52.7, 30.3
+     - 9.83 s, 40.3, 20.4
+     - 8.14 s, 47.6, 21.2
+     - FFCPU
      - the architecture's 7 CPU-minutes
+   * - ``band``
+     - 1
+     - 0
+     - FFBAND
+     -
 
-At tt (band 7) the walk stopped on a reversal for 15 seeds and after its four steps for 5. The
-seeds whose error after the trim exceeds 6 ps are 2 (+9.3 ps), 3 (-6.8), 4 (+14.4), 6 (-6.6),
-9 (+9.1), 11 (-10.6), 12 (-13.6), 17 (+8.3), 19 (+11.5) and 20 (-8.2). In every one of them the
-``late`` threshold lies several ps from zero (seed 4 at +15.0 ps, seed 12 at -11.4 ps), and the
-walk stops where the error meets it. The trim can only take the error to the sampler, so the
-detector, not the pump, sets the row.
+At tt the idle pumps of seeds 7, 9, 15 and 18 still swing 22.2, 35.5, 1.2 and 22.9 mV on
+``rep`` after 80 ns, and at ss_hot that of seed 9 swings 15.6 mV, so those seeds have no figure.
+FFUNSETTLED Seed 18 at ss_hot, which stopped the CI run, settles there and reads +2.21 ps at code
+8 and -4.26 ps after the walk (codes 8, 7 and 6, its sampler at -3.0 ps).
 
-The run costs about nine times the architecture's 7 CPU-minutes. A seed took 93 to 275
-CPU-seconds (11 to 29 cycles in 3 to 9 decks), and the power-up, the trim step and the stage
-edges about 8 CPU-minutes together.
+Of the seeds with a figure, only seed 10 lies over 6 ps after the trim at tt and at ss_hot. Its zero
+at code 8 is +15.42 ps at tt and +25.49 ps at ss_hot, and its four steps take it to +7.85 ps and
++10.19 ps with ``late`` still high, so the walk stops on its travel. Its records are settled. At
+ss_hot the three reads at code 8 (+3.4, +13.3 and +23.3 ps, each moved by the 10 ps reach) took -152
+to -150, -85.5 to -85.3 and -19.4 to -18.7 aC a cycle, and the last read at code 4 took +2.2 aC in
+its start cycle and +2.6 and +2.7 aC in its pair at +10.50 ps, with ``late`` high on every cycle
+from +3.4 ps up. Its dump node sits 16 mV under ``vctrl`` at code 8 and 7.8 mV under it at code 4
+(the seeds span -21 to +14 mV at code 8). At tt its last read at code 4 took +3.3 aC in its start
+cycle and -0.6 and +1.2 aC in its pair at +7.88 ps, ``late`` high. The step from code 8 to code 7,
+where the trim's largest leg opens and the three smaller ones close, is only 0.2 ps at tt for this
+seed against 1.75 ps nominal.
+
+At ss_hot the trim step is 3.55 ps a code, so the walk stops up to a step past the sampler, and
+the errors after the trim gather at -4 to -5 ps (seeds 2, 5, 6, 16, 17 and 18) with the sampler
+at -1.8 to -3.0 ps. A walk that ends on its travel, or a sampler bracket wider than 3 ps, leaves a
+seed out of ``sampler_offset_sigma_ps``.
 
 Known problems
 --------------
 
-The detector's samplers and its t0 and t5 paths are built of 1 to 4-fin devices, and their
-mismatch moves the ``late`` threshold by several ps. The trim steps toward that threshold, so it
-helps only where the sampler sits near t0. The detector must be sized for about 1 ps sigma on
-these paths, as the architecture budgets, before the row can be met.
+The idle pump of some seeds does not settle, because its replica servo or dump follower oscillates.
+In the settling checks of these runs the swing on ``rep`` repeats every 4.4 to 10.2 ns (98 to 229
+MHz) with 1.2 to 35.5 mV peak to peak (design failures). The bench gives those seeds no figure, so
+the row cannot pass until the pump's loops keep their margin under mismatch.
 
-The seeds' reads are not all settled. Every deck of a seed starts from the nominal devices'
-settled state, and a seed's servo and follower settle from there by a factor of about 0.2 a
-cycle, or ring by about -0.6 a cycle, so the pair after one start cycle can lie 1 to 2 ps of skew
-from the settled charge, and much more where it rings (seed 7 alternated by 18.9 ps in one pair).
-The signs are in the tt table: the first zero at code 8 from the ±12 ps pairs and the read at
-code 8 differ by up to 8.3 ps (seed 17), and the zeros along some walks are not monotonic in the
-code (seed 17: -2.1, +4.2, +3.5 ps at codes 8, 9 and 10). The walk's decisions and the figures
-therefore carry errors of a few ps for some seeds. Starting each deck of a seed from that seed's
-own settled state (the last deck's end state) is the planned fix and has not been tried.
+The trim's travel of four codes does not reach a seed as far out as seed 10, and at ss_hot one
+code moves the error by 3.55 ps, which leaves up to a code's error beside the sampler. Both are
+the trim's design, which the bench reads as the logic would.
 
-A cycle costs 6 to 9 CPU-seconds although the deck holds only the detector (about 350 devices),
-the pump (about 170), the bias block and two tap buffers. Each BSIM-CMG device evaluation costs
-about 10 us and the 5 ps maximum step gives at least 250 time points a cycle, so the deck cannot
-be much cheaper a cycle. The cost a corner comes from the cycles that the walk needs, 19 a
-seed on average at tt.
+A read costs about 30 CPU-seconds at tt, and a seed needs two to nine of them, so the bench costs
+about six times the architecture's 7 CPU-minutes a corner (Bench CPU, Offset bench). A
+deck holds only the detector, the pump, the bias block and two tap buffers, and most of its CPU
+goes into their device evaluations.
