@@ -228,6 +228,24 @@ the whole loop deck for the loop bench and of the kick transients for the model 
      - 7.06
      - 5.90
      - 1204dd3
+   * - ``offset``
+     - tt
+     - 9.8
+     - 40.3
+     - 20.4
+     - cf97750
+   * - ``offset``
+     - ss_hot
+     - 8.1
+     - 47.6
+     - 21.2
+     - bf7cffc
+   * - ``offset``
+     - ff_cold
+     - 9.2
+     - 38.2
+     - 17.5
+     - e854bee
 
 In the tt loop run the band search took 10 line decks at 4.6 CPU-seconds each, the power-up 14.9
 CPU-seconds a cycle over 9.6 cycles, the loop deck 13.9 over 77 cycles and the model part 2.0 CPU-
@@ -238,6 +256,12 @@ decks took 11.5 CPU-seconds each, the power-up 25.4 a cycle over 8 cycles, the l
 right after the lock cycles and ff_cold running 77 cycles, took 27.5, 32.4 and 40.6 CPU-minutes at
 tt, ss_hot and ff_cold. With three kick transients the model bench took 5.13 CPU-minutes at tt
 (9b9b265), 5.17 at ss_hot and 8.88 at ff_cold (38d7c9c).
+
+The offset rows ran three seeds at a time (``IRIEDGE_WORKERS=3``) on the netlists of d701938, and
+their CPU a cycle is the bench's ``cpu_s_per_cycle``. A measured seed needed 12.2 cycles at tt, 14.8
+at ss_hot and 11.4 at ff_cold. At tt, by ngspice's own count, the seeds' settling checks and
+reads took 34.6 CPU-minutes, the nominal power-up 4.5, the nominal walk 1.1, the trim step 0.5 and
+the band search with the stage edges 1.0.
 
 In the model runs the block runs took 1.54, 2.26 and 3.04 CPU-minutes at tt, ss_hot and ff_cold, and
 the noise part 2.01, 2.31 and 3.77.

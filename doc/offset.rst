@@ -76,9 +76,10 @@ and the tap buffers are held at them (``.ic``), so the detector starts in its se
 The pump and the bias block take them only as a first guess (``.nodeset``), so a seed's servo and
 follower start at their own balance, not at the nominal one. Holding every node left some seeds
 ringing or creeping for tens of cycles (design failures), and a guess for every node left the dump
-node 25 mV off and 9.7 fC in the first cycle. Where a read runs at a code other than 8, each trim leg that the code
-turns on starts from the voltages of the leg that conducts at code 8, and each leg that it turns
-off from those of an open leg, because the operating point otherwise falls back on gmin stepping.
+node 25 mV off and 9.7 fC in the first cycle. Where a read runs at a code other than 8, each trim
+leg that the code turns on starts from the voltages of the leg that conducts at code 8, and each leg
+that it turns off from those of an open leg, because the operating point otherwise falls back on
+gmin stepping.
 
 The first cycle from that start lies within about 1 aC of the settled charge for most seeds, but up
 to 8 aC away for some, so every read keeps one start cycle before its pair. In ten-cycle decks from
@@ -205,9 +206,11 @@ Results
 
 The figures are on the schematic's transistors, on the netlists of d701938. Each column is from
 ``IRIEDGE_WORKERS=3 signoff sim signoff/iriedge.toml offset --corner CORNER`` with three workers.
-The tt run is on the bench of cf97750, whose reads at tt are those of bf7cffc (the tt trim step
-needed one read), and the ss_hot and ff_cold runs are on bf7cffc. Every run ends in a failure,
-because seeds whose idle pump oscillates have no figure, and the row is open at every corner.
+The tt run is on the bench of cf97750 and the ss_hot run on bf7cffc, both with a power-up of two
+hold pairs, and the ff_cold run on e854bee, with three. The tt trim step needed one read, so the
+tt reads are those of bf7cffc, and both power-ups' hold pairs agreed within 0.2 ps. Every run
+ends in a failure, because seeds whose idle pump oscillates have no figure, and the row is open at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -220,90 +223,94 @@ because seeds whose idle pump oscillates have no figure, and the row is open at 
    * - ``spe_worst_ps`` (seed)
      - 7.85 ps (10)
      - 10.19 ps (10)
-     - FFWORST
+     - 7.03 ps (10)
      - at most 6 ps
    * - ``spe_sigma_ps``
      - 2.73 ps
      - 3.76 ps
-     - FFSIGMA
+     - 2.40 ps
      -
    * - ``measured_seeds``, ``unsettled_seeds``
      - 16, 4
      - 19, 1
-     - FFSEEDS
+     - 16, 4
      - 20, 0
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
      - 15.42, 4.67 ps
      - 25.49, 8.23 ps
-     - FFPRE
+     - 10.37, 3.32 ps
      -
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
      - +0.28, -1.15 ps
      - +3.18, -3.71 ps
-     - FFNOM
+     - +0.85, -0.66 ps
      -
    * - ``sampler_offset_sigma_ps`` (seeds)
      - 1.76 ps (15)
      - 2.10 ps (10)
-     - FFSAMP
+     - 1.39 ps (15)
      -
    * - ``trim_step_ps``
      - +1.75 ps
      - +3.55 ps
-     - FFSTEP
+     - +1.45 ps
      -
    * - ``start_gap_ps``, ``slew_gap_pct``
      - -0.31 ps, 8.0 %
      - -0.02 ps, 4.5 %
-     - FFGAP
+     - +0.20 ps, 7.4 %
      - 0.5 ps, 10 %
    * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
      - 167.2, 143.9 ps
      - 184.9, 152.9 ps
-     - FFSLEW
+     - 169.4, 152.4 ps
      -
    * - ``alternation_worst_ps``, ``late_far_reads``
      - 0.38 ps, 0
      - 0.34 ps, 0
-     - FFALT
+     - 0.39 ps, 0
      -
    * - ``pump_swing_worst_mv``
      - 35.5 mV
      - 15.6 mV
-     - FFSWING
+     - 43.7 mV
      - 0.5 mV
    * - ``cycles_per_seed``, ``settling_cpu_s_per_seed``
      - 12.2, 8.5 s
      - 14.8, 7.4 s
-     - FFCYC
+     - 11.4, 7.0 s
      -
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
      - 9.83 s, 40.3, 20.4
      - 8.14 s, 47.6, 21.2
-     - FFCPU
+     - 9.19 s, 38.2, 17.5
      - the architecture's 7 CPU-minutes
    * - ``band``
      - 1
      - 0
-     - FFBAND
+     - 5
      -
 
-At tt the idle pumps of seeds 7, 9, 15 and 18 still swing 22.2, 35.5, 1.2 and 22.9 mV on
-``rep`` after 80 ns, and at ss_hot that of seed 9 swings 15.6 mV, so those seeds have no figure.
-FFUNSETTLED Seed 18 at ss_hot, which stopped the CI run, settles there and reads +2.21 ps at code
-8 and -4.26 ps after the walk (codes 8, 7 and 6, its sampler at -3.0 ps).
+At tt the idle pumps of seeds 7, 9, 15 and 18 still swing 22.2, 35.5, 1.2 and 22.9 mV on ``rep``
+after 80 ns, at ss_hot that of seed 9 swings 15.6 mV, and at ff_cold those of seeds 7, 9, 15 and 18
+swing 27.7, 43.7, 20.8 and 29.4 mV, so those seeds have no figure. Seed 18 at ss_hot, which stopped
+the CI run, settles there and reads +2.21 ps at code 8 and -4.26 ps after the walk (codes 8, 7 and
+6, its sampler at -3.0 ps).
 
-Of the seeds with a figure, only seed 10 lies over 6 ps after the trim at tt and at ss_hot. Its zero
-at code 8 is +15.42 ps at tt and +25.49 ps at ss_hot, and its four steps take it to +7.85 ps and
-+10.19 ps with ``late`` still high, so the walk stops on its travel. Its records are settled. At
-ss_hot the three reads at code 8 (+3.4, +13.3 and +23.3 ps, each moved by the 10 ps reach) took -152
-to -150, -85.5 to -85.3 and -19.4 to -18.7 aC a cycle, and the last read at code 4 took +2.2 aC in
-its start cycle and +2.6 and +2.7 aC in its pair at +10.50 ps, with ``late`` high on every cycle
-from +3.4 ps up. Its dump node sits 16 mV under ``vctrl`` at code 8 and 7.8 mV under it at code 4
-(the seeds span -21 to +14 mV at code 8). At tt its last read at code 4 took +3.3 aC in its start
-cycle and -0.6 and +1.2 aC in its pair at +7.88 ps, ``late`` high. The step from code 8 to code 7,
-where the trim's largest leg opens and the three smaller ones close, is only 0.2 ps at tt for this
-seed against 1.75 ps nominal.
+Of the seeds with a figure, only seed 10 lies over 6 ps after the trim, at every corner. Its zero at
+code 8 is +15.42, +25.49 and +10.37 ps at tt, ss_hot and ff_cold, and its four steps take it to
++7.85, +10.19 and +7.03 ps with ``late`` still high, so the walk stops on its travel. At ss_hot the
+three reads at code 8 (+3.4, +13.3 and +23.3 ps, each moved by the 10 ps reach) took -152 to -150,
+-85.5 to -85.3 and -19.4 to -18.7 aC a cycle, and the last read at code 4 took +2.2 aC in its start
+cycle and +2.6 and +2.7 aC in its pair at +10.50 ps, with ``late`` high on every cycle from +3.4 ps
+up. Its dump node sits 16 mV under ``vctrl`` at code 8 and 7.8 mV under it at code 4 (the seeds span
+-21 to +14 mV at code 8). At tt its last read at code 4 took +3.3 aC in its start cycle and -0.6 and
++1.2 aC in its pair at +7.88 ps, ``late`` high. The step from code 8 to code 7, where the trim's
+largest leg opens and the three smaller ones close, is only 0.2 ps at tt for this seed against 1.75
+ps nominal, and at ff_cold it goes the wrong way (+10.37 to +12.07 ps). At ff_cold its read at code
+5 was not settled (+4.2, +8.7 and +15.0 aC in its three cycles at +9.50 ps), but the walk took only
+``late`` from it (high on every cycle), and its stop read at code 4 was settled (+0.2, +1.0 and +0.8
+aC at +7.09 ps).
 
 At ss_hot the trim step is 3.55 ps a code, so the walk stops up to a step past the sampler, and
 the errors after the trim gather at -4 to -5 ps (seeds 2, 5, 6, 16, 17 and 18) with the sampler
@@ -314,8 +321,8 @@ Known problems
 --------------
 
 The idle pump of some seeds does not settle, because its replica servo or dump follower oscillates.
-In the settling checks of these runs the swing on ``rep`` repeats every 4.4 to 10.2 ns (98 to 229
-MHz) with 1.2 to 35.5 mV peak to peak (design failures). The bench gives those seeds no figure, so
+In the settling checks of these runs the swing on ``rep`` repeats every 3.1 to 10.2 ns (98 to 325
+MHz) with 1.2 to 43.7 mV peak to peak (design failures). The bench gives those seeds no figure, so
 the row cannot pass until the pump's loops keep their margin under mismatch.
 
 The trim's travel of four codes does not reach a seed as far out as seed 10, and at ss_hot one
