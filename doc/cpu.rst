@@ -114,15 +114,16 @@ detector, pump, bias block and two tap buffers at a 5 ps maximum step, with a st
 pair, 3.1 reference periods with its lead-in and tail, and it costs about 30 CPU-seconds at tt.
 A seed needs one read for each code of its walk, the reads that bring the code-8 zero within
 0.5 ps of a read, and a settling check of its idle pump (about 8 CPU-seconds). The nominal
-power-up (26 cycles, 4.5 CPU-minutes at tt), the trim step, the band search and the stage edges
-are paid once a corner.
+power-up (28 cycles, 4.5 CPU-minutes at tt with the 26 of cf97750), the trim step, the band search
+and the stage edges are paid once a corner.
 
 Each seed's reads start from its own pump and bias operating point, so a read needs no more than
 its start cycle to settle. That removed the coarse deck of every seed and most of the reads that
 chased a drifting zero. The figures below come from seeds 1, 3 and 5 at tt, the same seeds on the
 same netlists (d701938, band 1). Before is the bench of d701938, its own seed walk run after its
-own power-up with a trim step of 1.74 ps. After is the whole tt run of the bench of cf97750, whose
-reads the later commit does not change.
+own power-up with a trim step of 1.74 ps. After is the whole tt run of the bench of cf97750. The
+later commits leave a seed's reads as they were and add a reread of the trim step and a third hold
+pair to the power-up.
 
 .. list-table::
    :header-rows: 1

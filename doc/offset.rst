@@ -329,7 +329,7 @@ The trim's travel of four codes does not reach a seed as far out as seed 10, and
 code moves the error by 3.55 ps, which leaves up to a code's error beside the sampler. Both are
 the trim's design, which the bench reads as the logic would.
 
-A read costs about 30 CPU-seconds at tt, and a seed needs two to nine of them, so the bench costs
-about six times the architecture's 7 CPU-minutes a corner (Bench CPU, Offset bench). A
-deck holds only the detector, the pump, the bias block and two tap buffers, and most of its CPU
-goes into their device evaluations.
+A read costs about 30 CPU-seconds at tt, and a seed needs two to nine of them, so the bench costs 38
+to 48 CPU-minutes a corner, five to seven times the architecture's 7 (Bench CPU, Offset bench). A
+deck holds only the detector, the pump, the bias block and two tap buffers, and most of its CPU goes
+into their device evaluations.
