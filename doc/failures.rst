@@ -658,7 +658,8 @@ replica source and ``vctrl``, and mismatch moves their operating points enough t
 the two loops without phase margin. The cause inside the pump has not been found, and the pump
 is not changed by this work. The offset bench checks every seed's idle pump on a deck of the pump
 and bias block alone and gives no static error for a seed that still swings 0.5 mV after 80 ns,
-so the row stays open with the seeds named.
+so the row stays open with the seeds named. In its runs that check failed seeds 7, 9, 15 and 18 at
+tt and ff_cold and seed 9 at ss_hot (swings of 1.2 to 43.7 mV, periods of 3.1 to 10.2 ns).
 
 Whole offset deck stopped when its edges were stopped
 -----------------------------------------------------
