@@ -759,12 +759,12 @@ class Runner:
                              f"{SETTLE_TIME * 1e9:.0f} ns after the kick")
             return base
         try:
-            return {**base, **self.walk(seed, folder, cpu)}
+            return {**base, **self.trim_walk(seed, folder, cpu)}
         except (spice.SimError, ValueError, ArithmeticError) as error:
             base["error"] = str(error)
             return base
 
-    def walk(self, seed, folder, cpu):
+    def trim_walk(self, seed, folder, cpu):
         """Walk the trim as the logic would, reading late at each code's zero-charge skew."""
         samples = []
         zeros, reads, near_codes = {}, {}, {}
