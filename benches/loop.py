@@ -23,14 +23,13 @@ REFDIV_RATIO = 32
 # each corner. The dump follower needs about 8 ns at ff_cold, 10 ns at tt and
 # 14 ns at ss_hot to bring the dump node from its power-up dip to vctrl, and
 # a dn pulse while dump sits below vctrl draws extra charge from vctrl, which
-# the first loop read as a larger gain on the short side. The step waits for
-# the 32 lock cycles and for the error to stop drifting, and the run ends a
-# few cycles after the 10 % point of the step. At ss_hot the loop removes
-# about 0.07 of its error a cycle and the error then creeps on, so it first
-# drifts less than 0.05 ps a cycle about 34 cycles after lock, and the step
-# comes 9 cycles later than that. tt and ff_cold have 7 and 17 such cycles
-# to spare, but the 32 lock cycles set their step.
-CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (16e-9, 100, 36), "ff_cold": (10e-9, 54, 10)}
+# the first loop read as a larger gain on the short side. At ss_hot the dump
+# node of the matched line's bias was still 1.1 mV above its final offset at
+# 16 ns, so the pump waits until 20 ns there and the step moves by the same
+# three cycles. The step waits for the 32 lock cycles and for the error to
+# stop drifting, and the run ends a few cycles after the 10 % point of the
+# step.
+CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (20e-9, 103, 36), "ff_cold": (10e-9, 54, 10)}
 DUMP_TOLERANCE = 5e-3
 DRIFT_LIMIT = 0.05e-12
 # The tt loop deck with the centred window stopped with "timestep too small"
@@ -150,6 +149,20 @@ def loop_bandwidth(k_short, k_long, fref):
     return max(waves.sampled_bandwidth(k_short, fref), waves.sampled_bandwidth(k_long, fref))
 
 
+def dump_offset(time, dump, vctrl, moment):
+    """Distance of the dump node from vctrl at one moment of a record."""
+    time = np.asarray(time, dtype=float)
+    dump = np.asarray(dump, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if not (time.size >= 2 and time.size == dump.size == vctrl.size):
+        raise ValueError("the dump and vctrl records must match the time points")
+    if not (np.all(np.isfinite(dump)) and np.all(np.isfinite(vctrl))):
+        raise ValueError("the dump or vctrl record holds a value that is not finite")
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{moment:.4e} s lies outside the record")
+    return float(abs(np.interp(moment, time, dump) - np.interp(moment, time, vctrl)))
+
+
 def settled_cycle(errors, cycles=SPE_CYCLES, limit=DRIFT_LIMIT):
     """First cycle from which every window of the given length drifts less than limit, or None."""
     errors = np.asarray(errors, dtype=float)
@@ -185,8 +198,7 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
                                flags["tq4"])
 
     # start state: the dump node must have reached vctrl before the pump acts
-    dump_gap = abs(np.interp(pump_on, t, data["v(xdut.xcp.dump)"])
-                   - np.interp(pump_on, t, data["v(xdut.vctrl)"]))
+    dump_gap = dump_offset(t, data["v(xdut.xcp.dump)"], data["v(xdut.vctrl)"], pump_on)
     if dump_gap > DUMP_TOLERANCE:
         raise SimError(f"the dump node is {dump_gap * 1e3:.1f} mV from vctrl when the pump "
                        "is enabled")
@@ -359,6 +371,13 @@ def power_up_shift(root, band, vstart, period, pump_on, step):
     data = waves.load(root / probe)
     if data["time"][-1] < 0.99 * pump_on:
         raise SimError(f"the power-up run ended at {data['time'][-1]:.4e} s")
+
+    # Check the dump node here too, so that an early enable fails before the long loop run
+    gap = dump_offset(data["time"], data["v(xdut.xcp.dump)"], data["v(xdut.vctrl)"],
+                      data["time"][-1])
+    if gap > DUMP_TOLERANCE:
+        raise SimError(f"the dump node is {gap * 1e3:.1f} mV from vctrl at the end of the "
+                       f"power-up run ({pump_on * 1e9:g} ns), where the pump is to be enabled")
     return float(data["v(xdut.vctrl)"][-1]) - vstart
 
 

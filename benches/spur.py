@@ -46,6 +46,7 @@ LINE_MARGIN = 0.35e-9
 PERIODIC = 0.1 * PS
 TRIAL_STEP = 0.03
 WINDOW_MARGIN = 0.15
+FALLBACK_STEP = 2e-12
 
 TAPS = [f"t{index}" for index in range(STAGES + 1)]
 TAPS_B = [f"{tap}b" for tap in TAPS]
@@ -220,11 +221,16 @@ class Runner:
         name = f"seed{seed}_{tag}"
 
         # Some seeds find no operating point by gmin stepping, and some bands
-        # meet a singular matrix in it, so source stepping follows
+        # meet a singular matrix in it, so source stepping follows. A deck that
+        # stops on the time step at the reference driver's ref_b runs again at
+        # 2 ps, as the line decks at ff_cold do.
+        tries = [("gmin-stepping", "", self.step),
+                 ("source-stepping", decks.OP_SOURCE_STEPPING, self.step)]
+        if self.step > FALLBACK_STEP:
+            tries.append(("2 ps source-stepping", decks.OP_SOURCE_STEPPING, FALLBACK_STEP))
         starts = [(label, line_deck(self.cells, self.line_text, varied, names, self.band, vctrl,
-                                    periods, f"{name}.txt", self.step, options))
-                  for label, options in (("gmin-stepping", ""),
-                                         ("source-stepping", decks.OP_SOURCE_STEPPING))]
+                                    periods, f"{name}.txt", step, options))
+                  for label, options, step in tries]
         text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
         return waves.load(folder / f"{name}.txt"), offset.cpu_seconds(text)
 

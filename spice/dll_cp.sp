@@ -54,10 +54,13 @@ C13 om vss {cwire}
 * Dump follower, out follows b
 .subckt dll_cp_follower vdd vss a b out vbn vbpt
 * preamplifier tails
-Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=1 $ Icp/8 from the 2x8 bias stack
-Mtn2 tnm vbn vss vss nmos_lvt l=21n nfin=1 $ stacked to match it
-Mtp1 tp vbpt tpm vdd pmos_lvt l=21n nfin=1 $ half the 2x2 pmos bias diode, Icp/8
-Mtp2 tpm vbpt vdd vdd pmos_lvt l=21n nfin=1 $ stacked to match it
+* At ss_hot the pump current is 8.2 uA, and with Icp/8 tails the follower
+* held the dump node 5.1 to 5.5 mV below vctrl at the lock point with the
+* pump off, so the tails take Icp/4.
+Mtn1 tn vbn tnm vss nmos_lvt l=21n nfin=2 $ Icp/4 from the 2x8 bias stack, 3.4 mV at ss_hot
+Mtn2 tnm vbn vss vss nmos_lvt l=21n nfin=2 $ stacked to match it
+Mtp1 tp vbpt tpm vdd pmos_lvt l=21n nfin=2 $ as large as the 2x2 pmos bias diode, Icp/4
+Mtp2 tpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked to match it
 
 * complementary input pairs
 Mna x1 a tn vss nmos_lvt l=21n nfin=192 $ 1.8 mV sigma; the whole follower is 6 mV sigma

@@ -211,3 +211,29 @@ def test_settled_cycle_is_none_while_the_last_window_drifts():
 
 def test_settled_cycle_of_a_flat_error_is_zero():
     assert loop.settled_cycle(np.full(30, 1e-12)) == 0
+
+
+def test_dump_offset_at_a_moment_in_either_direction():
+    time = np.linspace(0, 10e-9, 101)
+    vctrl = np.full_like(time, 0.35)
+    dump = 0.35 - 0.2 * np.exp(-time / 2e-9)
+    assert loop.dump_offset(time, dump, vctrl, 2e-9) == pytest.approx(0.2 / np.e, rel=1e-3)
+    assert loop.dump_offset(time, vctrl, dump, 2e-9) == pytest.approx(0.2 / np.e, rel=1e-3)
+    assert loop.dump_offset(time, dump, vctrl, 8e-9) < loop.dump_offset(time, dump, vctrl, 4e-9)
+
+
+@pytest.mark.parametrize("moment", [-1e-9, 11e-9])
+def test_dump_offset_outside_the_record_fails(moment):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        loop.dump_offset(time, np.zeros(11), np.zeros(11), moment)
+
+
+def test_dump_offset_of_a_garbled_record_fails():
+    time = np.linspace(0, 10e-9, 11)
+    garbled = np.zeros(11)
+    garbled[4] = np.nan
+    with pytest.raises(ValueError):
+        loop.dump_offset(time, garbled, np.zeros(11), 5e-9)
+    with pytest.raises(ValueError):
+        loop.dump_offset(time, np.zeros(10), np.zeros(11), 5e-9)
