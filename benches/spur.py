@@ -38,7 +38,11 @@ COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd", "line_mm"
 # line and combiner schedule
 EDGE_START = 100e-12
 SHORT_PERIODS = 2
-WARM_PERIODS = 3
+# vbn and vbp of the matched line's bias move by 3 mV as the line starts to
+# switch and settle in the third period. The tap edges of seed 1 at ss_hot
+# then still moved by 0.33 ps from the third period to the fourth and by
+# under 0.02 ps after it, so the record starts after four periods.
+WARM_PERIODS = 4
 RECORD_PERIODS = 4
 SPAN_TOLERANCE = 0.3 * PS
 CORRECTIONS = 3
