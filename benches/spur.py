@@ -227,11 +227,12 @@ class Runner:
         # Some seeds find no operating point by gmin stepping, and some bands
         # meet a singular matrix in it, so source stepping follows. A deck that
         # stops on the time step at the reference driver's ref_b runs again at
-        # 2 ps, as the line decks at ff_cold do.
-        tries = [("gmin-stepping", "", self.step),
-                 ("source-stepping", decks.OP_SOURCE_STEPPING, self.step)]
+        # 2 ps with both starts, as the line decks at ff_cold do, because a seed
+        # whose source stepping fails can still stop after a good gmin start.
+        options = [("gmin-stepping", ""), ("source-stepping", decks.OP_SOURCE_STEPPING)]
+        tries = [(label, option, self.step) for label, option in options]
         if self.step > FALLBACK_STEP:
-            tries.append(("2 ps source-stepping", decks.OP_SOURCE_STEPPING, FALLBACK_STEP))
+            tries += [(f"2 ps {label}", option, FALLBACK_STEP) for label, option in options]
         starts = [(label, line_deck(self.cells, self.line_text, varied, names, self.band, vctrl,
                                     periods, f"{name}.txt", step, options))
                   for label, options, step in tries]
