@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block parameters, lock sweep and step response of the real-number model"""
 import math
+import os
 import re
 import resource
 import subprocess
@@ -24,7 +25,7 @@ KNOTS = 9
 RATIO_SPACING = 4
 BITS = 5
 TOP_BAND = 2 ** BITS - 1
-WORKERS = 2
+WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "2"))
 
 SWEEP_MHZ = list(range(640, 801, 10))
 # The whole sweep runs at the benches' 51 % duty, and the guard decode is

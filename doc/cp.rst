@@ -214,8 +214,10 @@ Sizes
      - twice the second stage's Icp/2, so the follower carries the whole source and sink
        mismatch at about 1 kOhm
    * - amplifier tails
-     - 2 x 1 fin
-     - Icp/8 each, so that the amplifiers scale with the pump current
+     - 2 x 1 fin in the servo, 2 x 2 fins in the follower
+     - Icp/8 and Icp/4, so that the amplifiers scale with the pump current. At Icp/8 the
+       follower held the dump node 5.1 to 5.5 mV below ``vctrl`` at 8.2 uA (ss_hot, pump off),
+       and at Icp/4 3.4 mV
    * - ``Cm``, ``Cc``, ``Cd``
      - 100 fF each
      - servo and follower compensation
@@ -275,7 +277,9 @@ Results
 
 The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump
 with ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
-phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
+phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``. They were made
+with the follower's tails at Icp/8. The tails are now at Icp/4, and the pump bench has not been
+run on them yet.
 
 .. list-table::
    :header-rows: 1

@@ -3,8 +3,8 @@
 
 * loop capacitor
 * With the pump mirror below, 0.22 pF gives an error removed a cycle of 0.13
-* at ss_hot (band 0) and 0.33 at ff_cold (band 5), under the 0.39 of the
-* 64 MHz limit.
+* to 0.15 at ss_hot (band 0, 20.1 MHz) and 0.31 to 0.37 at ff_cold (band 5,
+* 60.6 MHz) in the loop bench, under the 0.39 of the 64 MHz limit.
 Cloop vctrl vss {0.22p*cspread}
 
 * preset to mid-supply
@@ -45,7 +45,7 @@ Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=192 $ as Mpd1
 Mpm2 pm2 vbp pm1 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
 Mpm3 pm3 vbp pm2 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
 Mpm4 vbn vbp pm3 vdd pmos_lvt l=21n nfin=192 $ as Mpd1
-Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=176 $ 176 fins rather than 192 give the N stacks 9 % more current, which evens the rising and falling stage delays at ss_hot
+Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=176 $ 176 fins rather than 192 give the N stacks 9 % more current, so the five rising and falling stage delays add up within 1.2 ps at ss_hot
 Mnd3 nd3 vbn nd2 vss nmos_lvt l=21n nfin=176 $ as Mnd4
 Mnd2 nd2 vbn nd1 vss nmos_lvt l=21n nfin=176 $ as Mnd4
 Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=176 $ as Mnd4
@@ -53,8 +53,8 @@ Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=176 $ as Mnd4
 * pump current
 * The diode carries 4.5 times its former current and the line's delay gain
 * rose with the resize, so the mirror takes 8 fins against the diode's 192
-* (1/24). That holds the error removed a cycle at 0.33 at ff_cold, under
-* the 0.39 of the 64 MHz limit, and above its former figure at ss_hot.
+* (1/24). That holds the error removed a cycle at 0.37 at ff_cold, under
+* the 0.39 of the 64 MHz limit, and raises it from 0.07 to 0.15 at ss_hot.
 Mpc1 pc1 vbp vdd vdd pmos_lvt l=21n nfin=8 $ 8/192 of the diode
 Mpc2 pc2 vbp pc1 vdd pmos_lvt l=21n nfin=8 $ as Mpc1
 Mpc3 pc3 vbp pc2 vdd pmos_lvt l=21n nfin=8 $ as Mpc1

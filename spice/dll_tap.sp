@@ -2,7 +2,7 @@
 .subckt dll_tap vdd vss in out outb
 
 * input inverter
-Mp1 a in vdd vdd pmos_lvt l=21n nfin=64 $ the slow line edge turns its threshold into delay at about 0.27 ps/mV, so 64 fins (3.1 mV) for about 0.6 ps with Mn1
+Mp1 a in vdd vdd pmos_lvt l=21n nfin=64 $ the slow line edge turns its threshold into delay at about 0.27 ps/mV, so 64 fins (3.1 mV); the tap delay still spreads 1.8 ps rising and 1.3 ps falling at ss_hot
 Mn1 a in vss vss nmos_lvt l=21n nfin=64 $ as Mp1
 
 * true output, two inversions
