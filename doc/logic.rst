@@ -442,7 +442,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 8 up to 12 at 10.71 ps, undone 35 ns later after 26 reference cycles outside the
        window, code 11 at 9.05 ps
    * - ``override_rail_fail``
-     - band 0 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
+     - band 31 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
        enable with the trim at 8, then a calibration without the override locks
      - pass, ``cal_fail`` after 0.68 us, lock 1.10 us after the next enable
    * - ``retry_lock_time``

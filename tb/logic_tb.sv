@@ -622,11 +622,12 @@ module logic_tb;
         check(settle_entries <= 1, $sformatf("%0d calibrations", settle_entries));
         end_case();
 
-        // band 0 forced at 800 MHz leaves vctrl on the rail: cal_fail soon, trim at its start
+        // band 31 forced at 800 MHz leaves vctrl on the rail: cal_fail soon, trim at its start
+        // Band 0 of the matched line reaches one period at tt, so it would lock.
         begin_case("override_rail_fail");
         start(800.0, 0.5, 0.0);
         write_reg(CTRL, 8'h00);
-        write_reg(BAND, 8'h00);
+        write_reg(BAND, 8'h1F);
         write_reg(CTRL, 8'h0F);
         case_start = $realtime;
         clear_watch();
