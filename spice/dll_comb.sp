@@ -15,8 +15,9 @@ Mr vbt vbt vss vss nmos_lvt l=21n nfin=32 $ as the tails, so I0 stays 1:1
 * pairs: tap high pulls outn down
 * A pair switches where its gates differ by its own offset, so the offset
 * over the gates' slew is a timing skew. 48 fins (3.6 mV a device) hold it
-* near 0.45 ps, and the tails at 32 fins keep the steered currents alike.
-M1a outn t1 s1 vss nmos_lvt l=21n nfin=48 $ pair device, 48 fins for 0.45 ps of skew
+* to 0.67 ps sigma at ss_hot, and the tails at 32 fins keep the steered
+* currents alike.
+M1a outn t1 s1 vss nmos_lvt l=21n nfin=48 $ pair device, 48 fins for 0.67 ps of skew
 M1b outp t1b s1 vss nmos_lvt l=21n nfin=48
 M1t s1 vbt vss vss nmos_lvt l=21n nfin=32 $ tail, 32 fins so the pairs steer alike currents
 M2a outn t2 s2 vss nmos_lvt l=21n nfin=48
