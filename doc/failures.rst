@@ -630,3 +630,66 @@ not settled within the record's warm-up. At tt seed 1 stopped on the time step a
 4.96 ns with both starts, the node that also stopped the line bench's decks of the stacked
 tails. Neither cause has been found, and both stand with the resize until it is taken up again
 (line matching guide).
+
+Dump follower offset on the matched bias
+----------------------------------------
+On the matched line the ss_hot loop bench stopped before its loop transient, because the dump
+node sat 7.1 mV from ``vctrl`` at the pump's enable (16 ns) against the bench's 5 mV. A longer
+settle could not cure it. The bench's power-up deck at ss_hot, run on to 40 ns with the pump held
+off, showed the dump node 6.2 mV below ``vctrl`` at 16 ns and 5.0 to 5.2 mV below it from 24 ns
+on, so the follower had settled onto its own offset. The pump bench's deck at ss_hot with the pump
+disabled (operating points over ``vctrl``) gave that offset as -5.1 mV at 0.33 V and -5.5 mV at
+0.35 V at 8.2 uA, the pump current of the smaller pump mirror, against -4.1 and -4.5 mV at the
+former 10.2 uA and -2.5 mV at 20 uA. At tt and ff_cold it is about -1.2 and -1.0 mV. The
+follower's preamplifier tails ran at Icp/8, so the offset grew as the pump current fell. Tails at
+Icp/4 (2 fins) bring the offset to -3.4 mV at 0.35 V at ss_hot and move it by under
+0.1 mV at tt and ff_cold, and a larger second-stage tail alone gave only -4.8 mV. The pump is now
+enabled at 20 ns at ss_hot, and the power-up run itself fails when the dump node is more than
+5 mV from ``vctrl`` at its end, before the loop transient is spent.
+
+Spur record read before the line settled
+----------------------------------------
+On the matched line the spur bench at ss_hot failed its own check, because a tap edge moved by
+0.41 ps between periods of the record against 0.1 ps. A 12-period record deck of seed 1 at ss_hot
+showed why. ``vbn`` and ``vbp`` move by 3 mV as the line starts to switch and are still from the
+third period on, but the tap edges moved by 2.1 to 2.9 ps from the second period to the third, 0.2
+to 0.33 ps from the third to the fourth and under 0.02 ps after that. The last tap's edge of the
+third reference edge lies inside a record that starts after three periods. The record now starts
+after four.
+
+Spur deck stopped on the reference driver at tt
+-----------------------------------------------
+On the matched line the tt spur bench stopped at seed 1 on "timestep too small" at the reference
+driver's ``ref_b`` at 4.96 ns, with gmin stepping and with source stepping. The line decks at
+ff_cold meet the same stop and run at 2 ps, so a record deck that stops with both starts at the
+corner's step ran once more at 2 ps with source stepping. With the longer warm-up, seed 1 then
+stopped at 7.46 ns after its gmin start and ran with source stepping. Seed 11's second record
+stopped at 6.84 ns on ``ref_b`` after its gmin start, and its source stepping found no operating
+point, at 5 ps and at 2 ps alike, which stopped the run. The 2 ps retry now tries both starts.
+
+Period spread at ss_hot on the matched line
+-------------------------------------------
+With the matched line the loop bench at ss_hot ran whole and met every row but the period spread,
+which read 9.16 ps against 6 ps (five output periods of 245.5, 254.7, 246.8, 252.7 and 250.3 ps).
+The same pattern, short and long in turn, stands at tt (5.50 ps) and ff_cold (4.72 ps), against
+1.29 ps at tt on the cf476ce sizes. It comes from the line itself and not from the loop. The spur
+bench's nominal record at ss_hot, with ``vctrl`` held and no detector or pump, gives rising stage
+delays of 246.8, 252.6, 246.3, 251.5 and 248.7 ps and output periods of 245.6 to 252.5 ps, although
+the five stages and taps are alike. The cause has not been found, so the row stands as missed at
+ss_hot.
+
+Override case on the matched line
+---------------------------------
+With the model defaults regenerated at tt on the matched line, the logic bench failed one case,
+``override_rail_fail``. The case forced band 0 at 800 MHz to put ``vctrl`` on a rail, but band 0
+of the matched line spans 635 to 1716 ps at tt, so the loop locked on it at 0.317 V and no
+``cal_fail`` came. The case now forces band 31 (2008 ps at the top of the window), and
+``cal_fail`` comes 0.68 us after the enable.
+
+Tuning staircase stalled at tt
+------------------------------
+On the matched line the tt tuning plot (``doc/plots/plots.py --no-lock --corner tt``) stopped at
+band 28. ngspice completed the staircase deck, but near 18.9 ns its step shrank until the printed
+time repeated over four rows, which the record check rejects. The same deck at 2 ps stalled again
+further on. The generator now retries a band at 2 ps, which does not cure this band, so the tt and
+ff_cold plots still show the former sizes.

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spur  # noqa: E402
-from benches.lib import records, spectrum, waves  # noqa: E402
+from benches.lib import decks, records, spectrum, spice, waves  # noqa: E402
 from model import spur as rayleigh  # noqa: E402
 
 PS = 1e-12
@@ -289,3 +289,29 @@ def test_edge_counts_fail_on_a_short_or_silent_record():
         spur.edge_counts(time, np.zeros_like(time), 0.7, 0.1e-9, 2)
     with pytest.raises(ValueError):
         spur.edge_counts(time, np.zeros_like(time), 0.7, 0.1e-9, 4)
+
+
+@pytest.mark.parametrize("corner, steps", [("tt", ["5p", "5p", "2p", "2p"]),
+                                           ("ff_cold", ["2p", "2p"])])
+def test_record_deck_starts_and_fallback_step(monkeypatch, tmp_path, corner, steps):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("CORNER", corner)
+    seen = {}
+
+    def capture(folder, name, starts, label):
+        seen["starts"] = starts
+        raise spice.SimError("captured")
+
+    monkeypatch.setattr(spur.seeds, "run_starts", capture)
+    runner = spur.Runner(tmp_path, 1, spice.corner_vdd(), None)
+    with pytest.raises(spice.SimError):
+        runner.line_run(0, 0.33, 2, tmp_path, "probe")
+    labels = [label for label, _ in seen["starts"]]
+    options = ["gmin-stepping", "source-stepping"]
+    assert labels == options + [f"2 ps {option}" for option in options][:len(steps) - 2]
+    for (label, deck), step in zip(seen["starts"], steps):
+        tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+        assert tran.endswith(f" 0 {step}"), (label, tran)
+        assert (decks.OP_SOURCE_STEPPING in deck) == label.endswith("source-stepping")

@@ -14,7 +14,7 @@ five taps into ten edges a period, and a CML-to-CMOS buffer drives the output. A
 bank in every stage selects the band. A replica-matched charge pump with a 4-bit trim of its sink
 current, stepped by the logic from the detector's centre sampler, nulls the pump's own mismatch.
 Part of the starve current follows the supply (`Rcomp`) so that neighbouring logic moving the
-supply moves the stage delay less, but it over-compensates at present (see `signoff/pending`).
+supply moves the stage delay less (see `signoff/pending` for the rows still open).
 
 ```
  ref --> stage 0 -+-> stage 1 -> stage 2 -> stage 3 -> stage 4 -> stage 5 -> dummy
@@ -78,11 +78,15 @@ The random jitter is an estimate from the schematic's kick sensitivities and `.n
 noise carried through the loop's jitter transfer (`doc/noise.rst`), never from a transient's own
 jitter. The spur and ripple rows miss by far. The line's matching was sized for range and noise,
 not for the spur: its taps spread 3.9 to 4.1 % of td, and seed 20 loses output edges at tt and
-ss_hot. A resize for matching is recorded in `doc/matching.rst`. It brought the tap spacing to
-1.6 % of td at ss_hot (matching bench, `CORNER=ss_hot python3 benches/matching.py` on 93650a3),
-but its loop stopped at ss_hot on the pump's dump node (`signoff sim` of `loop`), so the netlists
-keep the present sizes. The supply compensation (`Rcomp`) over-compensates, so the line's delay moves about one for
-one against the supply (`doc/spur.rst`, `doc/ripple.rst`).
+ss_hot. The netlists now carry the line, taps, combiner and bias sized for matching, with the dump
+follower's tails at Icp/4, and the table above is from the former sizes. On the new sizes every
+bench but the offset and logic benches was run at its corners with `signoff sim` (figures and
+commits in `doc/matching.rst`). The tap spacing is 1.56 % of td at ss_hot, the ripple rows are
+met at ss_hot, the spur rows are still missed, and the period spread at ss_hot reads 9.16 ps
+against 6 ps. On the former sizes the supply compensation (`Rcomp`) over-compensates, so the
+line's delay moves about one for one against the supply (`doc/spur.rst`, `doc/ripple.rst`). On the
+new sizes the ripple bench reads a supply sensitivity of -0.076 and -0.052 at the bottom and the
+top of the window at ss_hot.
 
 The offset bench runs in CI at every corner. Its decks hold only the detector, the pump, the bias
 and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump's
