@@ -275,14 +275,14 @@ other pairings without judging them.
 Results
 -------
 
-The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump
-with ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
-phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``. They were made
-with the follower's tails at Icp/8. With the tails at Icp/4 the bench was run again at ss_hot
-only (``make cp CORNER=ss_hot`` on the pump of 7f10706, 10.7 CPU-minutes). Two residuals lie over the 1.5 %
-check there, ``residual_ps_hi`` at -1.60 ps and ``residual_ps_lo_icp5`` at -1.56 ps, against
-three before. ``residual_ps_lo`` and ``residual_ps_mid`` read -1.43 and -1.30 ps, the follower's
-offset sigma 4.81 mV and the power 66.0 uW. tt and ff_cold have not been run on the new tails.
+The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump with
+``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static phase
+error for a 99 ps pulse, positive when the net charge raises ``vctrl``. They were made with the
+follower's tails at Icp/8. With the tails at Icp/4 the bench was run again at ss_hot only (``make
+cp CORNER=ss_hot`` on the pump of 7f10706, 10.7 CPU-minutes). Two residuals lie over the 1.5 %
+check there, ``residual_ps_hi`` at -1.60 ps and ``residual_ps_lo_icp5`` at -1.56 ps, against three
+before. ``residual_ps_lo`` and ``residual_ps_mid`` read -1.43 and -1.30 ps, the follower's offset
+sigma 4.81 mV and the power 66.0 uW. tt and ff_cold have not been run on the new tails.
 
 .. list-table::
    :header-rows: 1
