@@ -11,11 +11,10 @@ bank capacitance is given back. The spur that the remaining spread makes is desc
 al., "Modeling and Analysis of Harmonic Spurs in DLL-Based Frequency Synthesizers" (sections III
 and IV), and measured by the spur bench (see the spur guide).
 
-Note that the netlists under ``spice/`` still carry the cf476ce sizes. The resized line described
-below (commit 93650a3) met the line bench at every corner and the closed loop at tt, but its loop
-was not run at ss_hot or ff_cold, its period spread at tt rose to 5.55 ps against the 6 ps row,
-and the spur bench's static-error deck found no operating point on it. It stays a recorded
-attempt until those runs pass, and ``signoff/pending`` lists the spur rows as open.
+The netlists under ``spice/`` carry the sizes below, with the dump follower's preamplifier tails
+at Icp/4 (see the pump guide). On them the line, loop, model, spur, ripple and logic benches run
+whole at their corners, and the results are given at the end of this guide. The offset bench has
+not been run on them.
 
 Sizes
 -----
@@ -63,6 +62,10 @@ Sizes
      - 2 x 4 fins (1/4 of the diode)
      - 4 x 8 fins (1/24 of the diode)
      - holds the loop gain (see below)
+   * - dump follower tails
+     - 2 x 1 fin (Icp/8)
+     - 2 x 2 fins (Icp/4)
+     - the follower's offset at the smaller pump current
 
 The converter and the supply term carry 4.5 times their former current and each starving stack
 takes a third of the diode's, so at a given ``vctrl`` a stage draws about 1.5 times its former
@@ -81,7 +84,9 @@ Budget
 ------
 
 The figures are from ``CORNER=ss_hot python3 benches/matching.py`` on 93650a3 (band 0, ``vctrl``
-0.3319 V, 8.4 CPU-minutes), with the loop gain at ff_cold from its ``bias`` run. Each sigma is over
+0.3319 V, 8.4 CPU-minutes), with the loop gain at ff_cold from its ``bias`` run. The same command
+on c503cb2, whose line, combiner and bias are those of 93650a3, gave the same figures (6.8
+CPU-minutes with ``IRIEDGE_WORKERS=1``). Each sigma is over
 seeds 1 to 20 against the nominal line, less each seed's own mean.
 
 .. list-table::
@@ -179,8 +184,9 @@ ff_cold rose to 0.47 in a trial, so the pump mirror is now 4 x 8 fins against th
      - 1241, 2445 MHz
 
 The figures are from ``CORNER=C python3 benches/matching.py bias`` on 93650a3 (1.4, 1.2 and
-1.9 CPU-minutes). K is the same on both sides of the pump. The tt loop run below measured 0.189
-while the line was short and 0.214 after the period step (``k_short``, ``k_long``). The loop bench measured 0.071, 0.155
+1.9 CPU-minutes). K is the same on both sides of the pump. The loop runs below measured 0.127
+and 0.146 at ss_hot, 0.191 and 0.213 at tt and 0.311 and 0.373 at ff_cold, while the line was
+short and after the period step (``k_short``, ``k_long``). The loop bench measured 0.071, 0.155
 and 0.288 to 0.315 at cf476ce, so the gain now rises at ss_hot and tt and stays under the 0.39 of
 the 64 MHz row at ff_cold, a little above its former figure there.
 
@@ -298,9 +304,11 @@ sizing (93650a3) is the first sizing with the N diode at 176 fins and the pump m
 Results
 -------
 
-All figures below are on the schematic's transistors from ``signoff sim signoff/iriedge.toml
-BENCH --corner C`` on 93650a3 (the later commits change comments and documents only). The tt
-line run was made from a copy of that commit's files.
+Every figure below is on the schematic's transistors from ``signoff sim signoff/iriedge.toml
+BENCH --corner C``. The line runs are on d701938 (with four workers, two at ff_cold). The loop runs
+are on 7f10706 at tt and ss_hot and on b8d9b1f at ff_cold, the ss_hot spur and the model runs on
+b8d9b1f, the ripple run on b8d9b1f with two workers and the tt spur run on 5d9365c, each spur run
+with one worker. Later commits change the netlists' comments only.
 
 .. list-table::
    :header-rows: 1
@@ -331,79 +339,116 @@ line run was made from a copy of that commit's files.
      - 91.5, 85.9, 94.3
    * - ``lock_ns``
      - at most 100 ns
-     - 14.6
-     - stopped
-     - not run
-     - 17.1, 33.1, 10.4
+     - 13.4
+     - 17.9
+     - 9.1
+     - 17.1, 31.9, 10.4
    * - ``spe_ps``
      - at most 6 ps
-     - 0.69
-     - stopped
-     - not run
-     - 0.12, 1.56, 0.10
+     - 0.62
+     - 2.59
+     - 0.90
+     - 0.12, 1.94, 0.10
    * - ``period_spread_ps``
      - at most 6 ps
-     - 5.55
-     - stopped
-     - not run
-     - 1.29, 2.56, 1.58
+     - 5.50
+     - not met (9.16)
+     - 4.72
+     - 1.29, 3.06, 1.58
    * - ``bw_mhz``
      - 20 to 64 MHz
-     - 30.8
-     - stopped
-     - not run
-     - 22.2, 9.6, 48.7
+     - 30.6
+     - 20.1
+     - 60.6
+     - 22.2, 10.2, 48.7
    * - ``power_mw``
      - at most 13 mW
      - 1.91
-     - stopped
-     - not run
+     - 1.51
+     - 2.69
      - 1.13 at tt
    * - ``model_error_pct``
      - at most 20 %
-     - 12.4
-     - stopped
-     - not run
-     - 7.1, 6.2, 9.8
+     - 13.0
+     - 19.3
+     - 17.3
+     - 7.1, 12.1, 9.9
+   * - ``lock_us`` (model)
+     - at most 2 us
+     - 1.10
+     -
+     -
+     - 1.10 at tt
+   * - ``rj_ps`` (model, estimate)
+     - at most 5 ps
+     - 3.10
+     -
+     -
+     - 2.00 at tt
+   * - ``mean_dbc`` (spur)
+     - at most -32 dBc
+     - not met (-24.9)
+     - not met (-27.0)
+     -
+     - -18.6, -19.5
+   * - ``lost_edge_seeds`` (spur)
+     - 0
+     - 0
+     - 0
+     -
+     - 1, 1
+   * - ``rayleigh_gap_db`` (spur)
+     - at most 3 dB
+     - not met (4.10)
+     - not met (3.77)
+     -
+     - 4.37, 4.05
+   * - ``period_pp_ps`` (ripple)
+     - at most 15 ps
+     -
+     - 12.1
+     -
+     - 43.8
+   * - ``ripple_inwin_share`` (ripple)
+     - at least 0.75
+     -
+     - 1.00
+     -
+     - 0.23
 
-The line bench took 10.5, 13.5 and 19.1 CPU-minutes at tt, ss_hot and ff_cold, and the
-loop bench 29.8 CPU-minutes at tt. The ss_hot loop run (167 ns of loop) was stopped after 24
-CPU-minutes of its transient, short of its end, to keep to the time available.
+The line bench took 13.2, 14.3 and 20.8 CPU-minutes at tt, ss_hot and ff_cold, the loop bench
+29.6, 40.5 and 44.1, the model bench 7.3 at tt, the spur bench 46.1 at ss_hot and 45.0 at tt,
+and the ripple bench 26.7 at ss_hot.
 
-The loop bench of the settled static-error read then ran on 93650a3 at ss_hot and ff_cold
-(``signoff sim signoff/iriedge.toml loop --corner C`` on the netlists of 93650a3 with the loop
-bench of c9058c1). At ss_hot it stopped before its loop transient, because the dump node sat
-7.1 mV from ``vctrl`` when the pump was enabled, against the bench's 5 mV. At ff_cold every row
-was met (``lock_ns`` 9.14, ``spe_ps`` 0.90, ``period_spread_ps`` 4.72, ``bw_mhz`` 60.9 against
-at most 64, ``model_error_pct`` 17.7, ``power_mw`` 2.68; 30.8 CPU-minutes), with K 0.312 on the
-short side and 0.374 on the long side.
+In the loop runs ``vctrl`` falls from its start (349.4 mV at tt, 347.6 mV at ss_hot, 375.5 mV at
+ff_cold after the supply has come up) to 333.2, 328.3 and 361.0 mV, and the error t5 - t0 settles
+without ringing. ``inwin`` and the tap pattern 0011 hold from 25.4, 36.6 and 19.1 ns to the period
+step, and again after six, nine and two cycles of the new period. No output period lies outside
+221 to 305 ps after the supply has come up, so ``clk_out`` never loses or gains an edge, and every
+whole reference period holds five of its rising edges. ``late`` does not toggle about the centre.
+It turns on as the rising error passes about -1.2, -0.8 and -0.1 ps and reads high in every locked cycle,
+because the bench holds the trim at code 8 and the locked error lies past the sampler's threshold.
+The dump node was 3.1 mV from ``vctrl`` at the pump's enable in the ripple run (ss_hot, 640 MHz).
 
-The spur bench of abc8128, which measures one nominal static error a corner, then ran on the
-netlists of 93650a3 (``signoff sim signoff/iriedge.toml spur --corner C`` with four workers). At
-ss_hot it printed a mean spur of -26.9 dBc (worst -16.1 dBc, seed 20; nominal -48.0 dBc), no seed
-losing an edge, ``sigma_td_pct`` 1.56 % (stage 1.34 % rising and 1.13 % falling, taps 1.78 and
-1.30 ps) and a Rayleigh gap of 3.83 dB, in 31.1 CPU-minutes. The bench then failed its own check,
-because a tap edge moved by 0.41 ps between periods of a record, so the line had not settled and
-signoff takes no figure from the run. At tt seed 1 stopped on the time step at ``ref_b``
-(nominal -36.9 dBc). In the tt loop run ``inwin`` is high in every reference cycle
-of lock (``inwin_share`` 1), ``tq1`` to ``tq4`` read 0011, and t1 sits 0.1985 T after t0 before
-the period step and 0.1985 of the new period after it, the stage 0 delay short of T/5.
+At ss_hot the spur bench's worst seed is seed 20 (-16.2 dBc). Its record holds five ``clk_out``
+edges in each of its four periods, but its falling edges drift along the line. Its rising stage
+delays are 249.0, 255.3, 244.2, 247.6 and 249.6 ps and its falling ones 252.6, 259.6, 257.4, 262.0
+and 254.9 ps, so the tap duty is 0.532 against 0.509 on the nominal devices. The nominal line gives
+-47.6 dBc, a tap spread (``sigma_td_pct``) of 1.56 % and tap edges that move by at most 0.018 ps
+between periods of the record. At tt the worst seed is again seed 20
+(-13.4 dBc), with five ``clk_out`` edges in each period of its record, rising stage delays of
+250.5, 256.0, 244.4, 247.9 and 250.5 ps, falling ones of 255.3 to 263.2 ps and a tap duty of
+0.540. There the nominal line gives -37.1 dBc and a tap spread of 1.83 %. Seeds 1, 2, 7 and 11 at
+tt ran from a later start, seed 11 from the 2 ps gmin start and seed 7 from the 2 ps source
+stepping start, and no seed at ss_hot needed one. The spur rows thus miss by 5 and 7 dB at ss_hot
+and tt, and no seed loses or gains an output edge at either corner.
 
-The period spread at tt grew from 1.29 to 5.55 ps. The five output periods alternate (247.4,
-253.0, 247.9, 252.4 and 249.3 ps), because the N diode evens the rising and falling stage delays
-at ss_hot and leaves them uneven at tt. The row is met, with little margin.
-
-The spur bench at ss_hot (``signoff sim signoff/iriedge.toml spur --corner ss_hot`` with
-``IRIEDGE_WORKERS=2``) gave no figure. Seed 0 (nominal devices) gave -44.3 dBc with a static error
-of +4.42 ps and seed 1 gave -21.1 dBc. Seed 2 found no operating point for its static error deck
-by source stepping nor by the full sequence (time step too small at the first time point), and
-the power-up start that the bench then takes stopped the run with "cycle 0: 2 n0 edges near
-3.0000e-10 s". Seed 3 had met the same two operating point failures before the run stopped. The specification's spur rows therefore stay open without a figure on this sizing. The
-matching bench's spacing of about 1.6 % of td puts the mean spur near -30 dBc by the
-architecture's ideal-edge estimate (-34 dBc at 1 %), short of the -32 dBc row.
+The logic bench (``signoff sim signoff/iriedge.toml logic`` on c503cb2), with the model defaults
+regenerated from the matched line at tt (``make model-defaults``), gave no failure in 52 cases and
+no unknown after reset, once its override case had moved to band 31 (failure notes).
 
 The falling edges are not locked, and a stage's rising and falling delays come from different
 devices (the N stack of the first inverter and the P stack of the second on a rising edge, the
 other two on a falling one), so their difference walks along the line. On the first sizing's
 matching run the falling edge at t5 moved against the rising one with a sigma of 13 ps over the
-seeds (27 ps on the cf476ce sizes). Seed 1's -21.1 dBc is of that kind.
+seeds (27 ps on the cf476ce sizes). Seed 20's -16.2 dBc at ss_hot is of that kind.
