@@ -665,7 +665,9 @@ ff_cold meet the same stop and run at 2 ps, so a record deck that stops with bot
 corner's step ran once more at 2 ps with source stepping. With the longer warm-up, seed 1 then
 stopped at 7.46 ns after its gmin start and ran with source stepping. Seed 11's second record
 stopped at 6.84 ns on ``ref_b`` after its gmin start, and its source stepping found no operating
-point, at 5 ps and at 2 ps alike, which stopped the run. The 2 ps retry now tries both starts.
+point, at 5 ps and at 2 ps alike, which stopped the run. The 2 ps retry now tries both starts,
+and with it the tt run ended whole. Seed 11's record ran from the 2 ps gmin start and one of seed
+7's records from the 2 ps source-stepping start.
 
 Period spread at ss_hot on the matched line
 -------------------------------------------
