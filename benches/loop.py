@@ -24,9 +24,9 @@ REFDIV_RATIO = 32
 # 14 ns at ss_hot to bring the dump node from its power-up dip to vctrl, and
 # a dn pulse while dump sits below vctrl draws extra charge from vctrl, which
 # the first loop read as a larger gain on the short side. At ss_hot the dump
-# node of the matched line's bias was still 1.1 mV above its final offset at
-# 16 ns, so the pump waits until 20 ns there and the step moves by the same
-# three cycles. The step waits for the 32 lock cycles and for the error to
+# node of the matched line's bias was still 1.1 mV short of its settled offset
+# at 16 ns, so the pump waits until 20 ns there and the step moves by the
+# same three cycles. The step waits for the 32 lock cycles and for the error to
 # stop drifting, and the run ends a few cycles after the 10 % point of the
 # step.
 CYCLES = {"tt": (12e-9, 60, 18), "ss_hot": (20e-9, 103, 36), "ff_cold": (10e-9, 54, 10)}
