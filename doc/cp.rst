@@ -278,11 +278,14 @@ Results
 The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump with
 ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static phase
 error for a 99 ps pulse, positive when the net charge raises ``vctrl``. They were made with the
-follower's tails at Icp/8. With the tails at Icp/4 the bench was run again at ss_hot only (``make
-cp CORNER=ss_hot`` on the pump of 7f10706, 10.7 CPU-minutes). Two residuals lie over the 1.5 %
-check there, ``residual_ps_hi`` at -1.60 ps and ``residual_ps_lo_icp5`` at -1.56 ps, against three
-before. ``residual_ps_lo`` and ``residual_ps_mid`` read -1.43 and -1.30 ps, the follower's offset
-sigma 4.81 mV and the power 66.0 uW. tt and ff_cold have not been run on the new tails.
+follower's tails at Icp/8. With the tails at Icp/4 the bench was run again at every corner (``make
+cp CORNER=C`` on the pump of 7f10706, 14.0, 10.7 and 10.9 CPU-minutes at tt, ss_hot and ff_cold).
+At tt it passes, with residuals of -0.72, -1.08 and -1.41 ps at 20 uA and +0.97 ps at 5 uA. At
+ss_hot two residuals lie over the 1.5 % check, ``residual_ps_hi`` at -1.60 ps and
+``residual_ps_lo_icp5`` at -1.56 ps, against three before, and ``residual_ps_lo`` and
+``residual_ps_mid`` read -1.43 and -1.30 ps. At ff_cold ``residual_ps_hi`` reads -1.68 ps (over)
+and one 5 uA transient drifts by 0.53 ps against 0.30 ps. The follower's offset sigma is 4.59, 4.81
+and 4.67 mV and the power 68.5, 66.0 and 72.0 uW.
 
 .. list-table::
    :header-rows: 1
