@@ -80,8 +80,8 @@ jitter. The spur and ripple rows miss by far. The line's matching was sized for 
 not for the spur: its taps spread 3.9 to 4.1 % of td, and seed 20 loses output edges at tt and
 ss_hot. The netlists now carry the line, taps, combiner and bias sized for matching, with the dump
 follower's tails at Icp/4, and the table above is from the former sizes. On the new sizes every
-bench but the offset and logic benches was run at its corners with `signoff sim` (figures and
-commits in `doc/matching.rst`). The tap spacing is 1.56 % of td at ss_hot, the ripple rows are
+bench but the offset bench was run at its corners with `signoff sim` (figures and commits in
+`doc/matching.rst`). The tap spacing is 1.56 % of td at ss_hot, the ripple rows are
 met at ss_hot, the spur rows are still missed, and the period spread at ss_hot reads 9.16 ps
 against 6 ps. On the former sizes the supply compensation (`Rcomp`) over-compensates, so the
 line's delay moves about one for one against the supply (`doc/spur.rst`, `doc/ripple.rst`). On the
