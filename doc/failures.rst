@@ -691,7 +691,9 @@ of the matched line spans 635 to 1716 ps at tt, so the loop locked on it at 0.31
 Tuning staircase stalled at tt
 ------------------------------
 On the matched line the tt tuning plot (``doc/plots/plots.py --no-lock --corner tt``) stopped at
-band 28. ngspice completed the staircase deck, but near 18.9 ns its step shrank until the printed
-time repeated over four rows, which the record check rejects. The same deck at 2 ps stalled again
-further on. The generator now retries a band at 2 ps, which does not cure this band, so the tt and
-ff_cold plots still show the former sizes.
+band 28. ngspice completed the staircase deck, but its record repeats one time point four times
+at 18.88 ns, and the record check rejects a time that does not increase. The times are equal to
+13 digits (``set numdgt=12``), so the repeat is in ngspice's own time points and not in the
+printing. The same deck at 2 ps repeated a time point at 26.34 ns. The generator retries a band
+at 2 ps, which does not cure this band. The ss_hot plot was made on the matched line (58.3
+CPU-minutes), and the tt and ff_cold plots still show the former sizes.
