@@ -694,6 +694,6 @@ On the matched line the tt tuning plot (``doc/plots/plots.py --no-lock --corner 
 band 28. ngspice completed the staircase deck, but its record repeats one time point four times
 at 18.88 ns, and the record check rejects a time that does not increase. The times are equal to
 13 digits (``set numdgt=12``), so the repeat is in ngspice's own time points and not in the
-printing. The same deck at 2 ps repeated a time point at 26.34 ns. The generator retries a band
-at 2 ps, which does not cure this band. The ss_hot plot was made on the matched line (58.3
+printing. The same deck at 2 ps repeated a time point at 26.34 ns, so a retry at 2 ps was not
+kept. The ss_hot plot was made on the matched line (58.3
 CPU-minutes), and the tt and ff_cold plots still show the former sizes.

@@ -33,7 +33,6 @@ SLOWEST_TD = {"tt": 1083e-12, "ss_hot": 1374e-12, "ff_cold": 813e-12}
 CROSSING_STAGES = 7.5
 STEP_MARGIN = 1.15
 LOCK_CYCLES = 64
-FALLBACK_STEP = 2e-12
 DPI = 72
 
 
@@ -96,24 +95,6 @@ def staircase_delays(data, levels, steps, vdd):
     return np.array(delays)
 
 
-def simulate_band(folder, band, levels, steps, probe, max_step):
-    """One band's staircase, again at 2 ps where the corner's step stalls.
-
-    Near the reference driver's ref_b the step can shrink until the printed
-    time repeats (tt band 28 at 5 ps), which the record check rejects.
-    """
-    deck = staircase_deck(band, levels, steps, probe, max_step)
-    try:
-        spice.run(deck, folder, f"tuning_b{band}")
-        waves.load(folder / probe)
-    except (spice.SimError, ValueError) as error:
-        if max_step <= FALLBACK_STEP:
-            raise
-        log(f"band {band}: {error}; running it again at 2 ps")
-        deck = staircase_deck(band, levels, steps, probe, FALLBACK_STEP)
-        spice.run(deck, folder, f"tuning_b{band}")
-
-
 def tuning(corner, count=LEVELS, simulate=True):
     """Output frequency 1/td of every band at count control voltages."""
     os.environ["CORNER"] = corner
@@ -128,7 +109,8 @@ def tuning(corner, count=LEVELS, simulate=True):
         probe = f"tuning_b{band}.txt"
         steps = step_times(estimate)
         if simulate:
-            simulate_band(folder, band, levels, steps, probe, decks.max_step(corner))
+            deck = staircase_deck(band, levels, steps, probe, decks.max_step(corner))
+            spice.run(deck, folder, f"tuning_b{band}")
         estimate = staircase_delays(waves.load(folder / probe), levels, steps, vdd)
         curves[band] = 1 / estimate / 1e9
         log(f"{corner} band {band:2d}: {curves[band][0]:.2f} to {curves[band][-1]:.2f} GHz "
