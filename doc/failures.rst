@@ -633,29 +633,29 @@ tails. Neither cause has been found, and both stand with the resize until it is 
 
 Dump follower offset on the matched bias
 ----------------------------------------
-On the matched line the ss_hot loop bench stopped before its loop transient, because the dump
-node sat 7.1 mV from ``vctrl`` at the pump's enable (16 ns) against the bench's 5 mV. A longer
-settle could not cure it. The bench's power-up deck at ss_hot, run on to 40 ns with the pump held
-off, showed the dump node 6.2 mV below ``vctrl`` at 16 ns and 5.0 to 5.2 mV below it from 24 ns
-on, so the follower had settled onto its own offset. The pump bench's deck at ss_hot with the pump
+On the matched line the ss_hot loop bench stopped before its loop transient, because the dump node
+sat 7.1 mV from ``vctrl`` at the pump's enable (16 ns) against the bench's 5 mV. A longer settle
+could not cure it. The bench's power-up deck at ss_hot, run on to 40 ns with the pump held off,
+showed the dump node 6.2 mV below ``vctrl`` at 16 ns and 5.0 to 5.2 mV below it from 24 ns on, so
+the follower had settled onto its own offset. The pump bench's deck at ss_hot with the pump
 disabled (operating points over ``vctrl``) gave that offset as -5.1 mV at 0.33 V and -5.5 mV at
 0.35 V at 8.2 uA, the pump current of the smaller pump mirror, against -4.1 and -4.5 mV at the
-former 10.2 uA and -2.5 mV at 20 uA. At tt and ff_cold it is about -1.2 and -1.0 mV. The
-follower's preamplifier tails ran at Icp/8, so the offset grew as the pump current fell. Tails at
-Icp/4 (2 fins) bring the offset to -3.4 mV at 0.35 V at ss_hot and move it by under
-0.1 mV at tt and ff_cold, and a larger second-stage tail alone gave only -4.8 mV. The pump is now
-enabled at 20 ns at ss_hot, and the power-up run itself fails when the dump node is more than
-5 mV from ``vctrl`` at its end, before the loop transient is spent.
+former 10.2 uA and -2.5 mV at 20 uA. At tt and ff_cold it is about -1.2 and -1.0 mV. The follower's
+preamplifier tails ran at Icp/8, so the offset grew as the pump current fell. Tails at Icp/4 (2
+fins) bring the offset to -3.4 mV at 0.35 V at ss_hot and move it by under 0.1 mV at tt and
+ff_cold, and a larger second-stage tail alone gave only -4.8 mV. The pump is now enabled at 20 ns
+at ss_hot, and the power-up run itself fails when the dump node is more than 5 mV from ``vctrl`` at
+its end, before the loop transient is spent.
 
 Spur record read before the line settled
 ----------------------------------------
-On the matched line the spur bench at ss_hot failed its own check, because a tap edge moved by
-0.41 ps between periods of the record against 0.1 ps. A 12-period record deck of seed 1 at ss_hot
-showed why. ``vbn`` and ``vbp`` move by 3 mV as the line starts to switch and are still from the
-third period on, but the tap edges moved by 2.1 to 2.9 ps from the second period to the third, 0.2
-to 0.33 ps from the third to the fourth and under 0.02 ps after that. The last tap's edge of the
-third reference edge lies inside a record that starts after three periods. The record now starts
-after four.
+On the matched line the spur bench at ss_hot failed its own check, because a tap edge moved by 0.41
+ps between periods of the record against 0.1 ps. A 12-period record deck of seed 1 at ss_hot showed
+why. ``vbn`` and ``vbp`` move by 3 mV as the line starts to switch and are steady from the third
+period on, but the tap edges moved by 2.1 to 2.9 ps from the second period to the third, 0.2 to
+0.33 ps from the third to the fourth and under 0.02 ps after that. The last tap's edge of the third
+reference edge lies inside a record that starts after three periods. The record now starts after
+four.
 
 Spur deck stopped on the reference driver at tt
 -----------------------------------------------
@@ -691,9 +691,9 @@ of the matched line spans 635 to 1716 ps at tt, so the loop locked on it at 0.31
 Tuning staircase stalled at tt
 ------------------------------
 On the matched line the tt tuning plot (``doc/plots/plots.py --no-lock --corner tt``) stopped at
-band 28. ngspice completed the staircase deck, but its record repeats one time point four times
-at 18.88 ns, and the record check rejects a time that does not increase. The times are equal to
-13 digits (``set numdgt=12``), so the repeat is in ngspice's own time points and not in the
-printing. The same deck at 2 ps repeated a time point at 26.34 ns, so a retry at 2 ps was not
-kept. The ss_hot plot was made on the matched line (58.3
-CPU-minutes), and the tt and ff_cold plots still show the former sizes.
+band 28. ngspice completed the staircase deck, but its record repeats one time point four times at
+18.88 ns, and the record check rejects a time that does not increase. The times are equal to 13
+digits (``set numdgt=12``), so the repeat is in ngspice's own time points and not in the printing.
+The same deck at 2 ps repeated a time point at 26.34 ns, so a retry at 2 ps was not kept. The
+ss_hot plot was made on the matched line (58.3 CPU-minutes), and the tt and ff_cold plots still
+show the former sizes.
