@@ -38,7 +38,11 @@ COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd", "line_mm"
 # line and combiner schedule
 EDGE_START = 100e-12
 SHORT_PERIODS = 2
-WARM_PERIODS = 3
+# vbn and vbp of the matched line's bias move by 3 mV as the line starts to
+# switch and settle in the third period. The tap edges of seed 1 at ss_hot
+# then still moved by 0.33 ps from the third period to the fourth and by
+# under 0.02 ps after it, so the record starts after four periods.
+WARM_PERIODS = 4
 RECORD_PERIODS = 4
 SPAN_TOLERANCE = 0.3 * PS
 CORRECTIONS = 3
@@ -46,6 +50,7 @@ LINE_MARGIN = 0.35e-9
 PERIODIC = 0.1 * PS
 TRIAL_STEP = 0.03
 WINDOW_MARGIN = 0.15
+FALLBACK_STEP = 2e-12
 
 TAPS = [f"t{index}" for index in range(STAGES + 1)]
 TAPS_B = [f"{tap}b" for tap in TAPS]
@@ -220,11 +225,17 @@ class Runner:
         name = f"seed{seed}_{tag}"
 
         # Some seeds find no operating point by gmin stepping, and some bands
-        # meet a singular matrix in it, so source stepping follows
+        # meet a singular matrix in it, so source stepping follows. A deck that
+        # stops on the time step at the reference driver's ref_b runs again at
+        # 2 ps with both starts, as the line decks at ff_cold do, because a seed
+        # whose source stepping fails can still stop after a good gmin start.
+        options = [("gmin-stepping", ""), ("source-stepping", decks.OP_SOURCE_STEPPING)]
+        tries = [(label, option, self.step) for label, option in options]
+        if self.step > FALLBACK_STEP:
+            tries += [(f"2 ps {label}", option, FALLBACK_STEP) for label, option in options]
         starts = [(label, line_deck(self.cells, self.line_text, varied, names, self.band, vctrl,
-                                    periods, f"{name}.txt", self.step, options))
-                  for label, options in (("gmin-stepping", ""),
-                                         ("source-stepping", decks.OP_SOURCE_STEPPING))]
+                                    periods, f"{name}.txt", step, options))
+                  for label, options, step in tries]
         text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
         return waves.load(folder / f"{name}.txt"), offset.cpu_seconds(text)
 

@@ -214,8 +214,10 @@ Sizes
      - twice the second stage's Icp/2, so the follower carries the whole source and sink
        mismatch at about 1 kOhm
    * - amplifier tails
-     - 2 x 1 fin
-     - Icp/8 each, so that the amplifiers scale with the pump current
+     - 2 x 1 fin in the servo, 2 x 2 fins in the follower
+     - Icp/8 and Icp/4, so that the amplifiers scale with the pump current. At Icp/8 the
+       follower held the dump node 5.1 to 5.5 mV below ``vctrl`` at 8.2 uA (ss_hot, pump off),
+       and at Icp/4 3.4 mV
    * - ``Cm``, ``Cc``, ``Cd``
      - 100 fF each
      - servo and follower compensation
@@ -273,9 +275,17 @@ other pairings without judging them.
 Results
 -------
 
-The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump
-with ``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static
-phase error for a 99 ps pulse, positive when the net charge raises ``vctrl``.
+The figures below are from ``make cp CORNER=...`` on the schematic netlist of the final pump with
+``spice/wires_1x.sp``, one run for each corner, on ngspice 45. Residuals are in ps of static phase
+error for a 99 ps pulse, positive when the net charge raises ``vctrl``. They were made with the
+follower's tails at Icp/8. With the tails at Icp/4 the bench was run again at every corner (``make
+cp CORNER=C`` on the pump of 7f10706, 14.0, 10.7 and 10.9 CPU-minutes at tt, ss_hot and ff_cold).
+At tt it passes, with residuals of -0.72, -1.08 and -1.41 ps at 20 uA and +0.97 ps at 5 uA. At
+ss_hot two residuals lie over the 1.5 % check, ``residual_ps_hi`` at -1.60 ps and
+``residual_ps_lo_icp5`` at -1.56 ps, against three before, and ``residual_ps_lo`` and
+``residual_ps_mid`` read -1.43 and -1.30 ps. At ff_cold ``residual_ps_hi`` reads -1.68 ps (over)
+and one 5 uA transient drifts by 0.53 ps against 0.30 ps. The follower's offset sigma is 4.59, 4.81
+and 4.67 mV and the power 68.5, 66.0 and 72.0 uW.
 
 .. list-table::
    :header-rows: 1

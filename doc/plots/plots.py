@@ -27,7 +27,7 @@ SETTLE = 0.8e-9
 # Stage delay of the slowest band at the bottom of the window (from the line
 # bench), which sizes the first staircase. Each later band, being faster,
 # takes its step times from the band before it.
-SLOWEST_TD = {"tt": 671e-12, "ss_hot": 926e-12, "ff_cold": 448e-12}
+SLOWEST_TD = {"tt": 1083e-12, "ss_hot": 1374e-12, "ff_cold": 813e-12}
 # A rising edge crosses stage 0, five stages and a tap buffer in about seven
 # stage delays
 CROSSING_STAGES = 7.5
