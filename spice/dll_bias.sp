@@ -28,6 +28,14 @@ Rvi vs vss {440*rspread} $ 2 kOhm over 4.5
 * rises with the supply and the stage delay holds still
 Rcomp vbp vss {2.2k*rspread} $ 10 kOhm over 4.5, the same share of the diode current
 
+* bias-line decoupling
+* Each switching edge kicks vbn and vbp by up to 11 mV through the starving
+* stacks' gates, and the line's seven stages meet that ripple at alternate
+* phases, so their delays alternated by 6 ps at ss_hot. The capacitors hold
+* the kick to about 4 mV, and the bias-line pole stays above 300 MHz.
+Cbn vbn vss {0.4p*cspread}
+Cbp vbp vdd {0.4p*cspread}
+
 * P diode, the starving stack of an inverter at three times its width
 * The diode's own conductance sets the pole of the bias line, which carries
 * the gates of 14 starving stacks (about 3600 fins), so it runs at three times
