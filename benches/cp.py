@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Charge pump testbench"""
+import math
 import os
 import re
 import resource
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.lib import decks, mismatch, spice, waves  # noqa: E402
+from benches.lib import decks, mismatch, seeds, spice, waves  # noqa: E402
 
 PERIOD = 1.25e-9
 PULSE = 100e-12
@@ -35,16 +36,29 @@ DIODE_STACK = 2
 DIODE_FINS = 8
 NUMBER = r"([-+0-9.eE]+)"
 
+# idle pump after a kick
+KICK = 5e-3
+KICK_AT = 1e-9
+KICK_EDGE = 20e-12
+SETTLE_AFTER = 80e-9
+RECORD = 20e-9
+SWING_LIMIT = 0.5e-3
+STABILITY_NODES = ("rep", "dump")
+MIN_SWING_POINTS = 100
+# The idle deck has no switch edges. A 50 ps step gives 80 points a period of
+# 250 MHz ringing, and it read seed 9 at tt within 0.2 % of a 10 ps step.
+STABILITY_STEP = 50e-12
+
 
 class BenchError(RuntimeError):
     pass
 
 
-def choose_corner():
-    if len(sys.argv) > 2:
-        raise BenchError("usage: cp.py [corner]")
-    if len(sys.argv) == 2 and not os.environ.get("SIGNOFF_CORNER"):
-        os.environ["CORNER"] = sys.argv[1]
+def choose_corner(arguments):
+    if len(arguments) > 1:
+        raise BenchError("usage: cp.py [corner] [--stability]")
+    if arguments and not os.environ.get("SIGNOFF_CORNER"):
+        os.environ["CORNER"] = arguments[0]
     name = spice.corner_name()
     if not os.environ.get("SIGNOFF_HEADER") and name not in spice.corners():
         raise BenchError(f"unknown corner {name}")
@@ -223,6 +237,95 @@ print sink
 """
 
 
+def stability_deck(header, cells, seed, vctrl, vdd, probe):
+    if seed is None:
+        body = common(header, cells, ICP_NOMINAL, True, vdd)
+        title = "nominal devices"
+    else:
+        varied, _ = mismatch.vary(cells, {"cp_mm": "dll_cp"}, seed)
+        body = common(header, cells + varied, ICP_NOMINAL, True, vdd).replace(" dll_cp\n",
+                                                                               " cp_mm\n")
+        title = f"mismatch seed {seed}"
+    start = vctrl + KICK
+    stop = KICK_AT + SETTLE_AFTER + RECORD
+    return f"""* dll_cp idle after a kick, {title}
+{body}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vhold vctrl 0 pwl(0 {start} {KICK_AT:.4e} {start} {KICK_AT + KICK_EDGE:.4e} {vctrl})
+.control
+tran {STABILITY_STEP * 1e12:g}p {stop:.4e} 0 {STABILITY_STEP * 1e12:g}p
+wrdata {probe} v(x1.rep) v(x1.dump) v(x1.vbp)
+.endc
+.end
+"""
+
+
+def settled_swing(record, names, start, span):
+    """Peak-to-peak of each named wave from start to start + span.
+
+    The record must reach start + span and hold at least
+    MIN_SWING_POINTS samples in the window.
+    """
+    if not span > 0:
+        raise ValueError(f"span must be positive, not {span}")
+    if "time" not in record:
+        raise ValueError("record has no time axis")
+    time_axis = np.asarray(record["time"], dtype=float)
+    if time_axis.size < 2 or time_axis[0] > start or time_axis[-1] < start + span * 0.999:
+        raise ValueError(f"record covers {time_axis[0]:.4g} to {time_axis[-1]:.4g} s, "
+                         f"not {start:.4g} to {start + span:.4g} s")
+    inside = (time_axis >= start) & (time_axis <= start + span)
+    if np.count_nonzero(inside) < MIN_SWING_POINTS:
+        raise ValueError(f"only {np.count_nonzero(inside)} samples from {start:.4g} s")
+    swings = {}
+    for name in names:
+        if name not in record:
+            raise ValueError(f"record has no wave {name}")
+        wave = np.asarray(record[name], dtype=float)
+        if wave.shape != time_axis.shape or not np.all(np.isfinite(wave[inside])):
+            raise ValueError(f"wave {name} is not a finite series on the time axis")
+        swings[name] = float(np.ptp(wave[inside]))
+    return swings
+
+
+def worst_swing(swings):
+    """Seed and node of the largest swing in {seed: {node: swing}}."""
+    if not swings:
+        raise ValueError("no swings to judge")
+    worst = None
+    for seed, nodes in swings.items():
+        if not nodes:
+            raise ValueError(f"seed {seed} has no swing")
+        for node, value in nodes.items():
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"seed {seed}: swing {value} on {node} is not a peak-to-peak")
+            if worst is None or value > worst[2]:
+                worst = (seed, node, value)
+    return worst
+
+
+def run_stability(folder, header, cells, seed, vctrl, vdd):
+    name = "stability_nominal" if seed is None else f"stability_seed{seed}"
+    probe = f"{name}.dat"
+    spice.run(stability_deck(header, cells, seed, vctrl, vdd, probe), folder, name)
+    return read_swing(folder / probe)
+
+
+def read_swing(path):
+    """Swings on rep and dump in one idle record written by stability_deck."""
+    loaded = waves.load(path)
+    record = {"time": loaded["time"]}
+    for node in STABILITY_NODES:
+        vector = f"v(x1.{node})"
+        if vector not in loaded:
+            raise ValueError(f"{path}: no vector {vector}")
+        record[node] = loaded[vector]
+    return settled_swing(record, STABILITY_NODES, KICK_AT + SETTLE_AFTER, RECORD)
+
+
 def run_mismatch(folder, header, cells, seed, vctrl, vdd):
     deck = mismatch_deck(header, cells, seed, vctrl, vdd)
     try:
@@ -237,16 +340,49 @@ def run_mismatch(folder, header, cells, seed, vctrl, vdd):
     return 200 * (up - down) / (up + down), values["servo"], values["follower"]
 
 
-def main():
+def check_stability(folder, header, cells, vctrl, vdd, workers, figures, failures):
+    spice.log(f"idle pump after a {KICK * 1e3:g} mV kick, nominal and seeds "
+              f"{SEEDS.start} to {SEEDS.stop - 1}")
+    cases = [None, *SEEDS]
+
+    def task(seed):
+        swings = run_stability(folder, header, cells, seed, vctrl, vdd)
+        label = "nominal" if seed is None else f"seed {seed}"
+        spice.log(f"{label}: {swings['rep'] * 1e3:.4f} mV on rep, "
+                  f"{swings['dump'] * 1e3:.4f} mV on dump")
+        return swings
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(cases, pool.map(task, cases)))
+    for seed, swings in results.items():
+        label = "nominal" if seed is None else f"seed{seed}"
+        for node, value in swings.items():
+            figures[f"swing_mv_{node}_{label}"] = value * 1e3
+    seed, node, value = worst_swing(results)
+    figures["swing_mv_worst"] = value * 1e3
+    figures["swing_worst_seed"] = 0 if seed is None else seed
+    spice.log(f"worst swing {value * 1e3:.4f} mV on {node}, "
+              f"{'nominal' if seed is None else f'seed {seed}'}")
+    for seed, swings in results.items():
+        for node, value in swings.items():
+            if value > SWING_LIMIT:
+                label = "nominal" if seed is None else f"seed {seed}"
+                failures.append(f"{label}: swing on {node} = {value * 1e3:.4g} mV "
+                                f"beyond {SWING_LIMIT * 1e3:g} mV")
+
+
+def main(arguments):
     start = time.time()
-    corner = choose_corner()
+    stability_only = "--stability" in arguments
+    corner = choose_corner([word for word in arguments if word != "--stability"])
+    workers = seeds.worker_count()
     vdd = spice.corner_vdd(corner)
     header = spice.header_text(corner)
     cells = spice.cell_netlist(["dll_cp"])
     folder = spice.work_dir("cp")
     points = {"lo": 0.15, "mid": 0.35, "hi": round(vdd - 0.15, 4)}
     currents_all = (ICP_NOMINAL, *ICP_CHECKS)
-    spice.log(f"corner {corner}, vdd {vdd} V, runs in {folder}")
+    spice.log(f"corner {corner}, vdd {vdd} V, {workers} workers, runs in {folder}")
 
     figures = {}
     failures = []
@@ -255,8 +391,13 @@ def main():
         if abs(value) > limit:
             failures.append(f"{name} = {value:.4g} beyond {limit:.4g}")
 
+    # Check that the idle pump settles after a kick on every seed
+    check_stability(folder, header, cells, points["mid"], vdd, workers, figures, failures)
+    if stability_only:
+        return report(figures, failures, start)
+
     # Measure DC up and down currents at every held vctrl
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {icp: pool.submit(run_dc, folder, header, cells, icp, points, vdd)
                 for icp in currents_all}
         currents = {icp: job.result() for icp, job in jobs.items()}
@@ -270,7 +411,7 @@ def main():
 
     # Pulse both sides at every point, then with skewed complements and with en low
     cases = [(icp, label) for icp in currents_all for label in points]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {case: pool.submit(run_tran, folder, header, cells, case[0], case[1],
                                   points[case[1]], vdd)
                 for case in cases}
@@ -319,7 +460,7 @@ def main():
 
     # Estimate random offsets at 0.35 V, DC only
     spice.log(f"mismatch, seeds {SEEDS.start} to {SEEDS.stop - 1}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         spread = list(pool.map(lambda seed: run_mismatch(folder, header, cells, seed,
                                                          points["mid"], vdd), SEEDS))
     spread = np.array(spread)
@@ -327,7 +468,10 @@ def main():
     figures["servo_offset_sigma_mv"] = 1e3 * float(np.std(spread[:, 1], ddof=1))
     figures["follower_offset_sigma_mv"] = 1e3 * float(np.std(spread[:, 2], ddof=1))
 
-    # Record run time
+    return report(figures, failures, start)
+
+
+def report(figures, failures, start):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - start
@@ -342,7 +486,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, spice.SimError, mismatch.MismatchError, OSError, KeyError,
             ValueError) as error:
         spice.log(f"FAIL {error}")
