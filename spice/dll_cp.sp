@@ -20,11 +20,11 @@ My2 y2 y2 vss vss nmos_lvt l=21n nfin=2 $ matches My1
 Mfy1 x2 y1 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My1
 Mfy2 x1 y2 vss vss nmos_lvt l=21n nfin=2 $ 1:1 copy of My2
 
-* x loads, cross-coupled for twice the gain
-Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=2 $ diode twice the cross device
-Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=2 $ matches Mx1
-Mk1 x1 x2 vdd vdd pmos_lvt l=21n nfin=1 $ half of Mx2, stays well clear of latching
-Mk2 x2 x1 vdd vdd pmos_lvt l=21n nfin=1 $ matches Mk1
+* x loads
+* Plain diodes, because cross-coupled 1-fin loads came near latching under
+* mismatch and the servo loop rang on three of 20 seeds at tt.
+Mx1 x1 x1 vdd vdd pmos_lvt l=21n nfin=3 $ fins of the former diode and cross pair, so x rests where it did
+Mx2 x2 x2 vdd vdd pmos_lvt l=21n nfin=3 $ matches Mx1
 
 * second stage
 Mts1 ts vbn tsm vss nmos_lvt l=21n nfin=1 $ Icp/8
