@@ -45,6 +45,11 @@ RECORD = 20e-9
 SWING_LIMIT = 0.5e-3
 STABILITY_NODES = ("rep", "dump")
 MIN_SWING_POINTS = 100
+# amplifier loops opened for an .ac, as (instance, input pin, node)
+BREAKS = {"servo": ("Xrep", 4, "rep"), "follower": ("Xbuf", 3, "dump")}
+MARGIN_POINTS = 40
+MARGIN_FROM = 1e4
+MARGIN_TO = 1e11
 # The idle deck has no switch edges. A 50 ps step gives 80 points a period of
 # 250 MHz ringing, and it read seed 9 at tt within 0.2 % of a 10 ps step.
 STABILITY_STEP = 50e-12
@@ -54,9 +59,35 @@ class BenchError(RuntimeError):
     pass
 
 
+USAGE = "usage: cp.py [corner] [--stability | --margins SEED ...]"
+
+
+def read_arguments(arguments):
+    """Corner, mode and seeds from the command line."""
+    words = list(arguments)
+    mode = "all"
+    margin_seeds = []
+    if "--stability" in words:
+        words.remove("--stability")
+        mode = "stability"
+    if "--margins" in words:
+        if mode != "all":
+            raise BenchError(USAGE)
+        index = words.index("--margins")
+        mode = "margins"
+        try:
+            margin_seeds = [int(word) for word in words[index + 1:]]
+        except ValueError:
+            raise BenchError(f"seeds must be whole numbers: {USAGE}") from None
+        words = words[:index]
+    if len(words) > 1 or any(word.startswith("-") for word in words):
+        raise BenchError(USAGE)
+    return words, mode, margin_seeds
+
+
 def choose_corner(arguments):
     if len(arguments) > 1:
-        raise BenchError("usage: cp.py [corner] [--stability]")
+        raise BenchError(USAGE)
     if arguments and not os.environ.get("SIGNOFF_CORNER"):
         os.environ["CORNER"] = arguments[0]
     name = spice.corner_name()
@@ -326,6 +357,115 @@ def read_swing(path):
     return settled_swing(record, STABILITY_NODES, KICK_AT + SETTLE_AFTER, RECORD)
 
 
+def break_loop(text, subcircuit, loop):
+    """Open one amplifier loop of the pump for an .ac of its return ratio.
+
+    The amplifier's input is fed from its own node through 1 GH, which keeps
+    the loop closed at DC, and the test source reaches the input through 1 F.
+    """
+    instance, pin, node = BREAKS[loop]
+    lines = text.splitlines()
+    inside = False
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0] == instance:
+            found.append(index)
+    if len(found) != 1:
+        raise BenchError(f"{subcircuit}: {len(found)} instances {instance}, expected one")
+    words = lines[found[0]].split()
+    if len(words) <= pin or words[pin] != node:
+        raise BenchError(f"{subcircuit}: {instance} does not take {node} at pin {pin}")
+    words[pin] = f"{node}_open"
+    lines[found[0]] = "\n".join([" ".join(words),
+                                 f"Lopen {node} {node}_open 1e9",
+                                 f"Copen {node}_open test 1",
+                                 "Vtest test vss dc 0 ac 1"])
+    return "\n".join(lines) + "\n"
+
+
+def margin_deck(header, cells, seed, vctrl, vdd, loop, probe):
+    if seed is None:
+        body = common(header, break_loop(cells, "dll_cp", loop), ICP_NOMINAL, True, vdd)
+        title = "nominal devices"
+    else:
+        varied, _ = mismatch.vary(cells, {"cp_mm": "dll_cp"}, seed)
+        body = common(header, cells + break_loop(varied, "cp_mm", loop), ICP_NOMINAL, True,
+                      vdd).replace(" dll_cp\n", " cp_mm\n")
+        title = f"mismatch seed {seed}"
+    node = BREAKS[loop][2]
+    return f"""* dll_cp {loop} loop opened, {title}
+{body}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vhold vctrl 0 {vctrl}
+.control
+ac dec {MARGIN_POINTS} {MARGIN_FROM:g} {MARGIN_TO:g}
+let ratio = -v(x1.{node})/v(x1.{node}_open)
+wrdata {probe} real(ratio) imag(ratio)
+.endc
+.end
+"""
+
+
+def loop_margin(frequency, ratio):
+    """Gain at the lowest frequency (dB), unity-gain frequency (MHz) and phase margin
+    (degrees) of a return ratio.
+
+    The phase is unwrapped from its value at the lowest frequency, so a loop
+    that has turned positive at low frequency shows a margin above 180.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != ratio.shape:
+        raise ValueError("frequency and ratio must be series of the same length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))):
+        raise ValueError("frequency or ratio is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and increasing")
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if magnitude[0] < 1 or falls.size == 0:
+        raise ValueError("the loop gain never falls through one")
+    index = falls[0]
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = low / (low - high)
+    unity = math.exp(math.log(frequency[index])
+                     + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+    crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    return {"gain_db": 20 * math.log10(magnitude[0]), "unity_mhz": unity / 1e6,
+            "pm_deg": 180 + float(crossing)}
+
+
+def read_margin(path):
+    """Margins of the return ratio in one record written by margin_deck."""
+    record = waves.load(path)
+    for vector in ("real(ratio)", "imag(ratio)"):
+        if vector not in record:
+            raise ValueError(f"{path}: no vector {vector}")
+    return loop_margin(record["time"], record["real(ratio)"] + 1j * record["imag(ratio)"])
+
+
+def run_margin(folder, header, cells, seed, vctrl, vdd, loop):
+    label = "nominal" if seed is None else f"seed{seed}"
+    name = f"margin_{loop}_{label}"
+    probe = f"{name}.dat"
+    spice.run(margin_deck(header, cells, seed, vctrl, vdd, loop, probe), folder, name)
+    margins = read_margin(folder / probe)
+    spice.log(f"{label}: {loop} loop {margins['gain_db']:.1f} dB, unity at "
+              f"{margins['unity_mhz']:.1f} MHz, margin {margins['pm_deg']:.1f} degrees")
+    return margins
+
+
 def run_mismatch(folder, header, cells, seed, vctrl, vdd):
     deck = mismatch_deck(header, cells, seed, vctrl, vdd)
     try:
@@ -373,8 +513,8 @@ def check_stability(folder, header, cells, vctrl, vdd, workers, figures, failure
 
 def main(arguments):
     start = time.time()
-    stability_only = "--stability" in arguments
-    corner = choose_corner([word for word in arguments if word != "--stability"])
+    words, mode, margin_seeds = read_arguments(arguments)
+    corner = choose_corner(words)
     workers = seeds.worker_count()
     vdd = spice.corner_vdd(corner)
     header = spice.header_text(corner)
@@ -391,9 +531,19 @@ def main(arguments):
         if abs(value) > limit:
             failures.append(f"{name} = {value:.4g} beyond {limit:.4g}")
 
+    # Read both loops broken, for a diagnosis only
+    if mode == "margins":
+        for seed in [None, *margin_seeds]:
+            label = "nominal" if seed is None else f"seed{seed}"
+            for loop in BREAKS:
+                margins = run_margin(folder, header, cells, seed, points["mid"], vdd, loop)
+                for key, value in margins.items():
+                    figures[f"{loop}_{key}_{label}"] = value
+        return report(figures, failures, start)
+
     # Check that the idle pump settles after a kick on every seed
     check_stability(folder, header, cells, points["mid"], vdd, workers, figures, failures)
-    if stability_only:
+    if mode == "stability":
         return report(figures, failures, start)
 
     # Measure DC up and down currents at every held vctrl

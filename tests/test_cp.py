@@ -130,3 +130,109 @@ def test_nan_in_the_window_fails():
     data["dump"][-10] = float("nan")
     with pytest.raises(ValueError, match="finite"):
         cp.settled_swing(data, cp.STABILITY_NODES, START, cp.RECORD)
+
+
+# loop margins
+
+def poles(gain, *corners):
+    frequency = np.logspace(4, 11, 7 * cp.MARGIN_POINTS + 1)
+    ratio = np.full(frequency.size, gain, dtype=complex)
+    for corner in corners:
+        ratio /= 1 + 1j * frequency / corner
+    return frequency, ratio
+
+
+def two_pole_answer(gain, first, second):
+    # |T| = 1 solved as a quadratic in f squared
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return unity, margin
+
+
+def test_two_pole_loop_margin():
+    # 60 dB, poles at 100 kHz and 100 MHz: about 79 MHz and 52 degrees
+    frequency, ratio = poles(1000, 1e5, 1e8)
+    unity, margin = two_pole_answer(1000, 1e5, 1e8)
+    result = cp.loop_margin(frequency, ratio)
+    assert result["gain_db"] == pytest.approx(60 - 10 * math.log10(1.01), abs=0.01)
+    assert result["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_three_pole_loop_has_a_negative_margin():
+    # Two poles at 30 MHz put the phase past -180 degrees before unity gain
+    frequency, ratio = poles(1000, 1e5, 3e7, 3e7)
+    result = cp.loop_margin(frequency, ratio)
+    index = np.argmin(np.abs(np.abs(ratio) - 1))
+    expected = 180 + math.degrees(np.unwrap(np.angle(ratio))[index])
+    assert result["pm_deg"] < -10
+    assert result["pm_deg"] == pytest.approx(expected, abs=1.0)
+
+
+def test_loop_positive_at_low_frequency_reads_above_180():
+    frequency, ratio = poles(1000, 1e5, 1e8)
+    unity, margin = two_pole_answer(1000, 1e5, 1e8)
+    result = cp.loop_margin(frequency, -ratio)
+    assert result["pm_deg"] == pytest.approx(margin + 180, abs=0.5)
+
+
+@pytest.mark.parametrize("change", ["weak", "nan", "reversed", "short"])
+def test_bad_ratio_fails(change):
+    frequency, ratio = poles(1000, 1e5, 1e8)
+    if change == "weak":
+        ratio = ratio / 2000
+    elif change == "nan":
+        ratio[50] = complex("nan")
+    elif change == "reversed":
+        frequency = frequency[::-1]
+    else:
+        ratio = ratio[:-1]
+    with pytest.raises(ValueError):
+        cp.loop_margin(frequency, ratio)
+
+
+def test_margin_record_is_read_by_vector_name(tmp_path):
+    frequency, ratio = poles(1000, 1e5, 1e8)
+    rows = [" frequency real(ratio) imag(ratio)"]
+    rows += [f" {f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, ratio)]
+    path = tmp_path / "margin.dat"
+    path.write_text("\n".join(rows) + "\n")
+    unity, margin = two_pole_answer(1000, 1e5, 1e8)
+    assert cp.read_margin(path)["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+def test_garbled_margin_record_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        cp.read_margin(CASES / "margin_garbled.dat")
+
+
+def test_margin_record_without_imaginary_part_fails():
+    with pytest.raises(ValueError, match="no vector"):
+        cp.read_margin(CASES / "margin_no_imag.dat")
+
+
+def test_missing_margin_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        cp.read_margin(tmp_path / "absent.dat")
+
+
+# command line
+
+@pytest.mark.parametrize("arguments, expected", [
+    ([], ([], "all", [])),
+    (["ss_hot"], (["ss_hot"], "all", [])),
+    (["tt", "--stability"], (["tt"], "stability", [])),
+    (["ff_cold", "--margins", "9", "7"], (["ff_cold"], "margins", [9, 7])),
+])
+def test_arguments(arguments, expected):
+    assert cp.read_arguments(arguments) == expected
+
+
+@pytest.mark.parametrize("arguments", [["tt", "ss_hot"], ["tt", "--margins", "x"],
+                                       ["--stability", "--margins", "9"], ["tt", "-x"]])
+def test_bad_arguments_fail(arguments):
+    with pytest.raises(cp.BenchError):
+        cp.read_arguments(arguments)
