@@ -45,14 +45,15 @@ RECORD = 20e-9
 SWING_LIMIT = 0.5e-3
 STABILITY_NODES = ("rep", "dump")
 MIN_SWING_POINTS = 100
+# The idle deck has no switch edges. A 50 ps step gives 80 points a period of
+# 250 MHz ringing, and it read seed 9 at tt within 0.2 % of a 10 ps step.
+STABILITY_STEP = 50e-12
+
 # amplifier loops opened for an .ac, as (instance, input pin, node)
 BREAKS = {"servo": ("Xrep", 4, "rep"), "follower": ("Xbuf", 3, "dump")}
 MARGIN_POINTS = 40
 MARGIN_FROM = 1e4
 MARGIN_TO = 1e11
-# The idle deck has no switch edges. A 50 ps step gives 80 points a period of
-# 250 MHz ringing, and it read seed 9 at tt within 0.2 % of a 10 ps step.
-STABILITY_STEP = 50e-12
 
 
 class BenchError(RuntimeError):
