@@ -78,16 +78,16 @@ the same gate and the same drain voltage, matches the main sink at the mid code.
 the lower part of the window, where the sink leaves saturation, and in the upper part, where the
 source does.
 
-The servo has a rail-to-rail preamplifier (an NMOS and a PMOS input pair folded onto
-cross-coupled PMOS loads) and a second stage whose mirror diode runs at the current density of
-the source, so its resting output lies close to the ``vbp`` it must produce. The servo loop is
-compensated by ``Cm`` across the replica source, because the replica stage adds up to 40 dB of
-loop gain. The dump follower uses the same kind of preamplifier, built with far larger devices
-for a low offset, and a push-pull output stage that carries up to Icp in either direction. In
-lock the dump node takes the difference of the source and sink currents for most of the
-period, so a follower that cannot carry it leaves the dump node off ``vctrl``, and the charge on
-``sp`` and ``sn`` that moves at every switch edge becomes a static phase error of about 0.3 ps a
-millivolt.
+The servo has a rail-to-rail preamplifier (an NMOS and a PMOS input pair folded onto PMOS diode
+loads) and a second stage whose mirror diode runs at the current density of the source, so its
+resting output lies close to the ``vbp`` it must produce. The servo loop is compensated by ``Cm``
+across the replica source, because the replica stage adds up to 40 dB of loop gain. The dump
+follower uses the same input pairs and fold, built with far larger devices for a low offset, with
+cross-coupled loads at half the diodes' size and a push-pull output stage that carries up to Icp
+in either direction. In lock the dump node takes the difference of the source and sink currents
+for most of the period, so a follower that cannot carry it leaves the dump node off ``vctrl``,
+and the charge on ``sp`` and ``sn`` that moves at every switch edge becomes a static phase error
+of about 0.3 ps a millivolt.
 
 Each side steers make before break. On the up side ``ub`` (gate of ``Mup``) is an AOI21 of
 ``up``, ``en`` and ``ua``, and ``ua`` (gate of ``Mud``) is a NOR3 of ``upb``, ``ub`` and the
@@ -205,6 +205,11 @@ Sizes
      - 8 fins
      - weak inversion for gain. The servo's offset moves the match of source and sink by under
        0.4 % sigma, because both replica devices see it.
+   * - servo loads
+     - 3-fin diodes
+     - the fins of the former 2-fin diode and 1-fin cross device, so the x nodes rest where they
+       did. A cross-coupled pair of 1-fin devices neared latching under mismatch and the servo
+       loop rang (see Stability).
    * - follower input pairs, fold and loads
      - 192, 96 and 96 fins
      - 6 mV offset sigma for the whole follower. The cross-coupled loads are half the diodes, so
@@ -214,8 +219,9 @@ Sizes
      - twice the second stage's Icp/2, so the follower carries the whole source and sink
        mismatch at about 1 kOhm
    * - amplifier tails
-     - 2 x 1 fin
-     - Icp/8 each, so that the amplifiers scale with the pump current
+     - 2 x 1 fin (servo), 2 x 2 fins (follower)
+     - Icp/8 and Icp/4, so that the amplifiers scale with the pump current. The follower's
+       larger tails hold the dump node within 3.4 mV of ``vctrl`` at ss_hot.
    * - ``Cm``, ``Cc``, ``Cd``
      - 100 fF each
      - servo and follower compensation
@@ -244,9 +250,33 @@ vdd - 0.15 V. It runs at Icp of 20 uA and, as checks, at 5 and 60 uA.
 * The same transient with ``en`` low gives the charge of a disabled pump.
 * Twenty seeds of threshold offsets (25 mV / sqrt(nfin) on every device of the cell) give the
   random spread of the DC mismatch at 0.35 V.
+* The idle pump (``up`` and ``dn`` low, ``en`` high) with nominal devices and with each of the
+  same 20 seeds is started from its operating point at ``vctrl`` = 0.355 V, and ``vctrl`` then
+  steps to 0.35 V in 20 ps at 1 ns. The peak-to-peak swing of ``rep`` and ``dump`` from 80 to
+  100 ns after the kick shows whether the servo and the follower settle. 0.35 V lies within
+  15 mV of the 800 MHz lock point at every corner (0.341, 0.336 and 0.360 V in the random jitter
+  guide).
 
 The bench prints every figure as ``name = value``, logs its progress, and exits non-zero when any
-check fails.
+check fails. The stability check runs first, and it can run alone, in about 4 CPU-minutes a
+corner::
+
+    python3 benches/cp.py tt --stability
+
+``IRIEDGE_WORKERS`` sets how many ngspice runs the bench keeps going at once (2 when unset).
+
+To find which amplifier loop of a seed lacks margin, run the bench with ``--margins`` and the
+seeds::
+
+    python3 benches/cp.py tt --margins 7 9 15 18
+
+For nominal devices and each seed it opens the servo loop at the servo's ``b`` input and the
+follower loop at the follower's ``a`` input. The input is fed from its own node through 1 GH,
+which keeps the loop closed at DC, and the test source reaches it through 1 F. An ``.ac`` from
+10 kHz to 100 GHz gives the return ratio, and the bench prints its gain at 10 kHz, its
+unity-gain frequency and its phase margin (``servo_pm_deg_seed9``). The phase is unwrapped from
+10 kHz, so a loop that has turned positive there reads above 180 degrees. These figures are not
+judged.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +295,10 @@ check fails.
      - net charge within 1 % of one nominal pulse (0.02 fC) a period
    * - power
      - below 0.1 mW at tt, 20 uA and 0.35 V
+   * - stability
+     - swing on ``rep`` and on ``dump`` at most 0.5 mV peak to peak from 80 to 100 ns after the
+       kick, nominal and every seed. The bench prints each swing (``swing_mv_rep_seed9``) and
+       the worst (``swing_mv_worst``, ``swing_worst_seed``, 0 for nominal devices).
 
 Icp follows the starve current, which is lowest at the bottom of the window and highest at the
 top. The bench therefore judges 5 uA at 0.15 V and 60 uA at vdd - 0.15 V, and it prints the
@@ -355,13 +389,118 @@ because at 5 uA the fixed charge of the switch edges is large against the small 
 60 uA and 0.15 V the sink is deep in triode. The loop reaches neither pairing, because Icp follows
 the starve current.
 
+The table above predates the servo's diode loads. The comparison below is from two runs of the
+whole bench at tt (``IRIEDGE_WORKERS=1 python3 benches/cp.py tt``), one on the pump of b8d9b1f
+with cross-coupled servo loads and one on the pump of b331efa with diode loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure at tt
+     - cross-coupled loads
+     - diode loads
+   * - DC mismatch at 20 uA, worst (%)
+     - -0.05
+     - -0.13
+   * - DC mismatch at 5 and 60 uA, worst (%)
+     - -0.20
+     - -0.47
+   * - ``residual_ps_lo``, ``_mid``, ``_hi`` (20 uA)
+     - -0.72, -1.08, -1.41
+     - -0.81, -1.08, -1.45
+   * - ``residual_ps_lo_icp5``, ``residual_ps_hi_icp60``
+     - +0.97, -0.04
+     - +0.83, -0.34
+   * - ``residual_ps_skewed``
+     - -1.12
+     - -1.14
+   * - ``power_uw``
+     - 68.5
+     - 68.5
+   * - ``mismatch_sigma_pct``
+     - 3.98
+     - 4.11
+   * - ``servo_offset_sigma_mv``, ``follower_offset_sigma_mv``
+     - 26.2, 4.59
+     - 31.5, 6.07
+   * - CPU (s)
+     - 1127
+     - 934
+
+The run with diode loads passes. The run with cross-coupled loads passes every check but the
+stability check (seeds 7, 9 and 18, see Stability). With diode loads the mismatch at 60 uA and
+vdd - 0.15 V grows from -0.20 to -0.47 %, within the 1.5 % check. The servo's gain is about 9 dB
+lower with diode loads, which most likely leaves ``rep`` a little further from ``vctrl`` where the
+replica stage has little gain, but the servo's error there was not read on its own. The seed
+figures of the two runs are not draw for draw alike. The draws follow the order of the netlist,
+and the servo has two devices fewer, so every device from the servo's second stage on (its second
+stage and the whole follower) draws a different offset for the same seed.
+
+Stability
+---------
+
+The idle pump settles on every seed at every corner with the diode loads. The figures below are
+the swing on ``rep`` or ``dump`` from 80 to 100 ns after the kick, nominal devices and seeds 1 to
+20, from the stability check (``IRIEDGE_WORKERS=1 python3 benches/cp.py CORNER --stability``, or
+the same check at the start of the whole bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Corner
+     - seeds over 0.5 mV, b8d9b1f
+     - worst swing, b8d9b1f
+     - worst swing, b331efa
+   * - tt
+     - 7, 9 and 18
+     - 30.9 mV on ``rep``, seed 9
+     - 0.000005 mV on ``dump``, seed 5
+   * - ss_hot
+     - 9
+     - 12.3 mV on ``rep``, seed 9
+     - 0.000006 mV on ``dump``, seed 6
+   * - ff_cold
+     - 7, 9, 15 and 18
+     - 40.2 mV on ``rep``, seed 9
+     - 0.000006 mV on ``dump``, seed 18
+
+On b8d9b1f every seed that swung had a servo loop without phase margin, and the follower kept its
+margin on every seed (``--margins 7 9 15 18`` at each corner). The table gives the servo's
+margin and unity-gain frequency with nominal devices and the range over seeds 7, 9, 15 and 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - servo, b8d9b1f
+     - servo, b331efa
+     - follower, b331efa
+   * - tt
+     - 46 degrees at 218 MHz, seeds -16 to 26 and inverted (seed 9)
+     - 74 degrees at 82 MHz, seeds 66 to 75
+     - 59 degrees at 388 MHz, seeds 52 to 67
+   * - ss_hot
+     - 48 degrees at 141 MHz, seeds -10 to 42
+     - 74 degrees at 54 MHz, seeds 68 to 75
+     - 65 degrees at 212 MHz, seeds 61 to 71
+   * - ff_cold
+     - 46 degrees at 320 MHz, seeds -76 to -5 and inverted (seed 9)
+     - 73 degrees at 120 MHz, seeds 63 to 76
+     - 52 degrees at 595 MHz, seeds 41 to 63
+
+The follower's lowest margin is 41 degrees (seed 18 at ff_cold), the same on both netlists. A
+stability run takes 3 to 4 CPU-minutes a corner (212, 202 and 237 s on b8d9b1f).
+
 Limits
 ------
 
 With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 % (20 seeds), against
 the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV. The
-servo's offset (26 mV sigma) moves the match by under 0.4 %, because the replica source and sink
-both see it. The pump alone, pulsed with 51 ps pulses like the PFD overlap (the bench's pulsed
+servo's offset (26 mV sigma, 31.5 mV at tt with the diode loads) moves the match by under
+0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses like the PFD overlap (the bench's pulsed
 deck run outside the bench with the mismatch of each of 20 seeds), gives a static error of
 2.75 ps sigma and 8.6 ps worst at tt, of
 which the sink trim takes out up to four codes (about 7 ps at tt).

@@ -630,3 +630,34 @@ not settled within the record's warm-up. At tt seed 1 stopped on the time step a
 4.96 ns with both starts, the node that also stopped the line bench's decks of the stacked
 tails. Neither cause has been found, and both stand with the resize until it is taken up again
 (line matching guide).
+
+Replica servo ringing under mismatch
+------------------------------------
+With the pump idle (``up`` and ``dn`` low) and ``vctrl`` held at 0.35 V, a 5 mV step of ``vctrl``
+left some mismatch seeds swinging for good. On the pump of b8d9b1f the swing from 80 to 100 ns
+after the step reached 30.9 mV peak to peak on ``rep`` and 6.2 mV on ``dump`` at tt (seed 9, a
+period of 4.1 ns, with seeds 7 and 18 also swinging), 12.3 mV at ss_hot (seed 9 alone) and
+40.2 mV at ff_cold (seeds 7, 9, 15 and 18), against 0.5 mV (pump bench, ``--stability``).
+
+Each loop was then opened at its amplifier's input for an ``.ac`` of its return ratio (pump
+bench, ``--margins 7 9 15 18``). The follower kept 41 to 67 degrees of phase margin on every seed
+at every corner. The servo had 46 degrees with nominal devices at tt, but -16 and -2 degrees on
+seeds 7 and 18, because its unity-gain frequency had moved from 218 MHz to 576 and 498 MHz. On
+seed 9 its loop had turned positive at low frequency (a margin read as 220 degrees). Every
+ringing seed had a negative or inverted servo margin at its corner, and the swing on ``dump`` is
+the servo's, carried to the dump node by the main source on ``vbp``.
+
+The cause was the servo preamplifier's cross-coupled loads, 1-fin devices against 2-fin diodes
+for a positive feedback ratio of one half. In weak inversion the 25 mV threshold sigma of a
+1-fin device moves its current by about a factor of two, so on some seeds the ratio came near
+one. The preamplifier's gain then rose by up to 16 dB, the loop crossed unity beyond its output
+pole, and on seed 9 the pair passed its latching point.
+
+The servo's loads are now plain 3-fin diodes, the fins of the former diode and cross device, so
+the x nodes rest where they did. The servo's gain falls by about 9 dB with nominal devices. A
+seed's servo input pairs, fold and loads take the same draws as before (the loads scaled to their
+new size), but its servo second stage and follower take new ones, because the servo has two
+devices fewer. The servo's margin on
+seeds 7, 9, 15 and 18 is 66 to 75 degrees at tt, 68 to 75 at ss_hot and 63 to 76 at
+ff_cold (74, 74 and 73 degrees nominal), and every seed settles at every corner (pump guide,
+Stability).
