@@ -389,53 +389,98 @@ because at 5 uA the fixed charge of the switch edges is large against the small 
 60 uA and 0.15 V the sink is deep in triode. The loop reaches neither pairing, because Icp follows
 the starve current.
 
-The table above predates the servo's diode loads. The comparison below is from two runs of the
-whole bench at tt (``IRIEDGE_WORKERS=1 python3 benches/cp.py tt``), one on the pump of b8d9b1f
-with cross-coupled servo loads and one on the pump of b331efa with diode loads.
+The table above predates the servo's diode loads. The comparison below is from runs of the whole
+bench at tt and ss_hot (``IRIEDGE_WORKERS=1 python3 benches/cp.py CORNER``), on the pump of
+b8d9b1f with cross-coupled servo loads and on the pump of b331efa with diode loads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 40 15 15 15 15
 
-   * - Figure at tt
-     - cross-coupled loads
-     - diode loads
+   * - Figure
+     - tt, cross-coupled
+     - tt, diode
+     - ss_hot, cross-coupled
+     - ss_hot, diode
    * - DC mismatch at 20 uA, worst (%)
      - -0.05
      - -0.13
-   * - DC mismatch at 5 and 60 uA, worst (%)
+     - -0.26
+     - -0.50
+   * - DC mismatch at 5 uA, worst (%)
+     - -0.12
+     - -0.14
+     - -0.52
+     - -0.59
+   * - DC mismatch at 60 uA, worst (%)
      - -0.20
      - -0.47
+     - -1.05
+     - -2.23 (over)
    * - ``residual_ps_lo``, ``_mid``, ``_hi`` (20 uA)
      - -0.72, -1.08, -1.41
      - -0.81, -1.08, -1.45
-   * - ``residual_ps_lo_icp5``, ``residual_ps_hi_icp60``
-     - +0.97, -0.04
-     - +0.83, -0.34
+     - -1.43, -1.30, -1.60 (over)
+     - -1.69 (over), -1.31, -1.78 (over)
+   * - ``residual_ps_lo_icp5``
+     - +0.97
+     - +0.83
+     - -1.56 (over)
+     - -1.68 (over)
+   * - ``residual_ps_hi_icp60``
+     - -0.04
+     - -0.34
+     - -0.77
+     - -2.00 (over)
    * - ``residual_ps_skewed``
      - -1.12
      - -1.14
+     - -1.35
+     - -1.37
    * - ``power_uw``
      - 68.5
      - 68.5
+     - 66.0
+     - 66.0
    * - ``mismatch_sigma_pct``
      - 3.98
      - 4.11
-   * - ``servo_offset_sigma_mv``, ``follower_offset_sigma_mv``
-     - 26.2, 4.59
-     - 31.5, 6.07
+     - 3.11
+     - 3.24
+   * - ``servo_offset_sigma_mv``
+     - 26.2
+     - 31.5
+     - 26.0
+     - 31.2
+   * - ``follower_offset_sigma_mv``
+     - 4.59
+     - 6.07
+     - 4.81
+     - 6.78
+   * - stability check
+     - fails (seeds 7, 9, 18)
+     - passes
+     - fails (seed 9)
+     - passes
    * - CPU (s)
      - 1127
      - 934
+     - 868
+     - 740
 
-The run with diode loads passes. The run with cross-coupled loads passes every check but the
-stability check (seeds 7, 9 and 18, see Stability). With diode loads the mismatch at 60 uA and
-vdd - 0.15 V grows from -0.20 to -0.47 %, within the 1.5 % check. The servo's gain is about 9 dB
-lower with diode loads, which most likely leaves ``rep`` a little further from ``vctrl`` where the
-replica stage has little gain, but the servo's error there was not read on its own. The seed
-figures of the two runs are not draw for draw alike. The draws follow the order of the netlist,
-and the servo has two devices fewer, so every device from the servo's second stage on (its second
-stage and the whole follower) draws a different offset for the same seed.
+At tt the run with diode loads passes every check. At ss_hot it fails the DC mismatch at 60 uA
+and vdd - 0.15 V (-2.23 % against 1.5 %) and four residuals, where the run with cross-coupled
+loads failed two residuals and the stability check. The diode loads leave the servo about 9 dB
+less gain. At 60 uA and vdd - 0.15 V the replica source is in triode and ``vbp`` sits about
+0.12 V below the second stage's mirror diode, so the servo has little gain left there, and its
+error (``rep`` - ``vctrl``) grows from -2.0 to -4.4 mV at ss_hot and from -0.6 to -1.5 mV at tt
+(the bench's DC deck with the source on, one operating point run outside the bench). The pump's
+DC match at the top of the window at ss_hot is therefore worse with the diode loads, and it stays
+open until the servo's gain there is restored by a means that cannot latch under mismatch.
+
+The seed figures of the two netlists are not draw for draw alike. The draws follow the order of
+the netlist, and the servo has two devices fewer, so every device from the servo's second stage
+on (its second stage and the whole follower) draws a different offset for the same seed.
 
 Stability
 ---------
@@ -497,10 +542,10 @@ stability run takes 3 to 4 CPU-minutes a corner (212, 202 and 237 s on b8d9b1f).
 Limits
 ------
 
-With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 % (20 seeds), against
-the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV. The
-servo's offset (26 mV sigma, 31.5 mV at tt with the diode loads) moves the match by under
-0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses like the PFD overlap (the bench's pulsed
-deck run outside the bench with the mismatch of each of 20 seeds), gives a static error of
-2.75 ps sigma and 8.6 ps worst at tt, of
-which the sink trim takes out up to four codes (about 7 ps at tt).
+With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 % (20 seeds),
+against the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV.
+The servo's offset (26 mV sigma, 31.5 mV at tt with the diode loads) moves the match by under
+0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses like
+the PFD overlap (the bench's pulsed deck run outside the bench with the mismatch of each of 20
+seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, of which the sink trim takes
+out up to four codes (about 7 ps at tt).

@@ -660,4 +660,8 @@ new size), but its servo second stage and follower take new ones, because the se
 devices fewer. The servo's margin on
 seeds 7, 9, 15 and 18 is 66 to 75 degrees at tt, 68 to 75 at ss_hot and 63 to 76 at
 ff_cold (74, 74 and 73 degrees nominal), and every seed settles at every corner (pump guide,
-Stability).
+Stability). The lower gain costs DC match at the top of the window, where the servo has little
+gain left. At ss_hot, 60 uA and vdd - 0.15 V the source-sink mismatch grows from -1.05 to
+-2.23 %, over the bench's 1.5 %, and four residuals lie over their check against two before
+(pump bench at ss_hot on b8d9b1f and b331efa). The stability fix stands, and the servo's gain at
+the top of the window is open, to be restored by a means that cannot latch under mismatch.
