@@ -468,15 +468,21 @@ b8d9b1f with cross-coupled servo loads and on the pump of b331efa with diode loa
      - 868
      - 740
 
-At tt the run with diode loads passes every check. At ss_hot it fails the DC mismatch at 60 uA
-and vdd - 0.15 V (-2.23 % against 1.5 %) and four residuals, where the run with cross-coupled
-loads failed two residuals and the stability check. The diode loads leave the servo about 9 dB
-less gain. At 60 uA and vdd - 0.15 V the replica source is in triode and ``vbp`` sits about
-0.12 V below the second stage's mirror diode, so the servo has little gain left there, and its
-error (``rep`` - ``vctrl``) grows from -2.0 to -4.4 mV at ss_hot and from -0.6 to -1.5 mV at tt
-(the bench's DC deck with the source on, one operating point run outside the bench). The pump's
-DC match at the top of the window at ss_hot is therefore worse with the diode loads, and it stays
-open until the servo's gain there is restored by a means that cannot latch under mismatch.
+At tt the run with diode loads passes every check. At ss_hot it fails the DC mismatch at 60 uA and
+vdd - 0.15 V (-2.23 % against 1.5 %) and four residuals, where the run with cross-coupled loads
+failed two residuals and the stability check. With the diode loads the servo's error (``rep`` -
+``vctrl``) at 60 uA and vdd - 0.15 V grows from -2.0 to -4.4 mV at ss_hot and from -0.6 to -1.5 mV
+at tt (the bench's DC deck with the source on, one operating point run outside the bench). There
+the replica source is in triode and ``vbp`` sits about 0.12 V below the second stage's mirror
+diode. A source beside each diode that gave back part of the preamplifier's gain left the error
+unchanged (see the design failures), so its cause is still open, and the pump's DC match at the top
+of the window at ss_hot stays worse with the diode loads until it is found.
+
+At ff_cold the whole bench on b331efa passes the stability check and fails two checks,
+``residual_ps_hi`` (-1.68 ps against 1.49 ps) and the drift of the 5 uA transient at 0.15 V
+(0.33 ps against 0.30 ps), the same two that the table above gives over for the earlier pump. Its
+worst DC mismatch is -0.05 % at 20 uA and -0.27 % at 5 and 60 uA, ``mismatch_sigma_pct`` is
+5.21 and the run took 712 CPU-seconds. The bench was not run at ff_cold on b8d9b1f.
 
 The seed figures of the two netlists are not draw for draw alike. The draws follow the order of
 the netlist, and the servo has two devices fewer, so every device from the servo's second stage
@@ -545,7 +551,7 @@ Limits
 With Pelgrom offsets on every device the DC mismatch has a sigma of 3.1 to 5.0 % (20 seeds),
 against the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.3 mV against 2 mV.
 The servo's offset (26 mV sigma, 31.5 mV at tt with the diode loads) moves the match by under
-0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses like
-the PFD overlap (the bench's pulsed deck run outside the bench with the mismatch of each of 20
+0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses
+like the PFD overlap (the bench's pulsed deck run outside the bench with the mismatch of each of 20
 seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, of which the sink trim takes
 out up to four codes (about 7 ps at tt).

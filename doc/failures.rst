@@ -653,15 +653,19 @@ for a positive feedback ratio of one half. In weak inversion the 25 mV threshold
 one. The preamplifier's gain then rose by up to 16 dB, the loop crossed unity beyond its output
 pole, and on seed 9 the pair passed its latching point.
 
-The servo's loads are now plain 3-fin diodes, the fins of the former diode and cross device, so
-the x nodes rest where they did. The servo's gain falls by about 9 dB with nominal devices. A
-seed's servo input pairs, fold and loads take the same draws as before (the loads scaled to their
-new size), but its servo second stage and follower take new ones, because the servo has two
-devices fewer. The servo's margin on
-seeds 7, 9, 15 and 18 is 66 to 75 degrees at tt, 68 to 75 at ss_hot and 63 to 76 at
-ff_cold (74, 74 and 73 degrees nominal), and every seed settles at every corner (pump guide,
-Stability). The lower gain costs DC match at the top of the window, where the servo has little
-gain left. At ss_hot, 60 uA and vdd - 0.15 V the source-sink mismatch grows from -1.05 to
--2.23 %, over the bench's 1.5 %, and four residuals lie over their check against two before
-(pump bench at ss_hot on b8d9b1f and b331efa). The stability fix stands, and the servo's gain at
-the top of the window is open, to be restored by a means that cannot latch under mismatch.
+The servo's loads are now plain 3-fin diodes, the fins of the former diode and cross device, so the
+x nodes rest where they did. The servo's gain falls by about 9 dB with nominal devices. A seed's
+servo input pairs, fold and loads take the same draws as before (the loads scaled to their new
+size), but its servo second stage and follower take new ones, because the servo has two devices
+fewer. The servo's margin on seeds 7, 9, 15 and 18 is 66 to 75 degrees at tt, 68 to 75 at ss_hot
+and 63 to 76 at ff_cold (74, 74 and 73 degrees nominal), and every seed settles at every corner
+(pump guide, Stability). The diode loads cost DC match at the top of the window. At ss_hot, 60 uA
+and vdd - 0.15 V the source-sink mismatch grows from -1.05 to -2.23 %, over the bench's 1.5 %, and
+four residuals lie over their check against two before (pump bench at ss_hot on b8d9b1f and
+b331efa). The stability fix stands, and the servo's error at the top of the window is open. A PMOS
+source on ``vbpt`` beside each diode (four 1-fin devices in series, about Icp/16), which raises the
+preamplifier's gain without positive feedback, left that error at -4.35 mV against -4.36 mV with
+the diodes alone (one operating point at ss_hot, 60 uA and vdd - 0.15 V) and brought seed 9's servo
+margin at ff_cold down to 20 degrees (pump bench, ``--margins``, on a netlist with the sources
+added), so it was not kept. The error there is therefore not set by the preamplifier's small-signal
+gain alone, and its cause is still to be found.
