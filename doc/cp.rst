@@ -479,10 +479,11 @@ unchanged (see the design failures), so its cause is still open, and the pump's 
 of the window at ss_hot stays worse with the diode loads until it is found.
 
 At ff_cold the whole bench on b331efa passes the stability check and fails two checks,
-``residual_ps_hi`` (-1.68 ps against 1.49 ps) and the drift of the 5 uA transient at 0.15 V
-(0.33 ps against 0.30 ps), the same two that the table above gives over for the earlier pump. Its
-worst DC mismatch is -0.05 % at 20 uA and -0.27 % at 5 and 60 uA, ``mismatch_sigma_pct`` is
-5.21 and the run took 712 CPU-seconds. The bench was not run at ff_cold on b8d9b1f.
+``residual_ps_hi`` (-1.68 ps against 1.49 ps) and the drift of the 5 uA transient at 0.15 V (0.33
+ps against 0.30 ps). On b8d9b1f it fails the same two (-1.68 ps and 0.53 ps) and the stability
+check (seeds 7, 9, 15 and 18). The worst DC mismatch is -0.03 % at 20 uA and -0.10 % at 5 and 60 uA
+on b8d9b1f, -0.05 % and -0.27 % on b331efa, ``mismatch_sigma_pct`` is 5.05 and 5.21, and the runs
+took 558 and 712 CPU-seconds.
 
 The seed figures of the two netlists are not draw for draw alike. The draws follow the order of
 the netlist, and the servo has two devices fewer, so every device from the servo's second stage
