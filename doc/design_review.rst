@@ -359,12 +359,13 @@ on a reading of the revised plan.
      - Slow starved edges meet 4-fin switches and a 2-fin tap input, so the taps spread 3.94 %
        of td at ss_hot, the mean spur is -18.6 dBc, and seed 20 loses output pulses.
      - high
-     - Not adopted yet. A resize with 128-fin switches, 4 x 64-fin starving stacks and a 64-fin
-       tap input brought the tap spacing from 4.5 % to 1.6 % of td at ss_hot, but left the stage
-       at 1.45 %, and its loop ran at tt only, so the netlists keep the cf476ce sizes (line
-       matching guide).
-     - ``spur`` at tt and ss_hot, rows ``spur`` and ``output_edges`` in ``signoff/pending``;
-       the matching bench (``benches/matching.py``)
+     - Adopted: 128-fin switches, 4 x 64-fin starving stacks, a 64-fin tap input and 48-fin
+       combiner pairs, with the bias diodes at three times a stage's current and 0.4 pF on each
+       bias line. On these sizes the spur bench gives sigma(td)/td of 1.56 % and a mean of
+       -27.0 dBc at ss_hot with no seed losing an edge (before the bias-line capacitors). The
+       spur row needs about 0.6 % (line matching guide).
+     - ``spur`` at tt and ss_hot (rows ``spur``, ``spur_rayleigh`` and ``output_edges``); the
+       matching bench (``benches/matching.py``)
    * - R5-2
      - ``Rcomp`` raises the starve current 1.6 % for 1 % of vdd against a stage that speeds up
        with the supply, so the ripple gives 43.8 ps at ss_hot.
@@ -441,8 +442,10 @@ on a reading of the revised plan.
      - The first matching sizes met their targets by only 1 dB of spur, and the bias-line pole
        fell under 300 MHz.
      - high
-     - In the resize of R5-1 the bias diodes run at about three times a stage's current and
-       the bias-line pole measures 833 MHz on ``vbn`` at ss_hot. Not adopted, as R5-1.
+     - The bias diodes run at about three times a stage's current (833 MHz on ``vbn`` at ss_hot
+       without decoupling). The 0.4 pF that each line now carries against the switching kicks
+       brings the poles to 261 MHz on ``vbn`` and 520 MHz on ``vbp``, so ``vbn`` is under the
+       budget (``bias-pole`` in ``signoff/pending``).
      - ``CORNER=C python3 benches/matching.py bias``, and ``spur`` at tt and ss_hot
    * - R5-15
      - A supply term that adds a fixed current cannot hold the supply sensitivity at both ends

@@ -740,8 +740,49 @@ The same pattern, short and long in turn, stands at tt (5.50 ps) and ff_cold (4.
 1.29 ps at tt on the cf476ce sizes. It comes from the line itself and not from the loop. The spur
 bench's nominal record at ss_hot, with ``vctrl`` held and no detector or pump, gives rising stage
 delays of 246.8, 252.6, 246.3, 251.5 and 248.7 ps and output periods of 245.6 to 252.5 ps, although
-the five stages and taps are alike. The cause has not been found, so the row stands as missed at
-ss_hot.
+the five stages and taps are alike.
+
+The cause is the bias lines. Every switching edge kicks ``vbn`` and ``vbp`` through the gates of
+the 4 x 64-fin starving stacks (11.3 and 9.4 mV peak to peak at ss_hot, band 0, 0.331 V), and the
+seven stages of the line (stage 0, the five taps' stages and the dummy) meet that ripple at
+alternate phases. The same line deck with ``vbn`` and ``vbp`` held by sources at their mean
+voltages gives tap spacings of 249.6 to 250.1 ps rising, against 245.7 to 251.7 ps from the bias
+block. Capacitors from ``vbn`` to vss and ``vbp`` to vdd cut the rising spread as follows (one
+line deck at ss_hot each, nominal devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor on each line
+     - Ripple on vbn (mV)
+     - Tap spacings, rising (ps)
+     - Tap spacings, falling (ps)
+   * - none
+     - 11.3
+     - 245.7 to 251.7
+     - 244.1 to 252.4
+   * - 0.25 pF
+     - 5.0
+     - 248.2 to 251.0
+     - 246.8 to 251.5
+   * - 0.4 pF
+     - 3.7
+     - 248.8 to 250.7
+     - 248.2 to 251.0
+   * - 1 pF
+     - 2.4
+     - 249.4 to 250.7
+     - 248.9 to 250.1
+   * - 2 pF
+     - 1.5
+     - 249.7 to 250.5
+     - 249.4 to 249.7
+
+Each line now carries 0.4 pF. The bias-line step of the matching bench (``CORNER=ss_hot python3
+benches/matching.py bias``) then gives a pole of 261 MHz on ``vbn`` and 520 MHz on ``vbp``, so
+``vbn`` lies under the 300 MHz of the Matching budget. With 0.3 pF on ``vbn`` and 0.6 pF on
+``vbp`` the poles were 241 and 389 MHz, because ``vbn`` is mirrored from ``vbp`` and carries
+both poles. A larger diode current would raise both poles, and has not been tried.
 
 Override case on the matched line
 ---------------------------------
