@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.lib import decks, linedeck, spice, waves  # noqa: E402
+from benches.lib import decks, linedeck, seeds, spice, waves  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.15
@@ -18,7 +18,7 @@ EDGE_START = 20e-12
 
 
 
-def line_deck(band, vctrl, probe, step=None):
+def line_deck(band, vctrl, probe, step=None, operating_point=decks.OP_SOURCE_STEPPING):
     """One rising edge through the line at a held control voltage."""
     step = step or decks.max_step(spice.corner_name())
     cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
@@ -28,14 +28,19 @@ def line_deck(band, vctrl, probe, step=None):
         title=f"line bench, band {band}, vctrl {vctrl:.3f}", band=band, vctrl=vctrl,
         reference=decks.reference_pwl("ref", "in", [20e-9], start=EDGE_START), probe=probe,
         saved=[f"v(t{k})" for k in range(6)] + ["v(vbn)", "v(vbp)"], stop=f"{STOP_NS}n",
-        step=step, cells=cells,
+        step=step, cells=cells, operating_point=operating_point,
         before_tran=[f"stop when v(t5) > {0.75 * spice.corner_vdd():.4f}"]).text()
 
 
 def measure(band, vctrl, folder, step=None):
     """Stage delay td = (t5 - t0) / 5 of one rising edge."""
     probe = f"line_b{band}_v{vctrl:.3f}.txt"
-    spice.run(line_deck(band, vctrl, probe, step), folder, f"line_b{band}_v{vctrl:.3f}")
+
+    # Source stepping can meet a singular matrix at the bottom of the window
+    # (band 1 at 0.150 V, ss_hot), where gmin stepping finds the same point.
+    starts = [("source-stepping", line_deck(band, vctrl, probe, step)),
+              ("gmin-stepping", line_deck(band, vctrl, probe, step, operating_point=""))]
+    seeds.run_starts(folder, f"line_b{band}_v{vctrl:.3f}", starts)
     data = waves.load(folder / probe)
     half = spice.corner_vdd() / 2
     t0 = waves.crossings(data["time"], data["v(t0)"], half, "rise")
