@@ -195,6 +195,15 @@ lines: ``vctrl`` steps by 10 mV in 1 ps and the pole is 1 / (2 pi t63) of each l
 response. ``vbn`` follows ``vbp`` through the N mirror, so its figure holds both poles and is the
 lower.
 
+Each switching edge kicks both bias lines through the gates of the starving stacks, by 11.3 mV on
+``vbn`` and 9.4 mV on ``vbp`` peak to peak at ss_hot without decoupling. The seven stages meet that
+ripple at alternate phases, so the stage delays alternated by about 6 ps and the loop's period
+spread at ss_hot read 9.16 ps. Each line now carries 0.4 pF (``Cbn`` to vss, ``Cbp`` to vdd),
+which brings the kick to 3.7 mV and the tap spacings at ss_hot within 248.2 to 251.0 ps, and the
+poles to 261 MHz on ``vbn`` and 520 MHz on ``vbp`` (``CORNER=ss_hot python3 benches/matching.py
+bias`` on fc3b5f5). The ``vbn`` pole lies under the 300 MHz of the budget, and the table above is
+from before the capacitors. The design failure notes give the capacitor sweep.
+
 Matching bench
 --------------
 
