@@ -361,9 +361,9 @@ on a reading of the revised plan.
      - high
      - Adopted: 128-fin switches, 4 x 64-fin starving stacks, a 64-fin tap input and 48-fin
        combiner pairs, with the bias diodes at three times a stage's current and 0.4 pF on each
-       bias line. On these sizes the spur bench gives sigma(td)/td of 1.56 % and a mean of
-       -27.0 dBc at ss_hot with no seed losing an edge (before the bias-line capacitors). The
-       spur row needs about 0.6 % (line matching guide).
+       bias line. In the whole CI run of 183cab3 the spur bench gives sigma(td)/td of 1.85 % and
+       1.58 % and a mean of -27.4 and -28.7 dBc at tt and ss_hot, with no seed losing an edge.
+       The spur row needs about 0.6 % (line matching guide).
      - ``spur`` at tt and ss_hot (rows ``spur``, ``spur_rayleigh`` and ``output_edges``); the
        matching bench (``benches/matching.py``)
    * - R5-2

@@ -840,3 +840,13 @@ the diodes alone (one operating point at ss_hot, 60 uA and vdd - 0.15 V) and bro
 margin at ff_cold down to 20 degrees (pump bench, ``--margins``, on a netlist with the sources
 added), so it was not kept. The error there is therefore not set by the preamplifier's small-signal
 gain alone, and its cause is still to be found.
+
+Line decks stopped by source stepping on the bias-line capacitors
+-----------------------------------------------------------------
+With 0.4 pF on each bias line, two line decks at ss_hot no longer found their operating point by
+source stepping in the whole run of ce07c42: the line bench's band 1 at 0.150 V met a singular
+matrix at a detector receiver's drain, and the loop bench's model part stopped at band 0 and
+0.241 V with "source stepping failed". The line bench then stopped, and the ss_hot rows of range
+and model agreement had no figure. Both decks complete with gmin stepping. Every line deck built by
+the line bench's ``measure`` (line, loop, model and ripple benches) now falls back on a gmin-stepping
+start where source stepping fails, through the seed runner's starts.

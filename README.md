@@ -32,70 +32,61 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. Every figure is from the whole CI run of abc8128 (`bash .ci/run` on a clean clone,
-`signoff run` of every bench at its corners); later commits change documents and the pending list
-only. Rows that are not met, or whose bench does not exist yet, stand in `signoff/pending` with
-the reason.
+says model. Every figure is from the whole CI run of 183cab3 (`bash .ci/run` on a clean clone,
+`signoff run` of every bench at its corners); later commits change documents only. Rows that are
+not met, or whose bench does not exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest output frequency | at most 3.2 GHz | 1.49 GHz | 1.08 GHz | 2.23 GHz | `line` |
-| highest output frequency | at least 4.0 GHz | 7.43 GHz | 4.70 GHz | 11.97 GHz | `line` |
-| least band overlap | at least 10 % | 91.5 % | 85.9 % | 94.3 % | `line` |
-| lock from a 5 % short start | at most 100 ns | 17.1 ns | 31.9 ns | 10.4 ns | `loop` |
-| static phase error | at most 6 ps | -0.12 ps | +1.94 ps | +0.10 ps | `loop` |
-| period spread | at most 6 ps | 1.29 ps | 3.06 ps | 1.58 ps | `loop` |
-| loop bandwidth | at most 64 MHz | 22.2 MHz | 10.2 MHz | 48.7 MHz | `loop` |
-| loop bandwidth, lower limit | at least 20 MHz | 22.2 MHz | not met (10.2 MHz) | 48.7 MHz | `loop` |
-| power in lock | at most 13 mW | 1.13 mW | | | `loop` |
-| model against transistors, step settling | at most 20 % | 7.1 % | 12.1 % | 9.9 % | `loop` (model and schematic) |
+| lowest output frequency | at most 3.2 GHz | 0.92 GHz | 0.73 GHz | 1.23 GHz | `line` |
+| highest output frequency | at least 4.0 GHz | 7.87 GHz | 6.39 GHz | 9.41 GHz | `line` |
+| least band overlap | at least 10 % | 95.8 % | 93.7 % | 97.3 % | `line` |
+| lock from a 5 % short start | at most 100 ns | 14.6 ns | 16.6 ns | 9.1 ns | `loop` |
+| static phase error | at most 6 ps | +0.51 ps | +2.03 ps | +0.46 ps | `loop` |
+| period spread | at most 6 ps | 4.17 ps | 4.73 ps | 3.00 ps | `loop` |
+| loop bandwidth | at most 64 MHz | 30.7 MHz | 19.4 MHz | 58.7 MHz | `loop` |
+| loop bandwidth, lower limit | at least 20 MHz | 30.7 MHz | not met (19.4 MHz) | 58.7 MHz | `loop` |
+| power in lock | at most 13 mW | 1.91 mW | | | `loop` |
+| model against transistors, step settling | at most 20 % | 13.7 % | 16.3 % | 16.3 % | `loop` (model and schematic) |
 | lock from preset codes, 640 to 800 MHz | at most 2 us | 1.10 us | 1.30 us | 1.10 us | `model` (model) |
 | logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 52, 0 | | | `logic` (RTL and model) |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (14.4 ps) | no figure (seed 18 stopped the bench) | not met (14.6 ps) | `offset` |
-| mean spur at fc - fref, 20 seeds | at most -32 dBc | (-18.6 dBc) | not met (-19.5 dBc) | | `spur` |
-| Rayleigh estimate against the FFT mean | at most 3 dB | not met (4.37 dB) | (4.05 dB) | | `spur` |
-| seeds whose output loses or gains an edge | 0 | not met (1, seed 20) | not met (1, seed 20) | | `spur` |
-| period jitter, 10 mV of 50 MHz ripple | at most 15 ps | | not met (43.8 ps) | | `ripple` |
-| window high under the ripple | at least 0.75 of cycles | | not met (0.23) | | `ripple` |
-| random jitter, 1 to 400 MHz | at most 5 ps rms | 2.00 ps | 2.19 ps | 1.70 ps | `model` (estimate) |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (9.49 ps) | not met (8.96 ps) | not met (8.74 ps) | `offset` |
+| mean spur at fc - fref, 20 seeds | at most -32 dBc | (-27.4 dBc) | not met (-28.7 dBc) | | `spur` |
+| Rayleigh estimate against the FFT mean | at most 3 dB | 0.27 dB | (0.40 dB) | | `spur` |
+| seeds whose output loses or gains an edge | 0 | 0 | 0 | | `spur` |
+| period jitter, 10 mV of 50 MHz ripple | at most 15 ps | | 10.3 ps | | `ripple` |
+| window high under the ripple | at least 0.75 of cycles | | 1.00 | | `ripple` |
+| random jitter, 1 to 400 MHz | at most 5 ps rms | 3.72 ps | 1.76 ps | 1.44 ps | `model` (estimate) |
 | logic flow slack and routing | | not built | | | |
+
+Figures in parentheses are printed at a corner that the row does not judge.
 
 The static phase error is t5 - t0 in lock, negative when the line is short. It is read over the
 last 16 cycles before the period step, and the loop bench fails if it drifts by 0.05 ps a cycle
-or more there (0.0009, 0.016 and 0.000006 ps a cycle at tt, ss_hot and ff_cold). In lock the PD's
-own `inwin` is high on every cycle at every corner (`inwin_share` 1). The loop removes 0.155 of
-its error a cycle while the line is short and 0.159 after the -2 % period step leaves it long at
-tt (0.070 and 0.077 at ss_hot, 0.288 and 0.315 at ff_cold), and `bw_mhz` follows from the larger.
-The searched bands at 800 MHz are 7, 0 and 21.
+or more there (0.0010, 0.000004 and 0.000003 ps a cycle at tt, ss_hot and ff_cold). In lock the PD's own `inwin` is
+high on every cycle at every corner (`inwin_share` 1). The loop removes 0.194 of its error a
+cycle while the line is short and 0.214 after the -2 % period step leaves it long at tt (0.133
+and 0.141 at ss_hot, 0.324 and 0.364 at ff_cold), and `bw_mhz` follows from the larger.
 
-The whole CI run took 59.6 minutes on 8 cores and 338 CPU-minutes, against a budget of 150. In it
-the line bench took 5.5, 7.0 and 8.2 CPU-minutes at tt, ss_hot and ff_cold, the loop bench 16.7,
-24.2 and 29.1, the model bench 3.8, 4.8 and 6.7, the offset bench 55.0 at tt and 52.7 at
-ff_cold (its ss_hot run stopped at seed 18), the spur bench 26.4 and 24.4 at tt and ss_hot, and
-the ripple bench 19.0. `doc/cpu.rst` gives each bench's CPU a cycle.
-
-The random jitter is an estimate from the schematic's kick sensitivities and `.noise` device
-noise carried through the loop's jitter transfer (`doc/noise.rst`), never from a transient's own
-jitter. The spur and ripple rows miss by far. The line's matching was sized for range and noise,
-not for the spur: its taps spread 3.9 to 4.1 % of td, and seed 20 loses output edges at tt and
-ss_hot. The netlists now carry the line, taps, combiner and bias sized for matching, with the dump
-follower's tails at Icp/4, and the table above is from the former sizes. On the new sizes every
-bench but the offset bench was run at its corners with `signoff sim` (figures and commits in
-`doc/matching.rst`). The tap spacing is 1.56 % of td at ss_hot, the ripple rows are
-met at ss_hot, the spur rows are still missed, and the period spread at ss_hot reads 9.16 ps
-against 6 ps. On the former sizes the supply compensation (`Rcomp`) over-compensates, so the
-line's delay moves about one for one against the supply (`doc/spur.rst`, `doc/ripple.rst`). On the
-new sizes the ripple bench reads a supply sensitivity of -0.076 and -0.052 at the bottom and the
-top of the window at ss_hot.
+The line, taps and combiner are sized for matching (doc/matching.rst): 128-fin switches, 4 x
+64-fin starving stacks, 64-fin tap inputs and 48-fin combiner pairs. Their stage spread is 1.85 %
+of td at tt and 1.58 % at ss_hot (spur bench), against the 0.6 % that the spur row needs. Each
+bias line carries 0.4 pF, because the switching edges otherwise kick the bias lines and the
+stage delays alternate by about 6 ps. The random jitter is an estimate from the schematic's kick
+sensitivities and `.noise` device noise carried through the loop's jitter transfer
+(`doc/noise.rst`), never from a transient's own jitter.
 
 The offset bench runs in CI at every corner. Its decks hold only the detector, the pump, the bias
-and the t0 and t5 tap buffers, and it walks the trim code as the logic does. The pump's
-source and sink match within 3.1 to 5.0 % sigma against the architecture's 2.5 % (pump bench,
-`make cp`, 20 seeds), which gives 2.75 ps of static error sigma at tt (the pump alone, pulsed), but
-the detector's own samplers and t0 and t5 paths move the error by up to 17 ps in single seeds (late-sampler offset sigma 7.1 ps at tt,
-offset bench in the CI run), and the trim stops where
-`late` flips, so the row is open until the detector is sized for matching (`doc/offset.rst`,
-`doc/pd.rst`).
+and the t0 and t5 tap buffers, each seed from its own settled start, and it walks the trim code
+as the logic does (`doc/offset.rst`). Every seed's idle pump settles (pump bench, `make cp`). The
+worst seeds lie beyond the trim's four steps, and the detector's samplers and t0 and t5 paths
+are not yet sized for matching (`doc/pd.rst`).
+
+The whole CI run took 58.5 minutes on 8 cores and 344 CPU-minutes, against a budget of 150. In
+it the line bench took 6.9, 8.6 and 11.8 CPU-minutes at tt, ss_hot and ff_cold, the loop bench
+18.6, 25.8 and 30.4, the model bench 4.9, 5.2 and 5.5, the offset bench 38.6, 39.0 and 47.9, the
+spur bench 40.5 and 39.1 at tt and ss_hot, and the ripple bench 18.6. `doc/cpu.rst` gives each
+bench's CPU a cycle.
 
 ## Using it
 
