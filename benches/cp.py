@@ -107,6 +107,10 @@ def parse(text, names):
     return values
 
 
+# pump inputs held idle
+IDLE_INPUTS = "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}"
+
+
 def tag(label, icp):
     return label if icp == ICP_NOMINAL else f"{label}_icp{icp * 1e6:.0f}"
 
@@ -141,7 +145,7 @@ X1 vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 def dc_deck(header, cells, icp, points, vdd):
     lines = [f"* dll_cp dc at {icp * 1e6:g} uA",
              common(header, cells, icp, True, vdd),
-             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             IDLE_INPUTS,
              f"Vhold vctrl 0 {points['lo']}",
              ".control"]
 
@@ -240,10 +244,7 @@ def mismatch_deck(header, cells, seed, vctrl, vdd):
     body = common(header, cells + varied, ICP_NOMINAL, True, vdd).replace(" dll_cp\n", " cp_mm\n")
     return f"""* dll_cp mismatch seed {seed}
 {body}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
+{IDLE_INPUTS}
 Vhold vctrl 0 {vctrl}
 .control
 alter Ven dc=0
@@ -282,10 +283,7 @@ def stability_deck(header, cells, seed, vctrl, vdd, probe):
     stop = KICK_AT + SETTLE_AFTER + RECORD
     return f"""* dll_cp idle after a kick, {title}
 {body}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
+{IDLE_INPUTS}
 Vhold vctrl 0 pwl(0 {start} {KICK_AT:.4e} {start} {KICK_AT + KICK_EDGE:.4e} {vctrl})
 .control
 tran {STABILITY_STEP * 1e12:g}p {stop:.4e} 0 {STABILITY_STEP * 1e12:g}p
@@ -403,10 +401,7 @@ def margin_deck(header, cells, seed, vctrl, vdd, loop, probe):
     node = BREAKS[loop][2]
     return f"""* dll_cp {loop} loop opened, {title}
 {body}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
+{IDLE_INPUTS}
 Vhold vctrl 0 {vctrl}
 .control
 ac dec {MARGIN_POINTS} {MARGIN_FROM:g} {MARGIN_TO:g}
