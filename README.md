@@ -33,7 +33,8 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
 says model. Every figure is from the whole CI run of 183cab3 (`bash .ci/run` on a clean clone,
-`signoff run` of every bench at its corners); later commits change documents only. Rows that are
+`signoff run` of every bench at its corners); later commits change documents and one refactor
+of the pump bench (`make cp`), which CI does not run. Rows that are
 not met, or whose bench does not exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
