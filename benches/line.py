@@ -21,7 +21,7 @@ EDGE_START = 20e-12
 def line_deck(band, vctrl, probe, step=None, operating_point=decks.OP_SOURCE_STEPPING):
     """One rising edge through the line at a held control voltage."""
     step = step or decks.max_step(spice.corner_name())
-    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
+    cells = spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pfd"])
 
     # one reference edge is enough for the delay of a rising edge
     return linedeck.LineDeck(

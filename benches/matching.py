@@ -21,7 +21,7 @@ PS = 1e-12
 STAGES = 5
 SEEDS = range(1, 21)
 WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "3"))
-CELLS = ["dll_pd", "dll_bias", "dll_stage", "dll_tap", "dll_comb", "dll_obuf"]
+CELLS = ["dll_pfd", "dll_bias", "dll_stage", "dll_tap", "dll_comb", "dll_obuf"]
 
 # Only the line and the combiner vary. The bias block stays nominal because
 # its mismatch moves every stage alike, which the loop takes out.

@@ -459,7 +459,7 @@ def pd_deck(vdd, probe):
     for net in ("up", "upb", "dn", "dnb"):
         loads.append(f"Nload_{net}_n low {net} 0 0 nmos_lvt l=21n nfin=3")
         loads.append(f"Nload_{net}_p high {net} vdd vdd pmos_lvt l=21n nfin=3")
-    for net in ("late", "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv"):
+    for net in ("late", "inwin", "tq1", "tq2", "tq3", "tq4", "divclk"):
         loads.append(f"C{net} {net} 0 0.5f")
     stop = start + (edges - 1 + 0.6) * PD_PERIOD
     inputs = decks.static_inputs({"guard_en": True})
@@ -473,7 +473,7 @@ vlow low 0 0.2
 vhigh high 0 {{vdd-0.2}}
 {''.join(taps)}
 {inputs}
-Xpd vdd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv dll_pd
+Xpd vdd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk dll_pd
 {chr(10).join(loads)}
 .control
 tran {decks.max_step(spice.corner_name()) * 1e12:g}p {stop:.4e} uic

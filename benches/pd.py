@@ -164,7 +164,8 @@ def deck(header, cells, delays, probe, corner):
 Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
 
 * detector, pump and bias, with vctrl held at mid-window
-Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv dll_pd
+Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk dll_pd
+Xdiv vdd_pd 0 divclk refdiv dll_div
 Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.PUMP_CODE_REFERENCE)} dll_bias
 vhold vctrl 0 {{vdd/2}}
@@ -582,7 +583,7 @@ def seed_deck(header, cells, detector, delays, probe, corner, step=None):
     tapbs = " ".join(f"t{tap}b" for tap in range(6))
     loads = "\n".join(f"C{net} {net} 0 {{cwire}}" for net in
                       ["up", "upb", "dn", "dnb", "vbn", "vbp", "vbcp", "outp", "outn"]
-                      + OUTPUTS[4:])
+                      + OUTPUTS[4:10])
     saved = " ".join(f"v({net})" for net in ["t0", "t5"] + OUTPUTS[:10])
     ramp = f"pwl(0 0 {POWER_UP:.3e} {{vdd}})"
     levels = {"guard_en": True, "cp_en": False, "preset": False, **decks.trim_levels(),
@@ -618,7 +619,7 @@ Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
 * Without the pump the decks stopped with "timestep too small" at the PFD
 * reset, with bench inverters of the pump's gate fins on up and dn or
 * without them, so the pump stays in and is disabled.
-Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv {detector}
+Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk {detector}
 Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.PUMP_CODE_REFERENCE)} dll_bias
 vhold vctrl 0 {{vdd/2}}
@@ -788,7 +789,7 @@ def main():
         return finish(started, check)
     folder = spice.work_dir("pd")
     header = spice.header_text()
-    cells = spice.cell_netlist(["dll_pd", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
+    cells = spice.cell_netlist(["dll_pd", "dll_div", "dll_cp", "dll_bias", "dll_tap", "dll_comb"])
 
     # build and run both decks side by side
     runs = {"cases": stimulus(CASES)[1], "sweep": stimulus(sweep_segments())[1],

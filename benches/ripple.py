@@ -203,7 +203,7 @@ def ripple_deck(band, vstart, periods, probe, stop, step, pump_on, onset):
     return replace_once(deck, r"^wrdata .*$", f"wrdata {probe} {names} i(vsupply)", regex=True)
 
 
-OPEN_LOOP_CELLS = ["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"]
+OPEN_LOOP_CELLS = ["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pfd"]
 
 
 def open_loop_deck(band, vctrl, periods, probe, stop, step, cells=None, currents=()):

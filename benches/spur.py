@@ -27,13 +27,14 @@ PS = 1e-12
 STAGES = 5
 SEEDS = range(1, 21)
 WORKERS = seeds.worker_count()
-CELLS = ["dll_pd", "dll_cp", "dll_bias", "dll_stage", "dll_tap", "dll_comb", "dll_obuf"]
+CELLS = ["dll_pd", "dll_div", "dll_cp", "dll_bias", "dll_stage", "dll_tap", "dll_comb",
+         "dll_obuf"]
 
 # One draw a seed covers every block, in this order, so a seed's line and
 # combiner carry the same offsets as before the static error became one
-# figure a corner
-COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd", "line_mm": "dll_line",
-          "comb_mm": "dll_comb"}
+# figure a corner, and as before the divider left the detector
+COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd", "div_mm": "dll_div",
+          "line_mm": "dll_line", "comb_mm": "dll_comb"}
 
 # line and combiner schedule
 EDGE_START = 100e-12

@@ -7,8 +7,9 @@ Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
 + band0 band1 band2 band3 band4 dll_line
 
 * loop
-Xpd vdd vss t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv
+Xpd vdd vss t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk
 + dll_pd
+Xdiv vdd vss divclk refdiv dll_div
 Xcp vdd vss up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
 Xbias vdd vss vctrl preset vbn vbp vbcp pc0 pc1 pc2 pc3 dll_bias
 

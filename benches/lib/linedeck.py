@@ -6,7 +6,7 @@ from benches.lib import decks, spice
 STAGES = 5
 TAPS = [f"t{index}" for index in range(STAGES + 1)]
 TAPS_B = [f"{tap}b" for tap in TAPS]
-CELLS = ["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd", "dll_obuf"]
+CELLS = ["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pfd", "dll_obuf"]
 
 
 def line_text():

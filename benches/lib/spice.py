@@ -13,8 +13,12 @@ KIT_OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
 LIMITS = ROOT / "signoff/iriedge.limits.toml"
 
-LEAF_CELLS = ["dll_pd", "dll_cp", "dll_bias", "dll_stage", "dll_tap",
-              "dll_comb", "dll_obuf"]
+LEAF_CELLS = ["dll_pfd", "dll_guard", "dll_div", "dll_cp", "dll_bias", "dll_stage",
+              "dll_tap", "dll_comb", "dll_obuf"]
+
+# Levels between the leaf cells and the decks, with the leaf cells under each.
+# signoff's netlist holds leaf cells only, so a parent's own file is added.
+PARENTS = {"dll_pd": ["dll_pfd", "dll_guard"]}
 
 
 class SimError(RuntimeError):
@@ -118,16 +122,25 @@ def _kit():
 
 
 def cell_netlist(cells=None):
-    """Own leaf cells with every kit cell that they use, ready for OSDI.
+    """Own cells with every kit cell that they use, ready for OSDI.
 
-    Under signoff its own netlist is used as it is.
+    A parent in cells (PARENTS) brings its leaf cells and its own file.
+    Under signoff its own netlist stands for the leaf cells.
     """
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cells = cells or LEAF_CELLS
-    own = {}
+    cells = list(cells or LEAF_CELLS + list(PARENTS))
+    parents = [cell for cell in cells if cell in PARENTS]
+    leaves = []
     for cell in cells:
+        for leaf in PARENTS.get(cell, [cell]):
+            if leaf not in leaves:
+                leaves.append(leaf)
+    upper = "".join((ROOT / "spice" / f"{parent}.sp").read_text() for parent in parents)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text() + upper
+    own = {}
+    for cell in leaves:
         own.update(_subckt_blocks((ROOT / "spice" / f"{cell}.sp").read_text()))
+    own.update(_subckt_blocks(upper))
     kit = _kit()
     wanted = []
     pending = [name for block in own.values() for name in _instances(block)]

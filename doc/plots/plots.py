@@ -72,7 +72,7 @@ def staircase_deck(band, levels, steps, probe, max_step):
         reference=decks.reference_pwl("ref", "in", list(steps), start=SETTLE), probe=probe,
         saved=["v(t0)", "v(t5)", "v(vctrl)", "v(vbn)", "v(vbp)"], stop=bounds[-1],
         step=max_step,
-        cells=spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pd"])
+        cells=spice.cell_netlist(["dll_stage", "dll_tap", "dll_bias", "dll_comb", "dll_pfd"])
     ).text()
 
 

@@ -1,0 +1,220 @@
+* Phase detector core: PFD, reset and clear paths, late and window samplers
+* All own transistors: the kit flops carry about 1,100 extracted elements
+* each and cut the loop's time step twentyfold.
+
+* inverter, 2 fins
+.subckt pd_inv vdd vss a y
+Mp y a vdd vdd pmos_lvt l=21n nfin=2
+Mn y a vss vss nmos_lvt l=21n nfin=2
+.ends pd_inv
+
+* receiver inverter, 3 fins
+.subckt pd_rx vdd vss a y
+Mp y a vdd vdd pmos_lvt l=21n nfin=3
+Mn y a vss vss nmos_lvt l=21n nfin=3
+.ends pd_rx
+
+* output driver, 4 fins for the pump switch gates
+.subckt pd_drv vdd vss a y
+Mp y a vdd vdd pmos_lvt l=21n nfin=4
+Mn y a vss vss nmos_lvt l=21n nfin=4
+.ends pd_drv
+
+.subckt pd_nand2 vdd vss a b y
+Mpa y a vdd vdd pmos_lvt l=21n nfin=2
+Mpb y b vdd vdd pmos_lvt l=21n nfin=2
+Mna y a x vss nmos_lvt l=21n nfin=2
+Mnb x b vss vss nmos_lvt l=21n nfin=2
+Cw x vss {cwire}
+.ends pd_nand2
+
+.subckt pd_nor2 vdd vss a b y
+Mpa x a vdd vdd pmos_lvt l=21n nfin=2
+Mpb y b x vdd pmos_lvt l=21n nfin=2
+Mna y a vss vss nmos_lvt l=21n nfin=2
+Mnb y b vss vss nmos_lvt l=21n nfin=2
+Cw x vss {cwire}
+.ends pd_nor2
+
+* y = !((a & b) | (c & d))
+.subckt pd_aoi22 vdd vss a b c d y
+Mpa x a vdd vdd pmos_lvt l=21n nfin=3
+Mpb x b vdd vdd pmos_lvt l=21n nfin=3
+Mpc y c x vdd pmos_lvt l=21n nfin=3
+Mpd y d x vdd pmos_lvt l=21n nfin=3
+Mna y a xa vss nmos_lvt l=21n nfin=2
+Mnb xa b vss vss nmos_lvt l=21n nfin=2
+Mnc y c xc vss nmos_lvt l=21n nfin=2
+Mnd xc d vss vss nmos_lvt l=21n nfin=2
+Cw1 x vss {cwire}
+Cw2 xa vss {cwire}
+Cw3 xc vss {cwire}
+.ends pd_aoi22
+
+* TSPC flop, rising edge; qb is dynamic while clk is low, so use it only
+* where the clock runs at 200 MHz or faster
+.subckt pd_tspc vdd vss clk d q qb
+Mp1 x1 d vdd vdd pmos_lvt l=21n nfin=2
+Mp2 a clk x1 vdd pmos_lvt l=21n nfin=2
+Mn1 a d vss vss nmos_lvt l=21n nfin=1
+Mp3 b clk vdd vdd pmos_lvt l=21n nfin=2
+Mn2 b a x2 vss nmos_lvt l=21n nfin=2
+Mn3 x2 clk vss vss nmos_lvt l=21n nfin=2
+Mp4 qb b vdd vdd pmos_lvt l=21n nfin=2
+Mn4 qb clk x3 vss nmos_lvt l=21n nfin=2
+Mn5 x3 b vss vss nmos_lvt l=21n nfin=2
+Xq vdd vss qb q pd_inv
+Cw1 x1 vss {cwire}
+Cw2 a vss {cwire}
+Cw3 b vss {cwire}
+Cw4 x2 vss {cwire}
+Cw5 x3 vss {cwire}
+Cw6 qb vss {cwire}
+.ends pd_tspc
+
+* static master-slave flop, rising edge, active-low reset
+* keepers are 1-fin, so the 2-fin transmission gates overwrite them
+.subckt pd_dffr vdd vss clk d rn q qn
+Xck vdd vss clk clkb pd_inv
+Mm1 m clkb d vss nmos_lvt l=21n nfin=2
+Mm2 m clk d vdd pmos_lvt l=21n nfin=2
+Xm vdd vss m rn mb pd_nand2
+Mmf1 mf mb vdd vdd pmos_lvt l=21n nfin=1
+Mmf2 mf mb vss vss nmos_lvt l=21n nfin=1
+Mm3 m clk mf vss nmos_lvt l=21n nfin=1
+Mm4 m clkb mf vdd pmos_lvt l=21n nfin=1
+Ms1 s clk mb vss nmos_lvt l=21n nfin=2
+Ms2 s clkb mb vdd pmos_lvt l=21n nfin=2
+Xs vdd vss s sb pd_inv
+Xqn vdd vss sb rn qn pd_nand2
+Ms3 s clkb qn vss nmos_lvt l=21n nfin=1
+Ms4 s clk qn vdd pmos_lvt l=21n nfin=1
+Xq vdd vss qn q pd_inv
+Cw1 clkb vss {cwire}
+Cw2 m vss {cwire}
+Cw3 mb vss {cwire}
+Cw4 mf vss {cwire}
+Cw5 s vss {cwire}
+Cw6 sb vss {cwire}
+.ends pd_dffr
+
+* The tap samplers and the guard decode sit in dll_guard, which takes its
+* clocks from c0s and c0w and drives pass, long and short back into the
+* output gates.
+.subckt dll_pfd vdd vss t0 t5 guard_en pass long short up upb dn dnb late inwin c0s c0w
++ divclk
+
+* tap receivers, alike on every tap
+Xr0 vdd vss t0 r0 pd_rx
+Xr5 vdd vss t5 r5 pd_rx
+
+* t0 and t5 fan out through alike inverters, so both PFD clocks see the
+* same load; the 4-fin ones drive the sampling clocks and data
+Xc0u vdd vss r0 c0u pd_inv
+Xc0s vdd vss r0 c0s pd_drv
+Xc0w vdd vss r0 c0w pd_drv
+Xc0r vdd vss r0 divclk pd_inv
+Xc5u vdd vss r5 c5u pd_inv
+Xd5 vdd vss r5 d5 pd_drv
+Xc5w vdd vss r5 c5w pd_drv
+Xc5x vdd vss r5 c5x pd_inv
+
+* PFD
+Xfu vdd vss c0u vdd rn upq upqn pd_dffr
+Xfd vdd vss c5u vdd rn dnq dnqn pd_dffr
+
+* reset when both are set, delayed by six inverters (over 30 ps at ff_cold)
+Xboth vdd vss upq dnq both pd_nand2
+Xrd1 vdd vss both rd1 pd_inv
+Xrd2 vdd vss rd1 rd2 pd_inv
+Xrd3 vdd vss rd2 rd3 pd_inv
+Xrd4 vdd vss rd3 rd4 pd_inv
+Xrd5 vdd vss rd4 rd5 pd_inv
+Xrd6 vdd vss rd5 rd6 pd_inv
+
+* clear pulse on the falling edge of t0, so t5 pairs with the nearest rising edge
+Xcd1 vdd vss c0s cd1 pd_inv
+Xcd2 vdd vss cd1 cd2 pd_inv
+Xcd3 vdd vss cd2 cd3 pd_inv
+Xcd4 vdd vss cd3 cd4 pd_inv
+Xcd5 vdd vss cd4 cd5 pd_inv
+Xcd6 vdd vss cd5 cd6 pd_inv
+Xclr vdd vss r0 cd6 clrb pd_nand2
+* dummy of the clear gate, so r5 carries the load of r0
+Xclr5 vdd vss r5 vss clr5 pd_nand2
+Xrst vdd vss rd6 clrb rst pd_nand2
+Xrn vdd vss rst rn pd_inv
+
+* dummy of the window clock's load, about four flop clocks
+* With cwire alone the 4-fin driver's edge stopped the tt bench with
+* "timestep too small".
+Cc5w c5w vss {2f*cspread}
+
+* t5 samplers on t0
+* A TSPC flop still reads data that rises shortly after its clock, by about
+* one inverter pair's delay at this clock's edge rate (four flop clocks on
+* a 4-fin driver). Each sampler takes t5 through its own pair count, so the
+* late flop's threshold sits at t0 and the other two bound the window at
+* about one pair either side, at every corner.
+Xwd1 vdd vss d5 wd1 pd_inv
+Xwd2 vdd vss wd1 wd2 pd_inv
+Xwd3 vdd vss wd2 wd3 pd_inv
+Xwd4 vdd vss wd3 wd4 pd_inv
+Xlate vdd vss c0w wd2 t5s t5sb pd_tspc
+Xlo vdd vss t5s late pd_inv
+
+* window: t5 within about 10 ps of t0
+Xwe vdd vss c0w d5 we web pd_tspc
+Xwl vdd vss c0w wd4 wl wlb pd_tspc
+Xwin vdd vss web wl inwin pd_nor2
+
+* outputs, up and dn through alike gates; pass, long and short come from the guard
+Xou vdd vss upq pass guard_en long upi pd_aoi22
+Xod vdd vss dnq pass guard_en short dni pd_aoi22
+Xub vdd vss upi up pd_drv
+Xubb vdd vss up upb pd_drv
+Xdb vdd vss dni dn pd_drv
+Xdbb vdd vss dn dnb pd_drv
+
+* wire loads
+Cw1 r0 vss {cwire}
+Cw6 r5 vss {cwire}
+Cw7 c0u vss {cwire}
+Cw9 divclk vss {cwire}
+Cw10 c5u vss {cwire}
+Cw11 d5 vss {cwire}
+Cw12 upq vss {cwire}
+Cw13 dnq vss {cwire}
+Cw14 rn vss {cwire}
+Cw15 both vss {cwire}
+Cw16 clrb vss {cwire}
+Cw20 upi vss {cwire}
+Cw21 dni vss {cwire}
+Cw24 c5x vss {cwire}
+Cw25 cd1 vss {cwire}
+Cw26 cd2 vss {cwire}
+Cw27 cd3 vss {cwire}
+Cw28 cd4 vss {cwire}
+Cw29 cd5 vss {cwire}
+Cw30 cd6 vss {cwire}
+Cw35 dnqn vss {cwire}
+Cw39 rd1 vss {cwire}
+Cw40 rd2 vss {cwire}
+Cw41 rd3 vss {cwire}
+Cw42 rd4 vss {cwire}
+Cw43 rd5 vss {cwire}
+Cw44 rd6 vss {cwire}
+Cw45 rst vss {cwire}
+Cw47 t5s vss {cwire}
+Cw48 t5sb vss {cwire}
+Cw53 upqn vss {cwire}
+Cw62 wd1 vss {cwire}
+Cw63 wd2 vss {cwire}
+Cw64 wd3 vss {cwire}
+Cw65 wd4 vss {cwire}
+Cw66 we vss {cwire}
+Cw67 web vss {cwire}
+Cw68 wl vss {cwire}
+Cw69 wlb vss {cwire}
+Cw70 clr5 vss {cwire}
+.ends dll_pfd
