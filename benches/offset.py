@@ -18,21 +18,32 @@ FREF = 800e6
 PERIOD = 1 / FREF
 PS = 1e-12
 SEEDS = range(1, 21)
-CELLS = ["dll_cp", "dll_bias", "dll_pd", "dll_tap", "dll_stage", "dll_comb"]
+CELLS = ["dll_cp", "dll_bias", "dll_pfd", "dll_guard", "dll_div", "dll_tap", "dll_stage",
+         "dll_comb", "dll_pd"]
 
 # Mismatch goes on the pump with its servo and follower, the bias block, the
 # detector and the t0 and t5 tap buffers, drawn in this order. The stages are
 # not in the deck: the skew is read at the tap inputs, so a stage's own delay
-# offset is line spread, not static error.
-COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pd_mm": "dll_pd",
-          "tap0_mm": "dll_tap", "tap5_mm": "dll_tap"}
-NOMINAL = list(COPIES.values())
+# offset is line spread, not static error. The guard and divider are drawn
+# but not placed, so the tap buffers keep the offsets that they had when the
+# deck held the whole detector.
+COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pfd_mm": "dll_pfd",
+          "guard_mm": "dll_guard", "div_mm": "dll_div", "tap0_mm": "dll_tap",
+          "tap5_mm": "dll_tap"}
+PLACED = ["cp_mm", "bias_mm", "pfd_mm", "tap0_mm", "tap5_mm"]
+NOMINAL = [COPIES[name] for name in PLACED]
 
 # nodes of the loop that the deck holds, loaded as the top level loads them
 TOP_NODES = ["t0", "t0b", "t5", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbcp", "late",
-             "inwin", "tq1", "tq2", "tq3", "tq4", "refdiv", "guard_en", "cp_en",
-             "trim0", "trim1", "trim2", "trim3"]
+             "inwin", "divclk", "guard_en", "cp_en", "trim0", "trim1", "trim2", "trim3"]
 TOP_HELD = ["Xline", "Xpd", "Xcp", "Xbias"]
+
+# The deck holds the detector's core alone (dll_pfd). The guard's outputs are
+# static in lock, so they are held at the lock pattern's levels, and the
+# guard's sampler clocks and the divider's clock load the core's drivers as
+# gates of their own size.
+GUARD_NODES = ["c0s", "c0w", "pass", "long", "short"]
+GUARD_LOCKED = {"pass": True, "long": False, "short": False}
 
 # The stage edges come through 1 kOhm, the output resistance of a small kit
 # buffer, which keeps the tap input's kickback on its node without slowing
@@ -292,8 +303,13 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guide
     supply = f"pwl(0 0 {POWER_UP:.4e} {{vdd}})" if power_up else "{vdd}"
 
     # detector inputs that the deck does not move, as in lock
-    statics = {"guard_en": True, "t1": False, "t2": False, "t3": True, "t4": True}
-    lines = [f"v{node} {node} 0 {supply if high else 0}" for node, high in statics.items()]
+    # The guard's outputs come through 1 kOhm, about the output resistance of
+    # its 2-fin gates. They feed the up and dn gates alike, so what little the
+    # output gates kick back onto them moves up and dn together.
+    lines = [f"vguard_en guard_en 0 {supply}"]
+    for node, high in GUARD_LOCKED.items():
+        lines.append(f"v{node}_src {node}_src 0 {supply if high else 0}")
+        lines.append(f"R{node}_src {node}_src {node} 1k")
     lines.append("vpreset preset 0 0")
     lines.append(f"ven cp_en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
     for bit in range(4):
@@ -325,9 +341,10 @@ Xt0 vdd 0 n0 t0 t0b {tap0}
 Xt5 vdd 0 n5 t5 t5b {tap5}
 
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.pump_code(setup['band']))} {bias}
-Xpd vdd 0 t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 refdiv {pd}
+Xpd vdd 0 t0 t5 guard_en pass long short up upb dn dnb late inwin c0s c0w divclk {pd}
 Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
 {setup["top_loads"]}
+{setup["guard_loads"]}
 .option chgtol=1e-16
 {held}
 .control
@@ -590,9 +607,11 @@ def bench_setup(root, band, vctrl, vdd):
                   + loads.node_loads(cells + line_text, "dll_line", ["n5"], ["Xs5", "Xt5"],
                                      "l5"))
     top_loads = loads.node_loads(cells + line_text + top, "dll_top", TOP_NODES, TOP_HELD, "top")
+    guard_loads = loads.node_loads(cells, "dll_pd", GUARD_NODES, ["Xpfd"], "pd")
     edges = measure_edges(root, band, vctrl, vdd, spice.cell_netlist(linedeck.CELLS[:-1]),
                           line_text)
-    return {"cells": cells, "line_loads": line_loads, "top_loads": top_loads, "edges": edges,
+    return {"cells": cells, "line_loads": line_loads, "top_loads": top_loads,
+            "guard_loads": guard_loads, "edges": edges,
             "vdd": vdd, "vctrl": vctrl, "band": band,
             "step": decks.max_step(spice.corner_name())}
 
@@ -647,7 +666,7 @@ class Runner:
         if seed == 0:
             return "", NOMINAL
         varied, _ = mismatch.vary(self.setup["cells"], COPIES, seed)
-        return varied, list(COPIES)
+        return varied, PLACED
 
     def deck(self, seed, segments, folder, name):
         """One deck of a seed from its own operating point, with its fallback; rows and CPU.
