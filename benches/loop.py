@@ -48,6 +48,10 @@ DRIFT_LIMIT = 0.05e-12
 # 0.63 of the CPU, but the gain after the step rose from 0.364 to 0.390, which
 # moved bw_mhz from 58.7 to 64.3 MHz and the model's distance from 16 to 25 %.
 STEP_LIMIT = {"tt": 4e-12}
+# A detector output is read 0.4 of a period after t0 and must have sat at one
+# rail over the fifth of a period before, which the samplers reach within
+# about 50 ps of t0
+LEVEL_HOLD = 0.2
 # The detector's outputs are ports of dll_top, so they carry the bench's net names
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
           "inwin", "late", "tq1", "tq2", "tq3", "tq4", "refdiv", "xdut.vbcp", "xdut.xcp.dump",
@@ -170,6 +174,22 @@ def output_duty(time, clk_out, vdd, start, stop):
             "duty_spread_pct": 100 * float(np.max(shares) - np.min(shares))}
 
 
+def detector_flags(time, data, sample, vdd, period):
+    """The detector's outputs at the sample times, each read only where it has settled.
+
+    A slow start leaves an output between the rails for the first cycles, so
+    a read counts only after the output has sat at one rail for LEVEL_HOLD of
+    a period. An unsettled read is False, which no lock cycle can hold.
+    Returns the flags and the cycles in which any output had not settled.
+    """
+    flags, unsettled = {}, np.zeros(np.size(sample), dtype=bool)
+    for name in ("inwin", "late", "tq1", "tq2", "tq3", "tq4"):
+        flags[name], settled = waves.settled_levels(time, data[f"v({name})"], sample, vdd,
+                                                    LEVEL_HOLD * period)
+        unsettled |= ~settled
+    return flags, unsettled
+
+
 def logic_sees_lock(inwin, tq1, tq2, tq3, tq4):
     """Cycles in which the window reads high and the taps read 0011."""
     return (np.asarray(inwin, dtype=bool) & ~np.asarray(tq1, dtype=bool)
@@ -225,8 +245,7 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     # read the detector's outputs once a cycle, well after t0 has clocked them
     before = t0[t0 < step_time - period]
     sample = before + 0.4 * period
-    flags = {name: waves.levels_at(t, data[f"v({name})"], sample, vdd)
-             for name in ("inwin", "late", "tq1", "tq2", "tq3", "tq4")}
+    flags, unsettled = detector_flags(t, data, sample, vdd, period)
     logic_ok = logic_sees_lock(flags["inwin"], flags["tq1"], flags["tq2"], flags["tq3"],
                                flags["tq4"])
 
@@ -248,9 +267,14 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
                                   flags["tq3"], flags["tq4"])
         problem = (f"the phase holds from {phase_lock * 1e9:.1f} ns, but the logic never sees "
                    f"lock (inwin high in {np.mean(flags['inwin']) * 100:.0f} % of cycles, "
-                   f"tq 0011 in {np.mean(pattern) * 100:.0f} %)")
+                   f"tq 0011 in {np.mean(pattern) * 100:.0f} %, "
+                   f"{np.count_nonzero(unsettled)} cycles with an output between the rails)")
     locked_at = phase_lock if logic_lock is None else logic_lock
     first = int(np.searchsorted(before, locked_at))
+    stray = np.flatnonzero(unsettled[first:])
+    if stray.size:
+        raise SimError(f"a detector output lies between the rails in {stray.size} cycles of "
+                       f"lock, first at {sample[first + stray[0]]:.6g} s")
 
     # static error over the last cycles before the step, where it drifts least
     window = before[-(SPE_CYCLES + 1):]

@@ -402,6 +402,37 @@ def levels_at(time, value, at, vdd, low=0.3, high=0.7):
     return sampled >= high
 
 
+def settled_levels(time, value, at, vdd, hold, low=0.3, high=0.7):
+    """Logic levels of a node at the given times, and whether it sat at one rail before each.
+
+    A read counts only where the node stayed below low or above high (shares
+    of vdd) over the whole span hold before it. Returns (levels, settled);
+    a level that did not settle reads False.
+    """
+    time, value = _pair(time, value)
+    at = np.asarray(at, dtype=float)
+    if at.ndim != 1 or not np.all(np.isfinite(at)):
+        raise ValueError("sample times must be a finite one-dimensional list")
+    if not (math.isfinite(hold) and hold > 0):
+        raise ValueError(f"hold must be positive, not {hold!r}")
+    if at.size and (at[0] - hold < time[0] or at[-1] > time[-1]):
+        raise ValueError(f"sample times [{at[0]}, {at[-1]}] with {hold:.4g} s before them "
+                         f"lie outside the data [{time[0]}, {time[-1]}]")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply must be positive, not {vdd!r}")
+    levels = np.zeros(at.size, dtype=bool)
+    settled = np.zeros(at.size, dtype=bool)
+    for index, moment in enumerate(at):
+        inside = (time > moment - hold) & (time < moment)
+        span = np.concatenate((np.interp([moment - hold], time, value), value[inside],
+                               np.interp([moment], time, value))) / vdd
+        if np.all(span >= high):
+            levels[index] = settled[index] = True
+        elif np.all(span <= low):
+            settled[index] = True
+    return levels, settled
+
+
 def divider_halves(time, value, level, period, start, stop=None):
     """Times between successive edges of a divided clock within [start, stop], in periods."""
     time, value = _pair(time, value)
