@@ -4,17 +4,21 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit mos signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # everything CI runs
-test: unit pending signoff
+test: unit mos pending signoff
 
 unit: build/python.stamp
 	$(PYTHON) -m pytest -q tests
+
+# MOS devices of every block, and of every deck that earlier runs left under build
+mos: build/python.stamp
+	$(PYTHON) benches/moscount.py build
 
 signoff: build/python.stamp
 	signoff run -j 4 $(CONFIG)
