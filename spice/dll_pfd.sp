@@ -98,9 +98,8 @@ Cw5 s vss {cwire}
 Cw6 sb vss {cwire}
 .ends pd_dffr
 
-* The tap samplers and the guard decode sit in dll_guard, which takes its
-* clocks from c0s and c0w and drives pass, long and short back into the
-* output gates.
+* The tap samplers (dll_sample) take their clocks from c0s and c0w, and the
+* guard decode (dll_guard) drives pass, long and short into the output gates.
 .subckt dll_pfd vdd vss t0 t5 guard_en pass long short up upb dn dnb late inwin c0s c0w
 + divclk
 

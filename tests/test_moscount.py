@@ -47,7 +47,7 @@ def test_a_garbled_netlist_fails(text, words):
 
 def test_the_project_blocks_add_up():
     counts = moscount.block_counts()
-    assert counts["dll_pd"] == counts["dll_pfd"] + counts["dll_guard"]
+    assert counts["dll_pd"] == counts["dll_pfd"] + counts["dll_sample"] + counts["dll_guard"]
     assert counts["dll_top"] == (counts["dll_line"] + counts["dll_pd"] + counts["dll_div"]
                                  + counts["dll_cp"] + counts["dll_bias"] + counts["dll_comb"]
                                  + counts["dll_obuf"])

@@ -13,12 +13,12 @@ KIT_OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
 LIMITS = ROOT / "signoff/iriedge.limits.toml"
 
-LEAF_CELLS = ["dll_pfd", "dll_guard", "dll_div", "dll_cp", "dll_bias", "dll_stage",
+LEAF_CELLS = ["dll_pfd", "dll_sample", "dll_guard", "dll_div", "dll_cp", "dll_bias", "dll_stage",
               "dll_tap", "dll_comb", "dll_obuf"]
 
 # Levels between the leaf cells and the decks, with the leaf cells under each.
 # signoff's netlist holds leaf cells only, so a parent's own file is added.
-PARENTS = {"dll_pd": ["dll_pfd", "dll_guard"]}
+PARENTS = {"dll_pd": ["dll_pfd", "dll_sample", "dll_guard"]}
 
 
 class SimError(RuntimeError):
