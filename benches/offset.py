@@ -18,31 +18,36 @@ FREF = 800e6
 PERIOD = 1 / FREF
 PS = 1e-12
 SEEDS = range(1, 21)
-CELLS = ["dll_cp", "dll_bias", "dll_pfd", "dll_guard", "dll_div", "dll_tap", "dll_stage",
-         "dll_comb", "dll_pd"]
+CELLS = ["dll_cp", "dll_bias", "dll_pfd", "dll_sample", "dll_guard", "dll_div", "dll_tap",
+         "dll_stage", "dll_comb", "dll_pd"]
 
 # Mismatch goes on the pump with its servo and follower, the bias block, the
 # detector and the t0 and t5 tap buffers, drawn in this order. The stages are
 # not in the deck: the skew is read at the tap inputs, so a stage's own delay
-# offset is line spread, not static error. The guard and divider are drawn
-# but not placed, so the tap buffers keep the offsets that they had when the
-# deck held the whole detector.
+# offset is line spread, not static error. The guard decode and divider are
+# drawn but not placed, so the tap buffers keep the offsets that they had
+# when the deck held the whole detector.
 COPIES = {"cp_mm": "dll_cp", "bias_mm": "dll_bias", "pfd_mm": "dll_pfd",
-          "guard_mm": "dll_guard", "div_mm": "dll_div", "tap0_mm": "dll_tap",
-          "tap5_mm": "dll_tap"}
-PLACED = ["cp_mm", "bias_mm", "pfd_mm", "tap0_mm", "tap5_mm"]
+          "sample_mm": "dll_sample", "guard_mm": "dll_guard", "div_mm": "dll_div",
+          "tap0_mm": "dll_tap", "tap5_mm": "dll_tap"}
+PLACED = ["cp_mm", "bias_mm", "pfd_mm", "sample_mm", "tap0_mm", "tap5_mm"]
 NOMINAL = [COPIES[name] for name in PLACED]
 
 # nodes of the loop that the deck holds, loaded as the top level loads them
 TOP_NODES = ["t0", "t0b", "t5", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbcp", "late",
-             "inwin", "divclk", "guard_en", "cp_en", "trim0", "trim1", "trim2", "trim3"]
+             "inwin", "tq1", "tq2", "tq3", "tq4", "divclk", "guard_en", "cp_en",
+             "trim0", "trim1", "trim2", "trim3"]
 TOP_HELD = ["Xline", "Xpd", "Xcp", "Xbias"]
 
-# The deck holds the detector's core alone (dll_pfd). The guard's outputs are
-# static in lock, so they are held at the lock pattern's levels, and the
-# guard's sampler clocks and the divider's clock load the core's drivers as
-# gates of their own size.
-GUARD_NODES = ["c0s", "c0w", "pass", "long", "short"]
+# The deck holds the detector's core (dll_pfd) and the tap samplers that its
+# t0 drivers clock (dll_sample), with t1 to t4 at the lock pattern. The guard
+# decode's outputs are static in lock, so they are held at its levels, and
+# the decode's inputs and the divider's clock are loads as gates of their own
+# size. The samplers stay because gates of their size in place of their
+# clocks moved the nominal zero by +0.13 ps.
+DETECTOR_NODES = ["c0s", "c0w", "pass", "long", "short", "tq1", "tq2", "tq3", "tq4", "tq3b"]
+DETECTOR_HELD = ["Xpfd", "Xsample"]
+TAPS_LOCKED = {"t1": False, "t2": False, "t3": True, "t4": True}
 GUARD_LOCKED = {"pass": True, "long": False, "short": False}
 
 # The stage edges come through 1 kOhm, the output resistance of a small kit
@@ -294,7 +299,7 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guide
     voltages (start_lines). Without it the supply ramps up and the run
     starts from zero. The run ends tail after the last t0 edge.
     """
-    cp, bias, pd, tap0, tap5 = names
+    cp, bias, pd, sample, tap0, tap5 = names
     vdd = setup["vdd"]
     rises = t0_rises(len(cycles))
     skews = np.array([cycle[1] for cycle in cycles])
@@ -305,8 +310,10 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guide
     # detector inputs that the deck does not move, as in lock
     # The guard's outputs come through 1 kOhm, about the output resistance of
     # its 2-fin gates. They feed the up and dn gates alike, so what little the
-    # output gates kick back onto them moves up and dn together.
+    # output gates kick back onto them moves up and dn together: held so, the
+    # nominal zero lay within 0.03 ps of the whole detector's at tt.
     lines = [f"vguard_en guard_en 0 {supply}"]
+    lines += [f"v{node} {node} 0 {supply if high else 0}" for node, high in TAPS_LOCKED.items()]
     for node, high in GUARD_LOCKED.items():
         lines.append(f"v{node}_src {node}_src 0 {supply if high else 0}")
         lines.append(f"R{node}_src {node}_src {node} 1k")
@@ -342,9 +349,10 @@ Xt5 vdd 0 n5 t5 t5b {tap5}
 
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.pump_code(setup['band']))} {bias}
 Xpd vdd 0 t0 t5 guard_en pass long short up upb dn dnb late inwin c0s c0w divclk {pd}
+Xsample vdd 0 t1 t2 t3 t4 c0s c0w tq1 tq2 tq3 tq4 tq3b {sample}
 Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
 {setup["top_loads"]}
-{setup["guard_loads"]}
+{setup["detector_loads"]}
 .option chgtol=1e-16
 {held}
 .control
@@ -607,11 +615,11 @@ def bench_setup(root, band, vctrl, vdd):
                   + loads.node_loads(cells + line_text, "dll_line", ["n5"], ["Xs5", "Xt5"],
                                      "l5"))
     top_loads = loads.node_loads(cells + line_text + top, "dll_top", TOP_NODES, TOP_HELD, "top")
-    guard_loads = loads.node_loads(cells, "dll_pd", GUARD_NODES, ["Xpfd"], "pd")
+    detector_loads = loads.node_loads(cells, "dll_pd", DETECTOR_NODES, DETECTOR_HELD, "pd")
     edges = measure_edges(root, band, vctrl, vdd, spice.cell_netlist(linedeck.CELLS[:-1]),
                           line_text)
     return {"cells": cells, "line_loads": line_loads, "top_loads": top_loads,
-            "guard_loads": guard_loads, "edges": edges,
+            "detector_loads": detector_loads, "edges": edges,
             "vdd": vdd, "vctrl": vctrl, "band": band,
             "step": decks.max_step(spice.corner_name())}
 
