@@ -308,6 +308,124 @@ that a change may move a seed. The target needs a deck that costs a
 fraction of today's a cycle, for example a detector whose samplers for t1 to t4 are not in the
 deck, which the architecture would have to allow.
 
+Detector core alone
+~~~~~~~~~~~~~~~~~~~
+
+The detector is now four leaf blocks (phase detector guide): ``dll_pfd``, which sets the static
+error, ``dll_sample`` with the t1 to t4 samplers, ``dll_guard`` with the guard decode, and
+``dll_div``, the reference divider. The offset deck holds ``dll_pfd`` and ``dll_sample``, with the
+guard's outputs held at their lock levels and the decode's and divider's input gates as loads
+(offset bench guide). That takes the deck from 599 to 504 MOS. A first form of the deck also put
+gates in place of the samplers' clocks (450 MOS), which moved the nominal zero by +0.13 ps
+(failure notes). Three runs of ``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset
+--corner tt``, one after the other on one machine at a load average of 2 to 6 on 8 cores, compare
+as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole detector (c75cf40)
+     - Core, sampler clocks as gates (7476316, withdrawn)
+     - Core and samplers (85b30dd)
+   * - MOS in a read deck
+     - 599
+     - 450
+     - 504
+   * - ``cpu_s_per_cycle``
+     - 5.93
+     - 4.68
+     - 4.49
+   * - ``cycles_per_seed``
+     - 14.70
+     - 13.95
+     - 13.95
+   * - ``cpu_min``
+     - 36.3
+     - 28.0
+     - 26.1
+   * - ``wall_min``
+     - 21.5
+     - 15.9
+     - 14.6
+   * - ``spe_worst_ps`` (seed)
+     - 6.60 (20)
+     - 5.02 (10)
+     - 6.33 (1)
+   * - ``spe_sigma_ps``
+     - 2.61
+     - 2.57
+     - 2.86
+   * - ``spe_sigma_pretrim_ps``
+     - 5.71
+     - 5.27
+     - 5.24
+   * - ``sampler_offset_sigma_ps``
+     - 2.31
+     - 2.13
+     - 2.14
+   * - nominal power-up zero at code 8
+     - +0.36
+     - +0.51
+     - +0.35
+   * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
+     - +0.47, -0.84
+     - +0.64, -0.70
+     - +0.66, -1.07
+   * - ``start_gap_ps``
+     - 0.11
+     - 0.13
+     - 0.31
+   * - ``trim_step_ps``
+     - 1.82
+     - 1.84
+     - 1.87
+
+A cycle costs about a fifth less, a little more than the share of devices that the deck lost
+(16 %), and the machine's load differed between the runs. The pump, bias block and tap buffers of
+every seed carry the same offsets as before, but the detector's devices are drawn in a new order,
+so each seed's detector differs. The seeds' errors before the trim agree with the former run's
+to within 1.60 ps rms (correlation 0.96), the size of the detector's path skew, so the worst seed
+and the sigma after the trim move by the new draw, not by the design. The nominal power-up zero
+stays within 0.01 ps. The nominal reads from the settled state (code 8 and code 12) lie about
+0.19 ps later than before, likely because the divider's four-cycle charge pattern, one phase of
+which every read used to see, has left the deck. This was not run on its own.
+
+Devices by deck
+~~~~~~~~~~~~~~~
+
+``make mos`` counts the MOS devices of every block in ``spice/`` through its instances, and of
+every deck that the last runs left under ``build``. The divider and the guard left only the decks
+that do not use them. The loop, ripple and PD decks keep the whole detector and the divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - MOS, c75cf40
+     - MOS, 85b30dd
+   * - loop (and ripple), the whole ``dll_top`` with the bench's load
+     - 968
+     - 968
+   * - offset read and power-up
+     - 599
+     - 504
+   * - offset pump settling
+     - 217
+     - 217
+   * - model bench's PD deck
+     - 383
+     - 300
+   * - PD bench
+     - 682
+     - 682
+   * - line decks of the band search and stage edges
+     - 451
+     - 451
+
+The loop bench at tt on 7476316 (``signoff sim``, one process) took 17.1 CPU-minutes, 11.2
+CPU-seconds a loop cycle, on the same 968 MOS as before.
+
 Spur bench
 ----------
 

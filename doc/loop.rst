@@ -16,6 +16,13 @@ Figures
 Every figure in lock is read over the static-error window, the last 16 reference cycles before
 the step, from the t0 edge that opens it to the t0 edge that closes it.
 
+The detector's outputs (``inwin``, ``late`` and ``tq1`` to ``tq4``) are read once a cycle, 0.4 of a
+period after t0. A read counts only where the output has stayed at one rail, below 30 % or above
+70 % of the supply, over the fifth of a period before it. A slow start can leave an output between
+the rails in the first cycles (on a line scaled by 3.6 one read 0.412 V at 0.5 ns and stopped the bench), and
+such a cycle counts as one in which the logic does not see lock. Once the loop has locked, an
+output between the rails fails the bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 72

@@ -14,11 +14,28 @@ Testbench
 
 Only the blocks that set the static error are in the deck:
 
-- the phase detector ``dll_pd``, with ``t1`` to ``t4`` held at the locked pattern (0011) so that
-  the false-lock guard passes the PFD,
+- the detector's core ``dll_pfd``: the t0 and t5 receivers and their fan-out, the PFD with its
+  reset and clear paths, the ``late`` and window samplers and the ``up`` and ``dn`` output gates,
+- the tap samplers ``dll_sample``, with ``t1`` to ``t4`` held at the locked pattern (0011),
+  because their clocks load the t0 drivers ``c0s`` and ``c0w``,
 - the pump ``dll_cp`` with its replica servo and dump follower, its enable and its 4-bit trim,
 - the bias block ``dll_bias``, which makes ``vbcp`` for the pump,
 - the t0 and t5 tap buffers ``dll_tap``.
+
+The guard decode (``dll_guard``) and the reference divider (``dll_div``) are left out. In lock
+the guard reads 0011 and holds ``pass`` high and ``long`` and ``short`` low, so the deck holds
+these three inputs of the output gates at those levels through 1 kOhm, about the output
+resistance of the guard's 2-fin gates. The output gates themselves are in the deck, so ``up`` and
+``dn`` pass through the same devices as in the loop. The decode's inputs on ``tq1`` to ``tq4``
+and the divider's clock on ``divclk`` are replaced by their gates (table below). The deck holds
+504 MOS against 599 when it held the whole detector.
+
+The tap samplers stay because gates of their size do not stand in for their clocks. In nominal
+start-up decks at tt (the power-up of the bench, 28 cycles) the whole detector with the divider
+gave a zero-charge skew of +0.36 ps, the whole detector with the divider's clock gates +0.38 ps,
+the core with the real samplers and the held guard outputs +0.35 ps, and the core with gates in
+place of the samplers' clocks +0.51 ps. The held guard outputs and the divider's clock gates
+therefore move the zero by under 0.03 ps, and the samplers' clock gates by +0.13 ps.
 
 A source holds ``vctrl``, and the charge that it takes in over a period centred on each t0 edge
 is the pump's net charge in that cycle. The stages are not in the deck. Each tap buffer's input
@@ -41,6 +58,16 @@ the bench:
    * - ``t0``, ``t0b``, ``t5``, ``t5b``
      - ``dll_top``: the combiner's pair on the tap and the wire
      - the same, for the combiner's devices
+   * - ``c0s``, ``c0w``, ``pass``, ``long``, ``short``
+     - ``dll_pd``: wires
+     - the wire capacitors
+   * - ``tq1`` to ``tq4``, ``tq3b``
+     - ``dll_pd`` and ``dll_top``: the guard decode's inputs and the wires
+     - each gate of the decode on the node, at its own size, with drain and source on its bulk,
+       and the wire capacitors
+   * - ``divclk``
+     - ``dll_top``: the clock of ``dll_div``
+     - the same, for the divider's first flop
    * - ``up``, ``dn``, ``vctrl``, ``vbcp``, ``late``, ``inwin`` and the other detector and pump
        nodes
      - ``dll_top``: wires
@@ -57,10 +84,15 @@ supply. The bench checks that the replayed edges at ``n0`` and ``n5`` keep these
 The band is the one whose line is nearest one period from below at mid-supply, found by a binary
 search with line bench decks, and ``vctrl`` is held at mid-supply.
 
-Mismatch is a threshold offset on every device of the pump, the bias block, the detector and the
-two tap buffers, drawn with a sigma of 25 mV over the square root of the fin count by the mismatch
-helper (seeds 1 to 20, NumPy's default generator), in that order. A stage's own delay offset is
-line spread and is read by the spur bench.
+Mismatch is a threshold offset on every device of the pump, the bias block, the detector's core
+and samplers and the two tap buffers, drawn with a sigma of 25 mV over the square root of the fin
+count by the mismatch helper (seeds 1 to 20, NumPy's default generator), in that order. The guard
+decode and the divider are drawn between the samplers and the tap buffers but not placed, so the
+pump, bias block and tap buffers of a seed keep the offsets that they had when the deck held the
+whole detector. The detector's own devices are drawn in the order of ``dll_pfd`` and
+``dll_sample``, which differs from that of the former single cell, so each seed's detector
+offsets changed with the split. A stage's own delay offset is line spread and is read by the spur
+bench.
 
 Start
 -----
@@ -85,9 +117,10 @@ The first cycle from that start lies within about 1 aC of the settled charge for
 to 8 aC away for some, so every read keeps one start cycle before its pair. In ten-cycle decks from
 that start at tt (seeds 1, 4, 5, 10 and 13, each at a code and skew that its walk read) the pair
 after the start cycle agreed with the mean of cycles 5 to 10 within 0.1 ps of skew, while the start
-cycle lay up to 8 aC away (seed 13 at code 4). The detector's reference divider gives the charge a
-pattern of up to about 4 aC that repeats every four cycles, and every read sees the same phase of
-it, which puts a pair within about 0.1 ps of the four-cycle mean.
+cycle lay up to 8 aC away (seed 13 at code 4). While the deck held the reference divider, its
+clock load moved with the divider's state and gave the charge a pattern of up to about 4 aC that
+repeated every four cycles. Every read saw the same phase of it, which put a pair within about
+0.1 ps of the four-cycle mean. The divider's clock gates in its place hold one load.
 
 The bench checks the start. The nominal zero-charge skew from its own operating point must lie
 within 0.5 ps of the power-up's (``start_gap_ps``), and the power-up's last two hold pairs must
@@ -214,6 +247,14 @@ time (2 when unset), one ngspice process and one run folder each.
 
 Results
 -------
+
+On the detector split into leaf blocks (85b30dd, the deck of the core and the samplers), the tt run
+gives a worst seed of 6.33 ps (seed 1) after the trim, a sigma of 2.86 ps after the trim and 5.24 ps
+before it, and 26.1 CPU-minutes, against 6.60 ps (seed 20), 2.61 and 5.71 ps and 36.3
+CPU-minutes for the whole detector on c75cf40 in a run beside it. The detector's offsets are a new
+draw (Testbench), so the seeds' errors before the trim moved by 1.60 ps rms and the worst seed
+changed. The nominal power-up zero stayed at +0.35 ps (+0.36 before). The bench CPU guide gives
+every figure of the three runs. The table below is of the whole detector.
 
 The figures are on the schematic's transistors, on the netlists of 183cab3, which later commits
 leave unchanged. Each column is from

@@ -2,11 +2,52 @@ Phase detector
 ==============
 
 ``dll_pd`` compares the rising edge of the last tap ``t5`` with the nearest rising edge of the
-first tap ``t0`` and drives the charge pump switches. The same cell samples the taps for the
-control logic, tells whether t5 lies within a window about t0, forces the pump while the
-false-lock guard is enabled, and divides t0 by 32 for the reference monitor. It is built of own
-transistors in ``spice/dll_pd.sp``: static master-slave flops with reset for the PFD and the two
+first tap ``t0`` and drives the charge pump switches. It also samples the taps for the control
+logic, tells whether t5 lies within a window about t0, and forces the pump while the false-lock
+guard is enabled. A separate block, ``dll_div``, divides t0 by 32 for the reference monitor. All
+of them are built of own transistors: static master-slave flops with reset for the PFD and the two
 slow divider stages, TSPC flops for the samplers and the fast divider stages, and static gates.
+
+``dll_pd`` is a parent of three leaf blocks, so that a deck can hold the part that sets the
+static phase error without the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contains
+     - MOS
+   * - ``dll_pfd``
+     - ``spice/dll_pfd.sp``
+     - t0 and t5 receivers and their alike fan-out, the PFD with its reset and clear paths, the
+       ``late`` and window samplers, and the ``up`` and ``dn`` output gates
+     - 181
+   * - ``dll_sample``
+     - ``spice/dll_sample.sp``
+     - t1 to t4 receivers and the four tap samplers, clocked from ``c0s`` and ``c0w``
+     - 60
+   * - ``dll_guard``
+     - ``spice/dll_guard.sp``
+     - the guard decode, which drives ``pass``, ``long`` and ``short`` into the output gates
+     - 26
+   * - ``dll_pd``
+     - ``spice/dll_pd.sp``
+     - the three blocks, with the wires of ``c0s``, ``c0w``, ``pass``, ``long``, ``short`` and
+       ``tq3b``
+     - 267
+   * - ``dll_div``
+     - ``spice/dll_div.sp``
+     - the divider by 32, placed in ``dll_top`` and clocked from ``divclk``
+     - 83
+
+The tap samplers take their clocks from ``c0s`` and ``c0w``, the drivers that also clock the
+clear delay and the ``late`` and window samplers, so these two nets cross between the blocks.
+The divider's clock inverter stays in ``dll_pfd``, because it is the t0 side's twin of the spare
+inverter on t5. The split moved no device: flattened, ``dll_pd`` and ``dll_div`` hold the 350 MOS
+and 181 capacitors of the former single cell on the same nets. The leaf blocks have their own
+gate cells (``pd_*``, ``sample_*``, ``guard_*`` and ``div_*``), so each file stands alone. ``make mos`` prints
+the MOS count of every block and of every deck that earlier runs left under ``build``.
 
 Ports
 -----
@@ -35,9 +76,10 @@ Ports
    * - ``tq1`` to ``tq4``
      - out
      - t1 to t4 sampled on the rising edge of t0. Locked reads 0011 (``tq[3:0]`` = 4'b1100)
-   * - ``refdiv``
+   * - ``divclk``
      - out
-     - t0 divided by 32
+     - t0 through an inverter, the clock of ``dll_div``, whose output ``refdiv`` is t0 divided by
+       32
 
 Operation
 ---------
@@ -83,6 +125,7 @@ Testbench
 ``make pd CORNER=tt`` runs ``benches/pd.py`` at one corner (``tt``, ``ss_hot`` or ``ff_cold``).
 Each tap is driven from a source with 20 ps edges through the bench's INVx2- and INVx4-sized
 inverters and a ``dll_tap`` buffer, and the taps are loaded by ``dll_comb`` as in ``dll_top``.
+``dll_div`` hangs on ``divclk`` as in ``dll_top``, so the deck checks ``refdiv`` too.
 The outputs ``up``, ``upb``, ``dn`` and ``dnb`` drive a real ``dll_cp`` with the pump enabled,
 biased by ``dll_bias``, while a bench source holds ``vctrl`` at mid-supply. The pump and bias start
 from their own operating point.
@@ -319,7 +362,10 @@ Mismatch testbench
 nominal devices and one a seed, two at a time (``IRIEDGE_WORKERS``), and each seed's detector is
 a copy of ``dll_pd`` with a threshold offset drawn on every device by the mismatch helper
 (25 mV over the square root of the fin count, NumPy's default generator). ``PD_SEEDS=N`` takes
-seeds 1 to N alone, for a quick look while sizing.
+seeds 1 to N alone, for a quick look while sizing. The divider is not in these decks, and since
+the split into leaf blocks the draws follow the order of ``dll_pfd``, ``dll_sample`` and
+``dll_guard``, so a seed's detector differs from the one that the same seed gave before (the
+figures below).
 
 The deck holds the detector, driven on t0 and t5 by nominal ``dll_tap`` buffers behind the bench's
 INVx2- and INVx4-sized inverters, so the receivers see the slew of a real tap. The taps are
