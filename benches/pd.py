@@ -138,7 +138,7 @@ def supplies():
     return "\n".join(lines)
 
 
-def deck(header, cells, delays, probe, corner):
+def deck(header, cells, delays, probe, corner, step=None):
     stop = QUIET + PERIOD * (len(delays) + 0.5)
     taps = " ".join(f"t{tap}" for tap in range(6))
     tapbs = " ".join(f"t{tap}b" for tap in range(6))
@@ -174,7 +174,7 @@ vhold vctrl 0 {{vdd/2}}
 {loads}
 
 .control
-tran {decks.max_step(corner):.3g} {stop:.5e} uic
+tran {step or decks.max_step(corner):.3g} {stop:.5e} uic
 wrdata {probe} {saved} i(vhold) i(vpd)
 .endc
 .end
@@ -798,13 +798,22 @@ def main():
               f"and {len(runs['fine'])} fine sweep cycles")
 
     # A deck that fails is reported and leaves the others to be measured
+    # All three decks stopped on guard_en at the 5 ps step of tt (failure notes)
+    # and ran at 4 ps, so a stopped deck runs again at the seed decks' steps.
     def run_one(name):
         begin = time.time()
-        try:
-            spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
-        except spice.SimError as error:
-            check(False, f"{name}: {error}")
-            return False
+        steps = [step for step in SEED_STEPS if step <= decks.max_step(corner)]
+        for index, step in enumerate(steps):
+            try:
+                spice.run(deck(header, cells, runs[name], f"{name}.txt", corner, step), folder,
+                          name)
+                break
+            except spice.SimError as error:
+                if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                    check(False, f"{name}: {error}")
+                    return False
+                spice.log(f"{name}: deck stopped, running it again at a "
+                          f"{steps[index + 1] / PS:.1f} ps maximum step")
         spice.log(f"{name} ran in {time.time() - begin:.0f} s")
         return True
 

@@ -1013,3 +1013,27 @@ band 2 the gain run gave K = 0.185, so four time constants came to 20 cycles, an
 cycles began only four cycles after the pump's enable. The held error rose from -2.35 ps at the
 enable to +0.90 ps about 13 cycles later and then held within 0.01 ps. The drift cycles now follow
 the four time constants (36 held cycles at that K). This change has not yet been run.
+
+Offset deck: gates in place of the tap samplers' clocks
+-------------------------------------------------------
+The first offset deck without the guard put gates of the tap samplers' clock devices on ``c0s``
+and ``c0w``, with drain and source on their bulk, in place of the four samplers. Its nominal
+zero-charge skew at tt came out +0.15 ps from the whole detector's (+0.51 against +0.36 ps in the
+benches' power-up deck). Start-up decks that put each part back in turn traced the move to those
+gates alone (+0.13 ps), while the guard's outputs held through 1 kOhm and gates in place of the
+divider's clock moved it by under 0.03 ps. A TSPC clock input's charge depends on the flop's
+internal nodes, which a bare gate does not have, and ``c0s`` and ``c0w`` hang on the t0 receiver
+that also clocks the PFD. The deck now holds the real tap samplers (``dll_sample``) with t1 to t4
+at the lock pattern, as the whole detector did, at 504 MOS against 450.
+
+PD bench stops on ``guard_en`` at tt
+------------------------------------
+``make pd CORNER=tt`` stopped in all three decks with "timestep too small" naming ``guard_en``
+(cases at 3.68 ns, sweep at 18.28 ns, fine at 23.28 ns). The cases deck written from the
+single-cell detector of c75cf40 stops at the same 3.68 ns on the same node, so the stop is older
+than the split into leaf blocks. The bench had last passed on the netlists of 14a95a0, before the
+pump's resize and sink trim. ``guard_en`` is a static input through 1 kOhm with only ``cwire`` on
+it, and it feeds the gates of both output AOIs. The cause is not found. The same three decks of
+the split detector ran through at a 4 ps maximum step and passed every check of the bench, so a
+stopped deck now runs again at 4 ps and then at 2 ps, as the seeded decks do. ``make pd`` has not
+been run whole since that change.

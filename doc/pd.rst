@@ -210,6 +210,15 @@ The slope ratio is the sharper test of a dead zone.
 Results
 -------
 
+After the split into leaf blocks (85b30dd), ``make pd CORNER=tt`` stopped in all three decks on
+``guard_en`` at the 5 ps step, as the deck from the single-cell detector of c75cf40 does (failure
+notes). The same decks run by hand at a 4 ps maximum step passed every check: ``up`` and ``dn``
+51.2 and 50.7 ps wide in lock with ``tq`` reading 0011 in every case, ``inwin`` high from -7.49 to
++8.52 ps, the ``late`` threshold at -0.19 and -0.56 ps on the rising and falling fine passes,
+``pd_gain`` 1.054, ``pump_slope_ratio`` 1.20, ``pump_residual_ps`` 0.28, and ``refdiv``
+toggling every 16.00 reference periods from ``dll_div``. The decks took 2.5, 8.6 and 10 minutes of
+wall time, one process each. The table below is from the earlier runs.
+
 The table gives ``make pd`` on the schematic transistors of ``dll_pd``, ``dll_cp``,
 ``dll_bias``, ``dll_tap`` and ``dll_comb`` with 1x wires, nominal devices and no mismatch. It
 was run on the present detector, with the six-inverter reset that ``spice/dll_pd.sp`` has held
