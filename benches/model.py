@@ -791,8 +791,9 @@ def main_model():
     noise_started = (time.time(), cpu_minutes())
     jitter = {}
     try:
-        jitter, _ = noise_bench.estimate(folder / "noise", top["band"], top["vctrl"],
-                                         noise_loop(params, top["band"], top["vctrl"]))
+        jitter, record = noise_bench.estimate(folder / "noise", top["band"], top["vctrl"],
+                                              noise_loop(params, top["band"], top["vctrl"]))
+        failures += [f"noise estimate: {text}" for text in record["failures"]]
     except (noise.NoiseError, spice.SimError, ValueError) as error:
         failures.append(f"noise estimate: {error}")
 
@@ -851,6 +852,8 @@ def noise_plot(path):
                                            noise_loop(params, band, vctrl))
     for name, value in figures.items():
         waves.figure(name, value)
+    if record["failures"]:
+        raise ModelError(f"noise estimate: {record['failures'][0]}")
     noise.plot(record, path)
     spice.log(f"wrote {path}")
 

@@ -1,6 +1,7 @@
 """Kick and device-noise runs of the random jitter estimate"""
 import json
 import math
+import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +20,14 @@ KICK_CYCLES = 10
 GAIN_CYCLES = 2
 CHECK_CYCLES = 2
 KICK_WIDTH = 4e-12
+# The kick runs take a 1 ps maximum step at every corner. At 4 ps the step
+# noise of one output-edge shift was 0.40 ps at tt and made up most of the
+# estimate.
+KICK_STEP = 1e-12
+# The repeat error of one shift must stay within this share of the smallest
+# shift that the kicks resolve
+REPEAT_SHARE = 0.1
+WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "2"))
 # Kick window about the node's 50 % crossing, in 10-90 % transition times.
 # A starved node still takes a third of the peak shift one transition time
 # before its crossing, because its input ramps as slowly.
@@ -165,18 +174,8 @@ wrdata {probe} {' '.join(f'v({node})' for node in probes())}
 
 def run_line(folder, name, band, vctrl, period, cycles, kicks, scale, step, stop):
     probe = f"{name}.txt"
-    deck = line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop)
-    try:
-        spice.run(deck, folder, name)
-    except spice.SimError as error:
-        # The reference driver's node can stop a run at 4 ps, and 2 ps passes.
-        # ngspice's message stays out of the log, because signoff voids a run
-        # that prints it even after a recovery.
-        if "timestep too small" not in str(error).lower() or step <= 2e-12:
-            raise
-        spice.log(f"{name}: stopped at a {step * 1e12:g} ps step, retrying at 2 ps")
-        spice.run(line_deck(band, vctrl, period, cycles, kicks, scale, probe, 2e-12, stop),
-                  folder, name)
+    spice.run(line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop),
+              folder, name)
     return waves.load(folder / probe)
 
 
@@ -433,6 +432,37 @@ def kick_checks(check, doubled, least=0.3e-12):
         raise NoiseError(f"stage kicks are not linear in the charge ({100 * linearity:.0f} % "
                          "rms from q to 2 q)")
     return linearity, float(np.sqrt(np.mean(np.square(residues))))
+
+
+def least_shift(kicks):
+    """Smallest, over kicked nodes and waves, of the largest shift that a node's kicks make.
+
+    Returns the shift in s and its (kind, wave).
+    """
+    peaks = {}
+    for kick in kicks:
+        try:
+            key = (kick["kind"], kick["wave"])
+            shift = abs(float(kick["gamma"]) * float(kick["charge"]))
+        except (KeyError, TypeError, ValueError):
+            raise NoiseError(f"a kick without its shift: {kick!r}") from None
+        if not math.isfinite(shift):
+            raise NoiseError(f"the {key[0]} kick on the {key[1]} wave has no finite shift")
+        peaks[key] = max(peaks.get(key, 0.0), shift)
+    if not peaks:
+        raise NoiseError("no kick shift to judge the repeat error against")
+    key = min(peaks, key=peaks.get)
+    return peaks[key], key
+
+
+def repeat_failure(repeat, least, key):
+    """Failure text when the repeat error exceeds a tenth of the smallest kick shift, else None."""
+    if not (math.isfinite(repeat) and repeat >= 0 and math.isfinite(least) and least > 0):
+        raise NoiseError(f"repeat error {repeat!r} and least shift {least!r} can't be compared")
+    if repeat <= REPEAT_SHARE * least:
+        return None
+    return (f"repeat error {repeat * 1e12:.3f} ps exceeds {REPEAT_SHARE:g} of the smallest "
+            f"kick shift, {least * 1e12:.3f} ps ({key[0]} on the {key[1]} wave)")
 
 
 # device noise at DC points
@@ -703,7 +733,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     PFD overlap ("overlap", s) and the loop capacitance ("cloop", F). No
     device is noisy in an ngspice transient, so the figures come from
     sensitivities of a noiseless run and .noise at DC points, never from
-    the jitter of a transient.
+    the jitter of a transient. The record's failures list the checks that
+    failed after the figures were made, so that the bench still prints them.
     """
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     started_cpu = usage.ru_utime + usage.ru_stime
@@ -715,7 +746,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
     period = 1 / fref
-    step = min(decks.max_step(corner), 4e-12)
+    step = KICK_STEP
     cycles = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES + GAIN_CYCLES
     stop = 100e-12 + (cycles + 0.5) * period
     workers = [folder / "worker0", folder / "worker1"]
@@ -744,7 +775,9 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     gain_cycle = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES
     vctrl_kick = {"kind": "vctrl", "node": "vctrl", "charge": VCTRL_KICK * loop["cloop"],
                   "time": 100e-12 + (gain_cycle + 0.9) * period}
-    with ThreadPoolExecutor(2) as pool:
+    if WORKERS < 1:
+        raise NoiseError(f"IRIEDGE_WORKERS must be at least 1, not {WORKERS}")
+    with ThreadPoolExecutor(min(WORKERS, 2)) as pool:
         single_job = pool.submit(run_line, workers[0], "kicks", band, vctrl, period, cycles,
                                  kicks + doubled_kicks + [vctrl_kick], 1.0, step, stop)
         noise_job = pool.submit(device_noise, workers[1], band, vctrl, vdd)
@@ -756,8 +789,12 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     for kick, gamma in zip(kicks, gammas):
         kick["gamma"] = gamma
     linearity, repeat = kick_checks(check, doubled)
-    spice.log(f"noise: {len(kicks)} kicks, stage kicks linear within {100 * linearity:.1f} % "
-              f"from q to 2 q, output-edge step noise {repeat * 1e12:.2f} ps")
+    least, least_key = least_shift(kicks)
+    failures = [text for text in [repeat_failure(repeat, least, least_key)] if text]
+    spice.log(f"noise: {len(kicks)} kicks at a {step * 1e12:g} ps step, stage kicks linear "
+              f"within {100 * linearity:.1f} % from q to 2 q, repeat error {repeat * 1e12:.3f} ps "
+              f"against a smallest shift of {least * 1e12:.3f} ps ({least_key[0]}, "
+              f"{least_key[1]})")
 
     # step noise: stage 0 is never kicked, so t0 should not move
     t0_steady = steady.crossings("t0", "rise")
@@ -802,8 +839,10 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     figures = {**jitter, "noise_line_error_ps": line_error * 1e12, "noise_vctrl_v": vctrl,
                "kick_floor_ps": floor * 1e12,
                "kick_linearity_pct": 100 * linearity, "kick_repeat_ps": repeat * 1e12,
+               "kick_shift_least_ps": least * 1e12, "kick_step_ps": step * 1e12,
                "kick_kv_ratio": kv_kick / abs(loop["kv"]), "noise_cpu_s_per_cycle": cpu_per_cycle}
     record.update({"corner": corner, "band": band, "vctrl": vctrl, "figures": figures,
+                   "failures": failures,
                    "bias_levels": bias_levels,
                    "kicks": [{key: value for key, value in kick.items()
                               if key not in ("after", "before")} for kick in kicks]})

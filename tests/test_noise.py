@@ -280,24 +280,6 @@ def test_combiner_noise_reaches_the_output_whole_on_the_worse_wave(loud):
     assert record["wave"] == loud
 
 
-def test_a_stopped_kick_run_retries_at_2_ps_without_the_ngspice_message(monkeypatch, tmp_path,
-                                                                        capsys):
-    decks = []
-
-    def run(deck, folder, name):
-        decks.append(deck)
-        if len(decks) == 1:
-            raise runs.spice.SimError("doAnalyses: TRAN:  Timestep too small; time = 5.9e-09")
-        return ""
-
-    monkeypatch.setattr(runs, "line_deck", lambda *args: args[7])
-    monkeypatch.setattr(runs.spice, "run", run)
-    monkeypatch.setattr(runs.waves, "load", lambda path: {"time": []})
-    runs.run_line(tmp_path, "kicks", 0, 0.35, 1.25e-9, 3, [], 1.0, 4e-12, 5e-9)
-    assert decks == [4e-12, 2e-12]
-    assert "too small" not in capsys.readouterr().err.lower()
-
-
 def test_a_repeated_kick_doubles_its_charge_and_moves_its_edges():
     kick = {"kind": "mid", "node": "xline.xs1.mid", "time": 5.0e-9, "charge": 0.1e-15,
             "cycle": 1, "after": ("xline.n2", "rise", 5.1e-9),
