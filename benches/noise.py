@@ -435,24 +435,29 @@ def kick_checks(check, doubled, least=0.3e-12):
 
 
 def least_shift(kicks):
-    """Smallest, over kicked nodes and waves, of the largest shift that a node's kicks make.
+    """Smallest, over the kick classes, of the largest shift that a class's kicks make.
 
-    Returns the shift in s and its (kind, wave).
+    Each class (stage, tap, comb) has its charges sized to move an edge by
+    about 1 ps at its most sensitive phase. Single nodes can stay far below
+    that on one wave, where their edge barely reaches clk_out, so the rule
+    is judged by class. Returns the shift in s and the class, node and wave
+    of that class's largest kick.
     """
     peaks = {}
     for kick in kicks:
         try:
-            key = (kick["kind"], kick["wave"])
+            group = kick["class"]
             shift = abs(float(kick["gamma"]) * float(kick["charge"]))
+            label = (group, kick["kind"], kick["wave"])
         except (KeyError, TypeError, ValueError):
             raise NoiseError(f"a kick without its shift: {kick!r}") from None
         if not math.isfinite(shift):
-            raise NoiseError(f"the {key[0]} kick on the {key[1]} wave has no finite shift")
-        peaks[key] = max(peaks.get(key, 0.0), shift)
+            raise NoiseError(f"the {label[1]} kick on the {label[2]} wave has no finite shift")
+        if group not in peaks or shift > peaks[group][0]:
+            peaks[group] = (shift, label)
     if not peaks:
         raise NoiseError("no kick shift to judge the repeat error against")
-    key = min(peaks, key=peaks.get)
-    return peaks[key], key
+    return min(peaks.values(), key=lambda peak: peak[0])
 
 
 def repeat_failure(repeat, least, key):
@@ -462,7 +467,7 @@ def repeat_failure(repeat, least, key):
     if repeat <= REPEAT_SHARE * least:
         return None
     return (f"repeat error {repeat * 1e12:.3f} ps exceeds {REPEAT_SHARE:g} of the smallest "
-            f"kick shift, {least * 1e12:.3f} ps ({key[0]} on the {key[1]} wave)")
+            f"kick shift, {least * 1e12:.3f} ps ({key[0]} kicks, {key[1]} on the {key[2]} wave)")
 
 
 # device noise at DC points
@@ -793,8 +798,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     failures = [text for text in [repeat_failure(repeat, least, least_key)] if text]
     spice.log(f"noise: {len(kicks)} kicks at a {step * 1e12:g} ps step, stage kicks linear "
               f"within {100 * linearity:.1f} % from q to 2 q, repeat error {repeat * 1e12:.3f} ps "
-              f"against a smallest shift of {least * 1e12:.3f} ps ({least_key[0]}, "
-              f"{least_key[1]})")
+              f"against a smallest shift of {least * 1e12:.3f} ps ({least_key[0]} kicks, "
+              f"{least_key[1]} on the {least_key[2]} wave)")
 
     # step noise: stage 0 is never kicked, so t0 should not move
     t0_steady = steady.crossings("t0", "rise")

@@ -292,50 +292,53 @@ def test_a_repeated_kick_doubles_its_charge_and_moves_its_edges():
     assert kick["time"] == 5.0e-9 and kick["charge"] == 0.1e-15
 
 
-def shifted_kick(kind, wave, shift_ps, charge=1e-16):
-    return {"kind": kind, "wave": wave, "charge": charge, "gamma": shift_ps * 1e-12 / charge}
+def shifted_kick(group, kind, wave, shift_ps, charge=1e-16):
+    return {"class": group, "kind": kind, "wave": wave, "charge": charge,
+            "gamma": shift_ps * 1e-12 / charge}
 
 
-def test_least_shift_is_the_smallest_node_peak_in_both_orders():
-    kicks = [shifted_kick("mid", "rise", 0.2), shifted_kick("mid", "rise", -1.4),
-             shifted_kick("amp", "fall", 0.6), shifted_kick("amp", "fall", 0.1),
-             shifted_kick("o1", "rise", 0.9, charge=3e-17)]
+def test_least_shift_is_the_smallest_class_peak_in_both_orders():
+    kicks = [shifted_kick("stage", "mid", "rise", 0.2), shifted_kick("stage", "out", "fall", -1.4),
+             shifted_kick("comb", "amp", "fall", 0.6), shifted_kick("comb", "o1", "rise", 0.01),
+             shifted_kick("tap", "tap_a", "rise", 0.9, charge=3e-17),
+             shifted_kick("tap", "tap_out", "fall", -0.3)]
     for order in (kicks, kicks[::-1]):
         least, key = runs.least_shift(order)
         print(f"least shift {least * 1e12:.3f} ps at {key}")
         assert least == pytest.approx(0.6e-12)
-        assert key == ("amp", "fall")
+        assert key == ("comb", "amp", "fall")
 
 
-@pytest.mark.parametrize("kicks", [[], [{"kind": "mid", "wave": "rise", "charge": 1e-16}],
-                                   [shifted_kick("mid", "rise", float("nan"))],
-                                   [{**shifted_kick("mid", "rise", 1.0), "gamma": "1e4x"}]])
+@pytest.mark.parametrize("kicks", [
+    [], [{"class": "stage", "kind": "mid", "wave": "rise", "charge": 1e-16}],
+    [shifted_kick("stage", "mid", "rise", float("nan"))],
+    [{**shifted_kick("stage", "mid", "rise", 1.0), "gamma": "1e4x"}]])
 def test_missing_or_garbled_kick_shifts_fail(kicks):
     with pytest.raises(noise.NoiseError):
         runs.least_shift(kicks)
 
 
 def test_repeat_error_just_within_a_tenth_passes():
-    assert runs.repeat_failure(0.0999e-12, 1e-12, ("amp", "fall")) is None
-    assert runs.repeat_failure(0.1e-12, 1e-12, ("amp", "fall")) is None
+    assert runs.repeat_failure(0.0999e-12, 1e-12, ("comb", "amp", "fall")) is None
+    assert runs.repeat_failure(0.1e-12, 1e-12, ("comb", "amp", "fall")) is None
 
 
 def test_repeat_error_just_over_a_tenth_fails():
-    text = runs.repeat_failure(0.1001e-12, 1e-12, ("amp", "fall"))
+    text = runs.repeat_failure(0.1001e-12, 1e-12, ("comb", "amp", "fall"))
     print(text)
-    assert "0.100 ps exceeds" in text and "1.000 ps (amp on the fall wave)" in text
+    assert "0.100 ps exceeds" in text and "1.000 ps (comb kicks, amp on the fall wave)" in text
 
 
 def test_repeat_error_against_the_old_4_ps_run_fails():
     # 0.40 ps of repeat error against shifts of about 1 ps, as at tt at a 4 ps step
-    assert runs.repeat_failure(0.40e-12, 1.0e-12, ("o2", "rise")) is not None
+    assert runs.repeat_failure(0.40e-12, 1.0e-12, ("comb", "o2", "rise")) is not None
 
 
 @pytest.mark.parametrize("repeat, least", [(float("nan"), 1e-12), (-1e-14, 1e-12),
                                            (1e-14, 0.0), (1e-14, float("inf"))])
 def test_repeat_error_that_cannot_be_judged_fails(repeat, least):
     with pytest.raises(noise.NoiseError):
-        runs.repeat_failure(repeat, least, ("amp", "fall"))
+        runs.repeat_failure(repeat, least, ("comb", "amp", "fall"))
 
 
 def test_kick_runs_step_at_2_ps_or_less():
