@@ -20,10 +20,10 @@ KICK_CYCLES = 10
 GAIN_CYCLES = 2
 CHECK_CYCLES = 2
 KICK_WIDTH = 4e-12
-# The kick runs take a 1 ps maximum step at every corner. At 4 ps the step
-# noise of one output-edge shift was 0.40 ps at tt and made up most of the
-# estimate.
-KICK_STEP = 1e-12
+# Maximum step of the kick runs. At 4 ps the step noise of one output-edge
+# shift was 0.40 ps at tt and made up most of the estimate. At 1 ps it was
+# 0.041 ps at ss_hot, over a tenth of the tap kicks' largest shift there.
+KICK_STEP = {"tt": 1e-12, "ss_hot": 0.5e-12, "ff_cold": 1e-12}
 # The repeat error of one shift must stay within this share of the smallest
 # shift that the kicks resolve
 REPEAT_SHARE = 0.1
@@ -751,7 +751,9 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
     period = 1 / fref
-    step = KICK_STEP
+    if corner not in KICK_STEP:
+        raise NoiseError(f"no kick step for corner {corner!r}")
+    step = KICK_STEP[corner]
     cycles = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES + GAIN_CYCLES
     stop = 100e-12 + (cycles + 0.5) * period
     workers = [folder / "worker0", folder / "worker1"]

@@ -341,8 +341,9 @@ def test_repeat_error_that_cannot_be_judged_fails(repeat, least):
         runs.repeat_failure(repeat, least, ("comb", "amp", "fall"))
 
 
-def test_kick_runs_step_at_2_ps_or_less():
-    assert 0 < runs.KICK_STEP <= 2e-12
+def test_kick_runs_step_at_2_ps_or_less_at_every_corner():
+    assert set(runs.KICK_STEP) == {"tt", "ss_hot", "ff_cold"}
+    assert all(0 < step <= 2e-12 for step in runs.KICK_STEP.values())
 
 
 def test_repeat_error_of_a_known_residue():
