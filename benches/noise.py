@@ -21,9 +21,9 @@ GAIN_CYCLES = 2
 CHECK_CYCLES = 2
 KICK_WIDTH = 4e-12
 # Maximum step of the kick runs. At 4 ps the step noise of one output-edge
-# shift was 0.40 ps at tt and made up most of the estimate. At 1 ps it was
-# 0.041 ps at ss_hot, over a tenth of the tap kicks' largest shift there.
-KICK_STEP = {"tt": 1e-12, "ss_hot": 0.5e-12, "ff_cold": 1e-12}
+# shift was 0.40 ps at tt and made up most of the estimate. At tt 1 ps and
+# 0.5 ps gave the same repeat error (0.03 ps) and rj_ps within 0.5 %.
+KICK_STEP = {"tt": 1e-12, "ss_hot": 1e-12, "ff_cold": 1e-12}
 # The repeat error of one shift must stay within this share of the smallest
 # shift that the kicks resolve
 REPEAT_SHARE = 0.1
@@ -50,9 +50,11 @@ STAGES = (1, 3)
 STAGE_NODES = ("mid", "out")
 OUTPUT_NODES = ("tap_a", "tap_out", "tap_outb", "outp", "outn", "amp", "o1", "o2", "clk_out")
 
-# Charges that move a 50 % crossing by about 1 ps, well above the step noise
-CHARGE = {"mid": 0.1e-15, "out": 0.1e-15, "tap_a": 0.03e-15, "tap_out": 0.05e-15,
-          "tap_outb": 0.05e-15, "outp": 0.1e-15, "outn": 0.1e-15, "amp": 0.02e-15,
+# Charges that move a 50 % crossing by about 1 ps, well above the step noise.
+# The tap kicks are larger than the first cut (0.03 and 0.05 fC), whose
+# largest shift at ss_hot, 0.24 ps, was under ten times the repeat error.
+CHARGE = {"mid": 0.1e-15, "out": 0.1e-15, "tap_a": 0.07e-15, "tap_out": 0.1e-15,
+          "tap_outb": 0.1e-15, "outp": 0.1e-15, "outn": 0.1e-15, "amp": 0.02e-15,
           "o1": 0.03e-15, "o2": 0.05e-15, "clk_out": 0.2e-15}
 
 # DC points along an edge, as shares of the supply on the held node
