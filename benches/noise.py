@@ -439,11 +439,10 @@ def kick_checks(check, doubled, least=0.3e-12):
 def least_shift(kicks):
     """Smallest, over the kick classes, of the largest shift that a class's kicks make.
 
-    Each class (stage, tap, comb) has its charges sized to move an edge by
-    about 1 ps at its most sensitive phase. Single nodes can stay far below
-    that on one wave, where their edge barely reaches clk_out, so the rule
-    is judged by class. Returns the shift in s and the class, node and wave
-    of that class's largest kick.
+    Single nodes can stay far below their class on one wave, where their
+    edge barely reaches clk_out, so the rule is judged by class (stage, tap,
+    comb). Returns the shift in s and the class, node and wave of that
+    class's largest kick.
     """
     peaks = {}
     for kick in kicks:
