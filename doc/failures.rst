@@ -1013,3 +1013,25 @@ band 2 the gain run gave K = 0.185, so four time constants came to 20 cycles, an
 cycles began only four cycles after the pump's enable. The held error rose from -2.35 ps at the
 enable to +0.90 ps about 13 cycles later and then held within 0.01 ps. The drift cycles now follow
 the four time constants (36 held cycles at that K). This change has not yet been run.
+
+Random jitter estimate read from step noise
+-------------------------------------------
+The model bench at c75cf40 gave a random jitter estimate of 3.73 ps at tt (line 3.09 ps, combiner
+and buffer 1.93 ps), 1.77 ps at ss_hot and 1.39 ps at ff_cold. Its kick transients ran at a 4 ps
+maximum step at tt and ss_hot, as long as the kick itself, and one shift read at that step carried
+0.40 ps of step noise at tt, as much as most tap, combiner and buffer kicks move ``clk_out``. That
+noise enters every squared sensitivity, so the figure and the phase noise plot by source were
+mostly step noise, and they named the combiner and buffer as a large source. At a 1 ps step the
+same bench gives 1.44 ps at tt (line 1.18 ps, combiner and buffer 0.28 ps) with a repeat error of
+0.031 ps (``signoff sim`` at 37d9362), and 0.5 ps changes the figure by 0.5 %. The kick runs now
+take a 1 ps maximum step at every corner, and the bench fails when the repeat error exceeds a
+tenth of the smallest kick shift (Random jitter estimate, Step and repeat error).
+
+Below 1 ps the repeat error stays at the timing noise of an edge that no kick reaches (0.031 ps
+at 1 ps and at 0.5 ps at tt), so a finer step does not help where the shifts are small. At ss_hot
+the tap kicks' largest shift was 0.241 ps against a repeat error of 0.041 ps (``signoff sim`` at
+fc2f0ef). Larger tap charges (0.07 fC on ``tap_a``, 0.1 fC on the tap outputs) took it to
+0.311 ps against 0.045 ps (692d5e2), and the bench still fails there. Comparing the two runs,
+several tap kicks far from their node's crossing kept shifts of 0.05 to 0.24 ps that did not
+change with their charge, so those shifts come from other kicks in the same cycle and not from
+the tap kick. The rule stands, so the model bench fails at ss_hot.

@@ -20,7 +20,8 @@ The estimate is part of the model bench::
 The bench first measures the model's parameters and runs its lock sweep. The 800 MHz row of the
 sweep gives the band and ``vctrl`` of the lock point, and the model's fit gives the loop gain,
 the pump currents and the line's delay gain there. The noise part then runs two transients
-and a few short noise decks in ``$SIGNOFF_DIR/noise``, with at most two ngspice processes.
+and a few short noise decks in ``$SIGNOFF_DIR/noise``. It runs the kick transient beside the noise
+decks when ``IRIEDGE_WORKERS`` is 2 or more, and one after the other when it is 1.
 
 ``make noise-plot`` runs the same estimate at tt and writes ``doc/plots/phase_noise.png``, the
 phase noise of the 4 GHz output by source group. That PNG is generated, so rerun the target
@@ -39,7 +40,8 @@ on it. The reference runs at 800 MHz with 51 % duty from the benches' driver.
 
 A current pulse of 4 ps puts a small charge on one node at a stepped phase of its transition,
 and the shift of the following edges against the run without kicks is the node's sensitivity
-(s/C) at that phase. The line repeats exactly from the fourth reference cycle on (t5 - t0 agrees
+(s/C) at that phase. Both transients run at a 1 ps maximum step at every corner (Step and
+repeat error, below). The line repeats exactly from the fourth reference cycle on (t5 - t0 agrees
 within 0.01 ps), so the run without kicks is 5.3 cycles long and its fourth cycle, repeated,
 gives every reference edge. One transient of 17.5 cycles carries all the kicks:
 
@@ -65,13 +67,71 @@ gives every reference edge. One transient of 17.5 cycles carries all the kicks:
 
 Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and after its 50 %
 crossing. A starved node still takes a third of its peak shift one transition time before its
-crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at least 40
-ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the combiner's 7 ps edge
-still moves ``clk_out`` well after that edge. The phases are visited from the middle of the window
-outwards, and the first two kick cycles are repeated at twice the charge in the two cycles that
-follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``), and the
-repeated output-edge kicks give the step noise of one shift (``kick_repeat_ps``). ``t0``, which no
-kick reaches, gives the run's own step noise against the repeated cycle (``kick_floor_ps``).
+crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at least
+40 ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the combiner's 7 ps
+edge still moves ``clk_out`` well after that edge. The phases are visited from the middle of the
+window outwards, and the first two kick cycles are repeated at twice the charge in the two cycles
+that follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``). In a
+linear circuit 2 s(q) - s(2 q) of a repeated output-edge kick is noise alone, so these kicks give
+the repeat error of one shift (``kick_repeat_ps``), the transient's step noise while the kicks stay
+small. ``t0``, which no kick reaches, gives the run's own step noise against the repeated cycle
+(``kick_floor_ps``).
+
+Step and repeat error
+~~~~~~~~~~~~~~~~~~~~~
+
+A shift read from a transient carries the run's step noise, which adds to every squared
+sensitivity, so a coarse step raises the estimate. Both kick runs take a 1 ps maximum step at
+every corner, and the bench prints it as ``kick_step_ps``.
+
+Each kick class (stage inverters, tap buffers, combiner and buffer) has its own charges, and its
+largest shift shows what its kicks resolve. The smallest of the three classes' largest shifts is
+``kick_shift_least_ps``, and the bench fails when ``kick_repeat_ps`` exceeds a tenth of it. The
+rule is judged by class, because single nodes stay far below their class on one wave, where their
+edge barely reaches ``clk_out`` (the falling wave's kicks on a tap buffer's complement output moved
+it by at most 0.006 ps at tt at 37d9362). The tap kicks set the smallest class shift at ss_hot and
+ff_cold, because even at 0.07 fC a ``tap_a`` kick moves ``clk_out`` by at most 0.31 and 0.42 ps
+there (1.08 ps at tt).
+
+At a 4 ps step the model bench at c75cf40 gave 3.73 ps at tt (line 3.09 ps, combiner and
+buffer 1.93 ps) with a repeat error of 0.40 ps, so that figure was mostly step noise. The 1 ps
+step was chosen because half of it moves the estimate by under 5 %. The two tt runs below used
+the first tap charges (0.03 fC on ``tap_a``, 0.05 fC on ``tap_out`` and ``tap_outb``), and each is
+a model bench run (``signoff sim signoff/iriedge.toml model --corner tt``), an estimate from
+schematic sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Figure at tt
+     - 1 ps (37d9362)
+     - 0.5 ps (17fd0b2, tt step at 0.5 ps)
+   * - ``rj_ps``
+     - 1.437 ps
+     - 1.444 ps
+   * - ``rj_line_ps``
+     - 1.180 ps
+     - 1.188 ps
+   * - ``rj_bias_ps``, bias and pump
+     - 0.772 ps
+     - 0.772 ps
+   * - ``rj_comb_ps``
+     - 0.277 ps
+     - 0.278 ps
+   * - ``kick_repeat_ps``, ``kick_floor_ps``
+     - 0.031, 0.041 ps
+     - 0.031, 0.039 ps
+   * - ``noise_cpu_min``
+     - 5.76
+     - 12.43
+
+The estimate moved by 0.5 %, and the repeat error stayed where it was. It matches
+``kick_floor_ps``, the timing noise of an edge that no kick reaches, so below 1 ps it is not set by
+the step, and a finer step cannot meet the rule where the kicks' shifts are small. At ss_hot the
+first tap charges gave a largest tap shift of 0.241 ps against a repeat error of 0.041 ps
+(``signoff sim`` at fc2f0ef), so the tap kicks now carry 0.07 fC on ``tap_a`` and 0.1 fC on
+``tap_out`` and ``tap_outb``.
 
 Device noise
 ~~~~~~~~~~~~
@@ -104,9 +164,9 @@ its own small deck, because a noise analysis costs in proportion to the devices 
      - both switches on, ``vctrl`` held at the lock point, the trim at code 8, and the noise
        current into the held ``vctrl``
 
-Every spectrum is fitted as S(f) = F / f + B from 1 kHz to 1 GHz. The kit's flicker noise falls
-as 1 / f (checked on a held stage node at tt from 1 Hz to 1 kHz). The decks are checked to run on the Sparse solver. No
-transient noise source is used, so no seed is needed.
+Every spectrum is fitted as S(f) = F / f + B from 1 kHz to 1 GHz. The kit's flicker noise falls as
+1 / f (checked on a held stage node at tt from 1 Hz to 1 kHz). The decks are checked to run on the
+Sparse solver. No transient noise source is used, so no seed is needed.
 
 Combination
 ~~~~~~~~~~~
@@ -120,10 +180,10 @@ of each kick,
 
 The rising and falling waves of the reference pass different devices (a stage's first inverter
 pulls down through its N stack on one wave and up through its P stack on the other), so the two
-waves are independent sources. The detector compares the rising edges of t0 and t5 only, so the loop removes the rising
-wave's own line noise at low frequency, and the falling wave keeps its own and also takes the
-rising wave's correction. With H = K / (z - 1 + K) of the sampled loop and z = exp(j 2 pi f /
-fref), tap k (k = 1 to 5, after stages 0 to k) carries
+waves are independent sources. The detector compares the rising edges of t0 and t5 only, so the
+loop removes the rising wave's own line noise at low frequency, and the falling wave keeps its own
+and also takes the rising wave's correction. With H = K / (z - 1 + K) of the sampled loop and z =
+exp(j 2 pi f / fref), tap k (k = 1 to 5, after stages 0 to k) carries
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +216,10 @@ the same case split by source group, and ``rj_pump_ps`` is the pump alone.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/iriedge.toml model --corner CORNER`` at 5595574,
-each a model bench run whose noise part takes its sensitivities and device noise from the
-schematic's transistors at that corner. Every one is an estimate, not a simulation of noise. The
-kick and device-noise runs have since moved out of the model into ``benches/noise.py``. At tt the
-bench printed the same ``rj_ps`` and groups to every digit before the move (5b5d115) and after it
-(9b9b265), and the ss_hot and ff_cold runs after it (38d7c9c) round to the figures below.
+The figures below come from ``IRIEDGE_WORKERS=1 signoff sim signoff/iriedge.toml model --corner
+CORNER`` at 692d5e2, each a model bench run whose noise part takes its sensitivities and device
+noise from the schematic's transistors at that corner. Every one is a model estimate, not a
+simulation of noise.
 
 .. list-table::
    :header-rows: 1
@@ -172,58 +230,81 @@ bench printed the same ``rj_ps`` and groups to every digit before the move (5b5d
      - ss_hot
      - ff_cold
    * - lock point (band, ``vctrl``)
-     - 7, 0.341 V
-     - 0, 0.336 V
-     - 20, 0.360 V
+     - 1, 0.336 V
+     - 0, 0.332 V
+     - 5, 0.363 V
    * - ``rj_ps`` (limit 5, target 3)
-     - 2.00 ps
-     - 2.19 ps
-     - 1.70 ps
+     - 1.47 ps
+     - 1.50 ps
+     - 1.18 ps
    * - ``rj_line_ps`` (budget 2.5)
-     - 1.51 ps
-     - 1.68 ps
-     - 1.21 ps
-   * - ``rj_bias_ps``, bias and pump (budget 1.5)
-     - 0.92 ps
-     - 0.73 ps
-     - 0.92 ps
-   * - ``rj_pump_ps``
-     - 0.33 ps
-     - 0.27 ps
-     - 0.35 ps
-   * - ``rj_comb_ps`` (budget 1.0)
+     - 1.23 ps
+     - 1.24 ps
      - 0.93 ps
-     - 1.19 ps
-     - 0.78 ps
+   * - ``rj_bias_ps``, bias and pump (budget 1.5)
+     - 0.77 ps
+     - 0.76 ps
+     - 0.68 ps
+   * - ``rj_pump_ps``
+     - 0.44 ps
+     - 0.42 ps
+     - 0.42 ps
+   * - ``rj_comb_ps`` (budget 1.0)
+     - 0.21 ps
+     - 0.37 ps
+     - 0.23 ps
    * - worse wave, loop gain K
-     - falling, 0.150
-     - falling, 0.070
-     - rising, 0.282
+     - rising, 0.238
+     - falling, 0.139
+     - falling, 0.235
    * - ``noise_line_error_ps``
-     - +23.7 ps
-     - +9.4 ps
-     - +23.0 ps
+     - +38.2 ps
+     - +30.7 ps
+     - +46.7 ps
+   * - ``kick_step_ps``
+     - 1 ps
+     - 1 ps
+     - 1 ps
    * - ``kick_linearity_pct``
-     - 1.33 %
-     - 1.12 %
-     - 1.21 %
+     - 1.02 %
+     - 1.40 %
+     - 1.01 %
    * - ``kick_floor_ps``, ``kick_repeat_ps``
-     - 0.05, 0.24 ps
-     - 0.10, 0.34 ps
-     - 0.03, 0.14 ps
+     - 0.041, 0.067 ps
+     - 0.036, 0.045 ps
+     - 0.028, 0.025 ps
+   * - ``kick_shift_least_ps``, class
+     - 0.722 ps, combiner and buffer
+     - 0.311 ps, tap
+     - 0.418 ps, tap
+   * - repeat rule (at most a tenth)
+     - passes
+     - fails
+     - passes
    * - ``kick_kv_ratio``
-     - 1.12
-     - 1.08
-     - 1.13
+     - 0.97
+     - 0.91
+     - 1.07
 
-The whole estimate stays within the 3 ps target at every corner, and the line and the bias and
-pump stay within their shares. The combiner and buffer exceed their 1.0 ps share at ss_hot. The
-falling wave is the worse one at tt and ss_hot, because the loop corrects it only through the
-rising wave, and at ff_cold the two waves lie within a few per cent of each other. A stage
-inverter's white jitter is 0.41 to 0.55 ps an edge at tt, and flicker adds under 0.02 ps an edge
-from 1 to 400 MHz, because only the 200 ps of a starved edge integrates it.
+The estimate stays within the 3 ps target at every corner, and each group within its share. The
+line sets most of the figure, and the combiner and buffer add 0.21 to 0.37 ps, against 1.93 ps
+at tt with the 4 ps step. The falling wave is the worse one at ss_hot and ff_cold, because the
+loop corrects it only through the rising wave. At tt the rising wave is the worse one since the
+tap charges grew, and it was the falling wave before (37d9362). At ss_hot the repeat error
+exceeds a tenth of the tap kicks' largest shift, so the bench fails there and signoff takes no
+figure from that run (Step and repeat error). At tt it passes by 7 %.
 
-The noise part ran within the model bench on a shared machine:
+The larger tap charges moved the tt estimate from 1.437 to 1.466 ps and its repeat error from
+0.031 to 0.067 ps (37d9362 against 692d5e2), and the largest ``tap_a`` shift at tt grew 2.7
+times for 2.3 times the charge, so the tap kicks at 0.07 fC are no longer small at tt.
+
+Several tap kicks far from their node's crossing move ``clk_out`` by 0.05 to 0.24 ps whatever
+their charge (ss_hot runs at fc2f0ef and 692d5e2, 0.03 and 0.07 fC on ``tap_a``), so some
+output-edge shifts hold the effect of other kicks in the same cycle. The repeat error does not
+show this, because the repeated cycles repeat every kick of their cycle at twice the charge. The
+tap and combiner figures carry that error, which has not been sized.
+
+The noise part ran within the model bench with one ngspice process at a time:
 
 .. list-table::
    :header-rows: 1
@@ -234,28 +315,26 @@ The noise part ran within the model bench on a shared machine:
      - ss_hot
      - ff_cold
    * - noise part, CPU-minutes (``noise_cpu_min``)
-     - 2.84
-     - 2.62
-     - 4.90
-   * - noise part, wall minutes (``noise_wall_min``)
-     - 2.13
-     - 2.13
-     - 3.79
+     - 6.67
+     - 6.07
+     - 5.09
+   * - noise part, CPU-seconds a cycle (``noise_cpu_s_per_cycle``)
+     - 17.5
+     - 15.9
+     - 13.3
    * - whole model bench, CPU-minutes (``cpu_min``)
-     - 5.16
-     - 4.90
-     - 8.64
+     - 9.36
+     - 8.60
+     - 8.04
    * - whole model bench, wall minutes (``wall_min``)
-     - 3.61
-     - 3.51
-     - 6.27
+     - 9.36
+     - 8.60
+     - 8.03
 
-These runs took three transients of 27 reference cycles of the line deck together (15.5 with
-kicks, 6.3 at twice the charge, 5.3 without kicks), at a 4 ps step at tt and ss_hot and 2 ps at
-ff_cold. The noise decks take a few seconds. The repeated cycles now follow the first ten in the
-kick run, which leaves two transients of 22.8 cycles (17.5 with kicks, 5.3 without). At tt that
-took the noise part to 2.01 CPU-minutes (5.27 CPU-seconds a cycle) and moved ``rj_ps`` from
-1.9970 to 1.9971 ps and ``kick_linearity_pct`` from 1.33 to 1.35 % (``signoff sim`` at 1204dd3).
+The 1 ps step costs about 15 CPU-seconds a cycle of the line deck (``noise_cpu_s_per_cycle``,
+with the short ``.noise`` decks counted in), against 5.3 at tt at the former 4 ps step
+(1204dd3), so the noise part takes 5.1 to 6.7 CPU-minutes. At tt a 0.5 ps
+step took 12.4 CPU-minutes for the noise part.
 
 Phase noise
 -----------
@@ -264,11 +343,10 @@ Phase noise
 
 The plot shows the estimated single-sideband phase noise of the 4 GHz output by source group at
 tt, for the worse wave and loop gain, averaged over the five taps' edges. It is generated by
-``make noise-plot`` from the same code as ``rj_ps`` (a run that gave the tt figures of the
-table) and is committed as made. The line sets the level everywhere. Its noise steps
-down by about 3 dB above the loop bandwidth (about 20 MHz at tt), where the falling wave no
-longer takes the rising wave's correction. The pump's noise passes the loop below its bandwidth
-and the bias noise above it, and the combiner and buffer are flat.
+``make noise-plot`` from the same code as ``rj_ps`` and is committed as made. The plot above was
+made at 8b67dde, with the kick runs at a 4 ps step, and gives 3.73 ps at tt. Most of its level is
+that run's step noise, and its combiner and buffer curve stands far above their 0.28 ps at a 1 ps
+step, so its levels are not those of the Results table.
 
 What the estimate leaves out
 ----------------------------
@@ -281,12 +359,15 @@ What the estimate leaves out
   out. A tap buffer's sensitivity is read at ``clk_out`` and also stands for its effect on the
   detector through t0 and t5.
 - The lock point is the model's. In this deck the line at that ``vctrl`` is longer than one period
-  by ``noise_line_error_ps`` (1.9 % at tt), and the bench fails beyond 5 %.
-- The output-edge kicks of the fast nodes (tap outputs, combiner, buffer inverters) move
-  ``clk_out`` by little more than the run's step noise, which adds to every squared
-  sensitivity. The combiner and buffer figure therefore leans high. The buffer's amplifier node
-  ``amp`` is slow and sensitive (up to 1.7 ps for 0.02 fC at tt, 2.7 ps at ss_hot) and sets most
-  of that figure. Most output-edge shifts are only a few times ``kick_repeat_ps``, so that
-  figure is the least certain of the three groups.
+  by ``noise_line_error_ps`` (3.1 % at tt), and the bench fails beyond 5 %. In the kick runs
+  ``vctrl`` sits about 10 mV below the value held through 10 MOhm (0.326 V against 0.336 V at tt,
+  0.323 V against 0.332 V at ss_hot), and that part of the error has not been separated from the
+  model's.
+- Each output-edge node takes 5 or 6 kicks a wave across a window of at least 104 ps, 21 to
+  26 ps apart, which is coarse against the few picoseconds in which a tap output or a combiner
+  output moves ``clk_out``. Most of these kicks move ``clk_out`` by under 0.1 ps, a few times
+  ``kick_repeat_ps``. The buffer's amplifier node ``amp`` is slow and sensitive (up to 0.72 ps
+  for 0.02 fC at tt and a 1 ps step) and sets most of the combiner and buffer figure, which is the
+  least certain of the three groups.
 - Flicker noise is taken as fully correlated along each edge, and the noise at each kick is
   read from the DC point nearest in voltage on the same edge.
