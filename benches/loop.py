@@ -52,6 +52,9 @@ STEP_LIMIT = {"tt": 4e-12}
 PROBES = ["xdut.t0", "xdut.t1", "xdut.t5", "clk_out", "xdut.vctrl", "xdut.up", "xdut.dn",
           "inwin", "late", "tq1", "tq2", "tq3", "tq4", "refdiv", "xdut.vbcp", "xdut.xcp.dump",
           "xdut.xcp.sn", "xdut.xcp.sp", "xdut.xcp.vbp"]
+# The reference after the bench's driver, as the line's first stage sees it,
+# and the output buffer's coupled inputs and first stage
+PROBES += ["ref", "xdut.xobuf.gp", "xdut.xobuf.gn", "xdut.xobuf.xp", "xdut.xobuf.xn"]
 
 
 # Stage delays of this run, by deck text, so that the model part reuses the
@@ -170,6 +173,20 @@ def output_duty(time, clk_out, vdd, start, stop):
             "duty_spread_pct": 100 * float(np.max(shares) - np.min(shares))}
 
 
+# Every clk_out edge follows a tap edge of the same sense, so a reference duty
+# of 50 % + d moves the output's duty by five times d
+TAPS = 5
+
+
+def own_duty(time, reference, vdd, start, stop, duty_pct):
+    """Reference duty over [start, stop], its part of clk_out's duty, and the circuit's own share."""
+    _, shares = waves.duty_cycles(time, reference, vdd / 2, start, stop, hysteresis=0.1 * vdd)
+    reference_pct = 100 * float(np.mean(shares))
+    part = TAPS * (reference_pct - 50)
+    return {"ref_duty_pct": reference_pct, "duty_ref_part_pct": part,
+            "duty_own_pct": duty_pct - part}
+
+
 def logic_sees_lock(inwin, tq1, tq2, tq3, tq4):
     """Cycles in which the window reads high and the taps read 0011."""
     return (np.asarray(inwin, dtype=bool) & ~np.asarray(tq1, dtype=bool)
@@ -273,6 +290,8 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     periods_out = output_periods(out, window)
     figures["period_spread_ps"] = waves.spread(periods_out) * 1e12
     figures.update(output_duty(t, data["v(clk_out)"], vdd, window[0], window[-1]))
+    figures.update(own_duty(t, data["v(ref)"], vdd, window[0], window[-1],
+                            figures["duty_pct"]))
     figures["inwin_share"] = float(np.mean(flags["inwin"][first:]))
 
     # reference divider over the locked cycles before the step
