@@ -223,6 +223,23 @@ def duty_cycle(time_points, clk_out, vdd, start, periods, carrier=STAGES):
     return float(high / (bounds[-1] - bounds[0]))
 
 
+def sideband_ratios(time_points, value, start, periods=RECORD_PERIODS):
+    """Tones at fc - fref and fc - 2 fref over the carrier, on whole reference periods.
+
+    A rise-minus-fall error of the line lands at fc - fref, and an error that
+    moves both edges of a stage alike, the static error among them, at
+    fc - 2 fref.
+    """
+    amplitudes = spectrum.tone_amplitudes(time_points, value, start, FREF, periods,
+                                          [STAGES, STAGES - 1, STAGES - 2])
+    rms = float(np.sqrt(np.mean(np.square(np.asarray(value, dtype=float)))))
+    carrier = amplitudes[STAGES]
+    if not carrier > 1e-3 * rms:
+        raise ValueError(f"no carrier at harmonic {STAGES}: amplitude {carrier:.3g} against "
+                         f"{rms:.3g} rms")
+    return amplitudes[STAGES - 1] / carrier, amplitudes[STAGES - 2] / carrier
+
+
 def spread_sigma(values, nominal):
     """Sigma of each seed's deviation from the nominal, less the seed's own mean.
 
@@ -359,8 +376,7 @@ class Runner:
             raise BenchError(f"seed {seed}: the line spans {span / PS:.2f} ps against "
                              f"{target / PS:.2f} ps after {CORRECTIONS} records")
         differential = data["v(outp)"] - data["v(outn)"]
-        ratio = spectrum.spur_ratio(data["time"], differential, start, FREF, RECORD_PERIODS,
-                                    STAGES, STAGES - 1)
+        ratio, ratio_2fref = sideband_ratios(data["time"], differential, start)
         buffered = spectrum.spur_ratio(data["time"], data["v(clk_out)"], start, FREF,
                                        RECORD_PERIODS, STAGES, STAGES - 1)
         gap = periodic_gap(data, level, start, RECORD_PERIODS)
@@ -373,6 +389,7 @@ class Runner:
         edge_model = float(rayleigh.edge_ratio(PERIOD, taps[:, 0] - shift, taps[:, 1] - shift,
                                                STAGES, STAGES - 1))
         return {"vctrl": vctrl, "span": span, "target": target, "ratio": ratio,
+                "ratio_2fref": ratio_2fref,
                 "buffered": buffered, "edge_ratio": edge_model, "periodic_gap": gap,
                 "delays": delays(edges), "duty": (taps[:, 1] - taps[:, 0]).mean() / PERIOD,
                 "clk_out_duty": output_duty, "runs": runs, "cpu": cpu,
@@ -437,7 +454,8 @@ def find_band(folder, vmid):
 def write_table(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "vctrl_v", "span_ps", "spur_dbc", "clk_out_dbc", "edge_dbc",
+        writer.writerow(["seed", "vctrl_v", "span_ps", "spur_dbc", "spur_2fref_dbc",
+                         "clk_out_dbc", "edge_dbc",
                          "periodic_gap_ps", "tap_duty", "clk_out_duty_pct", "clk_out_edges",
                          "line_runs", "cpu_s",
                          "stage_rise_ps", "stage_fall_ps", "tap_rise_ps", "tap_fall_ps"])
@@ -446,6 +464,7 @@ def write_table(path, results):
             writer.writerow([
                 result["seed"], f"{result['vctrl']:.5f}", f"{result['span'] / PS:.3f}",
                 f"{spectrum.decibels(result['ratio']):.2f}",
+                f"{spectrum.decibels(result['ratio_2fref']):.2f}",
                 f"{spectrum.decibels(result['buffered']):.2f}",
                 f"{spectrum.decibels(result['edge_ratio']):.2f}",
                 f"{result['periodic_gap'] / PS:.3f}", f"{result['duty']:.4f}",
@@ -513,6 +532,9 @@ def main():
     waves.figure("edge_mean_dbc",
                  spectrum.mean_ratio_db([result["edge_ratio"] for result in seeds_only]))
     waves.figure("nominal_dbc", spectrum.decibels(results[0]["ratio"]))
+    waves.figure("mean_2fref_dbc",
+                 spectrum.mean_ratio_db([result["ratio_2fref"] for result in seeds_only]))
+    waves.figure("nominal_2fref_dbc", spectrum.decibels(results[0]["ratio_2fref"]))
 
     # output edges
     lost = [seed for seed in SEEDS

@@ -54,6 +54,38 @@ def test_sideband_of_known_level():
     assert amplitudes[15] == pytest.approx(0.2, rel=1e-2)
 
 
+@pytest.mark.parametrize("first, second", [(0.01, 0.003), (0.003, 0.01)])
+def test_both_sidebands_in_either_order(first, second):
+    time = uneven_grid(4 * T, 200000)
+    value = (carrier_and_sideband(time, first)
+             + second * np.cos(2 * np.pi * 3 * FREF * time + 0.3))
+    print(f"sidebands {first} at 4 fref and {second} at 3 fref against a carrier of 1")
+    ratio, ratio_2fref = spur.sideband_ratios(time, value, T, periods=2)
+    assert ratio == pytest.approx(first, rel=1e-3)
+    assert ratio_2fref == pytest.approx(second, rel=1e-3)
+
+
+def test_sidebands_follow_the_carrier():
+    time = uneven_grid(4 * T, 200000)
+    value = 2 * carrier_and_sideband(time, 0.01)
+    ratio, ratio_2fref = spur.sideband_ratios(time, value, T, periods=2)
+    assert ratio == pytest.approx(0.01, rel=1e-3)
+    assert ratio_2fref < 1e-4
+
+
+def test_sidebands_fail_on_garbled_waves():
+    time = uneven_grid(4 * T, 2000)
+    value = carrier_and_sideband(time, 0.01)
+    with pytest.raises(ValueError):
+        spur.sideband_ratios(time, 0.2 * np.cos(2 * np.pi * 4 * FREF * time), T, periods=2)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        spur.sideband_ratios(time, broken, T, periods=2)
+    with pytest.raises(ValueError):
+        spur.sideband_ratios(time, value, T, periods=4)
+
+
 def test_window_and_record_length_do_not_move_the_level():
     time = uneven_grid(10 * T, 400000)
     value = carrier_and_sideband(time, 0.02)
