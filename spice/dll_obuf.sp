@@ -43,6 +43,7 @@ Mp4p out zp vdd vdd pmos_lvt l=21n nfin=24 $ drives 20 fF and an INVx4; at 12 fi
 Mn4p out zp vss vss nmos_lvt l=21n nfin=24 $ as Mp4p
 Mp4n dummy zn vdd vdd pmos_lvt l=21n nfin=24 $ gives zn the load of zp, so both sides of the pair see alike loads
 Mn4n dummy zn vss vss nmos_lvt l=21n nfin=24 $ as Mp4n
+Cdummy dummy vss {20f*cspread} $ clk_out's 20 fF, so zn sees the Miller load of zp; into its wire load alone the dummy stopped the tt loop deck on the time step
 
 * wire loads
 Cw1 gp vss {cwire}
