@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply obuf rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -22,6 +22,11 @@ signoff: build/python.stamp
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# combiner and output buffer behind ideal tap edges, at one corner and reference frequency
+FREF_MHZ ?= 800
+obuf: build/python.stamp
+	CORNER=$(CORNER) $(PYTHON) benches/obuf.py $(FREF_MHZ)
 
 # real-number model bench at one corner
 model: build/python.stamp
