@@ -1013,3 +1013,26 @@ band 2 the gain run gave K = 0.185, so four time constants came to 20 cycles, an
 cycles began only four cycles after the pump's enable. The held error rose from -2.35 ps at the
 enable to +0.90 ps about 13 cycles later and then held within 0.01 ps. The drift cycles now follow
 the four time constants (36 held cycles at that K). This change has not yet been run.
+
+Output buffer duty tied to one common mode
+------------------------------------------
+The loop runs of c75cf40 gave ``clk_out`` a duty cycle of 52.7 % at tt, 50.2 % at ss_hot and
+56.1 % at ff_cold, and the spur bench 43.3 to 60.6 % over its 20 seeds. With the 51 % reference
+these are circuit shares of about -2.3, -4.8 and +1.1 %. The buffer was a single-ended
+complementary amplifier whose P side, three times its N side, placed its output on the next
+inverter's threshold at one input common mode (about 0.49 V). The combiner's common mode moves
+with the corner and with each seed's tail currents, and the crossing point moved with it. The
+buffer is now AC-coupled on both sides into inverters that bias themselves at
+their own trip point through a feedback resistor, with a weak cross-coupled pair between the two
+sides. In the first version of it the 12-fin output stage rose 5 ps slower than it fell into
+20 fF and an INVx4 at ss_hot and took 2 % off the duty (48.0 %). The output stage now has
+24 fins.
+
+Dummy output stage stops the loop deck
+--------------------------------------
+The first tt loop run on the AC-coupled buffer stopped in its power-up deck with "timestep too
+small" at 3.34 ns, naming the reference driver's node ``ref_b``. The same deck with the former
+buffer, or with the buffer's dummy output stage given a load, ran through. The dummy's
+24-fin inverter drove a net with only its wire load, the kind of nearly bare FinFET output that
+stalls the time step (see above). The dummy output now carries 20 fF, as ``clk_out`` does, which
+also gives its input the Miller load of the real output stage.
