@@ -104,6 +104,10 @@ window is needed (a Hann window gives the same ratio, see the unit tests).
 The mean spur is 20 log10 of the mean of the 20 amplitude ratios, the Rayleigh mean of design
 review DR-8. The bench also prints the largest seed and its number.
 
+The 3 fref bin gives the tone at fc - 2 fref in the same way, and its Rayleigh mean over the same
+seeds is printed beside the spur (``mean_2fref_dbc``). The static error and any error that moves
+both edges of a stage alike land there, so it shows what the spur row leaves out.
+
 Output edges
 ------------
 
@@ -168,6 +172,8 @@ Figures
      - the largest seed
    * - ``nominal_dbc``
      - the nominal devices
+   * - ``mean_2fref_dbc``, ``nominal_2fref_dbc``
+     - the same mean at fc - 2 fref, and the nominal devices' level there
    * - ``clk_out_mean_dbc``, ``edge_mean_dbc``
      - the same mean from ``clk_out`` and from the tap edges
    * - ``rayleigh_dbc``, ``rayleigh_gap_db``
@@ -193,7 +199,7 @@ Figures
      - CPU of the static error, CPU of every ngspice run, and the bench's wall time
 
 The run folder also holds ``spur_table.csv``, one row a seed with its ``vctrl``, span, spur,
-edge counts, ``clk_out`` duty cycle and tap delays.
+tone at fc - 2 fref, edge counts, ``clk_out`` duty cycle and tap delays.
 
 Running
 -------
