@@ -23,10 +23,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# combiner and output buffer behind ideal tap edges, at one corner and reference frequency
+# combiner and output buffer behind ideal tap edges, at one corner, reference frequency and tap duty
 FREF_MHZ ?= 800
+TAP_DUTY ?= 50
 obuf: build/python.stamp
-	CORNER=$(CORNER) $(PYTHON) benches/obuf.py $(FREF_MHZ)
+	CORNER=$(CORNER) $(PYTHON) benches/obuf.py $(FREF_MHZ) $(TAP_DUTY)
 
 # real-number model bench at one corner
 model: build/python.stamp

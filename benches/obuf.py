@@ -20,15 +20,15 @@ PROBES = ["outp", "outn", "clk_out", "xobuf.gp", "xobuf.gn", "xobuf.xp", "xobuf.
           "xobuf.yp", "xobuf.yn", "xobuf.zp"]
 
 
-def tap_sources(period, cycles):
-    """Tap inputs at exactly 50 % duty, T/5 apart, with t5 a whole period after t0."""
+def tap_sources(period, cycles, duty=0.5):
+    """Tap inputs at one duty, T/5 apart, with t5 a whole period after t0."""
     lines = []
     for tap in range(STAGES + 1):
         delay = FIRST_EDGE + (tap % STAGES) * period / STAGES
         points = ["0 0"]
         for cycle in range(cycles):
             rise = delay + cycle * period
-            fall = rise + period / 2
+            fall = rise + duty * period
             points.append(f"{rise:.5e} 0 {rise + TAP_EDGE:.5e} {{vdd}} "
                           f"{fall:.5e} {{vdd}} {fall + TAP_EDGE:.5e} 0")
         lines.append(f"vn{tap} n{tap} 0 pwl({' '.join(points)})")
@@ -36,16 +36,16 @@ def tap_sources(period, cycles):
     return "\n".join(lines)
 
 
-def buffer_deck(fref, probe, step, cycles=CYCLES):
+def buffer_deck(fref, probe, step, cycles=CYCLES, duty=0.5):
     period = 1 / fref
     saved = " ".join(f"v({node})" for node in PROBES)
-    return f"""output buffer bench at {fref / 1e6:g} MHz
+    return f"""output buffer bench at {fref / 1e6:g} MHz, taps at {100 * duty:g} %
 {spice.header_text()}
 {spice.cell_netlist(["dll_tap", "dll_comb", "dll_obuf"])}
 {decks.DRIVERS}
 {decks.OPTIONS}
 vdd vdd 0 {{vdd}}
-{tap_sources(period, cycles)}
+{tap_sources(period, cycles, duty)}
 Xcomb vdd 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b outp outn dll_comb
 * the buffer has a supply of its own, so its power is read alone
 vbuf vbuf 0 {{vdd}}
@@ -87,15 +87,19 @@ def buffer_figures(data, vdd, fref, cycles=RECORD_CYCLES):
 def main():
     corner = spice.corner_name()
     fref = float(sys.argv[1]) * 1e6 if len(sys.argv) > 1 else 800e6
+    duty = float(sys.argv[2]) / 100 if len(sys.argv) > 2 else 0.5
+    if not 0.4 <= duty <= 0.6:
+        raise ValueError(f"tap duty {100 * duty:g} % outside 40 to 60 %")
     if corner not in STEP:
         raise spice.SimError(f"no time step for corner {corner!r}")
-    folder = spice.work_dir("obuf") / f"{fref / 1e6:g}"
+    folder = spice.work_dir("obuf") / f"{fref / 1e6:g}_{100 * duty:g}"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((folder.parent / ".spiceinit").read_text())
 
     # run and read
-    spice.log(f"{corner}: combiner and buffer at {fref / 1e6:g} MHz, {CYCLES} cycles")
-    spice.run(buffer_deck(fref, "obuf.txt", STEP[corner]), folder, "obuf")
+    spice.log(f"{corner}: combiner and buffer at {fref / 1e6:g} MHz, taps at {100 * duty:g} %, "
+              f"{CYCLES} cycles")
+    spice.run(buffer_deck(fref, "obuf.txt", STEP[corner], duty=duty), folder, "obuf")
     data = waves.load(folder / "obuf.txt")
     for name, value in buffer_figures(data, spice.corner_vdd(), fref).items():
         waves.figure(name, value)

@@ -61,3 +61,20 @@ def test_garbled_records_fail():
     del data["i(vbuf)"]
     with pytest.raises(KeyError):
         obuf.buffer_figures(data, 0.7, FREF)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.51])
+def test_tap_sources_are_a_fifth_apart_at_their_duty(duty):
+    period = 1 / FREF
+    lines = obuf.tap_sources(period, 3, duty).splitlines()
+    times = {}
+    for line in lines:
+        if line.startswith("vn"):
+            values = line[line.index("pwl(") + 4:-1].split()
+            times[line.split()[0]] = [float(value) for value in values[2::2]]
+    first = times["vn0"]
+    assert first[2] - first[0] == pytest.approx(duty * period, rel=1e-4)
+    assert first[4] - first[0] == pytest.approx(period, rel=1e-4)
+    for tap in range(1, 5):
+        assert times[f"vn{tap}"][0] - first[0] == pytest.approx(tap * period / 5, rel=1e-4)
+    assert times["vn5"] == times["vn0"]
