@@ -7,8 +7,10 @@ The loop bench runs the whole transistor loop at one corner, from a short start 
 finds the control voltage at which the line is 5 % short, and runs a power-up with the pump held
 off to learn how far ``vctrl`` moves while the supply comes up. The loop deck then starts
 ``vctrl`` that much lower, so that the line is 5 % short when the pump is enabled. The deck saves
-the taps t0, t1 and t5, ``clk_out`` (the output buffer's output, loaded by 20 fF and an INVx4),
-``vctrl``, the pump's internal nodes, the detector's outputs and the supply current.
+the reference ``ref`` after the bench's driver, the taps t0, t1 and t5, ``clk_out`` (the output
+buffer's output, loaded by 20 fF and an INVx4), the buffer's coupled inputs ``gp`` and ``gn`` and
+its first-stage outputs ``xp`` and ``xn``, ``vctrl``, the pump's internal nodes, the detector's
+outputs and the supply current.
 
 Figures
 -------
@@ -39,6 +41,9 @@ the step, from the t0 edge that opens it to the t0 edge that closes it.
    * - ``duty_pct``, ``duty_spread_pct``
      - mean high share of ``clk_out`` over its whole cycles in the window, and the largest
        minus the smallest of those cycles
+   * - ``ref_duty_pct``, ``duty_ref_part_pct``, ``duty_own_pct``
+     - mean high share of ``ref`` (the line's input, after the bench's driver) over its whole
+       cycles in the window, five times its distance from 50 %, and ``duty_pct`` less that part
    * - ``inwin_share``
      - share of cycles from lock to the step with ``inwin`` high
    * - ``start_error_pct``, ``k_short``
@@ -129,43 +134,59 @@ Duty cycle
 ----------
 
 ``clk_out`` carries both edges of the combiner to the link, while the loop holds only the line's
-rising edges, so the duty cycle of the output is set by the combiner and the buffer alone. A cycle
-of ``clk_out`` runs from one rising crossing of vdd/2 to the next, and its high time ends at the one
-falling crossing between them. A crossing counts only once the output has been 10 % of vdd beyond
-the threshold on the other side. A cycle with no falling crossing or with two of them fails the
-bench, as does a window with fewer than two rising edges. The window holds 79 whole output
-cycles. The spread is a fixed pattern of the five output cycles of a reference period, because
-each is made by a different pair of tap edges.
+rising edges. The output rises on the taps' rising edges and falls on their falling edges, and the
+taps' falling edges follow the reference's, so a reference duty of 50 % + d moves the output's
+duty by 5 d. The benches drive the reference at 51 %, the specification's worst, which alone
+gives about 55 %. The bench therefore reads the duty cycle of ``ref`` (the line's input, after the
+bench's driver) over the same window and prints its part, five times its distance from 50 %, and
+the output's duty less that part, the circuit's own share (``duty_own_pct``). A duty-cycle trim
+loop of later work corrects the reference's part.
+
+A cycle of ``clk_out`` or of ``ref`` runs from one rising crossing of vdd/2 to the next, and its
+high time ends at the one falling crossing between them. A crossing counts only once the signal
+has been 10 % of vdd beyond the threshold on the other side. A cycle with no falling crossing or
+with two of them fails the bench, as does a window with fewer than two rising edges. The window
+holds 79 whole output cycles and 15 reference cycles. The spread is a fixed pattern of the five
+output cycles of a reference period, because each is made by a different pair of tap edges.
+
+Note that the own share counts the reference's part at its full 5 d. The output buffer is
+AC-coupled, and a coupled stage moves its crossings towards the mean of its input, so it passes
+only part of a duty error. At tt the buffer's coupled inputs (``gp - gn`` at zero) carry 54.46 %
+and ``clk_out`` 52.76 %, while with taps at exactly 50 % the buffer bench gives 50.95 % and
+50.14 % (the output buffer guide). The buffer therefore removes about a quarter of the
+reference's part, and that removal shows in ``duty_own_pct`` as a negative share of about
+-1.2 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - ``duty_pct``
+     - ``ref_duty_pct``
+     - ``duty_own_pct``
      - ``duty_spread_pct``
      - High share of the five cycles after t0 (%)
    * - tt
-     - 52.68
-     - 1.57
-     - 52.79, 53.37, 52.73, 51.81, 52.69
-   * - ss_hot
-     - 50.14
-     - 0.85
-     - 50.17, 50.57, 49.73, 49.92, 50.30
-   * - ff_cold
-     - 56.16
-     - 3.66
-     - 56.00, 57.46, 57.69, 54.03, 55.57
+     - 52.74
+     - 51.00
+     - 47.73
+     - 1.51
+     - 52.83, 53.39, 52.81, 51.88, 52.81
 
-The figures come from the loop runs of c2205be (``signoff sim signoff/iriedge.toml loop --corner
-CORNER``, schematic), and the CI run's waves of 183cab3 give the same to 0.01 %. The
-architecture's budget for the output buffer is 50 % within 5 %. It is met at tt and ss_hot, and
-missed at ff_cold, where four of the five cycles stay high for more than 55 % and the mean is
-56.16 %. The high times there are 136 to 145 ps against low times of 105 to 115 ps, while
-``clk_out`` rises in 19.7 ps and falls in 16.9 ps (20 to 80 %), so the offset comes from the
-buffer's crossing point rather than from its edges. The specification sets no limit on the
-output's duty cycle, so the bench prints it and judges nothing, and a duty-cycle trim loop is
-later work.
+The figures come from the loop run of 15028a6 at tt (``signoff sim signoff/iriedge.toml loop
+--corner tt``, schematic, 18.1 CPU-minutes). In the same window the taps t0, t1 and t5 are high
+for 50.89, 50.98 and 51.13 % of the period, so the line adds about +0.24 % over its five stages.
+``clk_out`` swings from -8 to 708 mV and rises in 15.0 ps and falls in 12.2 ps (20 to 80 %).
+The buffer's coupled inputs reach their bias within 7 mV by 6 ns and within 1 mV by 10 ns, before
+the pump's enable at 12 ns. In lock ``gp`` sits at 0.331 V and ``gn`` at 0.346 V, because each
+side's feedback sets the mean of its first inverter's output, and the two sides see complementary
+duty cycles.
+
+On the former buffer (a complementary amplifier tuned to one input common mode) the runs of
+c2205be gave ``duty_pct`` 52.68 % at tt, 50.14 % at ss_hot and 56.16 % at ff_cold, circuit shares
+of about -2.3, -4.8 and +1.1 %. ss_hot and ff_cold have not been run on the AC-coupled buffer.
+The specification sets no limit on the output's duty cycle, so the bench prints it and judges
+nothing.
 
 Reading the waves
 -----------------
