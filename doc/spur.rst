@@ -132,6 +132,16 @@ within half an output cycle, otherwise the seed fails, so a lost or doubled edge
 figure. The bench prints each seed's duty cycle, and their mean, smallest, largest and sample
 sigma over seeds 1 to 20.
 
+The bench's reference has 51 % duty, which alone moves the output's duty by about +5 % (the loop
+guide, Duty cycle), so the figures sit above 50 % on nominal devices. On the AC-coupled output
+buffer (the output buffer guide) the run of aa7b8ae at ss_hot (``signoff sim
+signoff/iriedge.toml spur --corner ss_hot``, ``IRIEDGE_WORKERS=2``, schematic, 22.8 CPU-minutes)
+gave a mean of 53.95 %, 49.34 to 57.37 % over the seeds (sigma 2.51 %) and 53.30 % on the nominal
+devices, against 43.3 to 58.0 % (sigma 4.52 %) on the former buffer. The same run gave
+``mean_dbc`` -28.90 dBc, ``mean_2fref_dbc`` -29.64 dBc and ``nominal_2fref_dbc`` -42.51 dBc. The
+buffer carries no mismatch in this bench, so the spread that is left comes from the line, the
+taps and the combiner.
+
 Rayleigh estimate
 -----------------
 
