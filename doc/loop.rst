@@ -149,13 +149,13 @@ with two of them fails the bench, as does a window with fewer than two rising ed
 holds 79 whole output cycles and 15 reference cycles. The spread is a fixed pattern of the five
 output cycles of a reference period, because each is made by a different pair of tap edges.
 
-Note that the own share counts the reference's part at its full 5 d. The output buffer is
-AC-coupled, and a coupled stage moves its crossings towards the mean of its input, so it passes
-only part of a duty error. At tt the buffer's coupled inputs (``gp - gn`` at zero) carry 54.46 %
-and ``clk_out`` 52.76 %, while with taps at exactly 50 % the buffer bench gives 50.95 % and
-50.14 % (the output buffer guide). The buffer therefore removes about a quarter of the
-reference's part, and that removal shows in ``duty_own_pct`` as a negative share of about
--1.2 %.
+Note that the own share counts the reference's part at its full 5 d, which holds only for a
+circuit that passes a duty error unchanged. The output buffer is AC-coupled, and a coupled stage
+moves its crossings towards the mean of its input, so it passes only about half of a duty error.
+The output buffer bench at tt gives 50.14 % at ``clk_out`` for taps at exactly 50 % and 52.80 %
+for taps at 51 %, where the combiner's output carries 50.95 and 55.96 % (the output buffer
+guide). Of the reference's 5 % about 2.7 % therefore reaches ``clk_out``, and the rest shows in
+``duty_own_pct`` as a share of about -2.3 % that the circuit does not have with a 50 % reference.
 
 .. list-table::
    :header-rows: 1
@@ -177,14 +177,17 @@ The figures come from the loop run of 15028a6 at tt (``signoff sim signoff/iried
 --corner tt``, schematic, 18.1 CPU-minutes). In the same window the taps t0, t1 and t5 are high
 for 50.89, 50.98 and 51.13 % of the period, so the line adds about +0.24 % over its five stages.
 ``clk_out`` swings from -8 to 708 mV and rises in 15.0 ps and falls in 12.2 ps (20 to 80 %).
-The buffer's coupled inputs reach their bias within 7 mV by 6 ns and within 1 mV by 10 ns, before
-the pump's enable at 12 ns. In lock ``gp`` sits at 0.331 V and ``gn`` at 0.346 V, because each
+The mean of each of the buffer's coupled inputs over 2 ns lies within 7 mV of its value in lock
+from 4 ns on and within 1 mV from 10 ns, before the pump's enable at 12 ns. In lock ``gp`` sits at 0.331 V and ``gn`` at 0.346 V, because each
 side's feedback sets the mean of its first inverter's output, and the two sides see complementary
 duty cycles.
 
 On the former buffer (a complementary amplifier tuned to one input common mode) the runs of
 c2205be gave ``duty_pct`` 52.68 % at tt, 50.14 % at ss_hot and 56.16 % at ff_cold, circuit shares
 of about -2.3, -4.8 and +1.1 %. ss_hot and ff_cold have not been run on the AC-coupled buffer.
+With taps at 51 % the output buffer bench gives 51.64 % at ss_hot and 53.81 % at ff_cold, so the
+loop can be expected near those duty cycles and near own shares of -3.4 and -1.2 %, which would
+miss the 3 % target at ss_hot although the circuit gives 49.16 % there with a 50 % reference.
 The specification sets no limit on the output's duty cycle, so the bench prints it and judges
 nothing.
 

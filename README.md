@@ -79,6 +79,9 @@ schematic's kick sensitivities and `.noise` device noise carried through the loo
 transfer (`doc/noise.rst`), never from a transient's own jitter. The open-loop supply
 sensitivity is within 0.27 at both window ends at every corner (`make ripple-supply`,
 `doc/ripple.rst`).
+The output buffer is AC-coupled and biases itself at its inverters' trip point (`doc/obuf.rst`).
+With taps at 50 % the combiner and buffer hold `clk_out` within 1 % of 50 % at every corner
+(`make obuf`), and the buffer passes about half of a duty error from the reference.
 
 The whole CI run of 4199a58 took 74.2 minutes on 8 cores and 375.7 CPU-minutes (22440 s user and
 103 s system), against a budget of 150 (`cpu-budget` in `signoff/pending`). In it the line bench
