@@ -31,7 +31,7 @@ makes them switch together, near the zero crossing of ``outp - outn``. ``clk_out
      - the first inverters' ratio, so they trip at the first stage's bias
    * - cross-coupled pair
      - 1 fin a side
-     - pulls the two sides into line without a latch's delay
+     - a quarter of the second inverters, so it pulls the sides together without latching
    * - third inverters
      - 8 fins a side
      - fan-out of three into the output stage

@@ -27,7 +27,7 @@ Mn2n yn xn vss vss nmos_lvt l=21n nfin=4 $ as Mp2p
 * weak cross-coupled pair
 * Each side pulls the other towards its complement, so both switch at the
 * mean of their own crossings, near the differential zero crossing.
-Mpkp yn yp vdd vdd pmos_lvt l=21n nfin=1 $ a quarter of the second inverters, weak enough to add no hysteresis delay
+Mpkp yn yp vdd vdd pmos_lvt l=21n nfin=1 $ a quarter of the second inverters, so it pulls the sides together without latching
 Mnkp yn yp vss vss nmos_lvt l=21n nfin=1 $ as Mpkp
 Mpkn yp yn vdd vdd pmos_lvt l=21n nfin=1 $ as Mpkp
 Mnkn yp yn vss vss nmos_lvt l=21n nfin=1 $ as Mpkp
