@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches import line, model  # noqa: E402
+from benches import line, model, obuf  # noqa: E402
 from benches.lib import decks, spice, waves  # noqa: E402
 from benches.lib.spice import SimError  # noqa: E402
 
@@ -174,17 +174,42 @@ def output_duty(time, clk_out, vdd, start, stop):
 
 
 # Every clk_out edge follows a tap edge of the same sense, so a reference duty
-# of 50 % + d moves the output's duty by five times d
+# of 50 % + d moves the combiner's duty by five times d. The AC-coupled buffer
+# slices at the mean of its input and passes only part of that, so the bench
+# measures the part on the combiner and buffer alone.
 TAPS = 5
 
 
-def own_duty(time, reference, vdd, start, stop, duty_pct):
-    """Reference duty over [start, stop], its part of clk_out's duty, and the circuit's own share."""
+def reference_duty(time, reference, vdd, start, stop):
+    """Mean high share of the reference's whole cycles in [start, stop], in per cent."""
     _, shares = waves.duty_cycles(time, reference, vdd / 2, start, stop, hysteresis=0.1 * vdd)
-    reference_pct = 100 * float(np.mean(shares))
-    part = TAPS * (reference_pct - 50)
-    return {"ref_duty_pct": reference_pct, "duty_ref_part_pct": part,
-            "duty_own_pct": duty_pct - part}
+    return 100 * float(np.mean(shares))
+
+
+def own_duty(duty_pct, ref_duty_pct, at_reference_pct, at_half_pct):
+    """Reference's part of clk_out's duty from the two buffer runs, and the circuit's own share."""
+    values = (duty_pct, ref_duty_pct, at_reference_pct, at_half_pct)
+    if not all(math.isfinite(value) and 0 < value < 100 for value in values):
+        raise ValueError(f"duty cycles must lie between 0 and 100 %, not {values!r}")
+    part = at_reference_pct - at_half_pct
+    return {"duty_ref_part_pct": part, "duty_own_pct": duty_pct - part,
+            "duty_ref_part_linear_pct": TAPS * (ref_duty_pct - 50)}
+
+
+def buffer_duty(root, corner, fref, duty_pct):
+    """clk_out's duty of the combiner and buffer behind ideal tap edges at one duty."""
+    if corner not in obuf.STEP:
+        raise SimError(f"no buffer time step for corner {corner!r}")
+    folder = root / f"duty_{duty_pct:.3f}"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((root / ".spiceinit").read_text())
+    deck = obuf.buffer_deck(fref, "obuf.txt", obuf.STEP[corner], duty=duty_pct / 100)
+    spice.run(deck, folder, "obuf")
+    data = waves.load(folder / "obuf.txt")
+    stop = obuf.CYCLES / fref
+    if data["time"][-1] < 0.99 * stop:
+        raise SimError(f"the buffer run at {duty_pct:.3f} % ended at {data['time'][-1]:.4e} s")
+    return obuf.buffer_figures(data, spice.corner_vdd(), fref)["duty_pct"]
 
 
 def logic_sees_lock(inwin, tq1, tq2, tq3, tq4):
@@ -290,8 +315,7 @@ def analyse(probe, period, vdd, rises, step_cycle, pump_on):
     periods_out = output_periods(out, window)
     figures["period_spread_ps"] = waves.spread(periods_out) * 1e12
     figures.update(output_duty(t, data["v(clk_out)"], vdd, window[0], window[-1]))
-    figures.update(own_duty(t, data["v(ref)"], vdd, window[0], window[-1],
-                            figures["duty_pct"]))
+    figures["ref_duty_pct"] = reference_duty(t, data["v(ref)"], vdd, window[0], window[-1])
     figures["inwin_share"] = float(np.mean(flags["inwin"][first:]))
 
     # reference divider over the locked cycles before the step
@@ -376,6 +400,18 @@ def main():
         for name, value in figures.items():
             spice.log(f"read from the phase lock alone: {name} = {value:.6g}")
         raise SimError(problem)
+
+    # reference's part of the duty from the combiner and buffer alone
+    mark = cpu_seconds()
+    spice.log(f"combiner and buffer behind ideal taps at {figures['ref_duty_pct']:.3f} % and "
+              f"50 %, {obuf.CYCLES} cycles each")
+    at_reference = buffer_duty(root, corner, FREF, figures["ref_duty_pct"])
+    at_half = buffer_duty(root, corner, FREF, 50.0)
+    cpu["duty"] = cpu_seconds() - mark
+    figures["buffer_duty_at_ref_pct"] = at_reference
+    figures["buffer_duty_at_half_pct"] = at_half
+    figures.update(own_duty(figures["duty_pct"], figures["ref_duty_pct"], at_reference, at_half))
+    figures["duty_deck_cpu_s"] = cpu["duty"] / 2
 
     figures["table_start_error_pct"] = 100 * (dstart - period) / period
     figures["power_up_shift_mv"] = shift * 1e3
