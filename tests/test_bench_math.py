@@ -1,4 +1,5 @@
 """Known-answer tests of the figures that the line and loop benches compute"""
+import math
 import sys
 from pathlib import Path
 
@@ -275,38 +276,52 @@ def test_output_duty_fails_without_whole_cycles():
         loop.output_duty(time, value, 0.7, 0, time[-1])
 
 
-def test_own_duty_takes_five_times_the_reference_error():
-    output_time, output = alternating_clock(0.555, 0.555)
-    output_pct = loop.output_duty(output_time, output, 0.7, 0, output_time[-1])["duty_pct"]
+def test_reference_duty_of_a_long_and_an_inverted_reference():
     reference_time, reference = alternating_clock(0.51, 0.51, period=1.25e-9)
-    duty = loop.own_duty(reference_time, reference, 0.7, 0, reference_time[-1], output_pct)
-    assert duty["ref_duty_pct"] == pytest.approx(51.0, abs=1e-3)
-    assert duty["duty_ref_part_pct"] == pytest.approx(5.0, abs=1e-2)
-    assert duty["duty_own_pct"] == pytest.approx(50.5, abs=1e-2)
+    end = reference_time[-1]
+    assert loop.reference_duty(reference_time, reference, 0.7, 0, end) == pytest.approx(
+        51.0, abs=1e-3)
+    assert loop.reference_duty(reference_time, 0.7 - reference, 0.7, 0, end) == pytest.approx(
+        49.0, abs=1e-3)
 
 
-def test_own_duty_of_a_short_reference():
-    reference_time, reference = alternating_clock(0.48, 0.48, period=1.25e-9)
-    duty = loop.own_duty(reference_time, reference, 0.7, 0, reference_time[-1], 44.0)
-    assert duty["duty_ref_part_pct"] == pytest.approx(-10.0, abs=1e-2)
-    assert duty["duty_own_pct"] == pytest.approx(54.0, abs=1e-2)
-
-
-def test_own_duty_of_an_inverted_reference():
-    reference_time, reference = alternating_clock(0.51, 0.51, period=1.25e-9)
-    duty = loop.own_duty(reference_time, 0.7 - reference, 0.7, 0, reference_time[-1], 55.5)
-    assert duty["ref_duty_pct"] == pytest.approx(49.0, abs=1e-3)
-    assert duty["duty_own_pct"] == pytest.approx(60.5, abs=1e-2)
-
-
-def test_own_duty_fails_on_a_garbled_reference():
+def test_reference_duty_fails_on_a_garbled_reference():
     reference_time, reference = alternating_clock(0.51, 0.51, period=1.25e-9)
     garbled = reference.copy()
     garbled[len(garbled) // 2] = np.nan
     with pytest.raises(ValueError):
-        loop.own_duty(reference_time, garbled, 0.7, 0, reference_time[-1], 55.5)
+        loop.reference_duty(reference_time, garbled, 0.7, 0, reference_time[-1])
     with pytest.raises(ValueError):
-        loop.own_duty(reference_time, np.full_like(reference, 0.35), 0.7, 0,
-                      reference_time[-1], 55.5)
+        loop.reference_duty(reference_time, np.full_like(reference, 0.35), 0.7, 0,
+                            reference_time[-1])
     with pytest.raises(ValueError):
-        loop.own_duty(reference_time[:10], reference[:10], 0.7, 0, reference_time[9], 55.5)
+        loop.reference_duty(reference_time[:10], reference[:10], 0.7, 0, reference_time[9])
+
+
+def test_own_duty_takes_the_measured_part():
+    duty = loop.own_duty(52.74, 51.0, 52.80, 50.14)
+    assert duty["duty_ref_part_pct"] == pytest.approx(2.66, abs=1e-9)
+    assert duty["duty_own_pct"] == pytest.approx(50.08, abs=1e-9)
+    assert duty["duty_ref_part_linear_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_own_duty_of_a_short_reference():
+    duty = loop.own_duty(47.0, 49.0, 48.5, 50.5)
+    assert duty["duty_ref_part_pct"] == pytest.approx(-2.0, abs=1e-9)
+    assert duty["duty_own_pct"] == pytest.approx(49.0, abs=1e-9)
+    assert duty["duty_ref_part_linear_pct"] == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_own_duty_does_not_swap_the_buffer_runs():
+    forward = loop.own_duty(53.0, 51.0, 52.0, 50.0)
+    swapped = loop.own_duty(53.0, 51.0, 50.0, 52.0)
+    assert forward["duty_own_pct"] == pytest.approx(51.0, abs=1e-9)
+    assert swapped["duty_own_pct"] == pytest.approx(55.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 51.0, 52.8, 50.1), (52.7, 51.0, math.inf, 50.1),
+                                    (52.7, 51.0, 52.8, 0.0), (52.7, 151.0, 52.8, 50.1),
+                                    (52.7, 51.0, 52.8, -50.1)])
+def test_own_duty_fails_on_a_garbled_duty(values):
+    with pytest.raises(ValueError):
+        loop.own_duty(*values)
