@@ -41,9 +41,20 @@ the step, from the t0 edge that opens it to the t0 edge that closes it.
    * - ``duty_pct``, ``duty_spread_pct``
      - mean high share of ``clk_out`` over its whole cycles in the window, and the largest
        minus the smallest of those cycles
-   * - ``ref_duty_pct``, ``duty_ref_part_pct``, ``duty_own_pct``
+   * - ``ref_duty_pct``
      - mean high share of ``ref`` (the line's input, after the bench's driver) over its whole
-       cycles in the window, five times its distance from 50 %, and ``duty_pct`` less that part
+       cycles in the window
+   * - ``buffer_duty_at_ref_pct``, ``buffer_duty_at_half_pct``
+     - duty of ``clk_out`` from the combiner and output buffer alone, behind tap buffers fed with
+       ideal edges at ``ref_duty_pct`` and at 50 %
+   * - ``duty_ref_part_pct``, ``duty_own_pct``
+     - the reference's part of ``duty_pct`` (the difference of the two buffer runs), and
+       ``duty_pct`` less that part
+   * - ``duty_ref_part_linear_pct``
+     - five times the distance of ``ref_duty_pct`` from 50 %, the part that a circuit passing a
+       duty error unchanged would show, for comparison only
+   * - ``duty_deck_cpu_s``
+     - CPU of one buffer run
    * - ``inwin_share``
      - share of cycles from lock to the step with ``inwin`` high
    * - ``start_error_pct``, ``k_short``
@@ -135,12 +146,19 @@ Duty cycle
 
 ``clk_out`` carries both edges of the combiner to the link, while the loop holds only the line's
 rising edges. The output rises on the taps' rising edges and falls on their falling edges, and the
-taps' falling edges follow the reference's, so a reference duty of 50 % + d moves the output's
-duty by 5 d. The benches drive the reference at 51 %, the specification's worst, which alone
-gives about 55 %. The bench therefore reads the duty cycle of ``ref`` (the line's input, after the
-bench's driver) over the same window and prints its part, five times its distance from 50 %, and
-the output's duty less that part, the circuit's own share (``duty_own_pct``). A duty-cycle trim
-loop of later work corrects the reference's part.
+taps' falling edges follow the reference's, so a reference duty of 50 % + d moves the combiner's
+duty by 5 d. The output buffer is AC-coupled and slices at the mean of its input, so it passes
+only about half of that to ``clk_out`` (the output buffer guide, Duty cycle). The benches drive
+the reference at 51 %, the specification's worst. A duty-cycle trim loop of later work corrects
+the reference's part.
+
+The bench reads the duty cycle of ``ref`` over the same window. It then runs the combiner and the
+output buffer at the same corner and reference frequency, behind tap buffers fed with ideal edges,
+in the deck of the output buffer bench. One run has the taps at the measured reference duty and
+one at 50 %, each for 14 reference periods, of which the last 4 are read. The difference of the
+two ``clk_out`` duty cycles is the reference's part, and the loop's duty less that part is the
+circuit's own share (``duty_own_pct``). Five times the reference's error is printed beside it
+as ``duty_ref_part_linear_pct``. It overstates the part on this buffer by about a factor of two.
 
 A cycle of ``clk_out`` or of ``ref`` runs from one rising crossing of vdd/2 to the next, and its
 high time ends at the one falling crossing between them. A crossing counts only once the signal
@@ -148,14 +166,6 @@ has been 10 % of vdd beyond the threshold on the other side. A cycle with no fal
 with two of them fails the bench, as does a window with fewer than two rising edges. The window
 holds 79 whole output cycles and 15 reference cycles. The spread is a fixed pattern of the five
 output cycles of a reference period, because each is made by a different pair of tap edges.
-
-Note that the own share counts the reference's part at its full 5 d, which holds only for a
-circuit that passes a duty error unchanged. The output buffer is AC-coupled, and a coupled stage
-moves its crossings towards the mean of its input, so it passes only about half of a duty error.
-The output buffer bench at tt gives 50.14 % at ``clk_out`` for taps at exactly 50 % and 52.80 %
-for taps at 51 %, where the combiner's output carries 50.95 and 55.96 % (the output buffer
-guide). Of the reference's 5 % about 2.7 % therefore reaches ``clk_out``, and the rest shows in
-``duty_own_pct`` as a share of about -2.3 % that the circuit does not have with a 50 % reference.
 
 .. list-table::
    :header-rows: 1

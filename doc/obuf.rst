@@ -51,9 +51,11 @@ own threshold offset. The later inverters have the same P to N ratio and trip at
 voltage, so they add only the difference of their rising and falling delays. The output stage
 carries most of that difference, because it drives the largest load, which is why it has 24 fins.
 
-The duty cycle that reaches ``clk_out`` in the loop also holds the reference's own duty error,
-five times over, because every output edge follows a tap edge of the same sense (the loop guide,
-Duty cycle). The buffer's own share is what this bench measures, with tap edges at exactly 50 %.
+The duty cycle that reaches ``clk_out`` in the loop also holds part of the reference's own duty
+error, because every output edge follows a tap edge of the same sense (the loop guide, Duty
+cycle). The buffer's own share is what this bench measures, with tap edges at exactly 50 %. The
+loop bench runs this bench's deck at the reference's measured duty and at 50 % to find the
+reference's part.
 
 Output buffer bench
 -------------------
@@ -159,6 +161,6 @@ buffer's power includes ``clk_out``'s load and the dummy's 20 fF.
 A duty error at the input reaches ``clk_out`` only in part: the 5 % that taps at 51 % add to the
 combiner's output moves ``clk_out`` by 2.66 % at tt, 2.48 % at ss_hot and 3.08 % at ff_cold. The
 coupling puts each input's mean at the trip point, so the crossings of an input that is high for
-longer move towards its middle, and the first inverter's own feedback takes a further part. The
-loop bench's own share, which takes the reference's part at its full five times, therefore reads
-low with this buffer (the loop guide, Duty cycle).
+longer move towards its middle, and the first inverter's own feedback takes a further part.
+Five times the reference's error therefore overstates its part with this buffer, and the loop
+bench measures the part with this deck instead (the loop guide, Duty cycle).
