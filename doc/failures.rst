@@ -1040,10 +1040,11 @@ also gives its input the Miller load of the real output stage.
 Own share of the duty cycle on the AC-coupled buffer
 ----------------------------------------------------
 The loop run of 15028a6 at tt gave ``duty_pct`` 52.74 % with the reference at 51.00 %, so
-``duty_own_pct`` reads 47.73 %, near the 3 % target, while the output buffer bench gives the
+``duty_own_pct`` read 47.73 %, near the 3 % target, while the output buffer bench gives the
 combiner and buffer 50.14 % with taps at 50 %. The coupled buffer passes only about half of a
 duty error (taps at 51 % move ``clk_out`` by 2.5 to 3.1 % instead of 5 %), and the own share
-takes the reference's part at its full five times. With taps at 51 % the buffer bench gives
-51.64 % at ss_hot, which would read as an own share of about 46.6 %. No fix is made yet: the
-own duty with a 50 % reference holds within 1 % at every corner, and a figure that separates the
-buffer's gain from the reference's part, or a buffer that passes a duty error whole, is open.
+took the reference's part at its full five times. The loop bench now measures the part. It runs
+the combiner and buffer behind tap buffers fed with ideal edges, at the reference's measured duty
+and at 50 %, and takes the difference of the two ``clk_out`` duty cycles. The loop run of 8f46c4e
+at tt gives a part of 2.66 % against the 5.02 % of five times the reference's error, and an own
+share of 50.09 %.

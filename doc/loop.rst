@@ -173,19 +173,27 @@ output cycles of a reference period, because each is made by a different pair of
    * - Corner
      - ``duty_pct``
      - ``ref_duty_pct``
+     - ``duty_ref_part_pct``
      - ``duty_own_pct``
      - ``duty_spread_pct``
-     - High share of the five cycles after t0 (%)
    * - tt
      - 52.74
      - 51.00
-     - 47.73
+     - 2.66
+     - 50.09
      - 1.51
-     - 52.83, 53.39, 52.81, 51.88, 52.81
 
-The figures come from the loop run of 15028a6 at tt (``signoff sim signoff/iriedge.toml loop
---corner tt``, schematic, 18.1 CPU-minutes). In the same window the taps t0, t1 and t5 are high
-for 50.89, 50.98 and 51.13 % of the period, so the line adds about +0.24 % over its five stages.
+The figures come from the loop run of 8f46c4e at tt (``signoff sim signoff/iriedge.toml loop
+--corner tt``, schematic, 18.8 CPU-minutes, of which the two buffer runs took 0.8). The buffer
+runs gave ``clk_out`` 52.80 % with the taps at 51.00 % and 50.14 % with them at 50 %, and five
+times the reference's error would have taken 5.02 %. In both runs the high share of each output
+cycle was within 0.01 % of its final value after 9 reference periods, and the coupled inputs
+settled at 0.330 and 0.347 V with the taps at 51 %, as in the loop in lock (0.331 and 0.346 V
+from 50 to 69 ns).
+
+The loop run of 15028a6 at tt gave the same ``duty_pct``, ``ref_duty_pct`` and spread. In it the
+high shares of the five cycles after t0 were 52.83, 53.39, 52.81, 51.88 and 52.81 %, and in the
+same window the taps t0, t1 and t5 were high for 50.89, 50.98 and 51.13 % of the period, so the line adds about +0.24 % over its five stages.
 ``clk_out`` swings from -8 to 708 mV and rises in 15.0 ps and falls in 12.2 ps (20 to 80 %).
 The mean of each of the buffer's coupled inputs over 2 ns lies within 7 mV of its value in lock
 from 4 ns on and within 1 mV from 10 ns, before the pump's enable at 12 ns. In lock ``gp`` sits at 0.331 V and ``gn`` at 0.346 V, because each
@@ -194,10 +202,11 @@ duty cycles.
 
 On the former buffer (a complementary amplifier tuned to one input common mode) the runs of
 c2205be gave ``duty_pct`` 52.68 % at tt, 50.14 % at ss_hot and 56.16 % at ff_cold, circuit shares
-of about -2.3, -4.8 and +1.1 %. ss_hot and ff_cold have not been run on the AC-coupled buffer.
-With taps at 51 % the output buffer bench gives 51.64 % at ss_hot and 53.81 % at ff_cold, so the
-loop can be expected near those duty cycles and near own shares of -3.4 and -1.2 %, which would
-miss the 3 % target at ss_hot although the circuit gives 49.16 % there with a 50 % reference.
+of about -2.3, -4.8 and +1.1 % by five times the reference's error. ss_hot and ff_cold have not
+been run on the AC-coupled buffer. With the part measured as above, their own shares can be
+expected near the output buffer bench's figures with taps at 50 % (49.16 % at ss_hot and 50.73 %
+at ff_cold).
+
 The specification sets no limit on the output's duty cycle, so the bench prints it and judges
 nothing.
 
