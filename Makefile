@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit mos signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit mos signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply obuf rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
@@ -26,6 +26,12 @@ signoff: build/python.stamp
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# combiner and output buffer behind ideal tap edges, at one corner, reference frequency and tap duty
+FREF_MHZ ?= 800
+TAP_DUTY ?= 50
+obuf: build/python.stamp
+	CORNER=$(CORNER) $(PYTHON) benches/obuf.py $(FREF_MHZ) $(TAP_DUTY)
 
 # real-number model bench at one corner
 model: build/python.stamp

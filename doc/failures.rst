@@ -1059,3 +1059,38 @@ fc2f0ef). Larger tap charges (0.07 fC on ``tap_a``, 0.1 fC on the tap outputs) t
 several tap kicks far from their node's crossing kept shifts of 0.05 to 0.24 ps that did not
 change with their charge, so those shifts come from other kicks in the same cycle and not from
 the tap kick. The rule stands, so the model bench fails at ss_hot.
+
+Output buffer duty tied to one common mode
+------------------------------------------
+The loop runs of c75cf40 gave ``clk_out`` a duty cycle of 52.7 % at tt, 50.2 % at ss_hot and
+56.1 % at ff_cold, and the spur bench 43.3 to 60.6 % over its 20 seeds. With the 51 % reference
+these are circuit shares of about -2.3, -4.8 and +1.1 %. The buffer was a single-ended
+complementary amplifier whose P side, three times its N side, placed its output on the next
+inverter's threshold at one input common mode (about 0.49 V). The combiner's common mode moves
+with the corner and with each seed's tail currents, and the crossing point moved with it. The
+buffer is now AC-coupled on both sides into inverters that bias themselves at
+their own trip point through a feedback resistor, with a weak cross-coupled pair between the two
+sides. In the first version of it the 12-fin output stage rose 5 ps slower than it fell into
+20 fF and an INVx4 at ss_hot and took 2 % off the duty (48.0 %). The output stage now has
+24 fins.
+
+Dummy output stage stops the loop deck
+--------------------------------------
+The first tt loop run on the AC-coupled buffer stopped in its power-up deck with "timestep too
+small" at 3.34 ns, naming the reference driver's node ``ref_b``. The same deck with the former
+buffer, or with the buffer's dummy output stage given a load, ran through. The dummy's
+24-fin inverter drove a net with only its wire load, the kind of nearly bare FinFET output that
+stalls the time step (see above). The dummy output now carries 20 fF, as ``clk_out`` does, which
+also gives its input the Miller load of the real output stage.
+
+Own share of the duty cycle on the AC-coupled buffer
+----------------------------------------------------
+The loop run of 15028a6 at tt gave ``duty_pct`` 52.74 % with the reference at 51.00 %, so
+``duty_own_pct`` read 47.73 %, near the 3 % target, while the output buffer bench gives the
+combiner and buffer 50.14 % with taps at 50 %. The coupled buffer passes only about half of a
+duty error (taps at 51 % move ``clk_out`` by 2.5 to 3.1 % instead of 5 %), and the own share
+took the reference's part at its full five times. The loop bench now measures the part. It runs
+the combiner and buffer behind tap buffers fed with ideal edges, at the reference's measured duty
+and at 50 %, and takes the difference of the two ``clk_out`` duty cycles. The loop run of 8f46c4e
+at tt gives a part of 2.66 % against the 5.02 % of five times the reference's error, and an own
+share of 50.09 %.

@@ -104,6 +104,10 @@ window is needed (a Hann window gives the same ratio, see the unit tests).
 The mean spur is 20 log10 of the mean of the 20 amplitude ratios, the Rayleigh mean of design
 review DR-8. The bench also prints the largest seed and its number.
 
+The 3 fref bin gives the tone at fc - 2 fref in the same way, and its Rayleigh mean over the same
+seeds is printed beside the spur (``mean_2fref_dbc``). The static error and any error that moves
+both edges of a stage alike land there, so it shows what the spur row leaves out.
+
 Output edges
 ------------
 
@@ -127,6 +131,16 @@ cycle must hold exactly one falling edge and the ten cycles must last two refere
 within half an output cycle, otherwise the seed fails, so a lost or doubled edge never moves the
 figure. The bench prints each seed's duty cycle, and their mean, smallest, largest and sample
 sigma over seeds 1 to 20.
+
+The bench's reference has 51 % duty, which alone moves the output's duty by about +5 % (the loop
+guide, Duty cycle), so the figures sit above 50 % on nominal devices. On the AC-coupled output
+buffer (the output buffer guide) the run of aa7b8ae at ss_hot (``signoff sim
+signoff/iriedge.toml spur --corner ss_hot``, ``IRIEDGE_WORKERS=2``, schematic, 22.8 CPU-minutes)
+gave a mean of 53.95 %, 49.34 to 57.37 % over the seeds (sigma 2.51 %) and 53.30 % on the nominal
+devices, against 43.3 to 58.0 % (sigma 4.52 %) on the former buffer. The same run gave
+``mean_dbc`` -28.90 dBc, ``mean_2fref_dbc`` -29.64 dBc and ``nominal_2fref_dbc`` -42.51 dBc. The
+buffer carries no mismatch in this bench, so the spread that is left comes from the line, the
+taps and the combiner.
 
 Rayleigh estimate
 -----------------
@@ -168,6 +182,8 @@ Figures
      - the largest seed
    * - ``nominal_dbc``
      - the nominal devices
+   * - ``mean_2fref_dbc``, ``nominal_2fref_dbc``
+     - the same mean at fc - 2 fref, and the nominal devices' level there
    * - ``clk_out_mean_dbc``, ``edge_mean_dbc``
      - the same mean from ``clk_out`` and from the tap edges
    * - ``rayleigh_dbc``, ``rayleigh_gap_db``
@@ -193,7 +209,7 @@ Figures
      - CPU of the static error, CPU of every ngspice run, and the bench's wall time
 
 The run folder also holds ``spur_table.csv``, one row a seed with its ``vctrl``, span, spur,
-edge counts, ``clk_out`` duty cycle and tap delays.
+tone at fc - 2 fref, edge counts, ``clk_out`` duty cycle and tap delays.
 
 Running
 -------
