@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Matching bench"""
+import argparse
+import csv
 import math
 import os
 import queue
+import re
 import resource
 import sys
 import time
@@ -28,6 +31,18 @@ CELLS = ["dll_pd", "dll_bias", "dll_stage", "dll_tap", "dll_comb", "dll_obuf"]
 COPIES = {"line_mm": "dll_line", "comb_mm": "dll_comb"}
 NOMINAL = ("dll_bias", "dll_line", "dll_comb")
 VARIED = ("dll_bias", "line_mm", "comb_mm")
+
+# Device groups that can carry mismatch alone, by subcircuit and device name
+# (less its first letter, which signoff may change)
+GROUPS = {
+    "stacks": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"[pn][ab][1-4]",
+                                                                        device[1:].lower()),
+    "switches": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"[pn][ab]5",
+                                                                          device[1:].lower()),
+    "taps": lambda cell, device: cell == "dll_tap",
+    "banks": lambda cell, device: cell == "dll_bank",
+    "combiner": lambda cell, device: cell == "dll_comb",
+}
 
 # One reference period warms the line, the second edge is measured, and the
 # third carries the second edge's falling taps through the combiner
@@ -103,6 +118,36 @@ def settle_pole(time_points, value, start):
     return 1 / (2 * math.pi * (moment - start)), change
 
 
+def seed_deviations(values, nominal):
+    """Each seed's deviation from the nominal, less the seed's own mean, as spur.spread_sigma."""
+    values = np.asarray(values, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if values.ndim != 2 or values.shape[1] != nominal.size or values.shape[1] < 2:
+        raise ValueError("need one row of positions a seed, as many as the nominal")
+    deviation = values - nominal
+    return deviation - deviation.mean(axis=1, keepdims=True)
+
+
+def edge_correlation(rises, falls, nominal_rise, nominal_fall):
+    """Correlation of the rising and falling deviations, pooled over seeds and positions."""
+    rise = seed_deviations(rises, nominal_rise)
+    fall = seed_deviations(falls, nominal_fall)
+    if rise.shape != fall.shape:
+        raise ValueError("the rising and falling edges need the same seeds and positions")
+    scale = math.sqrt(float(np.sum(rise ** 2) * np.sum(fall ** 2)))
+    if scale == 0:
+        raise ValueError("no spread on one of the edges")
+    return float(np.sum(rise * fall)) / scale
+
+
+def rise_minus_fall_sigma(rises, falls, nominal_rise, nominal_fall):
+    """Sigma of rise minus fall, each seed against the nominal, less its own mean."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.shape != falls.shape:
+        raise ValueError("the rising and falling edges need the same seeds and positions")
+    return spur.spread_sigma(rises - falls, np.asarray(nominal_rise) - np.asarray(nominal_fall))
+
+
 def loop_gain(current_ua, slope_ps_per_v, cap_ff):
     """Error removed a cycle, K = I |dD/dv| / C."""
     if current_ua <= 0 or cap_ff <= 0:
@@ -141,8 +186,9 @@ wrdata {probe} v(vbn) v(vbp)
 # runs
 
 class Runner:
-    def __init__(self, root, band, vdd):
+    def __init__(self, root, band, vdd, group=None):
         self.root = root
+        self.chosen = GROUPS[group] if group else None
         self.band = band
         self.vdd = vdd
         self.cells = spice.cell_netlist(CELLS)
@@ -159,7 +205,9 @@ class Runner:
         if seed == 0:
             varied, names = "", NOMINAL
         else:
-            varied, _ = mismatch.vary(self.cells + self.line_text, COPIES, seed)
+            varied, table = mismatch.vary(self.cells + self.line_text, COPIES, seed, self.chosen)
+            if not table:
+                raise BenchError("the chosen group holds no device")
             names = VARIED
         name = f"seed{seed}_{tag}"
         folder = self.folders.get()
@@ -239,7 +287,7 @@ class Runner:
         folder = self.folders.get()
         try:
             knots = [vctrl - TRIAL_STEP, vctrl, vctrl + TRIAL_STEP]
-            up, down, caps, _ = model.measure_pump(folder, knots, self.vdd)
+            up, down, caps, _, _ = model.measure_pump(folder, knots, self.vdd)
         finally:
             self.folders.put(folder)
         slope_ps = abs(slope) / PS
@@ -250,35 +298,82 @@ class Runner:
                 "k_dn": loop_gain(down[1], slope_ps, caps[1])}
 
 
+def parse(arguments):
+    parser = argparse.ArgumentParser(description="seeded spread of the line's stage, tap and "
+                                     "spacing delays, and the bias line")
+    parser.add_argument("mode", nargs="?", choices=["bias"],
+                        help="only the lock point, the loop gain and the bias-line poles")
+    parser.add_argument("--group", choices=sorted(GROUPS),
+                        help="mismatch on this group of devices only")
+    options = parser.parse_args(arguments)
+    if options.mode and options.group:
+        parser.error("a group needs the seeds, which bias leaves out")
+    return options
+
+
+def spreads(results, nominal):
+    """Sigma figures over the seeds against the nominal line."""
+    td = PERIOD / STAGES
+    figures = {}
+    for kind in ("stage", "tap", "spacing"):
+        rises = [result["delays"][kind][0] for result in results]
+        falls = [result["delays"][kind][1] for result in results]
+        sigma_rise = spur.spread_sigma(rises, nominal["delays"][kind][0])
+        sigma_fall = spur.spread_sigma(falls, nominal["delays"][kind][1])
+        difference = rise_minus_fall_sigma(rises, falls, *nominal["delays"][kind])
+        correlation = edge_correlation(rises, falls, *nominal["delays"][kind])
+        if kind == "tap":
+            scale, unit = 1 / PS, "ps"
+        else:
+            scale, unit = 100 / td, "pct"
+        figures[f"sigma_{kind}_rise_{unit}"] = sigma_rise * scale
+        figures[f"sigma_{kind}_fall_{unit}"] = sigma_fall * scale
+        figures[f"sigma_{kind}_rmf_{unit}"] = difference * scale
+        figures[f"corr_{kind}"] = correlation
+    return figures
+
+
+def write_table(path, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "stage_rise_ps", "stage_fall_ps", "tap_rise_ps", "tap_fall_ps",
+                         "spacing_rise_ps", "spacing_fall_ps"])
+        for result in results:
+            table = result["delays"]
+            writer.writerow([result["seed"]] + [
+                " ".join(f"{value / PS:.3f}" for value in table[kind][edge])
+                for kind in ("stage", "tap", "spacing") for edge in (0, 1)])
+
+
 def main():
     started = time.time()
-    if sys.argv[1:] not in ([], ["bias"]):
-        raise SystemExit(f"usage: {sys.argv[0]} [bias]")
-    seeds_wanted = sys.argv[1:] != ["bias"]
+    options = parse(sys.argv[1:])
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
     root = spice.work_dir("matching")
-    spice.log(f"corner {corner}, runs in {root}, {WORKERS} workers")
+    group = options.group or "all"
+    spice.log(f"corner {corner}, runs in {root}, {WORKERS} workers, mismatch on {group}")
 
     # band and nominal lock point
     band = offset.find_band(root, vdd / 2)
-    runner = Runner(root, band, vdd)
+    runner = Runner(root, band, vdd, options.group)
     vctrl, slope = runner.lock()
     spice.log(f"band {band}, vctrl held at {vctrl:.4f} V")
 
     # the bias-line step and the pump alone
-    if not seeds_wanted:
+    if options.mode == "bias":
         poles, pole_cpu = runner.pole(vctrl)
         gains = runner.gain(vctrl, slope)
         print_bias(band, vctrl, slope, gains, poles, pole_cpu, started)
         return
 
-    # nominal devices, every seed, the bias-line step and the pump
+    # nominal devices and every seed, then the bias-line step and the pump for the whole line
     results = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {seed: pool.submit(runner.seed, seed, vctrl) for seed in [0, *SEEDS]}
-        pole_future = pool.submit(runner.pole, vctrl)
-        gain_future = pool.submit(runner.gain, vctrl, slope)
+        if not options.group:
+            pole_future = pool.submit(runner.pole, vctrl)
+            gain_future = pool.submit(runner.gain, vctrl, slope)
         for seed, future in futures.items():
             try:
                 results[seed] = future.result()
@@ -286,36 +381,38 @@ def main():
                 pool.shutdown(cancel_futures=True)
                 raise BenchError(f"seed {seed} cannot be measured: {error}") from None
             delays = results[seed]["delays"]
-            spice.log(f"seed {seed:2d}: span {results[seed]['span'] / PS:.1f} ps, stage rise "
-                      f"{' '.join(f'{value / PS:.1f}' for value in delays['stage'][0])} ps, "
-                      f"{results[seed]['cpu']:.0f} s")
-        poles, pole_cpu = pole_future.result()
-        gains = gain_future.result()
+            spice.log(f"seed {seed:2d}: span {results[seed]['span'] / PS:.1f} ps, spacing rise "
+                      f"{' '.join(f'{value / PS:.1f}' for value in delays['spacing'][0])} ps, "
+                      f"fall {' '.join(f'{value / PS:.1f}' for value in delays['spacing'][1])} "
+                      f"ps, {results[seed]['cpu']:.0f} s")
+        if not options.group:
+            poles, pole_cpu = pole_future.result()
+            gains = gain_future.result()
+
+    table = root / f"matching_{group}.csv"
+    write_table(table, [results[seed] for seed in [0, *SEEDS]])
+    spice.log(f"table in {table}")
 
     # spread of the delays against the nominal, less each seed's own mean
     seeds = [results[seed] for seed in SEEDS]
     nominal = results[0]
-    td = PERIOD / STAGES
-    sigma = {}
-    for kind in ("stage", "tap", "spacing"):
-        for edge, label in ((0, "rise"), (1, "fall")):
-            sigma[f"{kind}_{label}"] = spur.spread_sigma(
-                [result["delays"][kind][edge] for result in seeds], nominal["delays"][kind][edge])
     pair_sigma = spur.spread_sigma([result["pairs"].ravel() for result in seeds],
                                    nominal["pairs"].ravel())
-
     waves.figure("td_rise_ps", float(np.mean(nominal["delays"]["stage"][0])), 1 / PS)
     waves.figure("td_fall_ps", float(np.mean(nominal["delays"]["stage"][1])), 1 / PS)
     waves.figure("tap_rise_ps", float(np.mean(nominal["delays"]["tap"][0])), 1 / PS)
     waves.figure("tap_fall_ps", float(np.mean(nominal["delays"]["tap"][1])), 1 / PS)
-    waves.figure("sigma_stage_rise_pct", 100 * sigma["stage_rise"] / td)
-    waves.figure("sigma_stage_fall_pct", 100 * sigma["stage_fall"] / td)
-    waves.figure("sigma_tap_rise_ps", sigma["tap_rise"] / PS)
-    waves.figure("sigma_tap_fall_ps", sigma["tap_fall"] / PS)
-    waves.figure("sigma_spacing_rise_pct", 100 * sigma["spacing_rise"] / td)
-    waves.figure("sigma_spacing_fall_pct", 100 * sigma["spacing_fall"] / td)
+    for name, value in spreads(seeds, nominal).items():
+        waves.figure(name, value)
     waves.figure("sigma_pair_ps", pair_sigma / PS)
     waves.figure("record_cpu_s_mean", float(np.mean([result["cpu"] for result in seeds])))
+    if options.group:
+        waves.figure("band", band)
+        waves.figure("vctrl_v", vctrl)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        waves.figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+        waves.figure("wall_min", (time.time() - started) / 60)
+        return
     print_bias(band, vctrl, slope, gains, poles, pole_cpu, started)
 
 

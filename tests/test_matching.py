@@ -101,3 +101,122 @@ def test_loop_gain_units_and_sign():
         matching.loop_gain(0.0, 2000.0, 220.0)
     with pytest.raises(ValueError):
         matching.loop_gain(10.0, 2000.0, -1.0)
+
+
+# rise minus fall and the edges' correlation
+
+def seeded_edges(correlation, seeds=400, positions=5, sigma=1.0, seed=11):
+    generator = np.random.default_rng(seed)
+    rise = generator.normal(0.0, sigma, (seeds, positions))
+    other = generator.normal(0.0, sigma, (seeds, positions))
+    fall = correlation * rise + math.sqrt(1 - correlation ** 2) * other
+    return rise, fall
+
+
+@pytest.mark.parametrize("correlation", [-0.9, 0.0, 0.9])
+def test_rise_minus_fall_follows_the_correlation(correlation):
+    rise, fall = seeded_edges(correlation)
+    nominal_rise, nominal_fall = np.full(5, 250.0), np.full(5, 248.0)
+    print(f"unit edge spreads correlated by {correlation:+.1f}")
+    assert matching.edge_correlation(rise + nominal_rise, fall + nominal_fall, nominal_rise,
+                                     nominal_fall) == pytest.approx(correlation, abs=0.05)
+    sigma = matching.rise_minus_fall_sigma(rise + nominal_rise, fall + nominal_fall,
+                                           nominal_rise, nominal_fall)
+    assert sigma == pytest.approx(math.sqrt(2 - 2 * correlation), rel=0.08)
+
+
+def test_rise_minus_fall_in_both_orders_and_against_the_nominal():
+    rise, fall = seeded_edges(-0.5)
+    nominal = np.linspace(240.0, 260.0, 5)
+    forward = matching.rise_minus_fall_sigma(rise + nominal, 2 * fall + nominal, nominal,
+                                             nominal)
+    backward = matching.rise_minus_fall_sigma(2 * fall + nominal, rise + nominal, nominal,
+                                              nominal)
+    print("edge spreads of 1 and 2 with correlation -0.5 give sqrt(7)")
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(math.sqrt(7), rel=0.08)
+    print("a nominal line with unequal positions adds nothing")
+    assert matching.rise_minus_fall_sigma(rise + 2 * nominal, fall + nominal, 2 * nominal,
+                                          nominal) == pytest.approx(math.sqrt(3), rel=0.08)
+
+
+def test_seed_mean_is_taken_away():
+    rise = np.array([[1.0, 2.0, 3.0], [5.0, 5.0, 5.0]])
+    fall = np.array([[3.0, 2.0, 1.0], [0.0, 0.0, 0.0]])
+    print("the second seed moves all its positions alike and counts for nothing")
+    assert matching.edge_correlation(rise, fall, np.zeros(3), np.zeros(3)) == pytest.approx(-1.0)
+    assert matching.rise_minus_fall_sigma(rise, fall, np.zeros(3), np.zeros(3)) == \
+        pytest.approx(math.sqrt(8 / 4))
+
+
+def test_spread_figures_fail_on_garbled_input():
+    print("unequal shapes, one seed of one position, and an edge with no spread")
+    with pytest.raises(ValueError):
+        matching.edge_correlation(np.zeros((3, 5)), np.zeros((3, 4)), np.zeros(5), np.zeros(4))
+    with pytest.raises(ValueError):
+        matching.rise_minus_fall_sigma(np.zeros((3, 5)), np.zeros((2, 5)), np.zeros(5),
+                                       np.zeros(5))
+    with pytest.raises(ValueError):
+        matching.seed_deviations(np.zeros((3, 1)), np.zeros(1))
+    with pytest.raises(ValueError, match="no spread"):
+        matching.edge_correlation(np.ones((3, 5)), np.arange(15.0).reshape(3, 5) ** 2,
+                                  np.zeros(5), np.zeros(5))
+
+
+def test_spreads_name_every_kind_and_edge():
+    rise, fall = seeded_edges(0.3, seeds=20)
+    td = matching.PERIOD / matching.STAGES
+    nominal = {"delays": {kind: np.full((2, 5), td) for kind in ("stage", "tap", "spacing")}}
+    results = [{"delays": {kind: np.array([td + 1e-12 * rise[seed], td + 2e-12 * fall[seed]])
+                           for kind in ("stage", "tap", "spacing")}} for seed in range(20)]
+    figures = matching.spreads(results, nominal)
+    print(figures)
+    assert figures["sigma_tap_fall_ps"] == pytest.approx(2 * figures["sigma_tap_rise_ps"],
+                                                         rel=0.35)
+    assert figures["sigma_spacing_rise_pct"] == pytest.approx(
+        figures["sigma_tap_rise_ps"] * 1e-12 * 100 / td)
+    assert figures["sigma_spacing_rmf_pct"] > figures["sigma_spacing_fall_pct"] * 0.5
+    assert set(figures) >= {"corr_spacing", "sigma_stage_rmf_pct", "sigma_tap_rmf_ps"}
+
+
+# device groups
+
+STAGE = """.subckt dll_stage vdd vss in out vbn vbp
+Npa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=256
+Mna4 na4 vbn na3 vss nmos_lvt l=21n nfin=256
+Mpa5 mid in pa4 vdd pmos_lvt l=21n nfin=512
+Nnb5 out mid nb4 vss nmos_lvt l=21n nfin=512
+Xbanka vdd vss mid dll_bank
+Xtap vdd vss out t tb dll_tap
+.ends dll_stage
+.subckt dll_bank vdd vss node
+Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=12
+.ends dll_bank
+.subckt dll_tap vdd vss in out outb
+Mp1 a in vdd vdd pmos_lvt l=21n nfin=256
+.ends dll_tap
+.subckt dll_comb vdd vss a b
+Mn1 a b vss vss nmos_lvt l=21n nfin=48
+.ends dll_comb
+"""
+
+
+def test_groups_split_the_devices_without_overlap():
+    copies = {"line_mm": "dll_stage", "comb_mm": "dll_comb"}
+    found = {}
+    for group, chosen in matching.GROUPS.items():
+        _, table = matching.mismatch.vary(STAGE, copies, 1, chosen)
+        found[group] = [device for _, device, *_ in table]
+    print(found)
+    assert found == {"stacks": ["Npa1", "Mna4"], "switches": ["Mpa5", "Nnb5"],
+                     "taps": ["Mp1"], "banks": ["Ms0"], "combiner": ["Mn1"]}
+
+
+def test_group_option_is_checked():
+    assert matching.parse(["--group", "taps"]).group == "taps"
+    assert matching.parse(["bias"]).mode == "bias"
+    print("an unknown group, and a group with the bias run, are refused")
+    with pytest.raises(SystemExit):
+        matching.parse(["--group", "pump"])
+    with pytest.raises(SystemExit):
+        matching.parse(["bias", "--group", "taps"])

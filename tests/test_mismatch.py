@@ -70,6 +70,21 @@ def test_copies_draw_in_the_given_order():
     assert offsets(both)[5:] != offsets(alone)
 
 
+def test_chosen_devices_keep_their_own_draws():
+    _, every = mismatch.vary(CELL, {"pair_a": "pair"}, 4)
+    print("only the leaf's PMOS devices carry an offset")
+    text, table = mismatch.vary(CELL, {"pair_a": "pair"}, 4,
+                                lambda cell, device: cell == "leaf" and device == "Mp")
+    assert [(path, device) for path, device, *_ in table] == [("pair_a.x1", "Mp"),
+                                                             ("pair_a.x2", "Mp")]
+    assert offsets(table) == [offsets(every)[1], offsets(every)[3]]
+    assert text.count("delvtrand=") == 2
+    assert "Nm1 b a vss vss nmos_lvt l=21n nfin=16\n" in text
+    print("a test that passes nothing leaves every device nominal")
+    text, table = mismatch.vary(CELL, {"pair_a": "pair"}, 4, lambda cell, device: False)
+    assert table == [] and "delvtrand" not in text
+
+
 def test_sigma_over_many_draws():
     # 2000 copies of the pair give 2000 draws on each device of 16 and 4 fins
     copies = {f"pair_{index}": "pair" for index in range(2000)}

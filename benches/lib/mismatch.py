@@ -94,7 +94,7 @@ def _instance_target(words):
     return names[-1]
 
 
-def vary(text, copies, seed):
+def vary(text, copies, seed, chosen=None):
     """Subcircuit copies with a drawn threshold offset on every MOS device.
 
     copies maps a new name to an own subcircuit of text, in the order that
@@ -102,8 +102,12 @@ def vary(text, copies, seed):
     too, so no two instances share an offset. The generator is NumPy's
     default, seeded with seed, and draws in the order of the text.
 
+    With chosen, a test of (subcircuit name, device name), only the devices
+    that it passes carry their offset. Every device still takes its draw, so
+    a device's offset is the same whichever devices are chosen.
+
     Returns the new definitions and a table of (path, device, sigma, offset)
-    with the offset a threshold rise in volts. The value written is its
+    of the devices that carry one, with the offset a threshold rise in volts. The value written is its
     negative, because BSIM-CMG's delvtrand raises the current of both device
     types when positive.
     """
@@ -126,6 +130,9 @@ def vary(text, copies, seed):
             if is_device(line):
                 spread = sigma(line)
                 offset = float(generator.normal(0.0, spread))
+                if chosen is not None and not chosen(name.lower(), words[0]):
+                    out.append(line.strip())
+                    continue
                 table.append((path, words[0], spread, offset))
                 out.append(f"{line.strip()} delvtrand={-offset:.6e}")
             elif words[0][0] in "xX":
