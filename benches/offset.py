@@ -67,8 +67,9 @@ STAIR = 12 * PS
 GUIDED_PREFIXES = ("xcp.", "xbias.")
 GUIDED_NODES = {"vbn", "vbp", "vbcp"}
 
-# A read deck ends just after its last cycle's charge window
-READ_TAIL = PERIOD / 2 + 50e-12
+# A read deck ends this long after its last cycle's charge window, which
+# closes half a period after the measured n0 edge
+READ_MARGIN = 50e-12
 
 # pump settling check
 SETTLE_TIME = 80e-9
@@ -393,7 +394,7 @@ def read_cycles(data, count, vdd, enabled):
         if partner.size != 1:
             raise ValueError(f"cycle {index}: {partner.size} n5 edges within half a period")
         bounds = np.array([edge - PERIOD / 2, edge + PERIOD / 2])
-        row = {"skew": float(partner[0] - edge), "charge": None,
+        row = {"skew": float(partner[0] - edge), "charge": None, "lag": edge - nominal,
                "late": level(time_points, data["v(late)"], half, edge + SAMPLE * PERIOD),
                "inwin": level(time_points, data["v(inwin)"], half, edge + SAMPLE * PERIOD),
                "dump_gap": float(np.interp(edge, time_points, data["v(xcp.dump)"])
@@ -402,6 +403,20 @@ def read_cycles(data, count, vdd, enabled):
             row["charge"] = float(cycle_charges(time_points, data["i(vhold)"], bounds)[0])
         rows.append(row)
     return rows
+
+
+def read_tail(lags, margin=READ_MARGIN):
+    """Time from a read deck's last scheduled t0 edge to its end.
+
+    Each cycle's charge window closes half a period after the measured n0
+    edge, which lags its scheduled time by the replayed edge's delay into the
+    tap input. That delay grows with the tap's load, so the deck runs on past
+    the latest lag measured.
+    """
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or lags.size == 0 or not np.all(np.isfinite(lags)):
+        raise ValueError("the read tail needs the measured lag of at least one cycle")
+    return PERIOD / 2 + max(float(np.max(lags)), 0.0) + margin
 
 
 def zero_skew(skews, charges, span=FIT_SPAN, reach=REACH):
@@ -642,6 +657,7 @@ class Runner:
         self.slope = None
         self.zero = None
         self.lead = 0.0
+        self.tail = None
 
     def names(self, seed):
         if seed == 0:
@@ -659,6 +675,8 @@ class Runner:
         nominal voltages, from which they took tens of cycles to settle at
         ss_hot.
         """
+        if self.tail is None:
+            raise BenchError("a read deck needs the nominal power-up's edge lag first")
         varied, names = self.names(seed)
         cycles = schedule(segments)
         probe = f"{name}.txt"
@@ -667,7 +685,7 @@ class Runner:
             setup = {**self.setup, "step": step}
             starts.append((label, offset_deck(setup, varied, names, cycles, probe,
                                               trim_guess(self.state, cycles[0][2]),
-                                              guided=True, tail=READ_TAIL)))
+                                              guided=True, tail=self.tail)))
         text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
         data = waves.load(folder / probe)
         rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
@@ -712,6 +730,7 @@ class Runner:
         self.state = records.final_state(folder / f"{name}.raw", starts[index][1])
         (folder / f"{name}.raw").unlink()
         self.slope, self.zero = slope, zero
+        self.tail = read_tail([row["lag"] for row in rows])
         self.lead = float(np.mean([cycle[1] - row["skew"] for row, cycle in zip(rows, cycles)
                                    if cycle[0] == "hold"]))
 

@@ -232,14 +232,17 @@ def test_walk_refuses_a_bad_read(flags):
 
 # waveform reading
 
-def synthetic_run(skews, enabled, vdd=0.7, late_at=0.5 * PS):
-    """Waveforms of a pump that puts 14 aC a ps of up width net of 40 aC."""
+def synthetic_run(skews, enabled, vdd=0.7, late_at=0.5 * PS, lag=0.0):
+    """Waveforms of a pump that puts 14 aC a ps of up width net of 40 aC.
+
+    The n0 edges come lag after their scheduled times, and the rest with them.
+    """
     count = len(skews)
-    time_points = np.linspace(0, offset.FIRST_EDGE + (count + 0.5) * PERIOD, 60001 * count)
+    time_points = np.linspace(0, offset.FIRST_EDGE + (count + 0.5) * PERIOD + lag, 60001 * count)
     waves_out = {name: np.zeros_like(time_points) for name in
                  ("v(n0)", "v(n5)", "v(up)", "v(dn)", "v(late)", "v(inwin)", "i(vhold)")}
     for index, (skew, on) in enumerate(zip(skews, enabled)):
-        edge = offset.FIRST_EDGE + index * PERIOD
+        edge = offset.FIRST_EDGE + index * PERIOD + lag
         waves_out["v(n0)"] += pulse(time_points, edge, PERIOD / 2, 20 * PS)
         waves_out["v(n5)"] += pulse(time_points, edge + skew, PERIOD / 2, 20 * PS)
         waves_out["v(up)"] += pulse(time_points, edge + 20 * PS, 50 * PS + max(skew, 0.0))
@@ -257,6 +260,11 @@ def synthetic_run(skews, enabled, vdd=0.7, late_at=0.5 * PS):
     return waves_out
 
 
+def cut_record(data, stop):
+    keep = data["time"] <= stop
+    return {name: values[keep] for name, values in data.items()}
+
+
 def test_read_cycles_gives_skew_charge_and_flags():
     skews = [0.0, -3 * PS, 5 * PS]
     data = synthetic_run(skews, [False, True, True])
@@ -267,6 +275,44 @@ def test_read_cycles_gives_skew_charge_and_flags():
     assert [row["late"] for row in rows] == [0, 0, 1]
     assert [row["inwin"] for row in rows] == [1, 1, 1]
     assert rows[1]["dump_gap"] == pytest.approx(2e-3)
+
+
+def test_read_tail_follows_the_measured_edges():
+    skews = [0.0, 2 * PS, -2 * PS]
+    lag = 68 * PS
+    data = synthetic_run(skews, [True, True, True], lag=lag)
+    print("n0 edges 68 ps after their scheduled times")
+    rows = offset.read_cycles(data, 3, 0.7, [True, True, True])
+    assert [row["lag"] for row in rows] == pytest.approx([lag] * 3, abs=0.05 * PS)
+    assert [row["skew"] for row in rows] == pytest.approx(skews, abs=0.05 * PS)
+    tail = offset.read_tail([row["lag"] for row in rows])
+    assert tail == pytest.approx(PERIOD / 2 + lag + offset.READ_MARGIN, abs=0.05 * PS)
+
+    print("a record that ends the tail after the last scheduled edge covers every window")
+    last = offset.t0_rises(3)[-1]
+    covered = cut_record(data, last + tail)
+    assert len(offset.read_cycles(covered, 3, 0.7, [True, True, True])) == 3
+    print("a fixed 50 ps past half a period leaves the last window short")
+    with pytest.raises(ValueError, match="outside the data"):
+        offset.read_cycles(cut_record(data, last + PERIOD / 2 + 50 * PS), 3, 0.7,
+                           [True, True, True])
+
+
+def test_read_tail_takes_the_latest_lag_and_never_less_than_half_a_period():
+    print("lags in both orders, and edges early of their schedule")
+    assert offset.read_tail([10 * PS, 30 * PS]) == offset.read_tail([30 * PS, 10 * PS])
+    assert offset.read_tail([30 * PS, 10 * PS]) == pytest.approx(PERIOD / 2 + 30 * PS
+                                                                 + offset.READ_MARGIN)
+    assert offset.read_tail([-5 * PS]) == pytest.approx(PERIOD / 2 + offset.READ_MARGIN)
+    for garbled in ([], [float("nan")], [[1e-12]]):
+        with pytest.raises(ValueError):
+            offset.read_tail(garbled)
+
+
+def test_read_deck_needs_the_power_up_first(tmp_path):
+    runner = offset.Runner({"vdd": 0.7})
+    with pytest.raises(offset.BenchError, match="power-up"):
+        runner.deck(0, [("read", 8, [0.0], 2, True)], tmp_path, "read")
 
 
 def test_read_cycles_needs_every_cycle():
