@@ -2,29 +2,29 @@
 .subckt dll_stage vdd vss in out vbn vbp b0 b1 b2 b3 b4
 
 * first inverter
-Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=64 $ four in series act as one device of 256 fins (1.6 mV) at four times the length, which matches the starve current eight times better in area than 2 x 16
-Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=64 $ second of the stack
-Mpa3 pa3 vbp pa2 vdd pmos_lvt l=21n nfin=64 $ third of the stack
-Mpa4 pa4 vbp pa3 vdd pmos_lvt l=21n nfin=64 $ fourth of the stack
-Mpa5 mid in pa4 vdd pmos_lvt l=21n nfin=128 $ switch, 128 fins (2.2 mV) because the slow edge at in turns its offset into about 0.4 ps/mV of delay
-Mna5 mid in na4 vss nmos_lvt l=21n nfin=128 $ switch, as Mpa5
-Mna4 na4 vbn na3 vss nmos_lvt l=21n nfin=64 $ fourth of the stack, as Mpa4
-Mna3 na3 vbn na2 vss nmos_lvt l=21n nfin=64 $ third of the stack
-Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=64 $ second of the stack
-Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=64 $ as Mpa1, mirrored from the bias block's N diode
+Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=320 $ four in series act as one device of 1280 fins (0.7 mV) at four times the length; five times the former 64 fins with five times the current, so the current density and the lock point stay and the stacks' share of the spacing's rise minus fall falls by sqrt(5)
+Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=320 $ second of the stack
+Mpa3 pa3 vbp pa2 vdd pmos_lvt l=21n nfin=320 $ third of the stack
+Mpa4 pa4 vbp pa3 vdd pmos_lvt l=21n nfin=320 $ fourth of the stack
+Mpa5 mid in pa4 vdd pmos_lvt l=21n nfin=640 $ switch, 640 fins (1.0 mV) because the slow edge at in turns its offset into delay; five times the former 128 with the stacks
+Mna5 mid in na4 vss nmos_lvt l=21n nfin=640 $ switch, as Mpa5
+Mna4 na4 vbn na3 vss nmos_lvt l=21n nfin=320 $ fourth of the stack, as Mpa4
+Mna3 na3 vbn na2 vss nmos_lvt l=21n nfin=320 $ third of the stack
+Mna2 na2 vbn na1 vss nmos_lvt l=21n nfin=320 $ second of the stack
+Mna1 na1 vbn vss vss nmos_lvt l=21n nfin=320 $ as Mpa1, mirrored from the bias block's N diode
 Xbanka vdd vss mid b0 b1 b2 b3 b4 dll_bank
 
 * second inverter, a copy of the first
-Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=64 $ as Mpa1
-Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=64 $ as Mpa2
-Mpb3 pb3 vbp pb2 vdd pmos_lvt l=21n nfin=64 $ as Mpa3
-Mpb4 pb4 vbp pb3 vdd pmos_lvt l=21n nfin=64 $ as Mpa4
-Mpb5 out mid pb4 vdd pmos_lvt l=21n nfin=128 $ as Mpa5
-Mnb5 out mid nb4 vss nmos_lvt l=21n nfin=128 $ as Mna5
-Mnb4 nb4 vbn nb3 vss nmos_lvt l=21n nfin=64 $ as Mna4
-Mnb3 nb3 vbn nb2 vss nmos_lvt l=21n nfin=64 $ as Mna3
-Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=64 $ as Mna2
-Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=64 $ as Mna1
+Mpb1 pb1 vbp vdd vdd pmos_lvt l=21n nfin=320 $ as Mpa1
+Mpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=320 $ as Mpa2
+Mpb3 pb3 vbp pb2 vdd pmos_lvt l=21n nfin=320 $ as Mpa3
+Mpb4 pb4 vbp pb3 vdd pmos_lvt l=21n nfin=320 $ as Mpa4
+Mpb5 out mid pb4 vdd pmos_lvt l=21n nfin=640 $ as Mpa5
+Mnb5 out mid nb4 vss nmos_lvt l=21n nfin=640 $ as Mna5
+Mnb4 nb4 vbn nb3 vss nmos_lvt l=21n nfin=320 $ as Mna4
+Mnb3 nb3 vbn nb2 vss nmos_lvt l=21n nfin=320 $ as Mna3
+Mnb2 nb2 vbn nb1 vss nmos_lvt l=21n nfin=320 $ as Mna2
+Mnb1 nb1 vbn vss vss nmos_lvt l=21n nfin=320 $ as Mna1
 Xbankb vdd vss out b0 b1 b2 b3 b4 dll_bank
 
 * wire loads
@@ -56,29 +56,32 @@ Cw18 out vss {cwire}
 * both edges over the whole swing. A clear bit's far plate is tied to the
 * node by a PMOS that conducts near the top of the swing, so the plate never
 * starts an edge from a stale voltage.
-* A clear bit still loads the node with about 0.2 fF of keeper and wire
+* A clear bit still loads the node with its keeper and wire (about 0.2 fF
+* before the scaling)
 * through its capacitor whatever its weight, so every capacitor carries
 * cplate on top of its weight to keep the steps even.
 .subckt dll_bank vdd vss node b0 b1 b2 b3 b4
-* The switch and tap gates load every stage node with 20 to 30 fF, so
-* no fixed capacitance is left in the bank, and cunit grows with the node
-* to keep the bank's span (band 31 about 3.7 times the delay of band 0 at ss_hot).
-.param cunit=1.8f cplate=0.2f
+* The switch and tap gates load every stage node, so no fixed capacitance
+* is left in the bank, and cunit grows with the node to keep the bank's span
+* (band 31 about 3.7 times the delay of band 0 at ss_hot). The line was
+* scaled by five for matching, so cunit, cplate, the bank switches and the
+* keepers are five times their former 1.8 fF, 0.2 fF, 3 fins a unit and 1 fin.
+.param cunit=9f cplate=1f
 C0 node c0 {(1*cunit+cplate)*cspread}
-Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=3 $ three fins a unit of weight, so every bit has the same RC at the larger cunit
-Mk0 c0 b0 node vdd pmos_lvt l=21n nfin=1 $ least size, it only makes up leakage
+Ms0 c0 b0 vss vss nmos_lvt l=21n nfin=15 $ fifteen fins a unit of weight, so every bit has the same RC at the larger cunit
+Mk0 c0 b0 node vdd pmos_lvt l=21n nfin=5 $ it only makes up leakage, five times the least size to keep the plate's RC at five times cunit
 C1 node c1 {(2*cunit+cplate)*cspread}
-Ms1 c1 b1 vss vss nmos_lvt l=21n nfin=6 $ weight 2
-Mk1 c1 b1 node vdd pmos_lvt l=21n nfin=1 $ least size
+Ms1 c1 b1 vss vss nmos_lvt l=21n nfin=30 $ weight 2
+Mk1 c1 b1 node vdd pmos_lvt l=21n nfin=5 $ as Mk0
 C2 node c2 {(4*cunit+cplate)*cspread}
-Ms2 c2 b2 vss vss nmos_lvt l=21n nfin=12 $ weight 4
-Mk2 c2 b2 node vdd pmos_lvt l=21n nfin=1 $ least size
+Ms2 c2 b2 vss vss nmos_lvt l=21n nfin=60 $ weight 4
+Mk2 c2 b2 node vdd pmos_lvt l=21n nfin=5 $ as Mk0
 C3 node c3 {(8*cunit+cplate)*cspread}
-Ms3 c3 b3 vss vss nmos_lvt l=21n nfin=24 $ weight 8
-Mk3 c3 b3 node vdd pmos_lvt l=21n nfin=1 $ least size
+Ms3 c3 b3 vss vss nmos_lvt l=21n nfin=120 $ weight 8
+Mk3 c3 b3 node vdd pmos_lvt l=21n nfin=5 $ as Mk0
 C4 node c4 {(16*cunit+cplate)*cspread}
-Ms4 c4 b4 vss vss nmos_lvt l=21n nfin=48 $ weight 16
-Mk4 c4 b4 node vdd pmos_lvt l=21n nfin=1 $ least size
+Ms4 c4 b4 vss vss nmos_lvt l=21n nfin=240 $ weight 16
+Mk4 c4 b4 node vdd pmos_lvt l=21n nfin=5 $ as Mk0
 
 * wire loads
 Cw0 c0 vss {cwire}
