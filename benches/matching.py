@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import line, model, offset, spur  # noqa: E402
-from benches.lib import decks, mismatch, spice, waves  # noqa: E402
+from benches.lib import decks, mismatch, seeds, spice, waves  # noqa: E402
 
 FREF = 800e6
 PERIOD = 1 / FREF
@@ -43,6 +43,9 @@ GROUPS = {
     "banks": lambda cell, device: cell == "dll_bank",
     "combiner": lambda cell, device: cell == "dll_comb",
 }
+
+# nodes that the nominal record gives a seed's last starts
+START_NODES = ["vbn", "vbp"] + spur.STAGE_NODES
 
 # One reference period warms the line, the second edge is measured, and the
 # third carries the second edge's falling taps through the combiner
@@ -189,6 +192,7 @@ class Runner:
     def __init__(self, root, band, vdd, group=None):
         self.root = root
         self.chosen = GROUPS[group] if group else None
+        self.start_state = {}
         self.band = band
         self.vdd = vdd
         self.cells = spice.cell_netlist(CELLS)
@@ -210,20 +214,26 @@ class Runner:
                 raise BenchError("the chosen group holds no device")
             names = VARIED
         name = f"seed{seed}_{tag}"
+
+        # The spur bench's starts, with the 2 ps step last. Seed 4 at tt on the
+        # line scaled by five failed all of them and ran from the nominal
+        # deck's bias and line voltages at time zero.
+        options = [("gmin-stepping", ""), ("source-stepping", decks.OP_SOURCE_STEPPING)]
+        if self.start_state:
+            options.append(("nominal-set gmin-stepping", " ".join(
+                [".nodeset"] + [f"v({node})={value:.5f}"
+                                for node, value in sorted(self.start_state.items())])))
+        options.append(("reference-set gmin-stepping",
+                        f".nodeset v(ref_b)={self.vdd:.4f} v(in)=0"))
+        tries = [(label, option, self.step) for label, option in options]
+        if self.step > spur.FALLBACK_STEP:
+            tries += [(f"2 ps {label}", option, spur.FALLBACK_STEP) for label, option in options]
+        starts = [(label, spur.line_deck(self.cells, self.line_text, varied, names, self.band,
+                                         vctrl, periods, f"{name}.txt", step, option))
+                  for label, option, step in tries]
         folder = self.folders.get()
         try:
-            # Some decks find no operating point by source stepping alone and
-            # some meet a singular matrix in gmin stepping, so both are tried
-            for attempt, options in enumerate(("", decks.OP_SOURCE_STEPPING)):
-                deck = spur.line_deck(self.cells, self.line_text, varied, names, self.band,
-                                      vctrl, periods, f"{name}.txt", self.step, options)
-                try:
-                    text = spice.run(deck, folder, name)
-                    break
-                except spice.SimError as error:
-                    if attempt:
-                        raise
-                    spice.log(f"seed {seed}: {tag} retried with source stepping after: {error}")
+            text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
             return waves.load(folder / f"{name}.txt"), offset.cpu_seconds(text)
         finally:
             self.folders.put(folder)
@@ -253,6 +263,8 @@ class Runner:
     def seed(self, seed, vctrl):
         """Stage, tap and pair delays of one seed's line and combiner at a held vctrl."""
         data, cpu = self.run(seed, vctrl, RECORD_PERIODS, "record")
+        if seed == 0:
+            self.start_state = {node: float(data[f"v({node})"][0]) for node in START_NODES}
         level = self.vdd / 2
         start = spur.EDGE_START + MEASURED_EDGE * PERIOD
         edges = spur.line_edges(data, level, start)
@@ -367,10 +379,12 @@ def main():
         print_bias(band, vctrl, slope, gains, poles, pole_cpu, started)
         return
 
-    # nominal devices and every seed, then the bias-line step and the pump for the whole line
-    results = {}
+    # nominal devices first, whose start helps the seeds, then every seed, the bias-line
+    # step and the pump for the whole line
+    results = {0: runner.seed(0, vctrl)}
+    spice.log(f"nominal: span {results[0]['span'] / PS:.1f} ps")
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {seed: pool.submit(runner.seed, seed, vctrl) for seed in [0, *SEEDS]}
+        futures = {seed: pool.submit(runner.seed, seed, vctrl) for seed in SEEDS}
         if not options.group:
             pole_future = pool.submit(runner.pole, vctrl)
             gain_future = pool.submit(runner.gain, vctrl, slope)
@@ -394,18 +408,18 @@ def main():
     spice.log(f"table in {table}")
 
     # spread of the delays against the nominal, less each seed's own mean
-    seeds = [results[seed] for seed in SEEDS]
+    drawn = [results[seed] for seed in SEEDS]
     nominal = results[0]
-    pair_sigma = spur.spread_sigma([result["pairs"].ravel() for result in seeds],
+    pair_sigma = spur.spread_sigma([result["pairs"].ravel() for result in drawn],
                                    nominal["pairs"].ravel())
     waves.figure("td_rise_ps", float(np.mean(nominal["delays"]["stage"][0])), 1 / PS)
     waves.figure("td_fall_ps", float(np.mean(nominal["delays"]["stage"][1])), 1 / PS)
     waves.figure("tap_rise_ps", float(np.mean(nominal["delays"]["tap"][0])), 1 / PS)
     waves.figure("tap_fall_ps", float(np.mean(nominal["delays"]["tap"][1])), 1 / PS)
-    for name, value in spreads(seeds, nominal).items():
+    for name, value in spreads(drawn, nominal).items():
         waves.figure(name, value)
     waves.figure("sigma_pair_ps", pair_sigma / PS)
-    waves.figure("record_cpu_s_mean", float(np.mean([result["cpu"] for result in seeds])))
+    waves.figure("record_cpu_s_mean", float(np.mean([result["cpu"] for result in drawn])))
     if options.group:
         waves.figure("band", band)
         waves.figure("vctrl_v", vctrl)
