@@ -17,53 +17,53 @@ Mnt vctrl preset vmid vss nmos_lvt l=21n nfin=4
 Mpt vctrl presetb vmid vdd pmos_lvt l=21n nfin=4
 
 * V-I converter, I = (vctrl - Vgs) / R
-* The line is five times its former size for matching, and the diodes run
+* The line is six times its former size for matching, and the diodes run
 * at 4.5 times a stage's starve current rather than three for the vbn pole,
-* so the converter carries 7.5 times the current of the 36-fin, 440 Ohm one
+* so the converter carries nine times the current of the 36-fin, 440 Ohm one
 * at the same density, and vbp against vctrl does not move.
-Mvi vbp vctrl vs vss nmos_lvt l=21n nfin=270 $ 7.5 times 36 fins, the same Vgs so the window still reaches down to 0.15 V
-Rvi vs vss {58.7*rspread} $ 440 Ohm over 7.5
+Mvi vbp vctrl vs vss nmos_lvt l=21n nfin=324 $ nine times 36 fins, the same Vgs so the window still reaches down to 0.15 V
+Rvi vs vss {48.9*rspread} $ 440 Ohm over nine
 
 * supply compensation
 * Rcomp draws (vdd - Vsg) / Rcomp through the diode, so the starve current
 * rises with the supply and the stage delay holds still
-Rcomp vbp vss {293*rspread} $ 2.2 kOhm over 7.5, the same share of the diode current
+Rcomp vbp vss {244*rspread} $ 2.2 kOhm over nine, the same share of the diode current
 
 * bias-line decoupling
 * Each switching edge kicks vbn and vbp by up to 11 mV through the starving
 * stacks' gates, and the line's seven stages meet that ripple at alternate
 * phases, so their delays alternated by 6 ps at ss_hot. The capacitors hold
-* the kick to about 4 mV. They are five times the former 0.4 pF, as the
+* the kick to about 4 mV. They are six times the former 0.4 pF, as the
 * stacks' gates are, and the diodes' larger current keeps the poles above
 * 300 MHz.
-Cbn vbn vss {2p*cspread}
-Cbp vbp vdd {2p*cspread}
+Cbn vbn vss {2.4p*cspread}
+Cbp vbp vdd {2.4p*cspread}
 
 * P diode, the starving stack of an inverter at 4.5 times its width
 * The diode's own conductance sets the pole of the bias line, which carries
-* the gates of 14 starving stacks (about 17900 fins) and 2 pF. At three
+* the gates of 14 starving stacks (about 21500 fins) and 2.4 pF. At three
 * times a stage's current the vbn pole stayed at 261 MHz (ss_hot), so the
 * diodes run at 4.5 times.
-Mpd1 pd1 vbp vdd vdd pmos_lvt l=21n nfin=1440 $ 4.5 times the 320 fins of a stage's stack device
-Mpd2 pd2 vbp pd1 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1, four in series like the stage
-Mpd3 pd3 vbp pd2 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
-Mpd4 vbp vbp pd3 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
+Mpd1 pd1 vbp vdd vdd pmos_lvt l=21n nfin=1728 $ 4.5 times the 384 fins of a stage's stack device
+Mpd2 pd2 vbp pd1 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1, four in series like the stage
+Mpd3 pd3 vbp pd2 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
+Mpd4 vbp vbp pd3 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
 
 * N side, mirrored 1:1 into the N starving stack
 * The output node carries the tap input and the middle node does not, so
 * the rising and falling stage delays are equal only when the N and P
 * transitions take the same time, which the N diode's width sets.
-Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
-Mpm2 pm2 vbp pm1 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
-Mpm3 pm3 vbp pm2 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
-Mpm4 vbn vbp pm3 vdd pmos_lvt l=21n nfin=1440 $ as Mpd1
-Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=1320 $ 11/12 of the P diode's 1440 fins give the N stacks 9 % more current, so the rising and falling stage delays stay equal
-Mnd3 nd3 vbn nd2 vss nmos_lvt l=21n nfin=1320 $ as Mnd4
-Mnd2 nd2 vbn nd1 vss nmos_lvt l=21n nfin=1320 $ as Mnd4
-Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=1320 $ as Mnd4
+Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
+Mpm2 pm2 vbp pm1 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
+Mpm3 pm3 vbp pm2 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
+Mpm4 vbn vbp pm3 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
+Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=1584 $ 11/12 of the P diode's 1728 fins give the N stacks 9 % more current, so the rising and falling stage delays stay equal
+Mnd3 nd3 vbn nd2 vss nmos_lvt l=21n nfin=1584 $ as Mnd4
+Mnd2 nd2 vbn nd1 vss nmos_lvt l=21n nfin=1584 $ as Mnd4
+Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=1584 $ as Mnd4
 
 * pump current
-* The mirror takes 4 + code fins against the diode's 1440, and the diode
+* The mirror takes 4 + code fins against the diode's 1728, and the diode
 * runs at the current density of its former 192 fins. Code 4 gives the
 * former 8 fins, and the logic sets the code from the band, because the
 * line's delay gain and so the loop gain rise with the bank capacitance.

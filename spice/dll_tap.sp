@@ -2,8 +2,8 @@
 .subckt dll_tap vdd vss in out outb
 
 * input inverter
-Mp1 a in vdd vdd pmos_lvt l=21n nfin=320 $ the slow line edge turns its threshold into delay and moves the two edges apart, so 320 fins (1.4 mV), five times the former 64 with the stage's current
-Mn1 a in vss vss nmos_lvt l=21n nfin=320 $ as Mp1
+Mp1 a in vdd vdd pmos_lvt l=21n nfin=384 $ the slow line edge turns its threshold into delay and moves the two edges apart, so 384 fins (1.3 mV), six times the former 64 with the stage's current
+Mn1 a in vss vss nmos_lvt l=21n nfin=384 $ as Mp1
 
 * true output, two inversions
 Mp2 out a vdd vdd pmos_lvt l=21n nfin=12 $ drives a 48-fin combiner gate at the edge rate that 6 fins gave an 8-fin one
