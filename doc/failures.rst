@@ -1013,3 +1013,14 @@ band 2 the gain run gave K = 0.185, so four time constants came to 20 cycles, an
 cycles began only four cycles after the pump's enable. The held error rose from -2.35 ps at the
 enable to +0.90 ps about 13 cycles later and then held within 0.01 ps. The drift cycles now follow
 the four time constants (36 held cycles at that K). This change has not yet been run.
+
+Line scaled by four misses the spacing budget
+---------------------------------------------
+With every stage device, the tap input inverter, the bank and the bias scaled by four (diodes at
+4.5 times a stage's current), the matching bench at ss_hot gave a sigma of the tap spacing's rise
+minus fall of 1.34 % of td against 1.3 % (``CORNER=ss_hot python3 benches/matching.py`` on the
+netlists of 1d1c683 with that scaling, schematic). Each share falls only as the square root of
+the area, and the tap's output devices, which drive the combiner, kept their size, so a factor of
+four left no margin. Scaled by five (32b9688), the same bench gave 1.20 % at ss_hot but 1.31 %
+at tt (band 2, each edge 0.81 and 0.82 %), so the budget, which holds at every corner, was
+still missed. The line and bias are now scaled by six.
