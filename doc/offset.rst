@@ -122,9 +122,10 @@ is the seed's error after the trim. It is always a measured zero, never a predic
 Every read is one deck at one code and one skew: a start cycle, then two cycles whose mean charge
 gives the zero, with ``late`` on every cycle. Each cycle's charge window runs from half a period
 before to half a period after the measured ``n0`` edge, which comes later than its scheduled time
-by the replayed edge's delay into the tap input. That delay grows with the tap's load (about 68 ps at
-ss_hot in the design review's trial of a line scaled by 3.6), so the deck ends 50 ps after the last window as the nominal
-power-up's latest ``n0`` lag places it, rather than a fixed time after the scheduled edge.
+by the replayed edge's delay into the tap input. That delay grows with the tap's load (about 68 ps
+at ss_hot in the design review's trial of a line scaled by 3.6), so the deck ends 50 ps after the
+last window as the nominal power-up's latest ``n0`` lag places it, rather than a fixed time after
+the scheduled edge.
 
 A code's zero comes from its reads in one of two ways. Where two reads of the code lie on either
 side of the zero, the narrowest such pair gives it by straight-line interpolation, and a pair at
