@@ -121,6 +121,16 @@ def first_after(edges, moment, node):
     return float(later[0])
 
 
+def nearest(edges, moment, node):
+    """The edge nearest moment, which must lie within half a period of it."""
+    if edges.size == 0:
+        raise ValueError(f"{node}: no edge")
+    edge = float(edges[np.argmin(np.abs(edges - moment))])
+    if abs(edge - moment) >= PERIOD / 2:
+        raise ValueError(f"{node}: no edge within half a period of {moment:.4e} s")
+    return edge
+
+
 def line_edges(data, level, start):
     """Rising and falling edges of the stage outputs and taps, chased from n0 after start."""
     out = {}
@@ -134,9 +144,11 @@ def line_edges(data, level, start):
             rise = first_after(rises, previous[0], node)
             fall = first_after(falls, previous[1], node)
         out[f"n{index}"] = previous = (rise, fall)
+        # A strong tap input on a slow node can cross before the node reaches
+        # mid-supply (t0 rose 0.2 ps early at ff_cold on the line scaled by six)
         tap_rises, tap_falls = rising_falling(data, TAPS[index], level)
-        out[TAPS[index]] = (first_after(tap_rises, rise, TAPS[index]),
-                            first_after(tap_falls, fall, TAPS[index]))
+        out[TAPS[index]] = (nearest(tap_rises, rise, TAPS[index]),
+                            nearest(tap_falls, fall, TAPS[index]))
     return out
 
 

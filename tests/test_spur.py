@@ -255,6 +255,43 @@ def test_tap_edges_where_true_and_complement_cross():
     assert stage == pytest.approx([0.4e-9], abs=0.01 * PS)
 
 
+def test_line_edges_take_a_tap_edge_on_either_side_of_its_node():
+    time = np.linspace(0, 3 * T, 300001)
+    data = {"time": time}
+    for index in range(6):
+        data[f"v(xline.n{index})"] = clock(time, [0.1e-9 + index * 250 * PS + k * T
+                                                  for k in range(3)], width=0.5 * T)
+    # t0 crosses 0.2 ps before its node on both edges, the other taps 15 ps after
+    for index in range(6):
+        shift = -0.2 * PS if index == 0 else 15 * PS
+        rises = [0.1e-9 + index * 250 * PS + shift + k * T for k in range(3)]
+        data[f"v(t{index})"] = clock(time, rises, width=0.5 * T)
+        data[f"v(t{index}b)"] = 0.7 - data[f"v(t{index})"]
+    edges = spur.line_edges(data, 0.35, 0.1e-9 + T - 50 * PS)
+    table = spur.delays(edges)
+    print("tap delays", table["tap"] / PS, "t0 against n0",
+          (np.array(edges["t0"]) - np.array(edges["n0"])) / PS)
+    assert np.array(edges["t0"]) - np.array(edges["n0"]) == pytest.approx([-0.2 * PS] * 2,
+                                                                           abs=0.02 * PS)
+    assert table["tap"] == pytest.approx(np.full((2, 5), 15 * PS), abs=0.02 * PS)
+    assert table["spacing"][0] == pytest.approx([265.2 * PS] + [250 * PS] * 4, abs=0.02 * PS)
+    print("a tap with no edge near its node fails")
+    data["v(t3)"] = np.zeros_like(time)
+    data["v(t3b)"] = np.full_like(time, 0.7)
+    with pytest.raises(ValueError, match="t3"):
+        spur.line_edges(data, 0.35, 0.1e-9 + T - 50 * PS)
+
+
+def test_nearest_edge_in_both_directions_and_out_of_reach():
+    edges = np.array([1e-9, 2.5e-9])
+    assert spur.nearest(edges, 1.001e-9, "t1") == 1e-9
+    assert spur.nearest(edges, 0.999e-9, "t1") == 1e-9
+    with pytest.raises(ValueError, match="half a period"):
+        spur.nearest(edges, 1.75e-9, "t1")
+    with pytest.raises(ValueError, match="no edge"):
+        spur.nearest(np.array([]), 1e-9, "t1")
+
+
 def clock(time, rises, width=0.1e-9, ramp=10e-12, high=0.7):
     """A clock with the given rising edges, each high for width."""
     value = np.zeros_like(time)
