@@ -1024,3 +1024,24 @@ the area, and the tap's output devices, which drive the combiner, kept their siz
 four left no margin. Scaled by five (32b9688), the same bench gave 1.20 % at ss_hot but 1.31 %
 at tt (band 2, each edge 0.81 and 0.82 %), so the budget, which holds at every corner, was
 still missed. The line and bias are now scaled by six.
+
+Matching bench at ff_cold: seeds without an operating point
+-----------------------------------------------------------
+On the line scaled by six (36a98c2 with the bench of 02ea93f), ``CORNER=ff_cold python3
+benches/matching.py`` stopped on seed 2, whose record deck failed every start: gmin stepping met
+a singular matrix at the N bias diode's internal node (``xbias.nmnd2``), and source stepping and
+the nodeset starts stopped on the time step at the reference driver's ``ref_b`` at the initial
+time point. Of seeds 1 to 7 only seed 1 ran from gmin stepping, and seeds 3, 5 and 7 had also
+failed three starts when the bench stopped, so the seeded ff_cold figures are not measured yet. The nominal record ran from source stepping. A start that holds the whole bias
+block's node voltages from the nominal record is the next thing to try.
+
+Rising and falling stage delays apart at ff_cold
+------------------------------------------------
+The same run's nominal record (band 5, ``vctrl`` 0.3602 V) gave rising and falling stage delays
+of 248.43 and 250.46 ps, 2.0 ps apart against the 1 ps of the budget, while ss_hot gave 248.37
+and 247.42 ps (the rising delay the slower) and tt 248.59 and 249.02 ps. The stage output carries
+the tap input and the middle node does not, so the two delays are equal only where the N and P
+transitions take the same time, and the N diode's ratio (11/12 of the P diode) sets that at one
+corner only. The two ends differ in sign, by 3 ps in all, so no diode ratio meets both. The fix
+is a middle node loaded as the output is, or a tap input that loads both nodes alike, and it is
+not made yet.

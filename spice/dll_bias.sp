@@ -57,7 +57,7 @@ Mpm1 pm1 vbp vdd vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
 Mpm2 pm2 vbp pm1 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
 Mpm3 pm3 vbp pm2 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
 Mpm4 vbn vbp pm3 vdd pmos_lvt l=21n nfin=1728 $ as Mpd1
-Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=1584 $ 11/12 of the P diode's 1728 fins give the N stacks 9 % more current, so the rising and falling stage delays stay equal
+Mnd4 vbn vbn nd3 vss nmos_lvt l=21n nfin=1584 $ 11/12 of the P diode's 1728 fins give the N stacks 9 % more current, which puts the rising and falling stage delays within 1 ps of each other at tt and ss_hot (2 ps apart at ff_cold)
 Mnd3 nd3 vbn nd2 vss nmos_lvt l=21n nfin=1584 $ as Mnd4
 Mnd2 nd2 vbn nd1 vss nmos_lvt l=21n nfin=1584 $ as Mnd4
 Mnd1 nd1 vbn vss vss nmos_lvt l=21n nfin=1584 $ as Mnd4

@@ -2,7 +2,7 @@
 .subckt dll_stage vdd vss in out vbn vbp b0 b1 b2 b3 b4
 
 * first inverter
-Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=384 $ four in series act as one device of 1536 fins (0.6 mV) at four times the length; six times the former 64 fins with six times the current, so the current density and the lock point stay and the stacks' share of the spacing's rise minus fall falls by sqrt(6)
+Mpa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=384 $ six times the former 64 fins at six times the current, which keeps the current density and the lock point; four in series act as one device of 1536 fins (0.6 mV) at four times the length
 Mpa2 pa2 vbp pa1 vdd pmos_lvt l=21n nfin=384 $ second of the stack
 Mpa3 pa3 vbp pa2 vdd pmos_lvt l=21n nfin=384 $ third of the stack
 Mpa4 pa4 vbp pa3 vdd pmos_lvt l=21n nfin=384 $ fourth of the stack
