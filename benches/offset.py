@@ -34,10 +34,12 @@ TOP_NODES = ["t0", "t0b", "t5", "t5b", "up", "upb", "dn", "dnb", "vctrl", "vbcp"
              "trim0", "trim1", "trim2", "trim3"]
 TOP_HELD = ["Xline", "Xpd", "Xcp", "Xbias"]
 
-# The stage edges come through 1 kOhm, the output resistance of a small kit
-# buffer, which keeps the tap input's kickback on its node without slowing
-# the replayed edge by more than a few percent
-SOURCE_OHMS = 1000
+# The stage edges come through a resistance that keeps the tap input's
+# kickback on its node without slowing the replayed edge by more than a few
+# percent. 1 kOhm served the line of c75cf40; the line scaled by six loads
+# n0 six times as much, and its replayed edge then ended short of the rail
+# within the half period, so the resistance is a sixth.
+SOURCE_OHMS = 167
 FIRST_STEP = 5e-12
 FALLBACK_STEP = 2e-12
 # Each edge is replayed with 8 points of a pwl source. A behavioural source
