@@ -1045,3 +1045,12 @@ transitions take the same time, and the N diode's ratio (11/12 of the P diode) s
 corner only. The two ends differ in sign, by 3 ps in all, so no diode ratio meets both. The fix
 is a middle node loaded as the output is, or a tap input that loads both nodes alike, and it is
 not made yet.
+
+Offset method: replayed edge short of the rail on the scaled line
+-----------------------------------------------------------------
+On the line scaled by six (e416576) the spur bench at ss_hot stopped in its nominal static error
+with "the rise edge at 3.3304e-08 s does not span the swing". The offset method replays the
+stage's own edges into the t0 and t5 tap inputs through 1 kOhm, and ``n0`` now carries six times
+the gate load, so the replayed edge reached only 0.653 V of 0.665 V before the next one, short of
+the 98 % that the slew check reads. The resistance is now a sixth, 167 Ohm, which keeps the RC of
+the node as it was on the line of c75cf40.
