@@ -32,13 +32,13 @@ COPIES = {"line_mm": "dll_line", "comb_mm": "dll_comb"}
 NOMINAL = ("dll_bias", "dll_line", "dll_comb")
 VARIED = ("dll_bias", "line_mm", "comb_mm")
 
-# Device groups that can carry mismatch alone, by subcircuit and device name
-# (less its first letter, which signoff may change)
+# Device groups that can carry mismatch alone, by subcircuit and device name.
+# The netlist helpers may put N before the M of a device's name.
 GROUPS = {
-    "stacks": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"[pn][ab][1-4]",
-                                                                        device[1:].lower()),
-    "switches": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"[pn][ab]5",
-                                                                          device[1:].lower()),
+    "stacks": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"n?m?[pn][ab][1-4]",
+                                                                        device.lower()),
+    "switches": lambda cell, device: cell == "dll_stage" and re.fullmatch(r"n?m?[pn][ab]5",
+                                                                          device.lower()),
     "taps": lambda cell, device: cell == "dll_tap",
     "banks": lambda cell, device: cell == "dll_bank",
     "combiner": lambda cell, device: cell == "dll_comb",

@@ -184,6 +184,7 @@ def test_spreads_name_every_kind_and_edge():
 STAGE = """.subckt dll_stage vdd vss in out vbn vbp
 Npa1 pa1 vbp vdd vdd pmos_lvt l=21n nfin=256
 Mna4 na4 vbn na3 vss nmos_lvt l=21n nfin=256
+NMpb2 pb2 vbp pb1 vdd pmos_lvt l=21n nfin=256
 Mpa5 mid in pa4 vdd pmos_lvt l=21n nfin=512
 Nnb5 out mid nb4 vss nmos_lvt l=21n nfin=512
 Xbanka vdd vss mid dll_bank
@@ -208,7 +209,7 @@ def test_groups_split_the_devices_without_overlap():
         _, table = matching.mismatch.vary(STAGE, copies, 1, chosen)
         found[group] = [device for _, device, *_ in table]
     print(found)
-    assert found == {"stacks": ["Npa1", "Mna4"], "switches": ["Mpa5", "Nnb5"],
+    assert found == {"stacks": ["Npa1", "Mna4", "NMpb2"], "switches": ["Mpa5", "Nnb5"],
                      "taps": ["Mp1"], "banks": ["Ms0"], "combiner": ["Mn1"]}
 
 
