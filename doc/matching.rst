@@ -146,7 +146,9 @@ the N diode meets it at both ss_hot and ff_cold (design failure notes).
      - 9.63 GHz
 
 With mismatch on one group at a time (``CORNER=ss_hot python3 benches/matching.py --group G`` on
-the same netlists, the same draws as the whole run), the split at ss_hot is:
+the same netlists, the same draws as the whole run, 6.7 to 8.2 CPU-minutes each), the split at
+ss_hot is as below, with the figures of c75cf40 from the sixth design review. The shares add in
+squares to about the whole (1.13 against 1.11 %).
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,26 @@ the same netlists, the same draws as the whole run), the split at ss_hot is:
      - Spacing rise, fall
      - Correlation
      - c75cf40 (rise minus fall)
-GROUPROWS
+   * - starving stacks
+     - 0.88 %
+     - 0.57, 0.55 %
+     - -0.22
+     - 2.14 %
+   * - tap buffers
+     - 0.66 %
+     - 0.39, 0.32 %
+     - -0.72
+     - 1.24 %
+   * - stage switches
+     - 0.26 %
+     - 0.18, 0.17 %
+     - -0.06
+     - 0.64 %
+   * - banks
+     - 0.01 %
+     - 0.01, 0.01 %
+     - -0.23
+     - 0.03 %
    * - all
      - 1.11 %
      - 0.71, 0.64 %
