@@ -19,10 +19,11 @@ gives about -34.5 dBc. The spur itself is described by Ojani et al., "Modeling a
 Harmonic Spurs in DLL-Based Frequency Synthesizers" (sections III and IV), and measured by the
 spur bench (see the spur guide).
 
-Area alone pulls band 0 under its 4.4 GHz at ss_hot, because the larger gates load every node.
-The line and its bias are therefore scaled together, widths and currents alike, by six against
-the sizes of c75cf40. The current densities, the headroom and the lock point stay where they
-were, and each device's share of the error falls by the square root of six. The tap's output devices drive the combiner and keep their size.
+Area alone pulls band 0 under its 4.4 GHz at ss_hot, because the larger gates load every node. The
+line and its bias are therefore scaled together, widths and currents alike, by six against the
+sizes of c75cf40. The current densities, the headroom and the lock point stay where they were, and
+each device's share of the error falls by the square root of six. The tap's output devices drive
+the combiner and keep their size.
 
 Sizes
 -----
@@ -435,14 +436,14 @@ for the nominal static error) gave:
 
 The sigma of the spacing's rise minus fall fell from 1.32 to 1.11 %, yet the mean spur stayed at
 -34.3 dBc, because the nominal line now carries a spur of its own (-36.6 dBc, against -47.6 dBc
-from the spur bench at ss_hot on b8d9b1f). In its record (seed 0, ss_hot) the rising stage delays are 248.3, 250.4, 248.1,
-250.4 and 249.1 ps and the falling ones 247.5, 249.8, 246.8, 248.4 and 247.9 ps, so the falling
-edges walk by about 1 ps a stage and the stages alternate by 2 ps, while ``vbn`` and ``vbp`` move
-by 2.6 and 2.5 mV peak to peak with the switching. Each tap's rising and falling spacing differ
-by 0.2 to 2.0 ps. The ``clk_out`` duty of 39.3 % on the nominal devices (high for 93 to 102 ps of
-each 250 ps cycle) lies far from 50 %, and the seeds' 36 to 42 % lie under the 43.3 to 60.6 % that
-the sixth design review gives for c75cf40 (R6-6). Every seed kept five ``clk_out`` edges in each
-period.
+from the spur bench at ss_hot on b8d9b1f). In its record (seed 0, ss_hot) the rising stage delays
+are 248.3, 250.4, 248.1, 250.4 and 249.1 ps and the falling ones 247.5, 249.8, 246.8, 248.4 and
+247.9 ps, so the falling edges walk by about 1 ps a stage and the stages alternate by 2 ps, while
+``vbn`` and ``vbp`` move by 2.6 and 2.5 mV peak to peak with the switching. Each tap's rising and
+falling spacing differ by 0.2 to 2.0 ps. The ``clk_out`` duty of 39.3 % on the nominal devices
+(high for 93 to 102 ps of each 250 ps cycle) lies far from 50 %, and the seeds' 36 to 42 % lie
+under the 43.3 to 60.6 % that the sixth design review gives for c75cf40 (R6-6). Every seed kept
+five ``clk_out`` edges in each period.
 
 The loop, model, offset, ripple and logic benches have not been run on this line. The pump code
 is to be retuned for its loop gain first, and the loop bench's early level read (sixth design
