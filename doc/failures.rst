@@ -1026,14 +1026,15 @@ at tt (band 2, each edge 0.81 and 0.82 %), so the budget, which holds at every c
 still missed. The line and bias are now scaled by six.
 
 Matching bench at ff_cold: seeds without an operating point
------------------------------------------------------------ On the line scaled by six (36a98c2 with
-the bench of 02ea93f), ``CORNER=ff_cold python3 benches/matching.py`` stopped on seed 2, whose
-record deck failed every start: gmin stepping met a singular matrix at the N bias diode's internal
-node (``xbias.nmnd2``), and source stepping and the nodeset starts stopped on the time step at the
-reference driver's ``ref_b`` at the initial time point. Of seeds 1 to 7 only seed 1 ran from gmin
-stepping, and seeds 3, 5 and 7 had also failed three starts when the bench stopped, so the seeded
-ff_cold figures are not measured yet. The nominal record ran from source stepping. A start that
-holds the whole bias block's node voltages from the nominal record is the next thing to try.
+-----------------------------------------------------------
+On the line scaled by six (36a98c2 with the bench of 02ea93f), ``CORNER=ff_cold python3
+benches/matching.py`` stopped on seed 2, whose record deck failed every start: gmin stepping met a
+singular matrix at the N bias diode's internal node (``xbias.nmnd2``), and source stepping and the
+nodeset starts stopped on the time step at the reference driver's ``ref_b`` at the initial time
+point. Of seeds 1 to 7 only seed 1 ran from gmin stepping, and seeds 3, 5 and 7 had also failed
+three starts when the bench stopped, so the seeded ff_cold figures are not measured yet. The
+nominal record ran from source stepping. A start that holds the whole bias block's node voltages
+from the nominal record is the next thing to try.
 
 Rising and falling stage delays apart at ff_cold
 ------------------------------------------------
