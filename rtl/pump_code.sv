@@ -10,14 +10,14 @@ module pump_code (
 
     // The pump mirror takes 4 + code fins, so code 4 is the former current.
     // A higher band is picked by a faster corner or a longer period, and both
-    // raise the loop gain, so the code falls as the band rises. Band 1 is
-    // reached at tt and ss_hot, band 5 at tt (640 MHz) and ff_cold (800 MHz),
-    // bands 6 to 11 only at ff_cold.
-    // Band 0 is reached only at ss_hot and stays below band 1's code, because
-    // at code 10 the transistor loop settled 37 % faster than the model.
+    // raise the loop gain, so the code falls as the band rises. At 800 MHz
+    // the line picks band 0 at ss_hot, band 2 at tt and band 5 at ff_cold.
+    // Band 0 is reached only at ss_hot and goes no higher than band 1's code,
+    // because the model's settling there moves away from the transistors' as
+    // the code rises (37 % apart at code 10 on the line before its scaling).
     function automatic logic [3:0] code_of(input logic [4:0] value);
         case (value)
-            5'd0:    code_of = 4'd5;
+            5'd0:    code_of = 4'd6;
             5'd1:    code_of = 4'd6;
             5'd2:    code_of = 4'd6;
             5'd3:    code_of = 4'd4;

@@ -18,11 +18,11 @@ def test_table_rows_and_default():
 
 
 def test_logic_table_falls_as_the_band_rises():
-    # band 0 is held under band 1's code for the model's agreement at ss_hot
+    # band 0 goes no higher than band 1's code, for the model's agreement at ss_hot
     table = decks.pump_table()
     assert all(later <= earlier for earlier, later in zip(table[1:], table[2:]))
     assert table[1] > decks.PUMP_CODE_REFERENCE > table[31]
-    assert table[0] > decks.PUMP_CODE_REFERENCE
+    assert decks.PUMP_CODE_REFERENCE < table[0] <= table[1]
 
 
 @pytest.mark.parametrize("change", [
