@@ -32,8 +32,10 @@ REFDIV_RATIO = 32
 # step. At ss_hot the static error still crept by 0.07 ps up to cycle 65.
 # At ff_cold the pump code of band 5 (2) slows the acquisition, and with the
 # step at cycle 50 the window was high for only 32 cycles before it (CI run of
-# 4199a58), so the step comes at cycle 56.
-CYCLES = {"tt": (12e-9, 56, 14), "ss_hot": (20e-9, 70, 20), "ff_cold": (10e-9, 56, 10)}
+# 4199a58), so the step comes at cycle 56. On the line scaled by six the
+# ff_cold error after the step was still 11.7 % of its first value when the
+# run ended 10 cycles after the step, so 13 cycles follow the step there.
+CYCLES = {"tt": (12e-9, 56, 14), "ss_hot": (20e-9, 70, 20), "ff_cold": (10e-9, 56, 13)}
 # The power-up run stops at the pump's enable. At three quarters of it, on
 # band 5's pump code 2 at ff_cold, the dump follower was still 11.9 mV from
 # vctrl, because its tails scale with the pump current.
