@@ -179,9 +179,9 @@ The loop removes a share K = Icp |dD/dvctrl| / C of its error a cycle. Within a 
 with the period, and at a fixed period it grows from ss_hot to ff_cold, about 2.6 times at code 4
 (0.124, 0.191 and 0.316 at 800 MHz on the model's parameters). A faster corner or a longer period
 picks a higher band, so the logic lowers the code as the band rises (control logic guide, Pump
-code). The table was chosen from the loop bench's gains at 800 MHz in the whole CI run of 183cab3
-and the model's gains over 640 to 800 MHz at each corner. The loop bench drives the code of the
-band that it picks and prints it as ``pump_code``.
+code). The table was chosen from the loop bench's gains at 800 MHz on the line scaled by six, at
+band 2 (tt), band 0 (ss_hot) and band 5 (ff_cold). The loop bench drives the code of the band that
+it picks and prints it as ``pump_code``. The figures below are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -192,45 +192,43 @@ band that it picks and prints it as ``pump_code``.
      - K short
      - K long
      - Bandwidth
+     - Model's settling off by
      - Run
    * - tt
-     - 1
+     - 2
      - 6
-     - 0.251
-     - 0.273
-     - 41.0 MHz
-     - ``loop`` on fa7ba45
+     - 0.245
+     - 0.264
+     - 39.3 MHz
+     - 15.1 %
+     - ``loop`` on 26878db
    * - ss_hot
      - 0
-     - 5
-     - 0.151
-     - 0.162
-     - 22.6 MHz
-     - ``loop`` on 0fa3d96
+     - 6
+     - 0.155
+     - 0.167
+     - 23.3 MHz
+     - 15.9 %
+     - ``loop`` on 3fccbeb
    * - ff_cold
      - 5
      - 2
-     - 0.223
-     - 0.263
-     - 39.1 MHz
-     - ``loop`` on fa7ba45
+     - 0.207
+     - about 0.24
+     - about 36 MHz
+     - about 11 %
+     - ``loop`` on 26878db
 
-At code 4 the same benches gave 0.194 and 0.214 at tt, 0.133 and 0.141 at ss_hot and 0.324 and
-0.364 at ff_cold. With band 0 at code 10 the ss_hot loop gave 0.244 and 0.276 (41.4 MHz, on
-fa7ba45), but the model then settled 36.9 % slower than the transistors, over the 20 % of the
-model's agreement, so band 0 takes code 5 (design failures). At code 5 the model's settling is
-19.6 % off at ss_hot, against 17.0 % at tt and 15.5 % at ff_cold, and the ss_hot gain stays
-under the 0.17 that the architecture asks at every corner, so the bandwidth there is 22.6 MHz
-against the design's 24 MHz.
+The ff_cold run ended 10 cycles after the period step, before the error had fallen to 10 %, so
+its long-side gain, bandwidth and the model's distance are fitted over those 10 cycles (down
+to 11.7 %) and are estimates. The bench now holds 13 cycles after the step there, and that run has not been made.
 
-At 640 MHz the model's gain is 0.180 at tt (band 5, code 2) and 0.196 at ff_cold (band 11,
-code 0), and over 640 to 800 MHz it lies between 0.175 and 0.254 at tt and between 0.192 and
-0.239 at ff_cold (model bench on 0fa3d96, parameters from each corner's block runs). The
-transistor gains at 800 MHz lie 5 to 15 % over the model's, more on the long side.
-
-At its band's code the pump carries 11.8 uA at tt (800 MHz), 7.2 uA at tt (640 MHz), 9.6 uA at
-ff_cold (800 MHz) and 6.4 uA at ff_cold (640 MHz) at the model's lock point, inside the pump
-bench's 5 to 60 uA.
+At ss_hot code 5 gave K 0.139 and 0.147 (20.3 MHz) with the model's settling 12.8 % off, and
+code 7 gave 0.171 and 0.186 (26.3 MHz) with the model 18.2 % off (``loop`` on 26878db and on
+3fccbeb with band 0 at code 7). Code 6 keeps the short side over the floor of 0.145 and leaves
+the model 4 points inside the 20 % of its agreement. On the line before its scaling code 10 at
+ss_hot put the model 36.9 % off, because the model misses a gain that grows with the pump current
+(design failures).
 
 Sizes
 -----

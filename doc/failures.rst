@@ -1136,3 +1136,19 @@ stage's own edges into the t0 and t5 tap inputs through 1 kOhm, and ``n0`` now c
 the gate load, so the replayed edge reached only 0.653 V of 0.665 V before the next one, short of
 the 98 % that the slew check reads. The resistance is now a sixth, 167 Ohm, which keeps the RC of
 the node as it was on the line of c75cf40.
+
+Loop gain under the floor at ss_hot on the scaled line
+-------------------------------------------------------
+On the line scaled by six (26878db) the loop bench at ss_hot gave K 0.139 on the short side and
+0.147 on the long side at band 0's pump code 5, so the bandwidth (20.3 MHz) met the 20 MHz row
+by only 1 % and the short side lay under the design's floor of 0.145. The scaled line gives a lower gain at
+the same pump code, as the matching bench's estimate of 0.120 had shown. Band 0 now takes code 6,
+which gave K 0.155 and 0.167 with the model 15.9 % from the transistors. Code 7 gave K 0.171 and
+0.186 but the model 18.2 % off, too close to the 20 % row.
+
+Loop bench too short after the step at ff_cold
+----------------------------------------------
+On the same line the loop bench at ff_cold (band 5, code 2) stopped with "error never falls to
+10 % of its initial 2.45178e-11". The gain after the step had fallen to about 0.24 from the 0.26
+of the former line, so 10 cycles after the step left the error at 11.7 % of its first value.
+The run now holds 13 cycles after the step at ff_cold.

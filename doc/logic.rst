@@ -204,20 +204,18 @@ bias block's pump mirror takes 4 + code fins against its diode, so code 4 gives 
 current and each step adds one eighth of it. The loop gain grows with the period and from the
 slow corner to the fast one, and a faster corner or a longer period picks a higher band, so the
 code falls as the band rises (the charge pump guide gives the gains that set it). Band 0 is
-reached only at the slow corner and takes a lower code than band 1 (see the charge pump guide).
+reached only at the slow corner and takes no higher code than band 1 (see the charge pump guide).
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - 0
-     - 1, 2
+     - 0 to 2
      - 3, 4
      - 5
      - 6 to 10
      - 11 to 31
    * - Code
-     - 5
      - 6
      - 4
      - 2

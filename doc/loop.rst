@@ -74,10 +74,14 @@ output between the rails fails the bench.
      - the model's settling on the same step, with parameters from this corner's block runs, and
        its distance from the transistors'
 
-The runs of c2205be (``signoff sim signoff/iriedge.toml loop --corner CORNER``, schematic) gave
-the figures below, with those of the whole CI run of 183cab3 in parentheses. The CPU depends on
-the load of the shared machine, which was higher for the runs of c2205be (the CPU guide compares
-them at equal load).
+The loop runs on the line scaled by six (``signoff sim signoff/iriedge.toml loop --corner
+CORNER``, schematic) gave the figures below: tt on 26878db, ss_hot on 3fccbeb (band 0 at code 6)
+and ff_cold on 26878db. The ff_cold run stopped because the step's error had not fallen to 10 %
+within its 10 cycles after the step. Its figures up to the step were read from its record with
+the bench's own analysis, and its long-side gain, settling and bandwidth were fitted over the
+cycles that it holds (down to 11.7 %), so they are estimates. Its model settling (10.30 ns)
+comes from the bench's model part run alone on the same copy, against the estimated 9.27 ns. The bench now runs 13 cycles after
+the step at ff_cold, and that run has not been made.
 
 .. list-table::
    :header-rows: 1
@@ -88,65 +92,84 @@ them at equal load).
      - ss_hot
      - ff_cold
    * - ``lock_ns``
-     - 14.64 (14.64)
-     - 16.63 (16.63)
-     - 9.14 (9.14)
+     - 10.92
+     - 14.19
+     - 12.91
    * - ``spe_ps``
-     - 0.505 (0.515)
-     - 2.031 (2.034)
-     - 0.463 (0.463)
+     - 0.406
+     - 1.403
+     - 0.704
    * - ``spe_drift_ps_per_cycle``
-     - 0.0031 (0.0010)
-     - 0.0027 (0.0000)
-     - 0.0000 (0.0000)
+     - 0.0001
+     - 0.0003
+     - 0.0000
    * - ``spe_settled_cycles``, ``spe_spare_cycles``
-     - 7, 10 (7, 14)
-     - 15, 8 (15, 41)
-     - 2, 15 (2, 19)
+     - 6, 14
+     - 13, 12
+     - 5, 15
    * - ``power_mw``
-     - 1.913 (1.913)
-     - 1.513 (1.513)
-     - 2.688 (2.688)
+     - 6.483
+     - 5.177
+     - 8.815
    * - ``period_spread_ps``
-     - 4.166 (4.173)
-     - 4.731 (4.734)
-     - 2.996 (2.996)
+     - 4.214
+     - 3.646
+     - 3.360
    * - ``duty_pct``, ``duty_spread_pct``
-     - 52.68, 1.57
-     - 50.14, 0.85
-     - 56.16, 3.66
+     - 51.05, 1.30
+     - 45.73, 1.94
+     - 54.65, 3.71
+   * - ``ref_duty_pct``
+     - 50.28
+     - 49.44
+     - 50.74
+   * - ``duty_ref_part_pct``, ``duty_own_pct``
+     - 0.77, 50.28
+     - -1.40, 47.14
+     - not measured
    * - ``inwin_share``
-     - 1 (1)
-     - 1 (1)
-     - 1 (1)
+     - 1
+     - 1
+     - 1
    * - ``start_error_pct``
-     - -5.036 (-5.033)
-     - -5.047 (-5.061)
-     - -4.819 (-4.815)
+     - -4.791
+     - -5.023
+     - -4.193
+   * - ``band``, ``pump_code``
+     - 2, 6
+     - 0, 6
+     - 5, 2
    * - ``k_short``, ``k_long``
-     - 0.1942, 0.2133 (0.1941, 0.2135)
-     - 0.1328, 0.1411 (0.1327, 0.1411)
-     - 0.3239, 0.3641 (0.3239, 0.3641)
+     - 0.2452, 0.2638
+     - 0.1549, 0.1668
+     - 0.2066, about 0.244
    * - ``step_settle_ns``
-     - 10.80 (10.79)
-     - 17.56 (17.56)
-     - 5.815 (5.815)
+     - 8.625
+     - 14.66
+     - about 9.27
    * - ``bw_mhz``
-     - 30.69 (30.73)
-     - 19.40 (19.41)
-     - 58.65 (58.65)
+     - 39.30
+     - 23.30
+     - about 35.8
    * - ``model_error_pct``
-     - 13.57 (13.70)
-     - 16.31 (16.33)
-     - 16.33 (16.33)
+     - 15.15
+     - 15.86
+     - about 11.1
    * - ``loop_cycles``
-     - 70 (78)
-     - 90 (139)
-     - 60 (64)
+     - 70
+     - 90
+     - 66
    * - ``cpu_min``
-     - 18.2 (18.6)
-     - 24.5 (25.8)
-     - 34.6 (30.4)
+     - 19.5
+     - 19.1
+     - not printed
+
+The ss_hot run of 26878db (band 0 at code 5) gave K 0.1389 and 0.1469 (20.27 MHz), ``lock_ns``
+16.69, ``spe_ps`` 1.587, ``period_spread_ps`` 4.047, ``power_mw`` 5.173 and ``model_error_pct``
+12.77 in 21.4 CPU-minutes. A copy of 3fccbeb with band 0 at code 7 gave K 0.1706 and 0.1860
+(26.29 MHz), ``lock_ns`` 12.94, ``spe_ps`` 1.267, ``period_spread_ps`` 3.349 and
+``model_error_pct`` 18.21 in 19.5 CPU-minutes. The line and its bias scaled for matching take
+about 3.4 times the power of the line at c2205be (1.91 mW at tt).
 
 Duty cycle
 ----------
@@ -296,10 +319,14 @@ sets the step.
      - 29
      - 16
    * - ff_cold
-     - 50
-     - 10
+     - 56
+     - 13
      - 15
      - 6
+
+At ff_cold the step moved to cycle 56 once band 5 took pump code 2, and on the line scaled by six
+the error after the step was still 11.7 % of its first value 10 cycles after the step, so 13
+cycles follow it there.
 
 At ss_hot the static error creeps on after the drift check is met. With the step at cycle 65 the
 window would read 1.96 ps against 2.03 ps, and at cycle 70 it reads within 0.003 ps of the
