@@ -4,12 +4,13 @@ Supply ripple
 The line's stage delay is set by the starve current, which the bias block in ``spice/dll_bias.sp``
 makes from ``vctrl``. The starving devices take their gates from the P diode (``vbp``) and the
 N diode (``vbn``, mirrored 1:1 from the P side), and the diode current is the V-I converter's
-current (``Mvi``, 36 fins over 440 Ohm) plus the current of ``Rcomp`` (2.2 kOhm from ``vbp`` to
-vss). ``Rcomp`` is the supply compensation. Its current rises with vdd, so the starve current
+current (``Mvi``, 324 fins over 48.9 Ohm) plus the current of ``Rcomp`` (244 Ohm from ``vbp``
+to vss). ``Rcomp`` is the supply compensation. Its current rises with vdd, so the starve current
 rises with the supply and works against the stage's own slowing at a higher supply. The same
 resistor holds a current floor at the bottom of the control window, where the V-I converter is
-nearly off. Each bias line carries 0.4 pF (``Cbp`` to vdd and ``Cbn`` to vss) against the
-switching kicks.
+nearly off. Each bias line carries 2.4 pF (``Cbp`` to vdd and ``Cbn`` to vss) against the
+switching kicks. The line and its bias are scaled by six for matching, and the diodes, ``Mvi`` and
+``Rcomp`` carry 4.5 times a stage's current, so ``Rcomp`` keeps its share of the diode current.
 
 The ripple bench in ``benches/ripple.py`` measures how far this holds the output clock still
 when 10 mV of 50 MHz ripple lands on the supply, at ss_hot and with a 640 MHz reference
@@ -53,12 +54,12 @@ bench does the same). ``loop_k`` is the share of the error that the loop removes
 is fitted to the steps between successive errors, which fall by 1 - K a cycle whatever the error
 settles to, so no final value is needed. The cycle in flight at the enable gets only part of its
 correction and is left out. The time constant is ``tau_cycles`` = -1 / ln(1 - K) reference
-cycles. Because the power-up shift adds to the 2 % start, the gain run starts about 6 % short at
+cycles. Because the power-up shift adds to the 2 % start, the gain run starts about 8 % short at
 ss_hot, and K at that size is lower than near lock, so the hold errs on the long side.
 
-The loop run holds the loop for four time constants after the enable, and never less than 16
-cycles (``hold_cycles``). The ripple then starts on a reference edge. The last 16 held cycles
-must show lock (phase error within 10 ps and t1 within 10 % of T/5), and the bench fails if their
+The loop run holds the loop for four time constants after the enable and then 16 cycles more
+(``hold_cycles``), so the error has settled from the enable before the drift is read. The ripple
+then starts on a reference edge. The last 16 held cycles must show lock (phase error within 10 ps and t1 within 10 % of T/5), and the bench fails if their
 error drifts by more than 0.5 ps. ``hold_drift_ps`` is the least-squares slope over those 16
 cycles times 15, signed, so a steady error gives zero. It also fails if the dump node is more
 than 5 mV from ``vctrl`` at the enable. The record starts three time constants after the onset,
@@ -117,9 +118,10 @@ open-loop decks and the gain run go side by side, at most three ngspice processe
 Results
 -------
 
-Every figure below comes from schematic transistors. The closed-loop figures at ss_hot (0.665 V,
-125 C, 640 MHz) are from ``signoff sim signoff/iriedge.toml ripple --corner ss_hot`` on the
-bench of ca0a4e6, on the present ``dll_bias``. Both rows are met.
+Every figure below comes from schematic transistors, on the line and bias scaled by six for
+matching. The closed-loop figures at ss_hot (0.665 V, 125 C, 640 MHz) are from ``signoff sim
+signoff/iriedge.toml ripple --corner ss_hot`` on 26878db with ``IRIEDGE_WORKERS=1``. Both rows
+are met, and the hold passes its drift check.
 
 .. list-table::
    :header-rows: 1
@@ -127,79 +129,74 @@ bench of ca0a4e6, on the present ``dll_bias``. Both rows are met.
    * - Figure
      - ss_hot, 640 MHz
    * - band and lock voltage (``band``, ``lock_v``)
-     - 2, 0.313 V
+     - 3, 0.330 V
    * - ``loop_k``, ``tau_cycles``, ``hold_cycles``
-     - 0.139, 6.7 cycles, 27 cycles
+     - 0.139, 6.7 cycles, 43 cycles
    * - ``power_up_shift_mv``, ``dump_gap_mv``
-     - +12.5 mV, 2.7 mV
+     - +18.5 mV, 2.6 mV
    * - ``hold_drift_ps`` (limit 0.5 ps)
-     - +0.26 ps
+     - +0.015 ps
    * - ``held_phase_error_ps``, ``held_period_pp_ps``
-     - +1.45 ps, 3.73 ps
+     - +2.50 ps, 5.06 ps
    * - ``held_inwin_share``, ``held_tq_share``
      - 1, 1
    * - ``period_pp_ps`` (row ``ripple_jitter``, at most 15 ps)
-     - 10.36 ps
+     - 8.27 ps
    * - ``ripple_inwin_share`` (row ``ripple_lock``, at least 0.75)
      - 1
    * - ``ripple_phase_error_pp_ps``, ``ripple_line_delay_pp_ps``
-     - 9.69 ps, 8.57 ps
+     - 5.88 ps, 6.72 ps
    * - ``ripple_vctrl_v``, ``ripple_vctrl_pp_mv``
-     - 0.311 V, 1.21 mV
+     - 0.328 V, 0.90 mV
    * - ``vdd_ip_amplitude_mv``, ``vbp_amplitude_mv``, ``vbn_amplitude_mv``
-     - 9.97 mV, 8.03 mV, 1.56 mV
+     - 9.90 mV, 8.02 mV, 1.53 mV
    * - ``sensitivity_lo`` (0.15 V), ``sensitivity_hi`` (0.515 V), open loop
-     - -0.166 at +116 degrees, -0.090 at +115 degrees
+     - -0.072 at +146 degrees, -0.101 at +155 degrees
    * - ``power_mw``
-     - 1.46 mW
+     - 5.09 mW
    * - ``cpu_min``, ``wall_min`` (one worker)
-     - 35.6, 36.4
+     - 29.3, 29.4
 
-The ripple starts at 62.6 ns and the record at 94.0 ns. Read cycle by cycle, the run looks as
-follows.
+The gain run starts 120.8 ps short, and its error falls to 19.1 ps over the 12 cycles. The
+pump's enable is at 20 ns, the ripple starts at 87.6 ns and the record at 118.9 ns. Read cycle
+by cycle, the run looks as follows.
 
-- Before the onset the error sits at +1.4 to +1.6 ps with ``inwin`` high, ``tq`` reading 0011 and
-  ``vctrl`` at 311.2 mV.
-- Under the ripple the phase error follows the supply as a clean sine of about 9.7 ps peak to
-  peak, from -2.6 to +7.1 ps. It peaks about 50 degrees before the supply does, so at the lock
-  point the line delay rises with the supply and leads it.
-- The mean error moves from +1.5 ps before the onset to +1.4 ps over the first ripple period and
-  +2.2 ps over the second and third, so it settles within about two time constants. The record
-  starts after three, on a settled swing.
-- ``inwin`` stays high and ``tq`` reads 0011 in every cycle. The centre sampler's ``late``
-  follows the sign of the error and is low in 7 of the 26 recorded cycles.
-- ``vctrl`` swings 1.2 mV peak to peak about a quarter ripple period behind the error, as the
-  pump integrates it. At the lock's delay gain of about 5 ps/mV that moves the line delay by
-  about 6 ps peak to peak.
+- After the enable the held error climbs from -2.2 ps to +2.4 ps over about 22 cycles, with steps
+  that shrink by 0.8 to 0.9 a cycle while the dump node follows ``vctrl`` down by 1.5 mV. From
+  63 ns to the onset it stays at +2.49 to +2.50 ps, and over the last 16 held cycles it moves by
+  under 0.01 ps. ``vctrl`` sits at 327.7 mV and the dump node 3.1 mV below it.
+- ``inwin`` is high and ``tq`` reads 0011 in every cycle from the enable to the end of the run.
+  The centre sampler's ``late`` goes high once the error passes about -1 ps, three cycles after
+  the enable, and stays high under the ripple, where the error falls to -1.0 ps at the least.
+- ``vdd_ip`` swings from 650.3 to 671.7 mV about its mean of 661.2 mV, a fitted 9.90 mV. ``vbp``
+  follows 8.02 mV of it in phase, and ``vbn`` 1.53 mV.
+- Under the ripple the phase error is a clean sine of 2.94 ps amplitude about a mean of +2.05 ps,
+  in phase with the supply to within 3 degrees. The line is slower at the top of the supply,
+  as the open-loop s of +0.18 at the lock point says. The first ripple period after the onset
+  already swings between -1.0 and +5.0 ps, as the recorded ones do.
+- ``vctrl`` moves 0.90 mV peak to peak (0.27 mV fitted), about 30 degrees behind the error, as
+  the pump integrates it. The loop follows little of the 50 MHz error.
 - Of the five output periods in each reference cycle, the first (from t0) carries the line's
-  error and runs from 305.3 to 313.6 ps. The other four stay within 310.7 to 315.7 ps, so
-  ``period_pp_ps`` is set by the first period at the peak of the error against the slowest of the
-  others.
+  error and runs from 307.2 to 312.7 ps. The second runs from 313.0 to 315.5 ps and the other
+  three within 310.5 to 314.9 ps. ``period_pp_ps`` is the first period at the peak of the error
+  (307.2 ps) against the second at its longest (315.5 ps). Before the ripple the periods already
+  lie within 309.7 to 314.7 ps, so the ripple adds about 3 ps to the static spread.
 
-At tt the bench runs at 800 MHz (``make ripple-tt``, ``signoff sim signoff/iriedge.toml ripple
---corner tt`` on the bench of 1eb8343). Its band search gives band 1 with the lock at 0.336 V,
-and its gain run gives K of 0.173 (a time constant of 5.3 cycles, so 22 held cycles and a record
-from 19.8 ns after the onset). The run fails its drift check. The held error falls from -2.2 to
--3.3 ps over the first four cycles after the enable, then climbs to +0.44 ps, and over the last
-16 held cycles it drifts +3.24 ps against the 0.5 ps limit, so the pump's enable transient has
-not settled within four time constants at tt. A longer hold is needed there. Read with that
-caveat, the run gives ``period_pp_ps`` of 8.29 ps, ``ripple_inwin_share`` 1,
-``ripple_phase_error_pp_ps`` 8.58 ps, ``ripple_vctrl_pp_mv`` 1.40 mV and open-loop s of -0.132 at
-+127 degrees at 0.15 V and +0.064 at +37 degrees at 0.55 V on band 1, in 28.7 CPU-minutes.
-
-The comparison run without ``Rcomp`` (``make ripple-nocomp``) has not been run on the present
-bias block, so its figures below are from the former one. The held-current column of the next
-table gives the line's sensitivity without any compensation.
+The ripple bench at tt (``make ripple-tt``) has not been run on the scaled line. On the former
+line (bench of 1eb8343) it failed its drift check, as the failure notes record, and the hold now
+adds 16 cycles after the four time constants. The comparison run without ``Rcomp`` (``make
+ripple-nocomp``) has not been run on the scaled line either, so its figures below are from the
+bias before the matching resize. The held-current column of the next table gives the line's
+sensitivity without any compensation.
 
 Supply sensitivity at every corner
 ----------------------------------
 
-The table is from ``make ripple-supply`` (``python3 benches/ripple.py sensitivity``) on the bench
-of 1eb8343, on the present ``dll_bias``, each point over 1.25 ripple periods at 640 MHz on the
-band of that corner's 640 MHz search. "Held" is the stage with both diode currents held at the
-drawn bias's mean, "drawn" the line with the bias as drawn. The phase is that of the delay's
-response against the supply. ``current_s`` is the drawn diode current's own sensitivity, signed
-by its in-phase part.
+The table is from ``make ripple-supply`` (``python3 benches/ripple.py sensitivity``) on 26878db,
+each point over 1.25 ripple periods at 640 MHz on the band of that corner's 640 MHz search.
+"Held" is the stage with both diode currents held at the drawn bias's mean, "drawn" the line with
+the bias as drawn. The phase is that of the delay's response against the supply.
+``current_s`` is the drawn P diode current's own sensitivity, signed by its in-phase part.
 
 .. list-table::
    :header-rows: 1
@@ -210,70 +207,74 @@ by its in-phase part.
      - Diode current, ``current_s``
      - s held
      - s drawn
-   * - tt, band 5
+   * - tt, band 6
      - window bottom, 0.150 V
-     - 2273 ps
-     - 163 uA, +1.63
-     - +1.43 at +1 degrees
-     - -0.159 at +157 degrees
+     - 2351 ps
+     - 1460 uA, +1.64
+     - +1.39 at +2 degrees
+     - -0.117 at +180 degrees
    * -
      - window top, 0.550 V
-     - 859 ps
-     - 434 uA, +1.17
+     - 892 ps
+     - 3883 uA, +1.20
      - +1.15 at -2 degrees
-     - -0.065 at +127 degrees
-   * - ss_hot, band 2
+     - -0.094 at +165 degrees
+   * - ss_hot, band 3
      - window bottom, 0.150 V
-     - 2157 ps
-     - 137 uA, +1.47
-     - +1.43 at -1 degrees
-     - -0.161 at +117 degrees
+     - 2280 ps
+     - 1231 uA, +1.48
+     - +1.38 at -1 degrees
+     - -0.071 at +146 degrees
    * -
-     - 640 MHz lock, 0.313 V
-     - 1558 ps
-     - 190 uA, +1.13
-     - +1.37 at -2 degrees
-     - +0.196 at +31 degrees
+     - 640 MHz lock, 0.330 V
+     - 1555 ps
+     - 1797 uA, +1.09
+     - +1.34 at -2 degrees
+     - +0.184 at +16 degrees
    * -
      - window top, 0.515 V
-     - 922 ps
-     - 323 uA, +1.13
-     - +1.17 at -2 degrees
-     - -0.089 at +114 degrees
+     - 975 ps
+     - 2888 uA, +1.14
+     - +1.14 at -2 degrees
+     - -0.098 at +154 degrees
    * - ff_cold, band 11
      - window bottom, 0.150 V
-     - 2380 ps
-     - 210 uA, +1.72
-     - +1.30 at +8 degrees
-     - -0.065 at -176 degrees
+     - 2369 ps
+     - 1882 uA, +1.72
+     - +1.35 at +5 degrees
+     - -0.086 at -153 degrees
    * -
      - window top, 0.585 V
-     - 836 ps
-     - 612 uA, +1.20
-     - +1.12 at -1 degrees
-     - -0.065 at +160 degrees
+     - 831 ps
+     - 5458 uA, +1.24
+     - +1.10 at -1 degrees
+     - -0.110 at +176 degrees
 
 Every s of the bias as drawn is within the architecture's 0.27 in size, at both window ends of
-every corner and at the 640 MHz lock point at ss_hot. The largest is +0.196 at the lock point.
-The ss_hot ends agree with the closed-loop bench's two-period figures (-0.166 and -0.090). The
-stage alone is far outside the budget. With its currents held it slows by 1.12 to 1.43 % for 1 %
-of supply at every point, in phase with the supply, because a starved stage's delay is a charge
-over a fixed current and the charge grows with the swing. The drawn bias cancels most of that,
-because its diode current rises 1.13 to 1.72 % for 1 % of supply (``Rcomp`` at the bottom of the
-window, the V-I converter with its drain on ``vbp`` at the top).
+every corner and at the 640 MHz lock point at ss_hot, so ``Rcomp`` is kept at 244 Ohm. The
+largest is +0.184 at the lock point. The ss_hot ends agree with the closed-loop bench's
+two-period figures (-0.072 and -0.101). The diode currents are nine times those of the line
+before scaling, and every s lies within 0.09 of its figure there (``make ripple-supply`` on
+1eb8343). The bottom of the window at ss_hot moved most, from -0.161 to -0.071, and the lock
+point moved from +0.196 to +0.184.
 
-What is left has two parts. The in-phase part is the error of the cancellation. It is -0.04 to
--0.15 at the window ends, where the bias over-compensates, and +0.17 at the lock point at ss_hot,
-where the current rises 1.13 % for 1 % of supply against a held s of 1.37. The quadrature part
-leads the supply, so it is the compensating current arriving late. It is up to +0.14 at ss_hot,
-+0.05 to +0.06 at tt and under 0.03 at ff_cold. Against a compensating term of 1.2 to 1.6 that is
-a lag of up to 5.5 degrees at 50 MHz, the lag of a pole at about 520 MHz at ss_hot (the matching
-bench gives 520 MHz on ``vbp`` there) and above 1 GHz at tt and ff_cold.
+The stage alone is far outside the budget. With its currents held it slows by 1.10 to 1.39 % for
+1 % of supply at every point, in phase with the supply, because a starved stage's delay is a
+charge over a fixed current and the charge grows with the swing. The drawn bias cancels most of
+that, because its diode current rises 1.09 to 1.72 % for 1 % of supply (``Rcomp`` at the bottom
+of the window, the V-I converter with its drain on ``vbp`` at the top).
+
+What is left has two parts. The in-phase part is the error of the cancellation. It is -0.06 to
+-0.12 at the window ends, where the bias over-compensates, and +0.18 at the lock point at ss_hot,
+where the current rises 1.09 % for 1 % of supply against a held s of 1.34. The quadrature part
+is the compensating current arriving late. It is at most +0.05 at ss_hot, +0.02 at tt and
+-0.04 to +0.01 at ff_cold. Against a compensating term of 1.2 to 1.4 at ss_hot that is a lag of
+1.6 to 2.5 degrees at 50 MHz, the lag of a pole at 1.1 to 1.8 GHz, which the diodes at 4.5 times
+a stage's current give.
 
 Note that the figure is therefore a small difference of two large terms. At the lock point at
-ss_hot the in-phase and quadrature parts have the same sign, and a fall of about 7 % in the
-current's supply slope there (from 1.13 to about 1.06 % for 1 %), or a bias pole at about half
-its present frequency, would take it to 0.27.
+ss_hot, a fall of about 8 % in the current's supply slope there (from 1.09 to about 1.01 % for
+1 %) would take it to 0.27.
 
 Before the matching resize
 --------------------------
@@ -646,22 +647,22 @@ CPU
    * - Run
      - CPU-minutes
      - Wall minutes
-   * - ``signoff sim signoff/iriedge.toml ripple --corner ss_hot`` on ca0a4e6, one worker
-     - 35.6
-     - 36.4
-   * - ``make ripple-supply`` on 1eb8343 (14 open-loop decks and three band searches)
-     - 39.0
-     - 39.4
+   * - ``signoff sim signoff/iriedge.toml ripple --corner ss_hot`` on 26878db, one worker
+     - 29.3
+     - 29.4
+   * - ``make ripple-supply`` on 26878db (14 open-loop decks and three band searches)
+     - 31.5
+     - 31.6
    * - the whole CI run of 183cab3, the former 12-cycle hold
      - 18.6
      - 13.5
 
-The architecture gives the bench 12 CPU-minutes, and the hold rule takes it to 35.6 at ss_hot.
-The loop run (136 ns at a 5 ps maximum step) takes about 23 of them, and its 27 held cycles and
-the 20 cycles before the record (74 ns) are about half of it. The two open-loop decks take about
-5, the gain run about 5 and the line decks about 2.5. The hold follows K, so a loop gain of 0.24
-at ss_hot would hold 16 cycles and wait 11, which shortens the loop run by about 31 ns. The
-runs of the former bias block are listed below.
+The architecture gives the bench 12 CPU-minutes, and the hold rule takes it to 29.3 at ss_hot.
+The loop run (161 ns at a 5 ps maximum step) takes about 18 of them, and its 43 held cycles and
+the 20 cycles before the record (98 ns) are about 60 % of it. The two open-loop decks take about
+5, and the gain run and the line decks the rest. The hold follows K, so a loop gain of 0.24 at
+ss_hot would hold 31 cycles and wait 11, which shortens the loop run by about 33 ns. The runs of
+the former bias block are listed below.
 
 .. list-table::
    :header-rows: 1
