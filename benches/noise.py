@@ -32,10 +32,11 @@ WORKERS = int(os.environ.get("IRIEDGE_WORKERS", "2"))
 # A starved node still takes a third of the peak shift one transition time
 # before its crossing, because its input ramps as slowly.
 WINDOW = (-1.6, 1.0)
-# The combiner's outputs switch in 7 ps, but the buffer's amplifier answers
-# over 30 to 60 ps, so a kick there still moves clk_out well after the
-# node's own crossing. Output-edge kicks span at least this transition time.
-LEAST_OUTPUT_SPAN = 40e-12
+# Output-edge kicks span at least this transition time. The tap outputs and
+# the buffer's inverters switch in 6 to 20 ps, and at the former 40 ps, set
+# for the slow amplifier of the first buffer, a wave's 4 or 5 kicks stood
+# 26 ps apart and all missed their crossing.
+LEAST_OUTPUT_SPAN = 20e-12
 # The model's lock point leaves this deck's line 1.9 % long at tt. A line
 # within 5 % of the period moves the sensitivities by about as much, so the
 # estimate runs there rather than spend another run on the lock point.
@@ -48,14 +49,21 @@ LINEARITY_LIMIT = 0.1
 # read at that stage's output and never mixed with another kick
 STAGES = (1, 3)
 STAGE_NODES = ("mid", "out")
-OUTPUT_NODES = ("tap_a", "tap_out", "tap_outb", "outp", "outn", "amp", "o1", "o2", "clk_out")
+# The buffer's coupled inputs gp and gn are not kicked. Their charge stays on
+# the coupling capacitors for nanoseconds and would move every later output
+# edge, so it can't be read as the shift of one edge. zn drives only the dummy.
+OUTPUT_NODES = ("tap_a", "tap_out", "tap_outb", "outp", "outn", "xp", "xn", "yp", "yn", "zp",
+                "clk_out")
+BUFFER_NODES = ("xp", "xn", "yp", "yn", "zp")
 
-# Charges that move a 50 % crossing by about 1 ps, well above the step noise.
-# The tap kicks are larger than the first cut (0.03 and 0.05 fC), whose
-# largest shift at ss_hot, 0.24 ps, was under ten times the repeat error.
-CHARGE = {"mid": 0.1e-15, "out": 0.1e-15, "tap_a": 0.07e-15, "tap_out": 0.1e-15,
-          "tap_outb": 0.1e-15, "outp": 0.1e-15, "outn": 0.1e-15, "amp": 0.02e-15,
-          "o1": 0.03e-15, "o2": 0.05e-15, "clk_out": 0.2e-15}
+# Charges that move a node's own 50 % crossing by about 1 ps at ss_hot, the
+# geometric mean of its rising and falling edges, read by kicking each node
+# once at its crossing. The line's nodes carry six times their former
+# capacitance and current, and the buffer's inverters are small, so the
+# charges span 0.01 to 0.45 fC.
+CHARGE = {"mid": 0.4e-15, "out": 0.4e-15, "tap_a": 0.45e-15, "tap_out": 0.2e-15,
+          "tap_outb": 0.25e-15, "outp": 0.12e-15, "outn": 0.12e-15, "xp": 0.015e-15,
+          "xn": 0.03e-15, "yp": 0.03e-15, "yn": 0.01e-15, "zp": 0.03e-15, "clk_out": 0.1e-15}
 
 # DC points along an edge, as shares of the supply on the held node
 HOLD_SHARES = (0.2, 0.4, 0.6, 0.8)
@@ -103,8 +111,8 @@ def node_name(kind, index):
     """Netlist name of a kicked node in the line deck."""
     names = {"mid": f"xline.xs{index}.mid", "out": f"xline.n{index}",
              "tap_a": f"xline.xt{index}.a", "tap_out": f"t{index}", "tap_outb": f"t{index}b",
-             "outp": "outp", "outn": "outn", "amp": "xobuf.amp", "o1": "xobuf.o1",
-             "o2": "xobuf.o2", "clk_out": "clk_out", "vctrl": "vctrl"}
+             "outp": "outp", "outn": "outn", "clk_out": "clk_out", "vctrl": "vctrl",
+             **{kind: f"xobuf.{kind}" for kind in BUFFER_NODES}}
     return names[kind]
 
 
@@ -112,7 +120,8 @@ def probes():
     nodes = [f"xline.n{k}" for k in range(6)] + [f"t{k}" for k in range(6)]
     nodes += [f"t{k}b" for k in TAPS] + [f"xline.xs{s}.mid" for s in STAGES]
     nodes += [f"xline.xt{k}.a" for k in TAPS]
-    nodes += ["outp", "outn", "xobuf.amp", "xobuf.o1", "xobuf.o2", "clk_out", "vbn", "vbp", "vctrl"]
+    nodes += ["outp", "outn", *(f"xobuf.{kind}" for kind in ("gp", "gn", *BUFFER_NODES, "zn")),
+              "clk_out", "vbn", "vbp", "vctrl"]
     return nodes
 
 
@@ -178,7 +187,9 @@ def run_line(folder, name, band, vctrl, period, cycles, kicks, scale, step, stop
     probe = f"{name}.txt"
     spice.run(line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop),
               folder, name)
-    return waves.load(folder / probe)
+    # Keep one row of a repeated time point. The long kick run repeats the
+    # reference's edges to the printed precision on the scaled line.
+    return waves.load(folder / probe, keep_last_repeat=True)
 
 
 def transitions(t, v):
@@ -295,7 +306,7 @@ def schedule(steady, period):
     moves = {name: steady.transitions(name) for name in
              [f"xline.xs{s}.mid" for s in STAGES] + [f"xline.n{s}" for s in STAGES]
              + [node_name(kind, k) for kind in ("tap_a", "tap_out", "tap_outb") for k in TAPS]
-             + ["outp", "outn", "xobuf.amp", "xobuf.o1", "xobuf.o2", "clk_out"]}
+             + [node_name(kind, 0) for kind in ("outp", "outn", *BUFFER_NODES, "clk_out")]}
 
     # input delay to n0 on the first steady rising edge
     n0 = edges["xline.n0"]["rise"]
@@ -520,11 +531,20 @@ def parse_prints(text, names):
     return values
 
 
-# held node, the input that drives it, and whether that input is high for a falling edge
-HELD = {"mid": ("xsm.mid", "vsm_in", True), "out": ("so_out", "vso_force", True),
-        "tap_a": ("xta.a", "vta_in", True), "tap_out": ("to_out", "vto_force", True),
-        "tap_outb": ("tb_outb", "vtb_force", True), "o1": ("xo1.o1", "vo1_force", True),
-        "o2": ("xo2.o2", "vo2_force", True), "clk_out": ("ou_out", "vou_force", True)}
+# held node, the input that drives it, whether that input is high for a
+# falling edge, and the other side's input, driven the opposite way
+HELD = {"mid": ("xsm.mid", "vsm_in", True, None), "out": ("so_out", "vso_force", True, None),
+        "tap_a": ("xta.a", "vta_in", True, None), "tap_out": ("to_out", "vto_force", True, None),
+        "tap_outb": ("tb_outb", "vtb_force", True, None),
+        "xp": ("xbf.xp", "vbf_gp", True, None), "xn": ("xbf.xn", "vbf_gn", True, None),
+        "yp": ("xbf.yp", "vbf_xp", True, "vbf_xn"), "yn": ("xbf.yn", "vbf_xn", True, "vbf_xp"),
+        "zp": ("xbf.zp", "vbf_yp", True, None), "clk_out": ("xbf.out", "vbf_zp", True, None)}
+
+# Forced nodes of the buffer in each held deck. yp and yn are held with both
+# second inverters' inputs forced, so the cross-coupled pair sits at the
+# other side's final level.
+BUFFER_FORCED = {"xp": ("gp",), "xn": ("gn",), "yp": ("xp", "xn"), "yn": ("xn", "xp"),
+                 "zp": ("yp",), "clk_out": ("zp",)}
 
 
 def noise_lines(analyses, kind, direction, level, output, source="vac"):
@@ -535,7 +555,7 @@ def noise_lines(analyses, kind, direction, level, output, source="vac"):
 
 
 def device_decks(band, levels, vdd, vctrl, weights):
-    """Noise decks, one a block: held nodes at DC points, the combiner and amplifier, the bias.
+    """Noise decks, one a block: held nodes at DC points, the combiner, the bias.
 
     Every deck holds one block alone, because a noise analysis costs in
     proportion to the devices in the deck.
@@ -557,24 +577,23 @@ def device_decks(band, levels, vdd, vctrl, weights):
                                   "Xto vdd 0 to_in to_out to_outb dll_tap"]),
         "tap_outb": (["dll_tap"], ["vtb_in tb_in 0 0", f"vtb_force xtb.b 0 {vdd}",
                                    "Xtb vdd 0 tb_in tb_out tb_outb dll_tap"]),
-        "o1": (["dll_obuf"], ["vo1_p o1_p 0 0", "vo1_n o1_n 0 0", f"vo1_force xo1.amp 0 {vdd}",
-                              "Xo1 vdd 0 o1_p o1_n o1_out dll_obuf"]),
-        "o2": (["dll_obuf"], ["vo2_p o2_p 0 0", "vo2_n o2_n 0 0", f"vo2_force xo2.o1 0 {vdd}",
-                              "Xo2 vdd 0 o2_p o2_n o2_out dll_obuf"]),
-        "clk_out": (["dll_obuf"], ["vou_p ou_p 0 0", "vou_n ou_n 0 0",
-                                   f"vou_force xou.o2 0 {vdd}",
-                                   "Xou vdd 0 ou_p ou_n ou_out dll_obuf", "Cou ou_out 0 20f"]),
     }
+    for kind, forced in BUFFER_FORCED.items():
+        blocks[kind] = (["dll_obuf"], ["vbf_p bf_p 0 0", "vbf_n bf_n 0 0",
+                                       *(f"vbf_{node} xbf.{node} 0 {vdd}" for node in forced),
+                                       "Xbf vdd 0 bf_p bf_n bf_out dll_obuf", "Cbf bf_out 0 20f"])
     built = []
 
     # held nodes, both edges
     for kind, (cells, body) in blocks.items():
-        node, driver, high_for_fall = HELD[kind]
+        node, driver, high_for_fall, complement = HELD[kind]
         analyses = []
         control = []
         for direction in WAVES:
             drive = vdd if (direction == "fall") == high_for_fall else 0
             control.append(f"alter {driver} dc={drive}")
+            if complement:
+                control.append(f"alter {complement} dc={vdd - drive}")
             for share in HOLD_SHARES:
                 control.append(f"alter vh_{kind} dc={share * vdd:.4f}")
                 control += noise_lines(analyses, kind, direction, share * vdd, f"s_{kind}")
@@ -583,7 +602,7 @@ def device_decks(band, levels, vdd, vctrl, weights):
                 f"Hs_{kind} s_{kind} 0 Vh_{kind} 1", ".control", *control, ".endc", ".end"]
         built.append((kind, "\n".join(deck) + "\n", analyses))
 
-    # combiner with its switching pair on t5, and the buffer's amplifier after it
+    # combiner with its switching pair on t5, loaded by the buffer
     body = [f"vc_t{k} c_t{k} 0 {vdd if k in (1, 2) else 0}" for k in range(5)]
     body += [f"vc_t{k}b c_t{k}b 0 {0 if k in (1, 2) else vdd}" for k in range(5)]
     body += ["vc_t5 c_t5 0 0", f"vc_t5b c_t5b 0 {vdd}"]
@@ -591,24 +610,16 @@ def device_decks(band, levels, vdd, vctrl, weights):
         body += [f"Vs_{side} c_{side} c_{side}ac 0", f"Cs_{side} c_{side}ac 0 1",
                  f"Hs_out{side} s_out{side} 0 Vs_{side} 1"]
     body += ["Xcm vdd 0 c_t0 c_t1 c_t2 c_t3 c_t4 c_t5 c_t0b c_t1b c_t2b c_t3b c_t4b c_t5b "
-             "c_p c_n dll_comb", "Xoa vdd 0 c_p c_n oa_out dll_obuf",
-             f"Vh_amp xoa.amp 0 {vdd / 2:.4f}", "Hs_amp s_amp 0 Vh_amp 1"]
+             "c_p c_n dll_comb", "Xoa vdd 0 c_p c_n oa_out dll_obuf"]
     analyses = []
     control = []
-    for direction in WAVES:
-        # t5 high steers the tail to outn, so inp rises and amp falls
-        level = vdd if direction == "fall" else 0
-        control += [f"alter vc_t5 dc={level}", f"alter vc_t5b dc={vdd - level}"]
-        for share in HOLD_SHARES:
-            control.append(f"alter vh_amp dc={share * vdd:.4f}")
-            control += noise_lines(analyses, "amp", direction, share * vdd, "s_amp")
     for point, share in enumerate(COMB_SHARES):
         control += [f"alter vc_t5 dc={share * vdd:.4f}", f"alter vc_t5b dc={(1 - share) * vdd:.4f}",
                     "op", f"let comb_p{point} = v(c_p)", f"let comb_n{point} = v(c_n)",
                     f"print comb_p{point} comb_n{point}"]
         for side in ("p", "n"):
             control += noise_lines(analyses, f"out{side}", None, point, f"s_out{side}")
-    deck = ["noise estimate, combiner and amplifier", header,
+    deck = ["noise estimate, combiner", header,
             spice.cell_netlist(["dll_comb", "dll_obuf"]), *common, *body,
             ".control", *control, ".endc", ".end"]
     built.append(("comb", "\n".join(deck) + "\n", analyses))

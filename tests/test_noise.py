@@ -352,3 +352,26 @@ def test_repeat_error_of_a_known_residue():
     _, repeat = runs.kick_checks(check, [2e4, 1.05e4])
     print(f"repeat error {repeat * 1e12:.4f} ps")
     assert repeat == pytest.approx(0.1e-12 / math.sqrt(5), rel=1e-6)
+
+
+def test_every_kicked_node_has_device_noise_on_both_edges():
+    built = runs.device_decks(1, {"vbn": 0.3, "vbp": 0.4}, 0.7, 0.33, (1.0, 1.0))
+    found = {(kind, direction) for _, _, analyses in built for kind, direction, _ in analyses}
+    for kind in runs.STAGE_NODES + runs.OUTPUT_NODES:
+        if kind in ("outp", "outn"):
+            assert (f"out{kind[-1]}", None) in found
+        else:
+            assert {(kind, "rise"), (kind, "fall")} <= found, kind
+
+
+def test_buffer_nodes_are_held_in_the_buffer():
+    built = dict((name, deck) for name, deck, _ in
+                 runs.device_decks(1, {"vbn": 0.3, "vbp": 0.4}, 0.7, 0.33, (1.0, 1.0)))
+    for kind in runs.BUFFER_NODES:
+        node, driver, _, complement = runs.HELD[kind]
+        print(kind, node, driver, complement)
+        assert f"Vh_{kind} xbf.{kind} 0" in built[kind]
+        assert f"{driver} xbf." in built[kind]
+        if complement:
+            assert f"{complement} xbf." in built[kind]
+    assert "Vh_clk_out xbf.out 0" in built["clk_out"]
