@@ -388,14 +388,14 @@ def crossings_of(data, name, wave, vdd):
     return waves.crossings(t, data[f"v({name})"], vdd / 2, wave)
 
 
-def read_kicks(kicks, steady, kicked, vdd, scale):
+def read_kicks(kicks, zero, kicked, vdd, scale):
     """Shift per charge of every kick, in s/C, against the run without kicks."""
     cache = {}
 
     def shift(reference):
         name, wave, edge = reference
         if (name, wave) not in cache:
-            cache[(name, wave)] = (steady.crossings(name, wave),
+            cache[(name, wave)] = (crossings_of(zero, name, wave, vdd),
                                    crossings_of(kicked, name, wave, vdd))
         base, moved = cache[(name, wave)]
         return edge_shift(base, moved, edge)
@@ -536,15 +536,15 @@ def parse_prints(text, names):
 HELD = {"mid": ("xsm.mid", "vsm_in", True, None), "out": ("so_out", "vso_force", True, None),
         "tap_a": ("xta.a", "vta_in", True, None), "tap_out": ("to_out", "vto_force", True, None),
         "tap_outb": ("tb_outb", "vtb_force", True, None),
-        "xp": ("xbf.xp", "vbf_gp", True, None), "xn": ("xbf.xn", "vbf_gn", True, None),
+        "xp": ("xbf.xp", "vbf_gp", True, "vbf_gn"), "xn": ("xbf.xn", "vbf_gn", True, "vbf_gp"),
         "yp": ("xbf.yp", "vbf_xp", True, "vbf_xn"), "yn": ("xbf.yn", "vbf_xn", True, "vbf_xp"),
-        "zp": ("xbf.zp", "vbf_yp", True, None), "clk_out": ("xbf.out", "vbf_zp", True, None)}
+        "zp": ("xbf.zp", "vbf_yp", True, "vbf_yn"), "clk_out": ("bf_out", "vbf_zp", True, "vbf_zn")}
 
-# Forced nodes of the buffer in each held deck. yp and yn are held with both
-# second inverters' inputs forced, so the cross-coupled pair sits at the
-# other side's final level.
-BUFFER_FORCED = {"xp": ("gp",), "xn": ("gn",), "yp": ("xp", "xn"), "yn": ("xn", "xp"),
-                 "zp": ("yp",), "clk_out": ("zp",)}
+# Forced nodes of the buffer in each held deck, one a side, driven apart.
+# Left free, the other side's self-biased inverters sat at their trip point
+# and the operating point failed at ss_hot.
+BUFFER_FORCED = {"xp": ("gp", "gn"), "xn": ("gn", "gp"), "yp": ("xp", "xn"), "yn": ("xn", "xp"),
+                 "zp": ("yp", "yn"), "clk_out": ("zp", "zn")}
 
 
 def noise_lines(analyses, kind, direction, level, output, source="vac"):
@@ -773,11 +773,13 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
         worker.mkdir(exist_ok=True)
         (worker / ".spiceinit").write_text(settings.read_text())
 
-    # one steady cycle without kicks
+    # run without kicks, as long as the kick run
+    # The buffer's coupled inputs settle over some 10 ns, so its edges drift
+    # by a picosecond a cycle after the line repeats. Shifts are read against
+    # this whole run, and its steady cycle only places the kicks.
     spice.log(f"noise: band {band}, vctrl {vctrl:.4f} V, {cycles} cycles with kicks")
-    zero_stop = 100e-12 + (SETTLE_CYCLES + 2.3) * period
-    zero = run_line(workers[0], "zero", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
-                    zero_stop)
+    zero_stop = stop
+    zero = run_line(workers[0], "zero", band, vctrl, period, cycles, [], 1.0, step, zero_stop)
     line_error = steady_error(zero, period, vdd)
     spice.log(f"noise: t5 - t0 is {line_error * 1e12:+.1f} ps from one period without kicks")
     if abs(line_error) > LINE_TOLERANCE * period:
@@ -803,8 +805,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
         single = single_job.result()
         points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()
 
-    gammas = read_kicks(kicks, steady, single, vdd, 1.0)
-    doubled = read_kicks(doubled_kicks, steady, single, vdd, 1.0)
+    gammas = read_kicks(kicks, zero, single, vdd, 1.0)
+    doubled = read_kicks(doubled_kicks, zero, single, vdd, 1.0)
     for kick, gamma in zip(kicks, gammas):
         kick["gamma"] = gamma
     linearity, repeat = kick_checks(check, doubled)
@@ -816,7 +818,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
               f"{least_key[1]} on the {least_key[2]} wave)")
 
     # step noise: stage 0 is never kicked, so t0 should not move
-    t0_steady = steady.crossings("t0", "rise")
+    t0_steady = crossings_of(zero, "t0", "rise", vdd)
     t0_kicked = waves.crossings(single["time"], single["v(t0)"], half, "rise")
     kicked_cycles = t0_kicked[(t0_kicked > steady.start)
                               & (t0_kicked < steady.start + KICK_CYCLES * period)]
@@ -826,7 +828,7 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     # vctrl kick: the whole line's delay one cycle on
     launch = 100e-12 + (gain_cycle + 1) * period
     t0_after = t0_steady[np.argmin(np.abs(t0_steady - launch - period / 5))]
-    t5_steady = steady.crossings("t5", "rise")
+    t5_steady = crossings_of(zero, "t5", "rise", vdd)
     t5_single = waves.crossings(single["time"], single["v(t5)"], half, "rise")
     moved = (edge_shift(t5_steady, t5_single, t0_after + period)
              - edge_shift(t0_steady, t0_kicked, t0_after))

@@ -371,7 +371,5 @@ def test_buffer_nodes_are_held_in_the_buffer():
         node, driver, _, complement = runs.HELD[kind]
         print(kind, node, driver, complement)
         assert f"Vh_{kind} xbf.{kind} 0" in built[kind]
-        assert f"{driver} xbf." in built[kind]
-        if complement:
-            assert f"{complement} xbf." in built[kind]
-    assert "Vh_clk_out xbf.out 0" in built["clk_out"]
+        assert f"{driver} xbf." in built[kind] and f"{complement} xbf." in built[kind]
+    assert "Vh_clk_out bf_out 0" in built["clk_out"]
