@@ -1136,3 +1136,35 @@ stage's own edges into the t0 and t5 tap inputs through 1 kOhm, and ``n0`` now c
 the gate load, so the replayed edge reached only 0.653 V of 0.665 V before the next one, short of
 the 98 % that the slew check reads. The resistance is now a sixth, 167 Ohm, which keeps the RC of
 the node as it was on the line of c75cf40.
+
+Kick shifts read against a buffer still settling
+------------------------------------------------
+On the scaled line, with the AC-coupled output buffer, the model bench at 0dea8af gave a kick
+repeat error of 0.715 ps at tt against a smallest class shift of 0.873 ps (read again from that
+run's kick and steady transients), and twice the charge often moved an output edge the other way.
+The bench read every shift against one cycle of a short run without kicks, repeated. The line
+repeats from the fourth cycle, but the buffer's coupled inputs settle through their 200 kOhm
+feedback resistors over some 10 ns (the mean of ``gp`` fell from 348 mV in the fourth cycle to
+335 mV in the eighth at tt), so ``clk_out`` edges drifted by 1 to 2 ps against the repeated cycle.
+The run without kicks is now as long as the kick run and every shift is read against it. This
+costs about 3 CPU-minutes a corner.
+
+Buffer noise decks with a free side
+-----------------------------------
+In the same runs the held-node noise deck of ``clk_out`` returned a zero density at tt, because it
+held ``xbf.out``, the subcircuit's own name for a port, which ngspice makes a new, unconnected
+node. The deck of ``xp`` found no operating point at ss_hot ("timestep too small" in the
+operating point), with the other side's self-biased inverters left at their trip point. The decks
+now hold the outer net of the port and force the inputs of both sides to opposite rails.
+
+Kick decks at the reference's edges
+-----------------------------------
+Line decks of the kick runs on the scaled line repeat a time point at several reference edges to
+the printed precision (from 9.5 ns on, at tt and ss_hot), which the wave reader rejected, so the
+kick runs now keep the last row of such a repeat. One calibration deck of 15 cycles, with one kick
+on each node at its crossing, stopped at tt with "timestep too small" on ``vref#branch`` at the
+reference's falling edge at 8.24 ns, with no kick near it. At 4281ed9 the 17.5-cycle run without
+kicks stopped the same way in the model bench at tt (13.85 ns) and ss_hot (8.24 ns), and ``minbreak``
+at 1e-14 and 1e-13 on that ss_hot deck stopped at the same time. The same length of run with kicks
+ran through at both corners at 0dea8af. The cause is not found, and the bench gives no estimate on
+the scaled line until the run without kicks runs through.

@@ -41,9 +41,11 @@ on it. The reference runs at 800 MHz with 51 % duty from the benches' driver.
 A current pulse of 4 ps puts a small charge on one node at a stepped phase of its transition,
 and the shift of the following edges against the run without kicks is the node's sensitivity
 (s/C) at that phase. Both transients run at a 1 ps maximum step at every corner (Step and
-repeat error, below). The line repeats exactly from the fourth reference cycle on (t5 - t0 agrees
-within 0.01 ps), so the run without kicks is 5.3 cycles long and its fourth cycle, repeated,
-gives every reference edge. One transient of 17.5 cycles carries all the kicks:
+repeat error, below). The line repeats from the fourth reference cycle on (t5 - t0 agrees within
+0.01 ps), and one cycle of the run without kicks places every kick. The output buffer's coupled
+inputs settle far more slowly (the mean of ``gp`` falls from 348 to 335 mV between the fourth and
+the eighth cycle at tt), so the run without kicks is as long as the kick run, 17.5 cycles, and
+every shift is read against it. One transient of 17.5 cycles carries all the kicks:
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +58,9 @@ gives every reference edge. One transient of 17.5 cycles carries all the kicks:
      - 10 a node and wave
      - shift of the next stage's output less that of the previous stage's, so the kick's effect
        on the following stage counts and no other kick does
-   * - tap buffer ``a``, ``t``, ``tb``; combiner ``outp``, ``outn``; buffer ``amp``, ``o1``,
-       ``o2``, ``clk_out``
-     - 11 or 12 a node
+   * - tap buffer ``a``, ``t``, ``tb``; combiner ``outp``, ``outn``; buffer ``xp``, ``xn``,
+       ``yp``, ``yn``, ``zp``, ``clk_out``
+     - 9 or 10 a node
      - shift of the ``clk_out`` edge made by the tap less that of the stage output that drives
        the tap, one kick an output edge
    * - ``vctrl``
@@ -68,8 +70,11 @@ gives every reference edge. One transient of 17.5 cycles carries all the kicks:
 Kicks span each transition from 1.6 to 1.0 times its 10 to 90 % time before and after its 50 %
 crossing. A starved node still takes a third of its peak shift one transition time before its
 crossing, because its input ramps as slowly. Output-edge kicks take a transition time of at least
-40 ps, because the buffer's amplifier answers over 30 to 60 ps, so a kick on the combiner's 7 ps
-edge still moves ``clk_out`` well after that edge. The phases are visited from the middle of the
+20 ps. The tap outputs and the buffer's inverters switch in 6 to 20 ps, and at the 40 ps that
+the first buffer's slow amplifier needed, a wave's 4 or 5 kicks stood 26 ps apart and missed the
+crossing. The buffer's coupled inputs ``gp`` and ``gn`` are not kicked, because a charge there
+stays on the 20 fF coupling capacitor for nanoseconds and moves every later output edge, so it
+can't be read as one edge's shift. ``zn`` drives only the dummy output stage and is not kicked. The phases are visited from the middle of the
 window outwards, and the first two kick cycles are repeated at twice the charge in the two cycles
 that follow them. The stage kicks must be linear within 10 % rms (``kick_linearity_pct``). In a
 linear circuit 2 s(q) - s(2 q) of a repeated output-edge kick is noise alone, so these kicks give
@@ -133,6 +138,70 @@ first tap charges gave a largest tap shift of 0.241 ps against a repeat error of
 (``signoff sim`` at fc2f0ef), so the tap kicks now carry 0.07 fC on ``tap_a`` and 0.1 fC on
 ``tap_out`` and ``tap_outb``.
 
+Charges
+~~~~~~~
+
+The line was scaled by six for matching, so its stage and tap input nodes carry about six times
+their former capacitance and current, and the first charges moved their edges far less than
+1 ps. Each charge is now sized so that a kick at the node's 50 % crossing moves that crossing by
+about 1 ps at ss_hot, taken as the geometric mean over its rising and falling edges. The sizes
+come from one schematic transient of the bench's line deck at ss_hot (band 0, 0.332 V, 1 ps step),
+with one trial kick on each node at its crossing, read at the node's own crossing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 30 18
+
+   * - Node
+     - Trial charge
+     - Own shift, rising and falling edge
+     - Charge used
+   * - stage ``mid``
+     - 0.6 fC
+     - -0.74, +2.31 ps
+     - 0.4 fC
+   * - stage ``out``
+     - 0.6 fC
+     - -0.98, +2.10 ps
+     - 0.4 fC
+   * - tap ``a``
+     - 0.3 fC
+     - -0.37, +0.82 ps
+     - 0.45 fC
+   * - tap ``t``
+     - 0.2 fC
+     - -0.61, +1.29 ps
+     - 0.2 fC
+   * - tap ``tb``
+     - 0.2 fC
+     - -0.40, +0.86 ps
+     - 0.25 fC
+   * - ``outp``, ``outn``
+     - 0.1 fC
+     - -0.66, +0.53 and -0.52, +0.56 ps
+     - 0.12 fC
+   * - ``xp``, ``xn``
+     - 0.05 fC
+     - -1.75, +3.62 and -0.30, -1.97 ps
+     - 0.015, 0.03 fC
+   * - ``yp``, ``yn``
+     - 0.05 fC
+     - +0.43, -1.78 and -5.48, +2.22 ps
+     - 0.03, 0.01 fC
+   * - ``zp``
+     - 0.1 fC
+     - -3.63, +2.05 ps
+     - 0.03 fC
+   * - ``clk_out``
+     - 0.2 fC
+     - +0.92, -2.55 ps
+     - 0.1 fC
+
+The first model bench runs with these charges (0dea8af) read every shift against one repeated
+cycle of a short run without kicks, while the buffer's coupled inputs were still settling, and
+their kick shifts were not usable (repeat error 0.715 ps at tt). Whether these charges meet the
+repeat rule on the scaled line is not known yet.
+
 Device noise
 ~~~~~~~~~~~~
 
@@ -149,8 +218,10 @@ its own small deck, because a noise analysis costs in proportion to the devices 
      - the node held by a source at 0.2, 0.4, 0.6 and 0.8 of the supply, its driving input at the
        rail of each edge, and the noise current into the source. The stage's ``vbn`` and
        ``vbp`` come from ideal sources at the bias block's levels, so the bias noise stays apart.
-   * - buffer amplifier ``amp``
-     - held as above, with the combiner fully steered each way
+   * - output buffer ``xp``, ``xn``, ``yp``, ``yn``, ``zp``, ``clk_out``
+     - held as above, with the input of the node's inverter and that of the other side's
+       inverter forced to opposite rails. Left free, the other side's self-biased inverters sat
+       at their trip point, and the operating point failed at ss_hot.
    * - combiner ``outp``, ``outn``
      - the pair on t5 swept over five points, the other pairs at the 3 to 2 pattern, and the short
        circuit current of each output through 1 F
@@ -216,8 +287,15 @@ the same case split by source group, and ``rj_pump_ps`` is the pump alone.
 Results
 -------
 
-The figures below come from ``IRIEDGE_WORKERS=1 signoff sim signoff/iriedge.toml model --corner
-CORNER`` at 692d5e2, each a model bench run whose noise part takes its sensitivities and device
+No estimate exists yet for the line scaled by six. At 0dea8af the bench failed at tt and ss_hot on
+its own noise decks and on the settling buffer (Failure notes), and at 4281ed9 the 17.5-cycle run
+without kicks stopped with "timestep too small" on ``vref#branch`` at a reference edge at both
+corners (13.85 ns at tt, 8.24 ns at ss_hot), so neither run gave ``rj_ps``. Both gave the lock
+sweep's ``lock_us``: 1.179 us at tt and 1.299 us at ss_hot (model bench, schematic parameters).
+ff_cold was not run.
+
+The figures below are for the line before the scaling. They come from ``IRIEDGE_WORKERS=1 signoff
+sim signoff/iriedge.toml model --corner CORNER`` at 692d5e2, each a model bench run whose noise part takes its sensitivities and device
 noise from the schematic's transistors at that corner. Every one is a model estimate, not a
 simulation of noise.
 
@@ -363,11 +441,11 @@ What the estimate leaves out
   ``vctrl`` sits about 10 mV below the value held through 10 MOhm (0.326 V against 0.336 V at tt,
   0.323 V against 0.332 V at ss_hot), and that part of the error has not been separated from the
   model's.
-- Each output-edge node takes 5 or 6 kicks a wave across a window of at least 104 ps, 21 to
-  26 ps apart, which is coarse against the few picoseconds in which a tap output or a combiner
-  output moves ``clk_out``. Most of these kicks move ``clk_out`` by under 0.1 ps, a few times
-  ``kick_repeat_ps``. The buffer's amplifier node ``amp`` is slow and sensitive (up to 0.72 ps
-  for 0.02 fC at tt and a 1 ps step) and sets most of the combiner and buffer figure, which is the
-  least certain of the three groups.
+- Each output-edge node takes 4 or 5 kicks a wave across a window of at least 52 ps, which is
+  coarse against the 6 to 20 ps in which a tap output or a buffer inverter switches. The figures
+  of the line before the scaling came from the first buffer, whose amplifier node ``amp`` set most
+  of the combiner and buffer figure.
+- The noise of the buffer's coupled inputs ``gp`` and ``gn`` (their feedback resistors and input
+  gates) is left out, because those nodes are not kicked.
 - Flicker noise is taken as fully correlated along each edge, and the noise at each kick is
   read from the DC point nearest in voltage on the same edge.
