@@ -768,23 +768,21 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     step = KICK_STEP[corner]
     cycles = SETTLE_CYCLES + KICK_CYCLES + CHECK_CYCLES + GAIN_CYCLES
     stop = 100e-12 + (cycles + 0.5) * period
-    workers = [folder / "worker0", folder / "worker1"]
+    workers = [folder / "worker0", folder / "worker1", folder / "worker2"]
     for worker in workers:
         worker.mkdir(exist_ok=True)
         (worker / ".spiceinit").write_text(settings.read_text())
 
-    # run without kicks, as long as the kick run
-    # The buffer's coupled inputs settle over some 10 ns, so its edges drift
-    # by a picosecond a cycle after the line repeats. Shifts are read against
-    # this whole run, and its steady cycle only places the kicks.
+    # one steady cycle without kicks, to place the kicks
     spice.log(f"noise: band {band}, vctrl {vctrl:.4f} V, {cycles} cycles with kicks")
-    zero_stop = stop
-    zero = run_line(workers[0], "zero", band, vctrl, period, cycles, [], 1.0, step, zero_stop)
-    line_error = steady_error(zero, period, vdd)
+    steady_stop = 100e-12 + (SETTLE_CYCLES + 2.3) * period
+    first = run_line(workers[0], "steady", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
+                     steady_stop)
+    line_error = steady_error(first, period, vdd)
     spice.log(f"noise: t5 - t0 is {line_error * 1e12:+.1f} ps from one period without kicks")
     if abs(line_error) > LINE_TOLERANCE * period:
         raise NoiseError(f"the line misses the lock point by {line_error * 1e12:+.1f} ps")
-    steady = Steady(zero, period, vdd, cycles)
+    steady = Steady(first, period, vdd, cycles)
     half = vdd / 2
 
     # kicks at q, the first ISF cycles again at 2 q, then the vctrl kick
@@ -799,10 +797,18 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     if WORKERS < 1:
         raise NoiseError(f"IRIEDGE_WORKERS must be at least 1, not {WORKERS}")
     with ThreadPoolExecutor(min(WORKERS, 2)) as pool:
+        every_kick = kicks + doubled_kicks + [vctrl_kick]
         single_job = pool.submit(run_line, workers[0], "kicks", band, vctrl, period, cycles,
-                                 kicks + doubled_kicks + [vctrl_kick], 1.0, step, stop)
+                                 every_kick, 1.0, step, stop)
         noise_job = pool.submit(device_noise, workers[1], band, vctrl, vdd)
+        # The run without kicks carries the same sources at zero charge, so
+        # both runs take the same time steps and the buffer's coupled inputs,
+        # which settle over some 10 ns, drift alike in both. A bare run of
+        # this length stopped on the reference's edge at tt and ss_hot.
+        zero_job = pool.submit(run_line, workers[2], "zero", band,
+                               vctrl, period, cycles, every_kick, 0.0, step, stop)
         single = single_job.result()
+        zero = zero_job.result()
         points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()
 
     gammas = read_kicks(kicks, zero, single, vdd, 1.0)
@@ -852,9 +858,9 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     jitter, record = random_jitter(transitions, bias_spectrum, pump_spectrum, loop, fref)
     k, wave = record["k"], record["wave"]
 
-    # CPU a cycle of the two line runs, with the short device-noise decks counted in
+    # CPU a cycle of the three line runs, with the short device-noise decks counted in
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kick_cycles = (zero_stop + stop - 200e-12) / period
+    kick_cycles = (steady_stop + 2 * stop - 300e-12) / period
     cpu_per_cycle = (usage.ru_utime + usage.ru_stime - started_cpu) / kick_cycles
 
     figures = {**jitter, "noise_line_error_ps": line_error * 1e12, "noise_vctrl_v": vctrl,
