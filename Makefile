@@ -4,14 +4,14 @@ PYTHON ?= python3
 CONFIG := signoff/iriedge.toml
 CORNER ?= tt
 
-.PHONY: loop test unit mos signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply obuf rtl logic model model-defaults noise-plot clean
+.PHONY: loop test unit mos mos-decks signoff pending line stage pd pd-mismatch cp offset spur ripple ripple-nocomp ripple-tt ripple-supply obuf rtl logic model model-defaults noise-plot clean
 
 # closed loop at the typical corner
 loop: build/python.stamp
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # everything CI runs
-test: unit mos pending signoff
+test: unit mos pending signoff mos-decks
 
 unit: build/python.stamp
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +22,10 @@ mos: build/python.stamp
 
 signoff: build/python.stamp
 	signoff run -j 4 $(CONFIG)
+
+# MOS devices of the decks that the whole run left under build
+mos-decks: build/python.stamp
+	$(PYTHON) benches/moscount.py build/signoff
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -183,13 +183,36 @@ wrdata {probe} {' '.join(f'v({node})' for node in probes())}
 """
 
 
-def run_line(folder, name, band, vctrl, period, cycles, kicks, scale, step, stop):
+def run_line(folder, name, band, vctrl, period, cycles, kicks, scale, step, stop, start=""):
+    """Run the line deck from the given operating-point start, and return its waves."""
     probe = f"{name}.txt"
-    spice.run(line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop),
-              folder, name)
+    deck = line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop)
+    if start:
+        deck = deck.replace(decks.OPTIONS, f"{decks.OPTIONS}\n{start}")
+    if start:
+        op_run(deck, folder, name, spice.run)
+    else:
+        spice.run(deck, folder, name, stepped=True)
     # Keep one row of a repeated time point. The long kick run repeats the
     # reference's edges to the printed precision on the scaled line.
     return waves.load(folder / probe, keep_last_repeat=True)
+
+
+def line_start(folder, name, band, vctrl, period, cycles, step, stop):
+    """Steady run without kicks, and the operating-point start that every later run takes.
+
+    Gmin stepping met a singular matrix at the pump mirror's legs in dll_bias
+    at ss_hot on band 0's code, so the runs then start by source stepping,
+    all alike, because the kick and zero runs must take the same steps.
+    """
+    try:
+        return run_line(folder, name, band, vctrl, period, cycles, [], 1.0, step, stop), ""
+    except spice.SimError as error:
+        if "singular matrix" not in str(error):
+            raise
+    spice.log(f"{name}: gmin stepping found no operating point, starting by source stepping")
+    start = decks.OP_SOURCE_STEPPING
+    return run_line(folder, name, band, vctrl, period, cycles, [], 1.0, step, stop, start), start
 
 
 def transitions(t, v):
@@ -677,25 +700,32 @@ wrdata noise_pump.txt onoise_spectrum
 
 
 def op_run(deck, folder, name, runner):
-    """Run a deck, once more with gmin at 1e-14 if its operating point meets a singular matrix.
+    """Run a deck, with other operating-point starts where its own start fails.
 
     As in the model bench's pump deck, source stepping can meet a singular
     matrix at the preset gate's off devices in dll_bias, and a smaller gmin
-    passes.
+    passes. The buffer's held decks found no point by source stepping at tt,
+    and gmin stepping then completes past a singular matrix on one step.
     """
     try:
         return runner(deck, folder, name)
-    except spice.SimError as error:
-        if "singular matrix" not in str(error) or decks.OP_SOURCE_STEPPING not in deck:
+    except spice.SimError:
+        if decks.OP_SOURCE_STEPPING not in deck:
             raise
-        spice.log(f"{name}: retrying with gmin 1e-14 ({error})")
-        deck = deck.replace(decks.OP_SOURCE_STEPPING, f"{decks.OP_SOURCE_STEPPING} gmin=1e-14")
-        return runner(deck, folder, f"{name}_gmin")
+    spice.log(f"{name}: source stepping found no operating point, retrying with gmin 1e-14")
+    try:
+        return runner(deck.replace(decks.OP_SOURCE_STEPPING,
+                                   f"{decks.OP_SOURCE_STEPPING} gmin=1e-14"),
+                      folder, f"{name}_gmin")
+    except spice.SimError:
+        spice.log(f"{name}: retrying from gmin stepping")
+    return runner(deck.replace(decks.OP_SOURCE_STEPPING, ""), folder, f"{name}_stepped",
+                  stepped=True)
 
 
-def sparse_run(deck, folder, name):
+def sparse_run(deck, folder, name, stepped=False):
     """Run a noise deck and make sure that it ran on the Sparse solver, since KLU breaks .noise."""
-    text = spice.run(deck, folder, name)
+    text = spice.run(deck, folder, name, stepped=True) if stepped else spice.run(deck, folder, name)
     if "Using SPARSE" not in text or "KLU" in text:
         raise NoiseError(f"{name}: the noise analysis did not run on the Sparse solver")
     return text
@@ -776,8 +806,8 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     # one steady cycle without kicks, to place the kicks
     spice.log(f"noise: band {band}, vctrl {vctrl:.4f} V, {cycles} cycles with kicks")
     steady_stop = 100e-12 + (SETTLE_CYCLES + 2.3) * period
-    first = run_line(workers[0], "steady", band, vctrl, period, SETTLE_CYCLES + 2, [], 1.0, step,
-                     steady_stop)
+    first, start = line_start(workers[0], "steady", band, vctrl, period, SETTLE_CYCLES + 2, step,
+                              steady_stop)
     line_error = steady_error(first, period, vdd)
     spice.log(f"noise: t5 - t0 is {line_error * 1e12:+.1f} ps from one period without kicks")
     if abs(line_error) > LINE_TOLERANCE * period:
@@ -799,14 +829,14 @@ def estimate(folder, band, vctrl, loop, fref=800e6):
     with ThreadPoolExecutor(min(WORKERS, 2)) as pool:
         every_kick = kicks + doubled_kicks + [vctrl_kick]
         single_job = pool.submit(run_line, workers[0], "kicks", band, vctrl, period, cycles,
-                                 every_kick, 1.0, step, stop)
+                                 every_kick, 1.0, step, stop, start)
         noise_job = pool.submit(device_noise, workers[1], band, vctrl, vdd)
         # The run without kicks carries the same sources at zero charge, so
         # both runs take the same time steps and the buffer's coupled inputs,
         # which settle over some 10 ns, drift alike in both. A bare run of
         # this length stopped on the reference's edge at tt and ss_hot.
         zero_job = pool.submit(run_line, workers[2], "zero", band,
-                               vctrl, period, cycles, every_kick, 0.0, step, stop)
+                               vctrl, period, cycles, every_kick, 0.0, step, stop, start)
         single = single_job.result()
         zero = zero_job.result()
         points, bias_spectrum, pump_spectrum, bias_levels = noise_job.result()

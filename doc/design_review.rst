@@ -500,3 +500,114 @@ on a reading of the revised plan.
      - ``spe_ps`` is read over the last 16 cycles before the step, and the bench fails when
        their drift reaches 0.05 ps a cycle.
      - ``loop`` at every corner (``spe_drift_ps_per_cycle``)
+
+Sixth review
+------------
+
+The design of c75cf40 was reviewed from a clean-clone CI run, the loop records read cycle by cycle,
+the spur and offset figures and every netlist. Its findings and the trials behind R6-1 are given in
+full in the line matching guide. Figures marked CI come from the whole CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - The fc - fref spur is the taps' rise-minus-fall spacing error (2.46 % of td at ss_hot),
+       and the stage runs its two edges through disjoint starving devices.
+     - high
+     - The line and its bias scaled by six, widths and currents alike, with the bias diodes at
+       4.5 times a stage's current. The matching bench gives a spacing rise minus fall of 1.14 %
+       at tt and 1.11 % at ss_hot, each edge 0.64 to 0.73 % (36a98c2), and the spur bench
+       -34.35 dBc at ss_hot with no seed losing an edge (3d26f35). ff_cold's rising and falling
+       stage delays are 2.0 ps apart against 1 ps (``line-rise-fall`` in ``signoff/pending``).
+     - ``CORNER=C python3 benches/matching.py`` (``--group`` for the split); ``spur`` at tt and
+       ss_hot (CI)
+   * - R6-2
+     - The loop deck holds 962 MOS and CI takes 223 CPU-minutes.
+     - high
+     - The divider is its own block (``dll_div``) and the detector is split into ``dll_pfd``,
+       ``dll_sample`` and ``dll_guard``, so decks that need no divider or guard leave them out.
+       ``make mos`` prints every block's count and, after the whole run, every deck's. Scaling
+       added no device. The total stays over 150 (``cpu-budget``).
+     - ``make mos``, ``make mos-decks``; the timed CI run
+   * - R6-3
+     - The static error under mismatch is the late sampler's offset plus half a trim step.
+     - medium
+     - Later work (detector and trim). The offset deck now holds only the detector core and the
+       tap samplers.
+     - ``offset`` at every corner (CI); ``static_phase_error_mismatch`` in ``signoff/pending``
+   * - R6-4
+     - The detector resizes stopped on the time step at nodes with no capacitance.
+     - medium
+     - Later work (detector). The PD bench reruns a deck that stops at 4 and then 2 ps.
+     - ``make pd``
+   * - R6-5
+     - The pump's switches and follower are sized for 60 uA but run at 4.8 to 11.8 uA.
+     - medium
+     - Later work (pump at its code currents).
+     - ``make cp``; ``pump-residuals`` in ``signoff/pending``
+   * - R6-6
+     - ``clk_out`` duty is 56.1 % at ff_cold with nominal devices and 43 to 61 % over seeds.
+     - medium
+     - An AC-coupled output buffer: each side of the combiner through 20 fF into a resistive-
+       feedback inverter at its own trip point. Behind ideal 50 % taps it gives 49.2 to 50.7 % at
+       every corner at 640 and 800 MHz (output buffer guide).
+     - ``loop`` (``duty_pct``, ``duty_own_pct``) at every corner; ``spur`` (duty over seeds)
+   * - R6-7
+     - ``locked`` rises on a batch that ends on misses.
+     - low
+     - Later work (lock rule).
+     - a logic case to come
+   * - R6-8
+     - The random jitter estimate was the kick transient's step noise.
+     - medium
+     - Kicks at a 1 ps step at every corner, charges sized to the scaled nodes, a run without
+       kicks that carries the same sources at zero charge, and a bench that fails when its repeat
+       error exceeds a tenth of the smallest class's largest shift.
+     - ``model`` at every corner (``rj_ps``, ``kick_repeat_ps``)
+   * - R6-9
+     - Degeneration runs the V-I converter out of saturation and cuts the supply term.
+     - high
+     - No degeneration. The scaled line holds s within 0.27 at both window ends at every corner
+       and +0.184 at the 640 MHz lock point at ss_hot (``make ripple-supply`` on 26878db).
+     - ``make ripple-supply``; ``ripple`` at ss_hot
+   * - R6-10
+     - Tap or stack area without current pulls band 0 under 4.4 GHz at ss_hot.
+     - high
+     - Current scaled with the area: band 0 reaches 6.59 GHz at ss_hot (line bench on 36a98c2).
+     - ``line`` at every corner
+   * - R6-11
+     - ``clk_out`` duty carries five times the reference's duty error.
+     - medium
+     - The loop bench measures the reference's part on the combiner and buffer behind ideal taps
+       at the reference's measured duty and at 50 %, and prints the circuit's own share. The
+       buffer passes about half of a duty error, so five times the error would overstate the part.
+     - ``loop`` (``duty_ref_part_pct``, ``duty_own_pct``)
+   * - R6-12
+     - K at ss_hot sits near the floor while higher codes move the model away.
+     - medium
+     - Band 0 at code 6: K 0.155 and 0.167 at ss_hot with the model 15.9 % from the transistors;
+       code 7 gave 0.171 and 18.2 % (loop bench on 3fccbeb). The model still misses the gain that
+       grows with the pump current (``k-spread``).
+     - ``loop`` at every corner; logic case ``pump_code_band`` (every band)
+   * - R6-13
+     - The offset deck's floor keeps CI above 150 CPU-minutes.
+     - medium
+     - The offset deck holds the detector core and the tap samplers without guard decode or
+       divider (504 MOS against 599): 26.1 against 36.3 CPU-minutes at tt (offset bench on 85b30dd
+       and c75cf40).
+     - ``offset`` ``cpu_min`` (CI)
+   * - R6-14
+     - The offset method's record ends before its last cycle bound on a slower tap, and the loop
+       bench reads a level at a fixed 0.5 ns.
+     - medium
+     - The read deck's end follows the latest n0 edge lag of the nominal power-up, and the loop
+       bench reads an output only after it has sat at one rail for a fifth of a period.
+     - ``spur``, ``offset`` and ``loop`` on the scaled line; tests in ``tests/test_offset.py``
+       and ``tests/test_levels.py``

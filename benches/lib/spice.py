@@ -187,8 +187,12 @@ def work_dir(name):
     return path
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode; fail on any error or aborted run."""
+def run(deck_text, folder, name, stepped=False):
+    """Run one deck in batch mode; fail on any error or aborted run.
+
+    With stepped, a singular matrix that completed gmin stepping went past is
+    no failure.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     logfile = folder / f"{name}.log"
@@ -196,9 +200,26 @@ def run(deck_text, folder, name):
                             capture_output=True, text=True)
     logfile.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    bad = [line for line in text.splitlines()
-           if re.search(r"(^\s*error|\berror\b:|timestep too small|aborted|"
-                        r"singular matrix|no such vector|out of interval)", line, re.I)]
+    bad = stepped_failures(text) if stepped else failure_lines(text)
     if result.returncode != 0 or bad:
         raise SimError(f"{deck}: ngspice failed: {' | '.join(bad[:5]) or result.returncode}")
     return text
+
+
+def failure_lines(text):
+    """Lines of an ngspice log that mark an error or an aborted run."""
+    return [line for line in text.splitlines()
+            if re.search(r"(^\s*error|\berror\b:|timestep too small|aborted|"
+                         r"singular matrix|no such vector|out of interval)", line, re.I)]
+
+
+def stepped_failures(text):
+    """Failure lines of a log, less the singular matrices that gmin stepping went past.
+
+    Dynamic gmin stepping can meet a singular matrix on one of its steps and
+    still complete. Its warnings count only when the stepping did not complete.
+    """
+    bad = failure_lines(text)
+    if "gmin stepping completed" not in text.lower():
+        return bad
+    return [line for line in bad if not re.match(r"\s*warning: singular matrix", line, re.I)]
