@@ -10,7 +10,8 @@ first tap with the last and the charge pump moves the control voltage until the 
 the period. Control logic on a 200 MHz clock presets the control voltage, searches the bank for
 the band that brackets the period, closes the loop and declares lock from the detector's own
 window and tap pattern. A current-summing combiner merges the rising and falling edges of the
-five taps into ten edges a period, and a CML-to-CMOS buffer drives the output. A 5-bit capacitor
+five taps into ten edges a period, and an AC-coupled CML-to-CMOS buffer, biased at its own
+trip point, drives the output. A 5-bit capacitor
 bank in every stage selects the band. A replica-matched charge pump with a 4-bit trim of its sink
 current, stepped by the logic from the detector's centre sampler, nulls the pump's own mismatch.
 Part of the starve current follows the supply (`Rcomp`) so that neighbouring logic moving the
@@ -72,16 +73,18 @@ error is t5 - t0 in lock, negative when the line is short.
 The pump current follows the band through a 4-bit pump code that the logic sets with the band,
 so that the loop gain K, the share of the error removed each cycle, spreads less over the
 corners (`doc/cp.rst`, Pump code). At ss_hot K stays under the architecture's 0.17 (`k-spread`).
-The line, taps and combiner are sized for matching (`doc/matching.rst`). Their stage spread is
-1.92 % of td at tt and 1.66 % at ss_hot (spur
-bench), against the 0.6 % that the spur row needs. The random jitter is an estimate from the
-schematic's kick sensitivities and `.noise` device noise carried through the loop's jitter
-transfer (`doc/noise.rst`), never from a transient's own jitter. The open-loop supply
-sensitivity is within 0.27 at both window ends at every corner (`make ripple-supply`,
-`doc/ripple.rst`).
-The output buffer is AC-coupled and biases itself at its inverters' trip point (`doc/obuf.rst`).
-With taps at 50 % the combiner and buffer hold `clk_out` within 1 % of 50 % at every corner
-(`make obuf`), and the buffer passes about half of a duty error from the reference.
+The line and its bias are scaled by six against the sizes of c75cf40, widths and currents alike,
+so that the taps' rising and falling edges match (`doc/matching.rst`). The matching bench gives a
+sigma of the tap spacing's rise minus fall of 1.14 % of td at tt and 1.11 % at ss_hot (36a98c2,
+schematic) against a budget of 1.3 %. The random jitter is an estimate from the schematic's kick
+sensitivities and `.noise` device noise carried through the loop's jitter transfer
+(`doc/noise.rst`), never from a transient's own jitter. The open-loop supply sensitivity is within
+0.27 at both window ends at every corner and +0.184 at the 640 MHz lock point at ss_hot
+(`make ripple-supply` on 26878db, schematic). The output buffer is AC-coupled and biases itself at
+its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and buffer hold
+`clk_out` within 1 % of 50 % at every corner (`make obuf`), and the buffer passes about half of a
+duty error from the reference, so the loop bench measures the reference's part on that deck and
+prints the circuit's own share beside it.
 
 The whole CI run of 4199a58 took 74.2 minutes on 8 cores and 375.7 CPU-minutes (22440 s user and
 103 s system), against a budget of 150 (`cpu-budget` in `signoff/pending`). In it the line bench
@@ -109,7 +112,9 @@ on first use.
 | `make test` | runs the unit tests, prints the pending list and runs `signoff run` on every configuration |
 | `make line`, `make stage`, `make pd`, `make cp`, `make offset` | block benches at one corner (`CORNER=ss_hot`) |
 | `make pd-mismatch` | the detector alone over mismatch seeds 1 to 20 at one corner (about an hour) |
-| `CORNER=ss_hot python3 benches/matching.py` | stage, tap and pair delay spread of the line and combiner over 20 seeds, for sizing work |
+| `CORNER=ss_hot python3 benches/matching.py` | the tap spacing's rise minus fall, each edge's spread and their correlation over 20 seeds, the bias-line poles (`bias`), and one device group at a time (`--group stacks`, `switches`, `taps`, `banks`, `combiner`) |
+| `make obuf` | the combiner and output buffer behind ideal tap edges at one corner (`FREF_MHZ`, `TAP_DUTY`) |
+| `make mos` | the MOS count of every block, and of the decks that a run left under `build/` |
 | `make spur`, `make ripple` | the spur bench at one corner (tt or ss_hot), the ripple bench at ss_hot |
 | `make ripple-nocomp` | the ripple run without the supply compensation, for comparison |
 | `make ripple-tt`, `make ripple-supply` | the ripple bench at tt (800 MHz), and the open-loop supply sensitivity at both window ends at every corner |
