@@ -33,39 +33,43 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. Every figure is from the whole CI run of 4199a58 (`bash .ci/run` on a clean clone,
-`signoff run` of every bench at its corners), which ended SIGNOFF FAIL. Two benches failed
-there. The loop bench at ff_cold stopped because its period step came before the logic's lock
-had 32 cycles, and its ff_cold figures below come from `signoff sim signoff/iriedge.toml loop
---corner ff_cold` on 8b67dde, which moves the step to cycle 56. The ripple bench printed its
-figures and then failed its own hold check (+0.84 ps of drift against 0.5 ps), which 130210c
-mends but which has not been run again. Rows that are not met, or whose bench does not exist
-yet, stand in `signoff/pending` with the reason.
+says model. They come from the whole CI run of e7ed768 (`bash .ci/run` on a clean clone with an
+empty HOME), which the end of the working session stopped before it finished. Figures marked *
+come from that run; the others from single benches on the same netlists (`signoff sim ... --corner
+C`, on the commit named in brackets), because the CI run had not reached them. Later commits
+change only documents. Rows that are not met, or whose bench does not exist yet, stand in
+`signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest output frequency | at most 3.2 GHz | 0.92 GHz | 0.73 GHz | 1.23 GHz | `line` |
-| highest output frequency | at least 4.0 GHz | 7.87 GHz | 6.39 GHz | 9.41 GHz | `line` |
-| least band overlap | at least 10 % | 95.8 % | 93.7 % | 97.3 % | `line` |
-| lock from a 5 % short start | at most 100 ns | 10.9 ns | 15.4 ns | 12.9 ns | `loop` |
-| static phase error | at most 6 ps | +0.41 ps | +1.74 ps | +0.58 ps | `loop` |
-| period spread | at most 6 ps | 4.09 ps | 4.17 ps | 3.11 ps | `loop` |
-| loop bandwidth | 20 to 64 MHz | 41.0 MHz | 22.6 MHz | 39.1 MHz | `loop` |
-| pump code, K short and long | | 6, 0.251, 0.273 | 5, 0.151, 0.162 | 2, 0.223, 0.263 | `loop` |
-| `clk_out` duty in lock | (no row) | 52.7 % | 50.2 % | 56.1 % | `loop` |
-| power in lock | at most 13 mW | 1.92 mW | | | `loop` |
-| model against transistors, step settling | at most 20 % | 17.0 % | 19.7 % | 15.5 % | `loop` (model and schematic) |
-| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us | 1.30 us | 1.10 us | `model` (model) |
-| random jitter, 1 to 400 MHz | at most 5 ps rms | 3.73 ps | 1.77 ps | 1.39 ps | `model` (estimate) |
-| logic bench failures, cases, reset unknowns | 0, at least 12, 0 | 0, 53, 0 | | | `logic` (RTL and model) |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met (6.60 ps) | not met (6.90 ps) | 5.13 ps | `offset` |
-| mean spur at fc - fref, 20 seeds | at most -32 dBc | (-26.9 dBc) | not met (-28.9 dBc) | | `spur` |
-| Rayleigh estimate against the FFT mean | at most 3 dB | 1.21 dB | (0.94 dB) | | `spur` |
-| seeds whose output loses or gains an edge | 0 | 0 | 0 | | `spur` |
-| `clk_out` duty over 20 seeds, lowest to highest | (no row) | 44.9 to 60.6 % | 43.3 to 58.0 % | | `spur` |
-| period jitter, 10 mV of 50 MHz ripple, 640 MHz | at most 15 ps | | 9.6 ps (hold check failed) | | `ripple` |
-| window high under the ripple | at least 0.75 of cycles | | 1.00 | | `ripple` |
+| lowest output frequency | at most 3.2 GHz | 0.93 GHz * | 0.73 GHz * | 1.23 GHz * | `line` |
+| highest output frequency | at least 4.0 GHz | 8.10 GHz * | 6.59 GHz * | 9.63 GHz * | `line` |
+| least band overlap | at least 10 % | 95.4 % * | 93.0 % * | 96.9 % * | `line` |
+| lock from a 5 % short start | at most 100 ns | 10.9 ns * | 14.2 ns [3fccbeb] | 12.9 ns [26878db, code unchanged] | `loop` |
+| static phase error | at most 6 ps | +0.41 ps * | +1.40 ps [3fccbeb] | +0.70 ps [26878db] | `loop` |
+| period spread | at most 6 ps | 4.21 ps * | 3.65 ps [3fccbeb] | 3.36 ps [26878db] | `loop` |
+| loop bandwidth | 20 to 64 MHz | 39.3 MHz * | 23.3 MHz [3fccbeb] | about 35.8 MHz [26878db, estimate] | `loop` |
+| band, pump code, K short and long | | 2, 6, 0.245, 0.264 * | 0, 6, 0.155, 0.167 [3fccbeb] | 5, 2, 0.207, about 0.244 [26878db] | `loop` |
+| `clk_out` duty, reference's part, own share | (no row) | 51.05, +0.77, 50.28 % * | 45.73, -1.40, 47.14 % [3fccbeb] | 54.65 % [26878db], part not measured | `loop` |
+| power in lock | at most 13 mW | 6.48 mW * | (5.18 mW) | (8.82 mW) | `loop` |
+| model against transistors, step settling | at most 20 % | 15.1 % * | 15.9 % [3fccbeb] | about 11.1 % [26878db, estimate] | `loop` (model and schematic) |
+| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us [86f64d1] | 1.30 us [86f64d1] | 1.18 us [86f64d1] | `model` (model) |
+| random jitter, 1 to 400 MHz | at most 5 ps rms | 0.77 ps [86f64d1] | 0.99 ps [86f64d1] | 0.74 ps [86f64d1] | `model` (estimate) |
+| mean spur at fc - fref, 20 seeds | at most -32 dBc | | -34.19 dBc * | | `spur` |
+| mean tone at fc - 2 fref, 20 seeds | (no row) | | -31.87 dBc * | | `spur` |
+| Rayleigh estimate against the FFT mean | at most 3 dB | | (0.61 dB *) | | `spur` |
+| seeds whose output loses or gains an edge | 0 | | 0 * | | `spur` |
+| `clk_out` duty over 20 seeds, lowest to highest | (no row) | | 45.4 to 48.6 % * | | `spur` |
+| period jitter, 10 mV of 50 MHz ripple, 640 MHz | at most 15 ps | | 8.27 ps [26878db] | | `ripple` |
+| window high under the ripple | at least 0.75 of cycles | | 1.00 [26878db] | | `ripple` |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | not met on the line before scaling (6.33 ps, 85b30dd) | | | `offset` |
+| logic bench failures, cases | 0, at least 12 | 0, 53 [b594730] | | | `logic` (RTL and model) |
 | logic flow slack and routing | | not built | | | |
+
+The ss_hot and ff_cold loop figures on 26878db ran on band 0's former pump code 5 where they say
+so; band 5 at ff_cold keeps code 2, and the ff_cold run stopped short of the step's 10 % point on
+10 cycles after the step, which the bench now extends to 13. Its bandwidth and model figures are
+read from that record and are estimates until the CI run gives them.
 
 Figures in parentheses are printed at a corner that the row does not judge. The static phase
 error is t5 - t0 in lock, negative when the line is short.
@@ -86,16 +90,13 @@ its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and b
 duty error from the reference, so the loop bench measures the reference's part on that deck and
 prints the circuit's own share beside it.
 
-The whole CI run of 4199a58 took 74.2 minutes on 8 cores and 375.7 CPU-minutes (22440 s user and
-103 s system), against a budget of 150 (`cpu-budget` in `signoff/pending`). In it the line bench
-took 10.7, 12.7 and 17.6 CPU-minutes at
-tt, ss_hot and ff_cold, the loop bench 21.3 and 23.7 at tt and
-ss_hot (it stopped at ff_cold), the model bench 6.3, 7.5
-and 10.7, the offset bench 44.1,
-40.0 and 55.0, the spur bench
-34.2 and 28.0 at tt and ss_hot, and the ripple bench
-31.7. `doc/cpu.rst` gives each bench's CPU a cycle and the reductions
-tried.
+The whole CI run of e7ed768 was not timed to its end. Up to the session's end its benches took
+11.8, 14.3 and 20.4 CPU-minutes (line at tt, ss_hot and ff_cold), 22.4 (loop at tt) and 26.9
+(spur at ss_hot). The single runs give the model bench 19.6, 18.7 and 22.8 CPU-minutes (86f64d1,
+of which the noise estimate's 1 ps kicks take about 16), the ripple bench 29.3 (26878db) and the
+offset bench 26.1 at tt (85b30dd). The whole run is therefore about 350 CPU-minutes, against a
+budget of 150 (`cpu-budget` in `signoff/pending`). `doc/cpu.rst` gives each bench's CPU a cycle
+and the reductions tried.
 
 ## Using it
 
