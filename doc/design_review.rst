@@ -540,10 +540,10 @@ full in the line matching guide. Figures marked CI come from the whole CI run na
      - The static error under mismatch is the late sampler's offset plus half a trim step.
      - medium
      - The six times larger t0 and t5 tap inputs of R6-1 cut the sampler's offset sigma to
-       1.14 ps at tt, and the worst seed to 4.15 ps at tt, 4.43 ps over seeds 1 to 15 at ss_hot
-       and 5.14 ps over seeds 1 to 10 at ff_cold (offset bench in the CI run of e7ed768, which
-       the session's end stopped). The detector's own paths and the trim step are later work.
-     - ``offset`` at every corner (CI)
+       1.14 ps at tt, and the worst seed to 4.15 ps at tt and 6.61 ps at ss_hot (seed 18), with
+       5.14 ps over seeds 1 to 13 at ff_cold (offset bench in the CI run of e7ed768, which the
+       session's end stopped). The detector's own paths and the trim step are later work.
+     - ``offset`` at every corner (CI); ``static_phase_error_mismatch`` in ``signoff/pending``
    * - R6-4
      - The detector resizes stopped on the time step at nodes with no capacitance.
      - medium

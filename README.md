@@ -62,7 +62,7 @@ change only documents. Rows that are not met, or whose bench does not exist yet,
 | `clk_out` duty over 20 seeds, lowest to highest | (no row) | | 45.4 to 48.6 % * | | `spur` |
 | period jitter, 10 mV of 50 MHz ripple, 640 MHz | at most 15 ps | | 8.27 ps [26878db] | | `ripple` |
 | window high under the ripple | at least 0.75 of cycles | | 1.00 [26878db] | | `ripple` |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | 4.15 ps (seed 1) * | 4.43 ps over seeds 1 to 15 * | 5.14 ps over seeds 1 to 10 * | `offset` |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | 4.15 ps (seed 1) * | not met (6.61 ps, seed 18) * | 5.14 ps over seeds 1 to 13 * | `offset` |
 | logic bench failures, cases | 0, at least 12 | 0, 53 [b594730] | | | `logic` (RTL and model) |
 | logic flow slack and routing | | not built | | | |
 
