@@ -45,14 +45,14 @@ change only documents. Rows that are not met, or whose bench does not exist yet,
 | lowest output frequency | at most 3.2 GHz | 0.93 GHz * | 0.73 GHz * | 1.23 GHz * | `line` |
 | highest output frequency | at least 4.0 GHz | 8.10 GHz * | 6.59 GHz * | 9.63 GHz * | `line` |
 | least band overlap | at least 10 % | 95.4 % * | 93.0 % * | 96.9 % * | `line` |
-| lock from a 5 % short start | at most 100 ns | 10.9 ns * | 14.2 ns * | 12.9 ns [26878db, code unchanged] | `loop` |
-| static phase error | at most 6 ps | +0.41 ps * | +1.40 ps * | +0.70 ps [26878db] | `loop` |
-| period spread | at most 6 ps | 4.21 ps * | 3.65 ps * | 3.36 ps [26878db] | `loop` |
-| loop bandwidth | 20 to 64 MHz | 39.3 MHz * | 23.3 MHz * | about 35.8 MHz [26878db, estimate] | `loop` |
-| band, pump code, K short and long | | 2, 6, 0.245, 0.264 * | 0, 6, 0.155, 0.167 * | 5, 2, 0.207, about 0.244 [26878db] | `loop` |
-| `clk_out` duty, reference's part, own share | (no row) | 51.05, +0.77, 50.28 % * | 45.73, -1.40, 47.14 % * | 54.65 % [26878db], part not measured | `loop` |
-| power in lock | at most 13 mW | 6.48 mW * | (5.18 mW *) | (8.82 mW) | `loop` |
-| model against transistors, step settling | at most 20 % | 15.1 % * | 15.9 % * | about 11.1 % [26878db, estimate] | `loop` (model and schematic) |
+| lock from a 5 % short start | at most 100 ns | 10.9 ns * | 14.2 ns * | 12.9 ns * | `loop` |
+| static phase error | at most 6 ps | +0.41 ps * | +1.40 ps * | +0.70 ps * | `loop` |
+| period spread | at most 6 ps | 4.21 ps * | 3.65 ps * | 3.36 ps * | `loop` |
+| loop bandwidth | 20 to 64 MHz | 39.3 MHz * | 23.3 MHz * | 36.4 MHz * | `loop` |
+| band, pump code, K short and long | | 2, 6, 0.245, 0.264 * | 0, 6, 0.155, 0.167 * | 5, 2, 0.207, 0.247 * | `loop` |
+| `clk_out` duty, reference's part, own share | (no row) | 51.05, +0.77, 50.28 % * | 45.73, -1.40, 47.14 % * | 54.65, +2.30, 52.35 % * | `loop` |
+| power in lock | at most 13 mW | 6.48 mW * | (5.18 mW *) | (8.82 mW *) | `loop` |
+| model against transistors, step settling | at most 20 % | 15.1 % * | 15.9 % * | 10.8 % * | `loop` (model and schematic) |
 | lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us [86f64d1] | 1.30 us [86f64d1] | 1.18 us [86f64d1] | `model` (model) |
 | random jitter, 1 to 400 MHz | at most 5 ps rms | 0.77 ps [86f64d1] | 0.99 ps [86f64d1] | 0.74 ps [86f64d1] | `model` (estimate) |
 | mean spur at fc - fref, 20 seeds | at most -32 dBc | | -34.19 dBc * | | `spur` |
@@ -65,10 +65,6 @@ change only documents. Rows that are not met, or whose bench does not exist yet,
 | static phase error, worst of 20 mismatch seeds | at most 6 ps | 4.15 ps (seed 1) * | not met (6.61 ps, seed 18) * | 5.14 ps over seeds 1 to 13 * | `offset` |
 | logic bench failures, cases | 0, at least 12 | 0, 53 [b594730] | | | `logic` (RTL and model) |
 | logic flow slack and routing | | not built | | | |
-
-The ff_cold loop figures on 26878db ran on the present pump code of band 5 (2), but that run stopped short of the step's 10 % point on
-10 cycles after the step, which the bench now extends to 13. Its bandwidth and model figures are
-read from that record and are estimates until the CI run gives them.
 
 Figures in parentheses are printed at a corner that the row does not judge. The static phase
 error is t5 - t0 in lock, negative when the line is short.
@@ -90,8 +86,8 @@ duty error from the reference, so the loop bench measures the reference's part o
 prints the circuit's own share beside it.
 
 The whole CI run of e7ed768 was not timed to its end. Up to the session's end its benches took
-11.8, 14.3 and 20.4 CPU-minutes (line at tt, ss_hot and ff_cold), 22.4 and 24.4 (loop at tt and
-ss_hot), 26.9 and 48.3 (spur at ss_hot and tt). The single runs give the model bench 19.6, 18.7 and 22.8 CPU-minutes (86f64d1,
+11.8, 14.3 and 20.4 CPU-minutes (line at tt, ss_hot and ff_cold), 22.4, 24.4 and 33.6 (loop at tt, ss_hot
+and ff_cold), 26.9 and 48.3 (spur at ss_hot and tt). The single runs give the model bench 19.6, 18.7 and 22.8 CPU-minutes (86f64d1,
 of which the noise estimate's 1 ps kicks take about 16), the ripple bench 29.3 (26878db) and the
 offset bench 26.1 at tt (85b30dd). The whole run is therefore about 350 CPU-minutes, against a
 budget of 150 (`cpu-budget` in `signoff/pending`). `doc/cpu.rst` gives each bench's CPU a cycle
