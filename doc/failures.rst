@@ -1186,3 +1186,13 @@ kicks stopped the same way in the model bench at tt (13.85 ns) and ss_hot (8.24 
 at 1e-14 and 1e-13 on that ss_hot deck stopped at the same time. The same length of run with kicks
 ran through at both corners at 0dea8af. The cause is not found, and the bench gives no estimate on
 the scaled line until the run without kicks runs through.
+
+Noise runs stopped at their operating point on the scaled line
+---------------------------------------------------------------
+On the line scaled by six the model bench stopped at ss_hot and ff_cold in the steady run without
+kicks, because gmin stepping met a singular matrix at the pump mirror's legs on its way and the
+run function rejects every such line, although the stepping then completed. At tt the buffer's
+held noise decks found no point by source stepping, with or without a smaller gmin. A run whose
+gmin stepping completed now passes the singular matrices that it went past, and only those
+(tests in ``tests/test_spice_log.py``), and the kick and zero runs take the same start. The
+model bench then ran at every corner on 86f64d1.
