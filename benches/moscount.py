@@ -108,8 +108,12 @@ def block_count(name, blocks, counts=None, path=""):
 
 
 def deck_count(text, name="deck"):
-    """MOS devices that a deck simulates: its top-level lines through the hierarchy."""
-    blocks, top = parse(text, name)
+    """MOS devices that a deck simulates: its top-level lines through the hierarchy.
+
+    A deck's first line is its title, as SPICE reads it, never a device."""
+    if not text.strip():
+        raise CountError(f"{name}: the deck is empty")
+    blocks, top = parse(text.split("\n", 1)[1] if "\n" in text else "", name)
     total = _body_count(top, blocks, {}, "")
     if total == 0:
         raise CountError(f"{name}: no MOS device is placed")

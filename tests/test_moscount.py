@@ -42,7 +42,18 @@ def test_an_undefined_subcircuit_fails():
 ])
 def test_a_garbled_netlist_fails(text, words):
     with pytest.raises(moscount.CountError, match=words):
-        moscount.deck_count(text)
+        moscount.deck_count("garbled deck\n" + text)
+
+
+def test_the_title_line_is_no_device():
+    body = (CASES / "nested.sp").read_text().split("\n", 1)[1]
+    assert moscount.deck_count("noise estimate, a title that starts like a device\n" + body) == 19
+    assert moscount.deck_count("Mtitle\n" + body) == 19
+
+
+def test_an_empty_deck_fails():
+    with pytest.raises(moscount.CountError, match="empty"):
+        moscount.deck_count("\n\n")
 
 
 def test_the_project_blocks_add_up():
