@@ -382,6 +382,9 @@ module logic_tb;
     int  search_cycles;
     bit  band_stray;
     logic [7:0] value;
+    real step_ns;
+    int  batch_misses;
+    bit  last_missed;
 
     // The search keeps the longest band that is not long at mid-supply, so the loop must close
     // with the line short by less than one band step (7 %)
@@ -1163,6 +1166,41 @@ module logic_tb;
         check(event_ns >= 0.0, "no relock at 720 MHz");
         $display("  relocked at 720 MHz after %0.1f ns on band %0d", event_ns, band);
         check(!lol, "lol still raised after relock");
+        end_case();
+
+        // A step from 800 to 640 MHz puts misses in the last samples of the fourth batch, which
+        // still counts 12 or more of 16, and the last offset ends it on one good sample. The
+        // synchroniser delays every sample by two clocks, so a step fewer than three samples
+        // before the batch end is not seen before lock.
+        begin_case("lock_step_batch_end");
+        for (int early = 3; early <= 6; early++) begin
+            start(800.0, 0.5, 0.0);
+            wait (dut.ctrl.detector.batches == 3'd3 && dut.ctrl.detector.sample == 4'(15 - early));
+            @(negedge clk);
+            dut.ref_period_ps = 1.0e6 / 640.0;
+            step_ns = $realtime;
+            while (!dut.ctrl.detector.batch_end)
+                @(negedge clk);
+            batch_misses = 16 - dut.ctrl.detector.good_total;
+            last_missed  = !dut.ctrl.detector.good;
+            check(dut.ctrl.detector.batches == 3'd3 && batch_misses >= 1 && batch_misses <= 4,
+                  $sformatf("step %0d samples early: the fourth batch has %0d misses", early,
+                            batch_misses));
+            @(posedge clk);
+            @(negedge clk);
+            check(!dut.ctrl.lock, $sformatf("step %0d samples early: lock on a batch with %0d misses",
+                                            early, batch_misses));
+            @(posedge clk);
+            @(negedge clk);
+            error_now = dut.phase_error_ps;
+            check(!locked, $sformatf("step %0d samples early: locked raised with the error at %0.2f ps",
+                                     early, error_now));
+            $display("  step %0d samples early: batch with %0d misses, last %0s, error %0.2f ps a clock after its end",
+                     early, batch_misses, last_missed ? "missed" : "good", error_now);
+            case_start = step_ns;
+            clear_watch();
+            check_lock(1000.0, lock_ns);
+        end
         end_case();
 
         // references that leave the range while tracking, within the reach of the band

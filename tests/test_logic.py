@@ -293,6 +293,9 @@ LOCK_TB = CASES / "lock_tb.sv"
 LOCK_EXPECTED = {
     # four batches of 16 with 12 in the window lock at sample 64, 11 never do
     "lock_clean": 64, "lock_12": 64, "lock_11": 0,
+    # a last batch that ends on misses waits for three good samples in a row
+    "lock_end_misses": 67, "lock_end_one_good": 66, "lock_three_of_four": 67,
+    "pending_in_wait": 1, "pending_after_runless": 0, "lock_runless": 0,
     "pending_after_batch": 1, "pending_after_failure": 0,
     # 8 misses in 16 lose lock on the eighth, 7 never, one sample off 0011 at once
     "relock_clean": 64, "loss_7": 0, "relock_clean_8": 64, "loss_8": 8,
@@ -328,6 +331,18 @@ def test_lock_catches_three_batches(tmp_path):
     results = broken_lock(tmp_path, "parameter int LOCK_BATCHES = 4,",
                           "parameter int LOCK_BATCHES = 3,")
     assert results["lock_clean"] == 48
+
+
+def test_lock_catches_a_lock_on_a_batch_that_ends_on_misses(tmp_path):
+    results = broken_lock(tmp_path, "batches == 3'(LOCK_BATCHES - 1) && run_ok)",
+                          "batches == 3'(LOCK_BATCHES - 1))")
+    assert results["lock_end_misses"] == 64
+
+
+def test_lock_catches_a_run_of_four(tmp_path):
+    results = broken_lock(tmp_path, "parameter int LOCK_RUN     = 3,",
+                          "parameter int LOCK_RUN     = 4,")
+    assert results["lock_three_of_four"] == 0
 
 
 def test_lock_fails_on_a_missing_module(tmp_path):

@@ -68,6 +68,25 @@ module lock_tb;
         restart(16'h001F);
         time_lock("lock_11", 400);
 
+        // the last good batch ends on misses or on one good sample, and a window that holds
+        // three samples in four
+        restart(16'hF000);
+        time_lock("lock_end_misses", 200);
+        restart(16'h7000);
+        time_lock("lock_end_one_good", 200);
+        restart(16'h8888);
+        time_lock("lock_three_of_four", 200);
+
+        // after four good batches, a batch without a run of three ends the wait
+        restart(16'hF000);
+        repeat (64) @(posedge clk);
+        #1 miss_mask = 16'h9249;
+        repeat (8) @(posedge clk);
+        #1 $display("RESULT pending_in_wait=%0d", pending);
+        repeat (9) @(posedge clk);
+        #1 $display("RESULT pending_after_runless=%0d", pending);
+        time_lock("lock_runless", 200);
+
         // a good batch waits for lock as pending, and a failed one ends the wait
         restart(16'h0000);
         repeat (20) @(posedge clk);
