@@ -385,6 +385,12 @@ module logic_tb;
     real step_ns;
     int  batch_misses;
     bit  last_missed;
+    real step_peak = -1.0;
+
+    // largest error after a reference step, at each t0 edge
+    always @(dut.t0_tick)
+        if (step_peak >= 0.0 && $abs(dut.phase_error_ps) > step_peak)
+            step_peak = $abs(dut.phase_error_ps);
 
     // The search keeps the longest band that is not long at mid-supply, so the loop must close
     // with the line short by less than one band step (7 %)
@@ -1179,6 +1185,7 @@ module logic_tb;
             @(negedge clk);
             dut.ref_period_ps = 1.0e6 / 640.0;
             step_ns = $realtime;
+            step_peak = 0.0;
             while (!dut.ctrl.detector.batch_end)
                 @(negedge clk);
             batch_misses = 16 - dut.ctrl.detector.good_total;
@@ -1200,6 +1207,8 @@ module logic_tb;
             case_start = step_ns;
             clear_watch();
             check_lock(1000.0, lock_ns);
+            $display("  step %0d samples early: peak error %0.2f ps", early, step_peak);
+            step_peak = -1.0;
         end
         end_case();
 
