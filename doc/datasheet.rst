@@ -170,7 +170,8 @@ to 1. The times are in cycles of the 200 MHz ``clk``.
    pattern reads 0011.
 3. ACQUIRE. ``preset`` is released and ``cp_en`` and ``guard_en`` are asserted. Lock is declared
    on four batches of 16 samples in a row, each with at least 12 samples that have ``inwin``
-   high and the pattern 0011, about 65 cycles into ACQUIRE. If lock has not come within 96
+   high and the pattern 0011, once three such samples in a row have been read at or after the
+   end of the fourth batch, about 65 cycles into ACQUIRE. If lock has not come within 96
    cycles, the band steps once toward the side that ``late`` shows and the loop closes again. A
    second timeout ends in FAIL.
 4. TRACK. ``locked`` is asserted, and only while the lock detector holds lock. The trim steps the

@@ -564,8 +564,10 @@ full in the line matching guide. Figures marked CI come from the whole CI run na
    * - R6-7
      - ``locked`` rises on a batch that ends on misses.
      - low
-     - Later work (lock rule).
-     - a logic case to come
+     - The fourth good batch completes lock only once three good samples in a row have been read
+       at or after its end, so a batch that ends on misses waits for the run (control logic
+       guide, Acquisition and lock).
+     - Logic case ``lock_step_batch_end``; the lock detector's unit cases
    * - R6-8
      - The random jitter estimate was the kick transient's step noise.
      - medium

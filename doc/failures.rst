@@ -1196,3 +1196,15 @@ held noise decks found no point by source stepping, with or without a smaller gm
 gmin stepping completed now passes the singular matrices that it went past, and only those
 (tests in ``tests/test_spice_log.py``), and the kick and zero runs take the same start. The
 model bench then ran at every corner on 86f64d1.
+
+Lock on a batch that ends on misses
+-----------------------------------
+In the logic bench on 1861685 with the lock detector of 8b7aeb6, a reference step from 800 to
+640 MHz three to six samples before the end of the fourth good batch (``lock_step_batch_end``)
+left that batch at 12 to 14 of 16, with its last one to three samples missed or a single good
+sample after the misses, and the detector declared lock at its end. The count of good samples in
+a batch cannot tell where its misses lie. With the typical model parameters the loop had the
+error back at 2.68 ps or less when ``locked`` rose, so the model's assertion did not fire, but the
+sixth design review (R6-7) reports 28 ps in the same situation. Lock now also needs three good
+samples in a row at or after the end of the fourth batch, so a batch that ends on misses waits
+for the loop to settle.

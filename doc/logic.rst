@@ -239,8 +239,13 @@ at least one good batch toward lock, until lock or the first batch that fails, s
 settles slowly is not retried on the brink of lock. It also waits for the end of a trim batch
 that has seen the window (see Sink-current trim).
 
-Lock is declared on four batches of 16 samples in a row, each with at least 12 samples in which
-``inwin`` is high and ``tq`` reads 4'b1100. In TRACK, lock is lost after 8 misses within the last
+Lock is declared on four batches of 16 samples in a row, each with at least 12 good samples
+(``inwin`` high and ``tq`` reading 4'b1100), once three good samples in a row have been read at or
+after the end of the fourth batch. A fourth batch that ends on such a run locks at its end. One
+that ends on misses, because the error has just left the window, does not complete the lock, and
+the detector waits for the run while it counts the next batch. If that batch fails its count
+first, the count of batches starts again. A batch with at most four misses always holds a run of
+three, so the wait lasts at most one batch. In TRACK, lock is lost after 8 misses within the last
 16 samples, or at once when ``tq`` leaves 4'b1100. The pattern check acts on a single sample,
 because a line that has left 0011 is at least a sixth of a period away from lock. A loop whose
 window holds in three cycles of four, as under supply ripple, therefore acquires lock as well as
@@ -257,10 +262,26 @@ it holds it.
      - 12
    * - batches in a row for lock
      - 4
+   * - good samples in a row at or after the end of the fourth batch
+     - 3
    * - misses within the last 16 samples for a loss
      - 8
    * - ACQUIRE timeout
      - 96 cycles (480 ns)
+
+The run of three is set by the loop's settling. The detector reads ``inwin`` two cycles late
+through the synchroniser, and ``locked`` rises one cycle after the detector's lock, so six cycles
+pass from the window read of the last miss to ``locked``. At 640 MHz that is 19 reference cycles,
+in which the loop removes 95 % of its error even at its weakest gain (K of 0.15 at ss_hot, see
+the datasheet's Loop gain). In ``lock_step_batch_end`` the step gives a peak error of 312 ps and
+its misses last four samples. A longer run would keep a window that holds three samples in four
+from locking.
+
+A reference step that comes fewer than three samples before the end of the fourth batch is read
+by the detector only after it has declared lock, so no rule on its samples can hold ``locked``
+low for it. ``locked`` can then rise with the error outside the window, and the model's assertion
+on the error at lock reports it. The loop brings the error back into the window within about
+four cycles, before the loss rule has counted 8 misses.
 
 The sequencer enters TRACK only when the detector holds lock and reports no loss in the same
 cycle, and it leaves TRACK as soon as the detector's lock drops. ``locked`` is therefore high only
@@ -268,7 +289,10 @@ while the detector holds lock. A loss in the cycle of lock keeps the sequencer i
 the detector starts counting batches again (``lock_cleared_at_entry`` locks 0.33 us later).
 
 With no static error the loop locks 65 cycles into ACQUIRE, and the lock comes 1.10 us after the
-reset release at 640, 720 and 800 MHz (``lock_640`` to ``lock_800``). After a band retry it comes
+reset release at 640, 720 and 800 MHz (``lock_640`` to ``lock_800``). The model bench at tt on 1861685, with its
+parameters fitted to the schematic, gives 1.099 us at every reference of its sweep except
+650 MHz (1.179 us, ``lock_us``), and its lock testbench with the detector of 8b7aeb6 on the same
+parameters gives the same times at 640, 650, 660, 720 and 800 MHz. After a band retry it comes
 1.70 us after the reset release (``retry_lock_time``). Without the window a calibration on the
 override band ends in ``cal_fail`` 0.68 us after the enable (``override_rail_fail``), and a
 searched one 1.86 us after the reset release, after its band retry (``offset_plus20``).
@@ -411,7 +435,7 @@ Verification
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and runs ``synth -top
 iriedge_ctrl``. It fails on any error, logic loop or latch, and when Yosys is missing. The
-logic maps to about 1070 generic cells, 208 of them flops, with no latch.
+logic maps to 1114 generic cells, 213 of them flops, with no latch (on 4bf41d1).
 
 ``make logic`` runs the ``logic`` bench, which compiles and runs two Icarus testbenches. The
 reset test (``tb/reset_tb.sv``) drives every input, holds reset for 8 cycles and checks every
@@ -427,7 +451,10 @@ must hold the fault after the first out, and out, in, in clears it on the second
 ``lock_det`` alone on window patterns. Four batches with 12 of 16 samples in the window lock on
 the 64th sample and 11 of 16 never lock, a good batch starts the wait on lock and a failed one
 ends it, 7 misses in 16 keep lock, 8 lose it on the eighth, and one sample off 0011 loses it at
-once. Copies that lock on 11 of 16 or on three batches are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
+once. Batches that end on four misses or on three misses and one good sample lock on the 67th and
+66th sample, a window missed on one sample in four locks on the 67th, and a batch without a run
+of three after the fourth good batch ends the wait without lock. Copies that lock on 11 of 16, on
+three batches, on a batch that ends on misses or only on a run of four are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
 holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
 late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
 that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
@@ -452,7 +479,7 @@ misses the window on one logic clock in six. ``window_edge`` reads the window up
 its edge on one clock in three, as jitter near the edge would.
 
 The table gives the cases and their results with the typical model parameters, measured by the
-``logic`` bench.
+``logic`` bench on 4bf41d1.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +507,8 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``trim_sampler_pump``
      - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
        calibration in 20 us
-     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later after 26 reference cycles outside the
-       window, code 11 at 9.05 ps
+     - pass, 8 up to 12 at 10.75 ps, undone 35 ns later after 27 reference cycles outside the
+       window, code 11 at 9.07 ps
    * - ``override_rail_fail``
      - band 31 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
        enable with the trim at 8, then a calibration without the override locks
@@ -525,8 +552,8 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
        step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
        trim goes on in TRACK
-     - pass, lock in 1.74 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
-       or 12 (-4.27 ps)
+     - pass, lock in 1.74 us at code 7 (+9.31 ps) or 9 (-9.28 ps), ending at code 4 (+3.37 ps)
+       or 12 (-4.25 ps)
    * - ``acquire_trim_restore``
      - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
        band retry restores code 8
@@ -535,43 +562,43 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
        at the reversal and then stays, and the error ends between the last two codes' errors,
        so within one code step of zero. Lock is held for 8 us with the error within 10 ps
-     - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.48 ps
-       (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.95 ps
-       (+0.73 ps at code 12)
+     - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.49 ps
+       (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.93 ps
+       (+0.75 ps at code 12)
    * - ``trim_disabled``
      - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 8
      - pass
    * - ``trim_write``
      - a code of 5 written through TRIM reads back and moves the error by about three steps
        (within 0.75 to 1.33 times three steps of the model's overlap), and a new search keeps it
-     - pass, -5.52 ps at code 5 against 5.03 ps for three steps
+     - pass, -5.51 ps at code 5 against 5.03 ps for three steps
    * - ``trim_sampler_10``
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
        error. The trim steps the code up on early batches, lock must be held for 8 us with the
        error within 10 ps
-     - pass, the code stops at the end of its travel, 12, with the error at 6.73 ps
+     - pass, the code stops at the end of its travel, 12, with the error at 6.75 ps
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
-     - pass, lock 1.70 us after reset
+     - pass, lock 1.78 us (down) and 1.70 us (up) after reset
    * - ``acquire_edge_misses``
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
        samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
        without a trim step in ACQUIRE and without the band retry
-     - pass, lock in 1.18 us at code 8 (+8.53 ps)
+     - pass, lock in 1.10 us at code 8 (+8.54 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
-     - pass, code 5 at +0.48 ps, as without the misses
+     - pass, code 5 at +0.49 ps, as without the misses
    * - ``trim_undo_limit``
      - a static error of +6 ps, with 4 misses in a row after the first step. The step is
        undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
        trim stays at 8 and lock is held
-     - pass, undone 200 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
+     - pass, undone 275 ns after the step, relock 1.19 us after the loss, code 8 at +6.04 ps
    * - ``trim_write_start``
      - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
        then ends in ``cal_fail``, which restores code 5
-     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 1.92 us at code 5
+     - pass, 5 up to 8 and back to 7 (-1.69 ps), ``cal_fail`` after 1.91 us at code 5
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -579,7 +606,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_removed``
      - the reference removed in lock raises ``lol`` and stops the pump, and the loop locks again
        when it returns
-     - pass, lock 1.45 us after the return
+     - pass, lock 1.46 us after the return
    * - ``refdiv_duty_phase``
      - ``refdiv`` high for 8 and for 24 of 32 reference periods at 800 MHz, with the clock moved
        in 0.5 ns steps over two periods, never reads as absent
@@ -590,10 +617,10 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 0.29 and 0.21 us
    * - ``no_band_240``, ``no_band_1400``
      - the same at references beyond the first typical parameters' bands
-     - pass, 0.35 and 0.17 us
+     - pass, 0.34 and 0.17 us
    * - ``no_band_below``, ``no_band_above``
      - the same 15 % beyond the model's own reach, band 31 at 0 V and band 0 at the supply
-     - pass, 0.40 and 0.17 us
+     - pass, 0.19 and 0.17 us
    * - ``reset_in_lock``
      - a code written through TRIM, then reset in lock, returns every output and register to its
        reset value, the trim code to 8 among them, then locks again
@@ -611,18 +638,25 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``ref_step_lol``
      - a 1.25 % period step keeps lock, and a step from 800 to 520 MHz raises ``lol`` and leaves
        the pump off and the loop unlocked for 3 us, after which a step to 720 MHz locks again
-     - pass, ``lol`` after 22 ns, lock again 1.41 us after the step to 720 MHz
+     - pass, ``lol`` after 57 ns, lock again 1.43 us after the step to 720 MHz
+   * - ``lock_step_batch_end``
+     - a reference step from 800 to 640 MHz 3, 4, 5 or 6 samples before the end of the fourth
+       good batch, which then counts 12 to 14 of 16 and ends on misses or on one good sample
+       after them. Neither the detector's lock nor ``locked`` rises at that batch end, and
+       ``locked`` rises within 2 us of the step with the error within 10 ps and holds for 1 us
+     - pass, 2 to 4 misses in the batch, a peak error of 312 ps after the step, lock 52.5 ns
+       after the step with the error at 0.08 ps
    * - ``leave_range_900``, ``leave_range_560``
      - the reference steps from 800 to 900 MHz, or from 640 to 560 MHz, in lock. ``locked``
        drops, ``lol`` and the reference fault bit are set and the pump is off for 2 us, and the
        loop locks again when the reference returns
-     - pass, ``locked`` drops after 0.20 and 0.17 us, lock 1.39 and 1.55 us after the return
+     - pass, ``locked`` drops after 0.17 and 0.17 us, lock 1.39 and 1.55 us after the return
    * - ``ref_edge_alternate``
      - a reference switched between 720 and 560 MHz at the end of every range window, and
        one at 615 MHz, hold the reference fault for 20 us with at most one calibration
        started, then lock within 2 us at 720 MHz
-     - pass, one calibration over 99 and 78 windows (50 and 8 in range), lock 1.23 and
-       1.21 us after the return
+     - pass, one calibration over 99 and 77 windows (50 and 5 in range), lock 1.24 and
+       1.34 us after the return
    * - ``pump_code_band``
      - the override walks bands 0 to 31, and on each PUMP and ``pump`` give the table's code.
        Over the whole run, search, band retry and override included, ``pump`` follows the

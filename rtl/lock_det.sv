@@ -50,11 +50,12 @@ module lock_det #(
     assign waiting     = batches == 3'(LOCK_BATCHES);
     assign pending     = !lock && batches != '0;
 
-    // Lock also needs a run of LOCK_RUN good samples, at or after the end of the last good
-    // batch, so a batch that ends on misses does not complete it. From the last miss read to
-    // locked pass six clocks (two synchroniser flops, the run of three, the sequencer flop), 19
-    // reference cycles at 640 MHz, in which the loop at its weakest gain (K = 0.15) takes out 95 %
-    // of the error. A longer run would keep a window that holds three samples in four from lock.
+    // Lock also needs a run of LOCK_RUN good samples at or after the end of the last good batch,
+    // so a batch that ends on misses does not complete it. Six clocks pass from the window read
+    // of the last miss to locked (two synchroniser flops, the run of three, the sequencer flop),
+    // 19 reference cycles at 640 MHz, in which the loop takes out 95 % of its error even at its
+    // weakest gain (K = 0.15). A longer run would keep a window that holds three samples in four
+    // from lock.
 
     // The pattern check acts on one sample, because a line that has left 0011 is off by a
     // sixth of a period or more, far outside anything the loop corrects in a few cycles.
