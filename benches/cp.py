@@ -157,7 +157,7 @@ Ven en 0 {'{vdd}' if enable else 0}
 Ibias vaux vbcp {icp}
 {diode}
 
-X1 vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
+X1 vdd 0 up upb dn dnb en vbcp vctrl {decks.TRIM_PORTS} dll_cp
 """
 
 

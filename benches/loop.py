@@ -141,7 +141,7 @@ vdd vdd 0 {{vdd}}
 {ref}
 {inputs}
 Xdut vdd 0 ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
-+ late inwin tq1 tq2 tq3 tq4 refdiv trim0 trim1 trim2 trim3 pc0 pc1 pc2 pc3 dll_top
++ late inwin tq1 tq2 tq3 tq4 refdiv {decks.TRIM_PORTS} pc0 pc1 pc2 pc3 dll_top
 * clk_out carries 20 fF and an INVx4
 Cload clk_out 0 20f
 Xload vdd 0 clk_out clk_outb bench_inv4

@@ -326,7 +326,7 @@ def pump_deck(knots, vdd):
              *(f"v{node} {node} 0 {'{vdd}' if high else 0}"
                for node, high in decks.pump_levels(decks.PUMP_CODE_REFERENCE).items()),
              "Xbias vdd 0 vctrl preset vbn vbp vbcp pc0 pc1 pc2 pc3 dll_bias",
-             "Xcp vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp",
+             f"Xcp vdd 0 up upb dn dnb en vbcp vctrl {decks.TRIM_PORTS} dll_cp",
              ".control"]
 
     # capacitance with both switches open, at every knot

@@ -689,7 +689,7 @@ Rac acin 0 1k
 vhold vctrl 0 {vctrl:.5f}
 Hsense sense 0 vhold 1
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(code)} dll_bias
-Xcp vdd 0 up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
+Xcp vdd 0 up upb dn dnb en vbcp vctrl {decks.TRIM_PORTS} dll_cp
 .control
 noise v(sense) vac {SPECTRUM}
 setplot noise1

@@ -129,8 +129,7 @@ def schedule(segments):
     """
     cycles = []
     for name, code, skews, repeats, enabled in segments:
-        if not 0 <= code <= 15:
-            raise ValueError(f"trim code {code} outside 0 to 15")
+        decks.trim_levels(code)
         cycles += [(name, float(skew), code, enabled) for skew in skews for _ in range(repeats)]
     if not cycles:
         raise ValueError("a deck needs at least one cycle")
@@ -271,26 +270,39 @@ def start_lines(state, guided):
     return "\n".join(lines)
 
 
+def leg_nodes(bit):
+    """Nodes of one sink trim leg, from its switch down its stack."""
+    return [f"xcp.w{bit}"] + [f"xcp.w{bit}s{index}"
+                              for index in range(1, decks.TRIM_STACKS[bit])]
+
+
 def trim_guess(state, code, kept=decks.TRIM_MID):
     """Kept voltages with the pump's trim legs set as a code other than the kept one sets them.
 
     An enabled leg takes the stack voltages of a leg that the kept code
-    enables, a disabled one those of a leg that it disables. From the kept
-    legs' own voltages the operating point at another code fell back on gmin
-    stepping, which took as long as a cycle.
+    enables, a disabled one those of a leg that it disables, each node from
+    the node at the same place down the longer or shorter stack. From the
+    kept legs' own voltages the operating point at another code fell back on
+    gmin stepping, which took as long as a cycle.
     """
     if code == kept:
         return dict(state)
-    on = next(bit for bit in range(4) if kept >> bit & 1)
-    off = next(bit for bit in range(4) if not kept >> bit & 1)
+    bits = range(decks.TRIM_BITS)
+    on = next(bit for bit in bits if kept >> bit & 1)
+    off = next(bit for bit in bits if not kept >> bit & 1)
     guess = dict(state)
-    for bit in range(4):
-        source = on if code >> bit & 1 else off
-        for suffix in ["", *"abcdefg"]:
-            node = f"xcp.w{source}{suffix}"
+    for bit in bits:
+        enabled = bool(code >> bit & 1)
+        if enabled == bool(kept >> bit & 1):
+            continue
+        source = leg_nodes(on if enabled else off)
+        for node in source:
             if node not in state:
                 raise ValueError(f"no kept voltage of {node}")
-            guess[f"xcp.w{bit}{suffix}"] = state[node]
+        nodes = leg_nodes(bit)
+        for index, node in enumerate(nodes):
+            guess[node] = state[source[min(len(source) - 1,
+                                           round(index * len(source) / len(nodes)))]]
     return guess
 
 
@@ -322,7 +334,7 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guide
         lines.append(f"R{node}_src {node}_src {node} 1k")
     lines.append("vpreset preset 0 0")
     lines.append(f"ven cp_en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
-    for bit in range(4):
+    for bit in range(decks.TRIM_BITS):
         levels = [bool(cycle[2] >> bit & 1) for cycle in cycles]
         lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises)}")
     inputs = "\n".join(lines)
@@ -353,7 +365,7 @@ Xt5 vdd 0 n5 t5 t5b {tap5}
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.pump_code(setup['band']))} {bias}
 Xpd vdd 0 t0 t5 guard_en pass long short up upb dn dnb late inwin c0s c0w divclk {pd}
 Xsample vdd 0 t1 t2 t3 t4 c0s c0w tq1 tq2 tq3 tq4 tq3b {sample}
-Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl {decks.TRIM_PORTS} {cp}
 {setup["top_loads"]}
 {setup["detector_loads"]}
 .option chgtol=1e-16
@@ -550,25 +562,28 @@ def late_at(samples, skew):
 class TrimWalk:
     """The sink trim's steps as the logic takes them.
 
-    It starts at the reset code and steps one code toward the side that late
-    shows, at most travel steps, and stops at the first reversal, where late
-    flips. A batch that reads late and early alike leaves the code where it is.
+    It starts at the reset code and steps coarse codes toward the side that
+    late shows, at most travel steps. At the first reversal it turns back by
+    single codes, at most one coarse step's worth, and stops at the second
+    reversal, where late flips. A batch that reads late and early alike
+    leaves the code where it is.
     """
 
-    def __init__(self, start=decks.TRIM_MID, travel=decks.TRIM_TRAVEL):
+    def __init__(self, start=decks.TRIM_MID, travel=decks.TRIM_TRAVEL,
+                 coarse=decks.TRIM_COARSE, top=(1 << decks.TRIM_BITS) - 1):
         self.code = start
         self.direction = None
         self.steps = 0
         self.travel = travel
+        self.coarse = coarse
+        self.top = top
+        self.fine = False
         self.path = [start]
         self.reason = None
 
     @property
     def done(self):
         return self.reason is not None
-
-    def can_step(self):
-        return not self.done and self.steps < self.travel
 
     def read(self, flags):
         """Take late as read at the zero-charge skew of the present code; give the next code
@@ -583,15 +598,19 @@ class TrimWalk:
             return None
         want = -1 if flags[0] else 1
         if self.direction is not None and want != self.direction:
-            self.reason = "reversal"
-            return None
-        if self.steps >= self.travel:
+            if self.fine:
+                self.reason = "reversal"
+                return None
+            self.fine = True
+            self.steps = 0
+        if self.steps >= (self.coarse if self.fine else self.travel):
             self.reason = "travel"
             return None
-        if not 0 <= self.code + want <= 15:
+        size = 1 if self.fine else self.coarse
+        if not 0 <= self.code + want * size <= self.top:
             self.reason = "range"
             return None
-        self.code += want
+        self.code += want * size
         self.direction = want
         self.steps += 1
         self.path.append(self.code)
@@ -665,7 +684,7 @@ vdd vdd 0 {{vdd}}
 vhold vctrl 0 {setup['vctrl']:.5f}
 {decks.static_inputs(levels)}
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.pump_code(setup['band']))} {bias}
-Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 {cp}
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl {decks.TRIM_PORTS} {cp}
 {chr(10).join(wires)}
 {start_lines(kept, False)}
 .control
@@ -871,6 +890,16 @@ class Runner:
             return state, settled, lead
 
         while True:
+            # A code that the fine steps reach again keeps its reads, as the
+            # logic's batch there reads the same late without jitter.
+            if code in reads:
+                taken = walk.read(reads[code])
+                if taken is None:
+                    break
+                target = zeros[code] + (taken - code) * self.step
+                code = taken
+                continue
+
             # read at the best guess of the zero until late there is known
             state, settled, lead = read_code(code, target, lead)
             zeros[code] = state["zero"]

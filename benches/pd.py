@@ -166,7 +166,7 @@ Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
 * detector, pump and bias, with vctrl held at mid-window
 Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk dll_pd
 Xdiv vdd_pd 0 divclk refdiv dll_div
-Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl {decks.TRIM_PORTS} dll_cp
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.PUMP_CODE_REFERENCE)} dll_bias
 vhold vctrl 0 {{vdd/2}}
 
@@ -620,7 +620,7 @@ Xcomb vdd 0 {taps} {tapbs} outp outn dll_comb
 * reset, with bench inverters of the pump's gate fins on up and dn or
 * without them, so the pump stays in and is disabled.
 Xpd vdd_pd 0 {taps} guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk {detector}
-Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 dll_cp
+Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl {decks.TRIM_PORTS} dll_cp
 Xbias vdd 0 vctrl preset vbn vbp vbcp {decks.pump_ports(decks.PUMP_CODE_REFERENCE)} dll_bias
 vhold vctrl 0 {{vdd/2}}
 

@@ -127,7 +127,8 @@ C20 on vss {cwire}
 C21 on2 vss {cwire}
 .ends
 
-.subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3
+.subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 trim4 trim5
++ trim6
 * enable
 Mei enb en vdd vdd pmos_lvt l=21n nfin=2 $ static level, minimum useful size
 Mej enb en vss vss nmos_lvt l=21n nfin=2 $ static level, minimum useful size
@@ -179,58 +180,119 @@ Mbp1 vbpt vbpt bpm vdd pmos_lvt l=21n nfin=2 $ diode for the pmos tails
 Mbp2 bpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked like the tails
 
 * sink and source
-* The sinks are stacks of eight on vbcp (a 2 x 8 diode): 24 fins carry
-* 0.75 Icp with twelve times the diode's area for matching.
-Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=24 $ base sink, 0.75 Icp; the trim adds 0 to 15 Icp/32
-Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=24
-Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=24
-Msn4 sn3 vbcp sn4 vss nmos_lvt l=21n nfin=24
-Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=24
-Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=24
-Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=24
-Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=24
+* The sinks are stacks of eight on vbcp (a 2 x 8 diode): 16 fins carry
+* 0.5 Icp with eight times the diode's area for matching.
+Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=16 $ base sink, 0.5 Icp; the trim adds 0 to 127 Icp/128
+Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=16
+Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=16
+Msn4 sn3 vbcp sn4 vss nmos_lvt l=21n nfin=16
+Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=16
+Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=16
+Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=16
+Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=16
 Msp1 sp vbp sp1 vdd pmos_lvt l=21n nfin=96 $ four alike devices, 384 fins: 4 % sigma against Mrp
 Msp2 sp1 vbp sp2 vdd pmos_lvt l=21n nfin=96 $ alike, so no one device sets the current; 55 uA at ss_hot, vdd - 0.15 V
 Msp3 sp2 vbp sp3 vdd pmos_lvt l=21n nfin=96
 Msp4 sp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 
-* sink trim, binary legs of eight-stacks at 1, 2, 4 and 8 fins, 3.1 % of Icp a code
-Mw0 sn trim0 w0 vss nmos_lvt l=21n nfin=2 $ static switch, small drop at Icp/32
-Mw0a w0 vbcp w0a vss nmos_lvt l=21n nfin=1 $ Icp/32
-Mw0b w0a vbcp w0b vss nmos_lvt l=21n nfin=1
-Mw0c w0b vbcp w0c vss nmos_lvt l=21n nfin=1
-Mw0d w0c vbcp w0d vss nmos_lvt l=21n nfin=1
-Mw0e w0d vbcp w0e vss nmos_lvt l=21n nfin=1
-Mw0f w0e vbcp w0f vss nmos_lvt l=21n nfin=1
-Mw0g w0f vbcp w0g vss nmos_lvt l=21n nfin=1
-Mw0h w0g vbcp vss vss nmos_lvt l=21n nfin=1
-Mw1 sn trim1 w1 vss nmos_lvt l=21n nfin=4 $ static switch, same drop
-Mw1a w1 vbcp w1a vss nmos_lvt l=21n nfin=2 $ Icp/16
-Mw1b w1a vbcp w1b vss nmos_lvt l=21n nfin=2
-Mw1c w1b vbcp w1c vss nmos_lvt l=21n nfin=2
-Mw1d w1c vbcp w1d vss nmos_lvt l=21n nfin=2
-Mw1e w1d vbcp w1e vss nmos_lvt l=21n nfin=2
-Mw1f w1e vbcp w1f vss nmos_lvt l=21n nfin=2
-Mw1g w1f vbcp w1g vss nmos_lvt l=21n nfin=2
-Mw1h w1g vbcp vss vss nmos_lvt l=21n nfin=2
-Mw2 sn trim2 w2 vss nmos_lvt l=21n nfin=8 $ static switch, same drop
-Mw2a w2 vbcp w2a vss nmos_lvt l=21n nfin=4 $ Icp/8
-Mw2b w2a vbcp w2b vss nmos_lvt l=21n nfin=4
-Mw2c w2b vbcp w2c vss nmos_lvt l=21n nfin=4
-Mw2d w2c vbcp w2d vss nmos_lvt l=21n nfin=4
-Mw2e w2d vbcp w2e vss nmos_lvt l=21n nfin=4
-Mw2f w2e vbcp w2f vss nmos_lvt l=21n nfin=4
-Mw2g w2f vbcp w2g vss nmos_lvt l=21n nfin=4
-Mw2h w2g vbcp vss vss nmos_lvt l=21n nfin=4
-Mw3 sn trim3 w3 vss nmos_lvt l=21n nfin=16 $ static switch, 15 mV at Icp/4 of 60 uA, so the leg keeps its headroom
-Mw3a w3 vbcp w3a vss nmos_lvt l=21n nfin=8 $ Icp/4, on at the mid code
-Mw3b w3a vbcp w3b vss nmos_lvt l=21n nfin=8
-Mw3c w3b vbcp w3c vss nmos_lvt l=21n nfin=8
-Mw3d w3c vbcp w3d vss nmos_lvt l=21n nfin=8
-Mw3e w3d vbcp w3e vss nmos_lvt l=21n nfin=8
-Mw3f w3e vbcp w3f vss nmos_lvt l=21n nfin=8
-Mw3g w3f vbcp w3g vss nmos_lvt l=21n nfin=8
-Mw3h w3g vbcp vss vss nmos_lvt l=21n nfin=8
+* sink trim, binary legs of Icp/128 to Icp/2, 0.78 % of Icp a code
+* A fin is the least width, so the two finest legs are 1-fin stacks of 32
+* and 16 instead of eight: the longer stack carries the smaller current.
+Mw0 sn trim0 w0 vss nmos_lvt l=21n nfin=2 $ static switch, minimum size
+Mw0s1 w0 vbcp w0s1 vss nmos_lvt l=21n nfin=1 $ Icp/128: a 1-fin stack of 32, a quarter of the 8-stack's current
+Mw0s2 w0s1 vbcp w0s2 vss nmos_lvt l=21n nfin=1
+Mw0s3 w0s2 vbcp w0s3 vss nmos_lvt l=21n nfin=1
+Mw0s4 w0s3 vbcp w0s4 vss nmos_lvt l=21n nfin=1
+Mw0s5 w0s4 vbcp w0s5 vss nmos_lvt l=21n nfin=1
+Mw0s6 w0s5 vbcp w0s6 vss nmos_lvt l=21n nfin=1
+Mw0s7 w0s6 vbcp w0s7 vss nmos_lvt l=21n nfin=1
+Mw0s8 w0s7 vbcp w0s8 vss nmos_lvt l=21n nfin=1
+Mw0s9 w0s8 vbcp w0s9 vss nmos_lvt l=21n nfin=1
+Mw0s10 w0s9 vbcp w0s10 vss nmos_lvt l=21n nfin=1
+Mw0s11 w0s10 vbcp w0s11 vss nmos_lvt l=21n nfin=1
+Mw0s12 w0s11 vbcp w0s12 vss nmos_lvt l=21n nfin=1
+Mw0s13 w0s12 vbcp w0s13 vss nmos_lvt l=21n nfin=1
+Mw0s14 w0s13 vbcp w0s14 vss nmos_lvt l=21n nfin=1
+Mw0s15 w0s14 vbcp w0s15 vss nmos_lvt l=21n nfin=1
+Mw0s16 w0s15 vbcp w0s16 vss nmos_lvt l=21n nfin=1
+Mw0s17 w0s16 vbcp w0s17 vss nmos_lvt l=21n nfin=1
+Mw0s18 w0s17 vbcp w0s18 vss nmos_lvt l=21n nfin=1
+Mw0s19 w0s18 vbcp w0s19 vss nmos_lvt l=21n nfin=1
+Mw0s20 w0s19 vbcp w0s20 vss nmos_lvt l=21n nfin=1
+Mw0s21 w0s20 vbcp w0s21 vss nmos_lvt l=21n nfin=1
+Mw0s22 w0s21 vbcp w0s22 vss nmos_lvt l=21n nfin=1
+Mw0s23 w0s22 vbcp w0s23 vss nmos_lvt l=21n nfin=1
+Mw0s24 w0s23 vbcp w0s24 vss nmos_lvt l=21n nfin=1
+Mw0s25 w0s24 vbcp w0s25 vss nmos_lvt l=21n nfin=1
+Mw0s26 w0s25 vbcp w0s26 vss nmos_lvt l=21n nfin=1
+Mw0s27 w0s26 vbcp w0s27 vss nmos_lvt l=21n nfin=1
+Mw0s28 w0s27 vbcp w0s28 vss nmos_lvt l=21n nfin=1
+Mw0s29 w0s28 vbcp w0s29 vss nmos_lvt l=21n nfin=1
+Mw0s30 w0s29 vbcp w0s30 vss nmos_lvt l=21n nfin=1
+Mw0s31 w0s30 vbcp w0s31 vss nmos_lvt l=21n nfin=1
+Mw0s32 w0s31 vbcp vss vss nmos_lvt l=21n nfin=1
+Mw1 sn trim1 w1 vss nmos_lvt l=21n nfin=2 $ static switch, minimum size
+Mw1s1 w1 vbcp w1s1 vss nmos_lvt l=21n nfin=1 $ Icp/64: a 1-fin stack of 16
+Mw1s2 w1s1 vbcp w1s2 vss nmos_lvt l=21n nfin=1
+Mw1s3 w1s2 vbcp w1s3 vss nmos_lvt l=21n nfin=1
+Mw1s4 w1s3 vbcp w1s4 vss nmos_lvt l=21n nfin=1
+Mw1s5 w1s4 vbcp w1s5 vss nmos_lvt l=21n nfin=1
+Mw1s6 w1s5 vbcp w1s6 vss nmos_lvt l=21n nfin=1
+Mw1s7 w1s6 vbcp w1s7 vss nmos_lvt l=21n nfin=1
+Mw1s8 w1s7 vbcp w1s8 vss nmos_lvt l=21n nfin=1
+Mw1s9 w1s8 vbcp w1s9 vss nmos_lvt l=21n nfin=1
+Mw1s10 w1s9 vbcp w1s10 vss nmos_lvt l=21n nfin=1
+Mw1s11 w1s10 vbcp w1s11 vss nmos_lvt l=21n nfin=1
+Mw1s12 w1s11 vbcp w1s12 vss nmos_lvt l=21n nfin=1
+Mw1s13 w1s12 vbcp w1s13 vss nmos_lvt l=21n nfin=1
+Mw1s14 w1s13 vbcp w1s14 vss nmos_lvt l=21n nfin=1
+Mw1s15 w1s14 vbcp w1s15 vss nmos_lvt l=21n nfin=1
+Mw1s16 w1s15 vbcp vss vss nmos_lvt l=21n nfin=1
+Mw2 sn trim2 w2 vss nmos_lvt l=21n nfin=2 $ static switch, small drop at Icp/32
+Mw2s1 w2 vbcp w2s1 vss nmos_lvt l=21n nfin=1 $ Icp/32
+Mw2s2 w2s1 vbcp w2s2 vss nmos_lvt l=21n nfin=1
+Mw2s3 w2s2 vbcp w2s3 vss nmos_lvt l=21n nfin=1
+Mw2s4 w2s3 vbcp w2s4 vss nmos_lvt l=21n nfin=1
+Mw2s5 w2s4 vbcp w2s5 vss nmos_lvt l=21n nfin=1
+Mw2s6 w2s5 vbcp w2s6 vss nmos_lvt l=21n nfin=1
+Mw2s7 w2s6 vbcp w2s7 vss nmos_lvt l=21n nfin=1
+Mw2s8 w2s7 vbcp vss vss nmos_lvt l=21n nfin=1
+Mw3 sn trim3 w3 vss nmos_lvt l=21n nfin=4 $ static switch, same drop
+Mw3s1 w3 vbcp w3s1 vss nmos_lvt l=21n nfin=2 $ Icp/16
+Mw3s2 w3s1 vbcp w3s2 vss nmos_lvt l=21n nfin=2
+Mw3s3 w3s2 vbcp w3s3 vss nmos_lvt l=21n nfin=2
+Mw3s4 w3s3 vbcp w3s4 vss nmos_lvt l=21n nfin=2
+Mw3s5 w3s4 vbcp w3s5 vss nmos_lvt l=21n nfin=2
+Mw3s6 w3s5 vbcp w3s6 vss nmos_lvt l=21n nfin=2
+Mw3s7 w3s6 vbcp w3s7 vss nmos_lvt l=21n nfin=2
+Mw3s8 w3s7 vbcp vss vss nmos_lvt l=21n nfin=2
+Mw4 sn trim4 w4 vss nmos_lvt l=21n nfin=8 $ static switch, same drop
+Mw4s1 w4 vbcp w4s1 vss nmos_lvt l=21n nfin=4 $ Icp/8
+Mw4s2 w4s1 vbcp w4s2 vss nmos_lvt l=21n nfin=4
+Mw4s3 w4s2 vbcp w4s3 vss nmos_lvt l=21n nfin=4
+Mw4s4 w4s3 vbcp w4s4 vss nmos_lvt l=21n nfin=4
+Mw4s5 w4s4 vbcp w4s5 vss nmos_lvt l=21n nfin=4
+Mw4s6 w4s5 vbcp w4s6 vss nmos_lvt l=21n nfin=4
+Mw4s7 w4s6 vbcp w4s7 vss nmos_lvt l=21n nfin=4
+Mw4s8 w4s7 vbcp vss vss nmos_lvt l=21n nfin=4
+Mw5 sn trim5 w5 vss nmos_lvt l=21n nfin=16 $ static switch, same drop
+Mw5s1 w5 vbcp w5s1 vss nmos_lvt l=21n nfin=8 $ Icp/4
+Mw5s2 w5s1 vbcp w5s2 vss nmos_lvt l=21n nfin=8
+Mw5s3 w5s2 vbcp w5s3 vss nmos_lvt l=21n nfin=8
+Mw5s4 w5s3 vbcp w5s4 vss nmos_lvt l=21n nfin=8
+Mw5s5 w5s4 vbcp w5s5 vss nmos_lvt l=21n nfin=8
+Mw5s6 w5s5 vbcp w5s6 vss nmos_lvt l=21n nfin=8
+Mw5s7 w5s6 vbcp w5s7 vss nmos_lvt l=21n nfin=8
+Mw5s8 w5s7 vbcp vss vss nmos_lvt l=21n nfin=8
+Mw6 sn trim6 w6 vss nmos_lvt l=21n nfin=32 $ static switch, 15 mV at Icp/2 of 60 uA, so the leg keeps its headroom
+Mw6s1 w6 vbcp w6s1 vss nmos_lvt l=21n nfin=16 $ Icp/2, on at the mid code
+Mw6s2 w6s1 vbcp w6s2 vss nmos_lvt l=21n nfin=16
+Mw6s3 w6s2 vbcp w6s3 vss nmos_lvt l=21n nfin=16
+Mw6s4 w6s3 vbcp w6s4 vss nmos_lvt l=21n nfin=16
+Mw6s5 w6s4 vbcp w6s5 vss nmos_lvt l=21n nfin=16
+Mw6s6 w6s5 vbcp w6s6 vss nmos_lvt l=21n nfin=16
+Mw6s7 w6s6 vbcp w6s7 vss nmos_lvt l=21n nfin=16
+Mw6s8 w6s7 vbcp vss vss nmos_lvt l=21n nfin=16
 
 * steering switches
 Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ small drop at 60 uA, so the triode source surges little
@@ -245,23 +307,23 @@ Mrp3 rp2 vbp rp3 vdd pmos_lvt l=21n nfin=96
 Mrp4 rp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 Mrsp rep vss rp vdd pmos_lvt l=21n nfin=10 $ always-on copy of Mup
 Mrsn rep vdd rn vss nmos_lvt l=21n nfin=5 $ always-on copy of Mdn
-Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=24 $ copy of the base sink
-Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=24
-Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=24
-Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=24
-Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=24
-Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=24
-Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=24
-Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=24
-Mrw rn vdd rw vss nmos_lvt l=21n nfin=16 $ always-on copy of the mid code's leg and switch
-Mrwa rw vbcp rwa vss nmos_lvt l=21n nfin=8
-Mrwb rwa vbcp rwb vss nmos_lvt l=21n nfin=8
-Mrwc rwb vbcp rwc vss nmos_lvt l=21n nfin=8
-Mrwd rwc vbcp rwd vss nmos_lvt l=21n nfin=8
-Mrwe rwd vbcp rwe vss nmos_lvt l=21n nfin=8
-Mrwf rwe vbcp rwf vss nmos_lvt l=21n nfin=8
-Mrwg rwf vbcp rwg vss nmos_lvt l=21n nfin=8
-Mrwh rwg vbcp vss vss nmos_lvt l=21n nfin=8
+Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=16 $ copy of the base sink
+Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=16
+Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=16
+Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=16
+Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=16
+Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=16
+Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=16
+Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=16
+Mrw rn vdd rw vss nmos_lvt l=21n nfin=32 $ always-on copy of the mid code's leg and switch
+Mrwa rw vbcp rwa vss nmos_lvt l=21n nfin=16
+Mrwb rwa vbcp rwb vss nmos_lvt l=21n nfin=16
+Mrwc rwb vbcp rwc vss nmos_lvt l=21n nfin=16
+Mrwd rwc vbcp rwd vss nmos_lvt l=21n nfin=16
+Mrwe rwd vbcp rwe vss nmos_lvt l=21n nfin=16
+Mrwf rwe vbcp rwf vss nmos_lvt l=21n nfin=16
+Mrwg rwf vbcp rwg vss nmos_lvt l=21n nfin=16
+Mrwh rwg vbcp vss vss nmos_lvt l=21n nfin=16
 
 * replica servo and dump follower
 Xrep vdd vss vctrl rep vbp vbcp vbpt dll_cp_servo
@@ -327,35 +389,91 @@ Ct12 rn5 vss {cwire}
 Ct13 rn6 vss {cwire}
 Ct14 rn7 vss {cwire}
 Ct15 w0 vss {cwire}
-Ct16 w0a vss {cwire}
-Ct17 w0b vss {cwire}
-Ct18 w0c vss {cwire}
-Ct19 w0d vss {cwire}
-Ct20 w0e vss {cwire}
-Ct21 w0f vss {cwire}
-Ct22 w0g vss {cwire}
-Ct23 w1 vss {cwire}
-Ct24 w1a vss {cwire}
-Ct25 w1b vss {cwire}
-Ct26 w1c vss {cwire}
-Ct27 w1d vss {cwire}
-Ct28 w1e vss {cwire}
-Ct29 w1f vss {cwire}
-Ct30 w1g vss {cwire}
-Ct31 w2 vss {cwire}
-Ct32 w2a vss {cwire}
-Ct33 w2b vss {cwire}
-Ct34 w2c vss {cwire}
-Ct35 w2d vss {cwire}
-Ct36 w2e vss {cwire}
-Ct37 w2f vss {cwire}
-Ct38 w2g vss {cwire}
-Ct39 w3 vss {cwire}
-Ct40 w3a vss {cwire}
-Ct41 w3b vss {cwire}
-Ct42 w3c vss {cwire}
-Ct43 w3d vss {cwire}
-Ct44 w3e vss {cwire}
-Ct45 w3f vss {cwire}
-Ct46 w3g vss {cwire}
+Ct16 w0s1 vss {cwire}
+Ct17 w0s2 vss {cwire}
+Ct18 w0s3 vss {cwire}
+Ct19 w0s4 vss {cwire}
+Ct20 w0s5 vss {cwire}
+Ct21 w0s6 vss {cwire}
+Ct22 w0s7 vss {cwire}
+Ct23 w0s8 vss {cwire}
+Ct24 w0s9 vss {cwire}
+Ct25 w0s10 vss {cwire}
+Ct26 w0s11 vss {cwire}
+Ct27 w0s12 vss {cwire}
+Ct28 w0s13 vss {cwire}
+Ct29 w0s14 vss {cwire}
+Ct30 w0s15 vss {cwire}
+Ct31 w0s16 vss {cwire}
+Ct32 w0s17 vss {cwire}
+Ct33 w0s18 vss {cwire}
+Ct34 w0s19 vss {cwire}
+Ct35 w0s20 vss {cwire}
+Ct36 w0s21 vss {cwire}
+Ct37 w0s22 vss {cwire}
+Ct38 w0s23 vss {cwire}
+Ct39 w0s24 vss {cwire}
+Ct40 w0s25 vss {cwire}
+Ct41 w0s26 vss {cwire}
+Ct42 w0s27 vss {cwire}
+Ct43 w0s28 vss {cwire}
+Ct44 w0s29 vss {cwire}
+Ct45 w0s30 vss {cwire}
+Ct46 w0s31 vss {cwire}
+Ct47 w1 vss {cwire}
+Ct48 w1s1 vss {cwire}
+Ct49 w1s2 vss {cwire}
+Ct50 w1s3 vss {cwire}
+Ct51 w1s4 vss {cwire}
+Ct52 w1s5 vss {cwire}
+Ct53 w1s6 vss {cwire}
+Ct54 w1s7 vss {cwire}
+Ct55 w1s8 vss {cwire}
+Ct56 w1s9 vss {cwire}
+Ct57 w1s10 vss {cwire}
+Ct58 w1s11 vss {cwire}
+Ct59 w1s12 vss {cwire}
+Ct60 w1s13 vss {cwire}
+Ct61 w1s14 vss {cwire}
+Ct62 w1s15 vss {cwire}
+Ct63 w2 vss {cwire}
+Ct64 w2s1 vss {cwire}
+Ct65 w2s2 vss {cwire}
+Ct66 w2s3 vss {cwire}
+Ct67 w2s4 vss {cwire}
+Ct68 w2s5 vss {cwire}
+Ct69 w2s6 vss {cwire}
+Ct70 w2s7 vss {cwire}
+Ct71 w3 vss {cwire}
+Ct72 w3s1 vss {cwire}
+Ct73 w3s2 vss {cwire}
+Ct74 w3s3 vss {cwire}
+Ct75 w3s4 vss {cwire}
+Ct76 w3s5 vss {cwire}
+Ct77 w3s6 vss {cwire}
+Ct78 w3s7 vss {cwire}
+Ct79 w4 vss {cwire}
+Ct80 w4s1 vss {cwire}
+Ct81 w4s2 vss {cwire}
+Ct82 w4s3 vss {cwire}
+Ct83 w4s4 vss {cwire}
+Ct84 w4s5 vss {cwire}
+Ct85 w4s6 vss {cwire}
+Ct86 w4s7 vss {cwire}
+Ct87 w5 vss {cwire}
+Ct88 w5s1 vss {cwire}
+Ct89 w5s2 vss {cwire}
+Ct90 w5s3 vss {cwire}
+Ct91 w5s4 vss {cwire}
+Ct92 w5s5 vss {cwire}
+Ct93 w5s6 vss {cwire}
+Ct94 w5s7 vss {cwire}
+Ct95 w6 vss {cwire}
+Ct96 w6s1 vss {cwire}
+Ct97 w6s2 vss {cwire}
+Ct98 w6s3 vss {cwire}
+Ct99 w6s4 vss {cwire}
+Ct100 w6s5 vss {cwire}
+Ct101 w6s6 vss {cwire}
+Ct102 w6s7 vss {cwire}
 .ends

@@ -69,16 +69,22 @@ def band_levels(band, prefix="b"):
     return {f"{prefix}{bit}": bool(band >> bit & 1) for bit in range(5)}
 
 
-# Sink trim code that gives the nominal sink current, as the logic resets it,
-# and the codes either side of it that the logic's own steps reach
-TRIM_MID = 8
-TRIM_TRAVEL = 4
+# Sink trim code that gives the nominal sink current, as the logic resets it.
+# The logic steps it by TRIM_COARSE codes at most TRIM_TRAVEL times, then by
+# single codes from the first reversal.
+TRIM_BITS = 7
+TRIM_MID = 64
+TRIM_COARSE = 4
+TRIM_TRAVEL = 12
+# stack length of each leg, least significant first
+TRIM_STACKS = (32, 16, 8, 8, 8, 8, 8)
+TRIM_PORTS = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
 
 
 def trim_levels(code=TRIM_MID, prefix="trim"):
-    if not 0 <= code <= 15:
-        raise ValueError(f"trim code {code} outside 0 to 15")
-    return {f"{prefix}{bit}": bool(code >> bit & 1) for bit in range(4)}
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
+    return {f"{prefix}{bit}": bool(code >> bit & 1) for bit in range(TRIM_BITS)}
 
 
 # Pump current code: the logic's table from the band, and the code of the
