@@ -270,39 +270,39 @@ def start_lines(state, guided):
     return "\n".join(lines)
 
 
-def leg_nodes(bit):
-    """Nodes of one sink trim leg, from its switch down its stack."""
-    return [f"xcp.w{bit}"] + [f"xcp.w{bit}s{index}"
-                              for index in range(1, decks.TRIM_STACKS[bit])]
+def leg_nodes(bit, replica=False):
+    """Nodes of one trim leg, on the sink or the replica sink, from its switch down its stack."""
+    name = f"xcp.{'v' if replica else 'w'}{bit}"
+    return [name] + [f"{name}s{index}" for index in range(1, decks.TRIM_STACKS[bit])]
 
 
 def trim_guess(state, code, kept=decks.TRIM_MID):
     """Kept voltages with the pump's trim legs set as a code other than the kept one sets them.
 
-    An enabled leg takes the stack voltages of a leg that the kept code
-    enables, a disabled one those of a leg that it disables, each node from
-    the node at the same place down the longer or shorter stack. From the
-    kept legs' own voltages the operating point at another code fell back on
-    gmin stepping, which took as long as a cycle.
+    At the kept code no leg conducts. A leg that the code enables takes the
+    voltages of the base sink beside it (the sink's or the replica's), each
+    node from the node at the same place down the longer or shorter stack.
+    From the legs' own voltages the operating point at another code fell back
+    on gmin stepping, which took as long as a cycle.
     """
+    if decks.trim_legs(kept) != (0, 0):
+        raise ValueError(f"trim code {kept} enables a leg, so it cannot be the kept one")
     if code == kept:
         return dict(state)
-    bits = range(decks.TRIM_BITS)
-    on = next(bit for bit in bits if kept >> bit & 1)
-    off = next(bit for bit in bits if not kept >> bit & 1)
     guess = dict(state)
-    for bit in bits:
-        enabled = bool(code >> bit & 1)
-        if enabled == bool(kept >> bit & 1):
-            continue
-        source = leg_nodes(on if enabled else off)
+    for replica, legs in enumerate(decks.trim_legs(code)):
+        base = "xcp.rn" if replica else "xcp.sn"
+        source = [base] + [f"{base}{index}" for index in range(1, 8)]
         for node in source:
             if node not in state:
                 raise ValueError(f"no kept voltage of {node}")
-        nodes = leg_nodes(bit)
-        for index, node in enumerate(nodes):
-            guess[node] = state[source[min(len(source) - 1,
-                                           round(index * len(source) / len(nodes)))]]
+        for bit in range(decks.TRIM_LEGS):
+            if not legs >> bit & 1:
+                continue
+            nodes = leg_nodes(bit, bool(replica))
+            for index, node in enumerate(nodes):
+                guess[node] = state[source[min(len(source) - 1,
+                                               round(index * len(source) / len(nodes)))]]
     return guess
 
 
@@ -334,9 +334,9 @@ def offset_deck(setup, varied, names, cycles, probe, state=None, extra="", guide
         lines.append(f"R{node}_src {node}_src {node} 1k")
     lines.append("vpreset preset 0 0")
     lines.append(f"ven cp_en 0 {level_pwl([cycle[3] for cycle in cycles], rises)}")
-    for bit in range(decks.TRIM_BITS):
-        levels = [bool(cycle[2] >> bit & 1) for cycle in cycles]
-        lines.append(f"vtrim{bit} trim{bit} 0 {level_pwl(levels, rises)}")
+    codes = [decks.trim_levels(cycle[2]) for cycle in cycles]
+    for node in codes[0]:
+        lines.append(f"v{node} {node} 0 {level_pwl([levels[node] for levels in codes], rises)}")
     inputs = "\n".join(lines)
 
     saved = ("i(vhold) v(n0) v(n5) v(up) v(dn) v(late) v(inwin) v(xcp.dump) v(vctrl) "
@@ -983,8 +983,8 @@ def summary(result):
     path = " ".join(f"{code}:{result['zeros'][code] / PS:+.2f}" for code in result["path"])
     sampler = ("unbracketed" if result["sampler"] is None
                else f"{result['sampler'] / PS:+.1f} ps (+-{result['sampler_width'] / 2 / PS:.1f})")
-    return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code 8, sampler "
-            f"{sampler}, codes {path} ps, stops at {result['code']} ({result['reason']}) "
+    return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code "
+            f"{decks.TRIM_MID}, sampler {sampler}, codes {path} ps, stops at {result['code']} ({result['reason']}) "
             f"with {result['trimmed'] / PS:+6.2f} ps; {result['decks']} decks, "
             f"{result['cycles']} cycles, {result['cpu']:.0f} s")
 
@@ -1037,8 +1037,8 @@ def main():
     pool = seeds.SeedRunner(root, workers)
     settle = pool.call(lambda seed, folder: runner.power_up(folder), 0)
     slew_gap = max(abs(value) for value in settle["slews"].values())
-    spice.log(f"nominal power-up: {settle['zero'] / PS:+.2f} ps at code 8, hold drift "
-              f"{settle['drift'] / PS:+.2f} ps, tap input slews within {100 * slew_gap:.1f} % "
+    spice.log(f"nominal power-up: {settle['zero'] / PS:+.2f} ps at code {decks.TRIM_MID}, "
+              f"hold drift {settle['drift'] / PS:+.2f} ps, tap input slews within {100 * slew_gap:.1f} % "
               f"of the stage's, {len(runner.state)} node voltages kept")
 
     # trim step on the nominal devices, for the first guess at each new code

@@ -9,7 +9,7 @@ module dll_model (
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [4:0] band,
-  output logic [3:0] trim,
+  output logic [6:0] trim,
   output logic       cp_en,
   output logic       preset,
   output logic       guard_en,
@@ -157,15 +157,25 @@ module dll_model (
     return delay > 1.0 ? delay : 1.0;
   endfunction
 
-  // The block runs give the pump at code 4, and the code scales both sides
-  function automatic real up_current(input real v);
-    return hermite(PUMP_UP, clamp(v, knot_v[0], knot_v[KNOTS-1])) * code_scale();
+  // Trim codes above 64 add legs to the sink, codes below it to the replica sink, which the
+  // servo copies into the source. Code 0 adds what code 1 does.
+  function automatic real sink_legs();
+    return trim >= 7'd64 ? $itor(trim) - 64.0 : 0.0;
   endfunction
 
-  // Only the sink is trimmed, so each code step moves the balance of source and sink
+  function automatic real replica_legs();
+    return trim >= 7'd64 ? 0.0 : (trim == 7'd0 ? 63.0 : 64.0 - $itor(trim));
+  endfunction
+
+  // The block runs give the pump at code 4, and the code scales both sides
+  function automatic real up_current(input real v);
+    return hermite(PUMP_UP, clamp(v, knot_v[0], knot_v[KNOTS-1])) * code_scale()
+           * (1.0 + replica_legs() * P_TRIM_STEP);
+  endfunction
+
   function automatic real dn_current(input real v);
     return hermite(PUMP_DN, clamp(v, knot_v[0], knot_v[KNOTS-1])) * code_scale()
-           * (1.0 + ($itor(trim) - 8.0) * P_TRIM_STEP);
+           * (1.0 + sink_legs() * P_TRIM_STEP);
   endfunction
 
   // Levels of taps 1 to 5 at a time, from the launched edges, newest first.

@@ -11,7 +11,7 @@ module tb_lock;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [4:0] band;
-  logic [3:0] trim;
+  logic [6:0] trim;
   logic       cp_en, preset, guard_en, locked, lol, cal_fail;
 
   real period_ps, duty, released, locked_at;

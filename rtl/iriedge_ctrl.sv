@@ -13,7 +13,9 @@ module iriedge_ctrl (
     input  logic [3:0] tq,
     input  logic       refdiv,
     output logic [4:0] band,
-    output logic [3:0] trim,
+    output logic [6:0] trim,
+    output logic [5:0] trim_sink,
+    output logic [5:0] trim_replica,
     output logic [3:0] pump,
     output logic       cp_en,
     output logic       preset,
@@ -51,7 +53,7 @@ module iriedge_ctrl (
     logic       lock_pending;
     logic       trim_enable;
     logic       trim_load;
-    logic [3:0] trim_code;
+    logic [6:0] trim_code;
     logic       trim_busy;
     logic       trim_step;
     logic       trim_restore;
@@ -187,5 +189,11 @@ module iriedge_ctrl (
         .acquire_busy (trim_busy),
         .acquire_step (trim_step)
     );
+
+    // Codes above 64 switch legs onto the sink, codes below it onto the replica sink, whose
+    // extra current the servo copies into the source. Code 0 switches what code 1 does,
+    // because the replica's legs reach 63.
+    assign trim_sink    = trim[6] ? trim[5:0] : 6'd0;
+    assign trim_replica = trim[6] ? 6'd0 : (trim == 7'd0 ? 6'd63 : 6'(7'd64 - trim));
 
 endmodule

@@ -14,7 +14,7 @@ module regs (
     input  logic       cal_fail,
     input  logic       ref_fault,
     input  logic [2:0] state,
-    input  logic [3:0] trim,
+    input  logic [6:0] trim,
     input  logic [3:0] pump,
     output logic       enable,
     output logic       auto_relock,
@@ -22,7 +22,7 @@ module regs (
     output logic [4:0] override_band,
     output logic       trim_enable,
     output logic       trim_load,
-    output logic [3:0] trim_code
+    output logic [6:0] trim_code
 );
 
     localparam logic [3:0] CTRL   = 4'd0;
@@ -53,7 +53,7 @@ module regs (
 
     // trim code, loaded by the trim controller
     assign trim_load = reg_we && (reg_addr == TRIM);
-    assign trim_code = reg_wdata[3:0];
+    assign trim_code = reg_wdata[6:0];
 
     // read
     always_comb begin
@@ -61,7 +61,7 @@ module regs (
             CTRL:    reg_rdata = {4'd0, trim_enable, override, auto_relock, enable};
             BAND:    reg_rdata = {3'd0, band};
             STATUS:  reg_rdata = {1'b0, state, ref_fault, cal_fail, lol, locked};
-            TRIM:    reg_rdata = {4'd0, trim};
+            TRIM:    reg_rdata = {1'b0, trim};
             PUMP:    reg_rdata = {4'd0, pump};
             default: reg_rdata = 8'd0;
         endcase

@@ -7,8 +7,9 @@ module trim_ctl #(
     parameter int         MAJORITY      = 48,
     parameter int         BATCH_MISSES  = 16,
     parameter int         UNDO_MISSES   = 4,
-    parameter logic [3:0] RESET_CODE    = 4'd8,
-    parameter int         TRAVEL        = 4
+    parameter logic [6:0] RESET_CODE    = 7'd64,
+    parameter int         COARSE        = 4,
+    parameter int         TRAVEL        = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,9 +20,9 @@ module trim_ctl #(
     input  logic       inwin,
     input  logic [3:0] tq,
     input  logic       load,
-    input  logic [3:0] load_code,
+    input  logic [6:0] load_code,
     input  logic       restore,
-    output logic [3:0] trim,
+    output logic [6:0] trim,
     output logic       acquire_busy,
     output logic       acquire_step
 );
@@ -29,8 +30,10 @@ module trim_ctl #(
     localparam logic [3:0] PATTERN = 4'b1100;
     localparam int         HALF    = BATCH / 2;
 
-    logic [3:0]  start_code;
-    logic [2:0]  steps_left;
+    logic [6:0]  start_code;
+    logic [3:0]  steps_left;
+    logic        fine;
+    logic [6:0]  size;
     logic        locked_before;
     logic        acquire_before;
     logic        sampling;
@@ -72,6 +75,7 @@ module trim_ctl #(
     assign want_down   = late_total >= 7'(MAJORITY);
     assign want_up     = late_total <= 7'(BATCH - MAJORITY);
     assign reversal    = stepped && (want_down != stepped_down);
+    assign size        = fine ? 7'd1 : 7'(COARSE);
     assign recent_next = recent + 5'(!inwin) - 5'(history[15]);
 
     // A batch counts only if the window was seen in it. In TRACK it must also hold the window
@@ -96,7 +100,8 @@ module trim_ctl #(
         if (!rst_n) begin
             trim           <= RESET_CODE;
             start_code     <= RESET_CODE;
-            steps_left     <= 3'(TRAVEL);
+            steps_left     <= 4'(TRAVEL);
+            fine           <= 1'b0;
             locked_before  <= 1'b0;
             acquire_before <= 1'b0;
             sampling       <= 1'b0;
@@ -130,7 +135,8 @@ module trim_ctl #(
                 // a written code becomes the start code, and either starts the travel afresh
                 trim         <= load ? load_code : start_code;
                 start_code   <= load ? load_code : start_code;
-                steps_left   <= 3'(TRAVEL);
+                steps_left   <= 4'(TRAVEL);
+                fine         <= 1'b0;
                 stepped      <= 1'b0;
                 done         <= 1'b0;
                 on_trial     <= 1'b0;
@@ -152,7 +158,7 @@ module trim_ctl #(
                 sampling <= 1'b0;
                 count    <= '0;
             end else if (undo) begin
-                trim     <= stepped_down ? trim + 4'd1 : trim - 4'd1;
+                trim     <= stepped_down ? trim + size : trim - size;
                 done     <= 1'b1;
                 on_trial <= 1'b0;
             end else if (!pattern_ok) begin
@@ -180,17 +186,27 @@ module trim_ctl #(
                 on_trial   <= 1'b0;
 
                 if (batch_used && (want_down || want_up)) begin
-                    // A reversal keeps whichever of the last two codes read nearer an even
-                    // split, and ends the trim. A tie steps back.
-                    if (reversal) begin
+                    // The first reversal turns back by single codes. The second keeps
+                    // whichever of the last two codes read nearer an even split, and ends
+                    // the trim. A tie steps back.
+                    if (reversal && fine) begin
                         if (!keep_last)
-                            trim <= stepped_down ? trim + 4'd1 : trim - 4'd1;
+                            trim <= stepped_down ? trim + 7'd1 : trim - 7'd1;
                         done <= 1'b1;
-                    end else if (steps_left == '0 || (want_down ? trim == 4'd0 : trim == 4'd15)) begin
+                    end else if (reversal) begin
+                        trim         <= want_down ? trim - 7'd1 : trim + 7'd1;
+                        fine         <= 1'b1;
+                        steps_left   <= 4'(COARSE - 1);
+                        stepped_down <= want_down;
+                        step_count   <= late_total;
+                        on_trial     <= 1'b1;
+                        acquire_step <= acquiring;
+                    end else if (steps_left == '0
+                                 || (want_down ? trim < size : trim > 7'd127 - size)) begin
                         done <= 1'b1;
                     end else begin
-                        trim         <= want_down ? trim - 4'd1 : trim + 4'd1;
-                        steps_left   <= steps_left - 3'd1;
+                        trim         <= want_down ? trim - size : trim + size;
+                        steps_left   <= steps_left - 4'd1;
                         stepped      <= 1'b1;
                         stepped_down <= want_down;
                         step_count   <= late_total;

@@ -128,7 +128,7 @@ C21 on2 vss {cwire}
 .ends
 
 .subckt dll_cp vdd vss up upb dn dnb en vbcp vctrl trim0 trim1 trim2 trim3 trim4 trim5
-+ trim6
++ trimr0 trimr1 trimr2 trimr3 trimr4 trimr5
 * enable
 Mei enb en vdd vdd pmos_lvt l=21n nfin=2 $ static level, minimum useful size
 Mej enb en vss vss nmos_lvt l=21n nfin=2 $ static level, minimum useful size
@@ -180,24 +180,27 @@ Mbp1 vbpt vbpt bpm vdd pmos_lvt l=21n nfin=2 $ diode for the pmos tails
 Mbp2 bpm vbpt vdd vdd pmos_lvt l=21n nfin=2 $ stacked like the tails
 
 * sink and source
-* The sinks are stacks of eight on vbcp (a 2 x 8 diode): 16 fins carry
-* 0.5 Icp with eight times the diode's area for matching.
-Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=16 $ base sink, 0.5 Icp; the trim adds 0 to 127 Icp/128
-Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=16
-Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=16
-Msn4 sn3 vbcp sn4 vss nmos_lvt l=21n nfin=16
-Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=16
-Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=16
-Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=16
-Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=16
+* The sinks are stacks of eight on vbcp (a 2 x 8 diode): 32 fins carry
+* Icp with sixteen times the diode's area for matching.
+Msn1 sn vbcp sn1 vss nmos_lvt l=21n nfin=32 $ base sink, Icp; the trim adds 0 to 63 Icp/128
+Msn2 sn1 vbcp sn2 vss nmos_lvt l=21n nfin=32
+Msn3 sn2 vbcp sn3 vss nmos_lvt l=21n nfin=32
+Msn4 sn3 vbcp sn4 vss nmos_lvt l=21n nfin=32
+Msn5 sn4 vbcp sn5 vss nmos_lvt l=21n nfin=32
+Msn6 sn5 vbcp sn6 vss nmos_lvt l=21n nfin=32
+Msn7 sn6 vbcp sn7 vss nmos_lvt l=21n nfin=32
+Msn8 sn7 vbcp vss vss nmos_lvt l=21n nfin=32
 Msp1 sp vbp sp1 vdd pmos_lvt l=21n nfin=96 $ four alike devices, 384 fins: 4 % sigma against Mrp
 Msp2 sp1 vbp sp2 vdd pmos_lvt l=21n nfin=96 $ alike, so no one device sets the current; 55 uA at ss_hot, vdd - 0.15 V
 Msp3 sp2 vbp sp3 vdd pmos_lvt l=21n nfin=96
 Msp4 sp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 
-* sink trim, binary legs of Icp/128 to Icp/2, 0.78 % of Icp a code
-* A fin is the least width, so the two finest legs are 1-fin stacks of 32
-* and 16 instead of eight: the longer stack carries the smaller current.
+* sink trim, binary legs of Icp/128 to Icp/4 on the sink for codes above the
+* middle and on the replica sink for codes below it, 0.78 % of Icp a code.
+* Legs on the replica raise the source through the servo. Near the middle
+* code only the small legs switch, so the large legs' mismatch never sets
+* the step there. A fin is the least width, so the two finest legs are
+* 1-fin stacks of 32 and 16 instead of eight.
 Mw0 sn trim0 w0 vss nmos_lvt l=21n nfin=2 $ static switch, minimum size
 Mw0s1 w0 vbcp w0s1 vss nmos_lvt l=21n nfin=1 $ Icp/128: a 1-fin stack of 32, a quarter of the 8-stack's current
 Mw0s2 w0s1 vbcp w0s2 vss nmos_lvt l=21n nfin=1
@@ -275,7 +278,7 @@ Mw4s5 w4s4 vbcp w4s5 vss nmos_lvt l=21n nfin=4
 Mw4s6 w4s5 vbcp w4s6 vss nmos_lvt l=21n nfin=4
 Mw4s7 w4s6 vbcp w4s7 vss nmos_lvt l=21n nfin=4
 Mw4s8 w4s7 vbcp vss vss nmos_lvt l=21n nfin=4
-Mw5 sn trim5 w5 vss nmos_lvt l=21n nfin=16 $ static switch, same drop
+Mw5 sn trim5 w5 vss nmos_lvt l=21n nfin=16 $ static switch, 15 mV at Icp/4 of 60 uA, so the leg keeps its headroom
 Mw5s1 w5 vbcp w5s1 vss nmos_lvt l=21n nfin=8 $ Icp/4
 Mw5s2 w5s1 vbcp w5s2 vss nmos_lvt l=21n nfin=8
 Mw5s3 w5s2 vbcp w5s3 vss nmos_lvt l=21n nfin=8
@@ -284,15 +287,6 @@ Mw5s5 w5s4 vbcp w5s5 vss nmos_lvt l=21n nfin=8
 Mw5s6 w5s5 vbcp w5s6 vss nmos_lvt l=21n nfin=8
 Mw5s7 w5s6 vbcp w5s7 vss nmos_lvt l=21n nfin=8
 Mw5s8 w5s7 vbcp vss vss nmos_lvt l=21n nfin=8
-Mw6 sn trim6 w6 vss nmos_lvt l=21n nfin=32 $ static switch, 15 mV at Icp/2 of 60 uA, so the leg keeps its headroom
-Mw6s1 w6 vbcp w6s1 vss nmos_lvt l=21n nfin=16 $ Icp/2, on at the mid code
-Mw6s2 w6s1 vbcp w6s2 vss nmos_lvt l=21n nfin=16
-Mw6s3 w6s2 vbcp w6s3 vss nmos_lvt l=21n nfin=16
-Mw6s4 w6s3 vbcp w6s4 vss nmos_lvt l=21n nfin=16
-Mw6s5 w6s4 vbcp w6s5 vss nmos_lvt l=21n nfin=16
-Mw6s6 w6s5 vbcp w6s6 vss nmos_lvt l=21n nfin=16
-Mw6s7 w6s6 vbcp w6s7 vss nmos_lvt l=21n nfin=16
-Mw6s8 w6s7 vbcp vss vss nmos_lvt l=21n nfin=16
 
 * steering switches
 Mup vctrl ub sp vdd pmos_lvt l=21n nfin=10 $ small drop at 60 uA, so the triode source surges little
@@ -307,23 +301,102 @@ Mrp3 rp2 vbp rp3 vdd pmos_lvt l=21n nfin=96
 Mrp4 rp3 vbp vdd vdd pmos_lvt l=21n nfin=96
 Mrsp rep vss rp vdd pmos_lvt l=21n nfin=10 $ always-on copy of Mup
 Mrsn rep vdd rn vss nmos_lvt l=21n nfin=5 $ always-on copy of Mdn
-Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=16 $ copy of the base sink
-Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=16
-Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=16
-Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=16
-Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=16
-Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=16
-Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=16
-Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=16
-Mrw rn vdd rw vss nmos_lvt l=21n nfin=32 $ always-on copy of the mid code's leg and switch
-Mrwa rw vbcp rwa vss nmos_lvt l=21n nfin=16
-Mrwb rwa vbcp rwb vss nmos_lvt l=21n nfin=16
-Mrwc rwb vbcp rwc vss nmos_lvt l=21n nfin=16
-Mrwd rwc vbcp rwd vss nmos_lvt l=21n nfin=16
-Mrwe rwd vbcp rwe vss nmos_lvt l=21n nfin=16
-Mrwf rwe vbcp rwf vss nmos_lvt l=21n nfin=16
-Mrwg rwf vbcp rwg vss nmos_lvt l=21n nfin=16
-Mrwh rwg vbcp vss vss nmos_lvt l=21n nfin=16
+Mrn1 rn vbcp rn1 vss nmos_lvt l=21n nfin=32 $ copy of the base sink; the trim adds 0 to 63 Icp/128
+Mrn2 rn1 vbcp rn2 vss nmos_lvt l=21n nfin=32
+Mrn3 rn2 vbcp rn3 vss nmos_lvt l=21n nfin=32
+Mrn4 rn3 vbcp rn4 vss nmos_lvt l=21n nfin=32
+Mrn5 rn4 vbcp rn5 vss nmos_lvt l=21n nfin=32
+Mrn6 rn5 vbcp rn6 vss nmos_lvt l=21n nfin=32
+Mrn7 rn6 vbcp rn7 vss nmos_lvt l=21n nfin=32
+Mrn8 rn7 vbcp vss vss nmos_lvt l=21n nfin=32
+
+* replica trim, the sink's legs on the replica sink
+Mv0 rn trimr0 v0 vss nmos_lvt l=21n nfin=2 $ copy of the sink leg's switch
+Mv0s1 v0 vbcp v0s1 vss nmos_lvt l=21n nfin=1 $ copy of the sink leg
+Mv0s2 v0s1 vbcp v0s2 vss nmos_lvt l=21n nfin=1
+Mv0s3 v0s2 vbcp v0s3 vss nmos_lvt l=21n nfin=1
+Mv0s4 v0s3 vbcp v0s4 vss nmos_lvt l=21n nfin=1
+Mv0s5 v0s4 vbcp v0s5 vss nmos_lvt l=21n nfin=1
+Mv0s6 v0s5 vbcp v0s6 vss nmos_lvt l=21n nfin=1
+Mv0s7 v0s6 vbcp v0s7 vss nmos_lvt l=21n nfin=1
+Mv0s8 v0s7 vbcp v0s8 vss nmos_lvt l=21n nfin=1
+Mv0s9 v0s8 vbcp v0s9 vss nmos_lvt l=21n nfin=1
+Mv0s10 v0s9 vbcp v0s10 vss nmos_lvt l=21n nfin=1
+Mv0s11 v0s10 vbcp v0s11 vss nmos_lvt l=21n nfin=1
+Mv0s12 v0s11 vbcp v0s12 vss nmos_lvt l=21n nfin=1
+Mv0s13 v0s12 vbcp v0s13 vss nmos_lvt l=21n nfin=1
+Mv0s14 v0s13 vbcp v0s14 vss nmos_lvt l=21n nfin=1
+Mv0s15 v0s14 vbcp v0s15 vss nmos_lvt l=21n nfin=1
+Mv0s16 v0s15 vbcp v0s16 vss nmos_lvt l=21n nfin=1
+Mv0s17 v0s16 vbcp v0s17 vss nmos_lvt l=21n nfin=1
+Mv0s18 v0s17 vbcp v0s18 vss nmos_lvt l=21n nfin=1
+Mv0s19 v0s18 vbcp v0s19 vss nmos_lvt l=21n nfin=1
+Mv0s20 v0s19 vbcp v0s20 vss nmos_lvt l=21n nfin=1
+Mv0s21 v0s20 vbcp v0s21 vss nmos_lvt l=21n nfin=1
+Mv0s22 v0s21 vbcp v0s22 vss nmos_lvt l=21n nfin=1
+Mv0s23 v0s22 vbcp v0s23 vss nmos_lvt l=21n nfin=1
+Mv0s24 v0s23 vbcp v0s24 vss nmos_lvt l=21n nfin=1
+Mv0s25 v0s24 vbcp v0s25 vss nmos_lvt l=21n nfin=1
+Mv0s26 v0s25 vbcp v0s26 vss nmos_lvt l=21n nfin=1
+Mv0s27 v0s26 vbcp v0s27 vss nmos_lvt l=21n nfin=1
+Mv0s28 v0s27 vbcp v0s28 vss nmos_lvt l=21n nfin=1
+Mv0s29 v0s28 vbcp v0s29 vss nmos_lvt l=21n nfin=1
+Mv0s30 v0s29 vbcp v0s30 vss nmos_lvt l=21n nfin=1
+Mv0s31 v0s30 vbcp v0s31 vss nmos_lvt l=21n nfin=1
+Mv0s32 v0s31 vbcp vss vss nmos_lvt l=21n nfin=1
+Mv1 rn trimr1 v1 vss nmos_lvt l=21n nfin=2 $ copy of the sink leg's switch
+Mv1s1 v1 vbcp v1s1 vss nmos_lvt l=21n nfin=1 $ copy of the sink leg
+Mv1s2 v1s1 vbcp v1s2 vss nmos_lvt l=21n nfin=1
+Mv1s3 v1s2 vbcp v1s3 vss nmos_lvt l=21n nfin=1
+Mv1s4 v1s3 vbcp v1s4 vss nmos_lvt l=21n nfin=1
+Mv1s5 v1s4 vbcp v1s5 vss nmos_lvt l=21n nfin=1
+Mv1s6 v1s5 vbcp v1s6 vss nmos_lvt l=21n nfin=1
+Mv1s7 v1s6 vbcp v1s7 vss nmos_lvt l=21n nfin=1
+Mv1s8 v1s7 vbcp v1s8 vss nmos_lvt l=21n nfin=1
+Mv1s9 v1s8 vbcp v1s9 vss nmos_lvt l=21n nfin=1
+Mv1s10 v1s9 vbcp v1s10 vss nmos_lvt l=21n nfin=1
+Mv1s11 v1s10 vbcp v1s11 vss nmos_lvt l=21n nfin=1
+Mv1s12 v1s11 vbcp v1s12 vss nmos_lvt l=21n nfin=1
+Mv1s13 v1s12 vbcp v1s13 vss nmos_lvt l=21n nfin=1
+Mv1s14 v1s13 vbcp v1s14 vss nmos_lvt l=21n nfin=1
+Mv1s15 v1s14 vbcp v1s15 vss nmos_lvt l=21n nfin=1
+Mv1s16 v1s15 vbcp vss vss nmos_lvt l=21n nfin=1
+Mv2 rn trimr2 v2 vss nmos_lvt l=21n nfin=2 $ copy of the sink leg's switch
+Mv2s1 v2 vbcp v2s1 vss nmos_lvt l=21n nfin=1 $ copy of the sink leg
+Mv2s2 v2s1 vbcp v2s2 vss nmos_lvt l=21n nfin=1
+Mv2s3 v2s2 vbcp v2s3 vss nmos_lvt l=21n nfin=1
+Mv2s4 v2s3 vbcp v2s4 vss nmos_lvt l=21n nfin=1
+Mv2s5 v2s4 vbcp v2s5 vss nmos_lvt l=21n nfin=1
+Mv2s6 v2s5 vbcp v2s6 vss nmos_lvt l=21n nfin=1
+Mv2s7 v2s6 vbcp v2s7 vss nmos_lvt l=21n nfin=1
+Mv2s8 v2s7 vbcp vss vss nmos_lvt l=21n nfin=1
+Mv3 rn trimr3 v3 vss nmos_lvt l=21n nfin=4 $ copy of the sink leg's switch
+Mv3s1 v3 vbcp v3s1 vss nmos_lvt l=21n nfin=2 $ copy of the sink leg
+Mv3s2 v3s1 vbcp v3s2 vss nmos_lvt l=21n nfin=2
+Mv3s3 v3s2 vbcp v3s3 vss nmos_lvt l=21n nfin=2
+Mv3s4 v3s3 vbcp v3s4 vss nmos_lvt l=21n nfin=2
+Mv3s5 v3s4 vbcp v3s5 vss nmos_lvt l=21n nfin=2
+Mv3s6 v3s5 vbcp v3s6 vss nmos_lvt l=21n nfin=2
+Mv3s7 v3s6 vbcp v3s7 vss nmos_lvt l=21n nfin=2
+Mv3s8 v3s7 vbcp vss vss nmos_lvt l=21n nfin=2
+Mv4 rn trimr4 v4 vss nmos_lvt l=21n nfin=8 $ copy of the sink leg's switch
+Mv4s1 v4 vbcp v4s1 vss nmos_lvt l=21n nfin=4 $ copy of the sink leg
+Mv4s2 v4s1 vbcp v4s2 vss nmos_lvt l=21n nfin=4
+Mv4s3 v4s2 vbcp v4s3 vss nmos_lvt l=21n nfin=4
+Mv4s4 v4s3 vbcp v4s4 vss nmos_lvt l=21n nfin=4
+Mv4s5 v4s4 vbcp v4s5 vss nmos_lvt l=21n nfin=4
+Mv4s6 v4s5 vbcp v4s6 vss nmos_lvt l=21n nfin=4
+Mv4s7 v4s6 vbcp v4s7 vss nmos_lvt l=21n nfin=4
+Mv4s8 v4s7 vbcp vss vss nmos_lvt l=21n nfin=4
+Mv5 rn trimr5 v5 vss nmos_lvt l=21n nfin=16 $ copy of the sink leg's switch
+Mv5s1 v5 vbcp v5s1 vss nmos_lvt l=21n nfin=8 $ copy of the sink leg
+Mv5s2 v5s1 vbcp v5s2 vss nmos_lvt l=21n nfin=8
+Mv5s3 v5s2 vbcp v5s3 vss nmos_lvt l=21n nfin=8
+Mv5s4 v5s3 vbcp v5s4 vss nmos_lvt l=21n nfin=8
+Mv5s5 v5s4 vbcp v5s5 vss nmos_lvt l=21n nfin=8
+Mv5s6 v5s5 vbcp v5s6 vss nmos_lvt l=21n nfin=8
+Mv5s7 v5s6 vbcp v5s7 vss nmos_lvt l=21n nfin=8
+Mv5s8 v5s7 vbcp vss vss nmos_lvt l=21n nfin=8
 
 * replica servo and dump follower
 Xrep vdd vss vctrl rep vbp vbcp vbpt dll_cp_servo
@@ -366,14 +439,6 @@ Cs3 sp2 vss {cwire}
 Cs4 rp2 vss {cwire}
 Cs5 sp3 vss {cwire}
 Cs6 rp3 vss {cwire}
-Crw1 rw vss {cwire}
-Crw2 rwa vss {cwire}
-Crw3 rwb vss {cwire}
-Crw4 rwc vss {cwire}
-Crw5 rwd vss {cwire}
-Crw6 rwe vss {cwire}
-Crw7 rwf vss {cwire}
-Crw8 rwg vss {cwire}
 Ct1 sn1 vss {cwire}
 Ct2 sn2 vss {cwire}
 Ct3 sn3 vss {cwire}
@@ -468,12 +533,84 @@ Ct91 w5s4 vss {cwire}
 Ct92 w5s5 vss {cwire}
 Ct93 w5s6 vss {cwire}
 Ct94 w5s7 vss {cwire}
-Ct95 w6 vss {cwire}
-Ct96 w6s1 vss {cwire}
-Ct97 w6s2 vss {cwire}
-Ct98 w6s3 vss {cwire}
-Ct99 w6s4 vss {cwire}
-Ct100 w6s5 vss {cwire}
-Ct101 w6s6 vss {cwire}
-Ct102 w6s7 vss {cwire}
+Ct95 v0 vss {cwire}
+Ct96 v0s1 vss {cwire}
+Ct97 v0s2 vss {cwire}
+Ct98 v0s3 vss {cwire}
+Ct99 v0s4 vss {cwire}
+Ct100 v0s5 vss {cwire}
+Ct101 v0s6 vss {cwire}
+Ct102 v0s7 vss {cwire}
+Ct103 v0s8 vss {cwire}
+Ct104 v0s9 vss {cwire}
+Ct105 v0s10 vss {cwire}
+Ct106 v0s11 vss {cwire}
+Ct107 v0s12 vss {cwire}
+Ct108 v0s13 vss {cwire}
+Ct109 v0s14 vss {cwire}
+Ct110 v0s15 vss {cwire}
+Ct111 v0s16 vss {cwire}
+Ct112 v0s17 vss {cwire}
+Ct113 v0s18 vss {cwire}
+Ct114 v0s19 vss {cwire}
+Ct115 v0s20 vss {cwire}
+Ct116 v0s21 vss {cwire}
+Ct117 v0s22 vss {cwire}
+Ct118 v0s23 vss {cwire}
+Ct119 v0s24 vss {cwire}
+Ct120 v0s25 vss {cwire}
+Ct121 v0s26 vss {cwire}
+Ct122 v0s27 vss {cwire}
+Ct123 v0s28 vss {cwire}
+Ct124 v0s29 vss {cwire}
+Ct125 v0s30 vss {cwire}
+Ct126 v0s31 vss {cwire}
+Ct127 v1 vss {cwire}
+Ct128 v1s1 vss {cwire}
+Ct129 v1s2 vss {cwire}
+Ct130 v1s3 vss {cwire}
+Ct131 v1s4 vss {cwire}
+Ct132 v1s5 vss {cwire}
+Ct133 v1s6 vss {cwire}
+Ct134 v1s7 vss {cwire}
+Ct135 v1s8 vss {cwire}
+Ct136 v1s9 vss {cwire}
+Ct137 v1s10 vss {cwire}
+Ct138 v1s11 vss {cwire}
+Ct139 v1s12 vss {cwire}
+Ct140 v1s13 vss {cwire}
+Ct141 v1s14 vss {cwire}
+Ct142 v1s15 vss {cwire}
+Ct143 v2 vss {cwire}
+Ct144 v2s1 vss {cwire}
+Ct145 v2s2 vss {cwire}
+Ct146 v2s3 vss {cwire}
+Ct147 v2s4 vss {cwire}
+Ct148 v2s5 vss {cwire}
+Ct149 v2s6 vss {cwire}
+Ct150 v2s7 vss {cwire}
+Ct151 v3 vss {cwire}
+Ct152 v3s1 vss {cwire}
+Ct153 v3s2 vss {cwire}
+Ct154 v3s3 vss {cwire}
+Ct155 v3s4 vss {cwire}
+Ct156 v3s5 vss {cwire}
+Ct157 v3s6 vss {cwire}
+Ct158 v3s7 vss {cwire}
+Ct159 v4 vss {cwire}
+Ct160 v4s1 vss {cwire}
+Ct161 v4s2 vss {cwire}
+Ct162 v4s3 vss {cwire}
+Ct163 v4s4 vss {cwire}
+Ct164 v4s5 vss {cwire}
+Ct165 v4s6 vss {cwire}
+Ct166 v4s7 vss {cwire}
+Ct167 v5 vss {cwire}
+Ct168 v5s1 vss {cwire}
+Ct169 v5s2 vss {cwire}
+Ct170 v5s3 vss {cwire}
+Ct171 v5s4 vss {cwire}
+Ct172 v5s5 vss {cwire}
+Ct173 v5s6 vss {cwire}
+Ct174 v5s7 vss {cwire}
 .ends

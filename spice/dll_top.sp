@@ -1,7 +1,7 @@
 * iriedge clock multiplier, top level
 .subckt dll_top vdd vss ref clk_out band0 band1 band2 band3 band4 cp_en preset guard_en
-+ late inwin tq1 tq2 tq3 tq4 refdiv trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ pc0 pc1 pc2 pc3
++ late inwin tq1 tq2 tq3 tq4 refdiv trim0 trim1 trim2 trim3 trim4 trim5
++ trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 pc0 pc1 pc2 pc3
 
 * delay line
 Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
@@ -11,8 +11,8 @@ Xline vdd vss ref t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b vbn vbp
 Xpd vdd vss t0 t1 t2 t3 t4 t5 guard_en up upb dn dnb late inwin tq1 tq2 tq3 tq4 divclk
 + dll_pd
 Xdiv vdd vss divclk refdiv dll_div
-Xcp vdd vss up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ dll_cp
+Xcp vdd vss up upb dn dnb cp_en vbcp vctrl trim0 trim1 trim2 trim3 trim4 trim5
++ trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 dll_cp
 Xbias vdd vss vctrl preset vbn vbp vbcp pc0 pc1 pc2 pc3 dll_bias
 
 * output
@@ -63,7 +63,12 @@ Cw40 trim2 vss {cwire}
 Cw41 trim3 vss {cwire}
 Cw46 trim4 vss {cwire}
 Cw47 trim5 vss {cwire}
-Cw48 trim6 vss {cwire}
+Cw48 trimr0 vss {cwire}
+Cw49 trimr1 vss {cwire}
+Cw50 trimr2 vss {cwire}
+Cw51 trimr3 vss {cwire}
+Cw52 trimr4 vss {cwire}
+Cw53 trimr5 vss {cwire}
 Cw42 pc0 vss {cwire}
 Cw43 pc1 vss {cwire}
 Cw44 pc2 vss {cwire}

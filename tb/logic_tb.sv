@@ -26,7 +26,7 @@ module logic_tb;
     logic       reg_we = 1'b0;
     logic [7:0] reg_rdata;
     logic [4:0] band;
-    logic [3:0] trim;
+    logic [6:0] trim;
     logic       cp_en;
     logic       preset;
     logic       guard_en;
@@ -205,14 +205,14 @@ module logic_tb;
     int          trim_blind;
     logic [63:0] miss_history = '0;
     int          recent_misses;
-    logic [3:0]  trim_last = 4'd8;
+    logic [6:0]  trim_last = 7'd64;
     real         error_last;
     real         error_left;
     real         last_step_ns;
     bit          trim_written;
     int          outside_cycles;
-    logic [3:0]  trim_min;
-    logic [3:0]  trim_max;
+    logic [6:0]  trim_min;
+    logic [6:0]  trim_max;
 
     task automatic clear_trim_watch();
         trim_min     = trim;
@@ -405,7 +405,7 @@ module logic_tb;
         write_reg(CTRL, 8'h03);
         if (locks) begin
             check_lock(HOLD_NS, lock_ns);
-            check(trim == 4'd8, $sformatf("trim moved to %0d while switched off", trim));
+            check(trim == 7'd64, $sformatf("trim moved to %0d while switched off", trim));
             check($abs(dut.phase_error_ps - offset_ps) < 1.5,
                   $sformatf("settled at %0.2f ps", dut.phase_error_ps));
         end else begin
@@ -433,7 +433,7 @@ module logic_tb;
 
     // The error must end within one code step of zero, on the far side of the last step
     task automatic check_trimmed(input bit down);
-        check(down ? trim < 4'd8 : trim > 4'd8, $sformatf("trim %0d moved the wrong way", trim));
+        check(down ? trim < 7'd64 : trim > 7'd64, $sformatf("trim %0d moved the wrong way", trim));
         check(trim_undos == 0, "a step undone");
         check(trim_steps > 0 && error_left * dut.phase_error_ps <= 0.0,
               $sformatf("error %0.2f ps after the last step from %0.2f ps", dut.phase_error_ps,
@@ -557,7 +557,7 @@ module logic_tb;
         check(lock_ns >= 0.0, $sformatf("no lock within %0.0f ns", LOCK_NS));
         $display("  locked after %0.1f ns on band %0d with trim %0d after %0d steps in ACQUIRE, error %0.2f ps",
                  lock_ns, band, trim, trim_acquire, dut.phase_error_ps);
-        check(trim_acquire == 1 && (offset_ps > 0.0 ? trim == 4'd7 : trim == 4'd9),
+        check(trim_acquire == 1 && (offset_ps > 0.0 ? trim == 7'd60 : trim == 7'd68),
               "not one trim step in ACQUIRE, or a step the wrong way");
         check(!dut.ctrl.sequencer.retried, "band retried");
         hold(TRIM_HOLD);
@@ -569,7 +569,7 @@ module logic_tb;
               $sformatf("phase error of %0.2f ps while locked", worst_locked_error));
         check(trim_blind == 0 && trim_undos == 0,
               $sformatf("%0d steps outside TRACK and ACQUIRE, %0d undos", trim_blind, trim_undos));
-        check(trim >= 4'd4 && trim <= 4'd12, $sformatf("trim %0d beyond its travel", trim));
+        check(trim >= 7'd16 && trim <= 7'd112, $sformatf("trim %0d beyond its travel", trim));
         end_case();
     endtask
 
@@ -632,7 +632,7 @@ module logic_tb;
             $display("  cal_fail after %0.1f ns, trim %0d, %0d steps in ACQUIRE", event_ns, trim,
                      trim_acquire + trim_blind);
             check(event_ns >= 0.0 && !locked_seen, "no cal_fail within 5 us, or locked");
-            check(trim == 4'd8, $sformatf("trim %0d at cal_fail", trim));
+            check(trim == 7'd64, $sformatf("trim %0d at cal_fail", trim));
             check(trim_acquire + trim_blind <= 4 * part,
                   $sformatf("%0d trim steps, more than two a band", trim_acquire + trim_blind));
             release dut.ctrl.inwin;
@@ -670,7 +670,7 @@ module logic_tb;
                  event_ns, dut.vctrl, dut.phase_error_ps, trim, trim_acquire + trim_blind);
         check(event_ns >= 0.0, "no cal_fail within 1 us of the enable");
         hold(500.0);
-        check(cal_fail && trim == 4'd8, $sformatf("trim %0d in cal_fail", trim));
+        check(cal_fail && trim == 7'd64, $sformatf("trim %0d in cal_fail", trim));
         write_reg(CTRL, 8'h00);
         write_reg(CTRL, 8'h0B);
         case_start = $realtime;
@@ -697,7 +697,7 @@ module logic_tb;
                      found_band, band, error_now, event_ns, trim);
             check(event_ns >= 0.0 && event_ns <= LOCK_NS,
                   $sformatf("no lock within %0.0f ns of reset", LOCK_NS));
-            check(trim == 4'd8, $sformatf("trim %0d after the retry", trim));
+            check(trim == 7'd64, $sformatf("trim %0d after the retry", trim));
         end
         end_case();
 
@@ -778,7 +778,7 @@ module logic_tb;
         check_lock(TRIM_HOLD, lock_ns);
         read_reg(CTRL, value);
         check(value == 8'h03, $sformatf("CTRL reads %h", value));
-        check(trim == 4'd8 && trim_steps + trim_undos + trim_blind == 0,
+        check(trim == 7'd64 && trim_steps + trim_undos + trim_blind == 0,
               $sformatf("trim moved to %0d", trim));
         check($abs(dut.phase_error_ps - 6.0) < 1.5, $sformatf("settled at %0.2f ps",
                                                               dut.phase_error_ps));
@@ -789,28 +789,28 @@ module logic_tb;
         start(800.0, 0.5, 0.0);
         write_reg(CTRL, 8'h03);
         check_lock(200.0, lock_ns);
-        write_reg(TRIM, 8'hF5);
+        write_reg(TRIM, 8'hB4);
         read_reg(TRIM, value);
-        check(value == 8'h05 && trim == 4'd5, $sformatf("TRIM reads %h", value));
+        check(value == 8'h34 && trim == 7'd52, $sformatf("TRIM reads %h", value));
         hold(1000.0);
-        start_error = 3.0 * dut.P_OVERLAP_PS * dut.P_TRIM_STEP;
-        $display("  error %0.2f ps at code 5, about %0.2f ps expected", dut.phase_error_ps,
+        start_error = 12.0 * dut.P_OVERLAP_PS * dut.P_TRIM_STEP;
+        $display("  error %0.2f ps at code 52, about %0.2f ps expected", dut.phase_error_ps,
                  -start_error);
         check(dut.phase_error_ps < -0.75 * start_error && dut.phase_error_ps > -1.33 * start_error,
-              $sformatf("error %0.2f ps at code 5", dut.phase_error_ps));
+              $sformatf("error %0.2f ps at code 52", dut.phase_error_ps));
         write_reg(CTRL, 8'h00);
         write_reg(CTRL, 8'h03);
         case_start = $realtime;
         clear_watch();
         check_lock(200.0, lock_ns);
-        check(trim == 4'd5, $sformatf("trim %0d after a new search", trim));
+        check(trim == 7'd52, $sformatf("trim %0d after a new search", trim));
         end_case();
 
         // centre sampler 10 ps late, on the window's edge
         begin_case("trim_sampler_10");
         trim_run(0.0, 10.0);
-        check(trim > 4'd8, $sformatf("trim %0d did not follow the early samples", trim));
-        check(trim <= 4'd12, $sformatf("trim %0d beyond its travel of four codes", trim));
+        check(trim > 7'd64, $sformatf("trim %0d did not follow the early samples", trim));
+        check(trim <= 7'd112, $sformatf("trim %0d beyond its travel of twelve coarse steps", trim));
         end_case();
 
         // the same offset applied in lock: the relock cannot reach the window, so the
@@ -831,7 +831,7 @@ module logic_tb;
                  trim_steps + trim_acquire + trim_blind);
         check(event_ns >= 0.0 && !locked_seen, "no cal_fail, or locked at +15 ps");
         check(dut.ctrl.sequencer.retried, "cal_fail without the band retry");
-        check(trim == 4'd8 && trim_acquire + trim_blind == 0,
+        check(trim == 7'd64 && trim_acquire + trim_blind == 0,
               $sformatf("trim %0d in cal_fail after %0d steps", trim, trim_acquire + trim_blind));
         end_case();
 
@@ -844,7 +844,7 @@ module logic_tb;
                  event_ns, band, trim, trim_acquire);
         check(!locked_seen && !pump_in_fail, "locked, or pump on in cal_fail");
         check(dut.ctrl.sequencer.retried, "cal_fail without the band retry");
-        check(trim == 4'd8 && trim_acquire + trim_blind == 0,
+        check(trim == 7'd64 && trim_acquire + trim_blind == 0,
               $sformatf("trim %0d after %0d steps in ACQUIRE", trim, trim_acquire + trim_blind));
         end_case();
 
@@ -888,9 +888,9 @@ module logic_tb;
         @(negedge clk);
         $display("  band retry at %0.1f ns, band %0d to %0d, trim %0d", event_ns, found_band, band,
                  trim);
-        check(trim_acquire == 1 && trim_min == 4'd7, "no single step in ACQUIRE");
+        check(trim_acquire == 1 && trim_min == 7'd60, "no single step in ACQUIRE");
         check(event_ns >= 0.0 && dut.ctrl.sequencer.retried, "no band retry");
-        check(trim == 4'd8, $sformatf("trim %0d after the retry", trim));
+        check(trim == 7'd64, $sformatf("trim %0d after the retry", trim));
         end_case();
 
         // static errors just outside the window, seen in it on one clock of three as jitter at
@@ -942,10 +942,10 @@ module logic_tb;
         window_mask = 64'h0000_0000_0000_000F;
         force dut.ctrl.inwin = window_forced;
         event_ns = $realtime;
-        while (trim != 4'd8 && $realtime - event_ns < 1000.0)
+        while (trim != 7'd64 && $realtime - event_ns < 1000.0)
             @(posedge clk);
         release dut.ctrl.inwin;
-        check(trim == 4'd8, "step not undone");
+        check(trim == 7'd64, "step not undone");
         $display("  undone %0.1f ns after the step", $realtime - event_ns);
         hold(4000.0);
         window_mask = {4{16'b0000_0000_1111_1111}};
@@ -961,7 +961,7 @@ module logic_tb;
         $display("  relocked after %0.1f ns, trim %0d to %0d, %0d steps and %0d undos, error %0.2f ps",
                  event_ns, trim_min, trim_max, trim_steps, trim_undos, dut.phase_error_ps);
         check(trim_undos == 1, $sformatf("%0d undos", trim_undos));
-        check(trim == 4'd8 && trim_min == 4'd7 && trim_steps == 1,
+        check(trim == 7'd64 && trim_min == 7'd60 && trim_steps == 1,
               $sformatf("trim %0d, the undone code tried again", trim));
         check(locked && lock_drops == 0 && !lol && trim_blind == 0, "lock not held");
         end_case();
@@ -970,18 +970,18 @@ module logic_tb;
         begin_case("trim_write_start");
         start(800.0, 0.5, 0.0);
         check_lock(200.0, lock_ns);
-        write_reg(TRIM, 8'h05);
+        write_reg(TRIM, 8'h34);
         clear_trim_watch();
         hold(6000.0);
-        $display("  code 5 written at 0 ps: trim %0d to %0d, ends at %0d with %0.2f ps", trim_min,
+        $display("  code 52 written at 0 ps: trim %0d to %0d, ends at %0d with %0.2f ps", trim_min,
                  trim_max, trim, dut.phase_error_ps);
-        check(trim_max <= 4'd9 && trim >= 4'd6 && locked && lock_drops == 0,
-              $sformatf("trim %0d, at most %0d, from the written 5", trim, trim_max));
+        check(trim_max <= 7'd68 && trim >= 7'd60 && locked && lock_drops == 0,
+              $sformatf("trim %0d, at most %0d, from the written 52", trim, trim_max));
         dut.pd_offset_ps = 20.0;
         case_start = $realtime;
         wait_for(CAL_FAIL, 1'b1, FAIL_NS, event_ns);
         $display("  cal_fail %0.1f ns after a +20 ps error, trim %0d", event_ns, trim);
-        check(event_ns >= 0.0 && trim == 4'd5, "no cal_fail, or the trim not back at 5");
+        check(event_ns >= 0.0 && trim == 7'd52, "no cal_fail, or the trim not back at 52");
         end_case();
 
         // reference absent from reset
@@ -1078,13 +1078,13 @@ module logic_tb;
         #2.1 rst_n = 1'b0;
         #1;
         check(!locked && !lol && !cal_fail && !cp_en && !guard_en && preset && band == 5'd16
-              && trim == 4'd8, "outputs not at their reset values");
+              && trim == 7'd64, "outputs not at their reset values");
         reg_addr = CTRL;
         #1 check(reg_rdata == 8'h0B, $sformatf("CTRL reads %h in reset", reg_rdata));
         reg_addr = STATUS;
         #1 check(reg_rdata == 8'h00, $sformatf("STATUS reads %h in reset", reg_rdata));
         reg_addr = TRIM;
-        #1 check(reg_rdata == 8'h08, $sformatf("TRIM reads %h in reset", reg_rdata));
+        #1 check(reg_rdata == 8'h40, $sformatf("TRIM reads %h in reset", reg_rdata));
         repeat (10) @(posedge clk);
         #1.3 rst_n = 1'b1;
         case_start = $realtime;

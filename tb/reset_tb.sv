@@ -18,7 +18,9 @@ module reset_tb;
     logic [3:0] tq;
     logic       refdiv;
     logic [4:0] band;
-    logic [3:0] trim;
+    logic [6:0] trim;
+    logic [5:0] trim_sink;
+    logic [5:0] trim_replica;
     logic [3:0] pump;
     logic       cp_en;
     logic       preset;
@@ -27,7 +29,7 @@ module reset_tb;
     logic       lol;
     logic       cal_fail;
 
-    logic [27:0] outputs;
+    logic [41:0] outputs;
 
     int unknowns = 0;
     int checks   = 0;
@@ -46,6 +48,8 @@ module reset_tb;
         .refdiv    (refdiv),
         .band      (band),
         .trim      (trim),
+        .trim_sink (trim_sink),
+        .trim_replica (trim_replica),
         .pump      (pump),
         .cp_en     (cp_en),
         .preset    (preset),
@@ -56,7 +60,8 @@ module reset_tb;
     );
 
     // Icarus 13 reads $isunknown of a concatenation as 1, so the outputs are gathered first
-    assign outputs = {reg_rdata, band, trim, pump, cp_en, preset, guard_en, locked, lol, cal_fail};
+    assign outputs = {reg_rdata, band, trim, trim_sink, trim_replica, pump, cp_en, preset, guard_en,
+                      locked, lol, cal_fail};
 
     always #(CLK_HALF) clk = ~clk;
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import logic  # noqa: E402
+from benches.lib import decks  # noqa: E402
 
 CASES = ROOT / "tests/cases/logic"
 
@@ -205,24 +206,25 @@ def test_range_fault_hysteresis_needs_a_pattern(tmp_path, arguments):
 TRIM_TB = CASES / "trim_tb.sv"
 
 TRIM_EXPECTED = {
-    # 48 of 64 late is the least that steps down, 16 the most that steps up
-    "share_64": 7, "share_0": 9, "share_48": 7, "share_47": 8, "share_16": 9, "share_17": 8,
-    "early_look": 8, "clamp_low": 4, "clamp_high": 12,
-    # the first reversal ends the trim, a relock included, until a restore
-    "reversal": 8, "frozen": 8, "reentry": 8, "restore_unfreezes": 7,
+    # 48 of 64 late is the least that steps down, 16 the most that steps up, four codes a step
+    "share_64": 60, "share_0": 68, "share_48": 60, "share_47": 64, "share_16": 68, "share_17": 64,
+    "early_look": 64, "clamp_low": 16, "clamp_high": 112,
+    # the first reversal turns back by single codes, the second ends the trim, a relock
+    # included, until a restore
+    "reversal": 62, "second_reversal": 61, "frozen": 61, "reentry": 61, "restore_unfreezes": 60,
     # four misses in 16 undo a step, whose code is never tried again
-    "undo": 8, "undo_held": 8, "undo_relock": 8, "sparse_no_undo": 6,
-    "misses": 4, "some_misses": 4, "dense_misses": 8,
-    "restore": 8, "restore_travel": 4, "restore_loaded": 5,
-    # 60 then 10 late keeps the later code, 52 then 2 steps back
-    "spread_keep": 7, "spread_back": 8,
-    "unlocked": 8, "disabled": 8, "loaded": 3, "loaded_step": 4,
-    "loaded_low_late": 0, "loaded_high_early": 15, "loaded_high_late": 13, "load_unfreezes": 7,
-    "acquire_down": 7, "acquire_up": 9, "acquire_step_pulses": 1,
-    "acquire_travel": 4, "acquire_travel_steps": 4, "acquire_busy_end": 0,
-    "acquire_few_misses": 7, "acquire_window": 8, "acquire_blind": 8, "acquire_blind_busy": 0,
-    "acquire_pattern": 8, "acquire_pattern_busy": 0, "acquire_reversal": 8,
-    "acquire_reversal_steps": 1, "acquire_disabled": 8,
+    "undo": 64, "undo_held": 64, "undo_relock": 64, "sparse_no_undo": 56,
+    "misses": 36, "some_misses": 36, "dense_misses": 64,
+    "restore": 64, "restore_travel": 16, "restore_loaded": 5,
+    # 2 then 50 late keeps the later code, 10 then 60 steps back
+    "spread_keep": 61, "spread_back": 60,
+    "unlocked": 64, "disabled": 64, "loaded": 3, "loaded_step": 7,
+    "loaded_low_late": 2, "loaded_high_early": 126, "loaded_high_late": 114, "load_unfreezes": 60,
+    "acquire_down": 60, "acquire_up": 68, "acquire_step_pulses": 1,
+    "acquire_travel": 16, "acquire_travel_steps": 12, "acquire_busy_end": 0,
+    "acquire_few_misses": 60, "acquire_window": 64, "acquire_blind": 64, "acquire_blind_busy": 0,
+    "acquire_pattern": 64, "acquire_pattern_busy": 0, "acquire_reversal": 61,
+    "acquire_reversal_steps": 3, "acquire_disabled": 64,
 }
 
 
@@ -253,37 +255,60 @@ def test_trim_catches_a_swapped_sign(tmp_path):
                            "assign want_down   = late_total <= 7'(BATCH - MAJORITY);"),
                           ("assign want_up     = late_total <= 7'(BATCH - MAJORITY);",
                            "assign want_up     = late_total >= 7'(MAJORITY);"))
-    assert results["share_64"] == 9 and results["share_0"] == 7
+    assert results["share_64"] == 68 and results["share_0"] == 60
 
 
 def test_trim_catches_a_swapped_reversal_choice(tmp_path):
     results = broken_trim(tmp_path, ("assign keep_last     = spread_now < spread_before;",
                                      "assign keep_last     = spread_now > spread_before;"))
-    assert results["spread_keep"] == 8 and results["spread_back"] == 7
+    assert results["spread_keep"] == 60 and results["spread_back"] == 61
+
+
+def test_trim_catches_coarse_steps_after_the_reversal(tmp_path):
+    results = broken_trim(tmp_path, ("assign size        = fine ? 7'd1 : 7'(COARSE);",
+                                     "assign size        = 7'(COARSE);"))
+    assert results["reversal"] == 65
 
 
 def test_trim_catches_an_undo_on_one_miss(tmp_path):
     results = broken_trim(tmp_path, ("parameter int         UNDO_MISSES   = 4,",
                                      "parameter int         UNDO_MISSES   = 1,"))
-    assert results["sparse_no_undo"] == 8
+    assert results["sparse_no_undo"] == 64
 
 
 def test_trim_catches_an_acquire_step_without_the_window(tmp_path):
     results = broken_trim(tmp_path, ("assign batch_used  = (seen || inwin) &&",
                                      "assign batch_used  = 1'b1 &&"))
-    assert results["acquire_blind"] < 8
+    assert results["acquire_blind"] < 64
 
 
 def test_trim_catches_a_freeze_cleared_on_relock(tmp_path):
     results = broken_trim(tmp_path, ("                on_trial   <= 1'b0;\n                sampling   <= 1'b0;",
                                      "                on_trial   <= 1'b0;\n                done       <= 1'b0;\n"
                                      "                sampling   <= 1'b0;"))
-    assert results["reentry"] == 7 and results["undo_relock"] < 8
+    assert results["reentry"] != 61 and results["undo_relock"] < 64
 
 
 def test_trim_fails_on_a_missing_module(tmp_path):
     with pytest.raises(logic.BenchError):
         trim_results(tmp_path, [])
+
+
+def test_trim_legs_decode_as_the_benches_set_them(tmp_path):
+    logic.compile_sim(logic.RTL_FILES + [CASES / "trim_decode_tb.sv"], "decode.vvp", tmp_path)
+    text = logic.run_echo([logic.tool("vvp"), "-n", "decode.vvp"], tmp_path, "decode")
+    rows = re.findall(r"^RESULT code=(\d+) trim=(\d+) sink=(\d+) replica=(\d+)$", text, re.M)
+    assert len(rows) == 10
+    for code, trim, sink, replica in rows:
+        assert int(trim) == int(code)
+        assert (int(sink), int(replica)) == decks.trim_legs(int(code))
+    # the middle and one code either side
+    assert decks.trim_legs(64) == (0, 0)
+    assert decks.trim_legs(65) == (1, 0) and decks.trim_legs(63) == (0, 1)
+    assert decks.trim_levels(97) == {**{f"trim{bit}": bit in (0, 5) for bit in range(6)},
+                                     **{f"trimr{bit}": False for bit in range(6)}}
+    with pytest.raises(ValueError):
+        decks.trim_legs(128)
 
 
 # Lock detector

@@ -208,7 +208,7 @@ def test_pump_fails_on_a_reversed_side_or_a_missing_value():
         model.pump_from_output(text, [0.15, 0.35, 0.55])
 
 
-def test_trim_step_from_the_sink_at_codes_8_and_9():
+def test_trim_step_from_the_sink_at_codes_64_and_65():
     # ngspice reports the sink's current out of the held node as negative
     text = "sink_mid = -1.300000e-05\nsink_up = -1.339000e-05\n"
     assert model.trim_step_from_output(text) == pytest.approx(0.03, rel=1e-6)
@@ -227,13 +227,14 @@ def test_trim_step_fails_on_a_wrong_sign_size_or_value(text):
         model.trim_step_from_output(text)
 
 
-def test_pump_deck_steps_the_trim_from_8_to_9():
+def test_pump_deck_steps_the_trim_from_64_to_65():
     deck = model.pump_deck([0.15, 0.35, 0.55], 0.7)
-    assert re.search(r"^Xcp .* trim0 trim1 trim2 trim3 dll_cp$", deck, re.M)
-    levels = dict(re.findall(r"^vtrim(\d) trim\d 0 (\S+)$", deck, re.M))
-    assert levels == {"0": "0", "1": "0", "2": "0", "3": "{vdd}"}
+    assert re.search(r"^Xcp .* trim0 trim1 trim2 trim3 trim4 trim5 trimr0 trimr1 trimr2 trimr3 "
+                     r"trimr4 trimr5 dll_cp$", deck, re.M)
+    levels = dict(re.findall(r"^vtrim(r?\d) trimr?\d 0 (\S+)$", deck, re.M))
+    assert len(levels) == 12 and set(levels.values()) == {"0"}
     after = deck.split("print sink_mid")[1]
-    # one code up, then back to 8 for the pump code steps
+    # one code up, then back to 64 for the pump code steps
     assert re.findall(r"^alter vtrim\d .*$", after, re.M) == ["alter vtrim0 dc=0.7",
                                                              "alter vtrim0 dc=0"]
 
@@ -495,12 +496,13 @@ def test_model_centre_sampler_and_trim(tmp_path):
     assert samplers[2.0][:2] == (1, 1)
     assert samplers[-8.0][:2] == (1, 1)
     assert all(error == pytest.approx(5.0, abs=0.01) for _, _, error in samplers.values())
-    # 50 ps overlap, equal 10 uA sides: code 10 makes the sink 6 % stronger, so
-    # 50 x 0.06 = +3.0 ps; code 6 makes it 6 % weaker, 50 x (1 / 0.94 - 1) = -3.19 ps
+    # 50 ps overlap, equal 10 uA sides: code 66 makes the sink 6 % stronger, so
+    # 50 x 0.06 = +3.0 ps; code 62 makes the source 6 % stronger through the replica's legs,
+    # so -3.0 ps
     errors = {int(code): float(error) for code, error
               in re.findall(r"^TRIM code=(\d+) error_ps=(\S+)", text, re.M)}
-    assert errors[10] == pytest.approx(3.0, abs=0.02)
-    assert errors[6] == pytest.approx(-50 * (1 / 0.94 - 1), abs=0.02)
+    assert errors[66] == pytest.approx(3.0, abs=0.02)
+    assert errors[62] == pytest.approx(-3.0, abs=0.02)
 
 
 def test_model_assertions_fire(tmp_path):

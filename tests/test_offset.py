@@ -182,9 +182,9 @@ def test_code_zero_refuses_no_read_or_a_garbled_one(reads):
 
 # trim walk
 
-def walk(errors, sampler, travel=4):
+def walk(errors, sampler, start=64):
     """Run the walk on an error a code and a sampler threshold, as the bench reads them."""
-    trim = offset.TrimWalk(travel=travel)
+    trim = offset.TrimWalk(start=start)
     code = trim.code
     while code is not None:
         late = int(errors[code] > sampler)
@@ -192,34 +192,49 @@ def walk(errors, sampler, travel=4):
     return trim
 
 
-def test_walk_steps_down_from_late_and_stops_where_late_flips():
-    # +4 ps at code 8 and 1.6 ps a code, sampler at +0.5 ps: late at 8, 7 and 6
-    # (+0.8 ps), early at 5 (-0.8 ps), where the walk stops
-    errors = {code: (4 + 1.6 * (code - 8)) * PS for code in range(16)}
+def test_walk_steps_down_then_back_by_single_codes_to_where_late_flips():
+    # +4 ps at code 64 and 0.4 ps a code, sampler at +0.5 ps: late at 64, 60 and 56
+    # (+0.8 ps), early at 52, then single codes up to 56, where late flips again
+    errors = {code: (4 + 0.4 * (code - 64)) * PS for code in range(128)}
     trim = walk(errors, 0.5 * PS)
-    assert trim.path == [8, 7, 6, 5]
-    assert trim.code == 5 and trim.reason == "reversal"
+    assert trim.path == [64, 60, 56, 52, 53, 54, 55, 56]
+    assert trim.code == 56 and trim.reason == "reversal"
 
 
 def test_walk_steps_up_from_early():
-    errors = {code: (-3 + 1.6 * (code - 8)) * PS for code in range(16)}
+    # -3 ps at code 64, 0.45 ps a code, sampler at -1 ps: late first at 72, early again at 68
+    errors = {code: (-3 + 0.45 * (code - 64)) * PS for code in range(128)}
     trim = walk(errors, -1 * PS)
-    assert trim.path == [8, 9, 10]
+    assert trim.path == [64, 68, 72, 71, 70, 69, 68]
     assert trim.reason == "reversal"
 
 
 def test_walk_stops_after_its_travel():
-    errors = {code: (30 + 1.6 * (code - 8)) * PS for code in range(16)}
+    errors = {code: (30 + 0.4 * (code - 64)) * PS for code in range(128)}
     trim = walk(errors, 0.0)
-    assert trim.path == [8, 7, 6, 5, 4]
+    assert trim.path == list(range(64, 15, -4))
     assert trim.reason == "travel"
-    assert not trim.can_step()
+
+
+def test_walk_stops_at_the_end_of_the_range():
+    errors = {code: 30 * PS for code in range(128)}
+    trim = walk(errors, 0.0, start=10)
+    assert trim.path == [10, 6, 2] and trim.reason == "range"
+    trim = walk({code: -30 * PS for code in range(128)}, 0.0, start=118)
+    assert trim.path == [118, 122, 126] and trim.reason == "range"
+
+
+def test_walk_takes_at_most_a_coarse_step_of_single_codes():
+    trim = offset.TrimWalk()
+    assert [trim.read(flags) for flags in ([1, 1], [0, 0], [0, 0], [0, 0], [0, 0])] == [
+        60, 61, 62, 63, 64]
+    assert trim.read([0, 0]) is None and trim.reason == "travel"
 
 
 def test_walk_holds_on_a_split_read():
     trim = offset.TrimWalk()
     assert trim.read([1, 0]) is None
-    assert trim.code == 8 and trim.reason == "split"
+    assert trim.code == 64 and trim.reason == "split"
     with pytest.raises(ValueError):
         trim.read([1, 1])
 
@@ -312,7 +327,7 @@ def test_read_tail_takes_the_latest_lag_and_never_less_than_half_a_period():
 def test_read_deck_needs_the_power_up_first(tmp_path):
     runner = offset.Runner({"vdd": 0.7})
     with pytest.raises(offset.BenchError, match="power-up"):
-        runner.deck(0, [("read", 8, [0.0], 2, True)], tmp_path, "read")
+        runner.deck(0, [("read", 64, [0.0], 2, True)], tmp_path, "read")
 
 
 def test_read_cycles_needs_every_cycle():
@@ -331,8 +346,8 @@ def stepped_rows(cycles, slope=20e-18 / PS):
 
 
 def test_pairs_average_an_alternating_charge():
-    cycles = offset.schedule([("settle", 8, [0.0], 1, False), ("hold", 8, [0.0], 2, True),
-                              ("stair", 8, [-2 * PS, 3 * PS], 2, True)])
+    cycles = offset.schedule([("settle", 64, [0.0], 1, False), ("hold", 64, [0.0], 2, True),
+                              ("stair", 64, [-2 * PS, 3 * PS], 2, True)])
     rows = stepped_rows(cycles)
     # +-300 aC from one cycle to the next over the staircase
     for index, row in enumerate(rows[3:]):
@@ -345,7 +360,7 @@ def test_pairs_average_an_alternating_charge():
 
 
 def test_pairs_need_whole_pairs_with_the_pump_on():
-    cycles = offset.schedule([("settle", 8, [0.0], 2, False), ("hold", 8, [0.0], 3, True)])
+    cycles = offset.schedule([("settle", 64, [0.0], 2, False), ("hold", 64, [0.0], 3, True)])
     rows = stepped_rows(cycles)
     with pytest.raises(ValueError, match="whole number"):
         offset.pairs(rows, cycles, "hold")
@@ -358,13 +373,14 @@ def test_pairs_need_whole_pairs_with_the_pump_on():
 # deck pieces
 
 def test_schedule_holds_each_skew_for_its_repeats():
-    cycles = offset.schedule([("start", 8, [0.0], 1, True), ("read", 8, [-1 * PS, 1 * PS], 2, True),
-                              ("next", 12, [4 * PS], 2, True)])
+    cycles = offset.schedule([("start", 64, [0.0], 1, True),
+                              ("read", 64, [-1 * PS, 1 * PS], 2, True),
+                              ("next", 68, [4 * PS], 2, True)])
     assert [cycle[0] for cycle in cycles] == ["start"] + ["read"] * 4 + ["next"] * 2
-    assert [cycle[2] for cycle in cycles] == [8] * 5 + [12] * 2
+    assert [cycle[2] for cycle in cycles] == [64] * 5 + [68] * 2
     assert [cycle[1] / PS for cycle in cycles] == pytest.approx([0, -1, -1, 1, 1, 4, 4])
     with pytest.raises(ValueError):
-        offset.schedule([("read", 16, [0.0], 2, True)])
+        offset.schedule([("read", 128, [0.0], 2, True)])
     with pytest.raises(ValueError):
         offset.schedule([])
 
@@ -426,15 +442,15 @@ def test_pump_deck_holds_only_the_pump_and_bias_start():
 class SyntheticRunner(offset.Runner):
     """A seed whose charge is linear in the skew and whose late flips at a threshold.
 
-    The zero at code 8 is zero8, it moves by step a code, the charge slope
-    is slope (the bench's guess of it is 15 aC a ps), and the tap inputs see
-    the source's skew less lead.
+    The zero at code 64 is zero_mid, it moves by step a code, the charge
+    slope is slope (the bench's guess of it is 15 aC a ps), and the tap
+    inputs see the source's skew less lead.
     """
 
-    def __init__(self, zero8, step, sampler, slope=15e-18 / PS, lead=0.8 * PS, swing=0.0):
+    def __init__(self, zero_mid, step, sampler, slope=15e-18 / PS, lead=0.8 * PS, swing=0.0):
         super().__init__({"vdd": 0.7})
-        self.zero, self.slope, self.step, self.lead = 0.0, 15e-18 / PS, 1.6 * PS, 0.8 * PS
-        self.truth = (zero8, step, sampler, slope, lead)
+        self.zero, self.slope, self.step, self.lead = 0.0, 15e-18 / PS, 0.4 * PS, 0.8 * PS
+        self.truth = (zero_mid, step, sampler, slope, lead)
         self.swing = swing
         self.reads = []
 
@@ -442,10 +458,10 @@ class SyntheticRunner(offset.Runner):
         return self.swing, "v(xcp.rep)", 5.0
 
     def read(self, seed, code, skew, folder, tag, lead=None):
-        zero8, step, sampler, slope, true_lead = self.truth
+        zero_mid, step, sampler, slope, true_lead = self.truth
         lead = self.lead if lead is None else lead
         measured = skew + lead - true_lead
-        charge = slope * (measured - zero8 - (code - 8) * step)
+        charge = slope * (measured - zero_mid - (code - 64) * step)
         zero, cut = offset.nearer_zero(measured, charge, self.slope)
         late = int(measured > sampler)
         self.reads.append((code, measured))
@@ -457,39 +473,44 @@ class SyntheticRunner(offset.Runner):
 
 
 def test_seed_walk_steps_down_to_where_late_flips():
-    # +5 ps at code 8, 1.8 ps a code, sampler at +1 ps: late at 8, 7 and 6
-    # (+1.4 ps), early at 5 (-0.4 ps), where the walk stops
-    runner = SyntheticRunner(5 * PS, 1.8 * PS, 1 * PS, slope=17e-18 / PS, lead=0.5 * PS)
+    # +5 ps at code 64, 0.45 ps a code, sampler at +1 ps: late at 64, 60 and 56
+    # (+1.4 ps), early at 52 and on single codes up to 55 (+0.95 ps), late again at 56
+    runner = SyntheticRunner(5 * PS, 0.45 * PS, 1 * PS, slope=17e-18 / PS, lead=0.5 * PS)
     result = runner.measure(3, None)
     assert result["error"] is None
-    assert result["path"] == [8, 7, 6, 5] and result["reason"] == "reversal"
+    assert result["path"] == [64, 60, 56, 52, 53, 54, 55, 56]
+    assert result["reason"] == "reversal"
     assert result["zero"] == pytest.approx(5 * PS, abs=0.1 * PS)
-    assert result["trimmed"] == pytest.approx(-0.4 * PS, abs=0.1 * PS)
-    final = [measured for code, measured in runner.reads if code == 5][-1]
+    assert result["trimmed"] == pytest.approx(1.4 * PS, abs=0.1 * PS)
+    final = [measured for code, measured in runner.reads if code == 56][-1]
     assert abs(final - result["trimmed"]) <= offset.READ_TOLERANCE
+    # code 56, reached again, is not read again for late
+    assert sum(1 for code, _ in runner.reads if code == 56) <= 2
     assert result["cycles"] == 2 * len(runner.reads)
     assert result["cpu"] == pytest.approx(5.0 + 16.0 * len(runner.reads))
 
 
 def test_seed_walk_steps_up_from_early():
-    # -6 ps at code 8 with the sampler at -1 ps: early until code 11 (-0.6 ps)
-    runner = SyntheticRunner(-6 * PS, 1.8 * PS, -1 * PS)
+    # -6 ps at code 64 with the sampler at -1 ps: early until code 76 (-0.6 ps), early
+    # again at 75 (-1.05 ps)
+    runner = SyntheticRunner(-6 * PS, 0.45 * PS, -1 * PS)
     result = runner.measure(4, None)
-    assert result["path"] == [8, 9, 10, 11]
-    assert result["trimmed"] == pytest.approx(-0.6 * PS, abs=0.1 * PS)
+    assert result["path"] == [64, 68, 72, 76, 75]
+    assert result["trimmed"] == pytest.approx(-1.05 * PS, abs=0.1 * PS)
     assert result["sampler"] == pytest.approx(-1 * PS, abs=1.0 * PS)
 
 
 def test_seed_walk_reaches_a_far_zero():
-    # +25 ps at code 8 is two and a half reaches away from the first read
-    runner = SyntheticRunner(25 * PS, 1.8 * PS, 24 * PS)
+    # +25 ps at code 64 is two and a half reaches away from the first read
+    runner = SyntheticRunner(25 * PS, 0.45 * PS, 24 * PS)
     result = runner.measure(5, None)
     assert result["zero"] == pytest.approx(25 * PS, abs=0.1 * PS)
-    assert result["path"] == [8, 7]
+    assert result["path"] == [64, 60, 61, 62]
+    assert result["trimmed"] == pytest.approx(24.1 * PS, abs=0.1 * PS)
 
 
 def test_seed_walk_fails_a_zero_out_of_reach():
-    runner = SyntheticRunner(60 * PS, 1.8 * PS, 0.0)
+    runner = SyntheticRunner(60 * PS, 0.45 * PS, 0.0)
     result = runner.measure(6, None)
     assert "no zero-charge skew" in result["error"]
 
@@ -499,8 +520,8 @@ class CurvedRunner(SyntheticRunner):
 
     def read(self, seed, code, skew, folder, tag, lead=None):
         result = super().read(seed, code, skew, folder, tag, lead)
-        zero8, step, _, slope, _ = self.truth
-        offset_from_zero = result["skew"] - zero8 - (code - 8) * step
+        zero_mid, step, _, slope, _ = self.truth
+        offset_from_zero = result["skew"] - zero_mid - (code - 64) * step
         near = np.clip(offset_from_zero, -1 * PS, 1 * PS)
         charge = slope * (offset_from_zero + near)
         zero, cut = offset.nearer_zero(result["skew"], charge, self.slope)
@@ -508,12 +529,13 @@ class CurvedRunner(SyntheticRunner):
 
 
 def test_seed_walk_brackets_a_zero_where_the_slope_doubles():
-    # +2.3 ps at code 11 (-3.1 ps at code 8, 1.8 ps a code), sampler at +1 ps
-    runner = CurvedRunner(-3.1 * PS, 1.8 * PS, 1 * PS, slope=11e-18 / PS, lead=0.5 * PS)
+    # -3.1 ps at code 64, 0.45 ps a code, sampler at +1 ps: late first at 76 (+2.3 ps),
+    # then single codes down to 73 (+0.95 ps), early again
+    runner = CurvedRunner(-3.1 * PS, 0.45 * PS, 1 * PS, slope=11e-18 / PS, lead=0.5 * PS)
     result = runner.measure(16, None)
-    assert result["path"] == [8, 9, 10, 11]
-    assert result["trimmed"] == pytest.approx(2.3 * PS, abs=0.1 * PS)
-    assert sum(1 for code, _ in runner.reads if code == 11) <= 2
+    assert result["path"] == [64, 68, 72, 76, 75, 74, 73]
+    assert result["trimmed"] == pytest.approx(0.95 * PS, abs=0.1 * PS)
+    assert sum(1 for code, _ in runner.reads if code == 73) <= 2
     assert result["far_reads"] == 0
 
 
@@ -525,34 +547,47 @@ def test_swinging_pump_gives_no_figure():
 
 
 def test_trim_guess_sets_each_leg_as_the_code_does():
-    # at code 8 leg 3 conducts (0.1 V a node) and legs 0 to 2 are off (0.01 V)
-    suffixes = ["", *"abcdefg"]
-    state = {f"xcp.w{bit}{suffix}": (0.1 if bit == 3 else 0.01) + 0.001 * index
-             for bit in range(4) for index, suffix in enumerate(suffixes)}
+    # at code 64 no leg conducts (0.01 V a node), and the base sinks do (0.1 V and up on the
+    # sink's, 0.2 V and up on the replica's)
+    state = {node: 0.01 for bit in range(6) for replica in (False, True)
+             for node in offset.leg_nodes(bit, replica)}
+    for base, level in (("xcp.sn", 0.1), ("xcp.rn", 0.2)):
+        state[base] = level
+        state.update({f"{base}{index}": level + 0.001 * index for index in range(1, 8)})
     state["xpd.upq"] = 0.7
-    guess = offset.trim_guess(state, 0b0111)
-    for index, suffix in enumerate(suffixes):
-        for bit in range(3):
-            assert guess[f"xcp.w{bit}{suffix}"] == pytest.approx(0.1 + 0.001 * index)
-        assert guess[f"xcp.w3{suffix}"] == pytest.approx(0.01 + 0.001 * index)
+    assert len(offset.leg_nodes(0)) == 32 and len(offset.leg_nodes(5, True)) == 8
+    # code 97 puts 33 on the sink: legs 0 and 5, each node from the base at its place
+    guess = offset.trim_guess(state, 97)
+    for index, node in enumerate(offset.leg_nodes(0)):
+        assert guess[node] == pytest.approx(0.1 + 0.001 * min(7, round(index / 4)))
+    for index, node in enumerate(offset.leg_nodes(5)):
+        assert guess[node] == pytest.approx(0.1 + 0.001 * index)
+    assert all(guess[node] == 0.01 for bit in range(1, 5) for node in offset.leg_nodes(bit))
+    assert all(guess[node] == 0.01 for bit in range(6) for node in offset.leg_nodes(bit, True))
+    # code 62 puts 2 on the replica: leg 1 there, from the replica's base
+    guess = offset.trim_guess(state, 62)
+    for index, node in enumerate(offset.leg_nodes(1, True)):
+        assert guess[node] == pytest.approx(0.2 + 0.001 * min(7, round(index / 2)))
+    assert all(guess[node] == 0.01 for bit in range(6) for node in offset.leg_nodes(bit))
     assert guess["xpd.upq"] == 0.7
-    assert offset.trim_guess(state, 8) == state
-    assert state["xcp.w0"] == pytest.approx(0.01)
-    del state["xcp.w3c"]
-    with pytest.raises(ValueError, match="w3c"):
-        offset.trim_guess(state, 12)
+    assert offset.trim_guess(state, 64) == state
+    with pytest.raises(ValueError, match="enables a leg"):
+        offset.trim_guess(state, 60, kept=65)
+    del state["xcp.rn3"]
+    with pytest.raises(ValueError, match="rn3"):
+        offset.trim_guess(state, 63)
 
 
 def test_trim_step_reads_again_beyond_one_reach():
-    # 2.8 ps a code puts code 12 at +11.2 ps, beyond the 10 ps of one read
-    runner = SyntheticRunner(0.0, 2.8 * PS, 0.0)
+    # 0.95 ps a code puts code 76 at +11.4 ps, beyond the 10 ps of one read
+    runner = SyntheticRunner(0.0, 0.95 * PS, 0.0)
     zero, cycles, cpu = runner.trim_step(None)
-    assert zero == pytest.approx(11.2 * PS, abs=0.05 * PS)
-    assert runner.step == pytest.approx(2.8 * PS, abs=0.02 * PS)
-    assert [code for code, _ in runner.reads] == [12, 12] and cycles == 4
+    assert zero == pytest.approx(11.4 * PS, abs=0.05 * PS)
+    assert runner.step == pytest.approx(0.95 * PS, abs=0.01 * PS)
+    assert [code for code, _ in runner.reads] == [76, 76] and cycles == 4
     # a negative step the same way, and one out of every reach
-    runner = SyntheticRunner(0.0, -1.5 * PS, 0.0)
+    runner = SyntheticRunner(0.0, -0.4 * PS, 0.0)
     runner.trim_step(None)
-    assert runner.step == pytest.approx(-1.5 * PS, abs=0.02 * PS)
+    assert runner.step == pytest.approx(-0.4 * PS, abs=0.01 * PS)
     with pytest.raises(ValueError, match="over 40 ps"):
-        SyntheticRunner(0.0, 12 * PS, 0.0).trim_step(None)
+        SyntheticRunner(0.0, 4 * PS, 0.0).trim_step(None)

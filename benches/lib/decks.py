@@ -71,20 +71,34 @@ def band_levels(band, prefix="b"):
 
 # Sink trim code that gives the nominal sink current, as the logic resets it.
 # The logic steps it by TRIM_COARSE codes at most TRIM_TRAVEL times, then by
-# single codes from the first reversal.
+# single codes from the first reversal. Codes above the middle switch legs
+# onto the sink, codes below it onto the replica sink, as rtl/iriedge_ctrl.sv
+# decodes them.
 TRIM_BITS = 7
 TRIM_MID = 64
 TRIM_COARSE = 4
 TRIM_TRAVEL = 12
+TRIM_LEGS = 6
 # stack length of each leg, least significant first
-TRIM_STACKS = (32, 16, 8, 8, 8, 8, 8)
-TRIM_PORTS = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+TRIM_STACKS = (32, 16, 8, 8, 8, 8)
+TRIM_PORTS = " ".join([f"trim{bit}" for bit in range(TRIM_LEGS)]
+                      + [f"trimr{bit}" for bit in range(TRIM_LEGS)])
+
+
+def trim_legs(code):
+    """Legs on the sink and on the replica sink at a code; code 0 gives what code 1 does."""
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
+    if code >= TRIM_MID:
+        return code - TRIM_MID, 0
+    return 0, min(TRIM_MID - code, (1 << TRIM_LEGS) - 1)
 
 
 def trim_levels(code=TRIM_MID, prefix="trim"):
-    if not 0 <= code < 1 << TRIM_BITS:
-        raise ValueError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
-    return {f"{prefix}{bit}": bool(code >> bit & 1) for bit in range(TRIM_BITS)}
+    sink, replica = trim_legs(code)
+    levels = {f"{prefix}{bit}": bool(sink >> bit & 1) for bit in range(TRIM_LEGS)}
+    levels.update({f"{prefix}r{bit}": bool(replica >> bit & 1) for bit in range(TRIM_LEGS)})
+    return levels
 
 
 # Pump current code: the logic's table from the band, and the code of the

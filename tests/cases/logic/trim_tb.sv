@@ -12,9 +12,9 @@ module trim_tb;
     logic       inwin = 1'b1;
     logic [3:0] tq = 4'b1100;
     logic       load = 1'b0;
-    logic [3:0] load_code = 4'd0;
+    logic [6:0] load_code = 7'd0;
     logic       restore = 1'b0;
-    logic [3:0] trim;
+    logic [6:0] trim;
     logic       acquire_busy;
     logic       acquire_step;
 
@@ -71,7 +71,7 @@ module trim_tb;
         @(negedge clk) restore = 1'b0;
     endtask
 
-    task automatic load_now(input logic [3:0] code);
+    task automatic load_now(input logic [6:0] code);
         @(negedge clk) begin load = 1'b1; load_code = code; end
         @(negedge clk) load = 1'b0;
     endtask
@@ -106,11 +106,14 @@ module trim_tb;
         run(0, 2000);
         result("clamp_high");
 
-        // a reversal steps back and ends the trim, through a relock, until a restore
+        // a reversal turns back by single codes, and the next one steps back and ends the
+        // trim, through a relock, until a restore
         restart();
         run(64, 140);
         run(0, 300);
         result("reversal");
+        run(64, 300);
+        result("second_reversal");
         run(0, 600);
         result("frozen");
         @(negedge clk) locked = 1'b0;
@@ -160,22 +163,25 @@ module trim_tb;
         run(64, 300);
         restore_now();
         result("restore");
-        run(64, 1000);
+        run(64, 2000);
         result("restore_travel");
         restart();
-        load_now(4'd5);
+        load_now(7'd5);
         run(64, 140);
         restore_now();
         result("restore_loaded");
 
-        // a reversal keeps the code whose batch was nearer an even split, in both orders
+        // the second reversal keeps the code whose batch was nearer an even split, in both
+        // orders
         restart();
-        run(60, 140);
-        run(10, 300);
+        run(64, 140);
+        run(2, 128);
+        run(50, 300);
         result("spread_keep");
         restart();
-        run(52, 140);
-        run(2, 300);
+        run(64, 140);
+        run(10, 128);
+        run(60, 300);
         result("spread_back");
 
         // no trim out of lock or with the enable bit clear
@@ -190,22 +196,22 @@ module trim_tb;
 
         // a loaded code, then a trial from it
         restart();
-        load_now(4'd3);
+        load_now(7'd3);
         result("loaded");
         run(0, 140);
         result("loaded_step");
 
         // the travel counts from a written code, up to the ends of the code range
         restart();
-        load_now(4'd3);
+        load_now(7'd10);
         run(64, 600);
         result("loaded_low_late");
         restart();
-        load_now(4'd14);
+        load_now(7'd118);
         run(0, 600);
         result("loaded_high_early");
         restart();
-        load_now(4'd14);
+        load_now(7'd118);
         run(64, 140);
         result("loaded_high_late");
 
@@ -213,7 +219,8 @@ module trim_tb;
         restart();
         run(64, 140);
         run(0, 300);
-        load_now(4'd8);
+        run(64, 300);
+        load_now(7'd64);
         run(64, 140);
         result("load_unfreezes");
 
@@ -254,7 +261,7 @@ module trim_tb;
         result("acquire_pattern");
         $display("RESULT acquire_pattern_busy=%0d", busy_cycles);
 
-        // a reversal in ACQUIRE steps back without a new timeout and ends the trim
+        // the second reversal in ACQUIRE steps back without a new timeout and ends the trim
         restart_acquire();
         run(64, 140);
         run(0, 300);

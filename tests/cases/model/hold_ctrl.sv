@@ -11,7 +11,7 @@ module iriedge_ctrl (
   input  logic [3:0] tq,
   input  logic       refdiv,
   output logic [4:0] band,
-  output logic [3:0] trim,
+  output logic [6:0] trim,
   output logic [3:0] pump,
   output logic       cp_en,
   output logic       preset,
@@ -21,7 +21,7 @@ module iriedge_ctrl (
   output logic       cal_fail
 );
   logic [4:0] band_hold = 5'd0;
-  logic [3:0] trim_hold = 4'd8;
+  logic [6:0] trim_hold = 7'd64;
   logic cp_en_hold = 1'b0, preset_hold = 1'b0, guard_hold = 1'b0, locked_hold = 1'b0;
   logic [2:0] state = 3'd0;
 

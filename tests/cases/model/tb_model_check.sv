@@ -9,11 +9,11 @@ module tb_model_check;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [4:0] band;
-  logic [3:0] trim;
+  logic [6:0] trim;
   logic       cp_en, preset, guard_en, locked, lol, cal_fail;
   real ratio, previous;
   real offsets [3] = '{8.0, 2.0, -8.0};
-  logic [3:0] codes [2] = '{4'd10, 4'd6};
+  logic [6:0] codes [2] = '{7'd66, 7'd62};
 
   dll_model dut (.*);
 
@@ -63,14 +63,14 @@ module tb_model_check;
     end
     dut.sampler_offset_ps = 0.0;
 
-    // trim codes 10 and 6 with the loop closed: the sink moves by 3 % a code
+    // trim codes 66 and 62 with the loop closed: the sink moves by 3 % a code
     dut.ctrl.cp_en_hold = 1'b1;
     foreach (codes[k]) begin
       dut.ctrl.trim_hold = codes[k];
       repeat (200) @(dut.t0_tick);
       $display("TRIM code=%0d error_ps=%.4f", codes[k], dut.phase_error_ps);
     end
-    dut.ctrl.trim_hold = 4'd8;
+    dut.ctrl.trim_hold = 7'd64;
     dut.ctrl.cp_en_hold = 1'b0;
 
     // locked raised far from lock must fire
