@@ -984,9 +984,9 @@ def summary(result):
     sampler = ("unbracketed" if result["sampler"] is None
                else f"{result['sampler'] / PS:+.1f} ps (+-{result['sampler_width'] / 2 / PS:.1f})")
     return (f"seed {result['seed']:2d}: {result['zero'] / PS:+6.2f} ps at code "
-            f"{decks.TRIM_MID}, sampler {sampler}, codes {path} ps, stops at {result['code']} ({result['reason']}) "
-            f"with {result['trimmed'] / PS:+6.2f} ps; {result['decks']} decks, "
-            f"{result['cycles']} cycles, {result['cpu']:.0f} s")
+            f"{decks.TRIM_MID}, sampler {sampler}, codes {path} ps, stops at {result['code']} "
+            f"({result['reason']}) with {result['trimmed'] / PS:+6.2f} ps; "
+            f"{result['decks']} decks, {result['cycles']} cycles, {result['cpu']:.0f} s")
 
 
 def write_table(path, results):
@@ -1038,8 +1038,8 @@ def main():
     settle = pool.call(lambda seed, folder: runner.power_up(folder), 0)
     slew_gap = max(abs(value) for value in settle["slews"].values())
     spice.log(f"nominal power-up: {settle['zero'] / PS:+.2f} ps at code {decks.TRIM_MID}, "
-              f"hold drift {settle['drift'] / PS:+.2f} ps, tap input slews within {100 * slew_gap:.1f} % "
-              f"of the stage's, {len(runner.state)} node voltages kept")
+              f"hold drift {settle['drift'] / PS:+.2f} ps, tap input slews within "
+              f"{100 * slew_gap:.1f} % of the stage's, {len(runner.state)} node voltages kept")
 
     # trim step on the nominal devices, for the first guess at each new code
     zero_far, far_cycles, far_cpu = pool.call(lambda seed, folder: runner.trim_step(folder), 0)

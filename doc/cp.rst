@@ -39,10 +39,13 @@ Ports
    * - ``vctrl``
      - inout
      - control voltage on the loop capacitor
-   * - ``trim0`` .. ``trim3``
+   * - ``trim0`` .. ``trim5``
      - input
-     - static CMOS levels, the sink trim code with ``trim0`` the LSB. Code 8 gives the nominal
-       sink current.
+     - static CMOS levels, the legs added to the sink, ``trim0`` the LSB (see Sink trim)
+   * - ``trimr0`` .. ``trimr5``
+     - input
+     - static CMOS levels, the legs added to the replica sink, ``trimr0`` the LSB. With every
+       trim input low the pump is at its nominal balance.
 
 Each of ``up``, ``upb``, ``dn`` and ``dnb`` drives 5 or 6 fins of gate, within the 8 fins that
 the detector outputs can drive. ``vbcp`` drives only gates.
@@ -62,15 +65,15 @@ Operation
                      |  |        |               |        servo out -- vbp
      da --[Mdn 5]----+  +---[Mdd 4]-- db   vdd --[Mrsn 5]  Cm from vbp to rep
              | sn                |               | rn
-     vbcp --[Msn 8x24] + trim legs   follower    vbcp --[Mrn 8x24 + leg]
+     vbcp --[Msn 8x32] + trim legs   follower    vbcp --[Mrn 8x32] + trim legs
              |             b = vctrl, out = dump |
             vss                                 vss
 
 The sinks are stacks of eight devices on ``vbcp``, the gate of the bias block's 2 x 8-fin diode.
-The main sink is a base stack ``Msn`` of eight 24-fin devices, 0.75 Icp, and four trim legs
-behind static switches, which add 0 to 15 steps of Icp/32 (see Sink trim). The replica sink
-``Mrn`` copies the base stack and the mid code's leg with its switch held on, so at code 8 the
-main sink is an exact copy of the replica. The source ``Msp`` is a stack of four 96-fin PMOS
+The main sink ``Msn`` and the replica sink ``Mrn`` are alike, eight 32-fin devices carrying
+Icp, and each has six trim legs behind static switches, which add 0 to 63 steps of Icp/128
+(see Sink trim). With no leg switched on the main sink is an exact copy of the replica. The
+source ``Msp`` is a stack of four 96-fin PMOS
 whose gate ``vbp`` is set by the servo amplifier. The replica branch repeats the source, the sink and the two conducting
 switches, and the servo holds its middle node ``rep`` at ``vctrl``. The replica source then
 carries exactly the replica sink current at the actual ``vctrl``, and the main source, which sees
@@ -127,12 +130,28 @@ side, so the two detector paths must be built alike.
 Sink trim
 ---------
 
-Each trim leg is a stack of eight NMOS on ``vbcp`` behind an NMOS switch driven by one trim bit.
-The legs have 1, 2, 4 and 8 fins a device, so a leg carries 1, 2, 4 or 8 steps of Icp/32 and the
-sink current moves by 3.1 % of Icp a code. The replica is not trimmed, so the servo keeps the
-source where it was and the code moves the balance of source and sink. A higher code gives more
-sink current, which the loop answers with a wider ``up`` pulse, so the static phase error (t5
-after t0) grows with the code.
+Each trim leg is a stack of NMOS on ``vbcp`` behind an NMOS switch driven by one trim input.
+The six legs carry Icp/128, Icp/64, Icp/32, Icp/16, Icp/8 and Icp/4. The four largest are
+stacks of eight with 1, 2, 4 and 8 fins a device, like the sinks. A fin is the least width, so
+the two smallest are 1-fin stacks of 32 and 16, which carry a quarter and a half of the 1-fin
+stack of eight. The same six legs sit on the main sink (``trim0`` to ``trim5``) and on the
+replica sink (``trimr0`` to ``trimr5``).
+
+A leg on the main sink raises the sink current. A leg on the replica sink raises the replica
+current, and the servo raises the source to match it, so the main sink is weaker against the
+source by the same share. A stronger sink is answered by the loop with a wider ``up`` pulse, so
+the static phase error (t5 after t0) grows with the sink legs and falls with the replica legs.
+The control logic holds a 7-bit code and decodes it (see the control logic's guide). Code 64
+switches no leg, a code above 64 switches code - 64 steps onto the main sink, and a code below
+64 switches 64 - code steps onto the replica, so one code moves the balance by Icp/128 (0.78 %)
+over the whole range. Code 0 switches what code 1 does, because the replica's legs reach 63.
+
+Near code 64 only the small legs switch. A binary trim whose middle code turns its largest leg
+on puts that leg's mismatch at the middle, where most seeds end their walk, and in the offset
+bench on the 7-bit binary sink trim of 08fa987 at ss_hot seed 1 moved by 3.1 ps between codes
+63 and 64 against 0.62 ps a code nominal (see the failure notes). With the sign-magnitude
+decode the largest step that switches two legs at once within ten codes of the middle is the
+one from 8 to 16 steps (1 and 2-fin legs against the 2-fin leg).
 
 .. list-table::
    :header-rows: 1
@@ -142,27 +161,26 @@ after t0) grows with the code.
      - tt
      - ss_hot
      - ff_cold
-   * - 0
-     - -24.9 %
-     - -24.8 %
-     - -25.0 %
-   * - 7
-     - -3.1 %
-     - -3.1 %
-     - -3.1 %
-   * - 9
-     - +3.1 %
-     - +3.1 %
-     - +3.1 %
-   * - 15
-     - +21.8 %
-     - +21.6 %
-     - +21.8 %
+   * - 0, 1
+     - TRIM_TABLE_0
+     - TRIM_TABLE_0S
+     - TRIM_TABLE_0F
+   * - 63
+     - TRIM_TABLE_63
+     - TRIM_TABLE_63S
+     - TRIM_TABLE_63F
+   * - 65
+     - TRIM_TABLE_65
+     - TRIM_TABLE_65S
+     - TRIM_TABLE_65F
+   * - 127
+     - TRIM_TABLE_127
+     - TRIM_TABLE_127S
+     - TRIM_TABLE_127F
 
-The table gives the main sink current against the source, both at 0.35 V and 20 uA with nominal
-devices, from one DC operating point a code (the pump bench's deck with its trim sources
-stepped). Every step of the 16 codes lies between 3.0 and 3.2 %. The control logic sets the
-code (see the control logic's guide).
+The table gives the main sink current less the source, over the source, at 0.35 V and 20 uA
+with nominal devices, from one DC operating point a code (the pump bench's deck with its trim
+sources stepped through the 128 codes, on 0bce149). TRIM_TABLE_STEPS
 
 Pump code
 ---------
@@ -240,17 +258,15 @@ Sizes
    * - Device
      - Size
      - Reason
-   * - ``Msn``
-     - 8 x 24 fins
-     - 0.75 Icp from the 2 x 8-fin bias diode, so that the trim covers -25 to +22 % of Icp about
-       the mid code. Stacks of eight give the sinks twelve to sixteen times the diode's area.
+   * - ``Msn``, ``Mrn``
+     - 8 x 32 fins
+     - Icp from the 2 x 8-fin bias diode. Stacks of eight give the sinks sixteen times the
+       diode's area.
    * - trim legs
-     - 8 x 1, 2, 4 and 8 fins
-     - Icp/32, Icp/16, Icp/8 and Icp/4, behind 2, 4, 8 and 16-fin switches, about 15 mV each
-       at 60 uA, so the legs keep their headroom at 0.15 V
-   * - ``Mrn``
-     - 8 x 24 fins and a copy of the code-8 leg
-     - the main sink at the mid code, device for device
+     - 32 x 1, 16 x 1, 8 x 1, 2, 4 and 8 fins
+     - Icp/128 to Icp/4, behind 2, 2, 2, 4, 8 and 16-fin switches, about 15 mV at the two
+       largest at 60 uA, so the legs keep their headroom at 0.15 V. A copy of every leg sits on
+       the replica sink.
    * - ``Msp``, ``Mrp``
      - 4 x 96 fins, stacked
      - 384 fins for 4 % mismatch sigma in weak inversion. The devices are alike, because a
@@ -633,5 +649,5 @@ against the architecture's 2.5 %, and the follower's offset a sigma of 4.7 to 5.
 The servo's offset (26 mV sigma, 31.5 mV at tt with the diode loads) moves the match by under
 0.4 %, because the replica source and sink both see it. The pump alone, pulsed with 51 ps pulses
 like the PFD overlap (the bench's pulsed deck run outside the bench with the mismatch of each of 20
-seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, of which the sink trim takes
-out up to four codes (about 7 ps at tt).
+seeds), gives a static error of 2.75 ps sigma and 8.6 ps worst at tt, which the sink trim takes
+out (see Sink trim).

@@ -1196,3 +1196,15 @@ held noise decks found no point by source stepping, with or without a smaller gm
 gmin stepping completed now passes the singular matrices that it went past, and only those
 (tests in ``tests/test_spice_log.py``), and the kick and zero runs take the same start. The
 model bench then ran at every corner on 86f64d1.
+
+Binary sink trim with its largest leg at the middle code
+--------------------------------------------------------
+A 7-bit binary sink trim (legs of Icp/128 to Icp/2 on the sink, base sink at 0.5 Icp, middle code
+64 with only the Icp/2 leg on, at 08fa987) gave the offset bench at ss_hot a nominal step of
+0.69 ps a code, but seed 1 read -2.30 ps at code 60, -0.12 ps at code 63 and +2.98 ps at code 64,
+so the step from 63 to 64 was 3.1 ps against 0.62 ps a code nominal, and its walk stopped at
+code 64 with +2.98 ps (the run was stopped after two seeds). At code 64 the Icp/2 leg replaces
+the six smaller ones, and its mismatch against theirs (about four codes of sigma from 1 to 16-fin
+stacks of eight) falls at the middle code, where the walks of most seeds end. Fix: the trim is
+sign-magnitude. Code 64 switches no leg, codes above it switch legs onto the sink and codes below
+it the same legs onto the replica sink, so near the middle only the small legs switch.

@@ -5,7 +5,7 @@ The control logic calibrates the DLL and watches its lock. It runs on ``clk`` at
 asynchronous to the reference, and is written in synthesisable SystemVerilog under ``rtl/``. It
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
-pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
+pattern agree. In lock it steps a 7-bit trim of the pump's balance until the centre sampler
 of the detector reads t5 on t0, and it uses the same trim during acquisition when the loop
 reaches the edge of the window without lock. It refuses a reference outside 640 to 800 MHz, the range
 the IP is specified for. Every input from the phase detector passes two flops before use.
@@ -70,10 +70,16 @@ Ports
    * - ``band[4:0]``
      - out
      - bank code, a larger code gives a longer delay
-   * - ``trim[3:0]``
+   * - ``trim[6:0]``
      - out
-     - sink-current trim of ``dll_cp`` (``trim0`` to ``trim3``), 8 is the nominal sink and a
-       larger code a stronger sink
+     - trim code, 64 is the nominal balance and a larger code a stronger sink
+   * - ``trim_sink[5:0]``
+     - out
+     - legs on the sink of ``dll_cp`` (``trim0`` to ``trim5``), code - 64 above 64 and 0 below
+   * - ``trim_replica[5:0]``
+     - out
+     - legs on the replica sink of ``dll_cp`` (``trimr0`` to ``trimr5``), 64 - code below 64
+       (63 at code 0) and 0 from 64 up
    * - ``pump[3:0]``
      - out
      - pump current code of ``dll_bias`` (``pc0`` to ``pc3``), from the band one clock later
@@ -114,8 +120,8 @@ Registers
      - 0x00
    * - 3
      - TRIM
-     - 3:0 trim code, loaded on write
-     - 8
+     - 6:0 trim code, loaded on write
+     - 64
    * - 4
      - PUMP
      - 3:0 pump current code of the present band (read only)
@@ -278,9 +284,10 @@ Sink-current trim
 
 The pump's up and down currents are matched by its replica, but the mismatch of the source and
 sink devices is left over, and it turns into a static phase error of the mismatch times the PFD
-overlap. ``trim_ctl`` nulls that error in lock. Each code step raises or lowers the sink current
-by about 3 % of Icp, while the replica branch stays at the nominal code, so the balance of source
-and sink moves. At the typical overlap of 54 ps a step moves the error by about 1.7 ps.
+overlap. ``trim_ctl`` nulls that error in lock. It holds a 7-bit code, and each code moves the
+balance of source and sink by Icp/128 (0.78 %): a code above 64 adds legs to the sink, a code
+below it adds legs to the replica sink, whose current the servo copies into the source (see the
+charge pump's guide). At the typical overlap of 54 ps a code moves the error by about 0.42 ps.
 
 The sign is taken from ``late``, which the detector drives from its centre sampler (``Xlate`` in
 ``dll_pd``), whose threshold the PD bench places within 0.5 ps of t0. The window flops that make
@@ -304,12 +311,21 @@ high is not used, so the trim never moves while the window stays shut (``vctrl``
 static error wholly outside the window). A seed whose error before the trim lies wholly outside
 the window is a calibration failure, which the detector's matching must prevent.
 
+The trim steps four codes at a time until the first reversal, a batch whose majority points
+against the previous step. From there it steps one code at a time back toward the code before
+the reversal, at most four codes, so the walk covers the reach of the coarse steps in the time
+of few trials and ends within one code of the centre sampler.
+
 .. list-table::
    :header-rows: 1
 
    * - Count
      - Value
-   * - travel, in steps from the start code
+   * - coarse step, in codes
+     - 4
+   * - travel, in coarse steps from the start code
+     - 12
+   * - travel after the first reversal, in single codes
      - 4
    * - misses that discard a batch in TRACK
      - 16 of 64
@@ -321,14 +337,14 @@ the window is a calibration failure, which the detector's matching must prevent.
 The trim ends at the first of these events, and then holds its code through any loss of lock and
 relock until the start code is restored:
 
-- the first reversal, a batch whose majority points against the previous step
+- the second reversal, a batch whose majority points against the previous single-code step
 - an undo in TRACK
-- a batch that asks for a step when the travel is spent or the code is at 0 or 15
+- a batch that asks for a step when the travel is spent or the step would leave codes 0 to 127
 
-At a reversal the code settles on whichever of the last two codes gave a late count nearer an
-even split (32 of 64). With jitter on the loop the count tells which code is nearer zero error. A
-tie steps back to the code before the last step. The model has no jitter, so its counts are 64
-or 0 and always tie.
+At the second reversal the code settles on whichever of the last two codes gave a late count
+nearer an even split (32 of 64). With jitter on the loop the count tells which code is nearer
+zero error. A tie steps back to the code before the last step. The model has no jitter, so its
+counts are 64 or 0 and always tie.
 
 Tracking
 ~~~~~~~~
@@ -336,12 +352,14 @@ Tracking
 In TRACK a batch with fewer than 16 misses is used, so a loop that holds its lock under jitter
 near the window edge still completes its batches. A step is undone when 4 of the last 16 samples
 after it miss the window, well before the lock detector's 8, so a step that moves the error out
-of the window costs no loss of lock. Because the undo ends the trim, the undone code is never
-tried again, a relock included. Jitter that gives 4 misses in 16 after a correct step also undoes
-it, which ends the trim short of its best code but never outside the window.
+of the window costs no loss of lock. An undo takes back the step's own size, four codes or one.
+Because the undo ends the trim, the undone code is never tried again, a relock included. Jitter
+that gives 4 misses in 16 after a correct step also undoes it, which ends the trim short of its
+best code but never outside the window.
 
-Four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static
-error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
+Twelve coarse steps are about 20 ps at tt, 33 ps at ss_hot and 17 ps at ff_cold (the offset
+bench's nominal step a code, see Known problems of the offset bench's guide), beyond the worst
+seed's error before the trim at each corner.
 
 Acquisition
 ~~~~~~~~~~~
@@ -351,23 +369,23 @@ the late majority. One miss is enough, because the loop is not locked, so misses
 near the window edge are keeping it out of TRACK. Each step restarts the ACQUIRE timeout, and the
 timeout waits while a batch that has seen the window is running, so the batch can end in a step.
 A static error just beyond the window, which jitter brings into it from time to time, is brought
-inside during acquisition, and the trim in TRACK goes on from there with the travel that is
-left. Because the trim has four steps at most and ends at its first reversal, ACQUIRE lasts at
-most about 2.6 us longer than its timeout.
+inside during acquisition by one coarse step, and the trim in TRACK goes on from there with the
+travel that is left. Because the trim has sixteen steps at most, ACQUIRE lasts at most about
+10 us longer than its timeout, but only while every batch both sees and misses the window.
 
 Code and timing
 ~~~~~~~~~~~~~~~
 
-The start code is 8 after reset, or the code last written to TRIM. The start code and the whole
+The start code is 64 after reset, or the code last written to TRIM. The start code and the whole
 travel are restored at every band retry and at ``cal_fail``, so a retried band starts from the
 same code as the first, and a failed calibration leaves no trim behind. A loss of lock, a relock
 and a cleared enable bit keep the code, the travel left and whether the trim has ended. A write
 to TRIM loads a code at any time, makes it the start code, and starts the travel afresh. With the
 trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
 
-A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
-3.2 us after lock. The first trial in ACQUIRE ends 128 cycles into it, after the loop has locked
-at 65, so the trim does not change the lock time.
+A step takes 128 cycles (640 ns), so a static error of 6 ps at tt is trimmed in about four coarse
+and up to four single-code trials, or 5.1 us after lock. The first trial in ACQUIRE ends 128
+cycles into it, after the loop has locked at 65, so the trim does not change the lock time.
 
 Reference monitor
 -----------------
@@ -428,15 +446,19 @@ must hold the fault after the first out, and out, in, in clears it on the second
 the 64th sample and 11 of 16 never lock, a good batch starts the wait on lock and a failed one
 ends it, 7 misses in 16 keep lock, 8 lose it on the eighth, and one sample off 0011 loses it at
 once. Copies that lock on 11 of 16 or on three batches are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
-holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
-late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
+holds, each step four codes), to the end of the travel, through the first reversal, which turns
+to single codes, and the second in both orders of batch counts (2 then 50 late keeps the later
+code, 10 then 60 steps back) and a relock after it, an undo on 4 misses in 16
 that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
 batch (the first two step, the last is discarded), restores of the reset and of a written start
 code, a cleared enable bit, loaded codes, and the steps in ACQUIRE (a step on a batch that saw and
 missed the window, none on a batch wholly in or wholly out of the window or off 0011, no hold of
 the timeout without the window, and a reversal that ends the trim). They check that copies with
-the two majorities swapped, with the reversal choice swapped, with an undo on a single miss, with
-ACQUIRE steps that ignore the window and with a reversal forgotten at a relock are caught.
+the two majorities swapped, with the reversal choice swapped, with coarse steps after the first
+reversal, with an undo on a single miss, with ACQUIRE steps that ignore the window and with a
+reversal forgotten at a relock are caught. A further case writes ten codes from 0 to 127 through TRIM
+into ``iriedge_ctrl`` and checks the sink and replica legs against the decode that the benches
+use.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the

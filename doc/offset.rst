@@ -18,7 +18,8 @@ Only the blocks that set the static error are in the deck:
   reset and clear paths, the ``late`` and window samplers and the ``up`` and ``dn`` output gates,
 - the tap samplers ``dll_sample``, with ``t1`` to ``t4`` held at the locked pattern (0011),
   because their clocks load the t0 drivers ``c0s`` and ``c0w``,
-- the pump ``dll_cp`` with its replica servo and dump follower, its enable and its 4-bit trim,
+- the pump ``dll_cp`` with its replica servo and dump follower, its enable and its trim legs
+  on the sink and the replica sink, set from the 7-bit trim code as the logic decodes it,
 - the bias block ``dll_bias``, which makes ``vbcp`` for the pump,
 - the t0 and t5 tap buffers ``dll_tap``.
 
@@ -108,10 +109,10 @@ and the tap buffers are held at them (``.ic``), so the detector starts in its se
 The pump and the bias block take them only as a first guess (``.nodeset``), so a seed's servo and
 follower start at their own balance, not at the nominal one. Holding every node left some seeds
 ringing or creeping for tens of cycles (design failures), and a guess for every node left the dump
-node 25 mV off and 9.7 fC in the first cycle. Where a read runs at a code other than 8, each trim
-leg that the code turns on starts from the voltages of the leg that conducts at code 8, and each leg
-that it turns off from those of an open leg, because the operating point otherwise falls back on
-gmin stepping.
+node 25 mV off and 9.7 fC in the first cycle. Where a read runs at a code other than 64, where no leg
+conducts, each trim leg that the code turns on starts from the voltages of the base sink beside
+it, node by node at the same place down the stack, because the operating point otherwise falls
+back on gmin stepping.
 
 The first cycle from that start lies within about 1 aC of the settled charge for most seeds, but up
 to 8 aC away for some, so every read keeps one start cycle before its pair. In ten-cycle decks from
@@ -134,7 +135,7 @@ Pump settling check
 -------------------
 
 Before its reads every seed's pump and bias block run alone for 80 ns with the pump idle (``up``
-and ``dn`` low, ``vctrl`` held, code 8, 50 ps step, 10 ps where that stops), from the nominal
+and ``dn`` low, ``vctrl`` held, code 64, 50 ps step, 10 ps where that stops), from the nominal
 voltages. A seed whose ``rep``, ``dump`` or servo output ``vbp`` in the pump still swings by more
 than 0.5 mV peak to peak over the last 10 ns has no operating point to read, because its servo or
 follower oscillates. It gets no static error, the bench prints its swing in the run's table and
@@ -146,11 +147,14 @@ than 100 samples in the span or a wave that is not finite there.
 Trim walk
 ---------
 
-For each seed the bench steps the trim code as the logic does: from the reset code 8, one code a
-step toward the side that the centre sampler's ``late`` shows (late steps the code down), at most
-four steps, and never past the first reversal. ``late`` is read at the zero-charge skew of every
-code that the walk reaches, and the walk stops at the code where ``late`` flips. The error there
-is the seed's error after the trim. It is always a measured zero, never a predicted one.
+For each seed the bench steps the trim code as the logic does: from the reset code 64, four
+codes a step toward the side that the centre sampler's ``late`` shows (late steps the code down),
+at most twelve steps, then from the first reversal one code a step back, at most four codes.
+``late`` is read at the zero-charge skew of every code that the walk reaches, and the walk stops
+at the second reversal, the code where ``late`` flips back. The error there is the seed's error
+after the trim. It is always a measured zero, never a predicted one. A code that the single-code
+steps reach again keeps its first reads, as the logic's batch there reads the same ``late``
+without jitter.
 
 Every read is one deck at one code and one skew: a start cycle, then two cycles whose mean charge
 gives the zero, with ``late`` on every cycle. Each cycle's charge window runs from half a period
@@ -173,12 +177,12 @@ six times in the CI run of 183cab3.
 
    * - Read
      - Skew asked for at the tap inputs
-   * - first at code 8
+   * - first at code 64
      - the nominal zero-charge skew
    * - again at the same code
      - the zero from the code's reads so far, moved at most 10 ps
    * - first at a new code
-     - the last code's zero plus the nominal trim step
+     - the last code's zero plus the nominal trim step times the codes between them
    * - again at the stop code
      - the zero from the code's reads so far
 
@@ -193,14 +197,14 @@ that close. Two reads of
 ``late`` that disagree stop the walk, as a batch without a majority leaves the logic's code in
 place.
 
-The nominal trim step is the nominal zero at code 12 less the one at code 8, divided by four
-(``trim_step_ps``). Code 12 is read first at the code-8 zero and again while the zero lies beyond
+The nominal trim step is the nominal zero at code 76 less the one at code 64, divided by twelve
+(``trim_step_ps``). Code 76 is read first at the code-64 zero and again while the zero lies beyond
 that read's 10 ps.
 
 The sampler's threshold lies between the highest skew at which ``late`` read 0 and the lowest at
 which it read 1, over all the cycles of the seed. ``sampler_offset_sigma_ps`` is taken over the
 seeds where that bracket is at most 3 ps wide, and ``sampler_bracketed_seeds`` counts them. The
-walk's reads cluster near each code's zero, so a seed whose walk ends after four steps without a
+walk's reads cluster near each code's zero, so a seed whose walk ends on its travel without a
 flip has no bracket.
 
 Figures
@@ -220,9 +224,9 @@ Figures
    * - ``spe_sigma_ps``
      - standard deviation over the seeds after the trim
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
-     - the same at code 8
+     - the same at code 64
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
-     - nominal devices at code 8 and after the walk
+     - nominal devices at code 64 and after the walk
    * - ``sampler_offset_sigma_ps``, ``sampler_bracketed_seeds``
      - the ``late`` sampler's threshold over the seeds
    * - ``trim_step_ps``
@@ -238,7 +242,7 @@ Figures
      - mean cycles of a measured seed's reads, and mean CPU of the settling check
 
 The run folder also holds ``offset_table.csv``, one row for the nominal devices (seed 0) and each
-seed, with the error at code 8, the sampler bracket, the codes walked with their zeros and
+seed, with the error at code 64, the sampler bracket, the codes walked with their zeros and
 ``late`` reads, the stop and its reason, the settling check's swing, the CPU and, for a seed
 without a figure, the reason.
 
