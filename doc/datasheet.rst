@@ -60,10 +60,11 @@ Pins
    * - ``band0`` to ``band4``
      - in
      - bank code, a larger code gives a longer delay
-   * - ``trim0`` to ``trim3``
+   * - ``trim0`` to ``trim5``, ``trimr0`` to ``trimr5``
      - in
-     - sink-current trim of the pump, code 8 is the nominal sink and each code moves it by
-       3.1 % of the pump current
+     - trim legs of the pump on the sink and on the replica sink (which raises the source), each
+       step 0.78 % of the pump current. All low is the nominal balance. The logic decodes them
+       from its 7-bit trim code
    * - ``pc0`` to ``pc3``
      - in
      - pump current code, Icp is (4 + code) / 8 of the code-4 current. The logic sets it from

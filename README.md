@@ -12,8 +12,9 @@ the band that brackets the period, closes the loop and declares lock from the de
 window and tap pattern. A current-summing combiner merges the rising and falling edges of the
 five taps into ten edges a period, and an AC-coupled CML-to-CMOS buffer, biased at its own
 trip point, drives the output. A 5-bit capacitor
-bank in every stage selects the band. A replica-matched charge pump with a 4-bit trim of its sink
-current, stepped by the logic from the detector's centre sampler, nulls the pump's own mismatch.
+bank in every stage selects the band. A replica-matched charge pump with a 7-bit trim of its balance
+(legs of Icp/128 to Icp/4 on the sink or on the replica sink), stepped by the logic from the
+detector's centre sampler, nulls the static error that mismatch leaves.
 Part of the starve current follows the supply (`Rcomp`) so that neighbouring logic moving the
 supply moves the stage delay less (see `signoff/pending` for the rows still open).
 
@@ -27,7 +28,7 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
                            | up, dn        | late, inwin, tq1..tq4, refdiv
                          [CP] -> vctrl -[loop capacitor, V-I bias]-> vbn, vbp, vbcp
  clk 200 MHz -> [logic: sequencer, band search, lock detection, reference monitor, registers]
-                           -> band[4:0], trim[3:0], pump[3:0], cp_en, preset, guard_en; locked, lol, cal_fail
+                           -> band[4:0], trim legs (6 + 6), pump[3:0], cp_en, preset, guard_en; locked, lol, cal_fail
 ```
 
 ## Results
