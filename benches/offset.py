@@ -734,7 +734,10 @@ class Runner:
             starts.append((label, offset_deck(setup, varied, names, cycles, probe,
                                               trim_guess(self.state, cycles[0][2]),
                                               guided=True, tail=self.tail)))
-        text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}")
+        # A code far from the middle can meet a singular matrix at the source
+        # stack on the way through gmin stepping (seed 16 at code 50 at ss_hot),
+        # which the stepping then completes.
+        text, _ = seeds.run_starts(folder, name, starts, f"seed {seed}", stepped=True)
         data = waves.load(folder / probe)
         rows = read_cycles(data, len(cycles), self.vdd, [cycle[3] for cycle in cycles])
         return rows, cycles, cpu_seconds(text)

@@ -128,6 +128,19 @@ def test_run_starts_raises_the_last_failure(tmp_path, monkeypatch):
         seeds.run_starts(tmp_path, "deck", [])
 
 
+def test_run_starts_passes_a_completed_gmin_step_only_when_asked(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck, folder, name, stepped=False):
+        calls.append((name, stepped))
+        return "ran"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    seeds.run_starts(tmp_path, "deck", [("plain", "first")])
+    seeds.run_starts(tmp_path, "deck", [("plain", "first")], stepped=True)
+    assert calls == [("deck", False), ("deck", True)]
+
+
 def test_worker_count_from_the_environment(monkeypatch):
     monkeypatch.setenv("IRIEDGE_WORKERS", "3")
     assert seeds.worker_count() == 3

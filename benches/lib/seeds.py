@@ -62,7 +62,7 @@ class SeedRunner:
         return [results[seed] for seed in seeds]
 
 
-def run_starts(folder, name, starts, label="deck"):
+def run_starts(folder, name, starts, label="deck", stepped=False):
     """Run the first of several starts of one deck that ngspice completes.
 
     starts holds (description, deck text) in the order to try. The ngspice
@@ -71,13 +71,17 @@ def run_starts(folder, name, starts, label="deck"):
     output holds an ngspice error line. Only the last start's failure is
     raised with its messages.
 
-    Returns the ngspice output and the index of the start that ran.
+    With stepped, a singular matrix that completed gmin stepping went past
+    is no failure. Returns the ngspice output and the index of the start
+    that ran.
     """
     if not starts:
         raise ValueError("no start to run")
     for index, (description, deck) in enumerate(starts):
         tag = name if index == 0 else f"{name}_start{index + 1}"
         try:
+            if stepped:
+                return spice.run(deck, folder, tag, stepped=True), index
             return spice.run(deck, folder, tag), index
         except spice.SimError:
             if index == len(starts) - 1:
