@@ -815,7 +815,7 @@ class Runner:
                 "alternation": abs(pair["alternation"]) / self.slope, "rows": rows,
                 "cycles": len(cycles), "cpu": cpu}
 
-    def trim_step(self, folder, code=decks.TRIM_MID + decks.TRIM_TRAVEL):
+    def trim_step(self, folder, code=decks.TRIM_MID + decks.TRIM_STEP_CODES):
         """Nominal zero-charge skew at a far code, and from it the step a code.
 
         The code is read again at the zero of the read before while that zero
@@ -1047,7 +1047,7 @@ def main():
     # trim step on the nominal devices, for the first guess at each new code
     zero_far, far_cycles, far_cpu = pool.call(lambda seed, folder: runner.trim_step(folder), 0)
     spice.log(f"nominal: {zero_far / PS:+.2f} ps at code "
-              f"{decks.TRIM_MID + decks.TRIM_TRAVEL}, so {runner.step / PS:+.2f} ps a code")
+              f"{decks.TRIM_MID + decks.TRIM_STEP_CODES}, so {runner.step / PS:+.2f} ps a code")
 
     # nominal and every seed over the workers
     def report(seed, result):

@@ -9,7 +9,7 @@ module trim_ctl #(
     parameter int         UNDO_MISSES   = 4,
     parameter logic [6:0] RESET_CODE    = 7'd64,
     parameter int         COARSE        = 4,
-    parameter int         TRAVEL        = 12
+    parameter int         TRAVEL        = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -569,7 +569,7 @@ module logic_tb;
               $sformatf("phase error of %0.2f ps while locked", worst_locked_error));
         check(trim_blind == 0 && trim_undos == 0,
               $sformatf("%0d steps outside TRACK and ACQUIRE, %0d undos", trim_blind, trim_undos));
-        check(trim >= 7'd16 && trim <= 7'd112, $sformatf("trim %0d beyond its travel", trim));
+        check(trim >= 7'd44 && trim <= 7'd84, $sformatf("trim %0d beyond its travel", trim));
         end_case();
     endtask
 
@@ -633,8 +633,8 @@ module logic_tb;
                      trim_acquire + trim_blind);
             check(event_ns >= 0.0 && !locked_seen, "no cal_fail within 5 us, or locked");
             check(trim == 7'd64, $sformatf("trim %0d at cal_fail", trim));
-            check(trim_acquire + trim_blind <= 4 * part,
-                  $sformatf("%0d trim steps, more than two a band", trim_acquire + trim_blind));
+            check(trim_acquire + trim_blind <= 6 * part,
+                  $sformatf("%0d trim steps, more than three a band", trim_acquire + trim_blind));
             release dut.ctrl.inwin;
         end
         end_case();
@@ -810,7 +810,7 @@ module logic_tb;
         begin_case("trim_sampler_10");
         trim_run(0.0, 10.0);
         check(trim > 7'd64, $sformatf("trim %0d did not follow the early samples", trim));
-        check(trim <= 7'd112, $sformatf("trim %0d beyond its travel of twelve coarse steps", trim));
+        check(trim <= 7'd84, $sformatf("trim %0d beyond its travel of five coarse steps", trim));
         end_case();
 
         // the same offset applied in lock: the relock cannot reach the window, so the

@@ -208,20 +208,20 @@ TRIM_TB = CASES / "trim_tb.sv"
 TRIM_EXPECTED = {
     # 48 of 64 late is the least that steps down, 16 the most that steps up, four codes a step
     "share_64": 60, "share_0": 68, "share_48": 60, "share_47": 64, "share_16": 68, "share_17": 64,
-    "early_look": 64, "clamp_low": 16, "clamp_high": 112,
+    "early_look": 64, "clamp_low": 44, "clamp_high": 84,
     # the first reversal turns back by single codes, the second ends the trim, a relock
     # included, until a restore
     "reversal": 62, "second_reversal": 61, "frozen": 61, "reentry": 61, "restore_unfreezes": 60,
     # four misses in 16 undo a step, whose code is never tried again
     "undo": 64, "undo_held": 64, "undo_relock": 64, "sparse_no_undo": 56,
-    "misses": 36, "some_misses": 36, "dense_misses": 64,
-    "restore": 64, "restore_travel": 16, "restore_loaded": 5,
+    "misses": 44, "some_misses": 44, "dense_misses": 64,
+    "restore": 64, "restore_travel": 44, "restore_loaded": 5,
     # 2 then 50 late keeps the later code, 10 then 60 steps back
     "spread_keep": 61, "spread_back": 60,
     "unlocked": 64, "disabled": 64, "loaded": 3, "loaded_step": 7,
     "loaded_low_late": 2, "loaded_high_early": 126, "loaded_high_late": 114, "load_unfreezes": 60,
     "acquire_down": 60, "acquire_up": 68, "acquire_step_pulses": 1,
-    "acquire_travel": 16, "acquire_travel_steps": 12, "acquire_busy_end": 0,
+    "acquire_travel": 44, "acquire_travel_steps": 5, "acquire_busy_end": 0,
     "acquire_few_misses": 60, "acquire_window": 64, "acquire_blind": 64, "acquire_blind_busy": 0,
     "acquire_pattern": 64, "acquire_pattern_busy": 0, "acquire_reversal": 61,
     "acquire_reversal_steps": 3, "acquire_disabled": 64,

@@ -212,7 +212,7 @@ def test_walk_steps_up_from_early():
 def test_walk_stops_after_its_travel():
     errors = {code: (30 + 0.4 * (code - 64)) * PS for code in range(128)}
     trim = walk(errors, 0.0)
-    assert trim.path == list(range(64, 15, -4))
+    assert trim.path == list(range(64, 43, -4))
     assert trim.reason == "travel"
 
 

@@ -77,7 +77,9 @@ def band_levels(band, prefix="b"):
 TRIM_BITS = 7
 TRIM_MID = 64
 TRIM_COARSE = 4
-TRIM_TRAVEL = 12
+TRIM_TRAVEL = 5
+# nominal step a code, read this many codes above the middle
+TRIM_STEP_CODES = 12
 TRIM_LEGS = 6
 # stack length of each leg, least significant first
 TRIM_STACKS = (32, 16, 8, 8, 8, 8)
