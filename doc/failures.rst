@@ -1208,3 +1208,16 @@ the six smaller ones, and its mismatch against theirs (about four codes of sigma
 stacks of eight) falls at the middle code, where the walks of most seeds end. Fix: the trim is
 sign-magnitude. Code 64 switches no leg, codes above it switch legs onto the sink and codes below
 it the same legs onto the replica sink, so near the middle only the small legs switch.
+
+Trim travel of twelve coarse steps walked the error out of the window
+----------------------------------------------------------------------
+With the 7-bit trim's travel at twelve coarse steps of four codes, the logic bench's
+``trim_sampler_10`` (centre sampler 10 ps late, no pump error) stepped the code from 64 up to 88
+on early batches, and the sixth step put the error at 10.36 ps, outside the model's 10 ps window,
+before the undo took it back to code 84 (8.64 ps), so the case failed on the error while locked.
+This is the failure that first bounded the travel (trim walked the error out of the window). A
+coarse step of 1.72 ps at tt leaves room for five. Fix: a travel of five coarse steps, 20 codes
+(8.6 ps at tt in the model, 13 ps at ss_hot in the offset bench). ``trim_seed_12`` also counted
+three steps a band under ``window_edge`` (64 to 60, one code back to 61 at the first reversal and
+back to 60 at the second) against its two, which the single-code steps of the new walk add, so
+the case now allows three.

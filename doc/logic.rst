@@ -324,7 +324,7 @@ of few trials and ends within one code of the centre sampler.
    * - coarse step, in codes
      - 4
    * - travel, in coarse steps from the start code
-     - 12
+     - 5
    * - travel after the first reversal, in single codes
      - 4
    * - misses that discard a batch in TRACK
@@ -357,9 +357,12 @@ Because the undo ends the trim, the undone code is never tried again, a relock i
 that gives 4 misses in 16 after a correct step also undoes it, which ends the trim short of its
 best code but never outside the window.
 
-Twelve coarse steps are about 20 ps at tt, 33 ps at ss_hot and 17 ps at ff_cold (the offset
-bench's nominal step a code, see Known problems of the offset bench's guide), beyond the worst
-seed's error before the trim at each corner.
+Five coarse steps are 20 codes, about 8.6 ps at tt in the model and 13 ps at ss_hot in the
+offset bench (0.65 ps a code). The travel bounds the error that a wrong sampler can cause. With
+the sampler 10 ps late (``trim_sampler_10``) five steps end at 8.64 ps, and a sixth would put
+the error at 10.4 ps, outside the window, which is why a travel of twelve coarse steps failed
+that case (see the design failures). The offset bench's guide gives the reach that each corner
+needs.
 
 Acquisition
 ~~~~~~~~~~~
@@ -370,8 +373,9 @@ near the window edge are keeping it out of TRACK. Each step restarts the ACQUIRE
 timeout waits while a batch that has seen the window is running, so the batch can end in a step.
 A static error just beyond the window, which jitter brings into it from time to time, is brought
 inside during acquisition by one coarse step, and the trim in TRACK goes on from there with the
-travel that is left. Because the trim has sixteen steps at most, ACQUIRE lasts at most about
-10 us longer than its timeout, but only while every batch both sees and misses the window.
+travel that is left. Because the trim has ten steps at most (five coarse, four single codes and
+the step at the second reversal), ACQUIRE lasts at most about 6.4 us longer than its timeout,
+and only while every batch both sees and misses the window.
 
 Code and timing
 ~~~~~~~~~~~~~~~
@@ -383,8 +387,8 @@ and a cleared enable bit keep the code, the travel left and whether the trim has
 to TRIM loads a code at any time, makes it the start code, and starts the travel afresh. With the
 trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
 
-A step takes 128 cycles (640 ns), so a static error of 6 ps at tt is trimmed in about four coarse
-and up to four single-code trials, or 5.1 us after lock. The first trial in ACQUIRE ends 128
+A step takes 128 cycles (640 ns), so a static error of 6 ps at tt is trimmed in four coarse
+and three single-code trials (``trim_plus6``), or 4.5 us after lock. The first trial in ACQUIRE ends 128
 cycles into it, after the loop has locked at 65, so the trim does not change the lock time.
 
 Reference monitor
@@ -495,22 +499,22 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, lock in 1.18 us
    * - ``trim_seed_12``
      - +12 ps of static error with the centre sampler 10.5 ps late. Lock, a band retry or
-       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 8. Again with
-       ``window_edge``, where the trim may take at most two steps a band
+       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 64. Again with
+       ``window_edge``, where the trim may take at most three steps a band (a coarse step, a
+       single code back and the step at the second reversal)
      - pass, retry at 1.25 us, ``cal_fail`` at 1.86 us without a step. With the window edge,
-       8 to 7 and back on each band, retry at 2.06 us and ``cal_fail`` at 3.48 us
+       64 to 60, 61 and back to 60 on each band, retry at 2.70 us and ``cal_fail`` at 4.76 us
    * - ``trim_sampler_pump``
      - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
        calibration in 20 us
-     - pass, 8 up to 12 at 10.71 ps, undone 35 ns later after 26 reference cycles outside the
-       window, code 11 at 9.05 ps
+     - pass, 64 up to 80 at 10.91 ps, undone 30 ns later, code 76 at 9.19 ps
    * - ``override_rail_fail``
      - band 31 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
-       enable with the trim at 8, then a calibration without the override locks
+       enable with the trim at 64, then a calibration without the override locks
      - pass, ``cal_fail`` after 0.68 us, lock 1.10 us after the next enable
    * - ``retry_lock_time``
      - ``inwin`` held low until the first acquisition times out at 720 MHz, with ``late`` forced
-       either way. Lock on the stepped band within 2 us of reset, the trim at 8
+       either way. Lock on the stepped band within 2 us of reset, the trim at 64
      - pass, retry at 1.25 us, lock at 1.70 us
    * - ``start_087T``
      - override band with the reference set so that the line starts at 0.87 T, the error moves
@@ -537,7 +541,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``offset_plus15_track``
      - the +15 ps error applied 2 us after lock raises ``lol``. The relock cannot reach the
        window, so the calibration ends in ``cal_fail`` after the band retry, with no trim step
-       and the trim at 8
+       and the trim at 64
      - pass, ``lol`` after 62 ns, ``cal_fail`` 1.92 us after the error
    * - ``offset_plus20``
      - a static error of +20 ps never locks, and ends in ``cal_fail`` after the band retry with
@@ -547,31 +551,33 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
        step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
        trim goes on in TRACK
-     - pass, lock in 1.74 us at code 7 (+9.30 ps) or 9 (-9.30 ps), ending at code 4 (+3.37 ps)
-       or 12 (-4.27 ps)
+     - pass, lock in 1.74 us at code 60 (+9.30 ps) or 68 (-9.25 ps), ending at the end of the
+       travel, code 44 (+2.42 ps) or 84 (-2.36 ps)
    * - ``acquire_trim_restore``
      - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
-       band retry restores code 8
-     - pass, step at 1.42 us, retry at 1.90 us with code 8
+       band retry restores code 64
+     - pass, step at 1.42 us, retry at 1.90 us with code 64
    * - ``trim_plus6``, ``trim_minus6``
-     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
-       at the reversal and then stays, and the error ends between the last two codes' errors,
-       so within one code step of zero. Lock is held for 8 us with the error within 10 ps
-     - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.48 ps
-       (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.95 ps
-       (+0.73 ps at code 12)
+     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, turns back by single
+       codes at the first reversal, takes one code back at the second and then stays, and the
+       error ends between the last two codes' errors, so within one code of zero. Lock is held
+       for 8 us with the error within 10 ps
+     - pass. At +6 ps the code goes from 64 down to 48, up to 50 and back to 49, ending at
+       -0.43 ps (+0.00 ps at code 50). At -6 ps it goes up to 80, down to 77 and back to 78,
+       ending at +0.06 ps (-0.38 ps at code 77)
    * - ``trim_disabled``
-     - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 8
+     - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 64
      - pass
    * - ``trim_write``
-     - a code of 5 written through TRIM reads back and moves the error by about three steps
-       (within 0.75 to 1.33 times three steps of the model's overlap), and a new search keeps it
-     - pass, -5.52 ps at code 5 against 5.03 ps for three steps
+     - a code of 52 written through TRIM (as 0xB4, whose top bit the register drops) reads
+       back and moves the error by about twelve codes (within 0.75 to 1.33 times twelve codes
+       of the model's overlap), and a new search keeps it
+     - pass, -5.14 ps at code 52 against 5.17 ps for twelve codes
    * - ``trim_sampler_10``
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
        error. The trim steps the code up on early batches, lock must be held for 8 us with the
        error within 10 ps
-     - pass, the code stops at the end of its travel, 12, with the error at 6.73 ps
+     - pass, the code stops at the end of its travel, 84, with the error at 8.64 ps
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
@@ -580,20 +586,20 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
        samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
        without a trim step in ACQUIRE and without the band retry
-     - pass, lock in 1.18 us at code 8 (+8.53 ps)
+     - pass, lock in 1.18 us at code 64 (+8.53 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
-     - pass, code 5 at +0.48 ps, as without the misses
+     - pass, code 49 at -0.43 ps, as without the misses
    * - ``trim_undo_limit``
      - a static error of +6 ps, with 4 misses in a row after the first step. The step is
        undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
-       trim stays at 8 and lock is held
-     - pass, undone 200 ns after the step, relock 1.19 us after the loss, code 8 at +6.03 ps
+       trim stays at 64 and lock is held
+     - pass, undone 280 ns after the step, relock 1.19 us after the loss, code 64 at +6.03 ps
    * - ``trim_write_start``
-     - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
-       then ends in ``cal_fail``, which restores code 5
-     - pass, 5 up to 8 and back to 7 (-1.70 ps), ``cal_fail`` after 1.92 us at code 5
+     - code 52 written in lock at 0 ps steps back toward zero within its travel. A +20 ps
+       error then ends in ``cal_fail``, which restores code 52
+     - pass, 52 up to 64 (+0.03 ps), ``cal_fail`` after 1.91 us at code 52
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -618,7 +624,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 0.40 and 0.17 us
    * - ``reset_in_lock``
      - a code written through TRIM, then reset in lock, returns every output and register to its
-       reset value, the trim code to 8 among them, then locks again
+       reset value, the trim code to 64 among them, then locks again
      - pass
    * - ``band_override``
      - the override band skips the search, is never left, and locks
