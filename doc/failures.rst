@@ -1208,3 +1208,28 @@ error back at 2.68 ps or less when ``locked`` rose, so the model's assertion did
 sixth design review (R6-7) reports 28 ps in the same situation. Lock now also needs three good
 samples in a row at or after the end of the fourth batch, so a batch that ends on misses waits
 for the loop to settle.
+
+Binary sink trim with its largest leg at the middle code
+--------------------------------------------------------
+A 7-bit binary sink trim (legs of Icp/128 to Icp/2 on the sink, base sink at 0.5 Icp, middle code
+64 with only the Icp/2 leg on, at 08fa987) gave the offset bench at ss_hot a nominal step of
+0.69 ps a code, but seed 1 read -2.30 ps at code 60, -0.12 ps at code 63 and +2.98 ps at code 64,
+so the step from 63 to 64 was 3.1 ps against 0.62 ps a code nominal, and its walk stopped at
+code 64 with +2.98 ps (the run was stopped after two seeds). At code 64 the Icp/2 leg replaces
+the six smaller ones, and its mismatch against theirs (about four codes of sigma from 1 to 16-fin
+stacks of eight) falls at the middle code, where the walks of most seeds end. Fix: the trim is
+sign-magnitude. Code 64 switches no leg, codes above it switch legs onto the sink and codes below
+it the same legs onto the replica sink, so near the middle only the small legs switch.
+
+Trim travel of twelve coarse steps walked the error out of the window
+----------------------------------------------------------------------
+With the 7-bit trim's travel at twelve coarse steps of four codes, the logic bench's
+``trim_sampler_10`` (centre sampler 10 ps late, no pump error) stepped the code from 64 up to 88
+on early batches, and the sixth step put the error at 10.36 ps, outside the model's 10 ps window,
+before the undo took it back to code 84 (8.64 ps), so the case failed on the error while locked.
+This is the failure that first bounded the travel (trim walked the error out of the window). A
+coarse step of 1.72 ps at tt leaves room for five. Fix: a travel of five coarse steps, 20 codes
+(8.6 ps at tt in the model, 13 ps at ss_hot in the offset bench). ``trim_seed_12`` also counted
+three steps a band under ``window_edge`` (64 to 60, one code back to 61 at the first reversal and
+back to 60 at the second) against its two, which the single-code steps of the new walk add, so
+the case now allows three.

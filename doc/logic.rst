@@ -5,7 +5,7 @@ The control logic calibrates the DLL and watches its lock. It runs on ``clk`` at
 asynchronous to the reference, and is written in synthesisable SystemVerilog under ``rtl/``. It
 presets ``vctrl`` to mid-supply, searches the 5-bit bank for the band whose delay brackets the
 reference period, closes the loop, and declares lock once the phase detector's window and tap
-pattern agree. In lock it steps a 4-bit trim of the pump's sink current until the centre sampler
+pattern agree. In lock it steps a 7-bit trim of the pump's balance until the centre sampler
 of the detector reads t5 on t0, and it uses the same trim during acquisition when the loop
 reaches the edge of the window without lock. It refuses a reference outside 640 to 800 MHz, the range
 the IP is specified for. Every input from the phase detector passes two flops before use.
@@ -70,10 +70,16 @@ Ports
    * - ``band[4:0]``
      - out
      - bank code, a larger code gives a longer delay
-   * - ``trim[3:0]``
+   * - ``trim[6:0]``
      - out
-     - sink-current trim of ``dll_cp`` (``trim0`` to ``trim3``), 8 is the nominal sink and a
-       larger code a stronger sink
+     - trim code, 64 is the nominal balance and a larger code a stronger sink
+   * - ``trim_sink[5:0]``
+     - out
+     - legs on the sink of ``dll_cp`` (``trim0`` to ``trim5``), code - 64 above 64 and 0 below
+   * - ``trim_replica[5:0]``
+     - out
+     - legs on the replica sink of ``dll_cp`` (``trimr0`` to ``trimr5``), 64 - code below 64
+       (63 at code 0) and 0 from 64 up
    * - ``pump[3:0]``
      - out
      - pump current code of ``dll_bias`` (``pc0`` to ``pc3``), from the band one clock later
@@ -114,8 +120,8 @@ Registers
      - 0x00
    * - 3
      - TRIM
-     - 3:0 trim code, loaded on write
-     - 8
+     - 6:0 trim code, loaded on write
+     - 64
    * - 4
      - PUMP
      - 3:0 pump current code of the present band (read only)
@@ -302,9 +308,10 @@ Sink-current trim
 
 The pump's up and down currents are matched by its replica, but the mismatch of the source and
 sink devices is left over, and it turns into a static phase error of the mismatch times the PFD
-overlap. ``trim_ctl`` nulls that error in lock. Each code step raises or lowers the sink current
-by about 3 % of Icp, while the replica branch stays at the nominal code, so the balance of source
-and sink moves. At the typical overlap of 54 ps a step moves the error by about 1.7 ps.
+overlap. ``trim_ctl`` nulls that error in lock. It holds a 7-bit code, and each code moves the
+balance of source and sink by Icp/128 (0.78 %): a code above 64 adds legs to the sink, a code
+below it adds legs to the replica sink, whose current the servo copies into the source (see the
+charge pump's guide). At the typical overlap of 54 ps a code moves the error by about 0.42 ps.
 
 The sign is taken from ``late``, which the detector drives from its centre sampler (``Xlate`` in
 ``dll_pd``), whose threshold the PD bench places within 0.5 ps of t0. The window flops that make
@@ -328,12 +335,21 @@ high is not used, so the trim never moves while the window stays shut (``vctrl``
 static error wholly outside the window). A seed whose error before the trim lies wholly outside
 the window is a calibration failure, which the detector's matching must prevent.
 
+The trim steps four codes at a time until the first reversal, a batch whose majority points
+against the previous step. From there it steps one code at a time back toward the code before
+the reversal, at most four codes, so the walk covers the reach of the coarse steps in the time
+of few trials and ends within one code of the centre sampler.
+
 .. list-table::
    :header-rows: 1
 
    * - Count
      - Value
-   * - travel, in steps from the start code
+   * - coarse step, in codes
+     - 4
+   * - travel, in coarse steps from the start code
+     - 5
+   * - travel after the first reversal, in single codes
      - 4
    * - misses that discard a batch in TRACK
      - 16 of 64
@@ -345,14 +361,14 @@ the window is a calibration failure, which the detector's matching must prevent.
 The trim ends at the first of these events, and then holds its code through any loss of lock and
 relock until the start code is restored:
 
-- the first reversal, a batch whose majority points against the previous step
+- the second reversal, a batch whose majority points against the previous single-code step
 - an undo in TRACK
-- a batch that asks for a step when the travel is spent or the code is at 0 or 15
+- a batch that asks for a step when the travel is spent or the step would leave codes 0 to 127
 
-At a reversal the code settles on whichever of the last two codes gave a late count nearer an
-even split (32 of 64). With jitter on the loop the count tells which code is nearer zero error. A
-tie steps back to the code before the last step. The model has no jitter, so its counts are 64
-or 0 and always tie.
+At the second reversal the code settles on whichever of the last two codes gave a late count
+nearer an even split (32 of 64). With jitter on the loop the count tells which code is nearer
+zero error. A tie steps back to the code before the last step. The model has no jitter, so its
+counts are 64 or 0 and always tie.
 
 Tracking
 ~~~~~~~~
@@ -360,12 +376,17 @@ Tracking
 In TRACK a batch with fewer than 16 misses is used, so a loop that holds its lock under jitter
 near the window edge still completes its batches. A step is undone when 4 of the last 16 samples
 after it miss the window, well before the lock detector's 8, so a step that moves the error out
-of the window costs no loss of lock. Because the undo ends the trim, the undone code is never
-tried again, a relock included. Jitter that gives 4 misses in 16 after a correct step also undoes
-it, which ends the trim short of its best code but never outside the window.
+of the window costs no loss of lock. An undo takes back the step's own size, four codes or one.
+Because the undo ends the trim, the undone code is never tried again, a relock included. Jitter
+that gives 4 misses in 16 after a correct step also undoes it, which ends the trim short of its
+best code but never outside the window.
 
-Four steps are about 6.7 ps at tt and 8.8 ps at ss_hot, and they cover the pump's own static
-error (about 6 ps at the worst of 20 seeds, pump bench deck at tt and ss_hot).
+Five coarse steps are 20 codes, about 8.6 ps at tt in the model and 13 ps at ss_hot in the
+offset bench (0.65 ps a code). The travel bounds the error that a wrong sampler can cause. With
+the sampler 10 ps late (``trim_sampler_10``) five steps end at 8.64 ps, and a sixth would put
+the error at 10.4 ps, outside the window, which is why a travel of twelve coarse steps failed
+that case (see the design failures). The offset bench's guide gives the reach that each corner
+needs.
 
 Acquisition
 ~~~~~~~~~~~
@@ -375,23 +396,24 @@ the late majority. One miss is enough, because the loop is not locked, so misses
 near the window edge are keeping it out of TRACK. Each step restarts the ACQUIRE timeout, and the
 timeout waits while a batch that has seen the window is running, so the batch can end in a step.
 A static error just beyond the window, which jitter brings into it from time to time, is brought
-inside during acquisition, and the trim in TRACK goes on from there with the travel that is
-left. Because the trim has four steps at most and ends at its first reversal, ACQUIRE lasts at
-most about 2.6 us longer than its timeout.
+inside during acquisition by one coarse step, and the trim in TRACK goes on from there with the
+travel that is left. Because the trim has ten steps at most (five coarse, four single codes and
+the step at the second reversal), ACQUIRE lasts at most about 6.4 us longer than its timeout,
+and only while every batch both sees and misses the window.
 
 Code and timing
 ~~~~~~~~~~~~~~~
 
-The start code is 8 after reset, or the code last written to TRIM. The start code and the whole
+The start code is 64 after reset, or the code last written to TRIM. The start code and the whole
 travel are restored at every band retry and at ``cal_fail``, so a retried band starts from the
 same code as the first, and a failed calibration leaves no trim behind. A loss of lock, a relock
 and a cleared enable bit keep the code, the travel left and whether the trim has ended. A write
 to TRIM loads a code at any time, makes it the start code, and starts the travel afresh. With the
 trim enable bit cleared the code holds, so you can set the code through TRIM and keep it.
 
-A step takes 128 cycles (640 ns), so a static error of 6 ps is trimmed in about five trials, or
-3.2 us after lock. The first trial in ACQUIRE ends 128 cycles into it, after the loop has locked
-at 65, so the trim does not change the lock time.
+A step takes 128 cycles (640 ns), so a static error of 6 ps at tt is trimmed in four coarse
+and three single-code trials (``trim_plus6``), or 4.5 us after lock. The first trial in ACQUIRE ends 128
+cycles into it, after the loop has locked at 65, so the trim does not change the lock time.
 
 Reference monitor
 -----------------
@@ -455,15 +477,19 @@ once. Batches that end on four misses or on three misses and one good sample loc
 66th sample, a window missed on one sample in four locks on the 67th, and a batch without a run
 of three after the fourth good batch ends the wait without lock. Copies that lock on 11 of 16, on
 three batches, on a batch that ends on misses or only on a run of four are caught. They run ``trim_ctl`` alone on known shares of ``late`` (48 of 64 steps down, 47 holds, 16 steps up, 17
-holds), to the end of the travel, through a reversal in both orders of batch counts (60 then 10
-late keeps the later code, 52 then 2 steps back) and a relock after it, an undo on 4 misses in 16
+holds, each step four codes), to the end of the travel, through the first reversal, which turns
+to single codes, and the second in both orders of batch counts (2 then 50 late keeps the later
+code, 10 then 60 steps back) and a relock after it, an undo on 4 misses in 16
 that holds through a relock, 2 or 3 misses in 16 after a step (no undo), 1, 10 or 21 misses a
 batch (the first two step, the last is discarded), restores of the reset and of a written start
 code, a cleared enable bit, loaded codes, and the steps in ACQUIRE (a step on a batch that saw and
 missed the window, none on a batch wholly in or wholly out of the window or off 0011, no hold of
 the timeout without the window, and a reversal that ends the trim). They check that copies with
-the two majorities swapped, with the reversal choice swapped, with an undo on a single miss, with
-ACQUIRE steps that ignore the window and with a reversal forgotten at a relock are caught.
+the two majorities swapped, with the reversal choice swapped, with coarse steps after the first
+reversal, with an undo on a single miss, with ACQUIRE steps that ignore the window and with a
+reversal forgotten at a relock are caught. A further case writes ten codes from 0 to 127 through TRIM
+into ``iriedge_ctrl`` and checks the sink and replica legs against the decode that the benches
+use.
 
 The self-checking testbench (``tb/logic_tb.sv``) closes the loop around the real-number model
 with its committed typical parameters (``model/default_params.svh``). Each case resets the
@@ -500,22 +526,22 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, lock in 1.18 us
    * - ``trim_seed_12``
      - +12 ps of static error with the centre sampler 10.5 ps late. Lock, a band retry or
-       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 8. Again with
-       ``window_edge``, where the trim may take at most two steps a band
+       ``cal_fail`` must come within 2 us, then ``cal_fail`` with the trim at 64. Again with
+       ``window_edge``, where the trim may take at most three steps a band (a coarse step, a
+       single code back and the step at the second reversal)
      - pass, retry at 1.25 us, ``cal_fail`` at 1.86 us without a step. With the window edge,
-       8 to 7 and back on each band, retry at 2.06 us and ``cal_fail`` at 3.48 us
+       64 to 60, 61 and back to 60 on each band, retry at 2.70 us and ``cal_fail`` at 4.76 us
    * - ``trim_sampler_pump``
      - the centre sampler 10 ps late with +4 ps of pump error, no loss of lock and one
        calibration in 20 us
-     - pass, 8 up to 12 at 10.75 ps, undone 35 ns later after 27 reference cycles outside the
-       window, code 11 at 9.07 ps
+     - pass, 64 up to 80 at 10.91 ps, undone 30 ns later, code 76 at 9.19 ps
    * - ``override_rail_fail``
      - band 31 forced at 800 MHz puts ``vctrl`` on the rail. ``cal_fail`` within 1 us of the
-       enable with the trim at 8, then a calibration without the override locks
+       enable with the trim at 64, then a calibration without the override locks
      - pass, ``cal_fail`` after 0.68 us, lock 1.10 us after the next enable
    * - ``retry_lock_time``
      - ``inwin`` held low until the first acquisition times out at 720 MHz, with ``late`` forced
-       either way. Lock on the stepped band within 2 us of reset, the trim at 8
+       either way. Lock on the stepped band within 2 us of reset, the trim at 64
      - pass, retry at 1.25 us, lock at 1.70 us
    * - ``start_087T``
      - override band with the reference set so that the line starts at 0.87 T, the error moves
@@ -542,7 +568,7 @@ The table gives the cases and their results with the typical model parameters, m
    * - ``offset_plus15_track``
      - the +15 ps error applied 2 us after lock raises ``lol``. The relock cannot reach the
        window, so the calibration ends in ``cal_fail`` after the band retry, with no trim step
-       and the trim at 8
+       and the trim at 64
      - pass, ``lol`` after 62 ns, ``cal_fail`` 1.92 us after the error
    * - ``offset_plus20``
      - a static error of +20 ps never locks, and ends in ``cal_fail`` after the band retry with
@@ -552,31 +578,33 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +11 or -11 ps under ``window_edge`` locks within 2 us through one trim
        step in ACQUIRE without the band retry, and holds lock for 8 us within 10 ps while the
        trim goes on in TRACK
-     - pass, lock in 1.74 us at code 7 (+9.31 ps) or 9 (-9.28 ps), ending at code 4 (+3.37 ps)
-       or 12 (-4.25 ps)
+     - pass, lock in 1.74 us at code 60 (+9.30 ps) or 68 (-9.25 ps), ending at the end of the
+       travel, code 44 (+2.42 ps) or 84 (-2.36 ps)
    * - ``acquire_trim_restore``
      - a trim step in ACQUIRE under ``window_edge`` at +11 ps, then the window held shut. The
-       band retry restores code 8
-     - pass, step at 1.42 us, retry at 1.90 us with code 8
+       band retry restores code 64
+     - pass, step at 1.42 us, retry at 1.90 us with code 64
    * - ``trim_plus6``, ``trim_minus6``
-     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, takes one step back
-       at the reversal and then stays, and the error ends between the last two codes' errors,
-       so within one code step of zero. Lock is held for 8 us with the error within 10 ps
-     - pass. At +6 ps the code goes from 8 down to 4 and back to 5, ending at +0.49 ps
-       (-1.63 ps at code 4). At -6 ps it goes up to 12 and back to 11, ending at -0.93 ps
-       (+0.75 ps at code 12)
+     - a static error of +6 or -6 ps in TRACK. The trim steps toward zero, turns back by single
+       codes at the first reversal, takes one code back at the second and then stays, and the
+       error ends between the last two codes' errors, so within one code of zero. Lock is held
+       for 8 us with the error within 10 ps
+     - pass. At +6 ps the code goes from 64 down to 48, up to 50 and back to 49, ending at
+       -0.43 ps (+0.00 ps at code 50). At -6 ps it goes up to 80, down to 77 and back to 78,
+       ending at +0.06 ps (-0.38 ps at code 77)
    * - ``trim_disabled``
-     - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 8
+     - with the CTRL trim bit cleared a +6 ps error locks and stays at +6 ps, the code stays at 64
      - pass
    * - ``trim_write``
-     - a code of 5 written through TRIM reads back and moves the error by about three steps
-       (within 0.75 to 1.33 times three steps of the model's overlap), and a new search keeps it
-     - pass, -5.51 ps at code 5 against 5.03 ps for three steps
+     - a code of 52 written through TRIM (as 0xB4, whose top bit the register drops) reads
+       back and moves the error by about twelve codes (within 0.75 to 1.33 times twelve codes
+       of the model's overlap), and a new search keeps it
+     - pass, -5.14 ps at code 52 against 5.17 ps for twelve codes
    * - ``trim_sampler_10``
      - the centre sampler 10 ps late, on the edge of the model's 10 ps window, with no pump
        error. The trim steps the code up on early batches, lock must be held for 8 us with the
        error within 10 ps
-     - pass, the code stops at the end of its travel, 12, with the error at 6.75 ps
+     - pass, the code stops at the end of its travel, 84, with the error at 8.64 ps
    * - ``acquire_retry``
      - with the trim switched off and ``inwin`` held low, the first acquisition times out and
        the band steps toward ``late``, in both directions, then locks
@@ -585,20 +613,20 @@ The table gives the cases and their results with the typical model parameters, m
      - a static error of +8.5 ps, inside the window, with ``inwin`` forced low on 5 scattered
        samples of every 64 while the error is beyond 7 ps. The loop locks on the batch rule
        without a trim step in ACQUIRE and without the band retry
-     - pass, lock in 1.10 us at code 8 (+8.54 ps)
+     - pass, lock in 1.18 us at code 64 (+8.53 ps)
    * - ``trim_scattered_misses``
      - a static error of +6 ps, with ``inwin`` forced low on 5 scattered samples of every 64
        in lock. The trim ends as in ``trim_plus6`` and lock is held for 8 us
-     - pass, code 5 at +0.49 ps, as without the misses
+     - pass, code 49 at -0.43 ps, as without the misses
    * - ``trim_undo_limit``
      - a static error of +6 ps, with 4 misses in a row after the first step. The step is
        undone, then 8 misses in 16 force a loss and a relock. For 6 us after the relock the
-       trim stays at 8 and lock is held
-     - pass, undone 275 ns after the step, relock 1.19 us after the loss, code 8 at +6.04 ps
+       trim stays at 64 and lock is held
+     - pass, undone 280 ns after the step, relock 1.19 us after the loss, code 64 at +6.03 ps
    * - ``trim_write_start``
-     - code 5 written in lock at 0 ps steps back toward zero within its travel. A +20 ps error
-       then ends in ``cal_fail``, which restores code 5
-     - pass, 5 up to 8 and back to 7 (-1.69 ps), ``cal_fail`` after 1.91 us at code 5
+     - code 52 written in lock at 0 ps steps back toward zero within its travel. A +20 ps
+       error then ends in ``cal_fail``, which restores code 52
+     - pass, 52 up to 64 (+0.03 ps), ``cal_fail`` after 1.91 us at code 52
    * - ``ref_absent_reset``
      - no reference from reset gives ``cal_fail`` on the reference fault, with the pump off and
        the band held
@@ -623,7 +651,7 @@ The table gives the cases and their results with the typical model parameters, m
      - pass, 0.19 and 0.17 us
    * - ``reset_in_lock``
      - a code written through TRIM, then reset in lock, returns every output and register to its
-       reset value, the trim code to 8 among them, then locks again
+       reset value, the trim code to 64 among them, then locks again
      - pass
    * - ``band_override``
      - the override band skips the search, is never left, and locks
