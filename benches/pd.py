@@ -17,7 +17,19 @@ PS = 1e-12
 QUIET = 3e-9
 POWER_UP = 100e-12
 GRID_STEP = 2e-12
-GRID_SPAN = (-20e-12, 70e-12)
+# Time grid about each source edge. The tap buffer puts t0 66 ps after the
+# source edge at tt, more at ss_hot, so the grid runs from about 40 ps before
+# the tap's edge to 80 ps after it.
+GRID_SPAN = (30e-12, 150e-12)
+# A detector node holds a few hundred aC, far below the default charge
+# tolerance of 10 fC, so without this the step is set by the maximum alone
+# and a fast edge inside one step stops the run. The offset bench uses the
+# same tolerance.
+CHARGE_TOLERANCE = ".option chgtol=1e-16"
+# With the charge tolerance ngspice takes steps down to 1e-17 s after a
+# breakpoint, which the default 8 digits print as equal times, so the
+# records carry 12
+RECORD_DIGITS = "set numdgt=12"
 LOCKED_PATTERN = "0011"
 
 # Line cases as D / T and cycles. The start case comes first, straight
@@ -153,6 +165,7 @@ def deck(header, cells, delays, probe, corner, step=None):
 {cells}
 {decks.DRIVERS}
 {decks.OPTIONS}
+{CHARGE_TOLERANCE}
 {os.environ.get("PD_EXTRA", "")}
 {supplies()}
 * line nodes through bench drivers into alike tap buffers
@@ -174,6 +187,7 @@ vhold vctrl 0 {{vdd/2}}
 {loads}
 
 .control
+{RECORD_DIGITS}
 tran {step or decks.max_step(corner):.3g} {stop:.5e} uic
 wrdata {probe} {saved} i(vhold) i(vpd)
 .endc
@@ -602,6 +616,7 @@ def seed_deck(header, cells, detector, delays, probe, corner, step=None):
 {cells}
 {decks.DRIVERS}
 {decks.OPTIONS}
+{CHARGE_TOLERANCE}
 vdd vdd 0 {ramp}
 vpd vdd_pd 0 {ramp}
 """ + "\n".join(statics) + f"""
@@ -628,6 +643,7 @@ vhold vctrl 0 {{vdd/2}}
 {loads}
 
 .control
+{RECORD_DIGITS}
 tran {step or decks.max_step(corner):.3g} {stop:.5e} uic
 wrdata {probe} {saved} i(vpd)
 .endc
@@ -710,8 +726,10 @@ def run_seeds(corner, vdd, check, seeds=SEEDS):
         detectors[seed] = (varied, name)
 
     # Retry a stopped deck at a smaller step, and report only the last failure
+    retried = []
+
     def run_seed_deck(label, netlist, name):
-        steps = SEED_STEPS
+        steps = [step for step in SEED_STEPS if step <= decks.max_step(corner)]
         for index, step in enumerate(steps):
             try:
                 return spice.run(seed_deck(header, netlist, name, delays, f"{label}.txt",
@@ -719,6 +737,7 @@ def run_seeds(corner, vdd, check, seeds=SEEDS):
             except spice.SimError as error:
                 if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
                     raise
+                retried.append(label)
                 spice.log(f"{label}: deck stopped, running it again at a "
                           f"{steps[index + 1] / PS:.1f} ps maximum step")
 
@@ -746,6 +765,7 @@ def run_seeds(corner, vdd, check, seeds=SEEDS):
         results = dict(zip(detectors, pool.map(run_one, detectors)))
 
     # sigma and worst over the seeds that ran
+    waves.figure("retried_decks", len(retried))
     nominal = results.pop(0)
     found = {seed: figures for seed, figures in results.items() if figures is not None}
     check(len(found) == len(seeds), f"{len(seeds) - len(found)} seeds gave no figures")
@@ -797,23 +817,15 @@ def main():
     spice.log(f"{corner}: {len(runs['cases'])} case cycles, {len(runs['sweep'])} sweep cycles "
               f"and {len(runs['fine'])} fine sweep cycles")
 
-    # A deck that fails is reported and leaves the others to be measured
-    # All three decks stopped on guard_en at the 5 ps step of tt (failure notes)
-    # and ran at 4 ps, so a stopped deck runs again at the seed decks' steps.
+    # A deck that fails is reported and leaves the others to be measured. Every
+    # deck runs at the corner's maximum step, with no retry at a smaller one.
     def run_one(name):
         begin = time.time()
-        steps = [step for step in SEED_STEPS if step <= decks.max_step(corner)]
-        for index, step in enumerate(steps):
-            try:
-                spice.run(deck(header, cells, runs[name], f"{name}.txt", corner, step), folder,
-                          name)
-                break
-            except spice.SimError as error:
-                if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
-                    check(False, f"{name}: {error}")
-                    return False
-                spice.log(f"{name}: deck stopped, running it again at a "
-                          f"{steps[index + 1] / PS:.1f} ps maximum step")
+        try:
+            spice.run(deck(header, cells, runs[name], f"{name}.txt", corner), folder, name)
+        except spice.SimError as error:
+            check(False, f"{name}: {error}")
+            return False
         spice.log(f"{name} ran in {time.time() - begin:.0f} s")
         return True
 

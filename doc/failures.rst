@@ -1196,3 +1196,40 @@ held noise decks found no point by source stepping, with or without a smaller gm
 gmin stepping completed now passes the singular matrices that it went past, and only those
 (tests in ``tests/test_spice_log.py``), and the kick and zero runs take the same start. The
 model bench then ran at every corner on 86f64d1.
+
+Sized detector stops the time step: the charge tolerance
+--------------------------------------------------------
+The detector sized for matching (8 to 16-fin paths, drivers within about twice their load) stopped
+the PD bench's decks at tt at the 5 ps step with "timestep too small" naming ``guard_en``, a few
+picoseconds after the first t0 edge, and so did variants with 0.5 fF on every internal net, with
+the first-cut flops, samplers or output gates put back one at a time, and with ``guard_en`` tied
+to its source. The stop moved with every change but never went away, which pointed away from one
+stiff node. A detector node holds a few hundred aC, and ngspice's default charge tolerance is
+10 fC, so the truncation error never limits the step and every edge is taken at the maximum step
+alone. With ``chgtol=1e-16``, as the offset bench already used, the same cases deck ran through at
+5 ps in the same 145 s as the first-cut detector without it. The PD bench, the model bench's PD
+deck and the loop deck now set that tolerance. Without it the tt loop's power-up deck stopped at
+0.96 and 3.58 ns on the reference driver's node ``ref_b`` at 4 ps, in step with the PFD reset.
+
+PD bench's time grid ahead of the taps
+--------------------------------------
+The PD bench's time grid ran from 20 ps before to 70 ps after each source edge, but on the scaled
+line the tap buffer puts t0 66 ps after the source edge at tt, so the grid ended where the tap
+edges began and the detector switched at the maximum step. The grid now runs from 30 to 150 ps
+after each source edge.
+
+Sampler thresholds moved with the sized drivers
+-----------------------------------------------
+With the samplers' clock on a 16-fin driver (a fan-out of 3.3 against the first cut's 4) and 8-fin
+inverter pairs, the seeded PD deck's nominal detector at tt read ``late`` at -3.8 ps and the window
+from -8.1 to +3.8 ps: the faster clock edge shortened the time that t5 still reads through, and the
+second pair, which drives one sampler, ran faster than the first, which drives a sampler and the
+next pair. A 10-fin clock driver and a 1 fF dummy of the next pair's gate on ``wd4`` put ``late``
+at 0.0 ps and the window at -8 to +6 ps at tt, -6 to +4 ps at ff_cold (2 ps sweep steps).
+
+Line decks with the larger receiver
+-----------------------------------
+The line decks load each tap with the detector's receiver and a capacitor in place of its fan-out.
+With the 12-fin receiver into the former 0.5 fF the tt line deck of band 16 found no operating
+point by source stepping and stopped at 0.55 ns on ``ref_b`` after gmin stepping. The capacitor
+now stands for the receiver's real fan-out, 64 fins of gate (4 fF).

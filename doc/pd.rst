@@ -60,7 +60,7 @@ Ports
      - Function
    * - ``t0`` to ``t5``
      - in
-     - taps, each loaded by one 3-fin receiver inverter
+     - taps, each loaded by one 12-fin receiver inverter (24 fins of gate, about 1.4 fF)
    * - ``guard_en``
      - in
      - enables the false-lock guard
@@ -85,11 +85,16 @@ Operation
 ---------
 
 Every tap enters through one alike receiver inverter. The t0 and t5 receivers carry the same
-fan-out (a PFD clock inverter, a 4-fin driver for the samplers, a second 4-fin driver, a spare
-inverter and one input of a NAND2), so both PFD clocks arrive through alike paths.
+fan-out (an 8-fin PFD clock inverter, an 8-fin driver for the samplers' data or the tap samplers'
+clock, a 10-fin driver for the samplers' clock or its dummy load, a 2-fin spare inverter and one
+input of a 4-fin NAND2), 64 fins of gate in all, so both PFD clocks arrive through alike paths.
+The receivers of t1 to t4 carry 4 fF in place of that fan-out, so every tap sees the same
+receiver.
 
 Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by t5. When both
-are set, the reset passes a NAND2, six inverters, a NAND2 and an inverter and clears them. Both
+are set, the reset passes a NAND2, six inverters, a NAND2 and a 16-fin inverter and clears
+them. The last three stages taper up to the 64 fins of reset gate in the two flops, because a slow
+reset edge turns the offsets of those gates into skew. Both
 outputs therefore stay high together for an overlap in every cycle. The overlap must outlast the
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
 because the static phase error under pump mismatch grows with it. With six inverters up and
@@ -102,7 +107,8 @@ rising edge of t0 and the detector range is half a period either way.
 
 Three TSPC samplers clocked by t0 read t5 for ``late`` and ``inwin``. A TSPC flop still reads
 data that rises shortly after its clock, by about the delay of one inverter pair at the edge rate
-of its clock driver (a 4-fin inverter driving four flop clocks, ``c0w``). Each sampler therefore
+of its clock driver (a 10-fin inverter driving four flop clocks of 104 fins in all, ``c0w``).
+Each sampler therefore
 takes t5 through its own number of inverter pairs. Through one pair the threshold sits at t0, and
 that sampler gives ``late``. Through none and through two the thresholds sit about one pair delay
 after and before t0, and ``inwin`` is high between them. The window is centred on the ``late``
@@ -112,8 +118,10 @@ edges move with the gate delay, so the window is narrowest at ff_cold and widest
 
 Note that the read-through time depends on the clock's edge rate. In the first cut the samplers
 shared ``c0s`` with the tap samplers and the clear delay, about eight flop clocks on one driver,
-and ``late`` turned on only when t5 came 12 ps after t0. Keep the load on ``c0w`` as it is, and
-give ``c5w`` the same load, if you move a sampler.
+and ``late`` turned on only when t5 came 12 ps after t0. With the sized samplers on a 16-fin
+clock driver it turned on 3.8 ps before t0 (failure notes). Keep the load on ``c0w`` as it is,
+and give ``c5w`` the same load, if you move a sampler. The second inverter pair carries a 1 fF
+dummy of the first pair's next gate, so both pairs are equally loaded.
 
 The guard decodes the tap pattern. 0011 passes the PFD through. 0000 and 0001 mean the line is
 short and force ``dn``. Every other pattern means the line is long, a harmonic lock among them,
@@ -137,9 +145,14 @@ before it, and then holds it at 0.9 T, T and 1.1 T. The sweep deck holds a skew 
 eight cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from
 -14 to +14 ps and 3 ps steps beyond, one reference cycle a step. The fine deck reads ``late``
 again about t0. After eight settle cycles it climbs from -1.9 ps to +1.9 ps in 0.2 ps steps and
-comes back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps
-after each t0 and t5 edge forces the time points there, because at the corners' maximum step an
-edge can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
+comes back down, one cycle a step. A source with corners every 2 ps from 30 to 150 ps after each
+source edge of t0 and t5 forces the time points about the tap edges, which follow the source edges
+by about 66 ps at tt, because at the corners' maximum step an edge can land up to 1 ps off. Every
+deck runs at the corner's maximum step (5 ps at tt and ss_hot, 2 ps at ff_cold), with no retry
+at a smaller one, and with a charge tolerance of 1e-16 C. A detector node holds a few hundred aC,
+so at ngspice's default of 10 fC the truncation error never limits the step, and the sized
+detector stopped the decks (failure notes). The records are written with 12 digits, because the
+steps after a breakpoint can be shorter than the default digits resolve. The skews that the bench reports are measured between the t0 and t5
 crossings of vdd/2, never taken from the stimulus. The bench prints, for the last cycle of each
 case and for every sweep step, the up and dn widths, ``late``, ``inwin``, ``tq1`` to ``tq4`` and
 the pump's net charge, and it fails when a check below fails.

@@ -6,10 +6,10 @@ Mp y a vdd vdd pmos_lvt l=21n nfin=2
 Mn y a vss vss nmos_lvt l=21n nfin=2
 .ends sample_inv
 
-* receiver inverter, 3 fins
+* receiver inverter, the same as on t0 and t5
 .subckt sample_rx vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=3
-Mn y a vss vss nmos_lvt l=21n nfin=3
+Mp y a vdd vdd pmos_lvt l=21n nfin=12 $ as pd_rx, so every tap carries the same load
+Mn y a vss vss nmos_lvt l=21n nfin=12 $ as Mp
 .ends sample_rx
 
 * TSPC flop, rising edge; qb is dynamic while clk is low, so use it only
@@ -50,6 +50,13 @@ Xq1 vdd vss c0s d1 tq1 tq1b sample_tspc
 Xq2 vdd vss c0s d2 tq2 tq2b sample_tspc
 Xq3 vdd vss c0s d3 tq3 tq3b sample_tspc
 Xq4 vdd vss c0w d4 tq4 tq4b sample_tspc
+
+* dummy loads in place of the fan-out of r0 and r5 (64 fins of gate), so
+* every receiver switches alike and none drives a bare node
+Cr1 r1 vss {4f*cspread}
+Cr2 r2 vss {4f*cspread}
+Cr3 r3 vss {4f*cspread}
+Cr4 r4 vss {4f*cspread}
 
 * wire loads
 Cw2 r1 vss {cwire}

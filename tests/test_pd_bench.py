@@ -397,9 +397,9 @@ def grid_points(text):
 
 def test_time_grid_covers_the_falling_edges_on_request():
     delays = np.array([T, T - 3 * PS, T])
-    fall = pd.QUIET + T + pd.decks.DUTY * T + 30 * PS
+    fall = pd.QUIET + T + pd.decks.DUTY * T + 60 * PS
     rising_only = grid_points(pd.time_grid(delays))
     both = grid_points(pd.time_grid(delays, falling=True))
     assert np.min(np.abs(rising_only - fall)) > 100 * PS
     assert np.min(np.abs(both - fall)) <= pd.GRID_STEP
-    assert np.min(np.abs(both - (pd.QUIET + T + 10 * PS))) <= pd.GRID_STEP
+    assert np.min(np.abs(both - (pd.QUIET + T + 60 * PS))) <= pd.GRID_STEP
