@@ -373,9 +373,76 @@ its own budget, at tt, ss_hot and ff_cold:
    * - ``inwin`` opening and closing edges (``inwin_low``, ``inwin_high``)
      - at most 1 ps each
 
-The detector in ``spice/dll_pd.sp`` still has its first-cut sizes (1 to 4-fin devices). The
-sizing attempt below stopped the PD bench with "timestep too small" and is kept in commit
-8216bc5 only.
+Sizing
+~~~~~~
+
+Area goes where an offset turns into delay, and each driver is sized to its load, because the
+kit's devices carry no junction capacitance. Every crossing on the matched paths is at least
+8 fins (8.8 mV sigma at 25 mV over the square root of the fin count), four times the first cut,
+and no driver has more than about twice the gate fins of its load, save the fixed loads at the
+edges of the block (the pump's 6-fin switch gates on ``up`` and ``dn``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Cell
+     - First cut (fins)
+     - Now (fins)
+   * - tap receivers ``r0`` to ``r5``
+     - ``pd_rx``, ``sample_rx``
+     - 3
+     - 12, with 4 fF on ``r1`` to ``r4`` in place of the fan-out of ``r0``
+   * - PFD clock inverters ``c0u``, ``c5u``
+     - ``pd_inv8``
+     - 2
+     - 8
+   * - PFD flops
+     - ``pd_dffr``
+     - 2, keepers 1
+     - 8, keeper gates 4, master keeper inverter 2
+   * - reset: last delay inverter, gate ``rst``, driver ``rn``
+     - ``pd_inv4``, ``pd_nand2x8``, ``pd_drv16``
+     - 2
+     - 4, 8, 16
+   * - clear gate and its dummy on ``r5``
+     - ``pd_nand2x4``
+     - 2
+     - 4
+   * - sampler data ``d5`` and the tap samplers' clock ``c0s``
+     - ``pd_inv8``
+     - 4
+     - 8
+   * - sampler clock ``c0w`` and its copy ``c5w``
+     - ``pd_drv10``
+     - 4 (2 fF on ``c5w``)
+     - 10 (6 fF on ``c5w``)
+   * - t5 inverter pairs ``wd1`` to ``wd4``
+     - ``pd_inv8``
+     - 2
+     - 8, 1 fF on ``wd4``
+   * - ``late`` and window samplers
+     - ``pd_tspc``
+     - 1 and 2
+     - 8 (``Mn1`` 4) in the first two stages, 4 in the output stage
+   * - up and dn gates
+     - ``pd_aoi22``
+     - 3 and 2
+     - 12 and 8
+   * - up and dn drivers, complement drivers
+     - ``pd_inv6``, ``pd_inv4``
+     - 4, 4
+     - 6, 4
+
+The MOS count is unchanged (267 in ``dll_pd``). Each tap now carries 24 fins of receiver gate,
+about 1.4 fF (an inverter of 10 fins a side takes 0.83 fC over a 0.7 V input swing at tt), against
+6 fins (0.35 fF) before, beside the combiner's 48-fin pair gate. The line decks load each tap
+with the receiver and 4 fF in its place of fan-out.
+
+A first attempt at 8 fins (commit 8216bc5) and the present sizes both stopped the PD bench's decks
+with "timestep too small" at every try. The cause was ngspice's default charge tolerance, far
+above a detector node's charge, not one stiff node (failure notes). The decks that hold the
+detector now set ``chgtol=1e-16``.
 
 Mismatch testbench
 ~~~~~~~~~~~~~~~~~~
@@ -396,8 +463,9 @@ guard passes the PFD from the first t0 edge on. The outputs drive a nominal ``dl
 with ``cp_en`` low, with ``dll_bias`` and a source holding ``vctrl`` at mid-supply. The taps start
 0.5 ns after the supply ramp, and the skew of t5 against t0 steps from -13 to +13 ps in 2 ps
 steps, one reference cycle a step. The time grid of the nominal bench covers the rising and the
-falling edges of t0 and t5. Every corner runs at a 5 ps maximum step, and a deck that stops with
-"timestep too small" is run again at 4 ps and then at 2 ps.
+falling edges of t0 and t5. Every deck runs at the corner's maximum step with the bench's charge
+tolerance. A deck that still stops with "timestep too small" is run again at 4 ps and then at
+2 ps, where those lie under the corner's step, and ``retried_decks`` counts such decks.
 
 For each deck the bench gives the skew at which ``up`` and ``dn`` are equally wide, from a line
 through the steps within 10 ps (a slow t0 path reads negative), and the skews at which ``late``
@@ -407,8 +475,7 @@ figure's nominal value, its sigma over the seeds, and the seed farthest from nom
 signed departure (``late_sigma_ps``, ``late_worst_ps``, ``late_worst_seed`` and so on), and it
 fails when a sigma exceeds 1 ps or a seed gives no figure. The nominal deck also gives
 ``overlap_nominal_ps``, the narrower of ``up`` and ``dn`` at the step nearest zero skew. A deck
-costs about 2.5 to 3 CPU-minutes at 5 ps, and a seed that needs the 4 ps retry about twice that,
-so 20 seeds take about an hour a corner.
+costs about 2.5 CPU-minutes at tt, so 20 seeds take about an hour a corner.
 
 Results of the first-cut detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -489,131 +556,3 @@ every check: ``overlap_ps`` 68.8, ``up_turn_on_ps`` 28.4, ``dn_turn_on_ps`` 37.3
 -9.51, ``inwin_high_ps`` +10.50, ``late_threshold_ps`` -0.60 (hysteresis 0.40), ``static_skew_ps``
 -0.39, ``pd_gain`` 1.08, ``pump_slope_ratio`` 1.06, ``pump_residual_ps`` 0.35 and ``power_uw``
 23.8. It was not rerun at ff_cold, where the table above (older pump) stands.
-
-Sizing attempt
-~~~~~~~~~~~~~~
-
-The attempt builds the matched paths of 8-fin devices (8.8 mV sigma each) and sizes the drivers
-that load them so that none drives much less than its own gate area, because lightly loaded
-drivers stopped the decks (see the failure notes). The guard, the tap samplers, the divider and
-the reset delay keep their first sizes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Path
-     - Cell
-     - First cut (fins)
-     - Attempt (fins)
-   * - tap receivers ``r0`` to ``r5``
-     - ``pd_rx``
-     - 3
-     - 8, with 4 fF on ``r1`` to ``r4``
-   * - PFD clock inverters ``c0u``, ``c5u``
-     - ``pd_inv8``
-     - 2
-     - 8
-   * - PFD flops
-     - ``pd_dffr8``
-     - 2, keepers 1
-     - 8, keepers 4, 2 fF on ``upq`` and ``dnq``
-   * - reset driver ``rn``
-     - ``pd_drv8``
-     - 2
-     - 8
-   * - sampler data ``d5`` and its copy ``c0s``
-     - ``pd_drv8``
-     - 4
-     - 8
-   * - sampler clock ``c0w`` and its copy ``c5w``
-     - ``pd_drv16``
-     - 4 (2 fF on ``c5w``)
-     - 16 (8 fF on ``c5w``)
-   * - t5 inverter pairs ``wd1`` to ``wd4``
-     - ``pd_inv8``
-     - 2
-     - 8
-   * - ``late`` and window samplers
-     - ``pd_tspc8``
-     - 1 and 2
-     - 8, internal nets at four times ``cwire``, 1 fF on ``qb``
-   * - up and dn gates and drivers
-     - ``pd_aoi22``, ``pd_drv``
-     - 2 to 4
-     - unchanged
-
-The attempt was reached in five steps, each run at tt. A short deck is one of the PD bench's own
-decks stopped at the time given.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Change
-     - PD bench at tt
-     - Seeded nominal deck at tt
-   * - 1
-     - every matched device at 8 fins, 16-fin drivers for ``c0s``, ``c0w``, ``d5`` and ``rn``,
-       up and dn gates at four times with 8-fin drivers
-     - every deck stopped (cases at 4.35 ns, sweep and fine at 3.69 ns)
-     - ran at 2 ps only: ``path_skew`` -0.01, overlap 48.9, ``inwin`` -6 to +8, ``late`` 0.00
-   * - 2
-     - four times ``cwire`` in the samplers, ``rn`` from an 8-fin driver after a 2-fin NAND
-     - every deck stopped (cases at 3.71 ns, sweep at 4.96 ns, fine at 4.33 ns)
-     - short deck ran to 11.5 ns
-   * - 3
-     - 4 fF on ``r1`` to ``r4``, 8-fin ``c0s`` and ``d5``, 2-fin sampler output inverters, up and
-       dn gates at first sizes
-     - cases deck passed its checks (``overlap_ps`` 50.2, ``up_turn_on_ps`` 20.9,
-       ``dn_turn_on_ps`` 27.9, ``power_uw`` 60.7), sweep stopped at 9.36 ns, fine at 18.71 ns
-     - ran at 5 ps: ``path_skew`` 0.00, overlap 51.9, ``inwin`` -6 to +6, ``late`` 0.00
-   * - 4 (commit 8216bc5)
-     - 2 fF on ``upq`` and ``dnq``, 1 fF on the samplers' ``qb``
-     - short sweep deck ran to 9.8 ns, short fine deck stopped at 18.71 ns
-     - not run
-   * - 5
-     - step 4 with the up and dn gates at four times, 8-fin up and dn drivers and 2 fF on
-       ``upi``, ``dni``, ``up`` and ``dn``
-     - short fine deck stopped at 18.71 ns
-     - not run
-
-``PD_SEEDS=6 python3 benches/pd.py tt --seeds`` on step 3 (32 CPU-minutes, every seed at 4 ps
-after stopping at 5 ps) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - nominal (ps)
-     - sigma (ps)
-     - worst departure (ps, seed)
-     - first cut, seeds 1 to 6 (ps)
-   * - ``path_skew``
-     - 0.00
-     - 0.84
-     - +2.09 (1)
-     - +2.35 (1)
-   * - ``late``
-     - 0.00
-     - 1.05
-     - -2.04 (4)
-     - -2.02 (4)
-   * - ``inwin_low``
-     - -6.00
-     - 0.83
-     - -2.04 (4)
-     - +2.03 (6)
-   * - ``inwin_high``
-     - +5.99
-     - 0.03
-     - +0.05 (6)
-     - +2.03 (6)
-
-The window is narrower (-6 to +6 ps against -8 to +8 ps) but still within 4 to 12 ps either side
-and centred, and ``late`` still flips at t0 in the nominal deck. The ``late`` thresholds of seeds 3
-and 4 lie in the same 2 ps bin as in the first cut, so the 2 ps sweep cannot tell how far the
-larger samplers moved them. Seed 1 keeps 2.1 ps of path skew with the PFD flops, clock inverters
-and receivers at four times their area. Its largest offsets in the up and dn paths sit in the up
-gate ``Xou`` (-23 mV and -22 mV on the 3-fin pull-up pair ``Mpa`` and ``Mpd`` that raises ``upi``
-at the reset, against -1 and +10 mV in ``Xod``), so the next sizing must take the up and dn gates
-and drivers as well (step 5), once the fine deck runs with them.

@@ -32,7 +32,7 @@ Mn y a vss vss nmos_lvt l=21n nfin=8 $ as Mp
 
 * receiver inverter, alike on every tap
 .subckt pd_rx vdd vss a y
-Mp y a vdd vdd pmos_lvt l=21n nfin=12 $ 7.2 mV sigma where the tap's edge crosses, and a fan-out below three into r0's 64 fins
+Mp y a vdd vdd pmos_lvt l=21n nfin=12 $ 7.2 mV sigma where the tap's edge crosses, and a fan-out of three into r0's 72 fins
 Mn y a vss vss nmos_lvt l=21n nfin=12 $ as Mp
 .ends pd_rx
 
@@ -40,6 +40,11 @@ Mn y a vss vss nmos_lvt l=21n nfin=12 $ as Mp
 Mp y a vdd vdd pmos_lvt l=21n nfin=10 $ the samplers' clock edge sets how long t5 reads through, and 10 fins into their 104 fins put late at t0
 Mn y a vss vss nmos_lvt l=21n nfin=10 $ as Mp
 .ends pd_drv10
+
+.subckt pd_drv12 vdd vss a y
+Mp y a vdd vdd pmos_lvt l=21n nfin=12 $ drives the first pair and a sampler, 28 fins, fast enough that late sits at t0 and the window about it
+Mn y a vss vss nmos_lvt l=21n nfin=12 $ as Mp
+.ends pd_drv12
 
 .subckt pd_drv16 vdd vss a y
 Mp y a vdd vdd pmos_lvt l=21n nfin=16 $ the reset gates of both flops, 64 fins
@@ -152,11 +157,11 @@ Xr5 vdd vss t5 r5 pd_rx
 * t0 and t5 fan out through alike inverters, so both PFD clocks see the
 * same load
 Xc0u vdd vss r0 c0u pd_inv8
-Xc0s vdd vss r0 c0s pd_inv8
+Xc0s vdd vss r0 c0s pd_drv12
 Xc0w vdd vss r0 c0w pd_drv10
 Xc0r vdd vss r0 divclk pd_inv
 Xc5u vdd vss r5 c5u pd_inv8
-Xd5 vdd vss r5 d5 pd_inv8
+Xd5 vdd vss r5 d5 pd_drv12
 Xc5w vdd vss r5 c5w pd_drv10
 Xc5x vdd vss r5 c5x pd_inv
 

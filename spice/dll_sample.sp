@@ -51,7 +51,7 @@ Xq2 vdd vss c0s d2 tq2 tq2b sample_tspc
 Xq3 vdd vss c0s d3 tq3 tq3b sample_tspc
 Xq4 vdd vss c0w d4 tq4 tq4b sample_tspc
 
-* dummy loads in place of the fan-out of r0 and r5 (64 fins of gate), so
+* dummy loads in place of the fan-out of r0 and r5 (72 fins of gate), so
 * every receiver switches alike and none drives a bare node
 Cr1 r1 vss {4f*cspread}
 Cr2 r2 vss {4f*cspread}

@@ -53,7 +53,7 @@ class LineDeck:
         taps = " ".join(TAPS)
         taps_b = " ".join(TAPS_B)
 
-        # the detector's receiver and its fan-out (64 fins of gate) on every tap
+        # the detector's receiver and its fan-out (72 fins of gate) on every tap
         receivers = "\n".join(f"Xpdin{index} {supply} 0 {tap} pdin{index} pd_rx\n"
                               f"Cpdin{index} pdin{index} 0 4f"
                               for index, tap in enumerate(TAPS))
