@@ -97,11 +97,14 @@ them. The last three stages taper up to the 64 fins of reset gate in the two flo
 reset edge turns the offsets of those gates into skew. Both
 outputs therefore stay high together for an overlap in every cycle. The overlap must outlast the
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
-because the static phase error under pump mismatch grows with it. With six inverters up and
-dn are 53 ps wide in lock at tt, 69 ps at ss_hot and 38 ps at ff_cold in the PD bench, against
-28, 37 and 22 ps of pump steering. Two inverters left 36 ps at tt and 26 ps at ff_cold, also with
-no dead zone, but they raised the closed loop's gain on the long side, so the model no longer
-agreed with the transistors (see the failure notes), and the six-inverter reset is kept for now.
+because the static phase error under pump mismatch grows with it. With six inverters and the
+tapered reset driver of the sized detector, up and dn are 47.0 ps wide in lock at tt in the PD
+bench, against 19.4 and 26.7 ps of pump steering, and the seeded bench's nominal decks read
+63.2 ps at ss_hot and 35.9 ps at ff_cold (the first cut: 53, 69 and 38 ps). Two inverters in the
+first cut left 36 ps at tt and 26 ps at ff_cold, also with no dead zone, but they raised the
+closed loop's gain on the long side, so the model no longer agreed with the transistors (see the
+failure notes). The sized detector's shorter overlap left the model 15.6 % from the transistors
+at tt, and the six-inverter reset is kept.
 A pulse on every falling edge of t0 also clears both flops, so t5 always pairs with the nearest
 rising edge of t0 and the detector range is half a period either way.
 
@@ -222,6 +225,20 @@ The slope ratio is the sharper test of a dead zone.
 
 Results
 -------
+
+On the sized detector of 89b6c61 (before the 12-fin sampler data driver of b22877d), ``python3
+benches/pd.py tt`` ran the cases and sweep decks at the corner's 5 ps step and both passed every
+check. ``up`` and ``dn`` were 47.1 and 47.0 ps wide in lock, against 19.4 and 26.7 ps of pump
+steering, ``tq`` read 0011 in every case and step, the net charge at 0.87 T was at most -1.68 fC a
+cycle, ``inwin`` was high from -8.5 to +5.4 ps, ``late`` turned on at -1.49 ps in the 1 ps sweep,
+``static_skew_ps`` was -0.11, ``pd_gain`` 1.026, ``pump_slope_ratio`` 1.17, ``pump_residual_ps``
+0.25, ``refdiv`` toggled every 16.00 reference periods and the detector drew 53.1 uW (33.6 uW for
+the first cut). The cases deck took 199 s and the sweep deck 592 s. The fine deck was stopped unrun,
+because the window and ``late`` sat 1.5 ps early. With the 12-fin data driver of b22877d a short
+sweep deck of the bench (3 settle cycles and 1 ps steps from -13 to +9 ps, 376 s) put ``late`` at
++0.45 ps and ``inwin`` from -6.51 to +6.50 ps at tt.
+
+The figures below this paragraph are of the first-cut detector.
 
 After the split into leaf blocks (85b30dd), ``make pd CORNER=tt`` stopped in all three decks on
 ``guard_en`` at the 5 ps step, as the deck from the single-cell detector of c75cf40 does (failure
@@ -476,6 +493,75 @@ signed departure (``late_sigma_ps``, ``late_worst_ps``, ``late_worst_seed`` and 
 fails when a sigma exceeds 1 ps or a seed gives no figure. The nominal deck also gives
 ``overlap_nominal_ps``, the narrower of ``up`` and ``dn`` at the step nearest zero skew. A deck
 costs about 2.5 CPU-minutes at tt, so 20 seeds take about an hour a corner.
+
+Results of the sized detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives ``IRIEDGE_WORKERS=2 python3 benches/pd.py CORNER --seeds`` (``make pd-mismatch``)
+on the detector of 89b6c61, seeds 1 to 20, every deck at the corner's 5 ps step with no retry.
+Every check passed at both corners. ff_cold has not been run on the sized detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt nominal
+     - tt sigma
+     - tt worst (seed)
+     - ss_hot nominal
+     - ss_hot sigma
+     - ss_hot worst (seed)
+   * - ``path_skew``
+     - -0.09
+     - 0.56
+     - -1.17 (13)
+     - -0.19
+     - 0.78
+     - -1.67 (13)
+   * - ``late``
+     - -0.02
+     - 0.94
+     - -1.86 (13)
+     - -1.95
+     - 0.90
+     - +1.93 (6)
+   * - ``inwin_low``
+     - -8.07
+     - 0.47
+     - +2.08 (2)
+     - -12.10
+     - 1.00
+     - +2.05 (6)
+   * - ``inwin_high``
+     - +6.06
+     - 0.67
+     - -2.22 (4)
+     - +7.94
+     - 0.86
+     - -2.11 (13)
+   * - overlap at the step nearest zero skew
+     - 46.3
+     -
+     -
+     - 63.2
+     -
+     -
+   * - CPU (minutes)
+     - 53.5
+     -
+     -
+     - 54.8
+     -
+     -
+
+The path skew fell from 1.60 to 0.56 ps at tt and from 1.78 to 0.78 ps at ss_hot (first cut over
+seeds 1 to 10 and 1 to 6, below), close to the factor of two that four times the area gives. The ``late`` and window thresholds fall on the 2 ps
+grid of the sweep, so each seed reads one of two or three values (at tt, 11 seeds put ``late``
+near 0 and 9 near -1.9 ps), and the binning alone adds about 0.58 ps rms. Their sigma is therefore
+known only to about 0.3 ps, and a sampler sigma well under 1 ps reads close to it. Sweeps in 1 ps
+steps would double the bench's CPU. The sampler data driver moved to 12 fins after these runs
+(b22877d), which speeds the edge that the samplers' data devices cross, and the seeded runs have
+not been repeated on it.
 
 Results of the first-cut detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
