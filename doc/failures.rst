@@ -1232,4 +1232,4 @@ Line decks with the larger receiver
 The line decks load each tap with the detector's receiver and a capacitor in place of its fan-out.
 With the 12-fin receiver into the former 0.5 fF the tt line deck of band 16 found no operating
 point by source stepping and stopped at 0.55 ns on ``ref_b`` after gmin stepping. The capacitor
-now stands for the receiver's real fan-out, 64 fins of gate (4 fF).
+now stands for the receiver's real fan-out, 72 fins of gate (about 4 fF).

@@ -85,9 +85,9 @@ Operation
 ---------
 
 Every tap enters through one alike receiver inverter. The t0 and t5 receivers carry the same
-fan-out (an 8-fin PFD clock inverter, an 8-fin driver for the samplers' data or the tap samplers'
+fan-out (an 8-fin PFD clock inverter, a 12-fin driver for the samplers' data or the tap samplers'
 clock, a 10-fin driver for the samplers' clock or its dummy load, a 2-fin spare inverter and one
-input of a 4-fin NAND2), 64 fins of gate in all, so both PFD clocks arrive through alike paths.
+input of a 4-fin NAND2), 72 fins of gate in all, so both PFD clocks arrive through alike paths.
 The receivers of t1 to t4 carry 4 fF in place of that fan-out, so every tap sees the same
 receiver.
 
@@ -427,9 +427,9 @@ edges of the block (the pump's 6-fin switch gates on ``up`` and ``dn``).
      - 2
      - 4
    * - sampler data ``d5`` and the tap samplers' clock ``c0s``
-     - ``pd_inv8``
+     - ``pd_drv12``
      - 4
-     - 8
+     - 12
    * - sampler clock ``c0w`` and its copy ``c5w``
      - ``pd_drv10``
      - 4 (2 fF on ``c5w``)
@@ -454,7 +454,7 @@ edges of the block (the pump's 6-fin switch gates on ``up`` and ``dn``).
 The MOS count is unchanged (267 in ``dll_pd``). Each tap now carries 24 fins of receiver gate,
 about 1.4 fF (an inverter of 10 fins a side takes 0.83 fC over a 0.7 V input swing at tt), against
 6 fins (0.35 fF) before, beside the combiner's 48-fin pair gate. The line decks load each tap
-with the receiver and 4 fF in its place of fan-out.
+with the receiver and 4 fF in place of its fan-out.
 
 A first attempt at 8 fins (commit 8216bc5) and the present sizes both stopped the PD bench's decks
 with "timestep too small" at every try. The cause was ngspice's default charge tolerance, far
@@ -562,6 +562,14 @@ known only to about 0.3 ps, and a sampler sigma well under 1 ps reads close to i
 steps would double the bench's CPU. The sampler data driver moved to 12 fins after these runs
 (b22877d), which speeds the edge that the samplers' data devices cross, and the seeded runs have
 not been repeated on it.
+
+On the detector of b22877d, ``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset
+--corner tt`` (the static phase error under mismatch with the pump, bias and tap buffers varied
+too) gives a worst seed of 3.39 ps after the trim (seed 10), a sampler offset sigma of 0.81 ps
+over 19 bracketed seeds, a trim step of 1.71 ps of static error a code, a sigma of 1.59 ps after
+the trim and 4.71 ps before it, and a nominal error of +0.65 ps at code 8 and -0.75 ps after the
+walk, in 32.7 CPU-minutes. The CI run of e7ed768 on the first-cut detector gave 4.15 ps (seed 1)
+and a sampler sigma of 1.14 ps at tt.
 
 Results of the first-cut detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
