@@ -60,7 +60,7 @@ Ports
      - Function
    * - ``t0`` to ``t5``
      - in
-     - taps, each loaded by one 3-fin receiver inverter
+     - taps, each loaded by one 12-fin receiver inverter (24 fins of gate, about 1.4 fF)
    * - ``guard_en``
      - in
      - enables the false-lock guard
@@ -85,24 +85,33 @@ Operation
 ---------
 
 Every tap enters through one alike receiver inverter. The t0 and t5 receivers carry the same
-fan-out (a PFD clock inverter, a 4-fin driver for the samplers, a second 4-fin driver, a spare
-inverter and one input of a NAND2), so both PFD clocks arrive through alike paths.
+fan-out (an 8-fin PFD clock inverter, a 12-fin driver for the samplers' data or the tap samplers'
+clock, a 10-fin driver for the samplers' clock or its dummy load, a 2-fin spare inverter and one
+input of a 4-fin NAND2), 72 fins of gate in all, so both PFD clocks arrive through alike paths.
+The receivers of t1 to t4 carry 4 fF in place of that fan-out, so every tap sees the same
+receiver.
 
 Both PFD flops have D tied high. The up flop is clocked by t0 and the dn flop by t5. When both
-are set, the reset passes a NAND2, six inverters, a NAND2 and an inverter and clears them. Both
+are set, the reset passes a NAND2, six inverters, a NAND2 and a 16-fin inverter and clears
+them. The last three stages taper up to the 64 fins of reset gate in the two flops, because a slow
+reset edge turns the offsets of those gates into skew. Both
 outputs therefore stay high together for an overlap in every cycle. The overlap must outlast the
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
-because the static phase error under pump mismatch grows with it. With six inverters up and
-dn are 53 ps wide in lock at tt, 69 ps at ss_hot and 38 ps at ff_cold in the PD bench, against
-28, 37 and 22 ps of pump steering. Two inverters left 36 ps at tt and 26 ps at ff_cold, also with
-no dead zone, but they raised the closed loop's gain on the long side, so the model no longer
-agreed with the transistors (see the failure notes), and the six-inverter reset is kept for now.
+because the static phase error under pump mismatch grows with it. With six inverters and the
+tapered reset driver of the sized detector, up and dn are 47.0 ps wide in lock at tt in the PD
+bench, against 19.4 and 26.7 ps of pump steering, and the seeded bench's nominal decks read
+63.2 ps at ss_hot and 35.9 ps at ff_cold (the first cut: 53, 69 and 38 ps). Two inverters in the
+first cut left 36 ps at tt and 26 ps at ff_cold, also with no dead zone, but they raised the
+closed loop's gain on the long side, so the model no longer agreed with the transistors (see the
+failure notes). The sized detector's shorter overlap left the model 15.6 % from the transistors
+at tt, and the six-inverter reset is kept.
 A pulse on every falling edge of t0 also clears both flops, so t5 always pairs with the nearest
 rising edge of t0 and the detector range is half a period either way.
 
 Three TSPC samplers clocked by t0 read t5 for ``late`` and ``inwin``. A TSPC flop still reads
 data that rises shortly after its clock, by about the delay of one inverter pair at the edge rate
-of its clock driver (a 4-fin inverter driving four flop clocks, ``c0w``). Each sampler therefore
+of its clock driver (a 10-fin inverter driving four flop clocks of 104 fins in all, ``c0w``).
+Each sampler therefore
 takes t5 through its own number of inverter pairs. Through one pair the threshold sits at t0, and
 that sampler gives ``late``. Through none and through two the thresholds sit about one pair delay
 after and before t0, and ``inwin`` is high between them. The window is centred on the ``late``
@@ -112,8 +121,10 @@ edges move with the gate delay, so the window is narrowest at ff_cold and widest
 
 Note that the read-through time depends on the clock's edge rate. In the first cut the samplers
 shared ``c0s`` with the tap samplers and the clear delay, about eight flop clocks on one driver,
-and ``late`` turned on only when t5 came 12 ps after t0. Keep the load on ``c0w`` as it is, and
-give ``c5w`` the same load, if you move a sampler.
+and ``late`` turned on only when t5 came 12 ps after t0. With the sized samplers on a 16-fin
+clock driver it turned on 3.8 ps before t0 (failure notes). Keep the load on ``c0w`` as it is,
+and give ``c5w`` the same load, if you move a sampler. The second inverter pair carries a 1 fF
+dummy of the first pair's next gate, so both pairs are equally loaded.
 
 The guard decodes the tap pattern. 0011 passes the PFD through. 0000 and 0001 mean the line is
 short and force ``dn``. Every other pattern means the line is long, a harmonic lock among them,
@@ -137,9 +148,14 @@ before it, and then holds it at 0.9 T, T and 1.1 T. The sweep deck holds a skew 
 eight cycles while the pump settles, then sweeps the t0-to-t5 skew to +20 ps, in 1 ps steps from
 -14 to +14 ps and 3 ps steps beyond, one reference cycle a step. The fine deck reads ``late``
 again about t0. After eight settle cycles it climbs from -1.9 ps to +1.9 ps in 0.2 ps steps and
-comes back down, one cycle a step. A source with corners every 2 ps from 20 ps before to 70 ps
-after each t0 and t5 edge forces the time points there, because at the corners' maximum step an
-edge can land up to 1 ps off. The skews that the bench reports are measured between the t0 and t5
+comes back down, one cycle a step. A source with corners every 2 ps from 30 to 150 ps after each
+source edge of t0 and t5 forces the time points about the tap edges, which follow the source edges
+by about 66 ps at tt, because at the corners' maximum step an edge can land up to 1 ps off. Every
+deck runs at the corner's maximum step (5 ps at tt and ss_hot, 2 ps at ff_cold), with no retry
+at a smaller one, and with a charge tolerance of 1e-16 C. A detector node holds a few hundred aC,
+so at ngspice's default of 10 fC the truncation error never limits the step, and the sized
+detector stopped the decks (failure notes). The records are written with 12 digits, because the
+steps after a breakpoint can be shorter than the default digits resolve. The skews that the bench reports are measured between the t0 and t5
 crossings of vdd/2, never taken from the stimulus. The bench prints, for the last cycle of each
 case and for every sweep step, the up and dn widths, ``late``, ``inwin``, ``tq1`` to ``tq4`` and
 the pump's net charge, and it fails when a check below fails.
@@ -209,6 +225,20 @@ The slope ratio is the sharper test of a dead zone.
 
 Results
 -------
+
+On the sized detector of 89b6c61 (before the 12-fin sampler data driver of b22877d), ``python3
+benches/pd.py tt`` ran the cases and sweep decks at the corner's 5 ps step and both passed every
+check. ``up`` and ``dn`` were 47.1 and 47.0 ps wide in lock, against 19.4 and 26.7 ps of pump
+steering, ``tq`` read 0011 in every case and step, the net charge at 0.87 T was at most -1.68 fC a
+cycle, ``inwin`` was high from -8.5 to +5.4 ps, ``late`` turned on at -1.49 ps in the 1 ps sweep,
+``static_skew_ps`` was -0.11, ``pd_gain`` 1.026, ``pump_slope_ratio`` 1.17, ``pump_residual_ps``
+0.25, ``refdiv`` toggled every 16.00 reference periods and the detector drew 53.1 uW (33.6 uW for
+the first cut). The cases deck took 199 s and the sweep deck 592 s. The fine deck was stopped unrun,
+because the window and ``late`` sat 1.5 ps early. With the 12-fin data driver of b22877d a short
+sweep deck of the bench (3 settle cycles and 1 ps steps from -13 to +9 ps, 376 s) put ``late`` at
++0.45 ps and ``inwin`` from -6.51 to +6.50 ps at tt.
+
+The figures below this paragraph are of the first-cut detector.
 
 After the split into leaf blocks (85b30dd), ``make pd CORNER=tt`` stopped in all three decks on
 ``guard_en`` at the 5 ps step, as the deck from the single-cell detector of c75cf40 does (failure
@@ -360,9 +390,76 @@ its own budget, at tt, ss_hot and ff_cold:
    * - ``inwin`` opening and closing edges (``inwin_low``, ``inwin_high``)
      - at most 1 ps each
 
-The detector in ``spice/dll_pd.sp`` still has its first-cut sizes (1 to 4-fin devices). The
-sizing attempt below stopped the PD bench with "timestep too small" and is kept in commit
-8216bc5 only.
+Sizing
+~~~~~~
+
+Area goes where an offset turns into delay, and each driver is sized to its load, because the
+kit's devices carry no junction capacitance. Every crossing on the matched paths is at least
+8 fins (8.8 mV sigma at 25 mV over the square root of the fin count), four times the first cut,
+and no driver has more than about twice the gate fins of its load, save the fixed loads at the
+edges of the block (the pump's 6-fin switch gates on ``up`` and ``dn``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Cell
+     - First cut (fins)
+     - Now (fins)
+   * - tap receivers ``r0`` to ``r5``
+     - ``pd_rx``, ``sample_rx``
+     - 3
+     - 12, with 4 fF on ``r1`` to ``r4`` in place of the fan-out of ``r0``
+   * - PFD clock inverters ``c0u``, ``c5u``
+     - ``pd_inv8``
+     - 2
+     - 8
+   * - PFD flops
+     - ``pd_dffr``
+     - 2, keepers 1
+     - 8, keeper gates 4, master keeper inverter 2
+   * - reset: last delay inverter, gate ``rst``, driver ``rn``
+     - ``pd_inv4``, ``pd_nand2x8``, ``pd_drv16``
+     - 2
+     - 4, 8, 16
+   * - clear gate and its dummy on ``r5``
+     - ``pd_nand2x4``
+     - 2
+     - 4
+   * - sampler data ``d5`` and the tap samplers' clock ``c0s``
+     - ``pd_drv12``
+     - 4
+     - 12
+   * - sampler clock ``c0w`` and its copy ``c5w``
+     - ``pd_drv10``
+     - 4 (2 fF on ``c5w``)
+     - 10 (6 fF on ``c5w``)
+   * - t5 inverter pairs ``wd1`` to ``wd4``
+     - ``pd_inv8``
+     - 2
+     - 8, 1 fF on ``wd4``
+   * - ``late`` and window samplers
+     - ``pd_tspc``
+     - 1 and 2
+     - 8 (``Mn1`` 4) in the first two stages, 4 in the output stage
+   * - up and dn gates
+     - ``pd_aoi22``
+     - 3 and 2
+     - 12 and 8
+   * - up and dn drivers, complement drivers
+     - ``pd_inv6``, ``pd_inv4``
+     - 4, 4
+     - 6, 4
+
+The MOS count is unchanged (267 in ``dll_pd``). Each tap now carries 24 fins of receiver gate,
+about 1.4 fF (an inverter of 10 fins a side takes 0.83 fC over a 0.7 V input swing at tt), against
+6 fins (0.35 fF) before, beside the combiner's 48-fin pair gate. The line decks load each tap
+with the receiver and 4 fF in place of its fan-out.
+
+A first attempt at 8 fins (commit 8216bc5) and the present sizes both stopped the PD bench's decks
+with "timestep too small" at every try. The cause was ngspice's default charge tolerance, far
+above a detector node's charge, not one stiff node (failure notes). The decks that hold the
+detector now set ``chgtol=1e-16``.
 
 Mismatch testbench
 ~~~~~~~~~~~~~~~~~~
@@ -383,8 +480,9 @@ guard passes the PFD from the first t0 edge on. The outputs drive a nominal ``dl
 with ``cp_en`` low, with ``dll_bias`` and a source holding ``vctrl`` at mid-supply. The taps start
 0.5 ns after the supply ramp, and the skew of t5 against t0 steps from -13 to +13 ps in 2 ps
 steps, one reference cycle a step. The time grid of the nominal bench covers the rising and the
-falling edges of t0 and t5. Every corner runs at a 5 ps maximum step, and a deck that stops with
-"timestep too small" is run again at 4 ps and then at 2 ps.
+falling edges of t0 and t5. Every deck runs at the corner's maximum step with the bench's charge
+tolerance. A deck that still stops with "timestep too small" is run again at 4 ps and then at
+2 ps, where those lie under the corner's step, and ``retried_decks`` counts such decks.
 
 For each deck the bench gives the skew at which ``up`` and ``dn`` are equally wide, from a line
 through the steps within 10 ps (a slow t0 path reads negative), and the skews at which ``late``
@@ -394,8 +492,84 @@ figure's nominal value, its sigma over the seeds, and the seed farthest from nom
 signed departure (``late_sigma_ps``, ``late_worst_ps``, ``late_worst_seed`` and so on), and it
 fails when a sigma exceeds 1 ps or a seed gives no figure. The nominal deck also gives
 ``overlap_nominal_ps``, the narrower of ``up`` and ``dn`` at the step nearest zero skew. A deck
-costs about 2.5 to 3 CPU-minutes at 5 ps, and a seed that needs the 4 ps retry about twice that,
-so 20 seeds take about an hour a corner.
+costs about 2.5 CPU-minutes at tt, so 20 seeds take about an hour a corner.
+
+Results of the sized detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives ``IRIEDGE_WORKERS=2 python3 benches/pd.py CORNER --seeds`` (``make pd-mismatch``)
+on the detector of 89b6c61, seeds 1 to 20, every deck at the corner's 5 ps step with no retry.
+Every check passed at both corners. ff_cold has not been run on the sized detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt nominal
+     - tt sigma
+     - tt worst (seed)
+     - ss_hot nominal
+     - ss_hot sigma
+     - ss_hot worst (seed)
+   * - ``path_skew``
+     - -0.09
+     - 0.56
+     - -1.17 (13)
+     - -0.19
+     - 0.78
+     - -1.67 (13)
+   * - ``late``
+     - -0.02
+     - 0.94
+     - -1.86 (13)
+     - -1.95
+     - 0.90
+     - +1.93 (6)
+   * - ``inwin_low``
+     - -8.07
+     - 0.47
+     - +2.08 (2)
+     - -12.10
+     - 1.00
+     - +2.05 (6)
+   * - ``inwin_high``
+     - +6.06
+     - 0.67
+     - -2.22 (4)
+     - +7.94
+     - 0.86
+     - -2.11 (13)
+   * - overlap at the step nearest zero skew
+     - 46.3
+     -
+     -
+     - 63.2
+     -
+     -
+   * - CPU (minutes)
+     - 53.5
+     -
+     -
+     - 54.8
+     -
+     -
+
+The path skew fell from 1.60 to 0.56 ps at tt and from 1.78 to 0.78 ps at ss_hot (first cut over
+seeds 1 to 10 and 1 to 6, below), close to the factor of two that four times the area gives. The ``late`` and window thresholds fall on the 2 ps
+grid of the sweep, so each seed reads one of two or three values (at tt, 11 seeds put ``late``
+near 0 and 9 near -1.9 ps), and the binning alone adds about 0.58 ps rms. Their sigma is therefore
+known only to about 0.3 ps, and a sampler sigma well under 1 ps reads close to it. Sweeps in 1 ps
+steps would double the bench's CPU. The sampler data driver moved to 12 fins after these runs
+(b22877d), which speeds the edge that the samplers' data devices cross, and the seeded runs have
+not been repeated on it.
+
+On the detector of b22877d, ``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset
+--corner tt`` (the static phase error under mismatch with the pump, bias and tap buffers varied
+too) gives a worst seed of 3.39 ps after the trim (seed 10), a sampler offset sigma of 0.81 ps
+over 19 bracketed seeds, a trim step of 1.71 ps of static error a code, a sigma of 1.59 ps after
+the trim and 4.71 ps before it, and a nominal error of +0.65 ps at code 8 and -0.75 ps after the
+walk, in 32.7 CPU-minutes. The CI run of e7ed768 on the first-cut detector gave 4.15 ps (seed 1)
+and a sampler sigma of 1.14 ps at tt.
 
 Results of the first-cut detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -476,131 +650,3 @@ every check: ``overlap_ps`` 68.8, ``up_turn_on_ps`` 28.4, ``dn_turn_on_ps`` 37.3
 -9.51, ``inwin_high_ps`` +10.50, ``late_threshold_ps`` -0.60 (hysteresis 0.40), ``static_skew_ps``
 -0.39, ``pd_gain`` 1.08, ``pump_slope_ratio`` 1.06, ``pump_residual_ps`` 0.35 and ``power_uw``
 23.8. It was not rerun at ff_cold, where the table above (older pump) stands.
-
-Sizing attempt
-~~~~~~~~~~~~~~
-
-The attempt builds the matched paths of 8-fin devices (8.8 mV sigma each) and sizes the drivers
-that load them so that none drives much less than its own gate area, because lightly loaded
-drivers stopped the decks (see the failure notes). The guard, the tap samplers, the divider and
-the reset delay keep their first sizes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Path
-     - Cell
-     - First cut (fins)
-     - Attempt (fins)
-   * - tap receivers ``r0`` to ``r5``
-     - ``pd_rx``
-     - 3
-     - 8, with 4 fF on ``r1`` to ``r4``
-   * - PFD clock inverters ``c0u``, ``c5u``
-     - ``pd_inv8``
-     - 2
-     - 8
-   * - PFD flops
-     - ``pd_dffr8``
-     - 2, keepers 1
-     - 8, keepers 4, 2 fF on ``upq`` and ``dnq``
-   * - reset driver ``rn``
-     - ``pd_drv8``
-     - 2
-     - 8
-   * - sampler data ``d5`` and its copy ``c0s``
-     - ``pd_drv8``
-     - 4
-     - 8
-   * - sampler clock ``c0w`` and its copy ``c5w``
-     - ``pd_drv16``
-     - 4 (2 fF on ``c5w``)
-     - 16 (8 fF on ``c5w``)
-   * - t5 inverter pairs ``wd1`` to ``wd4``
-     - ``pd_inv8``
-     - 2
-     - 8
-   * - ``late`` and window samplers
-     - ``pd_tspc8``
-     - 1 and 2
-     - 8, internal nets at four times ``cwire``, 1 fF on ``qb``
-   * - up and dn gates and drivers
-     - ``pd_aoi22``, ``pd_drv``
-     - 2 to 4
-     - unchanged
-
-The attempt was reached in five steps, each run at tt. A short deck is one of the PD bench's own
-decks stopped at the time given.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Change
-     - PD bench at tt
-     - Seeded nominal deck at tt
-   * - 1
-     - every matched device at 8 fins, 16-fin drivers for ``c0s``, ``c0w``, ``d5`` and ``rn``,
-       up and dn gates at four times with 8-fin drivers
-     - every deck stopped (cases at 4.35 ns, sweep and fine at 3.69 ns)
-     - ran at 2 ps only: ``path_skew`` -0.01, overlap 48.9, ``inwin`` -6 to +8, ``late`` 0.00
-   * - 2
-     - four times ``cwire`` in the samplers, ``rn`` from an 8-fin driver after a 2-fin NAND
-     - every deck stopped (cases at 3.71 ns, sweep at 4.96 ns, fine at 4.33 ns)
-     - short deck ran to 11.5 ns
-   * - 3
-     - 4 fF on ``r1`` to ``r4``, 8-fin ``c0s`` and ``d5``, 2-fin sampler output inverters, up and
-       dn gates at first sizes
-     - cases deck passed its checks (``overlap_ps`` 50.2, ``up_turn_on_ps`` 20.9,
-       ``dn_turn_on_ps`` 27.9, ``power_uw`` 60.7), sweep stopped at 9.36 ns, fine at 18.71 ns
-     - ran at 5 ps: ``path_skew`` 0.00, overlap 51.9, ``inwin`` -6 to +6, ``late`` 0.00
-   * - 4 (commit 8216bc5)
-     - 2 fF on ``upq`` and ``dnq``, 1 fF on the samplers' ``qb``
-     - short sweep deck ran to 9.8 ns, short fine deck stopped at 18.71 ns
-     - not run
-   * - 5
-     - step 4 with the up and dn gates at four times, 8-fin up and dn drivers and 2 fF on
-       ``upi``, ``dni``, ``up`` and ``dn``
-     - short fine deck stopped at 18.71 ns
-     - not run
-
-``PD_SEEDS=6 python3 benches/pd.py tt --seeds`` on step 3 (32 CPU-minutes, every seed at 4 ps
-after stopping at 5 ps) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - nominal (ps)
-     - sigma (ps)
-     - worst departure (ps, seed)
-     - first cut, seeds 1 to 6 (ps)
-   * - ``path_skew``
-     - 0.00
-     - 0.84
-     - +2.09 (1)
-     - +2.35 (1)
-   * - ``late``
-     - 0.00
-     - 1.05
-     - -2.04 (4)
-     - -2.02 (4)
-   * - ``inwin_low``
-     - -6.00
-     - 0.83
-     - -2.04 (4)
-     - +2.03 (6)
-   * - ``inwin_high``
-     - +5.99
-     - 0.03
-     - +0.05 (6)
-     - +2.03 (6)
-
-The window is narrower (-6 to +6 ps against -8 to +8 ps) but still within 4 to 12 ps either side
-and centred, and ``late`` still flips at t0 in the nominal deck. The ``late`` thresholds of seeds 3
-and 4 lie in the same 2 ps bin as in the first cut, so the 2 ps sweep cannot tell how far the
-larger samplers moved them. Seed 1 keeps 2.1 ps of path skew with the PFD flops, clock inverters
-and receivers at four times their area. Its largest offsets in the up and dn paths sit in the up
-gate ``Xou`` (-23 mV and -22 mV on the 3-fin pull-up pair ``Mpa`` and ``Mpd`` that raises ``upi``
-at the reset, against -1 and +10 mV in ``Xod``), so the next sizing must take the up and dn gates
-and drivers as well (step 5), once the fine deck runs with them.
