@@ -1270,3 +1270,19 @@ The line decks load each tap with the detector's receiver and a capacitor in pla
 With the 12-fin receiver into the former 0.5 fF the tt line deck of band 16 found no operating
 point by source stepping and stopped at 0.55 ns on ``ref_b`` after gmin stepping. The capacitor
 now stands for the receiver's real fan-out, 72 fins of gate (about 4 fF).
+
+Pump resized for the codes' currents moves the lock point
+---------------------------------------------------------
+The pump's switches and follower were sized for 60 uA, and at code 0's 4.8 uA the residual at
+vdd - 0.15 V is -7.11 ps. The dump follower's 96 to 192-fin single devices run near zero gate
+drive at a few uA, so its gain falls to 21 to 36 dB and it holds the dump node 2.7 mV (tt) to
+7.5 mV (ss_hot) below ``vctrl``, and each millivolt moves about 5 aC into ``vctrl`` at a pulse. A
+trial pump (d04d4a9) with equal 6-fin PMOS and 3-fin NMOS switches, their replica copies and a
+stacked follower met the residual check at every used code's current at every corner. It changed
+the pump's fixed charge a cycle from -13.7 to +5.3 aC, which moved the loop's lock point at tt
+from +0.41 to -1.21 ps of static error, and the loop bench then missed the model's agreement
+(26.4 % at tt, 20.7 % at ss_hot). Its follower also rang on two of 20 seeds at ff_cold, and its
+3-fin NMOS switches failed the bench's 60 uA check at ss_hot. Follower diodes stacked three or four
+high stopped gmin stepping at internal drain nodes. The trial was not adopted. The fix needs the
+model to carry the detector's gain about its overlap first, a follower with more phase margin, and
+a wider switch segment on the high pump code bits.
