@@ -1210,6 +1210,8 @@ alone. With ``chgtol=1e-16``, as the offset bench already used, the same cases d
 5 ps in the same 145 s as the first-cut detector without it. The PD bench, the model bench's PD
 deck and the loop deck now set that tolerance. Without it the tt loop's power-up deck stopped at
 0.96 and 3.58 ns on the reference driver's node ``ref_b`` at 4 ps, in step with the PFD reset.
+With it the tt loop bench ran through on 89b6c61 in 26.2 CPU-minutes, against 19.5 before,
+because the loop deck now takes about 18 CPU-seconds a cycle.
 
 PD bench's time grid ahead of the taps
 --------------------------------------

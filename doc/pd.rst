@@ -238,6 +238,14 @@ because the window and ``late`` sat 1.5 ps early. With the 12-fin data driver of
 sweep deck of the bench (3 settle cycles and 1 ps steps from -13 to +9 ps, 376 s) put ``late`` at
 +0.45 ps and ``inwin`` from -6.51 to +6.50 ps at tt.
 
+On the detector of b22877d, ``python3 benches/pd.py ss_hot`` (``PD_JOBS=1``, 23.9 CPU-minutes)
+passed every check with all three decks at the corner's 5 ps step: ``overlap_ps`` 63.9,
+``up_turn_on_ps`` 27.1, ``dn_turn_on_ps`` 35.9, ``inwin_low_ps`` -9.62, ``inwin_high_ps``
++8.44, ``late_threshold_ps`` +0.08 (rising +0.26, falling -0.09, hysteresis 0.34),
+``late_coarse_ps`` +0.34, ``static_skew_ps`` -0.23, ``pd_gain`` 1.039, ``pump_slope_ratio``
+1.085, ``pump_residual_ps`` 0.11, ``start_worst_charge_fc`` -1.57, ``refdiv_half_cycles``
+16.00 and ``power_uw`` 52.1.
+
 The figures below this paragraph are of the first-cut detector.
 
 After the split into leaf blocks (85b30dd), ``make pd CORNER=tt`` stopped in all three decks on
