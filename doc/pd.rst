@@ -99,8 +99,8 @@ outputs therefore stay high together for an overlap in every cycle. The overlap 
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
 because the static phase error under pump mismatch grows with it. With six inverters and the
 tapered reset driver of the sized detector, up and dn are 47.0 ps wide in lock at tt in the PD
-bench, against 19.4 and 26.7 ps of pump steering, and the seeded bench's nominal decks read
-63.2 ps at ss_hot and 35.9 ps at ff_cold (the first cut: 53, 69 and 38 ps). Two inverters in the
+bench, against 19.4 and 26.7 ps of pump steering, 63.9 ps at ss_hot against 27.1 and 35.9 ps, and
+36.6 ps at ff_cold against 14.7 and 20.8 ps (the first cut: 53, 69 and 38 ps). Two inverters in the
 first cut left 36 ps at tt and 26 ps at ff_cold, also with no dead zone, but they raised the
 closed loop's gain on the long side, so the model no longer agreed with the transistors (see the
 failure notes). The sized detector's shorter overlap left the model 15.6 % from the transistors
