@@ -246,13 +246,14 @@ passed every check with all three decks at the corner's 5 ps step: ``overlap_ps`
 1.085, ``pump_residual_ps`` 0.11, ``start_worst_charge_fc`` -1.57, ``refdiv_half_cycles``
 16.00 and ``power_uw`` 52.1.
 
-At ff_cold (``python3 benches/pd.py ff_cold``, ``PD_JOBS=2``) the cases and sweep decks ran at the
-corner's 2 ps step in 277 and 861 s, and their figures, read by the bench's own functions from
-their records, pass every check: ``overlap_ps`` 36.6, ``up_turn_on_ps`` 14.7, ``dn_turn_on_ps``
+At ff_cold ``python3 benches/pd.py ff_cold`` (``PD_JOBS=2``, 34.3 CPU-minutes) passed every
+check with all three decks at the corner's 2 ps step: ``overlap_ps`` 36.6, ``up_turn_on_ps`` 14.7, ``dn_turn_on_ps``
 20.8, ``inwin_low_ps`` -5.51, ``inwin_high_ps`` +5.48, ``late_coarse_ps`` +0.50,
 ``static_skew_ps`` -0.11, ``pd_gain`` 1.016, ``pump_slope_ratio`` 1.074, ``pump_residual_ps``
-0.13, ``start_worst_charge_fc`` -2.46, ``refdiv_half_cycles`` 16.00 and ``power_uw`` 71.3. The
-fine deck had not ended when these figures were written.
+0.13, ``start_worst_charge_fc`` -2.46, ``refdiv_half_cycles`` 16.00, ``power_uw`` 71.3 and
+``late_threshold_ps`` +0.09 (hysteresis 0.20). At tt the fine deck alone, run on b22877d at 5 ps
+(712 s), put the ``late`` threshold at +0.08 ps (rising +0.18, falling -0.02) and passed its
+checks against the short sweep's +0.45 ps.
 
 The figures below this paragraph are of the first-cut detector.
 
