@@ -99,8 +99,8 @@ outputs therefore stay high together for an overlap in every cycle. The overlap 
 pump's make-before-break steering, or the pump has a dead zone, and it should be no longer,
 because the static phase error under pump mismatch grows with it. With six inverters and the
 tapered reset driver of the sized detector, up and dn are 47.0 ps wide in lock at tt in the PD
-bench, against 19.4 and 26.7 ps of pump steering, and the seeded bench's nominal decks read
-63.2 ps at ss_hot and 35.9 ps at ff_cold (the first cut: 53, 69 and 38 ps). Two inverters in the
+bench, against 19.4 and 26.7 ps of pump steering, 63.9 ps at ss_hot against 27.1 and 35.9 ps, and
+36.6 ps at ff_cold against 14.7 and 20.8 ps (the first cut: 53, 69 and 38 ps). Two inverters in the
 first cut left 36 ps at tt and 26 ps at ff_cold, also with no dead zone, but they raised the
 closed loop's gain on the long side, so the model no longer agreed with the transistors (see the
 failure notes). The sized detector's shorter overlap left the model 15.6 % from the transistors
@@ -237,6 +237,23 @@ the first cut). The cases deck took 199 s and the sweep deck 592 s. The fine dec
 because the window and ``late`` sat 1.5 ps early. With the 12-fin data driver of b22877d a short
 sweep deck of the bench (3 settle cycles and 1 ps steps from -13 to +9 ps, 376 s) put ``late`` at
 +0.45 ps and ``inwin`` from -6.51 to +6.50 ps at tt.
+
+On the detector of b22877d, ``python3 benches/pd.py ss_hot`` (``PD_JOBS=1``, 23.9 CPU-minutes)
+passed every check with all three decks at the corner's 5 ps step: ``overlap_ps`` 63.9,
+``up_turn_on_ps`` 27.1, ``dn_turn_on_ps`` 35.9, ``inwin_low_ps`` -9.62, ``inwin_high_ps``
++8.44, ``late_threshold_ps`` +0.08 (rising +0.26, falling -0.09, hysteresis 0.34),
+``late_coarse_ps`` +0.34, ``static_skew_ps`` -0.23, ``pd_gain`` 1.039, ``pump_slope_ratio``
+1.085, ``pump_residual_ps`` 0.11, ``start_worst_charge_fc`` -1.57, ``refdiv_half_cycles``
+16.00 and ``power_uw`` 52.1.
+
+At ff_cold ``python3 benches/pd.py ff_cold`` (``PD_JOBS=2``, 34.3 CPU-minutes) passed every
+check with all three decks at the corner's 2 ps step: ``overlap_ps`` 36.6, ``up_turn_on_ps`` 14.7, ``dn_turn_on_ps``
+20.8, ``inwin_low_ps`` -5.51, ``inwin_high_ps`` +5.48, ``late_coarse_ps`` +0.50,
+``static_skew_ps`` -0.11, ``pd_gain`` 1.016, ``pump_slope_ratio`` 1.074, ``pump_residual_ps``
+0.13, ``start_worst_charge_fc`` -2.46, ``refdiv_half_cycles`` 16.00, ``power_uw`` 71.3 and
+``late_threshold_ps`` +0.09 (hysteresis 0.20). At tt the fine deck alone, run on b22877d at 5 ps
+(712 s), put the ``late`` threshold at +0.08 ps (rising +0.18, falling -0.02) and passed its
+checks against the short sweep's +0.45 ps.
 
 The figures below this paragraph are of the first-cut detector.
 
