@@ -995,7 +995,7 @@ def summary(result):
 def write_table(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "spe_code8_ps", "sampler_ps", "sampler_width_ps", "end_code",
+        writer.writerow(["seed", "spe_pretrim_ps", "sampler_ps", "sampler_width_ps", "end_code",
                          "stop", "spe_trimmed_ps", "codes_ps", "late_reads", "alternation_ps",
                          "pump_swing_mv", "decks", "cycles", "cpu_s", "error"])
         for result in results:

@@ -256,21 +256,12 @@ time (2 when unset), one ngspice process and one run folder each.
 Results
 -------
 
-On the detector split into leaf blocks (85b30dd, the deck of the core and the samplers), the tt run
-gives a worst seed of 6.33 ps (seed 1) after the trim, a sigma of 2.86 ps after the trim and 5.24 ps
-before it, and 26.1 CPU-minutes, against 6.60 ps (seed 20), 2.61 and 5.71 ps and 36.3
-CPU-minutes for the whole detector on c75cf40 in a run beside it. The detector's offsets are a new
-draw (Testbench), so the seeds' errors before the trim moved by 1.60 ps rms and the worst seed
-changed. The nominal power-up zero stayed at +0.35 ps (+0.36 before). The bench CPU guide gives
-every figure of the three runs. The table below is of the whole detector.
-
-The figures are on the schematic's transistors, on the netlists of 183cab3, which later commits
-leave unchanged. Each column is from
-``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset --corner CORNER`` with two workers.
-The tt run is on the bench of f2a8750 and the ss_hot and ff_cold runs on 6964c30, which takes no
-zero from a bracket wider than 2 ps. Read again from the tt run's own decks, that change moves
-only the code-8 zeros of seeds 16 and 18, by +0.01 and +0.03 ps. Every seed's idle pump settles at
-every corner, and every run ends with the row not met.
+The figures below are on the schematic's transistors, with the 7-bit sign-magnitude trim, each
+from ``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset --corner CORNER`` with two
+workers. The ss_hot run is on cdd63ff. The tt run is on TT_COMMIT. ff_cold was not run on this
+trim. With the former 4-bit trim (3.1 % of Icp a code) the whole CI run of e7ed768 gave 4.15 ps
+at tt (seed 1) and 6.61 ps at ss_hot (seed 18), and ff_cold had reached 5.14 ps (seed 4) after
+13 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -278,109 +269,92 @@ every corner, and every run ends with the row not met.
    * - Figure
      - tt
      - ss_hot
-     - ff_cold
      - Limit
    * - ``spe_worst_ps`` (seed)
-     - 9.56 ps (12)
-     - 8.96 ps (12)
-     - 8.74 ps (12)
+     - TT_WORST
+     - 5.10 ps (4)
      - at most 6 ps
    * - ``spe_sigma_ps``
-     - 4.03 ps
-     - 4.07 ps
-     - 3.17 ps
+     - TT_SIGMA
+     - 2.22 ps
      -
    * - ``measured_seeds``, ``unsettled_seeds``
-     - 20, 0
-     - 20, 0
+     - TT_MEASURED
      - 20, 0
      - 20, 0
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
-     - 15.09, 6.07 ps
-     - 18.63, 7.57 ps
-     - 12.77, 5.07 ps
+     - TT_PRETRIM
+     - 16.56, 6.03 ps
      -
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
-     - +0.93, -1.08 ps
-     - +2.31, -0.30 ps
-     - +0.84, -0.92 ps
+     - TT_NOMINAL
+     - +0.44, +0.07 ps
      -
    * - ``sampler_offset_sigma_ps`` (seeds)
-     - 2.43 ps (18)
-     - 2.50 ps (17)
-     - 1.84 ps (19)
+     - TT_SAMPLER
+     - 2.13 ps (20)
      -
    * - ``trim_step_ps``
-     - +1.76 ps
-     - +2.97 ps
-     - +1.43 ps
-     -
+     - TT_STEP
+     - +0.65 ps
+     - at most 1 ps (the architecture's)
    * - ``start_gap_ps``, ``slew_gap_pct``
-     - +0.02 ps, 7.9 %
-     - +0.24 ps, 4.7 %
-     - +0.12 ps, 7.7 %
+     - TT_START
+     - -0.16 ps, 5.4 %
      - 0.5 ps, 10 %
-   * - ``stage_rise_slew_ps``, ``stage_fall_slew_ps``
-     - 169.0, 145.9 ps
-     - 186.5, 154.2 ps
-     - 169.9, 152.0 ps
-     -
    * - ``alternation_worst_ps``, ``late_far_reads``
-     - 0.41 ps, 0
-     - 0.21 ps, 0
-     - 0.44 ps, 0
+     - TT_ALT
+     - 0.29 ps, 0
      -
    * - ``pump_swing_worst_mv``
-     - 0.019 mV
-     - 0.185 mV
-     - 0.001 mV
+     - TT_SWING
+     - 0.016 mV
      - 0.5 mV
    * - ``cycles_per_seed``, ``settling_cpu_s_per_seed``
-     - 13.05, 7.5 s
-     - 13.50, 7.6 s
-     - 15.15, 6.6 s
+     - TT_CYCLES
+     - 20.1, 8.3 s
      -
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
-     - 8.76 s, 45.9, 27.9
-     - 8.59 s, 46.5, 28.7
-     - 7.80 s, 43.9, 28.1
+     - TT_CPU
+     - 6.82 s, 54.8, 30.6
      - the architecture's 7 CPU-minutes
    * - ``band``
-     - 1
+     - TT_BAND
      - 0
-     - 5
      -
 
-Seed 12 is the worst seed at every corner (9.56, 8.96 and 8.74 ps at tt, ss_hot and ff_cold). Its
-zero at code 8 is +15.09 ps at tt, and its four steps take it to +9.56 ps with ``late`` still high,
-so the walk stops on its travel. Seeds 10 and 13 also end their walks on their travel at tt (+5.57
-and +2.33 ps).
-
-Against the whole CI run of 183cab3 at tt, every seed's error after the trim lies within 0.13 ps but
-that of seed 16, whose walk stopped at code 10 (+1.09 ps) instead of code 11 (+2.35 ps). Its code-10
-zero lies 0.2 ps under its sampler, and the read nearest to it lay above the sampler (Bench CPU,
-Offset bench). The worst seed and its figure are unchanged within 0.07 ps. At ss_hot every seed lies
-within 0.18 ps of the CI run, and the run took the same 94 reads with 309 479 Newton iterations
-against 309 422, so the bracketed zeros saved nothing there. At ff_cold the run took 104 reads
-against 113 in the CI run, with 8 % fewer Newton iterations (389 208 against 422 682), and 15.15
-cycles a seed against 16.5. There seed 16 stopped at code 11 (+0.58 ps) instead of code 12 (+3.35
-ps), and seeds 20, 7 and 15 moved by +0.61, -0.45 and +0.37 ps, while seed 12 is unchanged.
+At ss_hot every seed's walk ends at a reversal or, for seed 8, on a split read at code 84 beside
+its sampler, never at an end of the code range. What is left after the trim is mostly the
+``late`` sampler's own offset: the worst seed, 4, stops at code 63 with -5.10 ps, where its
+sampler lies at -5.4 ps. The largest walk is seed 8's, from -16.56 ps at code 64 to -2.84 ps at
+code 84 in five coarse steps, the whole travel. Near a code where a larger leg takes over from
+the smaller ones the error can step by two to three codes' worth (seed 7, -4.77 ps at code 48 and
+-2.57 ps at code 49, where the replica's Icp/8 leg gives way to the four below it). The waveforms
+of seed 4's reads show the replica legs at work: the servo's ``vbp`` falls from 0.4884 V at code
+64 to 0.4871 V at code 60 while the sink legs of seed 2 (codes 72 to 76) leave it at 0.4811 V,
+and ``late`` sits at the rail on either side of each stop.
 
 Known problems
 --------------
 
-The trim's travel of four codes does not reach a seed as far out as seeds 10, 12 and 13, and at
-ss_hot one code moves the error by about 3.5 ps, which leaves up to a code's error beside the
-sampler. Both are the trim's design, which the bench reads as the logic would. The detector's
-samplers and its t0 and t5 paths, not yet sized for matching, set most of the spread before the
-trim.
+The trim's travel of five coarse steps (20 codes) reaches 13 ps at ss_hot, but less at tt
+and, from the former trim's 1.43 ps a 3.1 % step, about 7 ps at ff_cold. A longer travel lets a
+sampler at the window edge walk the error out of the window in the logic bench (see the control
+logic's guide), so a seed as far out before the trim as ss_hot's seed 8 (-16.56 ps) would not be
+reached at tt or ff_cold.
+
+The legs' own mismatch makes some single codes step by two to three codes' worth where a larger
+leg replaces the smaller ones (codes 48 and 80, where the Icp/8 leg takes over, and 56 and 72,
+where the Icp/16 leg does). The
+walk reads ``late`` at every code, so such a step only widens what the trim leaves beside the
+sampler at the seeds whose zero falls on it.
 
 Where a code's zero lies within 0.5 ps of the sampler, the walk takes ``late`` from the read
 nearest the zero, and that read can lie on either side of the sampler, so such a seed can stop a
-code sooner or later from one run to the next (seed 16 at tt). Reads of one seed at one code also
-differ by a few aC beyond what their skews explain, so a zero is known to about 0.3 to 0.6 ps at tt.
+code sooner or later from one run to the next. Reads of one seed at one code also differ by a
+few aC beyond what their skews explain, so a zero is known to about 0.3 to 0.6 ps, about one
+code at tt.
 
-A read costs 20 to 30 CPU-seconds at tt, and a seed needs two to eight of them, so the bench costs
-44 to 47 CPU-minutes a corner, far over the architecture's 7 (Bench CPU, Offset bench). A deck holds
-only the detector, the pump, the bias block and two tap buffers, and most of its CPU goes into
-their device evaluations.
+A read costs 20 to 30 CPU-seconds, and a seed needs five to eleven of them on the finer walk, so
+the bench costs about 55 CPU-minutes a corner, far over the architecture's 7 (Bench CPU, Offset
+bench). The deck now holds the twelve trim legs, 172 MOS of the pump's, which add to every read.
