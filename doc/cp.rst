@@ -150,8 +150,8 @@ Near code 64 only the small legs switch. A binary trim whose middle code turns i
 on puts that leg's mismatch at the middle, where most seeds end their walk, and in the offset
 bench on the 7-bit binary sink trim of 08fa987 at ss_hot seed 1 moved by 3.1 ps between codes
 63 and 64 against 0.62 ps a code nominal (see the failure notes). With the sign-magnitude
-decode the largest step that switches two legs at once within ten codes of the middle is the
-one from 8 to 16 steps (1 and 2-fin legs against the 2-fin leg).
+decode the largest leg that switches within seven codes of the middle is the Icp/32 leg, a 1-fin
+stack of eight.
 
 .. list-table::
    :header-rows: 1
