@@ -162,25 +162,25 @@ stack of eight.
      - ss_hot
      - ff_cold
    * - 0, 1
-     - TRIM_TABLE_0
-     - TRIM_TABLE_0S
-     - TRIM_TABLE_0F
+     - -32.9 %
+     - -32.5 %
+     - -32.9 %
    * - 63
-     - TRIM_TABLE_63
-     - TRIM_TABLE_63S
-     - TRIM_TABLE_63F
+     - -0.8 %
+     - -0.7 %
+     - -0.8 %
    * - 65
-     - TRIM_TABLE_65
-     - TRIM_TABLE_65S
-     - TRIM_TABLE_65F
+     - +0.8 %
+     - +0.8 %
+     - +0.8 %
    * - 127
-     - TRIM_TABLE_127
-     - TRIM_TABLE_127S
-     - TRIM_TABLE_127F
+     - +49.0 %
+     - +48.3 %
+     - +49.1 %
 
 The table gives the main sink current less the source, over the source, at 0.35 V and 20 uA
 with nominal devices, from one DC operating point a code (the pump bench's deck with its trim
-sources stepped through the 128 codes, on 0bce149). TRIM_TABLE_STEPS
+sources stepped through the 128 codes, on 0bce149, whose pump netlist later commits keep). Every step from code 1 to 127 raises the balance, by 0.35 to 0.79 % of the source, the smaller steps at the low codes, where the source carries up to 1.49 Icp.
 
 Pump code
 ---------

@@ -256,12 +256,11 @@ time (2 when unset), one ngspice process and one run folder each.
 Results
 -------
 
-The figures below are on the schematic's transistors, with the 7-bit sign-magnitude trim, each
-from ``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset --corner CORNER`` with two
-workers. The ss_hot run is on cdd63ff. The tt run is on TT_COMMIT. ff_cold was not run on this
-trim. With the former 4-bit trim (3.1 % of Icp a code) the whole CI run of e7ed768 gave 4.15 ps
-at tt (seed 1) and 6.61 ps at ss_hot (seed 18), and ff_cold had reached 5.14 ps (seed 4) after
-13 seeds.
+The figures below are on the schematic's transistors, with the 7-bit sign-magnitude trim, each from
+``IRIEDGE_WORKERS=2 signoff sim signoff/iriedge.toml offset --corner CORNER`` with two workers, both
+on the benches and netlists of cdd63ff. ff_cold was not run on this trim. With the former 4-bit trim
+(3.1 % of Icp a code) the whole CI run of e7ed768 gave 4.15 ps at tt (seed 1) and 6.61 ps at ss_hot
+(seed 18), and ff_cold had reached 5.14 ps (seed 4) after 13 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -271,68 +270,70 @@ at tt (seed 1) and 6.61 ps at ss_hot (seed 18), and ff_cold had reached 5.14 ps 
      - ss_hot
      - Limit
    * - ``spe_worst_ps`` (seed)
-     - TT_WORST
+     - 4.44 ps (4)
      - 5.10 ps (4)
      - at most 6 ps
    * - ``spe_sigma_ps``
-     - TT_SIGMA
+     - 1.91 ps
      - 2.22 ps
      -
    * - ``measured_seeds``, ``unsettled_seeds``
-     - TT_MEASURED
+     - 20, 0
      - 20, 0
      - 20, 0
    * - ``spe_worst_pretrim_ps``, ``spe_sigma_pretrim_ps``
-     - TT_PRETRIM
+     - 13.63, 4.70 ps
      - 16.56, 6.03 ps
      -
    * - ``spe_nominal_ps``, ``spe_nominal_trimmed_ps``
-     - TT_NOMINAL
+     - +0.36, -0.13 ps
      - +0.44, +0.07 ps
      -
    * - ``sampler_offset_sigma_ps`` (seeds)
-     - TT_SAMPLER
+     - 1.79 ps (19)
      - 2.13 ps (20)
      -
    * - ``trim_step_ps``
-     - TT_STEP
+     - +0.44 ps
      - +0.65 ps
      - at most 1 ps (the architecture's)
    * - ``start_gap_ps``, ``slew_gap_pct``
-     - TT_START
+     - -0.08 ps, 7.0 %
      - -0.16 ps, 5.4 %
      - 0.5 ps, 10 %
    * - ``alternation_worst_ps``, ``late_far_reads``
-     - TT_ALT
+     - 0.39 ps, 0
      - 0.29 ps, 0
      -
    * - ``pump_swing_worst_mv``
-     - TT_SWING
+     - 0.003 mV
      - 0.016 mV
      - 0.5 mV
    * - ``cycles_per_seed``, ``settling_cpu_s_per_seed``
-     - TT_CYCLES
+     - 20.2, 9.9 s
      - 20.1, 8.3 s
      -
    * - ``cpu_s_per_cycle``, ``cpu_min``, ``wall_min``
-     - TT_CPU
+     - 8.03 s, 64.2, 35.2
      - 6.82 s, 54.8, 30.6
      - the architecture's 7 CPU-minutes
    * - ``band``
-     - TT_BAND
+     - 2
      - 0
      -
 
-At ss_hot every seed's walk ends at a reversal or, for seed 8, on a split read at code 84 beside
-its sampler, never at an end of the code range. What is left after the trim is mostly the
-``late`` sampler's own offset: the worst seed, 4, stops at code 63 with -5.10 ps, where its
-sampler lies at -5.4 ps. The largest walk is seed 8's, from -16.56 ps at code 64 to -2.84 ps at
-code 84 in five coarse steps, the whole travel. Near a code where a larger leg takes over from
-the smaller ones the error can step by two to three codes' worth (seed 7, -4.77 ps at code 48 and
--2.57 ps at code 49, where the replica's Icp/8 leg gives way to the four below it). The waveforms
-of seed 4's reads show the replica legs at work: the servo's ``vbp`` falls from 0.4884 V at code
-64 to 0.4871 V at code 60 while the sink legs of seed 2 (codes 72 to 76) leave it at 0.4811 V,
-and ``late`` sits at the rail on either side of each stop.
+At tt seed 8 (-13.63 ps at code 64) ends its walk on the travel at code 84 with -4.21 ps, its
+sampler at -2.0 ps, so the travel does not reach it there, and every other seed ends at a reversal.
+At ss_hot every seed's walk ends at a reversal or, for seed 8, on a split read at code 84 beside its
+sampler, never at an end of the code range. What is left after the trim is mostly the ``late``
+sampler's own offset: the worst seed, 4, stops at code 63 with -5.10 ps, where its sampler lies at
+-5.4 ps. The largest walk is seed 8's, from -16.56 ps at code 64 to -2.84 ps at code 84 in five
+coarse steps, the whole travel. Near a code where a larger leg takes over from the smaller ones the
+error can step by two to three codes' worth (seed 7, -4.77 ps at code 48 and -2.57 ps at code 49,
+where the replica's Icp/8 leg gives way to the four below it). The waveforms of seed 4's reads show
+the replica legs at work: the servo's ``vbp`` falls from 0.4884 V at code 64 to 0.4871 V at code 60
+while the sink legs of seed 2 (codes 72 to 76) leave it at 0.4811 V, and ``late`` sits at the rail
+on either side of each stop.
 
 Known problems
 --------------
