@@ -150,8 +150,8 @@ Near code 64 only the small legs switch. A binary trim whose middle code turns i
 on puts that leg's mismatch at the middle, where most seeds end their walk, and in the offset
 bench on the 7-bit binary sink trim of 08fa987 at ss_hot seed 1 moved by 3.1 ps between codes
 63 and 64 against 0.62 ps a code nominal (see the failure notes). With the sign-magnitude
-decode the largest step that switches two legs at once within ten codes of the middle is the
-one from 8 to 16 steps (1 and 2-fin legs against the 2-fin leg).
+decode the largest leg that switches within seven codes of the middle is the Icp/32 leg, a 1-fin
+stack of eight.
 
 .. list-table::
    :header-rows: 1
@@ -162,25 +162,25 @@ one from 8 to 16 steps (1 and 2-fin legs against the 2-fin leg).
      - ss_hot
      - ff_cold
    * - 0, 1
-     - TRIM_TABLE_0
-     - TRIM_TABLE_0S
-     - TRIM_TABLE_0F
+     - -32.9 %
+     - -32.5 %
+     - -32.9 %
    * - 63
-     - TRIM_TABLE_63
-     - TRIM_TABLE_63S
-     - TRIM_TABLE_63F
+     - -0.8 %
+     - -0.7 %
+     - -0.8 %
    * - 65
-     - TRIM_TABLE_65
-     - TRIM_TABLE_65S
-     - TRIM_TABLE_65F
+     - +0.8 %
+     - +0.8 %
+     - +0.8 %
    * - 127
-     - TRIM_TABLE_127
-     - TRIM_TABLE_127S
-     - TRIM_TABLE_127F
+     - +49.0 %
+     - +48.3 %
+     - +49.1 %
 
 The table gives the main sink current less the source, over the source, at 0.35 V and 20 uA
 with nominal devices, from one DC operating point a code (the pump bench's deck with its trim
-sources stepped through the 128 codes, on 0bce149). TRIM_TABLE_STEPS
+sources stepped through the 128 codes, on 0bce149, whose pump netlist later commits keep). Every step from code 1 to 127 raises the balance, by 0.35 to 0.79 % of the source, the smaller steps at the low codes, where the source carries up to 1.49 Icp.
 
 Pump code
 ---------
