@@ -233,7 +233,8 @@ Vlow low_drive 0 pulse({{vdd}} 0 {timing})
 def run_dc(folder, header, cells, icp, points, vdd):
     name = f"dc_{tag('all', icp)}"
     spice.log(f"dc sweep at {icp * 1e6:g} uA")
-    text = spice.run(dc_deck(header, cells, icp, points, vdd), folder, name)
+    # The trim legs' 1-fin stacks can meet a singular matrix that gmin stepping goes past
+    text = spice.run(dc_deck(header, cells, icp, points, vdd), folder, name, stepped=True)
     keys = [f"{state}_{label}" for state in ("source", "sink") for label in points]
     values = parse(text, keys)
     result = {}
@@ -249,7 +250,8 @@ def run_dc(folder, header, cells, icp, points, vdd):
 def run_tran(folder, header, cells, icp, label, vctrl, vdd, enable=True, skewed=False):
     name = f"tran_{tag(label, icp)}" + ("" if enable else "_off") + ("_skewed" if skewed else "")
     spice.log(f"transient {name} at vctrl {vctrl:.3f} V")
-    text = spice.run(tran_deck(header, cells, icp, vctrl, vdd, enable, skewed), folder, name)
+    text = spice.run(tran_deck(header, cells, icp, vctrl, vdd, enable, skewed), folder, name,
+                     stepped=True)
     values = parse(text, ["charge_early", "charge_late", "supply", "up_width", "dn_width",
                           "up_skew", "dn_skew"])
     half = (CYCLES - SETTLE_CYCLES) / 2
@@ -331,7 +333,7 @@ def worst_swing(swings):
 def run_stability(folder, header, cells, seed, vctrl, vdd):
     name = "stability_nominal" if seed is None else f"stability_seed{seed}"
     probe = f"{name}.dat"
-    spice.run(stability_deck(header, cells, seed, vctrl, vdd, probe), folder, name)
+    spice.run(stability_deck(header, cells, seed, vctrl, vdd, probe), folder, name, stepped=True)
     return read_swing(folder / probe)
 
 
@@ -446,7 +448,7 @@ def run_margin(folder, header, cells, seed, vctrl, vdd, loop):
     label = "nominal" if seed is None else f"seed{seed}"
     name = f"margin_{loop}_{label}"
     probe = f"{name}.dat"
-    spice.run(margin_deck(header, cells, seed, vctrl, vdd, loop, probe), folder, name)
+    spice.run(margin_deck(header, cells, seed, vctrl, vdd, loop, probe), folder, name, stepped=True)
     margins = read_margin(folder / probe)
     spice.log(f"{label}: {loop} loop {margins['gain_db']:.1f} dB, unity at "
               f"{margins['unity_mhz']:.1f} MHz, margin {margins['pm_deg']:.1f} degrees")
@@ -456,12 +458,12 @@ def run_margin(folder, header, cells, seed, vctrl, vdd, loop):
 def run_mismatch(folder, header, cells, seed, vctrl, vdd):
     deck = mismatch_deck(header, cells, seed, vctrl, vdd)
     try:
-        text = spice.run(deck, folder, f"seed{seed}")
+        text = spice.run(deck, folder, f"seed{seed}", stepped=True)
     except spice.SimError as error:
         # Some seeds meet a singular matrix under gmin stepping
         spice.log(f"seed {seed}: gmin stepping failed, trying source stepping ({error})")
         deck = deck.replace(".control\n", f"{decks.OP_SOURCE_STEPPING}\n.control\n", 1)
-        text = spice.run(deck, folder, f"seed{seed}_source")
+        text = spice.run(deck, folder, f"seed{seed}_source", stepped=True)
     values = parse(text, ["follower", "source", "servo", "sink"])
     up, down = values["source"], -values["sink"]
     return 200 * (up - down) / (up + down), values["servo"], values["follower"]
