@@ -539,21 +539,27 @@ full in the line matching guide. Figures marked CI come from the whole CI run na
    * - R6-3
      - The static error under mismatch is the late sampler's offset plus half a trim step.
      - medium
-     - The six times larger t0 and t5 tap inputs of R6-1 cut the sampler's offset sigma to
-       1.14 ps at tt, and the worst seed to 4.15 ps at tt and 6.61 ps at ss_hot (seed 18), with
-       5.14 ps over seeds 1 to 13 at ff_cold (offset bench in the CI run of e7ed768, which the
-       session's end stopped). The detector's own paths and the trim step are later work.
-     - ``offset`` at every corner (CI); ``static_phase_error_mismatch`` in ``signoff/pending``
+     - The detector's matched paths at 8 to 16 fins with 12-fin tap receivers (path skew and
+       late-sampler sigma 0.56 and 0.94 ps at tt, 0.78 and 0.90 ps at ss_hot, ``make
+       pd-mismatch`` on 89b6c61) and a 7-bit sign-magnitude trim of 0.44 to 0.65 ps a code (offset
+       bench on cdd63ff). Figures of the two together are in the README's table (CI).
+     - ``offset`` at every corner (CI); ``make pd-mismatch``
    * - R6-4
      - The detector resizes stopped on the time step at nodes with no capacitance.
      - medium
-     - Later work (detector). The PD bench reruns a deck that stops at 4 and then 2 ps.
-     - ``make pd``
+     - Drivers tapered to at most about twice their load's gate fins. The stops came from
+       ngspice's default charge tolerance (10 fC), far above a detector node's few hundred aC, so
+       the PD, loop and model decks run at a 1e-16 C tolerance, as the offset deck did, and every
+       PD bench deck runs at the corner's step (ss_hot and ff_cold on b22877d).
+     - ``make pd`` at every corner
    * - R6-5
      - The pump's switches and follower are sized for 60 uA but run at 4.8 to 11.8 uA.
      - medium
-     - Later work (pump at its code currents).
-     - ``make cp``; ``pump-residuals`` in ``signoff/pending``
+     - Open. A trial pump (d04d4a9) with 6 and 3-fin switches and a stacked follower met the
+       residual check at every used code's current at every corner, but moved the lock point and
+       missed the model's agreement at tt and ss_hot, and its follower rang on two ff_cold seeds,
+       so it was not adopted (design failures).
+     - ``make cp``; ``pump-residuals`` and ``pump-offsets`` in ``signoff/pending``
    * - R6-6
      - ``clk_out`` duty is 56.1 % at ff_cold with nominal devices and 43 to 61 % over seeds.
      - medium
