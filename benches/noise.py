@@ -60,9 +60,10 @@ BUFFER_NODES = ("xp", "xn", "yp", "yn", "zp")
 # geometric mean of its rising and falling edges, read by kicking each node
 # once at its crossing. The line's nodes carry six times their former
 # capacitance and current, and the buffer's inverters are small, so the
-# charges span 0.01 to 0.45 fC.
-CHARGE = {"mid": 0.4e-15, "out": 0.4e-15, "tap_a": 0.45e-15, "tap_out": 0.2e-15,
-          "tap_outb": 0.25e-15, "outp": 0.12e-15, "outn": 0.12e-15, "xp": 0.015e-15,
+# charges span 0.01 to 0.5 fC. The tap outputs take twice their former charge
+# because the detector's 12-fin receivers load them about four times as much.
+CHARGE = {"mid": 0.4e-15, "out": 0.4e-15, "tap_a": 0.45e-15, "tap_out": 0.4e-15,
+          "tap_outb": 0.5e-15, "outp": 0.12e-15, "outn": 0.12e-15, "xp": 0.015e-15,
           "xn": 0.03e-15, "yp": 0.03e-15, "yn": 0.01e-15, "zp": 0.03e-15, "clk_out": 0.1e-15}
 
 # DC points along an edge, as shares of the supply on the held node
