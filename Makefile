@@ -21,7 +21,7 @@ mos: build/python.stamp
 	$(PYTHON) benches/moscount.py build
 
 signoff: build/python.stamp
-	signoff run -j 4 $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 # MOS devices of the decks that the whole run left under build
 mos-decks: build/python.stamp

@@ -34,37 +34,37 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. They come from the whole CI run of e7ed768 (`bash .ci/run` on a clean clone with an
-empty HOME), which the end of the working session stopped before it finished. Figures marked *
-come from that run; the others from single benches on the same netlists (`signoff sim ... --corner
-C`, on the commit named in brackets), because the CI run had not reached them. Later commits
-change only documents. Rows that are not met, or whose bench does not exist yet, stand in
-`signoff/pending` with the reason.
+says model. Figures marked * come from the whole CI run of be9c7fc (`bash .ci/run` on a clean
+clone with an empty HOME); the others from single benches (`signoff sim ... --corner C`, on the
+commit named in brackets). Commits after be9c7fc change the pump bench's and the noise runs'
+measurement code and documents, not the netlists or the logic. Rows that are not met, or whose
+bench does not exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lowest output frequency | at most 3.2 GHz | 0.93 GHz * | 0.73 GHz * | 1.23 GHz * | `line` |
 | highest output frequency | at least 4.0 GHz | 8.10 GHz * | 6.59 GHz * | 9.63 GHz * | `line` |
 | least band overlap | at least 10 % | 95.4 % * | 93.0 % * | 96.9 % * | `line` |
-| lock from a 5 % short start | at most 100 ns | 10.9 ns * | 14.2 ns * | 12.9 ns * | `loop` |
-| static phase error | at most 6 ps | +0.41 ps * | +1.40 ps * | +0.70 ps * | `loop` |
-| period spread | at most 6 ps | 4.21 ps * | 3.65 ps * | 3.36 ps * | `loop` |
-| loop bandwidth | 20 to 64 MHz | 39.3 MHz * | 23.3 MHz * | 36.4 MHz * | `loop` |
-| band, pump code, K short and long | | 2, 6, 0.245, 0.264 * | 0, 6, 0.155, 0.167 * | 5, 2, 0.207, 0.247 * | `loop` |
-| `clk_out` duty, reference's part, own share | (no row) | 51.05, +0.77, 50.28 % * | 45.73, -1.40, 47.14 % * | 54.65, +2.30, 52.35 % * | `loop` |
-| power in lock | at most 13 mW | 6.48 mW * | (5.18 mW *) | (8.82 mW *) | `loop` |
-| model against transistors, step settling | at most 20 % | 15.1 % * | 15.9 % * | 10.8 % * | `loop` (model and schematic) |
-| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us [86f64d1] | 1.30 us [86f64d1] | 1.18 us [86f64d1] | `model` (model) |
-| random jitter, 1 to 400 MHz | at most 5 ps rms | 0.77 ps [86f64d1] | 0.99 ps [86f64d1] | 0.74 ps [86f64d1] | `model` (estimate) |
-| mean spur at fc - fref, 20 seeds | at most -32 dBc | | -34.19 dBc * | | `spur` |
-| mean tone at fc - 2 fref, 20 seeds | (no row) | | -31.87 dBc * | | `spur` |
-| Rayleigh estimate against the FFT mean | at most 3 dB | | (0.61 dB *) | | `spur` |
-| seeds whose output loses or gains an edge | 0 | | 0 * | | `spur` |
-| `clk_out` duty over 20 seeds, lowest to highest | (no row) | | 45.4 to 48.6 % * | | `spur` |
-| period jitter, 10 mV of 50 MHz ripple, 640 MHz | at most 15 ps | | 8.27 ps [26878db] | | `ripple` |
-| window high under the ripple | at least 0.75 of cycles | | 1.00 [26878db] | | `ripple` |
-| static phase error, worst of 20 mismatch seeds | at most 6 ps | 4.15 ps (seed 1) * | not met (6.61 ps, seed 18) * | 5.14 ps over seeds 1 to 13 * | `offset` |
-| logic bench failures, cases | 0, at least 12 | 0, 53 [b594730] | | | `logic` (RTL and model) |
+| lock from a 5 % short start | at most 100 ns | 10.9 ns * | 15.4 ns * | 12.9 ns * | `loop` |
+| static phase error | at most 6 ps | +0.62 ps * | +1.24 ps * | +0.89 ps * | `loop` |
+| period spread | at most 6 ps | 2.96 ps * | 3.38 ps * | 3.44 ps * | `loop` |
+| loop bandwidth | 20 to 64 MHz | 39.3 MHz * | 22.6 MHz * | 36.2 MHz * | `loop` |
+| band, pump code, K short and long | | 2, 6, 0.243, 0.264 * | 0, 6, 0.156, 0.163 * | 5, 2, 0.203, 0.246 * | `loop` |
+| `clk_out` duty, reference's part, own share | (no row) | 50.99, +0.79, 50.20 % * | 45.82, -1.42, 47.24 % * | 54.56, +2.30, 52.26 % * | `loop` |
+| power in lock | at most 13 mW | 6.52 mW * | (5.21 mW *) | (8.85 mW *) | `loop` |
+| model against transistors, step settling | at most 20 % | 15.5 % * | 8.3 % * | 10.0 % * | `loop` (model and schematic) |
+| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us * | 1.30 us [2293c99] | 1.18 us * | `model` (model) |
+| random jitter, 1 to 400 MHz | at most 5 ps rms | 0.76 ps * | 0.98 ps [2293c99] | 0.73 ps * | `model` (estimate) |
+| mean spur at fc - fref, 20 seeds | at most -32 dBc | (-34.74 dBc *) | -33.92 dBc * | | `spur` |
+| mean tone at fc - 2 fref, 20 seeds | (no row) | (-34.83 dBc *) | -32.64 dBc * | | `spur` |
+| Rayleigh estimate against the FFT mean | at most 3 dB | 0.87 dB * | (0.35 dB *) | | `spur` |
+| seeds whose output loses or gains an edge | 0 | 0 * | 0 * | | `spur` |
+| `clk_out` duty over 20 seeds, lowest to highest | (no row) | 48.9 to 53.3 % * | 44.5 to 48.1 % * | | `spur` |
+| period jitter, 10 mV of 50 MHz ripple, 640 MHz | at most 15 ps | | 7.51 ps * | | `ripple` |
+| window high under the ripple | at least 0.75 of cycles | | 1.00 * | | `ripple` |
+| static phase error, worst of 20 mismatch seeds | at most 6 ps | 3.09 ps (seed 6) * | 3.58 ps (seed 4) * | 3.38 ps (seed 8) * | `offset` |
+| trim step, sampler offset sigma | (no row) | 0.43 ps a code, 1.59 ps * | 0.65 ps, 1.74 ps * | 0.36 ps, 0.95 ps * | `offset` |
+| logic bench failures, cases | 0, at least 12 | 0, 54 * | | | `logic` (RTL and model) |
 | logic flow slack and routing | | not built | | | |
 
 Figures in parentheses are printed at a corner that the row does not judge. The static phase
@@ -73,6 +73,10 @@ error is t5 - t0 in lock, negative when the line is short.
 The pump current follows the band through a 4-bit pump code that the logic sets with the band,
 so that the loop gain K, the share of the error removed each cycle, spreads less over the
 corners (`doc/cp.rst`, Pump code). At ss_hot K stays under the architecture's 0.17 (`k-spread`).
+The static error under mismatch is nulled by a 7-bit sign-magnitude trim of the pump's sink (legs
+of Icp/128 to Icp/4, on the sink above code 64 and on the replica's sink below it), which the
+logic walks toward the detector's `late` sampler (`doc/offset.rst`). The detector's matched paths
+are 8 to 16 fins, so the sampler's own offset is about 1 ps sigma (`doc/pd.rst`).
 The line and its bias are scaled by six against the sizes of c75cf40, widths and currents alike,
 so that the taps' rising and falling edges match (`doc/matching.rst`). The matching bench gives a
 sigma of the tap spacing's rise minus fall of 1.14 % of td at tt and 1.11 % at ss_hot (36a98c2,
@@ -86,13 +90,18 @@ its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and b
 duty error from the reference, so the loop bench measures the reference's part on that deck and
 prints the circuit's own share beside it.
 
-The whole CI run of e7ed768 was not timed to its end. Up to the session's end its benches took
-11.8, 14.3 and 20.4 CPU-minutes (line at tt, ss_hot and ff_cold), 22.4, 24.4 and 33.6 (loop at tt, ss_hot
-and ff_cold), 26.9 and 48.3 (spur at ss_hot and tt). The single runs give the model bench 19.6, 18.7 and 22.8 CPU-minutes (86f64d1,
-of which the noise estimate's 1 ps kicks take about 16), the ripple bench 29.3 (26878db) and the
-offset bench 26.1 at tt (85b30dd). The whole run is therefore about 350 CPU-minutes, against a
-budget of 150 (`cpu-budget` in `signoff/pending`). `doc/cpu.rst` gives each bench's CPU a cycle
-and the reductions tried.
+The whole CI run of be9c7fc took 545.4 CPU-minutes (32717 s user and 150 s system, /usr/bin/time -v on .ci/run) and 108 minutes on 8 cores. Its benches took 8.6, 10.8 and 15.7 CPU-minutes
+(line at tt, ss_hot and ff_cold), 36.1, 36.6 and 49.8 (loop), 37.5 and 27.0 (spur at tt and
+ss_hot), 67.2, 76.5 and 87.9 (offset), 16.3, 14.0 and 15.3 (model) and 44.7 (ripple at
+ss_hot), against a budget of 150 for the whole run (`cpu-budget` in `signoff/pending`). The
+detector decks' charge tolerance and the finer trim's walk added most of the rise. `doc/cpu.rst`
+gives each bench's CPU a cycle and the reductions tried.
+
+The model bench at ss_hot in that run failed its own repeat-error check (0.055 ps against a tenth
+of the smallest kick shift, 0.054 ps), because the detector's larger receivers load the tap
+outputs and the same charge moved them less. The tap outputs' kick charges are doubled since
+(2293c99), and the bench then passes at ss_hot (0.066 against 0.103 ps) with the figures in the
+table.
 
 ## Using it
 
