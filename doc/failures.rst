@@ -1288,3 +1288,14 @@ from +0.41 to -1.21 ps of static error, and the loop bench then missed the model
 high stopped gmin stepping at internal drain nodes. The trial was not adopted. The fix needs the
 model to carry the detector's gain about its overlap first, a follower with more phase margin, and
 a wider switch segment on the high pump code bits.
+
+Kick shift of the tap outputs shrinks under the sized detector
+--------------------------------------------------------------
+In the whole CI run of be9c7fc the model bench at ss_hot failed its own repeat-error check: the
+repeat error was 0.055 ps against a tenth of the smallest kick shift, 0.054 ps, the shift of
+``tap_outb`` on the rise wave. The detector's 12-fin receivers load the tap outputs about four
+times as much as before, so the charge that was sized for about 1 ps moved that edge 0.54 ps.
+The tap outputs' charges are doubled (0.4 fC on ``tap_out``, 0.5 fC on ``tap_outb``). On 2293c99
+the bench passes at every corner: repeat error 0.029, 0.066 and 0.021 ps against 0.043, 0.103 and
+0.034 ps at tt, ss_hot and ff_cold, with the random jitter estimate unchanged (0.76, 0.98 and
+0.73 ps).
