@@ -1299,3 +1299,17 @@ The tap outputs' charges are doubled (0.4 fC on ``tap_out``, 0.5 fC on ``tap_out
 the bench passes at every corner: repeat error 0.029, 0.066 and 0.021 ps against 0.043, 0.103 and
 0.034 ps at tt, ss_hot and ff_cold, with the random jitter estimate unchanged (0.76, 0.98 and
 0.73 ps).
+
+MOS count reads a deck's title as a device
+------------------------------------------
+The CI run of e7ed768 stopped in ``make mos-decks``: the noise decks' title line begins with
+"noise", which the count's pattern for MOS instances (M, or N once renamed for OSDI) took for a
+device with too few terminals. A deck's first line is its title in SPICE, so the count now drops
+it, with tests for a title that looks like a device and for an empty deck.
+
+Pump bench stops on the trim legs' 1-fin stacks
+-----------------------------------------------
+On the 7-bit trim the pump bench at tt stopped in its DC deck on "singular matrix" at an internal
+node of a trim leg's 32-high stack of 1-fin devices, although gmin stepping then completed. The
+bench's runs now pass such a singular matrix, and only when gmin stepping completed past it, as
+the offset and noise benches already did. ``make cp`` then passes at tt.
