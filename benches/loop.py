@@ -50,11 +50,6 @@ DRIFT_LIMIT = 0.05e-12
 # 0.63 of the CPU, but the gain after the step rose from 0.364 to 0.390, which
 # moved bw_mhz from 58.7 to 64.3 MHz and the model's distance from 16 to 25 %.
 STEP_LIMIT = {"tt": 4e-12}
-# A detector node holds a few hundred aC, far below the default charge
-# tolerance of 10 fC, so without this the step is set by the maximum alone.
-# The detector sized for matching stopped the tt power-up deck with
-# "timestep too small" at 4 ps without it (failure notes).
-CHARGE_TOLERANCE = ".option chgtol=1e-16"
 # A detector output is read 0.4 of a period after t0 and must have sat at one
 # rail over the fifth of a period before, which the samplers reach within
 # about 50 ps of t0
@@ -142,7 +137,7 @@ def loop_deck(band, vstart, periods, probe, stop, step, pump_on):
 {decks.DRIVERS}
 {upper}
 {decks.OPTIONS}
-{CHARGE_TOLERANCE}
+{decks.CHARGE_TOLERANCE}
 vdd vdd 0 {{vdd}}
 {ref}
 {inputs}

@@ -468,9 +468,7 @@ def pd_deck(vdd, probe):
 {cells}
 {decks.DRIVERS}
 {decks.OPTIONS}
-* the detector's nodes hold a few hundred aC, so the default 10 fC charge
-* tolerance leaves the step to the maximum alone
-.option chgtol=1e-16
+{decks.CHARGE_TOLERANCE}
 vdd vdd 0 {{vdd}}
 vlow low 0 0.2
 vhigh high 0 {{vdd-0.2}}

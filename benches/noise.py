@@ -150,7 +150,7 @@ def line_deck(band, vctrl, period, cycles, kicks, scale, probe, step, stop):
     ref = decks.reference_pwl("ref", "in", [period] * (cycles + 1))
     taps = " ".join(f"t{k}" for k in range(6))
     tapsb = " ".join(f"t{k}b" for k in range(6))
-    pd_load = "\n".join(f"Xpdin{k} vdd 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 4f"
+    pd_load = "\n".join(f"Xpdin{k} vdd 0 t{k} pdin{k} pd_rx\nCpdin{k} pdin{k} 0 {decks.RECEIVER_LOAD}"
                         for k in range(6))
     wires = "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in
                       [*taps.split(), *tapsb.split(), "vctrl", "vbn", "vbp", "outp", "outn"])

@@ -368,7 +368,7 @@ Xsample vdd 0 t1 t2 t3 t4 c0s c0w tq1 tq2 tq3 tq4 tq3b {sample}
 Xcp vdd 0 up upb dn dnb cp_en vbcp vctrl {decks.TRIM_PORTS} {cp}
 {setup["top_loads"]}
 {setup["detector_loads"]}
-.option chgtol=1e-16
+{decks.CHARGE_TOLERANCE}
 {held}
 .control
 tran {setup['step']:.3g} {stop:.6e} 0 {setup['step']:.3g} {start}

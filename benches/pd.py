@@ -21,11 +21,6 @@ GRID_STEP = 2e-12
 # source edge at tt, more at ss_hot, so the grid runs from about 40 ps before
 # the tap's edge to 80 ps after it.
 GRID_SPAN = (30e-12, 150e-12)
-# A detector node holds a few hundred aC, far below the default charge
-# tolerance of 10 fC, so without this the step is set by the maximum alone
-# and a fast edge inside one step stops the run. The offset bench uses the
-# same tolerance.
-CHARGE_TOLERANCE = ".option chgtol=1e-16"
 # With the charge tolerance ngspice takes steps down to 1e-17 s after a
 # breakpoint, which the default 8 digits print as equal times, so the
 # records carry 12
@@ -165,7 +160,7 @@ def deck(header, cells, delays, probe, corner, step=None):
 {cells}
 {decks.DRIVERS}
 {decks.OPTIONS}
-{CHARGE_TOLERANCE}
+{decks.CHARGE_TOLERANCE}
 {os.environ.get("PD_EXTRA", "")}
 {supplies()}
 * line nodes through bench drivers into alike tap buffers
@@ -616,7 +611,7 @@ def seed_deck(header, cells, detector, delays, probe, corner, step=None):
 {cells}
 {decks.DRIVERS}
 {decks.OPTIONS}
-{CHARGE_TOLERANCE}
+{decks.CHARGE_TOLERANCE}
 vdd vdd 0 {ramp}
 vpd vdd_pd 0 {ramp}
 """ + "\n".join(statics) + f"""

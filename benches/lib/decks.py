@@ -77,6 +77,14 @@ def band_levels(band, prefix="b"):
 TRIM_BITS = 7
 TRIM_MID = 64
 TRIM_COARSE = 4
+# A detector node holds a few hundred aC, far below ngspice's default charge
+# tolerance of 10 fC, so without this the time step is set by the maximum alone
+# and a fast edge inside one step stops the run (failure notes).
+CHARGE_TOLERANCE = ".option chgtol=1e-16"
+
+# Stand-in for the fan-out behind each tap's detector receiver (72 fins of gate)
+RECEIVER_LOAD = "4f"
+
 TRIM_TRAVEL = 5
 # nominal step a code, read this many codes above the middle
 TRIM_STEP_CODES = 12

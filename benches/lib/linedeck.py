@@ -55,7 +55,7 @@ class LineDeck:
 
         # the detector's receiver and its fan-out (72 fins of gate) on every tap
         receivers = "\n".join(f"Xpdin{index} {supply} 0 {tap} pdin{index} pd_rx\n"
-                              f"Cpdin{index} pdin{index} 0 4f"
+                              f"Cpdin{index} pdin{index} 0 {decks.RECEIVER_LOAD}"
                               for index, tap in enumerate(TAPS))
 
         # combiner loads
