@@ -36,8 +36,10 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
 says model. Figures marked * come from the whole CI run of be9c7fc (`bash .ci/run` on a clean
 clone with an empty HOME); the others from single benches (`signoff sim ... --corner C`, on the
-commit named in brackets). Commits after be9c7fc change the pump bench's and the noise runs'
-measurement code and documents, not the netlists or the logic. Rows that are not met, or whose
+commit named in brackets). That run ended `SIGNOFF FAIL`, only because the model bench
+at ss_hot failed its own repeat-error check (below). Commits after be9c7fc change the noise runs'
+kick charges, the pump bench's runs, where two deck options are written, the number of benches
+that `make test` runs at once, and documents, not the netlists or the logic. Rows that are not met, or whose
 bench does not exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
