@@ -11,10 +11,11 @@ schematic or from the real-number model.
 A delay line of five starved stages spans one reference period. The phase detector (PD) compares
 the first tap t0 with the last tap t5, and the charge pump moves the control voltage ``vctrl`` on
 the loop capacitor until the line delay equals the period. A V-I converter turns ``vctrl`` into
-the starve currents. A 5-bit capacitor bank in every stage selects one of 32 bands, and a 4-bit
-trim of the pump's sink current nulls the pump's own mismatch. A current-summing combiner merges
-the rising and falling edges of the five taps into ten edges a period, and a CML-to-CMOS buffer
-drives ``clk_out``.
+the starve currents. A 5-bit capacitor bank in every stage selects one of 32 bands. A 7-bit trim
+of the pump's balance, with binary legs of Icp/128 to Icp/4 on the sink or on the replica sink,
+nulls the static error that mismatch leaves. A current-summing combiner merges the rising and
+falling edges of the five taps into ten edges a period, and an AC-coupled CML-to-CMOS buffer,
+biased at its own trip point, drives ``clk_out``.
 
 Block diagram
 -------------
@@ -31,13 +32,16 @@ Block diagram
                             [CP] -> vctrl -[loop capacitor, V-I bias]-> vbn, vbp, vbcp
     clk 200 MHz -> [iriedge_ctrl: sequencer, band search, lock detection, trim,
                     reference monitor, registers]
-                              -> band[4:0], trim[3:0], pump[3:0], cp_en, preset, guard_en
-                              -> locked, lol, cal_fail
+                              -> band[4:0], trim_sink[5:0], trim_replica[5:0], pump[3:0],
+                                 cp_en, preset, guard_en
+                              -> trim[6:0], locked, lol, cal_fail
 
 The analog top level is the subcircuit ``dll_top`` (``spice/dll_top.sp``) and the logic is the
 module ``iriedge_ctrl`` (``rtl/iriedge_ctrl.sv``). You connect them as the diagram shows. The
-logic's ``tq[k-1]`` takes ``tq``\ *k* of ``dll_top``, and ``band[k]``, ``trim[k]`` and
-``pump[k]`` drive ``band``\ *k*, ``trim``\ *k* and ``pc``\ *k*.
+logic's ``tq[k-1]`` takes ``tq``\ *k* of ``dll_top``, and ``band[k]``, ``trim_sink[k]``,
+``trim_replica[k]`` and ``pump[k]`` drive ``band``\ *k*, ``trim``\ *k*, ``trimr``\ *k* and
+``pc``\ *k*. The 7-bit ``trim[6:0]`` is the code from which the two leg buses are decoded,
+and it drives no pin of ``dll_top``.
 
 Pins
 ----
@@ -62,9 +66,10 @@ Pins
      - bank code, a larger code gives a longer delay
    * - ``trim0`` to ``trim5``, ``trimr0`` to ``trimr5``
      - in
-     - trim legs of the pump on the sink and on the replica sink (which raises the source), each
-       step 0.78 % of the pump current. All low is the nominal balance. The logic decodes them
-       from its 7-bit trim code
+     - binary trim legs of Icp/128 (``trim0``) to Icp/4 (``trim5``) on the pump's sink, and the
+       same legs on the replica sink (``trimr0`` to ``trimr5``), whose current the servo copies
+       into the source. All low is the nominal balance. The logic decodes them from its 7-bit
+       trim code
    * - ``pc0`` to ``pc3``
      - in
      - pump current code, Icp is (4 + code) / 8 of the code-4 current. The logic sets it from
@@ -113,9 +118,19 @@ Pins
    * - ``late``, ``inwin``, ``tq[3:0]``, ``refdiv``
      - in
      - from ``dll_top``, each through two synchronising flops
-   * - ``band[4:0]``, ``trim[3:0]``, ``pump[3:0]``, ``cp_en``, ``preset``, ``guard_en``
+   * - ``band[4:0]``, ``pump[3:0]``, ``cp_en``, ``preset``, ``guard_en``
      - out
      - to ``dll_top``
+   * - ``trim_sink[5:0]``
+     - out
+     - legs on the sink (``trim0`` to ``trim5``), code - 64 above code 64 and 0 below it
+   * - ``trim_replica[5:0]``
+     - out
+     - legs on the replica sink (``trimr0`` to ``trimr5``), 64 - code below code 64 (63 at
+       code 0) and 0 from 64 up
+   * - ``trim[6:0]``
+     - out
+     - trim code, 64 is the nominal balance and a larger code a stronger sink
    * - ``locked``
      - out
      - asserted in lock (TRACK)
@@ -175,16 +190,21 @@ to 1. The times are in cycles of the 200 MHz ``clk``.
    end of the fourth batch, about 65 cycles into ACQUIRE. If lock has not come within 96
    cycles, the band steps once toward the side that ``late`` shows and the loop closes again. A
    second timeout ends in FAIL.
-4. TRACK. ``locked`` is asserted, and only while the lock detector holds lock. The trim steps the
-   sink current one code every 128 cycles (640 ns) toward the centre sampler's zero, at most
-   four steps from its start code, and ends at its first reversal. Lock is lost after 8 misses
-   of ``inwin`` within 16 samples, or at once when the pattern leaves 0011.
+4. TRACK. ``locked`` is asserted, and only while the lock detector holds lock. Every 128 cycles
+   (640 ns) the trim reads 64 samples of the centre sampler's ``late`` and steps its code toward
+   the sampler's zero. It steps four codes at a time, at most five times from its start code,
+   then one code at a time back from the first reversal, at most four, and it ends at the second
+   reversal within one code of the zero. A step after which ``inwin`` misses 4 of 16 samples is
+   undone and ends the trim. Lock is lost after 8 misses of ``inwin`` within 16 samples, or at
+   once when the pattern leaves 0011.
 
-Lock comes 1.10 to 1.30 us after reset in the model (see Electrical characteristics). A reference
-that is absent for 16 cycles, or that the monitor reads out of range, is a reference fault. Every
-reference from 625 to 825 MHz reads in range. It ends a calibration in FAIL with ``cal_fail`` asserted, the pump off and the
-band held, and in TRACK it raises ``lol``. With auto-relock set, a new calibration starts when the
-fault clears. The control logic guide gives every timeout and case in full.
+The same trim also steps in ACQUIRE when the loop reaches the edge of the window without lock.
+In the model, lock comes at most 1.18 us after reset at tt and ff_cold and 1.30 us at ss_hot, for
+references of 640 to 800 MHz (see Electrical characteristics). A reference that is absent for 16
+cycles, or that the monitor reads out of range, is a reference fault. Every reference from 625
+to 825 MHz reads in range. It ends a calibration in FAIL with ``cal_fail`` asserted, the pump off
+and the band held, and in TRACK it raises ``lol``. With auto-relock set, a new calibration starts
+when the fault clears. The control logic guide gives every timeout and case in full.
 
 Registers
 ---------
@@ -210,8 +230,8 @@ Registers
      - 0x00
    * - 3
      - TRIM
-     - 3:0 trim code, loaded on write, present code on read
-     - 8
+     - 6:0 trim code, 64 the nominal balance, loaded on write, present code on read
+     - 64
    * - 4
      - PUMP
      - 3:0 pump current code of the present band (read only)
@@ -227,11 +247,14 @@ Electrical characteristics
 --------------------------
 
 The analog figures are on the schematic's transistors with 0.15 fF on every local net and no
-layout. They come from the whole CI run of 4199a58 (``signoff run`` of every bench at its corners),
-except the loop bench at ff_cold, which that run stopped before its period step (see below).
+layout. They come from the whole CI run of be9c7fc (``bash .ci/run`` on a clean clone, which runs
+``signoff run`` of every bench at its corners), except the model bench at ss_hot. In that run
+the model bench at ss_hot failed its own repeat-error check and gave no figures, so its two
+figures come from ``signoff sim signoff/iriedge.toml model --corner ss_hot`` on 2293c99, which
+doubles the kick charges on the tap outputs. Later commits change no netlist and no logic.
 ``benches/datasheet.py`` writes the table of every row at every corner from a whole run in which
-every bench gave its figures. The run of 4199a58 lost the loop bench at ff_cold and the ripple
-bench's verdict, so its table is not included, and the figures stand in the sections below.
+every bench gave its figures. The run of be9c7fc lost the model bench at ss_hot, so its table is
+not included here.
 
 .. list-table::
    :header-rows: 1
@@ -243,14 +266,14 @@ bench's verdict, so its table is not included, and the figures stand in the sect
      - ff_cold
    * - lowest and highest output frequency
      - at most 3.2 GHz, at least 4.0 GHz
-     - 0.92, 7.87 GHz
-     - 0.73, 6.39 GHz
-     - 1.23, 9.41 GHz
+     - 0.93, 8.10 GHz
+     - 0.73, 6.59 GHz
+     - 1.23, 9.63 GHz
    * - least overlap of adjacent bands
      - at least 10 %
-     - 95.8 %
-     - 93.7 %
-     - 97.3 %
+     - 95.4 %
+     - 93.0 %
+     - 96.9 %
    * - lock from a 5 % short start
      - at most 100 ns
      - 10.9 ns
@@ -258,43 +281,48 @@ bench's verdict, so its table is not included, and the figures stand in the sect
      - 12.9 ns
    * - static phase error in lock
      - at most 6 ps
-     - +0.41 ps
-     - +1.74 ps
-     - +0.58 ps
+     - +0.62 ps
+     - +1.24 ps
+     - +0.89 ps
    * - static phase error, worst of 20 mismatch seeds
      - at most 6 ps
-     - not met (6.60 ps)
-     - not met (6.90 ps)
-     - 5.13 ps
+     - 3.09 ps
+     - 3.58 ps
+     - 3.38 ps
    * - period spread
      - at most 6 ps
-     - 4.09 ps
-     - 4.17 ps
-     - 3.11 ps
+     - 2.96 ps
+     - 3.38 ps
+     - 3.44 ps
    * - loop bandwidth
      - 20 to 64 MHz
-     - 41.0 MHz
+     - 39.3 MHz
      - 22.6 MHz
-     - 39.1 MHz
+     - 36.2 MHz
    * - model against transistors, step settling
      - at most 20 %
-     - 17.0 %
-     - 19.7 %
      - 15.5 %
+     - 8.3 %
+     - 10.0 %
    * - power in lock at 4.0 GHz
      - at most 13 mW
-     - 1.92 mW
-     -
-     -
+     - 6.52 mW
+     - (5.21 mW)
+     - (8.85 mW)
    * - mean spur at fc - fref, 20 seeds
      - at most -32 dBc
-     - (-26.9 dBc)
-     - not met (-28.9 dBc)
+     - (-34.74 dBc)
+     - -33.92 dBc
+     -
+   * - mean spur at fc - fref, stretch goal
+     - at most -38 dBc
+     -
+     - not met (-33.92 dBc)
      -
    * - Rayleigh estimate against the FFT mean
      - at most 3 dB
-     - 1.21 dB
-     -
+     - 0.87 dB
+     - (0.35 dB)
      -
    * - seeds whose output loses or gains an edge
      - 0
@@ -304,41 +332,38 @@ bench's verdict, so its table is not included, and the figures stand in the sect
    * - period jitter, 10 mV of 50 MHz ripple, 640 MHz
      - at most 15 ps
      -
-     - 9.61 ps (bench failed its hold check)
+     - 7.51 ps
      -
    * - window high under the ripple
      - at least 0.75 of cycles
      -
-     - 1.00 (bench failed its hold check)
+     - 1.00
      -
    * - lock from preset codes, 640 to 800 MHz (model)
      - at most 2 us
      - 1.18 us
-     - 1.30 us
-     - 1.10 us
+     - 1.30 us (2293c99)
+     - 1.18 us
    * - random jitter, 1 to 400 MHz (estimate)
      - at most 5 ps rms
-     - 3.73 ps
-     - 1.77 ps
-     - 1.39 ps
+     - 0.76 ps
+     - 0.98 ps (2293c99)
+     - 0.73 ps
    * - logic bench failures, cases, reset unknowns
      - 0, at least 12, 0
-     - 0, 53, 0
+     - 0, 54, 0
      -
      -
    * - setup and hold slack, route violations of the logic
      - at least 0 ns, 0
-     - not measured
+     - not built
      -
      -
 
-A figure in parentheses is printed at a corner that the row does not judge. The loop bench's
-figures at ff_cold come from ``signoff sim signoff/iriedge.toml loop --corner ff_cold`` on
-8b67dde, with the period step at cycle 56.
-
-The static phase error is t5 - t0 in lock, negative when the line is short, read over the last 16
-cycles before the period step. The spur rows are judged at ss_hot, and at tt the mean spur is
--26.9 dBc, with no seed losing an edge at either corner.
+A figure in parentheses is printed at a corner that the row does not judge. The static phase
+error is t5 - t0 in lock, negative when the line is short, read over the last 16 cycles before
+the period step. The spur rows are judged at ss_hot, and the spur bench also runs at tt, where no
+seed loses an edge either. The spur bench does not run at ff_cold.
 
 Loop gain
 ~~~~~~~~~
@@ -353,23 +378,21 @@ code follows the band one ``clk`` cycle after every band that is set:
    :header-rows: 1
 
    * - Band
-     - 0
-     - 1 and 2
+     - 0 to 2
      - 3 and 4
      - 5
      - 6 to 10
      - 11 to 31
    * - Pump code
-     - 5
      - 6
      - 4
      - 2
      - 1
      - 0
 
-Band 0 is picked only at the slow corner. It takes code 5, lower than band 1's code, because at
-code 10 the transistors settled 36.9 % faster than the model (loop bench at ss_hot on fa7ba45).
-At 800 MHz the loop bench gives (ff_cold from the run on 8b67dde):
+Band 0 is picked only at the slow corner. It takes no higher code than band 1, because the
+model's settling moves away from the transistors' as the code rises there (the charge pump guide
+gives the runs). At 800 MHz the loop bench in the whole CI run of be9c7fc gives:
 
 .. list-table::
    :header-rows: 1
@@ -381,144 +404,145 @@ At 800 MHz the loop bench gives (ff_cold from the run on 8b67dde):
      - K long
      - Bandwidth
    * - tt
-     - 1
+     - 2
      - 6
-     - 0.251
-     - 0.273
-     - 41.0 MHz
+     - 0.243
+     - 0.264
+     - 39.3 MHz
    * - ss_hot
      - 0
-     - 5
-     - 0.151
-     - 0.162
+     - 6
+     - 0.156
+     - 0.163
      - 22.6 MHz
    * - ff_cold
      - 5
      - 2
-     - 0.223
-     - 0.263
-     - 39.1 MHz
+     - 0.203
+     - 0.246
+     - 36.2 MHz
 
-The architecture's target is K from 0.17 to 0.34 at every corner. ss_hot stays under it. At
-640 MHz the model gives K of 0.180 at tt (band 5) and 0.196 at ff_cold (band 11).
+The architecture's target is K from 0.17 to 0.34 at every corner, and ss_hot stays under it. At
+640 MHz the ripple bench of the same run gives K of 0.138 at ss_hot (band 3). The gain at 640 MHz
+has not been run at tt and ff_cold on the present design.
 
 Output duty cycle
 ~~~~~~~~~~~~~~~~~
 
 ``clk_out`` carries both edges to the link, but the loop holds only the line's rising edges, so
-the duty cycle is set by the match of the rising and falling paths. The loop bench reads it over
-the 16 cycles before the period step (79 output cycles), and the spur bench over ten output
-cycles of each of its 20 mismatch seeds.
+the duty cycle is set by the match of the rising and falling paths and by the reference's own
+duty. The testbenches drive the reference at 51 %. The loop bench reads the duty over the 16
+cycles before the period step (79 output cycles). It also runs the combiner and output buffer
+behind ideal tap edges at the reference's measured duty and at 50 %, and the difference of the
+two is the reference's part, so the loop's duty less that part is the circuit's own share. The
+spur bench reads the duty over ten output cycles of each of its 20 mismatch seeds. All figures
+are from the whole CI run of be9c7fc.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - In lock, nominal devices
-     - Cycle-to-cycle spread
-     - 20 seeds, mean
-     - 20 seeds, lowest and highest
-     - 20 seeds, sigma
+     - Reference's part
+     - Own share
+     - 20 seeds, lowest to highest
    * - tt
-     - 52.7 %
-     - 1.51 %
-     - 54.4 %
-     - 44.9 to 60.6 %
-     - 5.04 %
+     - 50.99 %
+     - +0.79 %
+     - 50.20 %
+     - 48.9 to 53.3 %
    * - ss_hot
-     - 50.2 %
-     - 0.83 %
-     - 51.6 %
-     - 43.3 to 58.0 %
-     - 4.52 %
+     - 45.82 %
+     - -1.42 %
+     - 47.24 %
+     - 44.5 to 48.1 %
    * - ff_cold
-     - 56.1 %
-     - 3.74 %
-     -
-     -
-     -
+     - 54.56 %
+     - +2.30 %
+     - 52.26 %
+     - not run
 
-No duty-cycle trim exists, so a link that samples on both edges must allow the spread over the
-seeds.
+The spur bench does not run at ff_cold, so the spread over seeds there has not been run on the
+present design. No duty-cycle trim exists, so a link that samples on both edges must allow the
+spread over the seeds.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
 The open-loop supply sensitivity s is the relative change of the line delay for a relative
 change of the supply, at 50 MHz, with ``vctrl`` held. Part of the starve current follows the
-supply through ``Rcomp``, against the stage's own speed-up. ``make ripple-supply`` (ripple bench
-on 1eb8343, schematic) gives, at the window's ends and at the 640 MHz lock point at ss_hot:
+supply through ``Rcomp``, against the stage's own speed-up. ``make ripple-supply`` on 26878db
+(schematic) gives the table below, at the window's ends and at the 640 MHz lock point at ss_hot,
+on each corner's 640 MHz band. 26878db has the present line and bias, but its open-loop decks
+hold the detector's receivers as they were before the detector was sized, and the table has not
+been made again since.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, band
      - ``vctrl``
      - s, bias as drawn
      - s, diode currents held
-   * - tt
-     - 0.15 V
-     - -0.159
-     - +1.43
-   * - tt
-     - 0.55 V
-     - -0.065
+   * - tt, band 6
+     - 0.150 V
+     - -0.117
+     - +1.39
+   * - tt, band 6
+     - 0.550 V
+     - -0.094
      - +1.15
-   * - ss_hot
-     - 0.15 V
-     - -0.161
-     - +1.43
-   * - ss_hot
-     - 0.313 V (640 MHz lock)
-     - +0.196
-     - +1.37
-   * - ss_hot
+   * - ss_hot, band 3
+     - 0.150 V
+     - -0.071
+     - +1.38
+   * - ss_hot, band 3
+     - 0.330 V (640 MHz lock)
+     - +0.184
+     - +1.34
+   * - ss_hot, band 3
      - 0.515 V
-     - -0.089
-     - +1.17
-   * - ff_cold
-     - 0.15 V
-     - -0.065
-     - +1.30
-   * - ff_cold
+     - -0.098
+     - +1.14
+   * - ff_cold, band 11
+     - 0.150 V
+     - -0.086
+     - +1.35
+   * - ff_cold, band 11
      - 0.585 V
-     - -0.065
-     - +1.12
+     - -0.110
+     - +1.10
 
-The column with the diode currents held is the stage without the compensation. With 10 mV of
-50 MHz ripple on the supply and a 640 MHz reference at ss_hot, the whole CI run of 4199a58 gives
-9.6 ps of period jitter peak to peak with ``inwin`` high in
-1.00 of the cycles. At tt and 800 MHz the ripple bench
-(``make ripple-tt`` on 1eb8343) gives 8.29 ps with ``inwin`` always high, but that run failed its
-own drift check (+3.24 ps against 0.5 ps), because at tt the held error still moved for four
-cycles after the pump's enable. The ripple run without the compensation (``make ripple-nocomp``)
-has not been made on the present bias block. On the former block, with 4-fin switches, it gave
-13.9 ps against 43.8 ps with the compensation of that block.
+The column with the diode currents held is the stage without the compensation. Every s of the
+bias as drawn is within the architecture's 0.27. With 10 mV of 50 MHz ripple on the supply and a
+640 MHz reference at ss_hot, the ripple bench in the whole CI run of be9c7fc gives 7.51 ps of
+period jitter peak to peak with ``inwin`` high in every cycle, and its own open-loop s of -0.072
+and -0.087 at the window's ends. The ripple bench at tt (``make ripple-tt``) and the run without
+the compensation (``make ripple-nocomp``) have not been run on the present design.
 
 Static phase error under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The offset bench walks the trim code as the logic does for each of 20 mismatch seeds of the
-detector, pump, bias and the t0 and t5 taps. The worst seed after the trim is
-6.60 ps at tt, 6.90 ps at ss_hot and
-5.13 ps at ff_cold, with a sigma of 2.61,
-2.82 and 2.51 ps. The worst seeds lie
-beyond the trim's four steps, and the detector's samplers and t0 and t5 paths are not sized for
-matching (PD guide). The offset bench guide gives every seed.
+detector, its tap samplers, the pump, the bias block and the t0 and t5 tap buffers. In the whole
+CI run of be9c7fc the worst seed after the trim is 3.09 ps at tt (seed 6), 3.58 ps at ss_hot
+(seed 4) and 3.38 ps at ff_cold (seed 8), against 9.77, 10.43 and 10.74 ps before it. A trim code
+moves the error by 0.43, 0.65 and 0.36 ps, and the detector's centre sampler has an offset sigma
+of 1.59, 1.74 and 0.95 ps. The detector's t0 and t5 paths are matched at 8 to 16 fins (PD guide).
 
 Estimates
 ---------
 
 No layout exists, so the wire load of 0.15 fF a net stands in for the routing, and the ASAP7
 models are predictive. An extracted line will be slower than its schematic. Band 0 is therefore
-sized to reach 4.4 GHz at ss_hot, and reaches 6.39 GHz there. Resistors and capacitors are ideal, with a spread
-of 20 % and 15 % over the corners.
+sized to reach 4.4 GHz at ss_hot, and it reaches 6.59 GHz there in the whole CI run of be9c7fc.
+Resistors and capacitors are ideal, with a spread of 20 % and 15 % over the corners.
 
 The lock time from preset codes is a model figure, because a calibration of about 1.2 us on
 transistors would take about three CPU-hours at tt. The model takes its line, pump and PD
 parameters, and the pump current of every code, from block runs at the same corner. After a
-period step it settles within 17.0 %, 19.7 %
-and 15.5 % of the transistors at tt, ss_hot and ff_cold.
+period step it settles within 15.5 %, 8.3 % and 10.0 % of the transistors at tt, ss_hot and
+ff_cold.
 
 Random jitter is an estimate from device noise and simulated sensitivities. ngspice has no
 periodic noise analysis and its devices make no noise in a transient, so the jitter of a
@@ -526,10 +550,9 @@ transient run can never be read as random jitter. The model bench kicks every st
 combiner and buffer node with small charges in one transient of the schematic line to get each
 node's sensitivity, takes thermal and flicker noise from ``.noise`` at the bias points along each
 edge, and carries each source through the loop's jitter transfer (the noise guide gives the
-method). The estimate is 3.73 ps at tt, 1.77 ps at ss_hot
-and 1.39 ps at ff_cold in the whole CI run of 4199a58. The combiner and
-buffer's share is the least certain, because a kick there moves ``clk_out`` by only a few times
-the transient's own step noise.
+method). The estimate is 0.76 ps at tt and 0.73 ps at ff_cold in the whole CI run of be9c7fc, and
+0.98 ps at ss_hot in the model bench on 2293c99. Its split by source (line, bias and pump,
+combiner and buffer) was not kept from these runs.
 
 Mismatch is a threshold offset on each device, with a sigma of 25 mV / sqrt(nfin nf), over fixed
 seeds 1 to 20, because the kit has no mismatch models.
@@ -548,33 +571,32 @@ Nothing of iriedge is drawn on ASAP7, so no DRC, LVS or extracted netlist exists
 specification's layout fault does not apply. The duty cycle of ``clk_out`` is measured (see
 Output duty cycle) but not trimmed, and a duty-cycle trim loop is later work. The logic's stock
 flow, the planted faults, the crossings of the corners and the band drift check stand open in
-``signoff/pending``. A whole CI run takes about twice its budget of 150 CPU-minutes (the CPU
-guide gives each bench's share).
+``signoff/pending``. The whole CI run of be9c7fc took 545.4 CPU-minutes against a budget of 150
+(the CPU guide gives each bench's share).
 
 Doubled wire loads
 ------------------
 
 ``make wires2x`` runs every row again with 0.30 fF on every local net (``spice/wires_2x.sp``) and
 writes each row's margin at 1x and 2x, and how it moves, to ``doc/wires_table.rst``. It needs a
-whole 1x run (``make signoff``) on the same design first. No doubled-wire table exists for the
-present design. The run started beside the whole CI run of ec6f86f was stopped after its line
-bench, because that CI run had found two bench failures to mend, and it has not been made again.
-An earlier run on the design of 380a53a, before the matched line, took 8 % off the top of band 0
-at ss_hot. The wire loads stand in for layout, which ASAP7 never gets here, so the table is the
-only estimate of how far each margin moves with routing.
+whole 1x run (``make signoff``) on the same design first. The doubled-wire run has not been made
+on the present design, so no table exists yet. The wire loads stand in for layout, which ASAP7
+never gets here, so the table is the only estimate of how far each margin moves with routing.
 
 Plots
 -----
 
-The plots are generated by ``make plots`` (``doc/plots/plots.py``) on the schematic's
-transistors. The tuning curves give the output frequency 1/td of every band across the control
-window, at six control voltages at tt and ss_hot and at three at ff_cold, on the matched line.
-Each band comes from one transient of the line bench's deck with a ``vctrl`` staircase and one
-reference edge a step. The grey band is the 3.2 to 4.0 GHz that every corner must cover. Band 0
-reaches 7.86 GHz at tt and 9.40 GHz at ff_cold, and band 31 comes down to 0.92 and 1.28 GHz
-(``doc/plots/plots.py --no-lock`` on 35936a3, 50.0 and 41.4 CPU-minutes). The ss_hot plot was made
-on the matched line before the pump code (8fde984, 58.3 CPU-minutes). The pump code's legs take
-only gate charge from ``vbp``, so the line's DC bias and the plot are unchanged.
+The plots are generated by ``make plots`` (``doc/plots/plots.py``) and ``make noise-plot`` on the
+schematic's transistors. The two below were made on earlier designs and have not been made again
+on the present one, so they show the shape of each curve, and the figures of the present design
+are those of the tables above.
+
+The tuning curves give the output frequency 1/td of every band across the control window, at six
+control voltages at tt and ss_hot and at three at ff_cold. Each band comes from one transient of
+the line bench's deck with a ``vctrl`` staircase and one reference edge a step. The grey band is
+the 3.2 to 4.0 GHz that every corner must cover. They were made on the line before its scaling
+for matching (``doc/plots/plots.py --no-lock`` on 35936a3 at tt and ff_cold and on 8fde984 at
+ss_hot).
 
 .. image:: plots/tuning_tt.png
 
@@ -583,15 +605,12 @@ only gate charge from ``vbp``, so the line's DC bias and the plot are unchanged.
 .. image:: plots/tuning_ff_cold.png
 
 The lock transient runs the loop bench's deck at tt from its own band search and start point, 5 %
-short, with the pump enabled at 12 ns, on band 1 and pump code 6 (``lock_run`` of
-``doc/plots/plots.py`` on ec6f86f, 18.2 CPU-minutes). The upper plot gives t5 - t0 at every
-reference cycle and the lower one ``vctrl``. The loop takes about 0.25 of its error a cycle and
-is inside the 10 ps window 10 ns after the enable.
+short, with the pump enabled at 12 ns. The upper plot gives t5 - t0 at every reference cycle and
+the lower one ``vctrl``. It was made on the line before its scaling and the detector before its
+sizing, on band 1 and pump code 6 (``lock_run`` of ``doc/plots/plots.py`` on ec6f86f).
 
 .. image:: plots/lock_tt.png
 
-The estimated phase noise at tt, split by source, is made by ``make noise-plot`` from the model
-bench's noise estimate (``make noise-plot`` on 8b67dde). It gives 3.73 ps in all at tt, of which
-the line gives 3.09 ps, the combiner and buffer 1.93 ps and the bias and pump 0.77 ps.
-
-.. image:: plots/phase_noise.png
+The estimated phase noise by source (``make noise-plot``) has not been made on the present
+design. The plot of an earlier design is not shown, because its kick transient ran at a 4 ps time
+step, whose own step noise made most of that estimate (the noise guide).

@@ -621,3 +621,9 @@ full in the line matching guide. Figures marked CI come from the whole CI run na
        bench reads an output only after it has sat at one rail for a fifth of a period.
      - ``spur``, ``offset`` and ``loop`` on the scaled line; tests in ``tests/test_offset.py``
        and ``tests/test_levels.py``
+   * - R6-15
+     - The datasheet gave the 4-bit trim's wiring, a TRIM reset of 8 and an earlier design's
+       figures.
+     - high
+     - The datasheet follows ``rtl/`` and the runs of the present design.
+     - Read against ``rtl/`` and the README, with no automated check
