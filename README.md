@@ -34,13 +34,12 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. Figures marked * come from the whole CI run of be9c7fc (`bash .ci/run` on a clean
-clone with an empty HOME); the others from single benches (`signoff sim ... --corner C`, on the
-commit named in brackets). That run ended `SIGNOFF FAIL`, only because the model bench
-at ss_hot failed its own repeat-error check (below). Commits after be9c7fc change the noise runs'
-kick charges, the pump bench's runs, where two deck options are written, the number of benches
-that `make test` runs at once, and documents, not the netlists or the logic. Rows that are not met, or whose
-bench does not exist yet, stand in `signoff/pending` with the reason.
+says model. Figures marked * come from the whole CI run of 3504064 (`bash .ci/run` on a clean
+clone with an empty HOME), whose last line was `SIGNOFF OPEN`. In it every row was met except
+the three flow rows, which stand in `signoff/pending`, and the spur's stretch goal. The other
+figures come from single benches (`signoff sim ... --corner C`, on the commit named in brackets).
+Commits after 3504064 change documents only. Rows that are not met, or whose bench does not
+exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -55,10 +54,12 @@ bench does not exist yet, stand in `signoff/pending` with the reason.
 | `clk_out` duty, reference's part, own share | (no row) | 50.99, +0.79, 50.20 % * | 45.82, -1.42, 47.24 % * | 54.56, +2.30, 52.26 % * | `loop` |
 | power in lock | at most 13 mW | 6.52 mW * | (5.21 mW *) | (8.85 mW *) | `loop` |
 | model against transistors, step settling | at most 20 % | 15.5 % * | 8.3 % * | 10.0 % * | `loop` (model and schematic) |
-| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us * | 1.30 us [2293c99] | 1.18 us * | `model` (model) |
-| random jitter, 1 to 400 MHz | at most 5 ps rms | 0.76 ps * | 0.98 ps [2293c99] | 0.73 ps * | `model` (estimate) |
+| lock from preset codes, 640 to 800 MHz | at most 2 us | 1.18 us * | 1.30 us * | 1.18 us * | `model` (model) |
+| random jitter, 1 to 400 MHz | at most 5 ps rms | 0.76 ps * | 0.98 ps * | 0.73 ps * | `model` (estimate) |
 | mean spur at fc - fref, 20 seeds | at most -32 dBc | (-34.74 dBc *) | -33.92 dBc * | | `spur` |
-| mean tone at fc - 2 fref, 20 seeds | (no row) | (-34.83 dBc *) | -32.64 dBc * | | `spur` |
+| mean spur at fc - fref, stretch goal | at most -38 dBc | | missed (-33.92 dBc *) | | `spur` |
+| mean spur of `clk_out` at fc - fref, 20 seeds | (no row) | (-34.83 dBc *) | -32.64 dBc * | | `spur` |
+| mean tone at fc - 2 fref, 20 seeds | (no row) | (-27.75 dBc *) | -28.88 dBc * | | `spur` |
 | Rayleigh estimate against the FFT mean | at most 3 dB | 0.87 dB * | (0.35 dB *) | | `spur` |
 | seeds whose output loses or gains an edge | 0 | 0 * | 0 * | | `spur` |
 | `clk_out` duty over 20 seeds, lowest to highest | (no row) | 48.9 to 53.3 % * | 44.5 to 48.1 % * | | `spur` |
@@ -92,18 +93,12 @@ its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and b
 duty error from the reference, so the loop bench measures the reference's part on that deck and
 prints the circuit's own share beside it.
 
-The whole CI run of be9c7fc took 545.4 CPU-minutes (32717 s user and 150 s system, /usr/bin/time -v on .ci/run) and 108 minutes on 8 cores. Its benches took 8.6, 10.8 and 15.7 CPU-minutes
-(line at tt, ss_hot and ff_cold), 36.1, 36.6 and 49.8 (loop), 37.5 and 27.0 (spur at tt and
-ss_hot), 67.2, 76.5 and 87.9 (offset), 16.3, 14.0 and 15.3 (model) and 44.7 (ripple at
-ss_hot), against a budget of 150 for the whole run (`cpu-budget` in `signoff/pending`). The
-detector decks' charge tolerance and the finer trim's walk added most of the rise. `doc/cpu.rst`
-gives each bench's CPU a cycle and the reductions tried.
-
-The model bench at ss_hot in that run failed its own repeat-error check (0.055 ps against a tenth
-of the smallest kick shift, 0.054 ps), because the detector's larger receivers load the tap
-outputs and the same charge moved them less. The tap outputs' kick charges are doubled since
-(2293c99), and the bench then passes at ss_hot (0.066 against 0.103 ps) with the figures in the
-table.
+The whole CI run of 3504064 took 296.8 CPU-minutes (17709 s user and 98 s system,
+/usr/bin/time -v on .ci/run) and 49 minutes on 8 cores. Its benches took 4.4, 5.4 and 7.6
+CPU-minutes (line at tt, ss_hot and ff_cold), 19.1, 19.5 and 26.6 (loop), 18.1 and 12.8 (spur at
+tt and ss_hot), 34.4, 39.3 and 48.3 (offset), 9.3, 8.9 and 11.7 (model) and 29.1 (ripple at
+ss_hot), against a budget of 150 for the whole run (`cpu-budget` in `signoff/pending`).
+`doc/cpu.rst` gives each bench's CPU a cycle and the reductions tried.
 
 ## Using it
 
