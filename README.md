@@ -93,12 +93,9 @@ its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and b
 duty error from the reference, so the loop bench measures the reference's part on that deck and
 prints the circuit's own share beside it.
 
-The whole CI run of 3504064 took 296.8 CPU-minutes (17709 s user and 98 s system,
-/usr/bin/time -v on .ci/run) and 49 minutes on 8 cores. Its benches took 4.4, 5.4 and 7.6
-CPU-minutes (line at tt, ss_hot and ff_cold), 19.1, 19.5 and 26.6 (loop), 18.1 and 12.8 (spur at
-tt and ss_hot), 34.4, 39.3 and 48.3 (offset), 9.3, 8.9 and 11.7 (model) and 29.1 (ripple at
-ss_hot), against a budget of 150 for the whole run (`cpu-budget` in `signoff/pending`).
-`doc/cpu.rst` gives each bench's CPU a cycle and the reductions tried.
+The whole CI run of 3504064 took 296.8 CPU-minutes and 49 minutes on 8 cores, against a budget of
+150 CPU-minutes for the whole run. `cpu-budget` in `signoff/pending` gives each bench's share, and
+`doc/cpu.rst` each bench's CPU a cycle and the reductions tried.
 
 ## Using it
 
