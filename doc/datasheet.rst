@@ -247,7 +247,7 @@ Electrical characteristics
 --------------------------
 
 The analog figures are on the schematic's transistors with 0.15 fF on every local net and no
-layout. They come from the whole CI run of 3504064 (``bash .ci/run`` on a clean clone with an
+layout. They come from the whole CI run of be30069 (``bash .ci/run`` on a clean clone with an
 empty HOME, which runs ``signoff run`` of every bench at its corners), in which every bench gave
 its figures and whose last line was ``SIGNOFF OPEN``. Later commits change documents only.
 ``benches/datasheet.py`` writes the table of every row at every corner from such a run, and that
@@ -389,7 +389,7 @@ code follows the band one ``clk`` cycle after every band that is set:
 
 Band 0 is picked only at the slow corner. It takes no higher code than band 1, because the
 model's settling moves away from the transistors' as the code rises there (the charge pump guide
-gives the runs). At 800 MHz the loop bench in the whole CI run of 3504064 gives:
+gives the runs). At 800 MHz the loop bench in the whole CI run of be30069 gives:
 
 .. list-table::
    :header-rows: 1
@@ -433,7 +433,7 @@ cycles before the period step (79 output cycles). It also runs the combiner and 
 behind ideal tap edges at the reference's measured duty and at 50 %, and the difference of the
 two is the reference's part, so the loop's duty less that part is the circuit's own share. The
 spur bench reads the duty over ten output cycles of each of its 20 mismatch seeds. All figures
-are from the whole CI run of 3504064.
+are from the whole CI run of be30069.
 
 .. list-table::
    :header-rows: 1
@@ -520,7 +520,7 @@ been made again since.
 
 The column with the diode currents held is the stage without the compensation. Every s of the
 bias as drawn is within the architecture's 0.27. With 10 mV of 50 MHz ripple on the supply and a
-640 MHz reference at ss_hot, the ripple bench in the whole CI run of 3504064 gives 7.51 ps of
+640 MHz reference at ss_hot, the ripple bench in the whole CI run of be30069 gives 7.51 ps of
 period jitter peak to peak with ``inwin`` high in every cycle, and its own open-loop s of -0.072
 and -0.087 at the window's ends. The ripple bench at tt (``make ripple-tt``) and the run without
 the compensation (``make ripple-nocomp``) have not been run on the present design.
@@ -530,7 +530,7 @@ Static phase error under mismatch
 
 The offset bench walks the trim code as the logic does for each of 20 mismatch seeds of the
 detector, its tap samplers, the pump, the bias block and the t0 and t5 tap buffers. In the whole
-CI run of 3504064 the worst seed after the trim is 3.09 ps at tt (seed 6), 3.58 ps at ss_hot
+CI run of be30069 the worst seed after the trim is 3.09 ps at tt (seed 6), 3.58 ps at ss_hot
 (seed 4) and 3.38 ps at ff_cold (seed 8), against 9.77, 10.43 and 10.74 ps before it. The sigma
 over the seeds after the trim is 1.65, 1.79 and 1.28 ps. A trim code
 moves the error by 0.43, 0.65 and 0.36 ps, and the detector's centre sampler has an offset sigma
@@ -541,7 +541,7 @@ Estimates
 
 No layout exists, so the wire load of 0.15 fF a net stands in for the routing, and the ASAP7
 models are predictive. An extracted line will be slower than its schematic. Band 0 is therefore
-sized to reach 4.4 GHz at ss_hot, and it reaches 6.59 GHz there in the whole CI run of 3504064.
+sized to reach 4.4 GHz at ss_hot, and it reaches 6.59 GHz there in the whole CI run of be30069.
 Resistors and capacitors are ideal, with a spread of 20 % and 15 % over the corners.
 
 The lock time from preset codes is a model figure, because a calibration of about 1.2 us on
@@ -556,7 +556,7 @@ transient run can never be read as random jitter. The model bench kicks every st
 combiner and buffer node with small charges in one transient of the schematic line to get each
 node's sensitivity, takes thermal and flicker noise from ``.noise`` at the bias points along each
 edge, and carries each source through the loop's jitter transfer (the noise guide gives the
-method). The whole CI run of 3504064 gives the estimate below by source, and the sources add in
+method). The whole CI run of be30069 gives the estimate below by source, and the sources add in
 root sum of squares.
 
 .. list-table::
@@ -600,7 +600,7 @@ Nothing of iriedge is drawn on ASAP7, so no DRC, LVS or extracted netlist exists
 specification's layout fault does not apply. The duty cycle of ``clk_out`` is measured (see
 Output duty cycle) but not trimmed, and a duty-cycle trim loop is later work. The logic's stock
 flow, the planted faults, the crossings of the corners and the band drift check stand open in
-``signoff/pending``. The whole CI run of 3504064 took 296.8 CPU-minutes against a budget of 150
+``signoff/pending``. The whole CI run of be30069 took 266.6 CPU-minutes against a budget of 150
 (``cpu-budget`` in ``signoff/pending`` gives each bench's share).
 
 Doubled wire loads

@@ -34,11 +34,11 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 ## Results
 
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
-says model. Figures marked * come from the whole CI run of 3504064 (`bash .ci/run` on a clean
+says model. Figures marked * come from the whole CI run of be30069 (`bash .ci/run` on a clean
 clone with an empty HOME), whose last line was `SIGNOFF OPEN`. In it every row was met except
 the three flow rows, which stand in `signoff/pending`, and the spur's stretch goal. The other
 figures come from single benches (`signoff sim ... --corner C`, on the commit named in brackets).
-Commits after 3504064 change documents only. Rows that are not met, or whose bench does not
+Commits after be30069 change documents only. Rows that are not met, or whose bench does not
 exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
@@ -93,7 +93,7 @@ its inverters' trip point (`doc/obuf.rst`). With taps at 50 % the combiner and b
 duty error from the reference, so the loop bench measures the reference's part on that deck and
 prints the circuit's own share beside it.
 
-The whole CI run of 3504064 took 296.8 CPU-minutes and 49 minutes on 8 cores, against a budget of
+The whole CI run of be30069 took 266.6 CPU-minutes and 44 minutes on 8 cores, against a budget of
 150 CPU-minutes for the whole run. `cpu-budget` in `signoff/pending` gives each bench's share, and
 `doc/cpu.rst` each bench's CPU a cycle and the reductions tried.
 
