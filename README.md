@@ -36,9 +36,8 @@ supply moves the stage delay less (see `signoff/pending` for the rows still open
 The figures below are on the schematic's transistors (no layout exists) unless the bench column
 says model. Figures marked * come from the whole CI run of be30069 (`bash .ci/run` on a clean
 clone with an empty HOME), whose last line was `SIGNOFF OPEN`. In it every row was met except
-the three flow rows, which stand in `signoff/pending`, and the spur's stretch goal. The other
-figures come from single benches (`signoff sim ... --corner C`, on the commit named in brackets).
-Commits after be30069 change documents only. Rows that are not met, or whose bench does not
+the three flow rows, which stand in `signoff/pending`, and the spur's stretch goal. Figures in the
+text below name their own bench and commit. Commits after be30069 change documents only. Rows that are not met, or whose bench does not
 exist yet, stand in `signoff/pending` with the reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
